@@ -1,0 +1,109 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst  Review findings and the tests that cover them
+.. ----------------------------------------------------------------------
+
+============================
+wimlayoutkit design review
+============================
+
+1 Findings of the plan review
+=============================
+
+The table below carries one row for each finding of "Design review of the plan" (sections 1 to 3), with the failing case, its severity, the fix taken, and the test or run that covers it. Where the part is not built yet, the row names the issue or the step of the plan's order of work that will build it, and the item stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A bare guard-ring cell holds only taps, so sign-off's lvs sees a schematic without devices and fails.
+     - blocks sign-off
+     - No cell without devices is listed in signoff/gmc_lpf4.toml. Rings are signed off inside the pairs (and later the mirrors and stages). The bare cells ring_ptap, ring_ntap and ring_dnw are built by ``make cells`` for the ring check only.
+     - The sign-off run of ``bash .ci/run``: drc, lvs, pex and lef pass on pair_n_ptap_a/b (p-tap ring), pair_p_ntap_a/b (n-tap ring) and pair_n_dnw_a/b (deep n-well ring). The ring check on the bare cells is built by the issue "Layout checks for centroid, dummies and rings" (unbuilt:check:rings).
+   * - L2
+     - Mirror units of 4 um by 4 um give 4.2 % (NMOS) and 6.8 % (PMOS) current sigma at 3.4 nA, so sigma of f-3dB is near 5 % and the 40-sample row fails in most draws.
+     - blocks mc_f3db
+     - Mirror units of 60 um2 to 80 um2 gate area, sized by size.tcl from the Monte Carlo row.
+     - Not built. The issue "Sizing: the reference paper's equations, n extraction and the filter's sizing" adds the mismatch term (unbuilt:sizing:n). The 40-sample Monte Carlo of mirror and stages comes with the mirror (unbuilt:cell:mirror, unbuilt:bench:mc).
+   * - L3
+     - With half the unit capacitors of one stage deleted, f-3dB at ff, 0 C reaches only about 196 Hz to 198 Hz when centred at 142 Hz, and 2 kHz attenuation stays near 50.6 dB against 45 dB.
+     - fault partly uncaught
+     - Centre at 147 Hz, enter three named fault entries (spec:f3db, spec:atten_2k, lvs) and list the atten_2k miss with its figures. The design is not weakened.
+     - Not built (unbuilt:fault:half_caps), with the whole filter in step 7 of the order of work.
+   * - L4
+     - A deep n-well tied to X forward-biases the p-well junction in a fall stage, where X lies 0.73 V to 0.96 V below S.
+     - blocks the specification in silicon
+     - The deep n-well ring takes the isolated p-well's net and the deep n-well's net as two parameters, which may be one net. The pair_n_dnw cells put both on S, and sign-off's lvs extracts the NMOS bulk on S.
+     - The sign-off run of ``bash .ci/run`` on pair_n_dnw_a and pair_n_dnw_b (lvs matches with bulk on S), and the test spice-dnw-ports. The ring check that confirms the net is built by the issue "Layout checks for centroid, dummies and rings". The stage bench with the junction diode comes with the stage (unbuilt:cell:stage).
+   * - L5
+     - A cascode bias fed through the other mirror sits at zero at power-up, and only leakage starts it.
+     - margin, start-up unverified
+     - Every bias voltage is derived from the IBIAS branch, with no loop.
+     - Not built (unbuilt:bench:powerup), with the mirror and the filter.
+   * - O1
+     - As L2, found independently: sigma of f-3dB 4.7 %, and all 40 samples pass in about 26 % of draws.
+     - blocks mc_f3db
+     - As L2.
+     - As L2.
+   * - O2
+     - As L4, found independently. Magic extracts the p-well to deep n-well overlap only where p-well is drawn, below the kit's junction.
+     - blocks the specification in silicon
+     - As L4, which removes the bias and the VDDA path together.
+     - As L4 for the library part. The operating-point check that no p-well sits above its deep n-well is unbuilt:check:wells.
+   * - O3
+     - A slope of ln I over the octave from 60 nA to 120 nA gives the PMOS n 4 % to 5 % away from gm, against a 3 % limit, on correct data.
+     - sizing test fails on correct data
+     - Slope over a step of plus and minus 5 % around each current, limit kept at 3 %.
+     - Not built. The issue "Sizing: the reference paper's equations, n extraction and the filter's sizing" adds the test at 60 nA and 120 nA that must pass and the one with gm halved that must fail (unbuilt:sizing:n).
+   * - O4
+     - The whole-unit ratio, the 1 pF load and the MIM edge term are left out of the sizing, so the typical value lands at 140.1 Hz and ss, high C, 70 C at 110.3 Hz.
+     - margin
+     - size.tcl includes the three terms and the filter is recentred to 147 Hz after its first extraction.
+     - Not built. The issue "Sizing: the reference paper's equations, n extraction and the filter's sizing", then the ac bench at ss, 70 C on the extracted filter (unbuilt:bench:ac).
+   * - O5
+     - The supply-current bench would count IBIAS twice, since the reference hangs from VDDA.
+     - wrong figure
+     - iq_na is the current of VDDA alone.
+     - Not built (unbuilt:bench:iq), with its fixture of a known resistor from VDDA and the 10 nA reference.
+   * - B1
+     - As L4, found independently: the p-well junction carries the whole stage current at about 0.40 V, and sign-off does not check voltages across devices.
+     - blocks the specification in silicon
+     - As L4.
+     - As L4 for the library part. The own check of the extracted filter's operating point at sf, 0 C and ff, 70 C is unbuilt:check:wells.
+   * - B2
+     - At 3.33 nA, 15 pF and 1 pF on OUT, f-3dB is 140.1 Hz at tt, 110.5 Hz at ss, 70 C, high C and 173.2 Hz at ff, 0 C, low C: off-centre.
+     - margin
+     - Centre at 147 Hz (for example 14.3 pF per stage with the 3:1 ratio).
+     - Not built. The issue "Sizing: the reference paper's equations, n extraction and the filter's sizing" prints both corner edges, then the ac bench on the extracted filter (unbuilt:bench:ac).
+   * - B3
+     - Seven fault entries at full rebuilds take about 30 minutes, which leaves no margin in the 60-minute CI limit.
+     - margin
+     - Each fault's build remakes only the cells its patch touches, and each entry names the narrowest failing item.
+     - The build can remake named cells alone (``WLK_CELLS``), so that a fault's build touches only its own cells. The fault entries come with the issue "Layout checks for centroid, dummies and rings" (unbuilt:fault:ring_spacing, unbuilt:fault:ring_open). The sign-off run of ``bash .ci/run`` is timed, with its core count, in the datasheet of the primitives (section 5).
+
+2 Cases from a second review
+============================
+
+The cases below were found by a second reading of the plan and the specification, with no simulation. Each is entered here in brief, with the run that was made for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Rule taken
+     - Run and status
+   * - R1
+     - The met5 shield covers only the capacitor array. If the filter's LEF blocks only the drawn shapes, a chip router can run a logic wire on free met4 or met5 over the stages and mirrors, and 2 fF to OUT gives a step of about 0.4 mV on 16 pF for each edge, in the passband.
+     - The filter's LEF must obstruct every routing layer over the whole cell except pin access, and this is checked in the written LEF.
+     - Not built yet: the filter's LEF is unbuilt:view:lef, whose pending reason now carries the rule. The primitives' LEFs are written with Magic's ``lef write -hide``, which obstructs each layer the cell draws over that layer's extent but leaves met4 and met5 open. They are views for the library's own assembly, not for a chip router.
+   * - R2
+     - Each stage ties its p-well, deep n-well and PMOS n-well to S, so well-to-substrate leakage leaves S. The MOS models hold no well-to-substrate diode and the extraction draws none, so the 70 C iq and f3db rows would read zero leakage whatever the well area.
+     - The 70 C iq and f3db runs of the stage are repeated with the kit's well-to-substrate diodes at each S, sized from the drawn wells, and the change is reported.
+     - Not built yet: the stage is unbuilt:cell:stage, whose pending reason now carries the rule. A one-corner probe (benches/probes/well_leakage.sp, tt, 70 C, 2.5 V reverse, 300 um2 and 70 um of deep n-well, 200 um2 and 60 um of n-well) gave 17.4 pA, 0.52 % of a 3.33 nA stage current. From the deep n-well model's parameters, js times area plus jsw times perimeter is 7.5e-14 A at its 30 C reference, 15.7 pA at 70 C, and the model's minimum conductance adds about 2.5 pA, which agrees with the probe. The leakage is small at these areas, but the rule stands until the stage benches show it.

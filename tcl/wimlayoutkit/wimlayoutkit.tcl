@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------
+# wimlayoutkit.tcl  Magic layout primitives for SKY130 5 V analog
+# ----------------------------------------------------------------------
+
+namespace eval wlk {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {rules geom params spice cellio mosrow guardring pair} {
+    source [file join $wlk::home $part.tcl]
+}
+
+package provide wimlayoutkit 0.1

@@ -1,0 +1,46 @@
+# wimlayoutkit
+
+wimlayoutkit is a Tcl library of Magic layout primitives for SKY130 3.3 V analog circuits, built on the 5 V devices sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 and on the MIM capacitor sky130_fd_pr__cap_mim_m3_1. Each primitive is a Tcl proc in namespace `wlk` (package `wimlayoutkit`) that takes a parameter dict and writes three files: a Magic cell, a SPICE subcircuit written from the parameters apart from the layout, and a LEF written by Magic.
+
+The library is proved on gmc_lpf4, a fourth-order weak-inversion 2gm-C low-pass filter for an ECG front end that sits beside a microcontroller. Its tuning follows "Micropower Low-Pass Filter for Medical Electronics Devices Application" (sections 2, 3 and 5).
+
+## 1 Commands
+
+Two commands set up and run everything on a fresh machine, from the project root.
+
+| Command     | Does                                                                              |
+|-------------|-----------------------------------------------------------------------------------|
+| `make`      | builds every cell of params/ in Magic and runs `signoff run signoff/gmc_lpf4.toml` |
+| `make test` | runs the Tcl tests under Magic; its last line reads `N passed, N failed`           |
+
+The project needs Magic, Netgen, ngspice, KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges what the project builds (drc, lvs, pex, lef, the specification, committed views and planted faults). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which lists every cell, check, bench and fault not yet built or met.
+
+`make views` copies the built SPICE and LEF views over the committed ones in views/ after a deliberate change. `bash .ci/run` is the continuous-integration job: it checks the tools, runs the tests, builds from source, signs off, and prints signoff/pending.
+
+## 2 Library
+
+The primitives built so far are listed below. Lengths are in um and must lie on the 5 nm grid.
+
+| Proc            | Cell     | Contents                                                                  |
+|-----------------|----------|---------------------------------------------------------------------------|
+| `wlk::pair`     | pair_*   | two devices A and B with a common source, common centroid, in a guard ring |
+| `wlk::guardring`| ring_*   | a bare p-tap, n-tap or deep n-well ring, built for the ring check only     |
+| `wlk::mosrow`   | (inside) | one finger row with tied-off dummies at both ends                          |
+
+A call writes build/mag/CELL.mag, build/spice/CELL.spice and build/lef/CELL.lef and returns a dict with the cell's bounding box and pins. A bad parameter dict is refused with a Tcl error that names the key and the value, and no file is written. doc/primitives.md is the datasheet of the primitives and doc/design_review.rst the review table.
+
+## 3 Layout
+
+The repository is laid out as below.
+
+| Path                 | Contents                                          |
+|----------------------|---------------------------------------------------|
+| tcl/wimlayoutkit/    | the library package                               |
+| params/              | parameter dict of every built cell                |
+| scripts/             | the Magic build script and the layout plot script |
+| signoff/             | sign-off configuration, locked limits, pending list |
+| views/               | committed SPICE and LEF views, equal to the built ones |
+| benches/probes/      | one-off probe decks, not sign-off benches         |
+| tests/               | Tcl tests, own cases, outside fixtures, fault patches |
+| doc/                 | datasheet, design review table                    |
+| build/               | everything built; never committed                 |

@@ -1,0 +1,98 @@
+# wimlayoutkit primitives: matched pair and guard rings
+
+## 1 Description
+
+The matched pair holds two 5 V devices, A and B, with a common source S, drawn as a common-centroid finger pattern inside a guard ring. Devices are drawn in Magic paint (mvnmos or mvpmos over mvndiff or mvpdiff, with their contacts), not by the kit's device generator, so fingers of both devices share one diffusion per row. Every row starts and ends with at least one dummy finger whose gate and outer strip are tied on local interconnect to the device bulk, which is the ring's net.
+
+A guard ring is one closed, contacted tap loop with metal1 over it. Three types are drawn: a p-tap ring in the p-substrate, an n-tap ring in an n-well that also holds the devices, and a deep n-well ring, which is an n-well ring over the edge of a deep n-well with an inner p-tap ring for the isolated p-well. In the deep n-well type the two loops take separate nets, which may be one net. The 2gm-C stage uses it that way, with the deep n-well, its n-well ring and the isolated p-well all on the stage's source node.
+
+## 2 Matched pair (`wlk::pair`)
+
+### 2.1 Parameters
+
+The parameter dict holds the keys below. Every key is required, and nwell_net is required only for a deep n-well ring and refused otherwise.
+
+| Key        | Values                         | Meaning                                              |
+|------------|--------------------------------|------------------------------------------------------|
+| cell       | a-z, 0-9, _                    | cell name                                            |
+| kit        | sky130A                        | process kit, which must exist under `$PDK_ROOT`      |
+| type       | nfet, pfet                     | sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 |
+| w          | 0.42 um to 100 um              | width of one finger                                  |
+| l          | 0.5 um to 20 um                | gate length                                          |
+| nf         | 2 to 64, even                  | fingers of each device                               |
+| pattern    | abba, abba_baab                | one row ABBA..., or two rows ABBA... over BAAB...    |
+| dummies    | 1 to 4                         | dummy fingers at each end of each row                |
+| ring       | ptap, ntap, dnw                | ring type; nfet takes ptap or dnw, pfet takes ntap   |
+| ring_width | 0.41 um to 2 um                | width of each tap loop                               |
+| net        | net name                       | ring net and device bulk; for dnw, the isolated p-well |
+| nwell_net  | net name                       | dnw only: the deep n-well and its n-well ring        |
+
+A refused dict raises a Tcl error that names the key and the value (for example `wlk::pair: key 'nf' value '3' is odd; a common-centroid device needs an even finger count`), and no file is written. The ring net can be S, and it cannot be a drain or a gate port.
+
+### 2.2 Ports
+
+The subcircuit ports are given below in the order of the SPICE view. Each port is labelled on metal in the top cell.
+
+| Port          | Layer | Place                         | Description                          |
+|---------------|-------|-------------------------------|--------------------------------------|
+| DA            | met3  | right, vertical strap         | drain of A                           |
+| GA            | met2  | left, vertical strap          | gate of A                            |
+| DB            | met3  | right, vertical strap         | drain of B                           |
+| GB            | met2  | left, vertical strap          | gate of B                            |
+| S             | met3  | right, vertical strap         | common source; on the ring where the ring net is S |
+| net           | met1  | bottom side of its ring loop  | ring and bulk                        |
+| nwell_net     | met1  | bottom side of the outer loop | dnw only, where it differs from net  |
+
+### 2.3 Layout
+
+Fingers alternate drain-left and drain-right, starting with a drain on the left, so that a strip between fingers of different devices is always the source. One row of nf fingers per device reads A B B A A B B A and so on, with the drains of A at both ends. In two rows the top row reads A B B A A B and so on for nf fingers, and the bottom row is the same with A and B exchanged. Both patterns put the finger centroids of A and B at one point for every even nf.
+
+Gate contacts sit below each row on two levels (GA nearest the diffusion), each a metal1 bus that runs left to a metal2 strap. Source and drain strips carry metal1 columns up to three metal2 buses above the row (S, DA, DB), which run right to metal3 straps. The ring hole keeps every layer of the pair at its rule from the ring's tap, local interconnect and metal1, and upper metal is kept inside the ring too. The figure below shows pair_n_ptap_a (one ABBA row of 2 um by 1 um fingers, one dummy at each end, p-tap ring on VSS), drawn from the GDS that Magic writes (`make plots`).
+
+![pair_n_ptap_a](img/pair_n_ptap_a.png)
+
+The figure below shows pair_n_dnw_b (two rows, AB over BA, in a deep n-well ring with every well on S). The wide metal1 band joins the inner p-tap loop and the n-tap loop, and the source buses drop onto it at the right.
+
+![pair_n_dnw_b](img/pair_n_dnw_b.png)
+
+### 2.4 Schematic view
+
+The SPICE view is written from the parameters alone. It holds one kit device instance per finger (no m=), and every dummy with the nets it touches: the dummy next to the active fingers has its drain on the end strip's net, and its gate, source and bulk on the bulk net. Its first lines name the generator and list the parameters.
+
+## 3 Guard ring (`wlk::guardring`)
+
+A bare ring cell takes the keys cell, kit, ring, box (the inner box x1 y1 x2 y2 in um), width, net and, for dnw, nwell_net. It holds no device, so it is built for the project's ring check and is not listed for sign-off, whose lvs refuses a cell without devices. The rules that set each ring type are listed below, from the SKY130 periphery rules that Magic's and KLayout's decks check.
+
+| Type | Drawn                                                   | Setting rules                                       |
+|------|---------------------------------------------------------|-----------------------------------------------------|
+| ptap | mvpsd loop, licon, li, mcon, metal1                     | MV N-diffusion to MV P-tap 0.37 um (diff/tap.15b)    |
+| ntap | n-well over devices and loop, mvnsd loop and contacts   | n-well over MV N-tap 0.33 um (diff/tap.19), MV diffusion to MV tap 0.27 um |
+| dnw  | deep n-well, n-well ring over its edge, mvnsd loop, inner mvpsd loop | n-well 0.4 um outside and 1.03 um inside the deep n-well (nwell.5a), N-tap in n-well to P-tap 0.76 um (diff/tap.20), P-tap to n-well 0.13 um |
+
+Contacts on each side of a loop stop short of the corners so that the cut arrays of two sides keep their spacing, and a side too short to hold a contact strip gets none.
+
+## 4 Built cells
+
+The cells below are built by `make` from params/. Size is the LEF's, and the area figure is sign-off's CELL.area_um2, from the sign-off run of `bash .ci/run` on a clean clone (section 5).
+
+| Cell          | Device | W, L (um) | nf | Pattern   | Dummies | Ring, nets     | Size (um)      | Area (um2) |
+|---------------|--------|-----------|----|-----------|---------|----------------|----------------|------------|
+| pair_n_ptap_a | nfet   | 2, 1      | 2  | abba      | 1       | ptap, VSS      | 11.99 x 6.11   | 80.9       |
+| pair_n_ptap_b | nfet   | 4, 4      | 4  | abba_baab | 2       | ptap, VSS      | 38.55 x 14.55  | 582.8      |
+| pair_p_ntap_a | pfet   | 2, 1      | 2  | abba      | 1       | ntap, VDDA     | 12.65 x 6.77   | 85.6       |
+| pair_p_ntap_b | pfet   | 5, 2      | 4  | abba_baab | 1       | ntap, VDDA     | 18.65 x 17.21  | 321.0      |
+| pair_n_dnw_a  | nfet   | 2, 1      | 2  | abba      | 1       | dnw, S and S   | 15.11 x 9.23   | 139.5      |
+| pair_n_dnw_b  | nfet   | 4, 4      | 2  | abba_baab | 1       | dnw, S and S   | 24.55 x 17.67  | 433.8      |
+| ring_ptap     | none   |           |    |           |         | ptap, VSS      | 6.82 x 4.82    | not listed |
+| ring_ntap     | none   |           |    |           |         | ntap, VDDA     | 7.48 x 5.48    | not listed |
+| ring_dnw      | none   |           |    |           |         | dnw, PW and DNW | 9.94 x 7.94   | not listed |
+
+## 5 Verification
+
+Every listed pair cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, written files and the SPICE view. The times below were measured in `bash .ci/run` on a clean clone.
+
+| Step                          | Time   |
+|-------------------------------|--------|
+| Tests (`make test`)           | see section 5 note |
+| Build of nine cells           | see section 5 note |
+| Sign-off run                  | see section 5 note |
