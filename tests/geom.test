@@ -18,6 +18,10 @@ test grid-back {internal units back to um} -body {
     wlk::to_um 2297
 } -result 11.485
 
+test rule-length-and-area {length rules step by 5 nm, area rules by its square} -body {
+    list [wlk::rule via1] [wlk::area_rule m3_area] [catch {wlk::rule m3_area}] [catch {wlk::area_rule via1}]
+} -result {52 9600 1 1}
+
 # ---- Boxes and loops ------------------------------------------------------------------------
 
 test box-union-orders {union is the same in both orders} -body {

@@ -119,9 +119,9 @@ proc wlk::guardring {params} {
     dict with params {}
     set hole {}
     foreach v $box { lappend hole [wlk::to_iu $v] }
-    set nwn [expr {$ring eq "dnw" ? $nwell_net : {}}]
-    set rd  [wlk::ring_draw $ring $hole [wlk::to_iu $width] $net $nwn]
-    set ports [expr {$nwn ne {} && $nwn ne $net ? [list $net $nwn] : [list $net]}]
+    set well [expr {$ring eq "dnw" ? $nwell_net : {}}]
+    set rd   [wlk::ring_draw $ring $hole [wlk::to_iu $width] $net $well]
+    set ports [expr {$well ne {} && $well ne $net ? [list $net $well] : [list $net]}]
     set draw [dict create shapes [dict get $rd shapes] labels [dict get $rd labels] ports $ports]
     set spice [wlk::spice_subckt wlk::guardring $cell $ports {} $params]
     return [wlk::finish_cell $cell wlk::guardring $draw $spice]

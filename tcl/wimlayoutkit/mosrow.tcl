@@ -45,8 +45,9 @@ proc wlk::row_strip_nets {fingers drains source} {
 
 # Returns a dict:
 #   shapes    every shape of the row
-#   strips    {net x1 x2 role} per strip, left to right: the m1 column's
-#             x extent and role active, or tie for a strip beyond the dummies
+#   strips    {net x1 x2 role} per strip, left to right: the contact
+#             column's x extent, and role active or tie (beyond the dummies)
+#   tie_span  {y1 y2} of the li over each tie strip, for the caller's ties
 #   gates     {dev x1 x2 level} per gate, dummies as dev {}
 #   width     row width; bottom, the lowest shape
 #   levels    y centre of each gate level
@@ -58,7 +59,6 @@ proc wlk::mosrow {type w l fingers drains source bulk dummies level} {
     set ct    [wlk::rule ct]
     set encv  [wlk::rule ct_diff_enc1]
     set liext [wlk::rule li_ct_enc1]
-    set m1enc [expr {([wlk::rule via1] - [wlk::rule ct]) / 2}]
 
     # Gate levels below the diffusion
     set pc_top  [expr {-[wlk::rule pc_pdiff]}]
@@ -133,20 +133,20 @@ proc wlk::mosrow {type w l fingers drains source bulk dummies level} {
         set bottom [expr {min($bottom, $pbot, $pcy1 - $liext)}]
     }
 
-    # Strip contacts and columns
-    set yc0   [lindex $levels 0]
-    set out {}
+    # Strip contacts and columns; tie strips carry li down to the dummy bar
+    set yc0      [lindex $levels 0]
+    set tie_span [list [expr {$yc0 - $ct / 2}] [expr {$w - $encv + $liext}]]
     foreach s $strips {
         lassign $s net cx1 cx2 role
         lappend shapes [wlk::shape $lay(ct) $cx1 $encv $cx2 [expr {$w - $encv}]]
         if {$role eq "tie"} {
-            lappend shapes [wlk::shape li $cx1 [expr {$yc0 - $ct / 2}] $cx2 [expr {$w - $encv + $liext}]]
+            lappend shapes [wlk::shape li $cx1 [lindex $tie_span 0] $cx2 [lindex $tie_span 1]]
         } else {
             lappend shapes [wlk::shape li $cx1 [expr {$encv - $liext}] $cx2 [expr {$w - $encv + $liext}]]
             lappend shapes [wlk::shape mcon $cx1 $encv $cx2 [expr {$w - $encv}]]
-            lappend shapes [wlk::shape metal1 [expr {$cx1 - $m1enc}] 0 [expr {$cx2 + $m1enc}] $w]
+            lassign [wlk::strip_metal $cx1 $cx2] mx1 mx2
+            lappend shapes [wlk::shape metal1 $mx1 0 $mx2 $w]
         }
-        lappend out [list $net [expr {$cx1 - $m1enc}] [expr {$cx2 + $m1enc}] $role]
     }
 
     # Dummy gates joined to their outer strips on local interconnect
@@ -167,6 +167,12 @@ proc wlk::mosrow {type w l fingers drains source bulk dummies level} {
                                       [tcl::mathfunc::max {*}$xs] [expr {$yc0 + $ct / 2}]]
     }
 
-    return [dict create shapes $shapes strips $out gates $gates width $width \
-                        bottom $bottom levels $levels]
+    return [dict create shapes $shapes strips $strips gates $gates width $width \
+                        bottom $bottom levels $levels tie_span $tie_span]
+}
+
+# Metal1 column over a strip's contacts, wide enough to take a via1.
+proc wlk::strip_metal {cx1 cx2} {
+    set grow [expr {([wlk::rule via1] - [wlk::rule ct]) / 2}]
+    return [list [expr {$cx1 - $grow}] [expr {$cx2 + $grow}]]
 }

@@ -6,7 +6,9 @@
 # Where the ring net is S, the source buses drop onto the ring instead.
 
 namespace eval wlk {
-    variable pair_ports {DA GA DB GB S}
+    variable pair_ports  {DA GA DB GB S}
+    variable pair_drains {A DA B DB}
+    variable pair_gates  {A GA B GB}
 }
 
 # ---- Parameters ----------------------------------------------------------------
@@ -103,132 +105,134 @@ proc wlk::ring_hole {ring shapes width} {
 # Shapes, labels and ports of a checked pair; lengths converted here.
 proc wlk::pair_draw {params} {
     variable pair_ports
+    variable pair_drains
+    variable pair_gates
     dict with params {}
-    set wi  [wlk::to_iu $w]
-    set li  [wlk::to_iu $l]
-    set rw  [wlk::to_iu $ring_width]
-    set nwn [expr {$ring eq "dnw" ? $nwell_net : {}}]
+    set w_iu    [wlk::to_iu $w]
+    set l_iu    [wlk::to_iu $l]
+    set ring_iu [wlk::to_iu $ring_width]
+    set well    [expr {$ring eq "dnw" ? $nwell_net : {}}]
 
-    set drains {A DA B DB}
-    set level  {A 0 B 1}
-    set gnet   {A GA B GB}
-    set sd     {S DA DB}
-    set s_ring [expr {$net eq "S"}]
+    set level    {A 0 B 1}
+    set buses    {S DA DB}
+    set s_ring   [expr {$net eq "S"}]
 
-    # bus geometry above each row
-    set pad1   [expr {[wlk::rule via1] / 2 + [wlk::rule via1_enc1]}]
-    set pad2   [expr {[wlk::rule via2] / 2 + [wlk::rule m2_via2_enc1]}]
-    set m3pad  [expr {[wlk::rule via2] / 2 + [wlk::rule m3_via2_enc]}]
-    set bpitch [expr {2 * $pad2 + [wlk::rule m2_sp] + 10}]
-    set bus0   [expr {$wi + 40 + $pad1}]
-    set mbh    [expr {[wlk::rule mcon] / 2 + [wlk::rule m1_mcon_enc]}]
-    set rowgap 60
+    # ---- Placement, in internal units
+    set via1_pad   [expr {[wlk::rule via1] / 2 + [wlk::rule via1_enc1]}]
+    set via2_pad   [expr {[wlk::rule via2] / 2 + [wlk::rule m2_via2_enc1]}]
+    set m3_pad     [expr {[wlk::rule via2] / 2 + [wlk::rule m3_via2_enc]}]
+    set gate_half  [expr {[wlk::rule mcon] / 2 + [wlk::rule m1_mcon_enc]}]
+    set bus_pitch  [expr {2 * $via2_pad + [wlk::rule m2_sp] + 10}]
+    set bus_first  [expr {$w_iu + 40 + $via1_pad}]
+    set row_top    [expr {$bus_first + 2 * $bus_pitch + $via2_pad}]
+    set row_gap    60
+    # gate straps left of the row; the source and drain buses start at
+    # their first strip, well clear of the straps for any gate length
+    set gate_strap {A -160 B -60}
+    # source and drain straps right of the row, each of at least the
+    # metal3 minimum area
+    set strap_gap   60
+    set strap_pitch [expr {2 * $m3_pad + [wlk::rule m3_sp] + 14}]
+    set strap_least [expr {[wlk::area_rule m3_area] / (2 * $m3_pad) + 1}]
 
-    # ---- Rows and their buses
+    # ---- Rows, each with its strip columns up to its buses
     set shapes {}
     set rows   {}
     set dy     0
-    set prev_bottom {}
     foreach seq [wlk::pair_rows $pattern $nf] {
-        set row [wlk::mosrow $type $wi $li $seq $drains S $net $dummies $level]
-        set top [expr {$bus0 + 2 * $bpitch + $pad2}]
-        if {$prev_bottom ne {}} {
-            set dy [expr {$prev_bottom - $rowgap - $top}]
+        set row [wlk::mosrow $type $w_iu $l_iu $seq $pair_drains S $net $dummies $level]
+        if {$rows ne {}} {
+            set below [lindex $rows end]
+            set dy [expr {[dict get $below dy] + [dict get $below row bottom] - $row_gap - $row_top}]
         }
-        set prev_bottom [expr {$dy + [dict get $row bottom]}]
         lappend shapes {*}[wlk::shapes_move [dict get $row shapes] 0 $dy]
         set width [dict get $row width]
 
-        # strip columns up to their buses
-        set xmin {}
-        foreach s [dict get $row strips] {
-            lassign $s n x1 x2 role
+        set first {}
+        foreach strip [dict get $row strips] {
+            lassign $strip n cx1 cx2 role
             if {$role eq "tie"} { continue }
-            set k  [lsearch -exact $sd $n]
-            set yc [expr {$dy + $bus0 + $k * $bpitch}]
-            set xc [expr {($x1 + $x2) / 2}]
-            lappend shapes [wlk::shape metal1 $x1 [expr {$dy + $wi}] $x2 [expr {$yc + $pad1}]]
+            set yc [expr {$dy + $bus_first + [lsearch -exact $buses $n] * $bus_pitch}]
+            set xc [expr {($cx1 + $cx2) / 2}]
+            lassign [wlk::strip_metal $cx1 $cx2] mx1 mx2
+            lappend shapes [wlk::shape metal1 $mx1 [expr {$dy + $w_iu}] $mx2 [expr {$yc + $via1_pad}]]
             lappend shapes {*}[wlk::via via1 $xc $yc]
-            if {![dict exists $xmin $n] || $xc < [dict get $xmin $n]} { dict set xmin $n $xc }
+            if {![dict exists $first $n]} { dict set first $n $xc }
         }
-        lappend rows [dict create dy $dy row $row xmin $xmin]
+        lappend rows [dict create dy $dy row $row first $first]
     }
 
-    # ---- Gate buses and connectors at the left
-    set xg {A -160 B -60}
+    # ---- Gate buses and straps at the left
     set labels {}
     foreach dev {A B} {
-        set xc [dict get $xg $dev]
+        set xc [dict get $gate_strap $dev]
         set ys {}
         foreach r $rows {
             set row [dict get $r row]
             set yc  [expr {[dict get $r dy] + [lindex [dict get $row levels] [dict get $level $dev]]}]
-            set xmax {}
             foreach g [dict get $row gates] {
                 lassign $g gd gx1 gx2
-                if {$gd eq $dev} { set xmax $gx2 }
+                if {$gd eq $dev} { set last $gx2 }
             }
-            lappend shapes [wlk::shape metal1 [expr {$xc - $pad1}] [expr {$yc - $mbh}] \
-                                              $xmax [expr {$yc + $mbh}]]
+            lappend shapes [wlk::shape metal1 [expr {$xc - $via1_pad}] [expr {$yc - $gate_half}] \
+                                              $last [expr {$yc + $gate_half}]]
             lappend shapes {*}[wlk::via via1 $xc $yc]
             lappend ys $yc
         }
-        set box [list [expr {$xc - $pad1}] [expr {[tcl::mathfunc::min {*}$ys] - $pad1}] \
-                      [expr {$xc + $pad1}] [expr {[tcl::mathfunc::max {*}$ys] + $pad1}]]
+        set box [list [expr {$xc - $via1_pad}] [expr {[tcl::mathfunc::min {*}$ys] - $via1_pad}] \
+                      [expr {$xc + $via1_pad}] [expr {[tcl::mathfunc::max {*}$ys] + $via1_pad}]]
         lappend shapes [list metal2 {*}$box]
-        lappend labels [list [dict get $gnet $dev] metal2 {*}$box]
+        lappend labels [list [dict get $pair_gates $dev] metal2 {*}$box]
     }
 
-    # ---- Source and drain connectors at the right
-    set k 0
-    foreach n $sd {
-        set xc [expr {$width + 60 + $m3pad + $k * 140}]
-        incr k
+    # ---- Source and drain buses and straps at the right
+    foreach n $buses k {0 1 2} {
         if {$n eq "S" && $s_ring} { continue }
+        set xc [expr {$width + $strap_gap + $m3_pad + $k * $strap_pitch}]
         set ys {}
         foreach r $rows {
-            set yc [expr {[dict get $r dy] + $bus0 + ($k - 1) * $bpitch}]
-            set x0 [expr {[dict get $r xmin $n] - $pad1}]
-            lappend shapes [wlk::shape metal2 $x0 [expr {$yc - $pad1}] [expr {$xc + $pad2}] [expr {$yc + $pad1}]]
+            set yc [expr {[dict get $r dy] + $bus_first + $k * $bus_pitch}]
+            set x0 [expr {[dict get $r first $n] - $via1_pad}]
+            lappend shapes [wlk::shape metal2 $x0 [expr {$yc - $via1_pad}] \
+                                              [expr {$xc + $via2_pad}] [expr {$yc + $via1_pad}]]
             lappend shapes {*}[wlk::via via2 $xc $yc]
             lappend ys $yc
         }
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $m3pad}]
-        set y2 [expr {max([tcl::mathfunc::max {*}$ys] + $m3pad, $y1 + 160)}]
-        set box [list [expr {$xc - $m3pad}] $y1 [expr {$xc + $m3pad}] $y2]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $m3_pad}]
+        set y2 [expr {max([tcl::mathfunc::max {*}$ys] + $m3_pad, $y1 + $strap_least)}]
+        set box [list [expr {$xc - $m3_pad}] $y1 [expr {$xc + $m3_pad}] $y2]
         lappend shapes [list metal3 {*}$box]
         lappend labels [list $n metal3 {*}$box]
     }
 
-    # ---- Ring and its ties
-    set hole [wlk::ring_hole $ring $shapes $rw]
-    set rd   [wlk::ring_draw $ring $hole $rw $net $nwn]
+    # ---- Ring, tie strips on li, and the source buses onto the ring
+    set hole [wlk::ring_hole $ring $shapes $ring_iu]
+    set rd   [wlk::ring_draw $ring $hole $ring_iu $net $well]
     lappend shapes {*}[dict get $rd shapes]
     lappend labels {*}[dict get $rd labels]
     lassign $hole hx1 hy1 hx2 hy2
-    set lic [expr {($rw - [wlk::rule ct]) / 2 + [wlk::rule ct] / 2}]
-    lassign [lindex [dict get $rd m1] 1] m1hole m1w
-    set xring [expr {[lindex $m1hole 2] + $m1w / 2}]
+    set li_mid [expr {$ring_iu / 2}]
+    lassign [lindex [dict get $rd m1] 1] m1_hole m1_width
+    set x_ring [expr {[lindex $m1_hole 2] + $m1_width / 2}]
     foreach r $rows {
         set dy  [dict get $r dy]
         set row [dict get $r row]
-        set yc0 [expr {$dy + [lindex [dict get $row levels] 0]}]
-        set ytop [expr {$dy + $wi - [wlk::rule ct_diff_enc1] + [wlk::rule li_ct_enc1]}]
-        set ybot [expr {$yc0 - [wlk::rule ct] / 2}]
-        set cl [expr {[lindex [dict get $row strips] 0 2] - ([wlk::rule via1] - [wlk::rule ct]) / 2}]
-        set cr [expr {[lindex [dict get $row strips] end 1] + ([wlk::rule via1] - [wlk::rule ct]) / 2}]
-        lappend shapes [wlk::shape li [expr {$hx1 - $lic}] $ybot $cl $ytop]
-        lappend shapes [wlk::shape li $cr $ybot [expr {$hx2 + $lic}] $ytop]
+        lassign [dict get $row tie_span] ty1 ty2
+        set left  [lindex [dict get $row strips] 0 2]
+        set right [lindex [dict get $row strips] end 1]
+        lappend shapes [wlk::shape li [expr {$hx1 - $li_mid}] [expr {$dy + $ty1}] $left  [expr {$dy + $ty2}]]
+        lappend shapes [wlk::shape li $right [expr {$dy + $ty1}] [expr {$hx2 + $li_mid}] [expr {$dy + $ty2}]]
         if {$s_ring} {
-            set yc [expr {$dy + $bus0}]
-            set x0 [expr {[dict get $r xmin S] - $pad1}]
-            lappend shapes [wlk::shape metal2 $x0 [expr {$yc - $pad1}] [expr {$xring + $pad1}] [expr {$yc + $pad1}]]
-            lappend shapes {*}[wlk::via via1 $xring $yc]
+            set yc [expr {$dy + $bus_first}]
+            set x0 [expr {[dict get $r first S] - $via1_pad}]
+            lappend shapes [wlk::shape metal2 $x0 [expr {$yc - $via1_pad}] \
+                                              [expr {$x_ring + $via1_pad}] [expr {$yc + $via1_pad}]]
+            lappend shapes {*}[wlk::via via1 $x_ring $yc]
         }
     }
 
     set ports $pair_ports
-    foreach n [list $net $nwn] {
+    foreach n [list $net $well] {
         if {$n ne {} && $n ni $ports} { lappend ports $n }
     }
     return [dict create shapes $shapes labels $labels ports $ports rows $rows]
@@ -238,22 +242,22 @@ proc wlk::pair_draw {params} {
 
 # One instance per finger, dummies included with the nets they touch.
 proc wlk::pair_instances {params} {
+    variable pair_drains
+    variable pair_gates
     dict with params {}
     array set lay [wlk::mos_layers $type]
     set props [list L [wlk::um_text $l] W [wlk::um_text $w]]
-    set drains {A DA B DB}
-    set gnet   {A GA B GB}
-    set count  {A 0 B 0 D 0}
+    set count {A 0 B 0 D 0}
     set out {}
     foreach seq [wlk::pair_rows $pattern $nf] {
-        set nets [wlk::row_strip_nets $seq $drains S]
+        set nets [wlk::row_strip_nets $seq $pair_drains S]
         foreach dev $seq i [lsearch -all $seq *] {
             set a [lindex $nets $i]
             set b [lindex $nets [expr {$i + 1}]]
             set d [expr {$a eq "S" ? $b : $a}]
             dict incr count $dev
             lappend out [list X$dev[dict get $count $dev] \
-                              [list $d [dict get $gnet $dev] S $net] $lay(model) $props]
+                              [list $d [dict get $pair_gates $dev] S $net] $lay(model) $props]
         }
         foreach end [list [lindex $nets 0] [lindex $nets end]] {
             for {set k 0} {$k < $dummies} {incr k} {

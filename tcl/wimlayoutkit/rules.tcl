@@ -80,11 +80,20 @@ array set wlk::limit_um {
 
 # ---- Access ----------------------------------------------------------------
 
-# Rule value in Magic internal units (5 nm).
+# Length rule in Magic internal units (5 nm).
 proc wlk::rule {name} {
     variable rule_nm
-    if {![info exists rule_nm($name)]} {
-        error "wlk: no layout rule named '$name'"
+    if {[string match *_area $name] || ![info exists rule_nm($name)]} {
+        error "wlk: no length rule named '$name'"
     }
     return [expr {$rule_nm($name) / $rule_nm(grid)}]
+}
+
+# Area rule in square internal units.
+proc wlk::area_rule {name} {
+    variable rule_nm
+    if {![string match *_area $name] || ![info exists rule_nm($name)]} {
+        error "wlk: no area rule named '$name'"
+    }
+    return [expr {$rule_nm($name) / ($rule_nm(grid) * $rule_nm(grid))}]
 }

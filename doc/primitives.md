@@ -73,19 +73,19 @@ Contacts on each side of a loop stop short of the corners so that the cut arrays
 
 ## 4 Built cells
 
-The cells below are built by `make` from params/. Size is the LEF's, and the area figure is sign-off's CELL.area_um2, from the sign-off run of `bash .ci/run` on a clean clone (section 5).
+The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from the sign-off run of `bash .ci/run` on a clean clone (section 5).
 
-| Cell          | Device | W, L (um) | nf | Pattern   | Dummies | Ring, nets     | Size (um)      | Area (um2) |
-|---------------|--------|-----------|----|-----------|---------|----------------|----------------|------------|
-| pair_n_ptap_a | nfet   | 2, 1      | 2  | abba      | 1       | ptap, VSS      | 11.99 x 6.11   | 80.9       |
-| pair_n_ptap_b | nfet   | 4, 4      | 4  | abba_baab | 2       | ptap, VSS      | 38.55 x 14.55  | 582.8      |
-| pair_p_ntap_a | pfet   | 2, 1      | 2  | abba      | 1       | ntap, VDDA     | 12.65 x 6.77   | 85.6       |
-| pair_p_ntap_b | pfet   | 5, 2      | 4  | abba_baab | 1       | ntap, VDDA     | 18.65 x 17.21  | 321.0      |
-| pair_n_dnw_a  | nfet   | 2, 1      | 2  | abba      | 1       | dnw, S and S   | 15.11 x 9.23   | 139.5      |
-| pair_n_dnw_b  | nfet   | 4, 4      | 2  | abba_baab | 1       | dnw, S and S   | 24.55 x 17.67  | 433.8      |
-| ring_ptap     | none   |           |    |           |         | ptap, VSS      | 6.82 x 4.82    | not listed |
-| ring_ntap     | none   |           |    |           |         | ntap, VDDA     | 7.48 x 5.48    | not listed |
-| ring_dnw      | none   |           |    |           |         | dnw, PW and DNW | 9.94 x 7.94   | not listed |
+| Cell          | Device | W, L (um) | nf | Pattern   | Dummies | Ring, nets      | Size (um)     | Area (um2) | Wiring (fF) |
+|---------------|--------|-----------|----|-----------|---------|-----------------|---------------|------------|-------------|
+| pair_n_ptap_a | nfet   | 2, 1      | 2  | abba      | 1       | ptap, VSS       | 11.99 x 6.04  | 80.0       | 8.2         |
+| pair_n_ptap_b | nfet   | 4, 4      | 4  | abba_baab | 2       | ptap, VSS       | 38.55 x 14.55 | 582.8      | 46.5        |
+| pair_p_ntap_a | pfet   | 2, 1      | 2  | abba      | 1       | ntap, VDDA      | 12.65 x 6.70  | 84.8       | 20.3        |
+| pair_p_ntap_b | pfet   | 5, 2      | 4  | abba_baab | 1       | ntap, VDDA      | 18.65 x 17.21 | 321.0      | 73.8        |
+| pair_n_dnw_a  | nfet   | 2, 1      | 2  | abba      | 1       | dnw, S and S    | 15.11 x 9.16  | 138.4      | 26.4        |
+| pair_n_dnw_b  | nfet   | 4, 4      | 2  | abba_baab | 1       | dnw, S and S    | 24.55 x 17.67 | 433.8      | 77.6        |
+| ring_ptap     | none   |           |    |           |         | ptap, VSS       | 6.82 x 4.82   | not listed | not listed  |
+| ring_ntap     | none   |           |    |           |         | ntap, VDDA      | 7.48 x 5.48   | not listed | not listed  |
+| ring_dnw      | none   |           |    |           |         | dnw, PW and DNW | 9.94 x 7.94   | not listed | not listed  |
 
 ## 5 Verification
 
