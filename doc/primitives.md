@@ -89,10 +89,10 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 
 ## 5 Verification
 
-Every listed pair cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, written files and the SPICE view. The times below were measured in `bash .ci/run` on a clean clone.
+Every listed pair cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, written files and the SPICE view. The times below are the whole seconds that `bash .ci/run` printed for each step on a clean clone, once confined to two cores with `taskset -c 0,1` and once on all eight cores of this machine.
 
-| Step                          | Time   |
-|-------------------------------|--------|
-| Tests (`make test`)           | see section 5 note |
-| Build of nine cells           | see section 5 note |
-| Sign-off run                  | see section 5 note |
+| Step                                             | 2 cores | 8 cores |
+|--------------------------------------------------|---------|---------|
+| Build of nine cells (`make cells`)               | 0 s     | 0 s     |
+| Sign-off run (drc, lvs, pex, lef, lock, rebuilt) | 6 s     | 4 s     |
+| Whole CI job, tests (56 cases) included          | 7 s     | 4 s     |
