@@ -14,19 +14,19 @@ namespace eval wlk {
 # ---- Parameters ----------------------------------------------------------------
 
 proc wlk::pair_spec {params} {
-    set spec {
-        {cell       cell}
-        {kit        kit}
-        {type       enum   {nfet pfet}}
-        {w          length {0.42 100}}
-        {l          length {0.5 20}}
-        {nf         count  {2 64}}
-        {pattern    enum   {abba abba_baab}}
-        {dummies    count  {1 4}}
-        {ring       enum   {ptap ntap dnw}}
-        {ring_width length {0.41 2}}
-        {net        net}
-    }
+    variable limit_um
+    set spec [list \
+        {cell       cell} \
+        {kit        kit} \
+        {type       enum   {nfet pfet}} \
+        [list w     length [list $limit_um(w_min) $limit_um(w_max)]] \
+        [list l     length [list $limit_um(l_min) $limit_um(l_max)]] \
+        {nf         count  {2 64}} \
+        {pattern    enum   {abba abba_baab}} \
+        {dummies    count  {1 4}} \
+        {ring       enum   {ptap ntap dnw}} \
+        {ring_width length {0.41 2}} \
+        {net        net}]
     if {[catch {dict get $params ring} ring] == 0 && $ring eq "dnw"} {
         lappend spec {nwell_net net}
     }
