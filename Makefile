@@ -9,14 +9,23 @@ PDK         ?= sky130A
 MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG      := signoff/gmc_lpf4.toml
+PYTHON      := $(or $(PYTHON_EXE),python3)
+
+# pytest for the layout checks' tests, kept under build
+PYLIB       := build/pylib
+PYTEST      := pytest==9.2.0
+
+# every cell of params/, or the cells named by CHECK_CELLS
+CHECK_CELLS ?= $(basename $(notdir $(wildcard params/*.dict)))
+CHECK_DIR   := build/check
 
 SOURCES     := $(wildcard tcl/wimlayoutkit/*.tcl) scripts/build.tcl
 PARAMS      := $(wildcard params/*.dict)
 
 # Magic's start-up and LEF chatter, dropped from the logs on screen
-CHATTER     := ^(Diagnostic|Generating LEF|Using |Processing|Switching|Sourcing|2 Magic|Input style|The following|    ubm|Scaled tech|Loading|Magic [0-9]|Starting magic|WARNING: RLIMIT)
+CHATTER     := ^(Warning: Calma|Library |Reading "|Extracting |   Generating output|export |Diagnostic|Generating LEF|Using |Processing|Switching|Sourcing|2 Magic|Input style|The following|    ubm|Scaled tech|Loading|Magic [0-9]|Starting magic|WARNING: RLIMIT)
 
-.PHONY: all cells signoff test views plots clean
+.PHONY: all cells signoff checks cases test views plots clean
 
 # ---- Main job -----------------------------------------------------------------
 
@@ -37,11 +46,37 @@ views: cells
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
 
+# ---- Layout checks --------------------------------------------------------------
+
+# GDS and extraction of the built cells, then the checks, one line each
+checks: cells
+	WLK_EXPORT_FROM=build/mag WLK_EXPORT_TO=$(CHECK_DIR) WLK_CELLS="$(CHECK_CELLS)" \
+	    $(MAGIC) scripts/export.tcl 2>&1 | grep -Ev '$(CHATTER)'
+	$(PYTHON) -m checks.run $(CHECK_DIR) params $(CHECK_CELLS) $(if $(CHECK_COUNT),--count $(CHECK_COUNT))
+
+# the drawn test cases of the checks, exported the same way
+cases:
+	$(MAGIC) tests/cases/cases.tcl 2>&1 | grep -Ev '$(CHATTER)|^Moving label'
+	WLK_EXPORT_FROM=build/cases/mag WLK_EXPORT_TO=build/cases/check \
+	    $(MAGIC) scripts/export.tcl 2>&1 | grep -Ev '$(CHATTER)'
+
 # ---- Tests --------------------------------------------------------------------
 
-test:
-	mkdir -p build
-	$(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)'
+$(PYLIB)/.installed:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check \
+	    --target $(PYLIB) $(PYTEST)
+	touch $@
+
+# Each part writes its counts under build/test; the summary fails a part
+# that wrote none, so a crash never reads as a pass.
+test: cells $(PYLIB)/.installed
+	rm -rf build/test && mkdir -p build/test
+	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
+	$(MAKE) --no-print-directory cases || true
+	PYTHONPATH=$(PYLIB):. WLK_COUNT=build/test/pytest.count \
+	    $(PYTHON) -m pytest -q -p no:cacheprovider tests/checks || true
+	$(MAKE) --no-print-directory checks CHECK_COUNT=build/test/checks.count || true
+	$(PYTHON) tests/summary.py build/test tcl pytest checks
 
 clean:
 	rm -rf build

@@ -66,4 +66,9 @@ foreach file $files {
 }
 if {$missed} { puts "$missed known misses" }
 puts "$passed passed, $failed failed"
+if {[info exists env(WLK_COUNT)]} {
+    set fh [open $env(WLK_COUNT) w]
+    puts $fh "$passed $failed $missed"
+    close $fh
+}
 exit [expr {$failed ? 1 : 0}]

@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------
+# centroid.py  Finger centroids of common-centroid devices
+# ----------------------------------------------------------------------
+
+import math
+
+from .layout import GRID_NM, CheckError, Result
+
+NAME = "centroid"
+
+
+# ---- Offsets ----------------------------------------------------------------
+
+def offsets(fingers):
+    """Common point and each device's centroid offset from it (nm).
+
+    fingers is a list of (device, x_nm, y_nm). The common point is the
+    centroid of every finger, so a device of more fingers weighs more.
+    """
+    if not fingers:
+        raise CheckError("no active fingers")
+    groups = {}
+    for device, x, y in fingers:
+        groups.setdefault(device, []).append((x, y))
+    if len(groups) < 2:
+        raise CheckError(f"{len(groups)} device; a common centroid needs two or more")
+    cx = sum(x for _, x, _ in fingers) / len(fingers)
+    cy = sum(y for _, _, y in fingers) / len(fingers)
+    out = {}
+    for device, points in groups.items():
+        dx = sum(x for x, _ in points) / len(points) - cx
+        dy = sum(y for _, y in points) / len(points) - cy
+        out[device] = math.hypot(dx, dy)
+    return (cx, cy), out
+
+
+def worst(found):
+    """Device of the largest offset; ties go to the first name in order."""
+    return max(sorted(found), key=lambda device: found[device])
+
+
+# ---- Check ------------------------------------------------------------------
+
+def check(view):
+    """Every active device's centroid lies less than one grid step from
+    the common point. An offset of a whole step is a drawing error on
+    the 5 nm grid, so it fails."""
+    fingers = [(f.device.label, f.x_nm, f.y_nm) for f in view.fingers if not f.device.dummy]
+    try:
+        (cx, cy), found = offsets(fingers)
+    except CheckError as err:
+        return Result(NAME, view.cell, "FAIL", f"cannot run: {err}")
+    name = worst(found)
+    value = found[name]
+    status = "pass" if value < GRID_NM else "FAIL"
+    text = (f"worst offset {value:.2f} nm ({name}) of {len(found)} devices, "
+            f"limit below {GRID_NM:g} nm; common point ({cx:.1f}, {cy:.1f}) nm")
+    return Result(NAME, view.cell, status, text, value)

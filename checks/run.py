@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------
+# run.py  Runs the layout checks on exported cells, one line each
+# ----------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+from . import centroid, dummies, rings
+from .layout import CellView, CheckError, Result
+
+CHECKS = [centroid, dummies, rings]
+
+# Checks that apply to each primitive; the others print as n/a.
+APPLY = {
+    "pair":      {"centroid", "dummies", "rings"},
+    "guardring": {"rings"},
+}
+
+
+# ---- One cell ---------------------------------------------------------------
+
+def run_cell(cell, folder, params_path, only=None):
+    """Results of every check on one cell; an unreadable input fails
+    each check that applies, or all of them when the primitive is unknown."""
+    names = [c.NAME for c in CHECKS if only is None or c.NAME in only]
+    try:
+        view = CellView(cell, folder, params_path)
+    except CheckError as err:
+        return [Result(n, cell, "FAIL", f"cannot run: {err}") for n in names]
+    primitive = view.params["primitive"]
+    if primitive not in APPLY:
+        return [Result(n, cell, "FAIL", f"cannot run: no checks for primitive '{primitive}'")
+                for n in names]
+    out = []
+    for check in CHECKS:
+        if check.NAME not in names:
+            continue
+        if check.NAME not in APPLY[primitive]:
+            out.append(Result(check.NAME, cell, "n/a", f"not a check of a {primitive}"))
+            continue
+        try:
+            out.append(check.check(view))
+        except CheckError as err:
+            out.append(Result(check.NAME, cell, "FAIL", f"cannot run: {err}"))
+    return out
+
+
+# ---- Command line -------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m checks.run")
+    parser.add_argument("folder", help="folder of CELL.gds and CELL.ext")
+    parser.add_argument("params", help="folder of CELL.dict")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--only", help="comma-separated checks")
+    parser.add_argument("--count", help="file that takes 'passed failed'")
+    args = parser.parse_args(argv)
+    only = set(args.only.split(",")) if args.only else None
+    if only and only - {c.NAME for c in CHECKS}:
+        parser.error(f"unknown checks {sorted(only - {c.NAME for c in CHECKS})}")
+
+    passed = failed = 0
+    for cell in args.cells:
+        for result in run_cell(cell, args.folder, os.path.join(args.params, cell + ".dict"), only):
+            print(result.line())
+            if result.status == "FAIL":
+                failed += 1
+            elif result.status == "pass":
+                passed += 1
+    print(f"checks: {passed} passed, {failed} failed")
+    if args.count:
+        with open(args.count, "w") as fh:
+            fh.write(f"{passed} {failed}\n")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,215 @@
+# ----------------------------------------------------------------------
+# cases.tcl  Draws the layout-check test cases into build/cases
+# ----------------------------------------------------------------------
+# Run by Magic from the project root. Each case is a .mag cell drawn
+# from the library's own drawing code with one change, and a parameter
+# file that tells the checks what was intended.
+
+set root [file normalize [pwd]]
+lappend auto_path [file join $root tcl]
+package require wimlayoutkit
+
+set out [file join $root build cases]
+file delete -force $out
+file mkdir [file join $out mag] [file join $out params]
+
+# ---- Writing -------------------------------------------------------------------------
+
+# Paints shapes and plain labels {net layer x y}; no ports, no LEF.
+proc write_case {name shapes labels params} {
+    set dir [file join $::out mag]
+    wlk::mg cellname create $name
+    wlk::mg load $name -silent
+    wlk::mg units internal
+    wlk::mg snap internal
+    wlk::paint_shapes $shapes
+    foreach lab $labels {
+        lassign $lab net layer x y
+        wlk::mg box values $x $y $x $y
+        wlk::mg label $net c $layer
+    }
+    set here [pwd]
+    cd $dir
+    wlk::mg save $name
+    cd $here
+
+    set fh [open [file join $::out params $name.dict] w]
+    puts $fh "primitive [dict get $params primitive]"
+    puts $fh "cell      $name"
+    foreach key {ring net nwell_net} {
+        if {[dict exists $params $key]} { puts $fh "$key [dict get $params $key]" }
+    }
+    close $fh
+    puts "case   $name"
+}
+
+# Label boxes of the library become point labels at their centres.
+proc point_labels {labels} {
+    lmap lab $labels {
+        lassign $lab net layer x1 y1 x2 y2
+        list $net $layer [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+    }
+}
+
+# ---- Changes to a drawing --------------------------------------------------------------
+
+# Moves the k-th gate (from 0, left to right) of a row by dx.
+proc shift_gate {shapes gate_layer k dx} {
+    set gates [lsort -integer -index 1 [lsearch -all -inline -index 0 $shapes $gate_layer]]
+    set old [lindex $gates $k]
+    set i [lsearch -exact $shapes $old]
+    lassign $old layer x1 y1 x2 y2
+    return [lreplace $shapes $i $i [list $layer [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]]
+}
+
+# Cuts a slit one grid step wide at x through every shape of the layers
+# that lies wholly below y, so that a loop's bottom side opens.
+proc slit {shapes layers x y} {
+    set cut {}
+    foreach s $shapes {
+        lassign $s layer x1 y1 x2 y2
+        if {$layer in $layers && $y2 <= $y && $x1 < $x && $x + 1 < $x2} {
+            lappend cut [list $layer $x1 $y1 $x $y2] [list $layer [expr {$x + 1}] $y1 $x2 $y2]
+        } else {
+            lappend cut $s
+        }
+    }
+    return $cut
+}
+
+# ---- Pair cases ----------------------------------------------------------------------
+
+set pair {
+    cell pair_case kit sky130A type nfet w 2 l 1 nf 2 pattern abba dummies 1
+    ring ptap ring_width 0.41 net VSS
+}
+set pair_params {primitive pair ring ptap net VSS}
+
+proc pair_case {name {finger -1} {dx 0}} {
+    set draw   [wlk::pair_draw $::pair]
+    set shapes [dict get $draw shapes]
+    if {$finger >= 0} { set shapes [shift_gate $shapes mvnmos $finger $dx] }
+    write_case $name $shapes [point_labels [dict get $draw labels]] $::pair_params
+}
+
+# Gates from the left: dummy, A, B, B, A, dummy. Moving one A finger by
+# dx moves A's centroid by dx/2 and the common point by dx/4, so each
+# device lies dx/4 from the common point.
+pair_case centroid_pass
+pair_case centroid_a_10nm   1 2
+pair_case centroid_a_20nm   1 4
+
+# ---- Labelled rows ---------------------------------------------------------------------
+
+# A row of nfet fingers inside a p-tap ring on VSS, with a label on every
+# gate pad (the device's gate net) and on every strip. Fingers of one
+# device are joined by name only, which the checks read as one device.
+proc row_draw {fingers {untie 0}} {
+    set w  [wlk::to_iu 2]
+    set l  [wlk::to_iu 1]
+    set drains {}
+    set level  {}
+    foreach dev [lsort -unique $fingers] {
+        dict set drains $dev D$dev
+        dict set level  $dev 0
+    }
+    set row [wlk::mosrow nfet $w $l $fingers $drains S VSS 1 $level]
+    set shapes [dict get $row shapes]
+    # the row's last shape is the right dummy's tie to its outer strip
+    if {$untie} { set shapes [lrange $shapes 0 end-1] }
+    set labels {}
+    set yc [lindex [dict get $row levels] 0]
+    foreach g [dict get $row gates] {
+        lassign $g dev gx1 gx2
+        set net [expr {$dev eq {} ? "VSS" : "G$dev"}]
+        lappend labels [list $net li [expr {($gx1 + $gx2) / 2}] $yc]
+    }
+    foreach s [dict get $row strips] {
+        lassign $s net cx1 cx2 role
+        set layer [expr {$role eq "tie" ? "li" : "metal1"}]
+        lappend labels [list $net $layer [expr {($cx1 + $cx2) / 2}] [expr {$w / 2}]]
+    }
+    set width [wlk::to_iu 0.41]
+    set hole  [wlk::ring_hole ptap $shapes $width]
+    set rd    [wlk::ring_draw ptap $hole $width VSS]
+    lappend shapes {*}[dict get $rd shapes]
+    lappend labels {*}[point_labels [dict get $rd labels]]
+    return [dict create shapes $shapes labels $labels gates [dict get $row gates] yc $yc]
+}
+
+# Gates from the left: dummy, A, B, B, C, C, C, C, B, B, A, dummy, so
+# A has 2 fingers, B and C 4 each, all centred. Moving one finger of B
+# (or C) by dx moves that device dx/4 and the common point dx/10, so it
+# lies 3 dx/20 from the common point and the other two dx/10.
+set three {A B B C C C C B B A}
+foreach {name k} {centroid_b_worst 2 centroid_c_worst 4} {
+    set row [row_draw $three]
+    write_case $name [shift_gate [dict get $row shapes] mvnmos $k 4] \
+        [dict get $row labels] $pair_params
+}
+set row [row_draw $three]
+write_case centroid_three_pass [dict get $row shapes] [dict get $row labels] $pair_params
+
+# The right dummy loses its tie to the outer strip; its gate pad is then
+# labelled GA (an active end finger) or left floating.
+proc untied_end {gate_net} {
+    set row    [row_draw {A B B A} 1]
+    set shapes [dict get $row shapes]
+    set labels [dict get $row labels]
+    set last   [lindex [dict get $row gates] end]
+    set x      [expr {([lindex $last 1] + [lindex $last 2]) / 2}]
+    set i      [lsearch -exact $labels [list VSS li $x [dict get $row yc]]]
+    set labels [lreplace $labels $i $i]
+    if {$gate_net ne {}} { lappend labels [list $gate_net li $x [dict get $row yc]] }
+    return [list $shapes $labels]
+}
+set row [row_draw {A B B A}]
+write_case dummies_pass [dict get $row shapes] [dict get $row labels] $pair_params
+lassign [untied_end GA] shapes labels
+write_case dummies_active_end $shapes $labels $pair_params
+lassign [untied_end {}] shapes labels
+write_case dummies_floating_end $shapes $labels $pair_params
+
+# ---- Ring cases ----------------------------------------------------------------------------
+
+set hole [list 0 0 [wlk::to_iu 4] [wlk::to_iu 3]]
+set rw   [wlk::to_iu 0.41]
+
+proc ring_case {name type net nwell params {change {}}} {
+    set rd [wlk::ring_draw $type $::hole $::rw $net $nwell]
+    set shapes [dict get $rd shapes]
+    set labels [point_labels [dict get $rd labels]]
+    if {$change ne {}} { lassign [{*}$change $shapes $labels] shapes labels }
+    write_case $name $shapes $labels [dict merge {primitive guardring} $params]
+}
+
+# the slit lies mid-way along the bottom side, through tap and contacts
+proc open_bottom {shapes labels} {
+    set x [expr {[lindex $::hole 2] / 2}]
+    list [slit $shapes {mvpsd mvpsc} $x [lindex $::hole 1]] $labels
+}
+
+proc relabel {from to shapes labels} {
+    list $shapes [lmap lab $labels { lreplace $lab 0 0 [string map [list $from $to] [lindex $lab 0]] }]
+}
+
+proc no_left_contacts {shapes labels} {
+    set x1 [lindex $::hole 0]
+    set kept [lmap s $shapes {
+        if {[lindex $s 0] eq "mvpsc" && [lindex $s 3] <= $x1} { continue }
+        set s
+    }]
+    list $kept $labels
+}
+
+ring_case rings_ptap_pass   ptap VSS {}  {ring ptap net VSS}
+ring_case rings_ptap_gap    ptap VSS {}  {ring ptap net VSS} open_bottom
+ring_case rings_wrong_net   ptap VSS {}  {ring ptap net VSS} {relabel VSS VDDA}
+ring_case rings_left_open   ptap VSS {}  {ring ptap net VSS} no_left_contacts
+ring_case rings_ntap_pass   ntap VDDA {} {ring ntap net VDDA}
+ring_case rings_dnw_pass    dnw  S S     {ring dnw net S nwell_net S}
+ring_case rings_dnw_rail    dnw  S VDDA  {ring dnw net S nwell_net VDDA}
+ring_case rings_dnw_on_x    dnw  S X     {ring dnw net S nwell_net X}
+
+puts "cases written"
+quit -noprompt

@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------
+# conftest.py  Case folders, known misses and counts of the check tests
+# ----------------------------------------------------------------------
+
+import os
+import shutil
+
+import pytest
+
+ROOT  = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+CASES = os.path.join(ROOT, "build", "cases")
+
+
+# ---- Known misses ------------------------------------------------------------
+
+def listed_misses():
+    path = os.path.join(ROOT, "tests", "misses")
+    names = set()
+    with open(path) as fh:
+        for line in fh:
+            text = line.strip()
+            if text and not text.startswith("#"):
+                names.add(text.split()[0])
+    return names
+
+
+def pytest_collection_modifyitems(config, items):
+    misses = listed_misses()
+    for item in items:
+        if item.name in misses:
+            item.add_marker(pytest.mark.xfail(strict=True, reason="listed in tests/misses"))
+
+
+# ---- Counts for the summary of make test ---------------------------------------
+
+def pytest_sessionfinish(session, exitstatus):
+    path = os.environ.get("WLK_COUNT")
+    if not path:
+        return
+    stats = session.config.pluginmanager.get_plugin("terminalreporter").stats
+    passed = len(stats.get("passed", []))
+    failed = len(stats.get("failed", [])) + len(stats.get("error", []))
+    missed = len(stats.get("xfailed", []))
+    if exitstatus not in (0, 1) and failed == 0:
+        failed = 1
+    with open(path, "w") as fh:
+        fh.write(f"{passed} {failed} {missed}\n")
+
+
+# ---- Fixtures ----------------------------------------------------------------
+
+@pytest.fixture
+def case():
+    """Results of every check on one exported case, by check name."""
+    from checks.run import run_cell
+
+    def run(name):
+        results = run_cell(name, os.path.join(CASES, "check"),
+                           os.path.join(CASES, "params", name + ".dict"))
+        return {r.check: r for r in results}
+    return run
+
+
+@pytest.fixture
+def copy_case(tmp_path):
+    """A private copy of one case's GDS, extraction and parameters."""
+    def copy(name):
+        for ext in ("gds", "ext"):
+            shutil.copy(os.path.join(CASES, "check", f"{name}.{ext}"), tmp_path)
+        shutil.copy(os.path.join(CASES, "params", f"{name}.dict"), tmp_path)
+        return tmp_path
+    return copy

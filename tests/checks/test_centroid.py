@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------
+# test_centroid.py  Centroid check on drawn cases and known offsets
+# ----------------------------------------------------------------------
+
+import pytest
+
+from checks import centroid
+
+
+# ---- Drawn cases ---------------------------------------------------------------
+
+def test_centroid_pass(case):
+    result = case("centroid_pass")["centroid"]
+    assert (result.status, result.figure) == ("pass", 0.0)
+
+
+# One A finger of dummy, A, B, B, A, dummy moved by dx: A's centroid moves
+# dx/2 and the common point dx/4, so each device lies dx/4 away.
+def test_centroid_known_offset(case):
+    result = case("centroid_a_10nm")["centroid"]
+    assert result.status == "pass"
+    assert result.figure == pytest.approx(10 / 4, abs=0.01)
+
+
+def test_centroid_one_grid_step_fails(case):
+    result = case("centroid_a_20nm")["centroid"]
+    assert result.status == "FAIL"
+    assert result.figure == pytest.approx(20 / 4, abs=0.01)
+
+
+def test_centroid_three_devices_pass(case):
+    result = case("centroid_three_pass")["centroid"]
+    assert (result.status, result.figure) == ("pass", 0.0)
+
+
+# B and C have 4 fingers of 10: one moved by dx puts its device 3 dx/20
+# from the common point and the other two dx/10.
+@pytest.mark.parametrize("name, device", [("centroid_b_worst", "GB:DB/S"),
+                                          ("centroid_c_worst", "GC:DC/S")])
+def test_centroid_worst_device(case, name, device):
+    result = case(name)["centroid"]
+    assert result.status == "pass"
+    assert result.figure == pytest.approx(3 * 20 / 20, abs=0.01)
+    assert f"({device})" in result.text
+
+
+# ---- Offsets and the worst -----------------------------------------------------
+
+@pytest.mark.parametrize("moved, other", [("A", "B"), ("B", "A")])
+def test_offsets_unequal_both_orders(moved, other):
+    fingers = [("A", 0, 0), ("A", 30, 0), ("B", 10, 0), ("B", 20, 0),
+               ("C", 5, 0), ("C", 25, 0)]
+    fingers = [(d, x + (6 if d == moved and x in (0, 10) else 0), y) for d, x, y in fingers]
+    _, found = centroid.offsets(fingers)
+    assert centroid.worst(found) == moved
+    assert found[moved] == pytest.approx(2.0)
+    assert found[other] == pytest.approx(1.0)
+
+
+def test_offsets_need_two_devices():
+    with pytest.raises(centroid.CheckError):
+        centroid.offsets([("A", 0, 0), ("A", 10, 0)])
