@@ -13,6 +13,10 @@ NAME = "rings"
 TOP_RAIL = "VDDA"
 
 
+class RingFault(Exception):
+    """A ring that is drawn but wrong."""
+
+
 # ---- Ring specifications ----------------------------------------------------
 
 def specs(params):
@@ -59,10 +63,6 @@ def sides(polygon):
         "left":   db.Box(outer.left, inner.bottom, inner.left, inner.top),
         "right":  db.Box(inner.right, inner.bottom, outer.right, inner.top),
     }
-
-
-class RingFault(Exception):
-    """A ring that is drawn but wrong."""
 
 
 # ---- One tap loop -----------------------------------------------------------

@@ -24,7 +24,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - A bare guard-ring cell holds only taps, so sign-off's lvs sees a schematic without devices and fails.
      - blocks sign-off
      - No cell without devices is listed in signoff/gmc_lpf4.toml. Rings are signed off inside the pairs (and later the mirrors and stages). The bare cells ring_ptap, ring_ntap and ring_dnw are built by ``make cells`` for the ring check only.
-     - The sign-off run of ``bash .ci/run``: drc, lvs, pex and lef pass on pair_n_ptap_a/b (p-tap ring), pair_p_ntap_a/b (n-tap ring) and pair_n_dnw_a/b (deep n-well ring). The ring check on the bare cells is built by the issue "Layout checks for centroid, dummies and rings" (unbuilt:check:rings).
+     - The sign-off run of ``bash .ci/run``: drc, lvs, pex and lef pass on pair_n_ptap_a/b (p-tap ring), pair_p_ntap_a/b (n-tap ring) and pair_n_dnw_a/b (deep n-well ring). The ring check of ``make test`` (``make checks``) passes on the bare cells ring_ptap, ring_ntap and ring_dnw as well as on the six pairs, and the drawn ring cases of tests/checks/test_rings.py exercise it on bare rings.
    * - L2
      - Mirror units of 4 um by 4 um give 4.2 % (NMOS) and 6.8 % (PMOS) current sigma at 3.4 nA, so sigma of f-3dB is near 5 % and the 40-sample row fails in most draws.
      - blocks mc_f3db
@@ -39,7 +39,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - A deep n-well tied to X forward-biases the p-well junction in a fall stage, where X lies 0.73 V to 0.96 V below S.
      - blocks the specification in silicon
      - The deep n-well ring takes the isolated p-well's net and the deep n-well's net as two parameters, which may be one net. The pair_n_dnw cells put both on S, and sign-off's lvs extracts the NMOS bulk on S.
-     - The sign-off run of ``bash .ci/run`` on pair_n_dnw_a and pair_n_dnw_b (lvs matches with bulk on S), and the test spice-dnw-ports. The ring check that confirms the net is built by the issue "Layout checks for centroid, dummies and rings". The stage bench with the junction diode comes with the stage (unbuilt:cell:stage).
+     - The sign-off run of ``bash .ci/run`` on pair_n_dnw_a and pair_n_dnw_b (lvs matches with bulk on S), and the test spice-dnw-ports. The ring check of ``make test`` requires a dnw ring's deep n-well to be on its p-well's net or on VDDA, and passes on pair_n_dnw_a, pair_n_dnw_b (both on S) and ring_dnw (PW and VDDA). The pytest cases rings_dnw_pass and rings_dnw_rail pass and rings_dnw_on_x (deep n-well on X, p-well on S) fails, as it must. The stage bench with the junction diode comes with the stage (unbuilt:cell:stage).
    * - L5
      - A cascode bias fed through the other mirror sits at zero at power-up, and only leakage starts it.
      - margin, start-up unverified
@@ -84,7 +84,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - Seven fault entries at full rebuilds take about 30 minutes, which leaves no margin in the 60-minute CI limit.
      - margin
      - Each fault's build remakes only the cells its patch touches, and each entry names the narrowest failing item.
-     - The build can remake named cells alone (``WLK_CELLS``), so that a fault's build touches only its own cells. The fault entries come with the issue "Layout checks for centroid, dummies and rings" (unbuilt:fault:ring_spacing, unbuilt:fault:ring_open). The sign-off run of ``bash .ci/run`` is timed, with its core count, in the datasheet of the primitives (section 5).
+     - The faults ring_spacing (must fail drc:pair_n_ptap_a) and ring_open (must fail the ring check on pair_n_ptap_a) each build with ``make cells WLK_CELLS=pair_n_ptap_a``, which remakes that one cell. Both were caught in the sign-off run of ``bash .ci/run`` on a clean clone, which took 17 s in all on two cores (``taskset -c 0,1``), the faults 10 s of it, and 12 s on eight cores. The times are in the datasheet of the primitives (section 5). The whole-filter fault entries and their budget come with the filter.
 
 2 Cases from a second review
 ============================

@@ -44,13 +44,13 @@ foreach cell $cells {
         extract no all
         extract do local
         extract all
-        cd $here
     } msg]} {
         puts "FAILED export $cell: $msg"
         incr failed
     } else {
         puts "export $cell"
     }
+    cd $here
 }
 puts "[llength $cells] cells exported, $failed failed"
-quit -noprompt
+exit [expr {$failed ? 1 : 0}]

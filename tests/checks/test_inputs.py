@@ -13,38 +13,42 @@ ROOT  = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 BASE  = "centroid_pass"
 
 
+SUFFIX  = {"gds": ".gds", "ext": ".ext", "params": ".dict"}
+FIXTURE = os.path.join(ROOT, "tests", "cases")
+
+
+def append(path, text):
+    with open(path, "a") as fh:
+        fh.write(text)
+
+
+def drop_devices(path):
+    with open(path) as fh:
+        lines = [line for line in fh if not line.startswith("device")]
+    with open(path, "w") as fh:
+        fh.writelines(lines)
+
+
+# Each spoiling is INPUT_HOW: the input, then what is done to it.
+SPOIL = {
+    "missing":      os.remove,
+    "empty":        lambda path: open(path, "w").close(),
+    "garbled":      None,
+    "unknown_line": lambda path: append(path, "frobnicate 1 2 3\n"),
+    "no_device":    drop_devices,
+}
+GARBLE = {
+    "gds":    lambda path: shutil.copy(os.path.join(FIXTURE, "garbled_gds.txt"), path),
+    "ext":    lambda path: shutil.copy(os.path.join(FIXTURE, "garbled_ext.txt"), path),
+    "params": lambda path: append(path, "net {VSS\n"),
+}
+
+
 def spoil(folder, kind):
-    gds = os.path.join(folder, BASE + ".gds")
-    ext = os.path.join(folder, BASE + ".ext")
-    params = os.path.join(folder, BASE + ".dict")
-    fixture = os.path.join(ROOT, "tests", "cases")
-    if kind == "gds_missing":
-        os.remove(gds)
-    elif kind == "gds_empty":
-        open(gds, "w").close()
-    elif kind == "gds_garbled":
-        shutil.copy(os.path.join(fixture, "garbled_gds.txt"), gds)
-    elif kind == "ext_missing":
-        os.remove(ext)
-    elif kind == "ext_empty":
-        open(ext, "w").close()
-    elif kind == "ext_garbled":
-        shutil.copy(os.path.join(fixture, "garbled_ext.txt"), ext)
-    elif kind == "ext_unknown_line":
-        with open(ext, "a") as fh:
-            fh.write("frobnicate 1 2 3\n")
-    elif kind == "ext_no_device":
-        with open(ext) as fh:
-            lines = [l for l in fh if not l.startswith("device")]
-        with open(ext, "w") as fh:
-            fh.writelines(lines)
-    elif kind == "params_missing":
-        os.remove(params)
-    elif kind == "params_empty":
-        open(params, "w").close()
-    elif kind == "params_garbled":
-        with open(params, "a") as fh:
-            fh.write("net {VSS\n")
+    what, how = kind.split("_", 1)
+    path = os.path.join(folder, BASE + SUFFIX[what])
+    action = GARBLE[what] if how == "garbled" else SPOIL[how]
+    action(path)
 
 
 @pytest.mark.parametrize("kind", ["gds_missing", "gds_empty", "gds_garbled",

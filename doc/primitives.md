@@ -85,14 +85,18 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 | pair_n_dnw_b  | nfet   | 4, 4      | 2  | abba_baab | 1       | dnw, S and S    | 24.55 x 17.67 | 433.8      | 77.6        |
 | ring_ptap     | none   |           |    |           |         | ptap, VSS       | 6.82 x 4.82   | not listed | not listed  |
 | ring_ntap     | none   |           |    |           |         | ntap, VDDA      | 7.48 x 5.48   | not listed | not listed  |
-| ring_dnw      | none   |           |    |           |         | dnw, PW and DNW | 9.94 x 7.94   | not listed | not listed  |
+| ring_dnw      | none   |           |    |           |         | dnw, PW and VDDA | 9.94 x 7.94  | not listed | not listed  |
 
 ## 5 Verification
 
-Every listed pair cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, written files and the SPICE view. The times below are the whole seconds that `bash .ci/run` printed for each step on a clean clone, once confined to two cores with `taskset -c 0,1` and once on all eight cores of this machine.
+Every listed pair cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies and rings, described in "wimlayoutkit layout checks") run on every built cell, and sign-off's faults check plants the two ring faults of that document. `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, written files and the SPICE view, then the pytest cases of the layout checks, then the checks on the built cells.
 
-| Step                                             | 2 cores | 8 cores |
-|--------------------------------------------------|---------|---------|
-| Build of nine cells (`make cells`)               | 0 s     | 0 s     |
-| Sign-off run (drc, lvs, pex, lef, lock, rebuilt) | 6 s     | 4 s     |
-| Whole CI job, tests (56 cases) included          | 7 s     | 4 s     |
+The times below are the whole seconds that `bash .ci/run` printed for each step on a clean clone of this commit, once confined to two cores with `taskset -c 0,1` and once on all eight cores of this machine.
+
+| Step                                                       | 2 cores | 8 cores |
+|------------------------------------------------------------|---------|---------|
+| Build of nine cells (`make cells`)                         | 1 s     | 0 s     |
+| Tests (`make test`: 56 Tcl, 39 pytest, 21 check lines)     | 6 s     | 6 s     |
+| Sign-off run (drc, lvs, pex, lef, lock, rebuilt, faults)   | 17 s    | 12 s    |
+| of which the two planted faults                            | 10 s    | 6 s     |
+| Whole CI job                                               | 24 s    | 19 s    |

@@ -1,0 +1,90 @@
+# wimlayoutkit layout checks: centroid, dummies and rings
+
+## 1 Description
+
+The layout checks cover the properties of a primitive that sign-off's drc, lvs and pex cannot see: where the fingers of matched devices lie, how each finger row ends, and whether each guard ring is closed, contacted and on the net it was meant for. They are written in Python with KLayout's `klayout.db` module (checks/) and read three inputs for each cell:
+
+- the GDS that Magic writes from the built .mag,
+- Magic's extraction of that GDS read back into Magic, for the device list with each finger's location, gate, diffusion and bulk nets,
+- the cell's parameter file in params/, for the primitive and the intended ring type and nets.
+
+The extraction reads the GDS back, as sign-off does, because Magic forms the isolated p-well inside a deep n-well only on GDS input. An extraction of the .mag itself lists no device inside a dnw ring.
+
+## 2 Running
+
+`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell, bare ring cells included, after the tests. `CHECK_CELLS` names some cells only. The lines have the form below (from `make test` on this commit).
+
+    centroid  pair_n_ptap_b        pass  worst offset 0.00 nm (GA:DA/S) of 2 devices, limit below 5 nm; common point (18730.0, 6935.0) nm
+    dummies   pair_n_ptap_b        pass  2 rows of 16 fingers, every row end a tied dummy
+    rings     pair_n_ptap_b        pass  p-tap loop on VSS; closed, contacted on four sides, holding 16 fingers
+    centroid  ring_ptap            n/a   not a check of a guardring
+
+The checks that apply to each primitive are listed below. A check that does not apply prints `n/a` with its reason. An unknown primitive fails every check.
+
+| Primitive   | centroid | dummies | rings |
+|-------------|----------|---------|-------|
+| `pair`      | yes      | yes     | yes   |
+| `guardring` | n/a      | n/a     | yes   |
+
+## 3 Checks
+
+### 3.1 Fingers
+
+A finger is a rectangle of diffusion under poly in the GDS. Each extracted device of the two 5 V models must fall on exactly one finger and each finger must carry exactly one device, or every check of the cell fails. A device is the set of fingers with the same model, gate net and diffusion nets (for example GA with DA and S). A finger whose gate net equals its bulk net is a dummy. Nets are read by name, so two fingers on separate nodes with one label count as one device, and lvs is left to find the open.
+
+### 3.2 Centroid
+
+Each active device's centroid (the mean of its finger centres) must lie less than one grid step (5 nm) from the common point, which is the mean of every active finger's centre. The figure is the worst offset in nm with the device that has it. An offset of a whole grid step fails, because a common-centroid layout drawn on the 5 nm grid lands on the common point exactly. Fewer than two active devices is a failure.
+
+### 3.3 Dummies
+
+A row is one diffusion polygon of the GDS with its fingers, ordered along the direction in which their centres spread most. The first and the last finger of every row must be dummies. A cell with no row fails.
+
+### 3.4 Rings
+
+The ring parameters (ring, net and, for dnw, nwell_net) give the rings a cell must hold. Each tap loop is tap under the p or n implant of its type and must be one polygon with exactly one hole, with a contact on each of its four sides, joined to metal1, and labelled with the intended net and no other. Every finger must lie in the hole of a ring of its type (an nfet in a p-tap ring, a pfet in an n-tap ring) and have its bulk on that ring's net. The wells are checked by type as listed below.
+
+| Type | Also required                                                                                  |
+|------|------------------------------------------------------------------------------------------------|
+| ptap | nothing more                                                                                   |
+| ntap | the n-well covers the loop and its hole                                                        |
+| dnw  | an n-tap loop on nwell_net around the inner p-tap loop, an n-well ring under it, the deep n-well under the p-tap loop and its hole with its edge under the n-well ring, no n-well inside the p-well, and nwell_net equal to net or to VDDA |
+
+The last rule is design review finding L4. A deep n-well on its p-well's net has no bias across the junction, and one on VDDA lies above every other node. Any other net, such as a stage's X, can forward-bias the p-well junction and fails. The bare ring_dnw cell therefore carries its p-well on PW and its deep n-well on VDDA.
+
+## 4 Tests
+
+The test cases are drawn by tests/cases/cases.tcl with the library's own drawing code and one change each, exported like the built cells into build/cases, and judged by pytest (tests/checks). The drawn cases are listed below with their results in the pytest run of `make test` on this commit.
+
+| Case                  | Change from the library's drawing                              | Expected and read            |
+|-----------------------|----------------------------------------------------------------|------------------------------|
+| centroid_pass         | none (nfet pair, abba, nf 2)                                   | centroid pass, 0.00 nm       |
+| centroid_a_10nm       | first A finger moved 10 nm                                     | pass, 2.50 nm                |
+| centroid_a_20nm       | first A finger moved 20 nm (one grid step off)                 | fail, 5.00 nm                |
+| centroid_three_pass   | three devices A, B, C of 2, 4 and 4 fingers, centred           | pass, 0.00 nm                |
+| centroid_b_worst      | one B finger moved 20 nm                                       | pass, 3.00 nm at B           |
+| centroid_c_worst      | one C finger moved 20 nm                                       | pass, 3.00 nm at C           |
+| dummies_pass          | none (labelled row A B B A)                                    | dummies pass                 |
+| dummies_active_end    | right dummy untied, its gate on GA                             | dummies fail                 |
+| dummies_floating_end  | right dummy untied, its gate floating                          | dummies fail                 |
+| rings_ptap_pass       | none                                                           | rings pass                   |
+| rings_ptap_gap        | slit of one grid step through tap and contacts of one side     | rings fail, not closed       |
+| rings_wrong_net       | ring labelled VDDA, intended VSS                               | rings fail                   |
+| rings_left_open       | no contacts on the left side                                   | rings fail                   |
+| rings_ntap_pass       | none                                                           | rings pass                   |
+| rings_dnw_pass        | none, both nets S                                              | rings pass                   |
+| rings_dnw_rail        | none, deep n-well on VDDA                                      | rings pass                   |
+| rings_dnw_on_x        | deep n-well on X, p-well on S                                  | rings fail (L4)              |
+
+The centroid figure is compared with a hand calculation in the first three cases. Moving one A finger of dummy, A, B, B, A, dummy by dx moves A's centroid by dx/2 and the common point by dx/4, so each device lies dx/4 away: 2.5 nm for 10 nm and 5.0 nm for 20 nm, as read. In the three-device rows, moving one finger of a 4-finger device by dx moves it dx/4 and the common point dx/10, so it lies 3dx/20 (3.0 nm) away and the others dx/10 (2.0 nm). The B and C cases put the worst device in both orders. A test of the offset function alone does the same with unequal offsets.
+
+Every check must fail with `cannot run` on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
+
+## 5 Planted faults
+
+Two faults are entered in signoff/gmc_lpf4.toml as patches for `patch -p1` in tests/faults/, each opening with lines that say it is a deliberate test bug. Sign-off applies each to a copy of the project, runs its build, and requires the named item to fail. Each build remakes only pair_n_ptap_a (design review finding B3). The faults and their results in the sign-off run of `bash .ci/run` on this commit are listed below.
+
+| Fault        | Patch changes                                      | Must fail                                  | Caught by                                        |
+|--------------|----------------------------------------------------|--------------------------------------------|--------------------------------------------------|
+| ring_spacing | the pair's ring hole cut by 0.15 um on every side  | drc on pair_n_ptap_a                       | li.3 (KLayout) and met1, poly and licon spacing (Magic) |
+| ring_open    | a slit of one grid step in the bottom side of every tap loop, tap and contacts | the ring check (`make checks CHECK_CELLS=pair_n_ptap_a`, which must print "the p-tap ring is not a closed loop") | the ring check |
