@@ -15,8 +15,9 @@ PYTHON      := $(or $(PYTHON_EXE),python3)
 PYLIB       := build/pylib
 PYTEST      := pytest==9.2.0
 
-# every cell of params/, or the cells named by CHECK_CELLS
-CHECK_CELLS ?= $(basename $(notdir $(wildcard params/*.dict)))
+# every built cell of params/, or the cells named by CHECK_CELLS; the
+# filter's dict is the sizing, and its cell is not built yet
+CHECK_CELLS ?= $(filter-out gmc_lpf4,$(basename $(notdir $(wildcard params/*.dict))))
 CHECK_DIR   := build/check
 
 SOURCES     := $(wildcard tcl/wimlayoutkit/*.tcl) scripts/build.tcl
@@ -25,7 +26,7 @@ PARAMS      := $(wildcard params/*.dict)
 # Magic's start-up and LEF chatter, dropped from the logs on screen
 CHATTER     := ^(Warning: Calma|Library |Reading "|Extracting |   Generating output|export |Diagnostic|Generating LEF|Using |Processing|Switching|Sourcing|2 Magic|Input style|The following|    ubm|Scaled tech|Loading|Magic [0-9]|Starting magic|WARNING: RLIMIT)
 
-.PHONY: all cells signoff checks cases test views plots clean
+.PHONY: all cells signoff sizing checks cases test views plots clean
 
 # ---- Main job -----------------------------------------------------------------
 
@@ -38,13 +39,24 @@ build/cells.stamp: $(SOURCES) $(PARAMS)
 	$(MAGIC) scripts/build.tcl 2>&1 | grep -Ev '$(CHATTER)'
 	touch $@
 
-signoff: cells
+signoff: cells sizing
 	signoff run $(CONFIG)
 
-# Copies the built views over the committed ones after a deliberate change.
-views: cells
+# ---- Sizing -------------------------------------------------------------------
+
+# n table and the filter's dict from ngspice; make views commits them
+sizing: build/sizing/gmc_lpf4.dict
+
+build/sizing/gmc_lpf4.dict: $(wildcard sizing/*.tcl sizing/*.sp) signoff/gmc_lpf4.limits.toml
+	tclsh sizing/size.tcl build/sizing
+
+# Copies the built views and the sizing over the committed ones after a
+# deliberate change.
+views: cells sizing
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
+	cp build/sizing/gmc_lpf4.dict params/
+	cp build/sizing/n_table.txt sizing/
 
 # ---- Layout checks --------------------------------------------------------------
 

@@ -29,7 +29,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - Mirror units of 4 um by 4 um give 4.2 % (NMOS) and 6.8 % (PMOS) current sigma at 3.4 nA, so sigma of f-3dB is near 5 % and the 40-sample row fails in most draws.
      - blocks mc_f3db
      - Mirror units of 60 um2 to 80 um2 gate area, sized by size.tcl from the Monte Carlo row.
-     - Not built. The issue "Sizing: the reference paper's equations, n extraction and the filter's sizing" adds the mismatch term (unbuilt:sizing:n). The 40-sample Monte Carlo of mirror and stages comes with the mirror (unbuilt:cell:mirror, unbuilt:bench:mc).
+     - ``make sizing`` (sizing/size.tcl) reads the unit current spread from ngspice with the kit's mismatch models, 120 samples at fixed seeds for each shape, and takes the first shape that keeps sigma of f-3dB at or below 2.5 %: 5 um by 16 um (80 um2), 2.30 %, with 6 2 2 2 NMOS and 2 2 2 PMOS units (the datasheet of the sizing, section 4.4). The test size-f3db-sigma-hand checks the error sum against a hand calculation. The 40-sample Monte Carlo of mirror and stages comes with the mirror (unbuilt:cell:mirror, unbuilt:bench:mc).
    * - L3
      - With half the unit capacitors of one stage deleted, f-3dB at ff, 0 C reaches only about 196 Hz to 198 Hz when centred at 142 Hz, and 2 kHz attenuation stays near 50.6 dB against 45 dB.
      - fault partly uncaught
@@ -59,12 +59,12 @@ The table below carries one row for each finding of "Design review of the plan" 
      - A slope of ln I over the octave from 60 nA to 120 nA gives the PMOS n 4 % to 5 % away from gm, against a 3 % limit, on correct data.
      - sizing test fails on correct data
      - Slope over a step of plus and minus 5 % around each current, limit kept at 3 %.
-     - Not built. The issue "Sizing: the reference paper's equations, n extraction and the filter's sizing" adds the test at 60 nA and 120 nA that must pass and the one with gm halved that must fail (unbuilt:sizing:n).
+     - tests/sizing.test: nextract-agrees-nfet and nextract-agrees-pfet pass at 60 nA and 120 nA (the slope over plus and minus 5 % agrees with gm within 0.2 %), and nextract-gm-halved-fails fails the check as it must. Every point of the n table of ``make sizing`` agrees within 0.36 %.
    * - O4
      - The whole-unit ratio, the 1 pF load and the MIM edge term are left out of the sizing, so the typical value lands at 140.1 Hz and ss, high C, 70 C at 110.3 Hz.
      - margin
      - size.tcl includes the three terms and the filter is recentred to 147 Hz after its first extraction.
-     - Not built. The issue "Sizing: the reference paper's equations, n extraction and the filter's sizing", then the ac bench at ss, 70 C on the extracted filter (unbuilt:bench:ac).
+     - ``make sizing`` counts the 1 pF load on the last pole, the whole-unit ratio (1:3, 3.333 nA) and the MIM corners from the kit's model with its edge term (+12.36 % and -12.02 % on a 20.97 um unit). The plan's 147 Hz then leaves 7.9 % at the fast edge, so the sizing centres at the equal-margin 146.0 Hz (the datasheet of the sizing, section 4.2). The ac bench at ss, 70 C on the extracted filter is unbuilt:bench:ac.
    * - O5
      - The supply-current bench would count IBIAS twice, since the reference hangs from VDDA.
      - wrong figure
@@ -79,7 +79,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - At 3.33 nA, 15 pF and 1 pF on OUT, f-3dB is 140.1 Hz at tt, 110.5 Hz at ss, 70 C, high C and 173.2 Hz at ff, 0 C, low C: off-centre.
      - margin
      - Centre at 147 Hz (for example 14.3 pF per stage with the 3:1 ratio).
-     - Not built. The issue "Sizing: the reference paper's equations, n extraction and the filter's sizing" prints both corner edges, then the ac bench on the extracted filter (unbuilt:bench:ac).
+     - ``make sizing`` predicts 114.0 Hz at ss, 70 C, high C and 182.9 Hz at ff, 0 C, low C, margins of 8.6 % and 8.5 %, and fails when either is below 8 % (the datasheet of the sizing, section 4.3). The ac bench on the extracted filter at both edges and the half-capacitor fault run come with the filter (unbuilt:bench:ac, unbuilt:fault:half_caps).
    * - B3
      - Seven fault entries at full rebuilds take about 30 minutes, which leaves no margin in the 60-minute CI limit.
      - margin

@@ -27,7 +27,12 @@ proc read_params {path} {
 
 # ---- Build -------------------------------------------------------------------------
 
+# Primitives of the plan whose procs do not exist yet; each stands on
+# signoff/pending. Their dicts are read and reported, not built.
+set unbuilt {filter}
+
 set failed 0
+set pending 0
 set files [lsort [glob -nocomplain [file join $root params *.dict]]]
 if {[info exists env(WLK_CELLS)] && $env(WLK_CELLS) ne {}} {
     set files [lmap c $env(WLK_CELLS) { file join $root params $c.dict }]
@@ -41,15 +46,20 @@ foreach path $files {
         if {[dict get $params cell] ne $cell} {
             error "$path: cell '[dict get $params cell]' differs from the file name"
         }
-        set t0 [::tcl::clock::milliseconds]
-        set out [wlk::$primitive $params]
-        puts [format "built  %-28s %6d ms  bbox %s" $cell \
-                  [expr {[::tcl::clock::milliseconds] - $t0}] [dict get $out bbox]]
+        if {$primitive in $unbuilt} {
+            puts "unbuilt $cell: wlk::$primitive is not written yet (signoff/pending unbuilt:cell:$primitive)"
+            incr pending
+        } else {
+            set t0 [::tcl::clock::milliseconds]
+            set out [wlk::$primitive $params]
+            puts [format "built  %-28s %6d ms  bbox %s" $cell \
+                      [expr {[::tcl::clock::milliseconds] - $t0}] [dict get $out bbox]]
+        }
     } msg]} {
         puts "FAILED $cell: $msg"
         if {[info exists env(WLK_TRACE)]} { puts $::errorInfo }
         incr failed
     }
 }
-puts "[llength $files] cells, $failed failed"
+puts "[llength $files] cells, $failed failed, $pending not built yet"
 exit [expr {$failed ? 1 : 0}]

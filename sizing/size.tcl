@@ -1,0 +1,445 @@
+# ----------------------------------------------------------------------
+# size.tcl  Sizing of gmc_lpf4 from extracted n and unit mismatch
+# ----------------------------------------------------------------------
+# Run as `tclsh sizing/size.tcl OUTDIR` from the project root: writes
+# OUTDIR/n_table.txt and OUTDIR/gmc_lpf4.dict and prints the sizing.
+# Sourced, it only defines the procs.
+
+source [file join [file dirname [file normalize [info script]]] nextract.tcl]
+
+# ---- Design inputs ---------------------------------------------------------------
+
+namespace eval sizing {
+    variable design {
+        f_plan       147
+        temp         27
+        ibias        10e-9
+        stages       4
+        load         1e-12
+        c_start      15e-12
+        stage_nfet   {4 4}
+        stage_pfet   {4 4}
+        cap_units    16
+        cap_side     21.5
+        ratio_max    6
+        unit_mult    2
+        sigma_max    0.025
+        margin       0.08
+        mm_seeds     {1 2 3}
+        n_currents   {15e-9 30e-9 60e-9 120e-9}
+        n_temps      {0 27 70}
+    }
+
+    # Mirror unit shapes tried in order of gate area, W and L in um.
+    variable mirror_units {
+        {4 4} {4 8} {5 10} {5 12} {5 16} {6 16} {8 16} {8 20} {10 20} {14 20} {20 20}
+    }
+
+    # Corner edges of f-3dB: MOSFET corner, temperature, capacitor corner.
+    variable edge_corners {
+        slow {ss 70 high}
+        fast {ff 0  low}
+    }
+}
+
+# ---- Specification ----------------------------------------------------------------
+
+# min and max of a row of the locked limits file, read as written there.
+proc sizing::spec_limits {path row} {
+    if {![file exists $path]} { error "sizing::spec_limits: no limits file $path" }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set found {}
+    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set rest  [string range $text $start end]
+        set end   [string first {[[} $rest 1]
+        set body  [expr {$end < 0 ? $rest : [string range $rest 0 [expr {$end - 1}]]}]
+        if {[regexp -line "^name\\s*=\\s*\"$row\"\\s*$" $body]} { lappend found $body }
+    }
+    if {[llength $found] != 1} { error "sizing::spec_limits: row '$row' found [llength $found] times in $path" }
+    set out {}
+    foreach key {min max} {
+        if {![regexp -line "^$key\\s*=\\s*(\\S+)\\s*$" [lindex $found 0] -> value]} {
+            error "sizing::spec_limits: row '$row' has no $key"
+        }
+        dict set out $key [sizing::number spec_limits $key $value]
+    }
+    return $out
+}
+
+# ---- Cascade -----------------------------------------------------------------------
+
+# f-3dB of real poles (Hz) in cascade, by bisection on |H|^2 = 1/2.
+proc sizing::f3db {poles} {
+    foreach p $poles { sizing::positive f3db pole $p }
+    set lo 0.0
+    set hi [tcl::mathfunc::min {*}$poles]
+    for {set k 0} {$k < 200} {incr k} {
+        set f [expr {($lo + $hi) / 2}]
+        set g 1.0
+        foreach p $poles { set g [expr {$g / (1 + ($f / $p) ** 2)}] }
+        if {$g > 0.5} { set lo $f } else { set hi $f }
+    }
+    return [expr {($lo + $hi) / 2}]
+}
+
+# Poles of the filter: each stage at I / (2 pi phi_t (nN + nP) C), the
+# last with the load added to its capacitor.
+proc sizing::filter_poles {i nsum c temp stages load} {
+    set poles {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        set ck [expr {$k == $stages ? $c + $load : $c}]
+        lappend poles [sizing::pole_weak $i [expr {$nsum / 2.0}] [expr {$nsum / 2.0}] $ck $temp]
+    }
+    return $poles
+}
+
+# C per stage that puts the filter's f-3dB at f, by bisection.
+proc sizing::c_for {f i nsum temp stages load} {
+    set lo 1e-15
+    set hi 1e-9
+    for {set k 0} {$k < 200} {incr k} {
+        set c [expr {sqrt($lo * $hi)}]
+        if {[sizing::f3db [sizing::filter_poles $i $nsum $c $temp $stages $load]] > $f} {
+            set lo $c
+        } else {
+            set hi $c
+        }
+    }
+    return [expr {sqrt($lo * $hi)}]
+}
+
+# d ln f-3dB / d ln p for each pole, by a small step.
+proc sizing::pole_weights {poles} {
+    set f0 [sizing::f3db $poles]
+    set weights {}
+    foreach p $poles k [lsearch -all $poles *] {
+        set moved [lreplace $poles $k $k [expr {$p * 1.001}]]
+        lappend weights [expr {log([sizing::f3db $moved] / $f0) / log(1.001)}]
+    }
+    return $weights
+}
+
+# ---- Mirror ratio -------------------------------------------------------------------
+
+# Whole-unit ratio out/in nearest to the wanted one, in lowest terms,
+# with no more than most units on either side.
+proc sizing::ratio_for {wanted most} {
+    sizing::positive ratio_for wanted $wanted
+    set best {}
+    for {set in 1} {$in <= $most} {incr in} {
+        for {set out 1} {$out <= $most} {incr out} {
+            set err [expr {abs(double($out) / $in - $wanted)}]
+            if {$best eq {} || $err < [lindex $best 2] - 1e-12} { set best [list $out $in $err] }
+        }
+    }
+    return [lrange $best 0 1]
+}
+
+# sigma of ln f-3dB from the branch currents of both mirrors. The NMOS
+# mirror has in units on IBIAS and out units for each fall stage and for
+# the feed of the PMOS mirror, whose input and rise outputs have out
+# units each. Stages are rise, fall, rise, fall.
+proc sizing::f3db_sigma {weights sigma_n sigma_p in out} {
+    lassign $weights w1 w2 w3 w4
+    set s_nin [expr {$sigma_n / sqrt($in)}]
+    set s_n   [expr {$sigma_n / sqrt($out)}]
+    set s_p   [expr {$sigma_p / sqrt($out)}]
+    # each error source with the weight it carries into ln f-3dB
+    set sources [list \
+        [list $s_nin [expr {-($w1 + $w2 + $w3 + $w4)}]] \
+        [list $s_n   $w2] \
+        [list $s_n   $w4] \
+        [list $s_n   [expr {$w1 + $w3}]] \
+        [list $s_p   [expr {-($w1 + $w3)}]] \
+        [list $s_p   $w1] \
+        [list $s_p   $w3]]
+    set var 0.0
+    foreach s $sources {
+        lassign $s sigma weight
+        set var [expr {$var + ($sigma * $weight) ** 2}]
+    }
+    return [expr {sqrt($var)}]
+}
+
+# ---- Sizing ---------------------------------------------------------------------------
+
+# n sum of both stage devices at one current, corner and temperature.
+proc sizing::nsum {i corner temp folder} {
+    variable design
+    set sum 0.0
+    foreach type {nfet pfet} {
+        lassign [dict get $design stage_$type] w l
+        set p [sizing::n_check [sizing::n_point $type $w $l $i $temp $corner [file join $folder $type]]]
+        set sum [expr {$sum + [dict get $p n_gm]}]
+    }
+    return $sum
+}
+
+# MIM unit side (um, square, on a 0.01 um step) whose capacitance at tt
+# is c, found by scaling the side with the square root of the error.
+proc sizing::cap_side_for {c side folder} {
+    for {set k 0} {$k < 4} {incr k} {
+        set cu   [sizing::cap_unit $side $side typical [file join $folder side$k]]
+        set next [format %.2f [expr {$side * sqrt($c / $cu)}]]
+        if {$next == $side} { break }
+        set side $next
+    }
+    return [list $side [sizing::cap_unit $side $side typical [file join $folder side_final]]]
+}
+
+# f-3dB at each corner edge for a stage current and unit, with the n
+# sum, the capacitor ratio to tt and the f-3dB ratio to tt.
+proc sizing::edges {i_stage units side f_tt cu folder} {
+    variable design
+    variable edge_corners
+    dict with design {}
+    set out {}
+    foreach {edge spec} $edge_corners {
+        lassign $spec corner t cap
+        set cu_edge [sizing::cap_unit $side $side $cap [file join $folder cap_$cap]]
+        set ns_edge [sizing::nsum $i_stage $corner $t [file join $folder $edge]]
+        set f_edge  [sizing::f3db [sizing::filter_poles $i_stage $ns_edge \
+                         [expr {$units * $cu_edge}] $t $stages $load]]
+        dict set out $edge [dict create corner $corner temp $t cap $cap f $f_edge \
+                                c_ratio [expr {$cu_edge / $cu}] nsum $ns_edge \
+                                f_ratio [expr {$f_edge / $f_tt}]]
+    }
+    return $out
+}
+
+# Margins of f-3dB at the slow and fast edges to the row's limits.
+proc sizing::margins {f_slow f_fast limits} {
+    list [expr {$f_slow / [dict get $limits min] - 1}] [expr {1 - $f_fast / [dict get $limits max]}]
+}
+
+# Typical f-3dB that gives both edges the same margin, from the edge
+# ratios r_slow = f_tt / f_slow and r_fast = f_fast / f_tt.
+proc sizing::equal_margin_centre {r_slow r_fast limits} {
+    set lo [expr {[dict get $limits min] * $r_slow}]
+    set hi [expr {[dict get $limits max] / $r_fast}]
+    set m  [expr {($hi - $lo) / ($hi + $lo)}]
+    return [list [expr {$lo * (1 + $m)}] $m]
+}
+
+proc sizing::run {outdir} {
+    variable design
+    variable mirror_units
+    dict with design {}
+    set work [file join $outdir work]
+    file delete -force $work
+    set limits [sizing::spec_limits signoff/gmc_lpf4.limits.toml f3db]
+    set r [dict create limits $limits]
+
+    # stage current for the starting capacitor, n taken at that current
+    set i 3.5e-9
+    for {set k 0} {$k < 4} {incr k} {
+        set ns [sizing::nsum $i tt $temp [file join $work iter$k]]
+        set p  [sizing::f3db [sizing::filter_poles 1.0 $ns $c_start $temp $stages $load]]
+        set i  [expr {$f_plan / $p}]
+    }
+    dict set r i_wanted $i
+
+    # whole-unit ratio from IBIAS and the n sum at the stage current
+    lassign [sizing::ratio_for [expr {$i / $ibias}] $ratio_max] out in
+    set i_stage [expr {$ibias * $out / $in}]
+    set ns      [sizing::nsum $i_stage tt $temp [file join $work stage]]
+    dict set r ratio   [list $out $in]
+    dict set r i_stage $i_stage
+    dict set r nsum    $ns
+
+    # corner edges of the plan's target, then the equal-margin centre
+    set c_plan [sizing::c_for $f_plan $i_stage $ns $temp $stages $load]
+    lassign [sizing::cap_side_for [expr {$c_plan / $cap_units}] $cap_side [file join $work plan]] side cu
+    set f_tt [sizing::f3db [sizing::filter_poles $i_stage $ns [expr {$cap_units * $cu}] $temp $stages $load]]
+    set e    [sizing::edges $i_stage $cap_units $side $f_tt $cu [file join $work plan_edges]]
+    set f_s  [dict get $e slow f]
+    set f_f  [dict get $e fast f]
+    dict set r plan [dict create f_tt $f_tt side $side margins [sizing::margins $f_s $f_f $limits]]
+    lassign [sizing::equal_margin_centre [expr {$f_tt / $f_s}] [expr {$f_f / $f_tt}] $limits] f_target
+
+    # unit side for the centre, then f-3dB at tt and at both edges
+    set c_want [sizing::c_for $f_target $i_stage $ns $temp $stages $load]
+    lassign [sizing::cap_side_for [expr {$c_want / $cap_units}] $side [file join $work centre]] side cu
+    set c_stage [expr {$cap_units * $cu}]
+    set poles   [sizing::filter_poles $i_stage $ns $c_stage $temp $stages $load]
+    set f_tt    [sizing::f3db $poles]
+    set e       [sizing::edges $i_stage $cap_units $side $f_tt $cu [file join $work edges]]
+    dict set r f_target $f_target
+    dict set r side     $side
+    dict set r c_unit   $cu
+    dict set r c_want   $c_want
+    dict set r c_stage  $c_stage
+    dict set r f_tt     $f_tt
+    dict set r pole_tt  [lindex $poles 0]
+    dict set r edges    $e
+    dict set r margins  [sizing::margins [dict get $e slow f] [dict get $e fast f] $limits]
+
+    # mirror unit: the smallest shape whose mismatch meets sigma_max
+    set weights [sizing::pole_weights $poles]
+    set m_in   [expr {$in * $unit_mult}]
+    set m_out  [expr {$out * $unit_mult}]
+    set i_unit [expr {$ibias / $m_in}]
+    set tried  {}
+    set chosen {}
+    foreach shape $mirror_units {
+        lassign $shape w l
+        set sig {}
+        foreach type {nfet pfet} {
+            set folder [file join $work mm_${type}_${w}_$l]
+            set vgs [dict get [sizing::n_point $type $w $l $i_unit $temp tt [file join $folder op]] vgs]
+            lappend sig [dict get [sizing::mm_sigma $type $w $l $vgs $mm_seeds $folder] sigma]
+        }
+        set s_f [sizing::f3db_sigma $weights {*}$sig $m_in $m_out]
+        lappend tried [list $w $l {*}$sig $s_f]
+        if {$s_f <= $sigma_max} { set chosen [list $w $l {*}$sig $s_f]; break }
+    }
+    if {$chosen eq {}} { error "sizing::run: no mirror unit shape meets sigma $sigma_max: $tried" }
+    dict set r weights      $weights
+    dict set r mirror_tried $tried
+    dict set r mirror       $chosen
+    dict set r mirror_units [list $m_in $m_out $m_out $m_out]
+    dict set r pmos_units   [list $m_out $m_out $m_out]
+    dict set r i_unit       $i_unit
+
+    # the n table at tt, with the stage current among its currents
+    set sizes [dict create nfet $stage_nfet pfet $stage_pfet]
+    set rows  [sizing::n_table $sizes $n_temps [lsort -real [list {*}$n_currents $i_stage]] \
+                   [file join $work table]]
+    dict set r rows $rows
+    return $r
+}
+
+# ---- Schematic cross-check ---------------------------------------------------------
+
+# A rise and a fall stage in cascade at current i and C per stage, tt,
+# 27 C. Returns each stage's simulated pole and that of equation (1)
+# from the simulated gm, and their ratio.
+proc sizing::stage_xcheck {i c folder} {
+    variable design
+    foreach name {i c} { sizing::positive stage_xcheck $name [set $name] }
+    lassign [dict get $design stage_nfet] wn lnn
+    lassign [dict get $design stage_pfet] wp lp
+    set run [sizing::models tt]
+    append run ".temp 27\n.param w_n=$wn l_n=$lnn w_p=$wp l_p=$lp istage=$i cstage=$c vdd=3.3 vcm=0.9\n"
+    set out [sizing::ngspice stage_pair.sp $folder $run]
+    set result {}
+    foreach {stage n p} {rise 1 1 fall 2 2} {
+        set gmn [sizing::printed $out "@m.xn$n.msky130_fd_pr__nfet_g5v0d10v5\[gm\]"]
+        set gmp [sizing::printed $out "@m.xp$p.msky130_fd_pr__pfet_g5v0d10v5\[gm\]"]
+        set sim [sizing::printed $out f_$stage]
+        set eq1 [sizing::pole_gm $gmn $gmp $c]
+        dict set result $stage [dict create sim $sim eq1 $eq1 ratio [expr {$sim / $eq1}]]
+    }
+    return $result
+}
+
+# ---- Output ------------------------------------------------------------------------------
+
+proc sizing::dict_text {r} {
+    variable design
+    dict with design {}
+    lassign [dict get $r mirror] mw ml
+    set lines [list \
+        "# Generated by sizing/size.tcl from its design inputs and ngspice runs, not by hand" \
+        "# gmc_lpf4: sizes and bias of the fourth-order 2gm-C filter" \
+        [list primitive     filter] \
+        [list cell          gmc_lpf4] \
+        [list kit           sky130A] \
+        [list f3db_target   [format %.1f [dict get $r f_target]]] \
+        [list ibias         [format %g $ibias]] \
+        [list stage_current [format %.4g [dict get $r i_stage]]] \
+        [list ratio         [dict get $r ratio]] \
+        [list nmos_units    [dict get $r mirror_units]] \
+        [list pmos_units    [dict get $r pmos_units]] \
+        [list mirror_w      $mw] \
+        [list mirror_l      $ml] \
+        [list stage_nfet_w  [lindex $stage_nfet 0]] \
+        [list stage_nfet_l  [lindex $stage_nfet 1]] \
+        [list stage_pfet_w  [lindex $stage_pfet 0]] \
+        [list stage_pfet_l  [lindex $stage_pfet 1]] \
+        [list cap_unit_w    [dict get $r side]] \
+        [list cap_unit_l    [dict get $r side]] \
+        [list cap_units     $cap_units] \
+        [list load          [format %g $load]]]
+    set text {}
+    foreach line $lines {
+        if {[string match "#*" $line]} { append text $line \n; continue }
+        lassign $line key value
+        if {[llength $value] > 1} { set value "{$value}" }
+        append text [format "%-14s %s\n" $key $value]
+    }
+    return $text
+}
+
+proc sizing::report {r} {
+    variable design
+    set out {}
+    set pct {x { format %.1f [expr {100 * $x}] }}
+    lappend out [format "stage current wanted   %.4g A" [dict get $r i_wanted]]
+    lappend out [format "ratio out/in           %s (stage current %.4g A)" [dict get $r ratio] [dict get $r i_stage]]
+    lappend out [format "nN + nP at tt, 27 C    %.3f" [dict get $r nsum]]
+    lassign [dict get $r plan margins] ms mf
+    lappend out [format "plan target %g Hz      f-3dB %.1f Hz, margins %s %% slow, %s %% fast" \
+                     [dict get $design f_plan] [dict get $r plan f_tt] [apply $pct $ms] [apply $pct $mf]]
+    lappend out [format "equal-margin centre    %.1f Hz" [dict get $r f_target]]
+    lappend out [format "MIM unit               %.2f um square, %.4g F at tt" [dict get $r side] [dict get $r c_unit]]
+    lappend out [format "C per stage            %.4g F wanted, %d units = %.4g F" \
+                     [dict get $r c_want] [dict get $design cap_units] [dict get $r c_stage]]
+    lappend out [format "stage pole, f-3dB tt   %.1f Hz, %.1f Hz" [dict get $r pole_tt] [dict get $r f_tt]]
+    foreach edge {slow fast} {
+        set e [dict get $r edges $edge]
+        lappend out [format "edge %-4s %s %2d C %-4s  f-3dB %.1f Hz (C x %.4f, nN + nP %.3f)" \
+                         $edge [dict get $e corner] [dict get $e temp] [dict get $e cap] \
+                         [dict get $e f] [dict get $e c_ratio] [dict get $e nsum]]
+    }
+    lassign [dict get $r margins] ms mf
+    lappend out [format "margins                %s %% above %g Hz, %s %% below %g Hz" \
+                     [apply $pct $ms] [dict get $r limits min] [apply $pct $mf] [dict get $r limits max]]
+    lappend out [format "pole weights           %s" [lmap w [dict get $r weights] { format %.3f $w }]]
+    foreach t [dict get $r mirror_tried] {
+        lassign $t w l sn sp sf
+        lappend out [format "mirror unit %5s/%-5s sigma nfet %.2f %%, pfet %.2f %%, f-3dB %.2f %%" \
+                         $w $l [expr {100 * $sn}] [expr {100 * $sp}] [expr {100 * $sf}]]
+    }
+    return [join $out \n]
+}
+
+proc sizing::write_file {path text} {
+    set tmp $path.tmp
+    set fh [open $tmp w]
+    puts -nonewline $fh $text
+    close $fh
+    file rename -force $tmp $path
+}
+
+# ---- Main --------------------------------------------------------------------------------
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] != 1} {
+        puts stderr "usage: tclsh sizing/size.tcl OUTDIR"
+        exit 2
+    }
+    set outdir [file normalize [lindex $::argv 0]]
+    file mkdir $outdir
+    set t0 [clock milliseconds]
+    if {[catch {sizing::run $outdir} r]} {
+        puts stderr "size.tcl: $r"
+        exit 1
+    }
+    puts [sizing::report $r]
+    set fail {}
+    foreach edge {slow fast} m [dict get $r margins] {
+        if {$m < [dict get $sizing::design margin]} { lappend fail $edge }
+    }
+    if {$fail ne {}} {
+        puts stderr "size.tcl: the $fail corner edge keeps less than [expr {100 * [dict get $sizing::design margin]}] % margin; nothing written"
+        exit 1
+    }
+    sizing::write_file [file join $outdir gmc_lpf4.dict] [sizing::dict_text $r]
+    sizing::write_file [file join $outdir n_table.txt] \
+        [sizing::n_table_text [dict get $r rows] "sizing/size.tcl (sizing/nextract.tcl)"]
+    puts "wrote $outdir/gmc_lpf4.dict and $outdir/n_table.txt in [expr {([clock milliseconds] - $t0) / 1000}] s"
+}

@@ -10,12 +10,12 @@ Two commands set up and run everything on a fresh machine, from the project root
 
 | Command     | Does                                                                              |
 |-------------|-----------------------------------------------------------------------------------|
-| `make`      | builds every cell of params/ in Magic and runs `signoff run signoff/gmc_lpf4.toml` |
+| `make`      | builds every cell of params/ in Magic, reruns the sizing, and runs `signoff run signoff/gmc_lpf4.toml` |
 | `make test` | runs the Tcl tests, the layout checks' tests and the checks on every built cell; its last line reads `N passed, N failed` |
 
 The project needs Magic, Netgen, ngspice, KLayout, a Python with the klayout module named by `$PYTHON_EXE`, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges what the project builds (drc, lvs, pex, lef, the specification, committed views and planted faults). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which lists every cell, check, bench and fault not yet built or met.
 
-`make test` installs pytest 9.2.0 from PyPI into build/pylib for the layout checks' tests. `make checks` runs the layout checks alone (`CHECK_CELLS` names some cells). `make views` copies the built SPICE and LEF views over the committed ones in views/ after a deliberate change. `bash .ci/run` is the continuous-integration job: it checks the tools, runs the tests, builds from source, signs off, and prints signoff/pending.
+`make test` installs pytest 9.2.0 from PyPI into build/pylib for the layout checks' tests. `make sizing` reruns the filter's sizing in ngspice into build/sizing (about 75 s), which [[rebuilt]] holds equal to the committed params/gmc_lpf4.dict and sizing/n_table.txt. `make checks` runs the layout checks alone (`CHECK_CELLS` names some cells). `make views` copies the built SPICE and LEF views over the committed ones in views/ after a deliberate change. `bash .ci/run` is the continuous-integration job: it checks the tools, runs the tests, builds from source, signs off, and prints signoff/pending.
 
 ## 2 Library
 
@@ -27,7 +27,7 @@ The primitives built so far are listed below. Lengths are in um and must lie on 
 | `wlk::guardring`| ring_*   | a bare p-tap, n-tap or deep n-well ring, built for the ring check only     |
 | `wlk::mosrow`   | (inside) | one finger row with tied-off dummies at both ends                          |
 
-A call writes build/mag/CELL.mag, build/spice/CELL.spice and build/lef/CELL.lef and returns a dict with the cell's bounding box and pins. A bad parameter dict is refused with a Tcl error that names the key and the value, and no file is written. doc/primitives.md is the datasheet of the primitives, doc/checks.md that of the layout checks, and doc/design_review.rst the review table.
+A call writes build/mag/CELL.mag, build/spice/CELL.spice and build/lef/CELL.lef and returns a dict with the cell's bounding box and pins. A bad parameter dict is refused with a Tcl error that names the key and the value, and no file is written. doc/primitives.md is the datasheet of the primitives, doc/checks.md that of the layout checks, doc/sizing.md that of the filter's sizing, and doc/design_review.rst the review table.
 
 ## 3 Layout
 
@@ -38,6 +38,7 @@ The repository is laid out as below.
 | tcl/wimlayoutkit/    | the library package                               |
 | params/              | parameter dict of every built cell                |
 | checks/              | the layout checks (centroid, dummies, rings) in KLayout Python |
+| sizing/              | the reference paper's equations, n extraction, the filter's sizing and their decks |
 | scripts/             | the Magic build, export and layout plot scripts   |
 | signoff/             | sign-off configuration, locked limits, pending list |
 | views/               | committed SPICE and LEF views, equal to the built ones |

@@ -1,0 +1,135 @@
+# gmc_lpf4 sizing: stage current, capacitors and mirror units
+
+## 1 Description
+
+The filter is sized in Tcl under sizing/ before any layout. Each stage is a 2gm-C cell whose pole lies at I/(2π φt (nN + nP) C), so the sizing needs the weak-inversion slope factor n of both 5 V devices on this kit. The paper that the stage follows, "Micropower Low-Pass Filter for Medical Electronics Devices Application", gives n for a 0.35 µm process only, so n is extracted here from ngspice operating points of sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 with their bulk on their source.
+
+The sizing runs in three parts:
+
+- paper.tcl holds the paper's equations (1), (2), (8), (15), (18) and (20).
+- nextract.tcl runs the hand-written decks n_nfet.sp, n_pfet.sp, cap_unit.sp and stage_pair.sp of sizing/, and the mismatch decks mm_nfet.sp and mm_pfet.sp that it generates, each in its own folder with one ngspice thread.
+- size.tcl takes the design inputs of section 4.1, writes params/gmc_lpf4.dict and sizing/n_table.txt through `make sizing` and `make views`, and fails when a corner edge keeps less than 8 % margin.
+
+Every figure in this document comes from `make sizing` (`tclsh sizing/size.tcl build/sizing`, 74 s on one core of this machine) or from the tests of `make test` (tests/sizing.test), both on this commit. Sign-off's [[rebuilt]] check holds the committed dict and table equal to the ones that CI rebuilds.
+
+## 2 Equations of the reference paper
+
+The worked values of "Micropower Low-Pass Filter for Medical Electronics Devices Application" are reproduced by the tests listed below, within the paper's printed rounding.
+
+| Test                | Equation (section)   | Input                                      | Paper     | Computed  |
+|---------------------|----------------------|--------------------------------------------|-----------|-----------|
+| paper-single-pole   | (1), (2) (section 2) | gm 4.15e-7 S and 3.78e-7 S, 35 pF          | 899.54 Hz | 899.54 Hz |
+| paper-cascade       | (15) (section 6)     | f1 = 901.12 Hz, N = 1 to 4                 | 901.12, 579.96, 459.41, 391.97 Hz | same |
+| paper-r-corner      | (15), (20) (section 7) | N = 8, 200 Hz, 15 pF                     | 15.96 MΩ  | 15.96 MΩ  |
+| paper-weak-form     | (8) (section 3.1)    | 15 nA, n 1.383 and 1.527, 35 pF, φt at 300 K | 906.68 Hz | 906.68 Hz |
+
+Note that section 6 states R = 5.04 MΩ with 35 pF, which gives 902.24 Hz, not 901.12 Hz. The N = 1 to 4 values follow from f1 = 901.12 Hz, which is the input of the test, and a second test records the 902.24 Hz. Section 3.1's 906.68 Hz is met with φt = kT/q at 300 K, and 906.23 Hz results at 27 °C. A stage count below 1 or not whole, a capacitance of zero or below, and an argument that is not a number are refused with an error.
+
+## 3 Slope factor n
+
+### 3.1 Method
+
+Each deck holds three copies of one device at 0.95, 1 and 1.05 times the current. A servo source drives each gate until its drain sits at 1.0 V from the source, so every copy carries its current at the same VDS, in weak inversion and saturation. From the operating point, n = I/(gm φt), with I the device's own current. A second estimate is the slope of ln I against VGS between the 0.95 and 1.05 copies, n = ΔVGS/(φt ln(1.05/0.95)). The two must agree within 3 %, or the extraction fails. A slope over a whole octave is not used (design review finding O3), because the PMOS n rises about 9 % per octave. A missing ngspice, a run that fails, and a value that is missing, repeated or not a number are each an error.
+
+### 3.2 n table
+
+The table below is sizing/n_table.txt in brief, for W/L = 4 µm/4 µm, the stage's device size, at tt. The paper's values from its figure 5 (section 3.1) stand beside it. They belong to the paper's 0.35 µm process at W/L = 2 µm/1 µm, so they are shown for comparison only. The two estimates of this kit agreed within 0.36 % at every point.
+
+| Current  | nN at 0 °C | nN at 27 °C | nN at 70 °C | nP at 0 °C | nP at 27 °C | nP at 70 °C | Paper nN | Paper nP |
+|----------|------------|-------------|-------------|------------|-------------|-------------|----------|----------|
+| 3.333 nA | 2.249      | 2.243       | 2.213       | 1.969      | 1.956       | 1.943       |          |          |
+| 15 nA    | 2.181      | 2.181       | 2.177       | 2.044      | 2.021       | 1.998       | 1.383    | 1.527    |
+| 30 nA    | 2.136      | 2.137       | 2.137       | 2.106      | 2.073       | 2.039       | 1.422    | 1.613    |
+| 60 nA    | 2.111      | 2.111       | 2.110       | 2.228      | 2.181       | 2.127       | 1.462    | 1.726    |
+| 120 nA   | 2.148      | 2.143       | 2.136       | 2.460      | 2.391       | 2.308       | 1.514    | 1.898    |
+
+At the paper's currents and 27 °C, this kit's nN lies 49 % to 58 % above the paper's and its nP 26 % to 32 % above. Sizing with the paper's n would put every pole about 1.4 times too high, so the filter is sized from this table. nN + nP stays between 4.18 and 4.20 at the stage current over the corners of section 4.3.
+
+## 4 Sizing
+
+### 4.1 Design inputs
+
+The inputs below are the design section of size.tcl. The f3db limits are read from the locked specification, not typed in.
+
+| Input                          | Value                          |
+|--------------------------------|--------------------------------|
+| Plan target f−3dB, tt, 27 °C   | 147 Hz                         |
+| IBIAS                          | 10 nA                          |
+| Stages, load on OUT            | 4, 1 pF                        |
+| Starting capacitor per stage   | 15 pF                          |
+| Stage devices (W/L)            | 4 µm/4 µm, NMOS and PMOS       |
+| MIM units per stage            | 16 (one 4 × 4 group of the 8 × 8 array) |
+| Mirror ratio                   | whole units, at most 6 on a side, each branch doubled |
+| Mismatch limit                 | σ(f−3dB) at most 2.5 % (design review finding L2) |
+| Corner edges                   | ss, 70 °C, high C and ff, 0 °C, low C |
+| Margin at each edge            | at least 8 % (design review finding B2) |
+
+### 4.2 Stage current and capacitor
+
+The pole of every stage is I/(2π φt (nN + nP) C), from equation (8) with n at the stage current and temperature. The last stage carries the 1 pF load beside its capacitor, and the f−3dB of the four real poles is found by bisection on |H|² = 1/2. The capacitors are computed with the kit's MIM model at each capacitor corner, so its edge term is counted. The steps and their results are listed below.
+
+| Step                                              | Result                                   |
+|---------------------------------------------------|------------------------------------------|
+| Current for 147 Hz with 15 pF                     | 3.519 nA                                 |
+| Whole-unit ratio from IBIAS                       | 1:3, so 3.333 nA per stage               |
+| nN + nP at 3.333 nA, tt, 27 °C                    | 4.199                                    |
+| f−3dB at 147 Hz target, edge margins              | 9.3 % slow, 7.9 % fast                   |
+| Equal-margin centre                               | 146.0 Hz                                 |
+| Capacitor per stage for 146.0 Hz                  | 14.30 pF                                 |
+| MIM unit                                          | 20.97 µm square, 0.8933 pF at tt         |
+| Capacitor per stage, 16 units                     | 14.29 pF                                 |
+| Stage pole and f−3dB at tt, 27 °C                 | 341.8 Hz and 146.1 Hz                    |
+
+The plan's target of 147 Hz was chosen to give equal margins at the two corner edges. With the n and capacitor corners of this kit it leaves only 7.9 % at the fast edge, below the 8 % required, so size.tcl centres the filter at the frequency of equal margins instead, 146.0 Hz. No limit is changed by this. The recentring after the first extraction of the filter (design review finding O4) will move the centre again by the wiring capacitance.
+
+### 4.3 Corner edges
+
+The f−3dB at the two corner edges is predicted below with the stage current held at 3.333 nA, as an ideal reference and exact mirror ratios give it. The f3db row's limits are 105 Hz and 200 Hz.
+
+| Edge | MOSFET corner | Temperature | C corner | C / C at tt | nN + nP | f−3dB    | Margin |
+|------|---------------|-------------|----------|-------------|---------|----------|--------|
+| slow | ss            | 70 °C       | high     | 1.1236      | 4.195   | 114.0 Hz | 8.6 %  |
+| fast | ff            | 0 °C        | low      | 0.8798      | 4.178   | 182.9 Hz | 8.5 %  |
+
+Both edges keep more than 8 %. Note that this is a schematic prediction. Mirror output resistance, wiring capacitance and the well junctions are not in it, and the ac bench on the extracted filter is the measurement that counts.
+
+### 4.4 Mirror units
+
+The f−3dB error from mismatch is the weighted sum of the four stage-current errors. The weights are d ln f−3dB / d ln p of each pole, 0.243 for the first three and 0.272 for the loaded last one. The NMOS mirror has 6 units on IBIAS and 2 for each fall stage and for the feed of the PMOS mirror (6 2 2 2). The PMOS mirror has 2 units on its input and on each rise output (2 2 2), so every unit carries 1.667 nA. A rise stage carries the errors of both mirrors. The unit current spread σ at each shape was read from ngspice with the kit's mismatch models, 40 units in one deck at a shared gate and drain voltage, for the fixed seeds 1, 2 and 3 (120 samples). The shapes tried, in order of gate area, are listed below. The first that meets 2.5 % is taken.
+
+| Unit W/L   | Gate area | σ NMOS unit | σ PMOS unit | σ(f−3dB) |
+|------------|-----------|-------------|-------------|----------|
+| 4 µm/4 µm  | 16 µm²    | 7.56 %      | 5.67 %      | 5.07 %   |
+| 4 µm/8 µm  | 32 µm²    | 6.49 %      | 3.89 %      | 4.18 %   |
+| 5 µm/10 µm | 50 µm²    | 4.61 %      | 2.77 %      | 2.97 %   |
+| 5 µm/12 µm | 60 µm²    | 4.22 %      | 2.51 %      | 2.71 %   |
+| 5 µm/16 µm | 80 µm²    | 3.58 %      | 2.16 %      | 2.30 %   |
+
+The mirror unit is therefore 5 µm/16 µm (80 µm²). A ±10 % row over 40 samples at σ = 2.30 % lies 4.3 σ from each limit. The stage devices' own mismatch changes n only slightly and is not counted, and neither is the MIM mismatch, which the kit puts at 0.13 % for one unit. The 40-sample Monte Carlo of the mirrors and stages comes with the mirror (unbuilt:bench:mc).
+
+### 4.5 Parameter dict
+
+The sizing is written to params/gmc_lpf4.dict, whose keys are listed below. Lengths are in µm, currents in A, capacitances in F. The dict is read by the mirror, capacitor array, stage and filter primitives as they are built, and the build reports the filter cell as not built yet.
+
+| Key                          | Value          | Meaning                                             |
+|------------------------------|----------------|-----------------------------------------------------|
+| f3db_target                  | 146.0          | typical f−3dB in Hz that the sizing centres         |
+| ibias, stage_current         | 1e-08, 3.333e-09 | bias input and current of each stage              |
+| ratio                        | 1 3            | stage current over IBIAS, as out and in units       |
+| nmos_units                   | 6 2 2 2        | NMOS mirror units: input, fall 1, fall 2, PMOS feed |
+| pmos_units                   | 2 2 2          | PMOS mirror units: input, rise 1, rise 2            |
+| mirror_w, mirror_l           | 5, 16          | mirror unit                                         |
+| stage_nfet_w/l, stage_pfet_w/l | 4, 4         | stage devices                                       |
+| cap_unit_w, cap_unit_l, cap_units | 20.97, 20.97, 16 | MIM unit and units per stage                  |
+| load                         | 1e-12          | load on OUT used by the sizing                      |
+
+## 5 Cross-check
+
+One rise and one fall stage in cascade, at 3.333 nA and 14.29 pF, were simulated in ngspice from the hand-written deck stage_pair.sp with ideal current sources and ideal capacitors, which this check alone uses. The test size-stage-xcheck compares each stage's simulated pole with equation (1) from the simulated gm of its two devices, and requires 5 %. The results are listed below.
+
+| Stage | Simulated pole | Equation (1) | Difference |
+|-------|----------------|--------------|------------|
+| rise  | 342.09 Hz      | 341.58 Hz    | +0.15 %    |
+| fall  | 342.08 Hz      | 341.67 Hz    | +0.12 %    |
+
+Both lie within 0.2 % of equation (1) and of the 341.8 Hz that equation (8) gives with the n table. The levels were X1 = 2.34 V and X2 = 0.90 V for IN at 0.9 V, so the pair returns to the input level as the stage table of the plan intends.
