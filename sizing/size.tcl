@@ -215,6 +215,15 @@ proc sizing::margins {f_slow f_fast limits} {
     list [expr {$f_slow / [dict get $limits min] - 1}] [expr {1 - $f_fast / [dict get $limits max]}]
 }
 
+# Edges (slow, fast) whose margin is below the least allowed.
+proc sizing::short_edges {margins least} {
+    set short {}
+    foreach edge {slow fast} m $margins {
+        if {$m < $least} { lappend short $edge }
+    }
+    return $short
+}
+
 # Typical f-3dB that gives both edges the same margin, from the edge
 # ratios r_slow = f_tt / f_slow and r_fast = f_fast / f_tt.
 proc sizing::equal_margin_centre {r_slow r_fast limits} {
@@ -336,6 +345,15 @@ proc sizing::stage_xcheck {i c folder} {
     return $result
 }
 
+# Stages whose simulated pole lies more than the limit from equation (1).
+proc sizing::xcheck_misses {x limit} {
+    set out {}
+    foreach stage {rise fall} {
+        if {abs([dict get $x $stage ratio] - 1) > $limit} { lappend out $stage }
+    }
+    return $out
+}
+
 # ---- Output ------------------------------------------------------------------------------
 
 proc sizing::dict_text {r} {
@@ -430,10 +448,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         exit 1
     }
     puts [sizing::report $r]
-    set fail {}
-    foreach edge {slow fast} m [dict get $r margins] {
-        if {$m < [dict get $sizing::design margin]} { lappend fail $edge }
-    }
+    set fail [sizing::short_edges [dict get $r margins] [dict get $sizing::design margin]]
     if {$fail ne {}} {
         puts stderr "size.tcl: the $fail corner edge keeps less than [expr {100 * [dict get $sizing::design margin]}] % margin; nothing written"
         exit 1

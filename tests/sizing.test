@@ -87,6 +87,15 @@ test nextract-gm-halved-fails {halving gm doubles n from gm and fails the check}
 
 # The operating point itself: n at 15 nA lies near the plan's design
 # probe (2.18 and 2.01) and the measured current equals the target.
+test nextract-limit {a difference just past 3 % fails, just inside passes, either sign} -body {
+    set out {}
+    foreach diff {0.0301 -0.0301 0.0299 -0.0299} {
+        set p [dict create type pfet i 6e-8 temp 27 n_gm 2.0 n_slope [expr {2.0 * (1 + $diff)}] diff $diff]
+        lappend out [catch {sizing::n_check $p}]
+    }
+    set out
+} -result {1 1 0 0}
+
 test nextract-15na {n at 15 nA, tt, 27 C, and the current it ran at} -body {
     set out {}
     foreach type {nfet pfet} {
@@ -166,6 +175,11 @@ test size-equal-margin-centre {the centre of equal margins against a hand calcul
     list [rounded $f 2] [rounded [expr {100 * $m}] 2]
 } -result {146.09 8.70}
 
+test size-short-edges {a margin just under 8 % at either edge is short} -body {
+    list [sizing::short_edges {0.079 0.081} 0.08] [sizing::short_edges {0.081 0.079} 0.08] \
+         [sizing::short_edges {0.081 0.081} 0.08] [sizing::short_edges {0.07 0.07} 0.08]
+} -result {slow fast {} {slow fast}}
+
 test size-spec-limits {the f3db row's limits are read from the locked file} -body {
     sizing::spec_limits [file join $root signoff gmc_lpf4.limits.toml] f3db
 } -result {min 105 max 200}
@@ -194,5 +208,11 @@ test size-stage-xcheck {rise and fall poles within 5 % of equation (1)} -body {
     regexp -line {^cap_units\s+(\S+)} $text -> units
     set cu [sizing::cap_unit $side $side typical [run_dir xcap]]
     set x  [sizing::stage_xcheck $i [expr {$units * $cu}] [run_dir xcheck]]
-    lmap stage {rise fall} { expr {abs([dict get $x $stage ratio] - 1) < 0.05} }
-} -result {1 1}
+    sizing::xcheck_misses $x 0.05
+} -result {}
+
+test size-xcheck-limit {a pole just past 5 % from equation (1) is a miss, in either stage} -body {
+    list [sizing::xcheck_misses {rise {ratio 1.051} fall {ratio 1.049}} 0.05] \
+         [sizing::xcheck_misses {rise {ratio 0.951} fall {ratio 0.949}} 0.05] \
+         [sizing::xcheck_misses {rise {ratio 1.049} fall {ratio 0.951}} 0.05]
+} -result {rise fall {}}

@@ -91,12 +91,13 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 
 Every listed pair cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies and rings, described in "wimlayoutkit layout checks") run on every built cell, and sign-off's faults check plants the two ring faults of that document. `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, written files and the SPICE view, then the pytest cases of the layout checks, then the checks on the built cells.
 
-The times below are the whole seconds that `bash .ci/run` printed for each step on a clean clone of this commit, once confined to two cores with `taskset -c 0,1` and once on all eight cores of this machine.
+The times below are the whole seconds that `bash .ci/run` printed for each step on a clean clone of the commit that added the sizing, once confined to two cores with `taskset -c 0,1` and once on all eight cores of this machine. The sizing runs its ngspice decks one after another, so it gains nothing from more cores.
 
 | Step                                                       | 2 cores | 8 cores |
 |------------------------------------------------------------|---------|---------|
-| Build of nine cells (`make cells`)                         | 1 s     | 0 s     |
-| Tests (`make test`: 56 Tcl, 39 pytest, 21 check lines)     | 6 s     | 6 s     |
-| Sign-off run (drc, lvs, pex, lef, lock, rebuilt, faults)   | 17 s    | 12 s    |
-| of which the two planted faults                            | 10 s    | 6 s     |
-| Whole CI job                                               | 24 s    | 19 s    |
+| Build of nine cells (`make cells`)                         | 1 s     | 1 s     |
+| Sizing (`make sizing`, ngspice)                            | 97 s    | 92 s    |
+| Tests (`make test`: 90 Tcl, 39 pytest, 21 check lines)     | 15 s    | 16 s    |
+| Sign-off run (drc, lvs, pex, lef, lock, rebuilt, faults)   | 14 s    | 15 s    |
+| of which the two planted faults                            | 8 s     | 8 s     |
+| Whole CI job                                               | 127 s   | 124 s   |
