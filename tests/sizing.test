@@ -142,6 +142,20 @@ foreach type {nfet pfet} {
     } -result 1
 }
 
+# The kit's typical MIM values: 2.00 fF/um2 of area and 0.19 fF/um of
+# edge, so a 20 um square unit is 800 fF + 15.2 fF by hand.
+test mim-unit-hand {a 20 um MIM unit at tt within 1 % of the hand value} -body {
+    set c [sizing::cap_unit 20 20 typical [run_dir mim]]
+    expr {abs($c / (2.00e-15 * 400 + 0.19e-15 * 80) - 1) < 0.01}
+} -result 1
+
+test mim-unit-corners {the high and low capacitor corners bracket tt} -body {
+    set t [sizing::cap_unit 20 20 typical [run_dir mimt]]
+    set h [sizing::cap_unit 20 20 high [run_dir mimh]]
+    set l [sizing::cap_unit 20 20 low [run_dir miml]]
+    list [expr {$h > 1.1 * $t}] [expr {$l < 0.9 * $t}]
+} -result {1 1}
+
 # ---- Sizing helpers -----------------------------------------------------------------------
 
 test size-f3db-equal-poles {four equal poles give equation (15)'s factor} -body {

@@ -11,11 +11,11 @@ Two commands set up and run everything on a fresh machine, from the project root
 | Command     | Does                                                                              |
 |-------------|-----------------------------------------------------------------------------------|
 | `make`      | builds every cell of params/ in Magic, reruns the sizing, and runs `signoff run signoff/gmc_lpf4.toml` |
-| `make test` | runs the Tcl tests, the layout checks' tests and the checks on every built cell; its last line reads `N passed, N failed` |
+| `make test` | runs the Tcl tests (the library, and the sizing with ngspice), the layout checks' tests and the checks on every built cell; its last line reads `N passed, N failed` |
 
 The project needs Magic, Netgen, ngspice, KLayout, a Python with the klayout module named by `$PYTHON_EXE`, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges what the project builds (drc, lvs, pex, lef, the specification, committed views and planted faults). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which lists every cell, check, bench and fault not yet built or met.
 
-`make test` installs pytest 9.2.0 from PyPI into build/pylib for the layout checks' tests. `make sizing` reruns the filter's sizing in ngspice into build/sizing (about 75 s), which [[rebuilt]] holds equal to the committed params/gmc_lpf4.dict and sizing/n_table.txt. `make checks` runs the layout checks alone (`CHECK_CELLS` names some cells). `make views` copies the built SPICE and LEF views over the committed ones in views/ after a deliberate change. `bash .ci/run` is the continuous-integration job: it checks the tools, runs the tests, builds from source, signs off, and prints signoff/pending.
+`make test` installs pytest 9.2.0 from PyPI into build/pylib for the layout checks' tests. `make sizing` reruns the filter's sizing in ngspice into build/sizing (about 75 s), which [[rebuilt]] holds equal to the committed params/gmc_lpf4.dict and sizing/n_table.txt. `make checks` runs the layout checks alone (`CHECK_CELLS` names some cells). `make views` copies the built SPICE and LEF views and the sizing over the committed ones after a deliberate change. `bash .ci/run` is the continuous-integration job: it checks the tools, builds the cells from source, reruns the sizing, runs the tests, signs off, and prints signoff/pending.
 
 ## 2 Library
 

@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-The filter is sized in Tcl under sizing/ before any layout. Each stage is a 2gm-C cell whose pole lies at I/(2π φt (nN + nP) C), so the sizing needs the weak-inversion slope factor n of both 5 V devices on this kit. The paper that the stage follows, "Micropower Low-Pass Filter for Medical Electronics Devices Application", gives n for a 0.35 µm process only, so n is extracted here from ngspice operating points of sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 with their bulk on their source.
+The filter is sized in Tcl under sizing/ before any layout. Each stage is a 2gm-C cell whose pole lies at I/(2π φt (nN + nP) C), so the sizing needs the weak-inversion slope factor n of both 5 V devices on this kit. The paper that the stage follows, "Micropower Low-Pass Filter for Medical Electronics Devices Application", gives n only for the process it was simulated on, so n is extracted here from ngspice operating points of sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 with their bulk on their source.
 
 The sizing runs in three parts:
 
@@ -33,7 +33,7 @@ Each deck holds three copies of one device at 0.95, 1 and 1.05 times the current
 
 ### 3.2 n table
 
-The table below is sizing/n_table.txt in brief, for W/L = 4 µm/4 µm, the stage's device size, at tt. The paper's values from its figure 5 (section 3.1) stand beside it. They belong to the paper's 0.35 µm process at W/L = 2 µm/1 µm, so they are shown for comparison only. The two estimates of this kit agreed within 0.36 % at every point.
+The table below is sizing/n_table.txt in brief, for W/L = 4 µm/4 µm, the stage's device size, at tt. The paper's values from its figure 5 (section 3.1) stand beside it. They belong to the paper's own process at W/L = 2 µm/1 µm, so they are shown for comparison only. The two estimates of this kit agreed within 0.36 % at every point.
 
 | Current  | nN at 0 °C | nN at 27 °C | nN at 70 °C | nP at 0 °C | nP at 27 °C | nP at 70 °C | Paper nN | Paper nP |
 |----------|------------|-------------|-------------|------------|-------------|-------------|----------|----------|
