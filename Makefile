@@ -55,7 +55,7 @@ build/sizing/gmc_lpf4.dict: $(wildcard sizing/*.tcl sizing/*.sp) signoff/gmc_lpf
 views: cells sizing
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
-	cp build/sizing/gmc_lpf4.dict params/
+	cp build/sizing/*.dict params/
 	cp build/sizing/n_table.txt sizing/
 
 # ---- Layout checks --------------------------------------------------------------
@@ -95,7 +95,7 @@ clean:
 
 # ---- Layout plots for the datasheet -------------------------------------------
 
-PLOTS := pair_n_ptap_a pair_n_dnw_b
+PLOTS := pair_n_ptap_a pair_n_dnw_b mirror_p_filter
 
 plots: cells
 	WLK_CELLS="$(PLOTS)" $(MAGIC) scripts/gds.tcl 2>&1 | grep -Ev '$(CHATTER)'

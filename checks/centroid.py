@@ -39,13 +39,55 @@ def worst(found):
     return max(sorted(found), key=lambda device: found[device])
 
 
+# ---- Grouping ---------------------------------------------------------------
+
+def by_device(active, bulk_nets):
+    """Each finger's own device: model, gate and diffusion nets."""
+    return {id(f): f.device.label for f in active}
+
+
+def by_branch(active, bulk_nets):
+    """Fingers joined in series through any diffusion net but a bulk
+    net, so that a cascoded branch (M and C of every unit) is one group,
+    named by its labelled nets."""
+    parent = {id(f): id(f) for f in active}
+
+    def root(k):
+        while parent[k] != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
+
+    owner = {}
+    for f in active:
+        for net in set(f.device.terms) - bulk_nets:
+            if net in owner:
+                parent[root(id(f))] = root(owner[net])
+            else:
+                owner[net] = id(f)
+    names = {}
+    for f in active:
+        names.setdefault(root(id(f)), set()).update(
+            n for n in f.device.terms if not n.endswith("#") and n not in bulk_nets)
+    return {id(f): "/".join(sorted(names[root(id(f))])) or "unlabelled" for f in active}
+
+
+GROUPING = {"pair": by_device, "mirror": by_branch}
+
+
 # ---- Check ------------------------------------------------------------------
 
 def check(view):
-    """Every active device's centroid lies less than one grid step from
-    the common point. An offset of a whole step is a drawing error on
-    the 5 nm grid, so it fails."""
-    fingers = [(f.device.label, f.x_nm, f.y_nm) for f in view.fingers if not f.device.dummy]
+    """Every active device's (or branch's) centroid lies less than one
+    grid step from the common point. An offset of a whole step is a
+    drawing error on the 5 nm grid, so it fails."""
+    primitive = view.params["primitive"]
+    if primitive not in GROUPING:
+        return Result(NAME, view.cell, "FAIL", f"cannot run: no grouping for primitive '{primitive}'")
+    active = [f for f in view.fingers if not f.device.dummy]
+    bulk_nets = {f.device.bulk for f in view.fingers}
+    group = GROUPING[primitive](active, bulk_nets)
+    fingers = [(group[id(f)], f.x_nm, f.y_nm) for f in active]
     try:
         (cx, cy), found = offsets(fingers)
     except CheckError as err:
@@ -53,6 +95,6 @@ def check(view):
     name = worst(found)
     value = found[name]
     status = "pass" if value < GRID_NM else "FAIL"
-    text = (f"worst offset {value:.2f} nm ({name}) of {len(found)} devices, "
+    text = (f"worst offset {value:.2f} nm ({name}) of {len(found)} groups, "
             f"limit below {GRID_NM:g} nm; common point ({cx:.1f}, {cy:.1f}) nm")
     return Result(NAME, view.cell, status, text, value)

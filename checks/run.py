@@ -14,6 +14,7 @@ CHECKS = [centroid, dummies, rings]
 # Checks that apply to each primitive; the others print as n/a.
 APPLY = {
     "pair":      {"centroid", "dummies", "rings"},
+    "mirror":    {"centroid", "dummies", "rings"},
     "guardring": {"rings"},
 }
 

@@ -29,7 +29,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - Mirror units of 4 um by 4 um give 4.2 % (NMOS) and 6.8 % (PMOS) current sigma at 3.4 nA, so sigma of f-3dB is near 5 % and the 40-sample row fails in most draws.
      - blocks mc_f3db
      - Mirror units of 60 um2 to 80 um2 gate area, sized by size.tcl from the Monte Carlo row.
-     - ``make sizing`` (sizing/size.tcl) reads the unit current spread from ngspice with the kit's mismatch models, 120 samples at fixed seeds for each shape, and takes the first shape that keeps sigma of f-3dB at or below 2.5 %: 5 um by 16 um (80 um2), 2.30 %, with 6 2 2 2 NMOS and 2 2 2 PMOS units (the datasheet of the sizing, section 4.4). The test size-f3db-sigma-hand checks the error sum against a hand calculation. The 40-sample Monte Carlo of mirror and stages comes with the mirror (unbuilt:cell:mirror, unbuilt:bench:mc).
+     - ``make sizing`` (sizing/size.tcl) reads the unit current spread from ngspice with the kit's continuous models and mismatch, as sign-off simulates them, 120 samples at fixed seeds for each shape, and takes the first shape that keeps sigma of f-3dB at or below 2.5 %: 4 um by 8 um, 1.77 %, with 12 4 4 4 NMOS and 4 4 4 PMOS units (the datasheet of the sizing, section 4.4). The sign-off run of ``bash .ci/run`` measures 40 mismatch samples of the extracted, chained mirrors (rows mirror_sigma_n1, _n2, _p1 and _p2): sigma 1.44 % and 1.26 % for the fall currents against a 2.13 % budget and 4.28 % and 3.91 % for the rise currents against 5.14 %. The 40-sample Monte Carlo of f-3dB on the filter stays unbuilt:bench:mc.
    * - L3
      - With half the unit capacitors of one stage deleted, f-3dB at ff, 0 C reaches only about 196 Hz to 198 Hz when centred at 142 Hz, and 2 kHz attenuation stays near 50.6 dB against 45 dB.
      - fault partly uncaught
@@ -44,7 +44,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - A cascode bias fed through the other mirror sits at zero at power-up, and only leakage starts it.
      - margin, start-up unverified
      - Every bias voltage is derived from the IBIAS branch, with no loop.
-     - Not built (unbuilt:bench:powerup), with the mirror and the filter.
+     - The mirror is a self-biased composite cascode: every gate is on the input branch's drain, so no bias passes through the other mirror and nothing needs starting. The row mirror_powerup of the sign-off run of ``bash .ci/run`` ramps VDDA in 100 us with IBIAS from a PMOS on VDDA, at ss and ff at 0 and 70 C: every mirror output lies within 0.00 % of its settled value 10 ms after the ramp (limit 2 %). The filter's own power-up stays unbuilt:bench:powerup.
    * - O1
      - As L2, found independently: sigma of f-3dB 4.7 %, and all 40 samples pass in about 26 % of draws.
      - blocks mc_f3db
@@ -64,7 +64,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - The whole-unit ratio, the 1 pF load and the MIM edge term are left out of the sizing, so the typical value lands at 140.1 Hz and ss, high C, 70 C at 110.3 Hz.
      - margin
      - size.tcl includes the three terms and the filter is recentred to 147 Hz after its first extraction.
-     - ``make sizing`` counts the 1 pF load on the last pole, the whole-unit ratio (1:3, 3.333 nA) and the MIM corners from the kit's model with its edge term (+12.36 % and -12.02 % on a 20.97 um unit). The plan's 147 Hz then leaves 7.9 % at the fast edge, so the sizing centres at the equal-margin 146.0 Hz (the datasheet of the sizing, section 4.2). The ac bench at ss, 70 C on the extracted filter is unbuilt:bench:ac.
+     - ``make sizing`` counts the 1 pF load on the last pole, the whole-unit ratio (1:3, 3.333 nA) and the MIM corners from the kit's model with its edge term (+12.51 % and -11.80 % on a 20.93 um unit). At the 147 Hz target the edges then keep 10.2 % and 9.0 % (the datasheet of the sizing, sections 4.2 and 4.3). The ac bench at ss, 70 C on the extracted filter is unbuilt:bench:ac.
    * - O5
      - The supply-current bench would count IBIAS twice, since the reference hangs from VDDA.
      - wrong figure
@@ -79,7 +79,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - At 3.33 nA, 15 pF and 1 pF on OUT, f-3dB is 140.1 Hz at tt, 110.5 Hz at ss, 70 C, high C and 173.2 Hz at ff, 0 C, low C: off-centre.
      - margin
      - Centre at 147 Hz (for example 14.3 pF per stage with the 3:1 ratio).
-     - ``make sizing`` predicts 114.0 Hz at ss, 70 C, high C and 182.9 Hz at ff, 0 C, low C, margins of 8.6 % and 8.5 %, and fails when either is below 8 % (the datasheet of the sizing, section 4.3). The ac bench on the extracted filter at both edges and the half-capacitor fault run come with the filter (unbuilt:bench:ac, unbuilt:fault:half_caps).
+     - ``make sizing`` predicts 115.7 Hz at ss, 70 C, high C and 182.0 Hz at ff, 0 C, low C for a typical 147.0 Hz, margins of 10.2 % and 9.0 %, and fails when either is below 8 % (the datasheet of the sizing, section 4.3). The ac bench on the extracted filter at both edges and the half-capacitor fault run come with the filter (unbuilt:bench:ac, unbuilt:fault:half_caps).
    * - B3
      - Seven fault entries at full rebuilds take about 30 minutes, which leaves no margin in the 60-minute CI limit.
      - margin

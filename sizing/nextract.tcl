@@ -15,25 +15,28 @@ source [file join $sizing::here paper.tcl]
 
 # ---- ngspice runs ------------------------------------------------------------------
 
-# Kit model lines of a MOSFET corner and, where asked, a capacitor
-# corner (typical, high or low), as the kit's own corner sections
-# include them. Leaving the capacitors out saves two seconds a run.
-proc sizing::models {corner {cap {}}} {
-    set kit [file join $::env(PDK_ROOT) sky130A libs.tech ngspice]
+# Kit model lines for a MOSFET corner, a resistor and capacitor corner
+# (typical, high or low) and mismatch on or off: the kit's continuous
+# ("combined") models, included as sign-off includes them.
+proc sizing::models {corner {cap typical} {mismatch 0}} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     if {$corner ni {tt ss ff sf fs}} { error "sizing::models: no corner '$corner'" }
     switch -- $cap {
-        typical { set rc res_typical__cap_typical }
-        high    { set rc res_high__cap_high }
-        low     { set rc res_low__cap_low }
-        {}      { set rc {} }
+        typical { set rc nom;  set rescap res_typical__cap_typical }
+        high    { set rc high; set rescap res_high__cap_high }
+        low     { set rc low;  set rescap res_low__cap_low }
         default { error "sizing::models: no capacitor corner '$cap'" }
     }
-    set text ".param mc_mm_switch=0 mc_pr_switch=0\n"
-    append text ".include \"[file join $kit corners $corner.spice]\"\n"
-    if {$rc ne {}} {
-        append text ".include \"[file join $kit r+c $rc.spice]\"\n"
-        append text ".include \"[file join $kit r+c ${rc}__lin.spice]\"\n"
-    }
+    set text ".param MC_MM_SWITCH=[expr {$mismatch ? 1 : 0}]\n.param MC_PR_SWITCH=0\n"
+    append text ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
+    set files [list \
+        continuous/parameters_fet_$corner.spice continuous/parameters_res_$rc.spice \
+        continuous/parameters_cap_$rc.spice continuous/models_global.spice \
+        continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice \
+        continuous/models_resistors.spice continuous/models_capacitors.spice \
+        corners/$corner.spice corners/$corner/specialized_cells.spice \
+        rescap/$rescap.spice rescap/${rescap}__lin.spice]
+    foreach f $files { append text ".include [file join $kit $f]\n" }
     return $text
 }
 
@@ -49,7 +52,7 @@ proc sizing::ngspice {deck folder run_text} {
     puts -nonewline $fh $run_text
     close $fh
     set fh [open [file join $folder .spiceinit] w]
-    puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    puts $fh "set num_threads=1"
     close $fh
     set here_dir [pwd]
     cd $folder
@@ -201,7 +204,7 @@ proc sizing::mm_deck {type units} {
 proc sizing::mm_sigma {type w l vgs seeds folder {units 40}} {
     variable vds
     set model sky130_fd_pr__${type}_g5v0d10v5
-    set run [string map {mc_mm_switch=0 mc_mm_switch=1} [sizing::models tt]]
+    set run [sizing::models tt typical 1]
     append run ".temp 27\n.param w=$w l=$l vgs=$vgs vds=$vds\n"
     set currents {}
     foreach seed $seeds {

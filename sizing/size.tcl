@@ -11,7 +11,7 @@ source [file join [file dirname [file normalize [info script]]] nextract.tcl]
 
 namespace eval sizing {
     variable design {
-        f_plan       147
+        f_target     147
         temp         27
         ibias        10e-9
         stages       4
@@ -22,7 +22,7 @@ namespace eval sizing {
         cap_units    16
         cap_side     21.5
         ratio_max    6
-        unit_mult    2
+        unit_mult    4
         sigma_max    0.025
         margin       0.08
         mm_seeds     {1 2 3}
@@ -30,9 +30,14 @@ namespace eval sizing {
         n_temps      {0 27 70}
     }
 
-    # Mirror unit shapes tried in order of gate area, W and L in um.
+    # Mirror unit shapes tried in order of gate area, {W L cascode L} in
+    # um. The cascode is L / 5.33, so about 5.3 times as strong as the
+    # mirror device. A stronger one leaves the mirror device too little
+    # drain voltage at ss, 0 C (the compliance bench: 1.3 % at L / 4 on a
+    # 4 um by 8 um unit), a weaker one lowers the output resistance (the
+    # ratio bench: 2.2 % at fs, 0 C with L / 8).
     variable mirror_units {
-        {4 4} {4 8} {5 10} {5 12} {5 16} {6 16} {8 16} {8 20} {10 20} {14 20} {20 20}
+        {4 4 0.75} {4 8 1.5} {5 10 1.875} {5 12 2.25} {5 16 3} {6 16 3} {8 16 3} {8 20 3.75} {10 20 3.75}
     }
 
     # Corner edges of f-3dB: MOSFET corner, temperature, capacitor corner.
@@ -164,6 +169,14 @@ proc sizing::f3db_sigma {weights sigma_n sigma_p in out} {
     return [expr {sqrt($var)}]
 }
 
+# sigma of each mirror output current from the unit sigmas: a fall
+# output (NMOS), and a rise output (NMOS feed, then PMOS).
+proc sizing::output_sigmas {sigma_n sigma_p in out} {
+    set fall [expr {$sigma_n * sqrt(1.0 / $out + 1.0 / $in)}]
+    set rise [expr {sqrt($fall ** 2 + $sigma_p ** 2 * 2.0 / $out)}]
+    return [list $fall $rise]
+}
+
 # ---- Sizing ---------------------------------------------------------------------------
 
 # n sum of both stage devices at one current, corner and temperature.
@@ -247,7 +260,7 @@ proc sizing::run {outdir} {
     for {set k 0} {$k < 4} {incr k} {
         set ns [sizing::nsum $i tt $temp [file join $work iter$k]]
         set p  [sizing::f3db [sizing::filter_poles 1.0 $ns $c_start $temp $stages $load]]
-        set i  [expr {$f_plan / $p}]
+        set i  [expr {$f_target / $p}]
     }
     dict set r i_wanted $i
 
@@ -259,24 +272,18 @@ proc sizing::run {outdir} {
     dict set r i_stage $i_stage
     dict set r nsum    $ns
 
-    # corner edges of the plan's target, then the equal-margin centre
-    set c_plan [sizing::c_for $f_plan $i_stage $ns $temp $stages $load]
-    lassign [sizing::cap_side_for [expr {$c_plan / $cap_units}] $cap_side [file join $work plan]] side cu
-    set f_tt [sizing::f3db [sizing::filter_poles $i_stage $ns [expr {$cap_units * $cu}] $temp $stages $load]]
-    set e    [sizing::edges $i_stage $cap_units $side $f_tt $cu [file join $work plan_edges]]
-    set f_s  [dict get $e slow f]
-    set f_f  [dict get $e fast f]
-    dict set r plan [dict create f_tt $f_tt side $side margins [sizing::margins $f_s $f_f $limits]]
-    lassign [sizing::equal_margin_centre [expr {$f_tt / $f_s}] [expr {$f_f / $f_tt}] $limits] f_target
-
-    # unit side for the centre, then f-3dB at tt and at both edges
+    # capacitor for the target, then f-3dB at tt and at both edges; the
+    # centre of equal margins is reported beside the target
     set c_want [sizing::c_for $f_target $i_stage $ns $temp $stages $load]
-    lassign [sizing::cap_side_for [expr {$c_want / $cap_units}] $side [file join $work centre]] side cu
+    lassign [sizing::cap_side_for [expr {$c_want / $cap_units}] $cap_side [file join $work cap]] side cu
     set c_stage [expr {$cap_units * $cu}]
     set poles   [sizing::filter_poles $i_stage $ns $c_stage $temp $stages $load]
     set f_tt    [sizing::f3db $poles]
     set e       [sizing::edges $i_stage $cap_units $side $f_tt $cu [file join $work edges]]
+    set f_s     [dict get $e slow f]
+    set f_f     [dict get $e fast f]
     dict set r f_target $f_target
+    dict set r centre   [lindex [sizing::equal_margin_centre [expr {$f_tt / $f_s}] [expr {$f_f / $f_tt}] $limits] 0]
     dict set r side     $side
     dict set r c_unit   $cu
     dict set r c_want   $c_want
@@ -284,7 +291,7 @@ proc sizing::run {outdir} {
     dict set r f_tt     $f_tt
     dict set r pole_tt  [lindex $poles 0]
     dict set r edges    $e
-    dict set r margins  [sizing::margins [dict get $e slow f] [dict get $e fast f] $limits]
+    dict set r margins  [sizing::margins $f_s $f_f $limits]
 
     # mirror unit: the smallest shape whose mismatch meets sigma_max
     set weights [sizing::pole_weights $poles]
@@ -294,7 +301,7 @@ proc sizing::run {outdir} {
     set tried  {}
     set chosen {}
     foreach shape $mirror_units {
-        lassign $shape w l
+        lassign $shape w l cl
         set sig {}
         foreach type {nfet pfet} {
             set folder [file join $work mm_${type}_${w}_$l]
@@ -303,9 +310,14 @@ proc sizing::run {outdir} {
         }
         set s_f [sizing::f3db_sigma $weights {*}$sig $m_in $m_out]
         lappend tried [list $w $l {*}$sig $s_f]
-        if {$s_f <= $sigma_max} { set chosen [list $w $l {*}$sig $s_f]; break }
+        if {$s_f <= $sigma_max} { set chosen [list $w $l {*}$sig $s_f]; set cas_l $cl; break }
     }
     if {$chosen eq {}} { error "sizing::run: no mirror unit shape meets sigma $sigma_max: $tried" }
+    lassign $chosen mw ml sn sp sf
+    set sig_out [sizing::output_sigmas $sn $sp $m_in $m_out]
+    dict set r sigma_out    $sig_out
+    dict set r sigma_budget [lmap x $sig_out { expr {$x * $sigma_max / $sf} }]
+    dict set r cas_l        $cas_l
     dict set r weights      $weights
     dict set r mirror_tried $tried
     dict set r mirror       $chosen
@@ -374,6 +386,7 @@ proc sizing::dict_text {r} {
         [list pmos_units    [dict get $r pmos_units]] \
         [list mirror_w      $mw] \
         [list mirror_l      $ml] \
+        [list mirror_cas_l  [dict get $r cas_l]] \
         [list stage_nfet_w  [lindex $stage_nfet 0]] \
         [list stage_nfet_l  [lindex $stage_nfet 1]] \
         [list stage_pfet_w  [lindex $stage_pfet 0]] \
@@ -381,13 +394,38 @@ proc sizing::dict_text {r} {
         [list cap_unit_w    [dict get $r side]] \
         [list cap_unit_l    [dict get $r side]] \
         [list cap_units     $cap_units] \
-        [list load          [format %g $load]]]
+        [list load          [format %g $load]] \
+        [list sigma_fall    [format %.4f [lindex [dict get $r sigma_budget] 0]]] \
+        [list sigma_rise    [format %.4f [lindex [dict get $r sigma_budget] 1]]]]
     set text {}
     foreach line $lines {
         if {[string match "#*" $line]} { append text $line \n; continue }
         lassign $line key value
         if {[llength $value] > 1} { set value "{$value}" }
         append text [format "%-14s %s\n" $key $value]
+    }
+    return $text
+}
+
+# Parameter dict of one of the filter's mirrors.
+proc sizing::mirror_dict_text {r type} {
+    lassign [dict get $r mirror] mw ml
+    if {$type eq "nfet"} {
+        set cell mirror_n_filter
+        set lines [list "NMOS mirror of the filter: IBIAS in, two fall stages and the PMOS feed out" \
+                        ratio [dict get $r mirror_units] ring ptap net VSS]
+    } else {
+        set cell mirror_p_filter
+        set lines [list "PMOS mirror of the filter: the NMOS feed in, two rise stages out" \
+                        ratio [dict get $r pmos_units] ring ntap net VDDA]
+    }
+    lassign $lines about ratio_key ratio ring_key ring net_key net
+    set text "# Generated by sizing/size.tcl from the filter's sizing, not by hand\n# $about\n"
+    foreach {key value} [list primitive mirror cell $cell kit sky130A type $type \
+                             w $mw l $ml cas_w $mw cas_l [dict get $r cas_l] ratio $ratio \
+                             dummies 1 ring $ring ring_width 0.41 net $net] {
+        if {[llength $value] > 1} { set value "{$value}" }
+        append text [format "%-10s %s\n" $key $value]
     }
     return $text
 }
@@ -399,10 +437,8 @@ proc sizing::report {r} {
     lappend out [format "stage current wanted   %.4g A" [dict get $r i_wanted]]
     lappend out [format "ratio out/in           %s (stage current %.4g A)" [dict get $r ratio] [dict get $r i_stage]]
     lappend out [format "nN + nP at tt, 27 C    %.3f" [dict get $r nsum]]
-    lassign [dict get $r plan margins] ms mf
-    lappend out [format "plan target %g Hz      f-3dB %.1f Hz, margins %s %% slow, %s %% fast" \
-                     [dict get $design f_plan] [dict get $r plan f_tt] [apply $pct $ms] [apply $pct $mf]]
-    lappend out [format "equal-margin centre    %.1f Hz" [dict get $r f_target]]
+    lappend out [format "target                 %g Hz (equal margins at %.1f Hz)" \
+                     [dict get $r f_target] [dict get $r centre]]
     lappend out [format "MIM unit               %.2f um square, %.4g F at tt" [dict get $r side] [dict get $r c_unit]]
     lappend out [format "C per stage            %.4g F wanted, %d units = %.4g F" \
                      [dict get $r c_want] [dict get $design cap_units] [dict get $r c_stage]]
@@ -422,6 +458,10 @@ proc sizing::report {r} {
         lappend out [format "mirror unit %5s/%-5s sigma nfet %.2f %%, pfet %.2f %%, f-3dB %.2f %%" \
                          $w $l [expr {100 * $sn}] [expr {100 * $sp}] [expr {100 * $sf}]]
     }
+    lassign [dict get $r sigma_out] fall rise
+    lassign [dict get $r sigma_budget] bfall brise
+    lappend out [format "output sigma           fall %.2f %%, rise %.2f %% (budget at 2.5 %% f-3dB: %.2f %%, %.2f %%)" \
+                     [expr {100 * $fall}] [expr {100 * $rise}] [expr {100 * $bfall}] [expr {100 * $brise}]]
     return [join $out \n]
 }
 
@@ -454,7 +494,9 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         exit 1
     }
     sizing::write_file [file join $outdir gmc_lpf4.dict] [sizing::dict_text $r]
+    sizing::write_file [file join $outdir mirror_n_filter.dict] [sizing::mirror_dict_text $r nfet]
+    sizing::write_file [file join $outdir mirror_p_filter.dict] [sizing::mirror_dict_text $r pfet]
     sizing::write_file [file join $outdir n_table.txt] \
         [sizing::n_table_text [dict get $r rows] "sizing/size.tcl (sizing/nextract.tcl)"]
-    puts "wrote $outdir/gmc_lpf4.dict and $outdir/n_table.txt in [expr {([clock milliseconds] - $t0) / 1000}] s"
+    puts "wrote the dicts of gmc_lpf4 and its mirrors and n_table.txt to $outdir in [expr {([clock milliseconds] - $t0) / 1000}] s"
 }

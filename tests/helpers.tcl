@@ -70,3 +70,21 @@ proc refused {primitive params key value} {
     if {$value ne {} && [string first $value $msg] < 0} { return "no value '$value' in: $msg" }
     return ok
 }
+
+proc mirror_dict {args} {
+    set d {
+        cell       mirror_test
+        kit        sky130A
+        type       nfet
+        w          4
+        l          8
+        cas_w      4
+        cas_l      1.5
+        ratio      {4 4 2}
+        dummies    1
+        ring       ptap
+        ring_width 0.41
+        net        VSS
+    }
+    return [dict merge $d $args]
+}

@@ -156,6 +156,30 @@ test mim-unit-corners {the high and low capacitor corners bracket tt} -body {
     list [expr {$h > 1.1 * $t}] [expr {$l < 0.9 * $t}]
 } -result {1 1}
 
+# The kit's continuous models put all MOS mismatch in the threshold:
+# sigma(Vth) = sw_mm_vth0 / sqrt(W L), so in weak inversion the unit
+# current spread is sigma(Vth) / (n phi_t). The simulated spread of a
+# 4 um by 8 um unit at 0.833 nA lies within 30 % of that.
+proc kit_mm_vth0 {type} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    if {![regexp -line "sw_mm_vth0_sky130_fd_pr__${type}_g5v0d10v5\\s*=\\s*(\\S+)" $text -> v]} {
+        error "no sw_mm_vth0 for $type in $path"
+    }
+    return $v
+}
+
+foreach type {nfet pfet} {
+    test mismatch-hand-$type "$type unit spread within 30 % of sigma(Vth) / (n phi_t)" -body {
+        set p    [sizing::n_point $type 4 8 0.8333e-9 27 tt [run_dir mmop$type]]
+        set hand [expr {[kit_mm_vth0 $type] / sqrt(32.0) / ([dict get $p n_gm] * [sizing::phi_t 27])}]
+        set sim  [dict get [sizing::mm_sigma $type 4 8 [dict get $p vgs] {1 2 3} [run_dir mm$type]] sigma]
+        expr {abs($sim / $hand - 1) < 0.30}
+    } -result 1
+}
+
 # ---- Sizing helpers -----------------------------------------------------------------------
 
 test size-f3db-equal-poles {four equal poles give equation (15)'s factor} -body {

@@ -43,22 +43,34 @@ proc wlk::row_strip_nets {fingers drains source} {
 
 # ---- Row drawing ----------------------------------------------------------------
 
+# Row of fingers of one length and the strip nets of a shared source.
+proc wlk::mosrow {type w l fingers drains source bulk dummies level} {
+    set gates [lmap f $fingers { list $f $l }]
+    set nets  [wlk::row_strip_nets $fingers $drains $source]
+    return [wlk::finger_row $type $w $gates $nets $bulk $dummies $level]
+}
+
 # Returns a dict:
 #   shapes    every shape of the row
 #   strips    {net x1 x2 role} per strip, left to right: the contact
-#             column's x extent, and role active or tie (beyond the dummies)
+#             column's x extent, and role active, tie (beyond the
+#             dummies) or bare (no contact; x1 x2 the strip itself)
 #   tie_span  {y1 y2} of the li over each tie strip, for the caller's ties
 #   gates     {dev x1 x2 level} per gate, dummies as dev {}
 #   width     row width; bottom, the lowest shape
 #   levels    y centre of each gate level
-# Arguments are in internal units; level maps a device to its gate level.
-proc wlk::mosrow {type w l fingers drains source bulk dummies level} {
+# Arguments are in internal units. gates holds {dev l} per active finger,
+# nets one net per strip between and beyond them ({} for a bare strip
+# inside a series stack), and level maps a device to its gate level.
+# A dummy takes the length of the active finger next to it.
+proc wlk::finger_row {type w gates nets bulk dummies level} {
     array set lay [wlk::mos_layers $type]
-    set s_in  [expr {2 * [wlk::rule ct_gate] + [wlk::rule ct]}]
-    set s_end [expr {[wlk::rule ct_gate] + [wlk::rule ct] + [wlk::rule ct_diff_enc1]}]
-    set ct    [wlk::rule ct]
-    set encv  [wlk::rule ct_diff_enc1]
-    set liext [wlk::rule li_ct_enc1]
+    set s_in   [expr {2 * [wlk::rule ct_gate] + [wlk::rule ct]}]
+    set s_end  [expr {[wlk::rule ct_gate] + [wlk::rule ct] + [wlk::rule ct_diff_enc1]}]
+    set s_bare [wlk::rule poly_sp]
+    set ct     [wlk::rule ct]
+    set encv   [wlk::rule ct_diff_enc1]
+    set liext  [wlk::rule li_ct_enc1]
 
     # Gate levels below the diffusion
     set pc_top  [expr {-[wlk::rule pc_pdiff]}]
@@ -73,39 +85,45 @@ proc wlk::mosrow {type w l fingers drains source bulk dummies level} {
     }
 
     # Fingers with dummies, and the strip nets around them
-    set active_nets [wlk::row_strip_nets $fingers $drains $source]
-    set all {}
-    set nets {}
-    for {set d 0} {$d < $dummies} {incr d} { lappend all {}; lappend nets $bulk }
-    lappend nets {*}$active_nets
-    lappend all {*}$fingers
-    for {set d 0} {$d < $dummies} {incr d} { lappend all {}; lappend nets $bulk }
+    set all  {}
+    set nets_all {}
+    set l_first [lindex $gates 0 1]
+    set l_last  [lindex $gates end 1]
+    for {set d 0} {$d < $dummies} {incr d} { lappend all [list {} $l_first]; lappend nets_all $bulk }
+    lappend nets_all {*}$nets
+    lappend all {*}$gates
+    for {set d 0} {$d < $dummies} {incr d} { lappend all [list {} $l_last]; lappend nets_all $bulk }
 
     # Strip and gate positions
     set shapes {}
     set strips {}
-    set gates  {}
+    set gates_out {}
     set x 0
     set ngate [llength $all]
     for {set i 0} {$i <= $ngate} {incr i} {
-        set sw [expr {($i == 0 || $i == $ngate) ? $s_end : $s_in}]
+        set net [lindex $nets_all $i]
+        set bare [expr {$net eq {} && $i > 0 && $i < $ngate}]
+        set sw [expr {($i == 0 || $i == $ngate) ? $s_end : ($bare ? $s_bare : $s_in)}]
         set x1 $x
         set x2 [expr {$x + $sw}]
         # the contact sits ct_gate from the next gate, or from the last
-        if {$i == 0} {
+        if {$bare} {
+            set cx1 $x1
+            set cx2 $x2
+        } elseif {$i == 0} {
             set cx2 [expr {$x2 - [wlk::rule ct_gate]}]
             set cx1 [expr {$cx2 - $ct}]
         } else {
             set cx1 [expr {$x1 + [wlk::rule ct_gate]}]
             set cx2 [expr {$cx1 + $ct}]
         }
-        set role [expr {($i < $dummies || $i > $ngate - $dummies) ? "tie" : "active"}]
-        lappend strips [list [lindex $nets $i] $cx1 $cx2 $role]
+        set role [expr {$bare ? "bare" : (($i < $dummies || $i > $ngate - $dummies) ? "tie" : "active")}]
+        lappend strips [list $net $cx1 $cx2 $role]
         set x $x2
         if {$i < $ngate} {
-            set dev [lindex $all $i]
+            lassign [lindex $all $i] dev l
             set lv  [expr {$dev eq {} ? 0 : [dict get $level $dev]}]
-            lappend gates [list $dev $x [expr {$x + $l}] $lv]
+            lappend gates_out [list $dev $x [expr {$x + $l}] $lv]
             set x [expr {$x + $l}]
         }
     }
@@ -114,8 +132,9 @@ proc wlk::mosrow {type w l fingers drains source bulk dummies level} {
     # Diffusion, gates and poly
     lappend shapes [wlk::shape $lay(diff) 0 0 $width $w]
     set bottom 0
-    foreach g $gates {
+    foreach g $gates_out {
         lassign $g dev gx1 gx2 lv
+        set l  [expr {$gx2 - $gx1}]
         set yc [lindex $levels $lv]
         set pcx1 [expr {$gx1 + ($l - $ct) / 2}]
         set pcx2 [expr {$pcx1 + $ct}]
@@ -138,6 +157,7 @@ proc wlk::mosrow {type w l fingers drains source bulk dummies level} {
     set tie_span [list [expr {$yc0 - $ct / 2}] [expr {$w - $encv + $liext}]]
     foreach s $strips {
         lassign $s net cx1 cx2 role
+        if {$role eq "bare"} { continue }
         lappend shapes [wlk::shape $lay(ct) $cx1 $encv $cx2 [expr {$w - $encv}]]
         if {$role eq "tie"} {
             lappend shapes [wlk::shape li $cx1 [lindex $tie_span 0] $cx2 [lindex $tie_span 1]]
@@ -151,11 +171,12 @@ proc wlk::mosrow {type w l fingers drains source bulk dummies level} {
 
     # Dummy gates joined to their outer strips on local interconnect
     foreach side {left right} {
-        set dum [expr {$side eq "left" ? [lrange $gates 0 [expr {$dummies - 1}]] \
-                                       : [lrange $gates end-[expr {$dummies - 1}] end]}]
+        set dum [expr {$side eq "left" ? [lrange $gates_out 0 [expr {$dummies - 1}]] \
+                                       : [lrange $gates_out end-[expr {$dummies - 1}] end]}]
         set xs {}
         foreach g $dum {
             lassign $g dev gx1 gx2
+            set l [expr {$gx2 - $gx1}]
             lappend xs [expr {$gx1 + ($l - $ct) / 2}] [expr {$gx1 + ($l - $ct) / 2 + $ct}]
         }
         if {$side eq "left"} {
@@ -167,7 +188,7 @@ proc wlk::mosrow {type w l fingers drains source bulk dummies level} {
                                       [tcl::mathfunc::max {*}$xs] [expr {$yc0 + $ct / 2}]]
     }
 
-    return [dict create shapes $shapes strips $strips gates $gates width $width \
+    return [dict create shapes $shapes strips $strips gates $gates_out width $width \
                         bottom $bottom levels $levels tie_span $tie_span]
 }
 

@@ -85,12 +85,15 @@ set pair {
 }
 set pair_params {primitive pair ring ptap net VSS}
 
-proc pair_case {name {finger -1} {dx 0}} {
-    set draw   [wlk::pair_draw $::pair]
+# A primitive's own drawing, with the k-th gate moved by dx where k >= 0.
+proc drawn_case {name primitive params case_params {finger -1} {dx 0}} {
+    set draw   [wlk::${primitive}_draw $params]
     set shapes [dict get $draw shapes]
     if {$finger >= 0} { set shapes [shift_gate $shapes mvnmos $finger $dx] }
-    write_case $name $shapes [point_labels [dict get $draw labels]] $::pair_params
+    write_case $name $shapes [point_labels [dict get $draw labels]] $case_params
 }
+
+proc pair_case {name args} { drawn_case $name pair $::pair $::pair_params {*}$args }
 
 # Gates from the left: dummy, A, B, B, A, dummy. Moving one A finger by
 # dx moves A's centroid by dx/2 and the common point by dx/4, so each
@@ -98,6 +101,24 @@ proc pair_case {name {finger -1} {dx 0}} {
 pair_case centroid_pass
 pair_case centroid_a_10nm   1 2
 pair_case centroid_a_20nm   1 4
+
+# ---- Mirror cases ------------------------------------------------------------------
+
+set mirror {
+    cell mirror_case kit sky130A type nfet w 2 l 4 cas_w 2 cas_l 0.5 ratio {4 4 2}
+    dummies 1 ring ptap ring_width 0.41 net VSS
+}
+set mirror_params {primitive mirror ring ptap net VSS}
+
+# One row of pairs IN, OUT1, OUT2, OUT1, IN: gates from the left are a
+# dummy, then M C C M for each pair. Moving one finger of a branch of f
+# fingers by dx moves it dx/f and the common point (20 fingers) dx/20.
+proc mirror_case {name args} { drawn_case $name mirror $::mirror $::mirror_params {*}$args }
+
+mirror_case mirror_pass
+mirror_case mirror_out1_worst  5 4
+mirror_case mirror_out2_worst  9 4
+mirror_case mirror_out2_25nm   9 5
 
 # ---- Labelled rows ---------------------------------------------------------------------
 

@@ -44,6 +44,30 @@ def test_centroid_worst_device(case, name, device):
     assert f"({device})" in result.text
 
 
+# Mirror IN, OUT1, OUT2, OUT1, IN (8, 8 and 4 fingers of M and C): one
+# finger moved by dx puts OUT1 dx (1/8 - 1/20) away, OUT2 dx (1/4 - 1/20).
+@pytest.mark.parametrize("name, branch, offset", [("mirror_out1_worst", "OUT1", 20 * 0.075),
+                                                  ("mirror_out2_worst", "OUT2", 20 * 0.2)])
+def test_centroid_mirror_worst_branch(case, name, branch, offset):
+    result = case(name)["centroid"]
+    assert result.status == "pass"
+    assert result.figure == pytest.approx(offset, abs=0.01)
+    assert f"({branch})" in result.text
+
+
+def test_centroid_mirror_pass(case):
+    results = case("mirror_pass")
+    assert (results["centroid"].status, results["centroid"].figure) == ("pass", 0.0)
+    assert results["dummies"].status == "pass"
+    assert results["rings"].status == "pass"
+
+
+def test_centroid_mirror_one_step_fails(case):
+    result = case("mirror_out2_25nm")["centroid"]
+    assert result.status == "FAIL"
+    assert result.figure == pytest.approx(25 * 0.2, abs=0.01)
+
+
 # ---- Offsets and the worst -----------------------------------------------------
 
 @pytest.mark.parametrize("moved, other", [("A", "B"), ("B", "A")])

@@ -24,6 +24,7 @@ The primitives built so far are listed below. Lengths are in um and must lie on 
 | Proc            | Cell     | Contents                                                                  |
 |-----------------|----------|---------------------------------------------------------------------------|
 | `wlk::pair`     | pair_*   | two devices A and B with a common source, common centroid, in a guard ring |
+| `wlk::mirror`   | mirror_* | a self-biased cascode current mirror with a whole-unit ratio, common centroid, in a guard ring |
 | `wlk::guardring`| ring_*   | a bare p-tap, n-tap or deep n-well ring, built for the ring check only     |
 | `wlk::mosrow`   | (inside) | one finger row with tied-off dummies at both ends                          |
 
@@ -42,6 +43,7 @@ The repository is laid out as below.
 | scripts/             | the Magic build, export and layout plot scripts   |
 | signoff/             | sign-off configuration, locked limits, pending list |
 | views/               | committed SPICE and LEF views, equal to the built ones |
+| benches/             | hand-written sign-off benches of the mirrors      |
 | benches/probes/      | one-off probe decks, not sign-off benches         |
 | tests/               | Tcl tests, pytest tests of the checks, drawn cases (tests/cases), fault patches (tests/faults) |
 | doc/                 | datasheets, design review table                   |

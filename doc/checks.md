@@ -24,6 +24,7 @@ The checks that apply to each primitive are listed below. A check that does not 
 | Primitive   | centroid | dummies | rings |
 |-------------|----------|---------|-------|
 | `pair`      | yes      | yes     | yes   |
+| `mirror`    | yes      | yes     | yes   |
 | `guardring` | n/a      | n/a     | yes   |
 
 ## 3 Checks
@@ -34,7 +35,7 @@ A finger is a rectangle of diffusion under poly in the GDS. Each extracted devic
 
 ### 3.2 Centroid
 
-Each active device's centroid (the mean of its finger centres) must lie less than one grid step (5 nm) from the common point, which is the mean of every active finger's centre. The figure is the worst offset in nm with the device that has it. An offset of a whole grid step fails, because a common-centroid layout drawn on the 5 nm grid lands on the common point exactly. Fewer than two active devices is a failure.
+Each active device's centroid (the mean of its finger centres) must lie less than one grid step (5 nm) from the common point, which is the mean of every active finger's centre. In a pair the groups are its devices. In a mirror they are its branches: fingers joined in series through any diffusion net but the bulk, so that the mirror and cascode fingers of every unit of a branch form one group, named by its output net. The figure is the worst offset in nm with the group that has it. An offset of a whole grid step fails, because a common-centroid layout drawn on the 5 nm grid lands on the common point exactly. Fewer than two active devices is a failure.
 
 ### 3.3 Dummies
 
@@ -64,6 +65,10 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | centroid_three_pass   | three devices A, B, C of 2, 4 and 4 fingers, centred           | pass, 0.00 nm                |
 | centroid_b_worst      | one B finger moved 20 nm                                       | pass, 3.00 nm at B           |
 | centroid_c_worst      | one C finger moved 20 nm                                       | pass, 3.00 nm at C           |
+| mirror_pass           | none (mirror 4 4 2, one row IN OUT1 OUT2 OUT1 IN)              | every check passes, 0.00 nm  |
+| mirror_out1_worst     | one OUT1 finger moved 20 nm                                    | pass, 1.50 nm at OUT1        |
+| mirror_out2_worst     | one OUT2 finger moved 20 nm                                    | pass, 4.00 nm at OUT2        |
+| mirror_out2_25nm      | one OUT2 finger moved 25 nm (one grid step off)                | fail, 5.00 nm                |
 | dummies_pass          | none (labelled row A B B A)                                    | dummies pass                 |
 | dummies_active_end    | right dummy untied, its gate on GA                             | dummies fail                 |
 | dummies_floating_end  | right dummy untied, its gate floating                          | dummies fail                 |
@@ -76,7 +81,7 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | rings_dnw_rail        | none, deep n-well on VDDA                                      | rings pass                   |
 | rings_dnw_on_x        | deep n-well on X, p-well on S                                  | rings fail (L4)              |
 
-The centroid figure is compared with a hand calculation in the first three cases. Moving one A finger of dummy, A, B, B, A, dummy by dx moves A's centroid by dx/2 and the common point by dx/4, so each device lies dx/4 away: 2.5 nm for 10 nm and 5.0 nm for 20 nm, as read. In the three-device rows, moving one finger of a 4-finger device by dx moves it dx/4 and the common point dx/10, so it lies 3dx/20 (3.0 nm) away and the others dx/10 (2.0 nm). The B and C cases put the worst device in both orders. A test of the offset function alone does the same with unequal offsets.
+The centroid figure is compared with a hand calculation in the first three cases. Moving one A finger of dummy, A, B, B, A, dummy by dx moves A's centroid by dx/2 and the common point by dx/4, so each device lies dx/4 away: 2.5 nm for 10 nm and 5.0 nm for 20 nm, as read. In the three-device rows, moving one finger of a 4-finger device by dx moves it dx/4 and the common point dx/10, so it lies 3dx/20 (3.0 nm) away and the others dx/10 (2.0 nm). The B and C cases put the worst device in both orders. In the mirror cases IN and OUT1 have 8 fingers and OUT2 has 4 of the 20, so one finger moved by dx puts OUT1 dx (1/8 − 1/20) and OUT2 dx (1/4 − 1/20) from the common point, the other branches dx/20: 1.5 nm and 4.0 nm for 20 nm, and 5.0 nm for 25 nm, as read. A test of the offset function alone does the same with unequal offsets.
 
 Every check must fail with `cannot run` on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
 

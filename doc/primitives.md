@@ -1,8 +1,10 @@
-# wimlayoutkit primitives: matched pair and guard rings
+# wimlayoutkit primitives: matched pair, cascode mirror and guard rings
 
 ## 1 Description
 
 The matched pair holds two 5 V devices, A and B, with a common source S, drawn as a common-centroid finger pattern inside a guard ring. Devices are drawn in Magic paint (mvnmos or mvpmos over mvndiff or mvpdiff, with their contacts), not by the kit's device generator, so fingers of both devices share one diffusion per row. Every row starts and ends with at least one dummy finger whose gate and outer strip are tied on local interconnect to the device bulk, which is the ring's net.
+
+The cascode mirror copies its input current into outputs at whole-unit ratios. Every unit is a mirror device in series with a cascode device, the branches are placed so that their centroids coincide, and the whole mirror sits in one guard ring on its rail.
 
 A guard ring is one closed, contacted tap loop with metal1 over it. Three types are drawn: a p-tap ring in the p-substrate, an n-tap ring in an n-well that also holds the devices, and a deep n-well ring, which is an n-well ring over the edge of a deep n-well with an inner p-tap ring for the isolated p-well. In the deep n-well type the two loops take separate nets, which may be one net. The 2gm-C stage uses it that way, with the deep n-well, its n-well ring and the isolated p-well all on the stage's source node.
 
@@ -59,7 +61,61 @@ The figure below shows pair_n_dnw_b (two rows, AB over BA, in a deep n-well ring
 
 The SPICE view is written from the parameters alone. It holds one kit device instance per finger (no m=), and every dummy with the nets it touches: the dummy next to the active fingers has its drain on the end strip's net, and its gate, source and bulk on the bulk net. Its first lines name the generator and list the parameters.
 
-## 3 Guard ring (`wlk::guardring`)
+## 3 Cascode current mirror (`wlk::mirror`)
+
+### 3.1 Circuit
+
+The mirror is a self-biased composite cascode. Every unit is a mirror device M (W by l) in series with a cascode device C (W by cas_l) through a bare diffusion strip, and every gate of the cell is on IN, which is also the drain of the input branch's cascodes. C is several times stronger than M, so M settles a few thermal voltages into saturation below C and the output swings to within about 0.3 V of the rail. This form was chosen over a wide-swing cascode with a separate bias branch because its cascode bias comes from the input branch alone, with no loop through another mirror and no start-up path (design review finding L5), and because one gate net keeps the layout to one bus. The cascode length for the filter (l/5.33) was set by the ratio and compliance benches (the datasheet of the sizing, section 4.6).
+
+### 3.2 Parameters
+
+The parameter dict holds the keys below, all required.
+
+| Key        | Values                         | Meaning                                              |
+|------------|--------------------------------|------------------------------------------------------|
+| cell, kit  | as for the pair                |                                                      |
+| type       | nfet, pfet                     | nfet sinks (rail VSS), pfet sources (rail VDDA)      |
+| w, l       | 0.42 um to 100 um, 0.5 um to 20 um | mirror device of one unit                        |
+| cas_w, cas_l | cas_w equal to w; cas_l 0.5 um to 20 um, not above l | cascode device of one unit |
+| ratio      | even counts, 1 to 64 each, input first | units of each branch, for example `12 4 4 4` |
+| dummies    | 1 to 4                         | dummy fingers at each end of each row                |
+| ring       | ptap (nfet), ntap (pfet)       | ring type                                            |
+| ring_width | 0.41 um to 2 um                | width of the tap loop                                |
+| net        | net name                       | rail, ring and bulk                                  |
+
+Units come in pairs that share their output strip, so every count must be even. A ratio whose pairs cannot be centred is refused: with an even number of pairs in every branch the pairs fill two rows, the lower row the upper one reversed; otherwise one palindromic row holds them, which can centre one branch with an odd number of pairs at most (`6 2 2 2` is refused, `12 4 4 4` and `4 4 2` are placed). A refused dict raises an error that names the key and the value, and no file is written.
+
+### 3.3 Ports and layout
+
+The subcircuit ports are listed below in the order of the SPICE view.
+
+| Port          | Layer | Place                          | Description                               |
+|---------------|-------|--------------------------------|-------------------------------------------|
+| IN            | met2  | left, vertical strap           | input (the diode side) and every gate     |
+| OUT1 to OUTk  | met3  | right, vertical straps         | outputs in the order of the ratio         |
+| net           | met1  | bottom side of the ring loop   | rail, ring and bulk                       |
+
+A pair of units reads R M X C O C X M R along the row, with R the rail strip, X the bare series strip of one unit and O the branch's output strip. Pairs share their rail strips. The gates run on one metal1 line below each row to the IN strap, the rail strips drop onto the ring through a metal2 bus, and the output strips rise to one metal2 bus per branch, which ends in a metal3 strap at the right. The drawing shares its rows, buses, straps and ring with the pair. The figure below shows mirror_p_filter (4 4 4, two rows, n-tap ring on VDDA), drawn from the GDS that Magic writes (`make plots`).
+
+![mirror_p_filter](img/mirror_p_filter.png)
+
+The SPICE view holds one instance per finger (M and C of every unit, each unit on its own series node, and the dummies, which sit wholly on the rail), and no m=.
+
+### 3.4 Benches
+
+The filter's two mirrors are chained as in the filter: IBIAS is sunk from VDDA into the NMOS mirror's input, whose third output feeds the PMOS mirror's input. Sign-off runs four hand-written decks of benches/ on the extracted cells as the project's own rows, listed below with their results in the sign-off run of `bash .ci/run` on this commit.
+
+| Row                 | Deck              | Condition                                         | Limit   | Worst result                  |
+|---------------------|-------------------|---------------------------------------------------|---------|-------------------------------|
+| mirror_ratio        | mirror_ratio      | NMOS outputs at VCM, PMOS outputs at VDDA − 1.0 V; 5 corners at 0, 27 and 70 °C | ≤ 2 % off ratio × IBIAS | 1.56 % (rise outputs, fs, 70 °C) |
+| mirror_compliance   | mirror_compliance | NMOS output at 0.4 V, PMOS output at VDDA − 0.40 V, against the working voltage; 5 corners at 0, 27 and 70 °C | ≤ 1 % | 0.71 % (fs, 0 °C) |
+| mirror_sigma_n1, _n2 | mirror_ratio     | 40 mismatch samples at tt                         | σ ≤ 2.13 % | 1.44 %, 1.26 %            |
+| mirror_sigma_p1, _p2 | mirror_ratio     | 40 mismatch samples at tt                         | σ ≤ 5.14 % | 4.28 %, 3.91 %            |
+| mirror_powerup      | mirror_powerup    | VDDA ramped in 100 us; reference from a PMOS on VDDA; 10 ms after the ramp against 30 ms; ss and ff at 0 and 70 °C | ≤ 2 % | 0.00 % |
+
+The σ limits are the budgets of the sizing for σ(f−3dB) at 2.5 % (the datasheet of the sizing, section 4.4). The σ of a fall output was compared with a hand calculation from the kit's mismatch parameter for the drawn unit: σ(Vth) = 8.2 mV·µm/√32 µm² = 1.45 mV, 2.59 % for one unit at n = 2.17, and 2.59 % × √(1/4 + 1/12) = 1.49 % for four output units against twelve input units. The run gave 1.44 % and 1.26 % (3 % and 15 % below). For a rise output the same calculation with the PMOS's 12 mV·µm gives 3.36 %, against 4.28 % and 3.91 % (27 % and 16 % above, within the 30 % asked). The power-up bench was also run with its reading taken 5 us after the ramp, where it reads 104 %, so the figure does follow an output that has not settled.
+
+## 4 Guard ring (`wlk::guardring`)
 
 A bare ring cell takes the keys cell, kit, ring, box (the inner box x1 y1 x2 y2 in um), width, net and, for dnw, nwell_net. It holds no device, so it is built for the project's ring check and is not listed for sign-off, whose lvs refuses a cell without devices. The rules that set each ring type are listed below, from the SKY130 periphery rules that Magic's and KLayout's decks check.
 
@@ -71,11 +127,11 @@ A bare ring cell takes the keys cell, kit, ring, box (the inner box x1 y1 x2 y2 
 
 Contacts on each side of a loop stop short of the corners so that the cut arrays of two sides keep their spacing, and a side too short to hold a contact strip gets none.
 
-## 4 Built cells
+## 5 Built cells
 
-The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from the sign-off run of `bash .ci/run` on a clean clone (section 5).
+The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from the sign-off run of `bash .ci/run` on a clean clone (section 6).
 
-| Cell          | Device | W, L (um) | nf | Pattern   | Dummies | Ring, nets      | Size (um)     | Area (um2) | Wiring (fF) |
+| Cell          | Device | W, L (um) | nf or ratio | Pattern | Dummies | Ring, nets   | Size (um)     | Area (um2) | Wiring (fF) |
 |---------------|--------|-----------|----|-----------|---------|-----------------|---------------|------------|-------------|
 | pair_n_ptap_a | nfet   | 2, 1      | 2  | abba      | 1       | ptap, VSS       | 11.99 x 6.04  | 80.0       | 8.2         |
 | pair_n_ptap_b | nfet   | 4, 4      | 4  | abba_baab | 2       | ptap, VSS       | 38.55 x 14.55 | 582.8      | 46.5        |
@@ -83,13 +139,17 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 | pair_p_ntap_b | pfet   | 5, 2      | 4  | abba_baab | 1       | ntap, VDDA      | 18.65 x 17.21 | 321.0      | 73.8        |
 | pair_n_dnw_a  | nfet   | 2, 1      | 2  | abba      | 1       | dnw, S and S    | 15.11 x 9.16  | 138.4      | 26.4        |
 | pair_n_dnw_b  | nfet   | 4, 4      | 2  | abba_baab | 1       | dnw, S and S    | 24.55 x 17.67 | 433.8      | 77.6        |
+| mirror_n_filter | nfet | 4, 8 (cascode 1.5) | 12 4 4 4 | two rows | 1 | ptap, VSS | 140.95 x 15.89 | 2302.4 | 153.7 |
+| mirror_p_filter | pfet | 4, 8 (cascode 1.5) | 4 4 4    | two rows | 1 | ntap, VDDA | 80.97 x 15.43 | 1249.0 | 229.2 |
+| mirror_n_b    | nfet   | 4, 8 (cascode 1) | 4 4 2 | one row   | 1       | ptap, VSS       | 115.27 x 7.76 | 943.5      | 65.6        |
+| mirror_p_b    | pfet   | 4, 8 (cascode 1) | 2 4   | one row   | 2       | ntap, VDDA      | 93.92 x 7.99  | 750.4      | 136.4       |
 | ring_ptap     | none   |           |    |           |         | ptap, VSS       | 6.82 x 4.82   | not listed | not listed  |
 | ring_ntap     | none   |           |    |           |         | ntap, VDDA      | 7.48 x 5.48   | not listed | not listed  |
 | ring_dnw      | none   |           |    |           |         | dnw, PW and VDDA | 9.94 x 7.94  | not listed | not listed  |
 
-## 5 Verification
+## 6 Verification
 
-Every listed pair cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies and rings, described in "wimlayoutkit layout checks") run on every built cell, and sign-off's faults check plants the two ring faults of that document. `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, written files and the SPICE view, then the pytest cases of the layout checks, then the checks on the built cells.
+Every listed pair and mirror cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies and rings, described in "wimlayoutkit layout checks") run on every built cell, and sign-off's faults check plants the two ring faults of that document. `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, and the sizing, then the pytest cases of the layout checks, then the checks on the built cells.
 
 The times below are the whole seconds that `bash .ci/run` printed for each step on a clean clone of the commit that added the sizing, once confined to two cores with `taskset -c 0,1` and once on all eight cores of this machine. The sizing runs its ngspice decks one after another, so it gains nothing from more cores.
 

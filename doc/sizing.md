@@ -8,9 +8,9 @@ The sizing runs in three parts:
 
 - paper.tcl holds the paper's equations (1), (2), (8), (15), (18) and (20).
 - nextract.tcl runs the hand-written decks n_nfet.sp, n_pfet.sp, cap_unit.sp and stage_pair.sp of sizing/, and the mismatch decks mm_nfet.sp and mm_pfet.sp that it generates, each in its own folder with one ngspice thread.
-- size.tcl takes the design inputs of section 4.1, writes params/gmc_lpf4.dict and sizing/n_table.txt through `make sizing` and `make views`, and fails when a corner edge keeps less than 8 % margin.
+- size.tcl takes the design inputs of section 4.1, writes params/gmc_lpf4.dict, the dicts of the filter's two mirrors (params/mirror_n_filter.dict and params/mirror_p_filter.dict) and sizing/n_table.txt through `make sizing` and `make views`, and fails when a corner edge keeps less than 8 % margin.
 
-Every figure in this document comes from `make sizing` (`tclsh sizing/size.tcl build/sizing`, 74 s on one core of this machine) or from the tests of `make test` (tests/sizing.test), both on this commit. Sign-off's [[rebuilt]] check holds the committed dict and table equal to the ones that CI rebuilds.
+Every deck includes the kit's continuous MOS models (libs.tech/combined), exactly as sign-off's benches include them, so that the sizing and the signed-off benches simulate the same devices. The kit's binned corner models (libs.tech/ngspice) gave a unit current spread two to four times larger under mismatch, and a different one again when W and L were written as parameters. Every figure in this document comes from `make sizing` (`tclsh sizing/size.tcl build/sizing`, 20 s on one core of this machine) or from the tests of `make test` (tests/sizing.test), both on this commit. Sign-off's [[rebuilt]] check holds the committed dicts and table equal to the ones that CI rebuilds.
 
 ## 2 Equations of the reference paper
 
@@ -33,17 +33,17 @@ Each deck holds three copies of one device at 0.95, 1 and 1.05 times the current
 
 ### 3.2 n table
 
-The table below is sizing/n_table.txt in brief, for W/L = 4 µm/4 µm, the stage's device size, at tt. The paper's values from its figure 5 (section 3.1) stand beside it. They belong to the paper's own process at W/L = 2 µm/1 µm, so they are shown for comparison only. The two estimates of this kit agreed within 0.36 % at every point.
+The table below is sizing/n_table.txt in brief, for W/L = 4 µm/4 µm, the stage's device size, at tt. The paper's values from its figure 5 (section 3.1) stand beside it. They belong to the paper's own process at W/L = 2 µm/1 µm, so they are shown for comparison only. The two estimates of this kit agreed within 0.46 % at every point.
 
 | Current  | nN at 0 °C | nN at 27 °C | nN at 70 °C | nP at 0 °C | nP at 27 °C | nP at 70 °C | Paper nN | Paper nP |
 |----------|------------|-------------|-------------|------------|-------------|-------------|----------|----------|
-| 3.333 nA | 2.249      | 2.243       | 2.213       | 1.969      | 1.956       | 1.943       |          |          |
-| 15 nA    | 2.181      | 2.181       | 2.177       | 2.044      | 2.021       | 1.998       | 1.383    | 1.527    |
-| 30 nA    | 2.136      | 2.137       | 2.137       | 2.106      | 2.073       | 2.039       | 1.422    | 1.613    |
-| 60 nA    | 2.111      | 2.111       | 2.110       | 2.228      | 2.181       | 2.127       | 1.462    | 1.726    |
-| 120 nA   | 2.148      | 2.143       | 2.136       | 2.460      | 2.391       | 2.308       | 1.514    | 1.898    |
+| 3.333 nA | 2.249      | 2.243       | 2.213       | 1.962      | 1.949       | 1.936       |          |          |
+| 15 nA    | 2.181      | 2.181       | 2.177       | 2.038      | 2.015       | 1.992       | 1.383    | 1.527    |
+| 30 nA    | 2.136      | 2.137       | 2.137       | 2.101      | 2.068       | 2.033       | 1.422    | 1.613    |
+| 60 nA    | 2.111      | 2.111       | 2.110       | 2.223      | 2.176       | 2.122       | 1.462    | 1.726    |
+| 120 nA   | 2.148      | 2.143       | 2.136       | 2.455      | 2.386       | 2.303       | 1.514    | 1.898    |
 
-At the paper's currents and 27 °C, this kit's nN lies 49 % to 58 % above the paper's and its nP 26 % to 32 % above. Sizing with the paper's n would put every pole about 1.4 times too high, so the filter is sized from this table. nN + nP stays between 4.18 and 4.20 at the stage current over the corners of section 4.3.
+At the paper's currents and 27 °C, this kit's nN lies 41 % to 58 % above the paper's and its nP 26 % to 32 % above. Sizing with the paper's n would put every pole about 1.4 times too high, so the filter is sized from this table. nN + nP lies between 4.15 and 4.21 at the stage current over the corners of section 4.3.
 
 ## 4 Sizing
 
@@ -59,7 +59,7 @@ The inputs below are the design section of size.tcl. The f3db limits are read fr
 | Starting capacitor per stage   | 15 pF                          |
 | Stage devices (W/L)            | 4 µm/4 µm, NMOS and PMOS       |
 | MIM units per stage            | 16 (one 4 × 4 group of the 8 × 8 array) |
-| Mirror ratio                   | whole units, at most 6 on a side, each branch doubled |
+| Mirror ratio                   | whole units, at most 6 on a side, each branch four times (the mirror's common-centroid placement) |
 | Mismatch limit                 | σ(f−3dB) at most 2.5 % (design review finding L2) |
 | Corner edges                   | ss, 70 °C, high C and ff, 0 °C, low C |
 | Margin at each edge            | at least 8 % (design review finding B2) |
@@ -70,17 +70,16 @@ The pole of every stage is I/(2π φt (nN + nP) C), from equation (8) with n at 
 
 | Step                                              | Result                                   |
 |---------------------------------------------------|------------------------------------------|
-| Current for 147 Hz with 15 pF                     | 3.519 nA                                 |
+| Current for 147 Hz with 15 pF                     | 3.513 nA                                 |
 | Whole-unit ratio from IBIAS                       | 1:3, so 3.333 nA per stage               |
-| nN + nP at 3.333 nA, tt, 27 °C                    | 4.199                                    |
-| f−3dB at 147 Hz target, edge margins              | 9.3 % slow, 7.9 % fast                   |
-| Equal-margin centre                               | 146.0 Hz                                 |
-| Capacitor per stage for 146.0 Hz                  | 14.30 pF                                 |
-| MIM unit                                          | 20.97 µm square, 0.8933 pF at tt         |
-| Capacitor per stage, 16 units                     | 14.29 pF                                 |
-| Stage pole and f−3dB at tt, 27 °C                 | 341.8 Hz and 146.1 Hz                    |
+| nN + nP at 3.333 nA, tt, 27 °C                    | 4.192                                    |
+| Capacitor per stage for 147 Hz                    | 14.22 pF                                 |
+| MIM unit                                          | 20.93 µm square, 0.8887 pF at tt         |
+| Capacitor per stage, 16 units                     | 14.22 pF                                 |
+| Stage pole and f−3dB at tt, 27 °C                 | 344.1 Hz and 147.0 Hz                    |
+| Typical f−3dB of equal edge margins (reported)    | 146.2 Hz                                 |
 
-The plan's target of 147 Hz was chosen to give equal margins at the two corner edges. With the n and capacitor corners of this kit it leaves only 7.9 % at the fast edge, below the 8 % required, so size.tcl centres the filter at the frequency of equal margins instead, 146.0 Hz. No limit is changed by this. The recentring after the first extraction of the filter (design review finding O4) will move the centre again by the wiring capacitance.
+The target of 147 Hz keeps more than the required 8 % at both corner edges (section 4.3), so the filter is sized for it. The centre of equal margins lies 0.8 Hz lower and is only reported. The recentring after the first extraction of the filter (design review finding O4) will move the centre by the wiring capacitance.
 
 ### 4.3 Corner edges
 
@@ -88,48 +87,59 @@ The f−3dB at the two corner edges is predicted below with the stage current he
 
 | Edge | MOSFET corner | Temperature | C corner | C / C at tt | nN + nP | f−3dB    | Margin |
 |------|---------------|-------------|----------|-------------|---------|----------|--------|
-| slow | ss            | 70 °C       | high     | 1.1236      | 4.195   | 114.0 Hz | 8.6 %  |
-| fast | ff            | 0 °C        | low      | 0.8798      | 4.178   | 182.9 Hz | 8.5 %  |
+| slow | ss            | 70 °C       | high     | 1.1251      | 4.151   | 115.7 Hz | 10.2 % |
+| fast | ff            | 0 °C        | low      | 0.8820      | 4.209   | 182.0 Hz | 9.0 %  |
 
 Both edges keep more than 8 %. Note that this is a schematic prediction. Mirror output resistance, wiring capacitance and the well junctions are not in it, and the ac bench on the extracted filter is the measurement that counts.
 
 ### 4.4 Mirror units
 
-The f−3dB error from mismatch is the weighted sum of the four stage-current errors. The weights are d ln f−3dB / d ln p of each pole, 0.243 for the first three and 0.272 for the loaded last one. The NMOS mirror has 6 units on IBIAS and 2 for each fall stage and for the feed of the PMOS mirror (6 2 2 2). The PMOS mirror has 2 units on its input and on each rise output (2 2 2), so every unit carries 1.667 nA. A rise stage carries the errors of both mirrors. The unit current spread σ at each shape was read from ngspice with the kit's mismatch models, 40 units in one deck at a shared gate and drain voltage, for the fixed seeds 1, 2 and 3 (120 samples). The shapes tried, in order of gate area, are listed below. The first that meets 2.5 % is taken.
+The f−3dB error from mismatch is the weighted sum of the four stage-current errors. The weights are d ln f−3dB / d ln p of each pole, 0.243 for the first three and 0.272 for the loaded last one. The NMOS mirror has 12 units on IBIAS and 4 for each fall stage and for the feed of the PMOS mirror (12 4 4 4). The PMOS mirror has 4 units on its input and on each rise output (4 4 4), so every unit carries 0.833 nA. Each branch holds a multiple of four units because the mirror's placement centres pairs of units in two rows (the datasheet of the primitives, section on the mirror). A rise stage carries the errors of both mirrors. The unit current spread σ at each shape was read from ngspice with the kit's mismatch models, 40 units in one deck at a shared gate and drain voltage, for the fixed seeds 1, 2 and 3 (120 samples). The shapes tried, in order of gate area, are listed below. The first that meets 2.5 % is taken.
 
-| Unit W/L   | Gate area | σ NMOS unit | σ PMOS unit | σ(f−3dB) |
-|------------|-----------|-------------|-------------|----------|
-| 4 µm/4 µm  | 16 µm²    | 7.56 %      | 5.67 %      | 5.07 %   |
-| 4 µm/8 µm  | 32 µm²    | 6.49 %      | 3.89 %      | 4.18 %   |
-| 5 µm/10 µm | 50 µm²    | 4.61 %      | 2.77 %      | 2.97 %   |
-| 5 µm/12 µm | 60 µm²    | 4.22 %      | 2.51 %      | 2.71 %   |
-| 5 µm/16 µm | 80 µm²    | 3.58 %      | 2.16 %      | 2.30 %   |
+| Unit W/L  | Gate area | σ NMOS unit | σ PMOS unit | σ(f−3dB) |
+|-----------|-----------|-------------|-------------|----------|
+| 4 µm/4 µm | 16 µm²    | 3.58 %      | 6.78 %      | 2.51 %   |
+| 4 µm/8 µm | 32 µm²    | 2.61 %      | 4.70 %      | 1.77 %   |
 
-The mirror unit is therefore 5 µm/16 µm (80 µm²). A ±10 % row over 40 samples at σ = 2.30 % lies 4.3 σ from each limit. The stage devices' own mismatch changes n only slightly and is not counted, and neither is the MIM mismatch, which the kit puts at 0.13 % for one unit. The 40-sample Monte Carlo of the mirrors and stages comes with the mirror (unbuilt:bench:mc).
+The mirror unit is therefore 4 µm/8 µm, with a 4 µm/1.5 µm cascode (section 4.6). In the kit's continuous models all MOS mismatch lies in the threshold, σ(Vth) = 8.2 mV·µm (NMOS) and 12 mV·µm (PMOS) over √(WL), so in weak inversion a unit's current spread is σ(Vth)/(n φt). For the 4 µm/8 µm unit that is 2.59 % and 4.26 %, against 2.61 % and 4.70 % simulated (the tests mismatch-hand-nfet and mismatch-hand-pfet require 30 %). The stage devices' own mismatch changes n only slightly and is not counted, and neither is the MIM mismatch, which the kit puts at 0.13 % for one unit.
 
-### 4.5 Parameter dict
+The mirror outputs' σ that follow from the unit spreads, and the budget that keeps σ(f−3dB) at 2.5 % with the same proportions, are listed below. The budget is the limit of the mirror's mismatch rows in sign-off.
+
+| Output           | σ from the units | Budget at σ(f−3dB) = 2.5 % |
+|------------------|------------------|----------------------------|
+| fall (NMOS)      | 1.51 %           | 2.13 %                     |
+| rise (NMOS feed, then PMOS) | 3.65 % | 5.14 %                   |
+
+### 4.6 Cascode
+
+The mirror is a self-biased composite cascode: each unit's cascode is short and strong, and every gate is on the input. The cascode length is L/5.33, which for the 8 µm unit is 1.5 µm. A stronger cascode (L/4) left the mirror device too little drain voltage, so that the output fell by 1.3 % at 0.4 V at ss, 0 °C against the 1 % of the compliance row. A weaker one (L/8) lowered the output resistance, so that the rise-stage currents lay 2.2 % off their ratio at fs, 0 °C against 2 %. Both were runs of the mirror benches on the extracted cells during the sizing of this commit.
+
+### 4.7 Parameter dict
 
 The sizing is written to params/gmc_lpf4.dict, whose keys are listed below. Lengths are in µm, currents in A, capacitances in F. The dict is read by the mirror, capacitor array, stage and filter primitives as they are built, and the build reports the filter cell as not built yet.
 
 | Key                          | Value          | Meaning                                             |
 |------------------------------|----------------|-----------------------------------------------------|
-| f3db_target                  | 146.0          | typical f−3dB in Hz that the sizing centres         |
+| f3db_target                  | 147.0          | typical f−3dB in Hz that the sizing centres         |
 | ibias, stage_current         | 1e-08, 3.333e-09 | bias input and current of each stage              |
 | ratio                        | 1 3            | stage current over IBIAS, as out and in units       |
-| nmos_units                   | 6 2 2 2        | NMOS mirror units: input, fall 1, fall 2, PMOS feed |
-| pmos_units                   | 2 2 2          | PMOS mirror units: input, rise 1, rise 2            |
-| mirror_w, mirror_l           | 5, 16          | mirror unit                                         |
+| nmos_units                   | 12 4 4 4       | NMOS mirror units: input, fall 1, fall 2, PMOS feed |
+| pmos_units                   | 4 4 4          | PMOS mirror units: input, rise 1, rise 2            |
+| mirror_w, mirror_l, mirror_cas_l | 4, 8, 1.5  | mirror unit and its cascode                         |
 | stage_nfet_w/l, stage_pfet_w/l | 4, 4         | stage devices                                       |
-| cap_unit_w, cap_unit_l, cap_units | 20.97, 20.97, 16 | MIM unit and units per stage                  |
+| cap_unit_w, cap_unit_l, cap_units | 20.93, 20.93, 16 | MIM unit and units per stage                  |
 | load                         | 1e-12          | load on OUT used by the sizing                      |
+| sigma_fall, sigma_rise       | 0.0213, 0.0514 | σ budget of a fall and a rise stage current         |
+
+The two mirror dicts carry the same unit, the ratios above, a p-tap ring on VSS (NMOS) and an n-tap ring on VDDA (PMOS).
 
 ## 5 Cross-check
 
-One rise and one fall stage in cascade, at 3.333 nA and 14.29 pF, were simulated in ngspice from the hand-written deck stage_pair.sp with ideal current sources and ideal capacitors, which this check alone uses. The test size-stage-xcheck compares each stage's simulated pole with equation (1) from the simulated gm of its two devices, and requires 5 %. The results are listed below.
+One rise and one fall stage in cascade, at 3.333 nA and 14.22 pF, were simulated in ngspice from the hand-written deck stage_pair.sp with ideal current sources and ideal capacitors, which this check alone uses. The test size-stage-xcheck compares each stage's simulated pole with equation (1) from the simulated gm of its two devices, and requires 5 %. The results are listed below.
 
 | Stage | Simulated pole | Equation (1) | Difference |
 |-------|----------------|--------------|------------|
-| rise  | 342.09 Hz      | 341.58 Hz    | +0.15 %    |
-| fall  | 342.08 Hz      | 341.67 Hz    | +0.12 %    |
+| rise  | 344.36 Hz      | 343.85 Hz    | +0.15 %    |
+| fall  | 344.34 Hz      | 343.93 Hz    | +0.12 %    |
 
-Both lie within 0.2 % of equation (1) and of the 341.8 Hz that equation (8) gives with the n table. The levels were X1 = 2.34 V and X2 = 0.90 V for IN at 0.9 V, so the pair returns to the input level as the stage table of the plan intends.
+Both lie within 0.2 % of equation (1) and of the 344.1 Hz that equation (8) gives with the n table. The levels were X1 = 2.34 V and X2 = 0.90 V for IN at 0.9 V, so the pair returns to the input level as the stage table of the plan intends.
