@@ -151,13 +151,14 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 
 Every listed pair and mirror cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies and rings, described in "wimlayoutkit layout checks") run on every built cell, and sign-off's faults check plants the two ring faults of that document. `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, and the sizing, then the pytest cases of the layout checks, then the checks on the built cells.
 
-The times below are the whole seconds that `bash .ci/run` printed for each step on a clean clone of the commit that added the sizing, once confined to two cores with `taskset -c 0,1` and once on all eight cores of this machine. The sizing runs its ngspice decks one after another, so it gains nothing from more cores.
+The times below are the whole seconds that `bash .ci/run` printed for each step on a clean clone of the commit that added the mirror, once confined to two cores with `taskset -c 0,1` and once on all eight cores of this machine. Sign-off runs its checks side by side, so the parts of a sign-off run overlap and do not add up to its total.
 
 | Step                                                       | 2 cores | 8 cores |
 |------------------------------------------------------------|---------|---------|
-| Build of nine cells (`make cells`)                         | 1 s     | 1 s     |
-| Sizing (`make sizing`, ngspice)                            | 97 s    | 92 s    |
-| Tests (`make test`: 90 Tcl, 39 pytest, 21 check lines)     | 15 s    | 16 s    |
-| Sign-off run (drc, lvs, pex, lef, lock, rebuilt, faults)   | 14 s    | 15 s    |
-| of which the two planted faults                            | 8 s     | 8 s     |
-| Whole CI job                                               | 127 s   | 124 s   |
+| Build of fourteen cells (`make cells`)                     | 0 s     | 1 s     |
+| Sizing (`make sizing`, ngspice, one run at a time)         | 21 s    | 19 s    |
+| Tests (`make test`: 114 Tcl, 43 pytest, 33 check lines)    | 13 s    | 14 s    |
+| Sign-off run, whole                                        | 45 s    | 16 s    |
+| of which the mirror benches (spec)                         | 32 s    | 8 s     |
+| of which the two planted faults                            | 12 s    | 8 s     |
+| Whole CI job                                               | 79 s    | 50 s    |
