@@ -95,7 +95,7 @@ clean:
 
 # ---- Layout plots for the datasheet -------------------------------------------
 
-PLOTS := pair_n_ptap_a pair_n_dnw_b mirror_p_filter
+PLOTS := pair_n_ptap_a pair_n_dnw_b mirror_p_filter caparray_small
 
 plots: cells
 	WLK_CELLS="$(PLOTS)" $(MAGIC) scripts/gds.tcl 2>&1 | grep -Ev '$(CHATTER)'

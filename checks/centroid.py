@@ -72,7 +72,14 @@ def by_branch(active, bulk_nets):
     return {id(f): "/".join(sorted(names[root(id(f))])) or "unlabelled" for f in active}
 
 
-GROUPING = {"pair": by_device, "mirror": by_branch}
+def by_top_plate(active, bulk_nets):
+    """MIM units by the net of their top plate."""
+    return {id(u): u.device.terms[0] for u in active}
+
+
+# grouping of each primitive, and whether it groups MOS fingers or MIM units
+GROUPING = {"pair": (by_device, "fingers"), "mirror": (by_branch, "fingers"),
+            "caparray": (by_top_plate, "units")}
 
 
 # ---- Check ------------------------------------------------------------------
@@ -84,9 +91,11 @@ def check(view):
     primitive = view.params["primitive"]
     if primitive not in GROUPING:
         return Result(NAME, view.cell, "FAIL", f"cannot run: no grouping for primitive '{primitive}'")
-    active = [f for f in view.fingers if not f.device.dummy]
-    bulk_nets = {f.device.bulk for f in view.fingers}
-    group = GROUPING[primitive](active, bulk_nets)
+    grouping, source = GROUPING[primitive]
+    items = getattr(view, source)
+    active = [f for f in items if not f.device.dummy]
+    bulk_nets = {f.device.bulk for f in items}
+    group = grouping(active, bulk_nets)
     fingers = [(group[id(f)], f.x_nm, f.y_nm) for f in active]
     try:
         (cx, cy), found = offsets(fingers)

@@ -28,6 +28,11 @@ LAYERS = {
     "met2":   (69, 20),
     "via2":   (69, 44),
     "met3":   (70, 20),
+    "via3":   (70, 44),
+    "met4":   (71, 20),
+    "via4":   (71, 44),
+    "met5":   (72, 20),
+    "capm":   (89, 44),
     "nsdm":   (93, 44),
     "psdm":   (94, 20),
 }
@@ -37,12 +42,16 @@ LABELS = {
     "met1": (68, 5),
     "met2": (69, 5),
     "met3": (70, 5),
+    "met4": (71, 5),
+    "met5": (72, 5),
 }
 
 MOS_MODELS = {
     "sky130_fd_pr__nfet_g5v0d10v5": "nfet",
     "sky130_fd_pr__pfet_g5v0d10v5": "pfet",
 }
+
+MIM_MODELS = {"sky130_fd_pr__cap_mim_m3_1"}
 
 # Length unit of Magic's extraction, by the lscale of its scale line.
 # The sky130A style on a 5 nm internal grid writes 500000.
@@ -81,7 +90,8 @@ def read_params(path):
 # ---- Magic extraction -------------------------------------------------------
 
 class Device:
-    """One extracted device: model, location (nm) and canonical nets."""
+    """One extracted device: model, location (nm) and canonical nets. A
+    MIM unit has no gate or bulk, and terms holds its top plate first."""
 
     def __init__(self, model, x_nm, y_nm, bulk, gate, terms):
         self.model = model
@@ -92,7 +102,13 @@ class Device:
         self.terms = terms
 
     @property
+    def mim(self):
+        return self.model in MIM_MODELS
+
+    @property
     def dummy(self):
+        if self.mim:
+            return self.terms[0] == self.terms[1]
         return self.gate == self.bulk
 
     @property
@@ -180,6 +196,19 @@ def read_ext(path):
             rest = rest[1:]
         if model in MOS_MODELS and kind != "msubckt":
             raise CheckError(f"{where}: {model} extracted as '{kind}', not msubckt")
+        if model in MIM_MODELS and kind != "csubckt":
+            raise CheckError(f"{where}: {model} extracted as '{kind}', not csubckt")
+        if model in MIM_MODELS:
+            # substrate, then top and bottom plate as: name, length, attributes
+            if len(rest) != 7:
+                raise CheckError(f"{where}: unparsed terminals of {model}")
+            plates = []
+            for k in (1, 4):
+                plates.append(root(_name(rest[k], where)))
+                _number(rest[k + 1], where)
+            devices.append(Device(model, (x1 + x2) / 2 * unit, (y1 + y2) / 2 * unit,
+                                  None, None, plates))
+            continue
         if model not in MOS_MODELS:
             continue
         # substrate, then gate and each terminal as: name, length, attributes
@@ -239,7 +268,8 @@ class CellView:
         self.dbu_nm = self.layout.dbu * 1000.0
         self.region = {name: self._region(*ld) for name, ld in LAYERS.items()}
         self.gates  = (self.region["diff"] & self.region["poly"]).merged()
-        self.fingers = self._fingers()
+        self.fingers = self._match([d for d in self.devices if not d.mim], self.gates, "gate")
+        self.units   = self._match([d for d in self.devices if d.mim], self.region["capm"], "MIM unit")
         self._nets = None
 
     def _region(self, layer, datatype):
@@ -251,29 +281,29 @@ class CellView:
     def point(self, x_nm, y_nm):
         return db.Point(round(x_nm / self.dbu_nm), round(y_nm / self.dbu_nm))
 
-    def _fingers(self):
-        """Pairs every gate rectangle with exactly one extracted device."""
-        polygons = list(self.gates.each())
+    def _match(self, devices, region, what):
+        """Pairs every rectangle of the region with exactly one device."""
+        polygons = list(region.each())
         owner = {}
-        for device in self.devices:
+        for device in devices:
             spot = db.Region(db.Box(self.point(device.x_nm, device.y_nm),
                                     self.point(device.x_nm, device.y_nm)).enlarged(1, 1))
             hits = [i for i, p in enumerate(polygons) if not (db.Region(p) & spot).is_empty()]
             if len(hits) != 1:
                 raise CheckError(f"{self.cell}: device {device.model} at "
                                  f"({device.x_nm:.1f}, {device.y_nm:.1f}) nm lies on "
-                                 f"{len(hits)} gates of the GDS")
+                                 f"{len(hits)} {what}s of the GDS")
             if hits[0] in owner:
-                raise CheckError(f"{self.cell}: two devices on the gate at {polygons[hits[0]].bbox()}")
+                raise CheckError(f"{self.cell}: two devices on the {what} at {polygons[hits[0]].bbox()}")
             owner[hits[0]] = device
-        fingers = []
+        out = []
         for i, polygon in enumerate(polygons):
             if i not in owner:
-                raise CheckError(f"{self.cell}: the gate at {polygon.bbox()} has no extracted device")
+                raise CheckError(f"{self.cell}: the {what} at {polygon.bbox()} has no extracted device")
             if not polygon.is_box():
-                raise CheckError(f"{self.cell}: the gate at {polygon.bbox()} is not a rectangle")
-            fingers.append(Finger(owner[i], polygon.bbox(), self.dbu_nm))
-        return fingers
+                raise CheckError(f"{self.cell}: the {what} at {polygon.bbox()} is not a rectangle")
+            out.append(Finger(owner[i], polygon.bbox(), self.dbu_nm))
+        return out
 
     # ---- Nets from the GDS, named by its labels
 
@@ -288,17 +318,25 @@ class Nets:
 
     STACK = [("tap", "licon"), ("sd", "licon"), ("poly", "licon"),
              ("li", "licon"), ("li", "mcon"), ("met1", "mcon"), ("met1", "via"),
-             ("met2", "via"), ("met2", "via2"), ("met3", "via2")]
+             ("met2", "via"), ("met2", "via2"), ("met3", "via2"),
+             ("met3", "via3_m3"), ("met4", "via3_m3"), ("capm", "via3_cap"),
+             ("met4", "via3_cap"), ("met4", "via4"), ("met5", "via4")]
 
     def __init__(self, view):
         layout, top = view.layout, view.top
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         layer = {}
-        for name in ("tap", "diff", "poly", "licon", "li", "mcon", "met1",
-                     "via", "met2", "via2", "met3"):
+        for name in ("tap", "diff", "poly", "licon", "li", "mcon", "met1", "via",
+                     "met2", "via2", "met3", "via3", "capm", "met4", "via4", "met5"):
             layer[name] = self.l2n.make_layer(layout.layer(*LAYERS[name]), name)
-        layer["sd"] = layer["diff"] - layer["poly"]
-        self.l2n.register(layer["sd"], "sd")
+        # a via3 over capm is a MIM top-plate contact, elsewhere it joins
+        # metal3 to metal4
+        derived = {"sd": layer["diff"] - layer["poly"],
+                   "via3_cap": layer["via3"] & layer["capm"],
+                   "via3_m3": layer["via3"] - layer["capm"]}
+        for name, region in derived.items():
+            layer[name] = region
+            self.l2n.register(region, name)
         texts = {}
         for name, ld in LABELS.items():
             texts[name] = self.l2n.make_text_layer(layout.layer(*ld), name + "_text")

@@ -6,15 +6,16 @@ import argparse
 import os
 import sys
 
-from . import centroid, dummies, rings
+from . import centroid, dummies, rings, shield
 from .layout import CellView, CheckError, Result
 
-CHECKS = [centroid, dummies, rings]
+CHECKS = [centroid, dummies, rings, shield]
 
 # Checks that apply to each primitive; the others print as n/a.
 APPLY = {
     "pair":      {"centroid", "dummies", "rings"},
     "mirror":    {"centroid", "dummies", "rings"},
+    "caparray":  {"centroid", "shield"},
     "guardring": {"rings"},
 }
 

@@ -88,3 +88,18 @@ proc mirror_dict {args} {
     }
     return [dict merge $d $args]
 }
+
+proc caparray_dict {args} {
+    set d {
+        cell   caparray_test
+        kit    sky130A
+        w      8
+        l      8
+        grid   {4 2}
+        groups 2
+        counts {4 4}
+        shield on
+        net    VSS
+    }
+    return [dict merge $d $args]
+}

@@ -9,7 +9,7 @@ namespace eval wlk {
     variable build_dir build
 
     # Magic paints a contact over its residues; layers first, contacts last.
-    variable contact_types {mvndc mvpdc mvnsc mvpsc pc mcon via1 via2}
+    variable contact_types {mvndc mvpdc mvnsc mvpsc pc mcon via1 via2 via3 via4 mimcc}
 }
 
 proc wlk::set_build_dir {dir} {

@@ -36,7 +36,7 @@ proc write_case {name shapes labels params} {
     set fh [open [file join $::out params $name.dict] w]
     puts $fh "primitive [dict get $params primitive]"
     puts $fh "cell      $name"
-    foreach key {ring net nwell_net} {
+    foreach key {ring net nwell_net shield} {
         if {[dict exists $params $key]} { puts $fh "$key [dict get $params $key]" }
     }
     close $fh
@@ -119,6 +119,65 @@ mirror_case mirror_pass
 mirror_case mirror_out1_worst  5 4
 mirror_case mirror_out2_worst  9 4
 mirror_case mirror_out2_25nm   9 5
+
+# ---- Capacitor array cases --------------------------------------------------------------
+
+set array {
+    cell array_case kit sky130A w 8 l 8 grid {4 2} groups 2 counts {4 4} shield on net VSS
+}
+set array_params {primitive caparray net VSS shield on}
+
+# The array with its shield (the largest metal5 shape) replaced by the
+# given boxes.
+proc shield_case {name boxes {labels {}}} {
+    set draw   [wlk::caparray_draw $::array]
+    set shapes [dict get $draw shapes]
+    set big {}
+    set area 0
+    foreach s $shapes {
+        lassign $s layer x1 y1 x2 y2
+        if {$layer eq "metal5" && ($x2 - $x1) * ($y2 - $y1) > $area} {
+            set big $s
+            set area [expr {($x2 - $x1) * ($y2 - $y1)}]
+        }
+    }
+    set i [lsearch -exact $shapes $big]
+    set shapes [lreplace $shapes $i $i]
+    foreach b $boxes { lappend shapes [list metal5 {*}$b] }
+    if {$labels eq {}} {
+        lassign [lindex $boxes 0] x1 y1 x2 y2
+        set labels [list [list VSS metal5 [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]]
+    }
+    foreach lab [point_labels [dict get $draw labels]] {
+        if {[lindex $lab 0] ne "VSS"} { lappend labels $lab }
+    }
+    write_case $name $shapes $labels [dict merge {primitive caparray} [dict remove $::array_params primitive]]
+}
+
+set draw [wlk::caparray_draw $array]
+lassign [wlk::shapes_bbox [dict get $draw shapes] mimcap] cx1 cy1 cx2 cy2
+
+# just inside the limit: the shield exactly on the capm box
+shield_case shield_pass [list [list $cx1 $cy1 $cx2 $cy2]]
+
+# one grid step short on each side in turn
+shield_case shield_short_left   [list [list [expr {$cx1 + 1}] $cy1 $cx2 $cy2]]
+shield_case shield_short_right  [list [list $cx1 $cy1 [expr {$cx2 - 1}] $cy2]]
+shield_case shield_short_bottom [list [list $cx1 [expr {$cy1 + 1}] $cx2 $cy2]]
+shield_case shield_short_top    [list [list $cx1 $cy1 $cx2 [expr {$cy2 - 1}]]]
+
+# a hole over the first active unit, the shield in four pieces around it
+set ux1 [expr {[wlk::to_iu 8] + [wlk::cap_iu gap]}]
+set uy1 $ux1
+set ux2 [expr {$ux1 + [wlk::to_iu 8]}]
+set uy2 [expr {$uy1 + [wlk::to_iu 8]}]
+shield_case shield_hole [list \
+    [list $cx1 $cy1 $cx2 $uy1] [list $cx1 $uy2 $cx2 $cy2] \
+    [list $cx1 $uy1 $ux1 $uy2] [list $ux2 $uy1 $cx2 $uy2]]
+
+# the shield labelled with another net
+shield_case shield_other_net [list [list $cx1 $cy1 $cx2 $cy2]] \
+    [list [list SHLD metal5 [expr {($cx1 + $cx2) / 2}] [expr {($cy1 + $cy2) / 2}]]]
 
 # ---- Labelled rows ---------------------------------------------------------------------
 

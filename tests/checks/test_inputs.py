@@ -44,9 +44,9 @@ GARBLE = {
 }
 
 
-def spoil(folder, kind):
+def spoil(folder, kind, base):
     what, how = kind.split("_", 1)
-    path = os.path.join(folder, BASE + SUFFIX[what])
+    path = os.path.join(folder, base + SUFFIX[what])
     action = GARBLE[what] if how == "garbled" else SPOIL[how]
     action(path)
 
@@ -55,11 +55,12 @@ def spoil(folder, kind):
                                   "ext_missing", "ext_empty", "ext_garbled",
                                   "ext_unknown_line", "ext_no_device",
                                   "params_missing", "params_empty", "params_garbled"])
-def test_bad_input_fails_every_check(copy_case, kind):
-    folder = str(copy_case(BASE))
-    spoil(folder, kind)
-    results = run_cell(BASE, folder, os.path.join(folder, BASE + ".dict"))
-    assert [r.check for r in results] == ["centroid", "dummies", "rings"]
+@pytest.mark.parametrize("base", [BASE, "shield_pass"])
+def test_bad_input_fails_every_check(copy_case, kind, base):
+    folder = str(copy_case(base))
+    spoil(folder, kind, base)
+    results = run_cell(base, folder, os.path.join(folder, base + ".dict"))
+    assert [r.check for r in results] == ["centroid", "dummies", "rings", "shield"]
     for result in results:
         assert result.status == "FAIL", f"{result.check}: {result.text}"
         assert result.text.startswith("cannot run")
@@ -70,6 +71,7 @@ def test_unknown_primitive_fails(copy_case):
     path = os.path.join(folder, BASE + ".dict")
     with open(path) as fh:
         text = fh.read().replace("primitive pair", "primitive nokit")
+    assert "nokit" in text
     with open(path, "w") as fh:
         fh.write(text)
     results = run_cell(BASE, folder, path)

@@ -1,0 +1,263 @@
+# ----------------------------------------------------------------------
+# caparray.tcl  MIM unit-capacitor array with dummy ring and met5 shield
+# ----------------------------------------------------------------------
+# Units of sky130_fd_pr__cap_mim_m3_1 stand on one metal3 bottom plate
+# at the ring net. Active units fill whole rows of the grid, and the rows
+# of each group lie symmetric about the centre row, so that every
+# group's centroid is the array's centre. Each active row's top plates
+# are joined by one metal4 band across the row's middle, which leaves
+# the array at the left and rises to its group's metal5 track; the
+# tracks stand side by side left of the array and end in metal4 pins
+# below it. A ring of dummy units has its top plates on metal4 pads
+# above and below the bands, joined around the ring, tied down to the
+# bottom plate at the corners and, with the shield, up to the metal5
+# shield that covers the whole array.
+
+namespace eval wlk {}
+
+# ---- Placement values, in nm -------------------------------------------------------
+
+namespace eval wlk {
+    variable cap_nm
+    array set cap_nm {
+        gap         2000
+        inset       300
+        band        2000
+        band_ct     600
+        pad         2300
+        margin      3000
+        track_w     1800
+        pin_drop    3000
+        tie         2500
+    }
+}
+
+proc wlk::cap_iu {name} {
+    variable cap_nm
+    return [expr {$cap_nm($name) / $wlk::rule_nm(grid)}]
+}
+
+# Least unit side (um) along y: two dummy pads, the band, and metal4
+# spacing between them.
+proc wlk::cap_l_min_um {} {
+    variable cap_nm
+    return [expr {(2 * $cap_nm(pad) + $cap_nm(band) + 2 * $wlk::rule_nm(m4_sp)) / 1000.0}]
+}
+
+# ---- Parameters ----------------------------------------------------------------------
+
+proc wlk::caparray_spec {} {
+    variable limit_um
+    return [list \
+        {cell       cell} \
+        {kit        kit} \
+        [list w     length [list [expr {$wlk::rule_nm(capm_w) / 1000.0}] 100]] \
+        [list l     length [list [wlk::cap_l_min_um] 100]] \
+        {grid       counts {1 32}} \
+        {groups     count  {1 8}} \
+        {counts     counts {1 1024}} \
+        {shield     enum   {on off}} \
+        {net        net}]
+}
+
+proc wlk::caparray_check {params} {
+    set who wlk::caparray
+    set spec [wlk::caparray_spec]
+    set plain [lsearch -all -inline -not -index 1 $spec counts]
+    foreach key {grid counts} {
+        if {![dict exists $params $key]} { error "$who: missing key '$key'" {} [list WLK PARAM $key] }
+    }
+    wlk::check_params $who $plain [dict remove $params grid counts]
+    set grid [dict get $params grid]
+    if {[llength $grid] != 2} { wlk::bad $who grid $grid "is not two counts, rows and columns" }
+    foreach n $grid { wlk::check_value $who grid $n count {1 32} }
+    set counts [dict get $params counts]
+    foreach n $counts { wlk::check_value $who counts $n count {1 1024} }
+    if {[llength $counts] != [dict get $params groups]} {
+        wlk::bad $who counts $counts "holds [llength $counts] counts for [dict get $params groups] groups"
+    }
+    lassign $grid rows cols
+    if {[tcl::mathop::+ {*}$counts] != $rows * $cols} {
+        wlk::bad $who counts $counts "does not fill the grid of $rows by $cols units"
+    }
+    if {[catch {wlk::caparray_rows $counts $cols} msg]} {
+        wlk::bad $who counts $counts $msg
+    }
+    if {[regexp {^T[0-9]+$} [dict get $params net]]} {
+        wlk::bad $who net [dict get $params net] "is a top-plate port of the array"
+    }
+}
+
+# ---- Group pattern -------------------------------------------------------------------
+
+# Group of every active row, bottom to top, groups numbered from 1. A
+# group fills whole rows, and its rows come in pairs symmetric about
+# the centre; one group with an odd number of rows takes the centre row.
+proc wlk::caparray_rows {counts cols} {
+    set rows {}
+    foreach n $counts {
+        if {$n % $cols} { error "holds $n, which does not fill whole rows of $cols units" }
+        lappend rows [expr {$n / $cols}]
+    }
+    set odd [lsearch -all [lmap r $rows { expr {$r % 2} }] 1]
+    if {[llength $odd] > 1} {
+        error "has [llength $odd] groups of an odd number of rows; the pattern can centre one at most"
+    }
+    set half [lmap g [wlk::deal [lmap r $rows { expr {$r / 2} }]] { expr {$g + 1} }]
+    set middle [expr {$odd eq {} ? {} : [expr {$odd + 1}]}]
+    return [concat $half $middle [lreverse $half]]
+}
+
+# ---- Drawing -------------------------------------------------------------------------
+
+proc wlk::caparray_draw {params} {
+    dict with params {}
+    lassign $grid rows cols
+    set w_iu   [wlk::to_iu $w]
+    set l_iu   [wlk::to_iu $l]
+    set gap    [wlk::cap_iu gap]
+    set inset  [wlk::cap_iu inset]
+    set pad    [wlk::cap_iu pad]
+    set band   [wlk::cap_iu band]
+    set bct    [wlk::cap_iu band_ct]
+    set margin [wlk::cap_iu margin]
+    set tw     [wlk::cap_iu track_w]
+    set v4     [expr {[wlk::rule via4] + 2 * [wlk::rule m4_via4_enc]}]
+    set px     [expr {$w_iu + $gap}]
+    set py     [expr {$l_iu + $gap}]
+    set order  [wlk::caparray_rows $counts $cols]
+    set ngroup [llength $counts]
+
+    set shapes {}
+    set labels {}
+    set dummy_pads {}
+
+    # ---- Units: active units carry a contact strip under their band,
+    # dummies a metal4 pad at top and bottom, contacted on its left half
+    set ports [lmap g [lsearch -all $counts *] { expr {"T[expr {$g + 1}]"} }]
+    set half  [expr {$w_iu / 2}]
+    set split [expr {[wlk::rule m4_sp] / 2}]
+    for {set i 0} {$i < $rows + 2} {incr i} {
+        for {set j 0} {$j < $cols + 2} {incr j} {
+            set x [expr {$j * $px}]
+            set y [expr {$i * $py}]
+            lappend shapes [wlk::shape mimcap $x $y [expr {$x + $w_iu}] [expr {$y + $l_iu}]]
+            set active [expr {$i >= 1 && $i <= $rows && $j >= 1 && $j <= $cols}]
+            if {$active} {
+                set yc [expr {$y + $l_iu / 2}]
+                lappend shapes [wlk::shape mimcc [expr {$x + $inset}] [expr {$yc - $bct}] \
+                                                 [expr {$x + $w_iu - $inset}] [expr {$yc + $bct}]]
+                continue
+            }
+            foreach {py1 py2} [list $y [expr {$y + $pad}] [expr {$y + $l_iu - $pad}] [expr {$y + $l_iu}]] {
+                lappend shapes [wlk::shape metal4 $x $py1 [expr {$x + $w_iu}] $py2]
+                lappend shapes [wlk::shape mimcc [expr {$x + $inset}] [expr {$py1 + $inset}] \
+                                                 [expr {$x + $half - $split}] [expr {$py2 - $inset}]]
+                lappend dummy_pads [list [expr {$x + $half + $split}] $py1 [expr {$x + $w_iu}] $py2]
+            }
+        }
+    }
+
+    # ---- Dummy ring joined on metal4 across its gaps
+    set top [expr {($rows + 1) * $py}]
+    for {set j 0} {$j <= $cols} {incr j} {
+        set x2 [expr {$j * $px + $w_iu}]
+        lappend shapes [wlk::shape metal4 $x2 [expr {$l_iu - $pad}] [expr {$x2 + $gap}] $l_iu]
+        lappend shapes [wlk::shape metal4 $x2 $top [expr {$x2 + $gap}] [expr {$top + $pad}]]
+    }
+    for {set i 0} {$i <= $rows} {incr i} {
+        set y2 [expr {$i * $py + $l_iu}]
+        foreach x [list 0 [expr {($cols + 1) * $px}]] {
+            lappend shapes [wlk::shape metal4 $x $y2 [expr {$x + $w_iu}] [expr {$y2 + $gap}]]
+        }
+    }
+
+    # ---- Bottom plate, corner ties to it, and the shield
+    set right [expr {($cols + 1) * $px + $w_iu}]
+    set upper [expr {$top + $l_iu}]
+    set plate [list [expr {-$margin}] [expr {-$margin}] [expr {$right + $margin}] [expr {$upper + $margin}]]
+    lappend shapes [list metal3 {*}$plate]
+    set tie [wlk::cap_iu tie]
+    set c3  [expr {[wlk::rule capm_via3] + $inset}]
+    set ties [list [expr {-$tie}] 0 [expr {$inset - $tie}] [expr {-$c3}] \
+                   $right [expr {$right + $tie}] [expr {$right + $c3}] [expr {$right + $tie - $inset}]]
+    foreach {x1 x2 vx1 vx2} $ties {
+        foreach {y1 y2} [list 0 $pad [expr {$upper - $pad}] $upper] {
+            lappend shapes [wlk::shape metal4 $x1 $y1 $x2 $y2]
+            lappend shapes [wlk::shape via3 $vx1 [expr {$y1 + $inset}] $vx2 [expr {$y2 - $inset}]]
+        }
+    }
+    if {$shield eq "on"} {
+        lappend shapes [list metal5 {*}$plate]
+        # every dummy pad rises to the shield on its right half
+        set e [expr {[wlk::rule m4_via4_enc] + 10}]
+        foreach b $dummy_pads {
+            lassign $b x1 y1 x2 y2
+            lappend shapes [wlk::shape via4 $x1 [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}]]
+        }
+        lappend labels [list $net metal5 {*}[wlk::grow $plate [expr {-$margin}]]]
+    } else {
+        lappend labels [list $net metal3 {*}[wlk::grow $plate [expr {-$margin}]]]
+    }
+
+    # ---- Group tracks on metal5 left of the array, bands under them
+    set track_pitch [expr {$tw + [wlk::rule m5_sp]}]
+    set x_first     [expr {-$margin - [wlk::rule m5_sp] - $tw / 2}]
+    set y_pin       [expr {-$margin - [wlk::cap_iu pin_drop]}]
+    set ys {}
+    foreach g $order i [lsearch -all $order *] {
+        dict lappend ys $g [expr {($i + 1) * $py + $l_iu / 2}]
+    }
+    for {set g 1} {$g <= $ngroup} {incr g} {
+        set xc [expr {$x_first - ($ngroup - $g) * $track_pitch}]
+        set yl [dict get $ys $g]
+        foreach yc $yl {
+            lappend shapes [wlk::shape metal4 [expr {$xc - $tw / 2}] [expr {$yc - $band / 2}] \
+                                              [expr {$cols * $px + $w_iu}] [expr {$yc + $band / 2}]]
+            lappend shapes [wlk::shape via4 [expr {$xc - $v4 / 2}] [expr {$yc - $v4 / 2}] \
+                                            [expr {$xc + $v4 / 2}] [expr {$yc + $v4 / 2}]]
+        }
+        set ytop [tcl::mathfunc::max {*}$yl]
+        lappend shapes [wlk::shape metal5 [expr {$xc - $tw / 2}] [expr {$y_pin - $tw / 2}] \
+                                          [expr {$xc + $tw / 2}] [expr {$ytop + $tw / 2}]]
+        set pin [list [expr {$xc - $tw / 2}] [expr {$y_pin - $tw / 2}] [expr {$xc + $tw / 2}] [expr {$y_pin + $tw / 2}]]
+        lappend shapes [list metal4 {*}$pin]
+        lappend shapes [wlk::shape via4 [expr {$xc - $v4 / 2}] [expr {$y_pin - $v4 / 2}] \
+                                        [expr {$xc + $v4 / 2}] [expr {$y_pin + $v4 / 2}]]
+        lappend labels [list T$g metal4 {*}$pin]
+    }
+    return [dict create shapes $shapes labels $labels ports [list {*}$ports $net] order $order]
+}
+
+# ---- Schematic -----------------------------------------------------------------------
+
+# One instance per unit, top plate first: active units on their group's
+# pin, dummies on the ring net at both plates.
+proc wlk::caparray_instances {params} {
+    dict with params {}
+    lassign $grid rows cols
+    set order [wlk::caparray_rows $counts $cols]
+    set props [list W [wlk::um_text $w] L [wlk::um_text $l]]
+    set out {}
+    set k 0
+    set d 0
+    for {set i 0} {$i < $rows + 2} {incr i} {
+        for {set j 0} {$j < $cols + 2} {incr j} {
+            if {$i >= 1 && $i <= $rows && $j >= 1 && $j <= $cols} {
+                set g [lindex $order [expr {$i - 1}]]
+                lappend out [list XC[incr k] [list T$g $net] sky130_fd_pr__cap_mim_m3_1 $props]
+            } else {
+                lappend out [list XD[incr d] [list $net $net] sky130_fd_pr__cap_mim_m3_1 $props]
+            }
+        }
+    }
+    return $out
+}
+
+# ---- Primitive -----------------------------------------------------------------------
+
+# wlk::caparray PARAMS: writes the array cell and returns its bounding
+# box and pins in um.
+proc wlk::caparray {params} {
+    return [wlk::build_cell caparray $params]
+}

@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------
+# test_benches.py  Bench decks and cap_hand.py on ideal stand-in cells
+# ----------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT    = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+BENCHES = os.path.join(ROOT, "benches")
+CASES   = os.path.join(ROOT, "tests", "cases", "benches")
+
+MIRROR_DEFAULTS = {"e_n1": 0, "e_n2": 0, "e_fd": 0, "e_p1": 0, "e_p2": 0,
+                   "slope_n": 0, "slope_p": 0, "tau_n": 0, "tau_p": 0}
+ARRAY_DEFAULTS = {"cf1": 14, "cf2": 14, "cf3": 14, "cf4": 14, "cs1": 0.5, "cs2": 0.5}
+
+
+# ---- Running a deck as sign-off composes it --------------------------------------
+
+def run_deck(tmp_path, deck, cells, params):
+    """Header of parameters and stand-in cells, then the deck without its
+    title line; returns every 'name = value' that ngspice printed."""
+    with open(os.path.join(BENCHES, deck)) as fh:
+        body = fh.read().split("\n", 1)[1]
+    values = {"vdd": 3.3, "ibias": 1e-8, "vcm": 0.9, **params}
+    header = "* bench test\n" + "".join(f".param {k}={v}\n" for k, v in values.items())
+    header += f".include {os.path.join(CASES, cells)}\n"
+    path = tmp_path / "run.sp"
+    path.write_text(header + body)
+    out = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    assert out.returncode == 0, out.stdout + out.stderr
+    found = {}
+    for line in out.stdout.splitlines():
+        m = re.fullmatch(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*", line)
+        if m:
+            found[m.group(1)] = float(m.group(2))
+    return found
+
+
+# ---- Mirror decks ----------------------------------------------------------------
+
+@pytest.mark.parametrize("errors, worst", [
+    ({"e_n1": 1.2, "e_p1": -0.5}, 1.2),
+    ({"e_n1": 0.5, "e_p1": -1.3}, 1.3),
+    ({"e_fd": 2.1, "e_p2": 1.0}, 2.1),
+])
+def test_mirror_ratio_worst(tmp_path, errors, worst):
+    found = run_deck(tmp_path, "mirror_ratio.sp", "mirrors.spice", {**MIRROR_DEFAULTS, **errors})
+    assert found["worst"] == pytest.approx(worst, abs=0.01)
+
+
+# NMOS output at 0.4 V is 0.5 V below VCM, PMOS output at VDDA - 0.4 V is
+# 0.6 V above its working voltage: changes of 0.5 and 0.6 times the slope.
+@pytest.mark.parametrize("slopes, worst", [
+    ({"slope_n": 0.016, "slope_p": 0.01}, 0.8),
+    ({"slope_n": 0.01, "slope_p": 0.02}, 1.2),
+])
+def test_mirror_compliance_worst(tmp_path, slopes, worst):
+    found = run_deck(tmp_path, "mirror_compliance.sp", "mirrors.spice", {**MIRROR_DEFAULTS, **slopes})
+    assert found["worst"] == pytest.approx(worst, abs=0.01)
+
+
+# An output rising as 1 - exp(-t / tau) lies (exp(-10.1 ms / tau) -
+# exp(-30 ms / tau)) / (1 - exp(-30 ms / tau)) below its 30 ms value.
+def settle_pct(tau):
+    import math
+    a = 1 - math.exp(-10.1e-3 / tau)
+    b = 1 - math.exp(-30e-3 / tau)
+    return 100 * abs(a / b - 1)
+
+
+@pytest.mark.parametrize("taus", [{"tau_n": 2.5e-3, "tau_p": 1e-3}, {"tau_n": 1e-3, "tau_p": 2.5e-3}])
+def test_mirror_powerup_worst(tmp_path, taus):
+    found = run_deck(tmp_path, "mirror_powerup.sp", "mirrors.spice", {**MIRROR_DEFAULTS, **taus})
+    worst = settle_pct(max(taus.values()))
+    assert found["worst"] == pytest.approx(worst, rel=0.02)
+
+
+# ---- Capacitor array deck ---------------------------------------------------------
+
+@pytest.mark.parametrize("caps, spread", [
+    ({"cf1": 14.28, "cf2": 14.0, "cf3": 14.0, "cf4": 13.72, "cs1": 0.5, "cs2": 0.5}, 2.0),
+    ({"cs1": 0.51, "cs2": 0.49}, 2.0),
+    ({"cf1": 14.07, "cs1": 0.505, "cs2": 0.495}, 1.0),
+])
+def test_caparray_spread_and_values(tmp_path, caps, spread):
+    found = run_deck(tmp_path, "caparray_cap.sp", "arrays.spice", {**ARRAY_DEFAULTS, **caps})
+    values = {**ARRAY_DEFAULTS, **caps}
+    for key in ("f1", "f2", "f3", "f4", "s1", "s2"):
+        assert found[f"c_{key}"] == pytest.approx(values[f"c{key}"], rel=1e-4)
+    assert found["spread"] == pytest.approx(spread, abs=0.01)
+
+
+# ---- cap_hand.py -------------------------------------------------------------------
+
+# Hand values of cap_cells.spice with c_a = 2 fF/um2 and dw = 0.15 um: a
+# filter group is 2 x 2e-15 x 10.15^2 + 10 fF of wiring = 0.42209 pF, a
+# small group 2e-15 x 5.15^2 = 0.053045 pF.
+HAND_F = 0.42209
+HAND_S = 0.053045
+
+
+def hand_folder(tmp_path, measured, params_file="parameters_cap_test.spice"):
+    shutil.copy(os.path.join(CASES, "cap_cells.spice"), tmp_path / "cells.spice")
+    (tmp_path / "run.sp").write_text(
+        ".param corner_factor=1\n"
+        f".include {os.path.join(CASES, params_file)}\n.include cells.spice\n")
+    (tmp_path / "run.log").write_text("".join(f"c_{k} = {v:.6e}\n" for k, v in measured.items()))
+    return tmp_path
+
+
+def run_hand(folder):
+    env = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    return subprocess.run([sys.executable, os.path.join(BENCHES, "cap_hand.py")],
+                          env=env, capture_output=True, text=True, timeout=60)
+
+
+def measured(errors):
+    out = {f"f{k}": HAND_F for k in range(1, 5)}
+    out.update({"s1": HAND_S, "s2": HAND_S})
+    for key, pct in errors.items():
+        out[key] *= 1 + pct / 100
+    return out
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ({"f2": 1.0, "s1": -2.0}, 2.0),
+    ({"f2": -2.5, "s1": 1.0}, 2.5),
+])
+def test_cap_hand_worst(tmp_path, errors, worst):
+    out = run_hand(hand_folder(tmp_path, measured(errors)))
+    assert out.returncode == 0, out.stderr
+    lines = dict(l.split(" = ") for l in out.stdout.splitlines())
+    assert float(lines["hand_f1"]) == pytest.approx(HAND_F, rel=1e-4)
+    assert float(lines["hand_s2"]) == pytest.approx(HAND_S, rel=1e-4)
+    assert float(lines["hand_err"]) == pytest.approx(worst, abs=0.001)
+
+
+def test_cap_hand_missing_value_fails(tmp_path):
+    values = measured({})
+    del values["f3"]
+    assert run_hand(hand_folder(tmp_path, values)).returncode != 0
+
+
+def test_cap_hand_missing_log_fails(tmp_path):
+    folder = hand_folder(tmp_path, measured({}))
+    os.remove(folder / "run.log")
+    assert run_hand(folder).returncode != 0
+
+
+def test_cap_hand_garbled_parameters_fail(tmp_path):
+    bad = tmp_path / "parameters_cap_bad.spice"
+    bad.write_text(".param sw_cap_mim_ca = two femtofarad\n")
+    folder = hand_folder(tmp_path, measured({}), str(bad))
+    assert run_hand(folder).returncode != 0

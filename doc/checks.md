@@ -1,8 +1,8 @@
-# wimlayoutkit layout checks: centroid, dummies and rings
+# wimlayoutkit layout checks: centroid, dummies, rings and shield
 
 ## 1 Description
 
-The layout checks cover the properties of a primitive that sign-off's drc, lvs and pex cannot see: where the fingers of matched devices lie, how each finger row ends, and whether each guard ring is closed, contacted and on the net it was meant for. They are written in Python with KLayout's `klayout.db` module (checks/) and read three inputs for each cell:
+The layout checks cover the properties of a primitive that sign-off's drc, lvs and pex cannot see: where the fingers of matched devices and the units of capacitor groups lie, how each finger row ends, whether each guard ring is closed, contacted and on the net it was meant for, and whether the metal5 shield covers a capacitor array. They are written in Python with KLayout's `klayout.db` module (checks/) and read three inputs for each cell:
 
 - the GDS that Magic writes from the built .mag,
 - Magic's extraction of that GDS read back into Magic, for the device list with each finger's location, gate, diffusion and bulk nets,
@@ -21,21 +21,22 @@ The extraction reads the GDS back, as sign-off does, because Magic forms the iso
 
 The checks that apply to each primitive are listed below. A check that does not apply prints `n/a` with its reason. An unknown primitive fails every check.
 
-| Primitive   | centroid | dummies | rings |
-|-------------|----------|---------|-------|
-| `pair`      | yes      | yes     | yes   |
-| `mirror`    | yes      | yes     | yes   |
-| `guardring` | n/a      | n/a     | yes   |
+| Primitive   | centroid | dummies | rings | shield |
+|-------------|----------|---------|-------|--------|
+| `pair`      | yes      | yes     | yes   | n/a    |
+| `mirror`    | yes      | yes     | yes   | n/a    |
+| `caparray`  | yes      | n/a     | n/a   | yes (n/a with shield off) |
+| `guardring` | n/a      | n/a     | yes   | n/a    |
 
 ## 3 Checks
 
 ### 3.1 Fingers
 
-A finger is a rectangle of diffusion under poly in the GDS. Each extracted device of the two 5 V models must fall on exactly one finger and each finger must carry exactly one device, or every check of the cell fails. A device is the set of fingers with the same model, gate net and diffusion nets (for example GA with DA and S). A finger whose gate net equals its bulk net is a dummy. Nets are read by name, so two fingers on separate nodes with one label count as one device, and lvs is left to find the open.
+A finger is a rectangle of diffusion under poly in the GDS, and a MIM unit a rectangle of capm. Each extracted device of the two 5 V models must fall on exactly one finger, and each extracted sky130_fd_pr__cap_mim_m3_1 on exactly one unit, and each must carry exactly one device, or every check of the cell fails. A unit whose two plates are on one net is a dummy. A device is the set of fingers with the same model, gate net and diffusion nets (for example GA with DA and S). A finger whose gate net equals its bulk net is a dummy. Nets are read by name, so two fingers on separate nodes with one label count as one device, and lvs is left to find the open.
 
 ### 3.2 Centroid
 
-Each active device's centroid (the mean of its finger centres) must lie less than one grid step (5 nm) from the common point, which is the mean of every active finger's centre. In a pair the groups are its devices. In a mirror they are its branches: fingers joined in series through any diffusion net but the bulk, so that the mirror and cascode fingers of every unit of a branch form one group, named by its output net. The figure is the worst offset in nm with the group that has it. An offset of a whole grid step fails, because a common-centroid layout drawn on the 5 nm grid lands on the common point exactly. Fewer than two active devices is a failure.
+Each active device's centroid (the mean of its finger centres) must lie less than one grid step (5 nm) from the common point, which is the mean of every active finger's centre. In a pair the groups are its devices. In a mirror they are its branches: fingers joined in series through any diffusion net but the bulk, so that the mirror and cascode fingers of every unit of a branch form one group, named by its output net. In a capacitor array they are the units of each top-plate net. The figure is the worst offset in nm with the group that has it. An offset of a whole grid step fails, because a common-centroid layout drawn on the 5 nm grid lands on the common point exactly. Fewer than two active devices is a failure.
 
 ### 3.3 Dummies
 
@@ -52,6 +53,10 @@ The ring parameters (ring, net and, for dnw, nwell_net) give the rings a cell mu
 | dnw  | an n-tap loop on nwell_net around the inner p-tap loop, an n-well ring under it, the deep n-well under the p-tap loop and its hole with its edge under the n-well ring, no n-well inside the p-well, and nwell_net equal to net or to VDDA |
 
 The last rule is design review finding L4. A deep n-well on its p-well's net has no bias across the junction, and one on VDDA lies above every other node. Any other net, such as a stage's X, can forward-bias the p-well junction and fails. The bare ring_dnw cell therefore carries its p-well on PW and its deep n-well on VDDA.
+
+### 3.5 Shield
+
+The metal5 of the GDS must cover the bounding box of every capm shape of the cell, and the metal5 over it must be on the cell's net and no other. The connectivity of the GDS joins a via3 over capm to the top plate and any other via3 to metal3, so that a MIM's contacts do not short its plates. A cell drawn with `shield off` prints n/a, and a cell with no capm fails.
 
 ## 4 Tests
 
@@ -72,6 +77,10 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | dummies_pass          | none (labelled row A B B A)                                    | dummies pass                 |
 | dummies_active_end    | right dummy untied, its gate on GA                             | dummies fail                 |
 | dummies_floating_end  | right dummy untied, its gate floating                          | dummies fail                 |
+| shield_pass           | array 4 4 of 8 um units, shield exactly on the capm box         | shield and centroid pass     |
+| shield_short_left, _right, _bottom, _top | shield one grid step short on one side      | shield fails, 0.19 or 0.29 um2 uncovered |
+| shield_hole           | shield in four pieces around the first active unit              | shield fails, 64 um2 uncovered |
+| shield_other_net      | shield labelled SHLD, intended VSS                               | shield fails                 |
 | rings_ptap_pass       | none                                                           | rings pass                   |
 | rings_ptap_gap        | slit of one grid step through tap and contacts of one side     | rings fail, not closed       |
 | rings_wrong_net       | ring labelled VDDA, intended VSS                               | rings fail                   |
@@ -83,13 +92,14 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 
 The centroid figure is compared with a hand calculation in the first three cases. Moving one A finger of dummy, A, B, B, A, dummy by dx moves A's centroid by dx/2 and the common point by dx/4, so each device lies dx/4 away: 2.5 nm for 10 nm and 5.0 nm for 20 nm, as read. In the three-device rows, moving one finger of a 4-finger device by dx moves it dx/4 and the common point dx/10, so it lies 3dx/20 (3.0 nm) away and the others dx/10 (2.0 nm). The B and C cases put the worst device in both orders. In the mirror cases IN and OUT1 have 8 fingers and OUT2 has 4 of the 20, so one finger moved by dx puts OUT1 dx (1/8 − 1/20) and OUT2 dx (1/4 − 1/20) from the common point, the other branches dx/20: 1.5 nm and 4.0 nm for 20 nm, and 5.0 nm for 25 nm, as read. A test of the offset function alone does the same with unequal offsets.
 
-Every check must fail with `cannot run` on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
+Every check must fail with `cannot run`, for the pair case centroid_pass and for the array case shield_pass alike, on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
 
 ## 5 Planted faults
 
-Two faults are entered in signoff/gmc_lpf4.toml as patches for `patch -p1` in tests/faults/, each opening with lines that say it is a deliberate test bug. Sign-off applies each to a copy of the project, runs its build, and requires the named item to fail. Each build remakes only pair_n_ptap_a (design review finding B3). The faults and their results in the sign-off run of `bash .ci/run` on this commit are listed below.
+Three faults are entered in signoff/gmc_lpf4.toml as patches for `patch -p1` in tests/faults/, each opening with lines that say it is a deliberate test bug. Sign-off applies each to a copy of the project, runs its build, and requires the named item to fail. Each build remakes only the one cell that the entry judges (design review finding B3). The faults and their results in the sign-off run of `bash .ci/run` on this commit are listed below.
 
 | Fault        | Patch changes                                      | Must fail                                  | Caught by                                        |
 |--------------|----------------------------------------------------|--------------------------------------------|--------------------------------------------------|
-| ring_spacing | the pair's ring hole cut by 0.15 um on every side  | drc on pair_n_ptap_a                       | li.3 (KLayout) and met1, poly and licon spacing (Magic) |
+| ring_spacing | the ring hole of pair and mirror cut by 0.15 um on every side | drc on pair_n_ptap_a                       | li.3 (KLayout) and met1, poly and licon spacing (Magic) |
 | ring_open    | a slit of one grid step in the bottom side of every tap loop, tap and contacts | the ring check (`make checks CHECK_CELLS=pair_n_ptap_a`, which must print "the p-tap ring is not a closed loop") | the ring check |
+| cap_short    | the first active unit of an array drawn as a dummy, its top plate on VSS | lvs on caparray_filter | lvs |

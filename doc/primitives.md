@@ -1,10 +1,12 @@
-# wimlayoutkit primitives: matched pair, cascode mirror and guard rings
+# wimlayoutkit primitives: matched pair, cascode mirror, capacitor array and guard rings
 
 ## 1 Description
 
 The matched pair holds two 5 V devices, A and B, with a common source S, drawn as a common-centroid finger pattern inside a guard ring. Devices are drawn in Magic paint (mvnmos or mvpmos over mvndiff or mvpdiff, with their contacts), not by the kit's device generator, so fingers of both devices share one diffusion per row. Every row starts and ends with at least one dummy finger whose gate and outer strip are tied on local interconnect to the device bulk, which is the ring's net.
 
 The cascode mirror copies its input current into outputs at whole-unit ratios. Every unit is a mirror device in series with a cascode device, the branches are placed so that their centroids coincide, and the whole mirror sits in one guard ring on its rail.
+
+The capacitor array holds the filter's stage capacitors as groups of MIM units on one bottom plate, interleaved so that every group's centroid is the array's centre, inside a ring of dummy units and under a metal5 shield.
 
 A guard ring is one closed, contacted tap loop with metal1 over it. Three types are drawn: a p-tap ring in the p-substrate, an n-tap ring in an n-well that also holds the devices, and a deep n-well ring, which is an n-well ring over the edge of a deep n-well with an inner p-tap ring for the isolated p-well. In the deep n-well type the two loops take separate nets, which may be one net. The 2gm-C stage uses it that way, with the deep n-well, its n-well ring and the isolated p-well all on the stage's source node.
 
@@ -115,7 +117,49 @@ The filter's two mirrors are chained as in the filter: IBIAS is sunk from VDDA i
 
 The σ limits are the budgets of the sizing for σ(f−3dB) at 2.5 % (the datasheet of the sizing, section 4.4). The σ of a fall output was compared with a hand calculation from the kit's mismatch parameter for the drawn unit: σ(Vth) = 8.2 mV·µm/√32 µm² = 1.45 mV, 2.59 % for one unit at n = 2.17, and 2.59 % × √(1/4 + 1/12) = 1.49 % for four output units against twelve input units. The run gave 1.44 % and 1.26 % (3 % and 15 % below). For a rise output the same calculation with the PMOS's 12 mV·µm gives 3.36 %, against 4.28 % and 3.91 % (27 % and 16 % above, within the 30 % asked). The power-up bench was also run with its reading taken 5 us after the ramp, where it reads 104 %, so the figure does follow an output that has not settled.
 
-## 4 Guard ring (`wlk::guardring`)
+## 4 Unit-capacitor array (`wlk::caparray`)
+
+### 4.1 Parameters
+
+The parameter dict holds the keys below, all required.
+
+| Key        | Values                         | Meaning                                              |
+|------------|--------------------------------|------------------------------------------------------|
+| cell, kit  | as for the pair                |                                                      |
+| w          | 1 um (capm.1) to 100 um        | unit width                                           |
+| l          | 7.2 um to 100 um               | unit length; the dummy pads and the band need 7.2 um |
+| grid       | rows and columns, 1 to 32 each | active units, without the dummy ring                 |
+| groups     | 1 to 8                         | number of groups, one pin T1 to Tk each              |
+| counts     | one count per group            | units of each group; they must fill the grid         |
+| shield     | on, off                        | metal5 shield over the whole array                   |
+| net        | net name                       | bottom plates, dummies and shield                    |
+
+A group fills whole rows of the grid, and its rows come in pairs placed symmetric about the centre row, with at most one group of an odd number of rows on the centre row. A count that does not fill whole rows, or a second group of an odd number of rows, is refused with an error naming the key and the value, and no file is written.
+
+### 4.2 Group pattern and layout
+
+Rows are dealt to the groups from the outside in, one row pair per group in turn, so the filter's eight rows read T1, T2, T3, T4, T4, T3, T2, T1 from the bottom, and every group's centroid lies at the array's centre. All units stand on one metal3 bottom plate on the ring net. Each active unit has a contact strip across its middle, and one metal4 band over the strips joins the row's top plates. The band leaves the array at the left, where it rises through a via4 to its group's metal5 track. The tracks stand side by side left of the shield and end in metal4 pins below the array, so that no two groups cross and every group carries the same band wiring. The dummy units carry metal4 pads above and below the band level, joined around the ring across its gaps, tied down to the bottom plate at the four corners, and with the shield, up to the metal5 shield, which covers the whole bottom plate. The figure below shows caparray_small (two groups of four 8 um units, rows T1, T2, T2, T1), drawn from the GDS that Magic writes (`make plots`).
+
+![caparray_small](img/caparray_small.png)
+
+The SPICE view holds one sky130_fd_pr__cap_mim_m3_1 instance per unit, top plate first, active units on their group's pin and dummies on the ring net at both plates, and no m=. The ports are T1 to Tk (metal4 pins) and the ring net (a label on the shield, or on the bottom plate without one).
+
+### 4.3 Capacitance
+
+Sign-off runs the hand-written deck benches/caparray_cap.sp on both extracted arrays at every locked corner: every top pin is driven by 1 V ac at once, so each source's current at 1 kHz gives its group's capacitance to VSS alone. A post script (benches/cap_hand.py) computes each group's hand value from the extracted netlist: the unit count times the kit's continuous MIM model on the drawn W and L, c_a (W + dw)(L + dw), plus the wiring capacitance to VSS that the extraction reports. The groups of the sign-off run of `bash .ci/run` on this commit are listed below, in pF.
+
+| Array           | Group | tt     | ss (high C) | ff (low C) | Hand value at tt | Units alone at tt |
+|-----------------|-------|--------|-------------|------------|------------------|-------------------|
+| caparray_filter | T1    | 14.466 | 16.245      | 12.788     | 14.440           | 14.220            |
+| caparray_filter | T2    | 14.458 | 16.237      | 12.780     | 14.440           | 14.220            |
+| caparray_filter | T3    | 14.458 | 16.236      | 12.780     | 14.441           | 14.220            |
+| caparray_filter | T4    | 14.466 | 16.244      | 12.788     | 14.451           | 14.220            |
+| caparray_small  | T1    | 0.5721 | 0.6471      | 0.5027     | 0.5666           | 0.5314            |
+| caparray_small  | T2    | 0.5722 | 0.6472      | 0.5028     | 0.5687           | 0.5314            |
+
+At tt the groups lie within 0.031 % of their array's mean (row caparray_spread, limit 0.5 %) and within 0.96 % of the hand value (row caparray_hand, limit 3 %). The wiring adds 0.24 pF (1.7 %) to each filter group, most of it from the bands and tracks under the shield, which the sizing does not yet count (the recentring after the filter's first extraction will). The ratio of the ss to the ff value is 1.2703 for the filter's groups, beside 1.2756 for a unit of the model alone (c_a of 2.23 and 1.78 fF/um2, dw of 0.245 and 0.055 um); the wiring, which does not follow the capacitor corner, narrows it.
+
+## 5 Guard ring (`wlk::guardring`)
 
 A bare ring cell takes the keys cell, kit, ring, box (the inner box x1 y1 x2 y2 in um), width, net and, for dnw, nwell_net. It holds no device, so it is built for the project's ring check and is not listed for sign-off, whose lvs refuses a cell without devices. The rules that set each ring type are listed below, from the SKY130 periphery rules that Magic's and KLayout's decks check.
 
@@ -127,9 +171,9 @@ A bare ring cell takes the keys cell, kit, ring, box (the inner box x1 y1 x2 y2 
 
 Contacts on each side of a loop stop short of the corners so that the cut arrays of two sides keep their spacing, and a side too short to hold a contact strip gets none.
 
-## 5 Built cells
+## 6 Built cells
 
-The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from the sign-off run of `bash .ci/run` on a clean clone (section 6).
+The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from the sign-off run of `bash .ci/run` on a clean clone (section 7).
 
 | Cell          | Device | W, L (um) | nf or ratio | Pattern | Dummies | Ring, nets   | Size (um)     | Area (um2) | Wiring (fF) |
 |---------------|--------|-----------|----|-----------|---------|-----------------|---------------|------------|-------------|
@@ -143,13 +187,15 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 | mirror_p_filter | pfet | 4, 8 (cascode 1.5) | 4 4 4    | two rows | 1 | ntap, VDDA | 80.97 x 15.43 | 1249.0 | 229.2 |
 | mirror_n_b    | nfet   | 4, 8 (cascode 1) | 4 4 2 | one row   | 1       | ptap, VSS       | 115.27 x 7.76 | 943.5      | 65.6        |
 | mirror_p_b    | pfet   | 4, 8 (cascode 1) | 2 4   | one row   | 2       | ntap, VDDA      | 93.92 x 7.99  | 750.4      | 136.4       |
+| caparray_filter | MIM  | 20.93, 20.93 | 16 16 16 16 | 8 x 8 rows | ring of 36 | shield, VSS | 246.90 x 237.20 | 58565 | see 4.3 |
+| caparray_small | MIM   | 8, 8      | 4 4         | 4 x 2 rows | ring of 16 | shield, VSS | 50.80 x 67.90 | 3449.3     | see 4.3     |
 | ring_ptap     | none   |           |    |           |         | ptap, VSS       | 6.82 x 4.82   | not listed | not listed  |
 | ring_ntap     | none   |           |    |           |         | ntap, VDDA      | 7.48 x 5.48   | not listed | not listed  |
 | ring_dnw      | none   |           |    |           |         | dnw, PW and VDDA | 9.94 x 7.94  | not listed | not listed  |
 
-## 6 Verification
+## 7 Verification
 
-Every listed pair and mirror cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies and rings, described in "wimlayoutkit layout checks") run on every built cell, and sign-off's faults check plants the two ring faults of that document. `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, and the sizing, then the pytest cases of the layout checks, then the checks on the built cells.
+Every listed pair, mirror and array cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built cell, and sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, and the sizing, then the pytest cases of the layout checks, then the checks on the built cells.
 
 The times below are the whole seconds that `bash .ci/run` printed for each step on a clean clone of the commit that added the mirror, once confined to two cores with `taskset -c 0,1` and once on all eight cores of this machine. Sign-off runs its checks side by side, so the parts of a sign-off run overlap and do not add up to its total.
 
