@@ -85,9 +85,9 @@ test: cells $(PYLIB)/.installed
 	rm -rf build/test && mkdir -p build/test
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true
+	$(MAKE) --no-print-directory checks CHECK_COUNT=build/test/checks.count || true
 	PYTHONPATH=$(PYLIB):. WLK_COUNT=build/test/pytest.count \
 	    $(PYTHON) -m pytest -q -p no:cacheprovider tests/checks || true
-	$(MAKE) --no-print-directory checks CHECK_COUNT=build/test/checks.count || true
 	$(PYTHON) tests/summary.py build/test tcl pytest checks
 
 clean:
@@ -95,7 +95,7 @@ clean:
 
 # ---- Layout plots for the datasheet -------------------------------------------
 
-PLOTS := pair_n_ptap_a pair_n_dnw_b mirror_p_filter caparray_small
+PLOTS := pair_n_ptap_a pair_n_dnw_b mirror_p_filter caparray_small stage_fall_filter
 
 plots: cells
 	WLK_CELLS="$(PLOTS)" $(MAGIC) scripts/gds.tcl 2>&1 | grep -Ev '$(CHATTER)'

@@ -11,19 +11,12 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from postlib import fail, read  # noqa: E402
+
 ARRAYS = {"caparray_filter": ["f1", "f2", "f3", "f4"], "caparray_small": ["s1", "s2"]}
 
-
-def fail(message):
-    print(f"cap_hand.py: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def read(path):
-    if not os.path.isfile(path):
-        fail(f"no file {path}")
-    with open(path) as fh:
-        return fh.read()
 
 
 def model_params(run_sp):

@@ -20,7 +20,10 @@ class RingFault(Exception):
 # ---- Ring specifications ----------------------------------------------------
 
 def specs(params):
-    """Rings that a cell's parameters ask for: (type, net, nwell_net)."""
+    """Rings that a cell's parameters ask for: (type, net, nwell_net). A
+    stage holds a dnw ring and an n-tap ring, every one on S."""
+    if params.get("primitive") == "stage":
+        return [("dnw", "S", "S"), ("ntap", "S", None)]
     ring = params.get("ring")
     if ring not in ("ptap", "ntap", "dnw"):
         raise CheckError(f"parameter ring '{ring}' is not ptap, ntap or dnw")
@@ -42,15 +45,38 @@ def hole(polygon):
     return db.Region(db.Polygon(list(polygon.each_point_hole(0))))
 
 
-def loops(region, what):
-    """The one polygon of a tap or well layer, which must be a closed loop."""
-    polygons = list(region.each())
-    if len(polygons) != 1:
-        raise RingFault(f"{len(polygons)} {what} shapes where one loop is drawn")
-    polygon = polygons[0]
+def closed(polygon, what):
+    """A tap or well polygon must be a closed loop: one hole."""
     if polygon.holes() != 1:
         raise RingFault(f"the {what} is not a closed loop ({polygon.holes()} holes)")
     return polygon
+
+
+def one(polygons, what):
+    if len(polygons) != 1:
+        raise RingFault(f"{len(polygons)} {what} shapes where one loop is drawn")
+    return polygons[0]
+
+
+class Taps:
+    """The p-tap and n-tap polygons of a cell, each claimed by one ring."""
+
+    def __init__(self, view):
+        self.pool = {"p": list((view.region["tap"] & view.region["psdm"]).each()),
+                     "n": list((view.region["tap"] & view.region["nsdm"]).each())}
+        self.claimed = set()
+
+    def claim(self, kind, what, test):
+        found = [q for q in self.pool[kind] if id(q) not in self.claimed and test(q)]
+        polygon = one(found, what)
+        self.claimed.add(id(polygon))
+        return polygon
+
+    def inside_n(self, polygon):
+        return any(covers(hull(n), hull(polygon)) for n in self.pool["n"])
+
+    def left(self):
+        return [q for kind in ("p", "n") for q in self.pool[kind] if id(q) not in self.claimed]
 
 
 def sides(polygon):
@@ -67,10 +93,10 @@ def sides(polygon):
 
 # ---- One tap loop -----------------------------------------------------------
 
-def tap_loop(view, tap, what, net):
+def tap_loop(view, polygon, what, net):
     """Checks a tap loop: closed, contacted on every side up to metal1,
     and labelled with exactly the intended net. Returns the polygon."""
-    polygon = loops(tap, what)
+    closed(polygon, what)
     licon = view.region["licon"]
     for side, box in sides(polygon).items():
         if (licon & db.Region(box) & db.Region(polygon)).is_empty():
@@ -114,17 +140,17 @@ def covers(outer, inner):
 
 # Each returns a description and the fingers that the ring holds.
 
-def ptap_ring(view, net):
-    tap = view.region["tap"] & view.region["psdm"]
-    polygon = tap_loop(view, tap, "p-tap ring", net)
+def ptap_ring(view, taps, net):
+    polygon = taps.claim("p", "p-tap ring", lambda q: not taps.inside_n(q))
+    tap_loop(view, polygon, "p-tap ring", net)
     fingers = holds(view, polygon, "p-tap ring", "nfet")
     bulks(fingers, net, "p-tap ring")
     return f"p-tap loop on {net}", fingers
 
 
-def ntap_ring(view, net):
-    tap = view.region["tap"] & view.region["nsdm"]
-    polygon = tap_loop(view, tap, "n-tap ring", net)
+def ntap_ring(view, taps, net):
+    polygon = taps.claim("n", "n-tap ring", lambda q: True)
+    tap_loop(view, polygon, "n-tap ring", net)
     if not covers(view.region["nwell"], hull(polygon)):
         raise RingFault("the n-well does not cover the n-tap ring and its hole")
     fingers = holds(view, polygon, "n-tap ring", "pfet")
@@ -132,19 +158,21 @@ def ntap_ring(view, net):
     return f"n-tap loop on {net}", fingers
 
 
-def dnw_ring(view, net, nwell_net):
-    ptap = tap_loop(view, view.region["tap"] & view.region["psdm"], "inner p-tap ring", net)
-    ntap = tap_loop(view, view.region["tap"] & view.region["nsdm"], "n-tap ring", nwell_net)
-    well = loops(view.region["nwell"], "n-well ring")
-    deep = view.region["dnwell"]
-    if deep.is_empty():
-        raise RingFault("no deep n-well")
+def dnw_ring(view, taps, net, nwell_net):
+    ptap = taps.claim("p", "inner p-tap ring", taps.inside_n)
+    ntap = taps.claim("n", "n-tap ring", lambda q: covers(hull(q), hull(ptap)))
+    tap_loop(view, ptap, "inner p-tap ring", net)
+    tap_loop(view, ntap, "n-tap ring", nwell_net)
+    wells = [w for w in view.region["nwell"].each() if covers(db.Region(w), db.Region(ntap))]
+    if not wells:
+        raise RingFault("the n-tap ring is not on the n-well ring")
+    well = closed(one(wells, "n-well ring"), "n-well ring")
+    deeps = [d for d in view.region["dnwell"].each() if covers(db.Region(d), hull(ptap))]
+    if not deeps:
+        raise RingFault("the deep n-well does not cover the p-tap ring and its hole")
+    deep = db.Region(one(deeps, "deep n-well"))
     if not covers(hole(ntap), hull(ptap)):
         raise RingFault("the inner p-tap ring is not inside the n-tap ring")
-    if not covers(db.Region(well), db.Region(ntap)):
-        raise RingFault("the n-tap ring is not on the n-well ring")
-    if not covers(deep, hull(ptap)):
-        raise RingFault("the deep n-well does not cover the p-tap ring and its hole")
     if not covers(hull(well), deep) or not covers(deep, hole(well)):
         raise RingFault("the deep n-well edge does not lie under the n-well ring")
     if not (view.region["nwell"] & hull(ptap)).is_empty():
@@ -158,10 +186,13 @@ def dnw_ring(view, net, nwell_net):
 
 
 DRAW = {
-    "ptap": lambda view, net, nwell: ptap_ring(view, net),
-    "ntap": lambda view, net, nwell: ntap_ring(view, net),
+    "ptap": lambda view, taps, net, nwell: ptap_ring(view, taps, net),
+    "ntap": lambda view, taps, net, nwell: ntap_ring(view, taps, net),
     "dnw":  dnw_ring,
 }
+
+# dnw rings claim their taps first, so that an n-tap ring takes what is left
+ORDER = {"dnw": 0, "ptap": 1, "ntap": 2}
 
 
 # ---- Check ------------------------------------------------------------------
@@ -175,11 +206,14 @@ def check(view):
         return Result(NAME, view.cell, "FAIL", f"cannot run: {err}")
     done = []
     held = set()
+    taps = Taps(view)
     try:
-        for ring, net, nwell in rings:
-            text, fingers = DRAW[ring](view, net, nwell)
+        for ring, net, nwell in sorted(rings, key=lambda r: ORDER[r[0]]):
+            text, fingers = DRAW[ring](view, taps, net, nwell)
             done.append(text)
             held.update(id(f) for f in fingers)
+        for q in taps.left():
+            raise RingFault(f"the tap at {q.bbox()} belongs to no ring")
         for finger in view.fingers:
             if id(finger) not in held:
                 raise RingFault(f"the finger at {finger.box} lies in no ring of its type")

@@ -16,6 +16,7 @@ APPLY = {
     "pair":      {"centroid", "dummies", "rings"},
     "mirror":    {"centroid", "dummies", "rings"},
     "caparray":  {"centroid", "shield"},
+    "stage":     {"dummies", "rings"},
     "guardring": {"rings"},
 }
 

@@ -39,7 +39,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - A deep n-well tied to X forward-biases the p-well junction in a fall stage, where X lies 0.73 V to 0.96 V below S.
      - blocks the specification in silicon
      - The deep n-well ring takes the isolated p-well's net and the deep n-well's net as two parameters, which may be one net. The pair_n_dnw cells put both on S, and sign-off's lvs extracts the NMOS bulk on S.
-     - The sign-off run of ``bash .ci/run`` on pair_n_dnw_a and pair_n_dnw_b (lvs matches with bulk on S), and the test spice-dnw-ports. The ring check of ``make test`` requires a dnw ring's deep n-well to be on its p-well's net or on VDDA, and passes on pair_n_dnw_a, pair_n_dnw_b (both on S) and ring_dnw (PW and VDDA). The pytest cases rings_dnw_pass and rings_dnw_rail pass and rings_dnw_on_x (deep n-well on X, p-well on S) fails, as it must. The stage bench with the junction diode comes with the stage (unbuilt:cell:stage).
+     - The sign-off run of ``bash .ci/run`` on pair_n_dnw_a and pair_n_dnw_b (lvs matches with bulk on S), and the test spice-dnw-ports. The ring check of ``make test`` requires a dnw ring's deep n-well to be on its p-well's net or on VDDA, and passes on pair_n_dnw_a, pair_n_dnw_b (both on S) and ring_dnw (PW and VDDA). The pytest cases rings_dnw_pass and rings_dnw_rail pass and rings_dnw_on_x (deep n-well on X, p-well on S) fails, as it must. The stage cells put the p-well, the deep n-well and its n-well ring on S in both forms, and the ring check passes on all four stage cells. With both sides on one net the p-well junction is shorted, so a junction diode added there would carry nothing; the row stage_wells of the sign-off run of ``bash .ci/run`` reads 0 V forward bias at sf, ss and ff at 0 and 70 C, and the pytest case wells_fall_dnw_on_x (deep n-well on X in a fall stage) reads +0.837 V and fails, as it must.
    * - L5
      - A cascode bias fed through the other mirror sits at zero at power-up, and only leakage starts it.
      - margin, start-up unverified
@@ -54,7 +54,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - As L4, found independently. Magic extracts the p-well to deep n-well overlap only where p-well is drawn, below the kit's junction.
      - blocks the specification in silicon
      - As L4, which removes the bias and the VDDA path together.
-     - As L4 for the library part. The operating-point check that no p-well sits above its deep n-well is unbuilt:check:wells.
+     - As L4. The well check (checks/wells.py) reads each well's net from the tap on it and its voltage from the operating point of the extracted stage bench: 0 V forward bias in every sign-off run of rows stage_wells. It runs on the filter once the filter is built (unbuilt:cell:filter).
    * - O3
      - A slope of ln I over the octave from 60 nA to 120 nA gives the PMOS n 4 % to 5 % away from gm, against a 3 % limit, on correct data.
      - sizing test fails on correct data
@@ -74,7 +74,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - As L4, found independently: the p-well junction carries the whole stage current at about 0.40 V, and sign-off does not check voltages across devices.
      - blocks the specification in silicon
      - As L4.
-     - As L4 for the library part. The own check of the extracted filter's operating point at sf, 0 C and ff, 70 C is unbuilt:check:wells.
+     - As L4. Row stage_wells of the sign-off run of ``bash .ci/run`` checks the extracted stages' operating points at sf, ss and ff at 0 and 70 C: 0 V forward bias. The same check on the whole filter's operating point comes with the filter (unbuilt:cell:filter).
    * - B2
      - At 3.33 nA, 15 pF and 1 pF on OUT, f-3dB is 140.1 Hz at tt, 110.5 Hz at ss, 70 C, high C and 173.2 Hz at ff, 0 C, low C: off-centre.
      - margin
@@ -106,4 +106,4 @@ The cases below were found by a second reading of the plan and the specification
    * - R2
      - Each stage ties its p-well, deep n-well and PMOS n-well to S, so well-to-substrate leakage leaves S. The MOS models hold no well-to-substrate diode and the extraction draws none, so the 70 C iq and f3db rows would read zero leakage whatever the well area.
      - The 70 C iq and f3db runs of the stage are repeated with the kit's well-to-substrate diodes at each S, sized from the drawn wells, and the change is reported.
-     - Not built yet: the stage is unbuilt:cell:stage, whose pending reason now carries the rule. A one-corner probe (benches/probes/well_leakage.sp, tt, 70 C, 2.5 V reverse, 300 um2 and 70 um of deep n-well, 200 um2 and 60 um of n-well) gave 17.4 pA, 0.52 % of a 3.33 nA stage current. From the deep n-well model's parameters, js times area plus jsw times perimeter is 7.5e-14 A at its 30 C reference, 15.7 pA at 70 C, and the model's minimum conductance adds about 2.5 pA, which agrees with the probe. The leakage is small at these areas, but the rule stands until the stage benches show it.
+     - Done for the stages: the bench stage_leak of the sign-off run of ``bash .ci/run`` repeats the 70 C run of both stages at tt with the kit's p-substrate diodes to the deep n-well and the n-wells at each S, sized from the drawn wells (149.4 um2 and 56.9 um of deep n-well, 130.3 um2 and 167.9 um of n-well for the rise stage). The stage currents changed by less than 0.001 % and the rise pole by -0.37 % (the diodes' capacitance at S). The rule now stands in the pending reason of the filter (unbuilt:cell:filter) for its iq and f3db rows. The earlier one-corner probe (benches/probes/well_leakage.sp) gave its n-well diode in square metres, which the kit's 1 um scale read as almost nothing; with the area in um2 it gives 19.8 pA (0.59 % of 3.33 nA) where it gave 17.4 pA.

@@ -103,3 +103,19 @@ proc caparray_dict {args} {
     }
     return [dict merge $d $args]
 }
+
+proc stage_dict {args} {
+    set d {
+        cell       stage_test
+        kit        sky130A
+        form       rise
+        w_n        2
+        l_n        4
+        w_p        2
+        l_p        4
+        nf         2
+        dummies    1
+        ring_width 0.41
+    }
+    return [dict merge $d $args]
+}

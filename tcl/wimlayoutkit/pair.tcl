@@ -108,25 +108,34 @@ proc wlk::pair_instances {params} {
     variable pair_drains
     variable pair_gates
     dict with params {}
+    return [wlk::row_instances $type $w $l [wlk::pair_rows $pattern $nf] $pair_drains \
+                $pair_gates S $net $dummies]
+}
+
+# Instances of finger rows: every finger named X<device><count>, with
+# its drain, gate, the source and the bulk; dummies X<prefix><count>,
+# the one next to the active fingers on the end strip's net, the others
+# wholly on the bulk.
+proc wlk::row_instances {type w l rows drains gates source bulk dummies {prefix D}} {
     array set lay [wlk::mos_layers $type]
     set props [list L [wlk::um_text $l] W [wlk::um_text $w]]
-    set count {A 0 B 0 D 0}
+    set count {}
     set out {}
-    foreach seq [wlk::pair_rows $pattern $nf] {
-        set nets [wlk::row_strip_nets $seq $pair_drains S]
+    foreach seq $rows {
+        set nets [wlk::row_strip_nets $seq $drains $source]
         foreach dev $seq i [lsearch -all $seq *] {
             set a [lindex $nets $i]
             set b [lindex $nets [expr {$i + 1}]]
-            set d [expr {$a eq "S" ? $b : $a}]
+            set d [expr {$a eq $source ? $b : $a}]
             dict incr count $dev
             lappend out [list X$dev[dict get $count $dev] \
-                              [list $d [dict get $pair_gates $dev] S $net] $lay(model) $props]
+                              [list $d [dict get $gates $dev] $source $bulk] $lay(model) $props]
         }
         foreach end [list [lindex $nets 0] [lindex $nets end]] {
             for {set k 0} {$k < $dummies} {incr k} {
-                set d [expr {$k == 0 ? $end : $net}]
-                dict incr count D
-                lappend out [list XD[dict get $count D] [list $d $net $net $net] $lay(model) $props]
+                set d [expr {$k == 0 ? $end : $bulk}]
+                dict incr count $prefix
+                lappend out [list X$prefix[dict get $count $prefix] [list $d $bulk $bulk $bulk] $lay(model) $props]
             }
         }
     }

@@ -179,6 +179,31 @@ shield_case shield_hole [list \
 shield_case shield_other_net [list [list $cx1 $cy1 $cx2 $cy2]] \
     [list [list SHLD metal5 [expr {($cx1 + $cx2) / 2}] [expr {($cy1 + $cy2) / 2}]]]
 
+# ---- Stage cases for the well check --------------------------------------------------------
+
+set stage {
+    cell stage_case kit sky130A form fall w_n 2 l_n 4 w_p 2 l_p 4 nf 2 dummies 1 ring_width 0.41
+}
+set stage_params {primitive stage}
+
+proc stage_case {name islands {drop_bar 0}} {
+    set draw   [wlk::stage_draw $::stage $islands]
+    set shapes [dict get $draw shapes]
+    # the bar that joins the two islands on S is the last shape drawn
+    if {$drop_bar} { set shapes [lrange $shapes 0 end-1] }
+    write_case $name $shapes [point_labels [dict get $draw labels]] $::stage_params
+}
+
+stage_case wells_fall_pass {}
+
+# the deep n-well and its n-well ring on X instead of S
+set islands [wlk::stage_islands $stage]
+lset islands 0 [dict replace [lindex $islands 0] well X]
+stage_case wells_fall_dnw_on_x $islands
+
+# without the bar the PMOS island's well carries no label at all
+stage_case wells_fall_no_net {} 1
+
 # ---- Labelled rows ---------------------------------------------------------------------
 
 # A row of nfet fingers inside a p-tap ring on VSS, with a label on every

@@ -158,3 +158,64 @@ def test_cap_hand_garbled_parameters_fail(tmp_path):
     bad.write_text(".param sw_cap_mim_ca = two femtofarad\n")
     folder = hand_folder(tmp_path, measured({}), str(bad))
     assert run_hand(folder).returncode != 0
+
+
+# ---- stage_post.py -------------------------------------------------------------------
+
+# At 3.333 nA and 27 C the n table holds nN = 2.243 and nP = 1.949 exactly,
+# so the prediction is I / (2 pi phi_t 4.192 C).
+def stage_folder(tmp_path, f_r_factor, f_f_factor, n_sum=4.192, s_volts=1.735):
+    import math
+    phi = 8.617333262e-5 * 300.15
+    pred = 3.333e-9 / (2 * math.pi * phi * n_sum * 14.22e-12)
+    (tmp_path / "run.sp").write_text(".temp 27\n")
+    lines = [f"i_r = 3.333e-09", f"i_f = -3.333e-09", "c_r1 = 14.22", "c_f1 = 14.22",
+             f"f_r = {pred * f_r_factor:.9e}", f"f_f = {pred * f_f_factor:.9e}",
+             "rise_in = 0.9", "rise_x = 2.3176", f"rise_s = {s_volts}",
+             "fall_in = 2.3176", "fall_x = 0.90014", f"fall_s = {s_volts}", "fall_vdda = 3.3"]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+def run_post(folder):
+    env = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    out = subprocess.run([sys.executable, os.path.join(BENCHES, "stage_post.py")], cwd=ROOT,
+                         env=env, capture_output=True, text=True, timeout=120)
+    values = {}
+    for line in out.stdout.splitlines():
+        m = re.fullmatch(r"(\w+) = (\S+)", line)
+        if m:
+            values[m.group(1)] = float(m.group(2))
+    return out, values
+
+
+@pytest.mark.parametrize("factors, dev", [((1.03, 0.98), 3.0), ((0.98, 1.03), 3.0), ((1.01, 0.995), 1.0)])
+def test_stage_post_pole_dev_both_orders(tmp_path, factors, dev):
+    out, values = run_post(stage_folder(tmp_path, *factors))
+    assert out.returncode == 0, out.stderr
+    assert values["ratio_r"] == pytest.approx(factors[0], rel=1e-4)
+    assert values["ratio_f"] == pytest.approx(factors[1], rel=1e-4)
+    assert values["pole_dev"] == pytest.approx(dev, abs=0.01)
+    assert values["wells_fwd"] == 0
+
+
+def test_stage_post_forward_well_reads_positive(tmp_path):
+    out, values = run_post(stage_folder(tmp_path, 1.0, 1.0, s_volts=-0.01))
+    assert out.returncode == 0, out.stderr
+    assert values["wells_fwd"] == pytest.approx(0.01, abs=1e-9)
+
+
+def test_stage_post_missing_value_fails(tmp_path):
+    folder = stage_folder(tmp_path, 1.0, 1.0)
+    text = (folder / "run.log").read_text().replace("c_f1 = 14.22\n", "")
+    (folder / "run.log").write_text(text)
+    out, _ = run_post(folder)
+    assert out.returncode != 0
+
+
+def test_stage_post_current_outside_table_fails(tmp_path):
+    folder = stage_folder(tmp_path, 1.0, 1.0)
+    text = (folder / "run.log").read_text().replace("i_r = 3.333e-09", "i_r = 1e-06")
+    (folder / "run.log").write_text(text)
+    out, _ = run_post(folder)
+    assert out.returncode != 0

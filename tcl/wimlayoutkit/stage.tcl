@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------
+# stage.tcl  2gm-C stage, rise and fall forms, with its wells on S
+# ----------------------------------------------------------------------
+# A series NMOS and PMOS carry the stage current through S, each with
+# its bulk on S. The NMOS row stands in an isolated p-well inside a dnw
+# ring whose p-well, deep n-well and n-well ring are all on S; the PMOS
+# row stands in its own n-well inside an n-tap ring on S. The two
+# islands sit side by side, joined on metal1 at their bottom sides.
+#
+#   form  diode (gate = drain = X)  follower (gate IN)   rail
+#   rise  NMOS                      PMOS, drain to VSS   VSS
+#   fall  PMOS                      NMOS, drain to VDDA  VDDA
+
+namespace eval wlk {
+    # gap between the dnw island's n-well ring and the PMOS n-well,
+    # above the spacing of a deep n-well to an unrelated n-well
+    variable stage_gap_nm 5000
+}
+
+# ---- Parameters ----------------------------------------------------------------
+
+proc wlk::stage_spec {} {
+    variable limit_um
+    set w [list $limit_um(w_min) $limit_um(w_max)]
+    set l [list $limit_um(l_min) $limit_um(l_max)]
+    return [list \
+        {cell       cell} \
+        {kit        kit} \
+        {form       enum   {rise fall}} \
+        [list w_n   length $w] \
+        [list l_n   length $l] \
+        [list w_p   length $w] \
+        [list l_p   length $l] \
+        {nf         count  {1 32}} \
+        {dummies    count  {1 4}} \
+        {ring_width length {0.41 2}}]
+}
+
+proc wlk::stage_check {params} {
+    wlk::check_params wlk::stage [wlk::stage_spec] $params
+}
+
+# Rail, and the gate and drain nets of the NMOS (N) and PMOS (P) rows.
+proc wlk::stage_nets {form} {
+    if {$form eq "rise"} {
+        return {rail VSS gate {N X P IN} drain {N X P VSS}}
+    }
+    return {rail VDDA gate {N IN P X} drain {N VDDA P X}}
+}
+
+# ---- Drawing -------------------------------------------------------------------
+
+# Row-cell specs of the two islands, NMOS first.
+proc wlk::stage_islands {params} {
+    dict with params {}
+    set nets [wlk::stage_nets $form]
+    set out {}
+    foreach dev {N P} type {nfet pfet} w [list $w_n $w_p] l [list $l_n $l_p] \
+            ring {dnw ntap} well {S {}} {
+        set gate  [dict get $nets gate $dev]
+        set drain [dict get $nets drain $dev]
+        set seq   [lrepeat $nf $dev]
+        set row   [list [lmap f $seq { list $f [wlk::to_iu $l] }] \
+                        [wlk::row_strip_nets $seq [list $dev $drain] S]]
+        lappend out [dict create \
+            type $type w [wlk::to_iu $w] dummies $dummies rows [list $row] level [list $dev 0] \
+            straps [list [list $gate -60 $dev]] buses [list $drain S] \
+            ring $ring ring_width [wlk::to_iu $ring_width] net S well $well \
+            ports [list $gate $drain S]]
+    }
+    return $out
+}
+
+proc wlk::stage_draw {params {islands {}}} {
+    variable stage_gap_nm
+    if {$islands eq {}} { set islands [wlk::stage_islands $params] }
+    lassign [lmap spec $islands { wlk::rowcell_draw $spec }] nd pd
+
+    # PMOS island to the right, its metal1 loop level with the NMOS one
+    set n_shapes [dict get $nd shapes]
+    set p_shapes [dict get $pd shapes]
+    lassign [wlk::shapes_bbox $n_shapes] nx1 ny1 nx2 ny2
+    lassign [wlk::shapes_bbox $n_shapes metal1] nm1x1 nm1y1 nm1x2
+    lassign [wlk::shapes_bbox $p_shapes] px1
+    lassign [wlk::shapes_bbox $p_shapes metal1] pm1x1 pm1y1
+    set dx [expr {$nx2 + $stage_gap_nm / $wlk::rule_nm(grid) - $px1}]
+    set dy [expr {$nm1y1 - $pm1y1}]
+    set shapes $n_shapes
+    lappend shapes {*}[wlk::shapes_move $p_shapes $dx $dy]
+
+    # S joins the two ring loops along their bottom sides
+    set band [expr {[wlk::rule ct] + 2 * [wlk::ring_m1_enc]}]
+    lappend shapes [wlk::shape metal1 [expr {$nm1x2 - $band}] $nm1y1 \
+                                      [expr {$pm1x1 + $dx + $band}] [expr {$nm1y1 + $band}]]
+
+    # labels: the PMOS island's S ring label is dropped, one is enough
+    set labels [dict get $nd labels]
+    foreach lab [dict get $pd labels] {
+        lassign $lab net layer x1 y1 x2 y2
+        if {$net eq "S"} { continue }
+        lappend labels [list $net $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+                                         [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    }
+    set rail [dict get [wlk::stage_nets [dict get $params form]] rail]
+    return [dict create shapes $shapes labels $labels ports [list IN X $rail S]]
+}
+
+# ---- Schematic -----------------------------------------------------------------
+
+# One instance per finger of both rows, dummies included, bulks on S.
+proc wlk::stage_instances {params} {
+    dict with params {}
+    set nets [wlk::stage_nets $form]
+    set out {}
+    foreach dev {N P} type {nfet pfet} w [list $w_n $w_p] l [list $l_n $l_p] {
+        lappend out {*}[wlk::row_instances $type $w $l [list [lrepeat $nf $dev]] \
+                            [list $dev [dict get $nets drain $dev]] \
+                            [list $dev [dict get $nets gate $dev]] S S $dummies D$dev]
+    }
+    return $out
+}
+
+# ---- Primitive -----------------------------------------------------------------
+
+# wlk::stage PARAMS: writes the stage cell and returns its bounding box
+# and pins in um.
+proc wlk::stage {params} {
+    return [wlk::build_cell stage $params]
+}

@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------
+# stage.test  2gm-C stage: refusals, nets of both forms, SPICE view
+# ----------------------------------------------------------------------
+
+source [file join $root tests helpers.tcl]
+
+# ---- Refused parameter dicts ------------------------------------------------------------
+
+foreach {name key value} {
+    form-unknown   form  sideways
+    w-narrow       w_n   0.3
+    l-short        l_p   0.4
+    l-off-grid     l_n   4.003
+    nf-zero        nf    0
+    kit-nokit      kit   nokit
+} {
+    test stage-refuses-$name "refused: $key $value" -body {
+        refused stage [stage_dict $key $value] $key $value
+    } -result ok
+}
+
+# ---- SPICE view --------------------------------------------------------------------------
+
+proc stage_spice {form} {
+    set dir [fresh_build stage$form]
+    wlk::stage [stage_dict form $form]
+    set fh [open [file join $dir spice stage_test.spice]]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# Each form: the diode's gate and drain on X, the follower's gate on IN
+# and drain on the rail, every source and bulk on S.
+foreach {form diode follower rail} {rise XN XP VSS fall XP XN VDDA} {
+    test stage-spice-$form "the $form form's ports and devices" -body {
+        set text [stage_spice $form]
+        set lines [split $text \n]
+        set out [list [lindex [regexp -inline -line {^\.subckt .*$} $text] 0]]
+        foreach dev [list $diode $follower] {
+            lappend out [lrange [lindex $lines [lsearch -glob $lines "${dev}1 *"]] 1 4]
+        }
+        lappend out [regexp {\mm=} $text] [llength [lsearch -all -regexp $lines {^X}]]
+    } -result [list ".subckt stage_test IN X $rail S" {X X S S} [list $rail IN S S] 0 8]
+}

@@ -26,6 +26,7 @@ The primitives built so far are listed below. Lengths are in um and must lie on 
 | `wlk::pair`     | pair_*   | two devices A and B with a common source, common centroid, in a guard ring |
 | `wlk::mirror`   | mirror_* | a self-biased cascode current mirror with a whole-unit ratio, common centroid, in a guard ring |
 | `wlk::caparray` | caparray_* | MIM unit groups, common centroid by rows, in a ring of dummy units under a metal5 shield |
+| `wlk::stage`    | stage_*  | the 2gm-C stage, rise or fall, its NMOS in a deep n-well ring and its PMOS in an n-tap ring, every well on S |
 | `wlk::guardring`| ring_*   | a bare p-tap, n-tap or deep n-well ring, built for the ring check only     |
 | `wlk::mosrow`   | (inside) | one finger row with tied-off dummies at both ends                          |
 
@@ -39,12 +40,12 @@ The repository is laid out as below.
 |----------------------|---------------------------------------------------|
 | tcl/wimlayoutkit/    | the library package                               |
 | params/              | parameter dict of every built cell                |
-| checks/              | the layout checks (centroid, dummies, rings, shield) in KLayout Python |
+| checks/              | the layout checks (centroid, dummies, rings, shield, wells) in KLayout Python |
 | sizing/              | the reference paper's equations, n extraction, the filter's sizing and their decks |
 | scripts/             | the Magic build, export and layout plot scripts   |
 | signoff/             | sign-off configuration, locked limits, pending list |
 | views/               | committed SPICE and LEF views, equal to the built ones |
-| benches/             | hand-written sign-off benches of the mirrors and the capacitor arrays |
+| benches/             | hand-written sign-off benches of the mirrors, capacitor arrays and stages |
 | benches/probes/      | one-off probe decks, not sign-off benches         |
 | tests/               | Tcl tests, pytest tests of the checks, drawn cases (tests/cases), fault patches (tests/faults) |
 | doc/                 | datasheets, design review table                   |

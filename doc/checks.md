@@ -1,4 +1,4 @@
-# wimlayoutkit layout checks: centroid, dummies, rings and shield
+# wimlayoutkit layout checks: centroid, dummies, rings, shield and wells
 
 ## 1 Description
 
@@ -26,6 +26,7 @@ The checks that apply to each primitive are listed below. A check that does not 
 | `pair`      | yes      | yes     | yes   | n/a    |
 | `mirror`    | yes      | yes     | yes   | n/a    |
 | `caparray`  | yes      | n/a     | n/a   | yes (n/a with shield off) |
+| `stage`     | n/a      | yes     | yes   | n/a    |
 | `guardring` | n/a      | n/a     | yes   | n/a    |
 
 ## 3 Checks
@@ -44,7 +45,7 @@ A row is one diffusion polygon of the GDS with its fingers, ordered along the di
 
 ### 3.4 Rings
 
-The ring parameters (ring, net and, for dnw, nwell_net) give the rings a cell must hold. Each tap loop is tap under the p or n implant of its type and must be one polygon with exactly one hole, with a contact on each of its four sides, joined to metal1, and labelled with the intended net and no other. Every finger must lie in the hole of a ring of its type (an nfet in a p-tap ring, a pfet in an n-tap ring) and have its bulk on that ring's net. The wells are checked by type as listed below.
+The ring parameters (ring, net and, for dnw, nwell_net) give the rings a cell must hold; a stage holds a dnw ring and an n-tap ring, all on S. A dnw ring claims first the p-tap loop that lies inside an n-tap loop and that n-tap loop, then a p-tap ring claims a p-tap loop outside every n-tap loop and an n-tap ring the n-tap loop that is left; a tap that no ring claims fails the check. Each tap loop is tap under the p or n implant of its type and must be one polygon with exactly one hole, with a contact on each of its four sides, joined to metal1, and labelled with the intended net and no other. Every finger must lie in the hole of a ring of its type (an nfet in a p-tap ring, a pfet in an n-tap ring) and have its bulk on that ring's net. The wells are checked by type as listed below.
 
 | Type | Also required                                                                                  |
 |------|------------------------------------------------------------------------------------------------|
@@ -57,6 +58,10 @@ The last rule is design review finding L4. A deep n-well on its p-well's net has
 ### 3.5 Shield
 
 The metal5 of the GDS must cover the bounding box of every capm shape of the cell, and the metal5 over it must be on the cell's net and no other. The connectivity of the GDS joins a via3 over capm to the top plate and any other via3 to metal3, so that a MIM's contacts do not short its plates. A cell drawn with `shield off` prints n/a, and a cell with no capm fails.
+
+### 3.6 Wells
+
+The well check reads, from the GDS, the net of the tap that lies on each well: an n-tap loop over a deep n-well gives the deep n-well's net, any other n-tap loop an n-well's net, and a p-tap loop inside a deep n-well the isolated p-well's net. Each well's voltage comes from an operating point that prints the cell's ports as PREFIX_PORT = value. The junctions judged are p-well to deep n-well, deep n-well to substrate and n-well to substrate, with the substrate at 0 V (VSS taps it outside the cells); the figure is the largest forward bias, and a junction whose two sides share a net reads 0 V. A well whose tap carries no label, or no voltage for a well net, fails. The check runs as part of the stage bench's post script in sign-off (row stage_wells, at most 0 V at sf, ss and ff at 0 and 70 °C), because the operating point is the extracted stage bench's.
 
 ## 4 Tests
 
@@ -81,6 +86,10 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | shield_short_left, _right, _bottom, _top | shield one grid step short on one side      | shield fails, 0.19 or 0.29 um2 uncovered |
 | shield_hole           | shield in four pieces around the first active unit              | shield fails, 64 um2 uncovered |
 | shield_other_net      | shield labelled SHLD, intended VSS                               | shield fails                 |
+| wells_fall_pass       | fall stage as drawn, S at 1.7373 V, X at 0.9001 V             | wells 0 V                    |
+| wells_fall_dnw_on_x   | fall stage with its deep n-well and n-well ring on X           | wells fail, +0.837 V         |
+| wells_fall_pass with S at −0.01 V | the operating point only                          | wells fail, +0.01 V          |
+| wells_fall_no_net     | fall stage without the bar that joins its islands, so the PMOS well carries no label | wells fail |
 | rings_ptap_pass       | none                                                           | rings pass                   |
 | rings_ptap_gap        | slit of one grid step through tap and contacts of one side     | rings fail, not closed       |
 | rings_wrong_net       | ring labelled VDDA, intended VSS                               | rings fail                   |
@@ -92,7 +101,7 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 
 The centroid figure is compared with a hand calculation in the first three cases. Moving one A finger of dummy, A, B, B, A, dummy by dx moves A's centroid by dx/2 and the common point by dx/4, so each device lies dx/4 away: 2.5 nm for 10 nm and 5.0 nm for 20 nm, as read. In the three-device rows, moving one finger of a 4-finger device by dx moves it dx/4 and the common point dx/10, so it lies 3dx/20 (3.0 nm) away and the others dx/10 (2.0 nm). The B and C cases put the worst device in both orders. In the mirror cases IN and OUT1 have 8 fingers and OUT2 has 4 of the 20, so one finger moved by dx puts OUT1 dx (1/8 − 1/20) and OUT2 dx (1/4 − 1/20) from the common point, the other branches dx/20: 1.5 nm and 4.0 nm for 20 nm, and 5.0 nm for 25 nm, as read. A test of the offset function alone does the same with unequal offsets.
 
-Every check must fail with `cannot run`, for the pair case centroid_pass and for the array case shield_pass alike, on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
+Every check must fail with `cannot run`, for the pair case centroid_pass and for the array case shield_pass alike, on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The well check must fail as well on an operating point without S and on one that prints S as a word (tests/cases/wells). The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
 
 ## 5 Planted faults
 

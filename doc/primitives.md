@@ -1,4 +1,4 @@
-# wimlayoutkit primitives: matched pair, cascode mirror, capacitor array and guard rings
+# wimlayoutkit primitives: matched pair, cascode mirror, capacitor array, 2gm-C stage and guard rings
 
 ## 1 Description
 
@@ -7,6 +7,8 @@ The matched pair holds two 5 V devices, A and B, with a common source S, drawn a
 The cascode mirror copies its input current into outputs at whole-unit ratios. Every unit is a mirror device in series with a cascode device, the branches are placed so that their centroids coincide, and the whole mirror sits in one guard ring on its rail.
 
 The capacitor array holds the filter's stage capacitors as groups of MIM units on one bottom plate, interleaved so that every group's centroid is the array's centre, inside a ring of dummy units and under a metal5 shield.
+
+The 2gm-C stage is the filter's core cell: a series NMOS and PMOS, each with its bulk on the common source S, that carry the mirror's current into a capacitor group, in a rise and a fall form.
 
 A guard ring is one closed, contacted tap loop with metal1 over it. Three types are drawn: a p-tap ring in the p-substrate, an n-tap ring in an n-well that also holds the devices, and a deep n-well ring, which is an n-well ring over the edge of a deep n-well with an inner p-tap ring for the isolated p-well. In the deep n-well type the two loops take separate nets, which may be one net. The 2gm-C stage uses it that way, with the deep n-well, its n-well ring and the isolated p-well all on the stage's source node.
 
@@ -159,7 +161,61 @@ Sign-off runs the hand-written deck benches/caparray_cap.sp on both extracted ar
 
 At tt the groups lie within 0.031 % of their array's mean (row caparray_spread, limit 0.5 %) and within 0.96 % of the hand value (row caparray_hand, limit 3 %). The wiring adds 0.24 pF (1.7 %) to each filter group, most of it from the bands and tracks under the shield, which the sizing does not yet count (the recentring after the filter's first extraction will). The ratio of the ss to the ff value is 1.2703 for the filter's groups, beside 1.2756 for a unit of the model alone (c_a of 2.23 and 1.78 fF/um2, dw of 0.245 and 0.055 um); the wiring, which does not follow the capacitor corner, narrows it.
 
-## 5 Guard ring (`wlk::guardring`)
+## 5 2gm-C stage (`wlk::stage`)
+
+### 5.1 Forms and parameters
+
+Each stage is a diode-connected device and a follower in series through S, both with their bulk on S, so that the resistance at X is 1/gmN + 1/gmP and the pole lies at I/(2π φt (nN + nP) C). The two forms are listed below.
+
+| Form | Diode (gate = drain = X) | Follower (gate IN) | Rail | DC level of X |
+|------|--------------------------|--------------------|------|---------------|
+| rise | NMOS                     | PMOS, drain to VSS | VSS  | IN + VGSN + VSGP |
+| fall | PMOS                     | NMOS, drain to VDDA | VDDA | IN − VGSN − VSGP |
+
+The parameter dict holds cell, kit, form (rise or fall), w_n, l_n, w_p and l_p (one finger of each device, within the limits of the pair), nf (fingers of each device, 1 to 32), dummies (1 to 4) and ring_width (0.41 um to 2 um). The filter's two stages are written by the sizing from params/gmc_lpf4.dict: 4 um by 4 um devices in two fingers of 2 um.
+
+### 5.2 Wells, ports and layout
+
+The NMOS row stands in an isolated p-well inside a dnw ring whose inner p-tap loop, deep n-well and n-well ring are all on S, so the p-well junction has no bias in either form (design review finding L4: never a deep n-well tied to X). The PMOS row stands in its own n-well inside an n-tap ring on S. Each row has a dummy at each end, tied to S. The two islands stand side by side, 5 um apart, and a metal1 bar joins their ring loops on S. The ports are listed below, in the order of the SPICE view.
+
+| Port | Layer | Place                                   | Description                                 |
+|------|-------|-----------------------------------------|---------------------------------------------|
+| IN   | met2  | left strap of the follower's island     | input                                       |
+| X    | met2  | left strap of the diode's island        | output; the mirror output and the capacitor group join here |
+| VSS or VDDA | met3 | right strap of the follower's island | the follower's drain (rise: VSS, fall: VDDA) |
+| S    | met1  | bottom side of the dnw ring             | the common source, the bulks and every well |
+
+Each form draws only the rail it uses. S is a port so that benches and the well check can read its voltage, and the filter leaves it open. The figure below shows stage_fall_filter (the NMOS follower in its dnw ring at the left, the PMOS diode in its n-tap ring at the right), drawn from the GDS that Magic writes (`make plots`).
+
+![stage_fall_filter](img/stage_fall_filter.png)
+
+The SPICE view holds one instance per finger of both rows, dummies included, every source and bulk on S, and no m=.
+
+### 5.3 Benches
+
+Sign-off runs the hand-written deck benches/stage_ac.sp on the extracted cells at every locked corner at 0, 27 and 70 °C. The chain is that of the filter: IBIAS into the NMOS mirror, whose third output feeds the PMOS mirror; the PMOS mirror's first output sources the rise stage, the NMOS mirror's first output sinks the fall stage, and the fall stage takes the rise stage's output as its input, so both sit at their filter levels. Groups T1 and T2 of the extracted filter array load the two X nodes. A post script (benches/stage_post.py) compares each pole with I/(2π φt (nN + nP) C), with the measured stage current, the measured group capacitance and nN + nP from the sizing's n table at the run's temperature, and runs the well check on the run's operating point. The results of the sign-off run of `bash .ci/run` on this commit are listed below: the rise and fall poles and their ratio to that prediction, and the DC levels.
+
+| Corner, temperature | Rise pole | Ratio | Fall pole | Ratio | X − IN, rise | IN − X, fall | VDDA − X, rise |
+|---------------------|-----------|-------|-----------|-------|--------------|--------------|----------------|
+| tt, 0 °C            | 371.3 Hz  | 0.994 | 367.7 Hz  | 0.991 | 1.532 V      | 1.532 V      | 0.868 V        |
+| tt, 27 °C           | 340.2 Hz  | 0.994 | 336.5 Hz  | 0.991 | 1.418 V      | 1.417 V      | 0.982 V        |
+| tt, 70 °C           | 301.6 Hz  | 0.995 | 297.8 Hz  | 0.992 | 1.235 V      | 1.235 V      | 1.165 V        |
+| ss, 0 °C (3.0 V)    | 329.1 Hz  | 0.994 | 327.7 Hz  | 0.992 | 1.598 V      | 1.599 V      | 0.502 V        |
+| ss, 70 °C           | 267.7 Hz  | 0.995 | 265.4 Hz  | 0.993 | 1.302 V      | 1.302 V      | 0.798 V        |
+| ff, 0 °C (3.6 V)    | 421.4 Hz  | 0.994 | 415.6 Hz  | 0.990 | 1.466 V      | 1.465 V      | 1.234 V        |
+| ff, 70 °C           | 342.1 Hz  | 0.996 | 336.6 Hz  | 0.991 | 1.169 V      | 1.167 V      | 1.531 V        |
+| sf, 0 °C            | 370.0 Hz  | 0.994 | 367.4 Hz  | 0.990 | 1.558 V      | 1.558 V      | 0.842 V        |
+| fs, 0 °C            | 372.9 Hz  | 0.994 | 368.0 Hz  | 0.991 | 1.506 V      | 1.506 V      | 0.894 V        |
+
+The rows judge these figures as follows: every pole lies within 0.92 % of its prediction at tt (row stage_pole, limit 5 %; the prediction uses the tt n table, so the other corners are printed only), the DC gain from IN to X lies within 0.033 dB of unity at every corner (stage_gain, limit 0.2 dB), the rise stage leaves its mirror output 0.502 V below VDDA at ss, 0 °C and 3.0 V (stage_headroom, at least 0.40 V), and no well junction of either stage is forward-biased at sf, ss and ff at 0 and 70 °C (stage_wells, 0 V, every p-well and deep n-well being one net). The stage currents lie 0.2 % to 1.7 % above the ideal 3.333 nA, within the mirror's ratio row.
+
+The same poles against equation (1) of the reference paper, with gm read from the schematic operating point, were run once with `signoff sim signoff/gmc_lpf4.toml stage_gm --corner tt --schematic` (benches/stage_gm.sp): 346.92 Hz against 346.15 Hz for the rise stage and 343.84 Hz against 343.29 Hz for the fall stage (+0.22 % and +0.16 %). The schematic poles lie 2 % above the extracted ones, by the wiring of the array and the stages.
+
+### 5.4 Well leakage
+
+The MOS models hold no well-to-substrate diode, so benches/stage_leak.sp runs the chain twice at tt, 70 °C, the second time with the kit's p-substrate diodes to the deep n-well (sky130_fd_pr__model__parasitic__diode_ps2dn) and to the n-wells (sky130_fd_pr__model__parasitic__diode_ps2nw) at each S, sized from the drawn wells: 149.4 um2 and 56.9 um of deep n-well and 130.3 um2 and 167.9 um of n-well outside it for the rise stage, 152.0 um2, 57.6 um, 128.1 um2 and 168.4 um for the fall stage (a test holds these sizes equal to the layout). In the sign-off run of `bash .ci/run` on this commit the stage currents changed by +0.0002 % and −0.0003 %, the rise pole by −0.37 % and the fall pole by +0.003 %. The leakage itself is tens of pA against 3.3 nA; the rise pole moves by the diodes' capacitance at S, not by their current.
+
+## 6 Guard ring (`wlk::guardring`)
 
 A bare ring cell takes the keys cell, kit, ring, box (the inner box x1 y1 x2 y2 in um), width, net and, for dnw, nwell_net. It holds no device, so it is built for the project's ring check and is not listed for sign-off, whose lvs refuses a cell without devices. The rules that set each ring type are listed below, from the SKY130 periphery rules that Magic's and KLayout's decks check.
 
@@ -171,9 +227,9 @@ A bare ring cell takes the keys cell, kit, ring, box (the inner box x1 y1 x2 y2 
 
 Contacts on each side of a loop stop short of the corners so that the cut arrays of two sides keep their spacing, and a side too short to hold a contact strip gets none.
 
-## 6 Built cells
+## 7 Built cells
 
-The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from the sign-off run of `bash .ci/run` on a clean clone (section 7).
+The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from the sign-off run of `bash .ci/run` on a clean clone (section 8).
 
 | Cell          | Device | W, L (um) | nf or ratio | Pattern | Dummies | Ring, nets   | Size (um)     | Area (um2) | Wiring (fF) |
 |---------------|--------|-----------|----|-----------|---------|-----------------|---------------|------------|-------------|
@@ -193,7 +249,7 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 | ring_ntap     | none   |           |    |           |         | ntap, VDDA      | 7.48 x 5.48   | not listed | not listed  |
 | ring_dnw      | none   |           |    |           |         | dnw, PW and VDDA | 9.94 x 7.94  | not listed | not listed  |
 
-## 7 Verification
+## 8 Verification
 
 Every listed pair, mirror and array cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built cell, and sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, and the sizing, then the pytest cases of the layout checks, then the checks on the built cells.
 

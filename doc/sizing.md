@@ -8,7 +8,7 @@ The sizing runs in three parts:
 
 - paper.tcl holds the paper's equations (1), (2), (8), (15), (18) and (20).
 - nextract.tcl runs the hand-written decks n_nfet.sp, n_pfet.sp, cap_unit.sp and stage_pair.sp of sizing/, and the mismatch decks mm_nfet.sp and mm_pfet.sp that it generates, each in its own folder with one ngspice thread.
-- size.tcl takes the design inputs of section 4.1, writes params/gmc_lpf4.dict, the dicts of the filter's two mirrors (params/mirror_n_filter.dict and params/mirror_p_filter.dict) and sizing/n_table.txt through `make sizing` and `make views`, and fails when a corner edge keeps less than 8 % margin.
+- size.tcl takes the design inputs of section 4.1, writes params/gmc_lpf4.dict, the dicts of the filter's two mirrors, its capacitor array and its two stages (params/*_filter.dict) and sizing/n_table.txt through `make sizing` and `make views`, and fails when a corner edge keeps less than 8 % margin.
 
 Every deck includes the kit's continuous MOS models (libs.tech/combined), exactly as sign-off's benches include them, so that the sizing and the signed-off benches simulate the same devices. The kit's binned corner models (libs.tech/ngspice) gave a unit current spread two to four times larger under mismatch, and a different one again when W and L were written as parameters. Every figure in this document comes from `make sizing` (`tclsh sizing/size.tcl build/sizing`, 20 s on one core of this machine) or from the tests of `make test` (tests/sizing.test), both on this commit. Sign-off's [[rebuilt]] check holds the committed dicts and table equal to the ones that CI rebuilds.
 
