@@ -205,17 +205,12 @@ def test_stage_post_forward_well_reads_positive(tmp_path):
     assert values["wells_fwd"] == pytest.approx(0.01, abs=1e-9)
 
 
-def test_stage_post_missing_value_fails(tmp_path):
+@pytest.mark.parametrize("old, new", [("c_f1 = 14.22\n", ""), ("i_r = 3.333e-09", "i_r = 1e-06")])
+def test_stage_post_bad_log_fails(tmp_path, old, new):
+    """A missing value, and a current far outside the n table."""
     folder = stage_folder(tmp_path, 1.0, 1.0)
-    text = (folder / "run.log").read_text().replace("c_f1 = 14.22\n", "")
-    (folder / "run.log").write_text(text)
-    out, _ = run_post(folder)
-    assert out.returncode != 0
-
-
-def test_stage_post_current_outside_table_fails(tmp_path):
-    folder = stage_folder(tmp_path, 1.0, 1.0)
-    text = (folder / "run.log").read_text().replace("i_r = 3.333e-09", "i_r = 1e-06")
-    (folder / "run.log").write_text(text)
+    text = (folder / "run.log").read_text()
+    assert old in text
+    (folder / "run.log").write_text(text.replace(old, new))
     out, _ = run_post(folder)
     assert out.returncode != 0

@@ -24,21 +24,21 @@ def op(name):
 
 
 def test_wells_pass():
-    bias, name = wells.forward(wells.junctions(view("wells_fall_pass")), op("op_fall.log"))
+    bias, name = wells.forward(wells.junctions(view("wells_fall_pass")), op("op_fall.txt"))
     assert bias == 0.0
     assert "S to S" in name
 
 
 # the p-well on S sits S - X = 1.7373 - 0.90014 V above a deep n-well on X
 def test_wells_dnw_on_x_fails():
-    bias, name = wells.forward(wells.junctions(view("wells_fall_dnw_on_x")), op("op_fall.log"))
+    bias, name = wells.forward(wells.junctions(view("wells_fall_dnw_on_x")), op("op_fall.txt"))
     assert bias == pytest.approx(1.7373 - 0.90014, abs=1e-6)
     assert name.startswith("p-well/deep n-well (S to X)")
 
 
 # S at -0.01 V puts the substrate 0.01 V above every well on S
 def test_wells_ten_millivolts_forward_fails():
-    bias, name = wells.forward(wells.junctions(view("wells_fall_pass")), op("op_fall_forward.log"))
+    bias, name = wells.forward(wells.junctions(view("wells_fall_pass")), op("op_fall_forward.txt"))
     assert bias == pytest.approx(0.01, abs=1e-9)
     assert bias > 0
 
@@ -50,12 +50,12 @@ def test_wells_unlabelled_well_fails():
 
 def test_wells_missing_voltage_fails():
     with pytest.raises(CheckError):
-        wells.forward(wells.junctions(view("wells_fall_pass")), op("op_fall_no_s.log"))
+        wells.forward(wells.junctions(view("wells_fall_pass")), op("op_fall_no_s.txt"))
 
 
 def test_wells_unparsed_operating_point_fails():
     with pytest.raises(CheckError):
-        op("op_fall_garbled.log")
+        op("op_fall_garbled.txt")
 
 
 def test_wells_no_operating_point_fails():
