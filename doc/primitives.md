@@ -245,22 +245,26 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 | mirror_p_b    | pfet   | 4, 8 (cascode 1) | 2 4   | one row   | 2       | ntap, VDDA      | 93.92 x 7.99  | 750.4      | 136.4       |
 | caparray_filter | MIM  | 20.93, 20.93 | 16 16 16 16 | 8 x 8 rows | ring of 36 | shield, VSS | 246.90 x 237.20 | 58564.7 | 1790.1 |
 | caparray_small | MIM   | 8, 8      | 4 4         | 4 x 2 rows | ring of 16 | shield, VSS | 50.80 x 67.90 | 3449.3     | 141.0       |
+| stage_rise_filter | nfet, pfet | 2, 4 each | 2 each | rise | 1 | dnw and ntap, S | 47.47 x 7.76 | 368.1 | 51.9 |
+| stage_fall_filter | nfet, pfet | 2, 4 each | 2 each | fall | 1 | dnw and ntap, S | 47.37 x 7.76 | 367.3 | 52.0 |
+| stage_rise_b  | nfet, pfet | 2, 8 each | 4 each | rise    | 1       | dnw and ntap, S | 112.87 x 7.95 | 897.3      | 136.0       |
+| stage_fall_b  | nfet, pfet | 2, 8 each | 4 each | fall    | 1       | dnw and ntap, S | 112.77 x 7.95 | 896.5      | 136.1       |
 | ring_ptap     | none   |           |    |           |         | ptap, VSS       | 6.82 x 4.82   | not listed | not listed  |
 | ring_ntap     | none   |           |    |           |         | ntap, VDDA      | 7.48 x 5.48   | not listed | not listed  |
 | ring_dnw      | none   |           |    |           |         | dnw, PW and VDDA | 9.94 x 7.94  | not listed | not listed  |
 
 ## 8 Verification
 
-Every listed pair, mirror and array cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built cell, and sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, and the sizing, then the pytest cases of the layout checks, then the checks on the built cells.
+Every listed pair, mirror, array and stage cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies, rings and shield, and the wells on the stage bench's operating point, described in "wimlayoutkit layout checks") run on every built cell, and sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, and the sizing, then the pytest cases of the layout checks, then the checks on the built cells.
 
-The times below are the whole seconds that `bash .ci/run` printed for each step on a clean clone of the commit that added the capacitor array, once confined to two cores with `taskset -c 0,1` and once on all eight cores of this machine. Sign-off runs its checks side by side, so the parts of a sign-off run overlap and do not add up to its total.
+The times below are the whole seconds that `bash .ci/run` printed for each step on a clean clone of the commit that added the stage, once confined to two cores with `taskset -c 0,1` and once on all eight cores of this machine. Sign-off runs its checks side by side, so the parts of a sign-off run overlap and do not add up to its total.
 
 | Step                                                       | 2 cores | 8 cores |
 |------------------------------------------------------------|---------|---------|
-| Build of sixteen cells (`make cells`)                      | 0 s     | 1 s     |
-| Sizing (`make sizing`, ngspice, one run at a time)         | 24 s    | 20 s    |
-| Tests (`make test`: 129 Tcl, 76 pytest, 37 check lines)    | 17 s    | 14 s    |
-| Sign-off run, whole                                        | 51 s    | 23 s    |
-| of which the mirror and array benches (spec)               | 31 s    | 10 s    |
-| of which the three planted faults                          | 19 s    | 13 s    |
-| Whole CI job                                               | 93 s    | 58 s    |
+| Build of twenty cells (`make cells`)                       | 1 s     | 0 s     |
+| Sizing (`make sizing`, ngspice, one run at a time)         | 21 s    | 21 s    |
+| Tests (`make test`: 137 Tcl, 93 pytest, 45 check lines)    | 15 s    | 16 s    |
+| Sign-off run, whole                                        | 64 s    | 27 s    |
+| of which the mirror, array and stage benches (spec)        | 39 s    | 12 s    |
+| of which the three planted faults                          | 25 s    | 14 s    |
+| Whole CI job                                               | 101 s   | 65 s    |
