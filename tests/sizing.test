@@ -142,11 +142,11 @@ foreach type {nfet pfet} {
     } -result 1
 }
 
-# The kit's typical MIM values: 2.00 fF/um2 of area and 0.19 fF/um of
-# edge, so a 20 um square unit is 800 fF + 15.2 fF by hand.
-test mim-unit-hand {a 20 um MIM unit at tt within 1 % of the hand value} -body {
+# The kit's continuous MIM model at tt: 2.00 fF/um2 on the drawn side
+# widened by 0.15 um, so a 20 um square unit is 2.00 x 20.15^2 = 812.0 fF.
+test mim-unit-hand {a 20 um MIM unit at tt within 1 % of the model's formula} -body {
     set c [sizing::cap_unit 20 20 typical [run_dir mim]]
-    expr {abs($c / (2.00e-15 * 400 + 0.19e-15 * 80) - 1) < 0.01}
+    expr {abs($c / (2.00e-15 * 20.15 * 20.15) - 1) < 0.01}
 } -result 1
 
 test mim-unit-corners {the high and low capacitor corners bracket tt} -body {
