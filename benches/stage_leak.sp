@@ -1,6 +1,6 @@
 * Stage poles and currents with the kit's well-to-substrate diodes at S, at 70 C
-* Two copies of the chain of stage_ac.sp, the second with the kit's
-* p-substrate diodes to the deep n-well and to the n-wells at each
+* Two copies of the chain of benches/stage_chain.spice, the second with
+* the kit's p-substrate diodes to the deep n-well and to the n-wells at each
 * stage's S, sized from the drawn wells of stage_rise_filter and
 * stage_fall_filter (tests/checks/test_stage_leak.py holds these sizes
 * equal to the layout). Areas are in um2 and perimeters in um, as the
@@ -10,30 +10,15 @@
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult = 1
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult = 1
 
-* ---- One chain of mirrors, stages and capacitor groups
-.subckt chain in vdda sr sf xr xf mr mf
-Ib     vdda nin   {ibias}
-XN     nin mf n2 feed 0   mirror_n_filter
-XP     feed mr p2 vdda    mirror_p_filter
-Vn2    n2 0       {vcm}
-Vp2    p2 0       {vdd - 1.0}
-XR     in xr 0 sr         stage_rise_filter
-XF     xr xf vdda sf      stage_fall_filter
-XC     xr xf t3 t3 0      caparray_filter
-Vt3    t3 0       0
-.ends chain
+.include $ROOT/benches/stage_chain.spice
 
 * ---- Supply and input, shared
 Vdd    vdda 0     {vdd}
 Vin    in 0       dc {vcm} ac 1
 
 * ---- Without and with the well diodes
-XA     in vdda sra sfa xra xfa mra mfa  chain
-Vira   mra xra 0
-Vifa   xfa mfa 0
-XB     in vdda srb sfb xrb xfb mrb mfb  chain
-Virb   mrb xrb 0
-Vifb   xfb mfb 0
+XA     in vdda sra sfa xra xfa  stage_chain
+XB     in vdda srb sfb xrb xfb  stage_chain
 XDR    0 srb  sky130_fd_pr__model__parasitic__diode_ps2dn  area=149.4 perim=56.9
 DR     0 srb  sky130_fd_pr__model__parasitic__diode_ps2nw  area=130.3 pj=167.9
 XDF    0 sfb  sky130_fd_pr__model__parasitic__diode_ps2dn  area=152.0 perim=57.6
@@ -41,8 +26,8 @@ DF     0 sfb  sky130_fd_pr__model__parasitic__diode_ps2nw  area=128.1 pj=168.4
 
 .control
 op
-let di_r = 100 * (i(Virb) / i(Vira) - 1)
-let di_f = 100 * (i(Vifb) / i(Vifa) - 1)
+let di_r = 100 * (i(v.xb.vir) / i(v.xa.vir) - 1)
+let di_f = 100 * (i(v.xb.vif) / i(v.xa.vif) - 1)
 print di_r di_f
 ac dec 40 0.1 100k
 let ga = db(v(xra) / v(in))
