@@ -136,3 +136,13 @@ test ring-width-below {a tap width one grid step below 0.41 um} -body {
 test ring-unknown-kit {a kit that is not on this machine} -body {
     refused guardring [ring_dict kit nokit] kit nokit
 } -result ok
+
+# ---- Lists of counts ------------------------------------------------------------------
+
+test params-counts-kind {a counts key takes a list of whole numbers in range, naming a bad one} -body {
+    set spec {{n counts {1 8}}}
+    list [catch {wlk::check_params t $spec {n {2 4 8}}}] \
+         [catch {wlk::check_params t $spec {n {2 9}}} m1] $m1 \
+         [catch {wlk::check_params t $spec {n {2 x}}} m2] $m2 \
+         [catch {wlk::check_params t $spec {n {}}}]
+} -result {0 1 {t: key 'n' value '9' is outside 1 to 8} 1 {t: key 'n' value 'x' is not a whole number} 1}

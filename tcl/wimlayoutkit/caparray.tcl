@@ -47,7 +47,6 @@ proc wlk::cap_l_min_um {} {
 # ---- Parameters ----------------------------------------------------------------------
 
 proc wlk::caparray_spec {} {
-    variable limit_um
     return [list \
         {cell       cell} \
         {kit        kit} \
@@ -62,17 +61,10 @@ proc wlk::caparray_spec {} {
 
 proc wlk::caparray_check {params} {
     set who wlk::caparray
-    set spec [wlk::caparray_spec]
-    set plain [lsearch -all -inline -not -index 1 $spec counts]
-    foreach key {grid counts} {
-        if {![dict exists $params $key]} { error "$who: missing key '$key'" {} [list WLK PARAM $key] }
-    }
-    wlk::check_params $who $plain [dict remove $params grid counts]
+    wlk::check_params $who [wlk::caparray_spec] $params
     set grid [dict get $params grid]
     if {[llength $grid] != 2} { wlk::bad $who grid $grid "is not two counts, rows and columns" }
-    foreach n $grid { wlk::check_value $who grid $n count {1 32} }
     set counts [dict get $params counts]
-    foreach n $counts { wlk::check_value $who counts $n count {1 1024} }
     if {[llength $counts] != [dict get $params groups]} {
         wlk::bad $who counts $counts "holds [llength $counts] counts for [dict get $params groups] groups"
     }

@@ -36,16 +36,12 @@ proc wlk::mirror_spec {} {
 
 proc wlk::mirror_check {params} {
     set who wlk::mirror
-    set spec [wlk::mirror_spec]
-    wlk::check_params $who [lsearch -all -inline -not -index 1 $spec counts] \
-        [dict remove $params ratio]
-    if {![dict exists $params ratio]} { error "$who: missing key 'ratio'" {} {WLK PARAM ratio} }
+    wlk::check_params $who [wlk::mirror_spec] $params
     set ratio [dict get $params ratio]
     if {[llength $ratio] < 2} {
         wlk::bad $who ratio $ratio "needs the input and at least one output"
     }
     foreach n $ratio {
-        wlk::check_value $who ratio $n count {1 64}
         if {$n % 2} {
             wlk::bad $who ratio $ratio "holds $n; units come in pairs, so every count must be even"
         }

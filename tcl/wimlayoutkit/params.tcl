@@ -8,6 +8,7 @@
 #   enum      one of the listed words
 #   length    um on the 5 nm grid, within {min max}
 #   count     integer within {min max}
+#   counts    a list of one or more such integers
 #   box       four um values on the grid, x1 y1 x2 y2 with x1 < x2, y1 < y2
 
 namespace eval wlk {
@@ -84,6 +85,12 @@ proc wlk::check_value {who key value kind arg} {
             if {$value < $lo || $value > $hi} {
                 wlk::bad $who $key $value "is outside $lo to $hi"
             }
+        }
+        counts {
+            if {[catch {llength $value} n] || $n == 0} {
+                wlk::bad $who $key $value "is not a list of whole numbers"
+            }
+            foreach v $value { wlk::check_value $who $key $v count $arg }
         }
         box {
             if {[llength $value] != 4} {
