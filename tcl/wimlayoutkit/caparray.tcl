@@ -100,6 +100,14 @@ proc wlk::caparray_rows {counts cols} {
     return [concat $half $middle [lreverse $half]]
 }
 
+# Group of the unit in row i and column j of the whole array, dummy
+# ring included; 0 for a dummy.
+proc wlk::caparray_group {order i j cols} {
+    set rows [llength $order]
+    if {$i < 1 || $i > $rows || $j < 1 || $j > $cols} { return 0 }
+    return [lindex $order [expr {$i - 1}]]
+}
+
 # ---- Drawing -------------------------------------------------------------------------
 
 proc wlk::caparray_draw {params} {
@@ -134,8 +142,7 @@ proc wlk::caparray_draw {params} {
             set x [expr {$j * $px}]
             set y [expr {$i * $py}]
             lappend shapes [wlk::shape mimcap $x $y [expr {$x + $w_iu}] [expr {$y + $l_iu}]]
-            set active [expr {$i >= 1 && $i <= $rows && $j >= 1 && $j <= $cols}]
-            if {$active} {
+            if {[wlk::caparray_group $order $i $j $cols]} {
                 set yc [expr {$y + $l_iu / 2}]
                 lappend shapes [wlk::shape mimcc [expr {$x + $inset}] [expr {$yc - $bct}] \
                                                  [expr {$x + $w_iu - $inset}] [expr {$yc + $bct}]]
@@ -235,8 +242,8 @@ proc wlk::caparray_instances {params} {
     set d 0
     for {set i 0} {$i < $rows + 2} {incr i} {
         for {set j 0} {$j < $cols + 2} {incr j} {
-            if {$i >= 1 && $i <= $rows && $j >= 1 && $j <= $cols} {
-                set g [lindex $order [expr {$i - 1}]]
+            set g [wlk::caparray_group $order $i $j $cols]
+            if {$g} {
                 lappend out [list XC[incr k] [list T$g $net] sky130_fd_pr__cap_mim_m3_1 $props]
             } else {
                 lappend out [list XD[incr d] [list $net $net] sky130_fd_pr__cap_mim_m3_1 $props]

@@ -68,16 +68,10 @@ array set wlk::rule_nm {
     dnw_nwell_in     1030
     dnw_sp           6300
     capm_w           1000
-    capm_sp          840
-    m3_capm_enc      140
     capm_via3        140
-    via3             200
-    m4_w             300
     m4_sp            300
     via4             800
     m4_via4_enc      190
-    m5_via4_enc      310
-    m5_w             1600
     m5_sp            1600
 }
 
