@@ -15,7 +15,8 @@ BENCHES = os.path.join(ROOT, "benches")
 CASES   = os.path.join(ROOT, "tests", "cases", "benches")
 
 MIRROR_DEFAULTS = {"e_n1": 0, "e_n2": 0, "e_fd": 0, "e_p1": 0, "e_p2": 0,
-                   "slope_n": 0, "slope_p": 0, "tau_n": 0, "tau_p": 0}
+                   "slope_n": 0, "slope_p": 0, "tau_n": 0, "tau_p": 0,
+                   "bump_n": 0, "bump_p": 0}
 ARRAY_DEFAULTS = {"cf1": 14, "cf2": 14, "cf3": 14, "cf4": 14, "cs1": 0.5, "cs2": 0.5}
 
 
@@ -56,9 +57,13 @@ def test_mirror_ratio_worst(tmp_path, errors, worst):
 
 # NMOS output at 0.4 V is 0.5 V below VCM, PMOS output at VDDA - 0.4 V is
 # 0.6 V above its working voltage: changes of 0.5 and 0.6 times the slope.
+# A dip or peak inside the swing, with flat ends, is found by the sweep,
+# and its height is the figure.
 @pytest.mark.parametrize("slopes, worst", [
     ({"slope_n": 0.016, "slope_p": 0.01}, 0.8),
     ({"slope_n": 0.01, "slope_p": 0.02}, 1.2),
+    ({"bump_n": -1.5, "bump_p": 0.7}, 1.5),
+    ({"bump_n": 0.7, "bump_p": -1.5}, 1.5),
 ])
 def test_mirror_compliance_worst(tmp_path, slopes, worst):
     found = run_deck(tmp_path, "mirror_compliance.sp", "mirrors.spice", {**MIRROR_DEFAULTS, **slopes})

@@ -112,7 +112,7 @@ The filter's two mirrors are chained as in the filter: IBIAS is sunk from VDDA i
 | Row                 | Deck              | Condition                                         | Limit   | Worst result                  |
 |---------------------|-------------------|---------------------------------------------------|---------|-------------------------------|
 | mirror_ratio        | mirror_ratio      | NMOS outputs at VCM, PMOS outputs at VDDA − 1.0 V; 5 corners at 0, 27 and 70 °C | ≤ 2 % off ratio × IBIAS | 1.56 % (rise outputs, fs, 70 °C) |
-| mirror_compliance   | mirror_compliance | NMOS output at 0.4 V, PMOS output at VDDA − 0.40 V, against the working voltage; 5 corners at 0, 27 and 70 °C | ≤ 1 % | 0.71 % (fs, 0 °C) |
+| mirror_compliance   | mirror_compliance | NMOS output swept from VCM down to 0.4 V, PMOS output from VDDA − 1.0 V up to VDDA − 0.40 V, in 10 mV steps, against the working voltage; 5 corners at 0, 27 and 70 °C | ≤ 1 % at every step | 0.71 % (NMOS, fs, 0 °C) |
 | mirror_sigma_n1, _n2 | mirror_ratio     | 40 mismatch samples at tt                         | σ ≤ 2.13 % | 1.44 %, 1.26 %            |
 | mirror_sigma_p1, _p2 | mirror_ratio     | 40 mismatch samples at tt                         | σ ≤ 5.14 % | 4.28 %, 3.91 %            |
 | mirror_powerup      | mirror_powerup    | VDDA ramped in 100 us; reference from a PMOS on VDDA; 10 ms after the ramp against 30 ms; ss and ff at 0 and 70 °C | ≤ 2 % | 0.00 % |
