@@ -13,8 +13,8 @@ XN     nin mf n2 feed 0   mirror_n_filter
 XP     feed mr p2 vdda    mirror_p_filter
 Vn2    n2 0       {vcm}
 Vp2    p2 0       {vdd - 1.0}
-XR     in xr 0 sr         stage_rise_filter
-XF     xr xf vdda sf      stage_fall_filter
+XR     in xr vdda 0 sr    stage_rise_filter
+XF     xr xf vdda 0 sf    stage_fall_filter
 Vir    mr xr      0
 Vif    xf mf      0
 XC     xr xf t3 t3 0      caparray_filter

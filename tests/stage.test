@@ -41,5 +41,24 @@ foreach {form diode follower rail} {rise XN XP VSS fall XP XN VDDA} {
             lappend out [lrange [lindex $lines [lsearch -glob $lines "${dev}1 *"]] 1 4]
         }
         lappend out [regexp {\mm=} $text] [llength [lsearch -all -regexp $lines {^X}]]
-    } -result [list ".subckt stage_test IN X $rail S" {X X S S} [list $rail IN S S] 0 8]
+    } -result [list ".subckt stage_test IN X VDDA VSS S" {X X S S} [list $rail IN S S] 0 8]
+}
+
+# ---- Supply rails -------------------------------------------------------------------------
+
+# Both rails run on metal3 across the whole cell, VDDA along the top edge
+# and VSS along the bottom edge, so that stages in a row join by abutment.
+foreach form {rise fall} {
+    test stage-rails-$form "the $form form's rails span the cell" -body {
+        fresh_build stagerails$form
+        set made [wlk::stage [stage_dict form $form]]
+        lassign [dict get $made bbox] x1 y1 x2 y2
+        set out {}
+        foreach net {VDDA VSS} edge [list $y2 $y1] {
+            lassign [dict get $made pins $net] layer px1 py1 px2 py2
+            lappend out $net $layer [expr {$px1 == $x1 && $px2 == $x2}] \
+                [expr {$net eq "VDDA" ? $py2 == $edge : $py1 == $edge}]
+        }
+        set out
+    } -result {VDDA metal3 1 1 VSS metal3 1 1}
 }

@@ -42,6 +42,11 @@ proc wlk::paint_shapes {shapes} {
     }
 }
 
+namespace eval wlk {
+    # LEF use of the filter's supply ports; every other port is a signal
+    variable supply_uses {VDDA power VSS ground}
+}
+
 # Labels {net layer x1 y1 x2 y2}; ports are numbered in the order given.
 # Magic makes a port only of the one label under the box, so label boxes
 # that touch are refused here.

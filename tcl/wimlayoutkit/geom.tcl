@@ -85,6 +85,17 @@ proc wlk::shapes_move {shapes dx dy} {
     return $out
 }
 
+# Labels are {net layer x1 y1 x2 y2}.
+proc wlk::labels_move {labels dx dy} {
+    set out {}
+    foreach lab $labels {
+        lassign $lab net layer x1 y1 x2 y2
+        lappend out [list $net $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+                                      [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    }
+    return $out
+}
+
 # Closed loop of four rectangles around a hole, of the given width.
 proc wlk::loop {layer hole width} {
     lassign $hole x1 y1 x2 y2

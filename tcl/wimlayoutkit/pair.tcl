@@ -166,17 +166,14 @@ proc wlk::finish_cell {cell who draw spice} {
     set shapes [dict get $draw shapes]
     lassign [wlk::shapes_bbox $shapes] x0 y0
     set shapes [wlk::shapes_move $shapes [expr {-$x0}] [expr {-$y0}]]
-    set labels {}
+    set labels [wlk::labels_move [dict get $draw labels] [expr {-$x0}] [expr {-$y0}]]
     set pins {}
-    foreach lab [dict get $draw labels] {
-        lassign $lab n layer x1 y1 x2 y2
-        set moved [list $n $layer [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {$x2 - $x0}] [expr {$y2 - $y0}]]
-        lappend labels $moved
+    foreach lab $labels {
         set um {}
-        foreach v [lrange $moved 2 5] { lappend um [wlk::to_um $v] }
-        dict set pins $n [list $layer {*}$um]
+        foreach v [lrange $lab 2 5] { lappend um [wlk::to_um $v] }
+        dict set pins [lindex $lab 0] [list [lindex $lab 1] {*}$um]
     }
-    set files [wlk::write_cell $cell $who $shapes $labels [dict get $draw ports] {} $spice]
+    set files [wlk::write_cell $cell $who $shapes $labels [dict get $draw ports] $wlk::supply_uses $spice]
     set bbox {}
     foreach v [wlk::shapes_bbox $shapes] { lappend bbox [wlk::to_um $v] }
     return [dict create cell $cell files $files bbox $bbox pins $pins]

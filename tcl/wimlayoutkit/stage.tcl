@@ -6,8 +6,12 @@
 # ring whose p-well, deep n-well and n-well ring are all on S; the PMOS
 # row stands in its own n-well inside an n-tap ring on S. The two
 # islands sit side by side, joined on metal1 at their bottom sides.
+# Both supplies run across the whole cell on metal3, VDDA above the
+# islands and VSS below, so that stages placed in a row join their rails
+# by abutment; the follower's drain strap drops onto its own rail, and
+# the other rail only passes through.
 #
-#   form  diode (gate = drain = X)  follower (gate IN)   rail
+#   form  diode (gate = drain = X)  follower (gate IN)   rail it uses
 #   rise  NMOS                      PMOS, drain to VSS   VSS
 #   fall  PMOS                      NMOS, drain to VDDA  VDDA
 
@@ -15,6 +19,9 @@ namespace eval wlk {
     # gap between the dnw island's n-well ring and the PMOS n-well,
     # above the spacing of a deep n-well to an unrelated n-well
     variable stage_gap_nm 5000
+    # supply rails on metal3 across the cell, and their gap to the islands
+    variable stage_rail_nm     800
+    variable stage_rail_gap_nm 400
 }
 
 # ---- Parameters ----------------------------------------------------------------
@@ -73,6 +80,8 @@ proc wlk::stage_islands {params} {
 
 proc wlk::stage_draw {params {islands {}}} {
     variable stage_gap_nm
+    variable stage_rail_nm
+    variable stage_rail_gap_nm
     if {$islands eq {}} { set islands [wlk::stage_islands $params] }
     lassign [lmap spec $islands { wlk::rowcell_draw $spec }] nd pd
 
@@ -90,19 +99,40 @@ proc wlk::stage_draw {params {islands {}}} {
 
     # S joins the two ring loops along their bottom sides
     set band [expr {[wlk::rule ct] + 2 * [wlk::ring_m1_enc]}]
-    lappend shapes [wlk::shape metal1 [expr {$nm1x2 - $band}] $nm1y1 \
-                                      [expr {$pm1x1 + $dx + $band}] [expr {$nm1y1 + $band}]]
+    set bar  [wlk::shape metal1 [expr {$nm1x2 - $band}] $nm1y1 \
+                                [expr {$pm1x1 + $dx + $band}] [expr {$nm1y1 + $band}]]
+    lappend shapes $bar
 
-    # labels: the PMOS island's S ring label is dropped, one is enough
-    set labels [dict get $nd labels]
-    foreach lab [dict get $pd labels] {
-        lassign $lab net layer x1 y1 x2 y2
-        if {$net eq "S"} { continue }
-        lappend labels [list $net $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
-                                         [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    # labels: the PMOS island's S ring label is dropped, one is enough;
+    # the follower's drain strap is found by its label, which the rails
+    # replace
+    set rail   [dict get [wlk::stage_nets [dict get $params form]] rail]
+    set p_labs [lsearch -all -inline -not -exact -index 0 [dict get $pd labels] S]
+    set labels {}
+    set strap  {}
+    foreach lab [list {*}[dict get $nd labels] {*}[wlk::labels_move $p_labs $dx $dy]] {
+        if {[lindex $lab 0] eq $rail} {
+            set strap [lrange $lab 2 5]
+        } else {
+            lappend labels $lab
+        }
     }
-    set rail [dict get [wlk::stage_nets [dict get $params form]] rail]
-    return [dict create shapes $shapes labels $labels ports [list IN X $rail S]]
+
+    # ---- Supply rails across the cell, the strap run onto its own
+    lassign [wlk::shapes_bbox $shapes] bx1 by1 bx2 by2
+    set rw  [expr {$stage_rail_nm / $wlk::rule_nm(grid)}]
+    set gap [expr {$stage_rail_gap_nm / $wlk::rule_nm(grid)}]
+    set rails [dict create \
+        VDDA [list $bx1 [expr {$by2 + $gap}] $bx2 [expr {$by2 + $gap + $rw}]] \
+        VSS  [list $bx1 [expr {$by1 - $gap - $rw}] $bx2 [expr {$by1 - $gap}]]]
+    dict for {n box} $rails {
+        lappend shapes [list metal3 {*}$box]
+        lappend labels [list $n metal3 {*}$box]
+    }
+    lassign $strap sx1 sy1 sx2 sy2
+    lassign [dict get $rails $rail] -  ry1 -  ry2
+    lappend shapes [wlk::shape metal3 $sx1 [expr {min($sy1, $ry1)}] $sx2 [expr {max($sy2, $ry2)}]]
+    return [dict create shapes $shapes labels $labels ports {IN X VDDA VSS S} bar $bar]
 }
 
 # ---- Schematic -----------------------------------------------------------------

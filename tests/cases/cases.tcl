@@ -189,8 +189,8 @@ set stage_params {primitive stage}
 proc stage_case {name islands {drop_bar 0}} {
     set draw   [wlk::stage_draw $::stage $islands]
     set shapes [dict get $draw shapes]
-    # the bar that joins the two islands on S is the last shape drawn
-    if {$drop_bar} { set shapes [lrange $shapes 0 end-1] }
+    # the bar that joins the two islands on S
+    if {$drop_bar} { set shapes [lsearch -all -inline -not -exact $shapes [dict get $draw bar]] }
     write_case $name $shapes [point_labels [dict get $draw labels]] $::stage_params
 }
 

@@ -10,6 +10,8 @@ The capacitor array holds the filter's stage capacitors as groups of MIM units o
 
 The 2gm-C stage is the filter's core cell: a series NMOS and PMOS, each with its bulk on the common source S, that carry the mirror's current into a capacitor group, in a rise and a fall form.
 
+Every primitive writes its ports as Magic port labels in the order of its SPICE view. A port named VDDA is written to the LEF with use power and a port named VSS with use ground; every other port is a signal.
+
 A guard ring is one closed, contacted tap loop with metal1 over it. Three types are drawn: a p-tap ring in the p-substrate, an n-tap ring in an n-well that also holds the devices, and a deep n-well ring, which is an n-well ring over the edge of a deep n-well with an inner p-tap ring for the isolated p-well. In the deep n-well type the two loops take separate nets, which may be one net. The 2gm-C stage uses it that way, with the deep n-well, its n-well ring and the isolated p-well all on the stage's source node.
 
 ## 2 Matched pair (`wlk::pair`)
@@ -182,10 +184,11 @@ The NMOS row stands in an isolated p-well inside a dnw ring whose inner p-tap lo
 |------|-------|-----------------------------------------|---------------------------------------------|
 | IN   | met2  | left strap of the follower's island     | input                                       |
 | X    | met2  | left strap of the diode's island        | output; the mirror output and the capacitor group join here |
-| VSS or VDDA | met3 | right strap of the follower's island | the follower's drain (rise: VSS, fall: VDDA) |
+| VDDA | met3  | rail along the top edge, whole width    | supply; the fall form's follower drain (LEF use power) |
+| VSS  | met3  | rail along the bottom edge, whole width | ground; the rise form's follower drain (LEF use ground) |
 | S    | met1  | bottom side of the dnw ring             | the common source, the bulks and every well |
 
-Each form draws only the rail it uses. S is a port so that benches and the well check can read its voltage, and the filter leaves it open. The figure below shows stage_fall_filter (the NMOS follower in its dnw ring at the left, the PMOS diode in its n-tap ring at the right), drawn from the GDS that Magic writes (`make plots`).
+Both rails are 0.8 um wide and stand 0.4 um outside the rings, so that stages placed side by side in the filter's row join VDDA and VSS by abutment. The follower's drain strap runs on metal3 across its ring onto the rail that it uses; the other rail only passes through the cell, and lvs matches it as a port without devices. S is a port so that benches and the well check can read its voltage, and the filter leaves it open. The figure below shows stage_fall_filter (the NMOS follower in its dnw ring at the left, the PMOS diode in its n-tap ring at the right), drawn from the GDS that Magic writes (`make plots`).
 
 ![stage_fall_filter](img/stage_fall_filter.png)
 
@@ -197,17 +200,17 @@ Sign-off runs the hand-written deck benches/stage_ac.sp on the extracted cells a
 
 | Corner, temperature | Rise pole | Ratio | Fall pole | Ratio | X − IN, rise | IN − X, fall | VDDA − X, rise |
 |---------------------|-----------|-------|-----------|-------|--------------|--------------|----------------|
-| tt, 0 °C            | 371.3 Hz  | 0.994 | 367.7 Hz  | 0.991 | 1.532 V      | 1.532 V      | 0.868 V        |
-| tt, 27 °C           | 340.2 Hz  | 0.994 | 336.5 Hz  | 0.991 | 1.418 V      | 1.417 V      | 0.982 V        |
-| tt, 70 °C           | 301.6 Hz  | 0.995 | 297.8 Hz  | 0.992 | 1.235 V      | 1.235 V      | 1.165 V        |
+| tt, 0 °C            | 371.2 Hz  | 0.994 | 367.7 Hz  | 0.991 | 1.532 V      | 1.532 V      | 0.868 V        |
+| tt, 27 °C           | 340.2 Hz  | 0.994 | 336.4 Hz  | 0.991 | 1.418 V      | 1.417 V      | 0.982 V        |
+| tt, 70 °C           | 301.5 Hz  | 0.995 | 297.8 Hz  | 0.992 | 1.235 V      | 1.235 V      | 1.165 V        |
 | ss, 0 °C (3.0 V)    | 329.1 Hz  | 0.994 | 327.7 Hz  | 0.992 | 1.598 V      | 1.599 V      | 0.502 V        |
 | ss, 70 °C           | 267.7 Hz  | 0.995 | 265.4 Hz  | 0.993 | 1.302 V      | 1.302 V      | 0.798 V        |
 | ff, 0 °C (3.6 V)    | 421.4 Hz  | 0.994 | 415.6 Hz  | 0.990 | 1.466 V      | 1.465 V      | 1.234 V        |
-| ff, 70 °C           | 342.1 Hz  | 0.996 | 336.6 Hz  | 0.991 | 1.169 V      | 1.167 V      | 1.531 V        |
-| sf, 0 °C            | 370.0 Hz  | 0.994 | 367.4 Hz  | 0.990 | 1.558 V      | 1.558 V      | 0.842 V        |
-| fs, 0 °C            | 372.9 Hz  | 0.994 | 368.0 Hz  | 0.991 | 1.506 V      | 1.506 V      | 0.894 V        |
+| ff, 70 °C           | 342.1 Hz  | 0.995 | 336.6 Hz  | 0.991 | 1.169 V      | 1.167 V      | 1.531 V        |
+| sf, 0 °C            | 369.9 Hz  | 0.994 | 367.4 Hz  | 0.990 | 1.558 V      | 1.558 V      | 0.842 V        |
+| fs, 0 °C            | 372.8 Hz  | 0.994 | 368.0 Hz  | 0.991 | 1.506 V      | 1.506 V      | 0.894 V        |
 
-The rows judge these figures as follows: every pole lies within 0.92 % of its prediction at tt (row stage_pole, limit 5 %; the prediction uses the tt n table, so the other corners are printed only), the DC gain from IN to X lies within 0.033 dB of unity at every corner (stage_gain, limit 0.2 dB), the rise stage leaves its mirror output 0.502 V below VDDA at ss, 0 °C and 3.0 V (stage_headroom, at least 0.40 V), and no well junction of either stage is forward-biased at sf, ss and ff at 0 and 70 °C (stage_wells, 0 V, every p-well and deep n-well being one net). The stage currents lie 0.2 % to 1.7 % above the ideal 3.333 nA, within the mirror's ratio row.
+The rows judge these figures as follows: every pole lies within 0.93 % of its prediction at tt (row stage_pole, limit 5 %; the prediction uses the tt n table, so the other corners are printed only), the DC gain from IN to X lies within 0.033 dB of unity at every corner (stage_gain, limit 0.2 dB), the rise stage leaves its mirror output 0.502 V below VDDA at ss, 0 °C and 3.0 V (stage_headroom, at least 0.40 V), and no well junction of either stage is forward-biased at sf, ss and ff at 0 and 70 °C (stage_wells, 0 V, every p-well and deep n-well being one net). The stage currents lie 0.2 % to 1.7 % above the ideal 3.333 nA, within the mirror's ratio row.
 
 The same poles against equation (1) of the reference paper, with gm read from the schematic operating point, were run once with `signoff sim signoff/gmc_lpf4.toml stage_gm --corner tt --schematic` (benches/stage_gm.sp): 346.92 Hz against 346.15 Hz for the rise stage and 343.84 Hz against 343.29 Hz for the fall stage (+0.22 % and +0.16 %). The schematic poles lie 2 % above the extracted ones, by the wiring of the array and the stages.
 
@@ -245,10 +248,10 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 | mirror_p_b    | pfet   | 4, 8 (cascode 1) | 2 4   | one row   | 2       | ntap, VDDA      | 93.92 x 7.99  | 750.4      | 136.4       |
 | caparray_filter | MIM  | 20.93, 20.93 | 16 16 16 16 | 8 x 8 rows | ring of 36 | shield, VSS | 246.90 x 237.20 | 58564.7 | 1790.1 |
 | caparray_small | MIM   | 8, 8      | 4 4         | 4 x 2 rows | ring of 16 | shield, VSS | 50.80 x 67.90 | 3449.3     | 141.0       |
-| stage_rise_filter | nfet, pfet | 2, 4 each | 2 each | rise | 1 | dnw and ntap, S | 47.47 x 7.76 | 368.1 | 51.9 |
-| stage_fall_filter | nfet, pfet | 2, 4 each | 2 each | fall | 1 | dnw and ntap, S | 47.37 x 7.76 | 367.3 | 52.0 |
-| stage_rise_b  | nfet, pfet | 2, 8 each | 4 each | rise    | 1       | dnw and ntap, S | 112.87 x 7.95 | 897.3      | 136.0       |
-| stage_fall_b  | nfet, pfet | 2, 8 each | 4 each | fall    | 1       | dnw and ntap, S | 112.77 x 7.95 | 896.5      | 136.1       |
+| stage_rise_filter | nfet, pfet | 2, 4 each | 2 each | rise | 1 | dnw and ntap, S | 47.47 x 10.16 | 482.0 | 62.7 |
+| stage_fall_filter | nfet, pfet | 2, 4 each | 2 each | fall | 1 | dnw and ntap, S | 47.37 x 10.16 | 481.0 | 62.6 |
+| stage_rise_b  | nfet, pfet | 2, 8 each | 4 each | rise    | 1       | dnw and ntap, S | 112.87 x 10.35 | 1168.2    | 161.3       |
+| stage_fall_b  | nfet, pfet | 2, 8 each | 4 each | fall    | 1       | dnw and ntap, S | 112.77 x 10.35 | 1167.2    | 161.2       |
 | ring_ptap     | none   |           |    |           |         | ptap, VSS       | 6.82 x 4.82   | not listed | not listed  |
 | ring_ntap     | none   |           |    |           |         | ntap, VDDA      | 7.48 x 5.48   | not listed | not listed  |
 | ring_dnw      | none   |           |    |           |         | dnw, PW and VDDA | 9.94 x 7.94  | not listed | not listed  |
