@@ -142,7 +142,7 @@ A group fills whole rows of the grid, and its rows come in pairs placed symmetri
 
 ### 4.2 Group pattern and layout
 
-Rows are dealt to the groups from the outside in, one row pair per group in turn, so the filter's eight rows read T1, T2, T3, T4, T4, T3, T2, T1 from the bottom, and every group's centroid lies at the array's centre. All units stand on one metal3 bottom plate on the ring net. Each active unit has a contact strip across its middle, and one metal4 band over the strips joins the row's top plates. The band leaves the array at the left, where it rises through a via4 to its group's metal5 track. The tracks stand side by side left of the shield and end in metal4 pins below the array, so that no two groups cross and every group carries the same band wiring. The dummy units carry metal4 pads above and below the band level, joined around the ring across its gaps, tied down to the bottom plate at the four corners, and with the shield, up to the metal5 shield, which covers the whole bottom plate. The figure below shows caparray_small (two groups of four 8 um units, rows T1, T2, T2, T1), drawn from the GDS that Magic writes (`make plots`).
+Rows are dealt to the groups from the outside in, one row pair per group in turn, so the filter's eight rows read T1, T2, T3, T4, T4, T3, T2, T1 from the bottom, and every group's centroid lies at the array's centre. All units stand on one metal3 bottom plate on the ring net. Each active unit has a contact strip across its middle, and one metal4 band over the strips joins the row's top plates. The band leaves the array at the left, where it rises through a via4 to its group's metal5 track. The tracks stand side by side left of the shield and end in metal4 pins below the array, so that no two groups cross and every group carries the same band wiring. The tracks carry the stage nodes X and lie outside the shield: in the filter, the LEF that obstructs every routing layer over the whole cell (unbuilt:view:lef) is what keeps a chip router's wires off them, and until the filter is built nothing checks it. The dummy units carry metal4 pads above and below the band level, joined around the ring across its gaps, tied down to the bottom plate at the four corners, and with the shield, up to the metal5 shield, which covers the whole bottom plate. The figure below shows caparray_small (two groups of four 8 um units, rows T1, T2, T2, T1), drawn from the GDS that Magic writes (`make plots`).
 
 ![caparray_small](img/caparray_small.png)
 
