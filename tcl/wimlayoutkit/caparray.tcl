@@ -13,8 +13,6 @@
 # bottom plate at the corners and, with the shield, up to the metal5
 # shield that covers the whole array.
 
-namespace eval wlk {}
-
 # ---- Placement values, in nm -------------------------------------------------------
 
 namespace eval wlk {
@@ -122,7 +120,6 @@ proc wlk::caparray_draw {params} {
     set bct    [wlk::cap_iu band_ct]
     set margin [wlk::cap_iu margin]
     set tw     [wlk::cap_iu track_w]
-    set v4     [expr {[wlk::rule via4] + 2 * [wlk::rule m4_via4_enc]}]
     set px     [expr {$w_iu + $gap}]
     set py     [expr {$l_iu + $gap}]
     set order  [wlk::caparray_rows $counts $cols]
@@ -213,16 +210,14 @@ proc wlk::caparray_draw {params} {
         foreach yc $yl {
             lappend shapes [wlk::shape metal4 [expr {$xc - $tw / 2}] [expr {$yc - $band / 2}] \
                                               [expr {$cols * $px + $w_iu}] [expr {$yc + $band / 2}]]
-            lappend shapes [wlk::shape via4 [expr {$xc - $v4 / 2}] [expr {$yc - $v4 / 2}] \
-                                            [expr {$xc + $v4 / 2}] [expr {$yc + $v4 / 2}]]
+            lappend shapes {*}[wlk::via via4 $xc $yc]
         }
         set ytop [tcl::mathfunc::max {*}$yl]
         lappend shapes [wlk::shape metal5 [expr {$xc - $tw / 2}] [expr {$y_pin - $tw / 2}] \
                                           [expr {$xc + $tw / 2}] [expr {$ytop + $tw / 2}]]
         set pin [list [expr {$xc - $tw / 2}] [expr {$y_pin - $tw / 2}] [expr {$xc + $tw / 2}] [expr {$y_pin + $tw / 2}]]
         lappend shapes [list metal4 {*}$pin]
-        lappend shapes [wlk::shape via4 [expr {$xc - $v4 / 2}] [expr {$y_pin - $v4 / 2}] \
-                                        [expr {$xc + $v4 / 2}] [expr {$y_pin + $v4 / 2}]]
+        lappend shapes {*}[wlk::via via4 $xc $y_pin]
         lappend labels [list T$g metal4 {*}$pin]
     }
     return [dict create shapes $shapes labels $labels ports [list {*}$ports $net] order $order]

@@ -10,6 +10,9 @@ namespace eval wlk {
 
     # Magic paints a contact over its residues; layers first, contacts last.
     variable contact_types {mvndc mvpdc mvnsc mvpsc pc mcon via1 via2 via3 via4 mimcc}
+
+    # LEF use of the filter's supply ports; every other port is a signal
+    variable supply_uses {VDDA power VSS ground}
 }
 
 proc wlk::set_build_dir {dir} {
@@ -40,11 +43,6 @@ proc wlk::paint_shapes {shapes} {
             wlk::mg paint $layer
         }
     }
-}
-
-namespace eval wlk {
-    # LEF use of the filter's supply ports; every other port is a signal
-    variable supply_uses {VDDA power VSS ground}
 }
 
 # Labels {net layer x1 y1 x2 y2}; ports are numbered in the order given.

@@ -43,10 +43,15 @@ proc wlk::row_strip_nets {fingers drains source} {
 
 # ---- Row drawing ----------------------------------------------------------------
 
+# Row spec {gates nets} of fingers of one length l (internal units)
+# around a shared source, as wlk::finger_row and wlk::rowcell_draw take.
+proc wlk::row_spec {fingers l drains source} {
+    return [list [lmap f $fingers { list $f $l }] [wlk::row_strip_nets $fingers $drains $source]]
+}
+
 # Row of fingers of one length and the strip nets of a shared source.
 proc wlk::mosrow {type w l fingers drains source bulk dummies level} {
-    set gates [lmap f $fingers { list $f $l }]
-    set nets  [wlk::row_strip_nets $fingers $drains $source]
+    lassign [wlk::row_spec $fingers $l $drains $source] gates nets
     return [wlk::finger_row $type $w $gates $nets $bulk $dummies $level]
 }
 

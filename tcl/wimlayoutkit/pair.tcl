@@ -87,10 +87,7 @@ proc wlk::pair_draw {params} {
     dict with params {}
     set l_iu [wlk::to_iu $l]
     set well [expr {$ring eq "dnw" ? $nwell_net : {}}]
-    set rows {}
-    foreach seq [wlk::pair_rows $pattern $nf] {
-        lappend rows [list [lmap f $seq { list $f $l_iu }] [wlk::row_strip_nets $seq $pair_drains S]]
-    }
+    set rows [lmap seq [wlk::pair_rows $pattern $nf] { wlk::row_spec $seq $l_iu $pair_drains S }]
     set ports $pair_ports
     foreach n [list $net $well] {
         if {$n ne {} && $n ni $ports} { lappend ports $n }

@@ -72,6 +72,7 @@ array set wlk::rule_nm {
     m4_sp            300
     via4             800
     m4_via4_enc      190
+    m5_via4_enc      310
     m5_sp            1600
 }
 

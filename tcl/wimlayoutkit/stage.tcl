@@ -67,8 +67,7 @@ proc wlk::stage_islands {params} {
         set gate  [dict get $nets gate $dev]
         set drain [dict get $nets drain $dev]
         set seq   [lrepeat $nf $dev]
-        set row   [list [lmap f $seq { list $f [wlk::to_iu $l] }] \
-                        [wlk::row_strip_nets $seq [list $dev $drain] S]]
+        set row   [wlk::row_spec $seq [wlk::to_iu $l] [list $dev $drain] S]
         lappend out [dict create \
             type $type w [wlk::to_iu $w] dummies $dummies rows [list $row] level [list $dev 0] \
             straps [list [list $gate -60 $dev]] buses [list $drain S] \
