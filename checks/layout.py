@@ -243,6 +243,13 @@ def read_gds(path, cell):
     return layout, tops[0]
 
 
+# ---- Polygons ---------------------------------------------------------------
+
+def hull(polygon):
+    """A polygon with its holes filled, as a region."""
+    return db.Region(db.Polygon(list(polygon.each_point_hull())))
+
+
 # ---- Cell view --------------------------------------------------------------
 
 class Finger:
@@ -304,6 +311,11 @@ class CellView:
                 raise CheckError(f"{self.cell}: the {what} at {polygon.bbox()} is not a rectangle")
             out.append(Finger(owner[i], polygon.bbox(), self.dbu_nm))
         return out
+
+    def taps(self, kind):
+        """Polygons of p-tap ("p") or n-tap ("n"): tap under its implant."""
+        implant = {"p": "psdm", "n": "nsdm"}[kind]
+        return list((self.region["tap"] & self.region[implant]).each())
 
     # ---- Nets from the GDS, named by its labels
 

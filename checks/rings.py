@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from .layout import CheckError, MOS_MODELS, Result
+from .layout import CheckError, MOS_MODELS, Result, hull
 
 NAME = "rings"
 
@@ -37,10 +37,6 @@ def specs(params):
 
 # ---- Loop geometry ----------------------------------------------------------
 
-def hull(polygon):
-    return db.Region(db.Polygon(list(polygon.each_point_hull())))
-
-
 def hole(polygon):
     return db.Region(db.Polygon(list(polygon.each_point_hole(0))))
 
@@ -62,8 +58,7 @@ class Taps:
     """The p-tap and n-tap polygons of a cell, each claimed by one ring."""
 
     def __init__(self, view):
-        self.pool = {"p": list((view.region["tap"] & view.region["psdm"]).each()),
-                     "n": list((view.region["tap"] & view.region["nsdm"]).each())}
+        self.pool = {"p": view.taps("p"), "n": view.taps("n")}
         self.claimed = set()
 
     def claim(self, kind, what, test):

@@ -8,7 +8,7 @@ import sys
 
 import klayout.db as db
 
-from .layout import CellView, CheckError
+from .layout import CellView, CheckError, hull
 
 NAME = "wells"
 
@@ -40,23 +40,21 @@ def junctions(view):
     """(name, anode net, cathode net) of every well junction: p-well to
     its deep n-well, deep n-well to substrate, n-well to substrate. A
     well's net is the net of the tap that lies on it."""
-    ptaps = list((view.region["tap"] & view.region["psdm"]).each())
-    ntaps = list((view.region["tap"] & view.region["nsdm"]).each())
     deep = view.region["dnwell"]
     out = []
     deep_taps = []
-    for n in ntaps:
+    for n in view.taps("n"):
         net = tap_net(view, n, "n-tap")
-        hull = db.Region(db.Polygon(list(n.each_point_hull())))
-        if (hull & deep).is_empty():
+        filled = hull(n)
+        if (filled & deep).is_empty():
             out.append(("n-well/substrate", SUBSTRATE, net))
         else:
-            deep_taps.append((hull, net))
+            deep_taps.append((filled, net))
             out.append(("deep n-well/substrate", SUBSTRATE, net))
-    for p in ptaps:
+    for p in view.taps("p"):
         area = db.Region(p)
         if (area - deep).is_empty():
-            owners = [net for hull, net in deep_taps if (area - hull).is_empty()]
+            owners = [net for filled, net in deep_taps if (area - filled).is_empty()]
             if len(owners) != 1:
                 raise CheckError(f"{view.cell}: the p-tap at {p.bbox()} lies in "
                                  f"{len(owners)} deep n-well rings")
