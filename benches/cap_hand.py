@@ -13,10 +13,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from postlib import fail, read  # noqa: E402
+from postlib import fail, printed, read  # noqa: E402
 
 ARRAYS = {"caparray_filter": ["f1", "f2", "f3", "f4"], "caparray_small": ["s1", "s2"]}
-
 
 
 def model_params(run_sp):
@@ -25,14 +24,14 @@ def model_params(run_sp):
     if len(files) != 1:
         fail(f"found {len(files)} capacitor parameter files in run.sp")
     text = read(files[0])
+    factor = re.search(r"^\.param\s+corner_factor\s*=\s*([-+0-9.eE]+)", run_sp, re.M)
+    if not factor:
+        fail("no corner_factor in run.sp")
     values = {}
     for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
         m = re.search(rf"\.param\s+{name}\s*=\s*\{{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}}", text)
         if not m:
             fail(f"unparsed {name} in {files[0]}")
-        factor = re.search(r"^\.param\s+corner_factor\s*=\s*([-+0-9.eE]+)", run_sp, re.M)
-        if not factor:
-            fail("no corner_factor in run.sp")
         values[name] = float(m.group(1)) + float(factor.group(1)) * float(m.group(2))
     return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"]
 
@@ -83,10 +82,7 @@ def main():
         if len(hands) != len(figures):
             fail(f"{name}: {len(hands)} top pins, {len(figures)} measured")
         for fig, hand in zip(figures, hands):
-            m = re.search(rf"^c_{fig}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-            if not m:
-                fail(f"no c_{fig} in run.log")
-            worst = max(worst, 100 * abs(float(m.group(1)) / hand - 1))
+            worst = max(worst, 100 * abs(printed(log, f"c_{fig}") / hand - 1))
             print(f"hand_{fig} = {hand:.6g}")
     print(f"hand_err = {worst:.6g}")
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import os
+import re
 import sys
 
 
@@ -17,3 +18,11 @@ def read(path):
         fail(f"no file {path}")
     with open(path) as fh:
         return fh.read()
+
+
+def printed(log, name):
+    """The value of a line 'NAME = NUMBER' that ngspice printed."""
+    m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    if not m:
+        fail(f"no {name} in run.log")
+    return float(m.group(1))

@@ -16,18 +16,10 @@ sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from checks import wells  # noqa: E402
-from postlib import fail, read  # noqa: E402
+from postlib import fail, printed, read  # noqa: E402
 
 K_OVER_Q = 8.617333262e-5
 TABLE = os.path.join("sizing", "n_table.txt")
-
-
-
-def printed(log, name):
-    m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-    if not m:
-        fail(f"no {name} in run.log")
-    return float(m.group(1))
 
 
 def n_sum(table, temp, current):
