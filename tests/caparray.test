@@ -50,9 +50,7 @@ test caparray-rows-centred {every group's mean row is the centre} -body {
 test caparray-spice {one instance per unit, top plate first, dummies on VSS, no m=} -body {
     set dir [fresh_build caparray]
     wlk::caparray [caparray_dict]
-    set fh [open [file join $dir spice caparray_test.spice]]
-    set text [read $fh]
-    close $fh
+    set text [file_text [file join $dir spice caparray_test.spice]]
     set inst [lsearch -all -inline -regexp [split $text \n] {^X}]
     set top {}
     foreach line $inst { dict incr top [lindex $line 1] }

@@ -26,6 +26,19 @@ proc files_under {dir} {
     return $out
 }
 
+# Files under a build folder, relative to it and sorted.
+proc built_files {dir} {
+    lsort [lmap f [files_under $dir] { string range $f [string length $dir] end }]
+}
+
+# Whole text of a file.
+proc file_text {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
 # ---- Parameter dicts -----------------------------------------------------------------
 
 proc pair_dict {args} {

@@ -70,15 +70,13 @@ test mirror-place-interleaves {the deal takes the branch with most left first, i
 test mirror-three-files {a mirror writes its .mag, .spice and .lef} -body {
     set dir [fresh_build mirror3]
     wlk::mirror [mirror_dict]
-    lsort [lmap f [files_under $dir] { string range $f [string length $dir] end }]
+    built_files $dir
 } -result {/lef/mirror_test.lef /mag/mirror_test.mag /spice/mirror_test.spice}
 
 test mirror-spice-instances {one instance per finger, dummies included, and no m=} -body {
     set dir [fresh_build mirrorsp]
     wlk::mirror [mirror_dict]
-    set fh [open [file join $dir spice mirror_test.spice]]
-    set text [read $fh]
-    close $fh
+    set text [file_text [file join $dir spice mirror_test.spice]]
     set inst [lsearch -all -inline -regexp [split $text \n] {^X}]
     # 10 units of M and C, and one dummy at each end of the one row
     list [llength $inst] [regexp {\mm=} $text] \

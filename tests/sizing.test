@@ -85,8 +85,6 @@ test nextract-gm-halved-fails {halving gm doubles n from gm and fails the check}
     list [catch {sizing::n_check $p} msg] [string match "*differ by -5*%*over 3 %*" $msg]
 } -result {1 1}
 
-# The operating point itself: n at 15 nA lies near the plan's design
-# probe (2.18 and 2.01) and the measured current equals the target.
 test nextract-limit {a difference just past 3 % fails, just inside passes, either sign} -body {
     set out {}
     foreach diff {0.0301 -0.0301 0.0299 -0.0299} {
@@ -96,6 +94,8 @@ test nextract-limit {a difference just past 3 % fails, just inside passes, eithe
     set out
 } -result {1 1 0 0}
 
+# The operating point itself: n at 15 nA lies near the plan's design
+# probe (2.18 and 2.01) and the measured current equals the target.
 test nextract-15na {n at 15 nA, tt, 27 C, and the current it ran at} -body {
     set out {}
     foreach type {nfet pfet} {

@@ -24,10 +24,7 @@ foreach {name key value} {
 proc stage_spice {form} {
     set dir [fresh_build stage$form]
     wlk::stage [stage_dict form $form]
-    set fh [open [file join $dir spice stage_test.spice]]
-    set text [read $fh]
-    close $fh
-    return $text
+    return [file_text [file join $dir spice stage_test.spice]]
 }
 
 # Each form: the diode's gate and drain on X, the follower's gate on IN

@@ -10,7 +10,8 @@ import sys
 
 import pytest
 
-ROOT    = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+from conftest import ROOT
+
 BENCHES = os.path.join(ROOT, "benches")
 CASES   = os.path.join(ROOT, "tests", "cases", "benches")
 

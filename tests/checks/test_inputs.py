@@ -9,10 +9,9 @@ import pytest
 
 from checks.run import run_cell
 
-ROOT  = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
-BASE  = "centroid_pass"
+from conftest import ROOT
 
-
+BASE    = "centroid_pass"
 SUFFIX  = {"gds": ".gds", "ext": ".ext", "params": ".dict"}
 FIXTURE = os.path.join(ROOT, "tests", "cases")
 
