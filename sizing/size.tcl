@@ -56,7 +56,7 @@ proc sizing::spec_limits {path row} {
     set text [read $fh]
     close $fh
     set found {}
-    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
+    foreach block [regexp -all -inline -indices {\[\[spec\]\]} $text] {
         set start [lindex $block 1]
         set rest  [string range $text $start end]
         set end   [string first {[[} $rest 1]
@@ -430,13 +430,13 @@ proc sizing::mirror_dict_text {r type} {
 # as groups of whole rows of an 8-column grid.
 proc sizing::caparray_dict_text {r} {
     variable design
-    set units [dict get $design cap_units]
-    set cols  8
-    set rows  [expr {4 * $units / $cols}]
+    dict with design {}
+    set cols 8
+    set rows [expr {$stages * $cap_units / $cols}]
     return [sizing::dict_file "the filter's sizing" \
         "MIM array of the filter: one group of units for each stage capacitor" [list \
         primitive caparray cell caparray_filter kit sky130A w [dict get $r side] l [dict get $r side] \
-        grid [list $rows $cols] groups 4 counts [lrepeat 4 $units] shield on net VSS] 10]
+        grid [list $rows $cols] groups $stages counts [lrepeat $stages $cap_units] shield on net VSS] 10]
 }
 
 # Parameter dict of one form of the filter's stage: the sizing's total W
@@ -480,8 +480,9 @@ proc sizing::report {r} {
     }
     lassign [dict get $r sigma_out] fall rise
     lassign [dict get $r sigma_budget] bfall brise
-    lappend out [format "output sigma           fall %.2f %%, rise %.2f %% (budget at 2.5 %% f-3dB: %.2f %%, %.2f %%)" \
-                     [expr {100 * $fall}] [expr {100 * $rise}] [expr {100 * $bfall}] [expr {100 * $brise}]]
+    lappend out [format "output sigma           fall %.2f %%, rise %.2f %% (budget at %g %% f-3dB: %.2f %%, %.2f %%)" \
+                     [expr {100 * $fall}] [expr {100 * $rise}] [expr {100 * [dict get $design sigma_max]}] \
+                     [expr {100 * $bfall}] [expr {100 * $brise}]]
     return [join $out \n]
 }
 
