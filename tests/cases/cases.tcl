@@ -151,7 +151,7 @@ proc shield_case {name boxes {labels {}}} {
     foreach lab [point_labels [dict get $draw labels]] {
         if {[lindex $lab 0] ne "VSS"} { lappend labels $lab }
     }
-    write_case $name $shapes $labels [dict merge {primitive caparray} [dict remove $::array_params primitive]]
+    write_case $name $shapes $labels $::array_params
 }
 
 set draw [wlk::caparray_draw $array]
