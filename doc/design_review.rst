@@ -84,7 +84,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - Seven fault entries at full rebuilds take about 30 minutes, which leaves no margin in the 60-minute CI limit.
      - margin
      - Each fault's build remakes only the cells its patch touches, and each entry names the narrowest failing item.
-     - The faults ring_spacing (must fail drc:pair_n_ptap_a) and ring_open (must fail the ring check on pair_n_ptap_a) each build with ``make cells WLK_CELLS=pair_n_ptap_a``, which remakes that one cell, and cap_short with ``make cells WLK_CELLS=caparray_filter``. Both were caught, with the array's cap_short (lvs on caparray_filter, built alone as well), in the sign-off run of ``bash .ci/run`` on a clean clone, which took 64 s in all on two cores (``taskset -c 0,1``), the three faults 25 s of it, and 27 s on eight cores (faults 14 s). The whole CI job took 101 s and 65 s. The times are in the datasheet of the primitives (section 5). The whole-filter fault entries and their budget come with the filter.
+     - The faults ring_spacing (must fail drc:pair_n_ptap_a) and ring_open (must fail the ring check on pair_n_ptap_a) each build with ``make cells WLK_CELLS=pair_n_ptap_a``, which remakes that one cell, and cap_short with ``make cells WLK_CELLS=caparray_filter``. Both were caught, with the array's cap_short (lvs on caparray_filter, built alone as well), in the sign-off run of ``bash .ci/run`` on a clean clone, which took 64 s in all on two cores (``taskset -c 0,1``), the three faults 25 s of it, and 27 s on eight cores (faults 14 s). The whole CI job took 101 s and 65 s. The times are in the datasheet of the primitives (section 8). The whole-filter fault entries and their budget come with the filter.
 
 2 Cases from a second review
 ============================

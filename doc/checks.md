@@ -14,7 +14,7 @@ The extraction reads the GDS back, as sign-off does, because Magic forms the iso
 
 `make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell, bare ring cells included, after the tests. `CHECK_CELLS` names some cells only. The lines have the form below (from `make test` on this commit).
 
-    centroid  pair_n_ptap_b        pass  worst offset 0.00 nm (GA:DA/S) of 2 devices, limit below 5 nm; common point (18730.0, 6935.0) nm
+    centroid  pair_n_ptap_b        pass  worst offset 0.00 nm (GA:DA/S) of 2 groups, limit below 5 nm; common point (18730.0, 6935.0) nm
     dummies   pair_n_ptap_b        pass  2 rows of 16 fingers, every row end a tied dummy
     rings     pair_n_ptap_b        pass  p-tap loop on VSS; closed, contacted on four sides, holding 16 fingers
     centroid  ring_ptap            n/a   not a check of a guardring
@@ -109,6 +109,6 @@ Three faults are entered in signoff/gmc_lpf4.toml as patches for `patch -p1` in 
 
 | Fault        | Patch changes                                      | Must fail                                  | Caught by                                        |
 |--------------|----------------------------------------------------|--------------------------------------------|--------------------------------------------------|
-| ring_spacing | the ring hole of pair and mirror cut by 0.15 um on every side | drc on pair_n_ptap_a                       | li.3 (KLayout) and met1, poly and licon spacing (Magic) |
+| ring_spacing | the ring hole of every row cell (pair, mirror, stage) cut by 0.15 um on every side | drc on pair_n_ptap_a                       | li.3 (KLayout) and met1, poly and licon spacing (Magic) |
 | ring_open    | a slit of one grid step in the bottom side of every tap loop, tap and contacts | the ring check (`make checks CHECK_CELLS=pair_n_ptap_a`, which must print "the p-tap ring is not a closed loop") | the ring check |
 | cap_short    | the first active unit of an array drawn as a dummy, its top plate on VSS | lvs on caparray_filter | lvs |

@@ -71,7 +71,7 @@ The SPICE view is written from the parameters alone. It holds one kit device ins
 
 ### 3.1 Circuit
 
-The mirror is a self-biased composite cascode. Every unit is a mirror device M (W by l) in series with a cascode device C (W by cas_l) through a bare diffusion strip, and every gate of the cell is on IN, which is also the drain of the input branch's cascodes. C is several times stronger than M, so M settles a few thermal voltages into saturation below C and the output swings to within about 0.3 V of the rail. This form was chosen over a wide-swing cascode with a separate bias branch because its cascode bias comes from the input branch alone, with no loop through another mirror and no start-up path (design review finding L5), and because one gate net keeps the layout to one bus. The cascode length for the filter (l/5.33) was set by the ratio and compliance benches (the datasheet of the sizing, section 4.6).
+The mirror is a self-biased composite cascode. Every unit is a mirror device M (W by l) in series with a cascode device C (W by cas_l) through a bare diffusion strip, and every gate of the cell is on IN, which is also the drain of the input branch's cascodes. C is several times stronger than M, so M settles a few thermal voltages into saturation below C and the output swings to within about 0.3 V of the rail. This form was chosen over a wide-swing cascode with a separate bias branch because its cascode bias comes from the input branch alone, with no loop through another mirror and no start-up path (design review finding L5), and because one gate net keeps the layout to one bus. The cascode length for the filter (l/5.33) was set by the ratio and compliance benches (the datasheet of the sizing, section 4.5).
 
 ### 3.2 Parameters
 

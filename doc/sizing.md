@@ -58,7 +58,7 @@ The inputs below are the design section of size.tcl. The f3db limits are read fr
 | Stages, load on OUT            | 4, 1 pF                        |
 | Starting capacitor per stage   | 15 pF                          |
 | Stage devices (W/L)            | 4 µm/4 µm, NMOS and PMOS       |
-| MIM units per stage            | 16 (one 4 × 4 group of the 8 × 8 array) |
+| MIM units per stage            | 16 (two rows of eight in the 8 × 8 array) |
 | Mirror ratio                   | whole units, at most 6 on a side, each branch four times (the mirror's common-centroid placement) |
 | Mismatch limit                 | σ(f−3dB) at most 2.5 % (design review finding L2) |
 | Corner edges                   | ss, 70 °C, high C and ff, 0 °C, low C |
@@ -101,7 +101,7 @@ The f−3dB error from mismatch is the weighted sum of the four stage-current er
 | 4 µm/4 µm | 16 µm²    | 3.58 %      | 6.78 %      | 2.51 %   |
 | 4 µm/8 µm | 32 µm²    | 2.61 %      | 4.70 %      | 1.77 %   |
 
-The mirror unit is therefore 4 µm/8 µm, with a 4 µm/1.5 µm cascode (section 4.6). In the kit's continuous models all MOS mismatch lies in the threshold, σ(Vth) = 8.2 mV·µm (NMOS) and 12 mV·µm (PMOS) over √(WL), so in weak inversion a unit's current spread is σ(Vth)/(n φt). For the 4 µm/8 µm unit that is 2.59 % and 4.26 %, against 2.61 % and 4.70 % simulated (the tests mismatch-hand-nfet and mismatch-hand-pfet require 30 %). The stage devices' own mismatch changes n only slightly and is not counted, and neither is the MIM mismatch, which the kit puts at 0.13 % for one unit.
+The mirror unit is therefore 4 µm/8 µm, with a 4 µm/1.5 µm cascode (section 4.5). In the kit's continuous models all MOS mismatch lies in the threshold, σ(Vth) = 8.2 mV·µm (NMOS) and 12 mV·µm (PMOS) over √(WL), so in weak inversion a unit's current spread is σ(Vth)/(n φt). For the 4 µm/8 µm unit that is 2.59 % and 4.26 %, against 2.61 % and 4.70 % simulated (the tests mismatch-hand-nfet and mismatch-hand-pfet require 30 %). The stage devices' own mismatch changes n only slightly and is not counted, and neither is the MIM mismatch, which the kit puts at 0.13 % for one unit.
 
 The mirror outputs' σ that follow from the unit spreads, and the budget that keeps σ(f−3dB) at 2.5 % with the same proportions, are listed below. The budget is the limit of the mirror's mismatch rows in sign-off.
 
@@ -110,13 +110,13 @@ The mirror outputs' σ that follow from the unit spreads, and the budget that ke
 | fall (NMOS)      | 1.51 %           | 2.13 %                     |
 | rise (NMOS feed, then PMOS) | 3.65 % | 5.14 %                   |
 
-### 4.6 Cascode
+### 4.5 Cascode
 
 The mirror is a self-biased composite cascode: each unit's cascode is short and strong, and every gate is on the input. The cascode length is L/5.33, which for the 8 µm unit is 1.5 µm. A stronger cascode (L/4) left the mirror device too little drain voltage, so that the output fell by 1.3 % at 0.4 V at ss, 0 °C against the 1 % of the compliance row. A weaker one (L/8) lowered the output resistance, so that the rise-stage currents lay 2.2 % off their ratio at fs, 0 °C against 2 %. Both were runs of the mirror benches on the extracted cells during the sizing of this commit.
 
-### 4.7 Parameter dict
+### 4.6 Parameter dict
 
-The sizing is written to params/gmc_lpf4.dict, whose keys are listed below. Lengths are in µm, currents in A, capacitances in F. The dict is read by the mirror, capacitor array, stage and filter primitives as they are built, and the build reports the filter cell as not built yet.
+The sizing is written to params/gmc_lpf4.dict, whose keys are listed below. Lengths are in µm, currents in A, capacitances in F. It is the filter's own dict, and the build reports the filter cell as not built yet. The dicts of the filter's mirrors, capacitor array and stages (params/*_filter.dict) are written by the same run from the same values.
 
 | Key                          | Value          | Meaning                                             |
 |------------------------------|----------------|-----------------------------------------------------|
