@@ -83,7 +83,7 @@ The parameter dict holds the keys below, all required.
 | type       | nfet, pfet                     | nfet sinks (rail VSS), pfet sources (rail VDDA)      |
 | w, l       | 0.42 um to 100 um, 0.5 um to 20 um | mirror device of one unit                        |
 | cas_w, cas_l | cas_w equal to w; cas_l 0.5 um to 20 um, not above l | cascode device of one unit |
-| ratio      | even counts, 1 to 64 each, input first | units of each branch, for example `12 4 4 4` |
+| ratio      | even counts, 2 to 64 each, input first | units of each branch, for example `12 4 4 4` |
 | dummies    | 1 to 4                         | dummy fingers at each end of each row                |
 | ring       | ptap (nfet), ntap (pfet)       | ring type                                            |
 | ring_width | 0.41 um to 2 um                | width of the tap loop                                |
