@@ -36,10 +36,15 @@ cells: build/cells.stamp
 
 build/cells.stamp: $(SOURCES) $(PARAMS)
 	mkdir -p build
-	$(MAGIC) scripts/build.tcl 2>&1 | grep -Ev '$(CHATTER)'
+	start=$$(date +%s); $(MAGIC) scripts/build.tcl 2>&1 | grep -Ev '$(CHATTER)' && \
+	    echo "make: build took $$(( $$(date +%s) - start )) s"
 	touch $@
 
-signoff: cells sizing
+# A bench's post reads the exported stages for the well check, so the
+# exports are named here and not left to an earlier make checks.
+SIGNOFF_READS := $(foreach c,stage_rise_filter stage_fall_filter,$(CHECK_DIR)/$c.gds $(CHECK_DIR)/$c.ext)
+
+signoff: build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS)
 	signoff run $(CONFIG)
 
 # ---- Sizing -------------------------------------------------------------------
@@ -48,7 +53,8 @@ signoff: cells sizing
 sizing: build/sizing/gmc_lpf4.dict
 
 build/sizing/gmc_lpf4.dict: $(wildcard sizing/*.tcl sizing/*.sp) signoff/gmc_lpf4.limits.toml
-	tclsh sizing/size.tcl build/sizing
+	start=$$(date +%s); tclsh sizing/size.tcl build/sizing && \
+	    echo "make: sizing took $$(( $$(date +%s) - start )) s"
 
 # Copies the built views and the sizing over the committed ones after a
 # deliberate change.
@@ -60,10 +66,16 @@ views: cells sizing
 
 # ---- Layout checks --------------------------------------------------------------
 
-# GDS and extraction of the built cells, then the checks, one line each
-checks: cells
-	WLK_EXPORT_FROM=build/mag WLK_EXPORT_TO=$(CHECK_DIR) WLK_CELLS="$(CHECK_CELLS)" \
+# GDS and extraction of one built cell, as the checks and the well
+# check of the benches read them
+$(CHECK_DIR)/%.gds $(CHECK_DIR)/%.ext: build/cells.stamp scripts/export.tcl
+	WLK_EXPORT_FROM=build/mag WLK_EXPORT_TO=$(CHECK_DIR) WLK_CELLS="$*" \
 	    $(MAGIC) scripts/export.tcl 2>&1 | grep -Ev '$(CHATTER)'
+
+CHECK_READS := $(foreach c,$(CHECK_CELLS),$(CHECK_DIR)/$c.gds $(CHECK_DIR)/$c.ext)
+
+# the checks on the exported cells, one line each
+checks: $(CHECK_READS)
 	$(PYTHON) -m checks.run $(CHECK_DIR) params $(CHECK_CELLS) $(if $(CHECK_COUNT),--count $(CHECK_COUNT))
 
 # the drawn test cases of the checks, exported the same way
@@ -80,8 +92,9 @@ $(PYLIB)/.installed:
 	touch $@
 
 # Each part writes its counts under build/test; the summary fails a part
-# that wrote none, so a crash never reads as a pass.
-test: cells $(PYLIB)/.installed
+# that wrote none, so a crash never reads as a pass. The pytest cases
+# read the exported stages too.
+test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS)
 	rm -rf build/test && mkdir -p build/test
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true
