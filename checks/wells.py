@@ -114,7 +114,12 @@ def main(argv):
         worst = None
         for item in argv:
             prefix, cell = item.split("=", 1)
-            view = CellView(cell, os.path.join("build", "check"), os.path.join("params", cell + ".dict"))
+            folder_check = os.path.join("build", "check")
+            for ext in ("ext", "gds"):
+                path = os.path.join(folder_check, f"{cell}.{ext}")
+                if not os.path.isfile(path):
+                    raise CheckError(f"{path}: no such file; `make {path}` writes it")
+            view = CellView(cell, folder_check, os.path.join("params", cell + ".dict"))
             bias, name = forward(junctions(view), read_op(text, prefix))
             print(f"{NAME} {cell}: worst {name} at {bias:+.4f} V")
             worst = bias if worst is None else max(worst, bias)

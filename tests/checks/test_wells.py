@@ -70,3 +70,14 @@ def test_wells_worst_in_both_orders(order):
         found.reverse()
     bias, name = wells.forward(found, {"P": 0.3, "N": 0.1})
     assert (bias, name) == (pytest.approx(0.2), "a (P to N)")
+
+
+# the post names the missing export and the make target that writes it
+def test_wells_post_names_missing_export(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("fall_s = 1.0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.chdir(tmp_path)
+    assert wells.main(["fall=stage_fall_filter"]) == 1
+    err = capsys.readouterr().err
+    assert "build/check/stage_fall_filter.ext: no such file" in err
+    assert "`make build/check/stage_fall_filter.ext` writes it" in err
