@@ -22,6 +22,15 @@ test rule-length-and-area {length rules step by 5 nm, area rules by its square} 
     list [wlk::rule via1] [wlk::area_rule m3_area] [catch {wlk::rule m3_area}] [catch {wlk::area_rule via1}]
 } -result {52 9600 1 1}
 
+test via3-pads {a via3 is the 0.32 um tile in a 0.03 um metal3 pad and a 0.005 um metal4 pad} -body {
+    wlk::via via3 100 100
+} -result {{metal3 62 62 138 138} {metal4 67 67 133 133} {via3 68 68 132 132}}
+
+test via-unknown-kind {a via kind that the library does not draw is refused} -body {
+    catch {wlk::via via9 0 0} msg
+    set msg
+} -result {wlk: no via kind 'via9'}
+
 # ---- Boxes and loops ------------------------------------------------------------------------
 
 test box-union-orders {union is the same in both orders} -body {

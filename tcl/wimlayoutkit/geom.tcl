@@ -140,6 +140,8 @@ proc wlk::via {kind x y} {
                set lo metal1; set up metal2; set eu $e }
         via2 { set t [wlk::rule via2]; set e [wlk::rule m2_via2_enc1]
                set lo metal2; set up metal3; set eu [wlk::rule m3_via2_enc] }
+        via3 { set t [wlk::rule via3]; set e [wlk::rule m3_via3_enc1]
+               set lo metal3; set up metal4; set eu [wlk::rule m4_via3_enc] }
         via4 { set t [expr {[wlk::rule via4] + 2 * [wlk::rule m4_via4_enc]}]; set e 0
                set lo metal4; set up metal5
                set eu [expr {[wlk::rule m5_via4_enc] - [wlk::rule m4_via4_enc]}] }

@@ -69,6 +69,9 @@ array set wlk::rule_nm {
     dnw_sp           6300
     capm_w           1000
     capm_via3        140
+    via3             320
+    m3_via3_enc1     30
+    m4_via3_enc      5
     m4_sp            300
     via4             800
     m4_via4_enc      190
