@@ -27,39 +27,39 @@ proc read_params {path} {
 
 # ---- Build -------------------------------------------------------------------------
 
-# Primitives of the plan whose procs do not exist yet; each stands on
-# signoff/pending. Their dicts are read and reported, not built.
-set unbuilt {filter}
-
+# A filter writes its parts again around itself, so filters come last,
+# after every part has been built from its own dict.
 set failed 0
-set pending 0
 set files [lsort [glob -nocomplain [file join $root params *.dict]]]
 if {[info exists env(WLK_CELLS)] && $env(WLK_CELLS) ne {}} {
     set files [lmap c $env(WLK_CELLS) { file join $root params $c.dict }]
 }
+set jobs {}
 foreach path $files {
     set cell [file rootname [file tail $path]]
     if {[catch {
         set params [read_params $path]
         set primitive [dict get $params primitive]
-        set params [dict remove $params primitive]
         if {[dict get $params cell] ne $cell} {
             error "$path: cell '[dict get $params cell]' differs from the file name"
         }
-        if {$primitive in $unbuilt} {
-            puts "unbuilt $cell: wlk::$primitive is not written yet (signoff/pending unbuilt:cell:$primitive)"
-            incr pending
-        } else {
-            set t0 [::tcl::clock::milliseconds]
-            set out [wlk::$primitive $params]
-            puts [format "built  %-28s %6d ms  bbox %s" $cell \
-                      [expr {[::tcl::clock::milliseconds] - $t0}] [dict get $out bbox]]
-        }
+        lappend jobs [list [expr {$primitive eq "filter"}] $cell $primitive [dict remove $params primitive]]
     } msg]} {
         puts "FAILED $cell: $msg"
-        if {[info exists env(WLK_TRACE)]} { puts $::errorInfo }
         incr failed
     }
 }
-puts "[llength $files] cells, $failed failed, $pending not built yet"
+foreach job [lsort -integer -index 0 $jobs] {
+    lassign $job - cell primitive params
+    set t0 [::tcl::clock::milliseconds]
+    if {[catch {wlk::$primitive $params} out]} {
+        puts "FAILED $cell: $out"
+        if {[info exists env(WLK_TRACE)]} { puts $::errorInfo }
+        incr failed
+        continue
+    }
+    puts [format "built  %-28s %6d ms  bbox %s" $cell \
+              [expr {[::tcl::clock::milliseconds] - $t0}] [dict get $out bbox]]
+}
+puts "[llength $files] cells, $failed failed"
 exit [expr {$failed ? 1 : 0}]

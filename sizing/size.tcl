@@ -7,6 +7,10 @@
 
 source [file join [file dirname [file normalize [info script]]] nextract.tcl]
 
+# the filter's parts are the library's, derived from the filter's dict
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require wimlayoutkit
+
 # ---- Design inputs ---------------------------------------------------------------
 
 namespace eval sizing {
@@ -379,13 +383,13 @@ proc sizing::dict_file {source about pairs width} {
     return $text
 }
 
-proc sizing::dict_text {r} {
+# Keys and values of the filter's dict, in the order written.
+proc sizing::filter_pairs {r} {
     variable design
     dict with design {}
     lassign [dict get $r mirror] mw ml
     lassign [dict get $r sigma_budget] s_fall s_rise
-    return [sizing::dict_file "its design inputs and ngspice runs" \
-        "gmc_lpf4: sizes and bias of the fourth-order 2gm-C filter" [list \
+    return [list \
         primitive     filter \
         cell          gmc_lpf4 \
         kit           sky130A \
@@ -407,47 +411,28 @@ proc sizing::dict_text {r} {
         cap_units     $cap_units \
         load          [format %g $load] \
         sigma_fall    [format %.4f $s_fall] \
-        sigma_rise    [format %.4f $s_rise]] 14]
+        sigma_rise    [format %.4f $s_rise]]
 }
 
-# Parameter dict of one of the filter's mirrors.
-proc sizing::mirror_dict_text {r type} {
-    lassign [dict get $r mirror] mw ml
-    if {$type eq "nfet"} {
-        set cell  mirror_n_filter
-        set about "NMOS mirror of the filter: IBIAS in, two fall stages and the PMOS feed out"
-        set rest  [list ratio [dict get $r mirror_units] dummies 1 ring ptap ring_width 0.41 net VSS]
-    } else {
-        set cell  mirror_p_filter
-        set about "PMOS mirror of the filter: the NMOS feed in, two rise stages out"
-        set rest  [list ratio [dict get $r pmos_units] dummies 1 ring ntap ring_width 0.41 net VDDA]
+proc sizing::dict_text {r} {
+    return [sizing::dict_file "its design inputs and ngspice runs" \
+        "gmc_lpf4: sizes and bias of the fourth-order 2gm-C filter" [sizing::filter_pairs $r] 14]
+}
+
+# Text of each part's dict, by cell, as wlk::filter_parts derives it.
+proc sizing::part_texts {r} {
+    set about {
+        caparray_filter   "MIM array of the filter: one group of units for each stage capacitor"
+        mirror_n_filter   "NMOS mirror of the filter: IBIAS in, two fall stages and the PMOS feed out"
+        mirror_p_filter   "PMOS mirror of the filter: the NMOS feed in, two rise stages out"
+        stage_rise_filter "rise stage of the filter at the sizing's device sizes"
+        stage_fall_filter "fall stage of the filter at the sizing's device sizes"
     }
-    return [sizing::dict_file "the filter's sizing" $about [list primitive mirror cell $cell \
-        kit sky130A type $type w $mw l $ml cas_w $mw cas_l [dict get $r cas_l] {*}$rest] 10]
-}
-
-# Parameter dict of the filter's capacitor array: the stage capacitors
-# as groups of whole rows of an 8-column grid.
-proc sizing::caparray_dict_text {r} {
-    variable design
-    dict with design {}
-    set cols 8
-    set rows [expr {$stages * $cap_units / $cols}]
-    return [sizing::dict_file "the filter's sizing" \
-        "MIM array of the filter: one group of units for each stage capacitor" [list \
-        primitive caparray cell caparray_filter kit sky130A w [dict get $r side] l [dict get $r side] \
-        grid [list $rows $cols] groups $stages counts [lrepeat $stages $cap_units] shield on net VSS] 10]
-}
-
-# Parameter dict of one form of the filter's stage: the sizing's total W
-# in two fingers per device.
-proc sizing::stage_dict_text {form} {
-    variable design
-    lassign [dict get $design stage_nfet] wn ln
-    lassign [dict get $design stage_pfet] wp lp
-    return [sizing::dict_file "the filter's sizing" "$form stage of the filter at the sizing's device sizes" \
-        [list primitive stage cell stage_${form}_filter kit sky130A form $form \
-         w_n [expr {$wn / 2.0}] l_n $ln w_p [expr {$wp / 2.0}] l_p $lp nf 2 dummies 1 ring_width 0.41] 10]
+    set out {}
+    dict for {cell part} [wlk::filter_parts [dict remove [sizing::filter_pairs $r] primitive]] {
+        dict set out $cell [sizing::dict_file "the filter's sizing" [dict get $about $cell] $part 10]
+    }
+    return $out
 }
 
 proc sizing::report {r} {
@@ -515,11 +500,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         exit 1
     }
     sizing::write_file [file join $outdir gmc_lpf4.dict] [sizing::dict_text $r]
-    sizing::write_file [file join $outdir mirror_n_filter.dict] [sizing::mirror_dict_text $r nfet]
-    sizing::write_file [file join $outdir mirror_p_filter.dict] [sizing::mirror_dict_text $r pfet]
-    sizing::write_file [file join $outdir caparray_filter.dict] [sizing::caparray_dict_text $r]
-    foreach form {rise fall} {
-        sizing::write_file [file join $outdir stage_${form}_filter.dict] [sizing::stage_dict_text $form]
+    dict for {cell text} [sizing::part_texts $r] {
+        sizing::write_file [file join $outdir $cell.dict] $text
     }
     sizing::write_file [file join $outdir n_table.txt] \
         [sizing::n_table_text [dict get $r rows] "sizing/size.tcl (sizing/nextract.tcl)"]

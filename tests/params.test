@@ -146,3 +146,12 @@ test params-counts-kind {a counts key takes a list of whole numbers in range, na
          [catch {wlk::check_params t $spec {n {2 x}}} m2] $m2 \
          [catch {wlk::check_params t $spec {n {}}}]
 } -result {0 1 {t: key 'n' value '9' is outside 1 to 8} 1 {t: key 'n' value 'x' is not a whole number} 1}
+
+test params-number-kind {a number key takes a real in range, and refuses one just past either end} -body {
+    set spec {{i number {1e-9 1e-6}}}
+    list [catch {wlk::check_params t $spec {i 1e-8}}] \
+         [catch {wlk::check_params t $spec {i 1e-6}}] \
+         [catch {wlk::check_params t $spec {i 1.001e-6}} m1] $m1 \
+         [catch {wlk::check_params t $spec {i 0.999e-9}}] \
+         [catch {wlk::check_params t $spec {i ten}} m2] $m2
+} -result {0 0 1 {t: key 'i' value '1.001e-6' is outside 1e-9 to 1e-6} 1 1 {t: key 'i' value 'ten' is not a number}}

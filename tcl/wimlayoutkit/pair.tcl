@@ -158,19 +158,30 @@ proc wlk::build_cell {name params} {
     return [wlk::finish_cell $cell wlk::$name $draw $spice]
 }
 
-# Moves a drawing to the origin, writes it, and returns bbox and pins in um.
+# Moves a drawing to the origin, writes it, and returns bbox and pins in
+# um. The drawing's subcells, names and obstruct pass to wlk::write_cell.
 proc wlk::finish_cell {cell who draw spice} {
     set shapes [dict get $draw shapes]
     lassign [wlk::shapes_bbox $shapes] x0 y0
-    set shapes [wlk::shapes_move $shapes [expr {-$x0}] [expr {-$y0}]]
-    set labels [wlk::labels_move [dict get $draw labels] [expr {-$x0}] [expr {-$y0}]]
+    set dx [expr {-$x0}]
+    set dy [expr {-$y0}]
+    set shapes [wlk::shapes_move $shapes $dx $dy]
+    set labels [wlk::labels_move [dict get $draw labels] $dx $dy]
     set pins {}
     foreach lab $labels {
         set um {}
         foreach v [lrange $lab 2 5] { lappend um [wlk::to_um $v] }
         dict set pins [lindex $lab 0] [list [lindex $lab 1] {*}$um]
     }
-    set files [wlk::write_cell $cell $who $shapes $labels [dict get $draw ports] $wlk::supply_uses $spice]
+    set extra [dict create \
+        subcells [lmap u [wlk::optional $draw subcells] {
+            lassign $u child name x y
+            list $child $name [expr {$x + $dx}] [expr {$y + $dy}]
+        }] \
+        names    [wlk::labels_move [wlk::optional $draw names] $dx $dy] \
+        obstruct [wlk::optional $draw obstruct]]
+    set files [wlk::write_cell $cell $who $shapes $labels [dict get $draw ports] $wlk::supply_uses \
+                   $spice $extra]
     set bbox {}
     foreach v [wlk::shapes_bbox $shapes] { lappend bbox [wlk::to_um $v] }
     return [dict create cell $cell files $files bbox $bbox pins $pins]

@@ -8,6 +8,7 @@
 #   enum      one of the listed words
 #   length    um on the 5 nm grid, within {min max}
 #   count     integer within {min max}
+#   number    real number within {min max}, such as a current in A
 #   counts    a list of one or more such integers
 #   box       four um values on the grid, x1 y1 x2 y2 with x1 < x2, y1 < y2
 
@@ -80,6 +81,15 @@ proc wlk::check_value {who key value kind arg} {
         count {
             if {![regexp {^(0|-?[1-9][0-9]*)$} $value]} {
                 wlk::bad $who $key $value "is not a whole number"
+            }
+            lassign $arg lo hi
+            if {$value < $lo || $value > $hi} {
+                wlk::bad $who $key $value "is outside $lo to $hi"
+            }
+        }
+        number {
+            if {![string is double -strict $value]} {
+                wlk::bad $who $key $value "is not a number"
             }
             lassign $arg lo hi
             if {$value < $lo || $value > $hi} {
