@@ -1,4 +1,4 @@
-# wimlayoutkit layout checks: centroid, dummies, rings, shield and wells
+# wimlayoutkit layout checks: centroid, dummies, rings, shield, wells and LEF obstructions
 
 ## 1 Description
 
@@ -63,6 +63,28 @@ The metal5 of the GDS must cover the bounding box of every capm shape of the cel
 
 The well check reads, from the GDS, the net of the tap that lies on each well: an n-tap loop over a deep n-well gives the deep n-well's net, any other n-tap loop an n-well's net, and a p-tap loop inside a deep n-well the isolated p-well's net. Each well's voltage comes from an operating point that prints the cell's ports as PREFIX_PORT = value. The junctions judged are p-well to deep n-well, deep n-well to substrate and n-well to substrate, with the substrate at 0 V (VSS taps it outside the cells); the figure is the largest forward bias, and a junction whose two sides share a net reads 0 V. A well whose tap carries no label, or no voltage for a well net, fails. The check runs as part of the stage bench's post script in sign-off (row stage_wells, at most 0 V at sf, ss and ff at 0 and 70 °C), because the operating point is the extracted stage bench's.
 
+### 3.7 LEF obstructions
+
+The LEF check (checks/lefobs.py) reads one LEF abstract written by Magic and nothing else. The filter gmc_lpf4 is abstracted with `lef write -hide` after its OBS_BBOX property is set to the whole cell, so that a router can reach the block only at its pins. The check is run as `python -m checks.lefobs FILE.lef ... --count COUNTFILE`. It prints one line per file and a count, writes the passed and failed counts to COUNTFILE when one is named, and exits with 1 when any file fails. The lines have the form below (from the test cases obs_pass and obs_hole).
+
+    lefobs    lef_pass             pass  li1 met1 met2 met3 met4 met5 cover 20.00 by 20.00 um but 6 pins
+    lefobs    lef_hole             FAIL  met2 leaves 1.0000 um2 uncovered beyond pin access, within (14.000, 2.000; 15.000, 3.000) um
+
+The cell rectangle runs from (−x, −y) to (−x + width, −y + height) for `ORIGIN x y` and `SIZE width BY height`, because Magic writes the ORIGIN as the negated lower-left corner and leaves the rectangles in the cell's own coordinates. For each routing layer, the part of the cell rectangle covered neither by the layer's OBS rectangles nor by its PIN rectangles must lie wholly within the access distance of a PIN rectangle on the same layer. A point lies within that distance when it lies inside the pin rectangle grown by the distance on each side, with square corners, because Magic cuts a rectangle around each pin. The geometry is computed as klayout.db regions in integer nm. A routing layer without any OBS rectangle fails, even where its pins cover the cell. Other layers of the abstract, such as nwell, are not judged.
+
+The access distance is twice the minimum spacing of the layer. The distances are listed below with the cut that Magic 8.3.629 made around a pin in a probe cell of one pin per layer, written with `lef write -hide` and OBS_BBOX on the whole cell.
+
+| Layer | Minimum spacing | Access distance | Cut made by Magic |
+|-------|-----------------|-----------------|-------------------|
+| li1   | 0.17 um         | 0.34 um         | 0.17 um           |
+| met1  | 0.14 um         | 0.28 um         | 0.28 um           |
+| met2  | 0.14 um         | 0.28 um         | 0.28 um           |
+| met3  | 0.3 um          | 0.6 um          | 0.4 um            |
+| met4  | 0.3 um          | 0.6 um          | 0.4 um            |
+| met5  | 1.6 um          | 3.2 um          | 1.6 um            |
+
+A failing line names every failing layer in stack order, each with the area left uncovered beyond pin access and the bounding box of that area in um. The check fails with `cannot run` on a missing or empty file, a file without a MACRO or with more than one, a MACRO without SIZE, a file that ends inside a statement, a LAYER or RECT statement that does not parse, and any statement other than LAYER, RECT and END inside OBS or PORT. POLYGON is refused in this way, since Magic writes rectangles only. A missing ORIGIN reads as 0 0, which is the LEF default.
+
 ## 4 Tests
 
 The test cases are drawn by tests/cases/cases.tcl with the library's own drawing code and one change each, exported like the built cells into build/cases, and judged by pytest (tests/checks). The drawn cases are listed below with their results in the pytest run of `make test` on this commit.
@@ -102,6 +124,21 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 The centroid figure is compared with a hand calculation in the first three cases. Moving one A finger of dummy, A, B, B, A, dummy by dx moves A's centroid by dx/2 and the common point by dx/4, so each device lies dx/4 away: 2.5 nm for 10 nm and 5.0 nm for 20 nm, as read. In the three-device rows, moving one finger of a 4-finger device by dx moves it dx/4 and the common point dx/10, so it lies 3dx/20 (3.0 nm) away and the others dx/10 (2.0 nm). The B and C cases put the worst device in both orders. In the mirror cases IN and OUT1 have 8 fingers and OUT2 has 4 of the 20, so one finger moved by dx puts OUT1 dx (1/8 − 1/20) and OUT2 dx (1/4 − 1/20) from the common point, the other branches dx/20: 1.5 nm and 4.0 nm for 20 nm, and 5.0 nm for 25 nm, as read. A test of the offset function alone does the same with unequal offsets.
 
 Every check must fail with `cannot run`, for the pair case centroid_pass and for the array case shield_pass alike, on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The well check must fail as well on an operating point without S and on one that prints S as a word (tests/cases/wells). The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
+
+The LEF check is tested on small abstracts in tests/cases/lef, each with one pin per routing layer at the lower-left corner of a 20 um square cell (tests/checks/test_lefobs.py). The cases are listed below with their results in a pytest run of that file on this commit.
+
+| Case                              | Content                                                              | Expected and read                        |
+|-----------------------------------|----------------------------------------------------------------------|------------------------------------------|
+| obs_pass                          | every obstruction cut back from its pin by exactly the access distance | pass, 6 pins                           |
+| obs_within                        | met3 cut 0.4 um from its pin, with a hole in the OBS reaching 0.6 um | pass                                     |
+| obs_past                          | the same hole reaching 0.605 um, one grid step past                  | fail, met3, 0.0025 um2 within (1.600, 0.000; 1.605, 0.500) um |
+| obs_hole                          | a 1 um square hole in the met2 OBS, away from any pin                | fail, met2, 1.0000 um2 within (14.000, 2.000; 15.000, 3.000) um |
+| obs_no_met4                       | no met4 OBS                                                          | fail, met4 has no OBS                    |
+| obs_hole without its met4 OBS     | two failing layers                                                   | fail, met2 named before met4             |
+| obs_pass with ORIGIN 1.000 0.000  | cell rectangle moved 1 um to the left of the shapes                  | fail, li1 first, within (−1.000, 0.000; 0.000, 20.000) um |
+| garbled                           | an OBS RECT of three numbers                                         | cannot run                               |
+
+The LEF check must also fail with `cannot run` on a missing file, an empty file, a file without a MACRO, a file with two MACROs, a MACRO without SIZE, a file cut short before the end of its OBS, a POLYGON in OBS and a CLASS statement in a PORT. Each of these is made from obs_pass in the test. The check picks no worst value, because every failing layer is named.
 
 ## 5 Planted faults
 
