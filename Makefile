@@ -16,9 +16,11 @@ PYLIB       := build/pylib
 PYTEST      := pytest==9.2.0
 
 # every built cell of params/, or the cells named by CHECK_CELLS; the
-# filter's dict is the sizing, and its cell is not built yet
+# filter's parts are checked as cells of their own, and the filter by
+# the LEF check and the well check of its ac bench
 CHECK_CELLS ?= $(filter-out gmc_lpf4,$(basename $(notdir $(wildcard params/*.dict))))
 CHECK_DIR   := build/check
+LEF_CELLS   := gmc_lpf4
 
 SOURCES     := $(wildcard tcl/wimlayoutkit/*.tcl) scripts/build.tcl
 PARAMS      := $(wildcard params/*.dict)
@@ -52,7 +54,7 @@ signoff: build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS)
 # n table and the filter's dict from ngspice; make views commits them
 sizing: build/sizing/gmc_lpf4.dict
 
-build/sizing/gmc_lpf4.dict: $(wildcard sizing/*.tcl sizing/*.sp) signoff/gmc_lpf4.limits.toml
+build/sizing/gmc_lpf4.dict: $(wildcard sizing/*.tcl sizing/*.sp tcl/wimlayoutkit/*.tcl) signoff/gmc_lpf4.limits.toml
 	start=$$(date +%s); tclsh sizing/size.tcl build/sizing && \
 	    echo "make: sizing took $$(( $$(date +%s) - start )) s"
 
@@ -99,16 +101,17 @@ test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS)
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true
 	$(MAKE) --no-print-directory checks CHECK_COUNT=build/test/checks.count || true
+	$(PYTHON) -m checks.lefobs $(LEF_CELLS:%=build/lef/%.lef) --count build/test/lef.count || true
 	PYTHONPATH=$(PYLIB):. WLK_COUNT=build/test/pytest.count \
 	    $(PYTHON) -m pytest -q -p no:cacheprovider tests/checks || true
-	$(PYTHON) tests/summary.py build/test tcl pytest checks
+	$(PYTHON) tests/summary.py build/test tcl pytest checks lef
 
 clean:
 	rm -rf build
 
 # ---- Layout plots for the datasheet -------------------------------------------
 
-PLOTS := pair_n_ptap_a pair_n_dnw_b mirror_p_filter caparray_small stage_fall_filter
+PLOTS := pair_n_ptap_a pair_n_dnw_b mirror_p_filter caparray_small stage_fall_filter gmc_lpf4
 
 plots: cells
 	WLK_CELLS="$(PLOTS)" $(MAGIC) scripts/gds.tcl 2>&1 | grep -Ev '$(CHATTER)'

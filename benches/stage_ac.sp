@@ -2,12 +2,13 @@
 * One chain of benches/stage_chain.spice, and a second array that
 * measures the groups' capacitance.
 .include $ROOT/benches/stage_chain.spice
+.include $ROOT/benches/groups.spice
 
 * ---- Supply, input, chain and group meter
 Vdd    vdda 0     {vdd}
 Vin    in 0       dc {vcm} ac 1
 XA     in vdda sr sf xr xf  stage_chain
-XG     stage_groups
+XG     cap_groups
 
 .control
 op

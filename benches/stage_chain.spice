@@ -20,13 +20,3 @@ Vif    xf mf      0
 XC     xr xf t3 t3 0      caparray_filter
 Vt3    t3 0       0
 .ends stage_chain
-
-* A second filter array with every pin driven by 1 V ac, so that the
-* current of Vc1 and Vc2 gives groups T1 and T2 their capacitance.
-.subckt stage_groups
-XM     c1 c2 c3 c4 0      caparray_filter
-Vc1    c1 0       dc 0 ac 1
-Vc2    c2 0       dc 0 ac 1
-Vc3    c3 0       dc 0 ac 1
-Vc4    c4 0       dc 0 ac 1
-.ends stage_groups

@@ -4,12 +4,13 @@
 * (signoff sim --schematic) names. Each device has two fingers, X?1 and
 * X?2 in the stage.
 .include $ROOT/benches/stage_chain.spice
+.include $ROOT/benches/groups.spice
 
 * ---- Supply, input, chain and group meter
 Vdd    vdda 0     {vdd}
 Vin    in 0       dc {vcm} ac 1
 XA     in vdda sr sf xr xf  stage_chain
-XG     stage_groups
+XG     cap_groups
 
 .control
 op
