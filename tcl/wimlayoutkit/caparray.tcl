@@ -6,15 +6,17 @@
 # of each group lie symmetric about the centre row, so that every
 # group's centroid is the array's centre. Each active row's top plates
 # are joined by one metal4 band across the row's middle, which leaves
-# the array at the left and rises to its group's metal5 track; the
-# tracks stand side by side left of the array and end in metal4 pins
-# below it. A ring of dummy units has its top plates on metal4 pads
-# above and below the bands, joined around the ring, tied down to the
-# bottom plate at the corners and, with the shield, up to the metal5
-# shield that covers the whole array.
+# the array at the left and drops through a via3 to its group's metal3
+# track; the tracks stand side by side left of the bottom plate and end
+# in metal4 pins below it. A ring of dummy units has its top plates on
+# metal4 pads above and below the bands, joined around the ring, tied
+# down to the bottom plate at the corners and, with the shield, up to
+# the metal5 shield that covers the bottom plate and the tracks.
 
 # ---- Placement values, in nm -------------------------------------------------------
 
+# The tracks keep 0.4 um from the bottom plate, which is wider than
+# 3 um (met3.3d); between tracks of 1.8 um the plain spacing holds.
 namespace eval wlk {
     variable cap_nm
     array set cap_nm {
@@ -25,6 +27,7 @@ namespace eval wlk {
         pad         2300
         margin      3000
         track_w     1800
+        plate_sp    400
         pin_drop    3000
         tie         2500
     }
@@ -168,7 +171,7 @@ proc wlk::caparray_draw {params} {
         }
     }
 
-    # ---- Bottom plate, corner ties to it, and the shield
+    # ---- Bottom plate and corner ties to it
     set right [expr {($cols + 1) * $px + $w_iu}]
     set upper [expr {$top + $l_iu}]
     set plate [list [expr {-$margin}] [expr {-$margin}] [expr {$right + $margin}] [expr {$upper + $margin}]]
@@ -183,22 +186,11 @@ proc wlk::caparray_draw {params} {
             lappend shapes [wlk::shape via3 $vx1 [expr {$y1 + $inset}] $vx2 [expr {$y2 - $inset}]]
         }
     }
-    if {$shield eq "on"} {
-        lappend shapes [list metal5 {*}$plate]
-        # every dummy pad rises to the shield on its right half
-        set e [expr {[wlk::rule m4_via4_enc] + 10}]
-        foreach b $dummy_pads {
-            lassign $b x1 y1 x2 y2
-            lappend shapes [wlk::shape via4 $x1 [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}]]
-        }
-        lappend labels [list $net metal5 {*}[wlk::grow $plate [expr {-$margin}]]]
-    } else {
-        lappend labels [list $net metal3 {*}[wlk::grow $plate [expr {-$margin}]]]
-    }
 
-    # ---- Group tracks on metal5 left of the array, bands under them
-    set track_pitch [expr {$tw + [wlk::rule m5_sp]}]
-    set x_first     [expr {-$margin - [wlk::rule m5_sp] - $tw / 2}]
+    # ---- Group tracks on metal3 left of the plate, bands over them
+    set track_pitch [expr {$tw + max([wlk::rule m3_sp], [wlk::rule m4_sp])}]
+    set x_first     [expr {-$margin - [wlk::cap_iu plate_sp] - $tw / 2}]
+    set x_outer     [expr {$x_first - ($ngroup - 1) * $track_pitch - $tw / 2}]
     set y_pin       [expr {-$margin - [wlk::cap_iu pin_drop]}]
     set ys {}
     foreach g $order i [lsearch -all $order *] {
@@ -210,16 +202,32 @@ proc wlk::caparray_draw {params} {
         foreach yc $yl {
             lappend shapes [wlk::shape metal4 [expr {$xc - $tw / 2}] [expr {$yc - $band / 2}] \
                                               [expr {$cols * $px + $w_iu}] [expr {$yc + $band / 2}]]
-            lappend shapes {*}[wlk::via via4 $xc $yc]
+            lappend shapes {*}[wlk::via via3 $xc $yc]
         }
         set ytop [tcl::mathfunc::max {*}$yl]
-        lappend shapes [wlk::shape metal5 [expr {$xc - $tw / 2}] [expr {$y_pin - $tw / 2}] \
+        lappend shapes [wlk::shape metal3 [expr {$xc - $tw / 2}] [expr {$y_pin - $tw / 2}] \
                                           [expr {$xc + $tw / 2}] [expr {$ytop + $tw / 2}]]
         set pin [list [expr {$xc - $tw / 2}] [expr {$y_pin - $tw / 2}] [expr {$xc + $tw / 2}] [expr {$y_pin + $tw / 2}]]
         lappend shapes [list metal4 {*}$pin]
-        lappend shapes {*}[wlk::via via4 $xc $y_pin]
+        lappend shapes {*}[wlk::via via3 $xc $y_pin]
         lappend labels [list T$g metal4 {*}$pin]
     }
+
+    # ---- Shield over the plate and the tracks
+    if {$shield eq "on"} {
+        lassign $plate x1 y1 x2 y2
+        lappend shapes [list metal5 $x_outer $y1 $x2 $y2]
+        # every dummy pad rises to the shield on its right half
+        set e [expr {[wlk::rule m4_via4_enc] + 10}]
+        foreach b $dummy_pads {
+            lassign $b x1 y1 x2 y2
+            lappend shapes [wlk::shape via4 $x1 [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}]]
+        }
+        lappend labels [list $net metal5 {*}[wlk::grow $plate [expr {-$margin}]]]
+    } else {
+        lappend labels [list $net metal3 {*}[wlk::grow $plate [expr {-$margin}]]]
+    }
+
     return [dict create shapes $shapes labels $labels ports [list {*}$ports $net] order $order]
 }
 
