@@ -156,15 +156,29 @@ proc shield_case {name boxes {labels {}}} {
 
 set draw [wlk::caparray_draw $array]
 lassign [wlk::shapes_bbox [dict get $draw shapes] mimcap] cx1 cy1 cx2 cy2
+set capm [list $cx1 $cy1 $cx2 $cy2]
 
-# just inside the limit: the shield exactly on the capm box
-shield_case shield_pass [list [list $cx1 $cy1 $cx2 $cy2]]
+# the top-plate tracks and bands left of the capm box, within its y-span
+set wx1   [lindex [wlk::shapes_bbox [dict get $draw shapes] metal3] 0]
+set wires [list $wx1 $cy1 $cx1 $cy2]
 
-# one grid step short on each side in turn
-shield_case shield_short_left   [list [list [expr {$cx1 + 1}] $cy1 $cx2 $cy2]]
-shield_case shield_short_right  [list [list $cx1 $cy1 [expr {$cx2 - 1}] $cy2]]
-shield_case shield_short_bottom [list [list $cx1 [expr {$cy1 + 1}] $cx2 $cy2]]
-shield_case shield_short_top    [list [list $cx1 $cy1 $cx2 [expr {$cy2 - 1}]]]
+# just inside the limit: the shield exactly on the capm box and the wires
+shield_case shield_pass [list $capm $wires]
+
+# one grid step short on each side of the capm box in turn
+shield_case shield_short_left   [list [list [expr {$cx1 + 1}] $cy1 $cx2 $cy2] $wires]
+shield_case shield_short_right  [list [list $cx1 $cy1 [expr {$cx2 - 1}] $cy2] $wires]
+shield_case shield_short_bottom [list [list $cx1 [expr {$cy1 + 1}] $cx2 $cy2] $wires]
+shield_case shield_short_top    [list [list $cx1 $cy1 $cx2 [expr {$cy2 - 1}]] $wires]
+
+# the outer track one grid step out of the shield
+shield_case shield_track_out [list $capm [list [expr {$wx1 + 1}] $cy1 $cx1 $cy2]]
+
+# the array as drawn, then without its top-plate labels
+set drawn [point_labels [dict get $draw labels]]
+write_case shield_drawn [dict get $draw shapes] $drawn $array_params
+write_case shield_unlabelled [dict get $draw shapes] \
+    [lsearch -all -inline -not -regexp -index 0 $drawn {^T[0-9]+$}] $array_params
 
 # a hole over the first active unit, the shield in four pieces around it
 set ux1 [expr {[wlk::to_iu 8] + [wlk::cap_iu gap]}]
@@ -173,10 +187,10 @@ set ux2 [expr {$ux1 + [wlk::to_iu 8]}]
 set uy2 [expr {$uy1 + [wlk::to_iu 8]}]
 shield_case shield_hole [list \
     [list $cx1 $cy1 $cx2 $uy1] [list $cx1 $uy2 $cx2 $cy2] \
-    [list $cx1 $uy1 $ux1 $uy2] [list $ux2 $uy1 $cx2 $uy2]]
+    [list $cx1 $uy1 $ux1 $uy2] [list $ux2 $uy1 $cx2 $uy2] $wires]
 
 # the shield labelled with another net
-shield_case shield_other_net [list [list $cx1 $cy1 $cx2 $cy2]] \
+shield_case shield_other_net [list $capm $wires] \
     [list [list SHLD metal5 [expr {($cx1 + $cx2) / 2}] [expr {($cy1 + $cy2) / 2}]]]
 
 # ---- Stage cases for the well check --------------------------------------------------------
