@@ -57,3 +57,65 @@ test caparray-spice {one instance per unit, top plate first, dummies on VSS, no 
     list [llength $inst] [regexp {\mm=} $text] [lsort -stride 2 -index 0 $top] \
          [lindex [regexp -inline -line {^\.subckt .*$} $text] 0]
 } -result {24 0 {T1 4 T2 4 VSS 16} {.subckt caparray_test T1 T2 VSS}}
+
+# ---- Top-plate wiring ------------------------------------------------------------------------
+
+# Pin box of each group, from the drawing's labels.
+proc group_pins {draw} {
+    set out {}
+    foreach lab [dict get $draw labels] {
+        if {[regexp {^T[0-9]+$} [lindex $lab 0]]} { dict set out [lindex $lab 0] [lrange $lab 2 end] }
+    }
+    return $out
+}
+
+test caparray-tracks-metal3 {each group's track rises from its pin on metal3 beside the plate} -body {
+    set draw   [wlk::caparray_draw [caparray_dict]]
+    set shapes [dict get $draw shapes]
+    lassign [wlk::shapes_bbox $shapes mimcap] cx1 cy1
+    set plate_x1 [expr {$cx1 - [wlk::cap_iu margin]}]
+    set out {}
+    dict for {pin box} [group_pins $draw] {
+        lassign $box x1 y1 x2 y2
+        set rising [lsearch -all -inline -regexp $shapes "^metal\\d $x1 $y1 $x2 "]
+        set rising [lsearch -all -inline -not -exact $rising [list metal4 {*}$box]]
+        foreach track $rising {
+            lassign $track layer tx1 ty1 tx2 ty2
+            lappend out $pin $layer [expr {$ty2 > $cy1}] [expr {$tx2 < $plate_x1}]
+        }
+    }
+    set out
+} -result {T1 metal3 1 1 T2 metal3 1 1}
+
+test caparray-wires-under-shield {beside the units every metal3 and metal4 shape lies under the one metal5 shape} -body {
+    set shapes [dict get [wlk::caparray_draw [caparray_dict]] shapes]
+    lassign [wlk::shapes_bbox $shapes mimcap] cx1 cy1 cx2 cy2
+    set shield [lsearch -all -inline -index 0 $shapes metal5]
+    lassign [lrange [lindex $shield 0] 1 end] sx1 sy1 sx2 sy2
+    set outside {}
+    foreach s $shapes {
+        lassign $s layer x1 y1 x2 y2
+        if {$layer ni {metal3 metal4} || $x1 >= $cx1 || $y2 <= $cy1 || $y1 >= $cy2} { continue }
+        if {$x1 < $sx1 || $x2 > $sx2 || max($y1, $cy1) < $sy1 || min($y2, $cy2) > $sy2} { lappend outside $s }
+    }
+    list [llength $shield] $outside [expr {$sx1 == [lindex [wlk::shapes_bbox $shapes metal3] 0]}]
+} -result {1 {} 1}
+
+test caparray-no-shield {with the shield off nothing is drawn on metal5 or via4} -body {
+    set shapes [dict get [wlk::caparray_draw [caparray_dict shield off]] shapes]
+    list [llength [lsearch -all -index 0 $shapes metal5]] [llength [lsearch -all -index 0 $shapes via4]]
+} -result {0 0}
+
+test caparray-pins-drop {pins of 1.8 um stand at the cell's foot 0.3 um apart, so wires of their width drop clear} -body {
+    set draw [wlk::caparray_draw [caparray_dict]]
+    set foot [lindex [wlk::shapes_bbox [dict get $draw shapes]] 1]
+    set out {}
+    set last {}
+    dict for {pin box} [group_pins $draw] {
+        lassign $box x1 y1 x2 y2
+        if {$last ne {}} { lappend out [wlk::to_um [expr {$x1 - $last}]] }
+        lappend out $pin [wlk::to_um [expr {$x2 - $x1}]] [expr {$y1 == $foot}]
+        set last $x2
+    }
+    set out
+} -result {T1 1.800 1 0.300 T2 1.800 1}
