@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-The layout checks cover the properties of a primitive that sign-off's drc, lvs and pex cannot see: where the fingers of matched devices and the units of capacitor groups lie, how each finger row ends, whether each guard ring is closed, contacted and on the net it was meant for, and whether the metal5 shield covers a capacitor array. They are written in Python with KLayout's `klayout.db` module (checks/) and read three inputs for each cell:
+The layout checks cover the properties of a primitive that sign-off's drc, lvs and pex cannot see: where the fingers of matched devices and the units of capacitor groups lie, how each finger row ends, whether each guard ring is closed, contacted and on the net it was meant for, and whether the metal5 shield covers a capacitor array and its top-plate wires. They are written in Python with KLayout's `klayout.db` module (checks/) and read three inputs for each cell:
 
 - the GDS that Magic writes from the built .mag,
 - Magic's extraction of that GDS read back into Magic, for the device list with each finger's location, gate, diffusion and bulk nets,
@@ -57,7 +57,7 @@ The last rule is design review finding L4. A deep n-well on its p-well's net has
 
 ### 3.5 Shield
 
-The metal5 of the GDS must cover the bounding box of every capm shape of the cell, and the metal5 over it must be on the cell's net and no other. The connectivity of the GDS joins a via3 over capm to the top plate and any other via3 to metal3, so that a MIM's contacts do not short its plates. A cell drawn with `shield off` prints n/a, and a cell with no capm fails.
+The metal5 of the GDS must cover the bounding box of every capm shape of the cell, and the metal5 over it must be on the cell's net and no other. Metal5 must also cover every metal3 and metal4 shape of a top-plate net (a net labelled T1, T2 and so on) that lies within the y-span of that box, which takes in the tracks and the bands beside the units. The pins and the track ends below the box are not judged. The connectivity of the GDS joins a via3 over capm to the top plate and any other via3 to metal3, so that a MIM's contacts do not short its plates. A cell drawn with `shield off` prints n/a. A cell with no capm fails, and so does one with no top-plate net, or, where the parameter file gives the number of groups, one that lacks the net of a group. The pass line names the capm box and the top-plate nets that it covers (for example `metal5 on VSS covers the capm box of 38.00 by 58.00 um and the top-plate wires of T1, T2 along it`).
 
 ### 3.6 Wells
 
@@ -82,8 +82,12 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | dummies_pass          | none (labelled row A B B A)                                    | dummies pass                 |
 | dummies_active_end    | right dummy untied, its gate on GA                             | dummies fail                 |
 | dummies_floating_end  | right dummy untied, its gate floating                          | dummies fail                 |
-| shield_pass           | array 4 4 of 8 um units, shield exactly on the capm box         | shield and centroid pass     |
-| shield_short_left, _right, _bottom, _top | shield one grid step short on one side      | shield fails, 0.19 or 0.29 um2 uncovered |
+| shield_pass           | array 4 4 of 8 um units, shield exactly on the capm box and on the top-plate wires beside it | shield and centroid pass |
+| shield_drawn          | none (the same array with its own shield)                       | shield passes, T1 and T2 covered |
+| shield_short_left, _right, _bottom, _top | shield one grid step short on one side of the capm box | shield fails, 0.19 or 0.29 um2 uncovered |
+| shield_track_out      | outer track one grid step out of the shield                     | shield fails, 0.225 um2 of top-plate wires uncovered |
+| shield_unlabelled     | array as drawn without its labels T1 and T2                     | shield fails, cannot run     |
+| shield_pass with groups 3 | the parameter file only                                     | shield fails, cannot run (no T3) |
 | shield_hole           | shield in four pieces around the first active unit              | shield fails, 64 um2 uncovered |
 | shield_other_net      | shield labelled SHLD, intended VSS                               | shield fails                 |
 | wells_fall_pass       | fall stage as drawn, S at 1.7373 V, X at 0.9001 V             | wells 0 V                    |
@@ -99,7 +103,7 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | rings_dnw_rail        | none, deep n-well on VDDA                                      | rings pass                   |
 | rings_dnw_on_x        | deep n-well on X, p-well on S                                  | rings fail (L4)              |
 
-The centroid figure is compared with a hand calculation in the first three cases. Moving one A finger of dummy, A, B, B, A, dummy by dx moves A's centroid by dx/2 and the common point by dx/4, so each device lies dx/4 away: 2.5 nm for 10 nm and 5.0 nm for 20 nm, as read. In the three-device rows, moving one finger of a 4-finger device by dx moves it dx/4 and the common point dx/10, so it lies 3dx/20 (3.0 nm) away and the others dx/10 (2.0 nm). The B and C cases put the worst device in both orders. In the mirror cases IN and OUT1 have 8 fingers and OUT2 has 4 of the 20, so one finger moved by dx puts OUT1 dx (1/8 − 1/20) and OUT2 dx (1/4 − 1/20) from the common point, the other branches dx/20: 1.5 nm and 4.0 nm for 20 nm, and 5.0 nm for 25 nm, as read. A test of the offset function alone does the same with unequal offsets.
+The centroid figure is compared with a hand calculation in the first three cases. Moving one A finger of dummy, A, B, B, A, dummy by dx moves A's centroid by dx/2 and the common point by dx/4, so each device lies dx/4 away: 2.5 nm for 10 nm and 5.0 nm for 20 nm, as read. In the three-device rows, moving one finger of a 4-finger device by dx moves it dx/4 and the common point dx/10, so it lies 3dx/20 (3.0 nm) away and the others dx/10 (2.0 nm). The B and C cases put the worst device in both orders. In the mirror cases IN and OUT1 have 8 fingers and OUT2 has 4 of the 20, so one finger moved by dx puts OUT1 dx (1/8 − 1/20) and OUT2 dx (1/4 − 1/20) from the common point, the other branches dx/20: 1.5 nm and 4.0 nm for 20 nm, and 5.0 nm for 25 nm, as read. A test of the offset function alone does the same with unequal offsets. In shield_track_out the uncovered part is a 5 nm strip down the outer edge of the T1 track and of its upper band, from the foot of the capm box to the band's top edge 45 um above it, which gives 0.225 um2, as read.
 
 Every check must fail with `cannot run`, for the pair case centroid_pass and for the array case shield_pass alike, on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The well check must fail as well on an operating point without S and on one that prints S as a word (tests/cases/wells). The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
 

@@ -135,14 +135,14 @@ The parameter dict holds the keys below, all required.
 | grid       | rows and columns, 1 to 32 each | active units, without the dummy ring                 |
 | groups     | 1 to 8                         | number of groups, one pin T1 to Tk each              |
 | counts     | one count per group            | units of each group; they must fill the grid         |
-| shield     | on, off                        | metal5 shield over the whole array                   |
+| shield     | on, off                        | metal5 shield over the array and its tracks          |
 | net        | net name                       | bottom plates, dummies and shield                    |
 
 A group fills whole rows of the grid, and its rows come in pairs placed symmetric about the centre row, with at most one group of an odd number of rows on the centre row. A count that does not fill whole rows, or a second group of an odd number of rows, is refused with an error naming the key and the value, and no file is written.
 
 ### 4.2 Group pattern and layout
 
-Rows are dealt to the groups from the outside in, one row pair per group in turn, so the filter's eight rows read T1, T2, T3, T4, T4, T3, T2, T1 from the bottom, and every group's centroid lies at the array's centre. All units stand on one metal3 bottom plate on the ring net. Each active unit has a contact strip across its middle, and one metal4 band over the strips joins the row's top plates. The band leaves the array at the left, where it rises through a via4 to its group's metal5 track. The tracks stand side by side left of the shield and end in metal4 pins below the array, so that no two groups cross and every group carries the same band wiring. The tracks carry the stage nodes X and lie outside the shield: in the filter, the LEF that obstructs every routing layer over the whole cell (unbuilt:view:lef) is what keeps a chip router's wires off them, and until the filter is built nothing checks it. The dummy units carry metal4 pads above and below the band level, joined around the ring across its gaps, tied down to the bottom plate at the four corners, and with the shield, up to the metal5 shield, which covers the whole bottom plate. The figure below shows caparray_small (two groups of four 8 um units, rows T1, T2, T2, T1), drawn from the GDS that Magic writes (`make plots`).
+Rows are dealt to the groups from the outside in, one row pair per group in turn, so the filter's eight rows read T1, T2, T3, T4, T4, T3, T2, T1 from the bottom, and every group's centroid lies at the array's centre. All units stand on one metal3 bottom plate on the ring net. Each active unit has a contact strip across its middle, and one metal4 band over the strips joins the row's top plates. The band leaves the array at the left and runs to its group's track, where a via3 joins the two. Each group has one metal3 track of 1.8 um, and the tracks stand side by side left of the bottom plate, 0.3 um apart and 0.4 um from the plate (met3.3d, because the plate is wider than 3 um). A band crosses the tracks of the groups nearer the array on metal4 without contact, so every group carries the same band wiring. Each track ends below the array in a metal4 pin of 1.8 um square, reached through a via3. The pins stand in a row at the bottom-left corner of the cell, 0.3 um apart, so that a metal4 wire of the pin's width can drop straight down from each pin. The dummy units carry metal4 pads above and below the band level, joined around the ring across its gaps, tied down to the bottom plate at the four corners, and with the shield, up to the metal5 shield. The shield covers the bottom plate and the tracks beside it, so every top-plate wire within the height of the units lies under metal5. Only the pins and the short ends of the tracks below the plate are left outside it. The figure below shows caparray_small (two groups of four 8 um units, rows T1, T2, T2, T1), drawn from the GDS that Magic writes (`make plots`).
 
 ![caparray_small](img/caparray_small.png)
 
@@ -150,18 +150,18 @@ The SPICE view holds one sky130_fd_pr__cap_mim_m3_1 instance per unit, top plate
 
 ### 4.3 Capacitance
 
-Sign-off runs the hand-written deck benches/caparray_cap.sp on both extracted arrays at every locked corner: every top pin is driven by 1 V ac at once, so each source's current at 1 kHz gives its group's capacitance to VSS alone. A post script (benches/cap_hand.py) computes each group's hand value from the extracted netlist: the unit count times the kit's continuous MIM model on the drawn W and L, c_a (W + dw)(L + dw), plus the wiring capacitance to VSS that the extraction reports. The groups of the sign-off run of `bash .ci/run` on this commit are listed below, in pF.
+Sign-off runs the hand-written deck benches/caparray_cap.sp on both extracted arrays at every locked corner: every top pin is driven by 1 V ac at once, so each source's current at 1 kHz gives its group's capacitance to VSS alone. A post script (benches/cap_hand.py) computes each group's hand value from the extracted netlist: the unit count times the kit's continuous MIM model on the drawn W and L, c_a (W + dw)(L + dw), plus the wiring capacitance to VSS that the extraction reports. The groups of the sign-off run of `signoff run signoff/gmc_lpf4.toml --only spec,faults` on commit 05cb8f1 are listed below, in pF.
 
 | Array           | Group | tt     | ss (high C) | ff (low C) | Hand value at tt | Units alone at tt |
 |-----------------|-------|--------|-------------|------------|------------------|-------------------|
-| caparray_filter | T1    | 14.466 | 16.245      | 12.788     | 14.440           | 14.220            |
-| caparray_filter | T2    | 14.458 | 16.237      | 12.780     | 14.440           | 14.220            |
-| caparray_filter | T3    | 14.458 | 16.236      | 12.780     | 14.441           | 14.220            |
-| caparray_filter | T4    | 14.466 | 16.244      | 12.788     | 14.451           | 14.220            |
-| caparray_small  | T1    | 0.5721 | 0.6471      | 0.5027     | 0.5666           | 0.5314            |
-| caparray_small  | T2    | 0.5722 | 0.6472      | 0.5028     | 0.5687           | 0.5314            |
+| caparray_filter | T1    | 14.478 | 16.257      | 12.800     | 14.452           | 14.220            |
+| caparray_filter | T2    | 14.468 | 16.247      | 12.790     | 14.451           | 14.220            |
+| caparray_filter | T3    | 14.465 | 16.244      | 12.787     | 14.449           | 14.220            |
+| caparray_filter | T4    | 14.474 | 16.252      | 12.796     | 14.458           | 14.220            |
+| caparray_small  | T1    | 0.5753 | 0.6503      | 0.5059     | 0.5700           | 0.5314            |
+| caparray_small  | T2    | 0.5749 | 0.6499      | 0.5055     | 0.5715           | 0.5314            |
 
-At tt the groups lie within 0.031 % of their array's mean (row caparray_spread, limit 0.5 %) and within 0.96 % of the hand value (row caparray_hand, limit 3 %). The wiring adds 0.24 pF (1.7 %) to each filter group, most of it from the bands and tracks under the shield, which the sizing does not yet count (the recentring after the filter's first extraction will). The ratio of the ss to the ff value is 1.2703 for the filter's groups, beside 1.2756 for a unit of the model alone (c_a of 2.23 and 1.78 fF/um2, dw of 0.245 and 0.055 um); the wiring, which does not follow the capacitor corner, narrows it.
+At tt the groups lie within 0.048 % of their array's mean (row caparray_spread, limit 0.5 %) and within 0.93 % of the hand value (row caparray_hand, limit 3 %). The wiring adds 0.23 pF to 0.24 pF (1.6 % to 1.7 %) to each filter group, most of it from the bands and tracks under the shield, which the sizing does not yet count (the recentring after the filter's first extraction will). The ratio of the ss to the ff value is 1.2700 to 1.2703 for the filter's groups, beside 1.2756 for a unit of the model alone (c_a of 2.23 and 1.78 fF/um2, dw of 0.245 and 0.055 um). The wiring, which does not follow the capacitor corner, narrows it.
 
 ## 5 2gm-C stage (`wlk::stage`)
 
