@@ -278,7 +278,7 @@ proc wlk::filter_draw {params built} {
 
     # metal5 on VSS over the whole hole, joined to the array's shield,
     # so that no wire routed above the block couples into it
-    #SHEET lappend shapes [list metal5 {*}$hole]
+    lappend shapes [list metal5 {*}$hole]
     lassign [dict get $rd outer] ox1 oy1 ox2 oy2
     lassign [lindex [dict get $rd m1] 1] m1_hole m1_w
     lassign $m1_hole lx1 ly1 lx2 ly2
