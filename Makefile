@@ -42,9 +42,10 @@ build/cells.stamp: $(SOURCES) $(PARAMS)
 	    echo "make: build took $$(( $$(date +%s) - start )) s"
 	touch $@
 
-# A bench's post reads the exported stages for the well check, so the
-# exports are named here and not left to an earlier make checks.
-SIGNOFF_READS := $(foreach c,stage_rise_filter stage_fall_filter,$(CHECK_DIR)/$c.gds $(CHECK_DIR)/$c.ext)
+# The benches' posts read the exported stages and PMOS mirror for the
+# well check, so the exports are named here and not left to an earlier
+# make checks.
+SIGNOFF_READS := $(foreach c,stage_rise_filter stage_fall_filter mirror_p_filter,$(CHECK_DIR)/$c.gds $(CHECK_DIR)/$c.ext)
 
 signoff: build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS)
 	signoff run $(CONFIG)

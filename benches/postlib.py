@@ -2,9 +2,13 @@
 # postlib.py  Shared helpers of the benches' post scripts
 # ----------------------------------------------------------------------
 
+import math
 import os
 import re
 import sys
+
+K_OVER_Q = 8.617333262e-5
+TABLE = os.path.join("sizing", "n_table.txt")
 
 
 def fail(message):
@@ -26,3 +30,41 @@ def printed(log, name):
     if not m:
         fail(f"no {name} in run.log")
     return float(m.group(1))
+
+
+def param(run_sp, name):
+    """The value of '.param NAME=NUMBER' or '.temp NUMBER' in run.sp."""
+    pattern = r"^\.temp\s+([-+0-9.eE]+)\s*$" if name == "temp" else rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$"
+    m = re.search(pattern, run_sp, re.M)
+    if not m:
+        fail(f"no {name} in run.sp")
+    return float(m.group(1))
+
+
+def n_sum(table, temp, current):
+    """nN + nP at a temperature and current, interpolated in ln I
+    between the table's currents."""
+    rows = {}
+    for line in table.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        tok = line.split()
+        if len(tok) != 10:
+            fail(f"unparsed n table line '{line}'")
+        kind, t, i_na, n = tok[0], float(tok[3]), float(tok[4]), float(tok[7])
+        if t == temp:
+            rows.setdefault(kind, []).append((i_na * 1e-9, n))
+    total = 0.0
+    for kind in ("nfet", "pfet"):
+        points = sorted(rows.get(kind, []))
+        if len(points) < 2:
+            fail(f"the n table holds no {kind} rows at {temp} C")
+        # a stage current scatters a few percent about the table's
+        # lowest current, so the end segments reach 10 % beyond it
+        if not points[0][0] / 1.1 <= current <= points[-1][0] * 1.1:
+            fail(f"{current:.4g} A lies outside the n table's currents")
+        segments = list(zip(points, points[1:]))
+        (i1, n1), (i2, n2) = next((seg for seg in segments if current <= seg[1][0]), segments[-1])
+        x = math.log(current / i1) / math.log(i2 / i1)
+        total += n1 + x * (n2 - n1)
+    return total

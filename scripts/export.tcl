@@ -9,9 +9,6 @@ set from [file normalize $env(WLK_EXPORT_FROM)]
 set to   [file normalize $env(WLK_EXPORT_TO)]
 file mkdir $to
 
-# a filter's parts are found beside it
-path search [concat $from [path search]]
-
 set cells {}
 if {[info exists env(WLK_CELLS)]} { set cells $env(WLK_CELLS) }
 if {$cells eq {}} {

@@ -2,6 +2,7 @@
 # test_benches.py  Bench decks and cap_hand.py on ideal stand-in cells
 # ----------------------------------------------------------------------
 
+import math
 import os
 import re
 import shutil
@@ -24,13 +25,15 @@ ARRAY_DEFAULTS = {"cf1": 14, "cf2": 14, "cf3": 14, "cf4": 14, "cs1": 0.5, "cs2":
 # ---- Running a deck as sign-off composes it --------------------------------------
 
 def run_deck(tmp_path, deck, cells, params):
-    """Header of parameters and stand-in cells, then the deck without its
-    title line; returns every 'name = value' that ngspice printed."""
+    """Header of parameters and stand-in cells (one file or a list), then
+    the deck without its title line, with $ROOT as sign-off sets it;
+    returns every 'name = value' that ngspice printed."""
     with open(os.path.join(BENCHES, deck)) as fh:
-        body = fh.read().split("\n", 1)[1]
+        body = fh.read().split("\n", 1)[1].replace("$ROOT", ROOT)
     values = {"vdd": 3.3, "ibias": 1e-8, "vcm": 0.9, **params}
     header = "* bench test\n" + "".join(f".param {k}={v}\n" for k, v in values.items())
-    header += f".include {os.path.join(CASES, cells)}\n"
+    for name in [cells] if isinstance(cells, str) else cells:
+        header += f".include {os.path.join(CASES, name)}\n"
     path = tmp_path / "run.sp"
     path.write_text(header + body)
     out = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
@@ -220,3 +223,86 @@ def test_stage_post_bad_log_fails(tmp_path, old, new):
     (folder / "run.log").write_text(text.replace(old, new))
     out, _ = run_post(folder)
     assert out.returncode != 0
+
+
+# ---- Filter ac deck ----------------------------------------------------------------
+
+FILTER_DEFAULTS = {"p1": 300, "p2": 300, "p3": 300, "p4": 300, "s_volts": 1.7, **ARRAY_DEFAULTS}
+
+# Four equal poles p lose 40 log10(1 + (f / p)^2) dB at f, so the gain
+# falls 3.0103 dB below its 10 Hz value at p sqrt(10^((3.0103 + L10) / 40) - 1).
+def equal_poles(p, f):
+    return 40 * math.log10(1 + (f / p) ** 2)
+
+
+@pytest.mark.parametrize("pole", [300, 600])
+def test_ac_deck_equal_poles(tmp_path, pole):
+    poles = {f"p{k}": pole for k in range(1, 5)}
+    found = run_deck(tmp_path, "ac.sp", ["filter.spice", "arrays.spice"], {**FILTER_DEFAULTS, **poles})
+    corner = pole * math.sqrt(10 ** ((3.0103 + equal_poles(pole, 10)) / 40) - 1)
+    assert found["f3db_hz"] == pytest.approx(corner, rel=0.001)
+    atten = equal_poles(pole, 2000) - equal_poles(pole, 10)
+    assert found["atten_2k_db"] == pytest.approx(atten, abs=0.05)
+    assert found["c_3"] == pytest.approx(14, rel=1e-4)
+
+
+# ---- ac_post.py ----------------------------------------------------------------------
+
+# IBIAS of 10 nA through the 1:3 ratio gives 3.3333 nA; at 27 C the n
+# table holds nN + nP = 4.192 at 3.333 nA. With the last group 1 pF short
+# of the others, the load makes four equal poles, so the prediction is
+# the closed form of equal_poles, 3.0103 dB below the 10 Hz gain.
+def ac_folder(tmp_path, factor, s_volts=(1.7, 1.7, 1.7, 1.7), drop=None):
+    phi = 8.617333262e-5 * 300.15
+    pole = 10e-9 / 3 / (2 * math.pi * phi * 4.192 * 14.22e-12)
+    pred = pole * math.sqrt(10 ** ((3.0103 + equal_poles(pole, 10)) / 40) - 1)
+    (tmp_path / "run.sp").write_text(".temp 27\n.param vdd=3.3\n.param ibias=1e-08\n")
+    lines = [f"f3db_hz = {pred * factor:.9e}", "c_1 = 14.22", "c_2 = 14.22", "c_3 = 14.22",
+             "c_4 = 13.22", "mp_vdda = 3.3"]
+    lines += [f"s{k}_s = {v}" for k, v in enumerate(s_volts, 1)]
+    if drop:
+        lines = [l for l in lines if not l.startswith(drop)]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    return tmp_path, pred
+
+
+def run_ac_post(folder):
+    env = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    out = subprocess.run([sys.executable, os.path.join(BENCHES, "ac_post.py")], cwd=ROOT,
+                         env=env, capture_output=True, text=True, timeout=120)
+    values = {}
+    for line in out.stdout.splitlines():
+        m = re.fullmatch(r"(\w+) = (\S+)", line)
+        if m:
+            values[m.group(1)] = float(m.group(2))
+    return out, values
+
+
+@pytest.mark.parametrize("factor, dev", [(1.03, 3.0), (0.97, 3.0), (1.051, 5.1), (2.0, 100.0)])
+def test_ac_post_hand_dev(tmp_path, factor, dev):
+    folder, pred = ac_folder(tmp_path, factor)
+    out, values = run_ac_post(folder)
+    assert out.returncode == 0, out.stderr
+    assert values["pred_f3db_hz"] == pytest.approx(pred, rel=2e-3)
+    assert values["hand_dev"] == pytest.approx(dev, abs=0.2)
+    assert values["wells_fwd"] == 0
+
+
+@pytest.mark.parametrize("volts, worst", [((-0.01, 1.7, -0.02, 1.7), 0.02), ((-0.02, 1.7, -0.01, 1.7), 0.02)])
+def test_ac_post_wells_worst_in_both_orders(tmp_path, volts, worst):
+    folder, _ = ac_folder(tmp_path, 1.0, s_volts=volts)
+    out, values = run_ac_post(folder)
+    assert out.returncode == 0, out.stderr
+    assert values["wells_fwd"] == pytest.approx(worst, abs=1e-9)
+
+
+@pytest.mark.parametrize("drop", ["c_3", "f3db_hz", "s2_s"])
+def test_ac_post_missing_value_fails(tmp_path, drop):
+    folder, _ = ac_folder(tmp_path, 1.0, drop=drop)
+    assert run_ac_post(folder)[0].returncode != 0
+
+
+def test_ac_post_garbled_run_fails(tmp_path):
+    folder, _ = ac_folder(tmp_path, 1.0)
+    (folder / "run.sp").write_text(".temp 27\n.param ibias=ten nA\n")
+    assert run_ac_post(folder)[0].returncode != 0

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_stage_leak.py  Diode sizes of the leakage bench against the wells
+# test_stage_leak.py  Diode sizes of the leakage benches against the wells
 # ----------------------------------------------------------------------
 
 import os
@@ -10,7 +10,7 @@ import pytest
 
 from conftest import ROOT
 
-DECK = os.path.join(ROOT, "benches", "stage_leak.sp")
+DECKS = [os.path.join(ROOT, "benches", name) for name in ("stage_leak.sp", "filter_leak.sp")]
 
 
 def drawn(cell):
@@ -29,8 +29,8 @@ def drawn(cell):
             well.area() * um * um, well.perimeter() * um)
 
 
-def deck_sizes(stage):
-    with open(DECK) as fh:
+def deck_sizes(deck, stage):
+    with open(deck) as fh:
         text = fh.read()
     out = []
     for name, keys in ((f"XD{stage}", ("area", "perim")), (f"D{stage}", ("area", "pj"))):
@@ -39,7 +39,11 @@ def deck_sizes(stage):
     return out
 
 
-@pytest.mark.parametrize("stage, cell", [("R", "stage_rise_filter"), ("F", "stage_fall_filter")])
-def test_leak_deck_sizes_equal_the_drawn_wells(stage, cell):
-    for typed, measured in zip(deck_sizes(stage), drawn(cell)):
+# the stage bench names its diodes by form, the filter bench by stage
+@pytest.mark.parametrize("deck, stage, cell", [
+    (DECKS[0], "R", "stage_rise_filter"), (DECKS[0], "F", "stage_fall_filter"),
+    (DECKS[1], "1", "stage_rise_filter"), (DECKS[1], "2", "stage_fall_filter"),
+    (DECKS[1], "3", "stage_rise_filter"), (DECKS[1], "4", "stage_fall_filter")])
+def test_leak_deck_sizes_equal_the_drawn_wells(deck, stage, cell):
+    for typed, measured in zip(deck_sizes(deck, stage), drawn(cell)):
         assert typed == pytest.approx(measured, abs=0.06)
