@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-The layout checks cover the properties of a primitive that sign-off's drc, lvs and pex cannot see: where the fingers of matched devices and the units of capacitor groups lie, how each finger row ends, whether each guard ring is closed, contacted and on the net it was meant for, and whether the metal5 shield covers a capacitor array and its top-plate wires. They are written in Python with KLayout's `klayout.db` module (checks/) and read three inputs for each cell:
+The layout checks cover the properties of a primitive that sign-off's drc, lvs and pex cannot see: where the fingers of matched devices and the units of capacitor groups lie, how each finger row ends, whether each guard ring is closed, contacted and on the net it was meant for, and whether the metal5 shield covers a capacitor array and its top-plate wires. A further check reads the filter's LEF and holds its obstructions over the whole cell (section 3.7). They are written in Python with KLayout's `klayout.db` module (checks/), and the layout checks read three inputs for each cell:
 
 - the GDS that Magic writes from the built .mag,
 - Magic's extraction of that GDS read back into Magic, for the device list with each finger's location, gate, diffusion and bulk nets,
@@ -12,7 +12,7 @@ The extraction reads the GDS back, as sign-off does, because Magic forms the iso
 
 ## 2 Running
 
-`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell, bare ring cells included, after the tests. `CHECK_CELLS` names some cells only. The lines have the form below (from `make test` on this commit).
+`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell but the filter, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef (`python -m checks.lefobs FILE.lef`). `CHECK_CELLS` names some cells only. The filter's parts are checked as cells of their own, and the filter itself by the LEF check and by the well check of its ac bench. The lines have the form below (from `make test` on this commit).
 
     centroid  pair_n_ptap_b        pass  worst offset 0.00 nm (GA:DA/S) of 2 groups, limit below 5 nm; common point (18730.0, 6935.0) nm
     dummies   pair_n_ptap_b        pass  2 rows of 16 fingers, every row end a tied dummy
@@ -61,7 +61,7 @@ The metal5 of the GDS must cover the bounding box of every capm shape of the cel
 
 ### 3.6 Wells
 
-The well check reads, from the GDS, the net of the tap that lies on each well: an n-tap loop over a deep n-well gives the deep n-well's net, any other n-tap loop an n-well's net, and a p-tap loop inside a deep n-well the isolated p-well's net. Each well's voltage comes from an operating point that prints the cell's ports as PREFIX_PORT = value. The junctions judged are p-well to deep n-well, deep n-well to substrate and n-well to substrate, with the substrate at 0 V (VSS taps it outside the cells); the figure is the largest forward bias, and a junction whose two sides share a net reads 0 V. A well whose tap carries no label, or no voltage for a well net, fails. The check runs as part of the stage bench's post script in sign-off (row stage_wells, at most 0 V at sf, ss and ff at 0 and 70 °C), because the operating point is the extracted stage bench's.
+The well check reads, from the GDS, the net of the tap that lies on each well: an n-tap loop over a deep n-well gives the deep n-well's net, any other n-tap loop an n-well's net, and a p-tap loop inside a deep n-well the isolated p-well's net. Each well's voltage comes from an operating point that prints the cell's ports as PREFIX_PORT = value. The junctions judged are p-well to deep n-well, deep n-well to substrate and n-well to substrate, with the substrate at 0 V (VSS taps it outside the cells); the figure is the largest forward bias, and a junction whose two sides share a net reads 0 V. A well whose tap carries no label, or no voltage for a well net, fails. The check runs as part of the stage bench's post script in sign-off (row stage_wells, at most 0 V at sf, ss and ff at 0 and 70 °C), because the operating point is the extracted stage bench's. On the filter it runs in the ac bench's post script (row filter_wells, at sf and ff at 0 and 70 °C): each stage instance's S (s1 to s4) and the PMOS mirror's VDDA, probed in the extracted filter, are judged against the wells of the exported stage and mirror cells, which holds because the filter's top cell draws no well of its own.
 
 ### 3.7 LEF obstructions
 

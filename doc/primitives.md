@@ -1,4 +1,4 @@
-# wimlayoutkit primitives: matched pair, cascode mirror, capacitor array, 2gm-C stage and guard rings
+# wimlayoutkit primitives: matched pair, cascode mirror, capacitor array, 2gm-C stage, guard rings and the filter
 
 ## 1 Description
 
@@ -9,6 +9,8 @@ The cascode mirror copies its input current into outputs at whole-unit ratios. E
 The capacitor array holds the filter's stage capacitors as groups of MIM units on one bottom plate, interleaved so that every group's centroid is the array's centre, inside a ring of dummy units and under a metal5 shield.
 
 The 2gm-C stage is the filter's core cell: a series NMOS and PMOS, each with its bulk on the common source S, that carry the mirror's current into a capacitor group, in a rise and a fall form.
+
+The filter gmc_lpf4 is the fourth-order weak-inversion low-pass filter built from these parts: the capacitor array, four stages and the two mirrors, placed and routed in one cell inside a p-tap ring on VSS and under a metal5 sheet on VSS.
 
 Every primitive writes its ports as Magic port labels in the order of its SPICE view. A port named VDDA is written to the LEF with use power and a port named VSS with use ground; every other port is a signal.
 
@@ -161,7 +163,7 @@ Sign-off runs the hand-written deck benches/caparray_cap.sp on both extracted ar
 | caparray_small  | T1    | 0.5753 | 0.6503      | 0.5059     | 0.5700           | 0.5314            |
 | caparray_small  | T2    | 0.5749 | 0.6499      | 0.5055     | 0.5715           | 0.5314            |
 
-At tt the groups lie within 0.048 % of their array's mean (row caparray_spread, limit 0.5 %) and within 0.93 % of the hand value (row caparray_hand, limit 3 %). The wiring adds 0.23 pF to 0.24 pF (1.6 % to 1.7 %) to each filter group, most of it from the bands and tracks under the shield, which the sizing does not yet count (the recentring after the filter's first extraction will). The ratio of the ss to the ff value is 1.2700 to 1.2703 for the filter's groups, beside 1.2756 for a unit of the model alone (c_a of 2.23 and 1.78 fF/um2, dw of 0.245 and 0.055 um). The wiring, which does not follow the capacitor corner, narrows it.
+At tt the groups lie within 0.048 % of their array's mean (row caparray_spread, limit 0.5 %) and within 0.93 % of the hand value (row caparray_hand, limit 3 %). The wiring adds 0.23 pF to 0.24 pF (1.6 % to 1.7 %) to each filter group, most of it from the bands and tracks under the shield. The sizing does not count it, and the filter's first extraction landed within 2 % of its target without it (section 6.4). The ratio of the ss to the ff value is 1.2700 to 1.2703 for the filter's groups, beside 1.2756 for a unit of the model alone (c_a of 2.23 and 1.78 fF/um2, dw of 0.245 and 0.055 um). The wiring, which does not follow the capacitor corner, narrows it.
 
 ## 5 2gm-C stage (`wlk::stage`)
 
@@ -174,7 +176,7 @@ Each stage is a diode-connected device and a follower in series through S, both 
 | rise | NMOS                     | PMOS, drain to VSS | VSS  | IN + VGSN + VSGP |
 | fall | PMOS                     | NMOS, drain to VDDA | VDDA | IN − VGSN − VSGP |
 
-The parameter dict holds cell, kit, form (rise or fall), w_n, l_n, w_p and l_p (one finger of each device, within the limits of the pair), nf (fingers of each device, 1 to 32), dummies (1 to 4) and ring_width (0.41 um to 2 um). The filter's two stages are written by the sizing from params/gmc_lpf4.dict: 4 um by 4 um devices in two fingers of 2 um.
+The parameter dict holds cell, kit, form (rise or fall), w_n, l_n, w_p and l_p (one finger of each device, within the limits of the pair), nf (fingers of each device, 1 to 32), dummies (1 to 4) and ring_width (0.41 um to 2 um). The filter's two stages are derived from params/gmc_lpf4.dict by `wlk::filter_parts`, whose dicts the sizing writes as params/stage_rise_filter.dict and params/stage_fall_filter.dict: 4 um by 4 um devices in two fingers of 2 um.
 
 ### 5.2 Wells, ports and layout
 
@@ -188,7 +190,7 @@ The NMOS row stands in an isolated p-well inside a dnw ring whose inner p-tap lo
 | VSS  | met3  | rail along the bottom edge, whole width | ground; the rise form's follower drain (LEF use ground) |
 | S    | met1  | bottom side of the dnw ring             | the common source, the bulks and every well |
 
-Both rails are 0.8 um wide and stand 0.4 um outside the rings, so that stages placed side by side in the filter's row join VDDA and VSS by abutment. The follower's drain strap runs on metal3 across its ring onto the rail that it uses; the other rail only passes through the cell, and lvs matches it as a port without devices. S is a port so that benches and the well check can read its voltage, and the filter leaves it open. The figure below shows stage_fall_filter (the NMOS follower in its dnw ring at the left, the PMOS diode in its n-tap ring at the right), drawn from the GDS that Magic writes (`make plots`).
+Both rails are 0.8 um wide and stand 0.4 um outside the rings and run across the whole cell. In the filter's row the stages stand 5 um apart, which the spacing of a deep n-well to an unrelated n-well needs, and short metal3 bridges join their rails. The follower's drain strap runs on metal3 across its ring onto the rail that it uses; the other rail only passes through the cell, and lvs matches it as a port without devices. S is a port so that benches and the well check can read its voltage, and the filter leaves it open. The figure below shows stage_fall_filter (the NMOS follower in its dnw ring at the left, the PMOS diode in its n-tap ring at the right), drawn from the GDS that Magic writes (`make plots`).
 
 ![stage_fall_filter](img/stage_fall_filter.png)
 
@@ -218,7 +220,81 @@ The same poles against equation (1) of the reference paper, with gm read from th
 
 The MOS models hold no well-to-substrate diode, so benches/stage_leak.sp runs the chain twice at tt, 70 °C, the second time with the kit's p-substrate diodes to the deep n-well (sky130_fd_pr__model__parasitic__diode_ps2dn) and to the n-wells (sky130_fd_pr__model__parasitic__diode_ps2nw) at each S, sized from the drawn wells: 149.4 um2 and 56.9 um of deep n-well and 130.3 um2 and 167.9 um of n-well outside it for the rise stage, 152.0 um2, 57.6 um, 128.1 um2 and 168.4 um for the fall stage (a test holds these sizes equal to the layout). In the sign-off run of `bash .ci/run` on this commit the stage currents changed by +0.0002 % and −0.0003 %, the rise pole by −0.37 % and the fall pole by +0.003 %. The leakage itself is tens of pA against 3.3 nA; the rise pole moves by the diodes' capacitance at S, not by their current.
 
-## 6 Guard ring (`wlk::guardring`)
+## 6 Filter (`wlk::filter`)
+
+### 6.1 Circuit and parameters
+
+The filter is four 2gm-C stages in cascade, rise, fall, rise and fall, so that OUT sits within the stage offsets of IN. Each stage node X (x1, x2, x3 and OUT) carries one group of the capacitor array. IBIAS is sunk into the NMOS mirror (12 4 4 4 units), whose first two outputs sink the fall stages and whose third feeds the PMOS mirror (4 4 4 units), whose outputs source the rise stages, so every stage carries IBIAS/3. Each stage's source S, its bulks and its wells stay inside the filter as the nets s1 to s4.
+
+`wlk::filter` takes the sizing's dict, params/gmc_lpf4.dict, and derives the dict of every part with `wlk::filter_parts` (the sizing writes the same dicts as params/*_filter.dict). It checks its own keys and every part's dict before any file is written, so a bad dict names the filter's key and writes nothing. It then writes the five parts again and the filter cell around them. The keys it reads are listed below; the others of the dict (f3db_target, ibias, stage_current, ratio, load, sigma_fall and sigma_rise) are checked as numbers and written into the SPICE view's header.
+
+| Key                      | Values in params/gmc_lpf4.dict | Part                                   |
+|--------------------------|--------------------------------|----------------------------------------|
+| nmos_units               | 12 4 4 4                       | mirror_n_filter ratio (IBIAS in, two fall stages and the feed out) |
+| pmos_units               | 4 4 4                          | mirror_p_filter ratio (the feed in, two rise stages out) |
+| mirror_w, mirror_l, mirror_cas_l | 4, 8, 1.5 um           | both mirrors' units                    |
+| stage_nfet_w, _l, stage_pfet_w, _l | 4, 4, 4, 4 um        | both stage forms, two fingers each     |
+| cap_unit_w, cap_unit_l, cap_units | 20.93 um, 20.93 um, 16 | caparray_filter, four groups on an 8-column grid |
+
+### 6.2 Ports
+
+The subcircuit's ports are listed below in the order of its SPICE view (`gmc_lpf4 VDDA VSS IN OUT IBIAS`). Every port is labelled on metal in the top cell and ends on the cell's edge.
+
+| Port  | Layer | Place                                  | Description                                   |
+|-------|-------|----------------------------------------|-----------------------------------------------|
+| VDDA  | met3  | bottom edge, right (1 um wide)         | supply, 3.3 V ± 10 % (LEF use power)           |
+| VSS   | met3  | bottom edge, left, on the outer ring   | ground: substrate, rings, bottom plates and shields (LEF use ground) |
+| IN    | met4  | left edge, channel track               | input at VCM = 0.9 V plus signal              |
+| OUT   | met3  | left edge, from the fourth group's drop | output, the last capacitor node; 1 pF of gate load at most |
+| IBIAS | met3  | left edge, from the NMOS mirror's input | sinks 10 nA from an outside reference         |
+
+The SPICE view holds one instance of each part's own subcircuit (XA, XN, XP and XS1 to XS4, no m= and no ideal element). Sign-off's lvs matches the flattened layout against it, with the parts' subcircuits from their own views.
+
+### 6.3 Layout
+
+The array stands on top with its four metal4 pins at its bottom left. Below it the four stages stand in one row, 5 um apart, then a channel of six metal4 tracks, one per net, then the NMOS mirror and the PMOS mirror side by side. Stage pins drop on metal2 onto their tracks through via2 and via3, mirror outputs rise on metal3 from their straps, and each group's pin drops straight onto its own track on metal4, so every X node reaches its capacitor group on metal4. The track of the rightmost group lies highest and IN and the mirrors' feed lie lowest, so that no group's drop crosses another net's track. VSS runs on the stages' bottom rail to the outer ring at the left, and VDDA on their top rail to a metal3 strap down the right side, which also takes the PMOS mirror's ring on metal1 and ends as the VDDA pin. The NMOS mirror's ring and the array's bottom plate join the outer ring at several points. One p-tap ring on VSS encloses the block, and only VSS taps the substrate: every other well is an island on its stage's S or, for the PMOS mirror, on VDDA, and the top cell draws no well of its own. A metal5 sheet on VSS covers the whole inside of the ring and joins the array's shield, so that no wire routed over the block couples into the stages, the channel or the mirrors. The figure below shows gmc_lpf4, drawn from the GDS that Magic writes (`make plots`); the metal5 sheet lies over everything.
+
+![gmc_lpf4](img/gmc_lpf4.png)
+
+The cell is 248.62 um by 281.16 um (its LEF size). The areas of its parts against the budget of the plan are listed below, from the sign-off run of `bash .ci/run` on a clean clone of commit 12ed418 confined to two cores (run ci15).
+
+| Part                                   | Budget     | Built                                  |
+|----------------------------------------|------------|----------------------------------------|
+| MIM array, 64 units and a dummy ring   | 50 000 um2 | caparray_filter, 57 355 um2            |
+| Four stages with rings                 | 6 000 um2  | 2 x 482.0 + 2 x 481.0 = 1 926 um2      |
+| Two mirrors with rings                 | 4 000 um2  | 2 302 + 1 249 = 3 551 um2              |
+| Outer ring, routing, pins              | 10 000 um2 | 7 290 um2 (the rest of the bounding box) |
+| Total (row area, limit 100 000 um2)    | 70 000 um2 | 70 123 um2                             |
+
+The array exceeds its budget by 15 %, because its 2 um unit gaps, plate margin and the tracks beside it take more than the plan's estimate of a 10 by 10 grid at 22.3 um pitch, and the routing takes less than its budget, so the total lies 0.2 % over the plan's estimate and 30 % under the row's limit.
+
+### 6.4 Response
+
+Sign-off runs the hand-written deck benches/ac.sp on the extracted filter at every locked corner at 0, 27 and 70 °C: IBIAS sunk from VDDA by the bench's reference, IN at VCM, 1 pF on OUT. f3db_hz is where the gain falls 3.0103 dB below its value at 10 Hz, and atten_2k_db is the gain at 10 Hz over the gain at 2 kHz. The results of run ci15 are listed below.
+
+| Corner          | f3db, 0 °C | f3db, 27 °C | f3db, 70 °C | atten_2k, 0 °C | atten_2k, 27 °C | atten_2k, 70 °C |
+|-----------------|-----------|------------|------------|---------------|----------------|----------------|
+| tt, 3.3 V       | 157.8 Hz  | 144.6 Hz   | 128.2 Hz   | 60.1 dB       | 63.1 dB        | 67.1 dB        |
+| ss, 3.0 V, high C | 140.7 Hz | 129.0 Hz  | 114.4 Hz   | 64.0 dB       | 66.9 dB        | 70.8 dB        |
+| ff, 3.6 V, low C | 178.2 Hz | 163.2 Hz   | 144.6 Hz   | 56.1 dB       | 59.0 dB        | 63.1 dB        |
+| sf, 3.3 V       | 157.5 Hz  | 144.3 Hz   | 128.0 Hz   | 60.2 dB       | 63.1 dB        | 67.1 dB        |
+| fs, 3.3 V       | 158.2 Hz  | 144.9 Hz   | 128.4 Hz   | 60.0 dB       | 63.0 dB        | 67.0 dB        |
+
+Every value meets the rows f3db (105 Hz to 200 Hz) and atten_2k (at least 45 dB). The two edges of the window are ss, 70 °C at 114.37 Hz, 8.9 % above 105 Hz, and ff, 0 °C at 178.18 Hz, 10.9 % below 200 Hz, against the sizing's prediction of 115.7 Hz and 182.0 Hz. The typical value of this first extraction is 144.60 Hz, 1.6 % below the 147 Hz target, which is within the 2 % inside which the sizing is not rerun, so the filter was not recentred. The centre of equal margins from these edges would be 146.1 Hz. The worst attenuation, 56.1 dB at ff, 0 °C, keeps 11.1 dB of margin.
+
+A post script (benches/ac_post.py) compares each run's f3db with the sizing's hand prediction for the same C and current: four poles I/(2π φt (nN + nP) C_k) with I = IBIAS/3, C_k the group capacitance that a second array measures in the same run (the 1 pF load added to the last), and nN + nP from the n table at the run's temperature, cascaded and taken 3.0103 dB below their gain at 10 Hz. At tt, 27 °C it predicts 144.94 Hz against 144.60 Hz measured, 0.24 % apart (row ac_hand, limit 5 %). The prediction leaves out the filter's own routing on each X node, about 0.14 pF beyond the group's (0.38 pF in all on each X node in the netlist of `signoff extract`, less the array's 0.24 pF), and the stage currents lie up to 1.2 % above IBIAS/3 (row mirror_ratio at tt, 27 °C). The two nearly cancel.
+
+### 6.5 Wells and well leakage
+
+The same post script runs the well check on the filter's operating point: each stage instance's wells against its own S (s1 to s4, probed in the extracted filter) and the PMOS mirror's n-well against VDDA, with the wells read from the exported cells. Row filter_wells reads 0 V of forward bias at sf and ff at 0 and 70 °C in run ci15. Every p-well sits on its deep n-well's net, and every other junction is reversed.
+
+The MOS models hold no well-to-substrate diode, so benches/filter_leak.sp runs the extracted filter twice at tt, 70 °C, the second time with the kit's p-substrate diodes to the deep n-well and to the n-wells at each S, sized from the drawn wells of the stages as in section 5.4. In run ci15 f3db changed by −0.17 % and the current from VDDA by +0.11 % (rows filter_leak_f3db and filter_leak_iq, printed without limit). The current from VDDA at 70 °C is 26.8 nA, the 10 nA reference included.
+
+### 6.6 LEF
+
+The filter's LEF is written by Magic with `lef write -hide` after the cell property OBS_BBOX is set to the whole cell, so that li1 and metal1 to metal5 are each obstructed over the whole cell apart from the pins and Magic's cut around them. The metal5 sheet gives the top cell a metal5 layer, which Magic obstructs only where the cell draws one. The project's LEF check (checks/lefobs.py, described in "wimlayoutkit layout checks") holds this in `make test`, and sign-off's lef check passes on it.
+
+## 7 Guard ring (`wlk::guardring`)
 
 A bare ring cell takes the keys cell, kit, ring, box (the inner box x1 y1 x2 y2 in um), width, net and, for dnw, nwell_net. It holds no device, so it is built for the project's ring check and is not listed for sign-off, whose lvs refuses a cell without devices. The rules that set each ring type are listed below, from the SKY130 periphery rules that Magic's and KLayout's decks check.
 
@@ -230,9 +306,9 @@ A bare ring cell takes the keys cell, kit, ring, box (the inner box x1 y1 x2 y2 
 
 Contacts on each side of a loop stop short of the corners so that the cut arrays of two sides keep their spacing, and a side too short to hold a contact strip gets none.
 
-## 7 Built cells
+## 8 Built cells
 
-The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from the sign-off run of `bash .ci/run` on a clean clone (section 8).
+The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from the sign-off run of `bash .ci/run` on a clean clone of commit 12ed418 on two cores (run ci15, section 9).
 
 | Cell          | Device | W, L (um) | nf or ratio | Pattern | Dummies | Ring, nets   | Size (um)     | Area (um2) | Wiring (fF) |
 |---------------|--------|-----------|----|-----------|---------|-----------------|---------------|------------|-------------|
@@ -246,28 +322,29 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 | mirror_p_filter | pfet | 4, 8 (cascode 1.5) | 4 4 4    | two rows | 1 | ntap, VDDA | 80.97 x 15.43 | 1249.0 | 229.2 |
 | mirror_n_b    | nfet   | 4, 8 (cascode 1) | 4 4 2 | one row   | 1       | ptap, VSS       | 115.27 x 7.76 | 943.5      | 65.6        |
 | mirror_p_b    | pfet   | 4, 8 (cascode 1) | 2 4   | one row   | 2       | ntap, VDDA      | 93.92 x 7.99  | 750.4      | 136.4       |
-| caparray_filter | MIM  | 20.93, 20.93 | 16 16 16 16 | 8 x 8 rows | ring of 36 | shield, VSS | 246.90 x 237.20 | 58564.7 | 1790.1 |
-| caparray_small | MIM   | 8, 8      | 4 4         | 4 x 2 rows | ring of 16 | shield, VSS | 50.80 x 67.90 | 3449.3     | 141.0       |
+| caparray_filter | MIM  | 20.93, 20.93 | 16 16 16 16 | 8 x 8 rows | ring of 36 | shield, VSS | 241.80 x 237.20 | 57355.0 | 1846.7 |
+| caparray_small | MIM   | 8, 8      | 4 4         | 4 x 2 rows | ring of 16 | shield, VSS | 48.30 x 67.90 | 3279.6     | 149.1       |
 | stage_rise_filter | nfet, pfet | 2, 4 each | 2 each | rise | 1 | dnw and ntap, S | 47.47 x 10.16 | 482.0 | 62.7 |
 | stage_fall_filter | nfet, pfet | 2, 4 each | 2 each | fall | 1 | dnw and ntap, S | 47.37 x 10.16 | 481.0 | 62.6 |
 | stage_rise_b  | nfet, pfet | 2, 8 each | 4 each | rise    | 1       | dnw and ntap, S | 112.87 x 10.35 | 1168.2    | 161.3       |
 | stage_fall_b  | nfet, pfet | 2, 8 each | 4 each | fall    | 1       | dnw and ntap, S | 112.77 x 10.35 | 1167.2    | 161.2       |
+| gmc_lpf4      | all of the above parts | | | | | ptap, VSS, metal5 sheet | 248.62 x 281.16 | 70122.5 | 1963.6 |
 | ring_ptap     | none   |           |    |           |         | ptap, VSS       | 6.82 x 4.82   | not listed | not listed  |
 | ring_ntap     | none   |           |    |           |         | ntap, VDDA      | 7.48 x 5.48   | not listed | not listed  |
 | ring_dnw      | none   |           |    |           |         | dnw, PW and VDDA | 9.94 x 7.94  | not listed | not listed  |
 
-## 8 Verification
+## 9 Verification
 
-Every listed pair, mirror, array and stage cell is run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies, rings and shield, and the wells on the stage bench's operating point, described in "wimlayoutkit layout checks") run on every built cell, and sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, and the sizing, then the pytest cases of the layout checks, then the checks on the built cells.
+Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part, the LEF check on the filter, and the well check on the operating points of the stage and filter benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells.
 
-The times below are the whole seconds that `bash .ci/run` printed for each step on a clean clone of the commit that added the stage, once confined to two cores with `taskset -c 0,1` and once on all eight cores of this machine. Sign-off runs its checks side by side, so the parts of a sign-off run overlap and do not add up to its total.
+The times below are the whole seconds that `bash .ci/run` printed on a clean clone of commit 12ed418 with an empty HOME, confined to two cores with `taskset -c 0,1` (run ci15). `make` builds, sizes and signs off, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
 
-| Step                                                       | 2 cores | 8 cores |
-|------------------------------------------------------------|---------|---------|
-| Build of twenty cells (`make cells`)                       | 1 s     | 0 s     |
-| Sizing (`make sizing`, ngspice, one run at a time)         | 21 s    | 21 s    |
-| Tests (`make test`: 137 Tcl, 93 pytest, 45 check lines)    | 15 s    | 16 s    |
-| Sign-off run, whole                                        | 64 s    | 27 s    |
-| of which the mirror, array and stage benches (spec)        | 39 s    | 12 s    |
-| of which the three planted faults                          | 25 s    | 14 s    |
-| Whole CI job                                               | 101 s   | 65 s    |
+| Step                                                        | 2 cores |
+|-------------------------------------------------------------|---------|
+| Build of twenty-one cells (inside `make`)                   | 1 s     |
+| Sizing (inside `make`, ngspice, one run at a time)          | 21 s    |
+| `make`, whole, sign-off included                            | 115 s   |
+| of which sign-off's benches of the mirrors, array, stages and filter (spec) | 63 s |
+| of which the three planted faults                           | 28 s    |
+| `make test` (147 Tcl, 134 pytest, 45 check lines, 1 LEF check) | 27 s |
+| Whole CI job                                                | 142 s   |

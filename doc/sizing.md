@@ -116,7 +116,7 @@ The mirror is a self-biased composite cascode: each unit's cascode is short and 
 
 ### 4.6 Parameter dict
 
-The sizing is written to params/gmc_lpf4.dict, whose keys are listed below. Lengths are in µm, currents in A, capacitances in F. It is the filter's own dict, and the build reports the filter cell as not built yet. The dicts of the filter's mirrors, capacitor array and stages (params/*_filter.dict) are written by the same run from the same values.
+The sizing is written to params/gmc_lpf4.dict, whose keys are listed below. Lengths are in µm, currents in A, capacitances in F. It is the filter's own dict, from which `wlk::filter` builds gmc_lpf4. The dicts of the filter's mirrors, capacitor array and stages (params/*_filter.dict) are written by the same run through the library's `wlk::filter_parts`, which derives them from the filter's dict, so the parts that the build makes from params/ and those that the filter writes around itself are the same.
 
 | Key                          | Value          | Meaning                                             |
 |------------------------------|----------------|-----------------------------------------------------|
