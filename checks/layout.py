@@ -403,3 +403,20 @@ class Result:
 
     def line(self):
         return f"{self.check:<9} {self.cell:<20} {self.status:<5} {self.text}"
+
+
+def tally(results, label, count_path=None):
+    """Prints each result's line and the count, writes 'passed failed'
+    to the count file, and returns the exit status: 1 when any failed."""
+    passed = failed = 0
+    for result in results:
+        print(result.line())
+        if result.status == "FAIL":
+            failed += 1
+        elif result.status == "pass":
+            passed += 1
+    print(f"{label}: {passed} passed, {failed} failed")
+    if count_path:
+        with open(count_path, "w") as fh:
+            fh.write(f"{passed} {failed}\n")
+    return 1 if failed else 0

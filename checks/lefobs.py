@@ -9,7 +9,7 @@ import sys
 
 import klayout.db as db
 
-from .layout import CheckError, Result
+from .layout import CheckError, Result, tally
 
 NAME = "lefobs"
 
@@ -254,19 +254,7 @@ def main(argv=None):
     parser.add_argument("--count", help="file that takes 'passed failed'")
     args = parser.parse_args(argv)
 
-    passed = failed = 0
-    for path in args.files:
-        result = check(path)
-        print(result.line())
-        if result.status == "pass":
-            passed += 1
-        else:
-            failed += 1
-    print(f"{NAME}: {passed} passed, {failed} failed")
-    if args.count:
-        with open(args.count, "w") as fh:
-            fh.write(f"{passed} {failed}\n")
-    return 1 if failed else 0
+    return tally([check(path) for path in args.files], NAME, args.count)
 
 
 if __name__ == "__main__":

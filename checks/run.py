@@ -7,7 +7,7 @@ import os
 import sys
 
 from . import centroid, dummies, rings, shield
-from .layout import CellView, CheckError, Result
+from .layout import CellView, CheckError, Result, tally
 
 CHECKS = [centroid, dummies, rings, shield]
 
@@ -63,19 +63,10 @@ def main(argv=None):
     if only and only - {c.NAME for c in CHECKS}:
         parser.error(f"unknown checks {sorted(only - {c.NAME for c in CHECKS})}")
 
-    passed = failed = 0
+    results = []
     for cell in args.cells:
-        for result in run_cell(cell, args.folder, os.path.join(args.params, cell + ".dict"), only):
-            print(result.line())
-            if result.status == "FAIL":
-                failed += 1
-            elif result.status == "pass":
-                passed += 1
-    print(f"checks: {passed} passed, {failed} failed")
-    if args.count:
-        with open(args.count, "w") as fh:
-            fh.write(f"{passed} {failed}\n")
-    return 1 if failed else 0
+        results += run_cell(cell, args.folder, os.path.join(args.params, cell + ".dict"), only)
+    return tally(results, "checks", args.count)
 
 
 if __name__ == "__main__":

@@ -46,6 +46,12 @@ def group_number(name):
 
 # ---- Check ------------------------------------------------------------------
 
+def bare_text(region, what, um):
+    b = region.bbox()
+    return (f"metal5 leaves {region.area() * um * um:.4f} um2 {what}, within "
+            f"({b.left * um:.3f}, {b.bottom * um:.3f}; {b.right * um:.3f}, {b.top * um:.3f}) um")
+
+
 def check(view):
     """The metal5 shield covers the bounding box of every capm shape and
     every top-plate wire along it, and carries the intended net and no
@@ -65,11 +71,7 @@ def check(view):
     uncovered = db.Region(box) - view.region["met5"]
     um = view.dbu_nm / 1000.0
     if not uncovered.is_empty():
-        b = uncovered.bbox()
-        return Result(NAME, view.cell, "FAIL",
-                      f"metal5 leaves {uncovered.area() * um * um:.4f} um2 of the capm box "
-                      f"uncovered, within ({b.left * um:.3f}, {b.bottom * um:.3f}; "
-                      f"{b.right * um:.3f}, {b.top * um:.3f}) um")
+        return Result(NAME, view.cell, "FAIL", bare_text(uncovered, "of the capm box uncovered", um))
 
     # top-plate wires along the array
     nets = view.nets()
@@ -87,11 +89,8 @@ def check(view):
     names = sorted(found, key=group_number)
     bare = wires_along(view, nets, found, box) - view.region["met5"]
     if not bare.is_empty():
-        b = bare.bbox()
         return Result(NAME, view.cell, "FAIL",
-                      f"metal5 leaves {bare.area() * um * um:.4f} um2 of the top-plate wires "
-                      f"uncovered along the array, within ({b.left * um:.3f}, {b.bottom * um:.3f}; "
-                      f"{b.right * um:.3f}, {b.top * um:.3f}) um")
+                      bare_text(bare, "of the top-plate wires uncovered along the array", um))
 
     shield_net = nets.on("met5", box.center())
     labels = nets.names(shield_net)

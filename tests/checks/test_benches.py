@@ -186,9 +186,11 @@ def stage_folder(tmp_path, f_r_factor, f_f_factor, n_sum=4.192, s_volts=1.735):
     return tmp_path
 
 
-def run_post(folder):
+def run_script(script, folder):
+    """A post script run in the project root on one run folder; its
+    result and every 'name = value' that it printed."""
     env = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    out = subprocess.run([sys.executable, os.path.join(BENCHES, "stage_post.py")], cwd=ROOT,
+    out = subprocess.run([sys.executable, os.path.join(BENCHES, script)], cwd=ROOT,
                          env=env, capture_output=True, text=True, timeout=120)
     values = {}
     for line in out.stdout.splitlines():
@@ -196,6 +198,10 @@ def run_post(folder):
         if m:
             values[m.group(1)] = float(m.group(2))
     return out, values
+
+
+def run_post(folder):
+    return run_script("stage_post.py", folder)
 
 
 @pytest.mark.parametrize("factors, dev", [((1.03, 0.98), 3.0), ((0.98, 1.03), 3.0), ((1.01, 0.995), 1.0)])
@@ -267,15 +273,7 @@ def ac_folder(tmp_path, factor, s_volts=(1.7, 1.7, 1.7, 1.7), drop=None):
 
 
 def run_ac_post(folder):
-    env = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    out = subprocess.run([sys.executable, os.path.join(BENCHES, "ac_post.py")], cwd=ROOT,
-                         env=env, capture_output=True, text=True, timeout=120)
-    values = {}
-    for line in out.stdout.splitlines():
-        m = re.fullmatch(r"(\w+) = (\S+)", line)
-        if m:
-            values[m.group(1)] = float(m.group(2))
-    return out, values
+    return run_script("ac_post.py", folder)
 
 
 @pytest.mark.parametrize("factor, dev", [(1.03, 3.0), (0.97, 3.0), (1.051, 5.1), (2.0, 100.0)])
