@@ -304,3 +304,64 @@ def test_ac_post_garbled_run_fails(tmp_path):
     folder, _ = ac_folder(tmp_path, 1.0)
     (folder / "run.sp").write_text(".temp 27\n.param ibias=ten nA\n")
     assert run_ac_post(folder)[0].returncode != 0
+
+
+# ---- Cross-checks of the filter's benches on known stand-ins ---------------------------------
+
+FIXTURE = {"fixture": 1, "rq": 1e12, "ratio": 0.01, "fc": 100, "k": 0, "gk": 1256.6, "i0": 0}
+
+
+def fixture(tmp_path, deck, **params):
+    return run_deck(tmp_path, deck, "filter_fixtures.spice", {**FIXTURE, **params})
+
+
+# 3.3 V on 33 MOhm is 100 nA, and the 10 nA reference comes from VDDA too;
+# halving the resistor doubles its share
+@pytest.mark.parametrize("rq, iq", [(33e6, 110.0), (16.5e6, 210.0)])
+def test_iq_known_resistor(tmp_path, rq, iq):
+    found = fixture(tmp_path, "iq.sp", fixture=1, rq=rq)
+    assert found["iq_na"] == pytest.approx(iq, rel=0.05)
+
+
+# a ratio of 1/100 from VDDA is 40 dB of PSRR at every frequency, and
+# 1/10 is 20 dB
+@pytest.mark.parametrize("ratio, psrr", [(0.01, 40.0), (0.1, 20.0)])
+def test_psrr_known_divider(tmp_path, ratio, psrr):
+    found = fixture(tmp_path, "psrr.sp", fixture=2, ratio=ratio)
+    for name in ("psrr_100hz_db", "psrr_1khz_db", "psrr_1khz_samefreq_db"):
+        assert found[name] == pytest.approx(psrr, abs=0.1)
+
+
+# one pole: the bench's own corner gives -3.01 dB in the transient, and
+# a sine at twice that corner reads about -6.99 dB instead
+def test_tran_single_pole_at_its_corner(tmp_path):
+    found = fixture(tmp_path, "tran.sp", fixture=3, fc=150)
+    assert found["f3db_hz"] == pytest.approx(150, rel=0.01)
+    assert found["corner_err_db"] < 0.1
+
+
+def test_tran_sine_at_twice_the_corner_fails(tmp_path):
+    deck = tmp_path / "twice.sp"
+    with open(os.path.join(BENCHES, "tran.sp")) as fh:
+        text = fh.read()
+    assert "set fc = $&f3db_hz" in text
+    deck.write_text(text.replace("set fc = $&f3db_hz", "let f3db_hz = 2 * f3db_hz\nset fc = $&f3db_hz"))
+    found = run_deck(tmp_path, str(deck), "filter_fixtures.spice", {**FIXTURE, "fixture": 3, "fc": 150})
+    assert found["corner_err_db"] > 0.5
+    assert found["ratio_db"] == pytest.approx(-6.99, abs=0.1)
+
+
+# k (IN - VCM)^2 on a 2 mV sine is a second harmonic of k x 1 mV: k = 10
+# gives 1 %, k = 20 gives 2 %
+@pytest.mark.parametrize("k, thd", [(10, 1.0), (20, 2.0)])
+def test_thd_known_second_harmonic(tmp_path, k, thd):
+    found = fixture(tmp_path, "thd.sp", fixture=4, k=k)
+    assert found["thd_pct"] == pytest.approx(thd, abs=0.05)
+
+
+# a pole at gk (I + i0): f(k) / (k f(1)) = (k I + i0) / (k (I + i0)), whose
+# worst over 0.5 to 4 is at k = 0.5: 9.09 % for i0 = +I/10, 11.1 % for -I/10
+@pytest.mark.parametrize("i0, worst", [(0, 0.0), (1e-9, 9.09), (-1e-9, 11.11)])
+def test_tune_known_offset(tmp_path, i0, worst):
+    found = fixture(tmp_path, "tune.sp", fixture=5, i0=i0)
+    assert found["tune_err_pct"] == pytest.approx(worst, abs=0.1)
