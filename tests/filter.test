@@ -92,3 +92,14 @@ test filter-lef-obstructs-metal5 {the LEF obstructs metal5 from edge to edge} -b
     lassign [dict get $out bbox] - - w h
     regexp -- "LAYER met5 ;\\s+RECT 0.000 0.000 $w $h ;" $lef
 } -result 1
+
+# the sizing's parts fit below the array, so the ring around the array
+# sets the width: the filter is the array plus the ring's gap and width
+# on each side
+test filter-rows-within-array {the rows below the array are no wider than the array} -body {
+    fresh_build filterwidth
+    set filter [wlk::filter [filter_dict]]
+    set array  [wlk::caparray [dict remove [dict get [wlk::filter_parts [filter_dict]] caparray_filter] primitive]]
+    set margin [expr {2 * ($wlk::filter_nm(ring_gap) + $wlk::filter_nm(ring_width)) / 1000.0}]
+    expr {round(1000 * ([lindex [dict get $filter bbox] 2] - [lindex [dict get $array bbox] 2] - $margin))}
+} -result 0

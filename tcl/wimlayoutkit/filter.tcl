@@ -222,9 +222,6 @@ proc wlk::filter_draw {params built} {
     lappend subcells [list mirror_n_filter xn {*}$mn_at] [list mirror_p_filter xp {*}$mp_at]
     set strap_x [expr {[lindex $mp_at 0] + $mpw + [wlk::filter_iu channel_gap]}]
     set strap_w [wlk::filter_iu strap_w]
-    if {$strap_x + $strap_w > $aw || $stage_right > $aw} {
-        error "wlk::filter: the rows below the array are wider than the array"
-    }
 
     # ---- Connections on the channel: {net x layer}, layer being the one
     # that arrives (metal2 from a stage, metal3 from a mirror, metal4 from

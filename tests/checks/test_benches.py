@@ -365,3 +365,101 @@ def test_thd_known_second_harmonic(tmp_path, k, thd):
 def test_tune_known_offset(tmp_path, i0, worst):
     found = fixture(tmp_path, "tune.sp", fixture=5, i0=i0)
     assert found["tune_err_pct"] == pytest.approx(worst, abs=0.1)
+
+
+# ---- powerup_post.py -------------------------------------------------------------------------
+
+# A filter whose stage k has two diode fingers XD<k>a and XD<k>b, gate on
+# its X, channel from X to its S (one finger each way round), and a
+# follower and a dummy that must not be taken for them.
+POWERUP_CELLS = """.subckt gmc_lpf4 VDDA VSS IN OUT IBIAS
+XD1a x1 x1 s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
+XD1b s1 x1 x1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
+XF1 VSS IN s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
+XD2a x2 x2 s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
+XD2b s2 x2 x2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
+XM2 s2 s2 s2 s2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
+XD3a x3 x3 s3 s3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
+XD3b s3 x3 x3 s3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
+XD4a OUT OUT s4 s4 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
+XD4b s4 OUT OUT s4 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
+.ends gmc_lpf4
+"""
+
+FINGERS = {"x1": ("xd1a", "xd1b", "nfet"), "x2": ("xd2a", "xd2b", "pfet"),
+           "x3": ("xd3a", "xd3b", "nfet"), "OUT": ("xd4a", "xd4b", "pfet")}
+LEVEL_NAMES = {"x1": "v(xdut.x1)", "x2": "v(xdut.x2)", "x3": "v(xdut.x3)", "OUT": "v(out)"}
+
+
+def write_raw(path, times, vectors):
+    """An ASCII raw file as ngspice writes it, the first vector time."""
+    names = (["time"] if times else []) + list(vectors)
+    points = len(times) if times else 1
+    lines = ["Title: test", "Plotname: test", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{i}\t{n}\t{'time' if n == 'time' else 'current dims=0'}" for i, n in enumerate(names)]
+    lines.append("Values:")
+    for p in range(points):
+        row = ([times[p]] if times else []) + [v[p] for v in vectors.values()]
+        lines.append(f" {p}\t{row[0]:.9e}")
+        lines += [f"\t{v:.9e}" for v in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def powerup_folder(tmp_path, current_err=None, level_err=None, end_ms=30):
+    """Stage currents of 3.3 nA split over two fingers (one read with the
+    opposite sign) and X levels; at 20 ms and after, stage k is off by
+    current_err[k] percent and level_err[k] mV."""
+    current_err = current_err or {}
+    level_err = level_err or {}
+    (tmp_path / "cells.spice").write_text(POWERUP_CELLS)
+    op, tran = {}, {}
+    times = [t * 1e-3 for t in range(0, end_ms + 1)]
+    for k, (x, (a, b, kind)) in enumerate(FINGERS.items(), 1):
+        for finger, sign in ((a, 1), (b, -1)):
+            name = f"i(@m.xdut.{finger}.msky130_fd_pr__{kind}_g5v0d10v5[id])"
+            op[name] = [sign * 1.65e-9]
+            late = 1.65e-9 * (1 + current_err.get(k, 0) / 100)
+            tran[name] = [sign * (0.0 if t < 15e-3 else late) for t in times]
+        level = 2.3 if k % 2 else 0.9
+        op[LEVEL_NAMES[x]] = [level]
+        tran[LEVEL_NAMES[x]] = [0.0 if t < 15e-3 else level + level_err.get(k, 0) / 1000 for t in times]
+    write_raw(tmp_path / "op.raw", None, op)
+    write_raw(tmp_path / "tran.raw", times, tran)
+    return tmp_path
+
+
+@pytest.mark.parametrize("current_err, level_err, i_dev, x_dev", [
+    ({1: 2.1, 4: -0.5}, {2: 0.3, 3: -5.1}, 2.1, 5.1),
+    ({1: 0.5, 4: -2.1}, {2: 5.1, 3: -0.3}, 2.1, 5.1),
+    ({}, {}, 0.0, 0.0),
+])
+def test_powerup_post_worst_in_both_orders(tmp_path, current_err, level_err, i_dev, x_dev):
+    out, values = run_script("powerup_post.py", powerup_folder(tmp_path, current_err, level_err))
+    assert out.returncode == 0, out.stderr
+    assert values["i_x1"] == pytest.approx(3.3e-9, rel=1e-6)
+    assert values["i_dev_pct"] == pytest.approx(i_dev, abs=1e-4)
+    assert values["x_dev_mv"] == pytest.approx(x_dev, abs=1e-4)
+
+
+def test_powerup_post_reads_the_stated_time(tmp_path):
+    """A stage that settles only after 20 ms reads its unsettled value."""
+    folder = powerup_folder(tmp_path, end_ms=19)
+    out, _ = run_script("powerup_post.py", folder)
+    assert out.returncode != 0
+    assert "before 0.02 s" in out.stderr
+
+
+@pytest.mark.parametrize("damage", ["no_finger", "garbled_raw", "no_op"])
+def test_powerup_post_bad_input_fails(tmp_path, damage):
+    folder = powerup_folder(tmp_path)
+    if damage == "no_finger":
+        (folder / "cells.spice").write_text(POWERUP_CELLS.replace("XD3a x3 x3", "XD3a x3 s9").replace(
+            "XD3b s3 x3 x3", "XD3b s3 s9 x3"))
+    elif damage == "garbled_raw":
+        text = (folder / "tran.raw").read_text().splitlines()
+        text[-1] = "\tabc"
+        (folder / "tran.raw").write_text("\n".join(text) + "\n")
+    else:
+        os.remove(folder / "op.raw")
+    assert run_script("powerup_post.py", folder)[0].returncode != 0

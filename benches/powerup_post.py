@@ -1,0 +1,113 @@
+# ----------------------------------------------------------------------
+# powerup_post.py  Stage currents and X levels after the VDDA ramp
+# ----------------------------------------------------------------------
+# Runs after each run of powerup.sp in $SIGNOFF_DIR. Each stage's
+# current is the sum of its diode fingers' drain currents (the devices
+# whose gate is the stage's X and whose channel joins X to its S, found
+# in the extracted filter of cells.spice), and its level is X itself.
+# Both are compared at the stated time of the ramp with the settled
+# operating point: i_dev_pct is the worst current in percent, x_dev_mv
+# the worst level in mV.
+
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from postlib import fail, read  # noqa: E402
+
+# stage X and S nets of the extracted filter, and their probe names
+STAGES = [("x1", "s1"), ("x2", "s2"), ("x3", "s3"), ("OUT", "s4")]
+LEVELS = {"x1": "v(xdut.x1)", "x2": "v(xdut.x2)", "x3": "v(xdut.x3)", "OUT": "v(out)"}
+
+# the stated time after the start of the 100 us ramp; a rise stage's X alone
+# takes about 10 ms to charge 14.5 pF by 2.3 V at 3.3 nA
+STATED_S = 20e-3
+
+
+def diode_fingers(cells):
+    """Probe names of each stage's diode fingers, by stage X net."""
+    m = re.search(r"^\.subckt\s+gmc_lpf4\b.*?$(.*?)^\.ends", cells, re.M | re.S | re.I)
+    if not m:
+        fail("no subcircuit gmc_lpf4 in cells.spice")
+    found = {x: [] for x, _ in STAGES}
+    for line in m.group(1).splitlines():
+        tok = line.split()
+        if len(tok) < 6 or not tok[0].upper().startswith("X"):
+            continue
+        model = tok[5]
+        if not re.fullmatch(r"sky130_fd_pr__[np]fet_g5v0d10v5", model):
+            continue
+        drain, gate, source = tok[1], tok[2], tok[3]
+        for x, s in STAGES:
+            if gate == x and {drain, source} == {x, s}:
+                found[x].append(f"i(@m.xdut.{tok[0].lower()}.m{model}[id])")
+    for x, names in found.items():
+        if not names:
+            fail(f"no diode finger of the stage on {x} in cells.spice")
+    return found
+
+
+def read_raw(path):
+    """Vectors of an ASCII raw file of real values, by name."""
+    text = read(path)
+    head, sep, body = text.partition("\nValues:\n")
+    nv = re.search(r"^No\. Variables:\s*(\d+)", head, re.M)
+    npts = re.search(r"^No\. Points:\s*(\d+)", head, re.M)
+    if not sep or not nv or not npts:
+        fail(f"{path}: not an ASCII raw file")
+    count, points = int(nv.group(1)), int(npts.group(1))
+    names = re.findall(r"^\t\d+\t(\S+)\t\S+.*$", head.split("Variables:", 1)[1], re.M)
+    if len(names) != count:
+        fail(f"{path}: {len(names)} variable names for {count} variables")
+    tokens = body.split()
+    if len(tokens) != points * (count + 1):
+        fail(f"{path}: {len(tokens)} values where {points} points of {count} were written")
+    try:
+        values = [float(t) for t in tokens]
+    except ValueError as err:
+        fail(f"{path}: unparsed value ({err})")
+    rows = [values[p * (count + 1) + 1:(p + 1) * (count + 1)] for p in range(points)]
+    return {name: [row[i] for row in rows] for i, name in enumerate(names)}
+
+
+def at_time(vectors, name, when):
+    """A vector's value at the first point at or after a time."""
+    if name not in vectors:
+        fail(f"no {name} in tran.raw")
+    times = vectors["time"]
+    for i, t in enumerate(times):
+        if t >= when - 1e-9:
+            return vectors[name][i]
+    fail(f"tran.raw ends at {times[-1]:.4g} s, before {when:.4g} s")
+
+
+def settled(name, vectors):
+    if name not in vectors:
+        fail(f"no {name} in op.raw")
+    return vectors[name][0]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("SIGNOFF_DIR is not set")
+    fingers = diode_fingers(read(os.path.join(folder, "cells.spice")))
+    op = read_raw(os.path.join(folder, "op.raw"))
+    tran = read_raw(os.path.join(folder, "tran.raw"))
+    worst_i = worst_x = 0.0
+    for x, _ in STAGES:
+        i_op = sum(abs(settled(n, op)) for n in fingers[x])
+        i_at = sum(abs(at_time(tran, n, STATED_S)) for n in fingers[x])
+        if i_op <= 0:
+            fail(f"the stage on {x} carries no current at the operating point")
+        worst_i = max(worst_i, 100 * abs(i_at / i_op - 1))
+        worst_x = max(worst_x, 1000 * abs(at_time(tran, LEVELS[x], STATED_S) - settled(LEVELS[x], op)))
+        print(f"i_{x.lower()} = {i_op:.6g}")
+    print(f"i_dev_pct = {worst_i:.6g}")
+    print(f"x_dev_mv = {worst_x:.6g}")
+
+
+if __name__ == "__main__":
+    main()
