@@ -29,12 +29,12 @@ The table below carries one row for each finding of "Design review of the plan" 
      - Mirror units of 4 um by 4 um give 4.2 % (NMOS) and 6.8 % (PMOS) current sigma at 3.4 nA, so sigma of f-3dB is near 5 % and the 40-sample row fails in most draws.
      - blocks mc_f3db
      - Mirror units of 60 um2 to 80 um2 gate area, sized by size.tcl from the Monte Carlo row.
-     - ``make sizing`` (sizing/size.tcl) reads the unit current spread from ngspice with the kit's continuous models and mismatch, as sign-off simulates them, 120 samples at fixed seeds for each shape, and takes the first shape that keeps sigma of f-3dB at or below 2.5 %: 4 um by 8 um, 1.77 %, with 12 4 4 4 NMOS and 4 4 4 PMOS units (the datasheet of the sizing, section 4.4). The sign-off run of ``bash .ci/run`` measures 40 mismatch samples of the extracted, chained mirrors (rows mirror_sigma_n1, _n2, _p1 and _p2): sigma 1.44 % and 1.26 % for the fall currents against a 2.13 % budget and 4.28 % and 3.91 % for the rise currents against 5.14 %. The 40-sample Monte Carlo of f-3dB on the filter stays unbuilt:bench:mc.
+     - ``make sizing`` (sizing/size.tcl) reads the unit current spread from ngspice with the kit's continuous models and mismatch, as sign-off simulates them, 120 samples at fixed seeds for each shape, and takes the first shape that keeps sigma of f-3dB at or below 2.5 %: 4 um by 8 um, 1.77 %, with 12 4 4 4 NMOS and 4 4 4 PMOS units (the datasheet of the sizing, section 4.4). The sign-off run of ``bash .ci/run`` measures 40 mismatch samples of the extracted, chained mirrors (rows mirror_sigma_n1, _n2, _p1 and _p2): sigma 1.44 % and 1.26 % for the fall currents against a 2.13 % budget and 4.28 % and 3.91 % for the rise currents against 5.14 %. The 40-sample Monte Carlo of f-3dB on the extracted filter (benches/mc.sp, row mc_f3db) gave a standard deviation of 1.61 % and a worst sample of -4.56 % against +-10 % in run ci17 (``bash .ci/run`` on a clean clone of commit 57cf65a, two cores); tests/checks/test_mc.py holds its typical value to the plain tt run.
    * - L3
      - With half the unit capacitors of one stage deleted, f-3dB at ff, 0 C reaches only about 196 Hz to 198 Hz when centred at 142 Hz, and 2 kHz attenuation stays near 50.6 dB against 45 dB.
      - fault partly uncaught
      - Centre at 147 Hz, enter three named fault entries (spec:f3db, spec:atten_2k, lvs) and list the atten_2k miss with its figures. The design is not weakened.
-     - Not built (unbuilt:fault:half_caps). The filter is built and reads 178.18 Hz at ff, 0 C in run ci15, centred at 144.60 Hz, so the fault's f3db entry is expected near 198 Hz, below the limit.
+     - The patch tests/faults/half_caps.patch leaves out every other unit of group T1, entered as half_caps_f3db, half_caps_atten_2k and half_caps_lvs. In run ci17 lvs on caparray_filter catches it, while f3db reads at most 197.48 Hz (ff, 0 C) and atten_2k at least 50.89 dB (ff, 0 C): both entries are not caught and stand on signoff/pending with these figures. The filter is centred at 144.60 Hz, within 2 % of 147 Hz, and is not weakened to catch them.
    * - L4
      - A deep n-well tied to X forward-biases the p-well junction in a fall stage, where X lies 0.73 V to 0.96 V below S.
      - blocks the specification in silicon
@@ -44,7 +44,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - A cascode bias fed through the other mirror sits at zero at power-up, and only leakage starts it.
      - margin, start-up unverified
      - Every bias voltage is derived from the IBIAS branch, with no loop.
-     - The mirror is a self-biased composite cascode: every gate is on the input branch's drain, so no bias passes through the other mirror and nothing needs starting. The row mirror_powerup of the sign-off run of ``bash .ci/run`` ramps VDDA in 100 us with IBIAS from a PMOS on VDDA, at ss and ff at 0 and 70 C: every mirror output lies within 0.00 % of its settled value 10 ms after the ramp (limit 2 %). The filter's own power-up stays unbuilt:bench:powerup.
+     - The mirror is a self-biased composite cascode: every gate is on the input branch's drain, so no bias passes through the other mirror and nothing needs starting. The row mirror_powerup of the sign-off run of ``bash .ci/run`` ramps VDDA in 100 us with IBIAS from a PMOS on VDDA, at ss and ff at 0 and 70 C: every mirror output lies within 0.00 % of its settled value 10 ms after the ramp (limit 2 %). The filter's own power-up bench (benches/powerup.sp) ramps VDDA the same way with the same reference: 20 ms after the start of the ramp every stage current lies within 0.31 % and every X level within 0.35 mV of the settled operating point at ss and ff at 0 and 70 C (rows filter_powerup_i and filter_powerup_x, run ci17). The 10 ms of the plan is not reached, because a rise stage's X takes about 10 ms to charge at its own current (datasheet of the primitives, section 6.9).
    * - O1
      - As L2, found independently: sigma of f-3dB 4.7 %, and all 40 samples pass in about 26 % of draws.
      - blocks mc_f3db
@@ -54,7 +54,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - As L4, found independently. Magic extracts the p-well to deep n-well overlap only where p-well is drawn, below the kit's junction.
      - blocks the specification in silicon
      - As L4, which removes the bias and the VDDA path together.
-     - As L4. The well check (checks/wells.py) reads each well's net from the tap on it and its voltage from the operating point of the extracted stage bench: 0 V forward bias in every sign-off run of rows stage_wells. On the whole filter the post of the ac bench (benches/ac_post.py) runs it on every stage instance's S and the PMOS mirror's VDDA, probed in the extracted filter: row filter_wells reads 0 V at sf and ff at 0 and 70 C in run ci15 (``bash .ci/run`` on a clean clone of commit 12ed418, two cores).
+     - As L4. The well check (checks/wells.py) reads each well's net from the tap on it and its voltage from the operating point of the extracted stage bench: 0 V forward bias in every sign-off run of rows stage_wells. On the whole filter the post of the ac bench (benches/ac_post.py) runs it on every stage instance's S and the PMOS mirror's VDDA, probed in the extracted filter: row filter_wells reads 0 V at sf and ff at 0 and 70 C in run ci17 (``bash .ci/run`` on a clean clone of commit 57cf65a, two cores).
    * - O3
      - A slope of ln I over the octave from 60 nA to 120 nA gives the PMOS n 4 % to 5 % away from gm, against a 3 % limit, on correct data.
      - sizing test fails on correct data
@@ -64,27 +64,27 @@ The table below carries one row for each finding of "Design review of the plan" 
      - The whole-unit ratio, the 1 pF load and the MIM edge term are left out of the sizing, so the typical value lands at 140.1 Hz and ss, high C, 70 C at 110.3 Hz.
      - margin
      - size.tcl includes the three terms and the filter is recentred to 147 Hz after its first extraction.
-     - ``make sizing`` counts the 1 pF load on the last pole, the whole-unit ratio (1:3, 3.333 nA) and the MIM corners from the kit's model with its edge term (+12.51 % and -11.80 % on a 20.93 um unit). At the 147 Hz target the edges then keep 10.2 % and 9.0 % (the datasheet of the sizing, sections 4.2 and 4.3). The ac bench on the extracted filter (benches/ac.sp, rows f3db and atten_2k) gave 144.60 Hz at tt, 27 C in run ci15, 1.6 % below the 147 Hz target. That lies within the 2 % inside which size.tcl is not rerun, so the filter was not recentred. The slow edge (ss, 70 C, high C) reads 114.37 Hz, 8.9 % above 105 Hz (datasheet of the primitives, section 6.4).
+     - ``make sizing`` counts the 1 pF load on the last pole, the whole-unit ratio (1:3, 3.333 nA) and the MIM corners from the kit's model with its edge term (+12.51 % and -11.80 % on a 20.93 um unit). At the 147 Hz target the edges then keep 10.2 % and 9.0 % (the datasheet of the sizing, sections 4.2 and 4.3). The ac bench on the extracted filter (benches/ac.sp, rows f3db and atten_2k) gave 144.60 Hz at tt, 27 C in run ci17, 1.6 % below the 147 Hz target. That lies within the 2 % inside which size.tcl is not rerun, so the filter was not recentred. The slow edge (ss, 70 C, high C) reads 114.37 Hz, 8.9 % above 105 Hz (datasheet of the primitives, section 6.4).
    * - O5
      - The supply-current bench would count IBIAS twice, since the reference hangs from VDDA.
      - wrong figure
      - iq_na is the current of VDDA alone.
-     - Not built (unbuilt:bench:iq), with its fixture of a known resistor from VDDA and the 10 nA reference.
+     - benches/iq.sp prints the current of Vdd alone. The fixture of tests/checks/test_benches.py (test_iq_known_resistor) replaces the filter by 33 MOhm from VDDA beside the 10 nA reference and reads 110 nA within 5 % (16.5 MOhm reads 210 nA), so the reference is counted once. Row iq of run ci17 reads 26.75 nA to 26.85 nA against 400 nA.
    * - B1
      - As L4, found independently: the p-well junction carries the whole stage current at about 0.40 V, and sign-off does not check voltages across devices.
      - blocks the specification in silicon
      - As L4.
-     - As L4. Row stage_wells of the sign-off run of ``bash .ci/run`` checks the extracted stages' operating points at sf, ss and ff at 0 and 70 C: 0 V forward bias. The same check on the whole filter's operating point is row filter_wells of the ac bench: 0 V at sf and ff at 0 and 70 C in run ci15.
+     - As L4. Row stage_wells of the sign-off run of ``bash .ci/run`` checks the extracted stages' operating points at sf, ss and ff at 0 and 70 C: 0 V forward bias. The same check on the whole filter's operating point is row filter_wells of the ac bench: 0 V at sf and ff at 0 and 70 C in run ci17.
    * - B2
      - At 3.33 nA, 15 pF and 1 pF on OUT, f-3dB is 140.1 Hz at tt, 110.5 Hz at ss, 70 C, high C and 173.2 Hz at ff, 0 C, low C: off-centre.
      - margin
      - Centre at 147 Hz (for example 14.3 pF per stage with the 3:1 ratio).
-     - ``make sizing`` predicts 115.7 Hz at ss, 70 C, high C and 182.0 Hz at ff, 0 C, low C for a typical 147.0 Hz, margins of 10.2 % and 9.0 %, and fails when either is below 8 % (the datasheet of the sizing, section 4.3). The ac bench on the extracted filter in run ci15 reads 114.37 Hz at ss, 70 C (8.9 % margin) and 178.18 Hz at ff, 0 C (10.9 % margin), both above the 8 % asked, with 144.60 Hz at tt, 27 C; the equal-margin centre of these edges is 146.1 Hz. The half-capacitor fault run stays unbuilt:fault:half_caps.
+     - ``make sizing`` predicts 115.7 Hz at ss, 70 C, high C and 182.0 Hz at ff, 0 C, low C for a typical 147.0 Hz, margins of 10.2 % and 9.0 %, and fails when either is below 8 % (the datasheet of the sizing, section 4.3). The ac bench on the extracted filter in run ci17 reads 114.37 Hz at ss, 70 C (8.9 % margin) and 178.18 Hz at ff, 0 C (10.9 % margin), both above the 8 % asked, with 144.60 Hz at tt, 27 C; the equal-margin centre of these edges is 146.1 Hz. The half-capacitor fault, run again on this centring in run ci17, reads 197.48 Hz at ff, 0 C and is not caught by f3db (see L3).
    * - B3
      - Seven fault entries at full rebuilds take about 30 minutes, which leaves no margin in the 60-minute CI limit.
      - margin
      - Each fault's build remakes only the cells its patch touches, and each entry names the narrowest failing item.
-     - The faults ring_spacing (must fail drc:pair_n_ptap_a) and ring_open (must fail the ring check on pair_n_ptap_a) each build with ``make cells WLK_CELLS=pair_n_ptap_a``, which remakes that one cell, and cap_short with ``make cells WLK_CELLS=caparray_filter``. Both were caught, with the array's cap_short (lvs on caparray_filter, built alone as well), in the sign-off run of ``bash .ci/run`` on a clean clone, which took 64 s in all on two cores (``taskset -c 0,1``), the three faults 25 s of it, and 27 s on eight cores (faults 14 s). The whole CI job took 101 s and 65 s. The times of that run are superseded by those in the datasheet of the primitives (section 9), from run ci15, where the same three faults took 28 s on two cores. The whole-filter fault entries and their budget come with the filter.
+     - The faults ring_spacing (must fail drc:pair_n_ptap_a) and ring_open (must fail the ring check on pair_n_ptap_a) each build with ``make cells WLK_CELLS=pair_n_ptap_a``, which remakes that one cell, and cap_short with ``make cells WLK_CELLS=caparray_filter``. Both were caught, with the array's cap_short (lvs on caparray_filter, built alone as well), in the sign-off run of ``bash .ci/run`` on a clean clone, which took 64 s in all on two cores (``taskset -c 0,1``), the three faults 25 s of it, and 27 s on eight cores (faults 14 s). The whole CI job took 101 s and 65 s. The times of that run are superseded by those in the datasheet of the primitives (section 9), from run ci17, where the same three faults took 28 s on two cores. With the filter's four entries (mirror_width and the three half_caps entries, each built by ``make cells WLK_CELLS=gmc_lpf4`` or ``WLK_CELLS=caparray_filter``) the seven faults took 66 s of run ci17 on two cores, and the whole CI job 238 s.
 
 2 Cases from a second review
 ============================
@@ -102,8 +102,8 @@ The cases below were found by a second reading of the plan and the specification
    * - R1
      - The met5 shield covers only the capacitor array. If the filter's LEF blocks only the drawn shapes, a chip router can run a logic wire on free met4 or met5 over the stages and mirrors, and 2 fF to OUT gives a step of about 0.4 mV on 16 pF for each edge, in the passband.
      - The filter's LEF must obstruct every routing layer over the whole cell except pin access, and this is checked in the written LEF.
-     - The filter's LEF is written with ``lef write -hide`` after the cell property OBS_BBOX is set to the whole cell, and the filter carries a metal5 sheet on VSS over its whole inside, so li1 and metal1 to metal5 are obstructed over the whole cell apart from the pins. The project's LEF check (checks/lefobs.py) passes on it in ``make test`` of run ci15, and its tests fail a LEF with a hole in one layer, one missing a layer, one with a hole one step past a pin's access, and a missing or garbled file. The primitives' LEFs keep Magic's plain ``-hide``; they are views for the library's own assembly, not for a chip router.
+     - The filter's LEF is written with ``lef write -hide`` after the cell property OBS_BBOX is set to the whole cell, and the filter carries a metal5 sheet on VSS over its whole inside, so li1 and metal1 to metal5 are obstructed over the whole cell apart from the pins. The project's LEF check (checks/lefobs.py) passes on it in ``make test`` of run ci17, and its tests fail a LEF with a hole in one layer, one missing a layer, one with a hole one step past a pin's access, and a missing or garbled file. The primitives' LEFs keep Magic's plain ``-hide``; they are views for the library's own assembly, not for a chip router.
    * - R2
      - Each stage ties its p-well, deep n-well and PMOS n-well to S, so well-to-substrate leakage leaves S. The MOS models hold no well-to-substrate diode and the extraction draws none, so the 70 C iq and f3db rows would read zero leakage whatever the well area.
      - The 70 C iq and f3db runs of the stage are repeated with the kit's well-to-substrate diodes at each S, sized from the drawn wells, and the change is reported.
-     - Done for the stages: the bench stage_leak of the sign-off run of ``bash .ci/run`` repeats the 70 C run of both stages at tt with the kit's p-substrate diodes to the deep n-well and the n-wells at each S, sized from the drawn wells (149.4 um2 and 56.9 um of deep n-well, 130.3 um2 and 167.9 um of n-well for the rise stage). The stage currents changed by less than 0.001 % and the rise pole by -0.37 % (the diodes' capacitance at S). For the filter, benches/filter_leak.sp repeats the 70 C run at tt with the same diodes at each of its four S nodes: f-3dB changed by -0.17 % and the current from VDDA by +0.11 % in run ci15 (stretch rows filter_leak_f3db and filter_leak_iq). The earlier one-corner probe (benches/probes/well_leakage.sp) gave its n-well diode in square metres, which the kit's 1 um scale read as almost nothing; with the area in um2 it gives 19.8 pA (0.59 % of 3.33 nA) where it gave 17.4 pA.
+     - Done for the stages: the bench stage_leak of the sign-off run of ``bash .ci/run`` repeats the 70 C run of both stages at tt with the kit's p-substrate diodes to the deep n-well and the n-wells at each S, sized from the drawn wells (149.4 um2 and 56.9 um of deep n-well, 130.3 um2 and 167.9 um of n-well for the rise stage). The stage currents changed by less than 0.001 % and the rise pole by -0.37 % (the diodes' capacitance at S). For the filter, benches/filter_leak.sp repeats the 70 C run at tt with the same diodes at each of its four S nodes: f-3dB changed by -0.17 % and the current from VDDA by +0.11 % in run ci17 (stretch rows filter_leak_f3db and filter_leak_iq). The earlier one-corner probe (benches/probes/well_leakage.sp) gave its n-well diode in square metres, which the kit's 1 um scale read as almost nothing; with the area in um2 it gives 19.8 pA (0.59 % of 3.33 nA) where it gave 17.4 pA.

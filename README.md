@@ -15,7 +15,7 @@ Two commands set up and run everything on a fresh machine, from the project root
 
 The project needs Magic, Netgen, ngspice, KLayout, a Python with the klayout module named by `$PYTHON_EXE`, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges what the project builds (drc, lvs, pex, lef, the specification, committed views and planted faults). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which lists every cell, check, bench and fault not yet built or met.
 
-`make test` installs pytest 9.2.0 from PyPI into build/pylib for the layout checks' tests. `make sizing` reruns the filter's sizing in ngspice into build/sizing (21 s in the CI run of the datasheet of the primitives, section 9), which [[rebuilt]] holds equal to the committed params/gmc_lpf4.dict, the params/*_filter.dict that it writes for the filter's mirrors, array and stages, and sizing/n_table.txt. `make checks` runs the layout checks alone (`CHECK_CELLS` names some cells). `make views` copies the built SPICE and LEF views and the sizing over the committed ones after a deliberate change. `bash .ci/run` is the continuous-integration job: it checks the tools, empties build/, runs the two commands above as written (`make`, then `make test`), so that sign-off runs once, inside `make`, and prints signoff/pending with the time of each command.
+`make test` installs pytest 9.2.0 from PyPI into build/pylib for the layout checks' tests. `make sizing` reruns the filter's sizing in ngspice into build/sizing (18 s in the CI run of the datasheet of the primitives, section 9), which [[rebuilt]] holds equal to the committed params/gmc_lpf4.dict, the params/*_filter.dict that it writes for the filter's mirrors, array and stages, and sizing/n_table.txt. `make checks` runs the layout checks alone (`CHECK_CELLS` names some cells). `make views` copies the built SPICE and LEF views and the sizing over the committed ones after a deliberate change. `bash .ci/run` is the continuous-integration job: it checks the tools, empties build/, runs the two commands above as written (`make`, then `make test`), so that sign-off runs once, inside `make`, and prints signoff/pending with the time of each command.
 
 ## 2 Library
 

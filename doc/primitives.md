@@ -256,7 +256,7 @@ The array stands on top with its four metal4 pins at its bottom left. Below it t
 
 ![gmc_lpf4](img/gmc_lpf4.png)
 
-The cell is 248.62 um by 281.16 um (its LEF size). The areas of its parts against the budget of the plan are listed below, from the sign-off run of `bash .ci/run` on a clean clone of commit 12ed418 confined to two cores (run ci15).
+The cell is 248.62 um by 281.16 um (its LEF size). The areas of its parts against the budget of the plan are listed below, from the sign-off run of `bash .ci/run` on a clean clone of commit 57cf65a confined to two cores (run ci17).
 
 | Part                                   | Budget     | Built                                  |
 |----------------------------------------|------------|----------------------------------------|
@@ -270,7 +270,7 @@ The array exceeds its budget by 15 %, because its 2 um unit gaps, plate margin a
 
 ### 6.4 Response
 
-Sign-off runs the hand-written deck benches/ac.sp on the extracted filter at every locked corner at 0, 27 and 70 °C: IBIAS sunk from VDDA by the bench's reference, IN at VCM, 1 pF on OUT. f3db_hz is where the gain falls 3.0103 dB below its value at 10 Hz, and atten_2k_db is the gain at 10 Hz over the gain at 2 kHz. The results of run ci15 are listed below.
+Sign-off runs the hand-written deck benches/ac.sp on the extracted filter at every locked corner at 0, 27 and 70 °C: IBIAS sunk from VDDA by the bench's reference, IN at VCM, 1 pF on OUT. f3db_hz is where the gain falls 3.0103 dB below its value at 10 Hz, and atten_2k_db is the gain at 10 Hz over the gain at 2 kHz. The results of run ci17 are listed below.
 
 | Corner          | f3db, 0 °C | f3db, 27 °C | f3db, 70 °C | atten_2k, 0 °C | atten_2k, 27 °C | atten_2k, 70 °C |
 |-----------------|-----------|------------|------------|---------------|----------------|----------------|
@@ -286,11 +286,64 @@ A post script (benches/ac_post.py) compares each run's f3db with the sizing's ha
 
 ### 6.5 Wells and well leakage
 
-The same post script runs the well check on the filter's operating point: each stage instance's wells against its own S (s1 to s4, probed in the extracted filter) and the PMOS mirror's n-well against VDDA, with the wells read from the exported cells. Row filter_wells reads 0 V of forward bias at sf and ff at 0 and 70 °C in run ci15. Every p-well sits on its deep n-well's net, and every other junction is reversed.
+The same post script runs the well check on the filter's operating point: each stage instance's wells against its own S (s1 to s4, probed in the extracted filter) and the PMOS mirror's n-well against VDDA, with the wells read from the exported cells. Row filter_wells reads 0 V of forward bias at sf and ff at 0 and 70 °C in run ci17. Every p-well sits on its deep n-well's net, and every other junction is reversed.
 
-The MOS models hold no well-to-substrate diode, so benches/filter_leak.sp runs the extracted filter twice at tt, 70 °C, the second time with the kit's p-substrate diodes to the deep n-well and to the n-wells at each S, sized from the drawn wells of the stages as in section 5.4. In run ci15 f3db changed by −0.17 % and the current from VDDA by +0.11 % (rows filter_leak_f3db and filter_leak_iq, printed without limit). The current from VDDA at 70 °C is 26.8 nA, the 10 nA reference included.
+The MOS models hold no well-to-substrate diode, so benches/filter_leak.sp runs the extracted filter twice at tt, 70 °C, the second time with the kit's p-substrate diodes to the deep n-well and to the n-wells at each S, sized from the drawn wells of the stages as in section 5.4. In run ci17 f3db changed by −0.17 % and the current from VDDA by +0.11 % (rows filter_leak_f3db and filter_leak_iq, printed without limit). The current from VDDA at 70 °C is 26.8 nA, the 10 nA reference included.
 
-### 6.6 LEF
+### 6.6 Supply current and PSRR
+
+Every bench of the filter is a hand-written ngspice deck on the extracted filter, fed from the corner's supply, IBIAS sunk from VDDA by the bench's reference, IN at VCM and 1 pF on OUT. The supply current (benches/iq.sp) is the current of VDDA alone at the operating point, which already carries the 10 nA reference. The PSRR (benches/psrr.sp) is the passband gain (IN to OUT at 10 Hz) over the gain from VDDA to OUT, with unit ripple on VDDA in one ac run and a unit signal on IN in a second. The rows iq, psrr_100 and psrr_1k of run ci17 are listed below at every corner and temperature.
+
+| Corner | iq, 0 °C | iq, 27 °C | iq, 70 °C | PSRR 100 Hz, 0 / 27 / 70 °C | PSRR 1 kHz, 0 / 27 / 70 °C |
+|--------|----------|-----------|-----------|-----------------------------|----------------------------|
+| tt     | 26.78 nA | 26.80 nA  | 26.82 nA  | 44.8 / 44.7 / 44.6 dB       | 52.5 / 53.0 / 53.6 dB      |
+| ss     | 26.75 nA | 26.77 nA  | 26.80 nA  | 43.8 / 43.9 / 44.2 dB       | 53.7 / 54.1 / 54.8 dB      |
+| ff     | 26.80 nA | 26.82 nA  | 26.84 nA  | 45.2 / 44.9 / 44.5 dB       | 51.2 / 51.6 / 52.2 dB      |
+| sf     | 26.75 nA | 26.77 nA  | 26.79 nA  | 44.5 / 44.5 / 44.5 dB       | 52.5 / 52.9 / 53.6 dB      |
+| fs     | 26.82 nA | 26.84 nA  | 26.85 nA  | 44.9 / 44.8 / 44.7 dB       | 52.6 / 53.0 / 53.6 dB      |
+
+The supply current is the reference, the PMOS mirror's feed and four stage currents (10 + 5 × 3.33 nA = 26.7 nA), 15 times below the 400 nA limit. PSRR meets the 40 dB rows with 3.8 dB to spare at worst (ss, 0 °C, 100 Hz). The stretch rows miss: 60 dB at 100 Hz and 1 kHz (43.9 dB to 44.9 dB and 51.6 dB to 54.1 dB at 27 °C) and the same-frequency PSRR at 1 kHz (10.2 dB to 15.1 dB), since the filter has already cut the signal by 40 dB there.
+
+The dominant path was found once with the probe deck benches/probes/psrr_path.sp (`signoff sim signoff/gmc_lpf4.toml psrr_path`), which wires the extracted parts as the filter with the PMOS mirror and the stages' rails on separate copies of VDDA. At tt, 27 °C the ripple reaches OUT through the PMOS mirror at −49.5 dB (100 Hz) and −56.1 dB (1 kHz), and through the stages' rails at −52.7 dB and −66.9 dB. The PMOS mirror's output devices dominate: their output conductance turns ripple into current in x1 and x3, the rise stages' nodes. The fall stages' NMOS followers, whose drains sit on VDDA, come second at 100 Hz. Added in phase the two give −44.9 dB, against −44.8 dB for the whole filter.
+
+### 6.7 Transient, distortion and tuning
+
+The transient bench (benches/tran.sp) finds the corner as benches/ac.sp does and then runs 20 mVpp sines at 10 Hz and at that corner. Each output amplitude is the Fourier component at the sine's frequency over four whole periods after four periods of settling, on a uniform grid of 400 points a period. corner_err_db is the distance of their ratio from −3.0103 dB. The distortion bench (benches/thd.sp) runs 4 mVpp at 20 Hz, takes the fundamental and harmonics 2 to 5 the same way over four periods, and gives thd_pct. The tuning bench (benches/tune.sp) finds the corner at IBIAS of 0.5, 1, 2 and 4 times nominal, and tune_err_pct is the worst departure of f3db(k)/(k f3db(1)) from 1, of either sign. The rows of run ci17 at 27 °C are listed below.
+
+| Corner | tran_xcheck (≤ 0.5 dB) | thd (stretch, ≤ 2 %) | tune_lin (stretch, ≤ 10 %) |
+|--------|------------------------|----------------------|----------------------------|
+| tt     | 0.0027 dB              | 0.00059 %            | 1.67 %                     |
+| ss     | 0.0060 dB              | 0.00021 %            | 1.85 %                     |
+| ff     | 0.0064 dB              | 0.00052 %            | 1.53 %                     |
+| sf     | 0.0047 dB              | 0.00072 %            | 1.65 %                     |
+| fs     | 0.0005 dB              | 0.00031 %            | 1.66 %                     |
+
+At tt the corner moves from 73.51 Hz at half the bias to 574.79 Hz at four times it, +1.67 % and −0.62 % from proportional. The distortion at 4 mVpp lies near the numerical floor of the runs. Each figure of these benches is checked once against a known stand-in of the filter (tests/cases/benches/filter_fixtures.spice, in tests/checks/test_benches.py): a 33 MΩ resistor from VDDA beside the 10 nA reference reads 110 nA (and 16.5 MΩ reads 210 nA), so the reference is counted once; an output of IN plus VDDA through 1/100 reads 40.0 dB, and 1/10 reads 20 dB; one RC pole reads its corner within 0.1 dB of −3.01 dB, and the same deck with its sine at twice the corner reads −6.99 dB and fails; a source with a 1 % second harmonic reads 1.00 % (and 2 % reads 2.00 %); and a pole whose conductance follows IBIAS plus or minus a tenth of it reads 9.09 % and 11.11 %.
+
+### 6.8 Mismatch
+
+The Monte Carlo bench (benches/mc.sp) runs one mismatch sample of the extracted filter at tt, finds its corner, then switches mismatch off with `alterparam MC_MM_SWITCH=0` and `reset` and finds the typical corner of the same netlist in the same run. f3db_dev_pct is the sample's distance from it. The method is held by tests/checks/test_mc.py: the typical value inside two sample runs equals the plain tt run of `signoff sim ... mc --samples 0` within 0.1 %, and each sample's own corner differs from it by more than 0.1 %. Row mc_f3db takes 40 samples. In run ci17 the 40 samples have a standard deviation of 1.61 % (mean −0.31 %), against the 1.77 % that the sizing predicted for the 4 um by 8 um mirror units, and the worst sample lies at −4.56 % (sample 11) and the highest at +3.18 %, inside ±10 %.
+
+### 6.9 Power-up
+
+The power-up bench (benches/powerup.sp) ramps VDDA from 0 V to the corner's supply in 100 us, with IBIAS drawn by a PMOS device on VDDA mirrored from a diode-connected one on 240 MΩ, as in the mirrors' own power-up bench, and IN at VCM. It writes the settled operating point with VDDA at its supply and the ramp for 30 ms, both with every device current. A post script (benches/powerup_post.py) finds each stage's diode fingers in the extracted filter (gate on X, channel from X to S) and compares each stage current and each X level 20 ms after the start of the ramp with the settled operating point. In run ci17 the worst stage current lies 0.31 % and the worst X level 0.35 mV from settled at ss, 0 °C (limits 2 % and 5 mV, rows filter_powerup_i and filter_powerup_x), and 0.0003 % and 0.003 mV at ff, 70 °C.
+
+The stated time is 20 ms and not the 10 ms of the mirrors' own bench. A rise stage's X must rise by 2.3 V on 14.5 pF at the mirror's 3.3 nA, which alone takes about 10 ms, and each stage waits for the one before it. At tt, 27 °C the last stage is still 79 % off at 10 ms and within 0.6 % and 0.8 mV at 14 ms (one run of the bench, output every 1 ms). The charge time C ΔV / I scales as the inverse of the corner, because the pole I / (2π φt (nN + nP) C) fixes I / C, so at the specified corner 10 ms cannot be reached without a start-up charge path, which the plan does not have. The filter settles in 20 ms.
+
+### 6.10 Planted faults
+
+Two faults of the filter are patches of the drawing code (tests/faults/), applied to a copy of the project, which keep the parameter dicts and SPICE views as designed. Their entries and the verdicts of run ci17 are listed below.
+
+| Entry              | Patch           | Build                          | Must fail            | Verdict |
+|--------------------|-----------------|--------------------------------|----------------------|---------|
+| mirror_width       | mirror_width    | `make cells WLK_CELLS=gmc_lpf4` | spec:f3db            | caught: 226.3 Hz to 354.2 Hz, all 15 values over 200 Hz (287.3 Hz at tt, 27 °C) |
+| half_caps_f3db     | half_caps       | `make cells WLK_CELLS=gmc_lpf4` | spec:f3db            | not caught: at most 197.48 Hz (ff, 0 °C), 160.36 Hz at tt, 27 °C |
+| half_caps_atten_2k | half_caps       | `make cells WLK_CELLS=gmc_lpf4` | spec:atten_2k        | not caught: at least 50.89 dB (ff, 0 °C), 57.77 dB at tt, 27 °C |
+| half_caps_lvs      | half_caps       | `make cells WLK_CELLS=caparray_filter` | lvs:caparray_filter | caught: unit XC1 of 7009 area in the schematic and 3504.5 in the layout |
+
+mirror_width draws every output branch of an NMOS mirror with twice its units, so the tuning mirror sinks and feeds twice its current and every stage current doubles. half_caps leaves out every other unit of the first group, so the first stage sees half its capacitor. Halving one capacitor of four raises the corner by 11 % at tt, which keeps the fast edge below 200 Hz by 1.3 %, and lowers the 2 kHz attenuation by about 5 dB, which keeps it 5.9 dB above 45 dB. Both entries stand on signoff/pending with their figures. The filter is not weakened to catch them.
+
+### 6.11 LEF
 
 The filter's LEF is written by Magic with `lef write -hide` after the cell property OBS_BBOX is set to the whole cell, so that li1 and metal1 to metal5 are each obstructed over the whole cell apart from the pins and Magic's cut around them. The metal5 sheet gives the top cell a metal5 layer, which Magic obstructs only where the cell draws one. The project's LEF check (checks/lefobs.py, described in "wimlayoutkit layout checks") holds this in `make test`, and sign-off's lef check passes on it.
 
@@ -308,7 +361,7 @@ Contacts on each side of a loop stop short of the corners so that the cut arrays
 
 ## 8 Built cells
 
-The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from the sign-off run of `bash .ci/run` on a clean clone of commit 12ed418 on two cores (run ci15, section 9).
+The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from the sign-off run of `bash .ci/run` on a clean clone of commit 57cf65a on two cores (run ci17, section 9).
 
 | Cell          | Device | W, L (um) | nf or ratio | Pattern | Dummies | Ring, nets   | Size (um)     | Area (um2) | Wiring (fF) |
 |---------------|--------|-----------|----|-----------|---------|-----------------|---------------|------------|-------------|
@@ -337,14 +390,15 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 
 Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part, the LEF check on the filter, and the well check on the operating points of the stage and filter benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells.
 
-The times below are the whole seconds that `bash .ci/run` printed on a clean clone of commit 12ed418 with an empty HOME, confined to two cores with `taskset -c 0,1` (run ci15). `make` builds, sizes and signs off, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
+The times below are the whole seconds that `bash .ci/run` printed on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1` (run ci17), beside the budgets of the plan. `make` builds, sizes and signs off, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
 
-| Step                                                        | 2 cores |
-|-------------------------------------------------------------|---------|
-| Build of twenty-one cells (inside `make`)                   | 1 s     |
-| Sizing (inside `make`, ngspice, one run at a time)          | 21 s    |
-| `make`, whole, sign-off included                            | 115 s   |
-| of which sign-off's benches of the mirrors, array, stages and filter (spec) | 63 s |
-| of which the three planted faults                           | 28 s    |
-| `make test` (147 Tcl, 134 pytest, 45 check lines, 1 LEF check) | 27 s |
-| Whole CI job                                                | 142 s   |
+| Step                                                        | Budget  | 2 cores |
+|-------------------------------------------------------------|---------|---------|
+| Build of twenty-one cells (inside `make`)                   | 2 min   | 2 s     |
+| Sizing (inside `make`, ngspice, one run at a time)          |         | 18 s    |
+| drc, lvs, pex and lef over seventeen cells (sign-off)       | 10 min  | 21 s    |
+| Benches, every row with 40 Monte Carlo samples (sign-off spec) | 15 min | 116 s  |
+| Faults, seven entries, each in a copied project             | 30 min  | 66 s    |
+| `make`, whole, sign-off included                            |         | 204 s   |
+| `make test` (162 Tcl, 153 pytest, 45 check lines, 1 LEF check) | 3 min | 34 s    |
+| Whole CI job                                                | 60 min  | 238 s   |
