@@ -226,7 +226,7 @@ The MOS models hold no well-to-substrate diode, so benches/stage_leak.sp runs th
 
 The filter is four 2gm-C stages in cascade, rise, fall, rise and fall, so that OUT sits within the stage offsets of IN. Each stage node X (x1, x2, x3 and OUT) carries one group of the capacitor array. IBIAS is sunk into the NMOS mirror (12 4 4 4 units), whose first two outputs sink the fall stages and whose third feeds the PMOS mirror (4 4 4 units), whose outputs source the rise stages, so every stage carries IBIAS/3. Each stage's source S, its bulks and its wells stay inside the filter as the nets s1 to s4.
 
-`wlk::filter` takes the sizing's dict, params/gmc_lpf4.dict, and derives the dict of every part with `wlk::filter_parts` (the sizing writes the same dicts as params/*_filter.dict). It checks its own keys and every part's dict before any file is written, so a bad dict names the filter's key and writes nothing. It then writes the five parts again and the filter cell around them. The keys it reads are listed below; the others of the dict (f3db_target, ibias, stage_current, ratio, load, sigma_fall and sigma_rise) are checked as numbers and written into the SPICE view's header.
+`wlk::filter` takes the sizing's dict, params/gmc_lpf4.dict, and derives the dict of every part with `wlk::filter_parts` (the sizing writes the same dicts as params/*_filter.dict). It checks its own keys and every part's dict before any file is written, so a bad dict names the filter's key and writes nothing. It then writes the five parts again and the filter cell around them. The keys it reads are listed below; the others of the dict (f3db_target, ibias, stage_current, ratio, load, sigma_fall and sigma_rise) are checked for their kind and range and written into the SPICE view's header.
 
 | Key                      | Values in params/gmc_lpf4.dict | Part                                   |
 |--------------------------|--------------------------------|----------------------------------------|
