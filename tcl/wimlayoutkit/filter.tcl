@@ -56,9 +56,8 @@ proc wlk::filter_iu {name} {
 # ---- Parameters ----------------------------------------------------------------
 
 proc wlk::filter_spec {} {
-    variable limit_um
-    set w [list $limit_um(w_min) $limit_um(w_max)]
-    set l [list $limit_um(l_min) $limit_um(l_max)]
+    set w [wlk::size_range w]
+    set l [wlk::size_range l]
     return [list \
         {cell          cell} \
         {kit           kit} \

@@ -18,15 +18,14 @@ namespace eval wlk {}
 # ---- Parameters ----------------------------------------------------------------
 
 proc wlk::mirror_spec {} {
-    variable limit_um
     return [list \
         {cell       cell} \
         {kit        kit} \
         {type       enum   {nfet pfet}} \
-        [list w     length [list $limit_um(w_min) $limit_um(w_max)]] \
-        [list l     length [list $limit_um(l_min) $limit_um(l_max)]] \
-        [list cas_w length [list $limit_um(w_min) $limit_um(w_max)]] \
-        [list cas_l length [list $limit_um(l_min) $limit_um(l_max)]] \
+        [list w     length [wlk::size_range w]] \
+        [list l     length [wlk::size_range l]] \
+        [list cas_w length [wlk::size_range w]] \
+        [list cas_l length [wlk::size_range l]] \
         {ratio      counts {1 64}} \
         {dummies    count  {1 4}} \
         {ring       enum   {ptap ntap}} \

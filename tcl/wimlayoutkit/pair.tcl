@@ -14,13 +14,12 @@ namespace eval wlk {
 # ---- Parameters ----------------------------------------------------------------
 
 proc wlk::pair_spec {params} {
-    variable limit_um
     set spec [list \
         {cell       cell} \
         {kit        kit} \
         {type       enum   {nfet pfet}} \
-        [list w     length [list $limit_um(w_min) $limit_um(w_max)]] \
-        [list l     length [list $limit_um(l_min) $limit_um(l_max)]] \
+        [list w     length [wlk::size_range w]] \
+        [list l     length [wlk::size_range l]] \
         {nf         count  {2 64}} \
         {pattern    enum   {abba abba_baab}} \
         {dummies    count  {1 4}} \

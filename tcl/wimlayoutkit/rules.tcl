@@ -90,6 +90,12 @@ array set wlk::limit_um {
 
 # ---- Access ----------------------------------------------------------------
 
+# {min max} in um of a device's W or L, as a length spec takes it.
+proc wlk::size_range {kind} {
+    variable limit_um
+    return [list $limit_um(${kind}_min) $limit_um(${kind}_max)]
+}
+
 # Length rule in Magic internal units (5 nm).
 proc wlk::rule {name} {
     variable rule_nm

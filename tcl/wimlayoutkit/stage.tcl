@@ -27,9 +27,8 @@ namespace eval wlk {
 # ---- Parameters ----------------------------------------------------------------
 
 proc wlk::stage_spec {} {
-    variable limit_um
-    set w [list $limit_um(w_min) $limit_um(w_max)]
-    set l [list $limit_um(l_min) $limit_um(l_max)]
+    set w [wlk::size_range w]
+    set l [wlk::size_range l]
     return [list \
         {cell       cell} \
         {kit        kit} \
