@@ -17,7 +17,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from checks import wells  # noqa: E402
 from checks.layout import CheckError, read_params  # noqa: E402
-from postlib import K_OVER_Q, TABLE, fail, n_sum, param, printed, read  # noqa: E402
+from postlib import K_OVER_Q, TABLE, fail, n_sum, param, printed, read, run_dir  # noqa: E402
 
 FILTER = os.path.join("params", "gmc_lpf4.dict")
 
@@ -45,9 +45,7 @@ def f3db(poles):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("SIGNOFF_DIR is not set")
+    folder = run_dir()
     log = read(os.path.join(folder, "run.log"))
     run_sp = read(os.path.join(folder, "run.sp"))
     temp = param(run_sp, "temp")

@@ -13,7 +13,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from postlib import fail, printed, read  # noqa: E402
+from postlib import fail, printed, read, run_dir  # noqa: E402
 
 ARRAYS = {"caparray_filter": ["f1", "f2", "f3", "f4"], "caparray_small": ["s1", "s2"]}
 
@@ -69,9 +69,7 @@ def hand_values(cells, name, ca, dw):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("SIGNOFF_DIR is not set")
+    folder = run_dir()
     run_sp = read(os.path.join(folder, "run.sp"))
     cells = read(os.path.join(folder, "cells.spice"))
     log = read(os.path.join(folder, "run.log"))

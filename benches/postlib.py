@@ -17,6 +17,14 @@ def fail(message):
     sys.exit(1)
 
 
+def run_dir():
+    """The run folder of the bench that sign-off gives in $SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("SIGNOFF_DIR is not set")
+    return folder
+
+
 def read(path):
     if not os.path.isfile(path):
         fail(f"no file {path}")

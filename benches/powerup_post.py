@@ -15,7 +15,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from postlib import fail, read  # noqa: E402
+from postlib import fail, read, run_dir  # noqa: E402
 
 # stage X and S nets of the extracted filter, and their probe names
 STAGES = [("x1", "s1"), ("x2", "s2"), ("x3", "s3"), ("OUT", "s4")]
@@ -90,9 +90,7 @@ def settled(name, vectors):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("SIGNOFF_DIR is not set")
+    folder = run_dir()
     fingers = diode_fingers(read(os.path.join(folder, "cells.spice")))
     op = read_raw(os.path.join(folder, "op.raw"))
     tran = read_raw(os.path.join(folder, "tran.raw"))

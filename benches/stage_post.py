@@ -15,13 +15,11 @@ sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from checks import wells  # noqa: E402
-from postlib import K_OVER_Q, TABLE, fail, n_sum, param, printed, read  # noqa: E402
+from postlib import K_OVER_Q, TABLE, fail, n_sum, param, printed, read, run_dir  # noqa: E402
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("SIGNOFF_DIR is not set")
+    folder = run_dir()
     log = read(os.path.join(folder, "run.log"))
     temp = param(read(os.path.join(folder, "run.sp")), "temp")
     table = read(TABLE)
