@@ -15,7 +15,7 @@ sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from checks import wells  # noqa: E402
-from postlib import K_OVER_Q, TABLE, fail, n_sum, param, printed, read, run_dir  # noqa: E402
+from postlib import K_OVER_Q, TABLE, n_sum, param, printed, read, run_dir  # noqa: E402
 
 
 def main():
