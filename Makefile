@@ -47,8 +47,27 @@ build/cells.stamp: $(SOURCES) $(PARAMS)
 # make checks.
 SIGNOFF_READS := $(foreach c,stage_rise_filter stage_fall_filter mirror_p_filter,$(CHECK_DIR)/$c.gds $(CHECK_DIR)/$c.ext)
 
-signoff: build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS)
+signoff: build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS) build/osdi/gmc_lpf4.osdi \
+         build/models/gmc_lpf4_table.vams
 	signoff run $(CONFIG)
+
+# ---- Verilog-A model -------------------------------------------------------------
+
+# The model's table takes n from the sizing and each node's wiring from
+# sign-off's extraction of the filter, and is compiled beside a copy of
+# the hand-written model.
+build/extracted/gmc_lpf4.spice: build/cells.stamp $(CONFIG)
+	signoff extract $(CONFIG) gmc_lpf4
+
+build/models/gmc_lpf4_table.vams: scripts/model_table.py sizing/n_table.txt params/gmc_lpf4.dict \
+                                  build/extracted/gmc_lpf4.spice
+	$(PYTHON) scripts/model_table.py sizing/n_table.txt params/gmc_lpf4.dict build/extracted/gmc_lpf4.spice $@
+
+build/osdi/gmc_lpf4.osdi: models/gmc_lpf4.va build/models/gmc_lpf4_table.vams
+	@command -v openvaf >/dev/null || { echo "make: OpenVAF (openvaf) is not on PATH; it compiles models/gmc_lpf4.va" >&2; exit 1; }
+	mkdir -p build/osdi
+	cp models/gmc_lpf4.va build/models/gmc_lpf4.va
+	cd build/models && openvaf gmc_lpf4.va -o ../osdi/gmc_lpf4.osdi
 
 # ---- Sizing -------------------------------------------------------------------
 
@@ -61,11 +80,12 @@ build/sizing/gmc_lpf4.dict: $(wildcard sizing/*.tcl sizing/*.sp tcl/wimlayoutkit
 
 # Copies the built views and the sizing over the committed ones after a
 # deliberate change.
-views: cells sizing
+views: cells sizing build/models/gmc_lpf4_table.vams
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
 	cp build/sizing/*.dict params/
 	cp build/sizing/n_table.txt sizing/
+	cp build/models/gmc_lpf4_table.vams models/
 
 # ---- Layout checks --------------------------------------------------------------
 
@@ -96,8 +116,8 @@ $(PYLIB)/.installed:
 
 # Each part writes its counts under build/test; the summary fails a part
 # that wrote none, so a crash never reads as a pass. The pytest cases
-# read the exported stages too.
-test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS)
+# read the exported stages and simulate the compiled model too.
+test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) build/osdi/gmc_lpf4.osdi
 	rm -rf build/test && mkdir -p build/test
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true
@@ -112,8 +132,17 @@ clean:
 
 # ---- Layout plots for the datasheet -------------------------------------------
 
-PLOTS := pair_n_ptap_a pair_n_dnw_b mirror_p_filter caparray_small stage_fall_filter gmc_lpf4
+PLOTS   := pair_n_ptap_a pair_n_dnw_b mirror_p_filter caparray_small stage_fall_filter gmc_lpf4
+PLOTLIB := build/plotlib
+RUNS    := build/signoff/gmc_lpf4/spec
 
-plots: cells
+$(PLOTLIB)/.installed:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check \
+	    --target $(PLOTLIB) matplotlib==3.10.0
+	touch $@
+
+# the response plots read the last sign-off run, which make writes
+plots: cells $(PLOTLIB)/.installed scripts/plot_va.py
 	WLK_CELLS="$(PLOTS)" $(MAGIC) scripts/gds.tcl 2>&1 | grep -Ev '$(CHATTER)'
 	for c in $(PLOTS); do $(PYTHON_EXE) scripts/plot_cell.py build/gds/$$c.gds doc/img/$$c.png; done
+	PYTHONPATH=$(PLOTLIB) $(PYTHON) scripts/plot_va.py $(RUNS)/va_ac doc/img/va_ac.png

@@ -31,6 +31,7 @@ namespace eval sizing {
         margin       0.08
         mm_seeds     {1 2 3}
         n_currents   {15e-9 30e-9 60e-9 120e-9}
+        n_scales     {0.5 4}
         n_temps      {0 27 70}
     }
 
@@ -329,9 +330,11 @@ proc sizing::run {outdir} {
     dict set r pmos_units   [list $m_out $m_out $m_out]
     dict set r i_unit       $i_unit
 
-    # the n table at tt, with the stage current among its currents
-    set sizes [dict create nfet $stage_nfet pfet $stage_pfet]
-    set rows  [sizing::n_table $sizes $n_temps [lsort -real [list {*}$n_currents $i_stage]] \
+    # the n table at tt, with the stage current and the stage currents
+    # of the model's bias points among its currents
+    set sizes  [dict create nfet $stage_nfet pfet $stage_pfet]
+    set scaled [lmap k [list 1 {*}$n_scales] { expr {$k * $i_stage} }]
+    set rows   [sizing::n_table $sizes $n_temps [lsort -real [list {*}$n_currents {*}$scaled]] \
                    [file join $work table]]
     dict set r rows $rows
     return $r

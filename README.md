@@ -10,12 +10,12 @@ Two commands set up and run everything on a fresh machine, from the project root
 
 | Command     | Does                                                                              |
 |-------------|-----------------------------------------------------------------------------------|
-| `make`      | builds every cell of params/ in Magic, reruns the sizing, exports the cells that the benches' well check reads, and runs `signoff run signoff/gmc_lpf4.toml` |
+| `make`      | builds every cell of params/ in Magic, reruns the sizing, exports the cells that the benches' well check reads, compiles the filter's Verilog-A model, and runs `signoff run signoff/gmc_lpf4.toml` |
 | `make test` | runs the Tcl tests (the library, and the sizing with ngspice), the layout checks' tests and the checks on every built cell; its last line reads `N passed, N failed` |
 
-The project needs Magic, Netgen, ngspice, KLayout, a Python with the klayout module named by `$PYTHON_EXE`, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges what the project builds (drc, lvs, pex, lef, the specification, committed views and planted faults). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which lists every cell, check, bench and fault not yet built or met.
+The project needs Magic, Netgen, ngspice, OpenVAF (which compiles the filter's Verilog-A model for ngspice), KLayout, a Python with the klayout module named by `$PYTHON_EXE`, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges what the project builds (drc, lvs, pex, lef, the specification, committed views and planted faults). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which lists every cell, check, bench and fault not yet built or met.
 
-`make test` installs pytest 9.2.0 from PyPI into build/pylib for the layout checks' tests. `make sizing` reruns the filter's sizing in ngspice into build/sizing (18 s in the CI run of the datasheet of the primitives, section 9), which [[rebuilt]] holds equal to the committed params/gmc_lpf4.dict, the params/*_filter.dict that it writes for the filter's mirrors, array and stages, and sizing/n_table.txt. `make checks` runs the layout checks alone (`CHECK_CELLS` names some cells). `make views` copies the built SPICE and LEF views and the sizing over the committed ones after a deliberate change. `bash .ci/run` is the continuous-integration job: it checks the tools, empties build/, runs the two commands above as written (`make`, then `make test`), so that sign-off runs once, inside `make`, and prints signoff/pending with the time of each command.
+`make test` installs pytest 9.2.0 from PyPI into build/pylib for the layout checks' tests. `make sizing` reruns the filter's sizing in ngspice into build/sizing (18 s in the CI run of the datasheet of the primitives, section 9), which [[rebuilt]] holds equal to the committed params/gmc_lpf4.dict, the params/*_filter.dict that it writes for the filter's mirrors, array and stages, and sizing/n_table.txt. `make checks` runs the layout checks alone (`CHECK_CELLS` names some cells). `make views` copies the built SPICE and LEF views, the sizing and the model's table over the committed ones after a deliberate change. The model's table (models/gmc_lpf4_table.vams) is written by scripts/model_table.py from the committed n table and filter dict and from sign-off's extraction of the filter (`signoff extract`), and OpenVAF compiles models/gmc_lpf4.va with it into build/osdi/gmc_lpf4.osdi, which signoff/gmc_lpf4.toml loads for every simulation. `make plots` draws the layout figures of the datasheet and the model's comparison plot from the last sign-off run; it installs matplotlib 3.10.0 from PyPI into build/plotlib. `bash .ci/run` is the continuous-integration job: it checks the tools, empties build/, runs the two commands above as written (`make`, then `make test`), so that sign-off runs once, inside `make`, and prints signoff/pending with the time of each command.
 
 ## 2 Library
 
@@ -43,9 +43,10 @@ The repository is laid out as below.
 | params/              | parameter dict of every built cell                |
 | checks/              | the layout checks (centroid, dummies, rings, shield, wells) and the LEF check in KLayout Python |
 | sizing/              | the reference paper's equations, n extraction, the filter's sizing and their decks |
-| scripts/             | the Magic build, export and layout plot scripts   |
+| scripts/             | the Magic build, export and plot scripts, and the generator of the model's table |
 | signoff/             | sign-off configuration, locked limits, pending list |
 | views/               | committed SPICE and LEF views, equal to the built ones |
+| models/              | the filter's hand-written Verilog-A model and its generated table |
 | benches/             | hand-written sign-off benches of the mirrors, capacitor arrays, stages and the filter, and their post scripts |
 | benches/probes/      | one-off probe decks, not sign-off benches         |
 | tests/               | Tcl tests, pytest tests of the checks, drawn cases (tests/cases), fault patches (tests/faults) |
