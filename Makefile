@@ -21,12 +21,13 @@ PYTEST      := pytest==9.2.0
 CHECK_CELLS ?= $(filter-out gmc_lpf4,$(basename $(notdir $(wildcard params/*.dict))))
 CHECK_DIR   := build/check
 LEF_CELLS   := gmc_lpf4
+ABSTRACTS   := $(LEF_CELLS:%=build/abstract/%.mag)
 
 SOURCES     := $(wildcard tcl/wimlayoutkit/*.tcl) scripts/build.tcl
 PARAMS      := $(wildcard params/*.dict)
 
 # Magic's start-up and LEF chatter, dropped from the logs on screen
-CHATTER     := ^(Warning: Calma|Library |Reading "|Extracting |   Generating output|export |Diagnostic|Generating LEF|Using |Processing|Switching|Sourcing|2 Magic|Input style|The following|    ubm|Scaled tech|Loading|Magic [0-9]|Starting magic|WARNING: RLIMIT)
+CHATTER     := ^(Warning: Calma|Reading LEF|This action cannot|LEF read:|Library |Reading "|Extracting |   Generating output|export |Diagnostic|Generating LEF|Using |Processing|Switching|Sourcing|2 Magic|Input style|The following|    ubm|Scaled tech|Loading|Magic [0-9]|Starting magic|WARNING: RLIMIT)
 
 .PHONY: all cells signoff sizing checks cases test views plots clean
 
@@ -47,7 +48,7 @@ build/cells.stamp: $(SOURCES) $(PARAMS)
 # make checks.
 SIGNOFF_READS := $(foreach c,stage_rise_filter stage_fall_filter mirror_p_filter,$(CHECK_DIR)/$c.gds $(CHECK_DIR)/$c.ext)
 
-signoff: build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS)
+signoff: build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS) $(ABSTRACTS)
 	signoff run $(CONFIG)
 
 # ---- Sizing -------------------------------------------------------------------
@@ -61,11 +62,18 @@ build/sizing/gmc_lpf4.dict: $(wildcard sizing/*.tcl sizing/*.sp tcl/wimlayoutkit
 
 # Copies the built views and the sizing over the committed ones after a
 # deliberate change.
-views: cells sizing
+views: cells sizing $(ABSTRACTS)
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
+	mkdir -p views/abstract && cp $(ABSTRACTS) views/abstract/
 	cp build/sizing/*.dict params/
 	cp build/sizing/n_table.txt sizing/
+
+# ---- Abstract views -----------------------------------------------------------
+
+# Magic's abstract view of a LEF, read back with lef read
+build/abstract/%.mag: build/cells.stamp scripts/abstract.tcl
+	WLK_CELLS="$*" $(MAGIC) scripts/abstract.tcl 2>&1 | grep -Ev '$(CHATTER)'
 
 # ---- Layout checks --------------------------------------------------------------
 
@@ -97,15 +105,17 @@ $(PYLIB)/.installed:
 # Each part writes its counts under build/test; the summary fails a part
 # that wrote none, so a crash never reads as a pass. The pytest cases
 # read the exported stages too.
-test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS)
+test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(ABSTRACTS)
 	rm -rf build/test && mkdir -p build/test
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true
 	$(MAKE) --no-print-directory checks CHECK_COUNT=build/test/checks.count || true
 	$(PYTHON) -m checks.lefobs $(LEF_CELLS:%=build/lef/%.lef) --count build/test/lef.count || true
+	$(PYTHON) -m checks.abstract $(ABSTRACTS) --lef build/lef --layout build/mag \
+	    --count build/test/abstract.count || true
 	PYTHONPATH=$(PYLIB):. WLK_COUNT=build/test/pytest.count \
 	    $(PYTHON) -m pytest -q -p no:cacheprovider tests/checks || true
-	$(PYTHON) tests/summary.py build/test tcl pytest checks lef
+	$(PYTHON) tests/summary.py build/test tcl pytest checks lef abstract
 
 clean:
 	rm -rf build

@@ -38,12 +38,21 @@ class Macro:
     """One MACRO of a LEF file: its rectangle and its shapes in nm."""
 
     def __init__(self, name):
-        self.name   = name
-        self.origin = (0, 0)
-        self.size   = None
-        self.pins   = []
-        self.ports  = {}
-        self.obs    = {}
+        self.name       = name
+        self.origin     = (0, 0)
+        self.size       = None
+        self.pins       = []
+        self.pin_shapes = {}
+        self.obs        = {}
+
+    @property
+    def ports(self):
+        """The PORT rectangles of every pin, by layer."""
+        shapes = {}
+        for layers in self.pin_shapes.values():
+            for layer, boxes in layers.items():
+                shapes.setdefault(layer, []).extend(boxes)
+        return shapes
 
     @property
     def box(self):
@@ -123,6 +132,7 @@ def read_geometry(reader, shapes, block):
 def read_pin(reader, macro):
     name = reader.take()
     macro.pins.append(name)
+    shapes = macro.pin_shapes.setdefault(name, {})
     while True:
         where = reader.where()
         word = reader.take()
@@ -131,7 +141,7 @@ def read_pin(reader, macro):
                 raise CheckError(f"{where}: PIN {name} closed by another name")
             return
         if word == "PORT":
-            read_geometry(reader, macro.ports, f"a PORT of PIN {name}")
+            read_geometry(reader, shapes, f"a PORT of PIN {name}")
         else:
             reader.statement()
 

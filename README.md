@@ -10,12 +10,12 @@ Two commands set up and run everything on a fresh machine, from the project root
 
 | Command     | Does                                                                              |
 |-------------|-----------------------------------------------------------------------------------|
-| `make`      | builds every cell of params/ in Magic, reruns the sizing, exports the cells that the benches' well check reads, and runs `signoff run signoff/gmc_lpf4.toml` |
+| `make`      | builds every cell of params/ in Magic, reruns the sizing, exports the cells that the benches' well check reads, writes the filter's Magic abstract view, and runs `signoff run signoff/gmc_lpf4.toml` |
 | `make test` | runs the Tcl tests (the library, and the sizing with ngspice), the layout checks' tests and the checks on every built cell; its last line reads `N passed, N failed` |
 
 The project needs Magic, Netgen, ngspice, KLayout, a Python with the klayout module named by `$PYTHON_EXE`, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges what the project builds (drc, lvs, pex, lef, the specification, committed views and planted faults). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which lists every cell, check, bench and fault not yet built or met.
 
-`make test` installs pytest 9.2.0 from PyPI into build/pylib for the layout checks' tests. `make sizing` reruns the filter's sizing in ngspice into build/sizing (18 s in the CI run of the datasheet of the primitives, section 9), which [[rebuilt]] holds equal to the committed params/gmc_lpf4.dict, the params/*_filter.dict that it writes for the filter's mirrors, array and stages, and sizing/n_table.txt. `make checks` runs the layout checks alone (`CHECK_CELLS` names some cells). `make views` copies the built SPICE and LEF views and the sizing over the committed ones after a deliberate change. `bash .ci/run` is the continuous-integration job: it checks the tools, empties build/, runs the two commands above as written (`make`, then `make test`), so that sign-off runs once, inside `make`, and prints signoff/pending with the time of each command.
+`make test` installs pytest 9.2.0 from PyPI into build/pylib for the layout checks' tests. `make sizing` reruns the filter's sizing in ngspice into build/sizing (18 s in the CI run of the datasheet of the primitives, section 9), which [[rebuilt]] holds equal to the committed params/gmc_lpf4.dict, the params/*_filter.dict that it writes for the filter's mirrors, array and stages, and sizing/n_table.txt. `make checks` runs the layout checks alone (`CHECK_CELLS` names some cells). `make views` copies the built SPICE and LEF views, the filter's Magic abstract view and the sizing over the committed ones after a deliberate change. `bash .ci/run` is the continuous-integration job: it checks the tools, empties build/, runs the two commands above as written (`make`, then `make test`), so that sign-off runs once, inside `make`, and prints signoff/pending with the time of each command.
 
 ## 2 Library
 
@@ -41,11 +41,11 @@ The repository is laid out as below.
 |----------------------|---------------------------------------------------|
 | tcl/wimlayoutkit/    | the library package                               |
 | params/              | parameter dict of every built cell                |
-| checks/              | the layout checks (centroid, dummies, rings, shield, wells) and the LEF check in KLayout Python |
+| checks/              | the layout checks (centroid, dummies, rings, shield, wells), the LEF check and the abstract check in KLayout Python |
 | sizing/              | the reference paper's equations, n extraction, the filter's sizing and their decks |
-| scripts/             | the Magic build, export and layout plot scripts   |
+| scripts/             | the Magic build, export, abstract and layout plot scripts |
 | signoff/             | sign-off configuration, locked limits, pending list |
-| views/               | committed SPICE and LEF views, equal to the built ones |
+| views/               | committed SPICE and LEF views and the filter's Magic abstract view (views/abstract), equal to the built ones |
 | benches/             | hand-written sign-off benches of the mirrors, capacitor arrays, stages and the filter, and their post scripts |
 | benches/probes/      | one-off probe decks, not sign-off benches         |
 | tests/               | Tcl tests, pytest tests of the checks, drawn cases (tests/cases), fault patches (tests/faults) |

@@ -1,8 +1,8 @@
-# wimlayoutkit layout checks: centroid, dummies, rings, shield, wells and LEF obstructions
+# wimlayoutkit layout checks: centroid, dummies, rings, shield, wells, LEF obstructions and abstract view
 
 ## 1 Description
 
-The layout checks cover the properties of a primitive that sign-off's drc, lvs and pex cannot see: where the fingers of matched devices and the units of capacitor groups lie, how each finger row ends, whether each guard ring is closed, contacted and on the net it was meant for, and whether the metal5 shield covers a capacitor array and its top-plate wires. A further check reads the filter's LEF and holds its obstructions over the whole cell (section 3.7). They are written in Python with KLayout's `klayout.db` module (checks/), and the layout checks read three inputs for each cell:
+The layout checks cover the properties of a primitive that sign-off's drc, lvs and pex cannot see: where the fingers of matched devices and the units of capacitor groups lie, how each finger row ends, whether each guard ring is closed, contacted and on the net it was meant for, and whether the metal5 shield covers a capacitor array and its top-plate wires. A further check reads the filter's LEF and holds its obstructions over the whole cell (section 3.7), and another holds the filter's Magic abstract view to that LEF and to its layout (section 3.8). They are written in Python with KLayout's `klayout.db` module (checks/), and the layout checks read three inputs for each cell:
 
 - the GDS that Magic writes from the built .mag,
 - Magic's extraction of that GDS read back into Magic, for the device list with each finger's location, gate, diffusion and bulk nets,
@@ -12,7 +12,7 @@ The extraction reads the GDS back, as sign-off does, because Magic forms the iso
 
 ## 2 Running
 
-`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell but the filter, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef (`python -m checks.lefobs FILE.lef`). `CHECK_CELLS` names some cells only. The filter's parts are checked as cells of their own, and the filter itself by the LEF check and by the well check of its ac bench. The lines have the form below (from `make test` on this commit).
+`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell but the filter, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef (`python -m checks.lefobs FILE.lef`) and the abstract check on build/abstract/gmc_lpf4.mag (`python -m checks.abstract FILE.mag --lef build/lef --layout build/mag`). `CHECK_CELLS` names some cells only. The filter's parts are checked as cells of their own, and the filter itself by the LEF check, the abstract check and the well check of its ac bench. The lines have the form below (from `make test` on this commit).
 
     centroid  pair_n_ptap_b        pass  worst offset 0.00 nm (GA:DA/S) of 2 groups, limit below 5 nm; common point (18730.0, 6935.0) nm
     dummies   pair_n_ptap_b        pass  2 rows of 16 fingers, every row end a tied dummy
@@ -85,6 +85,33 @@ The access distance is twice the minimum spacing of the layer. The distances are
 
 A failing line names every failing layer in stack order, each with the area left uncovered beyond pin access and the bounding box of that area in um. The check fails with `cannot run` on a missing or empty file, a file without a MACRO or with more than one, a MACRO without SIZE, a file that ends inside a statement, a LAYER or RECT statement that does not parse, and any statement other than LAYER, RECT and END inside OBS or PORT. POLYGON is refused in this way, since Magic writes rectangles only. A missing ORIGIN reads as 0 0, which is the LEF default.
 
+### 3.8 Abstract view
+
+The filter's abstract view is the cell that Magic makes of its LEF with `lef read`. It contains the pins as labelled metal on their own layers, the obstructions on Magic's obstruction layers (obsli1 and obsm1 to obsm5) and the nwell, the property LEFview TRUE, and the property FIXED_BBOX, which gives its size. scripts/abstract.tcl reads build/lef/gmc_lpf4.lef and writes build/abstract/gmc_lpf4.mag, `make views` copies it to views/abstract, and [[rebuilt]] holds the two equal.
+
+Magic writes the time of the save into the timestamp line of a cell. The script instead fixes the stamp with `lef datestamp` before the LEF is read, to the CRC-32 of the LEF text with its top bit cleared, because Magic keeps the stamp as a signed 32-bit integer. Two builds of one LEF then write equal files, and the stamp still changes with the LEF, so that a parent cell that places the abstract sees a changed child as Magic intends. The script fails when the saved cell does not carry that stamp.
+
+The abstract check (checks/abstract.py) reads three files: the abstract, the LEF that it was read from, and the cell's layout. It is run as `python -m checks.abstract FILE.mag ... --lef LEFDIR --layout MAGDIR --count COUNTFILE`, which takes LEFDIR/CELL.lef and MAGDIR/CELL.mag for each abstract CELL.mag. It prints one line per abstract and a count, writes the passed and failed counts to COUNTFILE when one is named, and exits with 1 when any abstract fails. The lines have the form below (from `make test` on this commit and from the test case abs_size).
+
+    abstract  gmc_lpf4             pass  248.620 by 281.160 um, pins VDDA VSS IN OUT IBIAS as in the LEF and on the layout's port labels
+    abstract  abs_size             FAIL  cell rectangle (0.000, 0.000; 20.005, 16.000) um against the LEF's (0.000, 0.000; 20.000, 16.000) um
+
+The properties that the check holds are listed below. A pin of a Magic cell is a label with a port line, and its shape is the label rectangle. Magic's layers locali and metal1 to metal5 are compared as li1 and met1 to met5. Coordinates are converted to nm from the cell's magscale (one lambda of sky130A is 10 nm, so magscale 1 2 gives 5 nm) and compared as integers, so a difference of one grid step fails.
+
+| Property        | Held to                                                                                         | Failing text |
+|-----------------|-------------------------------------------------------------------------------------------------|--------------|
+| View            | the property LEFview is TRUE                                                                    | not a LEF view |
+| Size            | FIXED_BBOX equals the LEF's cell rectangle (section 3.7), and every shape and label lies inside it | cell rectangle ... against the LEF's ..., the shapes reach ..., no FIXED_BBOX |
+| Pins and LEF    | for each pin name, the set of layers and rectangles of the abstract equals that of the PORT RECT statements of the LEF | pin ... is missing, pin ... is not in the LEF, pin ... has ... where the LEF has ... |
+| Pin paint       | each pin label is covered by paint of its layer                                                  | pin ... lies off ... paint |
+| Pins and layout | the abstract's pin names are the names of the port labels in the layout's top cell, each layout port label is on a layer of that pin and lies within the pin's rectangles on that layer | pin ... is not a port of the layout, layout port ... is not in the abstract, pin ... is on ... where the layout labels it on ..., layout label ... lies outside the abstract's pin |
+
+The layout's port labels are smaller than the pins, because Magic's `lef write` makes a pin of the whole metal shape under its label (the filter's IN label is 1.0 um long on a pin of 41.62 um). The check therefore holds a label within its pin and not equal to it. Every failing property is named, in the order of the table, and no worst value is picked.
+
+Note that Magic 8.3.629 reads a LEF with a nonzero ORIGIN differently from this rule. In a probe LEF with ORIGIN 1.000 0.500, `lef read` moved every rectangle by (−1.000, −0.500) um and set FIXED_BBOX to (0, 0) and the SIZE, so an abstract of such a LEF fails here with its cell rectangle and pins moved. The filter's LEF has ORIGIN 0.000 0.000.
+
+The check fails with `cannot run` on a missing or empty abstract or layout, a file whose first line is not `magic`, a file without `<< end >>`, a tech other than sky130A, a magscale that gives no whole nm, a rect, label, port, use, transform or box line that does not parse, a port line before any label, an unknown line, an unparsed FIXED_BBOX, and a layout without port labels. The LEF is read as in section 3.7 and fails in the same ways.
+
 ## 4 Tests
 
 The test cases are drawn by tests/cases/cases.tcl with the library's own drawing code and one change each, exported like the built cells into build/cases, and judged by pytest (tests/checks). The drawn cases are listed below with their results in the pytest run of `make test` on this commit.
@@ -143,6 +170,32 @@ The LEF check is tested on small abstracts in tests/cases/lef, each with one pin
 | garbled                           | an OBS RECT of three numbers                                         | cannot run                               |
 
 The LEF check must also fail with `cannot run` on a missing file, an empty file, a file without a MACRO, a file with two MACROs, a MACRO without SIZE, a file cut short before the end of its OBS, a POLYGON in OBS and a CLASS statement in a PORT. Each of these is made from obs_pass in the test. The check picks no worst value, because every failing layer is named.
+
+The abstract check is tested on a cell abs of 20 by 16 um with the five ports of the filter (VDDA on met3, VSS in two pads on met1, IN on met4, OUT on met2 and IBIAS on li1), in tests/cases/abstract (tests/checks/test_abstract.py). The files there are written by tests/cases/abstract/cases.tcl, which runs in Magic from the project root. It writes the cell with the library's own writer (abs_layout.mag and abs.lef, obstructed as the filter is), reads abs.lef back with `lef read` and the stamp of section 3.8 (abs_pass.mag), and makes each failing case from that text with one change. A LEF case names its generator in its first line. A Magic cell must open with the line `magic`, so a .mag case names it in its property `case` instead. The cases are listed below with their results in a pytest run of that file on this commit.
+
+| Case                              | Content                                                        | Expected and read                      |
+|-----------------------------------|----------------------------------------------------------------|----------------------------------------|
+| abs_pass                          | Magic's lef read of abs.lef                                    | pass, 20.000 by 16.000 um, 5 pins      |
+| abs_moved                         | OUT moved up one grid step                                     | fail, OUT at y 8.005 against 8.000, and the layout's OUT label outside it |
+| abs_pass with OUT one step down   | OUT moved down one grid step                                   | fail, OUT at y 7.995                   |
+| abs_missing                       | no pin IBIAS                                                   | fail, IBIAS missing and not in the abstract |
+| abs.lef without PIN IBIAS         | a pin of the abstract that the LEF lacks                       | fail, IBIAS not in the LEF             |
+| abs_size                          | FIXED_BBOX and the met5 obstruction one grid step wider        | fail, 20.005 against 20.000 um         |
+| abs.lef with SIZE 20.005 BY 16.000 | the LEF one grid step wider                                   | fail, 20.000 against 20.005 um         |
+| abs.lef with ORIGIN 1.000 0.000   | the LEF's cell rectangle moved 1 um to the left                | fail, against (−1.000, 0.000; 19.000, 16.000) um |
+| abs_pass with a wider met5 obstruction | a shape one grid step beyond FIXED_BBOX                   | fail, the shapes reach 20.005 um       |
+| abs.lef with OUT on met3          | a pin on another layer                                         | fail, met2 where the LEF has met3      |
+| abs_pass without one VSS label    | one of two rectangles of a pin missing                         | fail, VSS has nothing where the LEF has the upper pad, and the layout's upper VSS label lies outside the pin |
+| abs_pass without the OUT paint    | a pin label without metal                                      | fail, OUT lies off metal2 paint        |
+| abs_pass without LEFview or FIXED_BBOX | not a LEF view, or no size                                | fail                                   |
+| abs_layout without IBIAS          | a pin of the abstract that the layout lacks                    | fail, IBIAS not a port of the layout   |
+| abs_layout with a port VREF       | a layout port that the abstract lacks                          | fail, VREF not in the abstract         |
+| abs_layout with IN on metal3      | a layout label on another layer                                | fail, met4 where the layout has met3   |
+| abs_layout with IN one step down  | a layout label one grid step off its pin                       | fail, IN label outside the pin         |
+| abs_layout with a subcell and an flabel | the other line forms of a layout                         | pass                                   |
+| abs_garbled, abs_garbled.lef      | a label of IN cut to three numbers, a PORT RECT of three numbers | cannot run                           |
+
+The abstract check must also fail with `cannot run` on a missing abstract, LEF or layout, on an empty abstract, one whose first line is not `magic`, one cut short before `<< end >>`, a rect of three numbers, an unknown line, a port line before any label, magscale 1 3, tech sky130B and a FIXED_BBOX of three numbers, and on a layout label without text, a transform of three numbers and a layout without port labels. Each of these is made from the cases in the test.
 
 ## 5 Planted faults
 
