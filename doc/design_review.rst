@@ -107,3 +107,43 @@ The cases below were found by a second reading of the plan and the specification
      - Each stage ties its p-well, deep n-well and PMOS n-well to S, so well-to-substrate leakage leaves S. The MOS models hold no well-to-substrate diode and the extraction draws none, so the 70 C iq and f3db rows would read zero leakage whatever the well area.
      - The 70 C iq and f3db runs of the stage are repeated with the kit's well-to-substrate diodes at each S, sized from the drawn wells, and the change is reported.
      - Done for the stages: the bench stage_leak of the sign-off run of ``bash .ci/run`` repeats the 70 C run of both stages at tt with the kit's p-substrate diodes to the deep n-well and the n-wells at each S, sized from the drawn wells (149.4 um2 and 56.9 um of deep n-well, 130.3 um2 and 167.9 um of n-well for the rise stage). The stage currents changed by less than 0.001 % and the rise pole by -0.37 % (the diodes' capacitance at S). For the filter, benches/filter_leak.sp repeats the 70 C run at tt with the same diodes at each of its four S nodes: f-3dB changed by -0.17 % and the current from VDDA by +0.11 % in run ci17 (stretch rows filter_leak_f3db and filter_leak_iq). The earlier one-corner probe (benches/probes/well_leakage.sp) gave its n-well diode in square metres, which the kit's 1 um scale read as almost nothing; with the area in um2 it gives 19.8 pA (0.59 % of 3.33 nA) where it gave 17.4 pA.
+
+3 Findings of the review of the views, the fault analysis and the preamp
+=========================================================================
+
+The table below carries one row for each finding of section 4 of "Design review of the plan". Where the part is not built yet, the row names the step of the plan's order of work that builds it and the signoff/pending row that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The rule p2 >= 2.2 UGF with the zero at 10 UGF gives 59.9 deg on its own and leaves out the gate capacitance of M6 and the load mirror's pole; the schematic read 51.7 deg where the rule predicted 76 deg.
+     - blocks pm
+     - The sizing counts p2 with C1 holding Cgg6, the mirror's pole and zero and the right-half-plane zero, and aims at 65 deg or more.
+     - Not built yet: step 11 of the plan's order of work (the preamp's sizing and schematic benches). The rows stand on signoff/pending as ecg_preamp:spec:*.
+   * - P2
+     - At 1 uA per input device the zero rule asks for about 17 uA in M6, against the current row.
+     - blocks iq
+     - The pair current is chosen from the current budget first, the device areas from the noise row, and the second stage from the phase-margin budget of P1.
+     - Not built yet: step 11, as P1.
+   * - P3
+     - The unity-gain frequency of the weak-inversion pair falls 11 % from 27 C to 70 C.
+     - blocks ugf
+     - CC is sized at 70 C with margin.
+     - Not built yet: step 11, as P1.
+   * - V1
+     - A model that takes n at 27 C and the nominal current is 2.3 % off at half the bias and 70 C (0.79 dB at 2 kHz), and at half the bias the extracted response at 2 kHz lies near -91 dB, where 0.4 fF of coupling between the groups decides it.
+     - blocks the comparison rows
+     - n is tabulated at each temperature and stage current and interpolated, and the comparison ends where the extracted response falls below -60 dB.
+     - ``make sizing`` adds the rows at 0.5 and 4 times the stage current (1.667 nA and 13.333 nA) at 0, 27 and 70 C to sizing/n_table.txt, and the model (models/gmc_lpf4.va) interpolates its generated table in temperature and ln I. The bench benches/va_ac.sp compares the model with the extracted filter from 1 Hz to 2 kHz where the extracted response lies above -60 dB: rows va_dev and va_iq at tt at 0, 27 and 70 C and 5, 10 and 40 nA read at most 0.145 dB (10 nA, 0 C; limit 0.5 dB) and within -0.72 % (5 nA, 70 C; limit 5 %) in run ci20 (``bash .ci/run`` on a clean clone of commit de763b7, two cores). tests/checks/test_va.py holds the bench: a second extracted filter in the model's place reads 1.3e-6 dB, and the model with one group doubled reads 5.71 dB.
+   * - F1
+     - One doubled pole of four raises the corner by 11.7 % and lowers the 2 kHz attenuation by 5.4 dB with ideal poles, not the 10.8 % and 6 dB that the plan gave as the rule; 10.8 % is the extracted filter's measured shift.
+     - wrong figure in the plan
+     - The plan gives both figures, the filter is centred for the largest worst-case margin, and the f3db entry stays a live must-fail entry.
+     - Not built yet: the fault study of step 10 (corner crossings, recentring and the half-capacitor study). The entries stand on signoff/pending as gmc_lpf4:faults:half_caps_f3db and half_caps_atten_2k.

@@ -347,6 +347,46 @@ mirror_width draws every output branch of an NMOS mirror with twice its units, s
 
 The filter's LEF is written by Magic with `lef write -hide` after the cell property OBS_BBOX is set to the whole cell, so that li1 and metal1 to metal5 are each obstructed over the whole cell apart from the pins and Magic's cut around them. The metal5 sheet gives the top cell a metal5 layer, which Magic obstructs only where the cell draws one. The project's LEF check (checks/lefobs.py, described in "wimlayoutkit layout checks") holds this in `make test`, and sign-off's lef check passes on it.
 
+### 6.12 Magic abstract and Verilog-A model
+
+Two views are handed over beside the LEF. The Magic abstract (views/abstract/gmc_lpf4.mag) is the LEF read back into Magic with `lef read`: the five pins and the obstructions of every routing layer, and no device. Its time stamp is the CRC-32 of the LEF, so two builds of one LEF are byte-equal and [[rebuilt]] holds the committed view to the built one. The project's abstract check (described in "wimlayoutkit layout checks") holds its size to the LEF's, and its pins to the LEF's pins and to the layout's port labels, in `make test`.
+
+The Verilog-A model (models/gmc_lpf4.va, written by hand) has the filter's ports in the filter's order (`VDDA VSS IN OUT IBIAS`). Each stage is a transconductance I/(φt (nN + nP)) from its input, shifted by the stage's DC level, into a node capacitance of its own (written with ddt, since OpenVAF has no Laplace operator), so an outside load on OUT moves the last pole as it does in the layout. The current sunk at IBIAS sets every stage current through the mirrors' ratios and the supply current, and IBIAS itself follows the mirror input's weak-inversion law. The numbers come from a generated include, models/gmc_lpf4_table.vams, which scripts/model_table.py writes from the sizing's n table, the filter's dict and sign-off's extraction of the filter. Its parameters and their sources are listed below.
+
+| Parameter                         | Value                                  | Source                                              |
+|-----------------------------------|----------------------------------------|-----------------------------------------------------|
+| Stage current per ampere of IBIAS | 1/3 for each stage                     | mirror units of params/gmc_lpf4.dict (12 4 4 4 and 4 4 4) |
+| VDDA current per ampere of IBIAS  | 5/3                                    | the PMOS mirror's feed, two rise stages and two fall followers |
+| nN, nP                            | 1.667, 3.333 and 13.33 nA at 0, 27 and 70 °C | sizing/n_table.txt, interpolated in temperature and ln I |
+| Stage level (VGSN + VSGP)         | same points                            | sizing/n_table.txt, rise stages up and fall stages down |
+| IBIAS voltage                     | VGS of the table's NMOS at 1.979 nA and 10 nA, slope n φt | mirror unit 4 um by 8 um with a 1.5 um cascode, 12 input units |
+| MIM unit                          | camimc (W + dw)(L + dw) + 2 cpmimc (W + L + 2 dw), 16 units of 20.93 um | instance parameters camimc, cpmimc and dwc, which the bench takes from the corner's kit parameters |
+| Node wiring                       | 380.1, 377.4, 381.0 and 367.6 fF on x1, x2, x3 and OUT | every extracted capacitor on the node, couplings to other nodes included |
+
+The table holds n at each stage current that the comparison uses because a pole error of 1.45 % already costs 0.5 dB at 2 kHz (design review finding V1). Note that OpenVAF returned wrong values for a function call nested inside the arguments of another call, so the model makes every table lookup a statement of its own.
+
+The comparison bench benches/va_ac.sp runs the model and the extracted filter side by side, each on its own supply and reference and with 1 pF on its OUT, from one IN source. va_dev_db is the largest magnitude difference from 1 Hz to 2 kHz at 50 points a decade where the extracted response lies above −60 dB. Below that level the coupling between the array's groups (0.4 fF from the first node to OUT changes the response by 0.5 dB at −91 dB) sets the extracted response, and the model carries no coupling capacitance, so the comparison ends there: between 800 Hz and 960 Hz at 0.5 times IBIAS and between 1.59 kHz and 1.91 kHz at nominal IBIAS (70 °C and 0 °C), while at 4 times IBIAS the whole band is compared. The bench also gives the f−3dB difference, the supply-current difference and the differences of the IBIAS and OUT levels. The figure below shows both responses at tt, 27 °C from the sign-off run of `make`, drawn by `make plots`.
+
+![va_ac](img/va_ac.png)
+
+The rows of run ci20 (section 9) are listed below, at tt at each temperature and IBIAS.
+
+| IBIAS  | Temperature | va_dev (≤ 0.5 dB) | va_iq (within 5 %) | f−3dB difference | IBIAS level | OUT level |
+|--------|-------------|-------------------|--------------------|------------------|-------------|-----------|
+| 5 nA   | 0 °C        | 0.102 dB          | −0.57 %            | −0.69 %          | +4.6 mV     | −0.2 mV   |
+| 5 nA   | 27 °C       | 0.103 dB          | −0.65 %            | −0.82 %          | +3.4 mV     | −1.3 mV   |
+| 5 nA   | 70 °C       | 0.104 dB          | −0.72 %            | −1.07 %          | −2.0 mV     | −2.9 mV   |
+| 10 nA  | 0 °C        | 0.145 dB          | −0.43 %            | −0.57 %          | +5.0 mV     | +0.6 mV   |
+| 10 nA  | 27 °C       | 0.096 dB          | −0.49 %            | −0.74 %          | +5.0 mV     | −0.3 mV   |
+| 10 nA  | 70 °C       | 0.097 dB          | −0.56 %            | −0.94 %          | +2.7 mV     | −1.6 mV   |
+| 40 nA  | 0 °C        | 0.085 dB          | −0.27 %            | −0.34 %          | +4.9 mV     | +1.4 mV   |
+| 40 nA  | 27 °C       | 0.086 dB          | −0.33 %            | −0.50 %          | +5.8 mV     | +0.7 mV   |
+| 40 nA  | 70 °C       | 0.088 dB          | −0.40 %            | −0.74 %          | +5.8 mV     | −0.3 mV   |
+
+Most of va_dev is the passband: the extracted filter loses 0.09 dB to 0.18 dB at 10 Hz through the stages' output conductance, which the model leaves out. At ss and ff, with the model's capacitance at the corner's MIM parameters but n from the tt table, the stretch rows read at most 0.255 dB (ss, 0 °C, 10 nA) and the supply current within −0.82 % (ff, 70 °C, 5 nA).
+
+The comparison is checked once in tests/checks/test_va.py. A second copy of the extracted filter in the model's place reads 1.3e−6 dB, and the model patched to double the first group's units (tests/cases/va/double_group.patch, applied to a copy) reads 5.71 dB and −22.2 % in f−3dB at tt, 27 °C, which fails the 0.5 dB row. The same file tests the table's generator on a hand-written extraction, with a node without wiring, an unparsed capacitor, a missing file and a missing n table row, each of which must fail.
+
 ## 7 Guard ring (`wlk::guardring`)
 
 A bare ring cell takes the keys cell, kit, ring, box (the inner box x1 y1 x2 y2 in um), width, net and, for dnw, nwell_net. It holds no device, so it is built for the project's ring check and is not listed for sign-off, whose lvs refuses a cell without devices. The rules that set each ring type are listed below, from the SKY130 periphery rules that Magic's and KLayout's decks check.
@@ -390,15 +430,15 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 
 Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part, the LEF check on the filter, and the well check on the operating points of the stage and filter benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells.
 
-The times below are the whole seconds that `bash .ci/run` printed on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1` (run ci17), beside the budgets of the plan. `make` builds, sizes and signs off, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
+Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1`. Run ci20 is the same job on commit de763b7, which adds the abstract and the Verilog-A model. The figures of run ci17 that the sections above give were read again in run ci20 and are unchanged at the rounding given. The n table rows added for the model move the hand predictions of the stage and ac benches in their sixth digit only (stage_pole at tt, 0 °C from 1.00191 % to 1.00188 %). The times below are the whole seconds that run ci20 printed, beside the budgets of the plan. `make` builds, sizes and signs off, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
 
 | Step                                                        | Budget  | 2 cores |
 |-------------------------------------------------------------|---------|---------|
-| Build of twenty-one cells (inside `make`)                   | 2 min   | 2 s     |
-| Sizing (inside `make`, ngspice, one run at a time)          |         | 18 s    |
-| drc, lvs, pex and lef over seventeen cells (sign-off)       | 10 min  | 21 s    |
-| Benches, every row with 40 Monte Carlo samples (sign-off spec) | 15 min | 116 s  |
-| Faults, seven entries, each in a copied project             | 30 min  | 66 s    |
-| `make`, whole, sign-off included                            |         | 204 s   |
-| `make test` (162 Tcl, 153 pytest, 45 check lines, 1 LEF check) | 3 min | 34 s    |
-| Whole CI job                                                | 60 min  | 238 s   |
+| Build of twenty-one cells (inside `make`)                   | 2 min   | 1 s     |
+| Sizing (inside `make`, ngspice, one run at a time)          |         | 16 s    |
+| drc, lvs, pex and lef over seventeen cells (sign-off)       | 10 min  | 15 s    |
+| Benches, every row with 40 Monte Carlo samples (sign-off spec) | 15 min | 92 s   |
+| Faults, seven entries, each in a copied project             | 30 min  | 48 s    |
+| `make`, whole, sign-off included                            |         | 162 s   |
+| `make test` (162 Tcl, 201 pytest, 45 check lines, 1 LEF check, 1 abstract check) | 3 min | 32 s |
+| Whole CI job                                                | 60 min  | 194 s   |
