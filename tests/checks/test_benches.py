@@ -24,10 +24,10 @@ ARRAY_DEFAULTS = {"cf1": 14, "cf2": 14, "cf3": 14, "cf4": 14, "cs1": 0.5, "cs2":
 
 # ---- Running a deck as sign-off composes it --------------------------------------
 
-def run_deck(tmp_path, deck, cells, params):
+def run_ngspice(tmp_path, deck, cells, params):
     """Header of parameters and stand-in cells (one file or a list), then
     the deck without its title line, with $ROOT as sign-off sets it;
-    returns every 'name = value' that ngspice printed."""
+    returns the finished ngspice run."""
     with open(os.path.join(BENCHES, deck)) as fh:
         body = fh.read().split("\n", 1)[1].replace("$ROOT", ROOT)
     values = {"vdd": 3.3, "ibias": 1e-8, "vcm": 0.9, **params}
@@ -36,8 +36,14 @@ def run_deck(tmp_path, deck, cells, params):
         header += f".include {os.path.join(CASES, name)}\n"
     path = tmp_path / "run.sp"
     path.write_text(header + body)
-    out = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=120)
+    return subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+
+
+def run_deck(tmp_path, deck, cells, params):
+    """As run_ngspice, which must succeed; returns every 'name = value'
+    that ngspice printed."""
+    out = run_ngspice(tmp_path, deck, cells, params)
     assert out.returncode == 0, out.stdout + out.stderr
     found = {}
     for line in out.stdout.splitlines():
