@@ -29,7 +29,7 @@ PARAMS      := $(wildcard params/*.dict)
 # Magic's start-up and LEF chatter, dropped from the logs on screen
 CHATTER     := ^(Warning: Calma|Reading LEF|This action cannot|LEF read:|Library |Reading "|Extracting |   Generating output|export |Diagnostic|Generating LEF|Using |Processing|Switching|Sourcing|2 Magic|Input style|The following|    ubm|Scaled tech|Loading|Magic [0-9]|Starting magic|WARNING: RLIMIT)
 
-.PHONY: all cells signoff sizing checks cases test views plots clean
+.PHONY: all cells signoff sizing checks cases test views plots datasheet clean
 
 # ---- Main job -----------------------------------------------------------------
 
@@ -48,9 +48,26 @@ build/cells.stamp: $(SOURCES) $(PARAMS)
 # make checks.
 SIGNOFF_READS := $(foreach c,stage_rise_filter stage_fall_filter mirror_p_filter,$(CHECK_DIR)/$c.gds $(CHECK_DIR)/$c.ext)
 
-signoff: build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS) $(ABSTRACTS) \
-         build/osdi/gmc_lpf4.osdi build/models/gmc_lpf4_table.vams
+SIGNOFF_DEPS := build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS) $(ABSTRACTS) \
+                build/osdi/gmc_lpf4.osdi build/models/gmc_lpf4_table.vams \
+                $(CONFIG) signoff/gmc_lpf4.limits.toml signoff/pending \
+                $(wildcard benches/*.sp benches/*.py benches/*.spice benches/probes/*.sp tests/faults/*.patch)
+
+RUN := build/signoff/gmc_lpf4
+
+signoff: $(SIGNOFF_DEPS)
 	signoff run $(CONFIG)
+
+# the last run as a file, for the datasheet and its test
+$(RUN)/report.json: $(SIGNOFF_DEPS)
+	signoff run $(CONFIG)
+
+# The noise and dynamic-range benches are not in this tree yet, so the
+# datasheet prints their section as not built until SHEET_OMIT is
+# emptied.
+SHEET_OMIT  ?= noise
+SHEET_ARGS  := --config $(CONFIG) --pending signoff/pending $(foreach s,$(SHEET_OMIT),--omit $s)
+SHEET_READS := scripts/datasheet.py $(CONFIG) signoff/gmc_lpf4.limits.toml signoff/pending $(RUN)/report.json
 
 # ---- Verilog-A model -------------------------------------------------------------
 
@@ -125,8 +142,9 @@ $(PYLIB)/.installed:
 # Each part writes its counts under build/test; the summary fails a part
 # that wrote none, so a crash never reads as a pass. The pytest cases
 # read the exported stages and simulate the compiled model too.
-test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(ABSTRACTS) build/osdi/gmc_lpf4.osdi
-	rm -rf build/test && mkdir -p build/test
+test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(ABSTRACTS) build/osdi/gmc_lpf4.osdi \
+      $(SHEET_READS) doc/datasheet.md
+	rm -rf build/test build/datasheet && mkdir -p build/test
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true
 	$(MAKE) --no-print-directory checks CHECK_COUNT=build/test/checks.count || true
@@ -135,7 +153,10 @@ test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(ABSTRACTS) build/os
 	    --count build/test/abstract.count || true
 	PYTHONPATH=$(PYLIB):. WLK_COUNT=build/test/pytest.count \
 	    $(PYTHON) -m pytest -q -p no:cacheprovider tests/checks || true
-	$(PYTHON) tests/summary.py build/test tcl pytest checks lef abstract
+	$(PYTHON) scripts/datasheet.py write $(RUN) build/datasheet/datasheet.md $(SHEET_ARGS) && \
+	    $(PYTHON) scripts/datasheet.py compare doc/datasheet.md build/datasheet/datasheet.md \
+	    --count build/test/datasheet.count || true
+	$(PYTHON) tests/summary.py build/test tcl pytest checks lef abstract datasheet
 
 clean:
 	rm -rf build
@@ -144,7 +165,7 @@ clean:
 
 PLOTS   := pair_n_ptap_a pair_n_dnw_b mirror_p_filter caparray_small stage_fall_filter gmc_lpf4
 PLOTLIB := build/plotlib
-RUNS    := build/signoff/gmc_lpf4/spec
+RUNS    := $(RUN)/spec
 
 $(PLOTLIB)/.installed:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check \
@@ -156,3 +177,10 @@ plots: cells $(PLOTLIB)/.installed scripts/plot_va.py
 	WLK_CELLS="$(PLOTS)" $(MAGIC) scripts/gds.tcl 2>&1 | grep -Ev '$(CHATTER)'
 	for c in $(PLOTS); do $(PYTHON_EXE) scripts/plot_cell.py build/gds/$$c.gds doc/img/$$c.png; done
 	PYTHONPATH=$(PLOTLIB) $(PYTHON) scripts/plot_va.py $(RUNS)/va_ac doc/img/va_ac.png
+
+# ---- Datasheet ------------------------------------------------------------------
+
+# the datasheet and its plots from the last sign-off run; make test
+# holds the committed one to that run
+datasheet: $(SHEET_READS) $(PLOTLIB)/.installed
+	PYTHONPATH=$(PLOTLIB) $(PYTHON) scripts/datasheet.py write $(RUN) doc/datasheet.md --img doc/img $(SHEET_ARGS)

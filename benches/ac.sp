@@ -4,7 +4,8 @@
 * atten_2k_db the gain at 10 Hz over the gain at 2 kHz. A second filter
 * array meters the groups' capacitance (c_1 to c_4, pF) for the hand
 * prediction, and each stage's source and the PMOS mirror's rail are
-* printed for the well check.
+* printed for the well check. The response from IN to OUT in dB is
+* written to ac.txt for the datasheet.
 .include $ROOT/benches/groups.spice
 
 * ---- Supply, reference, input and load
@@ -26,6 +27,7 @@ let out_dc = v(out)
 print s1_s s2_s s3_s s4_s mp_vdda out_dc
 ac dec 50 1 10k
 let g = db(v(out) / v(in))
+wrdata ac.txt g
 meas ac g_10 find g at=10
 meas ac g_2k find g at=2000
 let ref = g_10 - 3.0103
