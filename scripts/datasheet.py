@@ -32,15 +32,15 @@ TUNE_POINTS = [(0.5, "f_half"), (1, "f_one"), (2, "f_two"), (4, "f_four")]
 
 PORTS = {
     "VDDA":  ("supply", "analog supply (section 2)"),
-    "VSS":   ("ground", "substrate, guard rings, capacitor bottom plates and shields"),
-    "IN":    ("input",  "signal input, at VCM with the signal on it"),
-    "OUT":   ("output", "output, the last capacitor node, for a gate load"),
-    "IBIAS": ("input",  "bias input, which sinks the reference current from an external source"),
+    "VSS":   ("ground", "ground of the substrate, guard rings, capacitor bottom plates and shields"),
+    "IN":    ("input",  "signal input, biased at VCM"),
+    "OUT":   ("output", "output at the last capacitor node, for a gate load"),
+    "IBIAS": ("input",  "bias input, sinks the reference current from an external source"),
 }
 
-# figure groups shown outside section 4
-SECTION_OF_GROUP = {"mc": 5, "noise": 9, "dr": 9}
-GROUP_OMIT       = {"noise": "noise", "dr": "noise"}
+# figure groups shown in sections 5 and 9, and the option that omits one
+OWN_SECTION = {"mc", "noise", "dr"}
+GROUP_OMIT  = {"noise": "noise", "dr": "noise"}
 
 NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?!\w)(?!\.\d)")
 
@@ -641,7 +641,7 @@ def section_corners(sheet):
             "dynamic-range rows in section 9."]
     number = 0
     for group in groups:
-        if group in SECTION_OF_GROUP:
+        if group in OWN_SECTION:
             continue
         rows = [r for r in sheet.rows if r.group == group]
         number += 1
@@ -1014,10 +1014,10 @@ def compare(committed, built):
     same run: text that differs, or a figure further from the built
     one than one unit in its last printed digit. The run line is not
     compared."""
-    old = [l for l in read_text(committed).splitlines() if not l.startswith(RUN_PREFIX)]
+    old = [(n, l) for n, l in enumerate(read_text(committed).splitlines(), 1) if not l.startswith(RUN_PREFIX)]
     new = [l for l in read_text(built).splitlines() if not l.startswith(RUN_PREFIX)]
     problems = []
-    for number, (a, b) in enumerate(zip(old, new), 1):
+    for (number, a), b in zip(old, new):
         if NUMBER.sub("#", a) != NUMBER.sub("#", b):
             problems.append(f"{committed}: line {number} differs in its text from {built}: '{a.strip()[:80]}'")
             continue
@@ -1074,8 +1074,8 @@ def main(argv):
         return 1
     for problem in problems:
         print(f"datasheet.py: {problem}", file=sys.stderr)
-    print(f"datasheet: {args.committed} against {args.built}, "
-          f"{'agrees' if not problems else f'{len(problems)} differences'}")
+    verdict = "agrees" if not problems else f"differs in {len(problems)} {'place' if len(problems) == 1 else 'places'}"
+    print(f"datasheet: {args.committed} against {args.built}, {verdict}")
     write_count(args.count, 0 if problems else 1, 1 if problems else 0)
     return 1 if problems else 0
 
