@@ -2,7 +2,7 @@
 
 # gmc_lpf4 fourth-order 2gm-C low-pass filter
 
-The figures and plots of this datasheet come from the sign-off run of commit 969550f (2026-12-25).
+The figures and plots of this datasheet come from the sign-off run of commit 95c20a8 (2026-12-25).
 
 ## 1 Description
 
@@ -12,13 +12,13 @@ The typical corner frequency is 144.6 Hz at tt and 27 °C.
 
 The ports are listed below in the order of the subcircuit.
 
-| Port  | Type   | Description                                                           |
-|-------|--------|-----------------------------------------------------------------------|
-| VDDA  | supply | analog supply (section 2)                                             |
-| VSS   | ground | substrate, guard rings, capacitor bottom plates and shields           |
-| IN    | input  | signal input, at VCM with the signal on it                            |
-| OUT   | output | output, the last capacitor node, for a gate load                      |
-| IBIAS | input  | bias input, which sinks the reference current from an external source |
+| Port  | Type   | Description                                                               |
+|-------|--------|---------------------------------------------------------------------------|
+| VDDA  | supply | analog supply (section 2)                                                 |
+| VSS   | ground | ground of the substrate, guard rings, capacitor bottom plates and shields |
+| IN    | input  | signal input, biased at VCM                                               |
+| OUT   | output | output at the last capacitor node, for a gate load                        |
+| IBIAS | input  | bias input, sinks the reference current from an external source           |
 
 ## 2 Operating conditions
 
