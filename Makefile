@@ -62,11 +62,7 @@ signoff: $(SIGNOFF_DEPS)
 $(RUN)/report.json: $(SIGNOFF_DEPS)
 	signoff run $(CONFIG)
 
-# The noise and dynamic-range benches are not in this tree yet, so the
-# datasheet prints their section as not built until SHEET_OMIT is
-# emptied.
-SHEET_OMIT  ?= noise
-SHEET_ARGS  := --config $(CONFIG) --pending signoff/pending $(foreach s,$(SHEET_OMIT),--omit $s)
+SHEET_ARGS  := --config $(CONFIG) --pending signoff/pending
 SHEET_READS := scripts/datasheet.py $(CONFIG) signoff/gmc_lpf4.limits.toml signoff/pending $(RUN)/report.json
 
 # ---- Verilog-A model -------------------------------------------------------------

@@ -148,15 +148,6 @@ def test_noise_spectrum_of_the_worst_corner_is_read(fixture, capsys):
     assert os.path.join("spec", "noise", "ss_temp_70", "noise.txt") + ": no such file" in message
 
 
-def test_omitted_noise_is_printed_as_not_built(fixture):
-    shutil.rmtree(fixture / "run" / "spec" / "noise")
-    code, text = generate(fixture, "--omit", "noise")
-    assert code == 0
-    assert "Not built. The noise and dynamic-range testbenches were not part of this run" in text
-    lines = [" ".join(l.split()) for l in text.splitlines()]
-    assert "| noise_out | stretch | output noise, 0.05 Hz to 150 Hz | ≤ 30 uV | | | | not built |" in lines
-
-
 def test_missing_pending_row_of_an_uncaught_fault_fails(fixture, capsys):
     (fixture / "pending").write_text("")
     assert "no row gmc_lpf4:faults:half_caps_f3db" in failure(capsys, fixture)

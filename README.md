@@ -15,7 +15,7 @@ Two commands set up and run everything on a fresh machine, from the project root
 
 The project needs Magic, Netgen, ngspice, OpenVAF (which compiles the filter's Verilog-A model for ngspice), KLayout, a Python with the klayout module named by `$PYTHON_EXE`, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges what the project builds (drc, lvs, pex, lef, the specification, committed views and planted faults). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which lists every cell, check, bench and fault not yet built or met.
 
-`make test` installs pytest 9.2.0 from PyPI into build/pylib for the layout checks' tests. `make sizing` reruns the filter's sizing in ngspice into build/sizing (18 s in the CI run of the datasheet of the primitives, section 9), which [[rebuilt]] holds equal to the committed params/gmc_lpf4.dict, the params/*_filter.dict that it writes for the filter's mirrors, array and stages, and sizing/n_table.txt. `make checks` runs the layout checks alone (`CHECK_CELLS` names some cells). `make views` copies the built SPICE and LEF views, the filter's Magic abstract view, the sizing and the model's table over the committed ones after a deliberate change. The model's table (models/gmc_lpf4_table.vams) is written by scripts/model_table.py from the committed n table and filter dict and from sign-off's extraction of the filter (`signoff extract`), and OpenVAF compiles models/gmc_lpf4.va with it into build/osdi/gmc_lpf4.osdi, which signoff/gmc_lpf4.toml loads for every simulation. `make plots` draws the layout figures of the datasheet and the model's comparison plot from the last sign-off run; it installs matplotlib 3.10.0 from PyPI into build/plotlib. `make datasheet` writes the filter's datasheet (doc/datasheet.md) and its plots (doc/img/datasheet_*.png) with scripts/datasheet.py from the last sign-off run in build/signoff/gmc_lpf4, and runs sign-off first where that run is older than its inputs. `make test` writes the same datasheet without plots into build/datasheet and fails when a figure of the committed one differs from it by more than one unit in its last printed digit, so a datasheet that was not regenerated fails. The line that names the run (commit and date) is not compared. The noise and dynamic-range benches are not in the tree yet, so both targets pass `--omit noise` (Make variable SHEET_OMIT), and section 9 of the datasheet reads not built. `bash .ci/run` is the continuous-integration job: it checks the tools, empties build/, runs the two commands above as written (`make`, then `make test`), so that sign-off runs once, inside `make`, and prints signoff/pending with the time of each command.
+`make test` installs pytest 9.2.0 from PyPI into build/pylib for the layout checks' tests. `make sizing` reruns the filter's sizing in ngspice into build/sizing (18 s in the CI run of the datasheet of the primitives, section 9), which [[rebuilt]] holds equal to the committed params/gmc_lpf4.dict, the params/*_filter.dict that it writes for the filter's mirrors, array and stages, and sizing/n_table.txt. `make checks` runs the layout checks alone (`CHECK_CELLS` names some cells). `make views` copies the built SPICE and LEF views, the filter's Magic abstract view, the sizing and the model's table over the committed ones after a deliberate change. The model's table (models/gmc_lpf4_table.vams) is written by scripts/model_table.py from the committed n table and filter dict and from sign-off's extraction of the filter (`signoff extract`), and OpenVAF compiles models/gmc_lpf4.va with it into build/osdi/gmc_lpf4.osdi, which signoff/gmc_lpf4.toml loads for every simulation. `make plots` draws the layout figures of the datasheet and the model's comparison plot from the last sign-off run; it installs matplotlib 3.10.0 from PyPI into build/plotlib. `make datasheet` writes the filter's datasheet (doc/datasheet.md) and its plots (doc/img/datasheet_*.png) with scripts/datasheet.py from the last sign-off run in build/signoff/gmc_lpf4, and runs sign-off first where that run is older than its inputs. `make test` writes the same datasheet without plots into build/datasheet and fails when a figure of the committed one differs from it by more than one unit in its last printed digit, so a datasheet that was not regenerated fails. The line that names the run (commit and date) is not compared. `bash .ci/run` is the continuous-integration job: it checks the tools, empties build/, runs the two commands above as written (`make`, then `make test`), so that sign-off runs once, inside `make`, and prints signoff/pending with the time of each command.
 
 ## 2 Library
 
