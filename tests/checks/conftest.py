@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import os
+import re
 import shutil
 
 import pytest
@@ -45,6 +46,18 @@ def pytest_sessionfinish(session, exitstatus):
         failed = 1
     with open(path, "w") as fh:
         fh.write(f"{passed} {failed} {missed}\n")
+
+
+# ---- Simulation output ---------------------------------------------------------
+
+def printed_values(text):
+    """Every 'name = value' line that ngspice printed, by name."""
+    found = {}
+    for line in text.splitlines():
+        m = re.fullmatch(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*", line)
+        if m:
+            found[m.group(1)] = float(m.group(2))
+    return found
 
 
 # ---- Fixtures ----------------------------------------------------------------

@@ -11,7 +11,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, printed_values
 
 BENCHES = os.path.join(ROOT, "benches")
 CASES   = os.path.join(ROOT, "tests", "cases", "benches")
@@ -45,12 +45,7 @@ def run_deck(tmp_path, deck, cells, params):
     that ngspice printed."""
     out = run_ngspice(tmp_path, deck, cells, params)
     assert out.returncode == 0, out.stdout + out.stderr
-    found = {}
-    for line in out.stdout.splitlines():
-        m = re.fullmatch(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*", line)
-        if m:
-            found[m.group(1)] = float(m.group(2))
-    return found
+    return printed_values(out.stdout)
 
 
 # ---- Mirror decks ----------------------------------------------------------------

@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, printed_values
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import model_table  # noqa: E402
@@ -99,12 +99,7 @@ def rerun(tmp_path, deck, osdi=None):
     out = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
                          timeout=300, env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
     assert out.returncode == 0, out.stdout + out.stderr
-    found = {}
-    for line in out.stdout.splitlines():
-        m = re.fullmatch(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*", line)
-        if m:
-            found[m.group(1)] = float(m.group(2))
-    return found
+    return printed_values(out.stdout)
 
 
 @pytest.fixture(scope="module")

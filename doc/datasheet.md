@@ -2,7 +2,7 @@
 
 # gmc_lpf4 fourth-order 2gm-C low-pass filter
 
-The figures and plots of this datasheet come from the sign-off run of commit 95c20a8 (2026-12-25).
+The figures and plots of this datasheet come from the sign-off run of commit 5d7fa80 (2026-12-25).
 
 ## 1 Description
 
@@ -40,60 +40,65 @@ IN sits at VCM, and OUT is loaded with 1 pF to VSS.
 
 Every row of the locked limits and of the sign-off configuration is listed below with its worst value over the corners, temperatures and samples at which it is run. The worst value is the one that lies nearest its limit or furthest past it, and a row with two limits takes the nearer one. The margin is the distance from the worst value to that limit, negative where the limit is missed. A row without a limit is printed with the range of its values. Binding rows come first, then the stretch rows, which are printed and gate nothing. The status is the one that sign-off gave, and the verdict of the run is OPEN.
 
-| Row                     | Kind    | Parameter                                                                                                                          | Limit         | Worst               | Where                        | Margin    | Status   |
-|-------------------------|---------|------------------------------------------------------------------------------------------------------------------------------------|---------------|---------------------|------------------------------|-----------|----------|
-| f3db                    | binding | cascade -3 dB frequency at the nominal input bias current                                                                          | 105 to 200 Hz | 114.4 Hz            | ss, 70 °C                    | 9.374 Hz  | met      |
-| iq                      | binding | quiescent current from VDDA, input bias current included                                                                           | ≤ 400 nA      | 26.85 nA            | fs, 70 °C                    | 373.1 nA  | met      |
-| psrr_100                | binding | PSRR at 100 Hz, ripple on VDDA                                                                                                     | ≥ 40 dB       | 43.76 dB            | ss, 0 °C                     | 3.759 dB  | met      |
-| psrr_1k                 | binding | PSRR at 1 kHz, ripple on VDDA                                                                                                      | ≥ 40 dB       | 51.20 dB            | ff, 0 °C                     | 11.20 dB  | met      |
-| atten_2k                | binding | attenuation at 2 kHz relative to 10 Hz                                                                                             | ≥ 45 dB       | 56.09 dB            | ff, 0 °C                     | 11.09 dB  | met      |
-| mc_f3db                 | binding | f-3dB of each mismatch sample against the typical value                                                                            | -10 to 10 %   | -4.560 %            | tt, sample 11                | 5.440 %   | met      |
-| area                    | binding | filter area, 0.1 mm2                                                                                                               | ≤ 100000 um2  | 70123 um2           | the bounding box of gmc_lpf4 | 29877 um2 | met      |
-| tran_xcheck             | binding | 20 mVpp transient at the ac corner frequency, distance from -3.01 dB                                                               | ≤ 0.5 dB      | 0.006362 dB         | ff                           | 0.4936 dB | met      |
-| mirror_ratio            | binding | worst output current of the chained mirrors against its ratio times IBIAS                                                          | ≤ 2 %         | 1.563 %             | fs, 70 °C                    | 0.4368 %  | met      |
-| mirror_sigma_n1         | binding | sigma of the first fall-stage current over mismatch                                                                                | ≤ 2.13 %      | 1.439 %             | tt, sigma of 40 samples      | 0.6907 %  | met      |
-| mirror_sigma_n2         | binding | sigma of the second fall-stage current over mismatch                                                                               | ≤ 2.13 %      | 1.259 %             | tt, sigma of 40 samples      | 0.8709 %  | met      |
-| mirror_sigma_p1         | binding | sigma of the first rise-stage current over mismatch                                                                                | ≤ 5.14 %      | 4.280 %             | tt, sigma of 40 samples      | 0.8605 %  | met      |
-| mirror_sigma_p2         | binding | sigma of the second rise-stage current over mismatch                                                                               | ≤ 5.14 %      | 3.908 %             | tt, sigma of 40 samples      | 1.232 %   | met      |
-| mirror_compliance       | binding | largest output current change over the swing from the working voltage to 0.4 V (NMOS) or VDDA - 0.40 V (PMOS), 10 mV steps         | ≤ 1 %         | 0.7080 %            | fs, 0 °C                     | 0.2920 %  | met      |
-| mirror_powerup          | binding | worst output 10 ms after a 100 us VDDA ramp, against its settled value                                                             | ≤ 2 %         | 0 %                 | ss, 0 °C                     | 2.000 %   | met      |
-| caparray_spread         | binding | largest distance of a group's capacitance from its array's mean                                                                    | ≤ 0.5 %       | 0.04833 %           | tt                           | 0.4517 %  | met      |
-| caparray_hand           | binding | largest distance of a group's capacitance from the kit model's hand value with wiring                                              | ≤ 3 %         | 0.9267 %            | tt                           | 2.073 %   | met      |
-| stage_pole              | binding | largest distance of a stage pole from I / (2 pi phi_t (nN + nP) C) with the sizing's n table                                       | ≤ 5 %         | 1.002 %             | tt, 0 °C                     | 3.998 %   | met      |
-| stage_gain              | binding | largest distance of a stage's DC gain from unity                                                                                   | ≤ 0.2 dB      | 0.03305 dB          | ss, 0 °C                     | 0.1669 dB | met      |
-| stage_headroom          | binding | VDDA minus the rise stage's X, the room left to its mirror output                                                                  | ≥ 0.4 V       | 0.5022 V            | ss, 0 °C                     | 0.1022 V  | met      |
-| stage_wells             | binding | largest forward bias of a well junction of either stage                                                                            | ≤ 0 V         | 0 V                 | sf, 0 °C                     | 0 V       | met      |
-| ac_hand                 | binding | distance of f-3dB from the sizing's cascade of four poles with the measured group capacitances                                     | ≤ 5 %         | 0.2372 %            | tt, 27 °C                    | 4.763 %   | met      |
-| filter_wells            | binding | largest forward bias of a well junction at the filter's operating point                                                            | ≤ 0 V         | 0 V                 | sf, 0 °C                     | 0 V       | met      |
-| filter_powerup_i        | binding | worst stage current 20 ms after the start of a 100 us VDDA ramp, against the settled operating point                               | ≤ 2 %         | 0.3144 %            | ss, 0 °C                     | 1.686 %   | met      |
-| filter_powerup_x        | binding | worst stage X level 20 ms after the start of a 100 us VDDA ramp, against the settled operating point                               | ≤ 5 mV        | 0.3545 mV           | ss, 0 °C                     | 4.645 mV  | met      |
-| va_dev                  | binding | largest magnitude difference of the model from the extracted filter, 1 Hz to 2 kHz, where the extracted response lies above -60 dB | ≤ 0.5 dB      | 0.1452 dB           | tt, 10 nA, 0 °C              | 0.3548 dB | met      |
-| va_iq                   | binding | current of the model's VDDA against the extracted filter's, reference included in both                                             | -5 to 5 %     | -0.7211 %           | tt, 5 nA, 70 °C              | 4.279 %   | met      |
-| thd                     | stretch | THD at 4 mVpp, 20 Hz                                                                                                               | ≤ 2 %         | 7.243e-04 %         | sf                           | 1.999 %   | met      |
-| psrr_100_60             | stretch | PSRR at 100 Hz                                                                                                                     | ≥ 60 dB       | 43.93 dB            | ss                           | -16.07 dB | missed   |
-| psrr_1k_60              | stretch | PSRR at 1 kHz                                                                                                                      | ≥ 60 dB       | 51.62 dB            | ff                           | -8.381 dB | missed   |
-| psrr_1k_samefreq        | stretch | gain from IN over gain from VDDA, both at 1 kHz                                                                                    | ≥ 40 dB       | 10.18 dB            | ss                           | -29.82 dB | missed   |
-| tune_lin                | stretch | f-3dB against bias current from 0.5x to 4x, worst departure from proportional                                                      | ≤ 10 %        | 1.854 %             | ss                           | 8.146 %   | met      |
-| caparray_c1             | stretch | capacitance of the filter array's group T1 to VSS, printed at every corner                                                         | none          | 12.80 to 16.26 pF   |                              |           | measured |
-| caparray_c2             | stretch | capacitance of the filter array's group T2 to VSS, printed at every corner                                                         | none          | 12.79 to 16.25 pF   |                              |           | measured |
-| caparray_c3             | stretch | capacitance of the filter array's group T3 to VSS, printed at every corner                                                         | none          | 12.79 to 16.24 pF   |                              |           | measured |
-| caparray_c4             | stretch | capacitance of the filter array's group T4 to VSS, printed at every corner                                                         | none          | 12.80 to 16.25 pF   |                              |           | measured |
-| stage_ratio_rise        | stretch | rise stage pole over the prediction, printed at every corner                                                                       | none          | 0.9937 to 0.9955    |                              |           | measured |
-| stage_ratio_fall        | stretch | fall stage pole over the prediction, printed at every corner                                                                       | none          | 0.9891 to 0.9920    |                              |           | measured |
-| stage_level_rise        | stretch | X minus IN of the rise stage, printed at every corner                                                                              | none          | 1.169 to 1.598 V    |                              |           | measured |
-| stage_level_fall        | stretch | IN minus X of the fall stage, printed at every corner                                                                              | none          | 1.167 to 1.599 V    |                              |           | measured |
-| stage_head_all          | stretch | VDDA minus the rise stage's X, printed at every corner                                                                             | none          | 0.5022 to 1.531 V   |                              |           | measured |
-| stage_leak_pole_rise    | stretch | change of the rise stage's pole with the well diodes at S                                                                          | none          | -0.3723 %           |                              |           | measured |
-| stage_leak_pole_fall    | stretch | change of the fall stage's pole with the well diodes at S                                                                          | none          | 0.002892 %          |                              |           | measured |
-| stage_leak_current_rise | stretch | change of the rise stage's current with the well diodes at S                                                                       | none          | 1.573e-04 %         |                              |           | measured |
-| stage_leak_current_fall | stretch | change of the fall stage's current with the well diodes at S                                                                       | none          | -3.217e-04 %        |                              |           | measured |
-| filter_leak_f3db        | stretch | change of the filter's f-3dB with the well diodes at each S                                                                        | none          | -0.1715 %           |                              |           | measured |
-| filter_leak_iq          | stretch | change of the filter's current from VDDA with the well diodes at each S                                                            | none          | 0.1104 %            |                              |           | measured |
-| va_f3db                 | stretch | f-3dB of the model against the extracted filter's                                                                                  | none          | -1.074 to -0.3436 % |                              |           | measured |
-| va_vbias                | stretch | IBIAS voltage of the model against the extracted filter's                                                                          | none          | -1.989 to 5.845 mV  |                              |           | measured |
-| va_out                  | stretch | OUT level of the model against the extracted filter's                                                                              | none          | -2.851 to 1.392 mV  |                              |           | measured |
-| va_dev_edges            | stretch | as va_dev, at the slow and fast corners, the model's capacitance at the corner's MIM parameters                                    | ≤ 0.5 dB      | 0.2553 dB           | ss, 10 nA, 0 °C              | 0.2447 dB | met      |
-| va_iq_edges             | stretch | as va_iq, at the slow and fast corners                                                                                             | -5 to 5 %     | -0.8228 %           | ff, 5 nA, 70 °C              | 4.177 %   | met      |
+| Row                     | Kind    | Parameter                                                                                                                          | Limit         | Worst                    | Where                        | Margin    | Status   |
+|-------------------------|---------|------------------------------------------------------------------------------------------------------------------------------------|---------------|--------------------------|------------------------------|-----------|----------|
+| f3db                    | binding | cascade -3 dB frequency at the nominal input bias current                                                                          | 105 to 200 Hz | 114.4 Hz                 | ss, 70 °C                    | 9.374 Hz  | met      |
+| iq                      | binding | quiescent current from VDDA, input bias current included                                                                           | ≤ 400 nA      | 26.85 nA                 | fs, 70 °C                    | 373.1 nA  | met      |
+| psrr_100                | binding | PSRR at 100 Hz, ripple on VDDA                                                                                                     | ≥ 40 dB       | 43.76 dB                 | ss, 0 °C                     | 3.759 dB  | met      |
+| psrr_1k                 | binding | PSRR at 1 kHz, ripple on VDDA                                                                                                      | ≥ 40 dB       | 51.20 dB                 | ff, 0 °C                     | 11.20 dB  | met      |
+| atten_2k                | binding | attenuation at 2 kHz relative to 10 Hz                                                                                             | ≥ 45 dB       | 56.09 dB                 | ff, 0 °C                     | 11.09 dB  | met      |
+| mc_f3db                 | binding | f-3dB of each mismatch sample against the typical value                                                                            | -10 to 10 %   | -4.560 %                 | tt, sample 11                | 5.440 %   | met      |
+| area                    | binding | filter area, 0.1 mm2                                                                                                               | ≤ 100000 um2  | 70123 um2                | the bounding box of gmc_lpf4 | 29877 um2 | met      |
+| tran_xcheck             | binding | 20 mVpp transient at the ac corner frequency, distance from -3.01 dB                                                               | ≤ 0.5 dB      | 0.006362 dB              | ff                           | 0.4936 dB | met      |
+| mirror_ratio            | binding | worst output current of the chained mirrors against its ratio times IBIAS                                                          | ≤ 2 %         | 1.563 %                  | fs, 70 °C                    | 0.4368 %  | met      |
+| mirror_sigma_n1         | binding | sigma of the first fall-stage current over mismatch                                                                                | ≤ 2.13 %      | 1.439 %                  | tt, sigma of 40 samples      | 0.6907 %  | met      |
+| mirror_sigma_n2         | binding | sigma of the second fall-stage current over mismatch                                                                               | ≤ 2.13 %      | 1.259 %                  | tt, sigma of 40 samples      | 0.8709 %  | met      |
+| mirror_sigma_p1         | binding | sigma of the first rise-stage current over mismatch                                                                                | ≤ 5.14 %      | 4.280 %                  | tt, sigma of 40 samples      | 0.8605 %  | met      |
+| mirror_sigma_p2         | binding | sigma of the second rise-stage current over mismatch                                                                               | ≤ 5.14 %      | 3.908 %                  | tt, sigma of 40 samples      | 1.232 %   | met      |
+| mirror_compliance       | binding | largest output current change over the swing from the working voltage to 0.4 V (NMOS) or VDDA - 0.40 V (PMOS), 10 mV steps         | ≤ 1 %         | 0.7080 %                 | fs, 0 °C                     | 0.2920 %  | met      |
+| mirror_powerup          | binding | worst output 10 ms after a 100 us VDDA ramp, against its settled value                                                             | ≤ 2 %         | 0 %                      | ss, 0 °C                     | 2.000 %   | met      |
+| caparray_spread         | binding | largest distance of a group's capacitance from its array's mean                                                                    | ≤ 0.5 %       | 0.04833 %                | tt                           | 0.4517 %  | met      |
+| caparray_hand           | binding | largest distance of a group's capacitance from the kit model's hand value with wiring                                              | ≤ 3 %         | 0.9267 %                 | tt                           | 2.073 %   | met      |
+| stage_pole              | binding | largest distance of a stage pole from I / (2 pi phi_t (nN + nP) C) with the sizing's n table                                       | ≤ 5 %         | 1.002 %                  | tt, 0 °C                     | 3.998 %   | met      |
+| stage_gain              | binding | largest distance of a stage's DC gain from unity                                                                                   | ≤ 0.2 dB      | 0.03305 dB               | ss, 0 °C                     | 0.1669 dB | met      |
+| stage_headroom          | binding | VDDA minus the rise stage's X, the room left to its mirror output                                                                  | ≥ 0.4 V       | 0.5022 V                 | ss, 0 °C                     | 0.1022 V  | met      |
+| stage_wells             | binding | largest forward bias of a well junction of either stage                                                                            | ≤ 0 V         | 0 V                      | sf, 0 °C                     | 0 V       | met      |
+| ac_hand                 | binding | distance of f-3dB from the sizing's cascade of four poles with the measured group capacitances                                     | ≤ 5 %         | 0.2372 %                 | tt, 27 °C                    | 4.763 %   | met      |
+| filter_wells            | binding | largest forward bias of a well junction at the filter's operating point                                                            | ≤ 0 V         | 0 V                      | sf, 0 °C                     | 0 V       | met      |
+| noise_int               | binding | distance of the simulator's integrated noise from the trapezoidal integral of its written spectrum, in rms                         | ≤ 2 %         | 0.008873 %               | ss, 70 °C                    | 1.991 %   | met      |
+| filter_powerup_i        | binding | worst stage current 20 ms after the start of a 100 us VDDA ramp, against the settled operating point                               | ≤ 2 %         | 0.3144 %                 | ss, 0 °C                     | 1.686 %   | met      |
+| filter_powerup_x        | binding | worst stage X level 20 ms after the start of a 100 us VDDA ramp, against the settled operating point                               | ≤ 5 mV        | 0.3545 mV                | ss, 0 °C                     | 4.645 mV  | met      |
+| va_dev                  | binding | largest magnitude difference of the model from the extracted filter, 1 Hz to 2 kHz, where the extracted response lies above -60 dB | ≤ 0.5 dB      | 0.1452 dB                | tt, 10 nA, 0 °C              | 0.3548 dB | met      |
+| va_iq                   | binding | current of the model's VDDA against the extracted filter's, reference included in both                                             | -5 to 5 %     | -0.7211 %                | tt, 5 nA, 70 °C              | 4.279 %   | met      |
+| thd                     | stretch | THD at 4 mVpp, 20 Hz                                                                                                               | ≤ 2 %         | 7.243e-04 %              | sf                           | 1.999 %   | met      |
+| psrr_100_60             | stretch | PSRR at 100 Hz                                                                                                                     | ≥ 60 dB       | 43.93 dB                 | ss                           | -16.07 dB | missed   |
+| psrr_1k_60              | stretch | PSRR at 1 kHz                                                                                                                      | ≥ 60 dB       | 51.62 dB                 | ff                           | -8.381 dB | missed   |
+| psrr_1k_samefreq        | stretch | gain from IN over gain from VDDA, both at 1 kHz                                                                                    | ≥ 40 dB       | 10.18 dB                 | ss                           | -29.82 dB | missed   |
+| tune_lin                | stretch | f-3dB against bias current from 0.5x to 4x, worst departure from proportional                                                      | ≤ 10 %        | 1.854 %                  | ss                           | 8.146 %   | met      |
+| caparray_c1             | stretch | capacitance of the filter array's group T1 to VSS, printed at every corner                                                         | none          | 12.80 to 16.26 pF        |                              |           | measured |
+| caparray_c2             | stretch | capacitance of the filter array's group T2 to VSS, printed at every corner                                                         | none          | 12.79 to 16.25 pF        |                              |           | measured |
+| caparray_c3             | stretch | capacitance of the filter array's group T3 to VSS, printed at every corner                                                         | none          | 12.79 to 16.24 pF        |                              |           | measured |
+| caparray_c4             | stretch | capacitance of the filter array's group T4 to VSS, printed at every corner                                                         | none          | 12.80 to 16.25 pF        |                              |           | measured |
+| stage_ratio_rise        | stretch | rise stage pole over the prediction, printed at every corner                                                                       | none          | 0.9937 to 0.9955         |                              |           | measured |
+| stage_ratio_fall        | stretch | fall stage pole over the prediction, printed at every corner                                                                       | none          | 0.9891 to 0.9920         |                              |           | measured |
+| stage_level_rise        | stretch | X minus IN of the rise stage, printed at every corner                                                                              | none          | 1.169 to 1.598 V         |                              |           | measured |
+| stage_level_fall        | stretch | IN minus X of the fall stage, printed at every corner                                                                              | none          | 1.167 to 1.599 V         |                              |           | measured |
+| stage_head_all          | stretch | VDDA minus the rise stage's X, printed at every corner                                                                             | none          | 0.5022 to 1.531 V        |                              |           | measured |
+| stage_leak_pole_rise    | stretch | change of the rise stage's pole with the well diodes at S                                                                          | none          | -0.3723 %                |                              |           | measured |
+| stage_leak_pole_fall    | stretch | change of the fall stage's pole with the well diodes at S                                                                          | none          | 0.002892 %               |                              |           | measured |
+| stage_leak_current_rise | stretch | change of the rise stage's current with the well diodes at S                                                                       | none          | 1.573e-04 %              |                              |           | measured |
+| stage_leak_current_fall | stretch | change of the fall stage's current with the well diodes at S                                                                       | none          | -3.217e-04 %             |                              |           | measured |
+| filter_leak_f3db        | stretch | change of the filter's f-3dB with the well diodes at each S                                                                        | none          | -0.1715 %                |                              |           | measured |
+| filter_leak_iq          | stretch | change of the filter's current from VDDA with the well diodes at each S                                                            | none          | 0.1104 %                 |                              |           | measured |
+| noise_out               | stretch | output noise from 0.05 Hz to 150 Hz, rms, IN held at VCM                                                                           | none          | 51.87 to 59.93 uV        |                              |           | measured |
+| noise_10hz              | stretch | output noise density at 10 Hz                                                                                                      | none          | 5881 to 6779 nV/sqrt(Hz) |                              |           | measured |
+| dr_amp                  | stretch | rms amplitude of a 20 Hz input sine at which THD (harmonics 2 to 5) reaches 1 %                                                    | none          | 328.6 to 623.8 mV        |                              |           | measured |
+| dr                      | stretch | rms amplitude at 1 % THD over the output noise from 0.05 Hz to 150 Hz of the same run                                              | none          | 76.04 to 81.56 dB        |                              |           | measured |
+| va_f3db                 | stretch | f-3dB of the model against the extracted filter's                                                                                  | none          | -1.074 to -0.3436 %      |                              |           | measured |
+| va_vbias                | stretch | IBIAS voltage of the model against the extracted filter's                                                                          | none          | -1.989 to 5.845 mV       |                              |           | measured |
+| va_out                  | stretch | OUT level of the model against the extracted filter's                                                                              | none          | -2.851 to 1.392 mV       |                              |           | measured |
+| va_dev_edges            | stretch | as va_dev, at the slow and fast corners, the model's capacitance at the corner's MIM parameters                                    | ≤ 0.5 dB      | 0.2553 dB                | ss, 10 nA, 0 °C              | 0.2447 dB | met      |
+| va_iq_edges             | stretch | as va_iq, at the slow and fast corners                                                                                             | -5 to 5 %     | -0.8228 %                | ff, 5 nA, 70 °C              | 4.177 %   | met      |
 
 ## 4 Results at every corner
 
@@ -569,7 +574,59 @@ The settled level of each node and the first output time from which it stays wit
 
 ## 9 Noise and dynamic range
 
-Not built. The noise and dynamic-range testbenches were not part of this run, and the datasheet was generated with `scripts/datasheet.py --omit noise`.
+The output noise density at tt, 27 °C and at sf, 70 °C is shown below, as written by the noise testbench (benches/noise.sp).
+
+![output noise density](img/datasheet_noise.png)
+
+Row noise_int, distance of the simulator's integrated noise from the trapezoidal integral of its written spectrum, in rms, is listed below in %.
+
+| Corner | 0 °C     | 27 °C    | 70 °C    |
+|--------|----------|----------|----------|
+| tt     | 0.008144 | 0.008233 | 0.008356 |
+| ss     | 0.008519 | 0.008663 | 0.008873 |
+| ff     | 0.007805 | 0.007837 | 0.007865 |
+| sf     | 0.008130 | 0.008219 | 0.008338 |
+| fs     | 0.008175 | 0.008263 | 0.008386 |
+
+Row noise_out, output noise from 0.05 Hz to 150 Hz, rms, IN held at VCM, is listed below in uV.
+
+| Corner | 0 °C  | 27 °C | 70 °C |
+|--------|-------|-------|-------|
+| tt     | 51.98 | 54.94 | 59.49 |
+| ss     | 51.87 | 54.73 | 59.06 |
+| ff     | 52.10 | 55.15 | 59.90 |
+| sf     | 52.31 | 55.30 | 59.93 |
+| fs     | 51.95 | 54.82 | 59.17 |
+
+Row noise_10hz, output noise density at 10 Hz, is listed below in nV/sqrt(Hz).
+
+| Corner | 0 °C | 27 °C | 70 °C |
+|--------|------|-------|-------|
+| tt     | 5907 | 6237  | 6734  |
+| ss     | 5941 | 6269  | 6760  |
+| ff     | 5881 | 6211  | 6711  |
+| sf     | 5941 | 6274  | 6779  |
+| fs     | 5911 | 6232  | 6707  |
+
+Row dr_amp, rms amplitude of a 20 Hz input sine at which THD (harmonics 2 to 5) reaches 1 %, is listed below in mV.
+
+| Corner | 0 °C  | 70 °C |
+|--------|-------|-------|
+| tt     | 604.4 | 613.7 |
+| ss     | 328.6 | 542.7 |
+| ff     | 623.8 | 613.5 |
+| sf     | 587.1 | 614.0 |
+| fs     | 616.6 | 613.6 |
+
+Row dr, rms amplitude at 1 % THD over the output noise from 0.05 Hz to 150 Hz of the same run, is listed below in dB.
+
+| Corner | 0 °C  | 70 °C |
+|--------|-------|-------|
+| tt     | 81.31 | 80.27 |
+| ss     | 76.04 | 79.27 |
+| ff     | 81.56 | 80.21 |
+| sf     | 81.00 | 80.21 |
+| fs     | 81.49 | 80.31 |
 
 ## 10 Planted faults
 

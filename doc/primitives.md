@@ -270,15 +270,7 @@ The array exceeds its budget by 15 %, because its 2 um unit gaps, plate margin a
 
 ### 6.4 Response
 
-Sign-off runs the hand-written deck benches/ac.sp on the extracted filter at every locked corner at 0, 27 and 70 °C: IBIAS sunk from VDDA by the bench's reference, IN at VCM, 1 pF on OUT. f3db_hz is where the gain falls 3.0103 dB below its value at 10 Hz, and atten_2k_db is the gain at 10 Hz over the gain at 2 kHz. The results of run ci17 are listed below.
-
-| Corner          | f3db, 0 °C | f3db, 27 °C | f3db, 70 °C | atten_2k, 0 °C | atten_2k, 27 °C | atten_2k, 70 °C |
-|-----------------|-----------|------------|------------|---------------|----------------|----------------|
-| tt, 3.3 V       | 157.8 Hz  | 144.6 Hz   | 128.2 Hz   | 60.1 dB       | 63.1 dB        | 67.1 dB        |
-| ss, 3.0 V, high C | 140.7 Hz | 129.0 Hz  | 114.4 Hz   | 64.0 dB       | 66.9 dB        | 70.8 dB        |
-| ff, 3.6 V, low C | 178.2 Hz | 163.2 Hz   | 144.6 Hz   | 56.1 dB       | 59.0 dB        | 63.1 dB        |
-| sf, 3.3 V       | 157.5 Hz  | 144.3 Hz   | 128.0 Hz   | 60.2 dB       | 63.1 dB        | 67.1 dB        |
-| fs, 3.3 V       | 158.2 Hz  | 144.9 Hz   | 128.4 Hz   | 60.0 dB       | 63.0 dB        | 67.0 dB        |
+Sign-off runs the hand-written deck benches/ac.sp on the extracted filter at every locked corner at 0, 27 and 70 °C: IBIAS sunk from VDDA by the bench's reference, IN at VCM, 1 pF on OUT. f3db_hz is where the gain falls 3.0103 dB below its value at 10 Hz, and atten_2k_db is the gain at 10 Hz over the gain at 2 kHz. The values at every corner and temperature stand in the filter's datasheet (doc/datasheet.md, sections 4 and 6), which is generated from the last sign-off run.
 
 Every value meets the rows f3db (105 Hz to 200 Hz) and atten_2k (at least 45 dB). The two edges of the window are ss, 70 °C at 114.37 Hz, 8.9 % above 105 Hz, and ff, 0 °C at 178.18 Hz, 10.9 % below 200 Hz, against the sizing's prediction of 115.7 Hz and 182.0 Hz. The typical value of this first extraction is 144.60 Hz, 1.6 % below the 147 Hz target, which is within the 2 % inside which the sizing is not rerun, so the filter was not recentred. The centre of equal margins from these edges would be 146.1 Hz. The worst attenuation, 56.1 dB at ff, 0 °C, keeps 11.1 dB of margin.
 
@@ -292,15 +284,7 @@ The MOS models hold no well-to-substrate diode, so benches/filter_leak.sp runs t
 
 ### 6.6 Supply current and PSRR
 
-Every bench of the filter is a hand-written ngspice deck on the extracted filter, fed from the corner's supply, IBIAS sunk from VDDA by the bench's reference, IN at VCM and 1 pF on OUT. The supply current (benches/iq.sp) is the current of VDDA alone at the operating point, which already carries the 10 nA reference. The PSRR (benches/psrr.sp) is the passband gain (IN to OUT at 10 Hz) over the gain from VDDA to OUT, with unit ripple on VDDA in one ac run and a unit signal on IN in a second. The rows iq, psrr_100 and psrr_1k of run ci17 are listed below at every corner and temperature.
-
-| Corner | iq, 0 °C | iq, 27 °C | iq, 70 °C | PSRR 100 Hz, 0 / 27 / 70 °C | PSRR 1 kHz, 0 / 27 / 70 °C |
-|--------|----------|-----------|-----------|-----------------------------|----------------------------|
-| tt     | 26.78 nA | 26.80 nA  | 26.82 nA  | 44.8 / 44.7 / 44.6 dB       | 52.5 / 53.0 / 53.6 dB      |
-| ss     | 26.75 nA | 26.77 nA  | 26.80 nA  | 43.8 / 43.9 / 44.2 dB       | 53.7 / 54.1 / 54.8 dB      |
-| ff     | 26.80 nA | 26.82 nA  | 26.84 nA  | 45.2 / 44.9 / 44.5 dB       | 51.2 / 51.6 / 52.2 dB      |
-| sf     | 26.75 nA | 26.77 nA  | 26.79 nA  | 44.5 / 44.5 / 44.5 dB       | 52.5 / 52.9 / 53.6 dB      |
-| fs     | 26.82 nA | 26.84 nA  | 26.85 nA  | 44.9 / 44.8 / 44.7 dB       | 52.6 / 53.0 / 53.6 dB      |
+Every bench of the filter is a hand-written ngspice deck on the extracted filter, fed from the corner's supply, IBIAS sunk from VDDA by the bench's reference, IN at VCM and 1 pF on OUT. The supply current (benches/iq.sp) is the current of VDDA alone at the operating point, which already carries the 10 nA reference. The PSRR (benches/psrr.sp) is the passband gain (IN to OUT at 10 Hz) over the gain from VDDA to OUT, with unit ripple on VDDA in one ac run and a unit signal on IN in a second. The rows iq, psrr_100 and psrr_1k at every corner and temperature stand in the filter's datasheet (section 4).
 
 The supply current is the reference, the PMOS mirror's feed and four stage currents (10 + 5 × 3.33 nA = 26.7 nA), 15 times below the 400 nA limit. PSRR meets the 40 dB rows with 3.8 dB to spare at worst (ss, 0 °C, 100 Hz). The stretch rows miss: 60 dB at 100 Hz and 1 kHz (43.9 dB to 44.9 dB and 51.6 dB to 54.1 dB at 27 °C) and the same-frequency PSRR at 1 kHz (10.2 dB to 15.1 dB), since the filter has already cut the signal by 40 dB there.
 
@@ -308,15 +292,7 @@ The dominant path was found once with the probe deck benches/probes/psrr_path.sp
 
 ### 6.7 Transient, distortion and tuning
 
-The transient bench (benches/tran.sp) finds the corner as benches/ac.sp does and then runs 20 mVpp sines at 10 Hz and at that corner. Each output amplitude is the Fourier component at the sine's frequency over four whole periods after four periods of settling, on a uniform grid of 400 points a period. corner_err_db is the distance of their ratio from −3.0103 dB. The distortion bench (benches/thd.sp) runs 4 mVpp at 20 Hz, takes the fundamental and harmonics 2 to 5 the same way over four periods, and gives thd_pct. The tuning bench (benches/tune.sp) finds the corner at IBIAS of 0.5, 1, 2 and 4 times nominal, and tune_err_pct is the worst departure of f3db(k)/(k f3db(1)) from 1, of either sign. The rows of run ci17 at 27 °C are listed below.
-
-| Corner | tran_xcheck (≤ 0.5 dB) | thd (stretch, ≤ 2 %) | tune_lin (stretch, ≤ 10 %) |
-|--------|------------------------|----------------------|----------------------------|
-| tt     | 0.0027 dB              | 0.00059 %            | 1.67 %                     |
-| ss     | 0.0060 dB              | 0.00021 %            | 1.85 %                     |
-| ff     | 0.0064 dB              | 0.00052 %            | 1.53 %                     |
-| sf     | 0.0047 dB              | 0.00072 %            | 1.65 %                     |
-| fs     | 0.0005 dB              | 0.00031 %            | 1.66 %                     |
+The transient bench (benches/tran.sp) finds the corner as benches/ac.sp does and then runs 20 mVpp sines at 10 Hz and at that corner. Each output amplitude is the Fourier component at the sine's frequency over four whole periods after four periods of settling, on a uniform grid of 400 points a period. corner_err_db is the distance of their ratio from −3.0103 dB. The distortion bench (benches/thd.sp) runs 4 mVpp at 20 Hz, takes the fundamental and harmonics 2 to 5 the same way over four periods, and gives thd_pct. The tuning bench (benches/tune.sp) finds the corner at IBIAS of 0.5, 1, 2 and 4 times nominal, and tune_err_pct is the worst departure of f3db(k)/(k f3db(1)) from 1, of either sign. The rows at every corner stand in the filter's datasheet (sections 4 and 7).
 
 At tt the corner moves from 73.51 Hz at half the bias to 574.79 Hz at four times it, +1.67 % and −0.62 % from proportional. The distortion at 4 mVpp lies near the numerical floor of the runs. Each figure of these benches is checked once against a known stand-in of the filter (tests/cases/benches/filter_fixtures.spice, in tests/checks/test_benches.py): a 33 MΩ resistor from VDDA beside the 10 nA reference reads 110 nA (and 16.5 MΩ reads 210 nA), so the reference is counted once; an output of IN plus VDDA through 1/100 reads 40.0 dB, and 1/10 reads 20 dB; one RC pole reads its corner within 0.1 dB of −3.01 dB, and the same deck with its sine at twice the corner reads −6.99 dB and fails; a source with a 1 % second harmonic reads 1.00 % (and 2 % reads 2.00 %); and a pole whose conductance follows IBIAS plus or minus a tenth of it reads 9.09 % and 11.11 %.
 
@@ -369,23 +345,21 @@ The comparison bench benches/va_ac.sp runs the model and the extracted filter si
 
 ![va_ac](img/va_ac.png)
 
-The rows of run ci20 (section 9) are listed below, at tt at each temperature and IBIAS.
-
-| IBIAS  | Temperature | va_dev (≤ 0.5 dB) | va_iq (within 5 %) | f−3dB difference | IBIAS level | OUT level |
-|--------|-------------|-------------------|--------------------|------------------|-------------|-----------|
-| 5 nA   | 0 °C        | 0.102 dB          | −0.57 %            | −0.69 %          | +4.6 mV     | −0.2 mV   |
-| 5 nA   | 27 °C       | 0.103 dB          | −0.65 %            | −0.82 %          | +3.4 mV     | −1.3 mV   |
-| 5 nA   | 70 °C       | 0.104 dB          | −0.72 %            | −1.07 %          | −2.0 mV     | −2.9 mV   |
-| 10 nA  | 0 °C        | 0.145 dB          | −0.43 %            | −0.57 %          | +5.0 mV     | +0.6 mV   |
-| 10 nA  | 27 °C       | 0.096 dB          | −0.49 %            | −0.74 %          | +5.0 mV     | −0.3 mV   |
-| 10 nA  | 70 °C       | 0.097 dB          | −0.56 %            | −0.94 %          | +2.7 mV     | −1.6 mV   |
-| 40 nA  | 0 °C        | 0.085 dB          | −0.27 %            | −0.34 %          | +4.9 mV     | +1.4 mV   |
-| 40 nA  | 27 °C       | 0.086 dB          | −0.33 %            | −0.50 %          | +5.8 mV     | +0.7 mV   |
-| 40 nA  | 70 °C       | 0.088 dB          | −0.40 %            | −0.74 %          | +5.8 mV     | −0.3 mV   |
+The rows at each temperature and IBIAS stand in the filter's datasheet (section 4). In run ci20 (section 9) va_dev reads 0.085 dB to 0.145 dB (worst at 10 nA, 0 °C) and va_iq −0.27 % to −0.72 %, the model's f−3dB lies 0.34 % to 1.07 % below the extracted one, and the IBIAS and OUT levels agree within 5.8 mV and 2.9 mV.
 
 Most of va_dev is the passband: the extracted filter loses 0.09 dB to 0.18 dB at 10 Hz through the stages' output conductance, which the model leaves out. At ss and ff, with the model's capacitance at the corner's MIM parameters but n from the tt table, the stretch rows read at most 0.255 dB (ss, 0 °C, 10 nA) and the supply current within −0.82 % (ff, 70 °C, 5 nA).
 
 The comparison is checked once in tests/checks/test_va.py. A second copy of the extracted filter in the model's place reads 1.3e−6 dB, and the model patched to double the first group's units (tests/cases/va/double_group.patch, applied to a copy) reads 5.71 dB and −22.2 % in f−3dB at tt, 27 °C, which fails the 0.5 dB row. The same file tests the table's generator on a hand-written extraction, with a node without wiring, an unparsed capacitor, a missing file and a missing n table row, each of which must fail.
+
+### 6.13 Noise and dynamic range
+
+The noise bench (benches/noise.sp) holds IN at VCM through a source of unit ac amplitude and runs one noise analysis of v(out) from 0.05 Hz to 150 Hz at 65 points a decade. ngspice integrates only up to the last point at or below the stop frequency, which lies at 149.93 Hz on this grid (at 10 points a decade it would be 125.6 Hz and read 6 % low). noise_out_uvrms is the integrated output noise in µV rms, read by name from the analysis's second plot (noise2.onoise_total, in V rms with sqrnoise unset), and noise_10hz_nv is the output density at 10 Hz, interpolated in log-log between its two neighbours. The spectrum is written to noise.txt in the run folder, and a post script (benches/noise_post.py) integrates it again by trapezoids of power density. Its distance from the simulator's total is row noise_int (at most 2 %). A missing, empty, unordered or non-positive spectrum, or one that does not span the band, fails the run.
+
+The dynamic-range bench (benches/dr.sp) takes the same noise in its own run. It then searches for the peak amplitude of a 20 Hz sine at which THD reaches 1 %, with harmonics 2 to 5 taken over four whole periods after four periods of settling, as in the distortion bench. The limits of the search (0.05 V and 1 V peak) are run first, and the run ends with an error when THD is not below 1 % at the lower one and above it at the upper one. Seven bisections in log amplitude then leave a bracket of 2.4 %, inside which the amplitude is interpolated in log-log. amp_1pct_mvrms is that amplitude in mV rms, and dr_db its ratio to the output noise of the same run. The figures at every corner stand in the filter's datasheet (section 9).
+
+In run ci21 (section 9) the output noise lies between 51.87 µV and 59.93 µV rms, dominated by flicker noise, and moves little with process. The lowest dynamic range is 76.04 dB at ss, 0 °C with VDDA at 3.0 V, where THD reaches 1 % at 328.6 mV rms (0.465 V peak). There the cascodes of the PMOS mirror that feed the first rise stage (x1) leave saturation first. The probe deck benches/probes/dr_headroom.sp (`signoff sim signoff/gmc_lpf4.toml dr_headroom --schematic --corner ss --at temp=0`, with the amplitude as a parameter) shows their Vds − Vdsat falling from +10.6 mV at 0.40 V peak to −25.2 mV at the 1 % point, with x1 at 2.95 V, while the NMOS mirror outputs keep +21.5 mV and the stage devices more than 0.6 V. At the other corners 1 % is reached only near 0.83 V to 0.88 V peak, where IN comes within 70 mV of VSS, so those figures are set partly by the input range of the bench's source. Note that the margin is measured against the model's Vdsat, about 35 mV, and that dr_db is the input amplitude over the output noise, with a passband gain of about −0.16 dB.
+
+Both benches are checked on a stand-in of the filter (tests/cases/benches/noise_fixtures.spice, in tests/checks/test_noise.py), whose output is IN plus a known polynomial distortion plus the noise of a resistor in parallel with a capacitor. A 1 MΩ and 1 nF stand-in reads 1.4115 µV rms against 4kTR fc (atan(f2/fc) − atan(f1/fc)) = 1.4118 µV, and the post script agrees with the simulator within 0.01 %. Doubling the resistor and halving the capacitor keeps the corner and reads √2 more, so a total in V² would be caught. A second harmonic of k2 a²/2 puts 1 % at a = 0.02/k2, and the search finds it within 0.01 % near either limit of the search. A third harmonic is found as closely, and a stand-in whose 1 % point lies just outside either limit fails the run.
 
 ## 7 Guard ring (`wlk::guardring`)
 
