@@ -29,7 +29,7 @@ PARAMS      := $(wildcard params/*.dict)
 # Magic's start-up and LEF chatter, dropped from the logs on screen
 CHATTER     := ^(Warning: Calma|Reading LEF|This action cannot|LEF read:|Library |Reading "|Extracting |   Generating output|export |Diagnostic|Generating LEF|Using |Processing|Switching|Sourcing|2 Magic|Input style|The following|    ubm|Scaled tech|Loading|Magic [0-9]|Starting magic|WARNING: RLIMIT)
 
-.PHONY: all cells signoff sizing checks cases test views plots datasheet clean
+.PHONY: all cells signoff sizing checks cases test views plots datasheet half-caps-study clean
 
 # ---- Main job -----------------------------------------------------------------
 
@@ -88,8 +88,12 @@ build/osdi/gmc_lpf4.osdi: models/gmc_lpf4.va build/models/gmc_lpf4_table.vams
 # n table and the filter's dict from ngspice; make views commits them
 sizing: build/sizing/gmc_lpf4.dict
 
-build/sizing/gmc_lpf4.dict: $(wildcard sizing/*.tcl sizing/*.sp tcl/wimlayoutkit/*.tcl) signoff/gmc_lpf4.limits.toml
-	start=$$(date +%s); tclsh sizing/size.tcl build/sizing && \
+# The sizing is recentred on sign-off's extraction of the filter as the
+# committed dicts draw it, so a changed dict needs make views and a
+# second make sizing before the two agree.
+build/sizing/gmc_lpf4.dict: $(wildcard sizing/*.tcl sizing/*.sp tcl/wimlayoutkit/*.tcl) signoff/gmc_lpf4.limits.toml \
+                            build/extracted/gmc_lpf4.spice
+	start=$$(date +%s); tclsh sizing/size.tcl build/sizing build/extracted/gmc_lpf4.spice && \
 	    echo "make: sizing took $$(( $$(date +%s) - start )) s"
 
 # Copies the built views and the sizing over the committed ones after a
@@ -156,6 +160,13 @@ test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(ABSTRACTS) build/os
 
 clean:
 	rm -rf build
+
+# ---- Fault study --------------------------------------------------------------
+
+# The half_caps fault with each group halved in turn, on copies of the
+# project, at ff, 0 C (not part of CI)
+half-caps-study: build/cells.stamp $(SIGNOFF_DEPS) scripts/half_caps_study.sh
+	bash scripts/half_caps_study.sh
 
 # ---- Layout plots for the datasheet -------------------------------------------
 

@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------
 # size.tcl  Sizing of gmc_lpf4 from extracted n and unit mismatch
 # ----------------------------------------------------------------------
-# Run as `tclsh sizing/size.tcl OUTDIR` from the project root: writes
+# Run as `tclsh sizing/size.tcl OUTDIR EXTRACTED` from the project root,
+# EXTRACTED being sign-off's extraction of the filter: writes
 # OUTDIR/n_table.txt and OUTDIR/gmc_lpf4.dict and prints the sizing.
 # Sourced, it only defines the procs.
 
@@ -45,11 +46,16 @@ namespace eval sizing {
         {4 4 0.75} {4 8 1.5} {5 10 1.875} {5 12 2.25} {5 16 3} {6 16 3} {8 16 3} {8 20 3.75} {10 20 3.75}
     }
 
-    # Corner edges of f-3dB: MOSFET corner, temperature, capacitor corner.
+    # Corner edges of f-3dB: MOSFET corner, temperature, capacitor corner
+    # and VDDA of the locked corner.
     variable edge_corners {
-        slow {ss 70 high}
-        fast {ff 0  low}
+        slow {ss 70 high 3.0}
+        fast {ff 0  low  3.6}
     }
+
+    # Nodes of the extracted filter that carry the stage capacitors, in
+    # stage order.
+    variable x_nodes {x1 x2 x3 OUT}
 }
 
 # ---- Specification ----------------------------------------------------------------
@@ -95,24 +101,27 @@ proc sizing::f3db {poles} {
     return [expr {($lo + $hi) / 2}]
 }
 
-# Poles of the filter: each stage at I / (2 pi phi_t (nN + nP) C), the
-# last with the load added to its capacitor.
-proc sizing::filter_poles {i nsum c temp stages load} {
+# Poles of the filter: each stage at I / (2 pi phi_t (nN + nP) C), with
+# the node's wiring (one value a stage, or none) added to its capacitor
+# and the load to the last.
+proc sizing::filter_poles {i nsum c temp stages load {wiring {}}} {
     set poles {}
     for {set k 1} {$k <= $stages} {incr k} {
-        set ck [expr {$k == $stages ? $c + $load : $c}]
+        set ck [expr {$c + ($wiring eq {} ? 0.0 : [lindex $wiring $k-1])}]
+        if {$k == $stages} { set ck [expr {$ck + $load}] }
         lappend poles [sizing::pole_weak $i [expr {$nsum / 2.0}] [expr {$nsum / 2.0}] $ck $temp]
     }
     return $poles
 }
 
-# C per stage that puts the filter's f-3dB at f, by bisection.
-proc sizing::c_for {f i nsum temp stages load} {
+# C per stage, beside the nodes' wiring, that puts the filter's f-3dB at
+# f, by bisection.
+proc sizing::c_for {f i nsum temp stages load {wiring {}}} {
     set lo 1e-15
     set hi 1e-9
     for {set k 0} {$k < 200} {incr k} {
         set c [expr {sqrt($lo * $hi)}]
-        if {[sizing::f3db [sizing::filter_poles $i $nsum $c $temp $stages $load]] > $f} {
+        if {[sizing::f3db [sizing::filter_poles $i $nsum $c $temp $stages $load $wiring]] > $f} {
             set lo $c
         } else {
             set hi $c
@@ -210,7 +219,7 @@ proc sizing::cap_side_for {c side folder} {
 
 # f-3dB at each corner edge for a stage current and unit, with the n
 # sum, the capacitor ratio to tt and the f-3dB ratio to tt.
-proc sizing::edges {i_stage units side f_tt cu folder} {
+proc sizing::edges {i_stage units side f_tt cu wiring folder} {
     variable design
     variable edge_corners
     dict with design {}
@@ -220,7 +229,7 @@ proc sizing::edges {i_stage units side f_tt cu folder} {
         set cu_edge [sizing::cap_unit $side $side $cap [file join $folder cap_$cap]]
         set ns_edge [sizing::nsum $i_stage $corner $t [file join $folder $edge]]
         set f_edge  [sizing::f3db [sizing::filter_poles $i_stage $ns_edge \
-                         [expr {$units * $cu_edge}] $t $stages $load]]
+                         [expr {$units * $cu_edge}] $t $stages $load $wiring]]
         dict set out $edge [dict create corner $corner temp $t cap $cap f $f_edge \
                                 c_ratio [expr {$cu_edge / $cu}] nsum $ns_edge \
                                 f_ratio [expr {$f_edge / $f_tt}]]
@@ -251,14 +260,20 @@ proc sizing::equal_margin_centre {r_slow r_fast limits} {
     return [list [expr {$lo * (1 + $m)}] $m]
 }
 
-proc sizing::run {outdir} {
+proc sizing::run {outdir netlist} {
     variable design
     variable mirror_units
+    variable x_nodes
     dict with design {}
     set work [file join $outdir work]
     file delete -force $work
     set limits [sizing::spec_limits signoff/gmc_lpf4.limits.toml f3db]
     set r [dict create limits $limits]
+
+    # wiring of each stage node in the extracted filter
+    set extracted [sizing::read_netlist $netlist]
+    set wiring    [sizing::node_wiring $extracted gmc_lpf4 $x_nodes]
+    dict set r wiring $wiring
 
     # stage current for the starting capacitor, n taken at that current
     set i 3.5e-9
@@ -277,14 +292,14 @@ proc sizing::run {outdir} {
     dict set r i_stage $i_stage
     dict set r nsum    $ns
 
-    # capacitor for the target, then f-3dB at tt and at both edges; the
-    # centre of equal margins is reported beside the target
-    set c_want [sizing::c_for $f_target $i_stage $ns $temp $stages $load]
+    # capacitor for the target beside the wiring, then f-3dB at tt and
+    # at both edges; the centre of equal margins is reported beside it
+    set c_want [sizing::c_for $f_target $i_stage $ns $temp $stages $load $wiring]
     lassign [sizing::cap_side_for [expr {$c_want / $cap_units}] $cap_side [file join $work cap]] side cu
     set c_stage [expr {$cap_units * $cu}]
-    set poles   [sizing::filter_poles $i_stage $ns $c_stage $temp $stages $load]
+    set poles   [sizing::filter_poles $i_stage $ns $c_stage $temp $stages $load $wiring]
     set f_tt    [sizing::f3db $poles]
-    set e       [sizing::edges $i_stage $cap_units $side $f_tt $cu [file join $work edges]]
+    set e       [sizing::edges $i_stage $cap_units $side $f_tt $cu $wiring [file join $work edges]]
     set f_s     [dict get $e slow f]
     set f_f     [dict get $e fast f]
     dict set r f_target $f_target
@@ -337,7 +352,117 @@ proc sizing::run {outdir} {
     set rows   [sizing::n_table $sizes $n_temps [lsort -real [list {*}$n_currents {*}$scaled]] \
                    [file join $work table]]
     dict set r rows $rows
+
+    # recentred on the extracted filter, the unit side replacing its own
+    set moves [sizing::recentre $extracted $side $cap_units $wiring $limits [file join $work recentre]]
+    dict set r recentre $moves
+    dict set r final    [lindex $moves end]
     return $r
+}
+
+# ---- Recentring on the extraction ----------------------------------------------------
+
+proc sizing::read_netlist {path} {
+    if {![file exists $path]} { error "sizing::read_netlist: no extracted netlist $path; `make $path` writes it" }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# Value of a SPICE number with an optional scale suffix.
+proc sizing::spice_number {token} {
+    set scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([afpnum]?)$} $token -> value suffix] ||
+        ![string is double -strict $value]} {
+        error "sizing::spice_number: unparsed value '$token'"
+    }
+    set scale [expr {$suffix eq {} ? 1.0 : [dict get $scales [string tolower $suffix]]}]
+    return [expr {$value * $scale}]
+}
+
+# Capacitance (F) of the extracted capacitors on each node of a cell,
+# to any other net, in the order of the nodes.
+proc sizing::node_wiring {text cell nodes} {
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\M.*\$" $text head]} {
+        error "sizing::node_wiring: no subcircuit $cell"
+    }
+    set body [string range $text [string first $head $text] end]
+    set body [string range $body 0 [string first ".ends" $body]]
+    set total [dict create]
+    foreach node $nodes { dict set total $node 0.0 }
+    set seen {}
+    foreach line [split $body \n] {
+        if {![string match -nocase {c*} $line]} { continue }
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[llength $tokens] < 4} { error "sizing::node_wiring: unparsed capacitor line '$line'" }
+        set value [sizing::spice_number [lindex $tokens 3]]
+        foreach net [lrange $tokens 1 2] {
+            if {[dict exists $total $net]} {
+                dict set total $net [expr {[dict get $total $net] + $value}]
+                lappend seen $net
+            }
+        }
+    }
+    foreach node $nodes {
+        if {$node ni $seen} { error "sizing::node_wiring: no wiring capacitance on $node" }
+    }
+    return [lmap node $nodes { dict get $total $node }]
+}
+
+# The extracted filter with every MIM unit drawn at a new side.
+proc sizing::resized {text side} {
+    set out {}
+    set count 0
+    foreach line [split $text \n] {
+        if {[string match *sky130_fd_pr__cap_mim_m3_1* $line]} {
+            if {![regsub {\ml=\S+} $line "l=$side" line] || ![regsub {\mw=\S+} $line "w=$side" line]} {
+                error "sizing::resized: a MIM unit without w and l: '$line'"
+            }
+            incr count
+        }
+        lappend out $line
+    }
+    if {$count == 0} { error "sizing::resized: the netlist holds no MIM unit" }
+    return [join $out \n]
+}
+
+# f-3dB of the extracted filter at a corner, its units at a new side, as
+# the ac bench measures it.
+proc sizing::extracted_f3db {text side corner temp vdd cap folder} {
+    variable design
+    set run [sizing::models $corner $cap]
+    append run ".temp $temp\n.param vdd=$vdd ibias=[dict get $design ibias] vcm=0.9 cload=[dict get $design load]\n"
+    append run [sizing::resized $text $side] \n
+    return [sizing::printed [sizing::ngspice filter_ac.sp $folder $run] f3db_hz]
+}
+
+# Typical f-3dB and both edges of the extracted filter at each side, the
+# side moved each time towards the centre of equal margins, on a 5 nm
+# step, until it stays.
+proc sizing::recentre {text side units wiring limits folder} {
+    variable edge_corners
+    set wire  [expr {[tcl::mathop::+ {*}$wiring] / [llength $wiring]}]
+    set moves {}
+    for {set k 0} {$k < 6} {incr k} {
+        set f [dict create tt [sizing::extracted_f3db $text $side tt 27 3.3 typical [file join $folder s$k tt]]]
+        foreach {edge spec} $edge_corners {
+            lassign $spec corner t cap vdd
+            dict set f $edge [sizing::extracted_f3db $text $side $corner $t $vdd $cap [file join $folder s$k $edge]]
+        }
+        lassign [sizing::equal_margin_centre [expr {[dict get $f tt] / [dict get $f slow]}] \
+                     [expr {[dict get $f fast] / [dict get $f tt]}] $limits] centre
+        set cu [sizing::cap_unit $side $side typical [file join $folder s$k unit]]
+        lappend moves [dict create side $side c_unit $cu centre $centre {*}$f \
+                           margins [sizing::margins [dict get $f slow] [dict get $f fast] $limits]]
+
+        # the node's whole capacitance scales as the inverse of f-3dB
+        set c_new [expr {(($units * $cu + $wire) * [dict get $f tt] / $centre - $wire) / $units}]
+        set next  [expr {round(200 * $side * sqrt($c_new / $cu)) / 200.0}]
+        if {$next == $side} { return $moves }
+        set side $next
+    }
+    error "sizing::recentre: the side did not settle in $k steps: [lmap m $moves { dict get $m side }]"
 }
 
 # ---- Schematic cross-check ---------------------------------------------------------
@@ -396,7 +521,7 @@ proc sizing::filter_pairs {r} {
         primitive     filter \
         cell          gmc_lpf4 \
         kit           sky130A \
-        f3db_target   [format %.1f [dict get $r f_target]] \
+        f3db_target   [format %.1f [dict get $r final centre]] \
         ibias         [format %g $ibias] \
         stage_current [format %.4g [dict get $r i_stage]] \
         ratio         [dict get $r ratio] \
@@ -409,8 +534,8 @@ proc sizing::filter_pairs {r} {
         stage_nfet_l  [lindex $stage_nfet 1] \
         stage_pfet_w  [lindex $stage_pfet 0] \
         stage_pfet_l  [lindex $stage_pfet 1] \
-        cap_unit_w    [dict get $r side] \
-        cap_unit_l    [dict get $r side] \
+        cap_unit_w    [dict get $r final side] \
+        cap_unit_l    [dict get $r final side] \
         cap_units     $cap_units \
         load          [format %g $load] \
         sigma_fall    [format %.4f $s_fall] \
@@ -445,6 +570,7 @@ proc sizing::report {r} {
     lappend out [format "stage current wanted   %.4g A" [dict get $r i_wanted]]
     lappend out [format "ratio out/in           %s (stage current %.4g A)" [dict get $r ratio] [dict get $r i_stage]]
     lappend out [format "nN + nP at tt, 27 C    %.3f" [dict get $r nsum]]
+    lappend out [format "node wiring            %s fF" [lmap w [dict get $r wiring] { format %.1f [expr {$w * 1e15}] }]]
     lappend out [format "target                 %g Hz (equal margins at %.1f Hz)" \
                      [dict get $r f_target] [dict get $r centre]]
     lappend out [format "MIM unit               %.2f um square, %.4g F at tt" [dict get $r side] [dict get $r c_unit]]
@@ -466,6 +592,14 @@ proc sizing::report {r} {
         lappend out [format "mirror unit %5s/%-5s sigma nfet %.2f %%, pfet %.2f %%, f-3dB %.2f %%" \
                          $w $l [expr {100 * $sn}] [expr {100 * $sp}] [expr {100 * $sf}]]
     }
+    foreach m [dict get $r recentre] {
+        lassign [dict get $m margins] ms mf
+        lappend out [format "extracted, side %-6g f-3dB %.2f Hz, slow %.2f Hz, fast %.2f Hz, margins %.2f %% and %.2f %%, centre %.2f Hz" \
+                         [dict get $m side] [dict get $m tt] [dict get $m slow] [dict get $m fast] \
+                         [expr {100 * $ms}] [expr {100 * $mf}] [dict get $m centre]]
+    }
+    lappend out [format "recentred              MIM unit %g um square, f-3dB %.2f Hz at tt" \
+                     [dict get $r final side] [dict get $r final tt]]
     lassign [dict get $r sigma_out] fall rise
     lassign [dict get $r sigma_budget] bfall brise
     lappend out [format "output sigma           fall %.2f %%, rise %.2f %% (budget at %g %% f-3dB: %.2f %%, %.2f %%)" \
@@ -485,14 +619,14 @@ proc sizing::write_file {path text} {
 # ---- Main --------------------------------------------------------------------------------
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 1} {
-        puts stderr "usage: tclsh sizing/size.tcl OUTDIR"
+    if {[llength $::argv] != 2} {
+        puts stderr "usage: tclsh sizing/size.tcl OUTDIR EXTRACTED_FILTER.spice"
         exit 2
     }
     set outdir [file normalize [lindex $::argv 0]]
     file mkdir $outdir
     set t0 [clock milliseconds]
-    if {[catch {sizing::run $outdir} r]} {
+    if {[catch {sizing::run $outdir [lindex $::argv 1]} r]} {
         puts stderr "size.tcl: $r"
         exit 1
     }
