@@ -29,7 +29,7 @@ PARAMS      := $(wildcard params/*.dict)
 # Magic's start-up and LEF chatter, dropped from the logs on screen
 CHATTER     := ^(Warning: Calma|Reading LEF|This action cannot|LEF read:|Library |Reading "|Extracting |   Generating output|export |Diagnostic|Generating LEF|Using |Processing|Switching|Sourcing|2 Magic|Input style|The following|    ubm|Scaled tech|Loading|Magic [0-9]|Starting magic|WARNING: RLIMIT)
 
-.PHONY: all cells signoff sizing checks cases test views plots datasheet clean
+.PHONY: all cells signoff sizing checks cases test views plots datasheet crossings clean
 
 # ---- Main job -----------------------------------------------------------------
 
@@ -180,3 +180,30 @@ plots: cells $(PLOTLIB)/.installed scripts/plot_va.py
 # holds the committed one to that run
 datasheet: $(SHEET_READS) $(PLOTLIB)/.installed
 	PYTHONPATH=$(PLOTLIB) $(PYTHON) scripts/datasheet.py write $(RUN) doc/datasheet.md --img doc/img $(SHEET_ARGS)
+
+# ---- Corner crossings -------------------------------------------------------------
+
+STUDY         := gmc_lpf4_crossings
+STUDY_DIR     := build/crossings
+STUDY_CONFIG  := $(STUDY_DIR)/$(STUDY).toml
+
+# Each bench of the study runs over every crossing with signoff sim,
+# which exits 1 on a miss or a failed run; the report lists both, so
+# only a larger exit code stops the study. Each folder is emptied
+# first so that a sim that never starts leaves no earlier values.
+crossings: $(SIGNOFF_DEPS) scripts/crossings.py scripts/datasheet.py
+	mkdir -p $(STUDY_DIR)
+	$(PYTHON) scripts/crossings.py config $(STUDY_CONFIG) --config $(CONFIG)
+	signoff validate $(STUDY_CONFIG)
+	benches=$$($(PYTHON) scripts/crossings.py benches $(STUDY_CONFIG)) || exit 1; \
+	start=$$(date +%s); \
+	for bench in $$benches; do \
+	    log=$(STUDY_DIR)/$$bench.log; \
+	    rm -rf build/signoff/$(STUDY).sim.$$bench; \
+	    signoff sim $(STUDY_CONFIG) $$bench > $$log; code=$$?; \
+	    echo "make: signoff sim $$bench exited with $$code ($$(grep -c ', met:' $$log) met," \
+	         "$$(grep -c ', missed:' $$log) missed, $$(grep -c ', not measured:' $$log) not measured)"; \
+	    [ $$code -le 1 ] || exit 1; \
+	done; \
+	$(PYTHON) scripts/crossings.py report $(STUDY_CONFIG) doc/crossings.md --runs build/signoff \
+	    --logs $(STUDY_DIR) --seconds $$(( $$(date +%s) - start )) --cores $$(nproc)
