@@ -438,7 +438,7 @@ def section_crossings(study):
         "## 1 Crossings",
         f"{CELL} is signed off at five locked corners, which tie the slow transistors to 3.0 V with high R and C "
         "and the fast transistors to 3.6 V with low R and C. "
-        f"This report holds the shortest bench of each block at every combination of the conditions below, "
+        "In this study the shortest bench of each block is run at each combination of the conditions below, "
         f"{count} crossings in all, on the extracted netlists.",
         "The conditions of the crossings are listed below.",
         table(["Condition", "Values"], [
@@ -452,8 +452,8 @@ def section_crossings(study):
         "A crossing is named by its process, its R and C corner, its supply and its temperature "
         f"({crossing_name('ss', 'high', 3.0, 70)} is ss with high R and C at 3.0 V and 70 °C).",
         "The benches and the rows held at each crossing are listed below. "
-        "The limits are those of the locked limits and of the sign-off configuration, and a row is held at every crossing "
-        "even where sign-off holds it at fewer corners.",
+        "The limits are those of the locked specification table and of the sign-off configuration. "
+        "A row is held at each crossing, also where sign-off holds it at fewer corners or temperatures.",
     ]
     body = []
     for bench in benches:
@@ -496,7 +496,9 @@ def section_misses(study):
     lines = ["## 3 Misses and failed crossings"]
     count = len(study.corners)
     if not study.misses and not study.stops:
-        lines.append(f"Every bench gave every figure at all {count} crossings, and no row was missed.")
+        benches = len({row.bench for row in study.rows})
+        lines.append(f"All {count_text(benches, 'bench', 'benches')} gave their figures at all {count} crossings, "
+                     "and no row was missed.")
         return "\n\n".join(lines)
     crossings = {c for _, c, _ in study.misses} | {s.crossing for s in study.stops}
     lines.append(f"At {count_text(len(crossings), 'crossing')} of {count} a block missed a row or its bench gave no figure. "

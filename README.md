@@ -17,6 +17,8 @@ The project needs Magic, Netgen, ngspice, OpenVAF (which compiles the filter's V
 
 `make test` installs pytest 9.2.0 from PyPI into build/pylib for the layout checks' tests. `make sizing` reruns the filter's sizing in ngspice into build/sizing (18 s in the CI run of the datasheet of the primitives, section 9), which [[rebuilt]] holds equal to the committed params/gmc_lpf4.dict, the params/*_filter.dict that it writes for the filter's mirrors, array and stages, and sizing/n_table.txt. `make checks` runs the layout checks alone (`CHECK_CELLS` names some cells). `make views` copies the built SPICE and LEF views, the filter's Magic abstract view, the sizing and the model's table over the committed ones after a deliberate change. The model's table (models/gmc_lpf4_table.vams) is written by scripts/model_table.py from the committed n table and filter dict and from sign-off's extraction of the filter (`signoff extract`), and OpenVAF compiles models/gmc_lpf4.va with it into build/osdi/gmc_lpf4.osdi, which signoff/gmc_lpf4.toml loads for every simulation. `make plots` draws the layout figures of the datasheet and the model's comparison plot from the last sign-off run; it installs matplotlib 3.10.0 from PyPI into build/plotlib. `make datasheet` writes the filter's datasheet (doc/datasheet.md) and its plots (doc/img/datasheet_*.png) with scripts/datasheet.py from the last sign-off run in build/signoff/gmc_lpf4, and runs sign-off first where that run is older than its inputs. `make test` writes the same datasheet without plots into build/datasheet and fails when a figure of the committed one differs from it by more than one unit in its last printed digit, so a datasheet that was not regenerated fails. The line that names the run (commit and date) is not compared. `bash .ci/run` is the continuous-integration job: it checks the tools, empties build/, runs the two commands above as written (`make`, then `make test`), so that sign-off runs once, inside `make`, and prints signoff/pending with the time of each command.
 
+`make crossings` runs the corner-crossing study, which is not part of `make`, `make test` or CI. scripts/crossings.py writes the study configuration build/crossings/gmc_lpf4_crossings.toml. It holds 135 crossings of process (tt, ss, ff, sf, fs), R and C corner (typical, low, high, moved together), VDDA (3.0, 3.3 and 3.6 V) and temperature (0, 27 and 70 °C) at IBIAS 10 nA and VCM 0.9 V, the [library] and [spice] tables and the benches ac, iq, psrr, stage_ac and mirror_ratio of signoff/gmc_lpf4.toml, and the rows f3db, atten_2k, iq, psrr_100, psrr_1k, stage_gain, stage_headroom, stage_wells and mirror_ratio with the limits that the two sign-off files give them. Each row is entered once for each crossing, because sign-off gives no value at all for a row when one of its runs fails, and a crossing that fails must cost only its own figures. `signoff sim` then runs each bench over the crossings into build/signoff/gmc_lpf4_crossings.sim.BENCH, and the same script writes doc/crossings.md from their values.csv files and printed output. The study lies in build/ and not in signoff/, because CI runs every configuration there. doc/crossings.md names the commit and the time of its run.
+
 ## 2 Library
 
 The primitives built so far are listed below. Lengths are in um and must lie on the 5 nm grid.
@@ -31,7 +33,7 @@ The primitives built so far are listed below. Lengths are in um and must lie on 
 | `wlk::guardring`| ring_*   | a bare p-tap, n-tap or deep n-well ring, built for the ring check only     |
 | `wlk::mosrow`   | (inside) | one finger row with tied-off dummies at both ends                          |
 
-A call writes build/mag/CELL.mag, build/spice/CELL.spice and build/lef/CELL.lef and returns a dict with the cell's bounding box and pins. A bad parameter dict is refused with a Tcl error that names the key and the value, and no file is written. doc/datasheet.md is the filter's datasheet, generated from one sign-off run, doc/primitives.md the datasheet of the primitives, doc/checks.md that of the layout checks, doc/sizing.md that of the filter's sizing, and doc/design_review.rst the review table.
+A call writes build/mag/CELL.mag, build/spice/CELL.spice and build/lef/CELL.lef and returns a dict with the cell's bounding box and pins. A bad parameter dict is refused with a Tcl error that names the key and the value, and no file is written. doc/datasheet.md is the filter's datasheet, generated from one sign-off run, doc/primitives.md the datasheet of the primitives, doc/checks.md that of the layout checks, doc/sizing.md that of the filter's sizing, doc/crossings.md the corner-crossing study, and doc/design_review.rst the review table.
 
 ## 3 Layout
 
@@ -43,12 +45,12 @@ The repository is laid out as below.
 | params/              | parameter dict of every built cell                |
 | checks/              | the layout checks (centroid, dummies, rings, shield, wells), the LEF check and the abstract check in KLayout Python |
 | sizing/              | the reference paper's equations, n extraction, the filter's sizing and their decks |
-| scripts/             | the Magic build, export, abstract and plot scripts, and the generator of the model's table |
+| scripts/             | the Magic build, export, abstract and plot scripts, and the generators of the model's table, the datasheet and the corner-crossing study |
 | signoff/             | sign-off configuration, locked limits, pending list |
 | views/               | committed SPICE and LEF views and the filter's Magic abstract view (views/abstract), equal to the built ones |
 | models/              | the filter's hand-written Verilog-A model and its generated table |
 | benches/             | hand-written sign-off benches of the mirrors, capacitor arrays, stages and the filter, and their post scripts |
 | benches/probes/      | one-off probe decks, not sign-off benches         |
 | tests/               | Tcl tests, pytest tests of the checks, drawn cases (tests/cases), fault patches (tests/faults) |
-| doc/                 | datasheets, design review table                   |
+| doc/                 | datasheets, design review table, corner-crossing study |
 | build/               | everything built; never committed                 |
