@@ -158,6 +158,9 @@ def study_config(parts):
         bench = entry.get("figure", "").rpartition(".")[0]
         if bench not in BENCHES:
             raise StudyError(f"{path}: row {name} is measured by bench '{bench}', which the study does not run")
+        # One row for each crossing, because signoff gives a row no value
+        # at all once one of its runs fails, and a failed crossing must
+        # not hide the figures of the others.
         for corner in config["corner"]:
             row = {"name": row_name(name, corner["name"])}
             row |= {key: entry[key] for key in ROW_KEYS if key in entry}
