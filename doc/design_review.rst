@@ -34,7 +34,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - With half the unit capacitors of one stage deleted, f-3dB at ff, 0 C reaches only about 196 Hz to 198 Hz when centred at 142 Hz, and 2 kHz attenuation stays near 50.6 dB against 45 dB.
      - fault partly uncaught
      - Centre at 147 Hz, enter three named fault entries (spec:f3db, spec:atten_2k, lvs) and list the atten_2k miss with its figures. The design is not weakened.
-     - The patch tests/faults/half_caps.patch leaves out every other unit of group T1, entered as half_caps_f3db, half_caps_atten_2k and half_caps_lvs. In run ci17 lvs on caparray_filter catches it, while f3db reads at most 197.48 Hz (ff, 0 C) and atten_2k at least 50.89 dB (ff, 0 C): both entries are not caught and stand on signoff/pending with these figures. The filter is centred at 144.60 Hz, within 2 % of 147 Hz, and is not weakened to catch them.
+     - The patch tests/faults/half_caps.patch leaves out every other unit of the group that its build names (WLK_HALF_GROUP). Three attempts are recorded, each at ff, 0 C. First, group T1 on the filter centred at 144.60 Hz read 197.48 Hz and 50.89 dB (run ci17). Second, group T1 on the filter recentred to 146.04 Hz read 199.49 Hz and 50.57 dB. Third, each group in turn on the recentred filter (``make half-caps-study``) read 199.49, 199.91, 199.50 and 201.69 Hz and 50.57, 50.51, 50.48 and 50.92 dB for T1 to T4. Halving the output's group T4 removes the lowest pole of the cascade, the one that the 1 pF load sets, so it moves f-3dB most: entry half_caps_f3db halves T4 and is caught by spec:f3db at 201.69 Hz (ff, 0 C) in run ci22. Entry half_caps_atten_2k halves T3, the lowest of the four, and is not caught at 50.48 dB. Four equal poles whose cascade meets f3db keep at least 52.0 dB at 2 kHz and 46.6 dB with one pole doubled, so this entry is out of reach for any filter that meets f3db, and it stands on signoff/pending with this analysis, its best figure and the three attempts. half_caps_lvs halves T4 of caparray_filter and is caught by lvs. The filter is centred for equal margins and is not weakened to catch a fault.
    * - L4
      - A deep n-well tied to X forward-biases the p-well junction in a fall stage, where X lies 0.73 V to 0.96 V below S.
      - blocks the specification in silicon
@@ -64,7 +64,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - The whole-unit ratio, the 1 pF load and the MIM edge term are left out of the sizing, so the typical value lands at 140.1 Hz and ss, high C, 70 C at 110.3 Hz.
      - margin
      - size.tcl includes the three terms and the filter is recentred to 147 Hz after its first extraction.
-     - ``make sizing`` counts the 1 pF load on the last pole, the whole-unit ratio (1:3, 3.333 nA) and the MIM corners from the kit's model with its edge term (+12.51 % and -11.80 % on a 20.93 um unit). At the 147 Hz target the edges then keep 10.2 % and 9.0 % (the datasheet of the sizing, sections 4.2 and 4.3). The ac bench on the extracted filter (benches/ac.sp, rows f3db and atten_2k) gave 144.60 Hz at tt, 27 C in run ci17, 1.6 % below the 147 Hz target. That lies within the 2 % inside which size.tcl is not rerun, so the filter was not recentred. The slow edge (ss, 70 C, high C) reads 114.37 Hz, 8.9 % above 105 Hz (datasheet of the primitives, section 6.4).
+     - ``make sizing`` counts the 1 pF load on the last pole, the whole-unit ratio (1:3, 3.333 nA), the MIM corners from the kit's model with its edge term and, since the recentring, the wiring of each stage node read from sign-off's extraction of the filter (378.8 fF to 379.7 fF, 366.3 fF on OUT). It then recentres on the extraction itself: the extracted filter with its MIM units redrawn at a new side, run at tt and at both edges, until the side stays (the datasheet of the sizing, section 4.7). The ac bench on the extracted filter read 144.60 Hz at tt, 27 C at the first extraction (run ci17, unit 20.93 um) and 146.04 Hz after the recentring (run ci22, ``bash .ci/run`` on a clean clone, two cores, unit 20.82 um), with the slow edge (ss, 70 C, high C) at 115.52 Hz, 10.02 % above 105 Hz.
    * - O5
      - The supply-current bench would count IBIAS twice, since the reference hangs from VDDA.
      - wrong figure
@@ -79,7 +79,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - At 3.33 nA, 15 pF and 1 pF on OUT, f-3dB is 140.1 Hz at tt, 110.5 Hz at ss, 70 C, high C and 173.2 Hz at ff, 0 C, low C: off-centre.
      - margin
      - Centre at 147 Hz (for example 14.3 pF per stage with the 3:1 ratio).
-     - ``make sizing`` predicts 115.7 Hz at ss, 70 C, high C and 182.0 Hz at ff, 0 C, low C for a typical 147.0 Hz, margins of 10.2 % and 9.0 %, and fails when either is below 8 % (the datasheet of the sizing, section 4.3). The ac bench on the extracted filter in run ci17 reads 114.37 Hz at ss, 70 C (8.9 % margin) and 178.18 Hz at ff, 0 C (10.9 % margin), both above the 8 % asked, with 144.60 Hz at tt, 27 C; the equal-margin centre of these edges is 146.1 Hz. The half-capacitor fault, run again on this centring in run ci17, reads 197.48 Hz at ff, 0 C and is not caught by f3db (see L3).
+     - ``make sizing`` reports the hand edges and fails when either is below 8 %, and then recentres the filter for equal margins on its own extraction. In run ci22 the ac bench on the extracted filter reads 115.52 Hz at ss, 70 C, high C (10.02 % margin) and 179.99 Hz at ff, 0 C, low C (10.01 % margin), with 146.04 Hz at tt, 27 C, against 114.37 Hz (8.92 %) and 178.18 Hz (10.91 %) at the first extraction (run ci17). The half-capacitor fault run again on the recentred filter is described under L3. ``make crossings`` runs the ac bench at all 135 crossings of process, R and C corner, supply and temperature (doc/crossings.md).
    * - B3
      - Seven fault entries at full rebuilds take about 30 minutes, which leaves no margin in the 60-minute CI limit.
      - margin
@@ -141,9 +141,9 @@ The table below carries one row for each finding of section 4 of "Design review 
      - A model that takes n at 27 C and the nominal current is 2.3 % off at half the bias and 70 C (0.79 dB at 2 kHz), and at half the bias the extracted response at 2 kHz lies near -91 dB, where 0.4 fF of coupling between the groups decides it.
      - blocks the comparison rows
      - n is tabulated at each temperature and stage current and interpolated, and the comparison ends where the extracted response falls below -60 dB.
-     - ``make sizing`` adds the rows at 0.5 and 4 times the stage current (1.667 nA and 13.333 nA) at 0, 27 and 70 C to sizing/n_table.txt, and the model (models/gmc_lpf4.va) interpolates its generated table in temperature and ln I. The bench benches/va_ac.sp compares the model with the extracted filter from 1 Hz to 2 kHz where the extracted response lies above -60 dB: rows va_dev and va_iq at tt at 0, 27 and 70 C and 5, 10 and 40 nA read at most 0.145 dB (10 nA, 0 C; limit 0.5 dB) and within -0.72 % (5 nA, 70 C; limit 5 %) in run ci20 (``bash .ci/run`` on a clean clone of commit de763b7, two cores). tests/checks/test_va.py holds the bench: a second extracted filter in the model's place reads 1.3e-6 dB, and the model with one group doubled reads 5.71 dB.
+     - ``make sizing`` adds the rows at 0.5 and 4 times the stage current (1.667 nA and 13.333 nA) at 0, 27 and 70 C to sizing/n_table.txt, and the model (models/gmc_lpf4.va) interpolates its generated table in temperature and ln I. The bench benches/va_ac.sp compares the model with the extracted filter from 1 Hz to 2 kHz where the extracted response lies above -60 dB: rows va_dev and va_iq at tt at 0, 27 and 70 C and 5, 10 and 40 nA read at most 0.147 dB (10 nA, 0 C; limit 0.5 dB) and within -0.72 % (5 nA, 70 C; limit 5 %) in run ci22 (``bash .ci/run`` on a clean clone, two cores; 0.145 dB in run ci20 before the recentring). tests/checks/test_va.py holds the bench: a second extracted filter in the model's place reads 1.3e-6 dB, and the model with one group doubled reads 5.72 dB.
    * - F1
      - One doubled pole of four raises the corner by 11.7 % and lowers the 2 kHz attenuation by 5.4 dB with ideal poles, not the 10.8 % and 6 dB that the plan gave as the rule; 10.8 % is the extracted filter's measured shift.
      - wrong figure in the plan
      - The plan gives both figures, the filter is centred for the largest worst-case margin, and the f3db entry stays a live must-fail entry.
-     - Not built yet: the fault study of step 10 (corner crossings, recentring and the half-capacitor study). The entries stand on signoff/pending as gmc_lpf4:faults:half_caps_f3db and half_caps_atten_2k.
+     - tests/checks/test_half_caps.py holds the arithmetic: four equal poles with one doubled raise the corner by 11.7 % and, with the cascade at 200 Hz, keep 46.6 dB at 2 kHz against 52.0 dB. With the node capacitances of the extraction (units at the low corner, the wiring of each node unhalved, the 1 pF load on OUT) the hand shift of each halved group lies within 0.2 % of f-3dB of the shift that ``make half-caps-study`` measured on the recentred filter (10.96 % against 10.83 % for T1, 11.94 % against 12.06 % for T4), where leaving the wiring out would move it by 0.26 % to 0.35 %. The test also holds each entry to the group that came closest to its limit. The filter is centred for equal margins (run ci22), and the entries' verdicts are those of sign-off (see L3).

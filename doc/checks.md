@@ -93,7 +93,7 @@ Magic writes the time of the save into the timestamp line of a cell. The script 
 
 The abstract check (checks/abstract.py) reads three files: the abstract, the LEF that it was read from, and the cell's layout. It is run as `python -m checks.abstract FILE.mag ... --lef LEFDIR --layout MAGDIR --count COUNTFILE`, which takes LEFDIR/CELL.lef and MAGDIR/CELL.mag for each abstract CELL.mag. It prints one line per abstract and a count, writes the passed and failed counts to COUNTFILE when one is named, and exits with 1 when any abstract fails. The lines have the form below (from `make test` on this commit and from the test case abs_size).
 
-    abstract  gmc_lpf4             pass  248.620 by 281.160 um, pins VDDA VSS IN OUT IBIAS as in the LEF and on the layout's port labels
+    abstract  gmc_lpf4             pass  247.520 by 280.060 um, pins VDDA VSS IN OUT IBIAS as in the LEF and on the layout's port labels
     abstract  abs_size             FAIL  cell rectangle (0.000, 0.000; 20.005, 16.000) um against the LEF's (0.000, 0.000; 20.000, 16.000) um
 
 The properties that the check holds are listed below. A pin of a Magic cell is a label with a port line, and its shape is the label rectangle. Magic's layers locali and metal1 to metal5 are compared as li1 and met1 to met5. Coordinates are converted to nm from the cell's magscale (one lambda of sky130A is 10 nm, so magscale 1 2 gives 5 nm) and compared as integers, so a difference of one grid step fails.

@@ -2,7 +2,7 @@
 
 # gmc_lpf4 corner crossings
 
-The figures of this report come from the crossing runs of commit 5d58d54 (2026-12-25).
+The figures of this report come from the crossing runs of commit 70f1d50 with uncommitted changes (2026-12-25).
 
 ## 1 Crossings
 
@@ -31,7 +31,7 @@ The benches and the rows held at each crossing are listed below. The limits are 
 | stage_ac     | stage_rise_filter | stage_gain, stage_headroom, stage_wells | 405 of 405   |
 | mirror_ratio | mirror_n_filter   | mirror_ratio                            | 135 of 135   |
 
-The 675 runs (5 benches at 135 crossings) were made by `signoff sim` from commit 5d58d54 (2026-12-25). The runs took 3.5 min on 3 cores, with one ngspice thread a run.
+The 675 runs (5 benches at 135 crossings) were made by `signoff sim` from commit 70f1d50 with uncommitted changes (2026-12-25). The runs took 2.4 min on 4 cores, with one ngspice thread a run.
 
 ## 2 Worst values
 
@@ -39,11 +39,11 @@ The worst value of each row over the crossings is listed below with its crossing
 
 | Row            | Limit         | Worst      | Crossing       | Margin    | Least                     | Greatest                   | Misses |
 |----------------|---------------|------------|----------------|-----------|---------------------------|----------------------------|--------|
-| f3db           | 105 to 200 Hz | 114.2 Hz   | sf_high_3v0_70 | 9.224 Hz  | 114.2 Hz (sf_high_3v0_70) | 178.6 Hz (fs_low_3v6_0)    | 0      |
-| atten_2k       | ≥ 45 dB       | 56.01 dB   | fs_low_3v6_0   | 11.01 dB  | 56.01 dB (fs_low_3v6_0)   | 70.86 dB (sf_high_3v0_70)  | 0      |
+| f3db           | 105 to 200 Hz | 115.4 Hz   | sf_high_3v0_70 | 10.37 Hz  | 115.4 Hz (sf_high_3v0_70) | 180.4 Hz (fs_low_3v6_0)    | 0      |
+| atten_2k       | ≥ 45 dB       | 55.68 dB   | fs_low_3v6_0   | 10.68 dB  | 55.68 dB (fs_low_3v6_0)   | 70.53 dB (sf_high_3v0_70)  | 0      |
 | iq             | ≤ 400 nA      | 26.88 nA   | fs_typ_3v6_70  | 373.1 nA  | 26.72 nA (sf_typ_3v0_0)   | 26.88 nA (fs_typ_3v6_70)   | 0      |
-| psrr_100       | ≥ 40 dB       | 43.28 dB   | ss_low_3v0_0   | 3.284 dB  | 43.28 dB (ss_low_3v0_0)   | 45.68 dB (ff_high_3v6_0)   | 0      |
-| psrr_1k        | ≥ 40 dB       | 50.83 dB   | sf_low_3v0_0   | 10.83 dB  | 50.83 dB (sf_low_3v0_0)   | 55.21 dB (fs_high_3v6_70)  | 0      |
+| psrr_100       | ≥ 40 dB       | 43.27 dB   | ss_low_3v0_0   | 3.268 dB  | 43.27 dB (ss_low_3v0_0)   | 45.66 dB (ff_high_3v6_0)   | 0      |
+| psrr_1k        | ≥ 40 dB       | 50.71 dB   | sf_low_3v0_0   | 10.71 dB  | 50.71 dB (sf_low_3v0_0)   | 55.08 dB (fs_high_3v6_70)  | 0      |
 | stage_gain     | ≤ 0.2 dB      | 0.03334 dB | sf_high_3v0_0  | 0.1667 dB | 0.02847 dB (fs_low_3v6_0) | 0.03334 dB (sf_high_3v0_0) | 0      |
 | stage_headroom | ≥ 0.4 V       | 0.5022 V   | ss_typ_3v0_0   | 0.1022 V  | 0.5022 V (ss_typ_3v0_0)   | 1.531 V (ff_typ_3v6_70)    | 0      |
 | stage_wells    | ≤ 0 V         | 0 V        | tt_typ_3v0_0   | 0 V       | 0 V (tt_typ_3v0_0)        | 0 V (tt_typ_3v0_0)         | 0      |
@@ -59,18 +59,18 @@ The corner frequency (ac.f3db_hz) at each crossing is listed below in Hz, one li
 
 | Process | R and C | 3.0 V, 0 °C | 3.0 V, 27 °C | 3.0 V, 70 °C | 3.3 V, 0 °C | 3.3 V, 27 °C | 3.3 V, 70 °C | 3.6 V, 0 °C | 3.6 V, 27 °C | 3.6 V, 70 °C |
 |---------|---------|-------------|--------------|--------------|-------------|--------------|--------------|-------------|--------------|--------------|
-| tt      | typical | 157.6       | 144.4        | 128.0        | 157.8       | 144.6        | 128.2        | 158.1       | 144.8        | 128.3        |
-| tt      | low     | 177.6       | 162.7        | 144.2        | 177.8       | 162.9        | 144.4        | 178.1       | 163.2        | 144.6        |
-| tt      | high    | 140.8       | 129.0        | 114.4        | 141.0       | 129.2        | 114.6        | 141.2       | 129.4        | 114.7        |
-| ss      | typical | 157.5       | 144.3        | 128.0        | 157.8       | 144.6        | 128.1        | 158.1       | 144.8        | 128.3        |
-| ss      | low     | 177.4       | 162.6        | 144.2        | 177.8       | 162.9        | 144.4        | 178.1       | 163.2        | 144.6        |
-| ss      | high    | 140.7       | 129.0        | 114.4        | 141.0       | 129.2        | 114.5        | 141.2       | 129.4        | 114.7        |
-| ff      | typical | 157.7       | 144.5        | 128.0        | 157.9       | 144.6        | 128.2        | 158.1       | 144.8        | 128.3        |
-| ff      | low     | 177.6       | 162.7        | 144.3        | 177.9       | 163.0        | 144.4        | 178.2       | 163.2        | 144.6        |
-| ff      | high    | 140.8       | 129.1        | 114.4        | 141.1       | 129.2        | 114.6        | 141.3       | 129.4        | 114.7        |
-| sf      | typical | 157.2       | 144.1        | 127.8        | 157.5       | 144.3        | 128.0        | 157.8       | 144.5        | 128.1        |
-| sf      | low     | 177.2       | 162.4        | 144.0        | 177.5       | 162.6        | 144.2        | 177.8       | 162.9        | 144.4        |
-| sf      | high    | 140.5       | 128.8        | 114.2        | 140.7       | 129.0        | 114.4        | 141.0       | 129.1        | 114.5        |
-| fs      | typical | 158.0       | 144.7        | 128.2        | 158.2       | 144.9        | 128.4        | 158.5       | 145.2        | 128.6        |
-| fs      | low     | 178.0       | 163.0        | 144.5        | 178.3       | 163.3        | 144.7        | 178.6       | 163.5        | 144.9        |
-| fs      | high    | 141.1       | 129.3        | 114.6        | 141.4       | 129.5        | 114.8        | 141.6       | 129.7        | 114.9        |
+| tt      | typical | 159.2       | 145.8        | 129.3        | 159.4       | 146.0        | 129.4        | 159.7       | 146.3        | 129.6        |
+| tt      | low     | 179.4       | 164.3        | 145.7        | 179.7       | 164.6        | 145.9        | 179.9       | 164.8        | 146.0        |
+| tt      | high    | 142.2       | 130.3        | 115.6        | 142.4       | 130.5        | 115.7        | 142.7       | 130.7        | 115.9        |
+| ss      | typical | 159.1       | 145.8        | 129.2        | 159.4       | 146.0        | 129.4        | 159.7       | 146.3        | 129.6        |
+| ss      | low     | 179.2       | 164.3        | 145.6        | 179.6       | 164.5        | 145.8        | 179.9       | 164.8        | 146.0        |
+| ss      | high    | 142.1       | 130.3        | 115.5        | 142.4       | 130.5        | 115.7        | 142.6       | 130.7        | 115.8        |
+| ff      | typical | 159.2       | 145.9        | 129.3        | 159.5       | 146.1        | 129.5        | 159.7       | 146.3        | 129.6        |
+| ff      | low     | 179.4       | 164.4        | 145.7        | 179.7       | 164.6        | 145.9        | 180.0       | 164.8        | 146.1        |
+| ff      | high    | 142.3       | 130.4        | 115.6        | 142.5       | 130.5        | 115.7        | 142.7       | 130.7        | 115.9        |
+| sf      | typical | 158.8       | 145.6        | 129.1        | 159.1       | 145.8        | 129.2        | 159.4       | 146.0        | 129.4        |
+| sf      | low     | 178.9       | 164.0        | 145.4        | 179.3       | 164.3        | 145.6        | 179.6       | 164.5        | 145.8        |
+| sf      | high    | 141.9       | 130.1        | 115.4        | 142.1       | 130.3        | 115.5        | 142.4       | 130.5        | 115.7        |
+| fs      | typical | 159.6       | 146.2        | 129.5        | 159.8       | 146.4        | 129.7        | 160.1       | 146.6        | 129.9        |
+| fs      | low     | 179.8       | 164.7        | 145.9        | 180.1       | 164.9        | 146.1        | 180.4       | 165.2        | 146.3        |
+| fs      | high    | 142.6       | 130.6        | 115.8        | 142.8       | 130.8        | 115.9        | 143.0       | 131.0        | 116.1        |

@@ -2,13 +2,13 @@
 
 # gmc_lpf4 fourth-order 2gm-C low-pass filter
 
-The figures and plots of this datasheet come from the sign-off run of commit 5d7fa80 (2026-12-25).
+The figures and plots of this datasheet come from the sign-off run of commit 70f1d50 with uncommitted changes (2026-12-25).
 
 ## 1 Description
 
 gmc_lpf4 is a fourth-order low-pass filter for an ECG front end, built from four 2gm-C stages in weak inversion on the SKY130 5 V devices and MIM capacitors. Each stage is a series NMOS and PMOS, each with its bulk on the common source S, that carries the stage current through a node X loaded by a capacitor group to VSS. Its pole lies at I / (2π φt (nN + nP) C). The stages alternate between a rise and a fall form, so that OUT stays near the DC level of IN. An NMOS and a PMOS cascode mirror copy IBIAS into the four stages, and the corner frequency follows IBIAS (section 7).
 
-The typical corner frequency is 144.6 Hz at tt and 27 °C.
+The typical corner frequency is 146.0 Hz at tt and 27 °C.
 
 The ports are listed below in the order of the subcircuit.
 
@@ -42,14 +42,14 @@ Every row of the locked limits and of the sign-off configuration is listed below
 
 | Row                     | Kind    | Parameter                                                                                                                          | Limit         | Worst                    | Where                        | Margin    | Status   |
 |-------------------------|---------|------------------------------------------------------------------------------------------------------------------------------------|---------------|--------------------------|------------------------------|-----------|----------|
-| f3db                    | binding | cascade -3 dB frequency at the nominal input bias current                                                                          | 105 to 200 Hz | 114.4 Hz                 | ss, 70 °C                    | 9.374 Hz  | met      |
+| f3db                    | binding | cascade -3 dB frequency at the nominal input bias current                                                                          | 105 to 200 Hz | 115.5 Hz                 | ss, 70 °C                    | 10.52 Hz  | met      |
 | iq                      | binding | quiescent current from VDDA, input bias current included                                                                           | ≤ 400 nA      | 26.85 nA                 | fs, 70 °C                    | 373.1 nA  | met      |
-| psrr_100                | binding | PSRR at 100 Hz, ripple on VDDA                                                                                                     | ≥ 40 dB       | 43.76 dB                 | ss, 0 °C                     | 3.759 dB  | met      |
-| psrr_1k                 | binding | PSRR at 1 kHz, ripple on VDDA                                                                                                      | ≥ 40 dB       | 51.20 dB                 | ff, 0 °C                     | 11.20 dB  | met      |
-| atten_2k                | binding | attenuation at 2 kHz relative to 10 Hz                                                                                             | ≥ 45 dB       | 56.09 dB                 | ff, 0 °C                     | 11.09 dB  | met      |
-| mc_f3db                 | binding | f-3dB of each mismatch sample against the typical value                                                                            | -10 to 10 %   | -4.560 %                 | tt, sample 11                | 5.440 %   | met      |
-| area                    | binding | filter area, 0.1 mm2                                                                                                               | ≤ 100000 um2  | 70123 um2                | the bounding box of gmc_lpf4 | 29877 um2 | met      |
-| tran_xcheck             | binding | 20 mVpp transient at the ac corner frequency, distance from -3.01 dB                                                               | ≤ 0.5 dB      | 0.006362 dB              | ff                           | 0.4936 dB | met      |
+| psrr_100                | binding | PSRR at 100 Hz, ripple on VDDA                                                                                                     | ≥ 40 dB       | 43.73 dB                 | ss, 0 °C                     | 3.734 dB  | met      |
+| psrr_1k                 | binding | PSRR at 1 kHz, ripple on VDDA                                                                                                      | ≥ 40 dB       | 51.08 dB                 | ff, 0 °C                     | 11.08 dB  | met      |
+| atten_2k                | binding | attenuation at 2 kHz relative to 10 Hz                                                                                             | ≥ 45 dB       | 55.76 dB                 | ff, 0 °C                     | 10.76 dB  | met      |
+| mc_f3db                 | binding | f-3dB of each mismatch sample against the typical value                                                                            | -10 to 10 %   | 4.871 %                  | tt, sample 33                | 5.129 %   | met      |
+| area                    | binding | filter area, 0.1 mm2                                                                                                               | ≤ 100000 um2  | 69540 um2                | the bounding box of gmc_lpf4 | 30460 um2 | met      |
+| tran_xcheck             | binding | 20 mVpp transient at the ac corner frequency, distance from -3.01 dB                                                               | ≤ 0.5 dB      | 0.005912 dB              | tt                           | 0.4941 dB | met      |
 | mirror_ratio            | binding | worst output current of the chained mirrors against its ratio times IBIAS                                                          | ≤ 2 %         | 1.563 %                  | fs, 70 °C                    | 0.4368 %  | met      |
 | mirror_sigma_n1         | binding | sigma of the first fall-stage current over mismatch                                                                                | ≤ 2.13 %      | 1.439 %                  | tt, sigma of 40 samples      | 0.6907 %  | met      |
 | mirror_sigma_n2         | binding | sigma of the second fall-stage current over mismatch                                                                               | ≤ 2.13 %      | 1.259 %                  | tt, sigma of 40 samples      | 0.8709 %  | met      |
@@ -57,47 +57,47 @@ Every row of the locked limits and of the sign-off configuration is listed below
 | mirror_sigma_p2         | binding | sigma of the second rise-stage current over mismatch                                                                               | ≤ 5.14 %      | 3.908 %                  | tt, sigma of 40 samples      | 1.232 %   | met      |
 | mirror_compliance       | binding | largest output current change over the swing from the working voltage to 0.4 V (NMOS) or VDDA - 0.40 V (PMOS), 10 mV steps         | ≤ 1 %         | 0.7080 %                 | fs, 0 °C                     | 0.2920 %  | met      |
 | mirror_powerup          | binding | worst output 10 ms after a 100 us VDDA ramp, against its settled value                                                             | ≤ 2 %         | 0 %                      | ss, 0 °C                     | 2.000 %   | met      |
-| caparray_spread         | binding | largest distance of a group's capacitance from its array's mean                                                                    | ≤ 0.5 %       | 0.04833 %                | tt                           | 0.4517 %  | met      |
+| caparray_spread         | binding | largest distance of a group's capacitance from its array's mean                                                                    | ≤ 0.5 %       | 0.04864 %                | tt                           | 0.4514 %  | met      |
 | caparray_hand           | binding | largest distance of a group's capacitance from the kit model's hand value with wiring                                              | ≤ 3 %         | 0.9267 %                 | tt                           | 2.073 %   | met      |
-| stage_pole              | binding | largest distance of a stage pole from I / (2 pi phi_t (nN + nP) C) with the sizing's n table                                       | ≤ 5 %         | 1.002 %                  | tt, 0 °C                     | 3.998 %   | met      |
+| stage_pole              | binding | largest distance of a stage pole from I / (2 pi phi_t (nN + nP) C) with the sizing's n table                                       | ≤ 5 %         | 1.008 %                  | tt, 0 °C                     | 3.992 %   | met      |
 | stage_gain              | binding | largest distance of a stage's DC gain from unity                                                                                   | ≤ 0.2 dB      | 0.03305 dB               | ss, 0 °C                     | 0.1669 dB | met      |
 | stage_headroom          | binding | VDDA minus the rise stage's X, the room left to its mirror output                                                                  | ≥ 0.4 V       | 0.5022 V                 | ss, 0 °C                     | 0.1022 V  | met      |
 | stage_wells             | binding | largest forward bias of a well junction of either stage                                                                            | ≤ 0 V         | 0 V                      | sf, 0 °C                     | 0 V       | met      |
-| ac_hand                 | binding | distance of f-3dB from the sizing's cascade of four poles with the measured group capacitances                                     | ≤ 5 %         | 0.2372 %                 | tt, 27 °C                    | 4.763 %   | met      |
+| ac_hand                 | binding | distance of f-3dB from the sizing's cascade of four poles with the measured group capacitances                                     | ≤ 5 %         | 0.2564 %                 | tt, 27 °C                    | 4.744 %   | met      |
 | filter_wells            | binding | largest forward bias of a well junction at the filter's operating point                                                            | ≤ 0 V         | 0 V                      | sf, 0 °C                     | 0 V       | met      |
-| noise_int               | binding | distance of the simulator's integrated noise from the trapezoidal integral of its written spectrum, in rms                         | ≤ 2 %         | 0.008873 %               | ss, 70 °C                    | 1.991 %   | met      |
-| filter_powerup_i        | binding | worst stage current 20 ms after the start of a 100 us VDDA ramp, against the settled operating point                               | ≤ 2 %         | 0.3144 %                 | ss, 0 °C                     | 1.686 %   | met      |
-| filter_powerup_x        | binding | worst stage X level 20 ms after the start of a 100 us VDDA ramp, against the settled operating point                               | ≤ 5 mV        | 0.3545 mV                | ss, 0 °C                     | 4.645 mV  | met      |
-| va_dev                  | binding | largest magnitude difference of the model from the extracted filter, 1 Hz to 2 kHz, where the extracted response lies above -60 dB | ≤ 0.5 dB      | 0.1452 dB                | tt, 10 nA, 0 °C              | 0.3548 dB | met      |
+| noise_int               | binding | distance of the simulator's integrated noise from the trapezoidal integral of its written spectrum, in rms                         | ≤ 2 %         | 0.008829 %               | ss, 70 °C                    | 1.991 %   | met      |
+| filter_powerup_i        | binding | worst stage current 20 ms after the start of a 100 us VDDA ramp, against the settled operating point                               | ≤ 2 %         | 0.2363 %                 | ss, 0 °C                     | 1.764 %   | met      |
+| filter_powerup_x        | binding | worst stage X level 20 ms after the start of a 100 us VDDA ramp, against the settled operating point                               | ≤ 5 mV        | 0.2594 mV                | ss, 0 °C                     | 4.741 mV  | met      |
+| va_dev                  | binding | largest magnitude difference of the model from the extracted filter, 1 Hz to 2 kHz, where the extracted response lies above -60 dB | ≤ 0.5 dB      | 0.1473 dB                | tt, 10 nA, 0 °C              | 0.3527 dB | met      |
 | va_iq                   | binding | current of the model's VDDA against the extracted filter's, reference included in both                                             | -5 to 5 %     | -0.7211 %                | tt, 5 nA, 70 °C              | 4.279 %   | met      |
-| thd                     | stretch | THD at 4 mVpp, 20 Hz                                                                                                               | ≤ 2 %         | 7.243e-04 %              | sf                           | 1.999 %   | met      |
-| psrr_100_60             | stretch | PSRR at 100 Hz                                                                                                                     | ≥ 60 dB       | 43.93 dB                 | ss                           | -16.07 dB | missed   |
-| psrr_1k_60              | stretch | PSRR at 1 kHz                                                                                                                      | ≥ 60 dB       | 51.62 dB                 | ff                           | -8.381 dB | missed   |
-| psrr_1k_samefreq        | stretch | gain from IN over gain from VDDA, both at 1 kHz                                                                                    | ≥ 40 dB       | 10.18 dB                 | ss                           | -29.82 dB | missed   |
-| tune_lin                | stretch | f-3dB against bias current from 0.5x to 4x, worst departure from proportional                                                      | ≤ 10 %        | 1.854 %                  | ss                           | 8.146 %   | met      |
-| caparray_c1             | stretch | capacitance of the filter array's group T1 to VSS, printed at every corner                                                         | none          | 12.80 to 16.26 pF        |                              |           | measured |
-| caparray_c2             | stretch | capacitance of the filter array's group T2 to VSS, printed at every corner                                                         | none          | 12.79 to 16.25 pF        |                              |           | measured |
-| caparray_c3             | stretch | capacitance of the filter array's group T3 to VSS, printed at every corner                                                         | none          | 12.79 to 16.24 pF        |                              |           | measured |
-| caparray_c4             | stretch | capacitance of the filter array's group T4 to VSS, printed at every corner                                                         | none          | 12.80 to 16.25 pF        |                              |           | measured |
-| stage_ratio_rise        | stretch | rise stage pole over the prediction, printed at every corner                                                                       | none          | 0.9937 to 0.9955         |                              |           | measured |
+| thd                     | stretch | THD at 4 mVpp, 20 Hz                                                                                                               | ≤ 2 %         | 7.370e-04 %              | sf                           | 1.999 %   | met      |
+| psrr_100_60             | stretch | PSRR at 100 Hz                                                                                                                     | ≥ 60 dB       | 43.90 dB                 | ss                           | -16.10 dB | missed   |
+| psrr_1k_60              | stretch | PSRR at 1 kHz                                                                                                                      | ≥ 60 dB       | 51.49 dB                 | ff                           | -8.506 dB | missed   |
+| psrr_1k_samefreq        | stretch | gain from IN over gain from VDDA, both at 1 kHz                                                                                    | ≥ 40 dB       | 10.38 dB                 | ss                           | -29.62 dB | missed   |
+| tune_lin                | stretch | f-3dB against bias current from 0.5x to 4x, worst departure from proportional                                                      | ≤ 10 %        | 1.831 %                  | ss                           | 8.169 %   | met      |
+| caparray_c1             | stretch | capacitance of the filter array's group T1 to VSS, printed at every corner                                                         | none          | 12.67 to 16.09 pF        |                              |           | measured |
+| caparray_c2             | stretch | capacitance of the filter array's group T2 to VSS, printed at every corner                                                         | none          | 12.66 to 16.08 pF        |                              |           | measured |
+| caparray_c3             | stretch | capacitance of the filter array's group T3 to VSS, printed at every corner                                                         | none          | 12.65 to 16.08 pF        |                              |           | measured |
+| caparray_c4             | stretch | capacitance of the filter array's group T4 to VSS, printed at every corner                                                         | none          | 12.66 to 16.09 pF        |                              |           | measured |
+| stage_ratio_rise        | stretch | rise stage pole over the prediction, printed at every corner                                                                       | none          | 0.9937 to 0.9954         |                              |           | measured |
 | stage_ratio_fall        | stretch | fall stage pole over the prediction, printed at every corner                                                                       | none          | 0.9891 to 0.9920         |                              |           | measured |
 | stage_level_rise        | stretch | X minus IN of the rise stage, printed at every corner                                                                              | none          | 1.169 to 1.598 V         |                              |           | measured |
 | stage_level_fall        | stretch | IN minus X of the fall stage, printed at every corner                                                                              | none          | 1.167 to 1.599 V         |                              |           | measured |
 | stage_head_all          | stretch | VDDA minus the rise stage's X, printed at every corner                                                                             | none          | 0.5022 to 1.531 V        |                              |           | measured |
-| stage_leak_pole_rise    | stretch | change of the rise stage's pole with the well diodes at S                                                                          | none          | -0.3723 %                |                              |           | measured |
-| stage_leak_pole_fall    | stretch | change of the fall stage's pole with the well diodes at S                                                                          | none          | 0.002892 %               |                              |           | measured |
+| stage_leak_pole_rise    | stretch | change of the rise stage's pole with the well diodes at S                                                                          | none          | -0.3740 %                |                              |           | measured |
+| stage_leak_pole_fall    | stretch | change of the fall stage's pole with the well diodes at S                                                                          | none          | 4.327e-04 %              |                              |           | measured |
 | stage_leak_current_rise | stretch | change of the rise stage's current with the well diodes at S                                                                       | none          | 1.573e-04 %              |                              |           | measured |
 | stage_leak_current_fall | stretch | change of the fall stage's current with the well diodes at S                                                                       | none          | -3.217e-04 %             |                              |           | measured |
-| filter_leak_f3db        | stretch | change of the filter's f-3dB with the well diodes at each S                                                                        | none          | -0.1715 %                |                              |           | measured |
+| filter_leak_f3db        | stretch | change of the filter's f-3dB with the well diodes at each S                                                                        | none          | -0.1747 %                |                              |           | measured |
 | filter_leak_iq          | stretch | change of the filter's current from VDDA with the well diodes at each S                                                            | none          | 0.1104 %                 |                              |           | measured |
-| noise_out               | stretch | output noise from 0.05 Hz to 150 Hz, rms, IN held at VCM                                                                           | none          | 51.87 to 59.93 uV        |                              |           | measured |
+| noise_out               | stretch | output noise from 0.05 Hz to 150 Hz, rms, IN held at VCM                                                                           | none          | 51.91 to 59.98 uV        |                              |           | measured |
 | noise_10hz              | stretch | output noise density at 10 Hz                                                                                                      | none          | 5881 to 6779 nV/sqrt(Hz) |                              |           | measured |
-| dr_amp                  | stretch | rms amplitude of a 20 Hz input sine at which THD (harmonics 2 to 5) reaches 1 %                                                    | none          | 328.6 to 623.8 mV        |                              |           | measured |
-| dr                      | stretch | rms amplitude at 1 % THD over the output noise from 0.05 Hz to 150 Hz of the same run                                              | none          | 76.04 to 81.56 dB        |                              |           | measured |
-| va_f3db                 | stretch | f-3dB of the model against the extracted filter's                                                                                  | none          | -1.074 to -0.3436 %      |                              |           | measured |
+| dr_amp                  | stretch | rms amplitude of a 20 Hz input sine at which THD (harmonics 2 to 5) reaches 1 %                                                    | none          | 328.6 to 623.7 mV        |                              |           | measured |
+| dr                      | stretch | rms amplitude at 1 % THD over the output noise from 0.05 Hz to 150 Hz of the same run                                              | none          | 76.03 to 81.56 dB        |                              |           | measured |
+| va_f3db                 | stretch | f-3dB of the model against the extracted filter's                                                                                  | none          | -1.073 to -0.3399 %      |                              |           | measured |
 | va_vbias                | stretch | IBIAS voltage of the model against the extracted filter's                                                                          | none          | -1.989 to 5.845 mV       |                              |           | measured |
 | va_out                  | stretch | OUT level of the model against the extracted filter's                                                                              | none          | -2.851 to 1.392 mV       |                              |           | measured |
-| va_dev_edges            | stretch | as va_dev, at the slow and fast corners, the model's capacitance at the corner's MIM parameters                                    | ≤ 0.5 dB      | 0.2553 dB                | ss, 10 nA, 0 °C              | 0.2447 dB | met      |
+| va_dev_edges            | stretch | as va_dev, at the slow and fast corners, the model's capacitance at the corner's MIM parameters                                    | ≤ 0.5 dB      | 0.2572 dB                | ss, 10 nA, 0 °C              | 0.2428 dB | met      |
 | va_iq_edges             | stretch | as va_iq, at the slow and fast corners                                                                                             | -5 to 5 %     | -0.8228 %                | ff, 5 nA, 70 °C              | 4.177 %   | met      |
 
 ## 4 Results at every corner
@@ -110,27 +110,27 @@ Row f3db, cascade -3 dB frequency at the nominal input bias current, is listed b
 
 | Corner | 0 °C  | 27 °C | 70 °C |
 |--------|-------|-------|-------|
-| tt     | 157.8 | 144.6 | 128.2 |
-| ss     | 140.7 | 129.0 | 114.4 |
-| ff     | 178.2 | 163.2 | 144.6 |
-| sf     | 157.5 | 144.3 | 128.0 |
-| fs     | 158.2 | 144.9 | 128.4 |
+| tt     | 159.4 | 146.0 | 129.4 |
+| ss     | 142.1 | 130.3 | 115.5 |
+| ff     | 180.0 | 164.8 | 146.1 |
+| sf     | 159.1 | 145.8 | 129.2 |
+| fs     | 159.8 | 146.4 | 129.7 |
 
 Row atten_2k, attenuation at 2 kHz relative to 10 Hz, is listed below in dB.
 
 | Corner | 0 °C  | 27 °C | 70 °C |
 |--------|-------|-------|-------|
-| tt     | 60.13 | 63.07 | 67.08 |
-| ss     | 63.97 | 66.87 | 70.82 |
-| ff     | 56.09 | 59.03 | 63.07 |
-| sf     | 60.20 | 63.13 | 67.13 |
-| fs     | 60.05 | 62.99 | 67.01 |
+| tt     | 59.80 | 62.73 | 66.75 |
+| ss     | 63.63 | 66.54 | 70.49 |
+| ff     | 55.76 | 58.70 | 62.74 |
+| sf     | 59.87 | 62.79 | 66.80 |
+| fs     | 59.71 | 62.65 | 66.68 |
 
 Row ac_hand, distance of f-3dB from the sizing's cascade of four poles with the measured group capacitances, is listed below in %.
 
 | Corner | 27 °C  |
 |--------|--------|
-| tt     | 0.2372 |
+| tt     | 0.2564 |
 
 Row ac_hand is run at tt only, because the n table of the sizing is taken at tt, and the comparison is asked for at 27 C.
 
@@ -161,31 +161,31 @@ The rows run at the temperature of each corner are listed below.
 
 | Corner | psrr_100_60 (dB) | psrr_1k_60 (dB) | psrr_1k_samefreq (dB) |
 |--------|------------------|-----------------|-----------------------|
-| tt     | 44.71            | 52.96           | 12.63                 |
-| ss     | 43.93            | 54.14           | 10.18                 |
-| ff     | 44.92            | 51.62           | 15.06                 |
-| sf     | 44.51            | 52.93           | 12.55                 |
-| fs     | 44.78            | 52.98           | 12.74                 |
+| tt     | 44.69            | 52.83           | 12.82                 |
+| ss     | 43.90            | 54.02           | 10.38                 |
+| ff     | 44.91            | 51.49           | 15.24                 |
+| sf     | 44.49            | 52.81           | 12.74                 |
+| fs     | 44.76            | 52.86           | 12.93                 |
 
 Row psrr_100, PSRR at 100 Hz, ripple on VDDA, is listed below in dB.
 
 | Corner | 0 °C  | 27 °C | 70 °C |
 |--------|-------|-------|-------|
-| tt     | 44.80 | 44.71 | 44.63 |
-| ss     | 43.76 | 43.93 | 44.18 |
-| ff     | 45.22 | 44.92 | 44.47 |
-| sf     | 44.54 | 44.51 | 44.50 |
-| fs     | 44.91 | 44.78 | 44.65 |
+| tt     | 44.78 | 44.69 | 44.60 |
+| ss     | 43.73 | 43.90 | 44.14 |
+| ff     | 45.21 | 44.91 | 44.45 |
+| sf     | 44.52 | 44.49 | 44.47 |
+| fs     | 44.89 | 44.76 | 44.62 |
 
 Row psrr_1k, PSRR at 1 kHz, ripple on VDDA, is listed below in dB.
 
 | Corner | 0 °C  | 27 °C | 70 °C |
 |--------|-------|-------|-------|
-| tt     | 52.52 | 52.96 | 53.59 |
-| ss     | 53.68 | 54.14 | 54.81 |
-| ff     | 51.20 | 51.62 | 52.23 |
-| sf     | 52.50 | 52.93 | 53.57 |
-| fs     | 52.55 | 52.98 | 53.62 |
+| tt     | 52.40 | 52.83 | 53.46 |
+| ss     | 53.56 | 54.02 | 54.68 |
+| ff     | 51.08 | 51.49 | 52.10 |
+| sf     | 52.37 | 52.81 | 53.44 |
+| fs     | 52.43 | 52.86 | 53.49 |
 
 ### 4.4 Layout
 
@@ -193,7 +193,7 @@ The rows measured on the layout are listed below.
 
 | Row  | Value     | Where                        |
 |------|-----------|------------------------------|
-| area | 70123 um2 | the bounding box of gmc_lpf4 |
+| area | 69540 um2 | the bounding box of gmc_lpf4 |
 
 ### 4.5 Testbench tran (benches/tran.sp)
 
@@ -201,11 +201,11 @@ The rows run at the temperature of each corner are listed below.
 
 | Corner | tran_xcheck (dB) |
 |--------|------------------|
-| tt     | 0.002717         |
-| ss     | 0.006030         |
-| ff     | 0.006362         |
-| sf     | 0.004725         |
-| fs     | 4.907e-04        |
+| tt     | 0.005912         |
+| ss     | 0.003977         |
+| ff     | 0.002802         |
+| sf     | 0.005077         |
+| fs     | 0.005438         |
 
 ### 4.6 Testbench mirror_ratio (benches/mirror_ratio.sp)
 
@@ -256,11 +256,11 @@ The rows run at the temperature of each corner are listed below.
 
 | Corner | caparray_spread (%) | caparray_hand (%) | caparray_c1 (pF) | caparray_c2 (pF) | caparray_c3 (pF) | caparray_c4 (pF) |
 |--------|---------------------|-------------------|------------------|------------------|------------------|------------------|
-| tt     | 0.04833             | 0.9267            | 14.48            | 14.47            | 14.47            | 14.47            |
-| ss     | –                   | –                 | 16.26            | 16.25            | 16.24            | 16.25            |
-| ff     | –                   | –                 | 12.80            | 12.79            | 12.79            | 12.80            |
-| sf     | –                   | –                 | 14.48            | 14.47            | 14.47            | 14.47            |
-| fs     | –                   | –                 | 14.48            | 14.47            | 14.47            | 14.47            |
+| tt     | 0.04864             | 0.9267            | 14.33            | 14.32            | 14.32            | 14.32            |
+| ss     | –                   | –                 | 16.09            | 16.08            | 16.08            | 16.09            |
+| ff     | –                   | –                 | 12.67            | 12.66            | 12.65            | 12.66            |
+| sf     | –                   | –                 | 14.33            | 14.32            | 14.32            | 14.32            |
+| fs     | –                   | –                 | 14.33            | 14.32            | 14.32            | 14.32            |
 
 Row caparray_spread is run at tt only, because group agreement is specified at the typical corner.
 
@@ -272,7 +272,7 @@ Row stage_pole, largest distance of a stage pole from I / (2 pi phi_t (nN + nP) 
 
 | Corner | 0 °C  | 27 °C  | 70 °C  |
 |--------|-------|--------|--------|
-| tt     | 1.002 | 0.9576 | 0.8787 |
+| tt     | 1.008 | 0.9636 | 0.8844 |
 
 Row stage_pole is run at tt only, because the n table of the sizing is taken at tt.
 
@@ -308,21 +308,21 @@ Row stage_ratio_rise, rise stage pole over the prediction, printed at every corn
 
 | Corner | 0 °C   | 27 °C  | 70 °C  |
 |--------|--------|--------|--------|
-| tt     | 0.9938 | 0.9944 | 0.9953 |
-| ss     | 0.9939 | 0.9945 | 0.9953 |
-| ff     | 0.9938 | 0.9943 | 0.9955 |
+| tt     | 0.9937 | 0.9943 | 0.9953 |
+| ss     | 0.9939 | 0.9944 | 0.9953 |
+| ff     | 0.9937 | 0.9943 | 0.9954 |
 | sf     | 0.9937 | 0.9943 | 0.9954 |
-| fs     | 0.9940 | 0.9945 | 0.9954 |
+| fs     | 0.9940 | 0.9944 | 0.9953 |
 
 Row stage_ratio_fall, fall stage pole over the prediction, printed at every corner, is listed below.
 
 | Corner | 0 °C   | 27 °C  | 70 °C  |
 |--------|--------|--------|--------|
-| tt     | 0.9900 | 0.9904 | 0.9912 |
-| ss     | 0.9909 | 0.9914 | 0.9920 |
-| ff     | 0.9891 | 0.9896 | 0.9906 |
-| sf     | 0.9895 | 0.9900 | 0.9908 |
-| fs     | 0.9906 | 0.9909 | 0.9918 |
+| tt     | 0.9899 | 0.9904 | 0.9912 |
+| ss     | 0.9908 | 0.9913 | 0.9920 |
+| ff     | 0.9891 | 0.9895 | 0.9905 |
+| sf     | 0.9895 | 0.9899 | 0.9907 |
+| fs     | 0.9906 | 0.9909 | 0.9917 |
 
 Row stage_level_rise, X minus IN of the rise stage, printed at every corner, is listed below in V.
 
@@ -360,8 +360,8 @@ Row filter_powerup_i, worst stage current 20 ms after the start of a 100 us VDDA
 
 | Corner | 0 °C      | 70 °C     |
 |--------|-----------|-----------|
-| ss     | 0.3144    | 0.04722   |
-| ff     | 9.518e-06 | 3.411e-04 |
+| ss     | 0.2363    | 0.03641   |
+| ff     | 8.152e-06 | 3.335e-04 |
 
 Row filter_powerup_i is run at ss, ff only, because power-up is specified at the slow-cold and fast-hot edges.
 
@@ -369,8 +369,8 @@ Row filter_powerup_x, worst stage X level 20 ms after the start of a 100 us VDDA
 
 | Corner | 0 °C      | 70 °C    |
 |--------|-----------|----------|
-| ss     | 0.3545    | 0.03851  |
-| ff     | 3.256e-05 | 0.002960 |
+| ss     | 0.2594    | 0.02291  |
+| ff     | 2.784e-05 | 0.002960 |
 
 Row filter_powerup_x is run at ss, ff only, because power-up is specified at the slow-cold and fast-hot edges.
 
@@ -380,7 +380,7 @@ Row va_dev, largest magnitude difference of the model from the extracted filter,
 
 | Corner | 5 nA, 0 °C | 5 nA, 27 °C | 5 nA, 70 °C | 10 nA, 0 °C | 10 nA, 27 °C | 10 nA, 70 °C | 40 nA, 0 °C | 40 nA, 27 °C | 40 nA, 70 °C |
 |--------|------------|-------------|-------------|-------------|--------------|--------------|-------------|--------------|--------------|
-| tt     | 0.1019     | 0.1032      | 0.1042      | 0.1452      | 0.09587      | 0.09711      | 0.08540     | 0.08622      | 0.08786      |
+| tt     | 0.1030     | 0.1032      | 0.1042      | 0.1473      | 0.09587      | 0.09711      | 0.08540     | 0.08622      | 0.08786      |
 
 Row va_dev is run at tt only, because the model's n table is taken at tt.
 
@@ -396,7 +396,7 @@ Row va_f3db, f-3dB of the model against the extracted filter's, is listed below 
 
 | Corner | 5 nA, 0 °C | 5 nA, 27 °C | 5 nA, 70 °C | 10 nA, 0 °C | 10 nA, 27 °C | 10 nA, 70 °C | 40 nA, 0 °C | 40 nA, 27 °C | 40 nA, 70 °C |
 |--------|------------|-------------|-------------|-------------|--------------|--------------|-------------|--------------|--------------|
-| tt     | -0.6876    | -0.8207     | -1.074      | -0.5697     | -0.7362      | -0.9413      | -0.3436     | -0.5013      | -0.7366      |
+| tt     | -0.6912    | -0.8275     | -1.073      | -0.5612     | -0.7195      | -0.9488      | -0.3399     | -0.4903      | -0.7427      |
 
 Row va_f3db is run at tt only, because the model's n table is taken at tt.
 
@@ -420,8 +420,8 @@ Row va_dev_edges, as va_dev, at the slow and fast corners, the model's capacitan
 
 | Corner | 5 nA, 0 °C | 5 nA, 27 °C | 5 nA, 70 °C | 10 nA, 0 °C | 10 nA, 27 °C | 10 nA, 70 °C | 40 nA, 0 °C | 40 nA, 27 °C | 40 nA, 70 °C |
 |--------|------------|-------------|-------------|-------------|--------------|--------------|-------------|--------------|--------------|
-| ss     | 0.2292     | 0.1577      | 0.1129      | 0.2553      | 0.1847       | 0.1061       | 0.1793      | 0.1347       | 0.09751      |
-| ff     | 0.1301     | 0.09661     | 0.09975     | 0.1791      | 0.1325       | 0.09174      | 0.08504     | 0.07930      | 0.08167      |
+| ss     | 0.2311     | 0.1595      | 0.1129      | 0.2572      | 0.1866       | 0.1061       | 0.1787      | 0.1344       | 0.09751      |
+| ff     | 0.1323     | 0.09661     | 0.09975     | 0.1813      | 0.1347       | 0.09174      | 0.08459     | 0.07930      | 0.08167      |
 
 Row va_dev_edges is run at ss, ff only, because the model's n table is taken at tt, so these points show how far it strays.
 
@@ -440,11 +440,11 @@ The rows run at the temperature of each corner are listed below.
 
 | Corner | thd (%)   |
 |--------|-----------|
-| tt     | 5.879e-04 |
-| ss     | 2.097e-04 |
-| ff     | 5.190e-04 |
-| sf     | 7.243e-04 |
-| fs     | 3.104e-04 |
+| tt     | 5.852e-04 |
+| ss     | 2.463e-04 |
+| ff     | 5.110e-04 |
+| sf     | 7.370e-04 |
+| fs     | 3.111e-04 |
 
 ### 4.14 Testbench tune (benches/tune.sp)
 
@@ -452,11 +452,11 @@ The rows run at the temperature of each corner are listed below.
 
 | Corner | tune_lin (%) |
 |--------|--------------|
-| tt     | 1.675        |
-| ss     | 1.854        |
-| ff     | 1.534        |
-| sf     | 1.646        |
-| fs     | 1.664        |
+| tt     | 1.668        |
+| ss     | 1.831        |
+| ff     | 1.510        |
+| sf     | 1.635        |
+| fs     | 1.658        |
 
 ### 4.15 Testbench stage_leak (benches/stage_leak.sp)
 
@@ -464,15 +464,15 @@ Row stage_leak_pole_rise, change of the rise stage's pole with the well diodes a
 
 | Corner | 70 °C   |
 |--------|---------|
-| tt     | -0.3723 |
+| tt     | -0.3740 |
 
 Row stage_leak_pole_rise is run at tt only, because the second review asks for the 70 C run at the typical corner.
 
 Row stage_leak_pole_fall, change of the fall stage's pole with the well diodes at S, is listed below in %.
 
-| Corner | 70 °C    |
-|--------|----------|
-| tt     | 0.002892 |
+| Corner | 70 °C     |
+|--------|-----------|
+| tt     | 4.327e-04 |
 
 Row stage_leak_pole_fall is run at tt only, because the second review asks for the 70 C run at the typical corner.
 
@@ -498,7 +498,7 @@ Row filter_leak_f3db, change of the filter's f-3dB with the well diodes at each 
 
 | Corner | 70 °C   |
 |--------|---------|
-| tt     | -0.1715 |
+| tt     | -0.1747 |
 
 Row filter_leak_f3db is run at tt only, because the 70 C run is asked for once, at the typical corner.
 
@@ -518,14 +518,14 @@ Each of the 40 mismatch samples of row mc_f3db is the distance of the sample's f
 
 The statistics of the samples are listed below.
 
-| Figure                     | Value                    |
-|----------------------------|--------------------------|
-| Samples                    | 40                       |
-| Mean                       | -0.3056 %                |
-| Standard deviation (n − 1) | 1.625 %                  |
-| Worst sample               | -4.560 % (tt, sample 11) |
-| Least and greatest         | -4.560 and 3.177 %       |
-| Limit                      | -10 to 10 %              |
+| Figure                     | Value                   |
+|----------------------------|-------------------------|
+| Samples                    | 40                      |
+| Mean                       | -0.4921 %               |
+| Standard deviation (n − 1) | 1.961 %                 |
+| Worst sample               | 4.871 % (tt, sample 33) |
+| Least and greatest         | -4.059 and 4.871 %      |
+| Limit                      | -10 to 10 %             |
 
 ## 6 Frequency response
 
@@ -537,9 +537,9 @@ The gain at some frequencies, interpolated in log frequency between the points o
 
 | Corner | Temperature (°C) | 10 Hz    | 100 Hz | 1 kHz  | 2 kHz  |
 |--------|------------------|----------|--------|--------|--------|
-| tt     | 27               | -0.1117  | -1.608 | -40.43 | -63.18 |
-| ss     | 70               | -0.1314  | -2.472 | -48.01 | -70.95 |
-| ff     | 0                | -0.09778 | -1.095 | -33.99 | -56.19 |
+| tt     | 27               | -0.1113  | -1.579 | -40.12 | -62.84 |
+| ss     | 70               | -0.1309  | -2.428 | -47.68 | -70.62 |
+| ff     | 0                | -0.09757 | -1.076 | -33.69 | -55.85 |
 
 ## 7 Tuning
 
@@ -551,11 +551,11 @@ The corner frequency at each IBIAS, read from the log of each run, is listed bel
 
 | Corner | 5 nA  | 10 nA | 20 nA | 40 nA |
 |--------|-------|-------|-------|-------|
-| tt     | 73.51 | 144.6 | 287.5 | 574.8 |
-| ss     | 65.67 | 129.0 | 256.3 | 512.4 |
-| ff     | 82.84 | 163.2 | 324.5 | 648.7 |
-| sf     | 73.35 | 144.3 | 287.0 | 573.7 |
-| fs     | 73.67 | 144.9 | 288.2 | 576.1 |
+| tt     | 74.24 | 146.0 | 290.4 | 580.6 |
+| ss     | 66.32 | 130.3 | 258.9 | 517.6 |
+| ff     | 83.66 | 164.8 | 327.8 | 655.4 |
+| sf     | 74.08 | 145.8 | 289.9 | 579.5 |
+| fs     | 74.41 | 146.4 | 291.1 | 581.9 |
 
 ## 8 Power-up
 
@@ -568,9 +568,9 @@ The settled level of each node and the first output time from which it stays wit
 | Node | ss, 0 °C, settled (V) | ss, 0 °C, within 5 mV at (ms) | ff, 70 °C, settled (V) | ff, 70 °C, within 5 mV at (ms) |
 |------|-----------------------|-------------------------------|------------------------|--------------------------------|
 | x1   | 2.487                 | 16                            | 2.100                  | 8                              |
-| x2   | 0.8987                | 17                            | 0.9015                 | 8                              |
+| x2   | 0.8987                | 16                            | 0.9015                 | 8                              |
 | x3   | 2.486                 | 18                            | 2.102                  | 9                              |
-| OUT  | 0.8975                | 19                            | 0.9029                 | 10                             |
+| OUT  | 0.8975                | 18                            | 0.9029                 | 10                             |
 
 ## 9 Noise and dynamic range
 
@@ -582,40 +582,40 @@ Row noise_int, distance of the simulator's integrated noise from the trapezoidal
 
 | Corner | 0 °C     | 27 °C    | 70 °C    |
 |--------|----------|----------|----------|
-| tt     | 0.008144 | 0.008233 | 0.008356 |
-| ss     | 0.008519 | 0.008663 | 0.008873 |
-| ff     | 0.007805 | 0.007837 | 0.007865 |
-| sf     | 0.008130 | 0.008219 | 0.008338 |
-| fs     | 0.008175 | 0.008263 | 0.008386 |
+| tt     | 0.008116 | 0.008200 | 0.008316 |
+| ss     | 0.008486 | 0.008626 | 0.008829 |
+| ff     | 0.007781 | 0.007809 | 0.007830 |
+| sf     | 0.008102 | 0.008186 | 0.008297 |
+| fs     | 0.008147 | 0.008231 | 0.008346 |
 
 Row noise_out, output noise from 0.05 Hz to 150 Hz, rms, IN held at VCM, is listed below in uV.
 
 | Corner | 0 °C  | 27 °C | 70 °C |
 |--------|-------|-------|-------|
-| tt     | 51.98 | 54.94 | 59.49 |
-| ss     | 51.87 | 54.73 | 59.06 |
-| ff     | 52.10 | 55.15 | 59.90 |
-| sf     | 52.31 | 55.30 | 59.93 |
-| fs     | 51.95 | 54.82 | 59.17 |
+| tt     | 52.01 | 54.97 | 59.54 |
+| ss     | 51.91 | 54.77 | 59.11 |
+| ff     | 52.13 | 55.19 | 59.95 |
+| sf     | 52.34 | 55.33 | 59.98 |
+| fs     | 51.97 | 54.86 | 59.22 |
 
 Row noise_10hz, output noise density at 10 Hz, is listed below in nV/sqrt(Hz).
 
 | Corner | 0 °C | 27 °C | 70 °C |
 |--------|------|-------|-------|
-| tt     | 5907 | 6237  | 6734  |
+| tt     | 5908 | 6237  | 6734  |
 | ss     | 5941 | 6269  | 6760  |
 | ff     | 5881 | 6211  | 6711  |
-| sf     | 5941 | 6274  | 6779  |
+| sf     | 5942 | 6274  | 6779  |
 | fs     | 5911 | 6232  | 6707  |
 
 Row dr_amp, rms amplitude of a 20 Hz input sine at which THD (harmonics 2 to 5) reaches 1 %, is listed below in mV.
 
 | Corner | 0 °C  | 70 °C |
 |--------|-------|-------|
-| tt     | 604.4 | 613.7 |
-| ss     | 328.6 | 542.7 |
-| ff     | 623.8 | 613.5 |
-| sf     | 587.1 | 614.0 |
+| tt     | 604.5 | 613.8 |
+| ss     | 328.6 | 542.9 |
+| ff     | 623.7 | 613.5 |
+| sf     | 587.2 | 614.1 |
 | fs     | 616.6 | 613.6 |
 
 Row dr, rms amplitude at 1 % THD over the output noise from 0.05 Hz to 150 Hz of the same run, is listed below in dB.
@@ -623,10 +623,10 @@ Row dr, rms amplitude at 1 % THD over the output noise from 0.05 Hz to 150 Hz of
 | Corner | 0 °C  | 70 °C |
 |--------|-------|-------|
 | tt     | 81.31 | 80.27 |
-| ss     | 76.04 | 79.27 |
-| ff     | 81.56 | 80.21 |
-| sf     | 81.00 | 80.21 |
-| fs     | 81.49 | 80.31 |
+| ss     | 76.03 | 79.26 |
+| ff     | 81.56 | 80.20 |
+| sf     | 81.00 | 80.20 |
+| fs     | 81.48 | 80.31 |
 
 ## 10 Planted faults
 
@@ -635,16 +635,15 @@ Each planted fault is a patch of the drawing code that a copy of the project is 
 | Fault              | Patch                           | Must fail                                                     | Verdict             | Result                                                                                                                                          |
 |--------------------|---------------------------------|---------------------------------------------------------------|---------------------|-------------------------------------------------------------------------------------------------------------------------------------------------|
 | ring_spacing       | tests/faults/ring_spacing.patch | drc:pair_n_ptap_a                                             | caught              | caught by drc:pair_n_ptap_a/li.3: KLayout: 2 of 'li.3 : min. li spacing outside or crossing areaid:ce : 0.17um' at (5.94, 0.352), (4.66, 0.352) |
-| cap_short          | tests/faults/cap_short.patch    | lvs:caparray_filter                                           | caught              | caught by lvs:caparray_filter: XC1 is cap_mim_m3_1 area=7009 in the schematic and area=6571 in the layout                                       |
+| cap_short          | tests/faults/cap_short.patch    | lvs:caparray_filter                                           | caught              | caught by lvs:caparray_filter: XC1 is cap_mim_m3_1 area=6935.6 in the schematic and area=6502.1 in the layout                                   |
 | ring_open          | tests/faults/ring_open.patch    | its command, which says 'the p-tap ring is not a closed loop' | caught              | the command exited with 2 and printed 'the p-tap ring is not a closed loop'                                                                     |
-| mirror_width       | tests/faults/mirror_width.patch | spec:f3db                                                     | caught              | caught by spec:f3db: 354.209 Hz (at least 105, at most 200) at ff temp=0; 15 values from 226.34 to 354.21, 15 outside                           |
-| half_caps_f3db     | tests/faults/half_caps.patch    | spec:f3db                                                     | not caught, pending | no item of spec:f3db went from pass to fail; see build/signoff/gmc_lpf4/faults/half_caps_f3db                                                   |
+| mirror_width       | tests/faults/mirror_width.patch | spec:f3db                                                     | caught              | caught by spec:f3db: 357.8048 Hz (at least 105, at most 200) at ff temp=0; 15 values from 228.66 to 357.8, 15 outside                           |
+| half_caps_f3db     | tests/faults/half_caps.patch    | spec:f3db                                                     | caught              | caught by spec:f3db: 201.6858 Hz (at least 105, at most 200) at ff temp=0; 15 values from 129.26 to 201.69, 1 outside                           |
 | half_caps_atten_2k | tests/faults/half_caps.patch    | spec:atten_2k                                                 | not caught, pending | no item of spec:atten_2k went from pass to fail; see build/signoff/gmc_lpf4/faults/half_caps_atten_2k                                           |
-| half_caps_lvs      | tests/faults/half_caps.patch    | lvs:caparray_filter                                           | caught              | caught by lvs:caparray_filter: XC1 is cap_mim_m3_1 area=7009 in the schematic and area=3504.5 in the layout                                     |
+| half_caps_lvs      | tests/faults/half_caps.patch    | lvs:caparray_filter                                           | caught              | caught by lvs:caparray_filter: XC25 is cap_mim_m3_1 area=6935.6 in the schematic and area=3467.8 in the layout                                  |
 
 The faults that were not caught stand on the pending list with the reasons listed below.
 
-| Fault              | Reason on the pending list                                                                                                                                                      |
-|--------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| half_caps_f3db     | not caught: with half of group T1 left out, f3db reads at most 197.48 Hz (ff, 0 C) against the 200 Hz limit; the filter is centred at 144.60 Hz and is not weakened to catch it |
-| half_caps_atten_2k | not caught: with half of group T1 left out, atten_2k reads at least 50.89 dB (ff, 0 C) against the 45 dB limit, as the plan predicts; the design is not weakened to catch it    |
+| Fault              | Reason on the pending list                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                   |
+|--------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| half_caps_atten_2k | out of reach: four equal poles whose cascade meets f3db (corner below 200 Hz) keep at least 52.0 dB at 2 kHz, and with one pole doubled still 46.6 dB against the 45 dB limit, so no filter that meets f3db can fail atten_2k with half of one group; best figure 50.48 dB (group T3 halved, ff, 0 C); attempts: 1) group T1 on the filter centred at 144.60 Hz read 50.89 dB (run ci17), 2) group T1 on the filter recentred to 146.04 Hz read 50.57 dB, 3) each group in turn on the recentred filter read 50.57, 50.51, 50.48 and 50.92 dB (make half-caps-study); the design is not weakened to catch it |

@@ -152,18 +152,18 @@ The SPICE view holds one sky130_fd_pr__cap_mim_m3_1 instance per unit, top plate
 
 ### 4.3 Capacitance
 
-Sign-off runs the hand-written deck benches/caparray_cap.sp on both extracted arrays at every locked corner: every top pin is driven by 1 V ac at once, so each source's current at 1 kHz gives its group's capacitance to VSS alone. A post script (benches/cap_hand.py) computes each group's hand value from the extracted netlist: the unit count times the kit's continuous MIM model on the drawn W and L, c_a (W + dw)(L + dw), plus the wiring capacitance to VSS that the extraction reports. The groups of the sign-off run of `signoff run signoff/gmc_lpf4.toml --only spec,faults` on commit 05cb8f1 are listed below, in pF.
+Sign-off runs the hand-written deck benches/caparray_cap.sp on both extracted arrays at every locked corner: every top pin is driven by 1 V ac at once, so each source's current at 1 kHz gives its group's capacitance to VSS alone. A post script (benches/cap_hand.py) computes each group's hand value from the extracted netlist: the unit count times the kit's continuous MIM model on the drawn W and L, c_a (W + dw)(L + dw), plus the wiring capacitance to VSS that the extraction reports. The groups of run ci22 (section 9) are listed below, in pF.
 
 | Array           | Group | tt     | ss (high C) | ff (low C) | Hand value at tt | Units alone at tt |
 |-----------------|-------|--------|-------------|------------|------------------|-------------------|
-| caparray_filter | T1    | 14.478 | 16.257      | 12.800     | 14.452           | 14.220            |
-| caparray_filter | T2    | 14.468 | 16.247      | 12.790     | 14.451           | 14.220            |
-| caparray_filter | T3    | 14.465 | 16.244      | 12.787     | 14.449           | 14.220            |
-| caparray_filter | T4    | 14.474 | 16.252      | 12.796     | 14.458           | 14.220            |
+| caparray_filter | T1    | 14.329 | 16.090      | 12.668     | 14.303           | 14.072            |
+| caparray_filter | T2    | 14.319 | 16.080      | 12.658     | 14.302           | 14.072            |
+| caparray_filter | T3    | 14.316 | 16.077      | 12.655     | 14.300           | 14.072            |
+| caparray_filter | T4    | 14.324 | 16.085      | 12.663     | 14.309           | 14.072            |
 | caparray_small  | T1    | 0.5753 | 0.6503      | 0.5059     | 0.5700           | 0.5314            |
 | caparray_small  | T2    | 0.5749 | 0.6499      | 0.5055     | 0.5715           | 0.5314            |
 
-At tt the groups lie within 0.048 % of their array's mean (row caparray_spread, limit 0.5 %) and within 0.93 % of the hand value (row caparray_hand, limit 3 %). The wiring adds 0.23 pF to 0.24 pF (1.6 % to 1.7 %) to each filter group, most of it from the bands and tracks under the shield. The sizing does not count it, and the filter's first extraction landed within 2 % of its target without it (section 6.4). The ratio of the ss to the ff value is 1.2700 to 1.2703 for the filter's groups, beside 1.2756 for a unit of the model alone (c_a of 2.23 and 1.78 fF/um2, dw of 0.245 and 0.055 um). The wiring, which does not follow the capacitor corner, narrows it.
+At tt the groups lie within 0.049 % of their array's mean (row caparray_spread, limit 0.5 %) and within 0.93 % of the hand value (row caparray_hand, limit 3 %). The wiring adds 0.24 pF to 0.26 pF (1.7 % to 1.8 %) to each filter group, most of it from the bands and tracks under the shield. The sizing counts it with the rest of each node's wiring from the filter's extraction (the datasheet of the sizing, section 4.2). The ratio of the ss to the ff value is 1.2701 to 1.2704 for the filter's groups, beside 1.2756 for a unit of the model alone (c_a of 2.23 and 1.78 fF/um2, dw of 0.245 and 0.055 um). The wiring, which does not follow the capacitor corner, narrows it.
 
 ## 5 2gm-C stage (`wlk::stage`)
 
@@ -198,27 +198,27 @@ The SPICE view holds one instance per finger of both rows, dummies included, eve
 
 ### 5.3 Benches
 
-Sign-off runs the hand-written deck benches/stage_ac.sp on the extracted cells at every locked corner at 0, 27 and 70 °C. The chain is that of the filter: IBIAS into the NMOS mirror, whose third output feeds the PMOS mirror; the PMOS mirror's first output sources the rise stage, the NMOS mirror's first output sinks the fall stage, and the fall stage takes the rise stage's output as its input, so both sit at their filter levels. Groups T1 and T2 of the extracted filter array load the two X nodes. A post script (benches/stage_post.py) compares each pole with I/(2π φt (nN + nP) C), with the measured stage current, the measured group capacitance and nN + nP from the sizing's n table at the run's temperature, and runs the well check on the run's operating point. The results of the sign-off run of `bash .ci/run` on this commit are listed below: the rise and fall poles and their ratio to that prediction, and the DC levels.
+Sign-off runs the hand-written deck benches/stage_ac.sp on the extracted cells at every locked corner at 0, 27 and 70 °C. The chain is that of the filter: IBIAS into the NMOS mirror, whose third output feeds the PMOS mirror; the PMOS mirror's first output sources the rise stage, the NMOS mirror's first output sinks the fall stage, and the fall stage takes the rise stage's output as its input, so both sit at their filter levels. Groups T1 and T2 of the extracted filter array load the two X nodes. A post script (benches/stage_post.py) compares each pole with I/(2π φt (nN + nP) C), with the measured stage current, the measured group capacitance and nN + nP from the sizing's n table at the run's temperature, and runs the well check on the run's operating point. The results of run ci22 (section 9) are listed below: the rise and fall poles and their ratio to that prediction, and the DC levels.
 
 | Corner, temperature | Rise pole | Ratio | Fall pole | Ratio | X − IN, rise | IN − X, fall | VDDA − X, rise |
 |---------------------|-----------|-------|-----------|-------|--------------|--------------|----------------|
-| tt, 0 °C            | 371.2 Hz  | 0.994 | 367.7 Hz  | 0.991 | 1.532 V      | 1.532 V      | 0.868 V        |
-| tt, 27 °C           | 340.2 Hz  | 0.994 | 336.4 Hz  | 0.991 | 1.418 V      | 1.417 V      | 0.982 V        |
-| tt, 70 °C           | 301.5 Hz  | 0.995 | 297.8 Hz  | 0.992 | 1.235 V      | 1.235 V      | 1.165 V        |
-| ss, 0 °C (3.0 V)    | 329.1 Hz  | 0.994 | 327.7 Hz  | 0.992 | 1.598 V      | 1.599 V      | 0.502 V        |
-| ss, 70 °C           | 267.7 Hz  | 0.995 | 265.4 Hz  | 0.993 | 1.302 V      | 1.302 V      | 0.798 V        |
-| ff, 0 °C (3.6 V)    | 421.4 Hz  | 0.994 | 415.6 Hz  | 0.990 | 1.466 V      | 1.465 V      | 1.234 V        |
-| ff, 70 °C           | 342.1 Hz  | 0.995 | 336.6 Hz  | 0.991 | 1.169 V      | 1.167 V      | 1.531 V        |
-| sf, 0 °C            | 369.9 Hz  | 0.994 | 367.4 Hz  | 0.990 | 1.558 V      | 1.558 V      | 0.842 V        |
-| fs, 0 °C            | 372.8 Hz  | 0.994 | 368.0 Hz  | 0.991 | 1.506 V      | 1.506 V      | 0.894 V        |
+| tt, 0 °C            | 374.8 Hz  | 0.994 | 370.9 Hz  | 0.990 | 1.532 V      | 1.532 V      | 0.868 V        |
+| tt, 27 °C           | 343.4 Hz  | 0.994 | 339.4 Hz  | 0.990 | 1.418 V      | 1.417 V      | 0.982 V        |
+| tt, 70 °C           | 304.4 Hz  | 0.995 | 300.4 Hz  | 0.991 | 1.235 V      | 1.235 V      | 1.165 V        |
+| ss, 0 °C (3.0 V)    | 332.2 Hz  | 0.994 | 330.7 Hz  | 0.991 | 1.598 V      | 1.599 V      | 0.502 V        |
+| ss, 70 °C           | 270.3 Hz  | 0.995 | 267.8 Hz  | 0.992 | 1.302 V      | 1.302 V      | 0.798 V        |
+| ff, 0 °C (3.6 V)    | 425.4 Hz  | 0.994 | 419.2 Hz  | 0.989 | 1.466 V      | 1.465 V      | 1.234 V        |
+| ff, 70 °C           | 345.3 Hz  | 0.995 | 339.5 Hz  | 0.990 | 1.169 V      | 1.167 V      | 1.531 V        |
+| sf, 0 °C            | 373.5 Hz  | 0.994 | 370.7 Hz  | 0.989 | 1.558 V      | 1.558 V      | 0.842 V        |
+| fs, 0 °C            | 376.4 Hz  | 0.994 | 371.3 Hz  | 0.991 | 1.506 V      | 1.506 V      | 0.894 V        |
 
-The rows judge these figures as follows: every pole lies within 0.93 % of its prediction at tt (row stage_pole, limit 5 %; the prediction uses the tt n table, so the other corners are printed only), the DC gain from IN to X lies within 0.033 dB of unity at every corner (stage_gain, limit 0.2 dB), the rise stage leaves its mirror output 0.502 V below VDDA at ss, 0 °C and 3.0 V (stage_headroom, at least 0.40 V), and no well junction of either stage is forward-biased at sf, ss and ff at 0 and 70 °C (stage_wells, 0 V, every p-well and deep n-well being one net). The stage currents lie 0.2 % to 1.7 % above the ideal 3.333 nA, within the mirror's ratio row.
+The rows judge these figures as follows: every pole lies within 1.01 % of its prediction at tt (row stage_pole, limit 5 %; the prediction uses the tt n table, so the other corners are printed only), the DC gain from IN to X lies within 0.033 dB of unity at every corner (stage_gain, limit 0.2 dB), the rise stage leaves its mirror output 0.502 V below VDDA at ss, 0 °C and 3.0 V (stage_headroom, at least 0.40 V), and no well junction of either stage is forward-biased at sf, ss and ff at 0 and 70 °C (stage_wells, 0 V, every p-well and deep n-well being one net). The stage currents lie 0.2 % to 1.7 % above the ideal 3.333 nA, within the mirror's ratio row.
 
-The same poles against equation (1) of the reference paper, with gm read from the schematic operating point, were run once with `signoff sim signoff/gmc_lpf4.toml stage_gm --corner tt --schematic` (benches/stage_gm.sp): 346.92 Hz against 346.15 Hz for the rise stage and 343.84 Hz against 343.29 Hz for the fall stage (+0.22 % and +0.16 %). The schematic poles lie 2 % above the extracted ones, by the wiring of the array and the stages.
+The same poles against equation (1) of the reference paper, with gm read from the schematic operating point, were run once with `signoff sim signoff/gmc_lpf4.toml stage_gm --corner tt --schematic` (benches/stage_gm.sp) on the recentred array: 350.56 Hz against 349.79 Hz for the rise stage and 347.45 Hz against 346.90 Hz for the fall stage (+0.22 % and +0.16 %). The schematic poles lie 2 % above the extracted ones, by the wiring of the array and the stages.
 
 ### 5.4 Well leakage
 
-The MOS models hold no well-to-substrate diode, so benches/stage_leak.sp runs the chain twice at tt, 70 °C, the second time with the kit's p-substrate diodes to the deep n-well (sky130_fd_pr__model__parasitic__diode_ps2dn) and to the n-wells (sky130_fd_pr__model__parasitic__diode_ps2nw) at each S, sized from the drawn wells: 149.4 um2 and 56.9 um of deep n-well and 130.3 um2 and 167.9 um of n-well outside it for the rise stage, 152.0 um2, 57.6 um, 128.1 um2 and 168.4 um for the fall stage (a test holds these sizes equal to the layout). In the sign-off run of `bash .ci/run` on this commit the stage currents changed by +0.0002 % and −0.0003 %, the rise pole by −0.37 % and the fall pole by +0.003 %. The leakage itself is tens of pA against 3.3 nA; the rise pole moves by the diodes' capacitance at S, not by their current.
+The MOS models hold no well-to-substrate diode, so benches/stage_leak.sp runs the chain twice at tt, 70 °C, the second time with the kit's p-substrate diodes to the deep n-well (sky130_fd_pr__model__parasitic__diode_ps2dn) and to the n-wells (sky130_fd_pr__model__parasitic__diode_ps2nw) at each S, sized from the drawn wells: 149.4 um2 and 56.9 um of deep n-well and 130.3 um2 and 167.9 um of n-well outside it for the rise stage, 152.0 um2, 57.6 um, 128.1 um2 and 168.4 um for the fall stage (a test holds these sizes equal to the layout). In run ci22 (section 9) the stage currents changed by less than 0.001 %, the rise pole by −0.37 % and the fall pole by +0.0004 %. The leakage itself is tens of pA against 3.3 nA; the rise pole moves by the diodes' capacitance at S, not by their current.
 
 ## 6 Filter (`wlk::filter`)
 
@@ -234,7 +234,7 @@ The filter is four 2gm-C stages in cascade, rise, fall, rise and fall, so that O
 | pmos_units               | 4 4 4                          | mirror_p_filter ratio (the feed in, two rise stages out) |
 | mirror_w, mirror_l, mirror_cas_l | 4, 8, 1.5 um           | both mirrors' units                    |
 | stage_nfet_w, _l, stage_pfet_w, _l | 4, 4, 4, 4 um        | both stage forms, two fingers each     |
-| cap_unit_w, cap_unit_l, cap_units | 20.93 um, 20.93 um, 16 | caparray_filter, four groups on an 8-column grid |
+| cap_unit_w, cap_unit_l, cap_units | 20.82 um, 20.82 um, 16 | caparray_filter, four groups on an 8-column grid |
 
 ### 6.2 Ports
 
@@ -256,37 +256,37 @@ The array stands on top with its four metal4 pins at its bottom left. Below it t
 
 ![gmc_lpf4](img/gmc_lpf4.png)
 
-The cell is 248.62 um by 281.16 um (its LEF size). The areas of its parts against the budget of the plan are listed below, from the sign-off run of `bash .ci/run` on a clean clone of commit 57cf65a confined to two cores (run ci17).
+The cell is 247.52 um by 280.06 um (its LEF size). The areas of its parts against the budget of the plan are listed below, from run ci22 (section 9).
 
 | Part                                   | Budget     | Built                                  |
 |----------------------------------------|------------|----------------------------------------|
-| MIM array, 64 units and a dummy ring   | 50 000 um2 | caparray_filter, 57 355 um2            |
+| MIM array, 64 units and a dummy ring   | 50 000 um2 | caparray_filter, 56 829 um2            |
 | Four stages with rings                 | 6 000 um2  | 2 x 482.0 + 2 x 481.0 = 1 926 um2      |
 | Two mirrors with rings                 | 4 000 um2  | 2 302 + 1 249 = 3 551 um2              |
-| Outer ring, routing, pins              | 10 000 um2 | 7 290 um2 (the rest of the bounding box) |
-| Total (row area, limit 100 000 um2)    | 70 000 um2 | 70 123 um2                             |
+| Outer ring, routing, pins              | 10 000 um2 | 7 234 um2 (the rest of the bounding box) |
+| Total (row area, limit 100 000 um2)    | 70 000 um2 | 69 540 um2                             |
 
-The array exceeds its budget by 15 %, because its 2 um unit gaps, plate margin and the tracks beside it take more than the plan's estimate of a 10 by 10 grid at 22.3 um pitch, and the routing takes less than its budget, so the total lies 0.2 % over the plan's estimate and 30 % under the row's limit.
+The array exceeds its budget by 14 %, because its 2 um unit gaps, plate margin and the tracks beside it take more than the plan's estimate of a 10 by 10 grid at 22.3 um pitch, and the routing takes less than its budget, so the total lies 0.7 % under the plan's estimate and 30 % under the row's limit.
 
 ### 6.4 Response
 
 Sign-off runs the hand-written deck benches/ac.sp on the extracted filter at every locked corner at 0, 27 and 70 °C: IBIAS sunk from VDDA by the bench's reference, IN at VCM, 1 pF on OUT. f3db_hz is where the gain falls 3.0103 dB below its value at 10 Hz, and atten_2k_db is the gain at 10 Hz over the gain at 2 kHz. The values at every corner and temperature stand in the filter's datasheet (doc/datasheet.md, sections 4 and 6), which is generated from the last sign-off run.
 
-Every value meets the rows f3db (105 Hz to 200 Hz) and atten_2k (at least 45 dB). The two edges of the window are ss, 70 °C at 114.37 Hz, 8.9 % above 105 Hz, and ff, 0 °C at 178.18 Hz, 10.9 % below 200 Hz, against the sizing's prediction of 115.7 Hz and 182.0 Hz. The typical value of this first extraction is 144.60 Hz, 1.6 % below the 147 Hz target, which is within the 2 % inside which the sizing is not rerun, so the filter was not recentred. The centre of equal margins from these edges would be 146.1 Hz. The worst attenuation, 56.1 dB at ff, 0 °C, keeps 11.1 dB of margin.
+Every value meets the rows f3db (105 Hz to 200 Hz) and atten_2k (at least 45 dB). The first extraction (run ci17, MIM unit 20.93 um) read 144.60 Hz at tt, 27 °C, with the edges at 114.37 Hz (ss, 70 °C, 8.9 % above 105 Hz) and 178.18 Hz (ff, 0 °C, 10.9 % below 200 Hz). The sizing now recentres the filter on its own extraction for equal margins (the datasheet of the sizing, section 4.7), which drew the unit at 20.82 um. In run ci22 the filter reads 146.04 Hz at tt, 27 °C, 115.52 Hz at the slow edge (10.02 % margin) and 179.99 Hz at the fast edge (10.01 % margin). The worst attenuation, 55.76 dB at ff, 0 °C, keeps 10.8 dB of margin. `make crossings` runs the same bench at every crossing of process, R and C corner, supply and temperature that the specification allows (doc/crossings.md).
 
-A post script (benches/ac_post.py) compares each run's f3db with the sizing's hand prediction for the same C and current: four poles I/(2π φt (nN + nP) C_k) with I = IBIAS/3, C_k the group capacitance that a second array measures in the same run (the 1 pF load added to the last), and nN + nP from the n table at the run's temperature, cascaded and taken 3.0103 dB below their gain at 10 Hz. At tt, 27 °C it predicts 144.94 Hz against 144.60 Hz measured, 0.24 % apart (row ac_hand, limit 5 %). The prediction leaves out the filter's own routing on each X node, about 0.14 pF beyond the group's (0.38 pF in all on each X node in the netlist of `signoff extract`, less the array's 0.24 pF), and the stage currents lie up to 1.2 % above IBIAS/3 (row mirror_ratio at tt, 27 °C). The two nearly cancel.
+A post script (benches/ac_post.py) compares each run's f3db with the sizing's hand prediction for the same C and current: four poles I/(2π φt (nN + nP) C_k) with I = IBIAS/3, C_k the group capacitance that a second array measures in the same run (the 1 pF load added to the last), and nN + nP from the n table at the run's temperature, cascaded and taken 3.0103 dB below their gain at 10 Hz. At tt, 27 °C it lies 0.26 % from the measured 146.04 Hz in run ci22 (row ac_hand, limit 5 %). The prediction leaves out the filter's own routing on each X node, about 0.14 pF beyond the group's (0.38 pF in all on each X node in the netlist of `signoff extract`, less the array's 0.24 pF), and the stage currents lie up to 1.2 % above IBIAS/3 (row mirror_ratio at tt, 27 °C). The two nearly cancel.
 
 ### 6.5 Wells and well leakage
 
-The same post script runs the well check on the filter's operating point: each stage instance's wells against its own S (s1 to s4, probed in the extracted filter) and the PMOS mirror's n-well against VDDA, with the wells read from the exported cells. Row filter_wells reads 0 V of forward bias at sf and ff at 0 and 70 °C in run ci17. Every p-well sits on its deep n-well's net, and every other junction is reversed.
+The same post script runs the well check on the filter's operating point: each stage instance's wells against its own S (s1 to s4, probed in the extracted filter) and the PMOS mirror's n-well against VDDA, with the wells read from the exported cells. Row filter_wells reads 0 V of forward bias at sf and ff at 0 and 70 °C in run ci22. Every p-well sits on its deep n-well's net, and every other junction is reversed.
 
-The MOS models hold no well-to-substrate diode, so benches/filter_leak.sp runs the extracted filter twice at tt, 70 °C, the second time with the kit's p-substrate diodes to the deep n-well and to the n-wells at each S, sized from the drawn wells of the stages as in section 5.4. In run ci17 f3db changed by −0.17 % and the current from VDDA by +0.11 % (rows filter_leak_f3db and filter_leak_iq, printed without limit). The current from VDDA at 70 °C is 26.8 nA, the 10 nA reference included.
+The MOS models hold no well-to-substrate diode, so benches/filter_leak.sp runs the extracted filter twice at tt, 70 °C, the second time with the kit's p-substrate diodes to the deep n-well and to the n-wells at each S, sized from the drawn wells of the stages as in section 5.4. In run ci22 f3db changed by −0.17 % and the current from VDDA by +0.11 % (rows filter_leak_f3db and filter_leak_iq, printed without limit). The current from VDDA at 70 °C is 26.8 nA, the 10 nA reference included.
 
 ### 6.6 Supply current and PSRR
 
 Every bench of the filter is a hand-written ngspice deck on the extracted filter, fed from the corner's supply, IBIAS sunk from VDDA by the bench's reference, IN at VCM and 1 pF on OUT. The supply current (benches/iq.sp) is the current of VDDA alone at the operating point, which already carries the 10 nA reference. The PSRR (benches/psrr.sp) is the passband gain (IN to OUT at 10 Hz) over the gain from VDDA to OUT, with unit ripple on VDDA in one ac run and a unit signal on IN in a second. The rows iq, psrr_100 and psrr_1k at every corner and temperature stand in the filter's datasheet (section 4).
 
-The supply current is the reference, the PMOS mirror's feed and four stage currents (10 + 5 × 3.33 nA = 26.7 nA), 15 times below the 400 nA limit. PSRR meets the 40 dB rows with 3.8 dB to spare at worst (ss, 0 °C, 100 Hz). The stretch rows miss: 60 dB at 100 Hz and 1 kHz (43.9 dB to 44.9 dB and 51.6 dB to 54.1 dB at 27 °C) and the same-frequency PSRR at 1 kHz (10.2 dB to 15.1 dB), since the filter has already cut the signal by 40 dB there.
+The supply current is the reference, the PMOS mirror's feed and four stage currents (10 + 5 × 3.33 nA = 26.7 nA), 15 times below the 400 nA limit. PSRR meets the 40 dB rows with 3.7 dB to spare at worst (ss, 0 °C, 100 Hz, run ci22). The stretch rows miss: 60 dB at 100 Hz and 1 kHz (43.9 dB to 44.9 dB and 51.6 dB to 54.1 dB at 27 °C) and the same-frequency PSRR at 1 kHz (10.2 dB to 15.1 dB), since the filter has already cut the signal by 40 dB there.
 
 The dominant path was found once with the probe deck benches/probes/psrr_path.sp (`signoff sim signoff/gmc_lpf4.toml psrr_path`), which wires the extracted parts as the filter with the PMOS mirror and the stages' rails on separate copies of VDDA. At tt, 27 °C the ripple reaches OUT through the PMOS mirror at −49.5 dB (100 Hz) and −56.1 dB (1 kHz), and through the stages' rails at −52.7 dB and −66.9 dB. The PMOS mirror's output devices dominate: their output conductance turns ripple into current in x1 and x3, the rise stages' nodes. The fall stages' NMOS followers, whose drains sit on VDDA, come second at 100 Hz. Added in phase the two give −44.9 dB, against −44.8 dB for the whole filter.
 
@@ -294,30 +294,30 @@ The dominant path was found once with the probe deck benches/probes/psrr_path.sp
 
 The transient bench (benches/tran.sp) finds the corner as benches/ac.sp does and then runs 20 mVpp sines at 10 Hz and at that corner. Each output amplitude is the Fourier component at the sine's frequency over four whole periods after four periods of settling, on a uniform grid of 400 points a period. corner_err_db is the distance of their ratio from −3.0103 dB. The distortion bench (benches/thd.sp) runs 4 mVpp at 20 Hz, takes the fundamental and harmonics 2 to 5 the same way over four periods, and gives thd_pct. The tuning bench (benches/tune.sp) finds the corner at IBIAS of 0.5, 1, 2 and 4 times nominal, and tune_err_pct is the worst departure of f3db(k)/(k f3db(1)) from 1, of either sign. The rows at every corner stand in the filter's datasheet (sections 4 and 7).
 
-At tt the corner moves from 73.51 Hz at half the bias to 574.79 Hz at four times it, +1.67 % and −0.62 % from proportional. The distortion at 4 mVpp lies near the numerical floor of the runs. Each figure of these benches is checked once against a known stand-in of the filter (tests/cases/benches/filter_fixtures.spice, in tests/checks/test_benches.py): a 33 MΩ resistor from VDDA beside the 10 nA reference reads 110 nA (and 16.5 MΩ reads 210 nA), so the reference is counted once; an output of IN plus VDDA through 1/100 reads 40.0 dB, and 1/10 reads 20 dB; one RC pole reads its corner within 0.1 dB of −3.01 dB, and the same deck with its sine at twice the corner reads −6.99 dB and fails; a source with a 1 % second harmonic reads 1.00 % (and 2 % reads 2.00 %); and a pole whose conductance follows IBIAS plus or minus a tenth of it reads 9.09 % and 11.11 %.
+At tt the corner moves from 74.24 Hz at half the bias to 580.6 Hz at four times it, +1.67 % and −0.61 % from proportional (run ci22). The distortion at 4 mVpp lies near the numerical floor of the runs. Each figure of these benches is checked once against a known stand-in of the filter (tests/cases/benches/filter_fixtures.spice, in tests/checks/test_benches.py): a 33 MΩ resistor from VDDA beside the 10 nA reference reads 110 nA (and 16.5 MΩ reads 210 nA), so the reference is counted once; an output of IN plus VDDA through 1/100 reads 40.0 dB, and 1/10 reads 20 dB; one RC pole reads its corner within 0.1 dB of −3.01 dB, and the same deck with its sine at twice the corner reads −6.99 dB and fails; a source with a 1 % second harmonic reads 1.00 % (and 2 % reads 2.00 %); and a pole whose conductance follows IBIAS plus or minus a tenth of it reads 9.09 % and 11.11 %.
 
 ### 6.8 Mismatch
 
-The Monte Carlo bench (benches/mc.sp) runs one mismatch sample of the extracted filter at tt, finds its corner, then switches mismatch off with `alterparam MC_MM_SWITCH=0` and `reset` and finds the typical corner of the same netlist in the same run. f3db_dev_pct is the sample's distance from it. The method is held by tests/checks/test_mc.py: the typical value inside two sample runs equals the plain tt run of `signoff sim ... mc --samples 0` within 0.1 %, and each sample's own corner differs from it by more than 0.1 %. Row mc_f3db takes 40 samples. In run ci17 the 40 samples have a standard deviation of 1.61 % (mean −0.31 %), against the 1.77 % that the sizing predicted for the 4 um by 8 um mirror units, and the worst sample lies at −4.56 % (sample 11) and the highest at +3.18 %, inside ±10 %.
+The Monte Carlo bench (benches/mc.sp) runs one mismatch sample of the extracted filter at tt, finds its corner, then switches mismatch off with `alterparam MC_MM_SWITCH=0` and `reset` and finds the typical corner of the same netlist in the same run. f3db_dev_pct is the sample's distance from it. The method is held by tests/checks/test_mc.py: the typical value inside two sample runs equals the plain tt run of `signoff sim ... mc --samples 0` within 0.1 %, and each sample's own corner differs from it by more than 0.1 %. Row mc_f3db takes 40 samples. In run ci22 the 40 samples have a standard deviation of 1.96 % (n − 1), against the 1.77 % that the sizing predicted for the 4 um by 8 um mirror units, and the worst sample lies at +4.87 % and the lowest at −4.06 %, inside ±10 %. The first extraction (run ci17, MIM unit 20.93 um) gave 1.63 % and a worst sample of −4.56 % with the same seeds.
 
 ### 6.9 Power-up
 
-The power-up bench (benches/powerup.sp) ramps VDDA from 0 V to the corner's supply in 100 us, with IBIAS drawn by a PMOS device on VDDA mirrored from a diode-connected one on 240 MΩ, as in the mirrors' own power-up bench, and IN at VCM. It writes the settled operating point with VDDA at its supply and the ramp for 30 ms, both with every device current. A post script (benches/powerup_post.py) finds each stage's diode fingers in the extracted filter (gate on X, channel from X to S) and compares each stage current and each X level 20 ms after the start of the ramp with the settled operating point. In run ci17 the worst stage current lies 0.31 % and the worst X level 0.35 mV from settled at ss, 0 °C (limits 2 % and 5 mV, rows filter_powerup_i and filter_powerup_x), and 0.0003 % and 0.003 mV at ff, 70 °C.
+The power-up bench (benches/powerup.sp) ramps VDDA from 0 V to the corner's supply in 100 us, with IBIAS drawn by a PMOS device on VDDA mirrored from a diode-connected one on 240 MΩ, as in the mirrors' own power-up bench, and IN at VCM. It writes the settled operating point with VDDA at its supply and the ramp for 30 ms, both with every device current. A post script (benches/powerup_post.py) finds each stage's diode fingers in the extracted filter (gate on X, channel from X to S) and compares each stage current and each X level 20 ms after the start of the ramp with the settled operating point. In run ci22 the worst stage current lies 0.24 % and the worst X level 0.26 mV from settled at ss, 0 °C (limits 2 % and 5 mV, rows filter_powerup_i and filter_powerup_x), and 0.0003 % and 0.003 mV at ff, 70 °C.
 
-The stated time is 20 ms and not the 10 ms of the mirrors' own bench. A rise stage's X must rise by 2.3 V on 14.5 pF at the mirror's 3.3 nA, which alone takes about 10 ms, and each stage waits for the one before it. At tt, 27 °C the last stage is still 79 % off at 10 ms and within 0.6 % and 0.8 mV at 14 ms (one run of the bench, output every 1 ms). The charge time C ΔV / I scales as the inverse of the corner, because the pole I / (2π φt (nN + nP) C) fixes I / C, so at the specified corner 10 ms cannot be reached without a start-up charge path, which the plan does not have. The filter settles in 20 ms.
+The stated time is 20 ms and not the 10 ms of the mirrors' own bench. A rise stage's X must rise by 2.3 V on 14.3 pF at the mirror's 3.3 nA, which alone takes about 10 ms, and each stage waits for the one before it. At tt, 27 °C the last stage is still 79 % off at 10 ms and within 0.6 % and 0.8 mV at 14 ms (one run of the bench, output every 1 ms). The charge time C ΔV / I scales as the inverse of the corner, because the pole I / (2π φt (nN + nP) C) fixes I / C, so at the specified corner 10 ms cannot be reached without a start-up charge path, which the plan does not have. The filter settles in 20 ms.
 
 ### 6.10 Planted faults
 
-Two faults of the filter are patches of the drawing code (tests/faults/), applied to a copy of the project, which keep the parameter dicts and SPICE views as designed. Their entries and the verdicts of run ci17 are listed below.
+Two faults of the filter are patches of the drawing code (tests/faults/), applied to a copy of the project, which keep the parameter dicts and SPICE views as designed. Their entries and the verdicts of run ci22 are listed below.
 
-| Entry              | Patch           | Build                          | Must fail            | Verdict |
-|--------------------|-----------------|--------------------------------|----------------------|---------|
-| mirror_width       | mirror_width    | `make cells WLK_CELLS=gmc_lpf4` | spec:f3db            | caught: 226.3 Hz to 354.2 Hz, all 15 values over 200 Hz (287.3 Hz at tt, 27 °C) |
-| half_caps_f3db     | half_caps       | `make cells WLK_CELLS=gmc_lpf4` | spec:f3db            | not caught: at most 197.48 Hz (ff, 0 °C), 160.36 Hz at tt, 27 °C |
-| half_caps_atten_2k | half_caps       | `make cells WLK_CELLS=gmc_lpf4` | spec:atten_2k        | not caught: at least 50.89 dB (ff, 0 °C), 57.77 dB at tt, 27 °C |
-| half_caps_lvs      | half_caps       | `make cells WLK_CELLS=caparray_filter` | lvs:caparray_filter | caught: unit XC1 of 7009 area in the schematic and 3504.5 in the layout |
+| Entry              | Patch           | Build                                            | Must fail           | Verdict |
+|--------------------|-----------------|--------------------------------------------------|---------------------|---------|
+| mirror_width       | mirror_width    | `make cells WLK_CELLS=gmc_lpf4`                   | spec:f3db           | caught: 228.7 Hz to 357.8 Hz, all 15 values over 200 Hz |
+| half_caps_f3db     | half_caps       | `make cells WLK_CELLS=gmc_lpf4 WLK_HALF_GROUP=4`   | spec:f3db           | caught: 201.69 Hz at ff, 0 °C, the only value over 200 Hz |
+| half_caps_atten_2k | half_caps       | `make cells WLK_CELLS=gmc_lpf4 WLK_HALF_GROUP=3`   | spec:atten_2k       | not caught: at least 50.48 dB (ff, 0 °C) |
+| half_caps_lvs      | half_caps       | `make cells WLK_CELLS=caparray_filter WLK_HALF_GROUP=4` | lvs:caparray_filter | caught: unit XC25 of 6935.6 area in the schematic and 3467.8 in the layout |
 
-mirror_width draws every output branch of an NMOS mirror with twice its units, so the tuning mirror sinks and feeds twice its current and every stage current doubles. half_caps leaves out every other unit of the first group, so the first stage sees half its capacitor. Halving one capacitor of four raises the corner by 11 % at tt, which keeps the fast edge below 200 Hz by 1.3 %, and lowers the 2 kHz attenuation by about 5 dB, which keeps it 5.9 dB above 45 dB. Both entries stand on signoff/pending with their figures. The filter is not weakened to catch them.
+mirror_width draws every output branch of an NMOS mirror with twice its units, so the tuning mirror sinks and feeds twice its current and every stage current doubles. half_caps leaves out every other unit of the group that its build names, so that stage sees half its capacitor. `make half-caps-study` builds the fault with each group halved in turn on copies of the project and runs the ac bench at ff, 0 °C: 199.49, 199.91, 199.50 and 201.69 Hz and 50.57, 50.51, 50.48 and 50.92 dB for T1 to T4, against 179.99 Hz and 55.76 dB as drawn. Halving the output's group removes the lowest pole, the one that the 1 pF load sets, so it moves the corner most (12.1 % against 10.8 % to 11.1 %), and each entry keeps the group that came closest to its limit. The attenuation entry is out of reach: four equal poles whose cascade meets f3db keep at least 52.0 dB at 2 kHz, and 46.6 dB with one pole doubled. It stands on signoff/pending with its best figure and the three recorded attempts (design review rows L3 and F1). The filter is not weakened to catch it.
 
 ### 6.11 LEF
 
@@ -336,8 +336,8 @@ The Verilog-A model (models/gmc_lpf4.va, written by hand) has the filter's ports
 | nN, nP                            | 1.667, 3.333 and 13.33 nA at 0, 27 and 70 °C | sizing/n_table.txt, interpolated in temperature and ln I |
 | Stage level (VGSN + VSGP)         | same points                            | sizing/n_table.txt, rise stages up and fall stages down |
 | IBIAS voltage                     | VGS of the table's NMOS at 1.979 nA and 10 nA, slope n φt | mirror unit 4 um by 8 um with a 1.5 um cascode, 12 input units |
-| MIM unit                          | camimc (W + dw)(L + dw) + 2 cpmimc (W + L + 2 dw), 16 units of 20.93 um | instance parameters camimc, cpmimc and dwc, which the bench takes from the corner's kit parameters |
-| Node wiring                       | 380.1, 377.4, 381.0 and 367.6 fF on x1, x2, x3 and OUT | every extracted capacitor on the node, couplings to other nodes included |
+| MIM unit                          | camimc (W + dw)(L + dw) + 2 cpmimc (W + L + 2 dw), 16 units of 20.82 um | instance parameters camimc, cpmimc and dwc, which the bench takes from the corner's kit parameters |
+| Node wiring                       | 378.8, 376.1, 379.7 and 366.3 fF on x1, x2, x3 and OUT | every extracted capacitor on the node, couplings to other nodes included |
 
 The table holds n at each stage current that the comparison uses because a pole error of 1.45 % already costs 0.5 dB at 2 kHz (design review finding V1). Note that OpenVAF returned wrong values for a function call nested inside the arguments of another call, so the model makes every table lookup a statement of its own.
 
@@ -345,11 +345,11 @@ The comparison bench benches/va_ac.sp runs the model and the extracted filter si
 
 ![va_ac](img/va_ac.png)
 
-The rows at each temperature and IBIAS stand in the filter's datasheet (section 4). In run ci20 (section 9) va_dev reads 0.085 dB to 0.145 dB (worst at 10 nA, 0 °C) and va_iq −0.27 % to −0.72 %, the model's f−3dB lies 0.34 % to 1.07 % below the extracted one, and the IBIAS and OUT levels agree within 5.8 mV and 2.9 mV.
+The rows at each temperature and IBIAS stand in the filter's datasheet (section 4). In run ci22 (section 9) va_dev reads 0.085 dB to 0.147 dB (worst at 10 nA, 0 °C) and va_iq −0.27 % to −0.72 %, the model's f−3dB lies 0.34 % to 1.07 % below the extracted one, and the IBIAS and OUT levels agree within 5.8 mV and 2.9 mV.
 
-Most of va_dev is the passband: the extracted filter loses 0.09 dB to 0.18 dB at 10 Hz through the stages' output conductance, which the model leaves out. At ss and ff, with the model's capacitance at the corner's MIM parameters but n from the tt table, the stretch rows read at most 0.255 dB (ss, 0 °C, 10 nA) and the supply current within −0.82 % (ff, 70 °C, 5 nA).
+Most of va_dev is the passband: the extracted filter loses 0.09 dB to 0.18 dB at 10 Hz through the stages' output conductance, which the model leaves out. At ss and ff, with the model's capacitance at the corner's MIM parameters but n from the tt table, the stretch rows read at most 0.257 dB (ss, 0 °C, 10 nA) and the supply current within −0.82 % (ff, 70 °C, 5 nA).
 
-The comparison is checked once in tests/checks/test_va.py. A second copy of the extracted filter in the model's place reads 1.3e−6 dB, and the model patched to double the first group's units (tests/cases/va/double_group.patch, applied to a copy) reads 5.71 dB and −22.2 % in f−3dB at tt, 27 °C, which fails the 0.5 dB row. The same file tests the table's generator on a hand-written extraction, with a node without wiring, an unparsed capacitor, a missing file and a missing n table row, each of which must fail.
+The comparison is checked once in tests/checks/test_va.py. A second copy of the extracted filter in the model's place reads 1.3e−6 dB, and the model patched to double the first group's units (tests/cases/va/double_group.patch, applied to a copy) reads 5.72 dB and −22.2 % in f−3dB at tt, 27 °C, which fails the 0.5 dB row. The same file tests the table's generator on a hand-written extraction, with a node without wiring, an unparsed capacitor, a missing file and a missing n table row, each of which must fail.
 
 ### 6.13 Noise and dynamic range
 
@@ -375,7 +375,7 @@ Contacts on each side of a loop stop short of the corners so that the cut arrays
 
 ## 8 Built cells
 
-The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from the sign-off run of `bash .ci/run` on a clean clone of commit 57cf65a on two cores (run ci17, section 9).
+The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from run ci22 (section 9); the other cells measure the same as in runs ci17 to ci21.
 
 | Cell          | Device | W, L (um) | nf or ratio | Pattern | Dummies | Ring, nets   | Size (um)     | Area (um2) | Wiring (fF) |
 |---------------|--------|-----------|----|-----------|---------|-----------------|---------------|------------|-------------|
@@ -389,13 +389,13 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 | mirror_p_filter | pfet | 4, 8 (cascode 1.5) | 4 4 4    | two rows | 1 | ntap, VDDA | 80.97 x 15.43 | 1249.0 | 229.2 |
 | mirror_n_b    | nfet   | 4, 8 (cascode 1) | 4 4 2 | one row   | 1       | ptap, VSS       | 115.27 x 7.76 | 943.5      | 65.6        |
 | mirror_p_b    | pfet   | 4, 8 (cascode 1) | 2 4   | one row   | 2       | ntap, VDDA      | 93.92 x 7.99  | 750.4      | 136.4       |
-| caparray_filter | MIM  | 20.93, 20.93 | 16 16 16 16 | 8 x 8 rows | ring of 36 | shield, VSS | 241.80 x 237.20 | 57355.0 | 1846.7 |
+| caparray_filter | MIM  | 20.82, 20.82 | 16 16 16 16 | 8 x 8 rows | ring of 36 | shield, VSS | 240.70 x 236.10 | 56829.3 | 1834.9 |
 | caparray_small | MIM   | 8, 8      | 4 4         | 4 x 2 rows | ring of 16 | shield, VSS | 48.30 x 67.90 | 3279.6     | 149.1       |
 | stage_rise_filter | nfet, pfet | 2, 4 each | 2 each | rise | 1 | dnw and ntap, S | 47.47 x 10.16 | 482.0 | 62.7 |
 | stage_fall_filter | nfet, pfet | 2, 4 each | 2 each | fall | 1 | dnw and ntap, S | 47.37 x 10.16 | 481.0 | 62.6 |
 | stage_rise_b  | nfet, pfet | 2, 8 each | 4 each | rise    | 1       | dnw and ntap, S | 112.87 x 10.35 | 1168.2    | 161.3       |
 | stage_fall_b  | nfet, pfet | 2, 8 each | 4 each | fall    | 1       | dnw and ntap, S | 112.77 x 10.35 | 1167.2    | 161.2       |
-| gmc_lpf4      | all of the above parts | | | | | ptap, VSS, metal5 sheet | 248.62 x 281.16 | 70122.5 | 1963.6 |
+| gmc_lpf4      | all of the above parts | | | | | ptap, VSS, metal5 sheet | 247.52 x 280.06 | 69540.1 | 1958.6 |
 | ring_ptap     | none   |           |    |           |         | ptap, VSS       | 6.82 x 4.82   | not listed | not listed  |
 | ring_ntap     | none   |           |    |           |         | ntap, VDDA      | 7.48 x 5.48   | not listed | not listed  |
 | ring_dnw      | none   |           |    |           |         | dnw, PW and VDDA | 9.94 x 7.94  | not listed | not listed  |

@@ -66,31 +66,31 @@ The inputs below are the design section of size.tcl. The f3db limits are read fr
 
 ### 4.2 Stage current and capacitor
 
-The pole of every stage is I/(2π φt (nN + nP) C), from equation (8) with n at the stage current and temperature. The last stage carries the 1 pF load beside its capacitor, and the f−3dB of the four real poles is found by bisection on |H|² = 1/2. The capacitors are computed with the kit's MIM model at each capacitor corner, so its edge term is counted. The steps and their results are listed below.
+The pole of every stage is I/(2π φt (nN + nP) C), from equation (8) with n at the stage current and temperature. C is the group's MIM units beside the wiring capacitance of the stage's node, which size.tcl reads from sign-off's extraction of the filter (every extracted capacitor on x1, x2, x3 and OUT, couplings to other nodes included). The last stage carries the 1 pF load beside its capacitor, and the f−3dB of the four real poles is found by bisection on |H|² = 1/2. The capacitors are computed with the kit's MIM model at each capacitor corner, so its edge term is counted. The steps and their results for the hand sizing are listed below, from `make sizing` on the recentred filter.
 
 | Step                                              | Result                                   |
 |---------------------------------------------------|------------------------------------------|
 | Current for 147 Hz with 15 pF                     | 3.513 nA                                 |
 | Whole-unit ratio from IBIAS                       | 1:3, so 3.333 nA per stage               |
 | nN + nP at 3.333 nA, tt, 27 °C                    | 4.192                                    |
-| Capacitor per stage for 147 Hz                    | 14.22 pF                                 |
-| MIM unit                                          | 20.93 µm square, 0.8887 pF at tt         |
-| Capacitor per stage, 16 units                     | 14.22 pF                                 |
-| Stage pole and f−3dB at tt, 27 °C                 | 344.1 Hz and 147.0 Hz                    |
-| Typical f−3dB of equal edge margins (reported)    | 146.2 Hz                                 |
+| Node wiring in the extraction (x1, x2, x3, OUT)   | 378.8, 376.1, 379.7 and 366.3 fF         |
+| MIM units per stage for 147 Hz beside the wiring  | 13.85 pF                                 |
+| MIM unit                                          | 20.65 µm square, 0.8653 pF at tt         |
+| Stage pole and f−3dB at tt, 27 °C                 | 344.0 Hz and 147.0 Hz                    |
+| Typical f−3dB of equal edge margins (hand)        | 146.2 Hz                                 |
 
-The target of 147 Hz keeps more than the required 8 % at both corner edges (section 4.3), so the filter is sized for it. The centre of equal margins lies 0.8 Hz lower and is only reported. The recentring after the first extraction of the filter (design review finding O4) will move the centre by the wiring capacitance.
+The hand sizing is the starting point of the recentring (section 4.7), which sets the unit that the filter is drawn with.
 
 ### 4.3 Corner edges
 
-The f−3dB at the two corner edges is predicted below with the stage current held at 3.333 nA, as an ideal reference and exact mirror ratios give it. The f3db row's limits are 105 Hz and 200 Hz.
+The f−3dB at the two corner edges is predicted below by hand for the 20.65 µm unit, with the stage current held at 3.333 nA, as an ideal reference and exact mirror ratios give it, and the wiring held at its typical value. The f3db row's limits are 105 Hz and 200 Hz.
 
 | Edge | MOSFET corner | Temperature | C corner | C / C at tt | nN + nP | f−3dB    | Margin |
 |------|---------------|-------------|----------|-------------|---------|----------|--------|
-| slow | ss            | 70 °C       | high     | 1.1251      | 4.151   | 115.7 Hz | 10.2 % |
-| fast | ff            | 0 °C        | low      | 0.8820      | 4.209   | 182.0 Hz | 9.0 %  |
+| slow | ss            | 70 °C       | high     | 1.1252      | 4.151   | 116.0 Hz | 10.5 % |
+| fast | ff            | 0 °C        | low      | 0.8819      | 4.209   | 181.4 Hz | 9.3 %  |
 
-Both edges keep more than 8 %. Note that this is a schematic prediction. Mirror output resistance, wiring capacitance and the well junctions are not in it, and the ac bench on the extracted filter is the measurement that counts.
+The extracted filter drawn with this unit reads 0.9 % higher at tt and keeps 11.7 % and 8.6 % at the edges (section 4.7). The hand model leaves out the mirrors' output resistance, which puts the stage currents up to 1.7 % above IBIAS/3, and the devices' own capacitance on each node, and the extraction is the measurement that counts.
 
 ### 4.4 Mirror units
 
@@ -120,26 +120,45 @@ The sizing is written to params/gmc_lpf4.dict, whose keys are listed below. Leng
 
 | Key                          | Value          | Meaning                                             |
 |------------------------------|----------------|-----------------------------------------------------|
-| f3db_target                  | 147.0          | typical f−3dB in Hz that the sizing centres         |
+| f3db_target                  | 146.0          | typical f−3dB in Hz of equal edge margins on the extraction |
 | ibias, stage_current         | 1e-08, 3.333e-09 | bias input and current of each stage              |
 | ratio                        | 1 3            | stage current over IBIAS, as out and in units       |
 | nmos_units                   | 12 4 4 4       | NMOS mirror units: input, fall 1, fall 2, PMOS feed |
 | pmos_units                   | 4 4 4          | PMOS mirror units: input, rise 1, rise 2            |
 | mirror_w, mirror_l, mirror_cas_l | 4, 8, 1.5  | mirror unit and its cascode                         |
 | stage_nfet_w/l, stage_pfet_w/l | 4, 4         | stage devices                                       |
-| cap_unit_w, cap_unit_l, cap_units | 20.93, 20.93, 16 | MIM unit and units per stage                  |
+| cap_unit_w, cap_unit_l, cap_units | 20.82, 20.82, 16 | MIM unit and units per stage                  |
 | load                         | 1e-12          | load on OUT used by the sizing                      |
 | sigma_fall, sigma_rise       | 0.0213, 0.0514 | σ budget of a fall and a rise stage current         |
 
 The two mirror dicts carry the same unit, the ratios above, a p-tap ring on VSS (NMOS) and an n-tap ring on VDDA (PMOS).
 
+### 4.7 Recentring on the extraction
+
+The hand sizing leaves out terms that only the layout settles, so size.tcl recentres the filter on sign-off's extraction of itself (design review findings O4 and B2). It takes the extracted filter, draws every MIM unit at a new side by changing the units' W and L in the netlist, and runs the ac bench's measurement (sizing/filter_ac.sp, f−3dB 3.01 dB below the 10 Hz gain, 1 pF on OUT) at tt, 27 °C and at both edges with their locked supplies (ss, 70 °C, high C, 3.0 V and ff, 0 °C, low C, 3.6 V). From the two edge ratios it finds the typical f−3dB of equal margins, scales the node capacitance by the inverse of f−3dB with the wiring held, and moves the side on a 5 nm step. It stops when the side stays, which it did in three steps from the hand unit. The steps of `make sizing` are listed below.
+
+| MIM unit  | tt, 27 °C | Slow edge | Fast edge | Slow margin | Fast margin | Centre of equal margins |
+|-----------|-----------|-----------|-----------|-------------|-------------|-------------------------|
+| 20.65 µm  | 148.32 Hz | 117.31 Hz | 182.83 Hz | 11.72 %     | 8.58 %      | 146.03 Hz               |
+| 20.815 µm | 146.11 Hz | 115.57 Hz | 180.09 Hz | 10.07 %     | 9.96 %      | 146.03 Hz               |
+| 20.82 µm  | 146.05 Hz | 115.52 Hz | 180.00 Hz | 10.02 %     | 10.00 %     | 146.03 Hz               |
+
+The wiring of the filter drawn at 20.82 µm differs from that at 20.93 µm by about 1.3 fF a node, and the sizing run on the new extraction returns the same dicts, which [[rebuilt]] holds. The edges before and after the recentring, from the ac bench of sign-off on the extracted filter, are listed below.
+
+| Filter                          | MIM unit | tt, 27 °C | ss, 70 °C, high C | Margin  | ff, 0 °C, low C | Margin  |
+|---------------------------------|----------|-----------|-------------------|---------|-----------------|---------|
+| First extraction (run ci17)     | 20.93 µm | 144.60 Hz | 114.37 Hz         | 8.92 %  | 178.18 Hz       | 10.91 % |
+| Recentred (run ci22)            | 20.82 µm | 146.04 Hz | 115.52 Hz         | 10.02 % | 179.99 Hz       | 10.01 % |
+
+The recentred filter keeps equal margins within 0.01 %, and the worst margin rises from 8.9 % to 10.0 %.
+
 ## 5 Cross-check
 
-One rise and one fall stage in cascade, at 3.333 nA and 14.22 pF, were simulated in ngspice from the hand-written deck stage_pair.sp with ideal current sources and ideal capacitors, which this check alone uses. The test size-stage-xcheck compares each stage's simulated pole with equation (1) from the simulated gm of its two devices, and requires 5 %. The results are listed below.
+One rise and one fall stage in cascade, at 3.333 nA and 14.07 pF (16 units of 20.82 µm), were simulated in ngspice from the hand-written deck stage_pair.sp with ideal current sources and ideal capacitors, which this check alone uses. The test size-stage-xcheck compares each stage's simulated pole with equation (1) from the simulated gm of its two devices, and requires 5 %. The results are listed below.
 
 | Stage | Simulated pole | Equation (1) | Difference |
 |-------|----------------|--------------|------------|
-| rise  | 344.36 Hz      | 343.85 Hz    | +0.15 %    |
-| fall  | 344.34 Hz      | 343.93 Hz    | +0.12 %    |
+| rise  | 347.98 Hz      | 347.46 Hz    | +0.15 %    |
+| fall  | 347.96 Hz      | 347.55 Hz    | +0.12 %    |
 
-Both lie within 0.2 % of equation (1) and of the 344.1 Hz that equation (8) gives with the n table. The levels were X1 = 2.34 V and X2 = 0.90 V for IN at 0.9 V, so the pair returns to the input level as the stage table of the plan intends.
+Both lie within 0.2 % of equation (1) and of the 347.7 Hz that equation (8) gives with the n table. The levels were X1 = 2.34 V and X2 = 0.90 V for IN at 0.9 V, so the pair returns to the input level as the stage table of the plan intends.
