@@ -2,7 +2,7 @@
 
 # gmc_lpf4 fourth-order 2gm-C low-pass filter
 
-The figures and plots of this datasheet come from the sign-off run of commit 70f1d50 with uncommitted changes (2026-12-25).
+The figures and plots of this datasheet come from the sign-off run of commit 35aa675 (2026-12-25).
 
 ## 1 Description
 

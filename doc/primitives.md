@@ -404,17 +404,17 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 
 Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part, the LEF check on the filter, and the well check on the operating points of the stage and filter benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells.
 
-Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1`. Run ci20 is the same job on commit de763b7, which adds the abstract and the Verilog-A model, and run ci21 the same job on commit 08a287e, which adds the noise and dynamic-range benches and the generated datasheet. The figures of run ci17 that the sections above give were read again in runs ci20 and ci21 and are unchanged at the rounding given. The n table rows added for the model move the hand predictions of the stage and ac benches in their sixth digit only (stage_pole at tt, 0 °C from 1.00191 % to 1.00188 %). The times below are the whole seconds that run ci21 printed, beside the budgets of the plan. `make` builds, sizes and signs off, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
+Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1`. Runs ci20, ci21 and ci22 are the same job on commits de763b7 (the abstract and the Verilog-A model), 08a287e (the noise and dynamic-range benches and the generated datasheet) and 35aa675 (the filter recentred on its extraction, with the MIM unit at 20.82 um). The filter's figures that the sections above give are those of run ci22 where they name it, and of run ci17 where they describe the first extraction. The times below are the whole seconds that run ci22 printed, beside the budgets of the plan. `make` builds, sizes and signs off, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
 
 | Step                                                        | Budget  | 2 cores |
 |-------------------------------------------------------------|---------|---------|
 | Build of twenty-one cells (inside `make`)                   | 2 min   | 1 s     |
-| Sizing (inside `make`, ngspice, one run at a time)          |         | 14 s    |
-| drc, lvs, pex and lef over seventeen cells (sign-off)       | 10 min  | 17 s    |
-| Benches, every row with 40 Monte Carlo samples (sign-off spec) | 15 min | 281 s  |
-| Faults, seven entries, each in a copied project             | 30 min  | 57 s    |
-| `make`, whole, sign-off included                            |         | 359 s   |
-| `make test` (162 Tcl, 269 pytest, 45 check lines, the LEF, abstract and datasheet checks) | 3 min | 39 s |
-| Whole CI job                                                | 60 min  | 398 s   |
+| Sizing with its recentring (inside `make`, ngspice, one run at a time) |  | 36 s  |
+| drc, lvs, pex and lef over seventeen cells (sign-off)       | 10 min  | 25 s    |
+| Benches, every row with 40 Monte Carlo samples (sign-off spec) | 15 min | 343 s  |
+| Faults, seven entries, each in a copied project             | 30 min  | 65 s    |
+| `make`, whole, sign-off included                            |         | 452 s   |
+| `make test` (162 Tcl, 310 pytest, 45 check lines, the LEF, abstract and datasheet checks) | 3 min | 52 s |
+| Whole CI job                                                | 60 min  | 504 s   |
 
-The dynamic-range bench takes most of the growth of the benches from run ci20 (92 s) to run ci21 (281 s): nine transients of 0.4 s of simulated time at each of its ten points.
+The benches took 92 s in run ci20 and 281 s in run ci21, which added the dynamic-range bench: nine transients of 0.4 s of simulated time at each of its ten points. In run ci22 the other two cores of the machine ran the crossing study at the same time, which is the likely cause of the further 62 s.
