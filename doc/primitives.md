@@ -417,4 +417,4 @@ Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME
 | `make test` (162 Tcl, 310 pytest, 45 check lines, the LEF, abstract and datasheet checks) | 3 min | 52 s |
 | Whole CI job                                                | 60 min  | 504 s   |
 
-The benches took 92 s in run ci20 and 281 s in run ci21, which added the dynamic-range bench: nine transients of 0.4 s of simulated time at each of its ten points. In run ci22 the other two cores of the machine ran the crossing study at the same time, which is the likely cause of the further 62 s.
+The benches took 92 s in run ci20 and 281 s in run ci21, which added the dynamic-range bench: nine transients of 0.4 s of simulated time at each of its ten points. While run ci22 ran, the crossing study ran on four other cores of the same machine.
