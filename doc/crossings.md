@@ -2,7 +2,7 @@
 
 # gmc_lpf4 corner crossings
 
-The figures of this report come from the crossing runs of commit 35aa675 (2026-12-25).
+The figures of this report come from the crossing runs of commit 73c438c (2026-12-25).
 
 ## 1 Crossings
 
@@ -31,7 +31,7 @@ The benches and the rows held at each crossing are listed below. The limits are 
 | stage_ac     | stage_rise_filter | stage_gain, stage_headroom, stage_wells | 405 of 405   |
 | mirror_ratio | mirror_n_filter   | mirror_ratio                            | 135 of 135   |
 
-The 675 runs (5 benches at 135 crossings) were made by `signoff sim` from commit 35aa675 (2026-12-25). The runs took 2.2 min on 4 cores, with one ngspice thread a run.
+The 675 runs (5 benches at 135 crossings) were made by `signoff sim` from commit 73c438c (2026-12-25). The runs took 1.8 min on 6 cores, with one ngspice thread a run.
 
 ## 2 Worst values
 
@@ -74,3 +74,47 @@ The corner frequency (ac.f3db_hz) at each crossing is listed below in Hz, one li
 | fs      | typical | 159.6       | 146.2        | 129.5        | 159.8       | 146.4        | 129.7        | 160.1       | 146.6        | 129.9        |
 | fs      | low     | 179.8       | 164.7        | 145.9        | 180.1       | 164.9        | 146.1        | 180.4       | 165.2        | 146.3        |
 | fs      | high    | 142.6       | 130.6        | 115.8        | 142.8       | 130.8        | 115.9        | 143.0       | 131.0        | 116.1        |
+
+## 5 Stage headroom over the crossings
+
+The room that the rise stage leaves its mirror output (stage_ac.head_r) at each crossing is listed below in V, one line for each process and R and C corner. A value past its limit is marked with an asterisk, and a dash marks a crossing without a figure.
+
+| Process | R and C | 3.0 V, 0 °C | 3.0 V, 27 °C | 3.0 V, 70 °C | 3.3 V, 0 °C | 3.3 V, 27 °C | 3.3 V, 70 °C | 3.6 V, 0 °C | 3.6 V, 27 °C | 3.6 V, 70 °C |
+|---------|---------|-------------|--------------|--------------|-------------|--------------|--------------|-------------|--------------|--------------|
+| tt      | typical | 0.5686      | 0.6828       | 0.8649       | 0.8682      | 0.9824       | 1.165        | 1.168       | 1.282        | 1.464        |
+| tt      | low     | 0.5686      | 0.6828       | 0.8649       | 0.8682      | 0.9824       | 1.165        | 1.168       | 1.282        | 1.464        |
+| tt      | high    | 0.5686      | 0.6828       | 0.8649       | 0.8682      | 0.9824       | 1.165        | 1.168       | 1.282        | 1.464        |
+| ss      | typical | 0.5022      | 0.6161       | 0.7977       | 0.8018      | 0.9157       | 1.097        | 1.101       | 1.215        | 1.397        |
+| ss      | low     | 0.5022      | 0.6161       | 0.7977       | 0.8018      | 0.9157       | 1.097        | 1.101       | 1.215        | 1.397        |
+| ss      | high    | 0.5022      | 0.6161       | 0.7977       | 0.8018      | 0.9157       | 1.097        | 1.101       | 1.215        | 1.397        |
+| ff      | typical | 0.6349      | 0.7495       | 0.9321       | 0.9346      | 1.049        | 1.232        | 1.234       | 1.349        | 1.531        |
+| ff      | low     | 0.6349      | 0.7495       | 0.9321       | 0.9346      | 1.049        | 1.232        | 1.234       | 1.349        | 1.531        |
+| ff      | high    | 0.6349      | 0.7495       | 0.9321       | 0.9346      | 1.049        | 1.232        | 1.234       | 1.349        | 1.531        |
+| sf      | typical | 0.5429      | 0.6571       | 0.8392       | 0.8425      | 0.9567       | 1.139        | 1.142       | 1.256        | 1.438        |
+| sf      | low     | 0.5429      | 0.6571       | 0.8392       | 0.8425      | 0.9567       | 1.139        | 1.142       | 1.256        | 1.438        |
+| sf      | high    | 0.5429      | 0.6571       | 0.8392       | 0.8425      | 0.9567       | 1.139        | 1.142       | 1.256        | 1.438        |
+| fs      | typical | 0.5942      | 0.7084       | 0.8906       | 0.8938      | 1.008        | 1.190        | 1.193       | 1.308        | 1.490        |
+| fs      | low     | 0.5942      | 0.7084       | 0.8906       | 0.8938      | 1.008        | 1.190        | 1.193       | 1.308        | 1.490        |
+| fs      | high    | 0.5942      | 0.7084       | 0.8906       | 0.8938      | 1.008        | 1.190        | 1.193       | 1.308        | 1.490        |
+
+## 6 Mirror ratio over the crossings
+
+The worst output current of the chained mirrors against its ratio (mirror_ratio.worst) at each crossing is listed below in %, one line for each process and R and C corner. A value past its limit is marked with an asterisk, and a dash marks a crossing without a figure.
+
+| Process | R and C | 3.0 V, 0 °C | 3.0 V, 27 °C | 3.0 V, 70 °C | 3.3 V, 0 °C | 3.3 V, 27 °C | 3.3 V, 70 °C | 3.6 V, 0 °C | 3.6 V, 27 °C | 3.6 V, 70 °C |
+|---------|---------|-------------|--------------|--------------|-------------|--------------|--------------|-------------|--------------|--------------|
+| tt      | typical | 0.9587      | 1.047        | 1.140        | 1.084       | 1.166        | 1.249        | 1.219       | 1.301        | 1.382        |
+| tt      | low     | 0.9587      | 1.047        | 1.140        | 1.084       | 1.166        | 1.249        | 1.219       | 1.301        | 1.382        |
+| tt      | high    | 0.9587      | 1.047        | 1.140        | 1.084       | 1.166        | 1.249        | 1.219       | 1.301        | 1.382        |
+| ss      | typical | 1.020       | 1.114        | 1.207        | 1.162       | 1.248        | 1.327        | 1.311       | 1.393        | 1.466        |
+| ss      | low     | 1.020       | 1.114        | 1.207        | 1.162       | 1.248        | 1.327        | 1.311       | 1.393        | 1.466        |
+| ss      | high    | 1.020       | 1.114        | 1.207        | 1.162       | 1.248        | 1.327        | 1.311       | 1.393        | 1.466        |
+| ff      | typical | 0.9050      | 0.9887       | 1.084        | 1.016       | 1.096        | 1.184        | 1.142       | 1.223        | 1.314        |
+| ff      | low     | 0.9050      | 0.9887       | 1.084        | 1.016       | 1.096        | 1.184        | 1.142       | 1.223        | 1.314        |
+| ff      | high    | 0.9050      | 0.9887       | 1.084        | 1.016       | 1.096        | 1.184        | 1.142       | 1.223        | 1.314        |
+| sf      | typical | 0.6883      | 0.7923       | 0.9204       | 0.7857      | 0.8867       | 1.008        | 0.8899      | 0.9910       | 1.113        |
+| sf      | low     | 0.6883      | 0.7923       | 0.9204       | 0.7857      | 0.8867       | 1.008        | 0.8899      | 0.9910       | 1.113        |
+| sf      | high    | 0.6883      | 0.7923       | 0.9204       | 0.7857      | 0.8867       | 1.008        | 0.8899      | 0.9910       | 1.113        |
+| fs      | typical | 1.298       | 1.369        | 1.425        | 1.464       | 1.523        | 1.563        | 1.643       | 1.701        | 1.736        |
+| fs      | low     | 1.298       | 1.369        | 1.425        | 1.464       | 1.523        | 1.563        | 1.643       | 1.701        | 1.736        |
+| fs      | high    | 1.298       | 1.369        | 1.425        | 1.464       | 1.523        | 1.563        | 1.643       | 1.701        | 1.736        |
