@@ -9,16 +9,19 @@ PDK         ?= sky130A
 MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG      := signoff/gmc_lpf4.toml
+PREAMP      := signoff/ecg_preamp.toml
 PYTHON      := $(or $(PYTHON_EXE),python3)
 
 # pytest for the layout checks' tests, kept under build
 PYLIB       := build/pylib
 PYTEST      := pytest==9.2.0
 
-# every built cell of params/, or the cells named by CHECK_CELLS; the
-# filter's parts are checked as cells of their own, and the filter by
-# the LEF check and the well check of its ac bench
-CHECK_CELLS ?= $(filter-out gmc_lpf4,$(basename $(notdir $(wildcard params/*.dict))))
+# every built cell of params/ and the preamp's parts, or the cells named
+# by CHECK_CELLS; the filter's parts are checked as cells of their own,
+# and the filter by the LEF check and the well check of its ac bench;
+# the preamp is not drawn yet
+CHECK_CELLS ?= $(filter-out gmc_lpf4 ecg_preamp,$(basename $(notdir $(wildcard params/*.dict)))) \
+               pair_in_preamp pair_load_preamp pair_m6_preamp mirror_p_preamp caparray_preamp
 CHECK_DIR   := build/check
 LEF_CELLS   := gmc_lpf4
 ABSTRACTS   := $(LEF_CELLS:%=build/abstract/%.mag)
@@ -53,10 +56,16 @@ SIGNOFF_DEPS := build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS) $(
                 $(CONFIG) signoff/gmc_lpf4.limits.toml signoff/pending \
                 $(wildcard benches/*.sp benches/*.py benches/*.spice benches/probes/*.sp tests/faults/*.patch)
 
+PREAMP_DEPS := build/cells.stamp build/sizing/ecg_preamp.dict build/sizing/preamp_hand.txt \
+               $(PREAMP) signoff/ecg_preamp.limits.toml signoff/pending \
+               $(wildcard benches/preamp/*.sp benches/preamp/*.py)
+
 RUN := build/signoff/gmc_lpf4
 
-signoff: $(SIGNOFF_DEPS)
-	signoff run $(CONFIG)
+# Both configurations run even where the first fails, and make fails
+# when either does.
+signoff: $(SIGNOFF_DEPS) $(PREAMP_DEPS)
+	status=0; signoff run $(CONFIG) || status=1; signoff run $(PREAMP) || status=1; exit $$status
 
 # the last run as a file, for the datasheet and its test
 $(RUN)/report.json: $(SIGNOFF_DEPS)
@@ -85,8 +94,14 @@ build/osdi/gmc_lpf4.osdi: models/gmc_lpf4.va build/models/gmc_lpf4_table.vams
 
 # ---- Sizing -------------------------------------------------------------------
 
-# n table and the filter's dict from ngspice; make views commits them
-sizing: build/sizing/gmc_lpf4.dict
+# n table and the filter's and preamp's dicts from ngspice; make views
+# commits them
+sizing: build/sizing/gmc_lpf4.dict build/sizing/ecg_preamp.dict
+
+build/sizing/ecg_preamp.dict build/sizing/preamp_hand.txt &: $(wildcard sizing/*.tcl sizing/*.sp tcl/wimlayoutkit/*.tcl) \
+                                                            signoff/ecg_preamp.limits.toml
+	start=$$(date +%s); tclsh sizing/preamp.tcl build/sizing && \
+	    echo "make: preamp sizing took $$(( $$(date +%s) - start )) s"
 
 # The sizing is recentred on sign-off's extraction of the filter as the
 # committed dicts draw it, so a changed dict needs make views and a
@@ -103,7 +118,7 @@ views: cells sizing $(ABSTRACTS) build/models/gmc_lpf4_table.vams
 	cp build/lef/*.lef views/lef/
 	mkdir -p views/abstract && cp $(ABSTRACTS) views/abstract/
 	cp build/sizing/*.dict params/
-	cp build/sizing/n_table.txt sizing/
+	cp build/sizing/n_table.txt build/sizing/preamp_hand.txt sizing/
 	cp build/models/gmc_lpf4_table.vams models/
 
 # ---- Abstract views -----------------------------------------------------------
