@@ -1,0 +1,105 @@
+# ECG preamp testbenches
+
+## 1 Testbenches
+
+The figures of ecg_preamp are measured by six hand-written ngspice testbenches in benches/preamp/, which sign-off runs on the extracted preamp at each corner and temperature of its rows. Each testbench feeds VDDA from {vdd}, sinks {ibias} from IBIAS to VSS with a current source, holds INP at {vcm} and loads OUT with {cload}. The preamp is in unity-gain feedback (OUT on INN) unless the table says otherwise. The testbenches and their methods are listed below.
+
+| Testbench | Figures                        | Method                                                                 |
+|-----------|--------------------------------|------------------------------------------------------------------------|
+| ol        | a0_db, ugf_khz, pm_deg         | .ac from 10 mHz to 100 MHz at 100 points a decade, open loop under a DC servo |
+| cmrr      | cmrr_50hz_db, cmrr_60hz_db     | two .ac runs under the same servo, differential then common mode       |
+| noise     | noise_uvrms                    | one .noise analysis from 0.05 Hz to 150 Hz at 65 points a decade, input-referred total |
+| offset    | vos_mv                         | .op, OUT minus INP                                                      |
+| psrr      | psrr_100hz_db, psrr_1khz_db    | two .ac runs, unit ripple on VDDA, then unit signal on INP              |
+| iq        | iq_ua                          | .op, current of the VDDA source                                         |
+
+A post script (noise_int.py) integrates the written noise spectrum again and prints noise_int_uvrms and noise_int_dev_pct. The project holds the second figure to at most 2 % with the row noise_int. benches/preamp/rows.toml holds the six [[bench]] entries and that row for the preamp's configuration. The locked rows come from the preamp's limits file.
+
+## 2 Open-loop gain and phase margin
+
+The open-loop testbench drives INP and INN in antiphase with 0.5 V each about VCM and holds the operating point with a DC servo. INN is placed at the drive's reference plus OUT minus that reference, low-passed at 0.16 pHz by a controlled source into 1 Ω and 1 TF. OUT therefore sits on INN at DC, and at 10 mHz the servo's loop gain is below 0.2 % for amplifier gains up to 160 dB. The gain is OUT over the voltage between INP and INN at the pins, so what the servo leaves between them is counted.
+
+A 1 TH inductor from OUT to INN with 1 F to the drive was tried as the servo. It lost the solution above about 100 kHz, where the inductor's impedance outgrows double precision against the capacitor's, and is not used.
+
+a0_db is the gain at 1 Hz. ugf_khz is interpolated in log magnitude and log frequency between the two points around unity gain, and pm_deg is 180° plus the continuous phase at that frequency, interpolated in the same way. The testbench stops with an error, and prints neither figure, when the gain at 10 mHz is negative (INP and INN acting the wrong way round), when the gain does not cross unity inside the sweep, or when it crosses unity more than once.
+
+## 3 CMRR
+
+The CMRR testbench uses the drive and servo of the open-loop testbench. The first ac run drives INP and INN in antiphase (vd = 1 V). The drive is then switched with `alter` of the three sources' ac magnitudes, and the second ac run drives both inputs with 1 V of common mode. A `reset` must not stand between the runs, because plain ngspice without a fixed seed draws new mismatch values at `reset`. Both runs solved together give Ad and Acm at 50 Hz and 60 Hz (OUT = Ad vd + Acm vc at the pins in each run). cmrr_50hz_db and cmrr_60hz_db are 20 log |Ad / Acm|, so each mismatch sample gives both figures from one run of the testbench. Note that ngspice turns a linear sweep of two points into a single point, so the sweep holds 50, 55 and 60 Hz.
+
+## 4 Noise
+
+The noise testbench runs one .noise analysis with sqrnoise unset, so that the totals are in V rms. ngspice integrates only up to the last point of its grid, which lies at 149.93 Hz with 65 points a decade from 0.05 Hz, 0.05 % below the band's top. The totals of the analysis lie in the plot noise2 and are read there by name. The testbench stops with an error when the current plot after the analysis is not noise2, which happens when an earlier noise analysis holds that name. noise_uvrms is the input-referred total (inoise_total) in µVrms.
+
+The input-referred spectrum is written to noise.txt in the run folder. noise_int.py integrates it again by trapezoids of power density in linear frequency and prints the result (noise_int_uvrms) and its distance from the testbench's total in percent (noise_int_dev_pct). It fails, and prints nothing, when run.log or noise.txt is missing, when the total is missing, not a number or not positive, when a spectrum line is not two numbers, when a density is not positive or the frequencies do not rise, and when the spectrum starts elsewhere than 0.05 Hz or ends more than 0.1 % below 150 Hz.
+
+Note that the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so a triode NMOS in a noise path makes .noise read low.
+
+## 5 Offset, PSRR and supply current
+
+vos_mv is OUT minus INP at the operating point of the unity-gain follower, in mV with its sign. It includes the follower's error from finite gain, which is (VCM + Vos) / A0.
+
+The PSRR testbench takes the gain from INP to OUT and the gain from VDDA to OUT at the same frequency, from two ac runs switched with `alter`. In a unity-gain follower their ratio equals the open-loop ratio of the differential gain to the supply gain at that frequency. psrr_100hz_db and psrr_1khz_db are that ratio in dB at 100 Hz and 1 kHz. The testbench stops with an error when the gain from VDDA to OUT is zero.
+
+iq_ua is the current of the VDDA source alone. The reference sinks IBIAS to VSS and the preamp draws that current from VDDA, so the figure holds the reference current once.
+
+## 6 Cross-checks
+
+Each kind of figure is compared with a behavioural stand-in of known values (tests/cases/preamp/amplifier.spice), tightly enough to catch a factor of 2 or a swapped sense. The tests are in tests/checks/test_preamp_benches.py and run in `make test`. The stand-in is a subcircuit ecg_preamp with a differential gain a0, poles p1 and p2, a common-mode gain a0 / cmrr entered after the first pole (so CMRR falls as |1 + j f / p1|), a supply gain kvdd from VDDA to OUT after both poles, an offset source and a resistor rn in series with INP, and a resistor rq from VDDA to VSS beside a reference branch. Its poles and gains are controlled sources and capacitors, which are noiseless, so rn is its only noise at OUT.
+
+The figures that the testbenches read on the stand-in are listed below, at a0 = 100 dB, p1 = 10 Hz, p2 = 2 MHz and cmrr = 80 dB unless the row says otherwise.
+
+| Figure           | Stand-in                          | Expected            | Read                |
+|------------------|-----------------------------------|---------------------|---------------------|
+| a0_db            | nominal                           | 99.957 dB           | 99.957 dB           |
+| ugf_khz          | nominal                           | 910.180 kHz         | 910.175 kHz         |
+| pm_deg           | nominal                           | 65.531°             | 65.531°             |
+| ugf_khz, pm_deg  | p2 = 500 kHz                      | 624.81 kHz, 38.669° | 624.80 kHz, 38.670° |
+| a0_db, ugf_khz   | a0 = 5 × 10⁴ (half)               | 93.936 dB, 485.87 kHz | 93.936 dB, 485.87 kHz |
+| cmrr_50hz_db, cmrr_60hz_db | nominal                 | 65.850 dB, 64.318 dB | 65.850 dB, 64.318 dB |
+| cmrr_50hz_db, cmrr_60hz_db | p1 = 100 Hz             | 79.031 dB, 78.665 dB | 79.031 dB, 78.665 dB |
+| cmrr_50hz_db, cmrr_60hz_db | p1 = 100 Hz, cmrr = 5000 (half) | 73.010 dB, 72.644 dB | 73.010 dB, 72.644 dB |
+| noise_uvrms      | rn = 1 MΩ at 27 °C                | 1.5762 µVrms        | 1.5762 µVrms        |
+| noise_uvrms      | rn = 4 MΩ                         | 3.1524 µVrms        | 3.1524 µVrms        |
+| noise_int_dev_pct | rn = 1 MΩ                        | below 0.01 %        | 1.3 × 10⁻⁵ %        |
+| vos_mv           | +1.5 mV, −2.5 mV, +3.0 mV         | 1.4911, −2.5092, 2.9913 mV | 1.4911, −2.5092, 2.9913 mV |
+| psrr_100hz_db, psrr_1khz_db | kvdd = 0.1             | 99.957 dB, 80.000 dB | 99.957 dB, 80.000 dB |
+| psrr_100hz_db, psrr_1khz_db | kvdd = 0.05 (half)     | 105.978 dB, 86.021 dB | 105.978 dB, 86.021 dB |
+| iq_ua            | rq = 1.65 MΩ, IBIAS 0.5 µA        | 2.5 µA              | 2.5 µA              |
+| iq_ua            | rq = 0.825 MΩ, IBIAS 0.5 µA       | 4.5 µA              | 4.5 µA              |
+| iq_ua            | rq = 1.65 MΩ, IBIAS 1 µA          | 3.0 µA              | 3.0 µA              |
+
+The expected noise is √(4kTR) over the grid's band, 0.05 Hz to 149.93 Hz, and lies 0.02 % below the value over the full band. The expected offsets include the follower's finite-gain error and the stand-in's common-mode term. The tolerances are 0.01 dB for the gains in dB, 0.1 % for ugf_khz, 0.1° for pm_deg, 0.1 % for noise_uvrms, 0.1 µV for vos_mv and 0.01 % for iq_ua.
+
+The tests also check the following cases:
+
+- Inputs that act the wrong way round (a0 negative), a gain that stays below unity and a unity crossing at 110 MHz, beyond the sweep, each stop the open-loop testbench with an error and without ugf_khz or pm_deg. A crossing at 90 MHz reads 90 000 kHz.
+- A gain factor drawn once for each sample (σ of 30 %) scales Ad and Acm alike. At three fixed seeds the open-loop gain moves by up to 5.7 dB, and the CMRR figures stay within 0.01 dB of the stand-in's values. The CMRR deck is also read to hold two ac runs, three `alter` lines and no `reset`, because under a fixed seed (`.option seed`, which sign-off sets) plain ngspice draws the same values again at `reset`, and a test cannot tell the two apart.
+- With a gain-bandwidth of 100 Hz (p1 = 1 mHz) the follower's gain falls inside the band. The input-referred total still reads √(4kTR) within 0.1 %, and the post's integration of the written spectrum within 0.2 %, where an output spectrum would read 1.885 µVrms.
+- A noise analysis placed before the band's analysis stops the noise testbench with an error.
+- noise_int.py reads 2.1 % for totals 2.1 % above and below a flat spectrum and 1.9 % for 1.9 % above. A spectrum that ends 0.09 % below 150 Hz is accepted and one that ends 0.11 % below fails. A missing file, a garbled spectrum line and a total that is missing, not a number, negative, zero or followed by a unit each make it fail without printing a figure.
+- A supply gain of zero stops the PSRR testbench with an error.
+
+A further test writes build/preamp_scratch/scratch.toml (section 7), validates it with `signoff validate` and runs the iq testbench through `signoff sim` on a transistor-level stand-in (tests/cases/preamp/miller.spice), whose PMOS mirror of ratio 1 : 2 : 3 from 0.5 µA reads 3.047 µA against 3.0 µA within 3 %.
+
+## 7 Configuration while the layout is missing
+
+The scratch configuration below includes the locked limits and the rows file, and names one cell ecg_preamp with no layout. It lies in build/ and not in signoff/, so that CI does not run it.
+
+    include = ["signoff/ecg_preamp.limits.toml", "benches/preamp/rows.toml"]
+
+    [library]
+    cells     = ["ecg_preamp"]
+    layout    = ""
+    schematic = "tests/cases/preamp/miller.spice"
+
+Each testbench runs on the schematic with `signoff sim build/preamp_scratch/scratch.toml BENCH --schematic --corner tt`. The transistor-level stand-in is a simple Miller op-amp (PMOS pair of 4 × 25 µm / 4 µm, NMOS mirror load, 12 pF of ideal Miller capacitance, no cascodes), written only to run the testbenches on kit devices. It is not the preamp, and its figures judge only the testbenches. At tt it read the figures below.
+
+| Testbench | Figures at 0, 27 and 70 °C, or over 40 mismatch samples at 27 °C |
+|-----------|-------------------------------------------------------------------|
+| ol        | a0_db 100.32, 99.58, 98.40. ugf_khz 147.79, 136.61, 121.51. pm_deg 51.26, 51.02, 50.89 |
+| cmrr      | cmrr_50hz_db and cmrr_60hz_db from 88.05 dB to 129.12 dB (σ 9.59 dB), 40 samples |
+| noise     | noise_uvrms 6.964, 7.259, 7.740. noise_int_dev_pct 0.0087 at each temperature |
+| offset    | vos_mv from −7.33 mV to 3.81 mV (σ 2.42 mV), 40 samples |
+| psrr      | psrr_100hz_db 119.24, 118.38, 116.78. psrr_1khz_db 100.08, 99.01, 97.38 |
+| iq        | iq_ua 3.045, 3.047, 3.050 |
