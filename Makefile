@@ -58,7 +58,7 @@ SIGNOFF_DEPS := build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS) $(
 
 PREAMP_DEPS := build/cells.stamp build/sizing/ecg_preamp.dict build/sizing/preamp_hand.txt \
                $(PREAMP) signoff/ecg_preamp.limits.toml signoff/pending \
-               $(wildcard benches/preamp/*.sp benches/preamp/*.py)
+               $(wildcard benches/preamp/*.sp benches/preamp/*.py benches/preamp/*.toml)
 
 RUN := build/signoff/gmc_lpf4
 
