@@ -11,27 +11,38 @@ NAME = "centroid"
 
 # ---- Offsets ----------------------------------------------------------------
 
-def offsets(fingers):
+def offsets(fingers, centre=None):
     """Common point and each device's centroid offset from it (nm).
 
     fingers is a list of (device, x_nm, y_nm). The common point is the
-    centroid of every finger, so a device of more fingers weighs more.
+    centroid of every finger, so a device of more fingers weighs more,
+    or else centre, from which one device alone can be measured.
     """
     if not fingers:
         raise CheckError("no active fingers")
     groups = {}
     for device, x, y in fingers:
         groups.setdefault(device, []).append((x, y))
-    if len(groups) < 2:
+    if centre is None and len(groups) < 2:
         raise CheckError(f"{len(groups)} device; a common centroid needs two or more")
-    cx = sum(x for _, x, _ in fingers) / len(fingers)
-    cy = sum(y for _, _, y in fingers) / len(fingers)
+    if centre is None:
+        cx = sum(x for _, x, _ in fingers) / len(fingers)
+        cy = sum(y for _, _, y in fingers) / len(fingers)
+    else:
+        cx, cy = centre
     out = {}
     for device, points in groups.items():
         dx = sum(x for x, _ in points) / len(points) - cx
         dy = sum(y for _, y in points) / len(points) - cy
         out[device] = math.hypot(dx, dy)
     return (cx, cy), out
+
+
+def unit_centre(units):
+    """Centre of every MIM unit, dummies included, or None for no unit."""
+    if not units:
+        return None
+    return (sum(u.x_nm for u in units) / len(units), sum(u.y_nm for u in units) / len(units))
 
 
 def worst(found):
@@ -87,7 +98,9 @@ GROUPING = {"pair": (by_device, "fingers"), "mirror": (by_branch, "fingers"),
 def check(view):
     """Every active device's (or branch's) centroid lies less than one
     grid step from the common point. An offset of a whole step is a
-    drawing error on the 5 nm grid, so it fails."""
+    drawing error on the 5 nm grid, so it fails. An array's common point
+    is the centre of all its units, dummies included, so that one group
+    is judged too."""
     primitive = view.params["primitive"]
     if primitive not in GROUPING:
         return Result(NAME, view.cell, "FAIL", f"cannot run: no grouping for primitive '{primitive}'")
@@ -97,13 +110,14 @@ def check(view):
     bulk_nets = {f.device.bulk for f in items}
     group = grouping(active, bulk_nets)
     fingers = [(group[id(f)], f.x_nm, f.y_nm) for f in active]
+    centre = unit_centre(items) if source == "units" else None
     try:
-        (cx, cy), found = offsets(fingers)
+        (cx, cy), found = offsets(fingers, centre)
     except CheckError as err:
         return Result(NAME, view.cell, "FAIL", f"cannot run: {err}")
     name = worst(found)
     value = found[name]
     status = "pass" if value < GRID_NM else "FAIL"
-    text = (f"worst offset {value:.2f} nm ({name}) of {len(found)} groups, "
+    text = (f"worst offset {value:.2f} nm ({name}) of {len(found)} group{'' if len(found) == 1 else 's'}, "
             f"limit below {GRID_NM:g} nm; common point ({cx:.1f}, {cy:.1f}) nm")
     return Result(NAME, view.cell, status, text, value)

@@ -18,6 +18,9 @@ foreach {name changes key named} {
     shield-word       {shield maybe}                 shield  maybe
     kit-nokit         {kit nokit}                    kit     nokit
     net-is-pin        {net T2}                       net     T2
+    bottom-is-pin     {bottom T1}                    bottom  T1
+    bottom-group-name {bottom T3}                    bottom  T3
+    bottom-not-net    {bottom 3B}                    bottom  3B
 } {
     test caparray-refuses-$name "refused: $changes" -body {
         refused caparray [caparray_dict {*}$changes] $key $named
@@ -119,3 +122,87 @@ test caparray-pins-drop {pins of 1.8 um stand at the cell's foot 0.3 um apart, s
     }
     set out
 } -result {T1 1.800 1 0.300 T2 1.800 1}
+
+# ---- Bottom plate on a net of its own -------------------------------------------------------
+
+test caparray-bottom-spice {active units on the bottom net, dummies on the ring net, bottom before the ring net} -body {
+    set dir [fresh_build bottom]
+    wlk::caparray [caparray_dict bottom B]
+    set text [file_text [file join $dir spice caparray_test.spice]]
+    set plates {}
+    foreach line [lsearch -all -inline -regexp [split $text \n] {^X}] {
+        dict incr plates [list [string index $line 1] {*}[lrange $line 1 2]]
+    }
+    list [lsort -stride 2 -index 0 $plates] [regexp {\mm=} $text] \
+         [lindex [regexp -inline -line {^\.subckt .*$} $text] 0]
+} -result {{{C T1 B} 4 {C T2 B} 4 {D VSS VSS} 16} 0 {.subckt caparray_test T1 T2 B VSS}}
+
+test caparray-default-views {without bottom the views equal the committed ones of caparray_small} -body {
+    set dir [fresh_build default]
+    wlk::caparray [caparray_dict cell caparray_small]
+    lmap {folder ext} {spice spice lef lef} {
+        expr {[file_text [file join $dir $folder caparray_small.$ext]] eq
+              [file_text [file join $::root views $folder caparray_small.$ext]]}
+    }
+} -result {1 1}
+
+test caparray-bottom-ring-net {a bottom net equal to the ring net draws the default} -body {
+    expr {[wlk::caparray_draw [caparray_dict bottom VSS]] eq [wlk::caparray_draw [caparray_dict]]}
+} -result 1
+
+test caparray-bottom-pin {the bottom pin is metal3 at the cell's foot, fed on metal2 from the island} -body {
+    set draw   [wlk::caparray_draw [caparray_dict bottom B]]
+    set shapes [dict get $draw shapes]
+    set foot   [lindex [wlk::shapes_bbox $shapes] 1]
+    lassign [lsearch -inline -index 0 [dict get $draw labels] B] - layer x1 y1 x2 y2
+    set cuts   [lsearch -all -inline -index 0 $shapes via2]
+    set straps [lsearch -all -inline -index 0 $shapes metal2]
+    list $layer [expr {$y1 == $foot}] [dict get $draw ports] [llength $cuts] [llength $straps]
+} -result {metal3 1 {T1 T2 B VSS} 2 1}
+
+# Gap between two boxes, 0 where they overlap.
+proc box_gap {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
+    set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# Boxes of the list that touch the seed box, directly or through others.
+proc joined_boxes {boxes seed} {
+    set found [list $seed]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach b $boxes {
+            if {$b in $found} { continue }
+            foreach f $found {
+                if {[box_gap $b $f] == 0} { lappend found $b; set grown 1; break }
+            }
+        }
+    }
+    return $found
+}
+
+test caparray-bottom-slot {every unit stands wholly on one plate, and other metal3 keeps capm.11 from it} -body {
+    set shapes [dict get [wlk::caparray_draw [caparray_dict bottom B]] shapes]
+    set metal3 [lmap s [lsearch -all -inline -index 0 $shapes metal3] { lrange $s 1 4 }]
+    set alone 0
+    set least {}
+    foreach unit [lsearch -all -inline -index 0 $shapes mimcap] {
+        lassign $unit - ux1 uy1 ux2 uy2
+        set under [lsearch -all -inline -not [lmap m $metal3 {
+            lassign $m mx1 my1 mx2 my2
+            expr {$mx1 <= $ux1 && $my1 <= $uy1 && $mx2 >= $ux2 && $my2 >= $uy2 ? $m : {}}
+        }] {}]
+        if {[llength $under] != 1} { incr alone; continue }
+        set plate [joined_boxes $metal3 [lindex $under 0]]
+        foreach m $metal3 {
+            if {$m in $plate} { continue }
+            set gap [box_gap [lrange $unit 1 4] $m]
+            set least [expr {$least eq {} ? $gap : min($least, $gap)}]
+        }
+    }
+    list $alone [wlk::to_um [expr {round($least)}]]
+} -result {0 1.340}

@@ -2,16 +2,20 @@
 # caparray.tcl  MIM unit-capacitor array with dummy ring and met5 shield
 # ----------------------------------------------------------------------
 # Units of sky130_fd_pr__cap_mim_m3_1 stand on one metal3 bottom plate
-# at the ring net. Active units fill whole rows of the grid, and the rows
-# of each group lie symmetric about the centre row, so that every
-# group's centroid is the array's centre. Each active row's top plates
-# are joined by one metal4 band across the row's middle, which leaves
-# the array at the left and drops through a via3 to its group's metal3
-# track; the tracks stand side by side left of the bottom plate and end
-# in metal4 pins below it. A ring of dummy units has its top plates on
-# metal4 pads above and below the bands, joined around the ring, tied
-# down to the bottom plate at the corners and, with the shield, up to
-# the metal5 shield that covers the bottom plate and the tracks.
+# at the ring net. Given a bottom net of their own, the active units
+# stand on a metal3 island inside a frame at the ring net that carries
+# the dummies, and the island reaches its pin at the cell's foot on
+# metal2 under the frame. Active units fill whole rows of the grid,
+# and the rows of each group lie symmetric about the centre row, so
+# that every group's centroid is the array's centre. Each active row's
+# top plates are joined by one metal4 band across the row's middle,
+# which leaves the array at the left and drops through a via3 to its
+# group's metal3 track; the tracks stand side by side left of the
+# bottom plate and end in metal4 pins below it. A ring of dummy units
+# has its top plates on metal4 pads above and below the bands, joined
+# around the ring, tied down to the bottom plate at the corners and,
+# with the shield, up to the metal5 shield that covers the bottom
+# plate and the tracks.
 
 # ---- Placement values, in nm -------------------------------------------------------
 
@@ -47,8 +51,8 @@ proc wlk::cap_l_min_um {} {
 
 # ---- Parameters ----------------------------------------------------------------------
 
-proc wlk::caparray_spec {} {
-    return [list \
+proc wlk::caparray_spec {params} {
+    set spec [list \
         {cell       cell} \
         {kit        kit} \
         [list w     length [list [expr {$wlk::rule_nm(capm_w) / 1000.0}] 100]] \
@@ -58,11 +62,21 @@ proc wlk::caparray_spec {} {
         {counts     counts {1 1024}} \
         {shield     enum   {on off}} \
         {net        net}]
+    if {[catch {dict exists $params bottom} has] == 0 && $has} {
+        lappend spec {bottom net}
+    }
+    return $spec
+}
+
+# Net of the active units' bottom plate: the key bottom, else the ring net.
+proc wlk::caparray_bottom {params} {
+    if {[dict exists $params bottom]} { return [dict get $params bottom] }
+    return [dict get $params net]
 }
 
 proc wlk::caparray_check {params} {
     set who wlk::caparray
-    wlk::check_params $who [wlk::caparray_spec] $params
+    wlk::check_params $who [wlk::caparray_spec $params] $params
     set grid [dict get $params grid]
     if {[llength $grid] != 2} { wlk::bad $who grid $grid "is not two counts, rows and columns" }
     set counts [dict get $params counts]
@@ -76,8 +90,11 @@ proc wlk::caparray_check {params} {
     if {[catch {wlk::caparray_rows $counts $cols} msg]} {
         wlk::bad $who counts $counts $msg
     }
-    if {[regexp {^T[0-9]+$} [dict get $params net]]} {
-        wlk::bad $who net [dict get $params net] "is a top-plate port of the array"
+    foreach key {net bottom} {
+        if {![dict exists $params $key]} { continue }
+        if {[regexp {^T[0-9]+$} [dict get $params $key]]} {
+            wlk::bad $who $key [dict get $params $key] "is a top-plate port of the array"
+        }
     }
 }
 
@@ -127,6 +144,7 @@ proc wlk::caparray_draw {params} {
     set py     [expr {$l_iu + $gap}]
     set order  [wlk::caparray_rows $counts $cols]
     set ngroup [llength $counts]
+    set bottom [wlk::caparray_bottom $params]
 
     set shapes {}
     set labels {}
@@ -175,7 +193,9 @@ proc wlk::caparray_draw {params} {
     set right [expr {($cols + 1) * $px + $w_iu}]
     set upper [expr {$top + $l_iu}]
     set plate [list [expr {-$margin}] [expr {-$margin}] [expr {$right + $margin}] [expr {$upper + $margin}]]
-    lappend shapes [list metal3 {*}$plate]
+    if {$bottom eq $net} {
+        lappend shapes [list metal3 {*}$plate]
+    }
     set tie [wlk::cap_iu tie]
     set c3  [expr {[wlk::rule capm_via3] + $inset}]
     set ties [list [expr {-$tie}] 0 [expr {$inset - $tie}] [expr {-$c3}] \
@@ -213,6 +233,38 @@ proc wlk::caparray_draw {params} {
         lappend labels [list T$g metal4 {*}$pin]
     }
 
+    # ---- Island of the bottom net, framed by the ring net
+    # The slot between the plates is centred in the gap, where each
+    # edge keeps capm.11 of Magic's deck (1.34 um) from the other
+    # plate's units. No metal3 can cross a 2 um gap by that rule, so
+    # the island reaches its pin on metal2 under the closed frame.
+    set ring_label [wlk::grow $plate [expr {-$margin}]]
+    if {$bottom ne $net} {
+        set reach  [expr {$gap - [wlk::rule capm_m3_sp]}]
+        set island [list [expr {$px - $reach}] [expr {$py - $reach}] \
+                         [expr {$cols * $px + $w_iu + $reach}] [expr {$rows * $py + $l_iu + $reach}]]
+        lappend shapes [list metal3 {*}$island]
+        lassign $plate X1 Y1 X2 Y2
+        lassign [wlk::grow $island [expr {$gap - 2 * $reach}]] x1 y1 x2 y2
+        lappend shapes [list metal3 $X1 $Y1 $X2 $y1] [list metal3 $X1 $y2 $X2 $Y2] \
+                       [list metal3 $X1 $y1 $x1 $y2] [list metal3 $x2 $y1 $X2 $y2]
+        set ring_label [list $X1 $y1 $x1 $y2]
+
+        set xb  [expr {$right / 2}]
+        set yv  [expr {$py - $reach / 2}]
+        set cut [expr {[wlk::rule via2] / 2}]
+        set enc [wlk::rule m2_via2_enc1]
+        set pin [list [expr {$xb - $tw / 2}] [expr {$y_pin - $tw / 2}] \
+                      [expr {$xb + $tw / 2}] [expr {$y_pin + $tw / 2}]]
+        lappend shapes [list metal2 {*}[lrange $pin 0 2] [expr {$yv + $cut + $enc}]]
+        lappend shapes [list via2 [expr {$xb - $tw / 2 + $enc}] [expr {$yv - $cut}] \
+                                  [expr {$xb + $tw / 2 - $enc}] [expr {$yv + $cut}]]
+        lappend shapes [list metal3 {*}$pin]
+        lappend shapes [list via2 {*}[wlk::grow $pin [expr {-$enc}]]]
+        lappend labels [list $bottom metal3 {*}$pin]
+        lappend ports $bottom
+    }
+
     # ---- Shield over the plate and the tracks
     if {$shield eq "on"} {
         lassign $plate x1 y1 x2 y2
@@ -225,7 +277,7 @@ proc wlk::caparray_draw {params} {
         }
         lappend labels [list $net metal5 {*}[wlk::grow $plate [expr {-$margin}]]]
     } else {
-        lappend labels [list $net metal3 {*}[wlk::grow $plate [expr {-$margin}]]]
+        lappend labels [list $net metal3 {*}$ring_label]
     }
 
     return [dict create shapes $shapes labels $labels ports [list {*}$ports $net] order $order]
@@ -234,11 +286,12 @@ proc wlk::caparray_draw {params} {
 # ---- Schematic -----------------------------------------------------------------------
 
 # One instance per unit, top plate first: active units on their group's
-# pin, dummies on the ring net at both plates.
+# pin and the bottom net, dummies on the ring net at both plates.
 proc wlk::caparray_instances {params} {
     dict with params {}
     lassign $grid rows cols
-    set order [wlk::caparray_rows $counts $cols]
+    set order  [wlk::caparray_rows $counts $cols]
+    set bottom [wlk::caparray_bottom $params]
     set props [list W [wlk::um_text $w] L [wlk::um_text $l]]
     set out {}
     set k 0
@@ -247,7 +300,7 @@ proc wlk::caparray_instances {params} {
         for {set j 0} {$j < $cols + 2} {incr j} {
             set g [wlk::caparray_group $order $i $j $cols]
             if {$g} {
-                lappend out [list XC[incr k] [list T$g $net] sky130_fd_pr__cap_mim_m3_1 $props]
+                lappend out [list XC[incr k] [list T$g $bottom] sky130_fd_pr__cap_mim_m3_1 $props]
             } else {
                 lappend out [list XD[incr d] [list $net $net] sky130_fd_pr__cap_mim_m3_1 $props]
             }

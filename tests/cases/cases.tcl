@@ -193,6 +193,39 @@ shield_case shield_hole [list \
 shield_case shield_other_net [list $capm $wires] \
     [list [list SHLD metal5 [expr {($cx1 + $cx2) / 2}] [expr {($cy1 + $cy2) / 2}]]]
 
+# ---- One-group array cases ----------------------------------------------------------------
+
+set lone {
+    cell lone_case kit sky130A w 8 l 8 grid {2 2} groups 1 counts 4 shield on net VSS bottom B
+}
+set lone_params {primitive caparray net VSS shield on}
+
+# Moves the unit whose lower-left corner is (x, y), with its contacts, by dx.
+proc shift_unit {shapes x y dx} {
+    lassign [lsearch -inline -regexp $shapes "^mimcap $x $y "] - ux1 uy1 ux2 uy2
+    lmap s $shapes {
+        lassign $s layer x1 y1 x2 y2
+        if {$layer in {mimcap mimcc} && $x1 >= $ux1 && $x2 <= $ux2 && $y1 >= $uy1 && $y2 <= $uy2} {
+            set s [list $layer [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+        }
+        set s
+    }
+}
+
+# Four active units inside twelve dummies. Moving the lower-left dummy
+# by dx moves the centre of the sixteen units, the common point, by
+# dx/16, and the group lies that far from it.
+proc lone_case {name {dx 0}} {
+    set draw   [wlk::caparray_draw $::lone]
+    set shapes [dict get $draw shapes]
+    if {$dx} { set shapes [shift_unit $shapes 0 0 $dx] }
+    write_case $name $shapes [point_labels [dict get $draw labels]] $::lone_params
+}
+
+lone_case centroid_lone_pass
+lone_case centroid_lone_40nm  8
+lone_case centroid_lone_80nm  16
+
 # ---- Stage cases for the well check --------------------------------------------------------
 
 set stage {

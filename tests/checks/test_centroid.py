@@ -68,6 +68,29 @@ def test_centroid_mirror_one_step_fails(case):
     assert result.figure == pytest.approx(25 * 0.2, abs=0.01)
 
 
+# ---- One-group array --------------------------------------------------------------
+
+# Four units on B inside twelve dummies: moving one dummy by dx moves the
+# common point, the centre of the sixteen units, by dx/16.
+def test_centroid_lone_group_pass(case):
+    results = case("centroid_lone_pass")
+    assert (results["centroid"].status, results["centroid"].figure) == ("pass", 0.0)
+    assert "(T1) of 1 group," in results["centroid"].text
+    assert results["shield"].status == "pass", results["shield"].text
+
+
+def test_centroid_lone_group_known_offset(case):
+    result = case("centroid_lone_40nm")["centroid"]
+    assert result.status == "pass"
+    assert result.figure == pytest.approx(40 / 16, abs=0.01)
+
+
+def test_centroid_lone_group_one_grid_step_fails(case):
+    result = case("centroid_lone_80nm")["centroid"]
+    assert result.status == "FAIL"
+    assert result.figure == pytest.approx(80 / 16, abs=0.01)
+
+
 # ---- Offsets and the worst -----------------------------------------------------
 
 @pytest.mark.parametrize("moved, other", [("A", "B"), ("B", "A")])
@@ -84,3 +107,24 @@ def test_offsets_unequal_both_orders(moved, other):
 def test_offsets_need_two_devices():
     with pytest.raises(centroid.CheckError):
         centroid.offsets([("A", 0, 0), ("A", 10, 0)])
+
+
+@pytest.mark.parametrize("moved, other", [("A", "B"), ("B", "A")])
+def test_offsets_from_a_given_centre_both_orders(moved, other):
+    fingers = [("A", 0, 0), ("A", 20, 0), ("B", 10, -5), ("B", 10, 5)]
+    fingers = [(d, x + (6 if d == moved and x <= 10 and y <= 0 else 0), y) for d, x, y in fingers]
+    point, found = centroid.offsets(fingers, (10, 0))
+    assert point == (10, 0)
+    assert centroid.worst(found) == moved
+    assert found[moved] == pytest.approx(3.0)
+    assert found[other] == pytest.approx(0.0)
+
+
+def test_offsets_one_device_from_a_given_centre():
+    _, found = centroid.offsets([("A", 0, 0), ("A", 10, 0)], (5, 0))
+    assert found == {"A": pytest.approx(0.0)}
+
+
+def test_offsets_given_centre_without_fingers_fails():
+    with pytest.raises(centroid.CheckError):
+        centroid.offsets([], (5, 0))

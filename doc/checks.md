@@ -37,7 +37,7 @@ A finger is a rectangle of diffusion under poly in the GDS, and a MIM unit a rec
 
 ### 3.2 Centroid
 
-Each active device's centroid (the mean of its finger centres) must lie less than one grid step (5 nm) from the common point, which is the mean of every active finger's centre. In a pair the groups are its devices. In a mirror they are its branches: fingers joined in series through any diffusion net but the bulk, so that the mirror and cascode fingers of every unit of a branch form one group, named by its output net. In a capacitor array they are the units of each top-plate net. The figure is the worst offset in nm with the group that has it. An offset of a whole grid step fails, because a common-centroid layout drawn on the 5 nm grid lands on the common point exactly. Fewer than two active devices is a failure.
+Each active device's centroid (the mean of its finger centres) must lie less than one grid step (5 nm) from the common point, which is the mean of every active finger's centre. In a pair the groups are its devices. In a mirror they are its branches: fingers joined in series through any diffusion net but the bulk, so that the mirror and cascode fingers of every unit of a branch form one group, named by its output net. In a capacitor array they are the units of each top-plate net, and the common point is the centre of every unit, dummies included, so that an array of one group is judged as well. The figure is the worst offset in nm with the group that has it. An offset of a whole grid step fails, because a common-centroid layout drawn on the 5 nm grid lands on the common point exactly. Fewer than two active devices is a failure in a pair or a mirror.
 
 ### 3.3 Dummies
 
@@ -131,6 +131,9 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | dummies_pass          | none (labelled row A B B A)                                    | dummies pass                 |
 | dummies_active_end    | right dummy untied, its gate on GA                             | dummies fail                 |
 | dummies_floating_end  | right dummy untied, its gate floating                          | dummies fail                 |
+| centroid_lone_pass    | none (one group of 2 x 2 8 um units, bottom plate on B)        | centroid and shield pass, 0.00 nm |
+| centroid_lone_40nm    | lower-left dummy moved 40 nm                                   | pass, 2.50 nm                |
+| centroid_lone_80nm    | lower-left dummy moved 80 nm (one grid step off)               | fail, 5.00 nm                |
 | shield_pass           | array 4 4 of 8 um units, shield exactly on the capm box and on the top-plate wires beside it | shield and centroid pass |
 | shield_drawn          | none (the same array with its own shield)                       | shield passes, T1 and T2 covered |
 | shield_short_left, _right, _bottom, _top | shield one grid step short on one side of the capm box | shield fails, 0.19 or 0.29 um2 uncovered |
@@ -152,7 +155,7 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | rings_dnw_rail        | none, deep n-well on VDDA                                      | rings pass                   |
 | rings_dnw_on_x        | deep n-well on X, p-well on S                                  | rings fail (L4)              |
 
-The centroid figure is compared with a hand calculation in the first three cases. Moving one A finger of dummy, A, B, B, A, dummy by dx moves A's centroid by dx/2 and the common point by dx/4, so each device lies dx/4 away: 2.5 nm for 10 nm and 5.0 nm for 20 nm, as read. In the three-device rows, moving one finger of a 4-finger device by dx moves it dx/4 and the common point dx/10, so it lies 3dx/20 (3.0 nm) away and the others dx/10 (2.0 nm). The B and C cases put the worst device in both orders. In the mirror cases IN and OUT1 have 8 fingers and OUT2 has 4 of the 20, so one finger moved by dx puts OUT1 dx (1/8 − 1/20) and OUT2 dx (1/4 − 1/20) from the common point, the other branches dx/20: 1.5 nm and 4.0 nm for 20 nm, and 5.0 nm for 25 nm, as read. A test of the offset function alone does the same with unequal offsets. In shield_track_out the uncovered part is a 5 nm strip down the outer edge of the T1 track and of its upper band, from the foot of the capm box to the band's top edge 45 um above it, which gives 0.225 um2, as read.
+The centroid figure is compared with a hand calculation in the first three cases. Moving one A finger of dummy, A, B, B, A, dummy by dx moves A's centroid by dx/2 and the common point by dx/4, so each device lies dx/4 away: 2.5 nm for 10 nm and 5.0 nm for 20 nm, as read. In the three-device rows, moving one finger of a 4-finger device by dx moves it dx/4 and the common point dx/10, so it lies 3dx/20 (3.0 nm) away and the others dx/10 (2.0 nm). The B and C cases put the worst device in both orders. In the mirror cases IN and OUT1 have 8 fingers and OUT2 has 4 of the 20, so one finger moved by dx puts OUT1 dx (1/8 − 1/20) and OUT2 dx (1/4 − 1/20) from the common point, the other branches dx/20: 1.5 nm and 4.0 nm for 20 nm, and 5.0 nm for 25 nm, as read. In the one-group cases a dummy moved by dx moves the centre of the sixteen units by dx/16, and the group lies that far from it: 2.5 nm for 40 nm and 5.0 nm for 80 nm, as read. A test of the offset function alone does the same with unequal offsets, from the finger centroid and from a given centre. In shield_track_out the uncovered part is a 5 nm strip down the outer edge of the T1 track and of its upper band, from the foot of the capm box to the band's top edge 45 um above it, which gives 0.225 um2, as read.
 
 Every check must fail with `cannot run`, for the pair case centroid_pass and for the array case shield_pass alike, on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The well check must fail as well on an operating point without S and on one that prints S as a word (tests/cases/wells). The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
 

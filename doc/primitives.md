@@ -77,7 +77,7 @@ The mirror is a self-biased composite cascode. Every unit is a mirror device M (
 
 ### 3.2 Parameters
 
-The parameter dict holds the keys below, all required.
+The parameter dict holds the keys below. All are required except bottom.
 
 | Key        | Values                         | Meaning                                              |
 |------------|--------------------------------|------------------------------------------------------|
@@ -127,7 +127,7 @@ The σ limits are the budgets of the sizing for σ(f−3dB) at 2.5 % (the datash
 
 ### 4.1 Parameters
 
-The parameter dict holds the keys below, all required.
+The parameter dict holds the keys below. All are required except bottom.
 
 | Key        | Values                         | Meaning                                              |
 |------------|--------------------------------|------------------------------------------------------|
@@ -138,17 +138,28 @@ The parameter dict holds the keys below, all required.
 | groups     | 1 to 8                         | number of groups, one pin T1 to Tk each              |
 | counts     | one count per group            | units of each group; they must fill the grid         |
 | shield     | on, off                        | metal5 shield over the array and its tracks          |
-| net        | net name                       | bottom plates, dummies and shield                    |
+| net        | net name                       | dummies, shield and, without bottom, the bottom plate |
+| bottom     | net name                       | bottom plate of the active units (default: net)      |
 
-A group fills whole rows of the grid, and its rows come in pairs placed symmetric about the centre row, with at most one group of an odd number of rows on the centre row. A count that does not fill whole rows, or a second group of an odd number of rows, is refused with an error naming the key and the value, and no file is written.
+A group fills whole rows of the grid, and its rows come in pairs placed symmetric about the centre row, with at most one group of an odd number of rows on the centre row. A count that does not fill whole rows, or a second group of an odd number of rows, is refused with an error naming the key and the value, and no file is written. The same holds for a net or bottom of the form of a top-plate port (T1, T2 and so on).
 
 ### 4.2 Group pattern and layout
 
-Rows are dealt to the groups from the outside in, one row pair per group in turn, so the filter's eight rows read T1, T2, T3, T4, T4, T3, T2, T1 from the bottom, and every group's centroid lies at the array's centre. All units stand on one metal3 bottom plate on the ring net. Each active unit has a contact strip across its middle, and one metal4 band over the strips joins the row's top plates. The band leaves the array at the left and runs to its group's track, where a via3 joins the two. Each group has one metal3 track of 1.8 um, and the tracks stand side by side left of the bottom plate, 0.3 um apart and 0.4 um from the plate (met3.3d, because the plate is wider than 3 um). A band crosses the tracks of the groups nearer the array on metal4 without contact, so every group carries the same band wiring. Each track ends below the array in a metal4 pin of 1.8 um square, reached through a via3. The pins stand in a row at the bottom-left corner of the cell, 0.3 um apart, so that a metal4 wire of the pin's width can drop straight down from each pin. The dummy units carry metal4 pads above and below the band level, joined around the ring across its gaps, tied down to the bottom plate at the four corners, and with the shield, up to the metal5 shield. The shield covers the bottom plate and the tracks beside it, so every top-plate wire within the height of the units lies under metal5. Only the pins and the short ends of the tracks below the plate are left outside it. The figure below shows caparray_small (two groups of four 8 um units, rows T1, T2, T2, T1), drawn from the GDS that Magic writes (`make plots`).
+Rows are dealt to the groups from the outside in, one row pair per group in turn, so the filter's eight rows read T1, T2, T3, T4, T4, T3, T2, T1 from the bottom, and every group's centroid lies at the array's centre. Without bottom, all units stand on one metal3 bottom plate on the ring net. Each active unit has a contact strip across its middle, and one metal4 band over the strips joins the row's top plates. The band leaves the array at the left and runs to its group's track, where a via3 joins the two. Each group has one metal3 track of 1.8 um, and the tracks stand side by side left of the bottom plate, 0.3 um apart and 0.4 um from the plate (met3.3d, because the plate is wider than 3 um). A band crosses the tracks of the groups nearer the array on metal4 without contact, so every group carries the same band wiring. Each track ends below the array in a metal4 pin of 1.8 um square, reached through a via3. The pins stand in a row at the bottom-left corner of the cell, 0.3 um apart, so that a metal4 wire of the pin's width can drop straight down from each pin. The dummy units carry metal4 pads above and below the band level, joined around the ring across its gaps, tied down to the bottom plate at the four corners, and with the shield, up to the metal5 shield. The shield covers the bottom plate and the tracks beside it, so every top-plate wire within the height of the units lies under metal5. Only the pins and the short ends of the tracks below the plate are left outside it. The figure below shows caparray_small (two groups of four 8 um units, rows T1, T2, T2, T1), drawn from the GDS that Magic writes (`make plots`).
 
 ![caparray_small](img/caparray_small.png)
 
-The SPICE view holds one sky130_fd_pr__cap_mim_m3_1 instance per unit, top plate first, active units on their group's pin and dummies on the ring net at both plates, and no m=. The ports are T1 to Tk (metal4 pins) and the ring net (a label on the shield, or on the bottom plate without one).
+With bottom on a net other than the ring net, the active units stand on a metal3 island of their own, and the dummy ring stands on a metal3 frame on the ring net around it. No dummy then loads the bottom net, and every active unit keeps its neighbours. The slot between island and frame is 0.68 um wide and centred in the 2 um gap between units, so that the edge of each plate lies 1.34 um from the units of the other plate (capm.11 of Magic's rules, wider than the 0.5 um of the kit's KLayout deck). By the same rule no metal3 can pass between two dummy units, so the island reaches its pin on metal2 under the frame. A metal2 strap of 1.8 um is joined to the island by via2 just below the first active row, runs straight down under the frame, and ends under the bottom pin, a metal3 square of 1.8 um at the middle of the cell's foot, in the row of the top-plate pins. The corner ties and the dummy pads then land on the frame, and the ring net's label is placed on the shield, or without a shield, on the left side of the frame. The figure below shows caparray_bottom (one group of four 8 um units on B, shield on VSS).
+
+![caparray_bottom](img/caparray_bottom.png)
+
+The SPICE view holds one sky130_fd_pr__cap_mim_m3_1 instance per unit, top plate first, active units on their group's pin and the bottom net and dummies on the ring net at both plates, and no m=. The ports are listed below in the order of the subcircuit.
+
+| Port     | Layer  | Present                          | Description                                  |
+|----------|--------|----------------------------------|----------------------------------------------|
+| T1 to Tk | metal4 | always                           | top plates of groups 1 to k                  |
+| bottom   | metal3 | where bottom differs from net    | bottom plate of the active units             |
+| net      | metal5 | always (metal3 without a shield) | ring net, dummies and shield                 |
 
 ### 4.3 Capacitance
 
@@ -391,6 +402,7 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 | mirror_p_b    | pfet   | 4, 8 (cascode 1) | 2 4   | one row   | 2       | ntap, VDDA      | 93.92 x 7.99  | 750.4      | 136.4       |
 | caparray_filter | MIM  | 20.82, 20.82 | 16 16 16 16 | 8 x 8 rows | ring of 36 | shield, VSS | 240.70 x 236.10 | 56829.3 | 1834.9 |
 | caparray_small | MIM   | 8, 8      | 4 4         | 4 x 2 rows | ring of 16 | shield, VSS | 48.30 x 67.90 | 3279.6     | 149.1       |
+| caparray_bottom | MIM  | 8, 8      | 4           | 2 x 2 rows | ring of 12 | shield, VSS, bottom B | 46.20 x 47.90 | not listed | not listed |
 | stage_rise_filter | nfet, pfet | 2, 4 each | 2 each | rise | 1 | dnw and ntap, S | 47.47 x 10.16 | 482.0 | 62.7 |
 | stage_fall_filter | nfet, pfet | 2, 4 each | 2 each | fall | 1 | dnw and ntap, S | 47.37 x 10.16 | 481.0 | 62.6 |
 | stage_rise_b  | nfet, pfet | 2, 8 each | 4 each | rise    | 1       | dnw and ntap, S | 112.87 x 10.35 | 1168.2    | 161.3       |
