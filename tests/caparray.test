@@ -185,24 +185,29 @@ proc joined_boxes {boxes seed} {
     return $found
 }
 
-test caparray-bottom-slot {every unit stands wholly on one plate, and other metal3 keeps capm.11 from it} -body {
-    set shapes [dict get [wlk::caparray_draw [caparray_dict bottom B]] shapes]
+# Units that no single metal3 shape holds, and the least gap from a unit
+# to metal3 that is not joined to the shape under it.
+proc plate_gaps {shapes} {
     set metal3 [lmap s [lsearch -all -inline -index 0 $shapes metal3] { lrange $s 1 4 }]
     set alone 0
     set least {}
     foreach unit [lsearch -all -inline -index 0 $shapes mimcap] {
         lassign $unit - ux1 uy1 ux2 uy2
-        set under [lsearch -all -inline -not [lmap m $metal3 {
-            lassign $m mx1 my1 mx2 my2
-            expr {$mx1 <= $ux1 && $my1 <= $uy1 && $mx2 >= $ux2 && $my2 >= $uy2 ? $m : {}}
+        set under [lsearch -all -inline -not [lmap box $metal3 {
+            lassign $box bx1 by1 bx2 by2
+            expr {$bx1 <= $ux1 && $by1 <= $uy1 && $bx2 >= $ux2 && $by2 >= $uy2 ? $box : {}}
         }] {}]
         if {[llength $under] != 1} { incr alone; continue }
         set plate [joined_boxes $metal3 [lindex $under 0]]
-        foreach m $metal3 {
-            if {$m in $plate} { continue }
-            set gap [box_gap [lrange $unit 1 4] $m]
+        foreach box $metal3 {
+            if {$box in $plate} { continue }
+            set gap [box_gap [lrange $unit 1 4] $box]
             set least [expr {$least eq {} ? $gap : min($least, $gap)}]
         }
     }
-    list $alone [wlk::to_um [expr {round($least)}]]
+    return [list $alone [wlk::to_um [expr {round($least)}]]]
+}
+
+test caparray-bottom-slot {every unit stands wholly on one plate, and other metal3 keeps capm.11 from it} -body {
+    plate_gaps [dict get [wlk::caparray_draw [caparray_dict bottom B]] shapes]
 } -result {0 1.340}
