@@ -67,9 +67,12 @@ RUN := build/signoff/gmc_lpf4
 signoff: $(SIGNOFF_DEPS) $(PREAMP_DEPS)
 	status=0; signoff run $(CONFIG) || status=1; signoff run $(PREAMP) || status=1; exit $$status
 
-# the last run as a file, for the datasheet and its test
+# the last runs as files, for the datasheet and the tests
 $(RUN)/report.json: $(SIGNOFF_DEPS)
 	signoff run $(CONFIG)
+
+build/signoff/ecg_preamp/report.json: $(PREAMP_DEPS)
+	signoff run $(PREAMP)
 
 SHEET_ARGS  := --config $(CONFIG) --pending signoff/pending
 SHEET_READS := scripts/datasheet.py $(CONFIG) signoff/gmc_lpf4.limits.toml signoff/pending $(RUN)/report.json
@@ -156,9 +159,10 @@ $(PYLIB)/.installed:
 
 # Each part writes its counts under build/test; the summary fails a part
 # that wrote none, so a crash never reads as a pass. The pytest cases
-# read the exported stages and simulate the compiled model too.
+# read the exported stages and simulate the compiled model too, and the
+# preamp's sizing is held to its last sign-off run.
 test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(ABSTRACTS) build/osdi/gmc_lpf4.osdi \
-      $(SHEET_READS) doc/datasheet.md
+      $(SHEET_READS) doc/datasheet.md build/signoff/ecg_preamp/report.json sizing/preamp_hand.txt
 	rm -rf build/test build/datasheet && mkdir -p build/test
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true

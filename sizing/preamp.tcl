@@ -29,6 +29,7 @@ namespace eval sizing {
         pm_target     65
         noise_use     0.8
         offset_sigmas 3
+        mm_seeds      {1 2 3 4 5 6 7 8 9 10}
     }
 }
 
@@ -204,12 +205,17 @@ proc sizing::preamp_run {outdir} {
             lappend noise [sizing::pair_noise $m1 $m3]
             if {$t == $temp} { set in27 $m1; set load27 $m3 }
         }
-        set s_in   [sizing::vt_sigma $in27 {1 2 3} [file join $work $tag mm_in]]
-        set s_load [sizing::vt_sigma $load27 {1 2 3} [file join $work $tag mm_load]]
+        # the offset is simulated only where the noise is met
+        set noisy [tcl::mathfunc::max {*}$noise]
+        if {$noisy > $noise_use * $noise_max} {
+            lappend tried [list $nf_in $nf_load $area {*}$noise {}]
+            continue
+        }
+        set s_in   [sizing::vt_sigma $in27 $mm_seeds [file join $work $tag mm_in]]
+        set s_load [sizing::vt_sigma $load27 $mm_seeds [file join $work $tag mm_load]]
         set vos    [sizing::pair_offset $in27 $load27 $s_in $s_load]
-        set noisy  [tcl::mathfunc::max {*}$noise]
         lappend tried [list $nf_in $nf_load $area {*}$noise $vos]
-        if {$noisy <= $noise_use * $noise_max && $offset_sigmas * $vos <= $vos_max} {
+        if {$offset_sigmas * $vos <= $vos_max} {
             set chosen [list $nf_in $nf_load]
             dict set r noise   $noise
             dict set r vos     $vos
@@ -359,9 +365,10 @@ proc sizing::preamp_report {r} {
     lappend out [format "pair current           %.3g A a device, tail %.3g A" [dict get $r i_pair] [dict get $r tail]]
     foreach t [dict get $r area_tried] {
         lassign $t nf_in nf_load area n27 n70 vos
-        lappend out [format "pair %2d x %g um, load %d x %g um  area %6.0f um2  noise %.3f / %.3f uVrms  offset sigma %.3f mV" \
+        set offset [expr {$vos eq {} ? "not run" : [format "%.3f mV" [expr {$vos * 1e3}]]}]
+        lappend out [format "pair %2d x %g um, load %d x %g um  area %6.0f um2  noise %.3f / %.3f uVrms  offset sigma %s" \
                          $nf_in [dict get $sizing::preamp in_finger] $nf_load [dict get $sizing::preamp load_finger] \
-                         $area [expr {$n27 * 1e6}] [expr {$n70 * 1e6}] [expr {$vos * 1e3}]]
+                         $area [expr {$n27 * 1e6}] [expr {$n70 * 1e6}] $offset]
     }
     lappend out [format "gm1, gm3 at 27 C       %.4g S, %.4g S (gm1 %.4g S at 70 C)" [dict get $m1 gm] [dict get $m3 gm] [dict get $r gm1_hot gm]]
     lappend out [format "thermal floor          %.1f nV/sqrt(Hz)" [expr {[dict get $r floor] * 1e9}]]

@@ -44,14 +44,6 @@ proc wlk::preamp_check {params} {
     if {[llength $units] != 3} {
         wlk::bad $who mirror_units $units "is not three counts: IBIAS in, the tail and the second stage out"
     }
-    lassign $units in tail second
-    set ibias [dict get $params ibias]
-    foreach {key want} [list i_pair [expr {$ibias * $tail / $in / 2.0}] i_second [expr {$ibias * $second / $in}]] {
-        set have [dict get $params $key]
-        if {abs($have / $want - 1) > 1e-6} {
-            wlk::bad $who $key $have "differs from the [format %g $want] A that mirror_units $units make of ibias"
-        }
-    }
     if {[llength [dict get $params cap_grid]] != 2} {
         wlk::bad $who cap_grid [dict get $params cap_grid] "is not two counts, rows and columns"
     }
@@ -67,6 +59,14 @@ proc wlk::preamp_check {params} {
         if {[catch {wlk::${primitive}_check [dict remove $part primitive]} msg]} {
             set key [lindex [dict get $keys $cell] 0]
             wlk::bad $who $key [dict get $params $key] "makes a part that is refused ($msg)"
+        }
+    }
+    lassign $units in tail second
+    set ibias [dict get $params ibias]
+    foreach {key want} [list i_pair [expr {$ibias * $tail / $in / 2.0}] i_second [expr {$ibias * $second / $in}]] {
+        set have [dict get $params $key]
+        if {abs($have / $want - 1) > 1e-6} {
+            wlk::bad $who $key $have "differs from the [format %g $want] A that mirror_units $units make of ibias"
         }
     }
 }

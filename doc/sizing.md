@@ -1,4 +1,4 @@
-# gmc_lpf4 sizing: stage current, capacitors and mirror units
+# gmc_lpf4 and ecg_preamp sizing
 
 ## 1 Description
 
@@ -162,3 +162,57 @@ One rise and one fall stage in cascade, at 3.333 nA and 14.07 pF (16 units of 20
 | fall  | 347.96 Hz      | 347.55 Hz    | +0.12 %    |
 
 Both lie within 0.2 % of equation (1) and of the 347.7 Hz that equation (8) gives with the n table. The levels were X1 = 2.34 V and X2 = 0.90 V for IN at 0.9 V, so the pair returns to the input level as the stage table of the plan intends.
+
+## 6 ECG preamp
+
+### 6.1 Method
+
+sizing/preamp.tcl sizes ecg_preamp from ngspice operating points of the kit's 5 V devices at tt, one device a run (sizing/dev_nfet.sp and dev_pfet.sp), in the order that the current budget imposes (design review findings P1 to P3). Each device run finds the gate voltage that carries the wanted current at a drain 1.0 V from the source on a sweep of the gate, then prints gm, gds, Cgg and Cdd there and runs one noise analysis from 0.05 Hz to 150 Hz for the gate-referred total. The limits and the corner parameters (IBIAS 0.5 µA, 5 pF on OUT) are read from the locked specification. The run writes params/ecg_preamp.dict and the hand figures sizing/preamp_hand.txt, which [[rebuilt]] holds equal to the built ones.
+
+### 6.2 Pair current
+
+The current row allows 5 µA with the reference. The sizing spends at most 90 % of it on the reference, the tail and a second stage of at least twice the tail, in steps of the mirror's unit (0.25 µA, half the reference on two input units). That gives 0.5 µA for each input device and 1 µA in the tail.
+
+### 6.3 Pair and load
+
+The input-referred noise of the pair and its mirror load is √(2 v1² + 2 (gm3/gm1)² v3²), with v1 and v3 the gate-referred totals of one input and one load device, and the offset σ is √(2 σ1² + 2 (gm3/gm1)² σ3²), with σ the threshold spread of one device. σ is the current spread of 40 devices under the kit's mismatch at ten fixed seeds (400 samples), times Id/gm. The input devices are 12.5 µm fingers of 4 µm and the loads 8 µm fingers of 20 µm, long because the load's flicker noise dominates. The pairs of sizes are tried in order of gate area, and the first whose noise is at most 80 % of the row (3.6 µVrms) at 27 °C and 70 °C and whose 3σ offset is within the row's 3 mV is taken. The sizes tried are listed below.
+
+| Input, fingers | Load, fingers | Gate area | Noise, 27 °C / 70 °C | Offset σ |
+|----------------|---------------|-----------|----------------------|----------|
+| 4              | 2             | 1 040 µm² | 3.633 / 3.881 µVrms  | not run  |
+| 8              | 2             | 1 440 µm² | 3.305 / 3.550 µVrms  | 1.024 mV |
+| 4              | 4             | 1 680 µm² | 3.274 / 3.496 µVrms  | 1.346 mV |
+| 12             | 2             | 1 840 µm² | 3.183 / 3.428 µVrms  | 0.876 mV |
+
+The input devices are 150 µm / 4 µm (gm1 9.65 µS at 27 °C, 8.54 µS at 70 °C) and the loads 16 µm / 20 µm (gm3 6.83 µS). The load carries 86 % of the noise power, and the thermal floor is 83.0 nV/√Hz.
+
+### 6.4 Miller capacitor
+
+gm1 of the weak-inversion pair falls with temperature, so CC is set at 70 °C: CC = gm1 / (2π × 100 kHz), twice the 50 kHz of the row, is 13.58 pF, built of 16 MIM units of 20.45 µm. The unity-gain frequency is then 113.1 kHz at 27 °C and 100.0 kHz at 70 °C.
+
+### 6.5 Second stage
+
+The second stage is sized from a phase-margin budget of 65° at 27 °C. The margin counts the second pole gm6 CC / (2π (C1 CL + CC (C1 + CL))), with C1 holding the gate capacitance of M6 and the drain capacitances on n1 and CL the 5 pF load and M6's drain, the right-half-plane zero gm6 / (2π CC), and the load mirror's pole gm3 / (2π (2 Cgg3 + Cdd1 + Cdd3)) with its zero at twice that. M6 is 2 µm long, and its width is set on the sweep so that it carries its current at the gate voltage of M3, where n1 must sit for a small systematic offset. The ratios of M6's current to the tail are tried from 2 up, and the first that reaches 65° within the current budget is taken. The steps are listed below.
+
+| Ratio | M6 current | M6 width | gm6     | C1      | Second pole | Zero      | Mirror pole | Phase margin | Current |
+|-------|------------|----------|---------|---------|-------------|-----------|-------------|--------------|---------|
+| 2     | 2 µA       | 6.56 µm  | 28.2 µS | 27.8 fF | 892 kHz     | 331 kHz   | 801 kHz     | 59.9°        | 3.5 µA  |
+| 3     | 3 µA       | 9.82 µm  | 42.3 µS | 41.4 fF | 1.332 MHz   | 496 kHz   | 801 kHz     | 68.3°        | 4.5 µA  |
+
+M6 is drawn as two halves of 2 fingers of 2.455 µm, and the mirror carries 2 : 4 : 12 units. The hand DC gain, gm1 / (gds1 + gds3) × gm6 / gds6 at the n decks' drain voltage, is 110.8 dB. It leaves out the mirror output at M7 and takes gds at 1.0 V, so it is not compared with the bench.
+
+### 6.6 Hand figures against the schematic
+
+The hand figures are compared with the schematic benches of the preamp's sign-off at tt in tests/checks/test_preamp_sizing.py, which requires 15 % and fails a figure off by 16 % or a factor of 2. The figures of run ci23 are listed below.
+
+| Figure                    | Hand        | Schematic bench | Difference |
+|---------------------------|-------------|-----------------|------------|
+| Unity gain, 27 °C         | 113.1 kHz   | 114.04 kHz      | −0.8 %     |
+| Unity gain, 70 °C         | 100.0 kHz   | 100.95 kHz      | −0.9 %     |
+| Phase margin, 27 °C       | 68.3°       | 67.15°          | +1.7 %     |
+| Noise, 27 °C              | 3.183 µVrms | 3.171 µVrms     | +0.4 %     |
+| Noise, 70 °C              | 3.428 µVrms | 3.408 µVrms     | +0.6 %     |
+| Current from VDDA, 27 °C  | 4.5 µA      | 4.564 µA        | −1.4 %     |
+| Offset σ, 40 samples      | 0.876 mV    | 0.776 mV        | +12.9 %    |
+
+The offset is the loosest figure, because 40 samples fix σ only to about 11 %.

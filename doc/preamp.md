@@ -1,8 +1,59 @@
-# ECG preamp testbenches
+# ecg_preamp: PMOS-input two-stage Miller preamp
 
-## 1 Testbenches
+## 1 Circuit
 
-The figures of ecg_preamp are measured by six hand-written ngspice testbenches in benches/preamp/, which sign-off runs on the extracted preamp at each corner and temperature of its rows. Each testbench feeds VDDA from {vdd}, sinks {ibias} from IBIAS to VSS with a current source, holds INP at {vcm} and loads OUT with {cload}. The preamp is in unity-gain feedback (OUT on INN) unless the table says otherwise. The testbenches and their methods are listed below.
+ecg_preamp precedes the filter in the ECG front end. It is a two-stage Miller op-amp with a PMOS input pair (M1, M2) on a cascoded tail (M5), an NMOS mirror load (M3, M4), an NMOS second stage (M6) sourced by a cascoded PMOS output (M7), and a MIM Miller capacitor (CC) from the first-stage output n1 to OUT with its bottom plate on OUT. IBIAS is sunk from the block by an outside reference into the input of the PMOS cascode mirror, whose outputs are the tail and M7. Every device is drawn by a primitive of the library, and `wlk::preamp` writes the SPICE view from params/ecg_preamp.dict, which the sizing writes (the datasheet of the sizing, section 6). The preamp itself is not drawn yet. The parts are listed below.
+
+| Device | Part (cell)       | Primitive | Sizes from params/ecg_preamp.dict                   |
+|--------|-------------------|-----------|-----------------------------------------------------|
+| M1, M2 | pair_in_preamp    | wlk::pair, PMOS, n-tap ring on the tail | 12 fingers of 12.5 µm / 4 µm each, ABBA over BAAB |
+| M3, M4 | pair_load_preamp  | wlk::pair, NMOS, p-tap ring on VSS | 2 fingers of 8 µm / 20 µm each            |
+| M6     | pair_m6_preamp    | wlk::pair, NMOS, p-tap ring on VSS, both halves in parallel | 2 + 2 fingers of 2.455 µm / 2 µm |
+| M5, M7 | mirror_p_preamp   | wlk::mirror, PMOS, n-tap ring on VDDA | units of 4 µm / 8 µm with a 1.5 µm cascode, 2 : 4 : 12 |
+| CC     | caparray_preamp   | wlk::caparray, one group, bottom plate on OUT | 16 units of 20.45 µm, 13.58 pF at tt |
+
+M2 (gate INP) drains into n1 and M1 (gate INN) into the load's diode, so INP is the non-inverting input through the inverting second stage. The mirror gives 0.5 µA to each input device and 3 µA to M6 from the 0.5 µA reference, 4.5 µA in all. M6 is sized so that n1 sits at the gate voltage of M3, which keeps the systematic offset small (+0.28 mV mean over the 40 mismatch samples of run ci23).
+
+## 2 Ports
+
+The ports are listed below in the order of the subcircuit (`ecg_preamp VDDA VSS INP INN OUT IBIAS`).
+
+| Port  | Type   | Description                                          |
+|-------|--------|------------------------------------------------------|
+| VDDA  | supply | 3.3 V ± 10 %, shared with the filter                  |
+| VSS   | ground | substrate, rings, shield                             |
+| INP   | input  | non-inverting input, near VCM = 0.9 V                |
+| INN   | input  | inverting input                                      |
+| OUT   | output | drives the filter's IN and up to 5 pF                |
+| IBIAS | input  | sinks the 0.5 µA reference current from the block    |
+
+## 3 Results on the schematic
+
+Sign-off runs every row of the preamp's specification on its SPICE view, because it has no layout yet (signoff/ecg_preamp.toml). The worst value of each row over the five locked corners at 0, 27 and 70 °C, or over 40 mismatch samples at tt, from run ci23 is listed below. Each binding row's layout item stands on signoff/pending until the preamp is drawn.
+
+| Row         | Limit          | Worst on the schematic | Where             |
+|-------------|----------------|------------------------|-------------------|
+| a0          | ≥ 80 dB        | 89.61 dB               | ff, 70 °C         |
+| ugf         | ≥ 50 kHz       | 89.73 kHz              | ss, 70 °C         |
+| pm          | ≥ 60°          | 66.23°                 | ff, 27 °C         |
+| cmrr_50     | ≥ 89 dB        | 101.71 dB              | tt, sample 35     |
+| cmrr_60     | ≥ 89 dB        | 101.71 dB              | tt, sample 35     |
+| noise       | ≤ 4.5 µVrms    | 3.416 µVrms            | ss, 70 °C         |
+| offset      | within ±3 mV   | +1.489 mV (σ 0.776 mV) | tt, sample 11     |
+| psrr_100    | ≥ 60 dB        | 94.60 dB               | ff, 70 °C         |
+| psrr_1k     | ≥ 40 dB        | 84.88 dB               | ff, 70 °C         |
+| iq          | ≤ 5 µA         | 4.622 µA               | ff, 0 °C          |
+| area        | ≤ 50 000 µm²   | not drawn              |                   |
+| noise_low   | ≤ 1.5 µVrms (stretch) | 3.180 µVrms, missed | ss             |
+| cmrr_110    | ≥ 110 dB (stretch) | 101.71 dB, 12 of 40 samples below | tt |
+| iq_low      | ≤ 2 µA (stretch) | 4.618 µA, missed     | ff                |
+| chain_noise | ≤ 4.5 µVrms (stretch) | not measured: the chain bench comes with the preamp beside the filter | |
+
+The current row leaves 0.38 µA, because the phase margin needs M6 at three times the tail current (the datasheet of the sizing, section 6). The two stretch rows on noise and current cannot both be met by this topology at this bias: the load mirror's flicker noise sets the first (86 % of the noise power in the hand calculation), and the reference and the second stage alone draw 3.5 µA against the second.
+
+## 4 Testbenches
+
+The figures of ecg_preamp are measured by six hand-written ngspice testbenches in benches/preamp/, which sign-off runs at each corner and temperature of its rows, on the SPICE view until the preamp is drawn and on the extracted preamp after. Each testbench feeds VDDA from {vdd}, sinks {ibias} from IBIAS to VSS with a current source, holds INP at {vcm} and loads OUT with {cload}. The preamp is in unity-gain feedback (OUT on INN) unless the table says otherwise. The testbenches and their methods are listed below.
 
 | Testbench | Figures                        | Method                                                                 |
 |-----------|--------------------------------|------------------------------------------------------------------------|
@@ -15,7 +66,7 @@ The figures of ecg_preamp are measured by six hand-written ngspice testbenches i
 
 A post script (noise_int.py) integrates the written noise spectrum again and prints noise_int_uvrms and noise_int_dev_pct. The project holds the second figure to at most 2 % with the row noise_int. benches/preamp/rows.toml holds the six [[bench]] entries and that row for the preamp's configuration. The locked rows come from the preamp's limits file.
 
-## 2 Open-loop gain and phase margin
+## 5 Open-loop gain and phase margin
 
 The open-loop testbench drives INP and INN in antiphase with 0.5 V each about VCM and holds the operating point with a DC servo. INN is placed at the drive's reference plus OUT minus that reference, low-passed at 0.16 pHz by a controlled source into 1 Ω and 1 TF. OUT therefore sits on INN at DC, and at 10 mHz the servo's loop gain is below 0.2 % for amplifier gains up to 160 dB. The gain is OUT over the voltage between INP and INN at the pins, so what the servo leaves between them is counted.
 
@@ -23,11 +74,11 @@ A 1 TH inductor from OUT to INN with 1 F to the drive was tried as the servo. It
 
 a0_db is the gain at 1 Hz. ugf_khz is interpolated in log magnitude and log frequency between the two points around unity gain, and pm_deg is 180° plus the continuous phase at that frequency, interpolated in the same way. The testbench stops with an error, and prints neither figure, when the gain at 10 mHz is negative (INP and INN acting the wrong way round), when the gain does not cross unity inside the sweep, or when it crosses unity more than once.
 
-## 3 CMRR
+## 6 CMRR
 
 The CMRR testbench uses the drive and servo of the open-loop testbench. The first ac run drives INP and INN in antiphase (vd = 1 V). The drive is then switched with `alter` of the three sources' ac magnitudes, and the second ac run drives both inputs with 1 V of common mode. A `reset` must not stand between the runs, because plain ngspice without a fixed seed draws new mismatch values at `reset`. Both runs solved together give Ad and Acm at 50 Hz and 60 Hz (OUT = Ad vd + Acm vc at the pins in each run). cmrr_50hz_db and cmrr_60hz_db are 20 log |Ad / Acm|, so each mismatch sample gives both figures from one run of the testbench. Note that ngspice turns a linear sweep of two points into a single point, so the sweep holds 50, 55 and 60 Hz.
 
-## 4 Noise
+## 7 Noise
 
 The noise testbench runs one .noise analysis with sqrnoise unset, so that the totals are in V rms. ngspice integrates only up to the last point of its grid, which lies at 149.93 Hz with 65 points a decade from 0.05 Hz, 0.05 % below the band's top. The totals of the analysis lie in the plot noise2 and are read there by name. The testbench stops with an error when the current plot after the analysis is not noise2, which happens when an earlier noise analysis holds that name. noise_uvrms is the input-referred total (inoise_total) in µVrms.
 
@@ -35,7 +86,7 @@ The input-referred spectrum is written to noise.txt in the run folder. noise_int
 
 Note that the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so a triode NMOS in a noise path makes .noise read low.
 
-## 5 Offset, PSRR and supply current
+## 8 Offset, PSRR and supply current
 
 vos_mv is OUT minus INP at the operating point of the unity-gain follower, in mV with its sign. It includes the follower's error from finite gain, which is (VCM + Vos) / A0.
 
@@ -43,7 +94,7 @@ The PSRR testbench takes the gain from INP to OUT and the gain from VDDA to OUT 
 
 iq_ua is the current of the VDDA source alone. The reference sinks IBIAS to VSS and the preamp draws that current from VDDA, so the figure holds the reference current once.
 
-## 6 Cross-checks
+## 9 Cross-checks
 
 Each kind of figure is compared with a behavioural stand-in of known values (tests/cases/preamp/amplifier.spice), tightly enough to catch a factor of 2 or a swapped sense. The tests are in tests/checks/test_preamp_benches.py and run in `make test`. The stand-in is a subcircuit ecg_preamp with a differential gain a0, poles p1 and p2, a common-mode gain a0 / cmrr entered after the first pole (so CMRR falls as |1 + j f / p1|), a supply gain kvdd from VDDA to OUT after both poles, an offset source and a resistor rn in series with INP, and a resistor rq from VDDA to VSS beside a reference branch. Its poles and gains are controlled sources and capacitors, which are noiseless, so rn is its only noise at OUT.
 
@@ -80,11 +131,11 @@ The tests also check the following cases:
 - noise_int.py reads 2.1 % for totals 2.1 % above and below a flat spectrum and 1.9 % for 1.9 % above. A spectrum that ends 0.09 % below 150 Hz is accepted and one that ends 0.11 % below fails. A missing file, a garbled spectrum line and a total that is missing, not a number, negative, zero or followed by a unit each make it fail without printing a figure.
 - A supply gain of zero stops the PSRR testbench with an error.
 
-A further test writes build/preamp_scratch/scratch.toml (section 7), validates it with `signoff validate` and runs the iq testbench through `signoff sim` on a transistor-level stand-in (tests/cases/preamp/miller.spice), whose PMOS mirror of ratio 1 : 2 : 3 from 0.5 µA reads 3.047 µA against 3.0 µA within 3 %.
+A further test writes build/preamp_scratch/scratch.toml (section 10), validates it with `signoff validate` and runs the iq testbench through `signoff sim` on a transistor-level stand-in (tests/cases/preamp/miller.spice), whose PMOS mirror of ratio 1 : 2 : 3 from 0.5 µA reads 3.047 µA against 3.0 µA within 3 %.
 
-## 7 Configuration while the layout is missing
+## 10 Testbenches on a transistor stand-in
 
-The scratch configuration below includes the locked limits and the rows file, and names one cell ecg_preamp with no layout. It lies in build/ and not in signoff/, so that CI does not run it.
+Each testbench was run once through sign-off on a transistor-level stand-in, and a test runs the iq testbench that way in `make test`. The scratch configuration below includes the locked limits and the rows file, and names one cell ecg_preamp with no layout. It lies in build/ and not in signoff/, so that CI does not run it.
 
     include = ["signoff/ecg_preamp.limits.toml", "benches/preamp/rows.toml"]
 
