@@ -16,12 +16,11 @@ PYTHON      := $(or $(PYTHON_EXE),python3)
 PYLIB       := build/pylib
 PYTEST      := pytest==9.2.0
 
-# every built cell of params/ and the preamp's parts, or the cells named
-# by CHECK_CELLS; the filter's parts are checked as cells of their own,
-# and the filter by the LEF check and the well check of its ac bench;
-# the preamp is not drawn yet
-CHECK_CELLS ?= $(filter-out gmc_lpf4 ecg_preamp,$(basename $(notdir $(wildcard params/*.dict)))) \
-               pair_in_preamp pair_load_preamp pair_m6_preamp mirror_p_preamp caparray_preamp
+# every built cell of params/, or the cells named by CHECK_CELLS; the
+# filter's and the preamp's parts are checked as cells of their own, the
+# filter by the LEF check and the well check of its ac bench, and the
+# preamp is not drawn yet
+CHECK_CELLS ?= $(filter-out gmc_lpf4 ecg_preamp,$(basename $(notdir $(wildcard params/*.dict))))
 CHECK_DIR   := build/check
 LEF_CELLS   := gmc_lpf4
 ABSTRACTS   := $(LEF_CELLS:%=build/abstract/%.mag)
