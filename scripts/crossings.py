@@ -13,7 +13,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from datasheet import SheetError, figure, limit_text, margin, run_name  # noqa: E402
+from datasheet import SheetError, figure, limit_text, margin, read_text, read_toml, run_name  # noqa: E402
 
 GENERATOR = "scripts/crossings.py"
 STUDY     = "gmc_lpf4_crossings"
@@ -44,25 +44,11 @@ REASON      = "one crossing of the corner study, so each row holds a single corn
 F3DB_ROW    = "f3db"
 
 
-class StudyError(Exception):
-    pass
+# the study's errors are the datasheet's, whose readers it shares
+StudyError = SheetError
 
 
 # ---- Inputs -----------------------------------------------------------------
-
-def read_text(path):
-    if not os.path.isfile(path):
-        raise StudyError(f"{path}: no such file")
-    with open(path, errors="replace") as fh:
-        return fh.read()
-
-
-def read_toml(path):
-    try:
-        return tomllib.loads(read_text(path))
-    except tomllib.TOMLDecodeError as err:
-        raise StudyError(f"{path}: unreadable TOML ({err})")
-
 
 def read_signoff(path, root):
     """The sign-off configuration and the files it includes, as a list
@@ -612,7 +598,7 @@ def main(argv):
         else:
             study = Study(args)
             text = write_report(study)
-    except (StudyError, SheetError) as err:
+    except StudyError as err:
         print(f"crossings.py: {err}", file=sys.stderr)
         return 1
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)

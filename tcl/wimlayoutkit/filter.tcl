@@ -107,7 +107,13 @@ proc wlk::filter_check {params} {
         stage_rise_filter {stage_nfet_w stage_nfet_l stage_pfet_w stage_pfet_l}
         stage_fall_filter {stage_nfet_w stage_nfet_l stage_pfet_w stage_pfet_l}
     }
-    dict for {cell part} [wlk::filter_parts $params] {
+    wlk::check_parts $who $params [wlk::filter_parts $params] $keys
+}
+
+# Checks each part's dict with its primitive; a refused part is named
+# by the first of the block's keys that it is made from.
+proc wlk::check_parts {who params parts keys} {
+    dict for {cell part} $parts {
         set primitive [dict get $part primitive]
         if {[catch {wlk::${primitive}_check [dict remove $part primitive]} msg]} {
             set key [lindex [dict get $keys $cell] 0]

@@ -54,13 +54,7 @@ proc wlk::preamp_check {params} {
         mirror_p_preamp  {mirror_units mirror_w mirror_l mirror_cas_l}
         caparray_preamp  {cap_grid cap_unit_w cap_unit_l}
     }
-    dict for {cell part} [wlk::preamp_parts $params] {
-        set primitive [dict get $part primitive]
-        if {[catch {wlk::${primitive}_check [dict remove $part primitive]} msg]} {
-            set key [lindex [dict get $keys $cell] 0]
-            wlk::bad $who $key [dict get $params $key] "makes a part that is refused ($msg)"
-        }
-    }
+    wlk::check_parts $who $params [wlk::preamp_parts $params] $keys
     lassign $units in tail second
     set ibias [dict get $params ibias]
     foreach {key want} [list i_pair [expr {$ibias * $tail / $in / 2.0}] i_second [expr {$ibias * $second / $in}]] {

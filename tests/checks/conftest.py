@@ -5,6 +5,8 @@
 import os
 import re
 import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -58,6 +60,20 @@ def printed_values(text):
         if m:
             found[m.group(1)] = float(m.group(2))
     return found
+
+
+def run_post_script(path, folder):
+    """A bench's post script run in the project root on one run folder;
+    its result and every 'name = value' that it printed."""
+    env = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    out = subprocess.run([sys.executable, path], cwd=ROOT, env=env, capture_output=True,
+                         text=True, timeout=120)
+    values = {}
+    for line in out.stdout.splitlines():
+        m = re.fullmatch(r"(\w+) = (\S+)", line)
+        if m:
+            values[m.group(1)] = float(m.group(2))
+    return out, values
 
 
 # ---- Fixtures ----------------------------------------------------------------

@@ -4,14 +4,13 @@
 
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, printed_values
+from conftest import ROOT, printed_values, run_post_script
 
 BENCHES = os.path.join(ROOT, "benches")
 CASES   = os.path.join(ROOT, "tests", "cases", "benches")
@@ -188,17 +187,7 @@ def stage_folder(tmp_path, f_r_factor, f_f_factor, n_sum=4.192, s_volts=1.735):
 
 
 def run_script(script, folder):
-    """A post script run in the project root on one run folder; its
-    result and every 'name = value' that it printed."""
-    env = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    out = subprocess.run([sys.executable, os.path.join(BENCHES, script)], cwd=ROOT,
-                         env=env, capture_output=True, text=True, timeout=120)
-    values = {}
-    for line in out.stdout.splitlines():
-        m = re.fullmatch(r"(\w+) = (\S+)", line)
-        if m:
-            values[m.group(1)] = float(m.group(2))
-    return out, values
+    return run_post_script(os.path.join(BENCHES, script), folder)
 
 
 def run_post(folder):

@@ -7,11 +7,10 @@ import math
 import os
 import re
 import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT, printed_values
+from conftest import ROOT, printed_values, run_post_script
 
 BENCHES  = os.path.join(ROOT, "benches", "preamp")
 CASES    = os.path.join(ROOT, "tests", "cases", "preamp")
@@ -68,15 +67,7 @@ def deck_fails(folder, deck, names, **params):
 
 
 def run_post(folder):
-    env = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    out = subprocess.run([sys.executable, os.path.join(BENCHES, "noise_int.py")], cwd=ROOT,
-                         env=env, capture_output=True, text=True, timeout=60)
-    values = {}
-    for line in out.stdout.splitlines():
-        m = re.fullmatch(r"(\w+) = (\S+)", line)
-        if m:
-            values[m.group(1)] = float(m.group(2))
-    return out, values
+    return run_post_script(os.path.join(BENCHES, "noise_int.py"), folder)
 
 
 # ---- Hand values of the stand-in -----------------------------------------------------

@@ -386,7 +386,7 @@ Contacts on each side of a loop stop short of the corners so that the cut arrays
 
 ## 8 Built cells
 
-The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from run ci22 (section 9); the other cells measure the same as in runs ci17 to ci21.
+The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from run ci22 (section 9), and those of caparray_bottom and the preamp's parts (built from their dicts, which the preamp's sizing writes) from run ci23; the other cells measure the same as in runs ci17 to ci21.
 
 | Cell          | Device | W, L (um) | nf or ratio | Pattern | Dummies | Ring, nets   | Size (um)     | Area (um2) | Wiring (fF) |
 |---------------|--------|-----------|----|-----------|---------|-----------------|---------------|------------|-------------|
@@ -402,7 +402,12 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 | mirror_p_b    | pfet   | 4, 8 (cascode 1) | 2 4   | one row   | 2       | ntap, VDDA      | 93.92 x 7.99  | 750.4      | 136.4       |
 | caparray_filter | MIM  | 20.82, 20.82 | 16 16 16 16 | 8 x 8 rows | ring of 36 | shield, VSS | 240.70 x 236.10 | 56829.3 | 1834.9 |
 | caparray_small | MIM   | 8, 8      | 4 4         | 4 x 2 rows | ring of 16 | shield, VSS | 48.30 x 67.90 | 3279.6     | 149.1       |
-| caparray_bottom | MIM  | 8, 8      | 4           | 2 x 2 rows | ring of 12 | shield, VSS, bottom B | 46.20 x 47.90 | not listed | not listed |
+| caparray_bottom | MIM  | 8, 8      | 4           | 2 x 2 rows | ring of 12 | shield, VSS, bottom B | 46.20 x 47.90 | 2213.0 | 102.3 |
+| pair_in_preamp | pfet  | 12.5, 4   | 12 | abba_baab | 1       | ntap, S (the tail) | 64.89 x 32.21 | 2090.1 | 391.9 |
+| pair_load_preamp | nfet | 8, 20    | 2  | abba      | 1       | ptap, VSS       | 125.99 x 12.04 | 1572.7    | 77.0        |
+| pair_m6_preamp | nfet  | 2.455, 2  | 2  | abba      | 1       | ptap, VSS       | 17.99 x 6.50  | 127.0      | 12.0        |
+| mirror_p_preamp | pfet | 4, 8 (cascode 1.5) | 2 4 12 | one row | 1 | ntap, VDDA   | 200.85 x 8.42 | 1690.2     | 346.6       |
+| caparray_preamp | MIM  | 20.45, 20.45 | 16       | 4 x 4 rows | ring of 20 | shield, VSS, bottom OUT | 140.90 x 142.60 | 20092.3 | 760.9 |
 | stage_rise_filter | nfet, pfet | 2, 4 each | 2 each | rise | 1 | dnw and ntap, S | 47.47 x 10.16 | 482.0 | 62.7 |
 | stage_fall_filter | nfet, pfet | 2, 4 each | 2 each | fall | 1 | dnw and ntap, S | 47.37 x 10.16 | 481.0 | 62.6 |
 | stage_rise_b  | nfet, pfet | 2, 8 each | 4 each | rise    | 1       | dnw and ntap, S | 112.87 x 10.35 | 1168.2    | 161.3       |
