@@ -76,6 +76,21 @@ def run_post_script(path, folder):
     return out, values
 
 
+def write_raw(path, times, vectors):
+    """An ASCII raw file as ngspice writes it, the first vector time."""
+    names = (["time"] if times else []) + list(vectors)
+    points = len(times) if times else 1
+    lines = ["Title: test", "Plotname: test", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{i}\t{n}\t{'time' if n == 'time' else 'current dims=0'}" for i, n in enumerate(names)]
+    lines.append("Values:")
+    for p in range(points):
+        row = ([times[p]] if times else []) + [v[p] for v in vectors.values()]
+        lines.append(f" {p}\t{row[0]:.9e}")
+        lines += [f"\t{v:.9e}" for v in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
 # ---- Fixtures ----------------------------------------------------------------
 
 @pytest.fixture

@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, printed_values, run_post_script
+from conftest import ROOT, printed_values, run_post_script, write_raw
 
 BENCHES = os.path.join(ROOT, "benches")
 CASES   = os.path.join(ROOT, "tests", "cases", "benches")
@@ -379,21 +379,6 @@ XD4b s4 OUT OUT s4 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
 FINGERS = {"x1": ("xd1a", "xd1b", "nfet"), "x2": ("xd2a", "xd2b", "pfet"),
            "x3": ("xd3a", "xd3b", "nfet"), "OUT": ("xd4a", "xd4b", "pfet")}
 LEVEL_NAMES = {"x1": "v(xdut.x1)", "x2": "v(xdut.x2)", "x3": "v(xdut.x3)", "OUT": "v(out)"}
-
-
-def write_raw(path, times, vectors):
-    """An ASCII raw file as ngspice writes it, the first vector time."""
-    names = (["time"] if times else []) + list(vectors)
-    points = len(times) if times else 1
-    lines = ["Title: test", "Plotname: test", "Flags: real", f"No. Variables: {len(names)}",
-             f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{i}\t{n}\t{'time' if n == 'time' else 'current dims=0'}" for i, n in enumerate(names)]
-    lines.append("Values:")
-    for p in range(points):
-        row = ([times[p]] if times else []) + [v[p] for v in vectors.values()]
-        lines.append(f" {p}\t{row[0]:.9e}")
-        lines += [f"\t{v:.9e}" for v in row[1:]]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def powerup_folder(tmp_path, current_err=None, level_err=None, end_ms=30):

@@ -25,11 +25,39 @@ SS = "ss_high_3v0_70"
 FF = "ff_low_3v6_0"
 
 
+# What signoff sim printed for each bench, written here rather than
+# committed as logs
+PRINTED = {
+    "ac": """ac tt_typ_3v3_27: f3db_hz=145, atten_2k_db=62
+ac ss_high_3v0_70: f3db_hz=112.5, atten_2k_db=66
+ac ff_low_3v6_0: f3db_hz=190, atten_2k_db=56
+row f3db.tt_typ_3v3_27, met: 145 Hz (at least 105, at most 200) at tt_typ_3v3_27
+row f3db.ss_high_3v0_70, met: 112.5 Hz (at least 105, at most 200) at ss_high_3v0_70
+row f3db.ff_low_3v6_0, met: 190 Hz (at least 105, at most 200) at ff_low_3v6_0
+row atten_2k.tt_typ_3v3_27, met: 62 dB (at least 45) at tt_typ_3v3_27
+row atten_2k.ss_high_3v0_70, met: 66 dB (at least 45) at ss_high_3v0_70
+row atten_2k.ff_low_3v6_0, met: 56 dB (at least 45) at ff_low_3v6_0
+Not a sign-off. Extracted netlists; runs in build/signoff/gmc_lpf4_crossings.sim.ac/spec
+""",
+    "iq": """iq tt_typ_3v3_27: iq_na=26.8
+iq ss_high_3v0_70: iq_na=26.9
+iq ff_low_3v6_0: iq_na=26.7
+row iq.tt_typ_3v3_27, met: 26.8 nA (at most 400) at tt_typ_3v3_27
+row iq.ss_high_3v0_70, met: 26.9 nA (at most 400) at ss_high_3v0_70
+row iq.ff_low_3v6_0, met: 26.7 nA (at most 400) at ff_low_3v6_0
+Not a sign-off. Extracted netlists; runs in build/signoff/gmc_lpf4_crossings.sim.iq/spec
+""",
+}
+
+
 @pytest.fixture
 def fixture(tmp_path):
     """A private copy of the fixture study and its runs."""
     folder = tmp_path / "case"
     shutil.copytree(FIXTURE, folder)
+    (folder / "logs").mkdir()
+    for bench, text in PRINTED.items():
+        (folder / "logs" / f"{bench}.log").write_text(text)
     return folder
 
 

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, write_raw
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import datasheet  # noqa: E402
@@ -18,11 +18,39 @@ from datasheet import Point, SheetError  # noqa: E402
 FIXTURE = os.path.join(ROOT, "tests", "cases", "datasheet")
 
 
+# The run's simulator output is written here rather than committed: the
+# power-up levels (x1, x2, x3, OUT) rise linearly and settle at the
+# given time, and each tuning log prints the corner at 0.5 to 4 times IBIAS.
+POWERUP = {"ss_temp_0":  (15e-3, [2.487, 0.8987, 2.486, 0.8975]),
+           "ff_temp_70": (10e-3, [2.100, 0.9041, 2.099, 0.9029])}
+TUNING  = {"tt": [73.51, 144.6, 287.5, 574.8], "ss": [65.67, 129.0, 256.3, 512.4],
+           "ff": [82.84, 163.2, 324.5, 648.7]}
+LEVELS  = ["v(xdut.x1)", "v(xdut.x2)", "v(xdut.x3)", "v(out)"]
+
+
+def write_run_output(run):
+    for point, (settle, levels) in POWERUP.items():
+        folder = run / "spec" / "powerup" / point
+        folder.mkdir(parents=True, exist_ok=True)
+        times = [k * 5e-3 for k in range(7)]
+        write_raw(folder / "op.raw", None, {"v(vdda)": [3.3], **{n: [v] for n, v in zip(LEVELS, levels)}})
+        write_raw(folder / "tran.raw", times,
+                  {n: [v * min(1.0, t / settle) for t in times] for n, v in zip(LEVELS, levels)})
+    for corner, corners in TUNING.items():
+        folder = run / "spec" / "tune" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = []
+        for name, value in zip(["f_half", "f_one", "f_two", "f_four"], corners):
+            lines += ["g_10                =  -1.116531e-01", f"{name:<20s}=  {value:.6e}"]
+        (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
 @pytest.fixture
 def fixture(tmp_path):
     """A private copy of the fixture run and its configuration."""
     folder = tmp_path / "case"
     shutil.copytree(FIXTURE, folder)
+    write_run_output(folder / "run")
     return folder
 
 
