@@ -13,9 +13,9 @@ from postlib import fail, printed, read, run_dir  # noqa: E402
 START_HZ = 0.05
 STOP_HZ  = 150.0
 
-# the deck's last point lies 0.05 % below the stop, and a coarser or
+# the decks' last point lies 0.05 % below the stop, and a coarser or
 # cut spectrum stops further off
-STOP_TOL = 0.01
+STOP_TOL = 0.001
 
 
 def spectrum(text):
@@ -52,13 +52,17 @@ def integrate(rows):
     return math.sqrt(power)
 
 
-def main():
+def report(total_name):
+    """Prints the run's own integration of noise.txt and its distance
+    from the total that the deck printed under total_name."""
     folder = run_dir()
-    total_uv = printed(read(os.path.join(folder, "run.log")), "noise_out_uvrms")
+    total_uv = printed(read(os.path.join(folder, "run.log")), total_name)
+    if not total_uv > 0:
+        fail(f"{total_name} is {total_uv}, not positive")
     own_uv = 1e6 * integrate(spectrum(read(os.path.join(folder, "noise.txt"))))
     print(f"noise_int_uvrms = {own_uv:.6g}")
     print(f"noise_int_dev_pct = {100 * abs(total_uv / own_uv - 1):.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    report("noise_out_uvrms")

@@ -125,6 +125,20 @@ def test_noise_post_bad_spectrum_fails(tmp_path, kind):
     assert run_script("noise_post.py", folder)[0].returncode != 0
 
 
+# the spectrum may end 0.1 % short of the band, as the deck's grid does
+@pytest.mark.parametrize("short, passes", [(0.0009, True), (0.0011, False)])
+def test_noise_post_stop_limit(tmp_path, short, passes):
+    rows = [f" {f:.10e}  {1e-7:.10e} \n" for f in grid()[:-1] + [BAND[1] * (1 - short)]]
+    folder, _ = spectrum_folder(tmp_path, 1.0, rows=rows)
+    assert (run_script("noise_post.py", folder)[0].returncode == 0) == passes
+
+
+@pytest.mark.parametrize("factor", [0.0, -1.0])
+def test_noise_post_total_not_positive_fails(tmp_path, factor):
+    folder, _ = spectrum_folder(tmp_path, factor)
+    assert run_script("noise_post.py", folder)[0].returncode != 0
+
+
 @pytest.mark.parametrize("missing", ["noise.txt", "run.log"])
 def test_noise_post_missing_input_fails(tmp_path, missing):
     folder, _ = spectrum_folder(tmp_path, 1.0)

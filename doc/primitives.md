@@ -364,7 +364,7 @@ The comparison is checked once in tests/checks/test_va.py. A second copy of the 
 
 ### 6.13 Noise and dynamic range
 
-The noise bench (benches/noise.sp) holds IN at VCM through a source of unit ac amplitude and runs one noise analysis of v(out) from 0.05 Hz to 150 Hz at 65 points a decade. ngspice integrates only up to the last point at or below the stop frequency, which lies at 149.93 Hz on this grid (at 10 points a decade it would be 125.6 Hz and read 6 % low). noise_out_uvrms is the integrated output noise in µV rms, read by name from the analysis's second plot (noise2.onoise_total, in V rms with sqrnoise unset), and noise_10hz_nv is the output density at 10 Hz, interpolated in log-log between its two neighbours. The spectrum is written to noise.txt in the run folder, and a post script (benches/noise_post.py) integrates it again by trapezoids of power density. Its distance from the simulator's total is row noise_int (at most 2 %). A missing, empty, unordered or non-positive spectrum, or one that does not span the band, fails the run.
+The noise bench (benches/noise.sp) holds IN at VCM through a source of unit ac amplitude and runs one noise analysis of v(out) from 0.05 Hz to 150 Hz at 65 points a decade. ngspice integrates only up to the last point at or below the stop frequency, which lies at 149.93 Hz on this grid (at 10 points a decade it would be 125.6 Hz and read 6 % low). noise_out_uvrms is the integrated output noise in µV rms, read by name from the analysis's second plot (noise2.onoise_total, in V rms with sqrnoise unset), and noise_10hz_nv is the output density at 10 Hz, interpolated in log-log between its two neighbours. The spectrum is written to noise.txt in the run folder, and a post script (benches/noise_post.py) integrates it again by trapezoids of power density. Its distance from the simulator's total is row noise_int (at most 2 %). A missing, empty, unordered or non-positive spectrum, one that ends more than 0.1 % below 150 Hz, or a total that is not positive fails the run. The preamp's noise post (benches/preamp/noise_int.py) is the same script on the preamp's input-referred total.
 
 The dynamic-range bench (benches/dr.sp) takes the same noise in its own run. It then searches for the peak amplitude of a 20 Hz sine at which THD reaches 1 %, with harmonics 2 to 5 taken over four whole periods after four periods of settling, as in the distortion bench. The limits of the search (0.05 V and 1 V peak) are run first, and the run ends with an error when THD is not below 1 % at the lower one and above it at the upper one. Seven bisections in log amplitude then leave a bracket of 2.4 %, inside which the amplitude is interpolated in log-log. amp_1pct_mvrms is that amplitude in mV rms, and dr_db its ratio to the output noise of the same run. The figures at every corner stand in the filter's datasheet (section 9).
 
