@@ -86,7 +86,7 @@ build/extracted/gmc_lpf4.spice: build/cells.stamp $(CONFIG)
 
 build/models/gmc_lpf4_table.vams: scripts/model_table.py sizing/n_table.txt params/gmc_lpf4.dict \
                                   build/extracted/gmc_lpf4.spice
-	$(PYTHON) scripts/model_table.py sizing/n_table.txt params/gmc_lpf4.dict build/extracted/gmc_lpf4.spice $@
+	$(PYTHON) scripts/model_table.py table sizing/n_table.txt params/gmc_lpf4.dict build/extracted/gmc_lpf4.spice $@
 
 build/osdi/gmc_lpf4.osdi: models/gmc_lpf4.va build/models/gmc_lpf4_table.vams
 	@command -v openvaf >/dev/null || { echo "make: OpenVAF (openvaf) is not on PATH; it compiles models/gmc_lpf4.va" >&2; exit 1; }
@@ -108,9 +108,13 @@ build/sizing/ecg_preamp.dict build/sizing/preamp_hand.txt &: $(wildcard sizing/*
 # The sizing is recentred on sign-off's extraction of the filter as the
 # committed dicts draw it, so a changed dict needs make views and a
 # second make sizing before the two agree.
+build/sizing/node_wiring.txt: scripts/model_table.py build/extracted/gmc_lpf4.spice
+	mkdir -p build/sizing
+	$(PYTHON) scripts/model_table.py wiring build/extracted/gmc_lpf4.spice $@
+
 build/sizing/gmc_lpf4.dict: $(wildcard sizing/*.tcl sizing/*.sp tcl/wimlayoutkit/*.tcl) signoff/gmc_lpf4.limits.toml \
-                            build/extracted/gmc_lpf4.spice
-	start=$$(date +%s); tclsh sizing/size.tcl build/sizing build/extracted/gmc_lpf4.spice && \
+                            build/extracted/gmc_lpf4.spice build/sizing/node_wiring.txt
+	start=$$(date +%s); tclsh sizing/size.tcl build/sizing build/extracted/gmc_lpf4.spice build/sizing/node_wiring.txt && \
 	    echo "make: sizing took $$(( $$(date +%s) - start )) s"
 
 # Copies the built views and the sizing over the committed ones after a

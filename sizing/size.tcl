@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------
 # size.tcl  Sizing of gmc_lpf4 from extracted n and unit mismatch
 # ----------------------------------------------------------------------
-# Run as `tclsh sizing/size.tcl OUTDIR EXTRACTED` from the project root,
-# EXTRACTED being sign-off's extraction of the filter: writes
+# Run as `tclsh sizing/size.tcl OUTDIR EXTRACTED WIRING` from the project
+# root, EXTRACTED being sign-off's extraction of the filter and WIRING
+# its nodes' wiring as scripts/model_table.py writes it: writes
 # OUTDIR/n_table.txt and OUTDIR/gmc_lpf4.dict and prints the sizing.
 # Sourced, it only defines the procs.
 
@@ -260,7 +261,7 @@ proc sizing::equal_margin_centre {r_slow r_fast limits} {
     return [list [expr {$lo * (1 + $m)}] $m]
 }
 
-proc sizing::run {outdir netlist} {
+proc sizing::run {outdir netlist wiring_path} {
     variable design
     variable mirror_units
     variable x_nodes
@@ -272,7 +273,7 @@ proc sizing::run {outdir netlist} {
 
     # wiring of each stage node in the extracted filter
     set extracted [sizing::read_netlist $netlist]
-    set wiring    [sizing::node_wiring $extracted gmc_lpf4 $x_nodes]
+    set wiring    [sizing::read_wiring $wiring_path $x_nodes]
     dict set r wiring $wiring
 
     # stage current for the starting capacitor, n taken at that current
@@ -370,44 +371,25 @@ proc sizing::read_netlist {path} {
     return $text
 }
 
-# Value of a SPICE number with an optional scale suffix.
-proc sizing::spice_number {token} {
-    set scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([afpnum]?)$} $token -> value suffix] ||
-        ![string is double -strict $value]} {
-        error "sizing::spice_number: unparsed value '$token'"
-    }
-    set scale [expr {$suffix eq {} ? 1.0 : [dict get $scales [string tolower $suffix]]}]
-    return [expr {$value * $scale}]
-}
-
-# Capacitance (F) of the extracted capacitors on each node of a cell,
-# to any other net, in the order of the nodes.
-proc sizing::node_wiring {text cell nodes} {
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\M.*\$" $text head]} {
-        error "sizing::node_wiring: no subcircuit $cell"
-    }
-    set body [string range $text [string first $head $text] end]
-    set body [string range $body 0 [string first ".ends" $body]]
-    set total [dict create]
-    foreach node $nodes { dict set total $node 0.0 }
-    set seen {}
-    foreach line [split $body \n] {
-        if {![string match -nocase {c*} $line]} { continue }
-        set tokens [regexp -all -inline {\S+} $line]
-        if {[llength $tokens] < 4} { error "sizing::node_wiring: unparsed capacitor line '$line'" }
-        set value [sizing::spice_number [lindex $tokens 3]]
-        foreach net [lrange $tokens 1 2] {
-            if {[dict exists $total $net]} {
-                dict set total $net [expr {[dict get $total $net] + $value}]
-                lappend seen $net
-            }
+# Wiring capacitance (F) of each node, in the order of the nodes, from
+# the file that scripts/model_table.py writes of the extracted filter.
+proc sizing::read_wiring {path nodes} {
+    if {![file exists $path]} { error "sizing::read_wiring: no wiring file $path; `make $path` writes it" }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq {} || [string match #* $line]} { continue }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "sizing::read_wiring: $path: unparsed line '$line'"
         }
+        dict set found [lindex $line 0] [lindex $line 1]
     }
     foreach node $nodes {
-        if {$node ni $seen} { error "sizing::node_wiring: no wiring capacitance on $node" }
+        if {![dict exists $found $node]} { error "sizing::read_wiring: $path: no wiring of $node" }
     }
-    return [lmap node $nodes { dict get $total $node }]
+    return [lmap node $nodes { dict get $found $node }]
 }
 
 # The extracted filter with every MIM unit drawn at a new side.
@@ -619,14 +601,14 @@ proc sizing::write_file {path text} {
 # ---- Main --------------------------------------------------------------------------------
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 2} {
-        puts stderr "usage: tclsh sizing/size.tcl OUTDIR EXTRACTED_FILTER.spice"
+    if {[llength $::argv] != 3} {
+        puts stderr "usage: tclsh sizing/size.tcl OUTDIR EXTRACTED_FILTER.spice NODE_WIRING.txt"
         exit 2
     }
     set outdir [file normalize [lindex $::argv 0]]
     file mkdir $outdir
     set t0 [clock milliseconds]
-    if {[catch {sizing::run $outdir [lindex $::argv 1]} r]} {
+    if {[catch {sizing::run $outdir {*}[lrange $::argv 1 2]} r]} {
         puts stderr "size.tcl: $r"
         exit 1
     }

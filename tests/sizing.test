@@ -254,3 +254,49 @@ test size-xcheck-limit {a pole just past 5 % from equation (1) is a miss, in eit
          [sizing::xcheck_misses {rise {ratio 0.951} fall {ratio 0.949}} 0.05] \
          [sizing::xcheck_misses {rise {ratio 1.049} fall {ratio 0.951}} 0.05]
 } -result {rise fall {}}
+
+# ---- Recentring inputs ----------------------------------------------------------------------
+
+proc wiring_file {tag text} {
+    set dir [run_dir $tag]
+    file mkdir $dir
+    set path [file join $dir wiring.txt]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+test size-wiring-read {the wiring of each node in the order asked, comments skipped} -body {
+    sizing::read_wiring [wiring_file wiring_ok "# a comment\nOUT 4e-13\nx1 1.2e-13\nx2 2.2e-13\nx3 3.01e-13\n"] {x1 x2 x3 OUT}
+} -result {1.2e-13 2.2e-13 3.01e-13 4e-13}
+
+foreach {name text says} {
+    missing-node "x1 1e-13\nx2 1e-13\nx3 1e-13\n"   {*no wiring of OUT*}
+    garbled      "x1 1e-13\nx2 two\nx3 1e-13\nOUT 1e-13\n" {*unparsed line 'x2 two'*}
+} {
+    test size-wiring-$name "a wiring file with a $name is an error" -body {
+        sizing::read_wiring [wiring_file wiring_$name $text] {x1 x2 x3 OUT}
+    } -returnCodes error -match glob -result $says
+}
+
+test size-wiring-no-file {a missing wiring file is an error that names its make target} -body {
+    sizing::read_wiring [file join [run_dir wiring_none] absent.txt] {x1}
+} -returnCodes error -match glob -result {*no wiring file*make*}
+
+test size-resized-units {every MIM unit takes the new side, other lines stay} -body {
+    set text "X1 x1 VSS sky130_fd_pr__cap_mim_m3_1 l=20.93 w=20.93\nX2 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4\nC1 x1 VSS 1f"
+    split [sizing::resized $text 20.82] \n
+} -result {{X1 x1 VSS sky130_fd_pr__cap_mim_m3_1 l=20.82 w=20.82} {X2 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4} {C1 x1 VSS 1f}}
+
+test size-resized-no-unit {a netlist without a MIM unit is an error} -body {
+    sizing::resized "C1 x1 VSS 1f" 20.82
+} -returnCodes error -match glob -result {*holds no MIM unit*}
+
+# wiring on a node lowers its pole as the same capacitance more would
+test size-poles-wiring {the wiring adds to each node, the load to the last} -body {
+    set a [sizing::filter_poles 3e-9 4.2 14e-12 27 4 1e-12 {1e-12 0 0 0}]
+    set b [sizing::filter_poles 3e-9 4.2 15e-12 27 4 1e-12]
+    list [expr {abs([lindex $a 0] / [lindex $b 0] - 1) < 1e-12}] [expr {[lindex $a 1] > [lindex $b 1]}] \
+         [expr {abs([lindex $a 3] / [lindex $a 1] - 14.0 / 15) < 1e-12}]
+} -result {1 1 1}

@@ -26,7 +26,7 @@ POINT  = "tt_ibias_1e-08_temp_27"
 
 def table(tmp_path, netlist, n_table=TABLE):
     out = tmp_path / "table.vams"
-    code = model_table.main([n_table, DESIGN, os.path.join(CASES, netlist), str(out)])
+    code = model_table.main(["table", n_table, DESIGN, os.path.join(CASES, netlist), str(out)])
     return code, out.read_text() if out.exists() else None
 
 
@@ -42,6 +42,21 @@ def test_table_sums_each_node(tmp_path):
     assert code == 0
     for name, value in (("CWIRE_1", 120e-15), ("CWIRE_2", 220e-15), ("CWIRE_3", 301e-15), ("CWIRE_4", 401e-15)):
         assert float(defined(text, name)) == pytest.approx(value, rel=1e-6)
+
+
+# the sizing reads the same sums
+def test_wiring_file_holds_each_node(tmp_path):
+    out = tmp_path / "wiring.txt"
+    assert model_table.main(["wiring", os.path.join(CASES, "wiring.spice"), str(out)]) == 0
+    rows = [line.split() for line in out.read_text().splitlines() if not line.startswith("#")]
+    assert [r[0] for r in rows] == ["x1", "x2", "x3", "OUT"]
+    assert [float(r[1]) for r in rows] == pytest.approx([120e-15, 220e-15, 301e-15, 401e-15], rel=1e-6)
+
+
+def test_wiring_file_of_a_bad_netlist_fails(tmp_path, capsys):
+    out = tmp_path / "wiring.txt"
+    assert model_table.main(["wiring", os.path.join(CASES, "nowire.spice"), str(out)]) == 1
+    assert not out.exists() and "no wiring capacitance on x3" in capsys.readouterr().err
 
 
 def test_table_ratios_and_supply(tmp_path):

@@ -66,7 +66,7 @@ The inputs below are the design section of size.tcl. The f3db limits are read fr
 
 ### 4.2 Stage current and capacitor
 
-The pole of every stage is I/(2π φt (nN + nP) C), from equation (8) with n at the stage current and temperature. C is the group's MIM units beside the wiring capacitance of the stage's node, which size.tcl reads from sign-off's extraction of the filter (every extracted capacitor on x1, x2, x3 and OUT, couplings to other nodes included). The last stage carries the 1 pF load beside its capacitor, and the f−3dB of the four real poles is found by bisection on |H|² = 1/2. The capacitors are computed with the kit's MIM model at each capacitor corner, so its edge term is counted. The steps and their results for the hand sizing are listed below, from `make sizing` on the recentred filter.
+The pole of every stage is I/(2π φt (nN + nP) C), from equation (8) with n at the stage current and temperature. C is the group's MIM units beside the wiring capacitance of the stage's node, which scripts/model_table.py sums from sign-off's extraction of the filter for both the sizing and the Verilog-A model (every extracted capacitor on x1, x2, x3 and OUT, couplings to other nodes included). The last stage carries the 1 pF load beside its capacitor, and the f−3dB of the four real poles is found by bisection on |H|² = 1/2. The capacitors are computed with the kit's MIM model at each capacitor corner, so its edge term is counted. The steps and their results for the hand sizing are listed below, from `make sizing` on the recentred filter.
 
 | Step                                              | Result                                   |
 |---------------------------------------------------|------------------------------------------|
