@@ -35,26 +35,6 @@ namespace eval sizing {
 
 # ---- Specification ----------------------------------------------------------------
 
-# One bound of a row of a locked limits file.
-proc sizing::spec_bound {path row key} {
-    if {![file exists $path]} { error "sizing::spec_bound: no limits file $path" }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    set found {}
-    foreach block [regexp -all -inline -indices {\[\[spec\]\]} $text] {
-        set rest [string range $text [lindex $block 1] end]
-        set end  [string first {[[} $rest 1]
-        set body [expr {$end < 0 ? $rest : [string range $rest 0 [expr {$end - 1}]]}]
-        if {[regexp -line "^name\\s*=\\s*\"$row\"\\s*$" $body]} { lappend found $body }
-    }
-    if {[llength $found] != 1} { error "sizing::spec_bound: row '$row' found [llength $found] times in $path" }
-    if {![regexp -line "^$key\\s*=\\s*(\\S+)\\s*$" [lindex $found 0] -> value]} {
-        error "sizing::spec_bound: row '$row' has no $key"
-    }
-    return [sizing::number spec_bound $key $value]
-}
-
 # A corner parameter of the locked tt corner, such as ibias or cload.
 proc sizing::corner_param {path name} {
     set fh [open $path]
@@ -169,7 +149,6 @@ proc sizing::preamp_run {outdir} {
     set ugf_min  [expr {[sizing::spec_bound $limits ugf min] * 1e3}]
     set noise_max [expr {[sizing::spec_bound $limits noise max] * 1e-6}]
     set vos_max  [expr {[sizing::spec_bound $limits offset max] * 1e-3}]
-    set pm_min   [sizing::spec_bound $limits pm min]
     dict set r ibias $ibias
     dict set r cload $cload
 
@@ -221,8 +200,6 @@ proc sizing::preamp_run {outdir} {
             dict set r vos     $vos
             dict set r m1      $in27
             dict set r m3      $load27
-            dict set r s_in    $s_in
-            dict set r s_load  $s_load
             break
         }
     }
@@ -260,7 +237,6 @@ proc sizing::preamp_run {outdir} {
         set finger [expr {round(200 * $w6 / (2 * $m6_nf)) / 200.0}]
         set w6 [expr {2 * $m6_nf * $finger}]
         set m6 [sizing::device nfet $w6 $m6_l $i6 $temp [file join $work m6_$k final]]
-        set m2 [sizing::device pfet [expr {$nf_in * $in_finger}] $in_l $i_pair $temp [file join $work m6_$k m2]]
         set c1 [expr {[dict get $m6 cgg] + [dict get $m1 cdd] + [dict get $m3 cdd]}]
         set cl [expr {$cload + [dict get $m6 cdd]}]
         set cm [expr {2 * [dict get $m3 cgg] + [dict get $m1 cdd] + [dict get $m3 cdd]}]
@@ -290,7 +266,6 @@ proc sizing::preamp_run {outdir} {
     # mirror units: mirror_in on IBIAS, then the tail and the second stage
     set units [list $mirror_in [expr {round(2 * $i_pair / $unit)}] [expr {round([dict get $second i6] / $unit)}]]
     dict set r mirror_units $units
-    dict set r limits [dict create iq $iq_max ugf $ugf_min noise $noise_max offset $vos_max pm $pm_min]
     return $r
 }
 

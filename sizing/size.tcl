@@ -63,27 +63,31 @@ namespace eval sizing {
 
 # min and max of a row of the locked limits file, read as written there.
 proc sizing::spec_limits {path row} {
-    if {![file exists $path]} { error "sizing::spec_limits: no limits file $path" }
+    set out {}
+    foreach key {min max} {
+        dict set out $key [sizing::spec_bound $path $row $key]
+    }
+    return $out
+}
+
+# One bound of a row of a locked limits file.
+proc sizing::spec_bound {path row key} {
+    if {![file exists $path]} { error "sizing::spec_bound: no limits file $path" }
     set fh [open $path]
     set text [read $fh]
     close $fh
     set found {}
     foreach block [regexp -all -inline -indices {\[\[spec\]\]} $text] {
-        set start [lindex $block 1]
-        set rest  [string range $text $start end]
-        set end   [string first {[[} $rest 1]
-        set body  [expr {$end < 0 ? $rest : [string range $rest 0 [expr {$end - 1}]]}]
+        set rest [string range $text [lindex $block 1] end]
+        set end  [string first {[[} $rest 1]
+        set body [expr {$end < 0 ? $rest : [string range $rest 0 [expr {$end - 1}]]}]
         if {[regexp -line "^name\\s*=\\s*\"$row\"\\s*$" $body]} { lappend found $body }
     }
-    if {[llength $found] != 1} { error "sizing::spec_limits: row '$row' found [llength $found] times in $path" }
-    set out {}
-    foreach key {min max} {
-        if {![regexp -line "^$key\\s*=\\s*(\\S+)\\s*$" [lindex $found 0] -> value]} {
-            error "sizing::spec_limits: row '$row' has no $key"
-        }
-        dict set out $key [sizing::number spec_limits $key $value]
+    if {[llength $found] != 1} { error "sizing::spec_bound: row '$row' found [llength $found] times in $path" }
+    if {![regexp -line "^$key\\s*=\\s*(\\S+)\\s*$" [lindex $found 0] -> value]} {
+        error "sizing::spec_bound: row '$row' has no $key"
     }
-    return $out
+    return [sizing::number spec_bound $key $value]
 }
 
 # ---- Cascade -----------------------------------------------------------------------
