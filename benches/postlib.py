@@ -40,6 +40,29 @@ def printed(log, name):
     return float(m.group(1))
 
 
+def parse_raw(text, where):
+    """Vectors of an ngspice ASCII raw file of real values, by name. A
+    file that is not one raises ValueError with where in its message."""
+    head, sep, body = text.partition("\nValues:\n")
+    nv = re.search(r"^No\. Variables:\s*(\d+)", head, re.M)
+    npts = re.search(r"^No\. Points:\s*(\d+)", head, re.M)
+    if not sep or not nv or not npts or "Variables:" not in head:
+        raise ValueError(f"{where}: not an ASCII raw file")
+    count, points = int(nv.group(1)), int(npts.group(1))
+    names = re.findall(r"^\t\d+\t(\S+)\t\S+.*$", head.split("Variables:", 1)[1], re.M)
+    if len(names) != count:
+        raise ValueError(f"{where}: {len(names)} variable names for {count} variables")
+    tokens = body.split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"{where}: {len(tokens)} values where {points} points of {count} were written")
+    try:
+        values = [float(t) for t in tokens]
+    except ValueError as err:
+        raise ValueError(f"{where}: unparsed value ({err})") from None
+    rows = [values[p * (count + 1) + 1:(p + 1) * (count + 1)] for p in range(points)]
+    return {name: [row[i] for row in rows] for i, name in enumerate(names)}
+
+
 def param(run_sp, name):
     """The value of '.param NAME=NUMBER' or '.temp NUMBER' in run.sp."""
     pattern = r"^\.temp\s+([-+0-9.eE]+)\s*$" if name == "temp" else rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$"

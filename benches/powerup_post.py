@@ -15,7 +15,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from postlib import fail, read, run_dir  # noqa: E402
+from postlib import fail, parse_raw, read, run_dir  # noqa: E402
 
 # stage X and S nets of the extracted filter, and their probe names
 STAGES = [("x1", "s1"), ("x2", "s2"), ("x3", "s3"), ("OUT", "s4")]
@@ -50,26 +50,10 @@ def diode_fingers(cells):
 
 
 def read_raw(path):
-    """Vectors of an ASCII raw file of real values, by name."""
-    text = read(path)
-    head, sep, body = text.partition("\nValues:\n")
-    nv = re.search(r"^No\. Variables:\s*(\d+)", head, re.M)
-    npts = re.search(r"^No\. Points:\s*(\d+)", head, re.M)
-    if not sep or not nv or not npts:
-        fail(f"{path}: not an ASCII raw file")
-    count, points = int(nv.group(1)), int(npts.group(1))
-    names = re.findall(r"^\t\d+\t(\S+)\t\S+.*$", head.split("Variables:", 1)[1], re.M)
-    if len(names) != count:
-        fail(f"{path}: {len(names)} variable names for {count} variables")
-    tokens = body.split()
-    if len(tokens) != points * (count + 1):
-        fail(f"{path}: {len(tokens)} values where {points} points of {count} were written")
     try:
-        values = [float(t) for t in tokens]
+        return parse_raw(read(path), path)
     except ValueError as err:
-        fail(f"{path}: unparsed value ({err})")
-    rows = [values[p * (count + 1) + 1:(p + 1) * (count + 1)] for p in range(points)]
-    return {name: [row[i] for row in rows] for i, name in enumerate(names)}
+        fail(str(err))
 
 
 def at_time(vectors, name, when):
