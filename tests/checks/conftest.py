@@ -91,6 +91,14 @@ def write_raw(path, times, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
+def edit(path, old, new):
+    """Replaces the first old with new in a test's copy of a file; old
+    must be there."""
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
 # ---- Fixtures ----------------------------------------------------------------
 
 @pytest.fixture

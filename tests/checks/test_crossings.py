@@ -10,7 +10,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, edit
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import crossings  # noqa: E402
@@ -77,12 +77,6 @@ def failure(capsys, folder):
     code, text = report(folder)
     assert code == 1 and text is None
     return capsys.readouterr().err
-
-
-def edit(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
 
 
 def section(text, number):

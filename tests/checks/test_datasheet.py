@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, write_raw
+from conftest import ROOT, edit, write_raw
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import datasheet  # noqa: E402
@@ -67,12 +67,6 @@ def failure(capsys, folder, *options):
     code, text = generate(folder, *options)
     assert code == 1 and text is None
     return capsys.readouterr().err
-
-
-def edit(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
 
 
 def points(*values):
