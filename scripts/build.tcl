@@ -27,8 +27,9 @@ proc read_params {path} {
 
 # ---- Build -------------------------------------------------------------------------
 
-# A filter or a preamp writes its parts again around itself, so they
-# come last, after every part has been built from its own dict.
+# A block of parts (a primitive with a _parts proc, the filter and the
+# preamp) writes its parts again around itself, so blocks come last,
+# after every part has been built from its own dict.
 set failed 0
 set files [lsort [glob -nocomplain [file join $root params *.dict]]]
 if {[info exists env(WLK_CELLS)] && $env(WLK_CELLS) ne {}} {
@@ -43,7 +44,7 @@ foreach path $files {
         if {[dict get $params cell] ne $cell} {
             error "$path: cell '[dict get $params cell]' differs from the file name"
         }
-        lappend jobs [list [expr {$primitive in {filter preamp}}] $cell $primitive [dict remove $params primitive]]
+        lappend jobs [list [llength [info commands wlk::${primitive}_parts]] $cell $primitive [dict remove $params primitive]]
     } msg]} {
         puts "FAILED $cell: $msg"
         incr failed
