@@ -55,7 +55,11 @@ SIGNOFF_DEPS := build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS) $(
                 $(CONFIG) signoff/gmc_lpf4.limits.toml signoff/pending \
                 $(wildcard benches/*.sp benches/*.py benches/*.spice benches/probes/*.sp tests/faults/*.patch)
 
-PREAMP_DEPS := build/cells.stamp build/sizing/ecg_preamp.dict build/sizing/preamp_hand.txt \
+# the preamp's sizing writes its dicts and hand figures in one run
+PREAMP_SIZED := $(foreach c,ecg_preamp pair_in_preamp pair_load_preamp pair_m6_preamp mirror_p_preamp caparray_preamp,build/sizing/$c.dict) \
+                build/sizing/preamp_hand.txt
+
+PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) \
                $(PREAMP) signoff/ecg_preamp.limits.toml signoff/pending \
                $(wildcard benches/preamp/*.sp benches/preamp/*.py benches/preamp/*.toml)
 
@@ -98,10 +102,9 @@ build/osdi/gmc_lpf4.osdi: models/gmc_lpf4.va build/models/gmc_lpf4_table.vams
 
 # n table and the filter's and preamp's dicts from ngspice; make views
 # commits them
-sizing: build/sizing/gmc_lpf4.dict build/sizing/ecg_preamp.dict
+sizing: build/sizing/gmc_lpf4.dict $(PREAMP_SIZED)
 
-build/sizing/ecg_preamp.dict build/sizing/preamp_hand.txt &: $(wildcard sizing/*.tcl sizing/*.sp tcl/wimlayoutkit/*.tcl) \
-                                                            signoff/ecg_preamp.limits.toml
+$(PREAMP_SIZED) &: $(wildcard sizing/*.tcl sizing/*.sp tcl/wimlayoutkit/*.tcl) signoff/ecg_preamp.limits.toml
 	start=$$(date +%s); tclsh sizing/preamp.tcl build/sizing && \
 	    echo "make: preamp sizing took $$(( $$(date +%s) - start )) s"
 
@@ -187,7 +190,7 @@ clean:
 
 # The half_caps fault with each group halved in turn, on copies of the
 # project, at ff, 0 C (not part of CI)
-half-caps-study: build/cells.stamp $(SIGNOFF_DEPS) scripts/half_caps_study.sh
+half-caps-study: $(SIGNOFF_DEPS) scripts/half_caps_study.sh
 	bash scripts/half_caps_study.sh
 
 # ---- Layout plots for the datasheet -------------------------------------------
