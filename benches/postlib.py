@@ -63,6 +63,56 @@ def parse_raw(text, where):
     return {name: [row[i] for row in rows] for i, name in enumerate(names)}
 
 
+def raw_file(path):
+    """Vectors of an ASCII raw file, or a failure that names the file."""
+    try:
+        return parse_raw(read(path), path)
+    except ValueError as err:
+        fail(str(err))
+
+
+def at_time(vectors, name, when, where="tran.raw"):
+    """A vector's value at the first point at or after a time. A run that
+    ends before the time fails."""
+    for needed in ("time", name):
+        if needed not in vectors:
+            fail(f"no {needed} in {where}")
+    times = vectors["time"]
+    for i, t in enumerate(times):
+        if t >= when - 1e-9:
+            return vectors[name][i]
+    fail(f"{where} ends at {times[-1]:.4g} s, before {when:.4g} s")
+
+
+def settled(vectors, name, where="op.raw"):
+    """A vector's value at the operating point."""
+    if name not in vectors:
+        fail(f"no {name} in {where}")
+    return vectors[name][0]
+
+
+def fets(cells, cell):
+    """(name, drain, gate, source, model) of each g5v0d10v5 device
+    directly inside a cell of a flat netlist."""
+    m = re.search(rf"^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", cells, re.M | re.S | re.I)
+    if not m:
+        fail(f"no subcircuit {cell} in cells.spice")
+    found = []
+    for line in m.group(1).splitlines():
+        tok = line.split()
+        if len(tok) < 6 or not tok[0].upper().startswith("X"):
+            continue
+        if re.fullmatch(r"sky130_fd_pr__[np]fet_g5v0d10v5", tok[5]):
+            found.append((tok[0], tok[1], tok[2], tok[3], tok[5]))
+    return found
+
+
+def drain_current(name, model):
+    """Probe name of a device's drain current under XDUT, as
+    .options savecurrents writes it."""
+    return f"i(@m.xdut.{name.lower()}.m{model}[id])"
+
+
 def param(run_sp, name):
     """The value of '.param NAME=NUMBER' or '.temp NUMBER' in run.sp."""
     pattern = r"^\.temp\s+([-+0-9.eE]+)\s*$" if name == "temp" else rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$"

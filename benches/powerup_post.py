@@ -10,12 +10,11 @@
 # the worst level in mV.
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from postlib import fail, parse_raw, read, run_dir  # noqa: E402
+from postlib import at_time, drain_current, fail, fets, raw_file, read, run_dir, settled  # noqa: E402
 
 # stage X and S nets of the extracted filter, and their probe names
 STAGES = [("x1", "s1"), ("x2", "s2"), ("x3", "s3"), ("OUT", "s4")]
@@ -28,64 +27,30 @@ STATED_S = 20e-3
 
 def diode_fingers(cells):
     """Probe names of each stage's diode fingers, by stage X net."""
-    m = re.search(r"^\.subckt\s+gmc_lpf4\b.*?$(.*?)^\.ends", cells, re.M | re.S | re.I)
-    if not m:
-        fail("no subcircuit gmc_lpf4 in cells.spice")
     found = {x: [] for x, _ in STAGES}
-    for line in m.group(1).splitlines():
-        tok = line.split()
-        if len(tok) < 6 or not tok[0].upper().startswith("X"):
-            continue
-        model = tok[5]
-        if not re.fullmatch(r"sky130_fd_pr__[np]fet_g5v0d10v5", model):
-            continue
-        drain, gate, source = tok[1], tok[2], tok[3]
+    for name, drain, gate, source, model in fets(cells, "gmc_lpf4"):
         for x, s in STAGES:
             if gate == x and {drain, source} == {x, s}:
-                found[x].append(f"i(@m.xdut.{tok[0].lower()}.m{model}[id])")
+                found[x].append(drain_current(name, model))
     for x, names in found.items():
         if not names:
             fail(f"no diode finger of the stage on {x} in cells.spice")
     return found
 
 
-def read_raw(path):
-    try:
-        return parse_raw(read(path), path)
-    except ValueError as err:
-        fail(str(err))
-
-
-def at_time(vectors, name, when):
-    """A vector's value at the first point at or after a time."""
-    if name not in vectors:
-        fail(f"no {name} in tran.raw")
-    times = vectors["time"]
-    for i, t in enumerate(times):
-        if t >= when - 1e-9:
-            return vectors[name][i]
-    fail(f"tran.raw ends at {times[-1]:.4g} s, before {when:.4g} s")
-
-
-def settled(name, vectors):
-    if name not in vectors:
-        fail(f"no {name} in op.raw")
-    return vectors[name][0]
-
-
 def main():
     folder = run_dir()
     fingers = diode_fingers(read(os.path.join(folder, "cells.spice")))
-    op = read_raw(os.path.join(folder, "op.raw"))
-    tran = read_raw(os.path.join(folder, "tran.raw"))
+    op = raw_file(os.path.join(folder, "op.raw"))
+    tran = raw_file(os.path.join(folder, "tran.raw"))
     worst_i = worst_x = 0.0
     for x, _ in STAGES:
-        i_op = sum(abs(settled(n, op)) for n in fingers[x])
+        i_op = sum(abs(settled(op, n)) for n in fingers[x])
         i_at = sum(abs(at_time(tran, n, STATED_S)) for n in fingers[x])
         if i_op <= 0:
             fail(f"the stage on {x} carries no current at the operating point")
         worst_i = max(worst_i, 100 * abs(i_at / i_op - 1))
-        worst_x = max(worst_x, 1000 * abs(at_time(tran, LEVELS[x], STATED_S) - settled(LEVELS[x], op)))
+        worst_x = max(worst_x, 1000 * abs(at_time(tran, LEVELS[x], STATED_S) - settled(op, LEVELS[x])))
         print(f"i_{x.lower()} = {i_op:.6g}")
     print(f"i_dev_pct = {worst_i:.6g}")
     print(f"x_dev_mv = {worst_x:.6g}")
