@@ -17,12 +17,12 @@ PYLIB       := build/pylib
 PYTEST      := pytest==9.2.0
 
 # every built cell of params/, or the cells named by CHECK_CELLS; the
-# filter's and the preamp's parts are checked as cells of their own, the
-# filter by the LEF check and the well check of its ac bench, and the
-# preamp is not drawn yet
+# filter's and the preamp's parts are checked as cells of their own, and
+# the two blocks by the LEF and abstract checks and the filter by the
+# well check of its ac bench
 CHECK_CELLS ?= $(filter-out gmc_lpf4 ecg_preamp,$(basename $(notdir $(wildcard params/*.dict))))
 CHECK_DIR   := build/check
-LEF_CELLS   := gmc_lpf4
+LEF_CELLS   := gmc_lpf4 ecg_preamp
 ABSTRACTS   := $(LEF_CELLS:%=build/abstract/%.mag)
 
 SOURCES     := $(wildcard tcl/wimlayoutkit/*.tcl) scripts/build.tcl
@@ -59,7 +59,7 @@ SIGNOFF_DEPS := build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS) $(
 PREAMP_SIZED := $(foreach c,ecg_preamp pair_in_preamp pair_load_preamp pair_m6_preamp mirror_p_preamp caparray_preamp,build/sizing/$c.dict) \
                 build/sizing/preamp_hand.txt
 
-PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) \
+PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) build/abstract/ecg_preamp.mag \
                $(PREAMP) signoff/ecg_preamp.limits.toml signoff/pending \
                $(wildcard benches/preamp/*.sp benches/preamp/*.py benches/preamp/*.toml)
 

@@ -44,12 +44,12 @@ test preamp-refuses-missing-key {a missing key is refused} -body {
 
 # ---- SPICE view ------------------------------------------------------------------------------
 
-test preamp-writes-parts-and-view {the parts are drawn, the preamp has a SPICE view only} -body {
+test preamp-writes-parts-and-cell {the parts and the preamp are drawn, with its SPICE view and LEF} -body {
     set dir [fresh_build preamp]
     wlk::preamp [preamp_dict]
     list [lsort [lmap f [glob -directory [file join $dir mag] *.mag] { file rootname [file tail $f] }]] \
-         [file exists [file join $dir spice ecg_preamp.spice]] [file exists [file join $dir mag ecg_preamp.mag]]
-} -result {{caparray_preamp mirror_p_preamp pair_in_preamp pair_load_preamp pair_m6_preamp} 1 0}
+         [file exists [file join $dir spice ecg_preamp.spice]] [file exists [file join $dir lef ecg_preamp.lef]]
+} -result {{caparray_preamp ecg_preamp mirror_p_preamp pair_in_preamp pair_load_preamp pair_m6_preamp} 1 1}
 
 test preamp-spice-view {one instance of each part, the ports in order, no m=} -body {
     set dir [fresh_build preampspice]

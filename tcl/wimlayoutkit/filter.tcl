@@ -154,7 +154,7 @@ proc wlk::filter_parts {params} {
 # moved to the part's place.
 proc wlk::pin_box {part net dx dy} {
     if {![dict exists $part pins $net]} {
-        error "wlk::filter: part [dict get $part cell] has no pin $net"
+        error "wlk: part [dict get $part cell] has no pin $net"
     }
     lassign [dict get $part pins $net] layer x1 y1 x2 y2
     return [list [expr {[wlk::to_iu $x1] + $dx}] [expr {[wlk::to_iu $y1] + $dy}] \
