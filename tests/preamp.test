@@ -71,3 +71,61 @@ test preamp-part-ports {each part's subcircuit has as many ports as its instance
     }
     set out
 } -result {}
+
+# ---- Layout ----------------------------------------------------------------------------------
+
+proc preamp_built {tag} {
+    fresh_build $tag
+    return [wlk::preamp [preamp_dict]]
+}
+
+test preamp-pin-edges {inputs and IBIAS at the left edge, OUT at the right, supplies at the bottom} -body {
+    set out [preamp_built preampedges]
+    lassign [dict get $out bbox] - - bx2 -
+    set edges {}
+    foreach net {INP INN IBIAS OUT VDDA VSS} {
+        lassign [dict get $out pins $net] layer x1 y1 x2 y2
+        lappend edges $net $layer [expr {$x1 == 0 ? "left" : $x2 == $bx2 ? "right" : $y1 == 0 ? "bottom" : "inside"}]
+    }
+    set edges
+} -result {INP metal3 left INN metal3 left IBIAS metal3 left OUT metal3 right VDDA metal3 bottom VSS metal3 bottom}
+
+# Each input's wire is the metal3 shape under its pin label.
+test preamp-inputs-symmetric {INP and INN run on metal3 wires of one length and width, one via2 each} -body {
+    fresh_build preampinputs
+    set built {}
+    dict for {name part} [wlk::preamp_parts [preamp_dict]] {
+        dict set built $name [wlk::build_cell [dict get $part primitive] [dict remove $part primitive]]
+    }
+    set draw [wlk::preamp_draw [preamp_dict] $built]
+    set out {}
+    foreach net {INP INN} {
+        set lab [lsearch -inline -index 0 [dict get $draw labels] $net]
+        lassign $lab - - lx1 ly1 lx2 ly2
+        foreach s [dict get $draw shapes] {
+            lassign $s layer x1 y1 x2 y2
+            if {$layer eq "metal3" && $x1 == $lx1 && $y1 == $ly1 && $y2 == $ly2} {
+                set vias [llength [lmap v [dict get $draw shapes] {
+                    lassign $v vl vx1 vy1 vx2 vy2
+                    if {$vl ne "via2" || $vy1 < $y1 || $vy2 > $y2 || $vx1 < $x1 || $vx2 > $x2} continue
+                    set v
+                }]]
+                lappend out [expr {$x2 - $x1}] [expr {$y2 - $y1}] $vias
+            }
+        }
+    }
+    list [expr {[lrange $out 0 2] eq [lrange $out 3 5]}] [llength $out]
+} -result {1 6}
+
+test preamp-area-within-row {the preamp's bounding box lies within the 50 000 um2 row} -body {
+    set out [preamp_built preamparea]
+    lassign [dict get $out bbox] x1 y1 x2 y2
+    expr {($x2 - $x1) * ($y2 - $y1) <= 50000}
+} -result 1
+
+test preamp-floor-plan-refused {a second stage too wide for the floor plan is refused, no preamp cell written} -body {
+    set dir [fresh_build preampfloor]
+    set code [catch {wlk::preamp [preamp_dict m6_nf 64]} msg]
+    list $code [string match "wlk::preamp: the mirror's outputs stand under M6*" $msg] \
+         [file exists [file join $dir mag ecg_preamp.mag]] [file exists [file join $dir lef ecg_preamp.lef]]
+} -result {1 1 0 0}
