@@ -57,16 +57,18 @@ def main():
     op = raw_file(os.path.join(folder, "op.raw"))
     tran = raw_file(os.path.join(folder, "tran.raw"))
 
-    worst_i = 0.0
+    settled_ua, worst_i = {}, 0.0
     for branch, names in probes.items():
         i_op = sum(abs(settled(op, n)) for n in names)
         i_at = sum(abs(at_time(tran, n, STATED_S)) for n in names)
         if i_op <= 0:
             fail(f"the {branch} branch carries no current at the operating point")
+        settled_ua[branch] = 1e6 * i_op
         worst_i = max(worst_i, 100 * abs(i_at / i_op - 1))
-        print(f"i_{branch}_ua = {1e6 * i_op:.6g}")
     out_dev = 1000 * abs(at_time(tran, OUT, STATED_S) - settled(op, OUT))
 
+    for branch, value in settled_ua.items():
+        print(f"i_{branch}_ua = {value:.6g}")
     print(f"i_dev_pct = {worst_i:.6g}")
     print(f"out_dev_mv = {out_dev:.6g}")
 
