@@ -10,7 +10,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, printed_values, run_post_script
+from conftest import ROOT, edit, printed_values, run_post_script, write_raw
 
 BENCHES  = os.path.join(ROOT, "benches", "preamp")
 CASES    = os.path.join(ROOT, "tests", "cases", "preamp")
@@ -364,6 +364,160 @@ def test_psrr_without_supply_path_fails(tmp_path):
 def test_iq_counts_the_reference_once(tmp_path, rq, ibias, iq):
     found = run_deck(tmp_path, "iq.sp", rq=rq, ibias=ibias)
     assert found["iq_ua"] == pytest.approx(iq, rel=1e-4)
+
+
+# ---- Power-up post ----------------------------------------------------------------------
+
+FLAT     = os.path.join(CASES, "flat.spice")
+TAIL     = ["x1", "x2", "x3", "x4"]
+SECOND   = ["x12", "x13", "x14", "x15"]
+SETTLED  = {"tail": 1e-6, "second": 3e-6, "other": 0.5e-6, "out": 0.9}
+
+
+def flat_devices():
+    """Name and model of each device of the flat stand-in."""
+    with open(FLAT) as fh:
+        rows = [line.split() for line in fh if line[:1] == "X"]
+    return [(tok[0].lower(), tok[5]) for tok in rows]
+
+
+def powerup_folder(tmp_path, tail_err=0.0, second_err=0.0, out_err=0.0, settle_us=150, end_us=400):
+    """The flat stand-in with 1 uA in the tail and 3 uA in the second
+    stage, split over four fingers (two read with the opposite sign), and
+    OUT at 0.9 V. Up to settle_us the run reads zero everywhere, and from
+    there the two branches are off by tail_err and second_err percent and
+    OUT by out_err mV. Every other device changes by half its current, so
+    that a figure that takes it in moves."""
+    with open(FLAT) as fh:
+        (tmp_path / "cells.spice").write_text(fh.read())
+    times = [t * 1e-6 for t in range(0, end_us + 1, 10)]
+
+    def late(value):
+        return [0.0 if t < settle_us * 1e-6 - 1e-9 else value for t in times]
+
+    op, tran = {}, {}
+    for k, (name, model) in enumerate(flat_devices()):
+        probe = f"i(@m.xdut.{name}.m{model}[id])"
+        sign = -1 if k % 2 else 1
+        if name in TAIL:
+            value, err = SETTLED["tail"] / len(TAIL), tail_err
+        elif name in SECOND:
+            value, err = SETTLED["second"] / len(SECOND), second_err
+        else:
+            value, err = SETTLED["other"], 50.0
+        op[probe] = [sign * value]
+        tran[probe] = late(sign * value * (1 + err / 100))
+    op["v(out)"] = [SETTLED["out"]]
+    tran["v(out)"] = late(SETTLED["out"] + out_err / 1000)
+    write_raw(tmp_path / "op.raw", None, op)
+    write_raw(tmp_path / "tran.raw", times, tran)
+    return tmp_path
+
+
+def run_powerup(folder):
+    return run_post_script(os.path.join(BENCHES, "powerup_post.py"), folder)
+
+
+def test_powerup_post_settled_run(tmp_path):
+    out, values = run_powerup(powerup_folder(tmp_path))
+    assert out.returncode == 0, out.stderr
+    assert values["i_tail_ua"] == pytest.approx(1.0, rel=1e-6)
+    assert values["i_second_ua"] == pytest.approx(3.0, rel=1e-6)
+    assert values["i_dev_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert values["out_dev_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+# the rows allow 2 % and 5 mV: a hundredth beyond reads beyond
+@pytest.mark.parametrize("errors, i_dev, out_dev", [
+    ({"tail_err": 2.01}, 2.01, 0.0),
+    ({"second_err": -2.01}, 2.01, 0.0),
+    ({"tail_err": 1.99, "second_err": -1.99}, 1.99, 0.0),
+    ({"out_err": 5.01}, 0.0, 5.01),
+    ({"out_err": -5.01}, 0.0, 5.01),
+    ({"out_err": 4.99}, 0.0, 4.99),
+])
+def test_powerup_post_limits(tmp_path, errors, i_dev, out_dev):
+    out, values = run_powerup(powerup_folder(tmp_path, **errors))
+    assert out.returncode == 0, out.stderr
+    assert values["i_dev_pct"] == pytest.approx(i_dev, abs=1e-5)
+    assert values["out_dev_mv"] == pytest.approx(out_dev, abs=1e-5)
+    assert (values["i_dev_pct"] > 2) == (i_dev > 2)
+    assert (values["out_dev_mv"] > 5) == (out_dev > 5)
+
+
+@pytest.mark.parametrize("tail_err, second_err", [(1.5, -0.4), (0.4, -1.5), (-1.5, 0.4), (-0.4, 1.5)])
+def test_powerup_post_worst_in_both_orders(tmp_path, tail_err, second_err):
+    out, values = run_powerup(powerup_folder(tmp_path, tail_err, second_err))
+    assert out.returncode == 0, out.stderr
+    assert values["i_dev_pct"] == pytest.approx(1.5, abs=1e-5)
+
+
+# The branches settle only at 250 us, after the stated time, so the
+# figures read the unsettled run, not its end.
+def test_powerup_post_reads_the_stated_time(tmp_path):
+    out, values = run_powerup(powerup_folder(tmp_path, settle_us=250))
+    assert out.returncode == 0, out.stderr
+    assert values["i_dev_pct"] == pytest.approx(100.0, abs=1e-5)
+    assert values["out_dev_mv"] == pytest.approx(900.0, abs=1e-5)
+
+
+def test_powerup_post_run_ending_early_fails(tmp_path):
+    out, values = run_powerup(powerup_folder(tmp_path, end_us=190))
+    assert out.returncode != 0
+    assert "before 0.0002 s" in out.stderr
+    assert "i_dev_pct" not in values
+
+
+@pytest.mark.parametrize("damage, says", [
+    ("no_cells", "no file"),
+    ("no_subckt", "no subcircuit ecg_preamp"),
+    ("no_tail_net", "no tail finger"),
+    ("no_tail_finger", "no tail finger"),
+    ("no_second_finger", "no second finger"),
+    ("garbled_raw", "unparsed value"),
+    ("no_op", "no file"),
+    ("no_out", "no v(out) in tran.raw"),
+])
+def test_powerup_post_bad_input_fails(tmp_path, damage, says):
+    folder = powerup_folder(tmp_path)
+    cells = folder / "cells.spice"
+    if damage == "no_cells":
+        cells.unlink()
+    elif damage == "no_subckt":
+        edit(cells, ".subckt ecg_preamp", ".subckt ecg_preamp_b")
+    elif damage == "no_tail_net":
+        cells.write_text(cells.read_text().replace(" tail ", " tail_b "))
+    elif damage == "no_tail_finger":
+        cells.write_text(cells.read_text().replace("IBIAS net_", "VDDA net_").replace("IBIAS tail", "VDDA tail"))
+    elif damage == "no_second_finger":
+        cells.write_text(cells.read_text().replace("n1 VSS VSS", "dm VSS VSS").replace("n1 OUT VSS", "dm OUT VSS"))
+    elif damage == "garbled_raw":
+        rows = (folder / "tran.raw").read_text().splitlines()
+        rows[-1] = "\tabc"
+        (folder / "tran.raw").write_text("\n".join(rows) + "\n")
+    elif damage == "no_op":
+        (folder / "op.raw").unlink()
+    else:
+        edit(folder / "tran.raw", "\tv(out)\t", "\tv(outb)\t")
+    out, values = run_powerup(folder)
+    assert out.returncode != 0
+    assert says in out.stderr
+    assert not values
+
+
+# The deck writes the operating point before the ramp, and its
+# transient outlasts the post's stated time.
+def test_powerup_deck_runs_past_the_stated_time():
+    with open(os.path.join(BENCHES, "powerup.sp")) as fh:
+        deck = fh.read()
+    with open(os.path.join(BENCHES, "powerup_post.py")) as fh:
+        stated = float(re.search(r"^STATED_S = (\S+)$", fh.read(), re.M).group(1))
+    words = [line.split()[:1] for line in deck.splitlines()]
+    assert deck.index("write op.raw") < deck.index("\ntran ")
+    assert words.count(["op"]) == 1 and words.index(["op"]) < words.index(["tran"])
+    stop = re.search(r"^tran\s+\S+\s+(\d+(?:\.\d+)?)u\b", deck, re.M)
+    assert stop and float(stop.group(1)) * 1e-6 > stated
+    assert "pwl(0 0 100u {vdd})" in deck
 
 
 # ---- Rows file under sign-off ------------------------------------------------------------
