@@ -5,7 +5,7 @@
 * IBIAS is sunk by a 1 : 1 NMOS mirror whose diode a resistor feeds from
 * VDDA. 2.43 V is VDDA less the diode's 0.87 V at tt, 27 C, so the
 * reference sinks {ibias} there (0.507 uA at 0.5 uA). It follows VDDA and
-* the NMOS threshold elsewhere: 0.432 uA at ss, 3.0 V, 0 C and 0.587 uA
+* the NMOS threshold elsewhere: 0.434 uA at ss, 3.0 V, 0 C and 0.585 uA
 * at ff, 3.6 V, 70 C.
 Vdd    vdda 0     dc {vdd} pwl(0 0 100u {vdd})
 Rref   vdda gr    {2.43 / ibias}
