@@ -53,7 +53,7 @@ The current row leaves 0.38 µA, because the phase margin needs M6 at three time
 
 ## 4 Testbenches
 
-The figures of ecg_preamp are measured by six hand-written ngspice testbenches in benches/preamp/, which sign-off runs at each corner and temperature of its rows, on the SPICE view until the preamp is drawn and on the extracted preamp after. Each testbench feeds VDDA from {vdd}, sinks {ibias} from IBIAS to VSS with a current source, holds INP at {vcm} and loads OUT with {cload}. The preamp is in unity-gain feedback (OUT on INN) unless the table says otherwise. The testbenches and their methods are listed below.
+The figures of ecg_preamp are measured by seven hand-written ngspice testbenches in benches/preamp/, which sign-off runs at each corner and temperature of its rows, on the SPICE view until the preamp is drawn and on the extracted preamp after. Each testbench feeds VDDA from {vdd}, sinks {ibias} from IBIAS to VSS with a current source (the power-up testbench with an NMOS mirror, section 9), holds INP at {vcm} and loads OUT with {cload}. The preamp is in unity-gain feedback (OUT on INN) unless the table says otherwise. The testbenches and their methods are listed below.
 
 | Testbench | Figures                        | Method                                                                 |
 |-----------|--------------------------------|------------------------------------------------------------------------|
@@ -63,8 +63,9 @@ The figures of ecg_preamp are measured by six hand-written ngspice testbenches i
 | offset    | vos_mv                         | .op, OUT minus INP                                                      |
 | psrr      | psrr_100hz_db, psrr_1khz_db    | two .ac runs, unit ripple on VDDA, then unit signal on INP              |
 | iq        | iq_ua                          | .op, current of the VDDA source                                         |
+| powerup   | i_dev_pct, out_dev_mv          | .op at full supply, then .tran of a 100 µs VDDA ramp, read by a post script |
 
-A post script (noise_int.py) integrates the written noise spectrum again and prints noise_int_uvrms and noise_int_dev_pct. The project holds the second figure to at most 2 % with the row noise_int. benches/preamp/rows.toml holds the six [[bench]] entries and that row for the preamp's configuration. The locked rows come from the preamp's limits file.
+A post script (noise_int.py) integrates the written noise spectrum again and prints noise_int_uvrms and noise_int_dev_pct. The project holds the second figure to at most 2 % with the row noise_int. benches/preamp/rows.toml holds the seven [[bench]] entries, that row and the two power-up rows (section 9) for the preamp's configuration. The locked rows come from the preamp's limits file.
 
 ## 5 Open-loop gain and phase margin
 
@@ -94,7 +95,36 @@ The PSRR testbench takes the gain from INP to OUT and the gain from VDDA to OUT 
 
 iq_ua is the current of the VDDA source alone. The reference sinks IBIAS to VSS and the preamp draws that current from VDDA, so the figure holds the reference current once.
 
-## 9 Cross-checks
+## 9 Power-up
+
+The power-up testbench ramps VDDA from 0 V to {vdd} in 100 µs. IBIAS is sunk by a 1 : 1 mirror of nfet_g5v0d10v5 devices (4 µm / 4 µm), whose diode is fed from VDDA through 2.43 V / {ibias} (4.86 MΩ at 0.5 µA), so that the reference has real compliance and follows the supply. It sinks 0.507 µA at tt, 3.3 V, 27 °C, 0.434 µA at ss, 3.0 V, 0 °C and 0.585 µA at ff, 3.6 V, 70 °C. The testbench writes the operating point with VDDA at its supply, then a transient of 400 µs with a point every 2 µs, both with every device current.
+
+A post script (powerup_post.py) finds the fingers of two branches in the flat extracted preamp. The tail current is the sum of the drain currents of the PMOS fingers whose gate is IBIAS and whose channel reaches the tail (the mirror's cascodes of that branch), and the second-stage current is that of the NMOS fingers whose gate is n1 and whose channel joins OUT to VSS. The input pair also reaches the tail and is told apart by its gates. Both currents and OUT are compared with the operating point at a stated time of 200 µs after the start of the ramp. The figures that the post prints are listed below.
+
+| Figure      | Description                                                   | Row                               |
+|-------------|---------------------------------------------------------------|-----------------------------------|
+| i_tail_ua   | tail current at the operating point, in µA                    |                                   |
+| i_second_ua | second-stage current at the operating point, in µA            |                                   |
+| i_dev_pct   | worse of the two currents at the stated time, against the operating point | preamp_powerup_i, ≤ 2 % |
+| out_dev_mv  | OUT at the stated time, against the operating point           | preamp_powerup_out, ≤ 5 mV        |
+
+The rows are run at ss and ff, at 0 and 70 °C. The post fails, and prints no figure, when cells.spice, op.raw or tran.raw is missing or garbled, when either branch has no finger, when a vector is missing, and when the transient ends before the stated time.
+
+The start-up of the extracted preamp at ss, 0 °C was also run with a point every 0.2 µs, and runs as follows. The mirror conducts from 42 µs (VDDA at 1.27 V), and M7 charges OUT to within 20 mV of VCM by 52 µs. The tail branch has too little headroom while VDDA is below about 2.1 V, and its current falls to 6 % of its settled value at 57 µs. Above that, both currents follow the reference up the ramp. At the end of the ramp the second-stage current lies 0.58 % and OUT 1.5 mV from the operating point. Both currents lie within 0.1 % and OUT within 0.1 mV 2.6 µs after the ramp ends, and within 0.01 % and 0.01 mV after 4.2 µs (3.6 µs at ff, 70 °C). The stated time therefore leaves a margin of about 95 µs.
+
+The figures of `signoff sim` on the extracted preamp, at the rows' corners and once at tt, 27 °C, are listed below.
+
+| Corner, temperature | i_tail_ua | i_second_ua | i_dev_pct       | out_dev_mv      |
+|---------------------|-----------|-------------|-----------------|-----------------|
+| ss, 0 °C            | 0.86589   | 2.6356      | 3.8 × 10⁻⁵      | 2.9 × 10⁻⁶      |
+| ss, 70 °C           | 0.90336   | 2.7393      | 1.4 × 10⁻⁶      | 3.3 × 10⁻⁶      |
+| ff, 0 °C            | 1.1427    | 3.5372      | 4.5 × 10⁻⁴      | 5.2 × 10⁻⁶      |
+| ff, 70 °C           | 1.1784    | 3.6290      | 7.0 × 10⁻⁶      | 1.6 × 10⁻⁷      |
+| tt, 27 °C           | 1.0178    | 3.1065      | 9.7 × 10⁻⁶      | 7.3 × 10⁻⁶      |
+
+The time for M7 to charge OUT agrees with a hand estimate. M7 carries six times the reference, about 0.6 µA while VDDA passes 1.3 V to 1.5 V, and charges the 5 pF load by 0.9 V in 7.5 µs, against 9.6 µs in the simulation. After the ramp the loop settles with a time constant of 0.7 µs to 0.9 µs, and a loop of two poles with 109 kHz of unity-gain frequency and 67° of phase margin (the open-loop testbench on the extracted preamp at ss, 0 °C) decays with 1 / (1.18 ωu) = 1.2 µs by hand.
+
+## 10 Cross-checks
 
 Each kind of figure is compared with a behavioural stand-in of known values (tests/cases/preamp/amplifier.spice), tightly enough to catch a factor of 2 or a swapped sense. The tests are in tests/checks/test_preamp_benches.py and run in `make test`. The stand-in is a subcircuit ecg_preamp with a differential gain a0, poles p1 and p2, a common-mode gain a0 / cmrr entered after the first pole (so CMRR falls as |1 + j f / p1|), a supply gain kvdd from VDDA to OUT after both poles, an offset source and a resistor rn in series with INP, and a resistor rq from VDDA to VSS beside a reference branch. Its poles and gains are controlled sources and capacitors, which are noiseless, so rn is its only noise at OUT.
 
@@ -130,10 +160,11 @@ The tests also check the following cases:
 - A noise analysis placed before the band's analysis stops the noise testbench with an error.
 - noise_int.py reads 2.1 % for totals 2.1 % above and below a flat spectrum and 1.9 % for 1.9 % above. A spectrum that ends 0.09 % below 150 Hz is accepted and one that ends 0.11 % below fails. A missing file, a garbled spectrum line and a total that is missing, not a number, negative, zero or followed by a unit each make it fail without printing a figure.
 - A supply gain of zero stops the PSRR testbench with an error.
+- The power-up post is run on a flat stand-in (tests/cases/preamp/flat.spice) with both branches' fingers drawn both ways round, beside the mirror's other devices, the input pair and the dummies, whose currents move when they are counted. Each current reads 2.01 % for an error of 2.01 % and 1.99 % for 1.99 %, and OUT reads 5.01 mV for 5.01 mV above and below and 4.99 mV for 4.99 mV. Errors of 1.5 % and 0.4 % read 1.5 % in either branch and with either sign. A run that settles only at 250 µs reads 100 % and 900 mV, and a run that ends at 190 µs fails. A missing cells.spice, op.raw or v(out), a missing subcircuit, tail net or branch finger and a garbled raw file each make the post fail without printing a figure.
 
-A further test writes build/preamp_scratch/scratch.toml (section 10), validates it with `signoff validate` and runs the iq testbench through `signoff sim` on a transistor-level stand-in (tests/cases/preamp/miller.spice), whose PMOS mirror of ratio 1 : 2 : 3 from 0.5 µA reads 3.047 µA against 3.0 µA within 3 %.
+A further test writes build/preamp_scratch/scratch.toml (section 11), validates it with `signoff validate` and runs the iq testbench through `signoff sim` on a transistor-level stand-in (tests/cases/preamp/miller.spice), whose PMOS mirror of ratio 1 : 2 : 3 from 0.5 µA reads 3.047 µA against 3.0 µA within 3 %.
 
-## 10 Testbenches on a transistor stand-in
+## 11 Testbenches on a transistor stand-in
 
 Each testbench was run once through sign-off on a transistor-level stand-in, and a test runs the iq testbench that way in `make test`. The scratch configuration below includes the locked limits and the rows file, and names one cell ecg_preamp with no layout. It lies in build/ and not in signoff/, so that CI does not run it.
 
