@@ -2,7 +2,7 @@
 
 ## 1 Circuit
 
-ecg_preamp precedes the filter in the ECG front end. It is a two-stage Miller op-amp with a PMOS input pair (M1, M2) on a cascoded tail (M5), an NMOS mirror load (M3, M4), an NMOS second stage (M6) sourced by a cascoded PMOS output (M7), and a MIM Miller capacitor (CC) from the first-stage output n1 to OUT with its bottom plate on OUT. IBIAS is sunk from the block by an outside reference into the input of the PMOS cascode mirror, whose outputs are the tail and M7. Every device is drawn by a primitive of the library, and `wlk::preamp` writes the SPICE view from params/ecg_preamp.dict, which the sizing writes (the datasheet of the sizing, section 6). The preamp itself is not drawn yet. The parts are listed below.
+ecg_preamp precedes the filter in the ECG front end. It is a two-stage Miller op-amp with a PMOS input pair (M1, M2) on a cascoded tail (M5), an NMOS mirror load (M3, M4), an NMOS second stage (M6) sourced by a cascoded PMOS output (M7), and a MIM Miller capacitor (CC) from the first-stage output n1 to OUT with its bottom plate on OUT. IBIAS is sunk from the block by an outside reference into the input of the PMOS cascode mirror, whose outputs are the tail and M7. Every device is drawn by a primitive of the library, and `wlk::preamp` draws the preamp around its parts and writes its SPICE view apart from the layout, both from params/ecg_preamp.dict, which the sizing writes (the datasheet of the sizing, section 6). The parts are listed below.
 
 | Device | Part (cell)       | Primitive | Sizes from params/ecg_preamp.dict                   |
 |--------|-------------------|-----------|-----------------------------------------------------|
@@ -27,33 +27,77 @@ The ports are listed below in the order of the subcircuit (`ecg_preamp VDDA VSS 
 | OUT   | output | drives the filter's IN and up to 5 pF                |
 | IBIAS | input  | sinks the 0.5 µA reference current from the block    |
 
-## 3 Results on the schematic
+## 3 Layout
 
-Sign-off runs every row of the preamp's specification on its SPICE view, because it has no layout yet (signoff/ecg_preamp.toml). The worst value of each row over the five locked corners at 0, 27 and 70 °C, or over 40 mismatch samples at tt, from run ci23 is listed below. Each binding row's layout item stands on signoff/pending until the preamp is drawn.
+The preamp is drawn whole inside one p-tap ring on VSS, under a metal5 sheet on VSS, and its LEF obstructs every layer from li1 to metal5 over the cell apart from its six pins. The PMOS mirror stands at the bottom. The load pair and M6 stand in one row above it, and the input pair and the Miller capacitor stand on top, the input pair at the left beside the inputs and the capacitor at the right beside OUT. Every part keeps its own ring (the input pair's n-tap ring on the tail, the mirror's on VDDA, the load's and M6's p-tap rings on VSS), and parts stand 5 µm apart. The floor plan is shown below (`make plots`).
 
-| Row         | Limit          | Worst on the schematic | Where             |
-|-------------|----------------|------------------------|-------------------|
-| a0          | ≥ 80 dB        | 89.61 dB               | ff, 70 °C         |
-| ugf         | ≥ 50 kHz       | 89.73 kHz              | ss, 70 °C         |
-| pm          | ≥ 60°          | 66.23°                 | ff, 27 °C         |
-| cmrr_50     | ≥ 89 dB        | 101.71 dB              | tt, sample 35     |
-| cmrr_60     | ≥ 89 dB        | 101.71 dB              | tt, sample 35     |
-| noise       | ≤ 4.5 µVrms    | 3.416 µVrms            | ss, 70 °C         |
-| offset      | within ±3 mV   | +1.489 mV (σ 0.776 mV) | tt, sample 11     |
-| psrr_100    | ≥ 60 dB        | 94.60 dB               | ff, 70 °C         |
-| psrr_1k     | ≥ 40 dB        | 84.88 dB               | ff, 70 °C         |
-| iq          | ≤ 5 µA         | 4.622 µA               | ff, 0 °C          |
-| area        | ≤ 50 000 µm²   | not drawn              |                   |
-| noise_low   | ≤ 1.5 µVrms (stretch) | 3.180 µVrms, missed | ss             |
-| cmrr_110    | ≥ 110 dB (stretch) | 101.71 dB, 12 of 40 samples below | tt |
-| iq_low      | ≤ 2 µA (stretch) | 4.618 µA, missed     | ff                |
-| chain_noise | ≤ 4.5 µVrms (stretch) | not measured: the chain bench comes with the preamp beside the filter | |
+![ecg_preamp](img/ecg_preamp.png)
 
-The current row leaves 0.38 µA, because the phase margin needs M6 at three times the tail current (the datasheet of the sizing, section 6). The two stretch rows on noise and current cannot both be met by this topology at this bias: the load mirror's flicker noise sets the first (86 % of the noise power in the hand calculation), and the reference and the second stage alone draw 3.5 µA against the second.
+The nets run as listed below. n1 is the only high-impedance node, so it takes the shortest route, and OUT stays at the right, away from the inputs.
 
-## 4 Testbenches
+| Net        | Route                                                                                  |
+|------------|----------------------------------------------------------------------------------------|
+| INP, INN   | two metal3 wires of one length from the left edge to the pair's gate straps, one via2 each, each crossing the other's strap once |
+| tail       | the mirror's first output on metal4 along the channel over the mirror, rising to the pair's ring |
+| n1         | one metal4 track under the pair, from the pair's drain to M6's gates, with the load's drain and the capacitor's top plate dropping onto it |
+| dm         | one metal3 track under the pair, from the load's gates to its diode drain             |
+| OUT        | one metal3 track from the capacitor's bottom plate to the right edge, with M6's drains and the mirror's second output rising onto it |
+| VDDA, VSS  | metal3 pins on the bottom edge, onto the mirror's ring and the outer ring; the NMOS rings join the outer ring on metal1, and the capacitor's frame and the metal5 sheet join it through via stacks |
 
-The figures of ecg_preamp are measured by six hand-written ngspice testbenches in benches/preamp/, which sign-off runs at each corner and temperature of its rows, on the SPICE view until the preamp is drawn and on the extracted preamp after. Each testbench feeds VDDA from {vdd}, sinks {ibias} from IBIAS to VSS with a current source, holds INP at {vcm} and loads OUT with {cload}. The preamp is in unity-gain feedback (OUT on INN) unless the table says otherwise. The testbenches and their methods are listed below.
+The areas of the cells from the lvs check of run ci24 are listed below. The capacitor takes half of the block.
+
+| Cell             | Area        |
+|------------------|-------------|
+| caparray_preamp  | 20 092 µm²  |
+| pair_in_preamp   | 2 090.1 µm² |
+| mirror_p_preamp  | 1 690.2 µm² |
+| pair_load_preamp | 1 572.7 µm² |
+| pair_m6_preamp   | 127.01 µm²  |
+| ecg_preamp       | 39 525 µm² (217.61 µm × 180.915 µm) |
+
+The wiring capacitances of the two signal nodes in the extraction of run ci24 are listed below, each with its largest parts. Those of n1 and OUT together add about 0.8 % to CC.
+
+| Net | Total     | To VSS    | To the other node | Others                                   |
+|-----|-----------|-----------|-------------------|------------------------------------------|
+| n1  | 365.8 fF  | 205.6 fF  | 108.4 fF (OUT)    | dm 21.2 fF, tail 15.5 fF, INP 14.2 fF    |
+| OUT | 453.6 fF  | 302.1 fF  | 108.4 fF (n1)     | VDDA 22.5 fF, tail 13.9 fF, IBIAS 6.5 fF |
+
+The inputs are loaded alike except at the tail: INP holds 34.4 fF to the tail and INN 25.9 fF, and INP 14.2 fF to n1 where INN holds 13.1 fF to dm, the node that each input's device drains into. The two wires are equal, and the cause of the difference at the tail was not traced. Its effect was not simulated apart, and the offset and CMRR rows below are met with it.
+
+## 4 Results after extraction
+
+Sign-off runs every row of the preamp's specification on the extracted preamp (signoff/ecg_preamp.toml). The worst value of each row over the five locked corners at 0, 27 and 70 °C, or over 40 mismatch samples at tt, is listed below for the schematic (run ci23) and for the extraction (run ci24). The change is the range over the row's points of the extracted value minus the schematic value at the same corner and temperature. Every binding row is met.
+
+| Row         | Limit          | Schematic (ci23)      | Extracted (ci24)      | Margin    | Change over the points |
+|-------------|----------------|-----------------------|-----------------------|-----------|------------------------|
+| a0          | ≥ 80 dB        | 89.61 dB, ff, 70 °C   | 89.61 dB, ff, 70 °C   | 9.61 dB   | −0.021 to −0.004 dB    |
+| ugf         | ≥ 50 kHz       | 89.73 kHz, ss, 70 °C  | 88.88 kHz, ss, 70 °C  | 38.88 kHz | −1.27 % to −0.95 %     |
+| pm          | ≥ 60°          | 66.23°, ff, 27 °C     | 64.95°, ff, 27 °C     | 4.95°     | −1.28° to −1.06°       |
+| cmrr_50     | ≥ 89 dB        | 101.71 dB, sample 35  | 98.14 dB, sample 23   | 9.14 dB   | other draws (see below) |
+| cmrr_60     | ≥ 89 dB        | 101.71 dB, sample 35  | 98.14 dB, sample 23   | 9.14 dB   | other draws            |
+| noise       | ≤ 4.5 µVrms    | 3.416 µVrms, ss, 70 °C | 3.416 µVrms, ss, 70 °C | 1.084 µVrms | −0.001 to 0.000 µVrms |
+| offset      | within ±3 mV   | +1.489 mV, sample 11 (σ 0.776 mV) | −2.026 mV, sample 7 (σ 0.893 mV) | 0.974 mV | other draws |
+| psrr_100    | ≥ 60 dB        | 94.60 dB, ff, 70 °C   | 94.57 dB, ff, 70 °C   | 34.57 dB  | −0.07 to +0.08 dB      |
+| psrr_1k     | ≥ 40 dB        | 84.88 dB, ff, 70 °C   | 84.63 dB, ff, 70 °C   | 44.63 dB  | −0.25 to −0.20 dB      |
+| iq          | ≤ 5 µA         | 4.622 µA, ff, 0 °C    | 4.622 µA, ff, 0 °C    | 0.378 µA  | below 0.0001 µA        |
+| noise_int   | ≤ 2 %          | 0.0082 %, fs, 0 °C    | 0.0082 %, fs, 0 °C    | 1.99 %    | below 0.0001 %         |
+| area        | ≤ 50 000 µm²   | not drawn             | 39 525 µm²            | 10 475 µm² |                       |
+| noise_low   | ≤ 1.5 µVrms (stretch) | 3.180 µVrms, missed | 3.180 µVrms, missed, ss |    |                        |
+| cmrr_110    | ≥ 110 dB (stretch) | 101.71 dB, 12 of 40 below | 98.14 dB, 11 of 40 below |  |                      |
+| iq_low      | ≤ 2 µA (stretch) | 4.618 µA, missed    | 4.618 µA, missed, ff  |           |                        |
+| chain_noise | ≤ 4.5 µVrms (stretch) | not measured | not measured: the chain bench comes with the preamp beside the filter | | |
+
+The schematic column was read again on the same commit with `signoff sim signoff/ecg_preamp.toml BENCH --schematic` for each testbench, which gave every value of run ci23, and the changes are taken against those values. The phase margin falls by about 1.2° because the extraction adds capacitance on n1 (C1 of the sizing grows from 41 fF to about 300 fF) and on OUT. With the wiring of the tables above added to C1, CC, the load and the load mirror's node, the hand calculation of the sizing (datasheet of the sizing, section 6) predicts 67.5° against 68.3°, a fall of 0.8° against the measured 1.1° to 1.3°, and the unity-gain frequency 0.8 % lower against the measured 0.95 % to 1.27 %. The other rows move by less than 0.3 dB or 0.1 %.
+
+The mismatch rows are drawn again in the extracted netlist, where the devices stand in another order, so sample k of the extraction is not sample k of the schematic. Over the 40 samples the offset reads a mean of −0.137 mV and σ 0.893 mV (schematic +0.284 mV and 0.776 mV, hand σ 0.876 mV), and CMRR at 50 Hz a mean of 114.6 dB and σ 7.7 dB (schematic 113.1 dB and 5.8 dB). With 40 samples σ is known to about 11 %, so the two sets agree.
+
+## 5 Planted fault
+
+The fault miller_out (tests/faults/miller_out.patch) leaves the Miller capacitor out of the layout while the SPICE view stays as designed, and sign-off must see row pm fail. Its build remakes the preamp alone. In run ci24 pm read between −38.06° (ss, 70 °C) and −37.34° on the faulty extraction at all 15 points, so the fault is caught. The testbench measured the margin of the uncompensated amplifier without an error.
+
+## 6 Testbenches
+
+The figures of ecg_preamp are measured by six hand-written ngspice testbenches in benches/preamp/, which sign-off runs at each corner and temperature of its rows, on the extracted preamp. Each testbench feeds VDDA from {vdd}, sinks {ibias} from IBIAS to VSS with a current source, holds INP at {vcm} and loads OUT with {cload}. The preamp is in unity-gain feedback (OUT on INN) unless the table says otherwise. The testbenches and their methods are listed below.
 
 | Testbench | Figures                        | Method                                                                 |
 |-----------|--------------------------------|------------------------------------------------------------------------|
@@ -66,7 +110,7 @@ The figures of ecg_preamp are measured by six hand-written ngspice testbenches i
 
 A post script (noise_int.py) integrates the written noise spectrum again and prints noise_int_uvrms and noise_int_dev_pct. The project holds the second figure to at most 2 % with the row noise_int. benches/preamp/rows.toml holds the six [[bench]] entries and that row for the preamp's configuration. The locked rows come from the preamp's limits file.
 
-## 5 Open-loop gain and phase margin
+## 7 Open-loop gain and phase margin
 
 The open-loop testbench drives INP and INN in antiphase with 0.5 V each about VCM and holds the operating point with a DC servo. INN is placed at the drive's reference plus OUT minus that reference, low-passed at 0.16 pHz by a controlled source into 1 Ω and 1 TF. OUT therefore sits on INN at DC, and at 10 mHz the servo's loop gain is below 0.2 % for amplifier gains up to 160 dB. The gain is OUT over the voltage between INP and INN at the pins, so what the servo leaves between them is counted.
 
@@ -74,11 +118,11 @@ A 1 TH inductor from OUT to INN with 1 F to the drive was tried as the servo. It
 
 a0_db is the gain at 1 Hz. ugf_khz is interpolated in log magnitude and log frequency between the two points around unity gain, and pm_deg is 180° plus the continuous phase at that frequency, interpolated in the same way. The testbench stops with an error, and prints neither figure, when the gain at 10 mHz is negative (INP and INN acting the wrong way round), when the gain does not cross unity inside the sweep, or when it crosses unity more than once.
 
-## 6 CMRR
+## 8 CMRR
 
 The CMRR testbench uses the drive and servo of the open-loop testbench. The first ac run drives INP and INN in antiphase (vd = 1 V). The drive is then switched with `alter` of the three sources' ac magnitudes, and the second ac run drives both inputs with 1 V of common mode. A `reset` must not stand between the runs, because plain ngspice without a fixed seed draws new mismatch values at `reset`. Both runs solved together give Ad and Acm at 50 Hz and 60 Hz (OUT = Ad vd + Acm vc at the pins in each run). cmrr_50hz_db and cmrr_60hz_db are 20 log |Ad / Acm|, so each mismatch sample gives both figures from one run of the testbench. Note that ngspice turns a linear sweep of two points into a single point, so the sweep holds 50, 55 and 60 Hz.
 
-## 7 Noise
+## 9 Noise
 
 The noise testbench runs one .noise analysis with sqrnoise unset, so that the totals are in V rms. ngspice integrates only up to the last point of its grid, which lies at 149.93 Hz with 65 points a decade from 0.05 Hz, 0.05 % below the band's top. The totals of the analysis lie in the plot noise2 and are read there by name. The testbench stops with an error when the current plot after the analysis is not noise2, which happens when an earlier noise analysis holds that name. noise_uvrms is the input-referred total (inoise_total) in µVrms.
 
@@ -86,7 +130,7 @@ The input-referred spectrum is written to noise.txt in the run folder. noise_int
 
 Note that the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so a triode NMOS in a noise path makes .noise read low.
 
-## 8 Offset, PSRR and supply current
+## 10 Offset, PSRR and supply current
 
 vos_mv is OUT minus INP at the operating point of the unity-gain follower, in mV with its sign. It includes the follower's error from finite gain, which is (VCM + Vos) / A0.
 
@@ -94,7 +138,7 @@ The PSRR testbench takes the gain from INP to OUT and the gain from VDDA to OUT 
 
 iq_ua is the current of the VDDA source alone. The reference sinks IBIAS to VSS and the preamp draws that current from VDDA, so the figure holds the reference current once.
 
-## 9 Cross-checks
+## 11 Cross-checks
 
 Each kind of figure is compared with a behavioural stand-in of known values (tests/cases/preamp/amplifier.spice), tightly enough to catch a factor of 2 or a swapped sense. The tests are in tests/checks/test_preamp_benches.py and run in `make test`. The stand-in is a subcircuit ecg_preamp with a differential gain a0, poles p1 and p2, a common-mode gain a0 / cmrr entered after the first pole (so CMRR falls as |1 + j f / p1|), a supply gain kvdd from VDDA to OUT after both poles, an offset source and a resistor rn in series with INP, and a resistor rq from VDDA to VSS beside a reference branch. Its poles and gains are controlled sources and capacitors, which are noiseless, so rn is its only noise at OUT.
 
@@ -131,9 +175,9 @@ The tests also check the following cases:
 - noise_int.py reads 2.1 % for totals 2.1 % above and below a flat spectrum and 1.9 % for 1.9 % above. A spectrum that ends 0.09 % below 150 Hz is accepted and one that ends 0.11 % below fails. A missing file, a garbled spectrum line and a total that is missing, not a number, negative, zero or followed by a unit each make it fail without printing a figure.
 - A supply gain of zero stops the PSRR testbench with an error.
 
-A further test writes build/preamp_scratch/scratch.toml (section 10), validates it with `signoff validate` and runs the iq testbench through `signoff sim` on a transistor-level stand-in (tests/cases/preamp/miller.spice), whose PMOS mirror of ratio 1 : 2 : 3 from 0.5 µA reads 3.047 µA against 3.0 µA within 3 %.
+A further test writes build/preamp_scratch/scratch.toml (section 12), validates it with `signoff validate` and runs the iq testbench through `signoff sim` on a transistor-level stand-in (tests/cases/preamp/miller.spice), whose PMOS mirror of ratio 1 : 2 : 3 from 0.5 µA reads 3.047 µA against 3.0 µA within 3 %.
 
-## 10 Testbenches on a transistor stand-in
+## 12 Testbenches on a transistor stand-in
 
 Each testbench was run once through sign-off on a transistor-level stand-in, and a test runs the iq testbench that way in `make test`. The scratch configuration below includes the locked limits and the rows file, and names one cell ecg_preamp with no layout. It lies in build/ and not in signoff/, so that CI does not run it.
 
