@@ -126,17 +126,17 @@ The table below carries one row for each finding of section 4 of "Design review 
      - The rule p2 >= 2.2 UGF with the zero at 10 UGF gives 59.9 deg on its own and leaves out the gate capacitance of M6 and the load mirror's pole; the schematic read 51.7 deg where the rule predicted 76 deg.
      - blocks pm
      - The sizing counts p2 with C1 holding Cgg6, the mirror's pole and zero and the right-half-plane zero, and aims at 65 deg or more.
-     - sizing/preamp.tcl counts the second pole with C1 holding the gate capacitance of M6 and the drain capacitances on n1, the right-half-plane zero, and the load mirror's pole and zero, and takes the smallest second-stage current that reaches 65 deg by hand: 68.3 deg at three times the tail current (the datasheet of the sizing, section 6.5). tests/checks/test_preamp_sizing.py holds it within 15 % of the schematic pm bench at tt, 27 C: 67.15 deg in run ci23 (``bash .ci/run`` on a clean clone, two cores). Row pm reads at least 66.23 deg on the schematic at every corner and temperature (ff, 27 C); its layout item stands on signoff/pending until the preamp is drawn.
+     - sizing/preamp.tcl counts the second pole with C1 holding the gate capacitance of M6 and the drain capacitances on n1, the right-half-plane zero, and the load mirror's pole and zero, and takes the smallest second-stage current that reaches 65 deg by hand: 68.3 deg at three times the tail current (the datasheet of the sizing, section 6.5). tests/checks/test_preamp_sizing.py holds it within 15 % of the schematic pm bench at tt, 27 C: 67.15 deg in run ci23 (``bash .ci/run`` on a clean clone, two cores). Row pm reads at least 66.23 deg on the schematic at every corner and temperature (ff, 27 C) and at least 64.95 deg on the extracted preamp (ff, 27 C) in run ci24, where the fault miller_out (the Miller capacitor left out of the layout) reads -38.06 deg and is caught.
    * - P2
      - At 1 uA per input device the zero rule asks for about 17 uA in M6, against the current row.
      - blocks iq
      - The pair current is chosen from the current budget first, the device areas from the noise row, and the second stage from the phase-margin budget of P1.
-     - The sizing chooses the pair current first, from 90 % of the current row less the reference and a second stage of at least twice the tail: 0.5 uA for each input device. The device areas follow from the noise row at that current (3.18 uVrms by hand at 27 C), and the second stage from P1. Row iq reads at most 4.62 uA (ff, 0 C) and row noise at most 3.42 uVrms (ss, 70 C) on the schematic in run ci23, and the hand figures lie within 1.4 % and 0.6 % of the benches at tt.
+     - The sizing chooses the pair current first, from 90 % of the current row less the reference and a second stage of at least twice the tail: 0.5 uA for each input device. The device areas follow from the noise row at that current (3.18 uVrms by hand at 27 C), and the second stage from P1. Row iq reads at most 4.62 uA (ff, 0 C) and row noise at most 3.42 uVrms (ss, 70 C) on the schematic in run ci23 and on the extracted preamp in run ci24 (the same to 0.001 uVrms), and the hand figures lie within 1.4 % and 0.6 % of the benches at tt.
    * - P3
      - The unity-gain frequency of the weak-inversion pair falls 11 % from 27 C to 70 C.
      - blocks ugf
      - CC is sized at 70 C with margin.
-     - CC is set at 70 C, where gm1 is lowest: gm1 / (2 pi x 100 kHz) = 13.58 pF, twice the 50 kHz of the row. Row ugf reads at least 89.73 kHz on the schematic (ss, 70 C) in run ci23, and the hand 113.1 kHz and 100.0 kHz at 27 C and 70 C lie within 0.9 % of the tt benches.
+     - CC is set at 70 C, where gm1 is lowest: gm1 / (2 pi x 100 kHz) = 13.58 pF, twice the 50 kHz of the row. Row ugf reads at least 89.73 kHz on the schematic (ss, 70 C) in run ci23 and 88.88 kHz on the extracted preamp in run ci24, and the hand 113.1 kHz and 100.0 kHz at 27 C and 70 C lie within 0.9 % of the tt benches.
    * - V1
      - A model that takes n at 27 C and the nominal current is 2.3 % off at half the bias and 70 C (0.79 dB at 2 kHz), and at half the bias the extracted response at 2 kHz lies near -91 dB, where 0.4 fF of coupling between the groups decides it.
      - blocks the comparison rows
