@@ -229,3 +229,4 @@ Each testbench runs on the schematic with `signoff sim build/preamp_scratch/scra
 | offset    | vos_mv from −7.33 mV to 3.81 mV (σ 2.42 mV), 40 samples |
 | psrr      | psrr_100hz_db 119.24, 118.38, 116.78. psrr_1khz_db 100.08, 99.01, 97.38 |
 | iq        | iq_ua 3.045, 3.047, 3.050 |
+| powerup   | at 0 and 70 °C only, the rows' temperatures: i_tail_ua 1.006, 1.046. i_second_ua 1.544, 1.596. i_dev_pct 5.5 × 10⁻⁶, 2.6 × 10⁻⁵. out_dev_mv 7.5 × 10⁻⁹, 6.0 × 10⁻⁵ |
