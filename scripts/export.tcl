@@ -30,6 +30,16 @@ foreach cell $cells {
             error "no layout [file join $from $cell.mag]"
         }
         load [file join $from $cell] -silent
+
+        # A block is flattened under its own name, keeping only its own
+        # labels, because the checks read one flat cell and the parts'
+        # labels would add names of the parts' pins to the block's nets.
+        if {[cellname list children $cell] ne {}} {
+            flatten -dotoplabels wlk_flat
+            cellname delete $cell
+            cellname rename wlk_flat $cell
+            load $cell -silent
+        }
         select top cell
         gds write [file join $to $cell.gds]
 
