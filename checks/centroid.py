@@ -4,6 +4,7 @@
 
 import math
 
+from . import block
 from .layout import GRID_NM, CheckError, Result
 
 NAME = "centroid"
@@ -93,6 +94,63 @@ GROUPING = {"pair": (by_device, "fingers"), "mirror": (by_branch, "fingers"),
             "caparray": (by_top_plate, "units")}
 
 
+# ---- Blocks -----------------------------------------------------------------
+
+def block_offsets(view):
+    """Worst offset of each part of a block, by part name: a ring's
+    fingers grouped as the part's primitive groups them, and the MIM
+    units of the block's one array. A part whose devices are one in the
+    block (two halves in parallel) is named in the notes."""
+    try:
+        _, rings, arrays = block.arrange(view)
+    except block.BlockFault as err:
+        raise CheckError(f"the parts cannot be found: {err}") from None
+    found = {}
+    notes = []
+    for ring in rings:
+        primitive = ring.part.params.get("primitive")
+        if GROUPING.get(primitive, (None, None))[1] != "fingers":
+            raise CheckError(f"{ring.part.what}: no grouping of fingers for primitive '{primitive}'")
+        active = [f for f in ring.fingers if not f.device.dummy]
+        group = GROUPING[primitive][0](active, {f.device.bulk for f in ring.fingers})
+        if active and len(set(group.values())) == 1:
+            notes.append(f"{ring.part.name} one device")
+            continue
+        _, offset = offsets([(group[id(f)], f.x_nm, f.y_nm) for f in active])
+        name = worst(offset)
+        found[ring.part.name] = (offset[name], name)
+    if len(arrays) > 1:
+        raise CheckError(f"{len(arrays)} capacitor arrays, whose units are not told apart")
+    for part in arrays:
+        active = [u for u in view.units if not u.device.dummy]
+        group = by_top_plate(active, set())
+        _, offset = offsets([(group[id(u)], u.x_nm, u.y_nm) for u in active], unit_centre(view.units))
+        name = worst(offset)
+        found[part.name] = (offset[name], name)
+    if not found:
+        raise CheckError("no part of two or more devices")
+    return found, notes
+
+
+def worst_part(found):
+    """Part of the largest offset; ties go to the first name in order."""
+    return max(sorted(found), key=lambda name: found[name][0])
+
+
+def block_check(view):
+    try:
+        found, notes = block_offsets(view)
+    except CheckError as err:
+        return Result(NAME, view.cell, "FAIL", f"cannot run: {err}")
+    part = worst_part(found)
+    value, device = found[part]
+    status = "pass" if value < GRID_NM else "FAIL"
+    each = ", ".join(f"{name} {found[name][0]:.2f}" for name in found)
+    text = (f"worst offset {value:.2f} nm ({part} {device}) of {len(found)} parts, "
+            f"limit below {GRID_NM:g} nm; {each} nm" + "".join(f"; {note}" for note in notes))
+    return Result(NAME, view.cell, status, text, value)
+
+
 # ---- Check ------------------------------------------------------------------
 
 def check(view):
@@ -102,6 +160,8 @@ def check(view):
     is the centre of all its units, dummies included, so that one group
     is judged too."""
     primitive = view.params["primitive"]
+    if primitive in block.BLOCKS:
+        return block_check(view)
     if primitive not in GROUPING:
         return Result(NAME, view.cell, "FAIL", f"cannot run: no grouping for primitive '{primitive}'")
     grouping, source = GROUPING[primitive]

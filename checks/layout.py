@@ -263,7 +263,8 @@ class Finger:
 
 
 class CellView:
-    """A cell's parameters, GDS regions, fingers and nets."""
+    """A cell's parameters, GDS regions, fingers and nets, and the parts
+    of a block once they are read."""
 
     def __init__(self, cell, folder, params_path):
         self.cell    = cell
@@ -277,6 +278,7 @@ class CellView:
         self.gates  = (self.region["diff"] & self.region["poly"]).merged()
         self.fingers = self._match([d for d in self.devices if not d.mim], self.gates, "gate")
         self.units   = self._match([d for d in self.devices if d.mim], self.region["capm"], "MIM unit")
+        self.parts   = None
         self._nets = None
 
     def _region(self, layer, datatype):

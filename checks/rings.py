@@ -4,6 +4,7 @@
 
 import klayout.db as db
 
+from . import block
 from .layout import CheckError, MOS_MODELS, Result, hull
 
 NAME = "rings"
@@ -190,11 +191,55 @@ DRAW = {
 ORDER = {"dnw": 0, "ptap": 1, "ntap": 2}
 
 
+# ---- Blocks -----------------------------------------------------------------
+
+def block_rings(view):
+    """The outer loop of a block on its net, around every part's ring,
+    and each part's ring on the block net of the part's own ring net,
+    holding the part's fingers with their bulks on that net."""
+    net = block.BLOCKS[view.params["primitive"]]
+    outer, found, _ = block.arrange(view)
+    what = "outer p-tap ring"
+    tap_loop(view, outer, what, net)
+    if not (view.region["nwell"] & db.Region(outer)).is_empty():
+        raise RingFault(f"the {what} lies on n-well")
+    inside = hole(outer)
+    for part_ring in found:
+        if not covers(inside, hull(part_ring.polygon)):
+            raise RingFault(f"the {part_ring.what} is not in the hole of the {what}")
+    for finger in view.fingers:
+        if not covers(inside, db.Region(finger.box)):
+            raise RingFault(f"the finger at {finger.box} is not in the hole of the {what}")
+
+    done = []
+    for part_ring in found:
+        tap_loop(view, part_ring.polygon, part_ring.what, part_ring.net)
+        if part_ring.kind == "n" and not covers(view.region["nwell"], hull(part_ring.polygon)):
+            raise RingFault(f"the n-well does not cover the {part_ring.what} and its hole")
+        inside = hole(part_ring.polygon)
+        for finger in part_ring.fingers:
+            if not covers(inside, db.Region(finger.box)):
+                raise RingFault(f"the finger at {finger.box} is not in the hole of the {part_ring.what}")
+        bulks(part_ring.fingers, part_ring.net, part_ring.what)
+        done.append(f"{part_ring.part.name} {block.TAP_NAMES[part_ring.kind]} loop on {part_ring.net}")
+    return [f"outer p-tap loop on {net}", ", ".join(done)]
+
+
 # ---- Check ------------------------------------------------------------------
 
 def check(view):
     """Every ring of the cell's parameters is a closed, contacted tap loop
     on its net, with its wells, and every finger lies in a ring's hole."""
+    if view.params.get("primitive") in block.BLOCKS:
+        try:
+            done = block_rings(view)
+        except (RingFault, block.BlockFault) as err:
+            return Result(NAME, view.cell, "FAIL", str(err))
+        except CheckError as err:
+            return Result(NAME, view.cell, "FAIL", f"cannot run: {err}")
+        return Result(NAME, view.cell, "pass",
+                      f"{'; '.join(done)}; closed, contacted on four sides, "
+                      f"holding {len(view.fingers)} fingers")
     try:
         rings = specs(view.params)
     except CheckError as err:

@@ -7,6 +7,7 @@ import os
 import sys
 
 from . import centroid, dummies, rings, shield
+from .block import BLOCKS, read_parts
 from .layout import CellView, CheckError, Result, tally
 
 CHECKS = [centroid, dummies, rings, shield]
@@ -18,17 +19,22 @@ APPLY = {
     "caparray":  {"centroid", "shield"},
     "stage":     {"dummies", "rings"},
     "guardring": {"rings"},
+    "preamp":    {"centroid", "dummies", "rings", "shield"},
 }
 
 
 # ---- One cell ---------------------------------------------------------------
 
-def run_cell(cell, folder, params_path, only=None):
+def run_cell(cell, folder, params_path, only=None, spice=None):
     """Results of every check on one cell; an unreadable input fails
-    each check that applies, or all of them when the primitive is unknown."""
+    each check that applies, or all of them when the primitive is unknown.
+    A block's parts are read from the schematics in the folder spice and
+    from their parameter files beside the block's own."""
     names = [c.NAME for c in CHECKS if only is None or c.NAME in only]
     try:
         view = CellView(cell, folder, params_path)
+        if view.params["primitive"] in BLOCKS:
+            view.parts = read_parts(cell, spice, os.path.dirname(params_path))
     except CheckError as err:
         return [Result(n, cell, "FAIL", f"cannot run: {err}") for n in names]
     primitive = view.params["primitive"]
@@ -56,6 +62,7 @@ def main(argv=None):
     parser.add_argument("folder", help="folder of CELL.gds and CELL.ext")
     parser.add_argument("params", help="folder of CELL.dict")
     parser.add_argument("cells", nargs="+")
+    parser.add_argument("--spice", help="folder of CELL.spice, for the parts of a block")
     parser.add_argument("--only", help="comma-separated checks")
     parser.add_argument("--count", help="file that takes 'passed failed'")
     args = parser.parse_args(argv)
@@ -65,7 +72,8 @@ def main(argv=None):
 
     results = []
     for cell in args.cells:
-        results += run_cell(cell, args.folder, os.path.join(args.params, cell + ".dict"), only)
+        results += run_cell(cell, args.folder, os.path.join(args.params, cell + ".dict"), only,
+                            args.spice)
     return tally(results, "checks", args.count)
 
 

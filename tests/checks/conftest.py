@@ -108,7 +108,8 @@ def case():
 
     def run(name):
         results = run_cell(name, os.path.join(CASES, "check"),
-                           os.path.join(CASES, "params", name + ".dict"))
+                           os.path.join(CASES, "params", name + ".dict"),
+                           spice=os.path.join(CASES, "spice"))
         return {r.check: r for r in results}
     return run
 
