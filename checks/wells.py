@@ -84,11 +84,13 @@ def read_op(text, prefix):
 
 def forward(found, volts):
     """Largest forward bias (V) of the junctions and its name; a
-    junction whose two wells share a net reads 0 V."""
+    junction whose two wells share a net reads 0 V. Net names are
+    matched without case, as SPICE matches them, so that the layout's
+    tail is the run's TAIL."""
     worst = None
     for name, anode, cathode in found:
-        va = 0.0 if anode == SUBSTRATE else volts.get(anode)
-        vc = 0.0 if cathode == SUBSTRATE else volts.get(cathode)
+        va = 0.0 if anode == SUBSTRATE else volts.get(anode.upper())
+        vc = 0.0 if cathode == SUBSTRATE else volts.get(cathode.upper())
         if va is None or vc is None:
             missing = anode if va is None else cathode
             raise CheckError(f"no voltage of well net {missing} in the operating point")
