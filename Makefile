@@ -17,10 +17,11 @@ PYLIB       := build/pylib
 PYTEST      := pytest==9.2.0
 
 # every built cell of params/, or the cells named by CHECK_CELLS; the
-# filter's and the preamp's parts are checked as cells of their own, and
-# the two blocks by the LEF and abstract checks and the filter by the
-# well check of its ac bench
-CHECK_CELLS ?= $(filter-out gmc_lpf4 ecg_preamp,$(basename $(notdir $(wildcard params/*.dict))))
+# preamp is checked flattened, with its parts found by their rings, and
+# the filter, whose stages hold deep n-well rings that the block check
+# does not sort, by its parts, the LEF and abstract checks and the well
+# check of its ac bench
+CHECK_CELLS ?= $(filter-out gmc_lpf4,$(basename $(notdir $(wildcard params/*.dict))))
 CHECK_DIR   := build/check
 LEF_CELLS   := gmc_lpf4 ecg_preamp
 ABSTRACTS   := $(LEF_CELLS:%=build/abstract/%.mag)
@@ -59,7 +60,10 @@ SIGNOFF_DEPS := build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS) $(
 PREAMP_SIZED := $(foreach c,ecg_preamp pair_in_preamp pair_load_preamp pair_m6_preamp mirror_p_preamp caparray_preamp,build/sizing/$c.dict) \
                 build/sizing/preamp_hand.txt
 
-PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) build/abstract/ecg_preamp.mag \
+# the well check of the preamp's iq bench reads its export
+PREAMP_READS := $(CHECK_DIR)/ecg_preamp.gds $(CHECK_DIR)/ecg_preamp.ext
+
+PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) $(PREAMP_READS) build/abstract/ecg_preamp.mag \
                $(PREAMP) signoff/ecg_preamp.limits.toml signoff/pending \
                $(wildcard benches/preamp/*.sp benches/preamp/*.py benches/preamp/*.toml)
 
@@ -148,7 +152,8 @@ CHECK_READS := $(foreach c,$(CHECK_CELLS),$(CHECK_DIR)/$c.gds $(CHECK_DIR)/$c.ex
 
 # the checks on the exported cells, one line each
 checks: $(CHECK_READS)
-	$(PYTHON) -m checks.run $(CHECK_DIR) params $(CHECK_CELLS) $(if $(CHECK_COUNT),--count $(CHECK_COUNT))
+	$(PYTHON) -m checks.run $(CHECK_DIR) params $(CHECK_CELLS) --spice build/spice \
+	    $(if $(CHECK_COUNT),--count $(CHECK_COUNT))
 
 # the drawn test cases of the checks, exported the same way
 cases:
