@@ -363,5 +363,160 @@ ring_case rings_dnw_pass    dnw  S S     {ring dnw net S nwell_net S}
 ring_case rings_dnw_rail    dnw  S VDDA  {ring dnw net S nwell_net VDDA}
 ring_case rings_dnw_on_x    dnw  S X     {ring dnw net S nwell_net X}
 
+# ---- Preamp cases ----------------------------------------------------------------------------
+
+set preamp {
+    cell preamp_drawn kit sky130A ibias 5e-07 i_pair 5e-07 i_second 3e-06
+    in_w 12.5 in_l 4 in_nf 12 load_w 8 load_l 20 load_nf 2 m6_w 2.455 m6_l 2 m6_nf 2
+    mirror_w 4 mirror_l 8 mirror_cas_l 1.5 mirror_units {2 4 12}
+    cap_unit_w 20.45 cap_unit_l 20.45 cap_grid {4 4}
+}
+
+# The parts are written with the library's writer into build/cases, for
+# the schematics that the block checks read, and each gets a parameter
+# file beside the cases'.
+wlk::set_build_dir $out
+set built {}
+dict for {name part} [wlk::preamp_parts $preamp] {
+    dict set built $name [wlk::build_cell [dict get $part primitive] [dict remove $part primitive]]
+    set fh [open [file join $out params $name.dict] w]
+    dict for {key value} $part {
+        puts $fh [format "%-10s %s" $key [expr {[llength $value] > 1 ? "{$value}" : $value}]]
+    }
+    close $fh
+}
+set preamp_draw [wlk::preamp_draw $preamp $built]
+
+proc preamp_spice {name} {
+    set instances [lmap inst [wlk::preamp_instances $::preamp] {
+        lassign $inst inst_name model nets
+        list $inst_name $nets $model {}
+    }]
+    set ports [dict get $::preamp_draw ports]
+    return [wlk::spice_subckt wlk::preamp $name $ports $instances [dict replace $::preamp cell $name]]
+}
+
+# the block as the library writes it, with its parts as subcells
+wlk::finish_cell preamp_drawn wlk::preamp $preamp_draw [preamp_spice preamp_drawn]
+set fh [open [file join $out params preamp_drawn.dict] w]
+puts $fh "primitive preamp\ncell      preamp_drawn"
+close $fh
+puts "case   preamp_drawn"
+
+# Places of the parts in the block's drawing, by cell.
+set preamp_at {}
+foreach u [dict get $preamp_draw subcells] {
+    lassign $u cell - x y
+    dict set preamp_at $cell [list $x $y]
+}
+
+# Shapes of a part as placed in the block, after the change given for
+# it, which receives the part's own drawing.
+proc placed_part {cell {change {}}} {
+    set part   [dict get [wlk::preamp_parts $::preamp] $cell]
+    set shapes [dict get [wlk::[dict get $part primitive]_draw [dict remove $part primitive]] shapes]
+    lassign [wlk::shapes_bbox $shapes] x0 y0
+    if {$change ne {}} { set shapes [{*}$change $shapes] }
+    lassign [dict get $::preamp_at $cell] x y
+    return [wlk::shapes_move $shapes [expr {$x - $x0}] [expr {$y - $y0}]]
+}
+
+# The block drawn flat, as the export flattens it: the parts' shapes
+# without their labels, and the block's own labels. parts maps a cell
+# to the change of its drawing, and change, if given, edits the whole.
+proc preamp_case {name {parts {}} {change {}}} {
+    set shapes [dict get $::preamp_draw shapes]
+    foreach u [dict get $::preamp_draw subcells] {
+        set cell [lindex $u 0]
+        lappend shapes {*}[placed_part $cell [expr {[dict exists $parts $cell] ? [dict get $parts $cell] : {}}]]
+    }
+    set labels [point_labels [list {*}[dict get $::preamp_draw labels] {*}[dict get $::preamp_draw names]]]
+    if {$change ne {}} { lassign [{*}$change $shapes $labels] shapes labels }
+    write_case $name $shapes $labels {primitive preamp}
+    set fh [open [file join $::out spice $name.spice] w]
+    puts -nonewline $fh [preamp_spice $name]
+    close $fh
+}
+
+# ---- Changes to the preamp
+
+# a slit through the bottom side of a part's ring, mid-way along it
+proc open_ring {tap ct shapes} {
+    lassign [wlk::shapes_bbox $shapes $tap] x1 y1 x2 y2
+    return [slit $shapes [list $tap $ct] [expr {($x1 + $x2) / 2}] [expr {$y1 + $::rw}]]
+}
+
+proc open_outer {shapes labels} {
+    list [open_ring mvpsd mvpsc $shapes] $labels
+}
+
+# The input pair's ring loses the tail's riser and is tied instead to
+# the outer ring on VSS by a metal1 bar from its left side.
+proc pair_ring_on_vss {shapes labels} {
+    set built $::built
+    set at    $::preamp_at
+    lassign [wlk::centre [wlk::preamp_pin $built $at pair_in_preamp S]] xt yt
+    foreach s [wlk::stack_m4 $xt $yt] {
+        set i [lsearch -exact $shapes $s]
+        if {$i < 0} { error "no tail riser shape $s" }
+        set shapes [lreplace $shapes $i $i]
+    }
+    lassign [dict get [wlk::preamp_ring_lines $built $at pair_in_preamp S] left] lx1 ly1 lx2 ly2
+    set x0  [lindex [wlk::shapes_bbox $shapes] 0]
+    set bar [wlk::to_iu 1]
+    set yb  [expr {($ly1 + $ly2 - $bar) / 2}]
+    lappend shapes [list metal1 $x0 $yb $lx2 [expr {$yb + $bar}]]
+    list $shapes $labels
+}
+
+# Metal5 taken away over a box: each metal5 shape that meets it is
+# replaced by the pieces around it.
+proc bare_metal5 {box shapes labels} {
+    lassign $box cx1 cy1 cx2 cy2
+    set kept {}
+    foreach s $shapes {
+        lassign $s layer x1 y1 x2 y2
+        if {$layer ne "metal5" || $x2 <= $cx1 || $cx2 <= $x1 || $y2 <= $cy1 || $cy2 <= $y1} {
+            lappend kept $s
+            continue
+        }
+        if {$y1 < $cy1} { lappend kept [list metal5 $x1 $y1 $x2 $cy1] }
+        if {$cy2 < $y2} { lappend kept [list metal5 $x1 $cy2 $x2 $y2] }
+        set ya [expr {max($y1, $cy1)}]
+        set yb [expr {min($y2, $cy2)}]
+        if {$x1 < $cx1} { lappend kept [list metal5 $x1 $ya $cx1 $yb] }
+        if {$cx2 < $x2} { lappend kept [list metal5 $cx2 $ya $x2 $yb] }
+    }
+    list $kept $labels
+}
+
+proc move_finger {gate_layer k dx shapes} {
+    return [shift_gate $shapes $gate_layer $k $dx]
+}
+
+# ---- Preamp cases
+
+preamp_case preamp_pass
+preamp_case preamp_outer_open {} open_outer
+preamp_case preamp_pair_open [dict create pair_in_preamp {open_ring mvnsd mvnsc}]
+preamp_case preamp_pair_on_vss {} pair_ring_on_vss
+
+# a strip one grid step wide bare inside the right edge of the capm box,
+# and one just outside it
+lassign [wlk::shapes_bbox [placed_part caparray_preamp] mimcap] cx1 cy1 cx2 cy2
+preamp_case preamp_capm_bare {} [list bare_metal5 [list [expr {$cx2 - 1}] $cy1 $cx2 $cy2]]
+preamp_case preamp_capm_edge {} [list bare_metal5 [list $cx2 $cy1 [expr {$cx2 + 1}] $cy2]]
+
+# Gates of the load from the left: dummy, A, B, B, A, dummy; moving one
+# A finger by dx puts the load dx/4 from its common point. The input
+# pair has 12 fingers of each device, so one finger moved by dx puts it
+# dx/24 away. The worst part is the load in the first case and the pair
+# in the second.
+preamp_case preamp_centroid_load [dict create \
+    pair_load_preamp {move_finger mvnmos 1 2} pair_in_preamp {move_finger mvpmos 2 4}]
+preamp_case preamp_centroid_pair [dict create \
+    pair_load_preamp {move_finger mvnmos 1 1} pair_in_preamp {move_finger mvpmos 2 8}]
+preamp_case preamp_centroid_20nm [dict create pair_load_preamp {move_finger mvnmos 1 4}]
+
 puts "cases written"
 quit -noprompt
