@@ -6,13 +6,14 @@ The layout checks cover the properties of a primitive that sign-off's drc, lvs a
 
 - the GDS that Magic writes from the built .mag,
 - Magic's extraction of that GDS read back into Magic, for the device list with each finger's location, gate, diffusion and bulk nets,
-- the cell's parameter file in params/, for the primitive and the intended ring type and nets.
+- the cell's parameter file in params/, for the primitive and the intended ring type and nets,
+- for a block (the preamp), its SPICE view and those of its parts in build/spice, and the parts' parameter files in params/, for the parts and the block nets on their pins (section 3.9).
 
 The extraction reads the GDS back, as sign-off does, because Magic forms the isolated p-well inside a deep n-well only on GDS input. An extraction of the .mag itself lists no device inside a dnw ring.
 
 ## 2 Running
 
-`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell but the filter, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef (`python -m checks.lefobs FILE.lef`) and the abstract check on build/abstract/gmc_lpf4.mag (`python -m checks.abstract FILE.mag --lef build/lef --layout build/mag`). `CHECK_CELLS` names some cells only. The filter's parts are checked as cells of their own, and the filter itself by the LEF check, the abstract check and the well check of its ac bench. The lines have the form below (from `make test` on this commit).
+`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ but the filter (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell but the filter, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef (`python -m checks.lefobs FILE.lef`) and the abstract check on build/abstract/gmc_lpf4.mag (`python -m checks.abstract FILE.mag --lef build/lef --layout build/mag`). `CHECK_CELLS` names some cells only. The filter's parts are checked as cells of their own, and the filter itself by the LEF check, the abstract check and the well check of its ac bench. The preamp is checked both by its parts and as a flattened block (section 3.9). The lines have the form below (from `make test` on this commit).
 
     centroid  pair_n_ptap_b        pass  worst offset 0.00 nm (GA:DA/S) of 2 groups, limit below 5 nm; common point (18730.0, 6935.0) nm
     dummies   pair_n_ptap_b        pass  2 rows of 16 fingers, every row end a tied dummy
@@ -21,13 +22,14 @@ The extraction reads the GDS back, as sign-off does, because Magic forms the iso
 
 The checks that apply to each primitive are listed below. A check that does not apply prints `n/a` with its reason. An unknown primitive fails every check.
 
-| Primitive   | centroid | dummies | rings | shield |
-|-------------|----------|---------|-------|--------|
-| `pair`      | yes      | yes     | yes   | n/a    |
-| `mirror`    | yes      | yes     | yes   | n/a    |
-| `caparray`  | yes      | n/a     | n/a   | yes (n/a with shield off) |
-| `stage`     | n/a      | yes     | yes   | n/a    |
-| `guardring` | n/a      | n/a     | yes   | n/a    |
+| Primitive   | centroid     | dummies | rings           | shield |
+|-------------|--------------|---------|-----------------|--------|
+| `pair`      | yes          | yes     | yes             | n/a    |
+| `mirror`    | yes          | yes     | yes             | n/a    |
+| `caparray`  | yes          | n/a     | n/a             | yes (n/a with shield off) |
+| `stage`     | n/a          | yes     | yes             | n/a    |
+| `guardring` | n/a          | n/a     | yes             | n/a    |
+| `preamp`    | yes, by part | yes     | yes, every ring | yes    |
 
 ## 3 Checks
 
@@ -61,7 +63,7 @@ The metal5 of the GDS must cover the bounding box of every capm shape of the cel
 
 ### 3.6 Wells
 
-The well check reads, from the GDS, the net of the tap that lies on each well: an n-tap loop over a deep n-well gives the deep n-well's net, any other n-tap loop an n-well's net, and a p-tap loop inside a deep n-well the isolated p-well's net. Each well's voltage comes from an operating point that prints the cell's ports as PREFIX_PORT = value. The junctions judged are p-well to deep n-well, deep n-well to substrate and n-well to substrate, with the substrate at 0 V (VSS taps it outside the cells); the figure is the largest forward bias, and a junction whose two sides share a net reads 0 V. A well whose tap carries no label, or no voltage for a well net, fails. The check runs as part of the stage bench's post script in sign-off (row stage_wells, at most 0 V at sf, ss and ff at 0 and 70 °C), because the operating point is the extracted stage bench's. On the filter it runs in the ac bench's post script (row filter_wells, at sf and ff at 0 and 70 °C): each stage instance's S (s1 to s4) and the PMOS mirror's VDDA, probed in the extracted filter, are judged against the wells of the exported stage and mirror cells, which holds because the filter's top cell draws no well of its own.
+The well check reads, from the GDS, the net of the tap that lies on each well: an n-tap loop over a deep n-well gives the deep n-well's net, any other n-tap loop an n-well's net, and a p-tap loop inside a deep n-well the isolated p-well's net. Each well's voltage comes from an operating point that prints the cell's ports as PREFIX_PORT = value. The junctions judged are p-well to deep n-well, deep n-well to substrate and n-well to substrate, with the substrate at 0 V (VSS taps it outside the cells); the figure is the largest forward bias, and a junction whose two sides share a net reads 0 V. A well whose tap carries no label, or no voltage for a well net, fails. The check runs as part of the stage bench's post script in sign-off (row stage_wells, at most 0 V at sf, ss and ff at 0 and 70 °C), because the operating point is the extracted stage bench's. On the filter it runs in the ac bench's post script (row filter_wells, at sf and ff at 0 and 70 °C): each stage instance's S (s1 to s4) and the PMOS mirror's VDDA, probed in the extracted filter, are judged against the wells of the exported stage and mirror cells, which holds because the filter's top cell draws no well of its own. On the preamp it runs in the post script of the preamp's wells bench (row preamp_wells, at sf and ff at 0 and 70 °C) against the exported preamp itself, whose two n-tap rings put the input pair's n-well on tail and the mirror's on VDDA. Net names are compared without regard to case, as SPICE compares them, because the operating point prints the probed tail as pre_tail and the check reads its ports in capitals.
 
 ### 3.7 LEF obstructions
 
@@ -112,6 +114,37 @@ Note that Magic 8.3.629 reads a LEF with a nonzero ORIGIN differently from this 
 
 The check fails with `cannot run` on a missing or empty abstract or layout, a file whose first line is not `magic`, a file without `<< end >>`, a tech other than sky130A, a magscale that gives no whole nm, a rect, label, port, use, transform or box line that does not parse, a port line before any label, an unknown line, an unparsed FIXED_BBOX, and a layout without port labels. The LEF is read as in section 3.7 and fails in the same ways.
 
+### 3.9 Blocks
+
+The preamp (primitive `preamp`) is checked as one flat cell. scripts/export.tcl flattens a cell that holds subcells with Magic's `flatten -dotoplabels` before it writes the GDS, so that the GDS and the extraction hold the parts' shapes and devices under the block's name with the block's own labels only (its ports and the inner nets tail, n1 and dm). The parts' labels are dropped because they would name the block's nets after the parts' pins.
+
+The parts are read from the block's SPICE view. Each instance names a part cell, whose SPICE view gives its pins and the W and L of each device, and whose parameter file, beside the block's, gives its primitive, ring and net. The block net of a part's ring is the net on the part's pin of that name (the input pair's S is on tail). `python -m checks.run` takes the folder of the SPICE views with `--spice`, which `make checks` sets to build/spice. A missing or unreadable schematic or part file, a part file of another cell, an instance whose nets do not match its part's pins, and a device model other than the two 5 V MOS models and the MIM capacitor fail every check with `cannot run`.
+
+The taps are sorted into rings as follows, from boxes and sizes only, so that an open ring or a ring on a wrong net is still found and then judged:
+
+1. The outer loop is the one tap whose bounding box holds every other tap and every finger, and it must be p-tap.
+2. Each finger belongs to the smallest of the other tap boxes that holds it. A finger in none fails.
+3. Each part with MOS devices takes the unclaimed tap of its ring type (ptap or ntap) whose fingers match the part's devices one for one by model and by the two sides of the gate rectangle against W and L. A part that finds no such tap fails, and so does a tap that no part takes.
+4. The MIM units of the layout must match the units of the block's arrays in number and size.
+
+The checks on a block are listed below.
+
+| Check    | On a block |
+|----------|------------|
+| rings    | The outer loop is a p-tap ring on VSS as in section 3.4, not on n-well, with every part's ring and every finger in its hole. Each part's ring is a ring of the part's type on the block net of its ring net, with an n-well under an n-tap ring and its hole, holding the part's fingers with their bulks on that net. |
+| centroid | Each part is judged alone: the fingers of its ring are grouped as its primitive groups them (section 3.2), and the units of the block's one array are judged against the centre of all its units. A part whose devices become one device in the block (M6, two halves in parallel) is named as one device and not judged. The figure is the worst offset of any part, named with that part. |
+| dummies  | As in section 3.3, over every row of the flat block. |
+| shield   | As in section 3.5, with the arrays' shield and net parameters, and the top-plate wires of the block nets on the arrays' pins T1, T2 and so on (n1 in the preamp). |
+
+The lines of the preamp are given below (from `make checks CHECK_CELLS=ecg_preamp` on this commit).
+
+    centroid  ecg_preamp           pass  worst offset 0.00 nm (XC n1) of 4 parts, limit below 5 nm; XM 0.00, XI 0.00, XL 0.00, XC 0.00 nm; XS one device
+    dummies   ecg_preamp           pass  5 rows of 78 fingers, every row end a tied dummy
+    rings     ecg_preamp           pass  outer p-tap loop on VSS; XM n-tap loop on VDDA, XI n-tap loop on tail, XL p-tap loop on VSS, XS p-tap loop on VSS; closed, contacted on four sides, holding 78 fingers
+    shield    ecg_preamp           pass  metal5 on VSS covers the capm box of 132.70 by 132.70 um and the top-plate wires of n1 along it
+
+The filter gmc_lpf4 is not checked as a block. Each of its stages holds a deep n-well ring and an n-tap ring, where the sorting takes one p-tap or n-tap ring for each part.
+
 ## 4 Tests
 
 The test cases are drawn by tests/cases/cases.tcl with the library's own drawing code and one change each, exported like the built cells into build/cases, and judged by pytest (tests/checks). The drawn cases are listed below with their results in the pytest run of `make test` on this commit.
@@ -155,9 +188,26 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | rings_dnw_rail        | none, deep n-well on VDDA                                      | rings pass                   |
 | rings_dnw_on_x        | deep n-well on X, p-well on S                                  | rings fail (L4)              |
 
+The block cases are drawn from a fixed copy of the preamp's parameters. preamp_drawn is written by the library's own writer with its parts as subcells and flattened by the export, and the others are painted flat by the case writer from the same drawings without the parts' labels, each with one change. They are listed below with their results in a pytest run of tests/checks on this commit.
+
+| Case                  | Change from the library's drawing                                          | Expected and read                        |
+|-----------------------|----------------------------------------------------------------------------|------------------------------------------|
+| preamp_drawn          | none (parts as subcells)                                                   | every check passes                       |
+| preamp_pass           | none (painted flat)                                                        | every check passes, as preamp_drawn      |
+| preamp_outer_open     | slit of one grid step through tap and contacts of the outer ring's bottom side | rings fail, outer ring not closed    |
+| preamp_pair_open      | the same slit in the input pair's n-tap ring                               | rings fail, ring of XI not closed        |
+| preamp_pair_on_vss    | input pair's ring without the tail's riser, tied to the outer ring by a metal1 bar | rings fail, on VSS, intended tail |
+| preamp_capm_bare      | metal5 removed over a strip one grid step wide inside the right edge of the capm box | shield fails, 0.6635 um2 uncovered |
+| preamp_capm_edge      | the same strip just outside that edge                                      | shield passes                            |
+| preamp_centroid_load  | one load A finger moved 10 nm, one input pair finger 20 nm                 | pass, 2.50 nm at XL, XI 0.83 nm          |
+| preamp_centroid_pair  | one load A finger moved 5 nm, one input pair finger 40 nm                  | pass, 1.67 nm at XI, XL 1.25 nm          |
+| preamp_centroid_20nm  | one load A finger moved 20 nm (one grid step off)                          | fail, 5.00 nm at XL                      |
+
+In the load (dummy, A, B, B, A, dummy) one A finger moved by dx puts each device dx/4 from the common point. The input pair has 12 fingers of each device, so one finger moved by dx puts each dx/24 away. The two centroid cases therefore name the worst part in both orders. The strip of preamp_capm_bare is 5 nm by 132.70 um, which gives 0.6635 um2, as read.
+
 The centroid figure is compared with a hand calculation in the first three cases. Moving one A finger of dummy, A, B, B, A, dummy by dx moves A's centroid by dx/2 and the common point by dx/4, so each device lies dx/4 away: 2.5 nm for 10 nm and 5.0 nm for 20 nm, as read. In the three-device rows, moving one finger of a 4-finger device by dx moves it dx/4 and the common point dx/10, so it lies 3dx/20 (3.0 nm) away and the others dx/10 (2.0 nm). The B and C cases put the worst device in both orders. In the mirror cases IN and OUT1 have 8 fingers and OUT2 has 4 of the 20, so one finger moved by dx puts OUT1 dx (1/8 − 1/20) and OUT2 dx (1/4 − 1/20) from the common point, the other branches dx/20: 1.5 nm and 4.0 nm for 20 nm, and 5.0 nm for 25 nm, as read. In the one-group cases a dummy moved by dx moves the centre of the sixteen units by dx/16, and the group lies that far from it: 2.5 nm for 40 nm and 5.0 nm for 80 nm, as read. A test of the offset function alone does the same with unequal offsets, from the finger centroid and from a given centre. In shield_track_out the uncovered part is a 5 nm strip down the outer edge of the T1 track and of its upper band, from the foot of the capm box to the band's top edge 45 um above it, which gives 0.225 um2, as read.
 
-Every check must fail with `cannot run`, for the pair case centroid_pass and for the array case shield_pass alike, on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The well check must fail as well on an operating point without S and on one that prints S as a word (tests/cases/wells). The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
+Every check must fail with `cannot run`, for the pair case centroid_pass and for the array case shield_pass alike, on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The well check must fail as well on an operating point without S and on one that prints S as a word (tests/cases/wells). Its post script on the preamp must read −1.9802 V with the tail at 1.9802 V, +0.01 V with the tail at −0.01 V, and fail on an operating point without the tail. The block case preamp_pass must fail every check with `cannot run` on each of the faults of section 3.9 in its inputs, and on a missing schematic folder. A part with a dnw ring fails the rings and centroid checks with `cannot run`, and a part schematic whose W differs from the drawing by 0.5 um finds no ring. The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
 
 The LEF check is tested on small abstracts in tests/cases/lef, each with one pin per routing layer at the lower-left corner of a 20 um square cell (tests/checks/test_lefobs.py). The cases are listed below with their results in a pytest run of that file on this commit.
 

@@ -53,7 +53,7 @@ The current row leaves 0.38 µA, because the phase margin needs M6 at three time
 
 ## 4 Testbenches
 
-The figures of ecg_preamp are measured by six hand-written ngspice testbenches in benches/preamp/, which sign-off runs at each corner and temperature of its rows, on the SPICE view until the preamp is drawn and on the extracted preamp after. Each testbench feeds VDDA from {vdd}, sinks {ibias} from IBIAS to VSS with a current source, holds INP at {vcm} and loads OUT with {cload}. The preamp is in unity-gain feedback (OUT on INN) unless the table says otherwise. The testbenches and their methods are listed below.
+The figures of ecg_preamp are measured by seven hand-written ngspice testbenches in benches/preamp/, which sign-off runs at each corner and temperature of its rows, on the SPICE view until the preamp is drawn and on the extracted preamp after. Each testbench feeds VDDA from {vdd}, sinks {ibias} from IBIAS to VSS with a current source, holds INP at {vcm} and loads OUT with {cload}. The preamp is in unity-gain feedback (OUT on INN) unless the table says otherwise. The testbenches and their methods are listed below.
 
 | Testbench | Figures                        | Method                                                                 |
 |-----------|--------------------------------|------------------------------------------------------------------------|
@@ -63,8 +63,9 @@ The figures of ecg_preamp are measured by six hand-written ngspice testbenches i
 | offset    | vos_mv                         | .op, OUT minus INP                                                      |
 | psrr      | psrr_100hz_db, psrr_1khz_db    | two .ac runs, unit ripple on VDDA, then unit signal on INP              |
 | iq        | iq_ua                          | .op, current of the VDDA source                                         |
+| wells     | wells_fwd                      | .op, the tail and VDDA judged by the post script against the exported preamp's wells |
 
-A post script (noise_int.py) integrates the written noise spectrum again and prints noise_int_uvrms and noise_int_dev_pct. The project holds the second figure to at most 2 % with the row noise_int. benches/preamp/rows.toml holds the six [[bench]] entries and that row for the preamp's configuration. The locked rows come from the preamp's limits file.
+A post script (noise_int.py) integrates the written noise spectrum again and prints noise_int_uvrms and noise_int_dev_pct. The project holds the second figure to at most 2 % with the row noise_int. The post script of the wells testbench (wells_post.py) prints wells_fwd, the largest forward bias of a well junction of the preamp, which the row preamp_wells holds to at most 0 V at sf and ff at 0 and 70 °C (section 8). benches/preamp/rows.toml holds the seven [[bench]] entries and those two rows for the preamp's configuration. The locked rows come from the preamp's limits file.
 
 ## 5 Open-loop gain and phase margin
 
@@ -93,6 +94,15 @@ vos_mv is OUT minus INP at the operating point of the unity-gain follower, in mV
 The PSRR testbench takes the gain from INP to OUT and the gain from VDDA to OUT at the same frequency, from two ac runs switched with `alter`. In a unity-gain follower their ratio equals the open-loop ratio of the differential gain to the supply gain at that frequency. psrr_100hz_db and psrr_1khz_db are that ratio in dB at 100 Hz and 1 kHz. The testbench stops with an error when the gain from VDDA to OUT is zero.
 
 iq_ua is the current of the VDDA source alone. The reference sinks IBIAS to VSS and the preamp draws that current from VDDA, so the figure holds the reference current once.
+
+The wells testbench prints the tail (v(xdut.tail) in the extracted preamp) and VDDA at the operating point of the unity-gain follower. The input pair's n-well is on the tail and the mirror's on VDDA, and the substrate is on VSS. Its post script reads the wells of the exported preamp (build/check/ecg_preamp.gds and .ext, which sign-off's prerequisites in the Makefile include) with the well check of the layout checks. In the sign-off run of `signoff run signoff/ecg_preamp.toml` on this commit, the tail's n-well is the junction nearest to forward bias at every point, as listed below.
+
+| Corner | Temperature | Tail    | wells_fwd |
+|--------|-------------|---------|-----------|
+| sf     | 0 °C        | 1.980 V | −1.980 V  |
+| sf     | 70 °C       | 1.847 V | −1.847 V  |
+| ff     | 0 °C        | 1.857 V | −1.857 V  |
+| ff     | 70 °C       | 1.723 V | −1.723 V  |
 
 ## 9 Cross-checks
 
