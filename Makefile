@@ -81,6 +81,12 @@ $(RUN)/report.json: $(SIGNOFF_DEPS)
 build/signoff/ecg_preamp/report.json: $(PREAMP_DEPS)
 	signoff run $(PREAMP)
 
+# the preamp's schematic at tt, which the sizing's hand figures are held to
+PREAMP_SCHEMATIC := $(foreach b,ol noise iq offset,build/signoff/ecg_preamp.sim.$b/spec/values.csv)
+
+build/signoff/ecg_preamp.sim.%/spec/values.csv: $(PREAMP_DEPS)
+	signoff sim $(PREAMP) $* --schematic --corner tt > build/signoff/ecg_preamp.schematic.$*.txt
+
 SHEET_ARGS  := --config $(CONFIG) --pending signoff/pending
 SHEET_READS := scripts/datasheet.py $(CONFIG) signoff/gmc_lpf4.limits.toml signoff/pending $(RUN)/report.json
 
@@ -173,7 +179,8 @@ $(PYLIB)/.installed:
 # read the exported stages and simulate the compiled model too, and the
 # preamp's sizing is held to its last sign-off run.
 test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(ABSTRACTS) build/osdi/gmc_lpf4.osdi \
-      $(SHEET_READS) doc/datasheet.md build/signoff/ecg_preamp/report.json sizing/preamp_hand.txt
+      $(SHEET_READS) doc/datasheet.md build/signoff/ecg_preamp/report.json sizing/preamp_hand.txt \
+      $(PREAMP_SCHEMATIC)
 	rm -rf build/test build/datasheet && mkdir -p build/test
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true

@@ -11,7 +11,8 @@ import pytest
 from conftest import ROOT
 
 HAND   = os.path.join(ROOT, "sizing", "preamp_hand.txt")
-VALUES = os.path.join(ROOT, "build", "signoff", "ecg_preamp", "spec", "values.csv")
+VALUES = [os.path.join(ROOT, "build", "signoff", f"ecg_preamp.sim.{bench}", "spec", "values.csv")
+          for bench in ("ol", "noise", "iq", "offset")]
 LIMIT  = 0.15
 
 # hand figure, the row of the sign-off run and the point it is read at;
@@ -47,15 +48,16 @@ def read_hand(path):
     return figures
 
 
-def read_schematic(path):
-    """Values of the schematic items of one sign-off run, by row and point."""
-    if not os.path.isfile(path):
-        raise ValueError(f"{path}: no such file; make writes it")
+def read_schematic(paths):
+    """Values of the schematic items of sign-off's runs, by row and point."""
     values = {}
-    with open(path) as fh:
-        for rec in csv.DictReader(fh):
-            if rec["netlist"] == "schematic":
-                values.setdefault(rec["row"], {})[rec["where"]] = float(rec["value"])
+    for path in paths:
+        if not os.path.isfile(path):
+            raise ValueError(f"{path}: no such file; make test writes it")
+        with open(path) as fh:
+            for rec in csv.DictReader(fh):
+                if rec["netlist"] == "schematic":
+                    values.setdefault(rec["row"], {})[rec["where"]] = float(rec["value"])
     return values
 
 
@@ -146,3 +148,15 @@ def test_missing_hand_figure_fails(hand):
     del hand["iq_ua"]
     with pytest.raises(ValueError, match="no hand figure iq_ua"):
         misses(hand, bench_like({**hand, "iq_ua": 10.0}))
+
+
+def test_missing_schematic_run_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        read_schematic([str(tmp_path / "values.csv")])
+
+
+def test_values_of_the_layout_are_not_taken(tmp_path, hand):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\npm,tt temp=27,64.9,deg,layout\n")
+    with pytest.raises(ValueError, match="no schematic values of row"):
+        misses(hand, read_schematic([str(path)]))
