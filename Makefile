@@ -63,7 +63,8 @@ PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) \
                $(PREAMP) signoff/ecg_preamp.limits.toml signoff/pending \
                $(wildcard benches/preamp/*.sp benches/preamp/*.py benches/preamp/*.toml)
 
-RUN := build/signoff/gmc_lpf4
+RUN        := build/signoff/gmc_lpf4
+PREAMP_RUN := build/signoff/ecg_preamp
 
 # Both configurations run even where the first fails, and make fails
 # when either does.
@@ -74,11 +75,14 @@ signoff: $(SIGNOFF_DEPS) $(PREAMP_DEPS)
 $(RUN)/report.json: $(SIGNOFF_DEPS)
 	signoff run $(CONFIG)
 
-build/signoff/ecg_preamp/report.json: $(PREAMP_DEPS)
+$(PREAMP_RUN)/report.json: $(PREAMP_DEPS)
 	signoff run $(PREAMP)
 
-SHEET_ARGS  := --config $(CONFIG) --pending signoff/pending
-SHEET_READS := scripts/datasheet.py $(CONFIG) signoff/gmc_lpf4.limits.toml signoff/pending $(RUN)/report.json
+# the datasheet's two runs and every file that it reads
+SHEET_ARGS  := --config $(CONFIG) --pending signoff/pending --preamp-run $(PREAMP_RUN) --preamp-config $(PREAMP)
+SHEET_READS := scripts/datasheet.py benches/postlib.py signoff/pending \
+               $(CONFIG) signoff/gmc_lpf4.limits.toml $(RUN)/report.json \
+               $(PREAMP) signoff/ecg_preamp.limits.toml benches/preamp/rows.toml $(PREAMP_RUN)/report.json
 
 # ---- Verilog-A model -------------------------------------------------------------
 
@@ -168,7 +172,7 @@ $(PYLIB)/.installed:
 # read the exported stages and simulate the compiled model too, and the
 # preamp's sizing is held to its last sign-off run.
 test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(ABSTRACTS) build/osdi/gmc_lpf4.osdi \
-      $(SHEET_READS) doc/datasheet.md build/signoff/ecg_preamp/report.json sizing/preamp_hand.txt
+      $(SHEET_READS) doc/datasheet.md sizing/preamp_hand.txt
 	rm -rf build/test build/datasheet && mkdir -p build/test
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true
@@ -212,8 +216,8 @@ plots: cells $(PLOTLIB)/.installed scripts/plot_va.py
 
 # ---- Datasheet ------------------------------------------------------------------
 
-# the datasheet and its plots from the last sign-off run; make test
-# holds the committed one to that run
+# the datasheet and its plots from the last sign-off runs of the filter
+# and the preamp; make test holds the committed one to those runs
 datasheet: $(SHEET_READS) $(PLOTLIB)/.installed
 	PYTHONPATH=$(PLOTLIB) $(PYTHON) scripts/datasheet.py write $(RUN) doc/datasheet.md --img doc/img $(SHEET_ARGS)
 

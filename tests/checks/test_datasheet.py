@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_datasheet.py  Datasheet generator on a small fixture run
+# test_datasheet.py  Datasheet generator on small fixture runs
 # ----------------------------------------------------------------------
 
 import json
@@ -58,6 +58,7 @@ def generate(folder, *options):
     out = folder / "out" / "datasheet.md"
     argv = ["write", str(folder / "run"), str(out), "--root", str(folder),
             "--config", str(folder / "config.toml"), "--pending", str(folder / "pending"),
+            "--preamp-run", str(folder / "preamp" / "run"), "--preamp-config", str(folder / "preamp" / "config.toml"),
             "--commit", "fixture", "--date", "fixture", *options]
     code = datasheet.main(argv)
     return code, out.read_text() if out.exists() else None
@@ -79,7 +80,7 @@ def test_fixture_writes_the_expected_datasheet(fixture):
     code, text = generate(fixture)
     assert code == 0
     expected = (fixture / "expected.md").read_text()
-    keep = lambda t: [l for l in t.splitlines() if not l.startswith(datasheet.RUN_PREFIX)]  # noqa: E731
+    keep = lambda t: [l for l in t.splitlines() if not l.startswith(datasheet.RUN_PREFIXES)]  # noqa: E731
     assert keep(text) == keep(expected)
 
 
@@ -96,6 +97,7 @@ def test_specification_table_holds_worst_values_and_margins(fixture):
 
 def test_stretch_rows_follow_binding_rows(fixture):
     _, text = generate(fixture)
+    text = text.split("\n## 11 ", 1)[0]
     kinds = [l.split("|")[2].strip() for l in text.splitlines() if l.startswith("| ") and
              l.split("|")[2].strip() in ("binding", "stretch")]
     assert kinds == sorted(kinds) and kinds.count("stretch") == 4
@@ -171,7 +173,7 @@ def test_noise_spectrum_of_the_worst_corner_is_read(fixture, capsys):
 
 
 def test_missing_pending_row_of_an_uncaught_fault_fails(fixture, capsys):
-    (fixture / "pending").write_text("")
+    edit(fixture / "pending", "gmc_lpf4:faults:half_caps_f3db", "gmc_lpf4:faults:half_caps_other")
     assert "no row gmc_lpf4:faults:half_caps_f3db" in failure(capsys, fixture)
 
 
@@ -219,6 +221,264 @@ def test_status_that_disagrees_with_the_limit_fails(fixture, capsys):
     assert "row iq: worst value 26.84 at ff temp=70 is within its limit" in failure(capsys, fixture)
 
 
+# ---- Preamp section ---------------------------------------------------------
+
+def preamp(folder, *parts):
+    return folder.joinpath("preamp", "run", *parts)
+
+
+def load_report(folder):
+    return json.loads(preamp(folder, "report.json").read_text())
+
+
+def save_report(folder, report):
+    preamp(folder, "report.json").write_text(json.dumps(report, indent=1))
+
+
+def set_row(folder, name, unit, points, netlist="schematic"):
+    """The preamp's values of one row, as (where, value), in place of
+    the fixture's."""
+    path = preamp(folder, "spec", "values.csv")
+    lines = [l for l in path.read_text().splitlines() if not l.startswith(f"{name},")]
+    lines += [f"{name},{where},{value},{unit},{netlist}" for where, value in points]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def set_note(report, name, text):
+    notes = report["checks"]["spec"]["notes"]
+    notes[:] = [n for n in notes if not n.startswith(f"stretch row {name},")] + [f"stretch row {name}, {text}"]
+
+
+def spec_line(text, name):
+    """The line of a row in the preamp's specification, spaces squeezed."""
+    for line in text.split("\n## 11 ", 1)[1].splitlines():
+        if line.startswith(f"| {name} "):
+            return " ".join(line.split())
+    raise AssertionError(f"no line of row {name} in section 11")
+
+
+def lines_of(text):
+    return [" ".join(l.split()) for l in text.splitlines()]
+
+
+def make_drawn(folder, area=31250.5):
+    """The fixture run as sign-off writes it once the preamp is drawn:
+    rows judged on the extraction, nothing pending, the top cell's area
+    figure and no note of a cell left out."""
+    edit(folder / "preamp" / "config.toml", '[[cell]]\nname   = "ecg_preamp"\nlayout = ""\n', "")
+    report = load_report(folder)
+    lvs = report["checks"]["lvs"]
+    lvs["notes"] = []
+    lvs["figures"]["ecg_preamp.area_um2"] = {"value": area, "recorded": True, "scale": None}
+    spec = report["checks"]["spec"]
+    items = {i["name"]: i for i in spec["items"]}
+    kept = []
+    for item in spec["items"]:
+        name = item["name"]
+        if name.endswith("/schematic"):
+            continue
+        if f"{name}/schematic" in items:
+            item = dict(items[f"{name}/schematic"], name=name)
+        elif name == "area":
+            item = {"name": "area", "status": "pass", "text": f"{area} um2 (at most 50000)"}
+        kept.append(item)
+    spec["items"] = kept
+    spec["notes"] = [n.replace(" on the schematic", "") for n in spec["notes"]]
+    report["figures"] = {k.replace(".schematic", ""): v for k, v in report["figures"].items()}
+    report["figures"]["spec.area"] = area
+    save_report(folder, report)
+    path = preamp(folder, "spec", "values.csv")
+    path.write_text(path.read_text().replace(",schematic", ",layout") +
+                    f"area,the bounding box of ecg_preamp,{area},um2,layout\n")
+
+
+def test_preamp_rows_carry_worst_value_margin_and_status(fixture):
+    _, text = generate(fixture)
+    assert spec_line(text, "a0") == ("| a0 | binding | open-loop gain at 1 Hz | ≥ 80 dB | 89.61 dB | ff, 70 °C "
+                                     "| 9.610 dB | pending |")
+    assert spec_line(text, "offset") == ("| offset | binding | input offset of each mismatch sample | -3 to 3 mV "
+                                         "| 1.490 mV | tt, sample 3 | 1.510 mV | pending |")
+    assert spec_line(text, "iq_low") == ("| iq_low | stretch | current from VDDA, reference included | ≤ 2 uA "
+                                         "| 4.618 uA | ff | -2.618 uA | missed |")
+    assert spec_line(text, "area") == "| area | binding | preamp area, 0.05 mm2 | ≤ 50000 um2 | – | | | pending |"
+    assert spec_line(text, "noise_int").endswith("| 0.008180 % | ff | 1.992 % | pending |")
+
+
+def test_preamp_rows_without_a_verdict_give_their_reasons(fixture):
+    lines = lines_of(generate(fixture)[1])
+    assert "| area | pending | no layout in the fixture run |" in lines
+    assert "| chain_noise | not measured | there is no [[bench]] named chain yet |" in lines
+    assert "Every value is measured on the SPICE view of ecg_preamp (the schematic)." in " ".join(lines)
+
+
+def test_preamp_ports_follow_the_subcircuit(fixture):
+    edit(preamp(fixture, "spec", "ol", "tt_temp_27", "cells.spice"), "VDDA VSS INP INN OUT IBIAS",
+         "INP INN OUT IBIAS VDDA VSS")
+    lines = [l.split("|")[1].strip() for l in generate(fixture)[1].split("### 11.1", 1)[1].split("### 11.2")[0]
+             .splitlines() if l.startswith("| ")]
+    assert lines == ["Port", "INP", "INN", "OUT", "IBIAS", "VDDA", "VSS"]
+
+
+def test_preamp_parts_give_their_areas(fixture):
+    _, text = generate(fixture)
+    lines = lines_of(text)
+    assert "| pair_m6_preamp | M6 | NMOS second stage | 127.0 |" in lines
+    assert "| caparray_preamp | CC | MIM Miller capacitor | 20092 |" in lines
+    assert "| ecg_preamp | all | the preamp, its parts placed and wired | not drawn |" in lines
+    assert "img/ecg_preamp.png" not in text
+
+
+def test_preamp_mismatch_rows_give_their_statistics(fixture):
+    lines = lines_of(generate(fixture)[1])
+    assert "| Worst sample | 1.490 mV (tt, sample 3) | 101.7 dB (tt, sample 2) |" in lines
+    assert "| Standard deviation (n − 1) | 1.141 mV | 10.34 dB |" in lines
+
+
+@pytest.mark.parametrize("name, unit, values, where, worst", [
+    ("a0", "dB", (91.65, 89.61), "ff, 70 °C", "89.61 dB"),
+    ("a0", "dB", (89.61, 91.65), "ff, 0 °C", "89.61 dB"),
+    ("iq", "uA", (4.612, 4.622), "ff, 70 °C", "4.622 uA"),
+    ("iq", "uA", (4.622, 4.612), "ff, 0 °C", "4.622 uA"),
+])
+def test_preamp_worst_value_in_either_order(fixture, name, unit, values, where, worst):
+    path = preamp(fixture, "spec", "values.csv")
+    points = [(l.split(",")[1], float(l.split(",")[2])) for l in path.read_text().splitlines()
+              if l.startswith(f"{name},") and ",ff " not in l]
+    set_row(fixture, name, unit, points + [("ff temp=0", values[0]), ("ff temp=70", values[1])])
+    assert f"| {worst} | {where} |" in spec_line(generate(fixture)[1], name)
+
+
+@pytest.mark.parametrize("value, said, status, left", [
+    (2.001, "missed", "missed", "-0.001000 uA"),
+    (1.999, "met", "met", "0.001000 uA"),
+])
+def test_preamp_value_at_the_limit(fixture, value, said, status, left):
+    set_row(fixture, "iq_low", "uA", [("tt", 1.5), ("ss", 1.6), ("ff", value)])
+    report = load_report(fixture)
+    report["figures"]["spec.iq_low.schematic"] = value
+    set_note(report, "iq_low", f"{said} on the schematic: {value} uA (at most 2) at ff")
+    save_report(fixture, report)
+    assert spec_line(generate(fixture)[1], "iq_low").endswith(f"| {value} uA | ff | {left} | {status} |")
+
+
+def test_preamp_value_past_a_limit_that_sign_off_calls_met_fails(fixture, capsys):
+    set_row(fixture, "iq_low", "uA", [("tt", 1.5), ("ss", 1.6), ("ff", 2.001)])
+    report = load_report(fixture)
+    report["figures"]["spec.iq_low.schematic"] = 2.001
+    set_note(report, "iq_low", "met on the schematic: 2.001 uA (at most 2) at ff")
+    save_report(fixture, report)
+    assert "row iq_low: worst value 2.001 at ff is past its limit" in failure(capsys, fixture)
+
+
+def test_drawn_preamp_gives_its_layout_and_area(fixture):
+    make_drawn(fixture)
+    _, text = generate(fixture)
+    lines = lines_of(text)
+    assert "![layout of ecg_preamp](img/ecg_preamp.png)" in lines
+    assert "| ecg_preamp | all | the preamp, its parts placed and wired | 31250 |" in lines
+    assert spec_line(text, "a0").endswith("| 89.61 dB | ff, 70 °C | 9.610 dB | met |")
+    assert spec_line(text, "area").endswith("| 31250 um2 | the bounding box of ecg_preamp | 18750 um2 | met |")
+    assert "Every value is measured on the extraction of the layout of ecg_preamp." in " ".join(lines)
+
+
+def test_drawn_preamp_just_past_a_limit_reads_missed(fixture):
+    make_drawn(fixture)
+    set_row(fixture, "a0", "dB", [("tt temp=0", 94.33), ("ff temp=70", 79.999)], netlist="layout")
+    report = load_report(fixture)
+    report["figures"]["spec.a0"] = 79.999
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "a0":
+            item["status"] = "fail"
+    save_report(fixture, report)
+    assert spec_line(generate(fixture)[1], "a0").endswith("| 80.00 dB | ff, 70 °C | -0.001000 dB | missed |")
+
+
+def test_missing_preamp_report_fails(fixture, capsys):
+    os.remove(preamp(fixture, "report.json"))
+    assert os.path.join("preamp", "run", "report.json") + ": no such file" in failure(capsys, fixture)
+
+
+def test_missing_area_of_a_part_fails(fixture, capsys):
+    report = load_report(fixture)
+    del report["checks"]["lvs"]["figures"]["pair_m6_preamp.area_um2"]
+    save_report(fixture, report)
+    assert "report.json: no lvs figure pair_m6_preamp.area_um2" in failure(capsys, fixture)
+
+
+@pytest.mark.parametrize("value", [0, None, "127.0"])
+def test_area_that_is_no_number_fails(fixture, capsys, value):
+    report = load_report(fixture)
+    report["checks"]["lvs"]["figures"]["pair_m6_preamp.area_um2"]["value"] = value
+    save_report(fixture, report)
+    assert f"lvs figure pair_m6_preamp.area_um2 reads {value!r}, which is no area" in failure(capsys, fixture)
+
+
+def test_missing_area_of_the_drawn_preamp_fails(fixture, capsys):
+    make_drawn(fixture)
+    report = load_report(fixture)
+    del report["checks"]["lvs"]["figures"]["ecg_preamp.area_um2"]
+    save_report(fixture, report)
+    assert "report.json: no lvs figure ecg_preamp.area_um2" in failure(capsys, fixture)
+
+
+def test_preamp_left_out_of_the_run_but_drawn_in_the_configuration_fails(fixture, capsys):
+    edit(fixture / "preamp" / "config.toml", 'layout = ""', 'layout = "build/mag/ecg_preamp.mag"')
+    assert "the run notes it as not laid out, but" in failure(capsys, fixture)
+
+
+def test_unparsed_preamp_value_fails(fixture, capsys):
+    edit(preamp(fixture, "spec", "values.csv"), "iq,ff temp=0,4.622,", "iq,ff temp=0,4.6x22,")
+    assert "values.csv:19: unparsed value '4.6x22' of row iq" in failure(capsys, fixture)
+
+
+def test_short_preamp_values_line_fails(fixture, capsys):
+    edit(preamp(fixture, "spec", "values.csv"), "iq,ff temp=0,4.622,uA,schematic", "iq,ff temp=0")
+    assert "values.csv:19: 2 fields where 4 or more were written" in failure(capsys, fixture)
+
+
+def test_unknown_netlist_of_a_value_fails(fixture, capsys):
+    edit(preamp(fixture, "spec", "values.csv"), "iq,ff temp=0,4.622,uA,schematic", "iq,ff temp=0,4.622,uA,schem")
+    assert "values.csv:19: netlist 'schem' of row iq" in failure(capsys, fixture)
+
+
+def test_preamp_row_missing_from_values_fails(fixture, capsys):
+    set_row(fixture, "pm", "deg", [])
+    assert "values.csv: no value of row pm on the schematic" in failure(capsys, fixture)
+
+
+def test_pending_preamp_row_without_a_reason_fails(fixture, capsys):
+    edit(fixture / "pending", "ecg_preamp:spec:area", "ecg_preamp:spec:areas")
+    assert "no row ecg_preamp:spec:area for the pending row" in failure(capsys, fixture)
+
+
+def test_row_not_measured_that_holds_values_fails(fixture, capsys):
+    set_row(fixture, "chain_noise", "uVrms", [("tt", 3.1)])
+    message = failure(capsys, fixture)
+    assert "row chain_noise: " in message and "gives it as not measured" in message
+
+
+def test_preamp_netlist_without_a_port_fails(fixture, capsys):
+    edit(preamp(fixture, "spec", "ol", "tt_temp_27", "cells.spice"), "OUT IBIAS\n", "OUT\n")
+    assert "ports VDDA VSS INP INN OUT where" in failure(capsys, fixture)
+
+
+def test_datasheet_without_the_preamp_run_is_refused(fixture):
+    out = fixture / "out" / "datasheet.md"
+    with pytest.raises(SystemExit) as stop:
+        datasheet.main(["write", str(fixture / "run"), str(out), "--root", str(fixture),
+                        "--config", str(fixture / "config.toml"), "--pending", str(fixture / "pending")])
+    assert stop.value.code == 2 and not out.exists()
+
+
+@pytest.mark.parametrize("key, found", [
+    ("ecg_preamp:spec:a0", True), ("ecg_*:spec:a0", True), ("ecg_preamp:spec", True),
+    ("ecg_preamp:spec:a*", True), ("ecg_preamp:lvs:a0", False), ("gmc_lpf4:spec:a0", False),
+    ("ecg_preamp:spec:a01", False),
+])
+def test_pending_row_covers_its_items(key, found):
+    assert (datasheet.pending_reason({key: "reason"}, "ecg_preamp", "spec", "a0") == "reason") == found
+
+
 # ---- Figures ----------------------------------------------------------------
 
 @pytest.mark.parametrize("value, text", [
@@ -256,6 +516,31 @@ def test_figure_within_rounding_passes(tmp_path):
 
 def test_exact_zero_against_a_small_figure_fails(tmp_path):
     assert datasheet.compare(*sheets(tmp_path, "0", "3.256e-05"))
+
+
+def test_preamp_section_left_out_fails(fixture, tmp_path):
+    _, text = generate(fixture)
+    old, new = tmp_path / "old.md", tmp_path / "new.md"
+    old.write_text(text.split("\n## 11 ", 1)[0] + "\n")
+    new.write_text(text)
+    assert datasheet.compare(str(old), str(new))
+
+
+def test_preamp_figure_two_units_off_fails(fixture, tmp_path):
+    _, text = generate(fixture)
+    old, new = tmp_path / "old.md", tmp_path / "new.md"
+    old.write_text(text.replace("| 4.618 uA ", "| 4.620 uA ", 1))
+    new.write_text(text)
+    assert any("reads 4.620 where" in p for p in datasheet.compare(str(old), str(new)))
+
+
+def test_preamp_run_line_is_not_compared(fixture, tmp_path):
+    _, text = generate(fixture)
+    old, new = tmp_path / "old.md", tmp_path / "new.md"
+    old.write_text(text)
+    new.write_text(text.replace(f"{datasheet.PREAMP_RUN_PREFIX} fixture (fixture).",
+                                f"{datasheet.PREAMP_RUN_PREFIX} 0f0f0f0 (2027-02-02)."))
+    assert new.read_text() != text and datasheet.compare(str(old), str(new)) == []
 
 
 def test_run_line_is_not_compared(tmp_path):
