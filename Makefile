@@ -199,7 +199,7 @@ half-caps-study: $(SIGNOFF_DEPS) scripts/half_caps_study.sh
 
 # ---- Layout plots for the datasheet -------------------------------------------
 
-PLOTS   := pair_n_ptap_a pair_n_dnw_b mirror_p_filter caparray_small caparray_bottom stage_fall_filter gmc_lpf4
+PLOTS   := pair_n_ptap_a pair_n_dnw_b mirror_p_filter caparray_small caparray_bottom stage_fall_filter gmc_lpf4 ecg_preamp
 PLOTLIB := build/plotlib
 RUNS    := $(RUN)/spec
 
