@@ -1053,7 +1053,7 @@ def preamp_layout(sheet, drawn):
         body.append([cell, devices, function, figure(area_figure(figures, cell, path))])
     if drawn:
         text = ["### 11.3 Layout",
-                f"The layout of {PREAMP} is shown below.",
+                f"The layout of {PREAMP}, as make plots draws it from the built cell, is shown below.",
                 image(PREAMP, f"layout of {PREAMP}")]
     else:
         text = ["### 11.3 Layout",
