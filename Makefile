@@ -67,7 +67,8 @@ PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) $(PREAMP_READS) build/abstract/
                $(PREAMP) signoff/ecg_preamp.limits.toml signoff/pending \
                $(wildcard benches/preamp/*.sp benches/preamp/*.py benches/preamp/*.toml)
 
-RUN := build/signoff/gmc_lpf4
+RUN        := build/signoff/gmc_lpf4
+PREAMP_RUN := build/signoff/ecg_preamp
 
 # Both configurations run even where the first fails, and make fails
 # when either does.
@@ -78,7 +79,7 @@ signoff: $(SIGNOFF_DEPS) $(PREAMP_DEPS)
 $(RUN)/report.json: $(SIGNOFF_DEPS)
 	signoff run $(CONFIG)
 
-build/signoff/ecg_preamp/report.json: $(PREAMP_DEPS)
+$(PREAMP_RUN)/report.json: $(PREAMP_DEPS)
 	signoff run $(PREAMP)
 
 # the preamp's schematic at tt, which the sizing's hand figures are held to
@@ -87,8 +88,11 @@ PREAMP_SCHEMATIC := $(foreach b,ol noise iq offset,build/signoff/ecg_preamp.sim.
 build/signoff/ecg_preamp.sim.%/spec/values.csv: $(PREAMP_DEPS)
 	signoff sim $(PREAMP) $* --schematic --corner tt > build/signoff/ecg_preamp.schematic.$*.txt
 
-SHEET_ARGS  := --config $(CONFIG) --pending signoff/pending
-SHEET_READS := scripts/datasheet.py $(CONFIG) signoff/gmc_lpf4.limits.toml signoff/pending $(RUN)/report.json
+# the datasheet's two runs and every file that it reads
+SHEET_ARGS  := --config $(CONFIG) --pending signoff/pending --preamp-run $(PREAMP_RUN) --preamp-config $(PREAMP)
+SHEET_READS := scripts/datasheet.py benches/postlib.py signoff/pending \
+               $(CONFIG) signoff/gmc_lpf4.limits.toml $(RUN)/report.json \
+               $(PREAMP) signoff/ecg_preamp.limits.toml benches/preamp/rows.toml $(PREAMP_RUN)/report.json
 
 # ---- Verilog-A model -------------------------------------------------------------
 
@@ -179,8 +183,7 @@ $(PYLIB)/.installed:
 # read the exported stages and simulate the compiled model too, and the
 # preamp's sizing is held to its last sign-off run.
 test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(ABSTRACTS) build/osdi/gmc_lpf4.osdi \
-      $(SHEET_READS) doc/datasheet.md build/signoff/ecg_preamp/report.json sizing/preamp_hand.txt \
-      $(PREAMP_SCHEMATIC)
+      $(SHEET_READS) doc/datasheet.md sizing/preamp_hand.txt $(PREAMP_SCHEMATIC)
 	rm -rf build/test build/datasheet && mkdir -p build/test
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true
@@ -207,7 +210,7 @@ half-caps-study: $(SIGNOFF_DEPS) scripts/half_caps_study.sh
 
 # ---- Layout plots for the datasheet -------------------------------------------
 
-PLOTS   := pair_n_ptap_a pair_n_dnw_b mirror_p_filter caparray_small caparray_bottom stage_fall_filter gmc_lpf4
+PLOTS   := pair_n_ptap_a pair_n_dnw_b mirror_p_filter caparray_small caparray_bottom stage_fall_filter gmc_lpf4 ecg_preamp
 PLOTLIB := build/plotlib
 RUNS    := $(RUN)/spec
 
@@ -224,8 +227,8 @@ plots: cells $(PLOTLIB)/.installed scripts/plot_va.py
 
 # ---- Datasheet ------------------------------------------------------------------
 
-# the datasheet and its plots from the last sign-off run; make test
-# holds the committed one to that run
+# the datasheet and its plots from the last sign-off runs of the filter
+# and the preamp; make test holds the committed one to those runs
 datasheet: $(SHEET_READS) $(PLOTLIB)/.installed
 	PYTHONPATH=$(PLOTLIB) $(PYTHON) scripts/datasheet.py write $(RUN) doc/datasheet.md --img doc/img $(SHEET_ARGS)
 
