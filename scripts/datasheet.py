@@ -944,7 +944,7 @@ def section_noise(sheet):
     return "\n\n".join(text)
 
 
-def section_faults(sheet):
+def section_faults(sheet, heading="## 10 Planted faults"):
     items = {i.get("name"): i for i in section(sheet.report, sheet.paths["report"], ["checks", "faults", "items"])}
     body = []
     pending = []
@@ -963,7 +963,7 @@ def section_faults(sheet):
             pending.append([name, reason])
         verdict = "caught" if caught else "not caught, pending"
         body.append([name, fault["patch"], expected, verdict, item.get("text", "")])
-    text = ["## 10 Planted faults",
+    text = [heading,
             "Each planted fault is a patch of the drawing code that a copy of the project is built with, and "
             "must fail the check that it names. The faults and the verdicts of the run are listed below.",
             table(["Fault", "Patch", "Must fail", "Verdict", "Result"], body)]
@@ -984,6 +984,8 @@ def section_preamp(sheet):
     text.extend(preamp_specification(sheet))
     text.extend(preamp_corners(sheet))
     text.extend(preamp_mismatch(sheet))
+    if sheet.config.get("fault"):
+        text.append(section_faults(sheet, "### 11.7 Planted faults"))
     return "\n\n".join(text)
 
 

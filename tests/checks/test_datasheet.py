@@ -570,3 +570,43 @@ def test_agreeing_datasheets_count_one_pass(tmp_path):
     count = tmp_path / "sheet.count"
     assert datasheet.main(["compare", *sheets(tmp_path, "114.4", "114.4"), "--count", str(count)]) == 0
     assert count.read_text() == "1 0\n"
+
+
+# ---- Preamp's planted faults -----------------------------------------------------------------
+
+def plant_fault(folder, status="pass"):
+    """The preamp's configuration with one [[fault]] and its verdict in the run."""
+    with open(folder / "preamp" / "config.toml", "a") as fh:
+        fh.write('\n[[fault]]\nname  = "miller_out"\npatch = "tests/faults/miller_out.patch"\n'
+                 'build = "make cells WLK_CELLS=ecg_preamp"\nfails = "spec:pm"\n')
+    report = load_report(folder)
+    report["checks"]["faults"] = {"status": status, "items": [
+        {"name": "miller_out", "status": status, "text": "caught by spec:pm: -38.0608 deg (at least 60)"}]}
+    save_report(folder, report)
+
+
+def test_preamp_without_faults_has_no_fault_section(fixture):
+    _, text = generate(fixture)
+    assert "### 11.7" not in text
+
+
+def test_preamp_fault_is_listed_with_its_verdict(fixture):
+    plant_fault(fixture)
+    _, text = generate(fixture)
+    assert "### 11.7 Planted faults" in text
+    lines = [" ".join(line.split()) for line in text.splitlines()]
+    assert ("| miller_out | tests/faults/miller_out.patch | spec:pm | caught | "
+            "caught by spec:pm: -38.0608 deg (at least 60) |") in lines
+
+
+def test_preamp_fault_missing_from_the_run_fails(fixture, capsys):
+    plant_fault(fixture)
+    report = load_report(fixture)
+    report["checks"]["faults"]["items"] = []
+    save_report(fixture, report)
+    assert "no item of fault miller_out" in failure(capsys, fixture)
+
+
+def test_preamp_fault_not_caught_without_a_pending_row_fails(fixture, capsys):
+    plant_fault(fixture, status="fail")
+    assert "faults:miller_out for the fault that was not caught" in failure(capsys, fixture)
