@@ -17,10 +17,11 @@ PYLIB       := build/pylib
 PYTEST      := pytest==9.2.0
 
 # every built cell of params/, or the cells named by CHECK_CELLS; the
-# filter's and the preamp's parts are checked as cells of their own, and
-# the two blocks by the LEF and abstract checks and the filter by the
-# well check of its ac bench
-CHECK_CELLS ?= $(filter-out gmc_lpf4 ecg_preamp,$(basename $(notdir $(wildcard params/*.dict))))
+# preamp is checked flattened, with its parts found by their rings, and
+# the filter, whose stages hold deep n-well rings that the block check
+# does not sort, by its parts, the LEF and abstract checks and the well
+# check of its ac bench
+CHECK_CELLS ?= $(filter-out gmc_lpf4,$(basename $(notdir $(wildcard params/*.dict))))
 CHECK_DIR   := build/check
 LEF_CELLS   := gmc_lpf4 ecg_preamp
 ABSTRACTS   := $(LEF_CELLS:%=build/abstract/%.mag)
@@ -59,11 +60,15 @@ SIGNOFF_DEPS := build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS) $(
 PREAMP_SIZED := $(foreach c,ecg_preamp pair_in_preamp pair_load_preamp pair_m6_preamp mirror_p_preamp caparray_preamp,build/sizing/$c.dict) \
                 build/sizing/preamp_hand.txt
 
-PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) build/abstract/ecg_preamp.mag \
+# the well check of the preamp's iq bench reads its export
+PREAMP_READS := $(CHECK_DIR)/ecg_preamp.gds $(CHECK_DIR)/ecg_preamp.ext
+
+PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) $(PREAMP_READS) build/abstract/ecg_preamp.mag \
                $(PREAMP) signoff/ecg_preamp.limits.toml signoff/pending \
                $(wildcard benches/preamp/*.sp benches/preamp/*.py benches/preamp/*.toml)
 
-RUN := build/signoff/gmc_lpf4
+RUN        := build/signoff/gmc_lpf4
+PREAMP_RUN := build/signoff/ecg_preamp
 
 # Both configurations run even where the first fails, and make fails
 # when either does.
@@ -74,11 +79,20 @@ signoff: $(SIGNOFF_DEPS) $(PREAMP_DEPS)
 $(RUN)/report.json: $(SIGNOFF_DEPS)
 	signoff run $(CONFIG)
 
-build/signoff/ecg_preamp/report.json: $(PREAMP_DEPS)
+$(PREAMP_RUN)/report.json: $(PREAMP_DEPS)
 	signoff run $(PREAMP)
 
-SHEET_ARGS  := --config $(CONFIG) --pending signoff/pending
-SHEET_READS := scripts/datasheet.py $(CONFIG) signoff/gmc_lpf4.limits.toml signoff/pending $(RUN)/report.json
+# the preamp's schematic at tt, which the sizing's hand figures are held to
+PREAMP_SCHEMATIC := $(foreach b,ol noise iq offset,build/signoff/ecg_preamp.sim.$b/spec/values.csv)
+
+build/signoff/ecg_preamp.sim.%/spec/values.csv: $(PREAMP_DEPS)
+	signoff sim $(PREAMP) $* --schematic --corner tt > build/signoff/ecg_preamp.schematic.$*.txt
+
+# the datasheet's two runs and every file that it reads
+SHEET_ARGS  := --config $(CONFIG) --pending signoff/pending --preamp-run $(PREAMP_RUN) --preamp-config $(PREAMP)
+SHEET_READS := scripts/datasheet.py benches/postlib.py signoff/pending \
+               $(CONFIG) signoff/gmc_lpf4.limits.toml $(RUN)/report.json \
+               $(PREAMP) signoff/ecg_preamp.limits.toml benches/preamp/rows.toml $(PREAMP_RUN)/report.json
 
 # ---- Verilog-A model -------------------------------------------------------------
 
@@ -148,7 +162,8 @@ CHECK_READS := $(foreach c,$(CHECK_CELLS),$(CHECK_DIR)/$c.gds $(CHECK_DIR)/$c.ex
 
 # the checks on the exported cells, one line each
 checks: $(CHECK_READS)
-	$(PYTHON) -m checks.run $(CHECK_DIR) params $(CHECK_CELLS) $(if $(CHECK_COUNT),--count $(CHECK_COUNT))
+	$(PYTHON) -m checks.run $(CHECK_DIR) params $(CHECK_CELLS) --spice build/spice \
+	    $(if $(CHECK_COUNT),--count $(CHECK_COUNT))
 
 # the drawn test cases of the checks, exported the same way
 cases:
@@ -168,7 +183,7 @@ $(PYLIB)/.installed:
 # read the exported stages and simulate the compiled model too, and the
 # preamp's sizing is held to its last sign-off run.
 test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(ABSTRACTS) build/osdi/gmc_lpf4.osdi \
-      $(SHEET_READS) doc/datasheet.md build/signoff/ecg_preamp/report.json sizing/preamp_hand.txt
+      $(SHEET_READS) doc/datasheet.md sizing/preamp_hand.txt $(PREAMP_SCHEMATIC)
 	rm -rf build/test build/datasheet && mkdir -p build/test
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true
@@ -195,7 +210,7 @@ half-caps-study: $(SIGNOFF_DEPS) scripts/half_caps_study.sh
 
 # ---- Layout plots for the datasheet -------------------------------------------
 
-PLOTS   := pair_n_ptap_a pair_n_dnw_b mirror_p_filter caparray_small caparray_bottom stage_fall_filter gmc_lpf4
+PLOTS   := pair_n_ptap_a pair_n_dnw_b mirror_p_filter caparray_small caparray_bottom stage_fall_filter gmc_lpf4 ecg_preamp
 PLOTLIB := build/plotlib
 RUNS    := $(RUN)/spec
 
@@ -212,8 +227,8 @@ plots: cells $(PLOTLIB)/.installed scripts/plot_va.py
 
 # ---- Datasheet ------------------------------------------------------------------
 
-# the datasheet and its plots from the last sign-off run; make test
-# holds the committed one to that run
+# the datasheet and its plots from the last sign-off runs of the filter
+# and the preamp; make test holds the committed one to those runs
 datasheet: $(SHEET_READS) $(PLOTLIB)/.installed
 	PYTHONPATH=$(PLOTLIB) $(PYTHON) scripts/datasheet.py write $(RUN) doc/datasheet.md --img doc/img $(SHEET_ARGS)
 
