@@ -2,7 +2,7 @@
 
 # gmc_lpf4 fourth-order 2gm-C low-pass filter and ecg_preamp two-stage Miller preamp
 
-The figures and plots of sections 1 to 10 come from the sign-off run of gmc_lpf4 at commit 6ae233f (2026-12-25).
+The figures and plots of sections 1 to 10 come from the sign-off run of gmc_lpf4 at commit 98e0154 (2026-12-25).
 
 ## 1 Description
 
@@ -650,7 +650,7 @@ The faults that were not caught stand on the pending list with the reasons liste
 
 ## 11 ECG preamp
 
-The figures of section 11 come from the sign-off run of ecg_preamp at commit 6ae233f (2026-12-25).
+The figures of section 11 come from the sign-off run of ecg_preamp at commit 98e0154 (2026-12-25).
 
 ### 11.1 Description
 
@@ -704,24 +704,27 @@ The area of each part, the bounding box that the layout-versus-schematic check o
 
 Every row of the preamp's locked limits and of its sign-off configuration, the project's own rows included, is listed below with its worst value, margin and status as in section 3. Every value is measured on the extraction of the layout of ecg_preamp. The verdict of the run is PASS.
 
-| Row         | Kind    | Parameter                                                                                                    | Limit       | Worst       | Where                          | Margin       | Status       |
-|-------------|---------|--------------------------------------------------------------------------------------------------------------|-------------|-------------|--------------------------------|--------------|--------------|
-| a0          | binding | open-loop gain at 1 Hz                                                                                       | ≥ 80 dB     | 89.60 dB    | ff, 70 °C                      | 9.605 dB     | met          |
-| ugf         | binding | open-loop unity-gain frequency with 5 pF on OUT                                                              | ≥ 50 kHz    | 88.88 kHz   | ss, 70 °C                      | 38.88 kHz    | met          |
-| pm          | binding | phase margin with 5 pF on OUT                                                                                | ≥ 60 deg    | 64.95 deg   | ff, 27 °C                      | 4.951 deg    | met          |
-| cmrr_50     | binding | CMRR at 50 Hz of each mismatch sample                                                                        | ≥ 89 dB     | 98.14 dB    | tt, sample 23                  | 9.143 dB     | met          |
-| cmrr_60     | binding | CMRR at 60 Hz of each mismatch sample                                                                        | ≥ 89 dB     | 98.14 dB    | tt, sample 23                  | 9.141 dB     | met          |
-| noise       | binding | input-referred noise from 0.05 Hz to 150 Hz                                                                  | ≤ 4.5 uVrms | 3.416 uVrms | ss, 70 °C                      | 1.084 uVrms  | met          |
-| offset      | binding | input offset of each mismatch sample                                                                         | -3 to 3 mV  | -2.026 mV   | tt, sample 7                   | 0.9744 mV    | met          |
-| psrr_100    | binding | PSRR at 100 Hz, ripple on VDDA                                                                               | ≥ 60 dB     | 94.57 dB    | ff, 70 °C                      | 34.57 dB     | met          |
-| psrr_1k     | binding | PSRR at 1 kHz, ripple on VDDA                                                                                | ≥ 40 dB     | 84.63 dB    | ff, 70 °C                      | 44.63 dB     | met          |
-| iq          | binding | current from VDDA, reference included                                                                        | ≤ 5 uA      | 4.622 uA    | ff, 0 °C                       | 0.3780 uA    | met          |
-| area        | binding | preamp area, 0.05 mm2                                                                                        | ≤ 50000 um2 | 39525 um2   | the bounding box of ecg_preamp | 10475 um2    | met          |
-| noise_int   | binding | distance of the noise total from the post's integration of the written input spectrum                        | ≤ 2 %       | 0.008227 %  | fs, 0 °C                       | 1.992 %      | met          |
-| noise_low   | stretch | input-referred noise from 0.05 Hz to 150 Hz                                                                  | ≤ 1.5 uVrms | 3.180 uVrms | ss                             | -1.680 uVrms | missed       |
-| cmrr_110    | stretch | CMRR at 60 Hz of each mismatch sample                                                                        | ≥ 110 dB    | 98.14 dB    | tt, sample 23                  | -11.86 dB    | missed       |
-| iq_low      | stretch | current from VDDA, reference included                                                                        | ≤ 2 uA      | 4.618 uA    | ff                             | -2.618 uA    | missed       |
-| chain_noise | stretch | preamp at a gain of 20 in front of the filter, noise at OUT of the filter referred to INP, 0.05 Hz to 150 Hz | ≤ 4.5 uVrms | –           |                                |              | not measured |
+| Row                | Kind    | Parameter                                                                                                                     | Limit       | Worst        | Where                          | Margin       | Status       |
+|--------------------|---------|-------------------------------------------------------------------------------------------------------------------------------|-------------|--------------|--------------------------------|--------------|--------------|
+| a0                 | binding | open-loop gain at 1 Hz                                                                                                        | ≥ 80 dB     | 89.60 dB     | ff, 70 °C                      | 9.605 dB     | met          |
+| ugf                | binding | open-loop unity-gain frequency with 5 pF on OUT                                                                               | ≥ 50 kHz    | 88.88 kHz    | ss, 70 °C                      | 38.88 kHz    | met          |
+| pm                 | binding | phase margin with 5 pF on OUT                                                                                                 | ≥ 60 deg    | 64.95 deg    | ff, 27 °C                      | 4.951 deg    | met          |
+| cmrr_50            | binding | CMRR at 50 Hz of each mismatch sample                                                                                         | ≥ 89 dB     | 98.14 dB     | tt, sample 23                  | 9.143 dB     | met          |
+| cmrr_60            | binding | CMRR at 60 Hz of each mismatch sample                                                                                         | ≥ 89 dB     | 98.14 dB     | tt, sample 23                  | 9.141 dB     | met          |
+| noise              | binding | input-referred noise from 0.05 Hz to 150 Hz                                                                                   | ≤ 4.5 uVrms | 3.416 uVrms  | ss, 70 °C                      | 1.084 uVrms  | met          |
+| offset             | binding | input offset of each mismatch sample                                                                                          | -3 to 3 mV  | -2.026 mV    | tt, sample 7                   | 0.9744 mV    | met          |
+| psrr_100           | binding | PSRR at 100 Hz, ripple on VDDA                                                                                                | ≥ 60 dB     | 94.57 dB     | ff, 70 °C                      | 34.57 dB     | met          |
+| psrr_1k            | binding | PSRR at 1 kHz, ripple on VDDA                                                                                                 | ≥ 40 dB     | 84.63 dB     | ff, 70 °C                      | 44.63 dB     | met          |
+| iq                 | binding | current from VDDA, reference included                                                                                         | ≤ 5 uA      | 4.622 uA     | ff, 0 °C                       | 0.3780 uA    | met          |
+| area               | binding | preamp area, 0.05 mm2                                                                                                         | ≤ 50000 um2 | 39525 um2    | the bounding box of ecg_preamp | 10475 um2    | met          |
+| noise_int          | binding | distance of the noise total from the post's integration of the written input spectrum                                         | ≤ 2 %       | 0.008227 %   | fs, 0 °C                       | 1.992 %      | met          |
+| preamp_wells       | binding | largest forward bias of a well junction at the preamp's operating point                                                       | ≤ 0 V       | -1.723 V     | ff, 70 °C                      | 1.723 V      | met          |
+| preamp_powerup_i   | binding | worse of the tail and second-stage currents 200 us after the start of a 100 us VDDA ramp, against the settled operating point | ≤ 2 %       | 4.477e-04 %  | ff, 0 °C                       | 2.000 %      | met          |
+| preamp_powerup_out | binding | OUT 200 us after the start of a 100 us VDDA ramp, against the settled operating point                                         | ≤ 5 mV      | 5.224e-06 mV | ff, 0 °C                       | 5.000 mV     | met          |
+| noise_low          | stretch | input-referred noise from 0.05 Hz to 150 Hz                                                                                   | ≤ 1.5 uVrms | 3.180 uVrms  | ss                             | -1.680 uVrms | missed       |
+| cmrr_110           | stretch | CMRR at 60 Hz of each mismatch sample                                                                                         | ≥ 110 dB    | 98.14 dB     | tt, sample 23                  | -11.86 dB    | missed       |
+| iq_low             | stretch | current from VDDA, reference included                                                                                         | ≤ 2 uA      | 4.618 uA     | ff                             | -2.618 uA    | missed       |
+| chain_noise        | stretch | preamp at a gain of 20 in front of the filter, noise at OUT of the filter referred to INP, 0.05 Hz to 150 Hz                  | ≤ 4.5 uVrms | –            |                                |              | not measured |
 
 The rows that are pending or were not measured are listed below, each with the reason on the pending list or the note of the run.
 
@@ -841,6 +844,37 @@ Row iq, current from VDDA, reference included, is listed below in uA.
 | sf     | 4.564 | 4.562 | 4.560 |
 | fs     | 4.567 | 4.565 | 4.563 |
 
+#### 11.5.5 Testbench wells (benches/preamp/wells.sp)
+
+Row preamp_wells, largest forward bias of a well junction at the preamp's operating point, is listed below in V.
+
+| Corner | 0 °C   | 70 °C  |
+|--------|--------|--------|
+| ff     | -1.857 | -1.723 |
+| sf     | -1.980 | -1.847 |
+
+Row preamp_wells is run at sf, ff only, because the wells are specified at sf, 0 C and ff, 70 C.
+
+#### 11.5.6 Testbench powerup (benches/preamp/powerup.sp)
+
+Row preamp_powerup_i, worse of the tail and second-stage currents 200 us after the start of a 100 us VDDA ramp, against the settled operating point, is listed below in %.
+
+| Corner | 0 °C      | 70 °C     |
+|--------|-----------|-----------|
+| ss     | 3.810e-05 | 1.423e-06 |
+| ff     | 4.477e-04 | 6.955e-06 |
+
+Row preamp_powerup_i is run at ss, ff only, because power-up is specified at the slow-cold and fast-hot edges.
+
+Row preamp_powerup_out, OUT 200 us after the start of a 100 us VDDA ramp, against the settled operating point, is listed below in mV.
+
+| Corner | 0 °C      | 70 °C     |
+|--------|-----------|-----------|
+| ss     | 2.924e-06 | 3.318e-06 |
+| ff     | 5.224e-06 | 1.633e-07 |
+
+Row preamp_powerup_out is run at ss, ff only, because power-up is specified at the slow-cold and fast-hot edges.
+
 ### 11.6 Mismatch
 
 The statistics of the mismatch samples of each row are listed below. Each sample is one run of the testbench with its own fixed seed.
@@ -855,3 +889,11 @@ The statistics of the mismatch samples of each row are listed below. Each sample
 | Limit                      | ≥ 89 dB                  | ≥ 89 dB                  | -3 to 3 mV               | ≥ 110 dB                 |
 
 Rows cmrr_50, cmrr_60, offset and cmrr_110 are run at tt only, because mismatch is specified at the typical corner.
+
+### 11.7 Planted faults
+
+Each planted fault is a patch of the drawing code that a copy of the project is built with, and must fail the check that it names. The faults and the verdicts of the run are listed below.
+
+| Fault      | Patch                         | Must fail | Verdict | Result                                                                                                     |
+|------------|-------------------------------|-----------|---------|------------------------------------------------------------------------------------------------------------|
+| miller_out | tests/faults/miller_out.patch | spec:pm   | caught  | caught by spec:pm: -38.0608 deg (at least 60) at ss temp=70; 15 values from -38.061 to -37.341, 15 outside |
