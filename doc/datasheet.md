@@ -2,7 +2,7 @@
 
 # gmc_lpf4 fourth-order 2gm-C low-pass filter and ecg_preamp two-stage Miller preamp
 
-The figures and plots of sections 1 to 10 come from the sign-off run of gmc_lpf4 at commit 98e0154 (2026-12-25).
+The figures and plots of sections 1 to 10 come from the sign-off run of gmc_lpf4 at commit 7234b77 (2026-12-25).
 
 ## 1 Description
 
@@ -650,7 +650,7 @@ The faults that were not caught stand on the pending list with the reasons liste
 
 ## 11 ECG preamp
 
-The figures of section 11 come from the sign-off run of ecg_preamp at commit 98e0154 (2026-12-25).
+The figures of section 11 come from the sign-off run of ecg_preamp at commit 7234b77 (2026-12-25).
 
 ### 11.1 Description
 
