@@ -166,7 +166,7 @@ The rows are run at ss and ff, at 0 and 70 °C. The post fails, and prints no fi
 
 The start-up of the extracted preamp at ss, 0 °C was also run with a point every 0.2 µs, and runs as follows. The mirror conducts from 42 µs (VDDA at 1.27 V), and M7 charges OUT to within 20 mV of VCM by 52 µs. The tail branch has too little headroom while VDDA is below about 2.1 V, and its current falls to 6 % of its settled value at 57 µs. Above that, both currents follow the reference up the ramp. At the end of the ramp the second-stage current lies 0.58 % and OUT 1.5 mV from the operating point. Both currents lie within 0.1 % and OUT within 0.1 mV 2.6 µs after the ramp ends, and within 0.01 % and 0.01 mV after 4.2 µs (3.6 µs at ff, 70 °C). The stated time therefore leaves a margin of about 95 µs.
 
-The figures of `signoff sim` on the extracted preamp, at the rows' corners and once at tt, 27 °C, are listed below.
+The figures on the extracted preamp at the rows' corners (run ci24) and at tt, 27 °C (one `signoff sim` run of the testbench on the same commit) are listed below.
 
 | Corner, temperature | i_tail_ua | i_second_ua | i_dev_pct       | out_dev_mv      |
 |---------------------|-----------|-------------|-----------------|-----------------|
