@@ -371,17 +371,8 @@ proc wlk::filter_draw {params built} {
     set margin [wlk::cap_iu margin]
     lassign [wlk::pin_box $array VSS 0 0] ux1 uy1 ux2 uy2
     set plate [wlk::grow [list $ux1 $uy1 $ux2 $uy2] $margin]
-    lassign $plate qx1 qy1 qx2 qy2
-    set tie   [wlk::filter_iu tie_w]
-    set step  [wlk::filter_iu tie_pitch]
-    for {set tx [expr {$qx1 + $step / 2}]} {$tx + $tie < $qx2} {incr tx $step} {
-        lappend shapes [wlk::shape metal3 $tx [expr {$qy2 - $tie}] [expr {$tx + $tie}] [expr {$line_top + $m1_w / 2}]]
-        lappend shapes {*}[wlk::stack_down [expr {$tx + $tie / 2}] $line_top]
-    }
-    for {set ty [expr {$qy1 + $step / 2}]} {$ty + $tie < $qy2} {incr ty $step} {
-        lappend shapes [wlk::shape metal3 [expr {$qx2 - $tie}] $ty [expr {$line_right + $m1_w / 2}] [expr {$ty + $tie}]]
-        lappend shapes {*}[wlk::stack_down $line_right [expr {$ty + $tie / 2}]]
-    }
+    lappend shapes {*}[wlk::plate_ties $plate [wlk::filter_iu tie_w] [wlk::filter_iu tie_pitch] \
+                           $line_top $line_right $m1_w]
 
     # ---- Names of the stages' sources, on metal1 over their S pins
     foreach {inst form in xnet} $filter_stages {
@@ -398,6 +389,23 @@ proc wlk::filter_draw {params built} {
 # Via1 and via2 stacked at (x, y): metal1 up to metal3.
 proc wlk::stack_down {x y} {
     return [list {*}[wlk::via via1 $x $y] {*}[wlk::via via2 $x $y]]
+}
+
+# Metal3 ties from a capacitor plate's top and right edges to a ring's
+# metal1 lines above and at the right, one every step, dropped onto the
+# ring through via2 and via1.
+proc wlk::plate_ties {plate tie step line_top line_right m1_w} {
+    lassign $plate qx1 qy1 qx2 qy2
+    set out {}
+    for {set tx [expr {$qx1 + $step / 2}]} {$tx + $tie < $qx2} {incr tx $step} {
+        lappend out [wlk::shape metal3 $tx [expr {$qy2 - $tie}] [expr {$tx + $tie}] [expr {$line_top + $m1_w / 2}]]
+        lappend out {*}[wlk::stack_down [expr {$tx + $tie / 2}] $line_top]
+    }
+    for {set ty [expr {$qy1 + $step / 2}]} {$ty + $tie < $qy2} {incr ty $step} {
+        lappend out [wlk::shape metal3 [expr {$qx2 - $tie}] $ty [expr {$line_right + $m1_w / 2}] [expr {$ty + $tie}]]
+        lappend out {*}[wlk::stack_down $line_right [expr {$ty + $tie / 2}]]
+    }
+    return $out
 }
 
 # Via2 and via3 stacked at (x, y): metal2 up to metal4, with a metal3

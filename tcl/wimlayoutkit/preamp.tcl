@@ -367,17 +367,8 @@ proc wlk::preamp_draw {params built} {
     # ---- Capacitor's frame tied to the ring above and at the right
     set margin [wlk::cap_iu margin]
     set plate [wlk::grow [wlk::preamp_pin $built $at caparray_preamp VSS] $margin]
-    lassign $plate qx1 qy1 qx2 qy2
-    set tie  [wlk::preamp_iu tie_w]
-    set step [wlk::preamp_iu tie_pitch]
-    for {set tx [expr {$qx1 + $step / 2}]} {$tx + $tie < $qx2} {incr tx $step} {
-        lappend shapes [wlk::shape metal3 $tx [expr {$qy2 - $tie}] [expr {$tx + $tie}] [expr {$line_top + $m1_w / 2}]]
-        lappend shapes {*}[wlk::stack_down [expr {$tx + $tie / 2}] $line_top]
-    }
-    for {set ty [expr {$qy1 + $step / 2}]} {$ty + $tie < $qy2} {incr ty $step} {
-        lappend shapes [wlk::shape metal3 [expr {$qx2 - $tie}] $ty [expr {$line_right + $m1_w / 2}] [expr {$ty + $tie}]]
-        lappend shapes {*}[wlk::stack_down $line_right [expr {$ty + $tie / 2}]]
-    }
+    lappend shapes {*}[wlk::plate_ties $plate [wlk::preamp_iu tie_w] [wlk::preamp_iu tie_pitch] \
+                           $line_top $line_right $m1_w]
 
     # ---- Metal5 sheet on VSS over the block and its ring, joined to the
     # capacitor's shield and to the ring above the pair, so that it
