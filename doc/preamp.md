@@ -62,7 +62,7 @@ The wiring capacitances of the two signal nodes in the extraction of run ci24 ar
 | n1  | 365.8 fF  | 205.6 fF  | 108.4 fF (OUT)    | dm 21.2 fF, tail 15.5 fF, INP 14.2 fF    |
 | OUT | 453.6 fF  | 302.1 fF  | 108.4 fF (n1)     | VDDA 22.5 fF, tail 13.9 fF, IBIAS 6.5 fF |
 
-The inputs are loaded alike except at the tail: INP holds 34.4 fF to the tail and INN 25.9 fF, and INP 14.2 fF to n1 where INN holds 13.1 fF to dm, the node that each input's device drains into. The two wires are equal, and the cause of the difference at the tail was not traced. Its effect was not simulated apart, and the offset and CMRR rows below are met with it.
+The inputs are loaded alike except at the tail: INP holds 34.4 fF to the tail and INN 25.9 fF, and INP 14.2 fF to n1 where INN holds 13.1 fF to dm, the node that each input's device drains into. The extraction holds no coupling capacitance between OUT and either input, which a test of `make test` reads from the sign-off run's netlist. The two wires are equal, and the cause of the difference at the tail was not traced. Its effect was not simulated apart, and the offset and CMRR rows below are met with it.
 
 ## 4 Results after extraction
 
