@@ -4,37 +4,36 @@
 
 import os
 import re
+import sys
 
 import pytest
 
 from conftest import ROOT
 
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from model_table import TableError, read_text, spice_value  # noqa: E402
+
 NETLIST = os.path.join(ROOT, "build", "signoff", "ecg_preamp", "netlists", "ecg_preamp.spice")
-UNITS   = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 # ---- Reader ---------------------------------------------------------------------
 
 def coupling(path, one, other):
-    """Total capacitance (F) between two nets of an extracted netlist."""
-    if not os.path.isfile(path):
-        raise ValueError(f"{path}: no such file; make writes it")
-    with open(path) as fh:
-        text = fh.read()
-    if not re.search(r"^\.subckt\s+ecg_preamp\b", text, re.M | re.I):
-        raise ValueError(f"{path}: no subcircuit ecg_preamp")
+    """Total capacitance (F) between two nets of the extracted preamp."""
+    text = read_text(path)
+    m = re.search(r"^\.subckt\s+ecg_preamp\b.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not m:
+        raise TableError(f"{path}: no subcircuit ecg_preamp")
     total = 0.0
-    for number, line in enumerate(text.splitlines(), 1):
+    for line in m.group(0).splitlines():
         words = line.split()
         if not words or not words[0].upper().startswith("C"):
             continue
         if len(words) < 4:
-            raise ValueError(f"{path}:{number}: unparsed capacitor '{line.strip()}'")
-        m = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)F?", words[3], re.I)
-        if not m:
-            raise ValueError(f"{path}:{number}: unparsed value '{words[3]}'")
+            raise TableError(f"{path}: unparsed capacitor line '{line}'")
+        value = spice_value(words[3], path)
         if {words[1].upper(), words[2].upper()} == {one.upper(), other.upper()}:
-            total += float(m.group(1)) * UNITS[m.group(2).lower()]
+            total += value
     return total
 
 
@@ -65,18 +64,18 @@ def test_couplings_add_up(tmp_path):
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(ValueError, match="no such file"):
+    with pytest.raises(TableError, match="no such file"):
         coupling(str(tmp_path / "absent.spice"), "OUT", "INP")
 
 
 def test_garbled_value_fails(tmp_path):
     path = write(tmp_path, ["Cw1 OUT INP half"])
-    with pytest.raises(ValueError, match="unparsed value 'half'"):
+    with pytest.raises(TableError, match="unparsed value 'half'"):
         coupling(path, "OUT", "INP")
 
 
 def test_other_cell_fails(tmp_path):
     path = tmp_path / "other.spice"
     path.write_text(".subckt gmc_lpf4 VDDA VSS IN OUT IBIAS\n.ends\n")
-    with pytest.raises(ValueError, match="no subcircuit ecg_preamp"):
+    with pytest.raises(TableError, match="no subcircuit ecg_preamp"):
         coupling(str(path), "OUT", "INP")
