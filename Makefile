@@ -60,7 +60,7 @@ SIGNOFF_DEPS := build/cells.stamp build/sizing/gmc_lpf4.dict $(SIGNOFF_READS) $(
 PREAMP_SIZED := $(foreach c,ecg_preamp pair_in_preamp pair_load_preamp pair_m6_preamp mirror_p_preamp caparray_preamp,build/sizing/$c.dict) \
                 build/sizing/preamp_hand.txt
 
-# the well check of the preamp's iq bench reads its export
+# the well check of the preamp's wells bench reads its export
 PREAMP_READS := $(CHECK_DIR)/ecg_preamp.gds $(CHECK_DIR)/ecg_preamp.ext
 
 PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) $(PREAMP_READS) build/abstract/ecg_preamp.mag \
@@ -86,6 +86,7 @@ $(PREAMP_RUN)/report.json: $(PREAMP_DEPS)
 PREAMP_SCHEMATIC := $(foreach b,ol noise iq offset,build/signoff/ecg_preamp.sim.$b/spec/values.csv)
 
 build/signoff/ecg_preamp.sim.%/spec/values.csv: $(PREAMP_DEPS)
+	mkdir -p build/signoff
 	signoff sim $(PREAMP) $* --schematic --corner tt > build/signoff/ecg_preamp.schematic.$*.txt
 
 # the datasheet's two runs and every file that it reads
@@ -181,7 +182,7 @@ $(PYLIB)/.installed:
 # Each part writes its counts under build/test; the summary fails a part
 # that wrote none, so a crash never reads as a pass. The pytest cases
 # read the exported stages and simulate the compiled model too, and the
-# preamp's sizing is held to its last sign-off run.
+# preamp's sizing is held to schematic runs of its benches at tt.
 test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(ABSTRACTS) build/osdi/gmc_lpf4.osdi \
       $(SHEET_READS) doc/datasheet.md sizing/preamp_hand.txt $(PREAMP_SCHEMATIC)
 	rm -rf build/test build/datasheet && mkdir -p build/test

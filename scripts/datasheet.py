@@ -458,7 +458,7 @@ def build_rows(sheet, values):
         row.points = [p for p in values.get(row.name, [])
                       if (p.netlist == "schematic") == (row.netlist == "schematic")]
         if not row.points:
-            if waived(status):
+            if may_lack_values(status):
                 continue
             on = " on the schematic" if row.netlist == "schematic" else ""
             raise SheetError(f"{paths['values']}: no value of row {row.name}{on}")
@@ -473,7 +473,7 @@ def build_rows(sheet, values):
     return sorted(rows, key=lambda r: r.stretch)
 
 
-def waived(status):
+def may_lack_values(status):
     """A row that may stand without values: pending and not held on the
     schematic, or a stretch row that sign-off did not measure."""
     return (status.pending and status.netlist is None) or status.verdict == "not measured"
