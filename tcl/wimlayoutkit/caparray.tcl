@@ -37,10 +37,7 @@ namespace eval wlk {
     }
 }
 
-proc wlk::cap_iu {name} {
-    variable cap_nm
-    return [expr {$cap_nm($name) / $wlk::rule_nm(grid)}]
-}
+interp alias {} wlk::cap_iu {} wlk::table_iu cap_nm
 
 # Least unit side (um) along y: two dummy pads, the band, and metal4
 # spacing between them.

@@ -20,6 +20,13 @@ proc wlk::to_iu {um} {
     return $whole
 }
 
+# A placement value in nm, from a table such as wlk::filter_nm, in
+# internal units.
+proc wlk::table_iu {table name} {
+    upvar #0 wlk::$table values
+    return [expr {$values($name) / $wlk::rule_nm(grid)}]
+}
+
 # Internal units to um, as a plain decimal.
 proc wlk::to_um {iu} {
     return [format %.3f [expr {$iu * $wlk::rule_nm(grid) / 1000.0}]]

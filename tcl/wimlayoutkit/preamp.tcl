@@ -23,10 +23,7 @@ namespace eval wlk {
     }
 }
 
-proc wlk::preamp_iu {name} {
-    variable preamp_nm
-    return [expr {$preamp_nm($name) / $wlk::rule_nm(grid)}]
-}
+interp alias {} wlk::preamp_iu {} wlk::table_iu preamp_nm
 
 # ---- Parameters ----------------------------------------------------------------
 
@@ -129,25 +126,6 @@ proc wlk::preamp_ring_lines {built at cell net} {
                         top    [list $x1 [expr {$top - $y2}] $x2 [expr {$top - $y1}]] \
                         left   [list [expr {$x1 - ($y2 - $y1)}] $y1 $x1 [expr {$top - $y1}]] \
                         right  [list $x2 $y1 [expr {$x2 + ($y2 - $y1)}] [expr {$top - $y1}]]]
-}
-
-# Via2 on a metal2 strap no wider than its pad: the cut's metal2
-# overlap lies along the strap, so no metal2 is added at the sides,
-# where a neighbouring strap may stand at the plain spacing.
-proc wlk::strap_via2 {x y} {
-    set via [wlk::via via2 $x $y]
-    return [lrange $via 1 end]
-}
-
-# Vias stacked at (x, y) from metal1 up to metal4, with pads that hold
-# each metal's minimum area.
-proc wlk::stack_m4 {x y} {
-    return [list {*}[wlk::stack_down $x $y] {*}[wlk::stack_up $x $y]]
-}
-
-proc wlk::centre {box} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
 }
 
 # Refuses a placement in which a riser of one net would cross another
