@@ -13,7 +13,7 @@ The extraction reads the GDS back, as sign-off does, because Magic forms the iso
 
 ## 2 Running
 
-`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ but the filter (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell but the filter, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef (`python -m checks.lefobs FILE.lef`) and the abstract check on build/abstract/gmc_lpf4.mag (`python -m checks.abstract FILE.mag --lef build/lef --layout build/mag`). `CHECK_CELLS` names some cells only. The filter's parts are checked as cells of their own, and the filter itself by the LEF check, the abstract check and the well check of its ac bench. The preamp is checked both by its parts and as a flattened block (section 3.9). The lines have the form below (from `make test` on this commit).
+`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ but the filter (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell but the filter, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef and build/lef/ecg_preamp.lef (`python -m checks.lefobs FILE.lef`) and the abstract check on build/abstract/gmc_lpf4.mag and build/abstract/ecg_preamp.mag (`python -m checks.abstract FILE.mag --lef build/lef --layout build/mag`). `CHECK_CELLS` names some cells only. The filter's parts are checked as cells of their own, and the filter itself by the LEF check, the abstract check and the well check of its ac bench. The preamp is checked both by its parts and as a flattened block (section 3.9). The lines have the form below (from `make test` on this commit).
 
     centroid  pair_n_ptap_b        pass  worst offset 0.00 nm (GA:DA/S) of 2 groups, limit below 5 nm; common point (18730.0, 6935.0) nm
     dummies   pair_n_ptap_b        pass  2 rows of 16 fingers, every row end a tied dummy
@@ -136,7 +136,7 @@ The checks on a block are listed below.
 | dummies  | As in section 3.3, over every row of the flat block. |
 | shield   | As in section 3.5, with the arrays' shield and net parameters, and the top-plate wires of the block nets on the arrays' pins T1, T2 and so on (n1 in the preamp). |
 
-The lines of the preamp are given below (from `make checks CHECK_CELLS=ecg_preamp` on this commit).
+The lines of the preamp are given below, as `make test` printed them in run ci24 (the primitives datasheet, section 9).
 
     centroid  ecg_preamp           pass  worst offset 0.00 nm (XC n1) of 4 parts, limit below 5 nm; XM 0.00, XI 0.00, XL 0.00, XC 0.00 nm; XS one device
     dummies   ecg_preamp           pass  5 rows of 78 fingers, every row end a tied dummy
