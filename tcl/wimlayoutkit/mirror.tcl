@@ -125,33 +125,52 @@ proc wlk::mirror_row {pairs l_iu cas_iu rail} {
     return [list $gates $nets]
 }
 
-proc wlk::mirror_draw {params} {
+# Ratio of a mirror whose every unit is folded into k units.
+proc wlk::mirror_fold {ratio k} {
+    return [lmap n $ratio { expr {$n * $k} }]
+}
+
+# Row-cell spec of a checked mirror with every unit folded into k units
+# of width fw (internal units).
+proc wlk::mirror_rowspec {params k fw} {
     dict with params {}
     set rows {}
-    foreach pairs [wlk::mirror_rows $ratio] {
+    foreach pairs [wlk::mirror_rows [wlk::mirror_fold $ratio $k]] {
         lappend rows [wlk::mirror_row $pairs [wlk::to_iu $l] [wlk::to_iu $cas_l] $net]
     }
     set outs [lmap b [lrange [lsearch -all $ratio *] 1 end] { wlk::mirror_branch_net $b }]
-    return [wlk::rowcell_draw [dict create \
-        type $type w [wlk::to_iu $w] dummies $dummies rows $rows level {M 0 C 0} \
+    return [dict create \
+        type $type w $fw dummies $dummies rows $rows level {M 0 C 0} \
         straps {{IN -60 {M C}}} buses [list IN {*}$outs $net] \
         ring $ring ring_width [wlk::to_iu $ring_width] net $net well {} \
-        ports [list IN {*}$outs $net]]]
+        ports [list IN {*}$outs $net]]
+}
+
+# Fold {k width stripes} of a checked mirror, as wlk::rowcell_plan gives it.
+proc wlk::mirror_plan {params} {
+    return [wlk::rowcell_plan [list wlk::mirror_rowspec $params] [wlk::to_iu [dict get $params w]]]
+}
+
+proc wlk::mirror_draw {params} {
+    lassign [wlk::mirror_plan $params] k fw stripes
+    return [wlk::rowcell_draw [dict replace [wlk::mirror_rowspec $params $k $fw] stripes $stripes]]
 }
 
 # ---- Schematic -----------------------------------------------------------------
 
 # One instance per finger: M and C of every unit, each unit on its own
-# series node as drawn, and the dummies with the nets they touch.
+# series node as drawn, and the dummies with the nets they touch, every
+# unit of the dict folded as wlk::mirror_plan folds it.
 proc wlk::mirror_instances {params} {
+    lassign [wlk::mirror_plan $params] fold fw
     dict with params {}
     array set lay [wlk::mos_layers $type]
-    set m_props [list L [wlk::um_text $l] W [wlk::um_text $w]]
-    set c_props [list L [wlk::um_text $cas_l] W [wlk::um_text $w]]
+    set m_props [list L [wlk::um_text $l] W [wlk::um_text [wlk::to_um $fw]]]
+    set c_props [list L [wlk::um_text $cas_l] W [wlk::um_text [wlk::to_um $fw]]]
     set out {}
     set unit 0
     set dum  0
-    foreach pairs [wlk::mirror_rows $ratio] {
+    foreach pairs [wlk::mirror_rows [wlk::mirror_fold $ratio $fold]] {
         foreach b $pairs {
             set o [wlk::mirror_branch_net $b]
             foreach side {a b} {

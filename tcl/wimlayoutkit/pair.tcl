@@ -76,36 +76,49 @@ proc wlk::pair_rows {pattern nf} {
 
 # ---- Drawing -------------------------------------------------------------------
 
-# Shapes, labels and ports of a checked pair; lengths converted here.
-# Gate straps lie left of the row, GA outermost; the source and drain
-# buses start at their first strip, well clear of the straps for any
-# gate length.
-proc wlk::pair_draw {params} {
+# Row-cell spec of a checked pair with each finger folded into k fingers
+# of width fw (internal units). Gate straps lie left of the row, GA
+# outermost; the source and drain buses start at their first strip,
+# well clear of the straps for any gate length.
+proc wlk::pair_rowspec {params k fw} {
     variable pair_ports
     variable pair_drains
     dict with params {}
     set l_iu [wlk::to_iu $l]
     set well [expr {$ring eq "dnw" ? $nwell_net : {}}]
-    set rows [lmap seq [wlk::pair_rows $pattern $nf] { wlk::row_spec $seq $l_iu $pair_drains S }]
+    set rows [lmap seq [wlk::pair_rows $pattern [expr {$nf * $k}]] { wlk::row_spec $seq $l_iu $pair_drains S }]
     set ports $pair_ports
     foreach n [list $net $well] {
         if {$n ne {} && $n ni $ports} { lappend ports $n }
     }
-    return [wlk::rowcell_draw [dict create \
-        type $type w [wlk::to_iu $w] dummies $dummies rows $rows level {A 0 B 1} \
+    return [dict create \
+        type $type w $fw dummies $dummies rows $rows level {A 0 B 1} \
         straps {{GA -160 A} {GB -60 B}} buses {S DA DB} \
-        ring $ring ring_width [wlk::to_iu $ring_width] net $net well $well ports $ports]]
+        ring $ring ring_width [wlk::to_iu $ring_width] net $net well $well ports $ports]
+}
+
+# Fold {k width stripes} of a checked pair, as wlk::rowcell_plan gives it.
+proc wlk::pair_plan {params} {
+    return [wlk::rowcell_plan [list wlk::pair_rowspec $params] [wlk::to_iu [dict get $params w]]]
+}
+
+# Shapes, labels and ports of a checked pair; lengths converted here.
+proc wlk::pair_draw {params} {
+    lassign [wlk::pair_plan $params] k fw stripes
+    return [wlk::rowcell_draw [dict replace [wlk::pair_rowspec $params $k $fw] stripes $stripes]]
 }
 
 # ---- Schematic -----------------------------------------------------------------
 
-# One instance per finger, dummies included with the nets they touch.
+# One instance per finger, dummies included with the nets they touch,
+# each finger of the dict folded as wlk::pair_plan folds it.
 proc wlk::pair_instances {params} {
     variable pair_drains
     variable pair_gates
+    lassign [wlk::pair_plan $params] k fw
     dict with params {}
-    return [wlk::row_instances $type $w $l [wlk::pair_rows $pattern $nf] $pair_drains \
-                $pair_gates S $net $dummies]
+    return [wlk::row_instances $type [wlk::to_um $fw] $l [wlk::pair_rows $pattern [expr {$nf * $k}]] \
+                $pair_drains $pair_gates S $net $dummies]
 }
 
 # Instances of finger rows: every finger named X<device><count>, with

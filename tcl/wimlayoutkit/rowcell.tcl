@@ -11,20 +11,40 @@ namespace eval wlk {}
 
 # ---- Ring hole -----------------------------------------------------------------
 
-# Smallest hole for a tap ring of the given width around the shapes,
-# keeping each layer's spacing to the ring's tap, li and metal1. Upper
-# metal is kept inside the ring's metal1 too, so that the ring bounds
-# the whole cell.
-proc wlk::ring_hole {ring shapes width} {
+# Spacings {layers distance} of a tap band of the given width, with its
+# contact line along its middle, to the diffusion, poly and li layers
+# of the devices beside it.
+proc wlk::tap_spacings {ring width} {
     set inset [expr {($width - [wlk::rule ct]) / 2}]
-    set m1in  [expr {$inset - [wlk::ring_m1_enc]}]
     set diff  [expr {$ring eq "ntap" ? [wlk::rule mvdiff_mvtap] : [wlk::rule mvndiff_mvptap]}]
-    set groups [list \
+    return [list \
         [list {mvndiff mvpdiff mvnmos mvpmos mvndc mvpdc} $diff] \
         [list {pc}                                     [wlk::rule pc_pdiff]] \
         [list {poly}                                   [wlk::rule poly_tap]] \
-        [list {li mvndc mvpdc pc}                      [expr {[wlk::rule li_sp] - $inset}]] \
-        [list {metal1 mcon via1 metal2 via2 metal3}    [expr {[wlk::rule m1_sp] - $m1in}]]]
+        [list {li mvndc mvpdc pc}                      [expr {[wlk::rule li_sp] - $inset}]]]
+}
+
+# Width of a ring's metal1: one band over both loops of a dnw ring on
+# one net, else the line over the contacts.
+proc wlk::ring_m1_width {ring width one_net} {
+    set line [expr {[wlk::rule ct] + 2 * [wlk::ring_m1_enc]}]
+    if {$ring eq "dnw" && $one_net} {
+        return [expr {$width + [wlk::rule mvpdiff_ptap] + $line}]
+    }
+    return $line
+}
+
+# Smallest hole for a tap ring of the given width around the shapes,
+# keeping each layer's spacing to the ring's tap, li and metal1. Upper
+# metal is kept inside the ring's metal1 too, so that the ring bounds
+# the whole cell. A ring whose metal1 is wide (wide 1) keeps the wide
+# metal1 spacing.
+proc wlk::ring_hole {ring shapes width {wide 0}} {
+    set inset [expr {($width - [wlk::rule ct]) / 2}]
+    set m1in  [expr {$inset - [wlk::ring_m1_enc]}]
+    set m1sp  [wlk::rule [expr {$wide ? "m1_sp_wide" : "m1_sp"}]]
+    set groups [wlk::tap_spacings $ring $width]
+    lappend groups [list {metal1 mcon via1 metal2 via2 metal3} [expr {$m1sp - $m1in}]]
     set boxes {}
     foreach g $groups {
         lassign $g layers d
@@ -32,6 +52,84 @@ proc wlk::ring_hole {ring shapes width} {
         if {$b ne {}} { lappend boxes [wlk::grow $b $d] }
     }
     return [wlk::box_union $boxes]
+}
+
+# ---- Tap stripes between rows --------------------------------------------------
+
+# Lowest edge that a tap band may take above the shapes (side above) or
+# highest below them (side below), by the spacings of wlk::tap_spacings.
+proc wlk::tap_clear {ring width shapes side} {
+    set edges {}
+    foreach g [wlk::tap_spacings $ring $width] {
+        lassign $g layers d
+        set b [wlk::shapes_bbox $shapes $layers]
+        if {$b eq {}} { continue }
+        lappend edges [expr {$side eq "above" ? [lindex $b 3] + $d : [lindex $b 1] - $d}]
+    }
+    return [expr {$side eq "above" ? [tcl::mathfunc::max {*}$edges] : [tcl::mathfunc::min {*}$edges]}]
+}
+
+# A tap band from y1 to y2 across the ring's hole, clear of the ring's
+# own tap, contacted along its middle and joined to the ring on li at
+# both ends. It carries no metal, so the rows' buses pass over it.
+proc wlk::tap_stripe {ring hole width y1 y2} {
+    lassign $hole hx1 - hx2
+    set tap [expr {$ring eq "ntap" ? "mvnsd" : "mvpsd"}]
+    set ct  [expr {$ring eq "ntap" ? "mvnsc" : "mvpsc"}]
+    set c   [wlk::rule ct]
+    set gap [wlk::rule tap_sp]
+    set enc [expr {($width - $c) / 2}]
+    set cy1 [expr {($y1 + $y2 - $c) / 2}]
+    set cy2 [expr {$cy1 + $c}]
+    set mid [expr {$width / 2}]
+    return [list \
+        [wlk::shape $tap [expr {$hx1 + $gap}] $y1 [expr {$hx2 - $gap}] $y2] \
+        [wlk::shape $ct  [expr {$hx1 + $gap + $enc}] $cy1 [expr {$hx2 - $gap - $enc}] $cy2] \
+        [wlk::shape li   [expr {$hx1 - $mid}] $cy1 [expr {$hx2 + $mid}] $cy2]]
+}
+
+# ---- Latch-up reach ------------------------------------------------------------
+
+# Largest finger width (internal units) of a spec's rows at which every
+# point of their diffusion lies within lu_reach of a tap contact above
+# or below it, one grid step inside. A row whose taps lie d_below and
+# d_above from its edges reaches the middle from both sides up to
+# 2 reach - d_below - d_above, and the whole row from the nearer side
+# alone up to reach - min(d_below, d_above). The tap distances do not
+# depend on the finger width, so one drawing at any width gives them.
+proc wlk::rowcell_w_max {spec} {
+    set reach [expr {[wlk::rule lu_reach] - 1}]
+    set out {}
+    foreach m [dict get [wlk::rowcell_draw $spec] margins] {
+        lassign $m d_below d_above
+        lappend out [expr {max($reach - min($d_below, $d_above), 2 * $reach - $d_below - $d_above)}]
+    }
+    return [tcl::mathfunc::min {*}$out]
+}
+
+# Fold of a row cell: the least k, from 1 up, at which fingers of w/k
+# (rounded to the grid) fit the latch-up reach, first without tap
+# stripes between the rows and then with them. build is a command
+# prefix that takes k and the finger width in internal units and
+# returns the row-cell spec. Returns {k width stripes}.
+proc wlk::rowcell_plan {build w} {
+    set least [expr {[wlk::to_iu [lindex [wlk::size_range w] 0]]}]
+    set k 1
+    while {1} {
+        set fw [expr {round(double($w) / $k)}]
+        if {$fw < $least} {
+            error "wlk: no fold of a $w-unit finger fits the latch-up reach"
+        }
+        set spec [{*}$build $k $fw]
+        set tries [expr {[llength [dict get $spec rows]] > 1 ? {0 1} : {0}}]
+        set best 0
+        foreach stripes $tries {
+            set max [wlk::rowcell_w_max [dict replace $spec stripes $stripes]]
+            if {$fw <= $max} { return [list $k $fw $stripes] }
+            set best [expr {max($best, $max)}]
+        }
+        set k [expr {max($k + 1, $best > 0 ? int(ceil(double($w) / $best)) : $k + 1)}]
+    }
 }
 
 # spec keys, lengths in internal units:
@@ -42,7 +140,11 @@ proc wlk::ring_hole {ring shapes width} {
 #   buses                   nets of the buses above every row, in order
 #   ring ring_width net well   ring type, width and nets
 #   ports                   port order
+#   stripes                 1: a tap band on the ring's net between rows
+# The result holds margins: {below above} per row, the distance from
+# its diffusion to the nearest tap contact on each side.
 proc wlk::rowcell_draw {spec} {
+    set stripes 0
     dict with spec {}
     set straps_by_net {}
     foreach st $straps { dict set straps_by_net [lindex $st 0] $st }
@@ -62,19 +164,34 @@ proc wlk::rowcell_draw {spec} {
     set strap_pitch [expr {2 * $m3_pad + [wlk::rule m3_sp] + 14}]
     set strap_least [expr {[wlk::area_rule m3_area] / (2 * $m3_pad) + 1}]
 
-    # ---- Rows, each with its strip columns up to its buses
+    # ---- Rows, each with its strip columns up to its buses; a stripe
+    # between two rows takes the middle of the room that both leave it
     set shapes {}
     set placed {}
+    set bands  {}
     set dy     0
     set width  0
     foreach r $rows {
         lassign $r gates nets
         set row [wlk::finger_row $type $w $gates $nets $net $dummies $level]
+        set own [dict get $row shapes]
         if {$placed ne {}} {
             set below [lindex $placed end]
             set dy [expr {[dict get $below dy] + [dict get $below row bottom] - $row_gap - $row_top}]
+            if {$stripes} {
+                set upper [wlk::shapes_move [dict get $below row shapes] 0 [dict get $below dy]]
+                set top   [wlk::tap_clear $ring $ring_width $upper below]
+                set low   [expr {[wlk::tap_clear $ring $ring_width $own above] + $dy}]
+                set short [expr {$ring_width - ($top - $low)}]
+                if {$short > 0} {
+                    incr dy [expr {-$short}]
+                    incr low [expr {-$short}]
+                }
+                set y1 [expr {($top + $low - $ring_width) / 2}]
+                lappend bands [list $y1 [expr {$y1 + $ring_width}]]
+            }
         }
-        lappend shapes {*}[wlk::shapes_move [dict get $row shapes] 0 $dy]
+        lappend shapes {*}[wlk::shapes_move $own 0 $dy]
         set width [expr {max($width, [dict get $row width])}]
 
         set first {}
@@ -142,10 +259,14 @@ proc wlk::rowcell_draw {spec} {
         lappend labels [list $n metal3 {*}$box]
     }
 
-    # ---- Ring, tie strips on li, and the ring net's bus onto the ring
-    set hole [wlk::ring_hole $ring $shapes $ring_width]
+    # ---- Ring, stripes, tie strips on li, and the ring net's bus onto the ring
+    set wide [expr {[wlk::ring_m1_width $ring $ring_width [expr {$well eq $net}]] >= [wlk::rule m1_wide]}]
+    set hole [wlk::ring_hole $ring $shapes $ring_width $wide]
     set rd   [wlk::ring_draw $ring $hole $ring_width $net $well]
     lappend shapes {*}[dict get $rd shapes]
+    foreach b $bands {
+        lappend shapes {*}[wlk::tap_stripe $ring $hole $ring_width {*}$b]
+    }
     lappend labels {*}[dict get $rd labels]
     lassign $hole hx1 hy1 hx2 hy2
     set li_mid [expr {$ring_width / 2}]
@@ -167,5 +288,24 @@ proc wlk::rowcell_draw {spec} {
             lappend shapes {*}[wlk::via via1 $x_ring $yc]
         }
     }
-    return [dict create shapes $shapes labels $labels ports $ports rows $placed]
+
+    # ---- Distance of each row's diffusion to the tap contacts beside it
+    set inset [expr {($ring_width - [wlk::rule ct]) / 2}]
+    set c     [wlk::rule ct]
+    set below [list [expr {[lindex $hole 1] - $inset}]]
+    set above [list [expr {[lindex $hole 3] + $inset}]]
+    foreach b $bands {
+        set cy1 [expr {([lindex $b 0] + [lindex $b 1] - $c) / 2}]
+        lappend below [expr {$cy1 + $c}]
+        lappend above $cy1
+    }
+    set margins {}
+    foreach r $placed {
+        set y1 [dict get $r dy]
+        set y2 [expr {$y1 + $w}]
+        set d_below [tcl::mathfunc::min {*}[lmap y $below { expr {$y <= $y1 ? $y1 - $y : inf} }]]
+        set d_above [tcl::mathfunc::min {*}[lmap y $above { expr {$y >= $y2 ? $y - $y2 : inf} }]]
+        lappend margins [list $d_below $d_above]
+    }
+    return [dict create shapes $shapes labels $labels ports $ports rows $placed margins $margins]
 }

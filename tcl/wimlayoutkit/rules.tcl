@@ -9,7 +9,11 @@ namespace eval wlk {
 
 # ---- Layout rules in nm --------------------------------------------------
 # Each value is the periphery rule named beside it, or a library choice
-# built from such rules where the name says so.
+# built from such rules where the name says so. m1_wide is the width
+# from which metal1 needs m1_sp_wide (met1.3b, m1.3ab). lu_reach is the
+# latch-up distance of LU.2, LU.2.1 and LU.3 as Magic's deck checks it:
+# its grow steps from a tap contact add up to 14.915 um, short of the
+# rule's 15 um.
 
 array set wlk::rule_nm {
     grid             5
@@ -40,6 +44,8 @@ array set wlk::rule_nm {
     m1_mcon_enc1     60
     m1_w             140
     m1_sp            140
+    m1_wide          3000
+    m1_sp_wide       280
     m1_area          83000
     via1             260
     via1_sp          60
@@ -57,6 +63,7 @@ array set wlk::rule_nm {
     mvdiff_mvtap     270
     mvndiff_mvptap   370
     mvpdiff_ptap     760
+    tap_sp           270
     ndiff_nwell      340
     ptap_nwell       130
     nwell_pdiff_enc  330
@@ -78,6 +85,7 @@ array set wlk::rule_nm {
     m4_via4_enc      190
     m5_via4_enc      310
     m5_sp            1600
+    lu_reach         14915
 }
 
 # ---- Parameter limits in um ------------------------------------------------

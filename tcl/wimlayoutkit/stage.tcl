@@ -56,24 +56,35 @@ proc wlk::stage_nets {form} {
 
 # ---- Drawing -------------------------------------------------------------------
 
+# Row-cell spec of one island, N (the NMOS) or P, with its fingers
+# folded into k fingers of width fw (internal units).
+proc wlk::stage_island {params dev k fw} {
+    dict with params {}
+    set nets  [wlk::stage_nets $form]
+    set gate  [dict get $nets gate $dev]
+    set drain [dict get $nets drain $dev]
+    set l     [expr {$dev eq "N" ? $l_n : $l_p}]
+    set row   [wlk::row_spec [lrepeat [expr {$nf * $k}] $dev] [wlk::to_iu $l] [list $dev $drain] S]
+    return [dict create \
+        type [expr {$dev eq "N" ? "nfet" : "pfet"}] w $fw dummies $dummies rows [list $row] \
+        level [list $dev 0] straps [list [list $gate -60 $dev]] buses [list $drain S] \
+        ring [expr {$dev eq "N" ? "dnw" : "ntap"}] ring_width [wlk::to_iu $ring_width] \
+        net S well [expr {$dev eq "N" ? "S" : {}}] ports [list $gate $drain S]]
+}
+
+# Fold {k width stripes} of each island of a checked stage, N then P.
+proc wlk::stage_plan {params} {
+    return [lmap dev {N P} key {w_n w_p} {
+        wlk::rowcell_plan [list wlk::stage_island $params $dev] [wlk::to_iu [dict get $params $key]]
+    }]
+}
+
 # Row-cell specs of the two islands, NMOS first.
 proc wlk::stage_islands {params} {
-    dict with params {}
-    set nets [wlk::stage_nets $form]
-    set out {}
-    foreach dev {N P} type {nfet pfet} w [list $w_n $w_p] l [list $l_n $l_p] \
-            ring {dnw ntap} well {S {}} {
-        set gate  [dict get $nets gate $dev]
-        set drain [dict get $nets drain $dev]
-        set seq   [lrepeat $nf $dev]
-        set row   [wlk::row_spec $seq [wlk::to_iu $l] [list $dev $drain] S]
-        lappend out [dict create \
-            type $type w [wlk::to_iu $w] dummies $dummies rows [list $row] level [list $dev 0] \
-            straps [list [list $gate -60 $dev]] buses [list $drain S] \
-            ring $ring ring_width [wlk::to_iu $ring_width] net S well $well \
-            ports [list $gate $drain S]]
-    }
-    return $out
+    return [lmap dev {N P} plan [wlk::stage_plan $params] {
+        lassign $plan k fw
+        wlk::stage_island $params $dev $k $fw
+    }]
 }
 
 proc wlk::stage_draw {params {islands {}}} {
@@ -135,13 +146,16 @@ proc wlk::stage_draw {params {islands {}}} {
 
 # ---- Schematic -----------------------------------------------------------------
 
-# One instance per finger of both rows, dummies included, bulks on S.
+# One instance per finger of both rows, dummies included, bulks on S,
+# each finger of the dict folded as wlk::stage_plan folds it.
 proc wlk::stage_instances {params} {
+    set plans [wlk::stage_plan $params]
     dict with params {}
     set nets [wlk::stage_nets $form]
     set out {}
-    foreach dev {N P} type {nfet pfet} w [list $w_n $w_p] l [list $l_n $l_p] {
-        lappend out {*}[wlk::row_instances $type $w $l [list [lrepeat $nf $dev]] \
+    foreach dev {N P} type {nfet pfet} plan $plans l [list $l_n $l_p] {
+        lassign $plan k fw
+        lappend out {*}[wlk::row_instances $type [wlk::to_um $fw] $l [list [lrepeat [expr {$nf * $k}] $dev]] \
                             [list $dev [dict get $nets drain $dev]] \
                             [list $dev [dict get $nets gate $dev]] S S $dummies D$dev]
     }
