@@ -90,45 +90,80 @@ proc wlk::tap_stripe {ring hole width y1 y2} {
 
 # ---- Latch-up reach ------------------------------------------------------------
 
-# Largest finger width (internal units) of a spec's rows at which every
-# point of their diffusion lies within lu_reach of a tap contact above
-# or below it, one grid step inside. A row whose taps lie d_below and
-# d_above from its edges reaches the middle from both sides up to
-# 2 reach - d_below - d_above, and the whole row from the nearer side
-# alone up to reach - min(d_below, d_above). The tap distances do not
-# depend on the finger width, so one drawing at any width gives them.
-proc wlk::rowcell_w_max {spec} {
+# Largest finger width (internal units) that the reach allows a row
+# whose tap contacts lie d_below and d_above from its edges, one grid
+# step inside: the middle is reached from both sides up to 2 reach -
+# d_below - d_above, and the whole row from the nearer side alone up to
+# reach - min(d_below, d_above).
+proc wlk::reach_w_max {d_below d_above} {
     set reach [expr {[wlk::rule lu_reach] - 1}]
-    set out {}
-    foreach m [dict get [wlk::rowcell_draw $spec] margins] {
-        lassign $m d_below d_above
-        lappend out [expr {max($reach - min($d_below, $d_above), 2 * $reach - $d_below - $d_above)}]
-    }
-    return [tcl::mathfunc::min {*}$out]
+    return [expr {max($reach - min($d_below, $d_above), 2 * $reach - $d_below - $d_above)}]
 }
 
-# Fold of a row cell: the least k, from 1 up, at which fingers of w/k
-# (rounded to the grid) fit the latch-up reach, first without tap
-# stripes between the rows and then with them. build is a command
-# prefix that takes k and the finger width in internal units and
-# returns the row-cell spec. Returns {k width stripes}.
+# 1 when every point of the spec's diffusion lies within the reach of a
+# tap contact above or below it.
+proc wlk::rowcell_fits {spec} {
+    foreach m [dict get [wlk::rowcell_draw $spec] margins] {
+        if {[dict get $spec w] > [wlk::reach_w_max {*}$m]} { return 0 }
+    }
+    return 1
+}
+
+# Largest finger width (internal units) of a spec of one row, or of
+# rows with stripes between them. The tap distances of such rows do not
+# depend on the finger width, so one drawing at any width gives them;
+# a row of two or more rows without stripes is reached across the other
+# row, which wlk::rowcell_bound measures.
+proc wlk::rowcell_w_max {spec} {
+    return [tcl::mathfunc::min {*}[lmap m [dict get [wlk::rowcell_draw $spec] margins] {
+        wlk::reach_w_max {*}$m
+    }]]
+}
+
+# Largest unfolded finger width (internal units) that fits, with or
+# without stripes, found by bisection between the kit's least and
+# largest W. build is as for wlk::rowcell_plan.
+proc wlk::rowcell_bound {build stripes} {
+    lassign [lmap um [wlk::size_range w] { wlk::to_iu $um }] lo hi
+    if {![wlk::rowcell_fits [dict replace [{*}$build 1 $lo] stripes $stripes]]} { return 0 }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[wlk::rowcell_fits [dict replace [{*}$build 1 $mid] stripes $stripes]]} {
+            set lo $mid
+        } else {
+            set hi $mid
+        }
+    }
+    return $lo
+}
+
+# Fold of a row cell, as {k width stripes}: unfolded where the rows fit
+# the latch-up reach, first without tap stripes between them and then
+# with them; else each finger folded into the least k fingers of w/k,
+# rounded to the grid, that fit with stripes between any rows. build is
+# a command prefix that takes k and the finger width in internal units
+# and returns the row-cell spec.
 proc wlk::rowcell_plan {build w} {
-    set least [expr {[wlk::to_iu [lindex [wlk::size_range w] 0]]}]
-    set k 1
+    set spec  [{*}$build 1 $w]
+    set multi [expr {[llength [dict get $spec rows]] > 1}]
+    foreach stripes [expr {$multi ? {0 1} : {0}}] {
+        if {[wlk::rowcell_fits [dict replace $spec stripes $stripes]]} {
+            return [list 1 $w $stripes]
+        }
+    }
+    set least [wlk::to_iu [lindex [wlk::size_range w] 0]]
+    set k [expr {max(2, int(ceil(double($w) / [wlk::rowcell_w_max [dict replace $spec stripes $multi]])))}]
     while {1} {
         set fw [expr {round(double($w) / $k)}]
         if {$fw < $least} {
-            error "wlk: no fold of a $w-unit finger fits the latch-up reach"
+            error "wlk: no fold of a [wlk::to_um $w] um finger fits the latch-up reach"
         }
         set spec [{*}$build $k $fw]
-        set tries [expr {[llength [dict get $spec rows]] > 1 ? {0 1} : {0}}]
-        set best 0
-        foreach stripes $tries {
-            set max [wlk::rowcell_w_max [dict replace $spec stripes $stripes]]
-            if {$fw <= $max} { return [list $k $fw $stripes] }
-            set best [expr {max($best, $max)}]
+        set stripes [expr {[llength [dict get $spec rows]] > 1}]
+        if {[wlk::rowcell_fits [dict replace $spec stripes $stripes]]} {
+            return [list $k $fw $stripes]
         }
-        set k [expr {max($k + 1, $best > 0 ? int(ceil(double($w) / $best)) : $k + 1)}]
+        incr k
     }
 }
 
