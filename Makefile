@@ -10,6 +10,7 @@ MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC       := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG      := signoff/gmc_lpf4.toml
 PREAMP      := signoff/ecg_preamp.toml
+LIBRARY     := signoff/lib.toml
 PYTHON      := $(or $(PYTHON_EXE),python3)
 
 # pytest for the layout checks' tests, kept under build
@@ -29,6 +30,11 @@ ABSTRACTS   := $(LEF_CELLS:%=build/abstract/%.mag)
 SOURCES     := $(wildcard tcl/wimlayoutkit/*.tcl) scripts/build.tcl
 PARAMS      := $(wildcard params/*.dict)
 
+# the library's own cells: the drawn fixtures of legal sizes and the
+# extreme cells of every primitive, built beside params/
+DICT_DIRS   := params tests/fixtures/legal-size-draws tests/cases/extremes
+LIB_DICTS   := $(wildcard tests/fixtures/legal-size-draws/*.dict tests/cases/extremes/*.dict)
+
 # Magic's start-up and LEF chatter, dropped from the logs on screen
 CHATTER     := ^(Warning: Calma|Reading LEF|This action cannot|LEF read:|Library |Reading "|Extracting |   Generating output|export |Diagnostic|Generating LEF|Using |Processing|Switching|Sourcing|2 Magic|Input style|The following|    ubm|Scaled tech|Loading|Magic [0-9]|Starting magic|WARNING: RLIMIT)
 
@@ -40,9 +46,9 @@ all: signoff
 
 cells: build/cells.stamp
 
-build/cells.stamp: $(SOURCES) $(PARAMS)
+build/cells.stamp: $(SOURCES) $(PARAMS) $(LIB_DICTS)
 	mkdir -p build
-	start=$$(date +%s); $(MAGIC) scripts/build.tcl 2>&1 | grep -Ev '$(CHATTER)' && \
+	start=$$(date +%s); WLK_DIRS="$(DICT_DIRS)" $(MAGIC) scripts/build.tcl 2>&1 | grep -Ev '$(CHATTER)' && \
 	    echo "make: build took $$(( $$(date +%s) - start )) s"
 	touch $@
 
@@ -70,10 +76,13 @@ PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) $(PREAMP_READS) build/abstract/
 RUN        := build/signoff/gmc_lpf4
 PREAMP_RUN := build/signoff/ecg_preamp
 
-# Both configurations run even where the first fails, and make fails
-# when either does.
-signoff: $(SIGNOFF_DEPS) $(PREAMP_DEPS)
-	status=0; signoff run $(CONFIG) || status=1; signoff run $(PREAMP) || status=1; exit $$status
+LIBRARY_DEPS := build/cells.stamp $(LIBRARY) signoff/pending
+
+# Every configuration runs even where another fails, and make fails
+# when any does.
+signoff: $(SIGNOFF_DEPS) $(PREAMP_DEPS) $(LIBRARY_DEPS)
+	status=0; signoff run $(CONFIG) || status=1; signoff run $(PREAMP) || status=1; \
+	    signoff run $(LIBRARY) || status=1; exit $$status
 
 # the last runs as files, for the datasheet and the tests
 $(RUN)/report.json: $(SIGNOFF_DEPS)

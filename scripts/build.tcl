@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------
 # build.tcl  Builds every cell of params/ in Magic
 # ----------------------------------------------------------------------
-# Run from the project root by Magic in batch mode; WLK_CELLS may name
-# some cells. Exits non-zero when any cell fails, after trying them all.
+# Run from the project root by Magic in batch mode. WLK_DIRS names the
+# folders of parameter dicts (params alone by default) and WLK_CELLS may
+# name some cells of them. Exits non-zero when any cell fails, after
+# trying them all.
 
 set root [pwd]
 lappend auto_path [file join $root tcl]
@@ -31,9 +33,29 @@ proc read_params {path} {
 # preamp) writes its parts again around itself, so blocks come last,
 # after every part has been built from its own dict.
 set failed 0
-set files [lsort [glob -nocomplain [file join $root params *.dict]]]
+set dirs params
+if {[info exists env(WLK_DIRS)] && $env(WLK_DIRS) ne {}} {
+    set dirs $env(WLK_DIRS)
+}
+set files {}
+foreach dir $dirs {
+    lappend files {*}[lsort [glob -nocomplain [file join $root $dir *.dict]]]
+}
 if {[info exists env(WLK_CELLS)] && $env(WLK_CELLS) ne {}} {
-    set files [lmap c $env(WLK_CELLS) { file join $root params $c.dict }]
+    set files {}
+    foreach c $env(WLK_CELLS) {
+        set found {}
+        foreach dir $dirs {
+            set path [file join $root $dir $c.dict]
+            if {[file exists $path]} { lappend found $path }
+        }
+        if {[llength $found] != 1} {
+            puts "FAILED $c: [llength $found] parameter files of that name in [join $dirs {, }]"
+            incr failed
+            continue
+        }
+        lappend files {*}$found
+    }
 }
 set jobs {}
 foreach path $files {

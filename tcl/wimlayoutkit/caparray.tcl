@@ -40,10 +40,46 @@ namespace eval wlk {
 interp alias {} wlk::cap_iu {} wlk::table_iu cap_nm
 
 # Least unit side (um) along y: two dummy pads, the band, and metal4
-# spacing between them.
-proc wlk::cap_l_min_um {} {
+# spacing between them. Units of w (um) at m4_wide or more join their
+# dummy pads into columns of wide metal4, which keep the wide spacing.
+proc wlk::cap_l_min_um {{w 0}} {
     variable cap_nm
-    return [expr {(2 * $cap_nm(pad) + $cap_nm(band) + 2 * $wlk::rule_nm(m4_sp)) / 1000.0}]
+    set sp [expr {$w * 1000 >= $wlk::rule_nm(m4_wide) ? "m4_sp_wide" : "m4_sp"}]
+    return [expr {(2 * $cap_nm(pad) + $cap_nm(band) + 2 * $wlk::rule_nm($sp)) / 1000.0}]
+}
+
+# ---- Dummy pads ----------------------------------------------------------------------
+
+# Contact of a dummy's metal4 pad on the pad's left half, and the via4
+# of its right half up to the shield, for a unit at x of width w_iu and
+# a pad from py1 to py2. Boxes are {layer x1 y1 x2 y2}, left as computed
+# so that a unit too narrow shows as a negative or short box.
+proc wlk::cap_pad_cut {x w_iu py1 py2} {
+    set inset [wlk::cap_iu inset]
+    set edge  [expr {$x + $w_iu / 2 - [wlk::rule m4_sp] / 2}]
+    return [list mimcc [expr {$x + $inset}] [expr {$py1 + $inset}] $edge [expr {$py2 - $inset}]]
+}
+
+proc wlk::cap_pad_via4 {x w_iu py1 py2} {
+    set e    [expr {[wlk::rule m4_via4_enc] + 10}]
+    set edge [expr {$x + $w_iu / 2 + [wlk::rule m4_sp] / 2}]
+    return [list via4 $edge [expr {$py1 + $e}] [expr {$x + $w_iu - $e}] [expr {$py2 - $e}]]
+}
+
+# Least unit width (um) at which the pads' contacts and, with the
+# shield, their via4 keep the width of Magic's contact tiles: via3 for
+# a MIM contact, via4 with its metal4 overlap on both sides.
+proc wlk::cap_w_least {shield} {
+    set cut  [wlk::rule via3]
+    set via  [expr {[wlk::rule via4] + 2 * [wlk::rule m4_via4_enc]}]
+    set pad  [wlk::cap_iu pad]
+    for {set w [wlk::to_iu [expr {$wlk::rule_nm(capm_w) / 1000.0}]]} {1} {incr w} {
+        set c [wlk::cap_pad_cut 0 $w 0 $pad]
+        set v [wlk::cap_pad_via4 0 $w 0 $pad]
+        if {[lindex $c 3] - [lindex $c 1] < $cut} { continue }
+        if {$shield eq "on" && [lindex $v 3] - [lindex $v 1] < $via} { continue }
+        return [wlk::um_text [wlk::to_um $w]]
+    }
 }
 
 # ---- Parameters ----------------------------------------------------------------------
@@ -74,6 +110,16 @@ proc wlk::caparray_bottom {params} {
 proc wlk::caparray_check {params} {
     set who wlk::caparray
     wlk::check_params $who [wlk::caparray_spec $params] $params
+    set w     [dict get $params w]
+    set least [wlk::cap_w_least [dict get $params shield]]
+    if {$w < $least} {
+        wlk::bad $who w $w "is narrower than a dummy pad's contact and via need; least legal value $least um"
+    }
+    set l     [dict get $params l]
+    set least [wlk::cap_l_min_um $w]
+    if {$l < $least} {
+        wlk::bad $who l $l "is shorter than the dummy pads and the band of a $w um unit need; least legal value $least um"
+    }
     set grid [dict get $params grid]
     if {[llength $grid] != 2} { wlk::bad $who grid $grid "is not two counts, rows and columns" }
     set counts [dict get $params counts]
@@ -150,8 +196,6 @@ proc wlk::caparray_draw {params} {
     # ---- Units: active units carry a contact strip under their band,
     # dummies a metal4 pad at top and bottom, contacted on its left half
     set ports [lmap g [lsearch -all $counts *] { expr {"T[expr {$g + 1}]"} }]
-    set half  [expr {$w_iu / 2}]
-    set split [expr {[wlk::rule m4_sp] / 2}]
     for {set i 0} {$i < $rows + 2} {incr i} {
         for {set j 0} {$j < $cols + 2} {incr j} {
             set x [expr {$j * $px}]
@@ -165,9 +209,8 @@ proc wlk::caparray_draw {params} {
             }
             foreach {py1 py2} [list $y [expr {$y + $pad}] [expr {$y + $l_iu - $pad}] [expr {$y + $l_iu}]] {
                 lappend shapes [wlk::shape metal4 $x $py1 [expr {$x + $w_iu}] $py2]
-                lappend shapes [wlk::shape mimcc [expr {$x + $inset}] [expr {$py1 + $inset}] \
-                                                 [expr {$x + $half - $split}] [expr {$py2 - $inset}]]
-                lappend dummy_pads [list [expr {$x + $half + $split}] $py1 [expr {$x + $w_iu}] $py2]
+                lappend shapes [wlk::cap_pad_cut $x $w_iu $py1 $py2]
+                lappend dummy_pads [wlk::cap_pad_via4 $x $w_iu $py1 $py2]
             }
         }
     }
@@ -267,11 +310,7 @@ proc wlk::caparray_draw {params} {
         lassign $plate x1 y1 x2 y2
         lappend shapes [list metal5 $x_outer $y1 $x2 $y2]
         # every dummy pad rises to the shield on its right half
-        set e [expr {[wlk::rule m4_via4_enc] + 10}]
-        foreach b $dummy_pads {
-            lassign $b x1 y1 x2 y2
-            lappend shapes [wlk::shape via4 $x1 [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}]]
-        }
+        lappend shapes {*}$dummy_pads
         lappend labels [list $net metal5 {*}[wlk::grow $plate [expr {-$margin}]]]
     } else {
         lappend labels [list $net metal3 {*}$ring_label]

@@ -10,7 +10,8 @@ namespace eval wlk {
 # ---- Layout rules in nm --------------------------------------------------
 # Each value is the periphery rule named beside it, or a library choice
 # built from such rules where the name says so. m1_wide is the width
-# from which metal1 needs m1_sp_wide (met1.3b, m1.3ab). lu_reach is the
+# from which metal1 needs m1_sp_wide (met1.3b, m1.3ab), and m4_wide the
+# same for metal4 (met4.5b). lu_reach is the
 # latch-up distance of LU.2, LU.2.1 and LU.3 as Magic's deck checks it:
 # its grow steps from a tap contact add up to 14.915 um, short of the
 # rule's 15 um.
@@ -81,6 +82,8 @@ array set wlk::rule_nm {
     m3_via3_enc1     30
     m4_via3_enc      5
     m4_sp            300
+    m4_wide          3000
+    m4_sp_wide       400
     via4             800
     m4_via4_enc      190
     m5_via4_enc      310

@@ -27,7 +27,7 @@ The parameter dict holds the keys below. Every key is required, and nwell_net is
 | cell       | a-z, 0-9, _                    | cell name                                            |
 | kit        | sky130A                        | process kit, which must exist under `$PDK_ROOT`      |
 | type       | nfet, pfet                     | sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 |
-| w          | 0.42 um to 100 um              | width of one finger                                  |
+| w          | 0.42 um to 100 um              | width of one finger; folded above the latch-up bound (section 10) |
 | l          | 0.5 um to 20 um                | gate length                                          |
 | nf         | 2 to 64, even                  | fingers of each device                               |
 | pattern    | abba, abba_baab                | one row ABBA..., or two rows ABBA... over BAAB...    |
@@ -37,7 +37,7 @@ The parameter dict holds the keys below. Every key is required, and nwell_net is
 | net        | net name                       | ring net and device bulk; for dnw, the isolated p-well |
 | nwell_net  | net name                       | dnw only: the deep n-well and its n-well ring        |
 
-A refused dict raises a Tcl error that names the key and the value (for example `wlk::pair: key 'nf' value '3' is odd; a common-centroid device needs an even finger count`), and no file is written. The ring net can be S, and it cannot be a drain or a gate port.
+A refused dict raises a Tcl error that names the key and the value (for example `wlk::pair: key 'nf' value '3' is odd; a common-centroid device needs an even finger count`), and no file is written. The ring net can be S, and it cannot be a drain or a gate port. A finger wider than a tap can reach is drawn as several narrower fingers, and two rows of wide fingers take a tap stripe between them (section 10).
 
 ### 2.2 Ports
 
@@ -83,7 +83,7 @@ The parameter dict holds the keys below. All are required except bottom.
 |------------|--------------------------------|------------------------------------------------------|
 | cell, kit  | as for the pair                |                                                      |
 | type       | nfet, pfet                     | nfet sinks (rail VSS), pfet sources (rail VDDA)      |
-| w, l       | 0.42 um to 100 um, 0.5 um to 20 um | mirror device of one unit                        |
+| w, l       | 0.42 um to 100 um, 0.5 um to 20 um | mirror device of one unit; w is folded above the latch-up bound (section 10) |
 | cas_w, cas_l | cas_w equal to w; cas_l 0.5 um to 20 um, not above l | cascode device of one unit |
 | ratio      | even counts, 2 to 64 each, input first | units of each branch, for example `12 4 4 4` |
 | dummies    | 1 to 4                         | dummy fingers at each end of each row                |
@@ -132,8 +132,8 @@ The parameter dict holds the keys below. All are required except bottom.
 | Key        | Values                         | Meaning                                              |
 |------------|--------------------------------|------------------------------------------------------|
 | cell, kit  | as for the pair                |                                                      |
-| w          | 1 um (capm.1) to 100 um        | unit width                                           |
-| l          | 7.2 um to 100 um               | unit length; the dummy pads and the band need 7.2 um |
+| w          | 3.135 um to 100 um with the shield, 1.54 um to 100 um without | unit width; a dummy pad's contact and via4 need the least value |
+| l          | 7.4 um to 100 um where w is 3 um or more, else 7.2 um to 100 um | unit length; the dummy pads, the band and their metal4 spacing need the least value |
 | grid       | rows and columns, 1 to 32 each | active units, without the dummy ring                 |
 | groups     | 1 to 8                         | number of groups, one pin T1 to Tk each              |
 | counts     | one count per group            | units of each group; they must fill the grid         |
@@ -141,7 +141,7 @@ The parameter dict holds the keys below. All are required except bottom.
 | net        | net name                       | dummies, shield and, without bottom, the bottom plate |
 | bottom     | net name                       | bottom plate of the active units (default: net)      |
 
-A group fills whole rows of the grid, and its rows come in pairs placed symmetric about the centre row, with at most one group of an odd number of rows on the centre row. A count that does not fill whole rows, or a second group of an odd number of rows, is refused with an error naming the key and the value, and no file is written. The same holds for a net or bottom of the form of a top-plate port (T1, T2 and so on).
+The least values of w and l are computed from the array's own spacings (section 10.4), and a smaller value is refused with an error that gives the least legal value. A group fills whole rows of the grid, and its rows come in pairs placed symmetric about the centre row, with at most one group of an odd number of rows on the centre row. A count that does not fill whole rows, or a second group of an odd number of rows, is refused with an error naming the key and the value, and no file is written. The same holds for a net or bottom of the form of a top-plate port (T1, T2 and so on).
 
 ### 4.2 Group pattern and layout
 
@@ -187,7 +187,7 @@ Each stage is a diode-connected device and a follower in series through S, both 
 | rise | NMOS                     | PMOS, drain to VSS | VSS  | IN + VGSN + VSGP |
 | fall | PMOS                     | NMOS, drain to VDDA | VDDA | IN − VGSN − VSGP |
 
-The parameter dict holds cell, kit, form (rise or fall), w_n, l_n, w_p and l_p (one finger of each device, within the limits of the pair), nf (fingers of each device, 1 to 32), dummies (1 to 4) and ring_width (0.41 um to 2 um). The filter's two stages are derived from params/gmc_lpf4.dict by `wlk::filter_parts`, whose dicts the sizing writes as params/stage_rise_filter.dict and params/stage_fall_filter.dict: 4 um by 4 um devices in two fingers of 2 um.
+The parameter dict holds cell, kit, form (rise or fall), w_n, l_n, w_p and l_p (one finger of each device, within the limits of the pair), nf (fingers of each device, 1 to 32), dummies (1 to 4) and ring_width (0.41 um to 2 um). Each device's fingers are folded on their own above the latch-up bound of section 10. The filter's two stages are derived from params/gmc_lpf4.dict by `wlk::filter_parts`, whose dicts the sizing writes as params/stage_rise_filter.dict and params/stage_fall_filter.dict: 4 um by 4 um devices in two fingers of 2 um.
 
 ### 5.2 Wells, ports and layout
 
@@ -439,3 +439,58 @@ Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME
 | Whole CI job                                                | 60 min  | 563 s   |
 
 The filter's benches took 92 s in run ci20 and 281 s in run ci21, which added the dynamic-range bench: nine transients of 0.4 s of simulated time at each of its ten points. While run ci22 ran (343 s of benches), the crossing study ran on four other cores of the same machine.
+
+## 10 Latch-up reach and legal sizes
+
+### 10.1 Rule
+
+The kit's latch-up rules allow no point of an N diffusion 15 um or more from a p-tap of its well (LU.2 in the substrate, LU.2.1 in a deep n-well) and no point of a P diffusion as far from an n-tap (LU.3). Magic's deck checks them by growing each tap contact in steps that add up to 14.915 um, with a square grow, so that the distance is the larger of the horizontal and vertical ones. The library takes 14.915 um as its reach (lu_reach) and keeps every point of a diffusion one grid step inside it. The KLayout deck has no latch-up rule.
+
+### 10.2 Rows, stripes and folds
+
+Each row of a pair, a mirror or a stage island has a tap contact line above it and below it: the ring's, beyond the buses above and beyond the gate contacts below, or a tap stripe between two rows. The distances d_below and d_above from the diffusion's edges to those lines are set by the gate levels, the buses and the ring width, and do not depend on the finger width W. The middle of a row is reached from both sides while W is at most 2 reach − d_below − d_above, and the whole row from the nearer side alone while W is at most reach − min(d_below, d_above). The larger of the two is the row's bound. A row of a two-row cell without a stripe is reached across the other row, so that its distance grows with W, and its bound is found by bisection on the drawing (wlk::rowcell_bound). The ring's ends are left out, so a bound holds for a row of any length.
+
+Each cell is drawn in the first of the three forms below that keeps every row within its bound (wlk::rowcell_plan). Nothing is refused for its width.
+
+1. As the dict gives it.
+2. With a tap stripe between the rows, for a pair of pattern abba_baab or a two-row mirror.
+3. With every finger folded into the least number k of fingers of W/k, rounded to the 5 nm grid, and a stripe between any rows. A folded pair holds nf·k fingers of each device in its pattern, a folded mirror k times every count of its ratio (which may take it from one row to two), and a folded stage nf·k fingers of the device. The common centroid, the dummies at both row ends and the buses stay as they are.
+
+A stripe is a tap band of the ring's type and width across the ring's hole, 0.27 um clear of the ring's own tap (difftap.3), contacted along its middle and joined to the ring's li at both ends. It carries no metal, so the buses of the row below it pass over it. It is placed in the middle of the room between the row above, at the ring's spacings to its gate contacts, and the row below, at those to its diffusion and poly, and the rows are moved apart where that room is narrower than the band. The SPICE view holds the fingers as drawn: a folded pair of 60 um by 20 um fingers holds three fingers of 20 um for each finger of the dict. The stripes add nothing to it.
+
+The bounds that the library computes are listed below, for an NMOS cell in a p-tap ring (n) and a PMOS cell in an n-tap ring (p), at the least and the largest ring width. They were printed by `tclsh scripts/bounds.tcl` on this commit. A deep n-well ring gives the values of the p-tap ring, and a mirror of more outputs has more buses above its rows and a lower one-row bound.
+
+| Finger width bound (um)           | n, 0.41 um ring | n, 2 um ring | p, 0.41 um ring | p, 2 um ring |
+|-----------------------------------|-----------------|--------------|-----------------|--------------|
+| pair, one row                     | 26.36           | 25.565       | 26.36           | 25.565       |
+| pair, two rows                    | 13.03           | 12.915       | 13.03           | 12.915       |
+| pair, two rows with a stripe      | 26.225          | 25.945       | 26.175          | 25.945       |
+| mirror, one row (ratio 2 4)       | 27.205          | 26.41        | 27.205          | 26.41        |
+| mirror, two rows (ratio 4 4)      | 13.055          | 13.055       | 13.055          | 13.055       |
+| mirror, two rows with a stripe    | 26.69           | 26.41        | 26.64           | 26.41        |
+| stage island                      | 27.765          | 26.83        | 27.765          | 26.97        |
+
+Note that every cell of params/ lies within its first form, so the filter and the preamp are drawn as before. The preamp's input pair (two rows of 12.5 um fingers) comes closest: 14.38 um from its worst point to the n-tap ring, against the two-row bound of 13.03 um.
+
+### 10.3 Test of the bound
+
+The probe benches/probes/lu_bound.tcl draws a long row of each kind without a stripe or a fold, at the bound and a few grid steps past it, and judges it with Magic's full rules (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc benches/probes/lu_bound.tcl`, run once on this commit). The results are listed below. The deck's edge lies two to three grid steps past the computed bound, as the one step of margin and the halving of W at the middle of a row give.
+
+| Row (64 fingers of each device)        | Bound    | Clean up to           | First fail              |
+|----------------------------------------|----------|-----------------------|-------------------------|
+| PMOS, one row, n-tap ring of 0.41 um   | 26.36 um | 26.37 um (2 steps)    | 26.375 um, 97 LU.3 errors |
+| NMOS, two rows, p-tap ring of 0.41 um  | 13.03 um | 13.035 um (1 step)    | 13.04 um, 46 LU.2 errors  |
+
+### 10.4 Capacitor array
+
+The array has no diffusion. Its least unit sizes are computed from its own spacings and checked before any drawing. A dummy unit carries a metal4 pad at its top and its bottom, contacted to its top plate on the pad's left half and, with the shield, raised to the shield by via4 on the right half. The contact must be as wide as Magic's MIM contact tile (0.32 um) and the via4 as wide as Magic's via4 tile with its metal4 overlap (1.18 um), which gives a least unit width of 1.54 um without the shield and 3.135 um with it. The least length holds the two pads, the band between them and the metal4 spacing on both sides of the band: 7.2 um at the plain spacing. Units of 3 um or wider join the pads of the ring's left and right columns into metal4 more than 3 um wide, which must keep 0.4 um from other metal4 (met4.5b), so their least length is 7.4 um. A smaller value is refused with an error that names the key, the value and the least legal value (for example `wlk::caparray: key 'w' value '3.13' is narrower than a dummy pad's contact and via need; least legal value 3.135 um`).
+
+### 10.5 Wide metal1 of a deep n-well ring on one net
+
+Where a deep n-well ring's p-well and deep n-well are on one net (the stage, and a pair with net and nwell_net alike), one metal1 band covers both loops. It is the ring width plus 1.08 um wide, so from a ring width of 1.925 um it is wide metal1, which must keep 0.28 um from other metal1 (met1.3b in Magic's rules, m1.3ab in KLayout's). The ring's hole then keeps that spacing to the metal1 inside it.
+
+### 10.6 Fixture and extreme cells
+
+Two sets of cells of the library's own are built by `make` beside params/ and signed off (drc, lvs, pex and lef) by signoff/lib.toml. tests/fixtures/legal-size-draws/ holds eleven dicts of a random draw inside the documented ranges, unchanged, which broke LU.2, LU.2.1, LU.3 or met1.3b before the library drew stripes and folds. tests/cases/extremes/ holds a fixed list of each primitive at the smallest and the largest W, L, finger or unit count and ring width, the widest and the longest row in every ring type, both ratio forms of the mirror, the cells at the bounds of sections 10.2 and 10.4, and for each bound a Tcl test (tests/reach.test) with a value just inside it, which is drawn as given, and one grid step past it, which is folded, striped or refused. The guard ring alone is not listed, because lvs refuses a cell without devices, and its rings are judged in the cells that hold them.
+
+The cells are listed below with their fold, their stripes, the largest distance from a point of their diffusion to the nearer tap contact above or below it (printed by `tclsh scripts/bounds.tcl` with the dicts), and their area from sign-off.
