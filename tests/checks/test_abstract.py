@@ -246,7 +246,7 @@ SPOIL = {
     "port_first":  ("abs_pass.mag", "<< labels >>\n", "<< labels >>\nport 9 nsew signal bidirectional\n",
                     "port line before any label"),
     "magscale":    ("abs_pass.mag", "magscale 1 2", "magscale 1 3", "gives no whole nm"),
-    "tech":        ("abs_pass.mag", "tech sky130A", "tech sky130B", "tech sky130B, expected sky130A"),
+    "tech":        ("abs_pass.mag", "tech sky130A", "tech nokit", "tech nokit, expected sky130A"),
     "fixed_bbox":  ("abs_pass.mag", "FIXED_BBOX 0 0 4000 3200", "FIXED_BBOX 0 0 4000", "unparsed FIXED_BBOX"),
     "layout_text": ("abs_layout.mag", IN_LABEL, "rlabel metal4 0 800 200 920 0", "rlabel without text"),
     "transform":   ("abs_layout.mag", "<< labels >>\n", "use abs_part xp\ntransform 1 0 0\n<< labels >>\n",

@@ -248,7 +248,7 @@ The abstract check is tested on a cell abs of 20 by 16 um with the five ports of
 | abs_layout with a subcell and an flabel | the other line forms of a layout                         | pass                                   |
 | abs_garbled, abs_garbled.lef      | a label of IN cut to three numbers, a PORT RECT of three numbers | cannot run                           |
 
-The abstract check must also fail with `cannot run` on a missing abstract, LEF or layout, on an empty abstract, one whose first line is not `magic`, one cut short before `<< end >>`, a rect of three numbers, an unknown line, a port line before any label, magscale 1 3, tech sky130B and a FIXED_BBOX of three numbers, and on a layout label without text, a transform of three numbers and a layout without port labels. Each of these is made from the cases in the test.
+The abstract check must also fail with `cannot run` on a missing abstract, LEF or layout, on an empty abstract, one whose first line is not `magic`, one cut short before `<< end >>`, a rect of three numbers, an unknown line, a port line before any label, magscale 1 3, tech nokit and a FIXED_BBOX of three numbers, and on a layout label without text, a transform of three numbers and a layout without port labels. Each of these is made from the cases in the test.
 
 ## 5 Planted faults
 
