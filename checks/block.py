@@ -13,15 +13,40 @@ from .layout import MIM_MODELS, MOS_MODELS, CheckError, read_params
 # every part's ring lies
 BLOCKS = {
     "preamp": "VSS",
+    "filter": "VSS",
 }
 
-RING_TAPS = {"ptap": "p", "ntap": "n"}
+# tap that holds the fingers of each ring type, and their device type
+RING_TAPS    = {"ptap": "p", "ntap": "n", "dnw": "p"}
+RING_DEVICES = {"ptap": "nfet", "ntap": "pfet", "dnw": "nfet"}
+
+# dnw rings are sorted first, so that a p-tap ring takes a loop outside
+# every n-tap loop and an n-tap ring the loops that are left
+RING_ORDER = {"dnw": 0, "ptap": 1, "ntap": 2}
 
 TAP_NAMES = {"p": "p-tap", "n": "n-tap"}
 
 
 class BlockFault(Exception):
     """A block whose taps cannot be sorted into its parts' rings."""
+
+
+# ---- Ring specifications ----------------------------------------------------
+
+def ring_specs(params):
+    """Rings that a cell's parameters ask for: (type, net, nwell_net). A
+    stage holds a dnw ring and an n-tap ring, every one on S."""
+    if params.get("primitive") == "stage":
+        return [("dnw", "S", "S"), ("ntap", "S", None)]
+    ring = params.get("ring")
+    if ring not in RING_TAPS:
+        raise CheckError(f"parameter ring '{ring}' is not ptap, ntap or dnw")
+    if "net" not in params:
+        raise CheckError("no parameter 'net'")
+    nwell = params.get("nwell_net") if ring == "dnw" else None
+    if ring == "dnw" and nwell is None:
+        raise CheckError("no parameter 'nwell_net' for a dnw ring")
+    return [(ring, params["net"], nwell)]
 
 
 # ---- Schematic --------------------------------------------------------------
@@ -144,17 +169,37 @@ def read_parts(cell, spice_dir, params_dir):
 # ---- Rings of the parts -----------------------------------------------------
 
 class Ring:
-    """A part's tap loop and the fingers that lie inside it."""
+    """One ring of a part: its type, its tap loops (the loop that holds
+    the fingers first, then for dnw the n-tap loop around it), its nets,
+    the fingers inside it and the tap stripes in its hole."""
 
-    def __init__(self, part, kind, polygon, net, fingers):
-        self.part    = part
-        self.kind    = kind
-        self.polygon = polygon
-        self.net     = net
-        self.fingers = fingers
+    def __init__(self, part, ring, loops, net, nwell_net, fingers):
+        self.part      = part
+        self.ring      = ring
+        self.loops     = loops
+        self.net       = net
+        self.nwell_net = nwell_net
+        self.fingers   = fingers
+        self.stripes   = []
+
+    @property
+    def kind(self):
+        return RING_TAPS[self.ring]
+
+    @property
+    def polygon(self):
+        return self.loops[0]
+
+    @property
+    def name(self):
+        if self.ring == "dnw":
+            return f"dnw ring of {self.part.what}"
+        return self.what
 
     @property
     def what(self):
+        if self.ring == "dnw":
+            return f"p-tap loop of the dnw ring of {self.part.what}"
         return f"{TAP_NAMES[self.kind]} ring of {self.part.what}"
 
 
@@ -176,14 +221,38 @@ def tap_names(view, polygon):
     return []
 
 
+def part_rings(part):
+    """Each ring that a part asks for, with the shapes of the fingers
+    that it must hold, in the order in which rings are sorted."""
+    try:
+        specs = ring_specs(part.params)
+    except CheckError as err:
+        raise CheckError(f"{part.what}: {err}") from None
+    out = []
+    for ring, net_pin, nwell_pin in specs:
+        device = RING_DEVICES[ring]
+        shapes = Counter({k: n for k, n in part.fingers.items() if MOS_MODELS[k[0]] == device})
+        net = part.net(net_pin)
+        nwell = part.net(nwell_pin) if nwell_pin is not None else None
+        out.append((ring, net, nwell, shapes))
+    held = sum((shapes for *_, shapes in out), Counter())
+    if held != part.fingers:
+        raise CheckError(f"{part.what}: no ring of its parameters holds its "
+                         f"{' and '.join(sorted({MOS_MODELS[k[0]] for k in part.fingers - held}))} fingers")
+    return out
+
+
 def arrange(view):
-    """The outer tap loop and each part's ring with its fingers.
+    """The outer tap loop and each part's rings with their fingers.
 
     The outer loop is the one tap whose box holds every other tap and
     every finger. Each finger belongs to the smallest other tap box that
-    holds it, and each part that asks for a ring takes the unclaimed tap
-    of its type whose fingers have the part's shapes, one for one; a
-    drawn loop that is open still holds its fingers by its box. Returns
+    holds it, and each ring that a part asks for takes the unclaimed tap
+    of its type whose fingers have the part's shapes, one for one; a dnw
+    ring takes a p-tap inside an n-tap box and the smallest unclaimed
+    n-tap around it that holds no finger. A drawn loop that is open
+    still holds its fingers by its box. A tap left inside the box of a
+    ring's loop of its own type is a tap stripe of that ring. Returns
     (outer polygon, rings, parts with MIM units)."""
     parts = view.parts
     if parts is None:
@@ -198,6 +267,7 @@ def arrange(view):
         raise BlockFault("no p-tap loop encloses every other tap and finger")
     outer_polygon = outer[0][1]
     inner = [(k, q) for k, q in taps if q is not outer_polygon]
+    n_boxes = [q.bbox() for k, q in inner if k == "n"]
 
     held = {id(q): [] for _, q in inner}
     for finger in view.fingers:
@@ -208,37 +278,54 @@ def arrange(view):
         smallest = min(around, key=lambda q: q.bbox().area())
         held[id(smallest)].append(finger)
 
+    # each part's rings
+    wanted = [(part, *spec) for part in parts if part.fingers for spec in part_rings(part)]
+    wanted.sort(key=lambda w: RING_ORDER[w[1]])
     rings = []
     claimed = set()
-    for part in parts:
-        if not part.fingers:
-            continue
-        ring = part.params.get("ring")
-        if ring not in RING_TAPS:
-            raise CheckError(f"{part.what}: ring '{ring}' of a part is not ptap or ntap")
-        if "net" not in part.params:
-            raise CheckError(f"{part.what}: no parameter 'net'")
-        tap = RING_TAPS[ring]
-        net = part.net(part.params["net"])
-        found = [q for k, q in inner if k == tap and id(q) not in claimed
-                 and Counter(finger_shape(view, f) for f in held[id(q)]) == part.fingers]
-        if not found:
-            raise BlockFault(f"no {TAP_NAMES[tap]} loop holds the {sum(part.fingers.values())} "
-                             f"fingers of {part.what}")
-        # of two alike parts, the one whose loop is on the part's net
-        found.sort(key=lambda q: tap_names(view, q) != [net])
-        claimed.add(id(found[0]))
-        rings.append(Ring(part, tap, found[0], net, held[id(found[0])]))
 
+    def free(kind):
+        return [q for k, q in inner if k == kind and id(q) not in claimed]
+
+    for part, ring, net, nwell, shapes in wanted:
+        tap = RING_TAPS[ring]
+        found = [q for q in free(tap) if Counter(finger_shape(view, f) for f in held[id(q)]) == shapes
+                 and (tap == "n" or any(q.bbox().inside(b) for b in n_boxes) == (ring == "dnw"))]
+        if not found:
+            raise BlockFault(f"no {TAP_NAMES[tap]} loop{' inside an n-tap loop' if ring == 'dnw' else ''} "
+                             f"holds the {sum(shapes.values())} {RING_DEVICES[ring]} fingers of {part.what}")
+
+        # Of alike parts, each takes the loop on its own net, or else one
+        # on no net that another ring of its type asks for, so that a
+        # loop on a wrong net is judged as the part's own.
+        others = {w[2] for w in wanted if w[1] == ring and w[2] != net}
+        found.sort(key=lambda q: (tap_names(view, q) != [net], bool(set(tap_names(view, q)) & others)))
+        loops = [found[0]]
+        claimed.add(id(found[0]))
+        if ring == "dnw":
+            around = [q for q in free("n") if found[0].bbox().inside(q.bbox()) and not held[id(q)]]
+            if not around:
+                raise BlockFault(f"no n-tap loop lies around the p-tap loop of the dnw ring of {part.what}")
+            loops.append(min(around, key=lambda q: q.bbox().area()))
+            claimed.add(id(loops[1]))
+        rings.append(Ring(part, ring, loops, net, nwell, held[id(found[0])]))
+
+    # tap stripes, then every tap claimed
+    for k, q in inner:
+        if id(q) in claimed:
+            continue
+        around = [r for r in rings if r.kind == k and q.bbox().inside(r.polygon.bbox())]
+        if around:
+            min(around, key=lambda r: r.polygon.bbox().area()).stripes.append(q)
+            claimed.add(id(q))
     for k, q in inner:
         if id(q) not in claimed:
             raise BlockFault(f"the {TAP_NAMES[k]} at {um_box(view, q.bbox())} belongs to no part's ring")
 
     arrays = [p for p in parts if p.units]
     shapes = Counter(finger_shape(view, u) for u in view.units)
-    wanted = sum((p.units for p in arrays), Counter())
-    if shapes != wanted:
+    wanted_units = sum((p.units for p in arrays), Counter())
+    if shapes != wanted_units:
         raise BlockFault(f"{len(view.units)} MIM units in the layout where the parts hold "
-                         f"{sum(wanted.values())} of their sizes")
+                         f"{sum(wanted_units.values())} of their sizes")
     return outer_polygon, rings, arrays
-

@@ -93,40 +93,57 @@ def by_top_plate(active, bulk_nets):
 GROUPING = {"pair": (by_device, "fingers"), "mirror": (by_branch, "fingers"),
             "caparray": (by_top_plate, "units")}
 
+# primitives of a block whose fingers form no common-centroid device
+NOT_CENTROID = {"stage"}
+
 
 # ---- Blocks -----------------------------------------------------------------
 
 def block_offsets(view):
-    """Worst offset of each part of a block, by part name: a ring's
-    fingers grouped as the part's primitive groups them, and the MIM
-    units of the block's one array. A part whose devices are one in the
-    block (two halves in parallel) is named in the notes."""
+    """Worst offset of each part of a block, by part name: the fingers
+    of a part's rings grouped as the part's primitive groups them, and
+    the MIM units of the block's one array. A part whose devices are one
+    in the block (two halves in parallel) and a part that is no centroid
+    device (a stage) are named in the notes."""
     try:
         _, rings, arrays = block.arrange(view)
     except block.BlockFault as err:
         raise CheckError(f"the parts cannot be found: {err}") from None
+    by_part = {}
+    for ring in rings:
+        by_part.setdefault(ring.part.name, []).extend(ring.fingers)
     found = {}
     notes = []
-    for ring in rings:
-        primitive = ring.part.params.get("primitive")
+    plain = []
+    for part in view.parts:
+        if part.name not in by_part:
+            continue
+        name = part.name
+        fingers = by_part[name]
+        primitive = part.params.get("primitive")
+        if primitive in NOT_CENTROID:
+            plain.append(name)
+            continue
         if GROUPING.get(primitive, (None, None))[1] != "fingers":
-            raise CheckError(f"{ring.part.what}: no grouping of fingers for primitive '{primitive}'")
-        active = [f for f in ring.fingers if not f.device.dummy]
-        group = GROUPING[primitive][0](active, {f.device.bulk for f in ring.fingers})
+            raise CheckError(f"{part.what}: no grouping of fingers for primitive '{primitive}'")
+        active = [f for f in fingers if not f.device.dummy]
+        group = GROUPING[primitive][0](active, {f.device.bulk for f in fingers})
         if active and len(set(group.values())) == 1:
-            notes.append(f"{ring.part.name} one device")
+            notes.append(f"{name} one device")
             continue
         _, offset = offsets([(group[id(f)], f.x_nm, f.y_nm) for f in active])
-        name = worst(offset)
-        found[ring.part.name] = (offset[name], name)
+        device = worst(offset)
+        found[name] = (offset[device], device)
     if len(arrays) > 1:
         raise CheckError(f"{len(arrays)} capacitor arrays, whose units are not told apart")
     for part in arrays:
         active = [u for u in view.units if not u.device.dummy]
         group = by_top_plate(active, set())
         _, offset = offsets([(group[id(u)], u.x_nm, u.y_nm) for u in active], unit_centre(view.units))
-        name = worst(offset)
-        found[part.name] = (offset[name], name)
+        device = worst(offset)
+        found[part.name] = (offset[device], device)
+    if plain:
+        notes.append(f"{', '.join(plain)} {'stage' if len(plain) == 1 else 'stages'}, not judged")
     if not found:
         raise CheckError("no part of two or more devices")
     return found, notes

@@ -20,6 +20,7 @@ APPLY = {
     "stage":     {"dummies", "rings"},
     "guardring": {"rings"},
     "preamp":    {"centroid", "dummies", "rings", "shield"},
+    "filter":    {"centroid", "dummies", "rings", "shield"},
 }
 
 

@@ -363,6 +363,121 @@ ring_case rings_dnw_pass    dnw  S S     {ring dnw net S nwell_net S}
 ring_case rings_dnw_rail    dnw  S VDDA  {ring dnw net S nwell_net VDDA}
 ring_case rings_dnw_on_x    dnw  S X     {ring dnw net S nwell_net X}
 
+# ---- Tap stripe cases ------------------------------------------------------------------------
+
+# Wide fingers fold into two rows with a tap stripe between them: a pfet
+# pair in an n-tap ring, an nfet pair in a dnw ring and a pfet mirror.
+set stripe_pair {
+    cell stripe_case kit sky130A type pfet w 19 l 1 nf 2 pattern abba_baab dummies 1
+    ring ntap ring_width 0.41 net VDDA
+}
+set stripe_dnw {
+    cell stripe_case kit sky130A type nfet w 14.605 l 3.635 nf 12 pattern abba_baab dummies 1
+    ring dnw ring_width 1.875 net S nwell_net VDDA
+}
+set stripe_mirror {
+    cell stripe_case kit sky130A type pfet w 19.085 l 3.78 cas_w 19.085 cas_l 1.965 ratio {4 12}
+    dummies 1 ring ntap ring_width 1.77 net VDDA
+}
+
+proc stripe_case {name primitive params case_params {change {}}} {
+    set draw   [wlk::${primitive}_draw $params]
+    set shapes [dict get $draw shapes]
+    set labels [point_labels [dict get $draw labels]]
+    if {$change ne {}} { lassign [{*}$change $shapes $labels] shapes labels }
+    write_case $name $shapes $labels $case_params
+}
+
+# The one stripe of an n-tap drawing: the tap rectangle clear of every
+# edge of the tap's bounding box, its contact, and the li across the hole.
+proc the_stripe {shapes} {
+    lassign [wlk::shapes_bbox $shapes mvnsd] bx1 by1 bx2 by2
+    set found {}
+    foreach s $shapes {
+        lassign $s layer x1 y1 x2 y2
+        if {$layer eq "mvnsd" && $x1 > $bx1 && $y1 > $by1 && $x2 < $bx2 && $y2 < $by2} { lappend found $s }
+    }
+    if {[llength $found] != 1} { error "[llength $found] tap stripes where one is drawn" }
+    set tap [lindex $found 0]
+    lassign $tap - tx1 ty1 tx2 ty2
+
+    set ct {}
+    foreach s $shapes {
+        lassign $s layer x1 y1 x2 y2
+        if {$layer eq "mvnsc" && $x1 > $tx1 && $x2 < $tx2 && $y1 > $ty1 && $y2 < $ty2} { set ct $s }
+    }
+    if {$ct eq {}} { error "no contact on the tap stripe" }
+    lassign $ct - - cy1 - cy2
+
+    set li {}
+    foreach s $shapes {
+        lassign $s layer x1 y1 x2 y2
+        if {$layer eq "li" && $y1 == $cy1 && $y2 == $cy2 && $x1 < $tx1 && $x2 > $tx2} { set li $s }
+    }
+    if {$li eq {}} { error "no li across the tap stripe" }
+    return [list $tap $ct $li]
+}
+
+proc replace_shape {shapes old args} {
+    set i [lsearch -exact $shapes $old]
+    if {$i < 0} { error "no shape $old" }
+    return [lreplace $shapes $i $i {*}$args]
+}
+
+# the stripe's contact taken away, or cut down to one contact square
+proc stripe_bare {shapes labels} {
+    lassign [the_stripe $shapes] - ct
+    list [replace_shape $shapes $ct] $labels
+}
+
+proc stripe_one_contact {shapes labels} {
+    lassign [the_stripe $shapes] - ct
+    lassign $ct layer x1 y1 x2 y2
+    set c  [wlk::rule ct]
+    set xc [expr {($x1 + $x2 - $c) / 2}]
+    list [replace_shape $shapes $ct [list $layer $xc $y1 [expr {$xc + $c}] $y2]] $labels
+}
+
+# The stripe's li cut back to the tap at its left end only, or at both
+# ends with a label of the given net on what is left.
+proc stripe_one_end {shapes labels} {
+    lassign [the_stripe $shapes] tap - li
+    lassign $li layer x1 y1 x2 y2
+    list [replace_shape $shapes $li [list li [lindex $tap 1] $y1 $x2 $y2]] $labels
+}
+
+proc stripe_apart {net shapes labels} {
+    lassign [the_stripe $shapes] tap - li
+    lassign $li layer x1 y1 x2 y2
+    set tx1 [lindex $tap 1]
+    set tx2 [lindex $tap 3]
+    lappend labels [list $net li [expr {($tx1 + $tx2) / 2}] [expr {($y1 + $y2) / 2}]]
+    list [replace_shape $shapes $li [list li $tx1 $y1 $tx2 $y2]] $labels
+}
+
+# the stripe drawn as p-tap in the n-tap ring
+proc stripe_p_tap {shapes labels} {
+    lassign [the_stripe $shapes] tap ct
+    set shapes [replace_shape $shapes $tap [lreplace $tap 0 0 mvpsd]]
+    list [replace_shape $shapes $ct [lreplace $ct 0 0 mvpsc]] $labels
+}
+
+set stripe_params {primitive pair ring ntap net VDDA}
+
+stripe_case stripe_pass        pair   $stripe_pair   $stripe_params
+stripe_case stripe_dnw         pair   $stripe_dnw    {primitive pair ring dnw net S nwell_net VDDA}
+stripe_case stripe_mirror      mirror $stripe_mirror {primitive mirror ring ntap net VDDA}
+
+# one contact square and one li join are enough
+stripe_case stripe_one_contact pair   $stripe_pair   $stripe_params stripe_one_contact
+stripe_case stripe_one_end     pair   $stripe_pair   $stripe_params stripe_one_end
+
+# no contact, cut from the ring with a label of VSS or VDDA, or p-tap
+stripe_case stripe_bare        pair   $stripe_pair   $stripe_params stripe_bare
+stripe_case stripe_other_net   pair   $stripe_pair   $stripe_params {stripe_apart VSS}
+stripe_case stripe_apart       pair   $stripe_pair   $stripe_params {stripe_apart VDDA}
+stripe_case stripe_p_tap       pair   $stripe_pair   $stripe_params stripe_p_tap
+
 # ---- Preamp cases ----------------------------------------------------------------------------
 
 set preamp {
@@ -517,6 +632,162 @@ preamp_case preamp_centroid_load [dict create \
 preamp_case preamp_centroid_pair [dict create \
     pair_load_preamp {move_finger mvnmos 1 1} pair_in_preamp {move_finger mvpmos 2 8}]
 preamp_case preamp_centroid_20nm [dict create pair_load_preamp {move_finger mvnmos 1 4}]
+
+# ---- Filter cases ----------------------------------------------------------------------------
+
+set filter {
+    cell filter_drawn kit sky130A f3db_target 146.0 ibias 1e-08 stage_current 3.333e-09
+    ratio {1 3} nmos_units {12 4 4 4} pmos_units {4 4 4} mirror_w 4 mirror_l 8 mirror_cas_l 1.5
+    stage_nfet_w 4 stage_nfet_l 4 stage_pfet_w 4 stage_pfet_l 4 cap_unit_w 20.82 cap_unit_l 20.82
+    cap_units 16 load 1e-12 sigma_fall 0.0213 sigma_rise 0.0514
+}
+
+# Writes a part with the library's writer into build/cases, with its
+# parameter file, and returns what the writer returns.
+proc write_part {part} {
+    set name [dict get $part cell]
+    set fh [open [file join $::out params $name.dict] w]
+    dict for {key value} $part {
+        puts $fh [format "%-10s %s" $key [expr {[llength $value] > 1 ? "{$value}" : $value}]]
+    }
+    close $fh
+    return [wlk::build_cell [dict get $part primitive] [dict remove $part primitive]]
+}
+
+# A variant of the filter: its parameters, its parts by the filter's
+# cell names, its drawing, and the names under which its parts are
+# written where they differ from the filter's.
+proc filter_variant {params {renamed {}}} {
+    set parts [wlk::filter_parts $params]
+    set built {}
+    dict for {cell part} $parts {
+        if {[dict exists $renamed $cell]} { dict set part cell [dict get $renamed $cell] }
+        dict set built $cell [write_part $part]
+    }
+    return [dict create params $params parts $parts renamed $renamed \
+                        draw [wlk::filter_draw $params $built]]
+}
+
+proc filter_spice {variant name} {
+    set instances [lmap inst [wlk::filter_instances [dict get $variant params]] {
+        lassign $inst inst_name nets model props
+        if {[dict exists $variant renamed $model]} { set model [dict get $variant renamed $model] }
+        list $inst_name $nets $model $props
+    }]
+    return [wlk::spice_subckt wlk::filter $name [dict get $variant draw ports] $instances \
+                [dict replace [dict get $variant params] cell $name]]
+}
+
+set filter_main [filter_variant $filter]
+
+# the block as the library writes it, with its parts as subcells
+wlk::finish_cell filter_drawn wlk::filter [dict get $filter_main draw] [filter_spice $filter_main filter_drawn]
+set fh [open [file join $out params filter_drawn.dict] w]
+puts $fh "primitive filter\ncell      filter_drawn"
+close $fh
+puts "case   filter_drawn"
+
+# The block drawn flat: each placed part's shapes after the change given
+# for its instance, which receives the part's parameters and drawing,
+# and the block's own labels. change, if given, edits the whole.
+proc filter_case {name {parts {}} {change {}} {variant {}}} {
+    if {$variant eq {}} { set variant $::filter_main }
+    set draw   [dict get $variant draw]
+    set shapes [dict get $draw shapes]
+    foreach u [dict get $draw subcells] {
+        lassign $u cell inst x y
+        set part   [dict get $variant parts $cell]
+        set params [dict remove $part primitive]
+        set own    [dict get [wlk::[dict get $part primitive]_draw $params] shapes]
+        lassign [wlk::shapes_bbox $own] x0 y0
+        if {[dict exists $parts $inst]} { set own [{*}[dict get $parts $inst] $params $own] }
+        lappend shapes {*}[wlk::shapes_move $own [expr {$x - $x0}] [expr {$y - $y0}]]
+    }
+    set labels [point_labels [list {*}[dict get $draw labels] {*}[dict get $draw names]]]
+    if {$change ne {}} { lassign [{*}$change $shapes $labels] shapes labels }
+    write_case $name $shapes $labels {primitive filter}
+    set fh [open [file join $::out spice $name.spice] w]
+    puts -nonewline $fh [filter_spice $variant $name]
+    close $fh
+}
+
+# ---- Changes to the filter's parts
+
+# Boxes of a stage's NMOS island and of the x at which the PMOS island
+# begins, in the stage's own drawing.
+proc stage_split {params} {
+    set nd [wlk::rowcell_draw [lindex [wlk::stage_islands $params] 0]]
+    lassign [wlk::shapes_bbox [dict get $nd shapes]] - - nx2
+    set gap [expr {$wlk::stage_gap_nm / $wlk::rule_nm(grid)}]
+    return [list [wlk::shapes_bbox [dict get $nd shapes] metal1] [expr {$nx2 + $gap / 2}]]
+}
+
+# The stage's source tied to its VSS rail by a metal1 bar down from the
+# left side of its dnw ring and a via stack onto the rail.
+proc source_on_vss {params shapes} {
+    lassign [stage_split $params] m1
+    lassign $m1 mx1 my1
+    lassign [wlk::shapes_bbox $shapes] - sy1
+    set yr  [expr {$sy1 + $wlk::stage_rail_nm / $wlk::rule_nm(grid) / 2}]
+    set pad [expr {[wlk::rule via1] + 2 * [wlk::rule via1_enc1]}]
+    lappend shapes [list metal1 $mx1 [expr {$yr - $pad / 2}] [expr {$mx1 + $pad}] [expr {$my1 + $pad}]]
+    lappend shapes {*}[wlk::stack_down [expr {$mx1 + $pad / 2}] $yr]
+    return $shapes
+}
+
+# The n-tap loop of one island, tap and contacts, left of the split
+# (the dnw ring's) or right of it (the PMOS ring): taken away, or moved
+# down until its top lies 0.5 um below the stage's rail.
+proc move_ntap {side how params shapes} {
+    lassign [stage_split $params] - split
+    set out  {}
+    set loop {}
+    foreach s $shapes {
+        lassign $s layer x1 y1 x2 y2
+        if {$layer in {mvnsd mvnsc} && ($side eq "left" ? $x2 < $split : $x1 > $split)} {
+            lappend loop $s
+        } else {
+            lappend out $s
+        }
+    }
+    if {$how eq "away"} { return $out }
+    lassign [wlk::shapes_bbox $shapes] - sy1
+    lassign [wlk::shapes_bbox $loop] - - - ly2
+    return [list {*}$out {*}[wlk::shapes_move $loop 0 [expr {$sy1 - [wlk::to_iu 0.5] - $ly2}]]]
+}
+
+proc drop_label {net shapes labels} {
+    list $shapes [lsearch -all -inline -not -exact -index 0 $labels $net]
+}
+
+# a change of a drawing with labels, applied to a part's shapes alone
+proc part_change {change params shapes} {
+    lindex [{*}$change $shapes {}] 0
+}
+
+# ---- Filter cases
+
+filter_case filter_pass
+
+# The source of XS2 or of XS4, alike fall stages, on VSS with its name
+# dropped, so that the stage on a wrong net comes before and after its
+# alike in the schematic.
+filter_case filter_xs2_on_vss [dict create xs2 source_on_vss] {drop_label s2}
+filter_case filter_xs4_on_vss [dict create xs4 source_on_vss] {drop_label s4}
+
+# XS3's PMOS n-tap loop moved down off its row, into the channel
+filter_case filter_finger_out [dict create xs3 {move_ntap right down}]
+
+# XS4's dnw ring without its n-tap loop
+filter_case filter_ring_missing [dict create xs4 {move_ntap left away}]
+
+# The mirrors at a finger width that folds them into two rows with a tap
+# stripe between, written under names of their own; then the PMOS
+# mirror's stripe without its contact.
+set filter_wide [filter_variant [dict replace $filter mirror_w 19.085] \
+                     {mirror_n_filter mirror_n_wide mirror_p_filter mirror_p_wide}]
+filter_case filter_stripes {} {} $filter_wide
+filter_case filter_stripe_bare [dict create xp {part_change stripe_bare}] {} $filter_wide
 
 puts "cases written"
 quit -noprompt

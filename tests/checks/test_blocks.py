@@ -1,13 +1,15 @@
 # ----------------------------------------------------------------------
-# test_blocks.py  Layout checks on drawn preamp blocks
+# test_blocks.py  Layout checks on drawn preamp and filter blocks
 # ----------------------------------------------------------------------
 
+import functools
 import os
 import shutil
+from collections import Counter
 
 import pytest
 
-from checks import centroid, shield
+from checks import block, centroid, shield
 from checks.block import Part
 from checks.layout import CheckError
 from checks.run import run_cell
@@ -15,6 +17,7 @@ from checks.run import run_cell
 from conftest import CASES, ROOT, edit, run_post_script
 
 PARTS  = ["pair_in_preamp", "pair_load_preamp", "pair_m6_preamp", "mirror_p_preamp", "caparray_preamp"]
+FILTER = ["caparray_filter", "mirror_n_filter", "mirror_p_filter", "stage_rise_filter", "stage_fall_filter"]
 CHECKS = ["centroid", "dummies", "rings", "shield"]
 OPS    = os.path.join(ROOT, "tests", "cases", "wells")
 
@@ -141,15 +144,15 @@ def test_worst_part_tie_goes_to_first_name():
 
 # ---- Inputs ---------------------------------------------------------------------
 
-def copy_block(folder, name="preamp_pass"):
+def copy_block(folder, name="preamp_pass", parts=PARTS):
     """A private copy of a block case with its parts' files."""
     for ext in ("gds", "ext"):
         shutil.copy(os.path.join(CASES, "check", f"{name}.{ext}"), folder)
-    for cell in [name] + PARTS:
+    for cell in [name] + parts:
         shutil.copy(os.path.join(CASES, "params", f"{cell}.dict"), folder)
     spice = folder / "spice"
     spice.mkdir()
-    for cell in [name] + PARTS:
+    for cell in [name] + parts:
         shutil.copy(os.path.join(CASES, "spice", f"{cell}.spice"), spice)
     return folder
 
@@ -213,12 +216,12 @@ def test_block_part_not_in_its_ring_fails(tmp_path):
     (folder / "spice" / "pair_in_preamp.spice").write_text(text.replace("W=12.5", "W=12"))
     results = {r.check: r for r in run_block(folder)}
     assert results["rings"].status == "FAIL"
-    assert "no n-tap loop holds the 28 fingers of XI (pair_in_preamp)" in results["rings"].text
+    assert "no n-tap loop holds the 28 pfet fingers of XI (pair_in_preamp)" in results["rings"].text
     assert results["centroid"].status == "FAIL"
     assert results["centroid"].text.startswith("cannot run")
 
 
-# a part that asks for a ring type that the block check does not sort
+# a part that asks for a dnw ring without the net of its deep n-well
 def test_block_part_with_dnw_ring_cannot_run(tmp_path):
     folder = copy_block(tmp_path)
     edit(folder / "pair_load_preamp.dict", "ring       ptap", "ring       dnw")
@@ -226,6 +229,130 @@ def test_block_part_with_dnw_ring_cannot_run(tmp_path):
     for check in ("rings", "centroid"):
         assert results[check].status == "FAIL"
         assert results[check].text.startswith("cannot run"), results[check].text
+        assert "no parameter 'nwell_net' for a dnw ring" in results[check].text
+
+
+# ---- Filter -----------------------------------------------------------------------
+
+FILTER_RINGS = ("outer p-tap loop on VSS; XN p-tap loop on VSS, XP n-tap loop on VDDA, "
+                "XS1 dnw ring on s1 and n-tap loop on s1, XS2 dnw ring on s2 and n-tap loop on s2, "
+                "XS3 dnw ring on s3 and n-tap loop on s3, XS4 dnw ring on s4 and n-tap loop on s4; "
+                "closed, contacted on four sides, holding 112 fingers")
+
+
+@functools.lru_cache(maxsize=None)
+def filter_results(name):
+    """Results of every check on one filter case, read once per run."""
+    results = run_cell(name, os.path.join(CASES, "check"), os.path.join(CASES, "params", name + ".dict"),
+                       spice=os.path.join(CASES, "spice"))
+    return {r.check: r for r in results}
+
+
+# the library's filter with its parts as subcells, flattened by the
+# export, and the same filter painted flat by the case writer
+@pytest.mark.parametrize("name", ["filter_drawn", "filter_pass"])
+def test_filter_passes_every_check(name):
+    results = filter_results(name)
+    for check in CHECKS:
+        assert results[check].status == "pass", f"{check}: {results[check].text}"
+    assert results["rings"].text == FILTER_RINGS
+    assert results["centroid"].figure == 0.0
+    assert "XN 0.00, XP 0.00, XA 0.00 nm; XS1, XS2, XS3, XS4 stages, not judged" in results["centroid"].text
+    assert "top-plate wires of x1, x2, x3, OUT along it" in results["shield"].text
+    assert results["dummies"].text == "12 rows of 112 fingers, every row end a tied dummy"
+
+
+def test_filter_flat_and_drawn_read_alike():
+    drawn = filter_results("filter_drawn")
+    flat = filter_results("filter_pass")
+    assert [drawn[c].text for c in CHECKS] == [flat[c].text for c in CHECKS]
+
+
+# mirrors wide enough to fold into two rows with a tap stripe between
+def test_filter_with_stripes_passes():
+    results = filter_results("filter_stripes")
+    for check in CHECKS:
+        assert results[check].status == "pass", f"{check}: {results[check].text}"
+    assert results["rings"].text.startswith(
+        "outer p-tap loop on VSS; XN p-tap loop on VSS with 1 tap stripe, "
+        "XP n-tap loop on VDDA with 1 tap stripe, XS1 dnw ring on s1 and n-tap loop on s1,")
+
+
+@pytest.mark.parametrize("name, says, sorted_out", [
+    ("filter_xs2_on_vss",   "the p-tap loop of the dnw ring of XS2 (stage_fall_filter) is on VSS, intended s2", True),
+    ("filter_xs4_on_vss",   "the p-tap loop of the dnw ring of XS4 (stage_fall_filter) is on VSS, intended s4", True),
+    ("filter_finger_out",   "the pfet finger at (143.785, -10.515; 147.785, -8.515) um lies in no part's ring",
+                            False),
+    ("filter_ring_missing", "no p-tap loop inside an n-tap loop holds the 4 nfet fingers of XS4 (stage_fall_filter)",
+                            False),
+    ("filter_stripe_bare",  "the tap stripe at (157.060, -45.270; 236.010, -44.860) um in the n-tap ring of "
+                            "XP (mirror_p_wide) has no contact", True),
+])
+def test_filter_ring_fault_fails(name, says, sorted_out):
+    results = filter_results(name)
+    assert results["rings"].status == "FAIL"
+    assert results["rings"].text == says
+    if sorted_out:
+        assert results["centroid"].status == "pass", results["centroid"].text
+    else:
+        assert results["centroid"].text.startswith("cannot run: the parts cannot be found")
+
+
+FILTER_SPOIL = {
+    "stage_params_missing": lambda f: os.remove(f / "stage_rise_filter.dict"),
+    "stage_params_garbled": lambda f: (f / "stage_fall_filter.dict").write_text("form {rise\n"),
+    "stage_spice_missing":  lambda f: os.remove(f / "spice" / "stage_fall_filter.spice"),
+    "stage_spice_nets":     lambda f: edit(f / "spice" / "filter_pass.spice", "XS1 IN x1 VDDA VSS s1",
+                                           "XS1 IN x1 VDDA VSS"),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(FILTER_SPOIL))
+def test_filter_bad_input_fails_every_check(tmp_path, kind):
+    folder = copy_block(tmp_path, "filter_pass", FILTER)
+    FILTER_SPOIL[kind](folder)
+    results = run_block(folder, "filter_pass")
+    assert [r.check for r in results] == CHECKS
+    for result in results:
+        assert result.status == "FAIL", f"{result.check}: {result.text}"
+        assert result.text.startswith("cannot run"), result.text
+
+
+# a stage part's file read as a pair's, which names no ring
+def test_filter_stage_read_as_pair_cannot_run(tmp_path):
+    folder = copy_block(tmp_path, "filter_pass", FILTER)
+    edit(folder / "stage_rise_filter.dict", "primitive  stage", "primitive  pair")
+    results = {r.check: r for r in run_block(folder, "filter_pass")}
+    for check in ("rings", "centroid"):
+        assert results[check].status == "FAIL"
+        assert results[check].text.startswith("cannot run"), results[check].text
+        assert "parameter ring 'None' is not ptap, ntap or dnw" in results[check].text
+
+
+# ---- Rings that a part asks for ----------------------------------------------------
+
+STAGE = {"primitive": "stage", "cell": "stage_x"}
+NFET  = ("sky130_fd_pr__nfet_g5v0d10v5", (2000, 4000))
+PFET  = ("sky130_fd_pr__pfet_g5v0d10v5", (2000, 4000))
+
+
+def test_stage_part_asks_for_a_dnw_and_an_ntap_ring():
+    part = Part("XS1", "stage_x", STAGE, {"IN": "IN", "X": "x1", "S": "s1"}, Counter({NFET: 4, PFET: 4}), {})
+    assert block.part_rings(part) == [("dnw", "s1", "s1", Counter({NFET: 4})),
+                                      ("ntap", "s1", None, Counter({PFET: 4}))]
+
+
+@pytest.mark.parametrize("params, fingers, says", [
+    ({"primitive": "pair", "cell": "pair_x", "ring": "ptap", "net": "S"}, {PFET: 2}, "holds its pfet fingers"),
+    ({"primitive": "pair", "cell": "pair_x", "ring": "dnw", "net": "S"}, {NFET: 2}, "no parameter 'nwell_net'"),
+    ({"primitive": "pair", "cell": "pair_x", "ring": "nokit", "net": "S"}, {NFET: 2}, "is not ptap, ntap or dnw"),
+    (STAGE, {NFET: 2}, "'S' is not a pin of stage_x"),
+])
+def test_part_rings_refused(params, fingers, says):
+    pins = {"S": "s1"} if params is not STAGE else {"X": "x1"}
+    part = Part("XA", params["cell"], params, pins, Counter(fingers), {})
+    with pytest.raises(CheckError, match=says):
+        block.part_rings(part)
 
 
 # ---- Wells ------------------------------------------------------------------------

@@ -54,7 +54,7 @@ def spoil(folder, kind, base):
                                   "ext_missing", "ext_empty", "ext_garbled",
                                   "ext_unknown_line", "ext_no_device",
                                   "params_missing", "params_empty", "params_garbled"])
-@pytest.mark.parametrize("base", [BASE, "shield_pass"])
+@pytest.mark.parametrize("base", [BASE, "shield_pass", "stripe_pass"])
 def test_bad_input_fails_every_check(copy_case, kind, base):
     folder = str(copy_case(base))
     spoil(folder, kind, base)
