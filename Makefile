@@ -17,11 +17,9 @@ PYLIB       := build/pylib
 PYTEST      := pytest==9.2.0
 
 # every built cell of params/, or the cells named by CHECK_CELLS; the
-# preamp is checked flattened, with its parts found by their rings, and
-# the filter, whose stages hold deep n-well rings that the block check
-# does not sort, by its parts, the LEF and abstract checks and the well
-# check of its ac bench
-CHECK_CELLS ?= $(filter-out gmc_lpf4,$(basename $(notdir $(wildcard params/*.dict))))
+# filter and the preamp are checked flattened, with their parts found
+# by their rings
+CHECK_CELLS ?= $(basename $(notdir $(wildcard params/*.dict)))
 CHECK_DIR   := build/check
 LEF_CELLS   := gmc_lpf4 ecg_preamp
 ABSTRACTS   := $(LEF_CELLS:%=build/abstract/%.mag)

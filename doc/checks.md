@@ -7,13 +7,13 @@ The layout checks cover the properties of a primitive that sign-off's drc, lvs a
 - the GDS that Magic writes from the built .mag,
 - Magic's extraction of that GDS read back into Magic, for the device list with each finger's location, gate, diffusion and bulk nets,
 - the cell's parameter file in params/, for the primitive and the intended ring type and nets,
-- for a block (the preamp), its SPICE view and those of its parts in build/spice, and the parts' parameter files in params/, for the parts and the block nets on their pins (section 3.9).
+- for a block (the filter and the preamp), its SPICE view and those of its parts in build/spice, and the parts' parameter files in params/, for the parts and the block nets on their pins (section 3.9).
 
 The extraction reads the GDS back, as sign-off does, because Magic forms the isolated p-well inside a deep n-well only on GDS input. An extraction of the .mag itself lists no device inside a dnw ring.
 
 ## 2 Running
 
-`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ but the filter (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell but the filter, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef and build/lef/ecg_preamp.lef (`python -m checks.lefobs FILE.lef`) and the abstract check on build/abstract/gmc_lpf4.mag and build/abstract/ecg_preamp.mag (`python -m checks.abstract FILE.mag --lef build/lef --layout build/mag`). `CHECK_CELLS` names some cells only. The filter's parts are checked as cells of their own, and the filter itself by the LEF check, the abstract check and the well check of its ac bench. The preamp is checked both by its parts and as a flattened block (section 3.9). The lines have the form below (from `make test` on this commit).
+`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef and build/lef/ecg_preamp.lef (`python -m checks.lefobs FILE.lef`) and the abstract check on build/abstract/gmc_lpf4.mag and build/abstract/ecg_preamp.mag (`python -m checks.abstract FILE.mag --lef build/lef --layout build/mag`). `CHECK_CELLS` names some cells only. The filter and the preamp are checked both by their parts, as cells of their own, and as flattened blocks (section 3.9). The filter is also judged by the well check of its ac bench. The lines have the form below (from `make test` on this commit).
 
     centroid  pair_n_ptap_b        pass  worst offset 0.00 nm (GA:DA/S) of 2 groups, limit below 5 nm; common point (18730.0, 6935.0) nm
     dummies   pair_n_ptap_b        pass  2 rows of 16 fingers, every row end a tied dummy
@@ -29,6 +29,7 @@ The checks that apply to each primitive are listed below. A check that does not 
 | `caparray`  | yes          | n/a     | n/a             | yes (n/a with shield off) |
 | `stage`     | n/a          | yes     | yes             | n/a    |
 | `guardring` | n/a          | n/a     | yes             | n/a    |
+| `filter`    | yes, by part | yes     | yes, every ring | yes    |
 | `preamp`    | yes, by part | yes     | yes, every ring | yes    |
 
 ## 3 Checks
@@ -56,6 +57,8 @@ The ring parameters (ring, net and, for dnw, nwell_net) give the rings a cell mu
 | dnw  | an n-tap loop on nwell_net around the inner p-tap loop, an n-well ring under it, the deep n-well under the p-tap loop and its hole with its edge under the n-well ring, no n-well inside the p-well, and nwell_net equal to net or to VDDA |
 
 The last rule is design review finding L4. A deep n-well on its p-well's net has no bias across the junction, and one on VDDA lies above every other node. Any other net, such as a stage's X, can forward-bias the p-well junction and fails. The bare ring_dnw cell therefore carries its p-well on PW and its deep n-well on VDDA.
+
+A pair or a mirror whose wide fingers are folded into two rows holds a tap stripe between the rows. The stripe is a band of the ring's tap type across the hole, contacted along its middle and joined to the ring's li loop at both ends, without metal1. A tap that lies within the bounding box of another tap of its kind is not taken as a loop. Once its loop is judged, a ring claims as its stripes every unclaimed tap of its type that lies wholly in the hole of the loop (for a dnw ring, the hole of the inner p-tap loop). Each stripe must hold a contact and lie on the net of the ring's loop, as the connectivity that judges the loop reads it. A stripe that carries a label of the ring's net but is not joined to the loop therefore fails, and so does a stripe of the other tap type, which no ring claims. The pass line gives the number of stripes of each ring that holds any (for example `n-tap loop on VDDA with 1 tap stripe`).
 
 ### 3.5 Shield
 
@@ -116,38 +119,45 @@ The check fails with `cannot run` on a missing or empty abstract or layout, a fi
 
 ### 3.9 Blocks
 
-The preamp (primitive `preamp`) is checked as one flat cell. scripts/export.tcl flattens a cell that holds subcells with Magic's `flatten -dotoplabels` before it writes the GDS, so that the GDS and the extraction hold the parts' shapes and devices under the block's name with the block's own labels only (its ports and the inner nets tail, n1 and dm). The parts' labels are dropped because they would name the block's nets after the parts' pins.
+The filter (primitive `filter`) and the preamp (primitive `preamp`) are each checked as one flat cell. scripts/export.tcl flattens a cell that holds subcells with Magic's `flatten -dotoplabels` before it writes the GDS, so that the GDS and the extraction hold the parts' shapes and devices under the block's name with the block's own labels only (its ports and its inner nets, such as x1, x2, x3, feed and s1 to s4 in the filter and tail, n1 and dm in the preamp). The parts' labels are dropped because they would name the block's nets after the parts' pins.
 
-The parts are read from the block's SPICE view. Each instance names a part cell, whose SPICE view gives its pins and the W and L of each device, and whose parameter file, beside the block's, gives its primitive, ring and net. The block net of a part's ring is the net on the part's pin of that name (the input pair's S is on tail). `python -m checks.run` takes the folder of the SPICE views with `--spice`, which `make checks` sets to build/spice. A missing or unreadable schematic or part file, a part file of another cell, an instance whose nets do not match its part's pins, and a device model other than the two 5 V MOS models and the MIM capacitor fail every check with `cannot run`.
+The parts are read from the block's SPICE view. Each instance names a part cell, whose SPICE view gives its pins and the W and L of each device, and whose parameter file, beside the block's, gives its primitive, ring and nets. Each part asks for the rings that section 3.4 gives for its parameters. A stage therefore asks for a dnw ring that holds its nfet fingers and an n-tap ring that holds its pfet fingers, both on S. The block net of a ring is the net on the part's pin of that name (the input pair's S is on tail, and the S of the filter's stage XS1 is on s1). `python -m checks.run` takes the folder of the SPICE views with `--spice`, which `make checks` sets to build/spice. A missing or unreadable schematic or part file, a part file of another cell, an instance whose nets do not match its part's pins, and a device model other than the two 5 V MOS models and the MIM capacitor fail every check with `cannot run`. A part whose parameters give no ring type or a dnw ring without nwell_net, or whose fingers include a type that none of its rings holds, fails the rings and centroid checks with `cannot run`.
 
 The taps are sorted into rings as follows, from boxes and sizes only, so that an open ring or a ring on a wrong net is still found and then judged:
 
 1. The outer loop is the one tap whose bounding box holds every other tap and every finger, and it must be p-tap.
 2. Each finger belongs to the smallest of the other tap boxes that holds it. A finger in none fails.
-3. Each part with MOS devices takes the unclaimed tap of its ring type (ptap or ntap) whose fingers match the part's devices one for one by model and by the two sides of the gate rectangle against W and L. A part that finds no such tap fails, and so does a tap that no part takes.
-4. The MIM units of the layout must match the units of the block's arrays in number and size.
+3. The dnw rings of all parts are sorted first, then the p-tap rings and then the n-tap rings. Each ring takes the unclaimed tap of its type whose fingers match the part's devices of that type one for one, by model and by the two sides of the gate rectangle against W and L. A dnw ring takes a p-tap inside the box of an n-tap, and with it the smallest unclaimed n-tap around that p-tap that holds no finger. A p-tap ring takes a p-tap outside every n-tap box. A ring that finds no such tap fails.
+4. Of alike parts (the filter's two rise stages, and its two fall stages), each ring takes the loop that carries its own block net, or else one that carries no net of another ring of its type, so that a stage on a wrong net is judged as itself.
+5. Each tap left over that lies within the box of a part's loop of its own type is a tap stripe of the smallest such loop. A tap that is still left over fails.
+6. The MIM units of the layout must match the units of the block's arrays in number and size.
 
 The checks on a block are listed below.
 
 | Check    | On a block |
 |----------|------------|
-| rings    | The outer loop is a p-tap ring on VSS as in section 3.4, not on n-well, with every part's ring and every finger in its hole. Each part's ring is a ring of the part's type on the block net of its ring net, with an n-well under an n-tap ring and its hole, holding the part's fingers with their bulks on that net. |
-| centroid | Each part is judged alone: the fingers of its ring are grouped as its primitive groups them (section 3.2), and the units of the block's one array are judged against the centre of all its units. A part whose devices become one device in the block (M6, two halves in parallel) is named as one device and not judged. The figure is the worst offset of any part, named with that part. |
+| rings    | The outer loop is a p-tap ring on VSS as in section 3.4, not on n-well, with every part's ring and every finger in its hole. Each ring of a part is judged as in section 3.4 on the block nets of the part's ring nets: its loops, the n-well of an n-tap ring or the wells of a dnw ring, its tap stripes, and the part's fingers in its hole with their bulks on its net. A dnw ring whose p-well and deep n-well share a net is named `dnw ring on` that net. |
+| centroid | Each part is judged alone. The fingers of its rings are grouped as its primitive groups them (section 3.2), so that the filter's mirrors are judged by branch, and the units of the block's one array are judged against the centre of all its units. A part whose devices become one device in the block (M6, two halves in parallel) is named as one device and not judged. The stages are named and not judged either, because they hold no common-centroid device. The figure is the worst offset of any part, named with that part. |
 | dummies  | As in section 3.3, over every row of the flat block. |
-| shield   | As in section 3.5, with the arrays' shield and net parameters, and the top-plate wires of the block nets on the arrays' pins T1, T2 and so on (n1 in the preamp). |
+| shield   | As in section 3.5, with the arrays' shield and net parameters, and the top-plate wires of the block nets on the arrays' pins T1, T2 and so on (x1, x2, x3 and OUT in the filter, n1 in the preamp). |
 
-The lines of the preamp are given below, as `make test` printed them in run ci24 (the primitives datasheet, section 9).
+The lines of the filter are given below, as `make checks CHECK_CELLS=gmc_lpf4` printed them on this commit.
+
+    centroid  gmc_lpf4             pass  worst offset 0.00 nm (XA OUT) of 3 parts, limit below 5 nm; XN 0.00, XP 0.00, XA 0.00 nm; XS1, XS2, XS3, XS4 stages, not judged
+    dummies   gmc_lpf4             pass  12 rows of 112 fingers, every row end a tied dummy
+    rings     gmc_lpf4             pass  outer p-tap loop on VSS; XN p-tap loop on VSS, XP n-tap loop on VDDA, XS1 dnw ring on s1 and n-tap loop on s1, XS2 dnw ring on s2 and n-tap loop on s2, XS3 dnw ring on s3 and n-tap loop on s3, XS4 dnw ring on s4 and n-tap loop on s4; closed, contacted on four sides, holding 112 fingers
+    shield    gmc_lpf4             pass  metal5 on VSS covers the capm box of 226.20 by 226.20 um and the top-plate wires of x1, x2, x3, OUT along it
+
+The lines of the preamp are given below, as `make test` printed them in run ci24 (the primitives datasheet, section 9). `make checks` printed the same lines on this commit.
 
     centroid  ecg_preamp           pass  worst offset 0.00 nm (XC n1) of 4 parts, limit below 5 nm; XM 0.00, XI 0.00, XL 0.00, XC 0.00 nm; XS one device
     dummies   ecg_preamp           pass  5 rows of 78 fingers, every row end a tied dummy
     rings     ecg_preamp           pass  outer p-tap loop on VSS; XM n-tap loop on VDDA, XI n-tap loop on tail, XL p-tap loop on VSS, XS p-tap loop on VSS; closed, contacted on four sides, holding 78 fingers
     shield    ecg_preamp           pass  metal5 on VSS covers the capm box of 132.70 by 132.70 um and the top-plate wires of n1 along it
 
-The filter gmc_lpf4 is not checked as a block. Each of its stages holds a deep n-well ring and an n-tap ring, where the sorting takes one p-tap or n-tap ring for each part.
-
 ## 4 Tests
 
-The test cases are drawn by tests/cases/cases.tcl with the library's own drawing code and one change each, exported like the built cells into build/cases, and judged by pytest (tests/checks). The drawn cases are listed below with their results in the pytest run of `make test` on this commit.
+The test cases are drawn by tests/cases/cases.tcl with the library's own drawing code and one change each, exported like the built cells into build/cases, and judged by pytest (tests/checks). The drawn cases are listed below with their results in a pytest run of tests/checks on this commit.
 
 | Case                  | Change from the library's drawing                              | Expected and read            |
 |-----------------------|----------------------------------------------------------------|------------------------------|
@@ -187,6 +197,15 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | rings_dnw_pass        | none, both nets S                                              | rings pass                   |
 | rings_dnw_rail        | none, deep n-well on VDDA                                      | rings pass                   |
 | rings_dnw_on_x        | deep n-well on X, p-well on S                                  | rings fail (L4)              |
+| stripe_pass           | none (pfet pair, w 19, folded into two rows, n-tap ring on VDDA) | rings pass, 1 tap stripe   |
+| stripe_dnw            | none (nfet pair, w 14.605, in a dnw ring 1.875 um wide, p-well on S, deep n-well on VDDA) | rings pass, 1 tap stripe |
+| stripe_mirror         | none (pfet mirror 4 12, w 19.085, n-tap ring 1.77 um wide)      | rings pass, 1 tap stripe     |
+| stripe_one_contact    | stripe of stripe_pass with its contact cut to one square        | rings pass                   |
+| stripe_one_end        | stripe's li cut back to its tap at the left end                 | rings pass                   |
+| stripe_bare           | stripe without its contact                                      | rings fail, no contact       |
+| stripe_other_net      | stripe's li cut back to its tap at both ends, labelled VSS      | rings fail, on VSS, intended VDDA |
+| stripe_apart          | the same, labelled VDDA                                         | rings fail, labelled VDDA but not joined to the ring |
+| stripe_p_tap          | stripe drawn as p-tap                                           | rings fail, the p-tap belongs to no ring |
 
 The block cases are drawn from a fixed copy of the preamp's parameters. preamp_drawn is written by the library's own writer with its parts as subcells and flattened by the export, and the others are painted flat by the case writer from the same drawings without the parts' labels, each with one change. They are listed below with their results in a pytest run of tests/checks on this commit.
 
@@ -205,9 +224,24 @@ The block cases are drawn from a fixed copy of the preamp's parameters. preamp_d
 
 In the load (dummy, A, B, B, A, dummy) one A finger moved by dx puts each device dx/4 from the common point. The input pair has 12 fingers of each device, so one finger moved by dx puts each dx/24 away. The two centroid cases therefore name the worst part in both orders. The strip of preamp_capm_bare is 5 nm by 132.70 um, which gives 0.6635 um2, as read.
 
+The filter cases are drawn in the same way from a fixed copy of the filter's parameters, filter_drawn with its parts as subcells and the others flat. filter_stripes and filter_stripe_bare are drawn with mirror_w 19.085, at which both mirrors fold into two rows with a tap stripe, and their mirrors are written as mirror_n_wide and mirror_p_wide. They are listed below with their results in a pytest run of tests/checks on this commit.
+
+| Case                  | Change from the library's drawing                                          | Expected and read                        |
+|-----------------------|----------------------------------------------------------------------------|------------------------------------------|
+| filter_drawn          | none (parts as subcells)                                                   | every check passes                       |
+| filter_pass           | none (painted flat)                                                        | every check passes, as filter_drawn      |
+| filter_stripes        | mirrors of 19.085 um fingers                                               | every check passes, XN and XP with 1 tap stripe each |
+| filter_xs2_on_vss     | XS2's dnw ring tied to its VSS rail by a metal1 bar and a via stack, its name s2 dropped | rings fail, on VSS, intended s2 |
+| filter_xs4_on_vss     | the same on XS4                                                            | rings fail, on VSS, intended s4          |
+| filter_finger_out     | XS3's PMOS n-tap loop moved down off its row, into the channel             | rings fail, a pfet finger in no part's ring; centroid cannot run |
+| filter_ring_missing   | XS4's dnw ring without its n-tap loop                                      | rings fail, no p-tap loop inside an n-tap loop holds the 4 nfet fingers of XS4; centroid cannot run |
+| filter_stripe_bare    | filter_stripes without the contact of XP's stripe                          | rings fail, no contact                   |
+
+XS2 and XS4 are alike fall stages, so the two cases on VSS put the stage on a wrong net before and after its alike in the schematic.
+
 The centroid figure is compared with a hand calculation in the first three cases. Moving one A finger of dummy, A, B, B, A, dummy by dx moves A's centroid by dx/2 and the common point by dx/4, so each device lies dx/4 away: 2.5 nm for 10 nm and 5.0 nm for 20 nm, as read. In the three-device rows, moving one finger of a 4-finger device by dx moves it dx/4 and the common point dx/10, so it lies 3dx/20 (3.0 nm) away and the others dx/10 (2.0 nm). The B and C cases put the worst device in both orders. In the mirror cases IN and OUT1 have 8 fingers and OUT2 has 4 of the 20, so one finger moved by dx puts OUT1 dx (1/8 − 1/20) and OUT2 dx (1/4 − 1/20) from the common point, the other branches dx/20: 1.5 nm and 4.0 nm for 20 nm, and 5.0 nm for 25 nm, as read. In the one-group cases a dummy moved by dx moves the centre of the sixteen units by dx/16, and the group lies that far from it: 2.5 nm for 40 nm and 5.0 nm for 80 nm, as read. A test of the offset function alone does the same with unequal offsets, from the finger centroid and from a given centre. In shield_track_out the uncovered part is a 5 nm strip down the outer edge of the T1 track and of its upper band, from the foot of the capm box to the band's top edge 45 um above it, which gives 0.225 um2, as read.
 
-Every check must fail with `cannot run`, for the pair case centroid_pass and for the array case shield_pass alike, on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The well check must fail as well on an operating point without S and on one that prints S as a word (tests/cases/wells). Its post script on the preamp must read −1.9802 V with the tail at 1.9802 V, +0.01 V with the tail at −0.01 V, and fail on an operating point without the tail. The block case preamp_pass must fail every check with `cannot run` on each of the faults of section 3.9 in its inputs, and on a missing schematic folder. A part with a dnw ring fails the rings and centroid checks with `cannot run`, and a part schematic whose W differs from the drawing by 0.5 um finds no ring. The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
+Every check must fail with `cannot run`, for the pair case centroid_pass, the array case shield_pass and the stripe case stripe_pass alike, on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The well check must fail as well on an operating point without S and on one that prints S as a word (tests/cases/wells). Its post script on the preamp must read −1.9802 V with the tail at 1.9802 V, +0.01 V with the tail at −0.01 V, and fail on an operating point without the tail. The block case preamp_pass must fail every check with `cannot run` on each of the faults of section 3.9 in its inputs, and on a missing schematic folder. The block case filter_pass must do the same on a missing or garbled parameter file of a stage, a missing SPICE view of a stage, and a stage instance without its S net. A part with a dnw ring but no nwell_net, and a stage whose parameter file names it a pair, fail the rings and centroid checks with `cannot run`, and a part schematic whose W differs from the drawing by 0.5 um finds no ring. The rings that a part asks for are also tested alone, for a stage and for refused parameters. The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
 
 The LEF check is tested on small abstracts in tests/cases/lef, each with one pin per routing layer at the lower-left corner of a 20 um square cell (tests/checks/test_lefobs.py). The cases are listed below with their results in a pytest run of that file on this commit.
 
