@@ -30,8 +30,10 @@ PARAMS      := $(wildcard params/*.dict)
 
 # the library's own cells: the drawn fixtures of legal sizes and the
 # extreme cells of every primitive, built beside params/
-DICT_DIRS   := params tests/fixtures/legal-size-draws tests/cases/extremes
-LIB_DICTS   := $(wildcard tests/fixtures/legal-size-draws/*.dict tests/cases/extremes/*.dict)
+FIXTURES    := tests/fixtures/legal-size-draws
+EXTREMES    := tests/cases/extremes
+DICT_DIRS   := params $(FIXTURES) $(EXTREMES)
+LIB_DICTS   := $(wildcard $(FIXTURES)/*.dict $(EXTREMES)/*.dict)
 
 # Magic's start-up and LEF chatter, dropped from the logs on screen
 CHATTER     := ^(Warning: Calma|Reading LEF|This action cannot|LEF read:|Library |Reading "|Extracting |   Generating output|export |Diagnostic|Generating LEF|Using |Processing|Switching|Sourcing|2 Magic|Input style|The following|    ubm|Scaled tech|Loading|Magic [0-9]|Starting magic|WARNING: RLIMIT)
@@ -168,6 +170,11 @@ $(CHECK_DIR)/%.gds $(CHECK_DIR)/%.ext: build/cells.stamp scripts/export.tcl
 
 CHECK_READS := $(foreach c,$(CHECK_CELLS),$(CHECK_DIR)/$c.gds $(CHECK_DIR)/$c.ext)
 
+# the library's own cells, checked from their own folders of dicts
+FIXTURE_CELLS := $(basename $(notdir $(wildcard $(FIXTURES)/*.dict)))
+EXTREME_CELLS := $(basename $(notdir $(wildcard $(EXTREMES)/*.dict)))
+LIB_READS   := $(foreach c,$(FIXTURE_CELLS) $(EXTREME_CELLS),$(CHECK_DIR)/$c.gds $(CHECK_DIR)/$c.ext)
+
 # the checks on the exported cells, one line each
 checks: $(CHECK_READS)
 	$(PYTHON) -m checks.run $(CHECK_DIR) params $(CHECK_CELLS) --spice build/spice \
@@ -190,12 +197,14 @@ $(PYLIB)/.installed:
 # that wrote none, so a crash never reads as a pass. The pytest cases
 # read the exported stages and simulate the compiled model too, and the
 # preamp's sizing is held to schematic runs of its benches at tt.
-test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(ABSTRACTS) build/osdi/gmc_lpf4.osdi \
+test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(LIB_READS) $(ABSTRACTS) build/osdi/gmc_lpf4.osdi \
       $(SHEET_READS) doc/datasheet.md sizing/preamp_hand.txt $(PREAMP_SCHEMATIC)
 	rm -rf build/test build/datasheet && mkdir -p build/test
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true
 	$(MAKE) --no-print-directory checks CHECK_COUNT=build/test/checks.count || true
+	$(PYTHON) -m checks.run $(CHECK_DIR) $(FIXTURES) $(FIXTURE_CELLS) --count build/test/fixtures.count || true
+	$(PYTHON) -m checks.run $(CHECK_DIR) $(EXTREMES) $(EXTREME_CELLS) --count build/test/extremes.count || true
 	$(PYTHON) -m checks.lefobs $(LEF_CELLS:%=build/lef/%.lef) --count build/test/lef.count || true
 	$(PYTHON) -m checks.abstract $(ABSTRACTS) --lef build/lef --layout build/mag \
 	    --count build/test/abstract.count || true
@@ -204,7 +213,7 @@ test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(ABSTRACTS) build/os
 	$(PYTHON) scripts/datasheet.py write $(RUN) build/datasheet/datasheet.md $(SHEET_ARGS) && \
 	    $(PYTHON) scripts/datasheet.py compare doc/datasheet.md build/datasheet/datasheet.md \
 	    --count build/test/datasheet.count || true
-	$(PYTHON) tests/summary.py build/test tcl pytest checks lef abstract datasheet
+	$(PYTHON) tests/summary.py build/test tcl pytest checks fixtures extremes lef abstract datasheet
 
 clean:
 	rm -rf build
