@@ -29,16 +29,17 @@ SOURCES     := $(wildcard tcl/wimlayoutkit/*.tcl) scripts/build.tcl
 PARAMS      := $(wildcard params/*.dict)
 
 # the library's own cells: the drawn fixtures of legal sizes and the
-# extreme cells of every primitive, built beside params/
+# extreme cells of every primitive, built apart from params/ so that no
+# committed view stands for them
 FIXTURES    := tests/fixtures/legal-size-draws
 EXTREMES    := tests/cases/extremes
-DICT_DIRS   := params $(FIXTURES) $(EXTREMES)
 LIB_DICTS   := $(wildcard $(FIXTURES)/*.dict $(EXTREMES)/*.dict)
+LIB_BUILD   := build/lib
 
 # Magic's start-up and LEF chatter, dropped from the logs on screen
 CHATTER     := ^(Warning: Calma|Reading LEF|This action cannot|LEF read:|Library |Reading "|Extracting |   Generating output|export |Diagnostic|Generating LEF|Using |Processing|Switching|Sourcing|2 Magic|Input style|The following|    ubm|Scaled tech|Loading|Magic [0-9]|Starting magic|WARNING: RLIMIT)
 
-.PHONY: all cells signoff sizing checks cases test views plots datasheet crossings half-caps-study clean
+.PHONY: all cells library signoff sizing checks cases test views plots datasheet crossings half-caps-study clean
 
 # ---- Main job -----------------------------------------------------------------
 
@@ -46,10 +47,19 @@ all: signoff
 
 cells: build/cells.stamp
 
-build/cells.stamp: $(SOURCES) $(PARAMS) $(LIB_DICTS)
+build/cells.stamp: $(SOURCES) $(PARAMS)
 	mkdir -p build
-	start=$$(date +%s); WLK_DIRS="$(DICT_DIRS)" $(MAGIC) scripts/build.tcl 2>&1 | grep -Ev '$(CHATTER)' && \
+	start=$$(date +%s); $(MAGIC) scripts/build.tcl 2>&1 | grep -Ev '$(CHATTER)' && \
 	    echo "make: build took $$(( $$(date +%s) - start )) s"
+	touch $@
+
+library: $(LIB_BUILD)/cells.stamp
+
+$(LIB_BUILD)/cells.stamp: $(SOURCES) $(LIB_DICTS)
+	mkdir -p $(LIB_BUILD)
+	start=$$(date +%s); WLK_DIRS="$(FIXTURES) $(EXTREMES)" WLK_BUILD=$(LIB_BUILD) \
+	    $(MAGIC) scripts/build.tcl 2>&1 | grep -Ev '$(CHATTER)' && \
+	    echo "make: library build took $$(( $$(date +%s) - start )) s"
 	touch $@
 
 # The benches' posts read the exported stages and PMOS mirror for the
@@ -76,7 +86,7 @@ PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) $(PREAMP_READS) build/abstract/
 RUN        := build/signoff/gmc_lpf4
 PREAMP_RUN := build/signoff/ecg_preamp
 
-LIBRARY_DEPS := build/cells.stamp $(LIBRARY) signoff/pending
+LIBRARY_DEPS := $(LIB_BUILD)/cells.stamp $(LIBRARY) signoff/pending $(wildcard benches/lib/*.sp)
 
 # Every configuration runs even where another fails, and make fails
 # when any does.
@@ -170,10 +180,15 @@ $(CHECK_DIR)/%.gds $(CHECK_DIR)/%.ext: build/cells.stamp scripts/export.tcl
 
 CHECK_READS := $(foreach c,$(CHECK_CELLS),$(CHECK_DIR)/$c.gds $(CHECK_DIR)/$c.ext)
 
-# the library's own cells, checked from their own folders of dicts
+# the library's own cells, exported and checked from their own folders
+LIB_CHECK     := $(LIB_BUILD)/check
 FIXTURE_CELLS := $(basename $(notdir $(wildcard $(FIXTURES)/*.dict)))
 EXTREME_CELLS := $(basename $(notdir $(wildcard $(EXTREMES)/*.dict)))
-LIB_READS   := $(foreach c,$(FIXTURE_CELLS) $(EXTREME_CELLS),$(CHECK_DIR)/$c.gds $(CHECK_DIR)/$c.ext)
+LIB_READS     := $(foreach c,$(FIXTURE_CELLS) $(EXTREME_CELLS),$(LIB_CHECK)/$c.gds $(LIB_CHECK)/$c.ext)
+
+$(LIB_CHECK)/%.gds $(LIB_CHECK)/%.ext: $(LIB_BUILD)/cells.stamp scripts/export.tcl
+	WLK_EXPORT_FROM=$(LIB_BUILD)/mag WLK_EXPORT_TO=$(LIB_CHECK) WLK_CELLS="$*" \
+	    $(MAGIC) scripts/export.tcl 2>&1 | grep -Ev '$(CHATTER)'
 
 # the checks on the exported cells, one line each
 checks: $(CHECK_READS)
@@ -203,8 +218,8 @@ test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(LIB_READS) $(ABSTRA
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true
 	$(MAKE) --no-print-directory checks CHECK_COUNT=build/test/checks.count || true
-	$(PYTHON) -m checks.run $(CHECK_DIR) $(FIXTURES) $(FIXTURE_CELLS) --count build/test/fixtures.count || true
-	$(PYTHON) -m checks.run $(CHECK_DIR) $(EXTREMES) $(EXTREME_CELLS) --count build/test/extremes.count || true
+	$(PYTHON) -m checks.run $(LIB_CHECK) $(FIXTURES) $(FIXTURE_CELLS) --count build/test/fixtures.count || true
+	$(PYTHON) -m checks.run $(LIB_CHECK) $(EXTREMES) $(EXTREME_CELLS) --count build/test/extremes.count || true
 	$(PYTHON) -m checks.lefobs $(LEF_CELLS:%=build/lef/%.lef) --count build/test/lef.count || true
 	$(PYTHON) -m checks.abstract $(ABSTRACTS) --lef build/lef --layout build/mag \
 	    --count build/test/abstract.count || true

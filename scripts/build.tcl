@@ -2,13 +2,16 @@
 # build.tcl  Builds every cell of params/ in Magic
 # ----------------------------------------------------------------------
 # Run from the project root by Magic in batch mode. WLK_DIRS names the
-# folders of parameter dicts (params alone by default) and WLK_CELLS may
-# name some cells of them. Exits non-zero when any cell fails, after
-# trying them all.
+# folders of parameter dicts (params alone by default), WLK_CELLS may
+# name some cells of them, and WLK_BUILD the build folder (build by
+# default). Exits non-zero when any cell fails, after trying them all.
 
 set root [pwd]
 lappend auto_path [file join $root tcl]
 package require wimlayoutkit
+if {[info exists env(WLK_BUILD)] && $env(WLK_BUILD) ne {}} {
+    wlk::set_build_dir $env(WLK_BUILD)
+}
 
 # ---- Parameter files -------------------------------------------------------------
 

@@ -21,9 +21,7 @@ proc plan_at {primitive params key um} {
     return [list $k [wlk::to_um $fw] $stripes]
 }
 
-# One grid step in um.
-proc step_um {} { return [expr {$wlk::rule_nm(grid) / 1000.0}] }
-
+# One grid step past a length in um.
 proc past {um} { return [wlk::to_um [expr {[wlk::to_iu $um] + 1}]] }
 
 # ---- Reach of one row --------------------------------------------------------------------
@@ -257,3 +255,41 @@ test reach-signoff-lists-all {signoff/lib.toml lists every fixture and extreme c
     }
     expr {$listed eq [lsort $files] ? "equal" : "listed $listed, files [lsort $files]"}
 } -result equal
+
+# ---- Bounds script ---------------------------------------------------------------------------
+
+proc bounds_lines {args} {
+    set out [exec tclsh [file join $::root scripts bounds.tcl] {*}$args]
+    return [lsearch -all -inline -regexp [split $out \n] {^(ext|draw)_}]
+}
+
+proc extreme_path {name} {
+    return [file join $::root tests cases extremes $name.dict]
+}
+
+# A row at its bound has gate contacts 1.20 um below it and buses 2.26 um
+# above, so its middle lies (26.36 + 1.20 + 2.26) / 2 = 14.91 um from both.
+test reach-script-bound-cell {the script gives a row at its bound 14.91 um to its taps} -body {
+    bounds_lines [extreme_path ext_pair_bound_ntap]
+} -result {{ext_pair_bound_ntap       1     0        14.910}}
+
+test reach-script-both-orders {each dict's line is the same in either order of the dicts} -body {
+    set a [extreme_path ext_pair_wide_ptap]
+    set b [extreme_path ext_stage_min_rise]
+    set ab [bounds_lines $a $b]
+    set ba [bounds_lines $b $a]
+    list [expr {[lindex $ab 0] eq [lindex $ba 1]}] [expr {[lindex $ab 1] eq [lindex $ba 0]}] \
+         [lindex [lindex $ab 0] end] [lindex [lindex $ab 1] end]
+} -result {1 1 14.438 1.180}
+
+test reach-script-missing {a missing dict fails the script} -body {
+    catch {bounds_lines [file join $::root tests cases extremes no_such_cell.dict]}
+} -result 1
+
+test reach-script-garbled {a dict that is not a dict fails the script} -body {
+    set path [file join [fresh_build boundsgarbled] garbled.dict]
+    set fh [open $path w]
+    puts $fh "primitive pair\ncell \x7bunclosed"
+    close $fh
+    catch {bounds_lines $path}
+} -result 1

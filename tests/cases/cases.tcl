@@ -365,8 +365,9 @@ ring_case rings_dnw_on_x    dnw  S X     {ring dnw net S nwell_net X}
 
 # ---- Tap stripe cases ------------------------------------------------------------------------
 
-# Wide fingers fold into two rows with a tap stripe between them: a pfet
-# pair in an n-tap ring, an nfet pair in a dnw ring and a pfet mirror.
+# Two rows of fingers too wide for the ring alone take a tap stripe
+# between them: a pfet pair in an n-tap ring, an nfet pair in a dnw ring
+# and a pfet mirror.
 set stripe_pair {
     cell stripe_case kit sky130A type pfet w 19 l 1 nf 2 pattern abba_baab dummies 1
     ring ntap ring_width 0.41 net VDDA

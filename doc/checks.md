@@ -13,7 +13,7 @@ The extraction reads the GDS back, as sign-off does, because Magic forms the iso
 
 ## 2 Running
 
-`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef and build/lef/ecg_preamp.lef (`python -m checks.lefobs FILE.lef`) and the abstract check on build/abstract/gmc_lpf4.mag and build/abstract/ecg_preamp.mag (`python -m checks.abstract FILE.mag --lef build/lef --layout build/mag`). `CHECK_CELLS` names some cells only. The filter and the preamp are checked both by their parts, as cells of their own, and as flattened blocks (section 3.9). The filter is also judged by the well check of its ac bench. The lines have the form below (from `make test` on this commit).
+`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef and build/lef/ecg_preamp.lef (`python -m checks.lefobs FILE.lef`) and the abstract check on build/abstract/gmc_lpf4.mag and build/abstract/ecg_preamp.mag (`python -m checks.abstract FILE.mag --lef build/lef --layout build/mag`). `CHECK_CELLS` names some cells only. `make test` also runs the layout checks on the library's fixture and extreme cells, with their parameter files read from tests/fixtures/legal-size-draws and tests/cases/extremes (`python -m checks.run build/check FOLDER CELL ...`), whose two counts it adds to the summary. The filter and the preamp are checked both by their parts, as cells of their own, and as flattened blocks (section 3.9). The filter is also judged by the well check of its ac bench. The lines have the form below (from `make test` on this commit).
 
     centroid  pair_n_ptap_b        pass  worst offset 0.00 nm (GA:DA/S) of 2 groups, limit below 5 nm; common point (18730.0, 6935.0) nm
     dummies   pair_n_ptap_b        pass  2 rows of 16 fingers, every row end a tied dummy
@@ -58,7 +58,7 @@ The ring parameters (ring, net and, for dnw, nwell_net) give the rings a cell mu
 
 The last rule is design review finding L4. A deep n-well on its p-well's net has no bias across the junction, and one on VDDA lies above every other node. Any other net, such as a stage's X, can forward-bias the p-well junction and fails. The bare ring_dnw cell therefore carries its p-well on PW and its deep n-well on VDDA.
 
-A pair or a mirror whose wide fingers are folded into two rows holds a tap stripe between the rows. The stripe is a band of the ring's tap type across the hole, contacted along its middle and joined to the ring's li loop at both ends, without metal1. A tap that lies within the bounding box of another tap of its kind is not taken as a loop. Once its loop is judged, a ring claims as its stripes every unclaimed tap of its type that lies wholly in the hole of the loop (for a dnw ring, the hole of the inner p-tap loop). Each stripe must hold a contact and lie on the net of the ring's loop, as the connectivity that judges the loop reads it. A stripe that carries a label of the ring's net but is not joined to the loop therefore fails, and so does a stripe of the other tap type, which no ring claims. The pass line gives the number of stripes of each ring that holds any (for example `n-tap loop on VDDA with 1 tap stripe`).
+A pair or a mirror of two rows whose fingers are too wide for the ring alone to reach holds a tap stripe between the rows ("wimlayoutkit primitives", section 10.2). The stripe is a band of the ring's tap type across the hole, contacted along its middle and joined to the ring's li loop at both ends, without metal1. A tap that lies within the bounding box of another tap of its kind is not taken as a loop. Once its loop is judged, a ring claims as its stripes every unclaimed tap of its type that lies wholly in the hole of the loop (for a dnw ring, the hole of the inner p-tap loop). Each stripe must hold a contact and lie on the net of the ring's loop, as the connectivity that judges the loop reads it. A stripe that carries a label of the ring's net but is not joined to the loop therefore fails, and so does a stripe of the other tap type, which no ring claims. The pass line gives the number of stripes of each ring that holds any (for example `n-tap loop on VDDA with 1 tap stripe`).
 
 ### 3.5 Shield
 
@@ -197,7 +197,7 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | rings_dnw_pass        | none, both nets S                                              | rings pass                   |
 | rings_dnw_rail        | none, deep n-well on VDDA                                      | rings pass                   |
 | rings_dnw_on_x        | deep n-well on X, p-well on S                                  | rings fail (L4)              |
-| stripe_pass           | none (pfet pair, w 19, folded into two rows, n-tap ring on VDDA) | rings pass, 1 tap stripe   |
+| stripe_pass           | none (pfet pair, w 19, two rows abba_baab, n-tap ring on VDDA) | rings pass, 1 tap stripe   |
 | stripe_dnw            | none (nfet pair, w 14.605, in a dnw ring 1.875 um wide, p-well on S, deep n-well on VDDA) | rings pass, 1 tap stripe |
 | stripe_mirror         | none (pfet mirror 4 12, w 19.085, n-tap ring 1.77 um wide)      | rings pass, 1 tap stripe     |
 | stripe_one_contact    | stripe of stripe_pass with its contact cut to one square        | rings pass                   |

@@ -419,7 +419,7 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 
 ## 9 Verification
 
-Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part and on the flattened filter and preamp, the LEF and abstract checks on the filter and the preamp, and the well check on the operating points of the stage, filter and preamp benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells.
+Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. signoff/lib.toml runs the same four checks on the library's fixture and extreme cells (section 10.6); its rows are only the areas of the largest cells, printed without limits, because the cells hold no bench. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part and on the flattened filter and preamp, the LEF and abstract checks on the filter and the preamp, and the well check on the operating points of the stage, filter and preamp benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, the latch-up bounds, folds and stripes, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells and on the fixture and extreme cells.
 
 Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1`. Runs ci20, ci21, ci22, ci23 and ci24 are the same job on commits de763b7 (the abstract and the Verilog-A model), 08a287e (the noise and dynamic-range benches and the generated datasheet), 35aa675 (the filter recentred on its extraction, with the MIM unit at 20.82 um) a6680ef (the preamp's sizing, schematic and benches, and the array's bottom-plate net) and 2c7dbef (the preamp drawn and signed off after extraction, with its fault, power-up and well benches and its datasheet section). The filter's figures that the sections above give are those of run ci22 where they name it, and of run ci17 where they describe the first extraction; runs ci23 and ci24 read every figure of the filter as run ci22 did. The times below are the whole seconds that run ci24 printed, beside the budgets of the plan. `make` builds, sizes and signs off both the filter and the preamp, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
 
@@ -494,3 +494,62 @@ Where a deep n-well ring's p-well and deep n-well are on one net (the stage, and
 Two sets of cells of the library's own are built by `make` beside params/ and signed off (drc, lvs, pex and lef) by signoff/lib.toml. tests/fixtures/legal-size-draws/ holds eleven dicts of a random draw inside the documented ranges, unchanged, which broke LU.2, LU.2.1, LU.3 or met1.3b before the library drew stripes and folds. tests/cases/extremes/ holds a fixed list of each primitive at the smallest and the largest W, L, finger or unit count and ring width, the widest and the longest row in every ring type, both ratio forms of the mirror, the cells at the bounds of sections 10.2 and 10.4, and for each bound a Tcl test (tests/reach.test) with a value just inside it, which is drawn as given, and one grid step past it, which is folded, striped or refused. The guard ring alone is not listed, because lvs refuses a cell without devices, and its rings are judged in the cells that hold them.
 
 The cells are listed below with their fold, their stripes, the largest distance from a point of their diffusion to the nearer tap contact above or below it (printed by `tclsh scripts/bounds.tcl` with the dicts), and their area from sign-off.
+
+| Cell | Dict | Fold | Stripes | Largest distance (um) | Area (um2) |
+|------|------|------|---------|-----------------------|------------|
+| ext_mirror_bound2_p | mirror, pfet, 13.055 x 2, ratio 4 4, ntap 0.41 | 1 | no | 14.910 | 657.7 |
+| ext_mirror_bound2s_p | mirror, pfet, 26.64 x 2, ratio 4 4, ntap 0.41 | 1 | yes | 14.910 | 1209.0 |
+| ext_mirror_bound_n | mirror, nfet, 27.205 x 2, ratio 2 4, ptap 0.41 | 1 | no | 14.910 | 802.0 |
+| ext_mirror_long_n1 | mirror, nfet, 0.42 x 20, ratio 64 2, ptap 0.41 | 1 | no | 1.180 | 11395.0 |
+| ext_mirror_long_p2 | mirror, pfet, 0.42 x 20, ratio 64 64, ntap 2 | 1 | no | 2.275 | 26298.0 |
+| ext_mirror_min_n1 | mirror, nfet, 0.42 x 0.5, ratio 2 4, ptap 0.41 | 1 | no | 1.180 | 56.4 |
+| ext_mirror_min_n2 | mirror, nfet, 0.42 x 0.5, ratio 4 4, ptap 0.41 | 1 | no | 2.275 | 76.1 |
+| ext_mirror_min_p1 | mirror, pfet, 0.42 x 0.5, ratio 2 4, ntap 0.41 | 1 | no | 1.180 | 61.0 |
+| ext_mirror_min_p2 | mirror, pfet, 0.42 x 0.5, ratio 4 4, ntap 0.41 | 1 | no | 2.275 | 80.7 |
+| ext_mirror_outputs_n | mirror, nfet, 100 x 1, ratio 4 4 4 4 4 4 4 4 4 2, ptap 0.41 | 5 | no | 13.547 | 10944.0 |
+| ext_mirror_wide_n2 | mirror, nfet, 100 x 20, ratio 4 4, ptap 2 | 4 | yes | 14.205 | 48097.0 |
+| ext_mirror_wide_p1 | mirror, pfet, 100 x 20, ratio 2 4, ntap 2 | 4 | yes | 14.205 | 38684.0 |
+| ext_pair_bound2_ptap | pair, nfet, 13.03 x 1, nf 4, abba_baab, ptap 0.41 | 1 | no | 14.910 | 410.0 |
+| ext_pair_bound2s_dnw | pair, nfet, 26.225 x 1, nf 4, abba_baab, dnw 0.41 | 1 | yes | 14.910 | 938.6 |
+| ext_pair_bound_ntap | pair, pfet, 26.36 x 0.5, nf 2, abba, ntap 0.41 | 1 | no | 14.910 | 299.7 |
+| ext_pair_bound_ptap | pair, nfet, 25.565 x 20, nf 2, abba, ptap 2 | 1 | no | 14.910 | 8081.6 |
+| ext_pair_long_dnw | pair, nfet, 0.42 x 20, nf 64, abba_baab, dnw 2 | 1 | no | 2.415 | 23491.0 |
+| ext_pair_long_ntap | pair, pfet, 0.42 x 20, nf 64, abba, ntap 0.41 | 1 | no | 1.620 | 14147.0 |
+| ext_pair_long_ptap | pair, nfet, 0.42 x 20, nf 64, abba, ptap 2 | 1 | no | 2.337 | 19946.0 |
+| ext_pair_min_dnw | pair, nfet, 0.42 x 0.5, nf 2, abba_baab, dnw 0.41 | 1 | no | 2.300 | 110.9 |
+| ext_pair_min_ntap | pair, pfet, 0.42 x 0.5, nf 2, abba, ntap 0.41 | 1 | no | 1.620 | 49.4 |
+| ext_pair_min_ptap | pair, nfet, 0.42 x 0.5, nf 2, abba, ptap 0.41 | 1 | no | 1.620 | 45.8 |
+| ext_pair_wide_dnw | pair, nfet, 100 x 20, nf 2, abba_baab, dnw 2 | 4 | yes | 14.508 | 22169.0 |
+| ext_pair_wide_ntap | pair, pfet, 100 x 20, nf 2, abba, ntap 2 | 4 | no | 14.627 | 15827.0 |
+| ext_pair_wide_ptap | pair, nfet, 100 x 20, nf 2, abba_baab, ptap 2 | 4 | yes | 14.438 | 19807.0 |
+| ext_stage_bound_fall | stage, fall, 26.83 x 1 and 26.97 x 1, nf 2, ring 2 | 1/1 | no | 14.910 | 1295.8 |
+| ext_stage_bound_rise | stage, rise, 27.765 x 1 and 27.765 x 1, nf 2, ring 0.41 | 1/1 | no | 14.910 | 842.9 |
+| ext_stage_long_fall | stage, fall, 0.42 x 20 and 0.42 x 20, nf 32, ring 2 | 1/1 | no | 1.705 | 23280.0 |
+| ext_stage_long_rise | stage, rise, 0.42 x 20 and 0.42 x 20, nf 32, ring 0.41 | 1/1 | no | 1.180 | 14025.0 |
+| ext_stage_min_fall | stage, fall, 0.42 x 0.5 and 0.42 x 0.5, nf 1, ring 0.41 | 1/1 | no | 1.180 | 152.7 |
+| ext_stage_min_rise | stage, rise, 0.42 x 0.5 and 0.42 x 0.5, nf 1, ring 0.41 | 1/1 | no | 1.180 | 153.5 |
+| ext_stage_wide_fall | stage, fall, 100 x 20 and 100 x 20, nf 1, ring 2 | 4/4 | no | 13.995 | 19696.0 |
+| ext_stage_wide_rise | stage, rise, 100 x 20 and 100 x 20, nf 1, ring 2 | 4/4 | no | 13.995 | 19696.0 |
+| draw_mirror_1 | mirror, pfet, 19.085 x 3.78, ratio 4 12, ntap 1.77 | 1 | yes | 11.190 | 2969.5 |
+| draw_mirror_10 | mirror, nfet, 29.355 x 11.32, ratio 12 4 6, ptap 0.5 | 2 | yes | 9.325 | 11031.0 |
+| draw_mirror_3 | mirror, pfet, 19.81 x 19.89, ratio 8 4, ntap 0.41 | 1 | yes | 11.495 | 9023.3 |
+| draw_mirror_4 | mirror, pfet, 27.35 x 13.47, ratio 12 2 12, ntap 0.41 | 2 | yes | 8.848 | 15090.0 |
+| draw_pair_0 | pair, nfet, 14.605 x 3.635, nf 12, abba_baab, dnw 1.875 | 1 | yes | 9.210 | 2950.5 |
+| draw_pair_11 | pair, pfet, 49.575 x 0.8, nf 12, abba, ntap 0.41 | 2 | no | 14.125 | 1739.0 |
+| draw_pair_18 | pair, pfet, 26.75 x 8.9, nf 6, abba, ntap 0.5 | 2 | no | 8.440 | 5107.2 |
+| draw_pair_3 | pair, pfet, 26.52 x 6.89, nf 2, abba, ntap 0.41 | 2 | no | 8.360 | 1634.5 |
+| draw_pair_6 | pair, nfet, 27.505 x 12.72, nf 8, abba, ptap 1.245 | 2 | no | 8.815 | 8690.8 |
+| draw_stage_16 | stage, fall, 1.83 x 14.005 and 5.14 x 6.88, nf 2, ring 1.93 | 1/1 | no | 3.978 | 1640.7 |
+| draw_stage_4 | stage, rise, 1.83 x 0.955 and 29.85 x 8.215, nf 4, ring 1.51 | 1/2 | no | 8.765 | 2474.6 |
+
+The arrays are listed below with their area from the same run. They hold no diffusion, and their least sizes are those of section 10.4.
+
+| Cell | Dict | Area (um2) |
+|------|------|------------|
+| ext_caparray_min | caparray, 1.54 x 7.2, one unit, no shield | 597.1 |
+| ext_caparray_bound | caparray, 3 x 7.4, grid 2 x 2, no shield | 1192.1 |
+| ext_caparray_min_bottom | caparray, 3.135 x 7.4, one unit on its own bottom net, shield | 779.9 |
+| ext_caparray_many | caparray, 3.135 x 7.4, grid 32 x 32 in eight groups, bottom net, shield | 64023.0 |
+| ext_caparray_unit_max | caparray, 100 x 100, grid 2 x 2, shield | 172270.0 |
+
+In the sign-off run of signoff/lib.toml in run ci25 (section 9), drc (Magic's full rules and the kit's KLayout deck), lvs, pex and lef passed on all 49 cells, and the layout checks of `make test` (centroid, dummies, rings and shield) passed on every one. The eleven fixtures broke LU.2, LU.2.1, LU.3 or met1.3b with the library of commit a8440b3, as the first lines of their dicts record. Note that the largest distance is taken to the contacts above and below a row, and the ring's ends, which bring the short rows closer still, are left out.
