@@ -419,7 +419,7 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 
 ## 9 Verification
 
-Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. signoff/lib.toml runs the same four checks on the library's fixture and extreme cells (section 10.6); its rows are only the areas of the largest cells, printed without limits, because the cells hold no bench. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part and on the flattened filter and preamp, the LEF and abstract checks on the filter and the preamp, and the well check on the operating points of the stage, filter and preamp benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, the latch-up bounds, folds and stripes, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells and on the fixture and extreme cells.
+Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. signoff/lib.toml runs the same four checks on the library's fixture and extreme cells (section 10.6), with the fold bench of section 10.2 and the areas of the largest cells, which are printed without limits. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part and on the flattened filter and preamp, the LEF and abstract checks on the filter and the preamp, and the well check on the operating points of the stage, filter and preamp benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, the latch-up bounds, folds and stripes, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells and on the fixture and extreme cells.
 
 Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1`. Runs ci20, ci21, ci22, ci23 and ci24 are the same job on commits de763b7 (the abstract and the Verilog-A model), 08a287e (the noise and dynamic-range benches and the generated datasheet), 35aa675 (the filter recentred on its extraction, with the MIM unit at 20.82 um) a6680ef (the preamp's sizing, schematic and benches, and the array's bottom-plate net) and 2c7dbef (the preamp drawn and signed off after extraction, with its fault, power-up and well benches and its datasheet section). The filter's figures that the sections above give are those of run ci22 where they name it, and of run ci17 where they describe the first extraction; runs ci23 and ci24 read every figure of the filter as run ci22 did. The times below are the whole seconds that run ci24 printed, beside the budgets of the plan. `make` builds, sizes and signs off both the filter and the preamp, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
 
@@ -457,6 +457,8 @@ Each cell is drawn in the first of the three forms below that keeps every row wi
 3. With every finger folded into the least number k of fingers of W/k, rounded to the 5 nm grid, and a stripe between any rows. A folded pair holds nf·k fingers of each device in its pattern, a folded mirror k times every count of its ratio (which may take it from one row to two), and a folded stage nf·k fingers of the device. The common centroid, the dummies at both row ends and the buses stay as they are.
 
 A stripe is a tap band of the ring's type and width across the ring's hole, 0.27 um clear of the ring's own tap (difftap.3), contacted along its middle and joined to the ring's li at both ends. It carries no metal, so the buses of the row below it pass over it. It is placed in the middle of the room between the row above, at the ring's spacings to its gate contacts, and the row below, at those to its diffusion and poly, and the rows are moved apart where that room is narrower than the band. The SPICE view holds the fingers as drawn: a folded pair of 60 um by 20 um fingers holds three fingers of 20 um for each finger of the dict. The stripes add nothing to it.
+
+A fold changes only the number of finger edges, so the folded device carries the current of the dict's fingers closely. The bench benches/lib/fold.sp holds it to them at the corners of signoff/lib.toml. Two extracted PMOS pairs, one folded exactly (ext_pair_wide_ntap, 100 um into four fingers of 25 um) and one rounded to the grid (draw_pair_11, 49.575 um into two of 24.79 um), sit saturated with 1.5 V on their gates beside kit devices of the dict's W and L, one for each finger of the dict. Row fold_current (at most 1 %, a bound of the project's own) takes the largest distance of a device's current from its reference. In the sign-off run of run ci25 it reads FOLD_FIGURES.
 
 The bounds that the library computes are listed below, for an NMOS cell in a p-tap ring (n) and a PMOS cell in an n-tap ring (p), at the least and the largest ring width. They were printed by `tclsh scripts/bounds.tcl` on this commit. A deep n-well ring gives the values of the p-tap ring, and a mirror of more outputs has more buses above its rows and a lower one-row bound.
 
