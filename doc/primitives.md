@@ -421,22 +421,28 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 
 Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. signoff/lib.toml runs the same four checks on the library's fixture and extreme cells (section 10.6), with the fold bench of section 10.2 and the areas of the largest cells, which are printed without limits. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part and on the flattened filter and preamp, the LEF and abstract checks on the filter and the preamp, and the well check on the operating points of the stage, filter and preamp benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, the latch-up bounds, folds and stripes, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells and on the fixture and extreme cells.
 
-Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1`. Runs ci20, ci21, ci22, ci23 and ci24 are the same job on commits de763b7 (the abstract and the Verilog-A model), 08a287e (the noise and dynamic-range benches and the generated datasheet), 35aa675 (the filter recentred on its extraction, with the MIM unit at 20.82 um) a6680ef (the preamp's sizing, schematic and benches, and the array's bottom-plate net) and 2c7dbef (the preamp drawn and signed off after extraction, with its fault, power-up and well benches and its datasheet section). The filter's figures that the sections above give are those of run ci22 where they name it, and of run ci17 where they describe the first extraction; runs ci23 and ci24 read every figure of the filter as run ci22 did. The times below are the whole seconds that run ci24 printed, beside the budgets of the plan. `make` builds, sizes and signs off both the filter and the preamp, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
+Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1`. Runs ci20, ci21, ci22, ci23, ci24 and ci25 are the same job on commits de763b7 (the abstract and the Verilog-A model), 08a287e (the noise and dynamic-range benches and the generated datasheet), 35aa675 (the filter recentred on its extraction, with the MIM unit at 20.82 um), a6680ef (the preamp's sizing, schematic and benches, and the array's bottom-plate net), 2c7dbef (the preamp drawn and signed off after extraction, with its fault, power-up and well benches and its datasheet section) and ed80df1 (the latch-up bounds, folds and stripes, and the library's fixture and extreme cells). The filter's figures that the sections above give are those of run ci22 where they name it, and of run ci17 where they describe the first extraction; runs ci23, ci24 and ci25 read every figure of the filter as run ci22 did. The times below are the whole seconds that run ci25 printed, beside the budgets of the plan. `make` builds, sizes and signs off the filter, the preamp and the library's own cells, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
 
 | Step                                                        | Budget  | 2 cores |
 |-------------------------------------------------------------|---------|---------|
-| Build of twenty-seven cells of params/ (inside `make`)      | 2 min   | 1 s     |
-| Filter's sizing with its recentring (inside `make`)         |         | 25 s    |
-| Preamp's sizing (inside `make`)                             |         | 40 s    |
-| drc, lvs, pex and lef over seventeen cells (filter's sign-off) | 10 min | 19 s   |
-| Filter's benches, every row with 40 Monte Carlo samples     | 15 min  | 298 s   |
-| Filter's faults, seven entries, each in a copied project    | 30 min  | 60 s    |
-| drc, lvs, pex and lef over seven cells (preamp's sign-off)  |         | 11 s    |
-| Preamp's benches on the extraction, 40 mismatch samples     |         | 47 s    |
-| Preamp's fault, one entry                                   |         | 8 s     |
-| `make`, whole, both sign-offs included                      |         | 486 s   |
-| `make test` (195 Tcl, 491 pytest, 65 check lines, the LEF, abstract and datasheet checks) | 3 min | 76 s |
-| Whole CI job                                                | 60 min  | 563 s   |
+| Build of twenty-seven cells of params/ (inside `make`)      | 2 min   | 3 s     |
+| Build of forty-nine fixture and extreme cells (inside `make`) |       | 6 s     |
+| Filter's sizing with its recentring (inside `make`)         |         | 54 s    |
+| Preamp's sizing (inside `make`)                             |         | 54 s    |
+| drc, lvs, pex and lef over seventeen cells (filter's sign-off) | 10 min | 30 s   |
+| Filter's benches, every row with 40 Monte Carlo samples     | 15 min  | 453 s   |
+| Filter's faults, seven entries, each in a copied project    | 30 min  | 88 s    |
+| drc, lvs, pex and lef over seven cells (preamp's sign-off)  |         | 19 s    |
+| Preamp's benches on the extraction, 40 mismatch samples     |         | 80 s    |
+| Preamp's fault, one entry                                   |         | 13 s    |
+| drc over forty-nine fixture and extreme cells (library's sign-off) |  | 798 s   |
+| lvs and pex over the same cells, beside the drc             |         | 866 s   |
+| Fold bench and area rows (library's sign-off)               |         | 19 s    |
+| `make`, whole, three sign-offs included                     |         | 1631 s  |
+| `make test` (262 Tcl, 538 pytest, 199 check lines, the LEF, abstract and datasheet checks) | 3 min | 197 s |
+| Whole CI job                                                | 60 min  | 1828 s  |
+
+The library's sign-off takes most of the job. Its drc runs the kit's KLayout deck and Magic's full rules side by side on all 49 cells at once, and lvs and pex share the two cores with them. The longest rows (2.8 mm of 20 um gates) take most of the KLayout deck's time, in its rule li.5: the deck run by hand on the GDS of ext_pair_long_ptap alone took 131 s, and on ext_mirror_long_n1 alone 140 s, each on a core of its own. The job stays within its 60 minutes with 29 minutes to spare.
 
 The filter's benches took 92 s in run ci20 and 281 s in run ci21, which added the dynamic-range bench: nine transients of 0.4 s of simulated time at each of its ten points. While run ci22 ran (343 s of benches), the crossing study ran on four other cores of the same machine.
 
@@ -448,7 +454,7 @@ The kit's latch-up rules allow no point of an N diffusion 15 um or more from a p
 
 ### 10.2 Rows, stripes and folds
 
-Each row of a pair, a mirror or a stage island has a tap contact line above it and below it: the ring's, beyond the buses above and beyond the gate contacts below, or a tap stripe between two rows. The distances d_below and d_above from the diffusion's edges to those lines are set by the gate levels, the buses and the ring width, and do not depend on the finger width W. The middle of a row is reached from both sides while W is at most 2 reach − d_below − d_above, and the whole row from the nearer side alone while W is at most reach − min(d_below, d_above). The larger of the two is the row's bound. A row of a two-row cell without a stripe is reached across the other row, so that its distance grows with W, and its bound is found by bisection on the drawing (wlk::rowcell_bound). The ring's ends are left out, so a bound holds for a row of any length.
+Each row of a pair, a mirror or a stage island has a tap contact line above it and one below it. Each line is the ring's, beyond the buses above the row or beyond the gate contacts below it, or that of a tap stripe between two rows. The distances d_below and d_above from the diffusion's edges to those lines are set by the gate levels, the buses and the ring width, and do not depend on the finger width W. The middle of a row is reached from both sides while W is at most 2 reach − d_below − d_above, and the whole row from the nearer side alone while W is at most reach − min(d_below, d_above). The larger of the two is the row's bound. A row of a two-row cell without a stripe is reached across the other row, so that its distance grows with W, and its bound is found by bisection on the drawing (wlk::rowcell_bound). The ring's ends are left out, so a bound holds for a row of any length.
 
 Each cell is drawn in the first of the three forms below that keeps every row within its bound (wlk::rowcell_plan). Nothing is refused for its width.
 
@@ -456,9 +462,9 @@ Each cell is drawn in the first of the three forms below that keeps every row wi
 2. With a tap stripe between the rows, for a pair of pattern abba_baab or a two-row mirror.
 3. With every finger folded into the least number k of fingers of W/k, rounded to the 5 nm grid, and a stripe between any rows. A folded pair holds nf·k fingers of each device in its pattern, a folded mirror k times every count of its ratio (which may take it from one row to two), and a folded stage nf·k fingers of the device. The common centroid, the dummies at both row ends and the buses stay as they are.
 
-A stripe is a tap band of the ring's type and width across the ring's hole, 0.27 um clear of the ring's own tap (difftap.3), contacted along its middle and joined to the ring's li at both ends. It carries no metal, so the buses of the row below it pass over it. It is placed in the middle of the room between the row above, at the ring's spacings to its gate contacts, and the row below, at those to its diffusion and poly, and the rows are moved apart where that room is narrower than the band. The SPICE view holds the fingers as drawn: a folded pair of 60 um by 20 um fingers holds three fingers of 20 um for each finger of the dict. The stripes add nothing to it.
+A stripe is a tap band of the ring's type and width across the ring's hole, 0.27 um clear of the ring's own tap (difftap.3), contacted along its middle and joined to the ring's li at both ends. It carries no metal, so the buses of the row below it pass over it. It is placed in the middle of the room between the row above, at the ring's spacings to its gate contacts, and the row below, at those to its diffusion and poly, and the rows are moved apart where that room is narrower than the band. The SPICE view holds the fingers as drawn, so that a folded pair of 60 um by 20 um fingers holds three fingers of 20 um for each finger of the dict. The stripes add nothing to it.
 
-A fold changes only the number of finger edges, so the folded device carries the current of the dict's fingers closely. The bench benches/lib/fold.sp holds it to them at the corners of signoff/lib.toml. Two extracted PMOS pairs, one folded exactly (ext_pair_wide_ntap, 100 um into four fingers of 25 um) and one rounded to the grid (draw_pair_11, 49.575 um into two of 24.79 um), sit saturated with 1.5 V on their gates beside kit devices of the dict's W and L, one for each finger of the dict. Row fold_current (at most 1 %, a bound of the project's own) takes the largest distance of a device's current from its reference. In the sign-off run of run ci25 it reads FOLD_FIGURES.
+A fold changes only the number of finger edges, so the folded device carries the current of the dict's fingers closely. The bench benches/lib/fold.sp holds it to them at the corners of signoff/lib.toml. Two extracted PMOS pairs, one folded exactly (ext_pair_wide_ntap, 100 um into four fingers of 25 um) and one rounded to the grid (draw_pair_11, 49.575 um into two of 24.79 um), sit saturated with 1.5 V on their gates beside kit devices of the dict's W and L, one for each finger of the dict. Row fold_current (at most 1 %, a bound of the project's own) takes the largest distance of a device's current from its reference. In the sign-off run of run ci25 (section 9) it reads 0.29 % at worst (ff). The folded devices carry 0.13 % to 0.29 % more current than their references where the fold is exact, and 0.002 % to 0.23 % more where it is rounded.
 
 The bounds that the library computes are listed below, for an NMOS cell in a p-tap ring (n) and a PMOS cell in an n-tap ring (p), at the least and the largest ring width. They were printed by `tclsh scripts/bounds.tcl` on this commit. A deep n-well ring gives the values of the p-tap ring, and a mirror of more outputs has more buses above its rows and a lower one-row bound.
 
@@ -472,7 +478,7 @@ The bounds that the library computes are listed below, for an NMOS cell in a p-t
 | mirror, two rows with a stripe    | 26.69           | 26.41        | 26.64           | 26.41        |
 | stage island                      | 27.765          | 26.83        | 27.765          | 26.97        |
 
-Note that every cell of params/ lies within its first form, so the filter and the preamp are drawn as before. The preamp's input pair (two rows of 12.5 um fingers) comes closest: 14.38 um from its worst point to the n-tap ring, against the two-row bound of 13.03 um.
+Note that every cell of params/ lies within its first form, so the filter and the preamp are drawn as before. The preamp's input pair (two rows of 12.5 um fingers, against the two-row bound of 13.03 um) comes closest, with 14.38 um from its worst point to the n-tap ring.
 
 ### 10.3 Test of the bound
 
@@ -485,7 +491,7 @@ The probe benches/probes/lu_bound.tcl draws a long row of each kind without a st
 
 ### 10.4 Capacitor array
 
-The array has no diffusion. Its least unit sizes are computed from its own spacings and checked before any drawing. A dummy unit carries a metal4 pad at its top and its bottom, contacted to its top plate on the pad's left half and, with the shield, raised to the shield by via4 on the right half. The contact must be as wide as Magic's MIM contact tile (0.32 um) and the via4 as wide as Magic's via4 tile with its metal4 overlap (1.18 um), which gives a least unit width of 1.54 um without the shield and 3.135 um with it. The least length holds the two pads, the band between them and the metal4 spacing on both sides of the band: 7.2 um at the plain spacing. Units of 3 um or wider join the pads of the ring's left and right columns into metal4 more than 3 um wide, which must keep 0.4 um from other metal4 (met4.5b), so their least length is 7.4 um. A smaller value is refused with an error that names the key, the value and the least legal value (for example `wlk::caparray: key 'w' value '3.13' is narrower than a dummy pad's contact and via need; least legal value 3.135 um`).
+The array has no diffusion. Its least unit sizes are computed from its own spacings and checked before any drawing. A dummy unit carries a metal4 pad at its top and its bottom, contacted to its top plate on the pad's left half and, with the shield, raised to the shield by via4 on the right half. The contact must be as wide as Magic's MIM contact tile (0.32 um) and the via4 as wide as Magic's via4 tile with its metal4 overlap (1.18 um), which gives a least unit width of 1.54 um without the shield and 3.135 um with it. The least length holds the two pads, the band between them and the metal4 spacing on both sides of the band, which is 7.2 um at the plain spacing. Units of 3 um or wider join the pads of the ring's left and right columns into metal4 more than 3 um wide, which must keep 0.4 um from other metal4 (met4.5b), so their least length is 7.4 um. A smaller value is refused with an error that names the key, the value and the least legal value (for example `wlk::caparray: key 'w' value '3.13' is narrower than a dummy pad's contact and via need; least legal value 3.135 um`).
 
 ### 10.5 Wide metal1 of a deep n-well ring on one net
 
@@ -495,7 +501,7 @@ Where a deep n-well ring's p-well and deep n-well are on one net (the stage, and
 
 Two sets of cells of the library's own are built by `make` beside params/ and signed off (drc, lvs, pex and lef) by signoff/lib.toml. tests/fixtures/legal-size-draws/ holds eleven dicts of a random draw inside the documented ranges, unchanged, which broke LU.2, LU.2.1, LU.3 or met1.3b before the library drew stripes and folds. tests/cases/extremes/ holds a fixed list of each primitive at the smallest and the largest W, L, finger or unit count and ring width, the widest and the longest row in every ring type, both ratio forms of the mirror, the cells at the bounds of sections 10.2 and 10.4, and for each bound a Tcl test (tests/reach.test) with a value just inside it, which is drawn as given, and one grid step past it, which is folded, striped or refused. The guard ring alone is not listed, because lvs refuses a cell without devices, and its rings are judged in the cells that hold them.
 
-The cells are listed below with their fold, their stripes, the largest distance from a point of their diffusion to the nearer tap contact above or below it (printed by `tclsh scripts/bounds.tcl` with the dicts), and their area from sign-off.
+The cells are listed below with their fold, their stripes, the largest distance from a point of their diffusion to the nearer tap contact above or below it (printed by `tclsh scripts/bounds.tcl` with the dicts), and their area from the sign-off run of signoff/lib.toml in run ci25 (section 9).
 
 | Cell | Dict | Fold | Stripes | Largest distance (um) | Area (um2) |
 |------|------|------|---------|-----------------------|------------|
