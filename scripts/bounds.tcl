@@ -9,16 +9,6 @@ set root [pwd]
 lappend auto_path [file join $root tcl]
 package require wimlayoutkit
 
-proc read_params {path} {
-    set fh [open $path r]
-    set text {}
-    foreach line [split [read $fh] \n] {
-        if {![regexp {^\s*#} $line]} { append text $line \n }
-    }
-    close $fh
-    return $text
-}
-
 # ---- Bounds -------------------------------------------------------------------------
 
 proc um {iu} { return [wlk::um_text [wlk::to_um $iu]] }
@@ -81,7 +71,7 @@ proc drawn_specs {primitive params} {
 
 if {[llength $argv]} { puts "\ncell                      fold  stripes  largest distance (um)" }
 foreach path $argv {
-    set params [read_params $path]
+    set params [wlk::read_params $path]
     set primitive [dict get $params primitive]
     set params [dict remove $params primitive]
     set specs [drawn_specs $primitive $params]

@@ -13,23 +13,6 @@ if {[info exists env(WLK_BUILD)] && $env(WLK_BUILD) ne {}} {
     wlk::set_build_dir $env(WLK_BUILD)
 }
 
-# ---- Parameter files -------------------------------------------------------------
-
-proc read_params {path} {
-    set fh [open $path r]
-    set lines [split [read $fh] \n]
-    close $fh
-    set text {}
-    foreach line $lines {
-        if {[regexp {^\s*#} $line]} { continue }
-        append text $line \n
-    }
-    if {[catch {dict size $text}]} {
-        error "$path: not a parameter dict"
-    }
-    return $text
-}
-
 # ---- Build -------------------------------------------------------------------------
 
 # A block of parts (a primitive with a _parts proc, the filter and the
@@ -64,7 +47,7 @@ set jobs {}
 foreach path $files {
     set cell [file rootname [file tail $path]]
     if {[catch {
-        set params [read_params $path]
+        set params [wlk::read_params $path]
         set primitive [dict get $params primitive]
         if {[dict get $params cell] ne $cell} {
             error "$path: cell '[dict get $params cell]' differs from the file name"

@@ -8,11 +8,7 @@ source [file join $root tests helpers.tcl]
 
 # A params/ file as a dict, comments dropped and the primitive kept.
 proc params_file {cell} {
-    set text {}
-    foreach line [split [file_text [file join $::root params $cell.dict]] \n] {
-        if {![regexp {^\s*#} $line]} { append text $line \n }
-    }
-    return $text
+    return [wlk::read_params [file join $::root params $cell.dict]]
 }
 
 proc filter_dict {args} {

@@ -155,3 +155,26 @@ test params-number-kind {a number key takes a real in range, and refuses one jus
          [catch {wlk::check_params t $spec {i 0.999e-9}}] \
          [catch {wlk::check_params t $spec {i ten}} m2] $m2
 } -result {0 0 1 {t: key 'i' value '1.001e-6' is outside 1e-9 to 1e-6} 1 1 {t: key 'i' value 'ten' is not a number}}
+
+# ---- Parameter files ------------------------------------------------------------------
+
+proc params_text {name text} {
+    set path [file join [fresh_build paramsfile] $name.dict]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+test params-file-read {a parameter file reads as a dict without its comment lines} -body {
+    wlk::read_params [params_text good "# banner\nprimitive pair\n  # indented comment\ncell good\nratio {4 4}\n"]
+} -result "primitive pair\ncell good\nratio {4 4}\n\n"
+
+test params-file-garbled {a file that is not a dict is refused with its path} -body {
+    set path [params_text garbled "primitive pair\ncell\n"]
+    list [catch {wlk::read_params $path} msg] [string match "*garbled.dict: not a parameter dict" $msg]
+} -result {1 1}
+
+test params-file-missing {a missing file is an error} -body {
+    catch {wlk::read_params [file join $::root tests cases no_such.dict]}
+} -result 1

@@ -5,10 +5,7 @@
 source [file join $root tests helpers.tcl]
 
 proc preamp_dict {args} {
-    set text {}
-    foreach line [split [file_text [file join $::root params ecg_preamp.dict]] \n] {
-        if {![regexp {^\s*#} $line]} { append text $line \n }
-    }
+    set text [wlk::read_params [file join $::root params ecg_preamp.dict]]
     return [dict merge [dict remove $text primitive] $args]
 }
 

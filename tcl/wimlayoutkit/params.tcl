@@ -16,6 +16,22 @@ namespace eval wlk {
     variable kits {sky130A}
 }
 
+# A parameter file as a dict, comment lines dropped and its primitive
+# kept; a file that is not a dict is an error.
+proc wlk::read_params {path} {
+    set fh [open $path r]
+    set lines [split [read $fh] \n]
+    close $fh
+    set text {}
+    foreach line $lines {
+        if {![regexp {^\s*#} $line]} { append text $line \n }
+    }
+    if {[catch {dict size $text}]} {
+        error "$path: not a parameter dict"
+    }
+    return $text
+}
+
 proc wlk::bad {who key value why} {
     error "$who: key '$key' value '$value' $why" {} [list WLK PARAM $key]
 }
