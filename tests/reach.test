@@ -34,12 +34,16 @@ test reach-w-max-both-sides {taps close on both sides reach the middle from both
     list [wlk::reach_w_max 240 452] [wlk::reach_w_max 452 240]
 } -result {5272 5272}
 
-test reach-w-max-least-row {the bound of a cell is its least row's, whichever row that is} -body {
+# With stripes the two rows lie at unequal distances from their taps, so
+# their bounds differ; a cell fits up to the lesser of the two only.
+test reach-w-max-least-row {a cell fits up to its least row's bound, whichever row that is} -body {
     set spec [dict replace [wlk::mirror_rowspec [mirror_dict ratio {4 4}] 1 400] stripes 1]
     set rows [lmap m [dict get [wlk::rowcell_draw $spec] margins] { wlk::reach_w_max {*}$m }]
+    set least [tcl::mathfunc::min {*}$rows]
     list [expr {[lindex $rows 0] != [lindex $rows 1]}] \
-         [expr {[wlk::rowcell_w_max $spec] == [tcl::mathfunc::min {*}$rows]}]
-} -result {1 1}
+         [wlk::rowcell_fits [dict replace $spec w $least]] \
+         [wlk::rowcell_fits [dict replace $spec w [expr {$least + 1}]]]
+} -result {1 1 0}
 
 test reach-no-fold-fits {a ring that no fold can bring within reach is an error, not a cell} -body {
     set build [list apply {{k fw} {
@@ -207,13 +211,7 @@ foreach {name w least} {narrow 2.995 7.2 wide 3 7.4} {
 # The extreme cells drawn at a bound must stay at it, so that sign-off's
 # drc judges the bound that the library computes.
 proc extreme {name} {
-    set fh [open [file join $::root tests cases extremes $name.dict]]
-    set text {}
-    foreach line [split [read $fh] \n] {
-        if {![regexp {^\s*#} $line]} { append text $line \n }
-    }
-    close $fh
-    return [dict remove $text primitive]
+    return [dict remove [wlk::read_params [file join $::root tests cases extremes $name.dict]] primitive]
 }
 
 foreach {cell primitive key stripes} {

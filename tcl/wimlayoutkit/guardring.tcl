@@ -12,15 +12,30 @@ proc wlk::ring_m1_enc {} {
     return [expr {([wlk::rule via1] + 2 * [wlk::rule via1_enc1] - [wlk::rule ct]) / 2}]
 }
 
+# Width of a ring's metal1: one band over both loops of a dnw ring on
+# one net, else the line over the contacts.
+proc wlk::ring_m1_width {ring width one_net} {
+    set line [expr {[wlk::rule ct] + 2 * [wlk::ring_m1_enc]}]
+    if {$ring eq "dnw" && $one_net} {
+        return [expr {$width + [wlk::rule mvpdiff_ptap] + $line}]
+    }
+    return $line
+}
+
+# Inner box of the contact line of a tap loop of the given width around
+# a hole; the contacts stand outside it, as wide as a contact.
+proc wlk::tap_line {hole width} {
+    return [wlk::grow $hole [expr {($width - [wlk::rule ct]) / 2}]]
+}
+
 # One contacted tap loop of the given width around a hole: tap, contacts,
 # li, mcon and a metal1 loop over the contact line. Returns a dict with
 # shapes, m1 (the metal1 loop as {hole width}) and outer (the tap's box).
 proc wlk::tap_loop {tap ct hole width} {
     set c      [wlk::rule ct]
-    set inset  [expr {($width - $c) / 2}]
     set corner [expr {$c + [wlk::rule mcon_sp] + 4}]
     set m1e    [wlk::ring_m1_enc]
-    set line   [wlk::grow $hole $inset]
+    set line   [wlk::tap_line $hole $width]
 
     set shapes [wlk::loop $tap $hole $width]
     lappend shapes {*}[wlk::loop_contacts $ct $line $c $corner]
@@ -79,9 +94,8 @@ proc wlk::ring_draw {type hole width net {nwell_net {}}} {
             lappend shapes {*}[dict get $p shapes] {*}[dict get $n shapes]
             if {$net eq $nwell_net} {
                 # one net: a single metal1 band over both loops
-                lassign [dict get $p m1] ph pw
-                lassign [dict get $n m1] nh2 nw
-                set band [expr {[lindex $ph 0] - [lindex $nh2 0] + $nw}]
+                set ph   [lindex [dict get $p m1] 0]
+                set band [wlk::ring_m1_width dnw $width 1]
                 lappend shapes {*}[wlk::loop metal1 $ph $band]
                 set m1 [list $net [list $ph $band]]
             } else {

@@ -24,16 +24,6 @@ proc wlk::tap_spacings {ring width} {
         [list {li mvndc mvpdc pc}                      [expr {[wlk::rule li_sp] - $inset}]]]
 }
 
-# Width of a ring's metal1: one band over both loops of a dnw ring on
-# one net, else the line over the contacts.
-proc wlk::ring_m1_width {ring width one_net} {
-    set line [expr {[wlk::rule ct] + 2 * [wlk::ring_m1_enc]}]
-    if {$ring eq "dnw" && $one_net} {
-        return [expr {$width + [wlk::rule mvpdiff_ptap] + $line}]
-    }
-    return $line
-}
-
 # Smallest hole for a tap ring of the given width around the shapes,
 # keeping each layer's spacing to the ring's tap, li and metal1. Upper
 # metal is kept inside the ring's metal1 too, so that the ring bounds
@@ -69,6 +59,12 @@ proc wlk::tap_clear {ring width shapes side} {
     return [expr {$side eq "above" ? [tcl::mathfunc::max {*}$edges] : [tcl::mathfunc::min {*}$edges]}]
 }
 
+# Contact line {cy1 cy2} along the middle of a tap band from y1 to y2.
+proc wlk::band_line {y1 y2} {
+    set cy1 [expr {($y1 + $y2 - [wlk::rule ct]) / 2}]
+    return [list $cy1 [expr {$cy1 + [wlk::rule ct]}]]
+}
+
 # A tap band from y1 to y2 across the ring's hole, clear of the ring's
 # own tap, contacted along its middle and joined to the ring on li at
 # both ends. It carries no metal, so the rows' buses pass over it.
@@ -76,12 +72,10 @@ proc wlk::tap_stripe {ring hole width y1 y2} {
     lassign $hole hx1 - hx2
     set tap [expr {$ring eq "ntap" ? "mvnsd" : "mvpsd"}]
     set ct  [expr {$ring eq "ntap" ? "mvnsc" : "mvpsc"}]
-    set c   [wlk::rule ct]
     set gap [wlk::rule tap_sp]
-    set enc [expr {($width - $c) / 2}]
-    set cy1 [expr {($y1 + $y2 - $c) / 2}]
-    set cy2 [expr {$cy1 + $c}]
+    set enc [expr {($width - [wlk::rule ct]) / 2}]
     set mid [expr {$width / 2}]
+    lassign [wlk::band_line $y1 $y2] cy1 cy2
     return [list \
         [wlk::shape $tap [expr {$hx1 + $gap}] $y1 [expr {$hx2 - $gap}] $y2] \
         [wlk::shape $ct  [expr {$hx1 + $gap + $enc}] $cy1 [expr {$hx2 - $gap - $enc}] $cy2] \
@@ -107,17 +101,6 @@ proc wlk::rowcell_fits {spec} {
         if {[dict get $spec w] > [wlk::reach_w_max {*}$m]} { return 0 }
     }
     return 1
-}
-
-# Largest finger width (internal units) of a spec of one row, or of
-# rows with stripes between them. The tap distances of such rows do not
-# depend on the finger width, so one drawing at any width gives them;
-# a row of two or more rows without stripes is reached across the other
-# row, which wlk::rowcell_bound measures.
-proc wlk::rowcell_w_max {spec} {
-    return [tcl::mathfunc::min {*}[lmap m [dict get [wlk::rowcell_draw $spec] margins] {
-        wlk::reach_w_max {*}$m
-    }]]
 }
 
 # Largest unfolded finger width (internal units) that fits, with or
@@ -152,8 +135,7 @@ proc wlk::rowcell_plan {build w} {
         }
     }
     set least [wlk::to_iu [lindex [wlk::size_range w] 0]]
-    set k [expr {max(2, int(ceil(double($w) / [wlk::rowcell_w_max [dict replace $spec stripes $multi]])))}]
-    while {1} {
+    for {set k 2} {1} {incr k} {
         set fw [expr {round(double($w) / $k)}]
         if {$fw < $least} {
             error "wlk: no fold of a [wlk::to_um $w] um finger fits the latch-up reach"
@@ -163,7 +145,6 @@ proc wlk::rowcell_plan {build w} {
         if {[wlk::rowcell_fits [dict replace $spec stripes $stripes]]} {
             return [list $k $fw $stripes]
         }
-        incr k
     }
 }
 
@@ -325,13 +306,12 @@ proc wlk::rowcell_draw {spec} {
     }
 
     # ---- Distance of each row's diffusion to the tap contacts beside it
-    set inset [expr {($ring_width - [wlk::rule ct]) / 2}]
-    set c     [wlk::rule ct]
-    set below [list [expr {[lindex $hole 1] - $inset}]]
-    set above [list [expr {[lindex $hole 3] + $inset}]]
+    lassign [wlk::tap_line $hole $ring_width] - line_y1 - line_y2
+    set below [list $line_y1]
+    set above [list $line_y2]
     foreach b $bands {
-        set cy1 [expr {([lindex $b 0] + [lindex $b 1] - $c) / 2}]
-        lappend below [expr {$cy1 + $c}]
+        lassign [wlk::band_line {*}$b] cy1 cy2
+        lappend below $cy2
         lappend above $cy1
     }
     set margins {}
