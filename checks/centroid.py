@@ -5,7 +5,7 @@
 import math
 
 from . import block
-from .layout import GRID_NM, CheckError, Result
+from .layout import APPLY, GRID_NM, CheckError, Result
 
 NAME = "centroid"
 
@@ -93,9 +93,6 @@ def by_top_plate(active, bulk_nets):
 GROUPING = {"pair": (by_device, "fingers"), "mirror": (by_branch, "fingers"),
             "caparray": (by_top_plate, "units")}
 
-# primitives of a block whose fingers form no common-centroid device
-NOT_CENTROID = {"stage"}
-
 
 # ---- Blocks -----------------------------------------------------------------
 
@@ -121,7 +118,7 @@ def block_offsets(view):
         name = part.name
         fingers = by_part[name]
         primitive = part.params.get("primitive")
-        if primitive in NOT_CENTROID:
+        if primitive in APPLY and NAME not in APPLY[primitive]:
             plain.append(name)
             continue
         if GROUPING.get(primitive, (None, None))[1] != "fingers":

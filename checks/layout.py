@@ -53,6 +53,17 @@ MOS_MODELS = {
 
 MIM_MODELS = {"sky130_fd_pr__cap_mim_m3_1"}
 
+# Checks that apply to each primitive; the others print as n/a.
+APPLY = {
+    "pair":      {"centroid", "dummies", "rings"},
+    "mirror":    {"centroid", "dummies", "rings"},
+    "caparray":  {"centroid", "shield"},
+    "stage":     {"dummies", "rings"},
+    "guardring": {"rings"},
+    "preamp":    {"centroid", "dummies", "rings", "shield"},
+    "filter":    {"centroid", "dummies", "rings", "shield"},
+}
+
 # Length unit of Magic's extraction, by the lscale of its scale line.
 # The sky130A style on a 5 nm internal grid writes 500000.
 EXT_UNIT_NM = {"500000": 5.0}

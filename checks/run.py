@@ -8,21 +8,9 @@ import sys
 
 from . import centroid, dummies, rings, shield
 from .block import BLOCKS, read_parts
-from .layout import CellView, CheckError, Result, tally
+from .layout import APPLY, CellView, CheckError, Result, tally
 
 CHECKS = [centroid, dummies, rings, shield]
-
-# Checks that apply to each primitive; the others print as n/a.
-APPLY = {
-    "pair":      {"centroid", "dummies", "rings"},
-    "mirror":    {"centroid", "dummies", "rings"},
-    "caparray":  {"centroid", "shield"},
-    "stage":     {"dummies", "rings"},
-    "guardring": {"rings"},
-    "preamp":    {"centroid", "dummies", "rings", "shield"},
-    "filter":    {"centroid", "dummies", "rings", "shield"},
-}
-
 
 # ---- One cell ---------------------------------------------------------------
 
