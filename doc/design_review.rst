@@ -24,7 +24,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - A bare guard-ring cell holds only taps, so sign-off's lvs sees a schematic without devices and fails.
      - blocks sign-off
      - No cell without devices is listed in signoff/gmc_lpf4.toml. Rings are signed off inside the pairs (and later the mirrors and stages). The bare cells ring_ptap, ring_ntap and ring_dnw are built by ``make cells`` for the ring check only.
-     - The sign-off run of ``bash .ci/run``: drc, lvs, pex and lef pass on pair_n_ptap_a/b (p-tap ring), pair_p_ntap_a/b (n-tap ring) and pair_n_dnw_a/b (deep n-well ring). The ring check of ``make test`` (``make checks``) passes on the bare cells ring_ptap, ring_ntap and ring_dnw as well as on the six pairs, and the drawn ring cases of tests/checks/test_rings.py exercise it on bare rings.
+     - The sign-off run of ``bash .ci/run``: drc, lvs, pex and lef pass on pair_n_ptap_a/b (p-tap ring), pair_p_ntap_a/b (n-tap ring) and pair_n_dnw_a/b (deep n-well ring). The ring check of ``make test`` (``make checks``) passes on the bare cells ring_ptap, ring_ntap and ring_dnw as well as on the six pairs, and the drawn ring cases of tests/checks/test_rings.py exercise it on bare rings. signoff/lib.toml lists no bare ring either: the rings of the library's extreme cells, at 0.41 um and 2 um and in every type, are signed off inside the pairs, mirrors and stages that hold them (drc, lvs, pex and lef on all 49 cells in run ci25, ``bash .ci/run`` on a clean clone of commit ed80df1, two cores).
    * - L2
      - Mirror units of 4 um by 4 um give 4.2 % (NMOS) and 6.8 % (PMOS) current sigma at 3.4 nA, so sigma of f-3dB is near 5 % and the 40-sample row fails in most draws.
      - blocks mc_f3db

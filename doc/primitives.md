@@ -442,7 +442,7 @@ Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME
 | `make test` (262 Tcl, 538 pytest, 199 check lines, the LEF, abstract and datasheet checks) | 3 min | 197 s |
 | Whole CI job                                                | 60 min  | 1828 s  |
 
-The library's sign-off takes most of the job. Its drc runs the kit's KLayout deck and Magic's full rules side by side on all 49 cells at once, and lvs and pex share the two cores with them. The longest rows (2.8 mm of 20 um gates) take most of the KLayout deck's time, in its rule li.5: the deck run by hand on the GDS of ext_pair_long_ptap alone took 131 s, and on ext_mirror_long_n1 alone 140 s, each on a core of its own. The job stays within its 60 minutes with 29 minutes to spare.
+The library's sign-off takes most of the job. Its drc runs the kit's KLayout deck and Magic's full rules side by side on all 49 cells at once, and lvs and pex share the two cores with them. The longest rows (2.8 mm of 20 um gates) take most of the KLayout deck's time, in its rule li.5: the deck, run once by hand outside CI with the command line of sign-off's drc log on the GDS of one cell as this commit draws it, took 131 s on ext_pair_long_ptap alone and 140 s on ext_mirror_long_n1 alone, each on a core of its own. The job stays within its 60 minutes with 29 minutes to spare.
 
 The filter's benches took 92 s in run ci20 and 281 s in run ci21, which added the dynamic-range bench: nine transients of 0.4 s of simulated time at each of its ten points. While run ci22 ran (343 s of benches), the crossing study ran on four other cores of the same machine.
 
