@@ -39,7 +39,7 @@ LIB_BUILD   := build/lib
 # Magic's start-up and LEF chatter, dropped from the logs on screen
 CHATTER     := ^(Warning: Calma|Reading LEF|This action cannot|LEF read:|Library |Reading "|Extracting |   Generating output|export |Diagnostic|Generating LEF|Using |Processing|Switching|Sourcing|2 Magic|Input style|The following|    ubm|Scaled tech|Loading|Magic [0-9]|Starting magic|WARNING: RLIMIT)
 
-.PHONY: all cells library signoff sizing checks cases test views plots datasheet crossings half-caps-study clean
+.PHONY: all cells library signoff sizing checks cases test views plots datasheet crossings preamp-crossings half-caps-study clean
 
 # ---- Main job -----------------------------------------------------------------
 
@@ -269,24 +269,40 @@ datasheet: $(SHEET_READS) $(PLOTLIB)/.installed
 STUDY         := gmc_lpf4_crossings
 STUDY_DIR     := build/crossings
 STUDY_CONFIG  := $(STUDY_DIR)/$(STUDY).toml
+STUDY_READS   := scripts/crossings.py scripts/study_summary.py scripts/datasheet.py benches/postlib.py
 
-# Each bench of the study runs over every crossing with signoff sim,
+# the preamp's study apart, so that its iq log and run name stay its own
+PREAMP_STUDY        := ecg_preamp_crossings
+PREAMP_STUDY_DIR    := build/preamp_crossings
+PREAMP_STUDY_CONFIG := $(PREAMP_STUDY_DIR)/$(PREAMP_STUDY).toml
+
+# Each bench of a study runs over every crossing with signoff sim,
 # which exits 1 on a miss or a failed run; the report lists both, so
 # only a larger exit code stops the study. Each folder is emptied
 # first so that a sim that never starts leaves no earlier values.
-crossings: $(SIGNOFF_DEPS) scripts/crossings.py scripts/datasheet.py
-	mkdir -p $(STUDY_DIR)
-	$(PYTHON) scripts/crossings.py config $(STUDY_CONFIG) --config $(CONFIG)
-	signoff validate $(STUDY_CONFIG)
-	benches=$$($(PYTHON) scripts/crossings.py benches $(STUDY_CONFIG)) || exit 1; \
+# Arguments: sign-off configuration, study folder, study name, report
+# and its further options.
+define study_runs
+	mkdir -p $(2)
+	$(PYTHON) scripts/crossings.py config $(2)/$(3).toml --config $(1)
+	signoff validate $(2)/$(3).toml
+	benches=$$($(PYTHON) scripts/crossings.py benches $(2)/$(3).toml) || exit 1; \
 	start=$$(date +%s); \
 	for bench in $$benches; do \
-	    log=$(STUDY_DIR)/$$bench.log; \
-	    rm -rf build/signoff/$(STUDY).sim.$$bench; \
-	    signoff sim $(STUDY_CONFIG) $$bench > $$log; code=$$?; \
+	    log=$(2)/$$bench.log; \
+	    rm -rf build/signoff/$(3).sim.$$bench; \
+	    signoff sim $(2)/$(3).toml $$bench > $$log; code=$$?; \
 	    echo "make: signoff sim $$bench exited with $$code ($$(grep -c ', met:' $$log) met," \
 	         "$$(grep -c ', missed:' $$log) missed, $$(grep -c ', not measured:' $$log) not measured)"; \
 	    [ $$code -le 1 ] || exit 1; \
 	done; \
-	$(PYTHON) scripts/crossings.py report $(STUDY_CONFIG) doc/crossings.md --runs build/signoff \
-	    --logs $(STUDY_DIR) --seconds $$(( $$(date +%s) - start )) --cores $$(nproc)
+	$(PYTHON) scripts/crossings.py report $(2)/$(3).toml $(4) --runs build/signoff \
+	    --logs $(2) --seconds $$(( $$(date +%s) - start )) --cores $$(nproc)$(5)
+endef
+
+crossings: $(SIGNOFF_DEPS) $(STUDY_READS)
+	$(call study_runs,$(CONFIG),$(STUDY_DIR),$(STUDY),doc/crossings.md)
+
+# the noise bench's post reads the filter's integration
+preamp-crossings: $(PREAMP_DEPS) $(STUDY_READS) benches/noise_post.py
+	$(call study_runs,$(PREAMP),$(PREAMP_STUDY_DIR),$(PREAMP_STUDY),doc/preamp_crossings.md, --summary doc/preamp_crossings.json)

@@ -14,7 +14,7 @@ from conftest import ROOT, edit
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import crossings  # noqa: E402
-from crossings import Row, StudyError  # noqa: E402
+from crossings import FILTER, Row, StudyError  # noqa: E402
 
 FIXTURE = os.path.join(ROOT, "tests", "cases", "crossings")
 CONFIG  = os.path.join("signoff", "gmc_lpf4.toml")
@@ -114,7 +114,7 @@ def test_crossings_are_the_135_combinations():
 
 def study_of(root):
     parts = crossings.read_signoff(os.path.join(root, CONFIG), root)
-    return crossings.study_config(parts)
+    return crossings.study_config(parts, FILTER)
 
 
 def test_study_takes_its_limits_and_tables_from_signoff():
@@ -126,9 +126,9 @@ def test_study_takes_its_limits_and_tables_from_signoff():
 
     assert config["library"] == signoff["library"] and config["spice"] == signoff["spice"]
     assert (config["kind"], config["kit"]) == (limits["kind"], limits["kit"])
-    assert config["bench"] == [b for name in crossings.BENCHES for b in signoff["bench"] if b["name"] == name]
+    assert config["bench"] == [b for name in FILTER.benches for b in signoff["bench"] if b["name"] == name]
     assert config["corner"] == crossings.crossings(limits["corner"][0]["params"])
-    assert len(config["spec"]) == len(crossings.ROWS) * 135
+    assert len(config["spec"]) == len(FILTER.rows) * 135
 
     given = {s["name"]: s for s in signoff["spec"] + limits["spec"]}
     for row in config["spec"]:
