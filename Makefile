@@ -81,7 +81,8 @@ PREAMP_READS := $(CHECK_DIR)/ecg_preamp.gds $(CHECK_DIR)/ecg_preamp.ext
 
 PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) $(PREAMP_READS) build/abstract/ecg_preamp.mag \
                $(PREAMP) signoff/ecg_preamp.limits.toml signoff/pending \
-               $(wildcard benches/preamp/*.sp benches/preamp/*.py benches/preamp/*.toml)
+               $(wildcard benches/preamp/*.sp benches/preamp/*.py benches/preamp/*.toml) \
+               benches/noise_post.py benches/postlib.py $(wildcard checks/*.py)
 
 RUN        := build/signoff/gmc_lpf4
 PREAMP_RUN := build/signoff/ecg_preamp
