@@ -82,7 +82,8 @@ PREAMP_READS := $(CHECK_DIR)/ecg_preamp.gds $(CHECK_DIR)/ecg_preamp.ext
 PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) $(PREAMP_READS) build/abstract/ecg_preamp.mag \
                $(PREAMP) signoff/ecg_preamp.limits.toml signoff/pending \
                $(wildcard benches/preamp/*.sp benches/preamp/*.py benches/preamp/*.toml) \
-               benches/noise_post.py benches/postlib.py $(wildcard checks/*.py)
+               benches/noise_post.py benches/postlib.py $(wildcard checks/*.py) \
+               build/osdi/ecg_preamp.osdi build/models/ecg_preamp_table.vams models/ecg_preamp_table.vams
 
 RUN        := build/signoff/gmc_lpf4
 PREAMP_RUN := build/signoff/ecg_preamp
@@ -115,11 +116,11 @@ SHEET_READS := scripts/datasheet.py benches/postlib.py signoff/pending \
                $(CONFIG) signoff/gmc_lpf4.limits.toml $(RUN)/report.json \
                $(PREAMP) signoff/ecg_preamp.limits.toml benches/preamp/rows.toml $(PREAMP_RUN)/report.json
 
-# ---- Verilog-A model -------------------------------------------------------------
+# ---- Verilog-A models ------------------------------------------------------------
 
-# The model's table takes n from the sizing and each node's wiring from
-# sign-off's extraction of the filter, and is compiled beside a copy of
-# the hand-written model.
+# The filter's table takes n from the sizing and each node's wiring from
+# sign-off's extraction of the filter. Each table is compiled beside a
+# copy of its hand-written model.
 build/extracted/gmc_lpf4.spice: build/cells.stamp $(CONFIG)
 	signoff extract $(CONFIG) gmc_lpf4
 
@@ -127,11 +128,20 @@ build/models/gmc_lpf4_table.vams: scripts/model_table.py sizing/n_table.txt para
                                   build/extracted/gmc_lpf4.spice
 	$(PYTHON) scripts/model_table.py table sizing/n_table.txt params/gmc_lpf4.dict build/extracted/gmc_lpf4.spice $@
 
-build/osdi/gmc_lpf4.osdi: models/gmc_lpf4.va build/models/gmc_lpf4_table.vams
-	@command -v openvaf >/dev/null || { echo "make: OpenVAF (openvaf) is not on PATH; it compiles models/gmc_lpf4.va" >&2; exit 1; }
+# The preamp's table holds the small-signal elements fitted to ngspice
+# runs of sign-off's extraction of the preamp at tt, and its levels.
+build/extracted/ecg_preamp.spice: build/cells.stamp $(PREAMP)
+	signoff extract $(PREAMP) ecg_preamp
+
+build/models/ecg_preamp_table.vams: scripts/preamp_model.py scripts/model_table.py models/preamp_fit.sp \
+                                    params/ecg_preamp.dict build/extracted/ecg_preamp.spice
+	$(PYTHON) scripts/preamp_model.py table params/ecg_preamp.dict build/extracted/ecg_preamp.spice $@
+
+build/osdi/%.osdi: models/%.va build/models/%_table.vams
+	@command -v openvaf >/dev/null || { echo "make: OpenVAF (openvaf) is not on PATH; it compiles models/$*.va" >&2; exit 1; }
 	mkdir -p build/osdi
-	cp models/gmc_lpf4.va build/models/gmc_lpf4.va
-	cd build/models && openvaf gmc_lpf4.va -o ../osdi/gmc_lpf4.osdi
+	cp models/$*.va build/models/$*.va
+	cd build/models && openvaf $*.va -o ../osdi/$*.osdi
 
 # ---- Sizing -------------------------------------------------------------------
 
@@ -157,13 +167,13 @@ build/sizing/gmc_lpf4.dict: $(wildcard sizing/*.tcl sizing/*.sp tcl/wimlayoutkit
 
 # Copies the built views and the sizing over the committed ones after a
 # deliberate change.
-views: cells sizing $(ABSTRACTS) build/models/gmc_lpf4_table.vams
+views: cells sizing $(ABSTRACTS) build/models/gmc_lpf4_table.vams build/models/ecg_preamp_table.vams
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
 	mkdir -p views/abstract && cp $(ABSTRACTS) views/abstract/
 	cp build/sizing/*.dict params/
 	cp build/sizing/n_table.txt build/sizing/preamp_hand.txt sizing/
-	cp build/models/gmc_lpf4_table.vams models/
+	cp build/models/gmc_lpf4_table.vams build/models/ecg_preamp_table.vams models/
 
 # ---- Abstract views -----------------------------------------------------------
 
@@ -214,7 +224,7 @@ $(PYLIB)/.installed:
 # read the exported stages and simulate the compiled model too, and the
 # preamp's sizing is held to schematic runs of its benches at tt.
 test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(LIB_READS) $(ABSTRACTS) build/osdi/gmc_lpf4.osdi \
-      $(SHEET_READS) doc/datasheet.md sizing/preamp_hand.txt $(PREAMP_SCHEMATIC)
+      build/osdi/ecg_preamp.osdi $(SHEET_READS) doc/datasheet.md sizing/preamp_hand.txt $(PREAMP_SCHEMATIC)
 	rm -rf build/test build/datasheet && mkdir -p build/test
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true

@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------
+* garbled.spice  Extracted-preamp fragment with a broken capacitor line
+* ----------------------------------------------------------------------
+
+.subckt ecg_preamp VDDA VSS INP INN OUT IBIAS
+X1 n1 OUT sky130_fd_pr__cap_mim_m3_1 l=20.45 w=20.45
+Cw1 OUT n1
+.ends ecg_preamp

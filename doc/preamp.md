@@ -110,7 +110,7 @@ The figures of ecg_preamp are measured by eight hand-written ngspice testbenches
 | wells     | wells_fwd                      | .op, the tail and VDDA judged by the post script against the exported preamp's wells |
 | powerup   | i_dev_pct, out_dev_mv          | .op at full supply, then .tran of a 100 µs VDDA ramp, read by a post script |
 
-A post script (noise_int.py) integrates the written noise spectrum again and prints noise_int_uvrms and noise_int_dev_pct. The project holds the second figure to at most 2 % with the row noise_int. The post script of the wells testbench (wells_post.py) prints wells_fwd, the largest forward bias of a well junction of the preamp, which the row preamp_wells holds to at most 0 V at sf and ff at 0 and 70 °C (section 10). benches/preamp/rows.toml holds the eight [[bench]] entries, those two rows and the two power-up rows (section 11) for the preamp's configuration. The locked rows come from the preamp's limits file.
+A post script (noise_int.py) integrates the written noise spectrum again and prints noise_int_uvrms and noise_int_dev_pct. The project holds the second figure to at most 2 % with the row noise_int. The post script of the wells testbench (wells_post.py) prints wells_fwd, the largest forward bias of a well junction of the preamp, which the row preamp_wells holds to at most 0 V at sf and ff at 0 and 70 °C (section 10). benches/preamp/rows.toml holds the eight [[bench]] entries, those two rows and the two power-up rows (section 11) for the preamp's configuration, and the entries and rows of the chain testbench (section 14) and of the model's two testbenches (section 15). The locked rows come from the preamp's limits file.
 
 ## 7 Open-loop gain and phase margin
 
@@ -272,3 +272,47 @@ The chain meets the stretch limit of 4.5 µVrms at 0 °C and 27 °C at every cor
 The chain noise is cross-checked at tt, 27 °C with the root sum of squares of the preamp's share and the filter's output noise divided by the chain's gain at 10 Hz (row chain_rss). It reads 4.349 µVrms against 4.237 µVrms, 2.66 % above, because the filter's noise near 150 Hz is divided by a gain that has already fallen by up to 3 dB. The two shares agree with the blocks' own testbenches of the same run: the preamp's noise row reads 3.171 µVrms at unity gain (the divider's 9.5 kΩ adds 0.15 µVrms in quadrature, 3.175 µVrms in all) and the filter's noise_out row 54.97 µVrms. ngspice refers each point's output density to the gain at the next point, which reads high where the gain falls. Integrated again from the written input spectrum by power-law segments (a copy of the run's deck with one wrdata line, run once by hand), the chain's total reads 4.342 µVrms, 0.17 % below the testbench's.
 
 The testbench is checked in tests/checks/test_chain.py on behavioural stand-ins, the preamp of section 12 and a filter of known gain gf, one pole fp and a noise resistor ro at its OUT (tests/cases/preamp/filter.spice). The gain reads 20 log(a0 / (1 + a0 / 20)) within 0.01 dB and 6.02 dB less with half the filter's gain, f3db_hz reads fp within 1 % at 120 Hz and 180 Hz, and an input offset of ±2 mV moves IN by ±39.99 mV within 0.1 %. The chain's total reads the hand integral of the two resistors within 1 % with the filter's pole at 150 Hz, rss_dev_pct lies within 0.2 % of zero with the pole at 3 kHz and above 5 % with it at 100 Hz, and four times the filter's resistance reads twice its share. A noise analysis placed before the chain's stops the testbench with an error.
+
+## 15 Verilog-A model
+
+models/ecg_preamp.va is a behavioural model of the preamp for system simulation, with the preamp's ports in the subcircuit's order (`VDDA VSS INP INN OUT IBIAS`). It keeps the circuit's structure, so an outside load on OUT moves the second pole as it does in the layout. The input pair is a transconductance gm1 that steers at most the tail current (a tanh of the input voltage), half of it through the load mirror's node dm (gm_load with C_load) into n1. n1 carries G1 and C1, CC joins n1 to OUT, and OUT carries the second stage's gm2 from n1, G2 and C2. CC is the 16 MIM units of the Miller capacitor at the instance's MIM parameters (camimc, cpmimc and dwc, as the kit's cap_mim_m3_1 reads them) and the extracted wiring between n1 and OUT. M6 and M7 become currents that fade as OUT reaches either rail, and M6 cannot source current, so the model slews and clips. IBIAS is the PMOS mirror's diode from VDDA, and every current and conductance follows the current sunk there. The supply current is the extraction's ratio to IBIAS. The instance parameter vos (OUT minus INP in unity gain, default 0) adds an input offset to the extraction's systematic offset, for mismatch draws. The model carries no noise, no supply or common-mode rejection and no process corner.
+
+OpenVAF has no Laplace operator, so every capacitor is written with ddt. A plain exponential for the IBIAS diode defeated ngspice's gmin stepping, so the diode turns linear above its operating point, where it keeps the extraction's slope.
+
+The numbers come from the generated include models/ecg_preamp_table.vams. scripts/preamp_model.py runs models/preamp_fit.sp on sign-off's extraction of the preamp (`signoff extract`) at tt with 5 pF on OUT, at 0 °C, 27 °C and 70 °C. The deck holds the operating point with the servo of the open-loop testbench (section 7), prints the levels of n1, dm and OUT, the IBIAS voltage at the reference current and at 10 % more, and the supply current, and writes the voltages of n1, dm and OUT over the input voltage from 10 mHz to 1 MHz. The script takes CC from the extracted netlist and fits the elements in three linear least-squares steps, each point weighted alike: the equation of OUT gives gm2, G2 and C2, the ratio of the input to dm gives the mirror's pole, and the equation of n1 gives gm1, G1 and C1. The bias currents and the Miller capacitor's units come from params/ecg_preamp.dict. `make views` copies the table over the committed one, which [[rebuilt]] holds equal to the built one. The fitted elements are listed below.
+
+| Element | 0 °C      | 27 °C     | 70 °C     | Meaning                                     |
+|---------|-----------|-----------|-----------|---------------------------------------------|
+| gm1     | 10.55 µS  | 9.716 µS  | 8.611 µS  | input pair, both halves                     |
+| G1      | 31.20 nS  | 29.81 nS  | 28.33 nS  | n1 to VSS                                   |
+| C1      | 1.563 pF  | 1.571 pF  | 1.582 pF  | n1 to VSS                                   |
+| gm_load | 7.774 µS  | 7.169 µS  | 6.397 µS  | load mirror's diode                         |
+| C_load  | 1.494 pF  | 1.489 pF  | 1.481 pF  | dm to VSS                                   |
+| gm2     | 46.70 µS  | 42.86 µS  | 37.91 µS  | second stage                                |
+| G2      | 274.1 nS  | 264.7 nS  | 251.2 nS  | OUT to VSS (3.777 MΩ at 27 °C)              |
+| C2      | 452.9 fF  | 448.2 fF  | 442.0 fF  | OUT to VSS, the 5 pF load apart             |
+| CC      | 13.706 pF | 13.706 pF | 13.706 pF | 16 units of 849.8 fF and 108.35 fF of wiring |
+
+The fitted elements agree within 5 % with the sizing's figures from the kit's operating points (datasheet of the sizing, section 6). At 27 °C gm1 reads 9.716 µS against 9.65 µS (8.611 µS against 8.54 µS at 70 °C), gm2 42.86 µS against the sizing's gm6 of 42.3 µS, and the mirror's pole gm_load/(2π C_load) 766 kHz against 801 kHz. gm1/(2π CC) gives 112.8 kHz against the extracted unity-gain frequency of 112.79 kHz. C1 is about four times the wiring and gate capacitance of n1 (section 3), because the fit lends it the effect of poles above 1 MHz that the model does not carry. The table's first lines hold the a0, unity-gain frequency and phase margin of the fitted circuit against the extraction's at each temperature: 93.57 dB, 112.99 kHz and 65.87° against 93.57 dB, 112.79 kHz and 65.97° at 27 °C.
+
+The testbench benches/preamp/va_ol.sp drives the extracted preamp and the model in open loop from one source, each under its own servo and with its own supply, reference and load. It prints the largest gain difference from 1 Hz to the extracted unity-gain frequency, the phase difference at that frequency, the difference of the two crossings and phase margins, the supply current, the IBIAS voltage and the level of OUT, and the output resistance of each, read with a unit current into OUT at 10 mHz. The testbench benches/preamp/va_step.sp puts both in unity gain and steps INP by 0.5 V, and compares the slopes of OUT between 20 % and 80 % of the step. The rows and the results of the sign-off run of this section's commit are listed below. Rows without a limit and the rows marked stretch are printed and gate nothing.
+
+| Row                  | Points                   | Limit           | Result                                  |
+|----------------------|--------------------------|-----------------|-----------------------------------------|
+| va_pre_gain          | tt, 0, 27, 70 °C         | ≤ 0.5 dB        | 0.035 dB to 0.045 dB                    |
+| va_pre_phase         | tt, 0, 27, 70 °C         | ≤ 5°            | 0.060° to 0.063°                        |
+| va_pre_iq            | tt, 0, 27, 70 °C         | within ±5 %     | below 0.001 %                           |
+| va_pre_between       | tt, 10 and 50 °C         | ≤ 0.5 dB (stretch) | 0.048 dB to 0.071 dB                 |
+| va_pre_between_phase | tt, 10 and 50 °C         | ≤ 5° (stretch)  | 0.022° to 0.028°                        |
+| va_pre_load          | tt, 27 °C, 1 pF and 20 pF | ≤ 5° (stretch) | 0.24° and 0.93°                         |
+| va_pre_ugf           | tt, 0, 27, 70 °C         | printed         | +0.13 % to +0.25 %                      |
+| va_pre_pm            | tt, 0, 27, 70 °C         | printed         | −0.12° to −0.09°                        |
+| va_pre_vbias         | tt, 0, 27, 70 °C         | printed         | −0.037 mV to +0.011 mV                  |
+| va_pre_vos           | tt, 0, 27, 70 °C         | printed         | within ±0.004 µV                        |
+| va_pre_rout          | tt, 0, 27, 70 °C         | within ±10 % (stretch) | 0.006 % at 27 °C (3.777 MΩ)      |
+| va_pre_slew          | tt, 0, 27, 70 °C         | within ±10 % (stretch) | +5.1 % to +5.7 %                 |
+| va_pre_edges         | ss and ff, 0, 27, 70 °C  | ≤ 0.5 dB (stretch) | missed, 1.79 dB to 2.96 dB (ff, 70 °C) |
+
+The model is held to the extraction at tt only, because its table is fitted there. At ss and ff its gain below the crossing strays by up to 3 dB, where the preamp's own gain moves with the process, and a system designer who needs the corners must take the extracted preamp. The slope of the model's step is 0.0710 V/µs at 27 °C against 0.0673 V/µs for the extraction and 0.0730 V/µs for the tail current over CC, so the extraction slews 5.5 % slower than the model. The direct output resistance agrees with the fitted G2, which is the second simulation of that figure.
+
+The generator and both testbenches are checked in tests/checks/test_preamp_model.py. The fit returns each element within 10⁻⁶ from node voltages solved for a known circuit, and follows unequal gm1 and gm2, and C1 and C2, in both orders. Swapped inputs give a negative gm1, which the generator refuses. A netlist without Miller units, with units of two sizes, with a broken capacitor line, without the preamp, or with a count of units that differs from the dict fails, as does a level printed twice or not at all and a response file of the wrong shape. The testbenches run on a stand-in, a second copy of the model whose MIM part is scaled by kc and whose OUT is fed by a buffer behind a resistor rpole. The model against itself reads no difference. With kc at 1.066 and 1.057 the gain difference reads the ratio of the two capacitors within 0.02 dB (0.55 dB and 0.47 dB, either side of the row's limit), and with 1/1.066 the same in the other order. A pole on the stand-in's OUT reads its phase at the crossing within 0.05° at 5.5° and 4.5°. The output resistance reads rpole, and the slope of the step follows the ratio of the capacitors in both orders. A step of zero prints no slope, which sign-off counts as a run without a value.
