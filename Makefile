@@ -111,8 +111,8 @@ build/signoff/ecg_preamp.sim.%/spec/values.csv: $(PREAMP_DEPS)
 
 # the datasheet's two runs and every file that it reads
 SHEET_ARGS  := --config $(CONFIG) --pending signoff/pending --preamp-run $(PREAMP_RUN) --preamp-config $(PREAMP)
-SHEET_READS := scripts/datasheet.py benches/postlib.py signoff/pending \
-               $(CONFIG) signoff/gmc_lpf4.limits.toml $(RUN)/report.json \
+SHEET_READS := scripts/datasheet.py scripts/sheetlib.py scripts/sheet_filter.py scripts/sheet_preamp.py \
+               benches/postlib.py signoff/pending $(CONFIG) signoff/gmc_lpf4.limits.toml $(RUN)/report.json \
                $(PREAMP) signoff/ecg_preamp.limits.toml benches/preamp/rows.toml $(PREAMP_RUN)/report.json
 
 # ---- Verilog-A model -------------------------------------------------------------
@@ -270,7 +270,7 @@ datasheet: $(SHEET_READS) $(PLOTLIB)/.installed
 STUDY         := gmc_lpf4_crossings
 STUDY_DIR     := build/crossings
 STUDY_CONFIG  := $(STUDY_DIR)/$(STUDY).toml
-STUDY_READS   := scripts/crossings.py scripts/study_summary.py scripts/datasheet.py benches/postlib.py
+STUDY_READS   := scripts/crossings.py scripts/study_summary.py scripts/sheetlib.py benches/postlib.py
 
 # the preamp's study apart, so that its iq log and run name stay its own
 PREAMP_STUDY        := ecg_preamp_crossings

@@ -13,7 +13,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from datasheet import SheetError, figure, limit_text, margin, read_text, read_toml, run_name  # noqa: E402
+from sheetlib import SheetError, figure, limit_text, margin, read_text, read_toml, run_name  # noqa: E402
 from study_summary import SummaryError, write_summary  # noqa: E402
 
 GENERATOR = "scripts/crossings.py"

@@ -84,6 +84,18 @@ def test_fixture_writes_the_expected_datasheet(fixture):
     assert keep(text) == keep(expected)
 
 
+def test_fixture_writes_the_expected_datasheet_byte_for_byte(fixture):
+    """expected.md was written by the generator before it was split into
+    a module for each block, and the whole file must still agree with
+    it, run lines and the last newline included."""
+    code, _ = generate(fixture)
+    written = (fixture / "out" / "datasheet.md").read_bytes()
+    expected = (fixture / "expected.md").read_bytes()
+    assert code == 0 and written == expected
+    for heading in (b"## 1 Description", b"## 10 Planted faults", b"## 11 ECG preamp", b"### 11.6 Mismatch"):
+        assert b"\n" + heading + b"\n" in written
+
+
 def test_specification_table_holds_worst_values_and_margins(fixture):
     _, text = generate(fixture)
     lines = [" ".join(l.split()) for l in text.splitlines()]
