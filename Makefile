@@ -111,10 +111,12 @@ build/signoff/ecg_preamp.sim.%/spec/values.csv: $(PREAMP_DEPS)
 	signoff sim $(PREAMP) $* --schematic --corner tt > build/signoff/ecg_preamp.schematic.$*.txt
 
 # the datasheet's two runs and every file that it reads
-SHEET_ARGS  := --config $(CONFIG) --pending signoff/pending --preamp-run $(PREAMP_RUN) --preamp-config $(PREAMP)
+SHEET_ARGS  := --config $(CONFIG) --pending signoff/pending --preamp-run $(PREAMP_RUN) --preamp-config $(PREAMP) \
+               --preamp-crossings doc/preamp_crossings.json
 SHEET_READS := scripts/datasheet.py scripts/sheetlib.py scripts/sheet_filter.py scripts/sheet_preamp.py \
                benches/postlib.py signoff/pending $(CONFIG) signoff/gmc_lpf4.limits.toml $(RUN)/report.json \
-               $(PREAMP) signoff/ecg_preamp.limits.toml benches/preamp/rows.toml $(PREAMP_RUN)/report.json
+               $(PREAMP) signoff/ecg_preamp.limits.toml benches/preamp/rows.toml $(PREAMP_RUN)/report.json \
+               scripts/study_summary.py doc/preamp_crossings.json
 
 # ---- Verilog-A models ------------------------------------------------------------
 

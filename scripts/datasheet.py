@@ -22,12 +22,12 @@ NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?!\w)(
 
 # ---- Datasheet --------------------------------------------------------------
 
-def write_sheet(sheet, preamp):
+def write_sheet(sheet, preamp, crossings):
     parts = [
         HEADER,
         f"# {CELL} fourth-order 2gm-C low-pass filter and {PREAMP} two-stage Miller preamp",
         *filter_sections(sheet),
-        section_preamp(preamp),
+        section_preamp(preamp, crossings),
     ]
     return "\n\n".join(parts) + "\n"
 
@@ -75,6 +75,7 @@ def main(argv):
     write.add_argument("--pending", default="signoff/pending")
     write.add_argument("--preamp-run", required=True, help="folder of the preamp's sign-off run")
     write.add_argument("--preamp-config", required=True)
+    write.add_argument("--preamp-crossings", required=True, help="summary of the preamp's crossing study")
     write.add_argument("--img", help="folder for the PNG plots; none are drawn without it")
     write.add_argument("--commit")
     write.add_argument("--date")
@@ -91,7 +92,7 @@ def main(argv):
                           args.commit, args.date, args.img)
             preamp = Sheet(args.preamp_run, args.preamp_config, args.pending, args.root, PREAMP,
                            PREAMP_RUN_PREFIX, args.commit, args.date)
-            text = write_sheet(sheet, preamp)
+            text = write_sheet(sheet, preamp, args.preamp_crossings)
             os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
             with open(args.out, "w") as fh:
                 fh.write(text)

@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------
 
 import math
+import re
 
+from study_summary import SummaryError, read_summary
 from sheetlib import (MISMATCH_FIGURES, SheetError, bench_sections, corner_table, figure, image, mismatch_column,
                       port_table, read_ports, reason_lines, section, section_faults, spec_table, status_reasons,
                       table, temperature_lines)
@@ -39,7 +41,7 @@ PREAMP_NETLIST = ("spec", "ol", "tt_temp_27", "cells.spice")
 
 # ---- Sections ---------------------------------------------------------------
 
-def section_preamp(sheet):
+def section_preamp(sheet, crossings):
     drawn = laid_out(sheet, PREAMP)
     text = ["## 11 ECG preamp", sheet.run_line]
     text.extend(preamp_description(sheet))
@@ -48,8 +50,9 @@ def section_preamp(sheet):
     text.extend(preamp_specification(sheet))
     text.extend(preamp_corners(sheet))
     text.extend(preamp_mismatch(sheet))
+    text.extend(preamp_crossings(crossings))
     if sheet.config.get("fault"):
-        text.append(section_faults(sheet, "### 11.7 Planted faults"))
+        text.append(section_faults(sheet, "### 11.8 Planted faults"))
     return "\n\n".join(text)
 
 
@@ -175,4 +178,63 @@ def preamp_mismatch(sheet):
             "the testbench with its own fixed seed.",
             table(["Figure"] + [r.name for r in rows], body)]
     text.extend(reason_lines([r for r in rows if r.corners]))
+    return text
+
+
+# ---- Corner crossings -----------------------------------------------------------
+
+RC_WORDS = {"typ": "R and C typical", "low": "R and C low", "high": "R and C high"}
+
+
+def crossing_label(name, where):
+    """ss_high_3v0_70 as 'ss, R and C high, 3.0 V, 70 °C'."""
+    m = re.fullmatch(r"(tt|ss|ff|sf|fs)_(typ|low|high)_(\d)v(\d)_(\d+)", name)
+    if not m:
+        raise SheetError(f"{where}: unparsed crossing '{name}'")
+    process, rc, volts, tenths, temp = m.groups()
+    return f"{process}, {RC_WORDS[rc]}, {volts}.{tenths} V, {temp} °C"
+
+
+def crossing_unit(unit):
+    return {"deg": "°", "uVrms": "µVrms", "uA": "µA"}.get(unit, unit)
+
+
+def preamp_crossings(path):
+    try:
+        summary = read_summary(path)
+    except SummaryError as err:
+        raise SheetError(str(err)) from None
+    run = summary["run"]
+    body = []
+    for row in summary["rows"]:
+        unit = crossing_unit(row["unit"])
+        worst = row["worst"]
+        if worst is None:
+            body.append([row["name"], row["limit"].replace(row["unit"], unit), "no value", "", "", "", "0"])
+            continue
+        body.append([row["name"], row["limit"].replace(row["unit"], unit),
+                     f"{figure(worst['value'])} {unit}", crossing_label(worst["crossing"], path),
+                     f"{figure(row['margin'])} {unit}",
+                     f"{figure(row['least']['value'])} to {figure(row['greatest']['value'])} {unit}",
+                     str(row["misses"])])
+    benches = list(dict.fromkeys(row["figure"].split(".")[0] for row in summary["rows"]))
+    named = ", ".join(benches[:-1]) + f" and {benches[-1]}" if len(benches) > 1 else benches[0]
+    text = ["### 11.7 Corner crossings",
+            f"The preamp's testbenches {named} were run once outside CI at {summary['crossings']} crossings "
+            "of process, R and C corner, VDDA and temperature, in the study "
+            f"of commit {run['commit']} ({run['date']}) that make preamp-crossings writes to "
+            "doc/preamp_crossings.md. The worst value of each row over the crossings is listed below with its "
+            "margin to the limit, the range of its values and the count of crossings that miss the limit.",
+            table(["Row", "Limit", "Worst", "Crossing", "Margin", "Range", "Misses"], body)]
+    misses, stops = summary["misses"], summary["stops"]
+    units = {row["name"]: row["unit"] for row in summary["rows"]}
+    if not misses and not stops:
+        text.append("Every row meets its limit at every crossing.")
+    for entry in misses:
+        unit = crossing_unit(units[entry["row"]])
+        text.append(f"Row {entry['row']} misses at {crossing_label(entry['crossing'], path)} with "
+                    f"{figure(entry['value'])} {unit}.")
+    for entry in stops:
+        text.append(f"Row {entry['row']} has no value at {crossing_label(entry['crossing'], path)}: "
+                    f"{entry['reason']}.")
     return text

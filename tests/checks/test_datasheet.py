@@ -59,7 +59,7 @@ def generate(folder, *options):
     argv = ["write", str(folder / "run"), str(out), "--root", str(folder),
             "--config", str(folder / "config.toml"), "--pending", str(folder / "pending"),
             "--preamp-run", str(folder / "preamp" / "run"), "--preamp-config", str(folder / "preamp" / "config.toml"),
-            "--commit", "fixture", "--date", "fixture", *options]
+            "--preamp-crossings", str(folder / "preamp" / "crossings.json"), "--commit", "fixture", "--date", "fixture", *options]
     code = datasheet.main(argv)
     return code, out.read_text() if out.exists() else None
 
@@ -86,13 +86,15 @@ def test_fixture_writes_the_expected_datasheet(fixture):
 
 def test_fixture_writes_the_expected_datasheet_byte_for_byte(fixture):
     """expected.md was written by the generator before it was split into
-    a module for each block, and the whole file must still agree with
-    it, run lines and the last newline included."""
+    a module for each block, with the preamp's crossing section added
+    since, and the whole file must agree with it, run lines and the last
+    newline included."""
     code, _ = generate(fixture)
     written = (fixture / "out" / "datasheet.md").read_bytes()
     expected = (fixture / "expected.md").read_bytes()
     assert code == 0 and written == expected
-    for heading in (b"## 1 Description", b"## 10 Planted faults", b"## 11 ECG preamp", b"### 11.6 Mismatch"):
+    for heading in (b"## 1 Description", b"## 10 Planted faults", b"## 11 ECG preamp", b"### 11.6 Mismatch",
+                    b"### 11.7 Corner crossings"):
         assert b"\n" + heading + b"\n" in written
 
 
@@ -599,13 +601,13 @@ def plant_fault(folder, status="pass"):
 
 def test_preamp_without_faults_has_no_fault_section(fixture):
     _, text = generate(fixture)
-    assert "### 11.7" not in text
+    assert "### 11.8" not in text
 
 
 def test_preamp_fault_is_listed_with_its_verdict(fixture):
     plant_fault(fixture)
     _, text = generate(fixture)
-    assert "### 11.7 Planted faults" in text
+    assert "### 11.8 Planted faults" in text
     lines = [" ".join(line.split()) for line in text.splitlines()]
     assert ("| miller_out | tests/faults/miller_out.patch | spec:pm | caught | "
             "caught by spec:pm: -38.0608 deg (at least 60) |") in lines
@@ -622,3 +624,32 @@ def test_preamp_fault_missing_from_the_run_fails(fixture, capsys):
 def test_preamp_fault_not_caught_without_a_pending_row_fails(fixture, capsys):
     plant_fault(fixture, status="fail")
     assert "faults:miller_out for the fault that was not caught" in failure(capsys, fixture)
+
+
+# ---- Preamp's corner crossings ----------------------------------------------------
+
+def test_crossings_give_worst_margin_and_misses(fixture):
+    _, text = generate(fixture)
+    lines = [" ".join(l.split()) for l in text.splitlines()]
+    assert ("| a0 | ≥ 80 dB | 88.50 dB | ss, R and C high, 3.6 V, 70 °C | 8.500 dB | 88.50 to 97.25 dB | 0 |"
+            in lines)
+    assert "| iq | ≤ 5 µA | 5.125 µA | ff, R and C low, 3.6 V, 0 °C | -0.1250 µA | 4.375 to 5.125 µA | 1 |" in lines
+    assert "Row iq misses at ff, R and C low, 3.6 V, 0 °C with 5.125 µA." in lines
+    assert "Row iq has no value at sf, R and C typical, 3.3 V, 27 °C: the iq run stopped." in lines
+    assert "at 3 crossings" in text and "study of commit fixture (fixture)" in text
+
+
+def test_crossings_without_a_summary_fail(fixture, capsys):
+    (fixture / "preamp" / "crossings.json").unlink()
+    assert "crossings.json: no such file" in failure(capsys, fixture)
+
+
+def test_crossings_with_a_garbled_crossing_fail(fixture, capsys):
+    edit(fixture / "preamp" / "crossings.json", '"ss_high_3v6_70"', '"ss_high_36_70"')
+    assert "unparsed crossing 'ss_high_36_70'" in failure(capsys, fixture)
+
+
+# a worst value that is not the worst of the row is refused by the reader
+def test_crossings_with_a_wrong_margin_fail(fixture, capsys):
+    edit(fixture / "preamp" / "crossings.json", '"margin": 8.5', '"margin": 9.5')
+    assert "margin 9.5 is not that of the worst value" in failure(capsys, fixture)

@@ -351,3 +351,16 @@ The statistics of the mismatch samples of each row are listed below. Each sample
 | Limit                      | -3 to 3 mV              | ≥ 110 dB                |
 
 Rows offset and cmrr_110 are run at tt only, because mismatch is specified at the typical corner.
+
+### 11.7 Corner crossings
+
+The preamp's testbenches ol and iq were run once outside CI at 3 crossings of process, R and C corner, VDDA and temperature, in the study of commit fixture (fixture) that make preamp-crossings writes to doc/preamp_crossings.md. The worst value of each row over the crossings is listed below with its margin to the limit, the range of its values and the count of crossings that miss the limit.
+
+| Row | Limit   | Worst    | Crossing                       | Margin     | Range             | Misses |
+|-----|---------|----------|--------------------------------|------------|-------------------|--------|
+| a0  | ≥ 80 dB | 88.50 dB | ss, R and C high, 3.6 V, 70 °C | 8.500 dB   | 88.50 to 97.25 dB | 0      |
+| iq  | ≤ 5 µA  | 5.125 µA | ff, R and C low, 3.6 V, 0 °C   | -0.1250 µA | 4.375 to 5.125 µA | 1      |
+
+Row iq misses at ff, R and C low, 3.6 V, 0 °C with 5.125 µA.
+
+Row iq has no value at sf, R and C typical, 3.3 V, 27 °C: the iq run stopped.
