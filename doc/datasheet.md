@@ -2,7 +2,7 @@
 
 # gmc_lpf4 fourth-order 2gm-C low-pass filter and ecg_preamp two-stage Miller preamp
 
-The figures and plots of sections 1 to 10 come from the sign-off run of gmc_lpf4 at commit 7234b77 (2026-12-25).
+The figures and plots of sections 1 to 10 come from the sign-off run of gmc_lpf4 at commit bcc02f2 (2026-12-25).
 
 ## 1 Description
 
@@ -650,7 +650,7 @@ The faults that were not caught stand on the pending list with the reasons liste
 
 ## 11 ECG preamp
 
-The figures of section 11 come from the sign-off run of ecg_preamp at commit 7234b77 (2026-12-25).
+The figures of section 11 come from the sign-off run of ecg_preamp at commit bcc02f2 (2026-12-25).
 
 ### 11.1 Description
 
@@ -679,7 +679,7 @@ The preamp is specified at the locked corners listed below.
 | sf     | sf      | 3.3      | 27               | typical | typical | 0.5        | 0.9     | 5       |
 | fs     | fs      | 3.3      | 27               | typical | typical | 0.5        | 0.9     | 5       |
 
-A row that names temperature points (0, 27 or 70 °C) is run at each of its points at each of its corners. The other rows are run at the temperature of the corner.
+A row that names temperature points (0, 10, 27, 50 or 70 °C) is run at each of its points at each of its corners. The other rows are run at the temperature of the corner.
 
 Each testbench sinks IBIAS from the preamp with a current source, holds INP at VCM and loads OUT with CL. The preamp is run as a unity-gain follower (OUT on INN) unless its testbench drives INN itself.
 
@@ -704,33 +704,45 @@ The area of each part, the bounding box that the layout-versus-schematic check o
 
 Every row of the preamp's locked limits and of its sign-off configuration, the project's own rows included, is listed below with its worst value, margin and status as in section 3. Every value is measured on the extraction of the layout of ecg_preamp. The verdict of the run is PASS.
 
-| Row                | Kind    | Parameter                                                                                                                     | Limit       | Worst        | Where                          | Margin       | Status       |
-|--------------------|---------|-------------------------------------------------------------------------------------------------------------------------------|-------------|--------------|--------------------------------|--------------|--------------|
-| a0                 | binding | open-loop gain at 1 Hz                                                                                                        | ≥ 80 dB     | 89.60 dB     | ff, 70 °C                      | 9.605 dB     | met          |
-| ugf                | binding | open-loop unity-gain frequency with 5 pF on OUT                                                                               | ≥ 50 kHz    | 88.88 kHz    | ss, 70 °C                      | 38.88 kHz    | met          |
-| pm                 | binding | phase margin with 5 pF on OUT                                                                                                 | ≥ 60 deg    | 64.95 deg    | ff, 27 °C                      | 4.951 deg    | met          |
-| cmrr_50            | binding | CMRR at 50 Hz of each mismatch sample                                                                                         | ≥ 89 dB     | 98.14 dB     | tt, sample 23                  | 9.143 dB     | met          |
-| cmrr_60            | binding | CMRR at 60 Hz of each mismatch sample                                                                                         | ≥ 89 dB     | 98.14 dB     | tt, sample 23                  | 9.141 dB     | met          |
-| noise              | binding | input-referred noise from 0.05 Hz to 150 Hz                                                                                   | ≤ 4.5 uVrms | 3.416 uVrms  | ss, 70 °C                      | 1.084 uVrms  | met          |
-| offset             | binding | input offset of each mismatch sample                                                                                          | -3 to 3 mV  | -2.026 mV    | tt, sample 7                   | 0.9744 mV    | met          |
-| psrr_100           | binding | PSRR at 100 Hz, ripple on VDDA                                                                                                | ≥ 60 dB     | 94.57 dB     | ff, 70 °C                      | 34.57 dB     | met          |
-| psrr_1k            | binding | PSRR at 1 kHz, ripple on VDDA                                                                                                 | ≥ 40 dB     | 84.63 dB     | ff, 70 °C                      | 44.63 dB     | met          |
-| iq                 | binding | current from VDDA, reference included                                                                                         | ≤ 5 uA      | 4.622 uA     | ff, 0 °C                       | 0.3780 uA    | met          |
-| area               | binding | preamp area, 0.05 mm2                                                                                                         | ≤ 50000 um2 | 39525 um2    | the bounding box of ecg_preamp | 10475 um2    | met          |
-| noise_int          | binding | distance of the noise total from the post's integration of the written input spectrum                                         | ≤ 2 %       | 0.008227 %   | fs, 0 °C                       | 1.992 %      | met          |
-| preamp_wells       | binding | largest forward bias of a well junction at the preamp's operating point                                                       | ≤ 0 V       | -1.723 V     | ff, 70 °C                      | 1.723 V      | met          |
-| preamp_powerup_i   | binding | worse of the tail and second-stage currents 200 us after the start of a 100 us VDDA ramp, against the settled operating point | ≤ 2 %       | 4.477e-04 %  | ff, 0 °C                       | 2.000 %      | met          |
-| preamp_powerup_out | binding | OUT 200 us after the start of a 100 us VDDA ramp, against the settled operating point                                         | ≤ 5 mV      | 5.224e-06 mV | ff, 0 °C                       | 5.000 mV     | met          |
-| noise_low          | stretch | input-referred noise from 0.05 Hz to 150 Hz                                                                                   | ≤ 1.5 uVrms | 3.180 uVrms  | ss                             | -1.680 uVrms | missed       |
-| cmrr_110           | stretch | CMRR at 60 Hz of each mismatch sample                                                                                         | ≥ 110 dB    | 98.14 dB     | tt, sample 23                  | -11.86 dB    | missed       |
-| iq_low             | stretch | current from VDDA, reference included                                                                                         | ≤ 2 uA      | 4.618 uA     | ff                             | -2.618 uA    | missed       |
-| chain_noise        | stretch | preamp at a gain of 20 in front of the filter, noise at OUT of the filter referred to INP, 0.05 Hz to 150 Hz                  | ≤ 4.5 uVrms | –            |                                |              | not measured |
-
-The rows that are pending or were not measured are listed below, each with the reason on the pending list or the note of the run.
-
-| Row         | Status       | Reason                                |
-|-------------|--------------|---------------------------------------|
-| chain_noise | not measured | there is no [[bench]] named chain yet |
+| Row                  | Kind    | Parameter                                                                                                                     | Limit        | Worst                    | Where                          | Margin        | Status   |
+|----------------------|---------|-------------------------------------------------------------------------------------------------------------------------------|--------------|--------------------------|--------------------------------|---------------|----------|
+| a0                   | binding | open-loop gain at 1 Hz                                                                                                        | ≥ 80 dB      | 89.60 dB                 | ff, 70 °C                      | 9.605 dB      | met      |
+| ugf                  | binding | open-loop unity-gain frequency with 5 pF on OUT                                                                               | ≥ 50 kHz     | 88.88 kHz                | ss, 70 °C                      | 38.88 kHz     | met      |
+| pm                   | binding | phase margin with 5 pF on OUT                                                                                                 | ≥ 60 deg     | 64.95 deg                | ff, 27 °C                      | 4.951 deg     | met      |
+| cmrr_50              | binding | CMRR at 50 Hz of each mismatch sample                                                                                         | ≥ 89 dB      | 98.14 dB                 | tt, sample 23                  | 9.143 dB      | met      |
+| cmrr_60              | binding | CMRR at 60 Hz of each mismatch sample                                                                                         | ≥ 89 dB      | 98.14 dB                 | tt, sample 23                  | 9.141 dB      | met      |
+| noise                | binding | input-referred noise from 0.05 Hz to 150 Hz                                                                                   | ≤ 4.5 uVrms  | 3.416 uVrms              | ss, 70 °C                      | 1.084 uVrms   | met      |
+| offset               | binding | input offset of each mismatch sample                                                                                          | -3 to 3 mV   | -2.026 mV                | tt, sample 7                   | 0.9744 mV     | met      |
+| psrr_100             | binding | PSRR at 100 Hz, ripple on VDDA                                                                                                | ≥ 60 dB      | 94.57 dB                 | ff, 70 °C                      | 34.57 dB      | met      |
+| psrr_1k              | binding | PSRR at 1 kHz, ripple on VDDA                                                                                                 | ≥ 40 dB      | 84.63 dB                 | ff, 70 °C                      | 44.63 dB      | met      |
+| iq                   | binding | current from VDDA, reference included                                                                                         | ≤ 5 uA       | 4.622 uA                 | ff, 0 °C                       | 0.3780 uA     | met      |
+| area                 | binding | preamp area, 0.05 mm2                                                                                                         | ≤ 50000 um2  | 39525 um2                | the bounding box of ecg_preamp | 10475 um2     | met      |
+| noise_int            | binding | distance of the noise total from the post's integration of the written input spectrum                                         | ≤ 2 %        | 0.008227 %               | fs, 0 °C                       | 1.992 %       | met      |
+| preamp_wells         | binding | largest forward bias of a well junction at the preamp's operating point                                                       | ≤ 0 V        | -1.723 V                 | ff, 70 °C                      | 1.723 V       | met      |
+| preamp_powerup_i     | binding | worse of the tail and second-stage currents 200 us after the start of a 100 us VDDA ramp, against the settled operating point | ≤ 2 %        | 4.477e-04 %              | ff, 0 °C                       | 2.000 %       | met      |
+| preamp_powerup_out   | binding | OUT 200 us after the start of a 100 us VDDA ramp, against the settled operating point                                         | ≤ 5 mV       | 5.224e-06 mV             | ff, 0 °C                       | 5.000 mV      | met      |
+| chain_in             | binding | filter's IN against VCM, with the preamp at a gain of 20                                                                      | -60 to 60 mV | 1.931 mV                 | fs, 70 °C                      | 58.07 mV      | met      |
+| chain_rss            | binding | chain noise against the root sum of squares of the preamp's share and the filter's output noise over the chain's gain         | -15 to 15 %  | 2.660 %                  | tt                             | 12.34 %       | met      |
+| va_pre_gain          | binding | largest open-loop gain difference of the model from the extracted preamp, 1 Hz to the extracted unity-gain frequency          | ≤ 0.5 dB     | 0.04478 dB               | tt, 70 °C                      | 0.4552 dB     | met      |
+| va_pre_phase         | binding | open-loop phase difference of the model from the extracted preamp at the extracted unity-gain frequency                       | ≤ 5 deg      | 0.06296 deg              | tt, 27 °C                      | 4.937 deg     | met      |
+| va_pre_iq            | binding | VDDA current of the model against the extracted preamp's, reference included in both                                          | -5 to 5 %    | -5.088e-04 %             | tt, 70 °C                      | 4.999 %       | met      |
+| noise_low            | stretch | input-referred noise from 0.05 Hz to 150 Hz                                                                                   | ≤ 1.5 uVrms  | 3.180 uVrms              | ss                             | -1.680 uVrms  | missed   |
+| cmrr_110             | stretch | CMRR at 60 Hz of each mismatch sample                                                                                         | ≥ 110 dB     | 98.14 dB                 | tt, sample 23                  | -11.86 dB     | missed   |
+| iq_low               | stretch | current from VDDA, reference included                                                                                         | ≤ 2 uA       | 4.618 uA                 | ff                             | -2.618 uA     | missed   |
+| chain_noise          | stretch | preamp at a gain of 20 in front of the filter, noise at OUT of the filter referred to INP, 0.05 Hz to 150 Hz                  | ≤ 4.5 uVrms  | 4.377 uVrms              | ss                             | 0.1226 uVrms  | met      |
+| chain_noise_temp     | stretch | noise of the chain at OUT of the filter referred to INP, 0.05 Hz to 150 Hz, at 0 and 70 C                                     | ≤ 4.5 uVrms  | 4.771 uVrms              | ss, 70 °C                      | -0.2706 uVrms | missed   |
+| chain_gain           | stretch | chain's gain at 10 Hz, INP to OUT of the filter                                                                               | none         | 25.81 to 25.86 dB        |                                |               | measured |
+| chain_f3db           | stretch | chain's f-3dB                                                                                                                 | none         | 115.4 to 179.9 Hz        |                                |               | measured |
+| va_pre_load          | stretch | as va_pre_phase, with 1 pF and 20 pF on OUT                                                                                   | ≤ 5 deg      | 0.9256 deg               | tt, cload 2e-11, 27 °C         | 4.074 deg     | met      |
+| va_pre_ugf           | stretch | unity-gain frequency of the model against the extracted preamp's                                                              | none         | 0.1263 to 0.2482 %       |                                |               | measured |
+| va_pre_pm            | stretch | phase margin of the model less the extracted preamp's                                                                         | none         | -0.1178 to -0.09182 deg  |                                |               | measured |
+| va_pre_vbias         | stretch | IBIAS voltage of the model against the extracted preamp's                                                                     | none         | -0.03740 to 0.01121 mV   |                                |               | measured |
+| va_pre_vos           | stretch | OUT of the model in unity gain at DC against the extracted preamp's, the model's vos at 0                                     | none         | -0.003262 to 0.001719 uV |                                |               | measured |
+| va_pre_edges         | stretch | as va_pre_gain, at the slow and fast corners, the model's Miller capacitor at the corner's MIM parameters                     | ≤ 0.5 dB     | 2.959 dB                 | ff, 70 °C                      | -2.459 dB     | missed   |
+| va_pre_between       | stretch | as va_pre_gain, between the table's temperatures                                                                              | ≤ 0.5 dB     | 0.07052 dB               | tt, 50 °C                      | 0.4295 dB     | met      |
+| va_pre_between_phase | stretch | as va_pre_phase, between the table's temperatures                                                                             | ≤ 5 deg      | 0.02788 deg              | tt, 50 °C                      | 4.972 deg     | met      |
+| va_pre_slew          | stretch | slope of the model's OUT between 20 % and 80 % of a 0.5 V step in unity gain, against the extracted preamp's                  | -10 to 10 %  | 5.727 %                  | tt, 0 °C                       | 4.273 %       | met      |
+| va_pre_rout          | stretch | output resistance of the model at 10 mHz against the extracted preamp's                                                       | -10 to 10 %  | 0.04356 %                | tt, 70 °C                      | 9.956 %       | met      |
 
 ### 11.5 Results at every corner
 
@@ -875,6 +887,169 @@ Row preamp_powerup_out, OUT 200 us after the start of a 100 us VDDA ramp, agains
 
 Row preamp_powerup_out is run at ss, ff only, because power-up is specified at the slow-cold and fast-hot edges.
 
+#### 11.5.7 Testbench chain (benches/preamp/chain.sp)
+
+The rows run at the temperature of each corner are listed below.
+
+| Corner | chain_rss (%) | chain_noise (uVrms) |
+|--------|---------------|---------------------|
+| tt     | 2.660         | 4.349               |
+| ss     | –             | 4.377               |
+| ff     | –             | 4.327               |
+| sf     | –             | 4.364               |
+| fs     | –             | 4.344               |
+
+Row chain_rss is run at tt only, because the cross-check is asked for once, at the typical corner.
+
+Row chain_in, filter's IN against VCM, with the preamp at a gain of 20, is listed below in mV.
+
+| Corner | 0 °C    | 27 °C   | 70 °C   |
+|--------|---------|---------|---------|
+| tt     | 0.1199  | 0.2626  | 0.5142  |
+| ss     | 0.7203  | 0.8875  | 1.187   |
+| ff     | -0.4537 | -0.3346 | -0.1303 |
+| sf     | -1.080  | -0.9857 | -0.8320 |
+| fs     | 1.375   | 1.571   | 1.931   |
+
+Row chain_noise_temp, noise of the chain at OUT of the filter referred to INP, 0.05 Hz to 150 Hz, at 0 and 70 C, is listed below in uVrms.
+
+| Corner | 0 °C  | 70 °C |
+|--------|-------|-------|
+| tt     | 4.110 | 4.740 |
+| ss     | 4.136 | 4.771 |
+| ff     | 4.089 | 4.714 |
+| sf     | 4.123 | 4.758 |
+| fs     | 4.107 | 4.726 |
+
+Row chain_gain, chain's gain at 10 Hz, INP to OUT of the filter, is listed below in dB.
+
+| Corner | 0 °C  | 27 °C | 70 °C |
+|--------|-------|-------|-------|
+| tt     | 25.86 | 25.84 | 25.82 |
+| ss     | 25.84 | 25.83 | 25.81 |
+| ff     | 25.86 | 25.85 | 25.83 |
+| sf     | 25.86 | 25.85 | 25.83 |
+| fs     | 25.85 | 25.84 | 25.82 |
+
+Row chain_f3db, chain's f-3dB, is listed below in Hz.
+
+| Corner | 0 °C  | 27 °C | 70 °C |
+|--------|-------|-------|-------|
+| tt     | 159.3 | 146.0 | 129.4 |
+| ss     | 142.0 | 130.2 | 115.4 |
+| ff     | 179.9 | 164.7 | 146.0 |
+| sf     | 159.0 | 145.7 | 129.2 |
+| fs     | 159.7 | 146.3 | 129.6 |
+
+#### 11.5.8 Testbench va_ol (benches/preamp/va_ol.sp)
+
+Row va_pre_gain, largest open-loop gain difference of the model from the extracted preamp, 1 Hz to the extracted unity-gain frequency, is listed below in dB.
+
+| Corner | 0 °C    | 27 °C   | 70 °C   |
+|--------|---------|---------|---------|
+| tt     | 0.03461 | 0.03842 | 0.04478 |
+
+Row va_pre_gain is run at tt only, because the model's table is fitted at tt.
+
+Row va_pre_phase, open-loop phase difference of the model from the extracted preamp at the extracted unity-gain frequency, is listed below in deg.
+
+| Corner | 0 °C    | 27 °C   | 70 °C   |
+|--------|---------|---------|---------|
+| tt     | 0.06211 | 0.06296 | 0.05985 |
+
+Row va_pre_phase is run at tt only, because the model's table is fitted at tt.
+
+Row va_pre_iq, VDDA current of the model against the extracted preamp's, reference included in both, is listed below in %.
+
+| Corner | 0 °C      | 27 °C      | 70 °C      |
+|--------|-----------|------------|------------|
+| tt     | 3.445e-05 | -1.843e-05 | -5.088e-04 |
+
+Row va_pre_iq is run at tt only, because the model's table is fitted at tt.
+
+Row va_pre_load, as va_pre_phase, with 1 pF and 20 pF on OUT, is listed below in deg.
+
+| Corner | cload 1e-12, 27 °C | cload 2e-11, 27 °C |
+|--------|--------------------|--------------------|
+| tt     | 0.2415             | 0.9256             |
+
+Row va_pre_load is run at tt only, because the model's table is fitted at tt with 5 pF.
+
+Row va_pre_ugf, unity-gain frequency of the model against the extracted preamp's, is listed below in %.
+
+| Corner | 0 °C   | 27 °C  | 70 °C  |
+|--------|--------|--------|--------|
+| tt     | 0.1263 | 0.1701 | 0.2482 |
+
+Row va_pre_ugf is run at tt only, because the model's table is fitted at tt.
+
+Row va_pre_pm, phase margin of the model less the extracted preamp's, is listed below in deg.
+
+| Corner | 0 °C     | 27 °C   | 70 °C   |
+|--------|----------|---------|---------|
+| tt     | -0.09182 | -0.1027 | -0.1178 |
+
+Row va_pre_pm is run at tt only, because the model's table is fitted at tt.
+
+Row va_pre_vbias, IBIAS voltage of the model against the extracted preamp's, is listed below in mV.
+
+| Corner | 0 °C    | 27 °C     | 70 °C    |
+|--------|---------|-----------|----------|
+| tt     | 0.01121 | -0.001610 | -0.03740 |
+
+Row va_pre_vbias is run at tt only, because the model's table is fitted at tt.
+
+Row va_pre_vos, OUT of the model in unity gain at DC against the extracted preamp's, the model's vos at 0, is listed below in uV.
+
+| Corner | 0 °C     | 27 °C     | 70 °C     |
+|--------|----------|-----------|-----------|
+| tt     | 0.001719 | 5.633e-04 | -0.003262 |
+
+Row va_pre_vos is run at tt only, because the model's table is fitted at tt.
+
+Row va_pre_edges, as va_pre_gain, at the slow and fast corners, the model's Miller capacitor at the corner's MIM parameters, is listed below in dB.
+
+| Corner | 0 °C  | 27 °C | 70 °C |
+|--------|-------|-------|-------|
+| ss     | 1.790 | 1.800 | 1.821 |
+| ff     | 2.862 | 2.898 | 2.959 |
+
+Row va_pre_edges is run at ss, ff only, because the model's table is fitted at tt, so these points show how far it strays.
+
+Row va_pre_between, as va_pre_gain, between the table's temperatures, is listed below in dB.
+
+| Corner | 10 °C   | 50 °C   |
+|--------|---------|---------|
+| tt     | 0.04780 | 0.07052 |
+
+Row va_pre_between is run at tt only, because the model's table is fitted at tt.
+
+Row va_pre_between_phase, as va_pre_phase, between the table's temperatures, is listed below in deg.
+
+| Corner | 10 °C   | 50 °C   |
+|--------|---------|---------|
+| tt     | 0.02162 | 0.02788 |
+
+Row va_pre_between_phase is run at tt only, because the model's table is fitted at tt.
+
+Row va_pre_rout, output resistance of the model at 10 mHz against the extracted preamp's, is listed below in %.
+
+| Corner | 0 °C     | 27 °C    | 70 °C   |
+|--------|----------|----------|---------|
+| tt     | -0.01874 | 0.006362 | 0.04356 |
+
+Row va_pre_rout is run at tt only, because the model's table is fitted at tt.
+
+#### 11.5.9 Testbench va_step (benches/preamp/va_step.sp)
+
+Row va_pre_slew, slope of the model's OUT between 20 % and 80 % of a 0.5 V step in unity gain, against the extracted preamp's, is listed below in %.
+
+| Corner | 0 °C  | 27 °C | 70 °C |
+|--------|-------|-------|-------|
+| tt     | 5.727 | 5.494 | 5.137 |
+
+Row va_pre_slew is run at tt only, because the model's table is fitted at tt.
+
 ### 11.6 Mismatch
 
 The statistics of the mismatch samples of each row are listed below. Each sample is one run of the testbench with its own fixed seed.
@@ -890,7 +1065,22 @@ The statistics of the mismatch samples of each row are listed below. Each sample
 
 Rows cmrr_50, cmrr_60, offset and cmrr_110 are run at tt only, because mismatch is specified at the typical corner.
 
-### 11.7 Planted faults
+### 11.7 Corner crossings
+
+The preamp's testbenches ol, noise and iq were run once outside CI at 135 crossings of process, R and C corner, VDDA and temperature, in the study of commit 68872c8 (2026-12-25) that make preamp-crossings writes to doc/preamp_crossings.md. The worst value of each row over the crossings is listed below with its margin to the limit, the range of its values and the count of crossings that miss the limit.
+
+| Row       | Limit       | Worst       | Crossing                         | Margin      | Range                  | Misses |
+|-----------|-------------|-------------|----------------------------------|-------------|------------------------|--------|
+| a0        | ≥ 80 dB     | 88.24 dB    | ss, R and C high, 3.6 V, 70 °C   | 8.237 dB    | 88.24 to 97.02 dB      | 0      |
+| ugf       | ≥ 50 kHz    | 88.70 kHz   | sf, R and C high, 3.6 V, 70 °C   | 38.70 kHz   | 88.70 to 138.7 kHz     | 0      |
+| pm        | ≥ 60 °      | 64.35 °     | ss, R and C low, 3.0 V, 27 °C    | 4.346 °     | 64.35 to 67.57 °       | 0      |
+| noise     | ≤ 4.5 µVrms | 3.416 µVrms | ss, R and C high, 3.0 V, 70 °C   | 1.084 µVrms | 3.016 to 3.416 µVrms   | 0      |
+| noise_int | ≤ 2 %       | 0.008228 %  | fs, R and C low, 3.6 V, 0 °C     | 1.992 %     | 0.008106 to 0.008228 % | 0      |
+| iq        | ≤ 5 µA      | 4.645 µA    | ss, R and C typical, 3.6 V, 0 °C | 0.3545 µA   | 4.530 to 4.645 µA      | 0      |
+
+Every row meets its limit at every crossing.
+
+### 11.8 Planted faults
 
 Each planted fault is a patch of the drawing code that a copy of the project is built with, and must fail the check that it names. The faults and the verdicts of the run are listed below.
 

@@ -295,7 +295,7 @@ The numbers come from the generated include models/ecg_preamp_table.vams. script
 
 The fitted elements agree within 5 % with the sizing's figures from the kit's operating points (datasheet of the sizing, section 6). At 27 °C gm1 reads 9.716 µS against 9.65 µS (8.611 µS against 8.54 µS at 70 °C), gm2 42.86 µS against the sizing's gm6 of 42.3 µS, and the mirror's pole gm_load/(2π C_load) 766 kHz against 801 kHz. gm1/(2π CC) gives 112.8 kHz against the extracted unity-gain frequency of 112.79 kHz. C1 is about four times the wiring and gate capacitance of n1 (section 3), because the fit lends it the effect of poles above 1 MHz that the model does not carry. The table's first lines hold the a0, unity-gain frequency and phase margin of the fitted circuit against the extraction's at each temperature: 93.57 dB, 112.99 kHz and 65.87° against 93.57 dB, 112.79 kHz and 65.97° at 27 °C.
 
-The testbench benches/preamp/va_ol.sp drives the extracted preamp and the model in open loop from one source, each under its own servo and with its own supply, reference and load. It prints the largest gain difference from 1 Hz to the extracted unity-gain frequency, the phase difference at that frequency, the difference of the two crossings and phase margins, the supply current, the IBIAS voltage and the level of OUT, and the output resistance of each, read with a unit current into OUT at 10 mHz. The testbench benches/preamp/va_step.sp puts both in unity gain and steps INP by 0.5 V, and compares the slopes of OUT between 20 % and 80 % of the step. The rows and the results of the sign-off run of this section's commit are listed below. Rows without a limit and the rows marked stretch are printed and gate nothing.
+The testbench benches/preamp/va_ol.sp drives the extracted preamp and the model in open loop from one source, each under its own servo and with its own supply, reference and load. It prints the largest gain difference from 1 Hz to the extracted unity-gain frequency, the phase difference at that frequency, the difference of the two crossings and phase margins, the supply current, the IBIAS voltage and the level of OUT, and the output resistance of each, read with a unit current into OUT at 10 mHz. The testbench benches/preamp/va_step.sp puts both in unity gain and steps INP by 0.5 V, and compares the slopes of OUT between 20 % and 80 % of the step. The rows and their results in run ci28 are listed below. Rows without a limit and the rows marked stretch are printed and gate nothing.
 
 | Row                  | Points                   | Limit           | Result                                  |
 |----------------------|--------------------------|-----------------|-----------------------------------------|
@@ -309,7 +309,7 @@ The testbench benches/preamp/va_ol.sp drives the extracted preamp and the model 
 | va_pre_pm            | tt, 0, 27, 70 °C         | printed         | −0.12° to −0.09°                        |
 | va_pre_vbias         | tt, 0, 27, 70 °C         | printed         | −0.037 mV to +0.011 mV                  |
 | va_pre_vos           | tt, 0, 27, 70 °C         | printed         | within ±0.004 µV                        |
-| va_pre_rout          | tt, 0, 27, 70 °C         | within ±10 % (stretch) | 0.006 % at 27 °C (3.777 MΩ)      |
+| va_pre_rout          | tt, 0, 27, 70 °C         | within ±10 % (stretch) | −0.019 % to +0.044 % (3.777 MΩ at 27 °C) |
 | va_pre_slew          | tt, 0, 27, 70 °C         | within ±10 % (stretch) | +5.1 % to +5.7 %                 |
 | va_pre_edges         | ss and ff, 0, 27, 70 °C  | ≤ 0.5 dB (stretch) | missed, 1.79 dB to 2.96 dB (ff, 70 °C) |
 
