@@ -23,12 +23,12 @@ ClB    out_b 0    1p
 XB     vddb 0 in out_b ibias_b  gmc_lpf4
 XD1    0 xb.s1  sky130_fd_pr__model__parasitic__diode_ps2dn  area=149.4 perim=56.9
 D1     0 xb.s1  sky130_fd_pr__model__parasitic__diode_ps2nw  area=130.3 pj=167.9
-XD2    0 xb.s2  sky130_fd_pr__model__parasitic__diode_ps2dn  area=152.0 perim=57.6
-D2     0 xb.s2  sky130_fd_pr__model__parasitic__diode_ps2nw  area=128.1 pj=168.4
+XD2    0 xb.s2  sky130_fd_pr__model__parasitic__diode_ps2dn  area=233.6 perim=77.2
+D2     0 xb.s2  sky130_fd_pr__model__parasitic__diode_ps2nw  area=135.9 pj=207.6
 XD3    0 xb.s3  sky130_fd_pr__model__parasitic__diode_ps2dn  area=149.4 perim=56.9
 D3     0 xb.s3  sky130_fd_pr__model__parasitic__diode_ps2nw  area=130.3 pj=167.9
-XD4    0 xb.s4  sky130_fd_pr__model__parasitic__diode_ps2dn  area=152.0 perim=57.6
-D4     0 xb.s4  sky130_fd_pr__model__parasitic__diode_ps2nw  area=128.1 pj=168.4
+XD4    0 xb.s4  sky130_fd_pr__model__parasitic__diode_ps2dn  area=233.6 perim=77.2
+D4     0 xb.s4  sky130_fd_pr__model__parasitic__diode_ps2nw  area=135.9 pj=207.6
 
 * ---- Input, shared
 Vin    in 0       dc {vcm} ac 1

@@ -21,8 +21,8 @@ XA     in vdda sra sfa xra xfa  stage_chain
 XB     in vdda srb sfb xrb xfb  stage_chain
 XDR    0 srb  sky130_fd_pr__model__parasitic__diode_ps2dn  area=149.4 perim=56.9
 DR     0 srb  sky130_fd_pr__model__parasitic__diode_ps2nw  area=130.3 pj=167.9
-XDF    0 sfb  sky130_fd_pr__model__parasitic__diode_ps2dn  area=152.0 perim=57.6
-DF     0 sfb  sky130_fd_pr__model__parasitic__diode_ps2nw  area=128.1 pj=168.4
+XDF    0 sfb  sky130_fd_pr__model__parasitic__diode_ps2dn  area=233.6 perim=77.2
+DF     0 sfb  sky130_fd_pr__model__parasitic__diode_ps2nw  area=135.9 pj=207.6
 
 .control
 op

@@ -17,25 +17,35 @@ package require wimlayoutkit
 
 namespace eval sizing {
     variable design {
-        f_target     147
-        temp         27
-        ibias        10e-9
-        stages       4
-        load         1e-12
-        c_start      15e-12
-        stage_nfet   {4 4}
-        stage_pfet   {4 4}
-        cap_units    16
-        cap_side     21.5
-        ratio_max    6
-        unit_mult    4
-        sigma_max    0.025
-        margin       0.08
-        mm_seeds     {1 2 3}
-        n_currents   {15e-9 30e-9 60e-9 120e-9}
-        n_scales     {0.5 4}
-        n_temps      {0 27 70}
+        f_target       147
+        temp           27
+        ibias          10e-9
+        stages         4
+        load           1e-12
+        c_start        15e-12
+        stage_nfet     {4 4}
+        stage_pfet     {4 4}
+        fall_cascode   {16 1.5}
+        cap_units      16
+        cap_side       21.5
+        ratio_max      6
+        unit_mult      4
+        feed_scale     4
+        mirror_l_least 8
+        sigma_max      0.025
+        margin         0.08
+        mm_seeds       {1 2 3}
+        n_currents     {15e-9 30e-9 60e-9 120e-9}
+        n_scales       {0.5 4}
+        n_temps        {0 27 70}
     }
+
+    # The feed runs at feed_scale stage currents so that the PMOS
+    # mirror's gates follow VDDA ripple at 1 kHz against the feed net's
+    # wiring. Mirror units shorter than mirror_l_least are not tried,
+    # because the PMOS mirror's output conductance carries most of the
+    # ripple to OUT. fall_cascode is the width and length of each fall
+    # follower's self-cascode, halved over its two fingers.
 
     # Mirror unit shapes tried in order of gate area, {W L cascode L} in
     # um. The cascode is L / 5.33, so about 5.3 times as strong as the
@@ -163,21 +173,25 @@ proc sizing::ratio_for {wanted most} {
 }
 
 # sigma of ln f-3dB from the branch currents of both mirrors. The NMOS
-# mirror has in units on IBIAS and out units for each fall stage and for
-# the feed of the PMOS mirror, whose input and rise outputs have out
-# units each. Stages are rise, fall, rise, fall.
-proc sizing::f3db_sigma {weights sigma_n sigma_p in out} {
+# mirror has in units on IBIAS, out units for each fall stage and feed
+# units for the feed of the PMOS mirror, whose input has feed units and
+# whose rise outputs have out units each. Stages are rise, fall, rise,
+# fall.
+proc sizing::f3db_sigma {weights sigma_n sigma_p in out feed} {
+    foreach name {in out feed} { sizing::positive f3db_sigma $name [set $name] }
     lassign $weights w1 w2 w3 w4
-    set s_nin [expr {$sigma_n / sqrt($in)}]
-    set s_n   [expr {$sigma_n / sqrt($out)}]
-    set s_p   [expr {$sigma_p / sqrt($out)}]
+    set s_nin  [expr {$sigma_n / sqrt($in)}]
+    set s_n    [expr {$sigma_n / sqrt($out)}]
+    set s_nfd  [expr {$sigma_n / sqrt($feed)}]
+    set s_pin  [expr {$sigma_p / sqrt($feed)}]
+    set s_p    [expr {$sigma_p / sqrt($out)}]
     # each error source with the weight it carries into ln f-3dB
     set sources [list \
         [list $s_nin [expr {-($w1 + $w2 + $w3 + $w4)}]] \
         [list $s_n   $w2] \
         [list $s_n   $w4] \
-        [list $s_n   [expr {$w1 + $w3}]] \
-        [list $s_p   [expr {-($w1 + $w3)}]] \
+        [list $s_nfd [expr {$w1 + $w3}]] \
+        [list $s_pin [expr {-($w1 + $w3)}]] \
         [list $s_p   $w1] \
         [list $s_p   $w3]]
     set var 0.0
@@ -190,10 +204,29 @@ proc sizing::f3db_sigma {weights sigma_n sigma_p in out} {
 
 # sigma of each mirror output current from the unit sigmas: a fall
 # output (NMOS), and a rise output (NMOS feed, then PMOS).
-proc sizing::output_sigmas {sigma_n sigma_p in out} {
+proc sizing::output_sigmas {sigma_n sigma_p in out feed} {
+    foreach name {in out feed} { sizing::positive output_sigmas $name [set $name] }
     set fall [expr {$sigma_n * sqrt(1.0 / $out + 1.0 / $in)}]
-    set rise [expr {sqrt($fall ** 2 + $sigma_p ** 2 * 2.0 / $out)}]
+    set rise [expr {sqrt($sigma_n ** 2 * (1.0 / $feed + 1.0 / $in) + $sigma_p ** 2 * (1.0 / $feed + 1.0 / $out))}]
     return [list $fall $rise]
+}
+
+# Units of each mirror branch: the NMOS mirror's IBIAS input, two fall
+# stages and the feed, then the PMOS mirror's feed input and two rise
+# stages.
+proc sizing::branch_units {in out feed_scale} {
+    set feed [expr {$out * $feed_scale}]
+    return [list [list $in $out $out $feed] [list $feed $out $out]]
+}
+
+# Mirror unit shapes {W L cascode L} of at least the given L, in order.
+proc sizing::mirror_shapes {shapes least} {
+    sizing::positive mirror_shapes least $least
+    set out {}
+    foreach shape $shapes {
+        if {[sizing::positive mirror_shapes L [lindex $shape 1]] >= $least} { lappend out $shape }
+    }
+    return $out
 }
 
 # ---- Sizing ---------------------------------------------------------------------------
@@ -322,10 +355,11 @@ proc sizing::run {outdir netlist wiring_path} {
     set weights [sizing::pole_weights $poles]
     set m_in   [expr {$in * $unit_mult}]
     set m_out  [expr {$out * $unit_mult}]
+    set m_feed [expr {$m_out * $feed_scale}]
     set i_unit [expr {$ibias / $m_in}]
     set tried  {}
     set chosen {}
-    foreach shape $mirror_units {
+    foreach shape [sizing::mirror_shapes $mirror_units $mirror_l_least] {
         lassign $shape w l cl
         set sig {}
         foreach type {nfet pfet} {
@@ -333,21 +367,22 @@ proc sizing::run {outdir netlist wiring_path} {
             set vgs [dict get [sizing::n_point $type $w $l $i_unit $temp tt [file join $folder op]] vgs]
             lappend sig [dict get [sizing::mm_sigma $type $w $l $vgs $mm_seeds $folder] sigma]
         }
-        set s_f [sizing::f3db_sigma $weights {*}$sig $m_in $m_out]
+        set s_f [sizing::f3db_sigma $weights {*}$sig $m_in $m_out $m_feed]
         lappend tried [list $w $l {*}$sig $s_f]
         if {$s_f <= $sigma_max} { set chosen [list $w $l {*}$sig $s_f]; set cas_l $cl; break }
     }
     if {$chosen eq {}} { error "sizing::run: no mirror unit shape meets sigma $sigma_max: $tried" }
     lassign $chosen mw ml sn sp sf
-    set sig_out [sizing::output_sigmas $sn $sp $m_in $m_out]
+    set sig_out [sizing::output_sigmas $sn $sp $m_in $m_out $m_feed]
     dict set r sigma_out    $sig_out
     dict set r sigma_budget [lmap x $sig_out { expr {$x * $sigma_max / $sf} }]
     dict set r cas_l        $cas_l
     dict set r weights      $weights
     dict set r mirror_tried $tried
     dict set r mirror       $chosen
-    dict set r mirror_units [list $m_in $m_out $m_out $m_out]
-    dict set r pmos_units   [list $m_out $m_out $m_out]
+    lassign [sizing::branch_units $m_in $m_out $feed_scale] nmos pmos
+    dict set r mirror_units $nmos
+    dict set r pmos_units   $pmos
     dict set r i_unit       $i_unit
 
     # the n table at tt, with the stage current and the stage currents
@@ -520,6 +555,8 @@ proc sizing::filter_pairs {r} {
         stage_nfet_l  [lindex $stage_nfet 1] \
         stage_pfet_w  [lindex $stage_pfet 0] \
         stage_pfet_l  [lindex $stage_pfet 1] \
+        fall_cas_w    [lindex $fall_cascode 0] \
+        fall_cas_l    [lindex $fall_cascode 1] \
         cap_unit_w    [dict get $r final side] \
         cap_unit_l    [dict get $r final side] \
         cap_units     $cap_units \

@@ -49,6 +49,42 @@ test filter-refuses-missing-key {a missing key is refused} -body {
     refused filter [dict remove [filter_dict] cap_units] cap_units {}
 } -result ok
 
+# ---- Fall followers' cascode -----------------------------------------------------------------
+
+# fall_cas_w is halved over the follower's two fingers of 2 um, so it
+# takes 4 um to 64 um in steps of 4 um; fall_cas_l takes up to the
+# follower's 4 um.
+foreach {name key value} {
+    cas-w-odd-half  fall_cas_w  16.005
+    cas-w-wide      fall_cas_w  68
+    cas-w-multiple  fall_cas_w  18
+    cas-l-long      fall_cas_l  4.005
+} {
+    test filter-refuses-$name "refused: $key $value, named by the filter's key" -body {
+        refused filter [filter_dict $key $value] $key $value
+    } -result ok
+}
+
+foreach {name changes} {
+    cas-w-most  {fall_cas_w 64}
+    cas-l-most  {fall_cas_l 4}
+} {
+    test filter-accepts-$name "accepted: $changes" -body {
+        wlk::filter_check [filter_dict {*}$changes]
+    } -result {}
+}
+
+test filter-refuses-cas-half {fall_cas_w without fall_cas_l is refused} -body {
+    refused filter [dict remove [filter_dict] fall_cas_l] fall_cas_l {}
+} -result ok
+
+test filter-cascode-part {the fall stage takes half of fall_cas_w, the rise stage none, and none without the keys} -body {
+    set with    [wlk::filter_parts [filter_dict fall_cas_w 16 fall_cas_l 1.5]]
+    set without [wlk::filter_parts [dict remove [filter_dict] fall_cas_w fall_cas_l]]
+    list [dict get $with stage_fall_filter cas_w] [dict get $with stage_fall_filter cas_l] \
+         [dict exists $with stage_rise_filter cas_w] [dict exists $without stage_fall_filter cas_w]
+} -result {8 1.5 0 0}
+
 # ---- Written cell --------------------------------------------------------------------------
 
 test filter-writes-cell-and-parts {the filter writes itself and its five parts} -body {
@@ -87,6 +123,35 @@ test filter-lef-obstructs-metal5 {the LEF obstructs metal5 from edge to edge} -b
     set lef [file_text [file join $dir lef gmc_lpf4.lef]]
     lassign [dict get $out bbox] - - w h
     regexp -- "LAYER met5 ;\\s+RECT 0.000 0.000 $w $h ;" $lef
+} -result 1
+
+# Lower-left corner {x y} of each mirror instance of a written filter.
+proc mirror_corners {dir} {
+    set lines [split [file_text [file join $dir mag gmc_lpf4.mag]] \n]
+    set out {}
+    foreach i [lsearch -all -regexp $lines {^use mirror_}] {
+        set inst [lindex [lindex $lines $i] 2]
+        set move [lindex $lines [expr {$i + 2}]]
+        dict set out $inst [list [lindex $move 3] [lindex $move 6]]
+    }
+    return $out
+}
+
+# The sizing's mirrors of 12 4 4 16 and 16 4 4 units are too wide side
+# by side, those of 12 4 4 4 and 4 4 4 units are not.
+test filter-mirrors-stacked {the PMOS mirror stands above the NMOS mirror where both are wider than the array} -body {
+    set dir [fresh_build filterstack]
+    wlk::filter [filter_dict]
+    set c [mirror_corners $dir]
+    list [expr {[lindex [dict get $c xn] 0] == [lindex [dict get $c xp] 0]}] \
+         [expr {[lindex [dict get $c xp] 1] > [lindex [dict get $c xn] 1]}]
+} -result {1 1}
+
+test filter-mirrors-side-by-side {narrower mirrors stand side by side, the PMOS mirror at the right} -body {
+    set dir [fresh_build filterside]
+    wlk::filter [filter_dict nmos_units {12 4 4 4} pmos_units {4 4 4}]
+    set c [mirror_corners $dir]
+    expr {[lindex [dict get $c xp] 0] > [lindex [dict get $c xn] 0]}
 } -result 1
 
 # the sizing's parts fit below the array, so the ring around the array

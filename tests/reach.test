@@ -99,6 +99,19 @@ foreach {name primitive changes key stripes beyond} $cases {
     } -result $beyond
 }
 
+# The cascode's bus above the follower's row lowers that row's bound.
+# With one cascode finger per follower finger, cas_w follows w_n.
+test reach-bound-stage-cascode {a fall stage with its cascode is unfolded at its bound and folded past it} -body {
+    set params [stage_dict form fall cas_w 2 cas_l 1.5]
+    set bound  [bound_um [list wlk::stage_island $params N] 0]
+    set plain  [bound_um [list wlk::stage_island [stage_dict form fall] N] 0]
+    set out [expr {$bound < $plain}]
+    foreach um [list $bound [past $bound]] {
+        lappend out [lindex [wlk::stage_plan [dict replace $params w_n $um cas_w $um]] 0 0]
+    }
+    set out
+} -result {1 1 2}
+
 test reach-bound-row-value {a row of the pair is folded above 26.36 um with a 0.41 um ring} -body {
     bound_um [list wlk::pair_rowspec [pair_dict]] 0
 } -result 26.360

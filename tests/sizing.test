@@ -194,17 +194,74 @@ test size-ratio-nearest {the nearest whole-unit ratio, in lowest terms} -body {
     list [sizing::ratio_for 0.352 6] [sizing::ratio_for 0.31 6] [sizing::ratio_for 0.52 6] [sizing::ratio_for 0.48 6]
 } -result {{1 3} {1 3} {1 2} {1 2}}
 
-# Equal weights of 1/4, sigma s on every unit, 3 input and 1 output units:
-# s^2 (1/3 + 2/16 + 1/4 + 1/4 + 2/16) = 1.0833 s^2.
+# Equal weights of 1/4, sigma s on every unit, 3 input and 1 output units
+# and a feed of 1 unit: s^2 (1/3 + 2/16 + 1/4 + 1/4 + 2/16) = 1.0833 s^2.
 test size-f3db-sigma-hand {sigma of f-3dB against a hand calculation} -body {
-    rounded [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.04 3 1] 5
+    rounded [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.04 3 1 1] 5
 } -result [rounded [expr {0.04 * sqrt(1.0 / 3 + 0.125 + 0.25 + 0.25 + 0.125)}] 5]
 
+# The same with a feed of 4 units: the NMOS feed output and the PMOS
+# input each give (1/2)^2 / 4.
+test size-f3db-sigma-feed-hand {a feed of four units against a hand calculation} -body {
+    rounded [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.04 3 1 4] 5
+} -result [rounded [expr {0.04 * sqrt(1.0 / 3 + 0.125 + 0.0625 + 0.0625 + 0.125)}] 5]
+
 test size-f3db-sigma-sides {a larger NMOS sigma and a larger PMOS sigma each raise it} -body {
-    set base [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.03 6 2]
-    list [expr {[sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.03 6 2] > $base}] \
-         [expr {[sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.04 6 2] > $base}]
+    set base [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.03 6 2 8]
+    list [expr {[sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.03 6 2 8] > $base}] \
+         [expr {[sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.04 6 2 8] > $base}]
 } -result {1 1}
+
+test size-f3db-sigma-feed-units {more feed units lower it, fewer raise it} -body {
+    set base [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.03 6 2 8]
+    list [expr {[sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.03 6 2 16] < $base}] \
+         [expr {[sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.03 6 2 2] > $base}]
+} -result {1 1}
+
+# A fall output sees its own 16 units and 48 input units; a rise output
+# the feed's 64 units and 48 input units, then 64 PMOS input units and
+# its own 16.
+test size-output-sigmas-hand {output sigmas against a hand calculation} -body {
+    lmap x [sizing::output_sigmas 0.03 0.05 48 16 64] { rounded $x 6 }
+} -result [list [rounded [expr {0.03 * sqrt(1.0 / 16 + 1.0 / 48)}] 6] \
+                [rounded [expr {sqrt(0.03 ** 2 * (1.0 / 64 + 1.0 / 48) + 0.05 ** 2 * (1.0 / 64 + 1.0 / 16))}] 6]]
+
+test size-output-sigmas-feed {a larger feed lowers the rise sigma only} -body {
+    lassign [sizing::output_sigmas 0.03 0.05 48 16 16] fall_a rise_a
+    lassign [sizing::output_sigmas 0.03 0.05 48 16 64] fall_b rise_b
+    list [expr {$fall_a == $fall_b}] [expr {$rise_b < $rise_a}]
+} -result {1 1}
+
+foreach {name script pattern} {
+    sigma-feed-zero    {sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.04 3 1 0} {*feed '0' must be positive*}
+    sigma-feed-text    {sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.04 3 1 four} {*feed 'four' is not a number*}
+    outputs-feed-zero  {sizing::output_sigmas 0.03 0.05 48 16 0}                 {*feed '0' must be positive*}
+    outputs-in-text    {sizing::output_sigmas 0.03 0.05 many 16 64}              {*in 'many' is not a number*}
+} {
+    test size-refuses-$name "refused: $script" -body {
+        list [catch $script msg] [string match $pattern $msg]
+    } -result {1 1}
+}
+
+test size-branch-units {the feed takes feed_scale times the output units in both mirrors} -body {
+    list [sizing::branch_units 12 4 4] [sizing::branch_units 12 4 1]
+} -result {{{12 4 4 16} {16 4 4}} {{12 4 4 4} {4 4 4}}}
+
+# a shape of exactly the least length is tried, one just shorter is not
+test size-mirror-shapes-least {shapes shorter than the least L are left out, in order} -body {
+    set shapes {{4 4 0.75} {4 8 1.5} {5 10 1.875}}
+    list [sizing::mirror_shapes $shapes 8] [sizing::mirror_shapes $shapes 7.999] \
+         [sizing::mirror_shapes $shapes 8.001]
+} -result {{{4 8 1.5} {5 10 1.875}} {{4 8 1.5} {5 10 1.875}} {{5 10 1.875}}}
+
+foreach {name script pattern} {
+    shapes-least-zero {sizing::mirror_shapes {{4 8 1.5}} 0}      {*least '0' must be positive*}
+    shapes-l-text     {sizing::mirror_shapes {{4 long 1.5}} 8}   {*L 'long' is not a number*}
+} {
+    test size-refuses-$name "refused: $script" -body {
+        list [catch $script msg] [string match $pattern $msg]
+    } -result {1 1}
+}
 
 # Edge ratios 1.28 and 1.25 against 105 Hz and 200 Hz: 134.4 Hz and
 # 160 Hz bound the centre, which keeps 25.6 / 294.4 = 8.70 % on each side.

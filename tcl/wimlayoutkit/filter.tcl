@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------
 # The capacitor array stands on top. Below it the four stages stand in
 # one row (rise, fall, rise, fall), then a channel of metal4 tracks, one
-# per net, then the NMOS and PMOS mirrors in a second row. One p-tap
-# ring on VSS encloses the block.
+# per net, then the NMOS and PMOS mirrors side by side, or the PMOS
+# mirror above the NMOS mirror where side by side they would be wider
+# than the array. One p-tap ring on VSS encloses the block.
 #
 # Stage pins drop on metal2 and mirror outputs rise on metal3 into the
 # channel; each group's metal4 pin drops straight onto its own track.
@@ -52,10 +53,10 @@ interp alias {} wlk::filter_iu {} wlk::table_iu filter_nm
 
 # ---- Parameters ----------------------------------------------------------------
 
-proc wlk::filter_spec {} {
+proc wlk::filter_spec {params} {
     set w [wlk::size_range w]
     set l [wlk::size_range l]
-    return [list \
+    set spec [list \
         {cell          cell} \
         {kit           kit} \
         {f3db_target   number {1 1e4}} \
@@ -77,13 +78,24 @@ proc wlk::filter_spec {} {
         {load          number {0 1e-9}} \
         {sigma_fall    number {0 1}} \
         {sigma_rise    number {0 1}}]
+    if {[wlk::filter_has_cascode $params]} {
+        lappend spec [list fall_cas_w length $w] [list fall_cas_l length $l]
+    }
+    return $spec
+}
+
+# 1 where the dict names either key of the fall followers' cascode,
+# which then needs both.
+proc wlk::filter_has_cascode {params} {
+    if {[catch {expr {[dict exists $params fall_cas_w] || [dict exists $params fall_cas_l]}} has]} { return 0 }
+    return $has
 }
 
 # Every part's dict is checked too, so that a dict that any part
 # refuses writes no file; the error names the filter's key.
 proc wlk::filter_check {params} {
     set who wlk::filter
-    wlk::check_params $who [wlk::filter_spec] $params
+    wlk::check_params $who [wlk::filter_spec $params] $params
     set nmos [dict get $params nmos_units]
     set pmos [dict get $params pmos_units]
     if {[llength $nmos] != 4} {
@@ -92,9 +104,20 @@ proc wlk::filter_check {params} {
     if {[llength $pmos] != 3} {
         wlk::bad $who pmos_units $pmos "is not three counts: the feed in and two rise stages out"
     }
-    foreach w {stage_nfet_w stage_pfet_w} {
+    set halved {stage_nfet_w stage_pfet_w}
+    if {[wlk::filter_has_cascode $params]} { lappend halved fall_cas_w }
+    foreach w $halved {
         if {![wlk::on_grid [expr {[dict get $params $w] / 2.0}]]} {
             wlk::bad $who $w [dict get $params $w] "does not halve onto the grid for two fingers"
+        }
+    }
+
+    # a cascode that the fall stage refuses is named by its own key
+    set fall [dict remove [dict get [wlk::filter_parts $params] stage_fall_filter] primitive]
+    if {[catch {wlk::stage_check $fall} msg options]} {
+        set key [lindex [dict get $options -errorcode] 2]
+        if {$key in {cas_w cas_l}} {
+            wlk::bad $who fall_$key [dict get $params fall_$key] "makes a part that is refused ($msg)"
         }
     }
     set keys {
@@ -131,6 +154,10 @@ proc wlk::filter_parts {params} {
     foreach form {rise fall} {
         dict set out stage_${form}_filter [list primitive stage cell stage_${form}_filter kit $kit \
             form $form {*}$stage]
+    }
+    if {[wlk::filter_has_cascode $params]} {
+        dict lappend out stage_fall_filter \
+            cas_w [wlk::um_text [expr {$fall_cas_w / 2.0}]] cas_l $fall_cas_l
     }
     return $out
 }
@@ -185,17 +212,28 @@ proc wlk::filter_draw {params built} {
     }
     set ybot [expr {$ytop - [llength $filter_tracks] * $pitch + [wlk::filter_iu track_sp]}]
 
-    # ---- Mirror row, tops level
+    # ---- Mirrors side by side with their tops level, or the PMOS mirror
+    # above the NMOS mirror where side by side they would be wider than
+    # the array
     set mn [dict get $built mirror_n_filter]
     set mp [dict get $built mirror_p_filter]
     lassign [wlk::part_size $mn] mnw mnh
     lassign [wlk::part_size $mp] mpw mph
-    set ym     [expr {$ybot - [wlk::filter_iu channel_gap]}]
-    set mn_at  [list $x0 [expr {$ym - $mnh}]]
-    set mp_at  [list [expr {$x0 + $mnw + $gap}] [expr {$ym - $mph}]]
-    lappend subcells [list mirror_n_filter xn {*}$mn_at] [list mirror_p_filter xp {*}$mp_at]
-    set strap_x [expr {[lindex $mp_at 0] + $mpw + [wlk::filter_iu channel_gap]}]
     set strap_w [wlk::filter_iu strap_w]
+    set ym      [expr {$ybot - [wlk::filter_iu channel_gap]}]
+    set side    [expr {$x0 + $mnw + $gap + $mpw + [wlk::filter_iu channel_gap] + $strap_w <= $aw}]
+    if {$side} {
+        set mn_at [list $x0 [expr {$ym - $mnh}]]
+        set mp_at [list [expr {$x0 + $mnw + $gap}] [expr {$ym - $mph}]]
+    } else {
+        set mp_at [list $x0 [expr {$ym - $mph}]]
+        set mn_at [list $x0 [expr {$ym - $mph - $gap - $mnh}]]
+        wlk::filter_stack_clear $mn $mpw
+    }
+    lappend subcells [list mirror_n_filter xn {*}$mn_at] [list mirror_p_filter xp {*}$mp_at]
+    set mirror_right [expr {max([lindex $mn_at 0] + $mnw, [lindex $mp_at 0] + $mpw)}]
+    set strap_x [expr {max($mirror_right, $stage_right) + [wlk::filter_iu channel_gap]}]
+    set mirror_low [expr {min([lindex $mn_at 1], [lindex $mp_at 1])}]
 
     # ---- Connections on the channel: {net x layer}, layer being the one
     # that arrives (metal2 from a stage, metal3 from a mirror, metal4 from
@@ -242,7 +280,7 @@ proc wlk::filter_draw {params built} {
     set inner [wlk::box_union [list \
         [list 0 0 $aw $ah] \
         [list $x0 $ys $stage_right [expr {$ys + $height}]] \
-        [list [lindex $mn_at 0] [expr {$ym - max($mnh, $mph)}] [expr {$strap_x + $strap_w}] $ytop]]]
+        [list $x0 $mirror_low [expr {$strap_x + $strap_w}] $ytop]]]
     set hole [wlk::grow $inner [wlk::filter_iu ring_gap]]
     set rd   [wlk::ring_draw ptap $hole [wlk::filter_iu ring_width] VSS]
     lappend shapes {*}[dict get $rd shapes]
@@ -294,22 +332,26 @@ proc wlk::filter_draw {params built} {
     lappend labels [list IBIAS metal3 $ox1 [expr {$yc - $ww / 2}] [expr {$ox1 + $pin_len}] [expr {$yc + $ww / 2}]]
 
     # ---- Stage rails: bridged across the gaps, VSS to the ring at the
-    # left, VDDA to the strap at the right
-    set first [lindex $filter_stages 0]
-    lassign [dict get $stage_at $first] part sx sy
-    lassign [wlk::pin_box $part VSS $sx $sy] - vy1 - vy2
-    lassign [wlk::pin_box $part VDDA $sx $sy] - dy1 - dy2
-    lappend shapes [wlk::shape metal3 [expr {$line_left - $m1_w / 2}] $vy1 $x0 $vy2]
-    lappend shapes {*}[wlk::stack_down $line_left [expr {($vy1 + $vy2) / 2}]]
-    lappend shapes [wlk::shape metal3 $stage_right $dy1 [expr {$strap_x + $strap_w}] $dy2]
-    set prev {}
+    # left, VDDA to the strap at the right. A taller stage holds its VDDA
+    # rail higher, so each bridge spans the rails on both of its sides.
+    set rails {}
     foreach {inst form in xnet} $filter_stages {
         lassign [dict get $stage_at $inst] part sx sy
-        if {$prev ne {}} {
-            lappend shapes [wlk::shape metal3 $prev $vy1 $sx $vy2]
-            lappend shapes [wlk::shape metal3 $prev $dy1 $sx $dy2]
+        set right [expr {$sx + [lindex [wlk::part_size $part] 0]}]
+        lappend rails [list $sx $right [wlk::pin_box $part VSS $sx $sy] [wlk::pin_box $part VDDA $sx $sy]]
+    }
+    lassign [lindex $rails 0 2] - vy1 - vy2
+    lappend shapes [wlk::shape metal3 [expr {$line_left - $m1_w / 2}] $vy1 $x0 $vy2]
+    lappend shapes {*}[wlk::stack_down $line_left [expr {($vy1 + $vy2) / 2}]]
+    lassign [lindex $rails end 3] - dy1 - dy2
+    lappend shapes [wlk::shape metal3 $stage_right $dy1 [expr {$strap_x + $strap_w}] $dy2]
+    foreach a [lrange $rails 0 end-1] b [lrange $rails 1 end] {
+        foreach k {2 3} {
+            lassign [lindex $a $k] - ay1 - ay2
+            lassign [lindex $b $k] - by1 - by2
+            lappend shapes [wlk::shape metal3 [lindex $a 1] [expr {min($ay1, $by1)}] \
+                                              [lindex $b 0] [expr {max($ay2, $by2)}]]
         }
-        set prev [expr {$sx + [lindex [wlk::part_size $part] 0]}]
     }
 
     # ---- VDDA strap down the right side to the bottom edge, with the
@@ -353,6 +395,18 @@ proc wlk::filter_draw {params built} {
 
     return [dict create shapes $shapes labels $labels names $names subcells $subcells \
                         ports {VDDA VSS IN OUT IBIAS} obstruct 1]
+}
+
+# With the PMOS mirror stacked above it, the NMOS mirror's outputs rise
+# on metal3 past the PMOS mirror's right side, so every output strap
+# must clear it by the part gap.
+proc wlk::filter_stack_clear {mn mpw} {
+    foreach port {OUT1 OUT2 OUT3} {
+        set x1 [lindex [wlk::pin_box $mn $port 0 0] 0]
+        if {$x1 < $mpw + [wlk::filter_iu part_gap]} {
+            error "wlk: the NMOS mirror's $port strap lies under the stacked PMOS mirror"
+        }
+    }
 }
 
 # ---- Schematic -----------------------------------------------------------------

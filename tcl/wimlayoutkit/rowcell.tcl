@@ -4,8 +4,9 @@
 # Shared drawing of the pair and the mirror. Each row's contacted strips
 # rise on metal1 to metal2 buses above the row. A bus on the ring's net
 # drops onto the ring, a bus on a gate strap's net runs left to that
-# strap, and every other bus ends in a metal3 strap at the right. Gate
-# contacts run on metal1 to metal2 straps at the left.
+# strap, an inner net's bus only joins its strips, and every other bus
+# ends in a metal3 strap at the right. Gate contacts run on metal1 to
+# metal2 straps at the left.
 
 namespace eval wlk {}
 
@@ -154,6 +155,7 @@ proc wlk::rowcell_plan {build w} {
 #   level                   gate level of each device
 #   straps                  {net x devices} per gate strap at the left
 #   buses                   nets of the buses above every row, in order
+#   inner                   nets whose buses only join their strips
 #   ring ring_width net well   ring type, width and nets
 #   ports                   port order
 #   stripes                 1: a tap band on the ring's net between rows
@@ -161,6 +163,7 @@ proc wlk::rowcell_plan {build w} {
 # its diffusion to the nearest tap contact on each side.
 proc wlk::rowcell_draw {spec} {
     set stripes 0
+    set inner   {}
     dict with spec {}
     set straps_by_net {}
     foreach st $straps { dict set straps_by_net [lindex $st 0] $st }
@@ -255,9 +258,21 @@ proc wlk::rowcell_draw {spec} {
         lappend labels [list $sn metal2 {*}$box]
     }
 
+    # ---- Inner buses, from the first strip of their net to the last
+    set bus_least [expr {[wlk::area_rule m2_area] / (2 * $via1_pad) + 1}]
+    foreach n $inner {
+        set k [lsearch -exact $buses $n]
+        foreach r $placed {
+            set yc [expr {[dict get $r dy] + $bus_first + $k * $bus_pitch}]
+            set x0 [expr {[dict get $r first $n] - $via1_pad}]
+            set x1 [expr {max([dict get $r last $n] + $via1_pad, $x0 + $bus_least)}]
+            lappend shapes [wlk::shape metal2 $x0 [expr {$yc - $via1_pad}] $x1 [expr {$yc + $via1_pad}]]
+        }
+    }
+
     # ---- Buses that end in metal3 straps at the right
     foreach n $buses k [lsearch -all $buses *] {
-        if {$n eq $net || [dict exists $straps_by_net $n]} { continue }
+        if {$n eq $net || $n in $inner || [dict exists $straps_by_net $n]} { continue }
         set xc [expr {$width + $strap_gap + $m3_pad + $k * $strap_pitch}]
         set ys {}
         foreach r $placed {

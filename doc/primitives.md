@@ -187,11 +187,34 @@ Each stage is a diode-connected device and a follower in series through S, both 
 | rise | NMOS                     | PMOS, drain to VSS | VSS  | IN + VGSN + VSGP |
 | fall | PMOS                     | NMOS, drain to VDDA | VDDA | IN − VGSN − VSGP |
 
-The parameter dict holds cell, kit, form (rise or fall), w_n, l_n, w_p and l_p (one finger of each device, within the limits of the pair), nf (fingers of each device, 1 to 32), dummies (1 to 4) and ring_width (0.41 um to 2 um). Each device's fingers are folded on their own above the latch-up bound of section 10. The filter's two stages are derived from params/gmc_lpf4.dict by `wlk::filter_parts`, whose dicts the sizing writes as params/stage_rise_filter.dict and params/stage_fall_filter.dict: 4 um by 4 um devices in two fingers of 2 um.
+The parameter dict holds cell, kit, form (rise or fall), w_n, l_n, w_p and l_p (one finger of each device, within the limits of the pair), nf (fingers of each device, 1 to 32), dummies (1 to 4) and ring_width (0.41 um to 2 um). Each device's fingers are folded on their own above the latch-up bound of section 10.
+
+The fall form can also take a self-cascode on its follower, given by the keys cas_w and cas_l, which come together. For each follower finger, cas_w / w_n cascode fingers of the follower's width and of length cas_l stand between the follower's drain and VDDA, with their gates on IN and their bulks on S. The cascode is wider and shorter than the follower, so it holds the follower's drain a few thermal voltages above S, and VDDA ripple reaches S only through the cascode's output conductance. Without the two keys the stage is drawn as before. The keys are listed below.
+
+| Key   | Values                                              | Meaning                                             |
+|-------|-----------------------------------------------------|-----------------------------------------------------|
+| cas_w | a whole multiple of w_n, from w_n to 16 w_n, at most 100 um | width of the cascode on one follower finger, drawn as cas_w / w_n fingers |
+| cas_l | 0.5 um to l_n                                       | length of the cascode                               |
+
+A value past a bound, a cascode on the rise form, or one of the two keys alone is refused with an error that names the key and the value (for example `wlk::stage: key 'cas_w' value '34' is more than 16 times w_n (2 um)`), and no file is written. A folded follower folds its cascode fingers with it.
+
+The filter's two stages are derived from params/gmc_lpf4.dict by `wlk::filter_parts`, whose dicts the sizing writes as params/stage_rise_filter.dict and params/stage_fall_filter.dict: 4 um by 4 um devices in two fingers of 2 um, and in the fall stage a cascode of 8 um by 1.5 um on each follower finger (fall_cas_w and fall_cas_l of section 6.1). The cascode was sized with the probe sizing/cascode.tcl (`tclsh sizing/cascode.tcl build/cascode`, run once on this commit). It drives a rise and a fall stage of the filter from their SPICE views with ideal current sources and 14.3 pF on each X, with unit ripple on the fall stage's VDDA alone, and reads the ripple at the fall stage's X. Its results at 0 °C are listed below, with the cascode given per follower finger.
+
+| Cascode (W by L)  | 100 Hz, ss | 1 kHz, ss | 100 Hz, ff | 1 kHz, ff | IN − X, ss |
+|-------------------|------------|-----------|------------|-----------|------------|
+| none              | −56.7 dB   | −65.2 dB  | −59.1 dB   | −67.4 dB  | 1.5988 V   |
+| 10 um by 0.5 um   | −62.4 dB   | −67.8 dB  | −67.0 dB   | −70.5 dB  | 1.6023 V   |
+| 10 um by 1 um     | −67.0 dB   | −70.7 dB  | −69.2 dB   | −71.7 dB  | 1.6044 V   |
+| 8 um by 1.5 um    | −69.3 dB   | −73.2 dB  | −71.7 dB   | −74.4 dB  | 1.6059 V   |
+| 8 um by 2 um      | −69.4 dB   | −73.3 dB  | −71.5 dB   | −74.2 dB  | 1.6067 V   |
+| 16 um by 1.5 um   | −67.3 dB   | −69.3 dB  | −68.2 dB   | −69.5 dB  | 1.6039 V   |
+| 32 um by 0.5 um   | −60.2 dB   | −62.6 dB  | −61.7 dB   | −63.2 dB  | 1.6011 V   |
+
+A 0.5 um cascode passes the ripple through its own output conductance. A cascode wider than about four times w_n couples VDDA into the stage's input through its gate-drain overlap, so more width does not help past 8 um. With the chosen cascode the level moves by 7 mV, the gain from IN to X lies 0.003 dB from unity against 0.013 dB without it, and VDDA − S stays at 1.17 V at ss, 0 °C and 3.0 V.
 
 ### 5.2 Wells, ports and layout
 
-The NMOS row stands in an isolated p-well inside a dnw ring whose inner p-tap loop, deep n-well and n-well ring are all on S, so the p-well junction has no bias in either form (design review finding L4: never a deep n-well tied to X). The PMOS row stands in its own n-well inside an n-tap ring on S. Each row has a dummy at each end, tied to S. The two islands stand side by side, 5 um apart, and a metal1 bar joins their ring loops on S. The ports are listed below, in the order of the SPICE view.
+The NMOS row stands in an isolated p-well inside a dnw ring whose inner p-tap loop, deep n-well and n-well ring are all on S, so the p-well junction has no bias in either form (design review finding L4: never a deep n-well tied to X). The PMOS row stands in its own n-well inside an n-tap ring on S. Each row has a dummy at each end, tied to S. With the cascode, the follower's row holds for each follower finger S, the follower, its drain D, and the cascode fingers between D and VDDA strips, each unit the mirror image of its neighbour. The D strips rise to a third metal2 bus above the row, which joins them and carries no port. The two islands stand side by side, 5 um apart, and a metal1 bar joins their ring loops on S. The ports are listed below, in the order of the SPICE view.
 
 | Port | Layer | Place                                   | Description                                 |
 |------|-------|-----------------------------------------|---------------------------------------------|
@@ -229,23 +252,24 @@ The same poles against equation (1) of the reference paper, with gm read from th
 
 ### 5.4 Well leakage
 
-The MOS models hold no well-to-substrate diode, so benches/stage_leak.sp runs the chain twice at tt, 70 °C, the second time with the kit's p-substrate diodes to the deep n-well (sky130_fd_pr__model__parasitic__diode_ps2dn) and to the n-wells (sky130_fd_pr__model__parasitic__diode_ps2nw) at each S, sized from the drawn wells: 149.4 um2 and 56.9 um of deep n-well and 130.3 um2 and 167.9 um of n-well outside it for the rise stage, 152.0 um2, 57.6 um, 128.1 um2 and 168.4 um for the fall stage (a test holds these sizes equal to the layout). In run ci22 (section 9) the stage currents changed by less than 0.001 %, the rise pole by −0.37 % and the fall pole by +0.0004 %. The leakage itself is tens of pA against 3.3 nA; the rise pole moves by the diodes' capacitance at S, not by their current.
+The MOS models hold no well-to-substrate diode, so benches/stage_leak.sp runs the chain twice at tt, 70 °C, the second time with the kit's p-substrate diodes to the deep n-well (sky130_fd_pr__model__parasitic__diode_ps2dn) and to the n-wells (sky130_fd_pr__model__parasitic__diode_ps2nw) at each S, sized from the drawn wells: 149.4 um2 and 56.9 um of deep n-well and 130.3 um2 and 167.9 um of n-well outside it for the rise stage, 233.6 um2, 77.2 um, 135.9 um2 and 207.6 um for the fall stage with its cascode (a test holds these sizes equal to the layout). In run ci22 (section 9), before the cascode, the stage currents changed by less than 0.001 %, the rise pole by −0.37 % and the fall pole by +0.0004 %. The leakage itself is tens of pA against 3.3 nA; the rise pole moves by the diodes' capacitance at S, not by their current.
 
 ## 6 Filter (`wlk::filter`)
 
 ### 6.1 Circuit and parameters
 
-The filter is four 2gm-C stages in cascade, rise, fall, rise and fall, so that OUT sits within the stage offsets of IN. Each stage node X (x1, x2, x3 and OUT) carries one group of the capacitor array. IBIAS is sunk into the NMOS mirror (12 4 4 4 units), whose first two outputs sink the fall stages and whose third feeds the PMOS mirror (4 4 4 units), whose outputs source the rise stages, so every stage carries IBIAS/3. Each stage's source S, its bulks and its wells stay inside the filter as the nets s1 to s4.
+The filter is four 2gm-C stages in cascade, rise, fall, rise and fall, so that OUT sits within the stage offsets of IN. Each stage node X (x1, x2, x3 and OUT) carries one group of the capacitor array. IBIAS is sunk into the NMOS mirror (12 4 4 16 units), whose first two outputs sink the fall stages and whose third feeds the PMOS mirror (16 4 4 units) with four stage currents. The PMOS mirror's outputs source the rise stages, so every stage carries IBIAS/3. The feed runs at four stage currents so that the PMOS mirror's diode can charge the feed net's wiring and its gates follow VDDA ripple. Each stage's source S, its bulks and its wells stay inside the filter as the nets s1 to s4.
 
 `wlk::filter` takes the sizing's dict, params/gmc_lpf4.dict, and derives the dict of every part with `wlk::filter_parts` (the sizing writes the same dicts as params/*_filter.dict). It checks its own keys and every part's dict before any file is written, so a bad dict names the filter's key and writes nothing. It then writes the five parts again and the filter cell around them. The keys it reads are listed below; the others of the dict (f3db_target, ibias, stage_current, ratio, load, sigma_fall and sigma_rise) are checked for their kind and range and written into the SPICE view's header.
 
 | Key                      | Values in params/gmc_lpf4.dict | Part                                   |
 |--------------------------|--------------------------------|----------------------------------------|
-| nmos_units               | 12 4 4 4                       | mirror_n_filter ratio (IBIAS in, two fall stages and the feed out) |
-| pmos_units               | 4 4 4                          | mirror_p_filter ratio (the feed in, two rise stages out) |
+| nmos_units               | 12 4 4 16                      | mirror_n_filter ratio (IBIAS in, two fall stages and the feed out) |
+| pmos_units               | 16 4 4                         | mirror_p_filter ratio (the feed in, two rise stages out) |
 | mirror_w, mirror_l, mirror_cas_l | 4, 8, 1.5 um           | both mirrors' units                    |
 | stage_nfet_w, _l, stage_pfet_w, _l | 4, 4, 4, 4 um        | both stage forms, two fingers each     |
-| cap_unit_w, cap_unit_l, cap_units | 20.82 um, 20.82 um, 16 | caparray_filter, four groups on an 8-column grid |
+| fall_cas_w, fall_cas_l   | 16, 1.5 um                     | the fall stage's cascode, halved over the follower's two fingers; without the two keys the fall stage has none |
+| cap_unit_w, cap_unit_l, cap_units | 20.815 um, 20.815 um, 16 | caparray_filter, four groups on an 8-column grid |
 
 ### 6.2 Ports
 
@@ -263,11 +287,11 @@ The SPICE view holds one instance of each part's own subcircuit (XA, XN, XP and 
 
 ### 6.3 Layout
 
-The array stands on top with its four metal4 pins at its bottom left. Below it the four stages stand in one row, 5 um apart, then a channel of six metal4 tracks, one per net, then the NMOS mirror and the PMOS mirror side by side. Stage pins drop on metal2 onto their tracks through via2 and via3, mirror outputs rise on metal3 from their straps, and each group's pin drops straight onto its own track on metal4, so every X node reaches its capacitor group on metal4. The track of the rightmost group lies highest and IN and the mirrors' feed lie lowest, so that no group's drop crosses another net's track. VSS runs on the stages' bottom rail to the outer ring at the left, and VDDA on their top rail to a metal3 strap down the right side, which also takes the PMOS mirror's ring on metal1 and ends as the VDDA pin. The NMOS mirror's ring and the array's bottom plate join the outer ring at several points. One p-tap ring on VSS encloses the block, and only VSS taps the substrate: every other well is an island on its stage's S or, for the PMOS mirror, on VDDA, and the top cell draws no well of its own. A metal5 sheet on VSS covers the whole inside of the ring and joins the array's shield, so that no wire routed over the block couples into the stages, the channel or the mirrors. The figure below shows gmc_lpf4, drawn from the GDS that Magic writes (`make plots`); the metal5 sheet lies over everything.
+The array stands on top with its four metal4 pins at its bottom left. Below it the four stages stand in one row, 5 um apart, then a channel of six metal4 tracks, one per net, then the PMOS mirror above the NMOS mirror. The two mirrors stand side by side where they fit within the array's width together, which the mirrors of 12 4 4 16 and 16 4 4 units do not. Stage pins drop on metal2 onto their tracks through via2 and via3, mirror outputs rise on metal3 from their straps, and each group's pin drops straight onto its own track on metal4, so every X node reaches its capacitor group on metal4. The track of the rightmost group lies highest and IN and the mirrors' feed lie lowest, so that no group's drop crosses another net's track. VSS runs on the stages' bottom rail to the outer ring at the left, and VDDA on their top rail to a metal3 strap down the right side of the stage row and the mirrors, which also takes the PMOS mirror's ring on metal1 and ends as the VDDA pin. The NMOS mirror's ring and the array's bottom plate join the outer ring at several points. One p-tap ring on VSS encloses the block, and only VSS taps the substrate: every other well is an island on its stage's S or, for the PMOS mirror, on VDDA, and the top cell draws no well of its own. A metal5 sheet on VSS covers the whole inside of the ring and joins the array's shield, so that no wire routed over the block couples into the stages, the channel or the mirrors. The figure below shows gmc_lpf4, drawn from the GDS that Magic writes (`make plots`); the metal5 sheet lies over everything.
 
 ![gmc_lpf4](img/gmc_lpf4.png)
 
-The cell is 247.52 um by 280.06 um (its LEF size). The areas of its parts against the budget of the plan are listed below, from run ci22 (section 9).
+The cell is 247.47 um by 300.995 um (its LEF size). The areas of its parts against the budget of the plan are listed below, from run ci22 (section 9), before the feed of four stage currents and the fall followers' cascodes.
 
 | Part                                   | Budget     | Built                                  |
 |----------------------------------------|------------|----------------------------------------|
@@ -277,7 +301,7 @@ The cell is 247.52 um by 280.06 um (its LEF size). The areas of its parts agains
 | Outer ring, routing, pins              | 10 000 um2 | 7 234 um2 (the rest of the bounding box) |
 | Total (row area, limit 100 000 um2)    | 70 000 um2 | 69 540 um2                             |
 
-The array exceeds its budget by 14 %, because its 2 um unit gaps, plate margin and the tracks beside it take more than the plan's estimate of a 10 by 10 grid at 22.3 um pitch, and the routing takes less than its budget, so the total lies 0.7 % under the plan's estimate and 30 % under the row's limit.
+In the sign-off run of this commit the mirrors of 12 4 4 16 and 16 4 4 units take 3 278.5 and 2 173.5 um2, each fall stage with its cascode 606.5 um2, and the whole cell 74 716 um2, 25 % under the row's limit. The array exceeds its budget by 14 %, because its 2 um unit gaps, plate margin and the tracks beside it take more than the plan's estimate of a 10 by 10 grid at 22.3 um pitch, and the routing takes less than its budget, so the total lies 0.7 % under the plan's estimate and 30 % under the row's limit.
 
 ### 6.4 Response
 
@@ -297,7 +321,7 @@ The MOS models hold no well-to-substrate diode, so benches/filter_leak.sp runs t
 
 Every bench of the filter is a hand-written ngspice deck on the extracted filter, fed from the corner's supply, IBIAS sunk from VDDA by the bench's reference, IN at VCM and 1 pF on OUT. The supply current (benches/iq.sp) is the current of VDDA alone at the operating point, which already carries the 10 nA reference. The PSRR (benches/psrr.sp) is the passband gain (IN to OUT at 10 Hz) over the gain from VDDA to OUT, with unit ripple on VDDA in one ac run and a unit signal on IN in a second. The rows iq, psrr_100 and psrr_1k at every corner and temperature stand in the filter's datasheet (section 4).
 
-The supply current is the reference, the PMOS mirror's feed and four stage currents (10 + 5 × 3.33 nA = 26.7 nA), 15 times below the 400 nA limit. PSRR meets the 40 dB rows with 3.7 dB to spare at worst (ss, 0 °C, 100 Hz, run ci22). The stretch rows miss: 60 dB at 100 Hz and 1 kHz (43.9 dB to 44.9 dB and 51.6 dB to 54.1 dB at 27 °C) and the same-frequency PSRR at 1 kHz (10.2 dB to 15.1 dB), since the filter has already cut the signal by 40 dB there.
+The supply current is the reference, the PMOS mirror's feed of four stage currents and four stage currents (10 + 8 × 3.33 nA = 36.7 nA), 11 times below the 400 nA limit. PSRR meets the 40 dB rows with 3.7 dB to spare at worst (ss, 0 °C, 100 Hz, run ci22). The stretch rows miss: 60 dB at 100 Hz and 1 kHz (43.9 dB to 44.9 dB and 51.6 dB to 54.1 dB at 27 °C) and the same-frequency PSRR at 1 kHz (10.2 dB to 15.1 dB), since the filter has already cut the signal by 40 dB there.
 
 The dominant path was found once with the probe deck benches/probes/psrr_path.sp (`signoff sim signoff/gmc_lpf4.toml psrr_path`), which wires the extracted parts as the filter with the PMOS mirror and the stages' rails on separate copies of VDDA. At tt, 27 °C the ripple reaches OUT through the PMOS mirror at −49.5 dB (100 Hz) and −56.1 dB (1 kHz), and through the stages' rails at −52.7 dB and −66.9 dB. The PMOS mirror's output devices dominate: their output conductance turns ripple into current in x1 and x3, the rise stages' nodes. The fall stages' NMOS followers, whose drains sit on VDDA, come second at 100 Hz. Added in phase the two give −44.9 dB, against −44.8 dB for the whole filter.
 
@@ -342,13 +366,13 @@ The Verilog-A model (models/gmc_lpf4.va, written by hand) has the filter's ports
 
 | Parameter                         | Value                                  | Source                                              |
 |-----------------------------------|----------------------------------------|-----------------------------------------------------|
-| Stage current per ampere of IBIAS | 1/3 for each stage                     | mirror units of params/gmc_lpf4.dict (12 4 4 4 and 4 4 4) |
-| VDDA current per ampere of IBIAS  | 5/3                                    | the PMOS mirror's feed, two rise stages and two fall followers |
+| Stage current per ampere of IBIAS | 1/3 for each stage                     | mirror units of params/gmc_lpf4.dict (12 4 4 16 and 16 4 4) |
+| VDDA current per ampere of IBIAS  | 8/3                                    | the PMOS mirror's feed (4/3), two rise stages and two fall followers |
 | nN, nP                            | 1.667, 3.333 and 13.33 nA at 0, 27 and 70 °C | sizing/n_table.txt, interpolated in temperature and ln I |
 | Stage level (VGSN + VSGP)         | same points                            | sizing/n_table.txt, rise stages up and fall stages down |
 | IBIAS voltage                     | VGS of the table's NMOS at 1.979 nA and 10 nA, slope n φt | mirror unit 4 um by 8 um with a 1.5 um cascode, 12 input units |
-| MIM unit                          | camimc (W + dw)(L + dw) + 2 cpmimc (W + L + 2 dw), 16 units of 20.82 um | instance parameters camimc, cpmimc and dwc, which the bench takes from the corner's kit parameters |
-| Node wiring                       | 378.8, 376.1, 379.7 and 366.3 fF on x1, x2, x3 and OUT | every extracted capacitor on the node, couplings to other nodes included |
+| MIM unit                          | camimc (W + dw)(L + dw) + 2 cpmimc (W + L + 2 dw), 16 units of 20.815 um | instance parameters camimc, cpmimc and dwc, which the bench takes from the corner's kit parameters |
+| Node wiring                       | 380.8, 404.9, 388.2 and 387.6 fF on x1, x2, x3 and OUT | every extracted capacitor on the node, couplings to other nodes included |
 
 The table holds n at each stage current that the comparison uses because a pole error of 1.45 % already costs 0.5 dB at 2 kHz (design review finding V1). Note that OpenVAF returned wrong values for a function call nested inside the arguments of another call, so the model makes every table lookup a statement of its own.
 
@@ -466,7 +490,7 @@ A stripe is a tap band of the ring's type and width across the ring's hole, 0.27
 
 A fold changes only the number of finger edges, so the folded device carries the current of the dict's fingers closely. The bench benches/lib/fold.sp holds it to them at the corners of signoff/lib.toml. Two extracted PMOS pairs, one folded exactly (ext_pair_wide_ntap, 100 um into four fingers of 25 um) and one rounded to the grid (draw_pair_11, 49.575 um into two of 24.79 um), sit saturated with 1.5 V on their gates beside kit devices of the dict's W and L, one for each finger of the dict. Row fold_current (at most 1 %, a bound of the project's own) takes the largest distance of a device's current from its reference. In the sign-off run of run ci25 (section 9) it reads 0.29 % at worst (ff). The folded devices carry 0.13 % to 0.29 % more current than their references where the fold is exact, and 0.002 % to 0.23 % more where it is rounded.
 
-The bounds that the library computes are listed below, for an NMOS cell in a p-tap ring (n) and a PMOS cell in an n-tap ring (p), at the least and the largest ring width. They were printed by `tclsh scripts/bounds.tcl` on this commit. A deep n-well ring gives the values of the p-tap ring, and a mirror of more outputs has more buses above its rows and a lower one-row bound.
+The bounds that the library computes are listed below, for an NMOS cell in a p-tap ring (n) and a PMOS cell in an n-tap ring (p), at the least and the largest ring width. They were printed by `tclsh scripts/bounds.tcl` on this commit. A deep n-well ring gives the values of the p-tap ring, and a mirror of more outputs has more buses above its rows and a lower one-row bound. So has a fall stage with its cascode, whose third bus lowers the NMOS row's bound to 27.205 um and 26.27 um (tests/reach.test holds it).
 
 | Finger width bound (um)           | n, 0.41 um ring | n, 2 um ring | p, 0.41 um ring | p, 2 um ring |
 |-----------------------------------|-----------------|--------------|-----------------|--------------|

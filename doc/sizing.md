@@ -58,8 +58,11 @@ The inputs below are the design section of size.tcl. The f3db limits are read fr
 | Stages, load on OUT            | 4, 1 pF                        |
 | Starting capacitor per stage   | 15 pF                          |
 | Stage devices (W/L)            | 4 µm/4 µm, NMOS and PMOS       |
+| Fall followers' cascode (W/L)  | 16 µm/1.5 µm, halved over the two follower fingers (the datasheet of the primitives, section 5.1) |
 | MIM units per stage            | 16 (two rows of eight in the 8 × 8 array) |
 | Mirror ratio                   | whole units, at most 6 on a side, each branch four times (the mirror's common-centroid placement) |
+| Feed of the PMOS mirror        | four stage currents, so that the PMOS mirror's gates follow VDDA ripple against the feed net's wiring |
+| Mirror unit length             | at least 8 µm, because the PMOS mirror's output conductance carries most of the VDDA ripple to OUT |
 | Mismatch limit                 | σ(f−3dB) at most 2.5 % (design review finding L2) |
 | Corner edges                   | ss, 70 °C, high C and ff, 0 °C, low C |
 | Margin at each edge            | at least 8 % (design review finding B2) |
@@ -90,25 +93,25 @@ The f−3dB at the two corner edges is predicted below by hand for the 20.65 µm
 | slow | ss            | 70 °C       | high     | 1.1252      | 4.151   | 116.0 Hz | 10.5 % |
 | fast | ff            | 0 °C        | low      | 0.8819      | 4.209   | 181.4 Hz | 9.3 %  |
 
-The extracted filter drawn with this unit reads 0.9 % higher at tt and keeps 11.7 % and 8.6 % at the edges (section 4.7). The hand model leaves out the mirrors' output resistance, which puts the stage currents up to 1.7 % above IBIAS/3, and the devices' own capacitance on each node, and the extraction is the measurement that counts.
+The extracted filter drawn with this unit reads 1.0 % higher at tt and keeps 11.7 % and 8.5 % at the edges (section 4.7). The hand model leaves out the mirrors' output resistance, which puts the stage currents up to 1.7 % above IBIAS/3, and the devices' own capacitance on each node, and the extraction is the measurement that counts.
 
 ### 4.4 Mirror units
 
-The f−3dB error from mismatch is the weighted sum of the four stage-current errors. The weights are d ln f−3dB / d ln p of each pole, 0.243 for the first three and 0.272 for the loaded last one. The NMOS mirror has 12 units on IBIAS and 4 for each fall stage and for the feed of the PMOS mirror (12 4 4 4). The PMOS mirror has 4 units on its input and on each rise output (4 4 4), so every unit carries 0.833 nA. Each branch holds a multiple of four units because the mirror's placement centres pairs of units in two rows (the datasheet of the primitives, section on the mirror). A rise stage carries the errors of both mirrors. The unit current spread σ at each shape was read from ngspice with the kit's mismatch models, 40 units in one deck at a shared gate and drain voltage, for the fixed seeds 1, 2 and 3 (120 samples). The shapes tried, in order of gate area, are listed below. The first that meets 2.5 % is taken.
+The f−3dB error from mismatch is the weighted sum of the four stage-current errors. The weights are d ln f−3dB / d ln p of each pole, 0.243 for the first three and 0.272 for the loaded last one. The NMOS mirror has 12 units on IBIAS, 4 for each fall stage and 16 for the feed of the PMOS mirror (12 4 4 16). The PMOS mirror has 16 units on its input and 4 on each rise output (16 4 4), so every unit carries 0.833 nA. The feed's 16 units enter the error of the rise stages in both mirrors. Each branch holds a multiple of four units because the mirror's placement centres pairs of units in two rows (the datasheet of the primitives, section on the mirror). A rise stage carries the errors of both mirrors. The unit current spread σ at each shape was read from ngspice with the kit's mismatch models, 40 units in one deck at a shared gate and drain voltage, for the fixed seeds 1, 2 and 3 (120 samples). The shapes are tried in order of gate area, and the first that meets 2.5 % is taken. Shapes shorter than 8 µm are not tried. With the feed of 16 units the 4 µm/4 µm unit would meet the limit, but the filter drawn with it read 41.79 dB of PSRR at 100 Hz at ss, 0 °C (`signoff sim signoff/gmc_lpf4.toml psrr --corner ss --at temp=0`, run once during this sizing), against 46.77 dB with the 4 µm/8 µm unit in the sign-off run of this commit. The spreads of both shapes are listed below, σ(f−3dB) with the feed of 16 units, from `make sizing`.
 
-| Unit W/L  | Gate area | σ NMOS unit | σ PMOS unit | σ(f−3dB) |
-|-----------|-----------|-------------|-------------|----------|
-| 4 µm/4 µm | 16 µm²    | 3.58 %      | 6.78 %      | 2.51 %   |
-| 4 µm/8 µm | 32 µm²    | 2.61 %      | 4.70 %      | 1.77 %   |
+| Unit W/L  | Gate area | σ NMOS unit | σ PMOS unit | σ(f−3dB) | Tried |
+|-----------|-----------|-------------|-------------|----------|-------|
+| 4 µm/4 µm | 16 µm²    | 3.58 %      | 6.78 %      | 1.92 %   | no, shorter than 8 µm |
+| 4 µm/8 µm | 32 µm²    | 2.61 %      | 4.70 %      | 1.37 %   | yes   |
 
 The mirror unit is therefore 4 µm/8 µm, with a 4 µm/1.5 µm cascode (section 4.5). In the kit's continuous models all MOS mismatch lies in the threshold, σ(Vth) = 8.2 mV·µm (NMOS) and 12 mV·µm (PMOS) over √(WL), so in weak inversion a unit's current spread is σ(Vth)/(n φt). For the 4 µm/8 µm unit that is 2.59 % and 4.26 %, against 2.61 % and 4.70 % simulated (the tests mismatch-hand-nfet and mismatch-hand-pfet require 30 %). The stage devices' own mismatch changes n only slightly and is not counted, and neither is the MIM mismatch, which the kit puts at 0.13 % for one unit.
 
-The mirror outputs' σ that follow from the unit spreads, and the budget that keeps σ(f−3dB) at 2.5 % with the same proportions, are listed below. The budget is the limit of the mirror's mismatch rows in sign-off.
+The mirror outputs' σ that follow from the unit spreads, and the budget that keeps σ(f−3dB) at 2.5 % with the same proportions, are listed below. The mirror's mismatch rows in sign-off keep the limits of 2.13 % and 5.14 % that the budget of the 12 4 4 4 mirrors set, which lie at or below the new budget.
 
 | Output           | σ from the units | Budget at σ(f−3dB) = 2.5 % |
 |------------------|------------------|----------------------------|
-| fall (NMOS)      | 1.51 %           | 2.13 %                     |
-| rise (NMOS feed, then PMOS) | 3.65 % | 5.14 %                   |
+| fall (NMOS)      | 1.51 %           | 2.76 %                     |
+| rise (NMOS feed, then PMOS) | 2.81 % | 5.14 %                   |
 
 ### 4.5 Cascode
 
@@ -120,16 +123,17 @@ The sizing is written to params/gmc_lpf4.dict, whose keys are listed below. Leng
 
 | Key                          | Value          | Meaning                                             |
 |------------------------------|----------------|-----------------------------------------------------|
-| f3db_target                  | 146.0          | typical f−3dB in Hz of equal edge margins on the extraction |
+| f3db_target                  | 146.1          | typical f−3dB in Hz of equal edge margins on the extraction |
 | ibias, stage_current         | 1e-08, 3.333e-09 | bias input and current of each stage              |
 | ratio                        | 1 3            | stage current over IBIAS, as out and in units       |
-| nmos_units                   | 12 4 4 4       | NMOS mirror units: input, fall 1, fall 2, PMOS feed |
-| pmos_units                   | 4 4 4          | PMOS mirror units: input, rise 1, rise 2            |
+| nmos_units                   | 12 4 4 16      | NMOS mirror units: input, fall 1, fall 2, PMOS feed |
+| pmos_units                   | 16 4 4         | PMOS mirror units: input, rise 1, rise 2            |
 | mirror_w, mirror_l, mirror_cas_l | 4, 8, 1.5  | mirror unit and its cascode                         |
 | stage_nfet_w/l, stage_pfet_w/l | 4, 4         | stage devices                                       |
-| cap_unit_w, cap_unit_l, cap_units | 20.82, 20.82, 16 | MIM unit and units per stage                  |
+| fall_cas_w, fall_cas_l       | 16, 1.5        | fall followers' cascode                             |
+| cap_unit_w, cap_unit_l, cap_units | 20.815, 20.815, 16 | MIM unit and units per stage              |
 | load                         | 1e-12          | load on OUT used by the sizing                      |
-| sigma_fall, sigma_rise       | 0.0213, 0.0514 | σ budget of a fall and a rise stage current         |
+| sigma_fall, sigma_rise       | 0.0276, 0.0514 | σ budget of a fall and a rise stage current         |
 
 The two mirror dicts carry the same unit, the ratios above, a p-tap ring on VSS (NMOS) and an n-tap ring on VDDA (PMOS).
 
@@ -139,9 +143,9 @@ The hand sizing leaves out terms that only the layout settles, so size.tcl recen
 
 | MIM unit  | tt, 27 °C | Slow edge | Fast edge | Slow margin | Fast margin | Centre of equal margins |
 |-----------|-----------|-----------|-----------|-------------|-------------|-------------------------|
-| 20.65 µm  | 148.32 Hz | 117.31 Hz | 182.83 Hz | 11.72 %     | 8.58 %      | 146.03 Hz               |
-| 20.815 µm | 146.11 Hz | 115.57 Hz | 180.09 Hz | 10.07 %     | 9.96 %      | 146.03 Hz               |
-| 20.82 µm  | 146.05 Hz | 115.52 Hz | 180.00 Hz | 10.02 %     | 10.00 %     | 146.03 Hz               |
+| 20.64 µm  | 148.41 Hz | 117.28 Hz | 182.99 Hz | 11.70 %     | 8.51 %      | 146.08 Hz               |
+| 20.81 µm  | 146.13 Hz | 115.49 Hz | 180.16 Hz | 9.99 %      | 9.92 %      | 146.08 Hz               |
+| 20.815 µm | 146.07 Hz | 115.44 Hz | 180.08 Hz | 9.94 %      | 9.96 %      | 146.08 Hz               |
 
 The wiring of the filter drawn at 20.82 µm differs from that at 20.93 µm by about 1.3 fF a node, and the sizing run on the new extraction returns the same dicts, which [[rebuilt]] holds. The edges before and after the recentring, from the ac bench of sign-off on the extracted filter, are listed below.
 
@@ -149,6 +153,7 @@ The wiring of the filter drawn at 20.82 µm differs from that at 20.93 µm by ab
 |---------------------------------|----------|-----------|-------------------|---------|-----------------|---------|
 | First extraction (run ci17)     | 20.93 µm | 144.60 Hz | 114.37 Hz         | 8.92 %  | 178.18 Hz       | 10.91 % |
 | Recentred (run ci22)            | 20.82 µm | 146.04 Hz | 115.52 Hz         | 10.02 % | 179.99 Hz       | 10.01 % |
+| Feed of four stage currents, fall cascodes (sign-off run of this commit) | 20.815 µm | 146.06 Hz | 115.43 Hz | 9.93 % | 180.06 Hz | 9.97 % |
 
 The recentred filter keeps equal margins within 0.01 %, and the worst margin rises from 8.9 % to 10.0 %.
 
