@@ -2,13 +2,13 @@
 
 # gmc_lpf4 fourth-order 2gm-C low-pass filter and ecg_preamp two-stage Miller preamp
 
-The figures and plots of sections 1 to 10 come from the sign-off run of gmc_lpf4 at commit bcc02f2 (2026-12-25).
+The figures and plots of sections 1 to 10 come from the sign-off run of gmc_lpf4 at commit 90f0efb (2026-12-25).
 
 ## 1 Description
 
 gmc_lpf4 is a fourth-order low-pass filter for an ECG front end, built from four 2gm-C stages in weak inversion on the SKY130 5 V devices and MIM capacitors. Each stage is a series NMOS and PMOS, each with its bulk on the common source S, that carries the stage current through a node X loaded by a capacitor group to VSS. Its pole lies at I / (2π φt (nN + nP) C). The stages alternate between a rise and a fall form, so that OUT stays near the DC level of IN. An NMOS and a PMOS cascode mirror copy IBIAS into the four stages, and the corner frequency follows IBIAS (section 7).
 
-The typical corner frequency is 146.0 Hz at tt and 27 °C.
+The typical corner frequency is 146.1 Hz at tt and 27 °C.
 
 The ports are listed below in the order of the subcircuit.
 
@@ -40,65 +40,65 @@ IN sits at VCM, and OUT is loaded with 1 pF to VSS.
 
 Every row of the locked limits and of the sign-off configuration is listed below with its worst value over the corners, temperatures and samples at which it is run. The worst value is the one that lies nearest its limit or furthest past it, and a row with two limits takes the nearer one. The margin is the distance from the worst value to that limit, negative where the limit is missed. A row without a limit is printed with the range of its values. Binding rows come first, then the stretch rows, which are printed and gate nothing. The status is the one that sign-off gave, and the verdict of the run is OPEN.
 
-| Row                     | Kind    | Parameter                                                                                                                          | Limit         | Worst                    | Where                        | Margin    | Status   |
-|-------------------------|---------|------------------------------------------------------------------------------------------------------------------------------------|---------------|--------------------------|------------------------------|-----------|----------|
-| f3db                    | binding | cascade -3 dB frequency at the nominal input bias current                                                                          | 105 to 200 Hz | 115.5 Hz                 | ss, 70 °C                    | 10.52 Hz  | met      |
-| iq                      | binding | quiescent current from VDDA, input bias current included                                                                           | ≤ 400 nA      | 26.85 nA                 | fs, 70 °C                    | 373.1 nA  | met      |
-| psrr_100                | binding | PSRR at 100 Hz, ripple on VDDA                                                                                                     | ≥ 40 dB       | 43.73 dB                 | ss, 0 °C                     | 3.734 dB  | met      |
-| psrr_1k                 | binding | PSRR at 1 kHz, ripple on VDDA                                                                                                      | ≥ 40 dB       | 51.08 dB                 | ff, 0 °C                     | 11.08 dB  | met      |
-| atten_2k                | binding | attenuation at 2 kHz relative to 10 Hz                                                                                             | ≥ 45 dB       | 55.76 dB                 | ff, 0 °C                     | 10.76 dB  | met      |
-| mc_f3db                 | binding | f-3dB of each mismatch sample against the typical value                                                                            | -10 to 10 %   | 4.871 %                  | tt, sample 33                | 5.129 %   | met      |
-| area                    | binding | filter area, 0.1 mm2                                                                                                               | ≤ 100000 um2  | 69540 um2                | the bounding box of gmc_lpf4 | 30460 um2 | met      |
-| tran_xcheck             | binding | 20 mVpp transient at the ac corner frequency, distance from -3.01 dB                                                               | ≤ 0.5 dB      | 0.005912 dB              | tt                           | 0.4941 dB | met      |
-| mirror_ratio            | binding | worst output current of the chained mirrors against its ratio times IBIAS                                                          | ≤ 2 %         | 1.563 %                  | fs, 70 °C                    | 0.4368 %  | met      |
-| mirror_sigma_n1         | binding | sigma of the first fall-stage current over mismatch                                                                                | ≤ 2.13 %      | 1.439 %                  | tt, sigma of 40 samples      | 0.6907 %  | met      |
-| mirror_sigma_n2         | binding | sigma of the second fall-stage current over mismatch                                                                               | ≤ 2.13 %      | 1.259 %                  | tt, sigma of 40 samples      | 0.8709 %  | met      |
-| mirror_sigma_p1         | binding | sigma of the first rise-stage current over mismatch                                                                                | ≤ 5.14 %      | 4.280 %                  | tt, sigma of 40 samples      | 0.8605 %  | met      |
-| mirror_sigma_p2         | binding | sigma of the second rise-stage current over mismatch                                                                               | ≤ 5.14 %      | 3.908 %                  | tt, sigma of 40 samples      | 1.232 %   | met      |
-| mirror_compliance       | binding | largest output current change over the swing from the working voltage to 0.4 V (NMOS) or VDDA - 0.40 V (PMOS), 10 mV steps         | ≤ 1 %         | 0.7080 %                 | fs, 0 °C                     | 0.2920 %  | met      |
-| mirror_powerup          | binding | worst output 10 ms after a 100 us VDDA ramp, against its settled value                                                             | ≤ 2 %         | 0 %                      | ss, 0 °C                     | 2.000 %   | met      |
-| caparray_spread         | binding | largest distance of a group's capacitance from its array's mean                                                                    | ≤ 0.5 %       | 0.04864 %                | tt                           | 0.4514 %  | met      |
-| caparray_hand           | binding | largest distance of a group's capacitance from the kit model's hand value with wiring                                              | ≤ 3 %         | 0.9267 %                 | tt                           | 2.073 %   | met      |
-| stage_pole              | binding | largest distance of a stage pole from I / (2 pi phi_t (nN + nP) C) with the sizing's n table                                       | ≤ 5 %         | 1.008 %                  | tt, 0 °C                     | 3.992 %   | met      |
-| stage_gain              | binding | largest distance of a stage's DC gain from unity                                                                                   | ≤ 0.2 dB      | 0.03305 dB               | ss, 0 °C                     | 0.1669 dB | met      |
-| stage_headroom          | binding | VDDA minus the rise stage's X, the room left to its mirror output                                                                  | ≥ 0.4 V       | 0.5022 V                 | ss, 0 °C                     | 0.1022 V  | met      |
-| stage_wells             | binding | largest forward bias of a well junction of either stage                                                                            | ≤ 0 V         | 0 V                      | sf, 0 °C                     | 0 V       | met      |
-| ac_hand                 | binding | distance of f-3dB from the sizing's cascade of four poles with the measured group capacitances                                     | ≤ 5 %         | 0.2564 %                 | tt, 27 °C                    | 4.744 %   | met      |
-| filter_wells            | binding | largest forward bias of a well junction at the filter's operating point                                                            | ≤ 0 V         | 0 V                      | sf, 0 °C                     | 0 V       | met      |
-| noise_int               | binding | distance of the simulator's integrated noise from the trapezoidal integral of its written spectrum, in rms                         | ≤ 2 %         | 0.008829 %               | ss, 70 °C                    | 1.991 %   | met      |
-| filter_powerup_i        | binding | worst stage current 20 ms after the start of a 100 us VDDA ramp, against the settled operating point                               | ≤ 2 %         | 0.2363 %                 | ss, 0 °C                     | 1.764 %   | met      |
-| filter_powerup_x        | binding | worst stage X level 20 ms after the start of a 100 us VDDA ramp, against the settled operating point                               | ≤ 5 mV        | 0.2594 mV                | ss, 0 °C                     | 4.741 mV  | met      |
-| va_dev                  | binding | largest magnitude difference of the model from the extracted filter, 1 Hz to 2 kHz, where the extracted response lies above -60 dB | ≤ 0.5 dB      | 0.1473 dB                | tt, 10 nA, 0 °C              | 0.3527 dB | met      |
-| va_iq                   | binding | current of the model's VDDA against the extracted filter's, reference included in both                                             | -5 to 5 %     | -0.7211 %                | tt, 5 nA, 70 °C              | 4.279 %   | met      |
-| thd                     | stretch | THD at 4 mVpp, 20 Hz                                                                                                               | ≤ 2 %         | 7.370e-04 %              | sf                           | 1.999 %   | met      |
-| psrr_100_60             | stretch | PSRR at 100 Hz                                                                                                                     | ≥ 60 dB       | 43.90 dB                 | ss                           | -16.10 dB | missed   |
-| psrr_1k_60              | stretch | PSRR at 1 kHz                                                                                                                      | ≥ 60 dB       | 51.49 dB                 | ff                           | -8.506 dB | missed   |
-| psrr_1k_samefreq        | stretch | gain from IN over gain from VDDA, both at 1 kHz                                                                                    | ≥ 40 dB       | 10.38 dB                 | ss                           | -29.62 dB | missed   |
-| tune_lin                | stretch | f-3dB against bias current from 0.5x to 4x, worst departure from proportional                                                      | ≤ 10 %        | 1.831 %                  | ss                           | 8.169 %   | met      |
-| caparray_c1             | stretch | capacitance of the filter array's group T1 to VSS, printed at every corner                                                         | none          | 12.67 to 16.09 pF        |                              |           | measured |
-| caparray_c2             | stretch | capacitance of the filter array's group T2 to VSS, printed at every corner                                                         | none          | 12.66 to 16.08 pF        |                              |           | measured |
-| caparray_c3             | stretch | capacitance of the filter array's group T3 to VSS, printed at every corner                                                         | none          | 12.65 to 16.08 pF        |                              |           | measured |
-| caparray_c4             | stretch | capacitance of the filter array's group T4 to VSS, printed at every corner                                                         | none          | 12.66 to 16.09 pF        |                              |           | measured |
-| stage_ratio_rise        | stretch | rise stage pole over the prediction, printed at every corner                                                                       | none          | 0.9937 to 0.9954         |                              |           | measured |
-| stage_ratio_fall        | stretch | fall stage pole over the prediction, printed at every corner                                                                       | none          | 0.9891 to 0.9920         |                              |           | measured |
-| stage_level_rise        | stretch | X minus IN of the rise stage, printed at every corner                                                                              | none          | 1.169 to 1.598 V         |                              |           | measured |
-| stage_level_fall        | stretch | IN minus X of the fall stage, printed at every corner                                                                              | none          | 1.167 to 1.599 V         |                              |           | measured |
-| stage_head_all          | stretch | VDDA minus the rise stage's X, printed at every corner                                                                             | none          | 0.5022 to 1.531 V        |                              |           | measured |
-| stage_leak_pole_rise    | stretch | change of the rise stage's pole with the well diodes at S                                                                          | none          | -0.3740 %                |                              |           | measured |
-| stage_leak_pole_fall    | stretch | change of the fall stage's pole with the well diodes at S                                                                          | none          | 4.327e-04 %              |                              |           | measured |
-| stage_leak_current_rise | stretch | change of the rise stage's current with the well diodes at S                                                                       | none          | 1.573e-04 %              |                              |           | measured |
-| stage_leak_current_fall | stretch | change of the fall stage's current with the well diodes at S                                                                       | none          | -3.217e-04 %             |                              |           | measured |
-| filter_leak_f3db        | stretch | change of the filter's f-3dB with the well diodes at each S                                                                        | none          | -0.1747 %                |                              |           | measured |
-| filter_leak_iq          | stretch | change of the filter's current from VDDA with the well diodes at each S                                                            | none          | 0.1104 %                 |                              |           | measured |
-| noise_out               | stretch | output noise from 0.05 Hz to 150 Hz, rms, IN held at VCM                                                                           | none          | 51.91 to 59.98 uV        |                              |           | measured |
-| noise_10hz              | stretch | output noise density at 10 Hz                                                                                                      | none          | 5881 to 6779 nV/sqrt(Hz) |                              |           | measured |
-| dr_amp                  | stretch | rms amplitude of a 20 Hz input sine at which THD (harmonics 2 to 5) reaches 1 %                                                    | none          | 328.6 to 623.7 mV        |                              |           | measured |
-| dr                      | stretch | rms amplitude at 1 % THD over the output noise from 0.05 Hz to 150 Hz of the same run                                              | none          | 76.03 to 81.56 dB        |                              |           | measured |
-| va_f3db                 | stretch | f-3dB of the model against the extracted filter's                                                                                  | none          | -1.073 to -0.3399 %      |                              |           | measured |
-| va_vbias                | stretch | IBIAS voltage of the model against the extracted filter's                                                                          | none          | -1.989 to 5.845 mV       |                              |           | measured |
-| va_out                  | stretch | OUT level of the model against the extracted filter's                                                                              | none          | -2.851 to 1.392 mV       |                              |           | measured |
-| va_dev_edges            | stretch | as va_dev, at the slow and fast corners, the model's capacitance at the corner's MIM parameters                                    | ≤ 0.5 dB      | 0.2572 dB                | ss, 10 nA, 0 °C              | 0.2428 dB | met      |
-| va_iq_edges             | stretch | as va_iq, at the slow and fast corners                                                                                             | -5 to 5 %     | -0.8228 %                | ff, 5 nA, 70 °C              | 4.177 %   | met      |
+| Row                     | Kind    | Parameter                                                                                                                          | Limit         | Worst                    | Where                        | Margin     | Status   |
+|-------------------------|---------|------------------------------------------------------------------------------------------------------------------------------------|---------------|--------------------------|------------------------------|------------|----------|
+| f3db                    | binding | cascade -3 dB frequency at the nominal input bias current                                                                          | 105 to 200 Hz | 115.4 Hz                 | ss, 70 °C                    | 10.43 Hz   | met      |
+| iq                      | binding | quiescent current from VDDA, input bias current included                                                                           | ≤ 400 nA      | 36.98 nA                 | fs, 70 °C                    | 363.0 nA   | met      |
+| psrr_100                | binding | PSRR at 100 Hz, ripple on VDDA                                                                                                     | ≥ 40 dB       | 46.70 dB                 | ff, 70 °C                    | 6.696 dB   | met      |
+| psrr_1k                 | binding | PSRR at 1 kHz, ripple on VDDA                                                                                                      | ≥ 40 dB       | 51.90 dB                 | ff, 0 °C                     | 11.90 dB   | met      |
+| atten_2k                | binding | attenuation at 2 kHz relative to 10 Hz                                                                                             | ≥ 45 dB       | 56.01 dB                 | ff, 0 °C                     | 11.01 dB   | met      |
+| mc_f3db                 | binding | f-3dB of each mismatch sample against the typical value                                                                            | -10 to 10 %   | -4.144 %                 | tt, sample 16                | 5.856 %    | met      |
+| area                    | binding | filter area, 0.1 mm2                                                                                                               | ≤ 100000 um2  | 74716 um2                | the bounding box of gmc_lpf4 | 25284 um2  | met      |
+| tran_xcheck             | binding | 20 mVpp transient at the ac corner frequency, distance from -3.01 dB                                                               | ≤ 0.5 dB      | 0.006016 dB              | ss                           | 0.4940 dB  | met      |
+| mirror_ratio            | binding | worst output current of the chained mirrors against its ratio times IBIAS                                                          | ≤ 2 %         | 1.563 %                  | fs, 70 °C                    | 0.4368 %   | met      |
+| mirror_sigma_n1         | binding | sigma of the first fall-stage current over mismatch                                                                                | ≤ 2.13 %      | 1.223 %                  | tt, sigma of 40 samples      | 0.9070 %   | met      |
+| mirror_sigma_n2         | binding | sigma of the second fall-stage current over mismatch                                                                               | ≤ 2.13 %      | 1.415 %                  | tt, sigma of 40 samples      | 0.7149 %   | met      |
+| mirror_sigma_p1         | binding | sigma of the first rise-stage current over mismatch                                                                                | ≤ 5.14 %      | 1.908 %                  | tt, sigma of 40 samples      | 3.232 %    | met      |
+| mirror_sigma_p2         | binding | sigma of the second rise-stage current over mismatch                                                                               | ≤ 5.14 %      | 2.128 %                  | tt, sigma of 40 samples      | 3.012 %    | met      |
+| mirror_compliance       | binding | largest output current change over the swing from the working voltage to 0.4 V (NMOS) or VDDA - 0.40 V (PMOS), 10 mV steps         | ≤ 1 %         | 0.7080 %                 | fs, 0 °C                     | 0.2920 %   | met      |
+| mirror_powerup          | binding | worst output 10 ms after a 100 us VDDA ramp, against its settled value                                                             | ≤ 2 %         | 0 %                      | ss, 0 °C                     | 2.000 %    | met      |
+| caparray_spread         | binding | largest distance of a group's capacitance from its array's mean                                                                    | ≤ 0.5 %       | 0.04865 %                | tt                           | 0.4514 %   | met      |
+| caparray_hand           | binding | largest distance of a group's capacitance from the kit model's hand value with wiring                                              | ≤ 3 %         | 0.9267 %                 | tt                           | 2.073 %    | met      |
+| stage_pole              | binding | largest distance of a stage pole from I / (2 pi phi_t (nN + nP) C) with the sizing's n table                                       | ≤ 5 %         | 1.329 %                  | tt, 70 °C                    | 3.671 %    | met      |
+| stage_gain              | binding | largest distance of a stage's DC gain from unity                                                                                   | ≤ 0.2 dB      | 0.03305 dB               | ss, 0 °C                     | 0.1669 dB  | met      |
+| stage_headroom          | binding | VDDA minus the rise stage's X, the room left to its mirror output                                                                  | ≥ 0.4 V       | 0.5022 V                 | ss, 0 °C                     | 0.1022 V   | met      |
+| stage_wells             | binding | largest forward bias of a well junction of either stage                                                                            | ≤ 0 V         | 0 V                      | sf, 0 °C                     | 0 V        | met      |
+| ac_hand                 | binding | distance of f-3dB from the sizing's cascade of four poles with the measured group capacitances                                     | ≤ 5 %         | 0.2888 %                 | tt, 27 °C                    | 4.711 %    | met      |
+| filter_wells            | binding | largest forward bias of a well junction at the filter's operating point                                                            | ≤ 0 V         | 0 V                      | sf, 0 °C                     | 0 V        | met      |
+| noise_int               | binding | distance of the simulator's integrated noise from the trapezoidal integral of its written spectrum, in rms                         | ≤ 2 %         | 0.008892 %               | ss, 70 °C                    | 1.991 %    | met      |
+| filter_powerup_i        | binding | worst stage current 20 ms after the start of a 100 us VDDA ramp, against the settled operating point                               | ≤ 2 %         | 0.2184 %                 | ss, 0 °C                     | 1.782 %    | met      |
+| filter_powerup_x        | binding | worst stage X level 20 ms after the start of a 100 us VDDA ramp, against the settled operating point                               | ≤ 5 mV        | 0.1869 mV                | ss, 0 °C                     | 4.813 mV   | met      |
+| va_dev                  | binding | largest magnitude difference of the model from the extracted filter, 1 Hz to 2 kHz, where the extracted response lies above -60 dB | ≤ 0.5 dB      | 0.3462 dB                | tt, 10 nA, 0 °C              | 0.1538 dB  | met      |
+| va_iq                   | binding | current of the model's VDDA against the extracted filter's, reference included in both                                             | -5 to 5 %     | -0.8772 %                | tt, 5 nA, 70 °C              | 4.123 %    | met      |
+| thd                     | stretch | THD at 4 mVpp, 20 Hz                                                                                                               | ≤ 2 %         | 8.967e-04 %              | sf                           | 1.999 %    | met      |
+| psrr_100_60             | stretch | PSRR at 100 Hz                                                                                                                     | ≥ 60 dB       | 46.90 dB                 | ss                           | -13.10 dB  | missed   |
+| psrr_1k_60              | stretch | PSRR at 1 kHz                                                                                                                      | ≥ 60 dB       | 52.29 dB                 | ff                           | -7.711 dB  | missed   |
+| psrr_1k_samefreq        | stretch | gain from IN over gain from VDDA, both at 1 kHz                                                                                    | ≥ 40 dB       | 11.33 dB                 | ss                           | -28.67 dB  | missed   |
+| tune_lin                | stretch | f-3dB against bias current from 0.5x to 4x, worst departure from proportional                                                      | ≤ 10 %        | 1.775 %                  | ss                           | 8.225 %    | met      |
+| caparray_c1             | stretch | capacitance of the filter array's group T1 to VSS, printed at every corner                                                         | none          | 12.66 to 16.08 pF        |                              |            | measured |
+| caparray_c2             | stretch | capacitance of the filter array's group T2 to VSS, printed at every corner                                                         | none          | 12.65 to 16.07 pF        |                              |            | measured |
+| caparray_c3             | stretch | capacitance of the filter array's group T3 to VSS, printed at every corner                                                         | none          | 12.65 to 16.07 pF        |                              |            | measured |
+| caparray_c4             | stretch | capacitance of the filter array's group T4 to VSS, printed at every corner                                                         | none          | 12.66 to 16.08 pF        |                              |            | measured |
+| stage_ratio_rise        | stretch | rise stage pole over the prediction, printed at every corner                                                                       | none          | 0.9928 to 0.9946         |                              |            | measured |
+| stage_ratio_fall        | stretch | fall stage pole over the prediction, printed at every corner                                                                       | none          | 0.9850 to 0.9889         |                              |            | measured |
+| stage_level_rise        | stretch | X minus IN of the rise stage, printed at every corner                                                                              | none          | 1.169 to 1.598 V         |                              |            | measured |
+| stage_level_fall        | stretch | IN minus X of the fall stage, printed at every corner                                                                              | none          | 1.174 to 1.606 V         |                              |            | measured |
+| stage_head_all          | stretch | VDDA minus the rise stage's X, printed at every corner                                                                             | none          | 0.5022 to 1.531 V        |                              |            | measured |
+| stage_leak_pole_rise    | stretch | change of the rise stage's pole with the well diodes at S                                                                          | none          | -0.3731 %                |                              |            | measured |
+| stage_leak_pole_fall    | stretch | change of the fall stage's pole with the well diodes at S                                                                          | none          | 0.001905 %               |                              |            | measured |
+| stage_leak_current_rise | stretch | change of the rise stage's current with the well diodes at S                                                                       | none          | 1.429e-04 %              |                              |            | measured |
+| stage_leak_current_fall | stretch | change of the fall stage's current with the well diodes at S                                                                       | none          | -3.720e-04 %             |                              |            | measured |
+| filter_leak_f3db        | stretch | change of the filter's f-3dB with the well diodes at each S                                                                        | none          | -0.1713 %                |                              |            | measured |
+| filter_leak_iq          | stretch | change of the filter's current from VDDA with the well diodes at each S                                                            | none          | 0.1023 %                 |                              |            | measured |
+| noise_out               | stretch | output noise from 0.05 Hz to 150 Hz, rms, IN held at VCM                                                                           | none          | 44.30 to 51.34 uV        |                              |            | measured |
+| noise_10hz              | stretch | output noise density at 10 Hz                                                                                                      | none          | 5080 to 5858 nV/sqrt(Hz) |                              |            | measured |
+| dr_amp                  | stretch | rms amplitude of a 20 Hz input sine at which THD (harmonics 2 to 5) reaches 1 %                                                    | none          | 331.0 to 614.9 mV        |                              |            | measured |
+| dr                      | stretch | rms amplitude at 1 % THD over the output noise from 0.05 Hz to 150 Hz of the same run                                              | none          | 77.43 to 82.79 dB        |                              |            | measured |
+| va_f3db                 | stretch | f-3dB of the model against the extracted filter's                                                                                  | none          | -0.9267 to -0.4649 %     |                              |            | measured |
+| va_vbias                | stretch | IBIAS voltage of the model against the extracted filter's                                                                          | none          | -1.989 to 5.845 mV       |                              |            | measured |
+| va_out                  | stretch | OUT level of the model against the extracted filter's                                                                              | none          | 10.93 to 15.09 mV        |                              |            | measured |
+| va_dev_edges            | stretch | as va_dev, at the slow and fast corners, the model's capacitance at the corner's MIM parameters                                    | ≤ 0.5 dB      | 0.4304 dB                | ss, 10 nA, 0 °C              | 0.06963 dB | met      |
+| va_iq_edges             | stretch | as va_iq, at the slow and fast corners                                                                                             | -5 to 5 %     | -0.9775 %                | ff, 5 nA, 70 °C              | 4.023 %    | met      |
 
 ## 4 Results at every corner
 
@@ -110,27 +110,27 @@ Row f3db, cascade -3 dB frequency at the nominal input bias current, is listed b
 
 | Corner | 0 °C  | 27 °C | 70 °C |
 |--------|-------|-------|-------|
-| tt     | 159.4 | 146.0 | 129.4 |
-| ss     | 142.1 | 130.3 | 115.5 |
-| ff     | 180.0 | 164.8 | 146.1 |
-| sf     | 159.1 | 145.8 | 129.2 |
-| fs     | 159.8 | 146.4 | 129.7 |
+| tt     | 159.5 | 146.1 | 129.3 |
+| ss     | 142.2 | 130.3 | 115.4 |
+| ff     | 180.1 | 164.9 | 145.9 |
+| sf     | 159.2 | 145.8 | 129.0 |
+| fs     | 159.9 | 146.4 | 129.6 |
 
 Row atten_2k, attenuation at 2 kHz relative to 10 Hz, is listed below in dB.
 
 | Corner | 0 °C  | 27 °C | 70 °C |
 |--------|-------|-------|-------|
-| tt     | 59.80 | 62.73 | 66.75 |
-| ss     | 63.63 | 66.54 | 70.49 |
-| ff     | 55.76 | 58.70 | 62.74 |
-| sf     | 59.87 | 62.79 | 66.80 |
-| fs     | 59.71 | 62.65 | 66.68 |
+| tt     | 60.05 | 63.03 | 67.12 |
+| ss     | 63.90 | 66.84 | 70.87 |
+| ff     | 56.01 | 58.98 | 63.12 |
+| sf     | 60.13 | 63.09 | 67.20 |
+| fs     | 59.96 | 62.94 | 67.05 |
 
 Row ac_hand, distance of f-3dB from the sizing's cascade of four poles with the measured group capacitances, is listed below in %.
 
 | Corner | 27 °C  |
 |--------|--------|
-| tt     | 0.2564 |
+| tt     | 0.2888 |
 
 Row ac_hand is run at tt only, because the n table of the sizing is taken at tt, and the comparison is asked for at 27 C.
 
@@ -149,11 +149,11 @@ Row iq, quiescent current from VDDA, input bias current included, is listed belo
 
 | Corner | 0 °C  | 27 °C | 70 °C |
 |--------|-------|-------|-------|
-| tt     | 26.78 | 26.80 | 26.82 |
-| ss     | 26.75 | 26.77 | 26.80 |
-| ff     | 26.80 | 26.82 | 26.84 |
-| sf     | 26.75 | 26.77 | 26.79 |
-| fs     | 26.82 | 26.84 | 26.85 |
+| tt     | 36.88 | 36.90 | 36.92 |
+| ss     | 36.84 | 36.87 | 36.90 |
+| ff     | 36.91 | 36.93 | 36.95 |
+| sf     | 36.82 | 36.85 | 36.88 |
+| fs     | 36.95 | 36.97 | 36.98 |
 
 ### 4.3 Testbench psrr (benches/psrr.sp)
 
@@ -161,31 +161,31 @@ The rows run at the temperature of each corner are listed below.
 
 | Corner | psrr_100_60 (dB) | psrr_1k_60 (dB) | psrr_1k_samefreq (dB) |
 |--------|------------------|-----------------|-----------------------|
-| tt     | 44.69            | 52.83           | 12.82                 |
-| ss     | 43.90            | 54.02           | 10.38                 |
-| ff     | 44.91            | 51.49           | 15.24                 |
-| sf     | 44.49            | 52.81           | 12.74                 |
-| fs     | 44.76            | 52.86           | 12.93                 |
+| tt     | 47.38            | 53.72           | 13.60                 |
+| ss     | 46.90            | 55.09           | 11.33                 |
+| ff     | 47.31            | 52.29           | 15.91                 |
+| sf     | 47.34            | 53.78           | 13.60                 |
+| fs     | 47.25            | 53.66           | 13.61                 |
 
 Row psrr_100, PSRR at 100 Hz, ripple on VDDA, is listed below in dB.
 
 | Corner | 0 °C  | 27 °C | 70 °C |
 |--------|-------|-------|-------|
-| tt     | 44.78 | 44.69 | 44.60 |
-| ss     | 43.73 | 43.90 | 44.14 |
-| ff     | 45.21 | 44.91 | 44.45 |
-| sf     | 44.52 | 44.49 | 44.47 |
-| fs     | 44.89 | 44.76 | 44.62 |
+| tt     | 47.56 | 47.38 | 47.13 |
+| ss     | 46.77 | 46.90 | 47.03 |
+| ff     | 47.73 | 47.31 | 46.70 |
+| sf     | 47.47 | 47.34 | 47.15 |
+| fs     | 47.46 | 47.25 | 46.99 |
 
 Row psrr_1k, PSRR at 1 kHz, ripple on VDDA, is listed below in dB.
 
 | Corner | 0 °C  | 27 °C | 70 °C |
 |--------|-------|-------|-------|
-| tt     | 52.40 | 52.83 | 53.46 |
-| ss     | 53.56 | 54.02 | 54.68 |
-| ff     | 51.08 | 51.49 | 52.10 |
-| sf     | 52.37 | 52.81 | 53.44 |
-| fs     | 52.43 | 52.86 | 53.49 |
+| tt     | 53.33 | 53.72 | 54.29 |
+| ss     | 54.69 | 55.09 | 55.66 |
+| ff     | 51.90 | 52.29 | 52.85 |
+| sf     | 53.40 | 53.78 | 54.36 |
+| fs     | 53.26 | 53.66 | 54.24 |
 
 ### 4.4 Layout
 
@@ -193,7 +193,7 @@ The rows measured on the layout are listed below.
 
 | Row  | Value     | Where                        |
 |------|-----------|------------------------------|
-| area | 69540 um2 | the bounding box of gmc_lpf4 |
+| area | 74716 um2 | the bounding box of gmc_lpf4 |
 
 ### 4.5 Testbench tran (benches/tran.sp)
 
@@ -201,11 +201,11 @@ The rows run at the temperature of each corner are listed below.
 
 | Corner | tran_xcheck (dB) |
 |--------|------------------|
-| tt     | 0.005912         |
-| ss     | 0.003977         |
-| ff     | 0.002802         |
-| sf     | 0.005077         |
-| fs     | 0.005438         |
+| tt     | 0.002753         |
+| ss     | 0.006016         |
+| ff     | 0.001056         |
+| sf     | 0.003716         |
+| fs     | 3.161e-04        |
 
 ### 4.6 Testbench mirror_ratio (benches/mirror_ratio.sp)
 
@@ -213,7 +213,7 @@ The rows run at the temperature of each corner are listed below.
 
 | Corner | mirror_sigma_n1, sigma of 40 samples (%) | mirror_sigma_n2, sigma of 40 samples (%) | mirror_sigma_p1, sigma of 40 samples (%) | mirror_sigma_p2, sigma of 40 samples (%) |
 |--------|------------------------------------------|------------------------------------------|------------------------------------------|------------------------------------------|
-| tt     | 1.439                                    | 1.259                                    | 4.280                                    | 3.908                                    |
+| tt     | 1.223                                    | 1.415                                    | 1.908                                    | 2.128                                    |
 
 Rows mirror_sigma_n1, mirror_sigma_n2, mirror_sigma_p1 and mirror_sigma_p2 are run at tt only, because mismatch is specified at the typical corner.
 
@@ -234,9 +234,9 @@ Row mirror_compliance, largest output current change over the swing from the wor
 | Corner | 0 °C   | 27 °C  | 70 °C  |
 |--------|--------|--------|--------|
 | tt     | 0.6031 | 0.5481 | 0.4813 |
-| ss     | 0.6570 | 0.5946 | 0.5197 |
-| ff     | 0.5555 | 0.5068 | 0.4484 |
-| sf     | 0.7067 | 0.6358 | 0.5513 |
+| ss     | 0.6569 | 0.5946 | 0.5197 |
+| ff     | 0.5555 | 0.5068 | 0.4507 |
+| sf     | 0.7070 | 0.6357 | 0.5513 |
 | fs     | 0.7080 | 0.6701 | 0.5880 |
 
 ### 4.8 Testbench mirror_powerup (benches/mirror_powerup.sp)
@@ -256,11 +256,11 @@ The rows run at the temperature of each corner are listed below.
 
 | Corner | caparray_spread (%) | caparray_hand (%) | caparray_c1 (pF) | caparray_c2 (pF) | caparray_c3 (pF) | caparray_c4 (pF) |
 |--------|---------------------|-------------------|------------------|------------------|------------------|------------------|
-| tt     | 0.04864             | 0.9267            | 14.33            | 14.32            | 14.32            | 14.32            |
-| ss     | –                   | –                 | 16.09            | 16.08            | 16.08            | 16.09            |
-| ff     | –                   | –                 | 12.67            | 12.66            | 12.65            | 12.66            |
-| sf     | –                   | –                 | 14.33            | 14.32            | 14.32            | 14.32            |
-| fs     | –                   | –                 | 14.33            | 14.32            | 14.32            | 14.32            |
+| tt     | 0.04865             | 0.9267            | 14.32            | 14.31            | 14.31            | 14.32            |
+| ss     | –                   | –                 | 16.08            | 16.07            | 16.07            | 16.08            |
+| ff     | –                   | –                 | 12.66            | 12.65            | 12.65            | 12.66            |
+| sf     | –                   | –                 | 14.32            | 14.31            | 14.31            | 14.32            |
+| fs     | –                   | –                 | 14.32            | 14.31            | 14.31            | 14.32            |
 
 Row caparray_spread is run at tt only, because group agreement is specified at the typical corner.
 
@@ -270,9 +270,9 @@ Row caparray_hand is run at tt only, because the hand value uses the typical mod
 
 Row stage_pole, largest distance of a stage pole from I / (2 pi phi_t (nN + nP) C) with the sizing's n table, is listed below in %.
 
-| Corner | 0 °C  | 27 °C  | 70 °C  |
-|--------|-------|--------|--------|
-| tt     | 1.008 | 0.9636 | 0.8844 |
+| Corner | 0 °C  | 27 °C | 70 °C |
+|--------|-------|-------|-------|
+| tt     | 1.213 | 1.216 | 1.329 |
 
 Row stage_pole is run at tt only, because the n table of the sizing is taken at tt.
 
@@ -282,7 +282,7 @@ Row stage_gain, largest distance of a stage's DC gain from unity, is listed belo
 |--------|---------|---------|---------|
 | tt     | 0.03018 | 0.03026 | 0.03065 |
 | ss     | 0.03305 | 0.03257 | 0.03239 |
-| ff     | 0.02859 | 0.02894 | 0.02992 |
+| ff     | 0.02859 | 0.02894 | 0.02993 |
 | sf     | 0.03146 | 0.03132 | 0.03143 |
 | fs     | 0.02921 | 0.02945 | 0.03007 |
 
@@ -308,21 +308,21 @@ Row stage_ratio_rise, rise stage pole over the prediction, printed at every corn
 
 | Corner | 0 °C   | 27 °C  | 70 °C  |
 |--------|--------|--------|--------|
-| tt     | 0.9937 | 0.9943 | 0.9953 |
-| ss     | 0.9939 | 0.9944 | 0.9953 |
-| ff     | 0.9937 | 0.9943 | 0.9954 |
-| sf     | 0.9937 | 0.9943 | 0.9954 |
-| fs     | 0.9940 | 0.9944 | 0.9953 |
+| tt     | 0.9929 | 0.9935 | 0.9945 |
+| ss     | 0.9931 | 0.9937 | 0.9945 |
+| ff     | 0.9928 | 0.9934 | 0.9945 |
+| sf     | 0.9929 | 0.9935 | 0.9946 |
+| fs     | 0.9931 | 0.9937 | 0.9945 |
 
 Row stage_ratio_fall, fall stage pole over the prediction, printed at every corner, is listed below.
 
 | Corner | 0 °C   | 27 °C  | 70 °C  |
 |--------|--------|--------|--------|
-| tt     | 0.9899 | 0.9904 | 0.9912 |
-| ss     | 0.9908 | 0.9913 | 0.9920 |
-| ff     | 0.9891 | 0.9895 | 0.9905 |
-| sf     | 0.9895 | 0.9899 | 0.9907 |
-| fs     | 0.9906 | 0.9909 | 0.9917 |
+| tt     | 0.9879 | 0.9878 | 0.9867 |
+| ss     | 0.9889 | 0.9889 | 0.9879 |
+| ff     | 0.9867 | 0.9866 | 0.9852 |
+| sf     | 0.9873 | 0.9873 | 0.9850 |
+| fs     | 0.9885 | 0.9887 | 0.9875 |
 
 Row stage_level_rise, X minus IN of the rise stage, printed at every corner, is listed below in V.
 
@@ -338,11 +338,11 @@ Row stage_level_fall, IN minus X of the fall stage, printed at every corner, is 
 
 | Corner | 0 °C  | 27 °C | 70 °C |
 |--------|-------|-------|-------|
-| tt     | 1.532 | 1.417 | 1.235 |
-| ss     | 1.599 | 1.485 | 1.302 |
-| ff     | 1.465 | 1.350 | 1.167 |
-| sf     | 1.558 | 1.443 | 1.261 |
-| fs     | 1.506 | 1.392 | 1.209 |
+| tt     | 1.539 | 1.425 | 1.242 |
+| ss     | 1.606 | 1.492 | 1.310 |
+| ff     | 1.472 | 1.357 | 1.174 |
+| sf     | 1.564 | 1.450 | 1.267 |
+| fs     | 1.514 | 1.400 | 1.217 |
 
 Row stage_head_all, VDDA minus the rise stage's X, printed at every corner, is listed below in V.
 
@@ -360,17 +360,17 @@ Row filter_powerup_i, worst stage current 20 ms after the start of a 100 us VDDA
 
 | Corner | 0 °C      | 70 °C     |
 |--------|-----------|-----------|
-| ss     | 0.2363    | 0.03641   |
-| ff     | 8.152e-06 | 3.335e-04 |
+| ss     | 0.2184    | 0.03362   |
+| ff     | 3.502e-05 | 2.284e-05 |
 
 Row filter_powerup_i is run at ss, ff only, because power-up is specified at the slow-cold and fast-hot edges.
 
 Row filter_powerup_x, worst stage X level 20 ms after the start of a 100 us VDDA ramp, against the settled operating point, is listed below in mV.
 
-| Corner | 0 °C      | 70 °C    |
-|--------|-----------|----------|
-| ss     | 0.2594    | 0.02291  |
-| ff     | 2.784e-05 | 0.002960 |
+| Corner | 0 °C      | 70 °C     |
+|--------|-----------|-----------|
+| ss     | 0.1869    | 0.04182   |
+| ff     | 8.530e-05 | 4.927e-05 |
 
 Row filter_powerup_x is run at ss, ff only, because power-up is specified at the slow-cold and fast-hot edges.
 
@@ -380,7 +380,7 @@ Row va_dev, largest magnitude difference of the model from the extracted filter,
 
 | Corner | 5 nA, 0 °C | 5 nA, 27 °C | 5 nA, 70 °C | 10 nA, 0 °C | 10 nA, 27 °C | 10 nA, 70 °C | 40 nA, 0 °C | 40 nA, 27 °C | 40 nA, 70 °C |
 |--------|------------|-------------|-------------|-------------|--------------|--------------|-------------|--------------|--------------|
-| tt     | 0.1030     | 0.1032      | 0.1042      | 0.1473      | 0.09587      | 0.09711      | 0.08540     | 0.08622      | 0.08786      |
+| tt     | 0.3158     | 0.2698      | 0.2422      | 0.3462      | 0.2949       | 0.2509       | 0.08508     | 0.06827      | 0.06926      |
 
 Row va_dev is run at tt only, because the model's n table is taken at tt.
 
@@ -388,7 +388,7 @@ Row va_iq, current of the model's VDDA against the extracted filter's, reference
 
 | Corner | 5 nA, 0 °C | 5 nA, 27 °C | 5 nA, 70 °C | 10 nA, 0 °C | 10 nA, 27 °C | 10 nA, 70 °C | 40 nA, 0 °C | 40 nA, 27 °C | 40 nA, 70 °C |
 |--------|------------|-------------|-------------|-------------|--------------|--------------|-------------|--------------|--------------|
-| tt     | -0.5737    | -0.6459     | -0.7211     | -0.4261     | -0.4899      | -0.5615      | -0.2732     | -0.3280      | -0.3993      |
+| tt     | -0.7592    | -0.8216     | -0.8772     | -0.5781     | -0.6353      | -0.6940      | -0.3994     | -0.4491      | -0.5147      |
 
 Row va_iq is run at tt only, because the model's n table is taken at tt.
 
@@ -396,7 +396,7 @@ Row va_f3db, f-3dB of the model against the extracted filter's, is listed below 
 
 | Corner | 5 nA, 0 °C | 5 nA, 27 °C | 5 nA, 70 °C | 10 nA, 0 °C | 10 nA, 27 °C | 10 nA, 70 °C | 40 nA, 0 °C | 40 nA, 27 °C | 40 nA, 70 °C |
 |--------|------------|-------------|-------------|-------------|--------------|--------------|-------------|--------------|--------------|
-| tt     | -0.6912    | -0.8275     | -1.073      | -0.5612     | -0.7195      | -0.9488      | -0.3399     | -0.4903      | -0.7427      |
+| tt     | -0.7536    | -0.8696     | -0.9267     | -0.6606     | -0.7892      | -0.9204      | -0.4649     | -0.6017      | -0.8223      |
 
 Row va_f3db is run at tt only, because the model's n table is taken at tt.
 
@@ -412,7 +412,7 @@ Row va_out, OUT level of the model against the extracted filter's, is listed bel
 
 | Corner | 5 nA, 0 °C | 5 nA, 27 °C | 5 nA, 70 °C | 10 nA, 0 °C | 10 nA, 27 °C | 10 nA, 70 °C | 40 nA, 0 °C | 40 nA, 27 °C | 40 nA, 70 °C |
 |--------|------------|-------------|-------------|-------------|--------------|--------------|-------------|--------------|--------------|
-| tt     | -0.2339    | -1.292      | -2.851      | 0.5764      | -0.2878      | -1.598       | 1.392       | 0.7195       | -0.3329      |
+| tt     | 13.83      | 12.94       | 10.93       | 14.50       | 13.86        | 12.58        | 15.09       | 14.70        | 14.00        |
 
 Row va_out is run at tt only, because the model's n table is taken at tt.
 
@@ -420,8 +420,8 @@ Row va_dev_edges, as va_dev, at the slow and fast corners, the model's capacitan
 
 | Corner | 5 nA, 0 °C | 5 nA, 27 °C | 5 nA, 70 °C | 10 nA, 0 °C | 10 nA, 27 °C | 10 nA, 70 °C | 40 nA, 0 °C | 40 nA, 27 °C | 40 nA, 70 °C |
 |--------|------------|-------------|-------------|-------------|--------------|--------------|-------------|--------------|--------------|
-| ss     | 0.2311     | 0.1595      | 0.1129      | 0.2572      | 0.1866       | 0.1061       | 0.1787      | 0.1344       | 0.09751      |
-| ff     | 0.1323     | 0.09661     | 0.09975     | 0.1813      | 0.1347       | 0.09174      | 0.08459     | 0.07930      | 0.08167      |
+| ss     | 0.4091     | 0.3481      | 0.3320      | 0.4304      | 0.3640       | 0.3067       | 0.1946      | 0.1571       | 0.09821      |
+| ff     | 0.3936     | 0.3530      | 0.3228      | 0.3921      | 0.3735       | 0.3379       | 0.08198     | 0.07148      | 0.06496      |
 
 Row va_dev_edges is run at ss, ff only, because the model's n table is taken at tt, so these points show how far it strays.
 
@@ -429,8 +429,8 @@ Row va_iq_edges, as va_iq, at the slow and fast corners, is listed below in %.
 
 | Corner | 5 nA, 0 °C | 5 nA, 27 °C | 5 nA, 70 °C | 10 nA, 0 °C | 10 nA, 27 °C | 10 nA, 70 °C | 40 nA, 0 °C | 40 nA, 27 °C | 40 nA, 70 °C |
 |--------|------------|-------------|-------------|-------------|--------------|--------------|-------------|--------------|--------------|
-| ss     | -0.4262    | -0.5204     | -0.6169     | -0.3074     | -0.3934      | -0.4883      | -0.1668     | -0.2455      | -0.3430      |
-| ff     | -0.6912    | -0.7526     | -0.8228     | -0.5138     | -0.5660      | -0.6288      | -0.3427     | -0.3846      | -0.4427      |
+| ss     | -0.6338    | -0.7135     | -0.7844     | -0.4834     | -0.5580      | -0.6348      | -0.3188     | -0.3874      | -0.4738      |
+| ff     | -0.8639    | -0.9201     | -0.9775     | -0.6502     | -0.6999      | -0.7557      | -0.4508     | -0.4914      | -0.5487      |
 
 Row va_iq_edges is run at ss, ff only, because the model's n table is taken at tt, so these points show how far it strays.
 
@@ -440,11 +440,11 @@ The rows run at the temperature of each corner are listed below.
 
 | Corner | thd (%)   |
 |--------|-----------|
-| tt     | 5.852e-04 |
-| ss     | 2.463e-04 |
-| ff     | 5.110e-04 |
-| sf     | 7.370e-04 |
-| fs     | 3.111e-04 |
+| tt     | 8.731e-04 |
+| ss     | 3.478e-04 |
+| ff     | 4.707e-04 |
+| sf     | 8.967e-04 |
+| fs     | 5.071e-04 |
 
 ### 4.14 Testbench tune (benches/tune.sp)
 
@@ -452,11 +452,11 @@ The rows run at the temperature of each corner are listed below.
 
 | Corner | tune_lin (%) |
 |--------|--------------|
-| tt     | 1.668        |
-| ss     | 1.831        |
-| ff     | 1.510        |
-| sf     | 1.635        |
-| fs     | 1.658        |
+| tt     | 1.584        |
+| ss     | 1.775        |
+| ff     | 1.392        |
+| sf     | 1.508        |
+| fs     | 1.564        |
 
 ### 4.15 Testbench stage_leak (benches/stage_leak.sp)
 
@@ -464,15 +464,15 @@ Row stage_leak_pole_rise, change of the rise stage's pole with the well diodes a
 
 | Corner | 70 °C   |
 |--------|---------|
-| tt     | -0.3740 |
+| tt     | -0.3731 |
 
 Row stage_leak_pole_rise is run at tt only, because the second review asks for the 70 C run at the typical corner.
 
 Row stage_leak_pole_fall, change of the fall stage's pole with the well diodes at S, is listed below in %.
 
-| Corner | 70 °C     |
-|--------|-----------|
-| tt     | 4.327e-04 |
+| Corner | 70 °C    |
+|--------|----------|
+| tt     | 0.001905 |
 
 Row stage_leak_pole_fall is run at tt only, because the second review asks for the 70 C run at the typical corner.
 
@@ -480,7 +480,7 @@ Row stage_leak_current_rise, change of the rise stage's current with the well di
 
 | Corner | 70 °C     |
 |--------|-----------|
-| tt     | 1.573e-04 |
+| tt     | 1.429e-04 |
 
 Row stage_leak_current_rise is run at tt only, because the second review asks for the 70 C run at the typical corner.
 
@@ -488,7 +488,7 @@ Row stage_leak_current_fall, change of the fall stage's current with the well di
 
 | Corner | 70 °C      |
 |--------|------------|
-| tt     | -3.217e-04 |
+| tt     | -3.720e-04 |
 
 Row stage_leak_current_fall is run at tt only, because the second review asks for the 70 C run at the typical corner.
 
@@ -498,7 +498,7 @@ Row filter_leak_f3db, change of the filter's f-3dB with the well diodes at each 
 
 | Corner | 70 °C   |
 |--------|---------|
-| tt     | -0.1747 |
+| tt     | -0.1713 |
 
 Row filter_leak_f3db is run at tt only, because the 70 C run is asked for once, at the typical corner.
 
@@ -506,7 +506,7 @@ Row filter_leak_iq, change of the filter's current from VDDA with the well diode
 
 | Corner | 70 °C  |
 |--------|--------|
-| tt     | 0.1104 |
+| tt     | 0.1023 |
 
 Row filter_leak_iq is run at tt only, because the 70 C run is asked for once, at the typical corner.
 
@@ -518,14 +518,14 @@ Each of the 40 mismatch samples of row mc_f3db is the distance of the sample's f
 
 The statistics of the samples are listed below.
 
-| Figure                     | Value                   |
-|----------------------------|-------------------------|
-| Samples                    | 40                      |
-| Mean                       | -0.4921 %               |
-| Standard deviation (n − 1) | 1.961 %                 |
-| Worst sample               | 4.871 % (tt, sample 33) |
-| Least and greatest         | -4.059 and 4.871 %      |
-| Limit                      | -10 to 10 %             |
+| Figure                     | Value                    |
+|----------------------------|--------------------------|
+| Samples                    | 40                       |
+| Mean                       | 0.03883 %                |
+| Standard deviation (n − 1) | 1.232 %                  |
+| Worst sample               | -4.144 % (tt, sample 16) |
+| Least and greatest         | -4.144 and 2.222 %       |
+| Limit                      | -10 to 10 %              |
 
 ## 6 Frequency response
 
@@ -537,9 +537,9 @@ The gain at some frequencies, interpolated in log frequency between the points o
 
 | Corner | Temperature (°C) | 10 Hz    | 100 Hz | 1 kHz  | 2 kHz  |
 |--------|------------------|----------|--------|--------|--------|
-| tt     | 27               | -0.1113  | -1.579 | -40.12 | -62.84 |
-| ss     | 70               | -0.1309  | -2.428 | -47.68 | -70.62 |
-| ff     | 0                | -0.09757 | -1.076 | -33.69 | -55.85 |
+| tt     | 27               | -0.09355 | -1.560 | -40.22 | -63.12 |
+| ss     | 70               | -0.1102  | -2.410 | -47.83 | -70.98 |
+| ff     | 0                | -0.08189 | -1.058 | -33.78 | -56.09 |
 
 ## 7 Tuning
 
@@ -551,11 +551,11 @@ The corner frequency at each IBIAS, read from the log of each run, is listed bel
 
 | Corner | 5 nA  | 10 nA | 20 nA | 40 nA |
 |--------|-------|-------|-------|-------|
-| tt     | 74.24 | 146.0 | 290.4 | 580.6 |
-| ss     | 66.32 | 130.3 | 258.9 | 517.6 |
-| ff     | 83.66 | 164.8 | 327.8 | 655.4 |
-| sf     | 74.08 | 145.8 | 289.9 | 579.5 |
-| fs     | 74.41 | 146.4 | 291.1 | 581.9 |
+| tt     | 74.20 | 146.1 | 290.6 | 580.9 |
+| ss     | 66.30 | 130.3 | 259.1 | 517.7 |
+| ff     | 83.57 | 164.9 | 328.1 | 655.9 |
+| sf     | 74.01 | 145.8 | 290.1 | 579.8 |
+| fs     | 74.36 | 146.4 | 291.3 | 582.1 |
 
 ## 8 Power-up
 
@@ -567,10 +567,10 @@ The settled level of each node and the first output time from which it stays wit
 
 | Node | ss, 0 °C, settled (V) | ss, 0 °C, within 5 mV at (ms) | ff, 70 °C, settled (V) | ff, 70 °C, within 5 mV at (ms) |
 |------|-----------------------|-------------------------------|------------------------|--------------------------------|
-| x1   | 2.487                 | 16                            | 2.100                  | 8                              |
-| x2   | 0.8987                | 16                            | 0.9015                 | 8                              |
-| x3   | 2.486                 | 18                            | 2.102                  | 9                              |
-| OUT  | 0.8975                | 18                            | 0.9029                 | 10                             |
+| x1   | 2.487                 | 15                            | 2.100                  | 8                              |
+| x2   | 0.8917                | 16                            | 0.8944                 | 8                              |
+| x3   | 2.478                 | 18                            | 2.094                  | 9                              |
+| OUT  | 0.8834                | 18                            | 0.8887                 | 10                             |
 
 ## 9 Noise and dynamic range
 
@@ -582,51 +582,51 @@ Row noise_int, distance of the simulator's integrated noise from the trapezoidal
 
 | Corner | 0 °C     | 27 °C    | 70 °C    |
 |--------|----------|----------|----------|
-| tt     | 0.008116 | 0.008200 | 0.008316 |
-| ss     | 0.008486 | 0.008626 | 0.008829 |
-| ff     | 0.007781 | 0.007809 | 0.007830 |
-| sf     | 0.008102 | 0.008186 | 0.008297 |
-| fs     | 0.008147 | 0.008231 | 0.008346 |
+| tt     | 0.008323 | 0.008389 | 0.008466 |
+| ss     | 0.008629 | 0.008742 | 0.008892 |
+| ff     | 0.008047 | 0.008067 | 0.008067 |
+| sf     | 0.008318 | 0.008381 | 0.008453 |
+| fs     | 0.008334 | 0.008402 | 0.008484 |
 
 Row noise_out, output noise from 0.05 Hz to 150 Hz, rms, IN held at VCM, is listed below in uV.
 
 | Corner | 0 °C  | 27 °C | 70 °C |
 |--------|-------|-------|-------|
-| tt     | 52.01 | 54.97 | 59.54 |
-| ss     | 51.91 | 54.77 | 59.11 |
-| ff     | 52.13 | 55.19 | 59.95 |
-| sf     | 52.34 | 55.33 | 59.98 |
-| fs     | 51.97 | 54.86 | 59.22 |
+| tt     | 44.62 | 47.12 | 50.87 |
+| ss     | 44.50 | 46.95 | 50.58 |
+| ff     | 44.72 | 47.28 | 51.14 |
+| sf     | 45.04 | 47.55 | 51.34 |
+| fs     | 44.30 | 46.78 | 50.43 |
 
 Row noise_10hz, output noise density at 10 Hz, is listed below in nV/sqrt(Hz).
 
 | Corner | 0 °C | 27 °C | 70 °C |
 |--------|------|-------|-------|
-| tt     | 5908 | 6237  | 6734  |
-| ss     | 5941 | 6269  | 6760  |
-| ff     | 5881 | 6211  | 6711  |
-| sf     | 5942 | 6274  | 6779  |
-| fs     | 5911 | 6232  | 6707  |
+| tt     | 5114 | 5394  | 5807  |
+| ss     | 5131 | 5413  | 5825  |
+| ff     | 5098 | 5378  | 5790  |
+| sf     | 5161 | 5442  | 5858  |
+| fs     | 5080 | 5358  | 5762  |
 
 Row dr_amp, rms amplitude of a 20 Hz input sine at which THD (harmonics 2 to 5) reaches 1 %, is listed below in mV.
 
 | Corner | 0 °C  | 70 °C |
 |--------|-------|-------|
-| tt     | 604.5 | 613.8 |
-| ss     | 328.6 | 542.9 |
-| ff     | 623.7 | 613.5 |
-| sf     | 587.2 | 614.1 |
-| fs     | 616.6 | 613.6 |
+| tt     | 603.3 | 605.0 |
+| ss     | 331.0 | 545.4 |
+| ff     | 614.9 | 604.9 |
+| sf     | 588.5 | 606.4 |
+| fs     | 611.0 | 603.8 |
 
 Row dr, rms amplitude at 1 % THD over the output noise from 0.05 Hz to 150 Hz of the same run, is listed below in dB.
 
 | Corner | 0 °C  | 70 °C |
 |--------|-------|-------|
-| tt     | 81.31 | 80.27 |
-| ss     | 76.03 | 79.26 |
-| ff     | 81.56 | 80.20 |
-| sf     | 81.00 | 80.20 |
-| fs     | 81.48 | 80.31 |
+| tt     | 82.62 | 81.51 |
+| ss     | 77.43 | 80.65 |
+| ff     | 82.77 | 81.46 |
+| sf     | 82.32 | 81.45 |
+| fs     | 82.79 | 81.56 |
 
 ## 10 Planted faults
 
@@ -635,12 +635,12 @@ Each planted fault is a patch of the drawing code that a copy of the project is 
 | Fault              | Patch                           | Must fail                                                     | Verdict             | Result                                                                                                                                          |
 |--------------------|---------------------------------|---------------------------------------------------------------|---------------------|-------------------------------------------------------------------------------------------------------------------------------------------------|
 | ring_spacing       | tests/faults/ring_spacing.patch | drc:pair_n_ptap_a                                             | caught              | caught by drc:pair_n_ptap_a/li.3: KLayout: 2 of 'li.3 : min. li spacing outside or crossing areaid:ce : 0.17um' at (5.94, 0.352), (4.66, 0.352) |
-| cap_short          | tests/faults/cap_short.patch    | lvs:caparray_filter                                           | caught              | caught by lvs:caparray_filter: XC1 is cap_mim_m3_1 area=6935.6 in the schematic and area=6502.1 in the layout                                   |
+| cap_short          | tests/faults/cap_short.patch    | lvs:caparray_filter                                           | caught              | caught by lvs:caparray_filter: XC1 is cap_mim_m3_1 area=6932.2 in the schematic and area=6499 in the layout                                     |
 | ring_open          | tests/faults/ring_open.patch    | its command, which says 'the p-tap ring is not a closed loop' | caught              | the command exited with 2 and printed 'the p-tap ring is not a closed loop'                                                                     |
-| mirror_width       | tests/faults/mirror_width.patch | spec:f3db                                                     | caught              | caught by spec:f3db: 357.8048 Hz (at least 105, at most 200) at ff temp=0; 15 values from 228.66 to 357.8, 15 outside                           |
-| half_caps_f3db     | tests/faults/half_caps.patch    | spec:f3db                                                     | caught              | caught by spec:f3db: 201.6858 Hz (at least 105, at most 200) at ff temp=0; 15 values from 129.26 to 201.69, 1 outside                           |
+| mirror_width       | tests/faults/mirror_width.patch | spec:f3db                                                     | caught              | caught by spec:f3db: 358.0917 Hz (at least 105, at most 200) at ff temp=0; 15 values from 228.64 to 358.09, 15 outside                          |
+| half_caps_f3db     | tests/faults/half_caps.patch    | spec:f3db                                                     | caught              | caught by spec:f3db: 201.7846 Hz (at least 105, at most 200) at ff temp=0; 15 values from 129.19 to 201.78, 1 outside                           |
 | half_caps_atten_2k | tests/faults/half_caps.patch    | spec:atten_2k                                                 | not caught, pending | no item of spec:atten_2k went from pass to fail; see build/signoff/gmc_lpf4/faults/half_caps_atten_2k                                           |
-| half_caps_lvs      | tests/faults/half_caps.patch    | lvs:caparray_filter                                           | caught              | caught by lvs:caparray_filter: XC25 is cap_mim_m3_1 area=6935.6 in the schematic and area=3467.8 in the layout                                  |
+| half_caps_lvs      | tests/faults/half_caps.patch    | lvs:caparray_filter                                           | caught              | caught by lvs:caparray_filter: XC25 is cap_mim_m3_1 area=6932.2 in the schematic and area=3466.1 in the layout                                  |
 
 The faults that were not caught stand on the pending list with the reasons listed below.
 
@@ -650,7 +650,7 @@ The faults that were not caught stand on the pending list with the reasons liste
 
 ## 11 ECG preamp
 
-The figures of section 11 come from the sign-off run of ecg_preamp at commit bcc02f2 (2026-12-25).
+The figures of section 11 come from the sign-off run of ecg_preamp at commit 90f0efb (2026-12-25).
 
 ### 11.1 Description
 
@@ -722,16 +722,16 @@ Every row of the preamp's locked limits and of its sign-off configuration, the p
 | preamp_powerup_i     | binding | worse of the tail and second-stage currents 200 us after the start of a 100 us VDDA ramp, against the settled operating point | ≤ 2 %        | 4.477e-04 %              | ff, 0 °C                       | 2.000 %       | met      |
 | preamp_powerup_out   | binding | OUT 200 us after the start of a 100 us VDDA ramp, against the settled operating point                                         | ≤ 5 mV       | 5.224e-06 mV             | ff, 0 °C                       | 5.000 mV      | met      |
 | chain_in             | binding | filter's IN against VCM, with the preamp at a gain of 20                                                                      | -60 to 60 mV | 1.931 mV                 | fs, 70 °C                      | 58.07 mV      | met      |
-| chain_rss            | binding | chain noise against the root sum of squares of the preamp's share and the filter's output noise over the chain's gain         | -15 to 15 %  | 2.660 %                  | tt                             | 12.34 %       | met      |
+| chain_rss            | binding | chain noise against the root sum of squares of the preamp's share and the filter's output noise over the chain's gain         | -15 to 15 %  | 2.097 %                  | tt                             | 12.90 %       | met      |
 | va_pre_gain          | binding | largest open-loop gain difference of the model from the extracted preamp, 1 Hz to the extracted unity-gain frequency          | ≤ 0.5 dB     | 0.04478 dB               | tt, 70 °C                      | 0.4552 dB     | met      |
 | va_pre_phase         | binding | open-loop phase difference of the model from the extracted preamp at the extracted unity-gain frequency                       | ≤ 5 deg      | 0.06296 deg              | tt, 27 °C                      | 4.937 deg     | met      |
 | va_pre_iq            | binding | VDDA current of the model against the extracted preamp's, reference included in both                                          | -5 to 5 %    | -5.088e-04 %             | tt, 70 °C                      | 4.999 %       | met      |
 | noise_low            | stretch | input-referred noise from 0.05 Hz to 150 Hz                                                                                   | ≤ 1.5 uVrms  | 3.180 uVrms              | ss                             | -1.680 uVrms  | missed   |
 | cmrr_110             | stretch | CMRR at 60 Hz of each mismatch sample                                                                                         | ≥ 110 dB     | 98.14 dB                 | tt, sample 23                  | -11.86 dB     | missed   |
 | iq_low               | stretch | current from VDDA, reference included                                                                                         | ≤ 2 uA       | 4.618 uA                 | ff                             | -2.618 uA     | missed   |
-| chain_noise          | stretch | preamp at a gain of 20 in front of the filter, noise at OUT of the filter referred to INP, 0.05 Hz to 150 Hz                  | ≤ 4.5 uVrms  | 4.377 uVrms              | ss                             | 0.1226 uVrms  | met      |
-| chain_noise_temp     | stretch | noise of the chain at OUT of the filter referred to INP, 0.05 Hz to 150 Hz, at 0 and 70 C                                     | ≤ 4.5 uVrms  | 4.771 uVrms              | ss, 70 °C                      | -0.2706 uVrms | missed   |
-| chain_gain           | stretch | chain's gain at 10 Hz, INP to OUT of the filter                                                                               | none         | 25.81 to 25.86 dB        |                                |               | measured |
+| chain_noise          | stretch | preamp at a gain of 20 in front of the filter, noise at OUT of the filter referred to INP, 0.05 Hz to 150 Hz                  | ≤ 4.5 uVrms  | 4.086 uVrms              | ss                             | 0.4138 uVrms  | met      |
+| chain_noise_temp     | stretch | noise of the chain at OUT of the filter referred to INP, 0.05 Hz to 150 Hz, at 0 and 70 C                                     | ≤ 4.5 uVrms  | 4.438 uVrms              | ss, 70 °C                      | 0.06151 uVrms | met      |
+| chain_gain           | stretch | chain's gain at 10 Hz, INP to OUT of the filter                                                                               | none         | 25.83 to 25.88 dB        |                                |               | measured |
 | chain_f3db           | stretch | chain's f-3dB                                                                                                                 | none         | 115.4 to 179.9 Hz        |                                |               | measured |
 | va_pre_load          | stretch | as va_pre_phase, with 1 pF and 20 pF on OUT                                                                                   | ≤ 5 deg      | 0.9256 deg               | tt, cload 2e-11, 27 °C         | 4.074 deg     | met      |
 | va_pre_ugf           | stretch | unity-gain frequency of the model against the extracted preamp's                                                              | none         | 0.1263 to 0.2482 %       |                                |               | measured |
@@ -893,11 +893,11 @@ The rows run at the temperature of each corner are listed below.
 
 | Corner | chain_rss (%) | chain_noise (uVrms) |
 |--------|---------------|---------------------|
-| tt     | 2.660         | 4.349               |
-| ss     | –             | 4.377               |
-| ff     | –             | 4.327               |
-| sf     | –             | 4.364               |
-| fs     | –             | 4.344               |
+| tt     | 2.097         | 4.063               |
+| ss     | –             | 4.086               |
+| ff     | –             | 4.043               |
+| sf     | –             | 4.078               |
+| fs     | –             | 4.051               |
 
 Row chain_rss is run at tt only, because the cross-check is asked for once, at the typical corner.
 
@@ -915,31 +915,31 @@ Row chain_noise_temp, noise of the chain at OUT of the filter referred to INP, 0
 
 | Corner | 0 °C  | 70 °C |
 |--------|-------|-------|
-| tt     | 4.110 | 4.740 |
-| ss     | 4.136 | 4.771 |
-| ff     | 4.089 | 4.714 |
-| sf     | 4.123 | 4.758 |
-| fs     | 4.107 | 4.726 |
+| tt     | 3.847 | 4.411 |
+| ss     | 3.868 | 4.438 |
+| ff     | 3.830 | 4.387 |
+| sf     | 3.863 | 4.428 |
+| fs     | 3.836 | 4.395 |
 
 Row chain_gain, chain's gain at 10 Hz, INP to OUT of the filter, is listed below in dB.
 
 | Corner | 0 °C  | 27 °C | 70 °C |
 |--------|-------|-------|-------|
-| tt     | 25.86 | 25.84 | 25.82 |
-| ss     | 25.84 | 25.83 | 25.81 |
-| ff     | 25.86 | 25.85 | 25.83 |
-| sf     | 25.86 | 25.85 | 25.83 |
-| fs     | 25.85 | 25.84 | 25.82 |
+| tt     | 25.87 | 25.86 | 25.84 |
+| ss     | 25.86 | 25.85 | 25.83 |
+| ff     | 25.88 | 25.87 | 25.85 |
+| sf     | 25.87 | 25.86 | 25.85 |
+| fs     | 25.87 | 25.86 | 25.84 |
 
 Row chain_f3db, chain's f-3dB, is listed below in Hz.
 
 | Corner | 0 °C  | 27 °C | 70 °C |
 |--------|-------|-------|-------|
-| tt     | 159.3 | 146.0 | 129.4 |
-| ss     | 142.0 | 130.2 | 115.4 |
-| ff     | 179.9 | 164.7 | 146.0 |
-| sf     | 159.0 | 145.7 | 129.2 |
-| fs     | 159.7 | 146.3 | 129.6 |
+| tt     | 159.4 | 146.0 | 129.3 |
+| ss     | 142.1 | 130.2 | 115.4 |
+| ff     | 179.9 | 164.8 | 145.8 |
+| sf     | 159.1 | 145.7 | 129.0 |
+| fs     | 159.8 | 146.3 | 129.5 |
 
 #### 11.5.8 Testbench va_ol (benches/preamp/va_ol.sp)
 
