@@ -2,7 +2,7 @@
 
 # gmc_lpf4 corner crossings
 
-The figures of this report come from the crossing runs of commit 3b83482 with uncommitted changes (2026-12-25).
+The figures of this report come from the crossing runs of commit 5b1ad42 (2026-12-25).
 
 ## 1 Crossings
 
@@ -31,7 +31,7 @@ The benches and the rows held at each crossing are listed below. The limits are 
 | stage_ac     | stage_rise_filter | stage_gain, stage_headroom, stage_wells | 405 of 405   |
 | mirror_ratio | mirror_n_filter   | mirror_ratio                            | 135 of 135   |
 
-The 675 runs (5 benches at 135 crossings) were made by `signoff sim` from commit 3b83482 with uncommitted changes (2026-12-25). The runs took 2.1 min on 4 cores, with one ngspice thread a run.
+The 675 runs (5 benches at 135 crossings) were made by `signoff sim` from commit 5b1ad42 (2026-12-25). The runs took 1.5 min on 6 cores, with one ngspice thread a run.
 
 ## 2 Worst values
 
