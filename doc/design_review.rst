@@ -29,7 +29,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - Mirror units of 4 um by 4 um give 4.2 % (NMOS) and 6.8 % (PMOS) current sigma at 3.4 nA, so sigma of f-3dB is near 5 % and the 40-sample row fails in most draws.
      - blocks mc_f3db
      - Mirror units of 60 um2 to 80 um2 gate area, sized by size.tcl from the Monte Carlo row.
-     - ``make sizing`` (sizing/size.tcl) reads the unit current spread from ngspice with the kit's continuous models and mismatch, as sign-off simulates them, 120 samples at fixed seeds for each shape, and takes the first shape that keeps sigma of f-3dB at or below 2.5 %: 4 um by 8 um, 1.77 %, with 12 4 4 4 NMOS and 4 4 4 PMOS units (the datasheet of the sizing, section 4.4). The sign-off run of ``bash .ci/run`` measures 40 mismatch samples of the extracted, chained mirrors (rows mirror_sigma_n1, _n2, _p1 and _p2): sigma 1.44 % and 1.26 % for the fall currents against a 2.13 % budget and 4.28 % and 3.91 % for the rise currents against 5.14 %. The 40-sample Monte Carlo of f-3dB on the extracted filter (benches/mc.sp, row mc_f3db) gave a standard deviation of 1.61 % and a worst sample of -4.56 % against +-10 % in run ci17 (``bash .ci/run`` on a clean clone of commit 57cf65a, two cores); tests/checks/test_mc.py holds its typical value to the plain tt run.
+     - ``make sizing`` (sizing/size.tcl) reads the unit current spread from ngspice with the kit's continuous models and mismatch, as sign-off simulates them, 120 samples at fixed seeds for each shape, and takes the first shape that keeps sigma of f-3dB at or below 2.5 %: 4 um by 8 um, 1.77 %, with 12 4 4 4 NMOS and 4 4 4 PMOS units (the datasheet of the sizing, section 4.4). The sign-off run of ``bash .ci/run`` measures 40 mismatch samples of the extracted, chained mirrors (rows mirror_sigma_n1, _n2, _p1 and _p2): sigma 1.44 % and 1.26 % for the fall currents against a 2.13 % budget and 4.28 % and 3.91 % for the rise currents against 5.14 %. The 40-sample Monte Carlo of f-3dB on the extracted filter (benches/mc.sp, row mc_f3db) gave a standard deviation of 1.61 % and a worst sample of -4.56 % against +-10 % in run ci17 (``bash .ci/run`` on a clean clone of commit 57cf65a, two cores); tests/checks/test_mc.py holds its typical value to the plain tt run. Since the supply rejection study the feed of the PMOS mirror carries four stage currents (12 4 4 16 and 16 4 4 units), which lowers sigma of f-3dB to 1.37 % with the same 4 um by 8 um unit; the sizing no longer tries shorter units, because the 4 um by 4 um unit that then met the budget failed psrr_100, mirror_ratio, mirror_compliance and va_dev after extraction. The mismatch rows keep their limits and read 1.22 %, 1.42 %, 1.91 % and 2.13 % in run ci29.
    * - L3
      - With half the unit capacitors of one stage deleted, f-3dB at ff, 0 C reaches only about 196 Hz to 198 Hz when centred at 142 Hz, and 2 kHz attenuation stays near 50.6 dB against 45 dB.
      - fault partly uncaught

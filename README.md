@@ -13,7 +13,7 @@ Two commands set up and run everything on a fresh machine, from the project root
 | `make`      | builds, sizes, compiles the models and runs `signoff run` on each configuration | one `SIGNOFF` verdict for each configuration |
 | `make test` | runs the Tcl, pytest and layout-check tests and compares doc/datasheet.md with the last runs | `N passed, N failed`           |
 
-The last verdict of each configuration is listed below, from run ci28, the job `bash .ci/run` on a clean clone confined to two cores (doc/primitives.md, section 9, names its commit and times).
+The last verdict of each configuration is listed below, from run ci29, the job `bash .ci/run` on a clean clone confined to two cores (doc/primitives.md, section 9, names its commit and times).
 
 | Block or library | Configuration          | Verdict        | Open items                     |
 |------------------|------------------------|----------------|--------------------------------|
@@ -36,7 +36,7 @@ The primitives built so far are listed below. Lengths are in um and must lie on 
 | `wlk::guardring`| ring_*   | a bare p-tap, n-tap or deep n-well ring, built for the ring check only     |
 | `wlk::mosrow`   | (inside) | one finger row with tied-off dummies at both ends                          |
 
-A call writes build/mag/CELL.mag, build/spice/CELL.spice and build/lef/CELL.lef and returns a dict with the cell's bounding box and pins. A bad parameter dict is refused with a Tcl error that names the key and the value, and a size past a bound that the library computes also gives the least or largest legal value; no file is written. Every dict inside the documented ranges is drawn clean in the kit's DRC: a finger too wide for the latch-up reach of its taps is folded into narrower fingers, and two rows of wide fingers take a tap stripe between them (doc/primitives.md, section 10). doc/datasheet.md is the datasheet of the filter and the preamp, generated from their sign-off runs, doc/primitives.md the datasheet of the primitives, doc/checks.md that of the layout checks, doc/sizing.md that of the sizing of the filter and the preamp, doc/preamp.md that of the preamp, doc/crossings.md and doc/preamp_crossings.md the corner-crossing studies of the filter and the preamp, and doc/design_review.rst the review table.
+A call writes build/mag/CELL.mag, build/spice/CELL.spice and build/lef/CELL.lef and returns a dict with the cell's bounding box and pins. A bad parameter dict is refused with a Tcl error that names the key and the value, and a size past a bound that the library computes also gives the least or largest legal value; no file is written. Every dict inside the documented ranges is drawn clean in the kit's DRC: a finger too wide for the latch-up reach of its taps is folded into narrower fingers, and two rows of wide fingers take a tap stripe between them (doc/primitives.md, section 10). doc/datasheet.md is the datasheet of the filter and the preamp, generated from their sign-off runs, doc/primitives.md the datasheet of the primitives, doc/checks.md that of the layout checks, doc/sizing.md that of the sizing of the filter and the preamp, doc/preamp.md that of the preamp, doc/crossings.md and doc/preamp_crossings.md the corner-crossing studies of the filter and the preamp, doc/psrr_study.md the filter's supply rejection study, and doc/design_review.rst the review table.
 
 ## 3 Layout
 
@@ -53,7 +53,7 @@ The repository is laid out as below.
 | views/               | committed SPICE and LEF views and the filter's Magic abstract view (views/abstract), equal to the built ones |
 | models/              | the filter's and the preamp's hand-written Verilog-A models, their generated tables and the preamp's fit deck |
 | benches/             | hand-written sign-off benches of the mirrors, capacitor arrays, stages and the filter, and their post scripts; benches/preamp/ holds the preamp's benches and rows |
-| benches/probes/      | one-off probe decks and Magic scripts, not sign-off benches |
+| benches/probes/      | one-off probe decks, Magic scripts and the supply rejection study's path script, not sign-off benches |
 | tests/               | Tcl tests, pytest tests of the checks, drawn cases and extreme cells (tests/cases), the random draw of legal sizes (tests/fixtures), fault patches (tests/faults) |
 | doc/                 | datasheets, design review table, corner-crossing study |
 | build/               | everything built; never committed                 |

@@ -85,7 +85,7 @@ Sign-off runs every row of the preamp's specification on the extracted preamp (s
 | noise_low   | ≤ 1.5 µVrms (stretch) | 3.180 µVrms, missed | 3.180 µVrms, missed, ss |    |                        |
 | cmrr_110    | ≥ 110 dB (stretch) | 101.71 dB, 12 of 40 below | 98.14 dB, 11 of 40 below |  |                      |
 | iq_low      | ≤ 2 µA (stretch) | 4.618 µA, missed    | 4.618 µA, missed, ff  |           |                        |
-| chain_noise | ≤ 4.5 µVrms (stretch) | not measured | 4.377 µVrms, met, ss (run ci28, section 14) | | |
+| chain_noise | ≤ 4.5 µVrms (stretch) | not measured | 4.086 µVrms, met, ss (run ci29, section 14) | | |
 
 The schematic column was read again on the same commit with `signoff sim signoff/ecg_preamp.toml BENCH --schematic` for each testbench, which gave every value of run ci23, and the changes are taken against those values. The phase margin falls by about 1.2° because the extraction adds capacitance on n1 (C1 of the sizing grows from 41 fF to about 300 fF) and on OUT. With the wiring of the tables above added to C1, CC, the load and the load mirror's node, the hand calculation of the sizing (datasheet of the sizing, section 6) predicts 67.5° against 68.3°, a fall of 0.8° against the measured 1.1° to 1.3°, and the unity-gain frequency 0.8 % lower against the measured 0.95 % to 1.27 %. The other rows move by less than 0.3 dB or 0.1 %.
 
@@ -259,17 +259,17 @@ The chain testbench (benches/preamp/chain.sp) places the extracted preamp at a c
 
 The locked row chain_noise holds the figure at each corner's own temperature, and the project's row chain_noise_temp holds it at 0 °C and 70 °C. Both are stretch rows. The three noise analyses write their totals to the plots noise2, noise4 and noise6, which the testbench reads by name, and it stops with an error when a plot lies elsewhere.
 
-The figures of run ci28 at tt are listed below. The other corners lie within 0.03 dB of gain and 0.04 µVrms of noise of the tt figures at the same temperature.
+The figures of run ci29 at tt are listed below. The other corners lie within 0.03 dB of gain and 0.03 µVrms of noise of the tt figures at the same temperature.
 
 | Temperature | in_dev_mv | gain_10hz_db | f3db_hz  | noise_uvrms | pre_uvrms | flt_out_uvrms | rss_dev_pct |
 |-------------|-----------|--------------|----------|-------------|-----------|---------------|-------------|
-| 0 °C        | 0.120     | 25.855       | 159.33   | 4.110       | 3.028     | 52.01         | 2.14        |
-| 27 °C       | 0.263     | 25.844       | 145.96   | 4.349       | 3.175     | 54.97         | 2.66        |
-| 70 °C       | 0.514     | 25.825       | 129.37   | 4.740       | 3.412     | 59.54         | 3.65        |
+| 0 °C        | 0.120     | 25.873       | 159.42   | 3.847       | 3.028     | 44.61         | 1.68        |
+| 27 °C       | 0.263     | 25.862       | 145.99   | 4.063       | 3.175     | 47.12         | 2.10        |
+| 70 °C       | 0.514     | 25.843       | 129.26   | 4.411       | 3.412     | 50.87         | 2.88        |
 
-The chain meets the stretch limit of 4.5 µVrms at 0 °C and 27 °C at every corner (4.089 µVrms to 4.377 µVrms) and misses it at 70 °C at every corner (4.714 µVrms to 4.771 µVrms, worst at ss). The preamp's share (3.4 µVrms at 70 °C) and the filter's output noise over a gain of 19.6 (3.0 µVrms at 70 °C) are of about equal size, so both blocks would have to be quieter to meet the stretch row at 70 °C. IN stays within 1.93 mV of VCM at every point (fs, 70 °C), which is twenty times the offset of the preamp without mismatch. The gain at 10 Hz lies 0.18 dB below 20 (26.02 dB). At tt, 27 °C the preamp alone reads 25.955 dB, 0.066 dB short because the 200 kΩ divider loads its output, and the filter alone −0.111 dB (a copy of the run's deck, run once by hand with two more measures). The chain's f−3dB lies 0.07 Hz to 0.12 Hz below the filter's own f3db row of the same run at every point, because the preamp's closed-loop pole lies near 5 kHz.
+The chain meets the stretch limit of 4.5 µVrms at every corner and temperature, from 3.830 µVrms (ff, 0 °C) to 4.438 µVrms (ss, 70 °C). In run ci28, before the filter's supply rejection study, it missed the limit at 70 °C at every corner (4.714 µVrms to 4.771 µVrms): the feed of four stage currents that the study brought into the filter lowered the filter's output noise from 54.97 µV to 47.12 µV at tt, 27 °C. The preamp's share (3.4 µVrms at 70 °C) is now larger than the filter's output noise over a gain of 19.6 (2.6 µVrms at 70 °C). IN stays within 1.93 mV of VCM at every point (fs, 70 °C), which is twenty times the offset of the preamp without mismatch. The gain at 10 Hz lies 0.16 dB below 20 (26.02 dB). In run ci28 at tt, 27 °C the preamp alone read 25.955 dB, 0.066 dB short because the 200 kΩ divider loads its output, and the filter of that run alone −0.111 dB (a copy of the run's deck, run once by hand with two more measures). The chain's f−3dB lies 0.06 Hz to 0.11 Hz below the filter's own f3db row of the same run at every point, because the preamp's closed-loop pole lies near 5 kHz.
 
-The chain noise is cross-checked at tt, 27 °C with the root sum of squares of the preamp's share and the filter's output noise divided by the chain's gain at 10 Hz (row chain_rss). It reads 4.349 µVrms against 4.237 µVrms, 2.66 % above, because the filter's noise near 150 Hz is divided by a gain that has already fallen by up to 3 dB. The two shares agree with the blocks' own testbenches of the same run: the preamp's noise row reads 3.171 µVrms at unity gain (the divider's 9.5 kΩ adds 0.15 µVrms in quadrature, 3.175 µVrms in all) and the filter's noise_out row 54.97 µVrms. ngspice refers each point's output density to the gain at the next point, which reads high where the gain falls. Integrated again from the written input spectrum by power-law segments (a copy of the run's deck with one wrdata line, run once by hand), the chain's total reads 4.342 µVrms, 0.17 % below the testbench's.
+The chain noise is cross-checked at tt, 27 °C with the root sum of squares of the preamp's share and the filter's output noise divided by the chain's gain at 10 Hz (row chain_rss). It reads 4.063 µVrms against 3.980 µVrms, 2.10 % above, because the filter's noise near 150 Hz is divided by a gain that has already fallen by up to 3 dB. The two shares agree with the blocks' own testbenches of the same run: the preamp's noise row reads 3.171 µVrms at unity gain (the divider's 9.5 kΩ adds 0.15 µVrms in quadrature, 3.175 µVrms in all) and the filter's noise_out row 47.12 µVrms. ngspice refers each point's output density to the gain at the next point, which reads high where the gain falls. In run ci28, integrated again from the written input spectrum by power-law segments (a copy of the run's deck with one wrdata line, run once by hand), the chain's total read 4.342 µVrms against the testbench's 4.349 µVrms, 0.17 % below.
 
 The testbench is checked in tests/checks/test_chain.py on behavioural stand-ins, the preamp of section 12 and a filter of known gain gf, one pole fp and a noise resistor ro at its OUT (tests/cases/preamp/filter.spice). The gain reads 20 log(a0 / (1 + a0 / 20)) within 0.01 dB and 6.02 dB less with half the filter's gain, f3db_hz reads fp within 1 % at 120 Hz and 180 Hz, and an input offset of ±2 mV moves IN by ±39.99 mV within 0.1 %. The chain's total reads the hand integral of the two resistors within 1 % with the filter's pole at 150 Hz, rss_dev_pct lies within 0.2 % of zero with the pole at 3 kHz and above 5 % with it at 100 Hz, and four times the filter's resistance reads twice its share. A noise analysis placed before the chain's stops the testbench with an error.
 

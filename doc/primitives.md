@@ -301,7 +301,7 @@ The cell is 247.47 um by 300.995 um (its LEF size). The areas of its parts again
 | Outer ring, routing, pins              | 10 000 um2 | 7 234 um2 (the rest of the bounding box) |
 | Total (row area, limit 100 000 um2)    | 70 000 um2 | 69 540 um2                             |
 
-In the sign-off run of this commit the mirrors of 12 4 4 16 and 16 4 4 units take 3 278.5 and 2 173.5 um2, each fall stage with its cascode 606.5 um2, and the whole cell 74 716 um2, 25 % under the row's limit. The array exceeds its budget by 14 %, because its 2 um unit gaps, plate margin and the tracks beside it take more than the plan's estimate of a 10 by 10 grid at 22.3 um pitch, and the routing takes less than its budget, so the total lies 0.7 % under the plan's estimate and 30 % under the row's limit.
+In run ci29 the mirrors of 12 4 4 16 and 16 4 4 units take 3 278.5 and 2 173.5 um2, each fall stage with its cascode 606.5 um2, and the whole cell 74 716 um2, 25 % under the row's limit. The array exceeds its budget by 14 %, because its 2 um unit gaps, plate margin and the tracks beside it take more than the plan's estimate of a 10 by 10 grid at 22.3 um pitch, and the routing takes less than its budget, so the total lies 0.7 % under the plan's estimate and 30 % under the row's limit.
 
 ### 6.4 Response
 
@@ -321,9 +321,9 @@ The MOS models hold no well-to-substrate diode, so benches/filter_leak.sp runs t
 
 Every bench of the filter is a hand-written ngspice deck on the extracted filter, fed from the corner's supply, IBIAS sunk from VDDA by the bench's reference, IN at VCM and 1 pF on OUT. The supply current (benches/iq.sp) is the current of VDDA alone at the operating point, which already carries the 10 nA reference. The PSRR (benches/psrr.sp) is the passband gain (IN to OUT at 10 Hz) over the gain from VDDA to OUT, with unit ripple on VDDA in one ac run and a unit signal on IN in a second. The rows iq, psrr_100 and psrr_1k at every corner and temperature stand in the filter's datasheet (section 4).
 
-The supply current is the reference, the PMOS mirror's feed of four stage currents and four stage currents (10 + 8 × 3.33 nA = 36.7 nA), 11 times below the 400 nA limit. PSRR meets the 40 dB rows with 3.7 dB to spare at worst (ss, 0 °C, 100 Hz, run ci22). The stretch rows miss: 60 dB at 100 Hz and 1 kHz (43.9 dB to 44.9 dB and 51.6 dB to 54.1 dB at 27 °C) and the same-frequency PSRR at 1 kHz (10.2 dB to 15.1 dB), since the filter has already cut the signal by 40 dB there.
+The supply current is the reference, the PMOS mirror's feed of four stage currents and four stage currents (10 + 8 × 3.33 nA = 36.7 nA), 11 times below the 400 nA limit. PSRR meets the 40 dB rows with 6.7 dB to spare at worst (ff, 70 °C, 100 Hz, run ci29), against 3.7 dB in run ci22 before the feed of four stage currents and the fall followers' cascodes. The stretch rows miss: 60 dB at 100 Hz and 1 kHz (46.9 dB to 47.4 dB and 52.3 dB to 55.1 dB at 27 °C) and the same-frequency PSRR at 1 kHz (11.3 dB to 15.9 dB), since the filter has already cut the signal by 40 dB there. The supply rejection study of the filter gives the paths, the three attempts and the analysis of what limits the rejection.
 
-The dominant path was found once with the probe deck benches/probes/psrr_path.sp (`signoff sim signoff/gmc_lpf4.toml psrr_path`), which wires the extracted parts as the filter with the PMOS mirror and the stages' rails on separate copies of VDDA. At tt, 27 °C the ripple reaches OUT through the PMOS mirror at −49.5 dB (100 Hz) and −56.1 dB (1 kHz), and through the stages' rails at −52.7 dB and −66.9 dB. The PMOS mirror's output devices dominate: their output conductance turns ripple into current in x1 and x3, the rise stages' nodes. The fall stages' NMOS followers, whose drains sit on VDDA, come second at 100 Hz. Added in phase the two give −44.9 dB, against −44.8 dB for the whole filter.
+Before that study, the dominant path was found once with the probe deck benches/probes/psrr_path.sp (`signoff sim signoff/gmc_lpf4.toml psrr_path`), which wires the extracted parts as the filter with the PMOS mirror and the stages' rails on separate copies of VDDA. At tt, 27 °C the ripple reaches OUT through the PMOS mirror at −49.5 dB (100 Hz) and −56.1 dB (1 kHz), and through the stages' rails at −52.7 dB and −66.9 dB. The PMOS mirror's output devices dominate: their output conductance turns ripple into current in x1 and x3, the rise stages' nodes. The fall stages' NMOS followers, whose drains sit on VDDA, come second at 100 Hz. Added in phase the two give −44.9 dB, against −44.8 dB for the whole filter.
 
 ### 6.7 Transient, distortion and tuning
 
@@ -392,7 +392,7 @@ The noise bench (benches/noise.sp) holds IN at VCM through a source of unit ac a
 
 The dynamic-range bench (benches/dr.sp) takes the same noise in its own run. It then searches for the peak amplitude of a 20 Hz sine at which THD reaches 1 %, with harmonics 2 to 5 taken over four whole periods after four periods of settling, as in the distortion bench. The limits of the search (0.05 V and 1 V peak) are run first, and the run ends with an error when THD is not below 1 % at the lower one and above it at the upper one. Seven bisections in log amplitude then leave a bracket of 2.4 %, inside which the amplitude is interpolated in log-log. amp_1pct_mvrms is that amplitude in mV rms, and dr_db its ratio to the output noise of the same run. The figures at every corner stand in the filter's datasheet (section 9).
 
-In run ci21 (section 9) the output noise lies between 51.87 µV and 59.93 µV rms, dominated by flicker noise, and moves little with process. The lowest dynamic range is 76.04 dB at ss, 0 °C with VDDA at 3.0 V, where THD reaches 1 % at 328.6 mV rms (0.465 V peak). There the cascodes of the PMOS mirror that feed the first rise stage (x1) leave saturation first. The probe deck benches/probes/dr_headroom.sp (`signoff sim signoff/gmc_lpf4.toml dr_headroom --schematic --corner ss --at temp=0`, with the amplitude as a parameter) shows their Vds − Vdsat falling from +10.6 mV at 0.40 V peak to −25.2 mV at the 1 % point, with x1 at 2.95 V, while the NMOS mirror outputs keep +21.5 mV and the stage devices more than 0.6 V. At the other corners 1 % is reached only near 0.83 V to 0.88 V peak, where IN comes within 70 mV of VSS, so those figures are set partly by the input range of the bench's source. Note that the margin is measured against the model's Vdsat, about 35 mV, and that dr_db is the input amplitude over the output noise, with a passband gain of about −0.16 dB.
+In run ci21 (section 9) the output noise lies between 51.87 µV and 59.93 µV rms, dominated by flicker noise, and moves little with process. With the feed of four stage currents (section 6.1) the PMOS mirror's input branch adds less to the rise stages' currents, and in run ci29 the output noise lies between 44.30 µV and 51.34 µV rms and the lowest dynamic range is 77.43 dB (ss, 0 °C). The lowest dynamic range is 76.04 dB at ss, 0 °C with VDDA at 3.0 V, where THD reaches 1 % at 328.6 mV rms (0.465 V peak). There the cascodes of the PMOS mirror that feed the first rise stage (x1) leave saturation first. The probe deck benches/probes/dr_headroom.sp (`signoff sim signoff/gmc_lpf4.toml dr_headroom --schematic --corner ss --at temp=0`, with the amplitude as a parameter) shows their Vds − Vdsat falling from +10.6 mV at 0.40 V peak to −25.2 mV at the 1 % point, with x1 at 2.95 V, while the NMOS mirror outputs keep +21.5 mV and the stage devices more than 0.6 V. At the other corners 1 % is reached only near 0.83 V to 0.88 V peak, where IN comes within 70 mV of VSS, so those figures are set partly by the input range of the bench's source. Note that the margin is measured against the model's Vdsat, about 35 mV, and that dr_db is the input amplitude over the output noise, with a passband gain of about −0.16 dB.
 
 Both benches are checked on a stand-in of the filter (tests/cases/benches/noise_fixtures.spice, in tests/checks/test_noise.py), whose output is IN plus a known polynomial distortion plus the noise of a resistor in parallel with a capacitor. A 1 MΩ and 1 nF stand-in reads 1.4115 µV rms against 4kTR fc (atan(f2/fc) − atan(f1/fc)) = 1.4118 µV, and the post script agrees with the simulator within 0.01 %. Doubling the resistor and halving the capacitor keeps the corner and reads √2 more, so a total in V² would be caught. A second harmonic of k2 a²/2 puts 1 % at a = 0.02/k2, and the search finds it within 0.01 % near either limit of the search. A third harmonic is found as closely, and a stand-in whose 1 % point lies just outside either limit fails the run.
 
@@ -410,7 +410,7 @@ Contacts on each side of a loop stop short of the corners so that the cut arrays
 
 ## 8 Built cells
 
-The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from run ci22 (section 9), and those of caparray_bottom and the preamp's parts (built from their dicts, which the preamp's sizing writes) from run ci23; the other cells measure the same as in runs ci17 to ci21.
+The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from run ci22 (section 9), those of the filter and the four of its parts that the supply rejection study changed (mirror_n_filter, mirror_p_filter, caparray_filter and stage_fall_filter) from run ci29, and those of caparray_bottom and the preamp's parts (built from their dicts, which the preamp's sizing writes) from run ci23; the other cells measure the same as in runs ci17 to ci21.
 
 | Cell          | Device | W, L (um) | nf or ratio | Pattern | Dummies | Ring, nets   | Size (um)     | Area (um2) | Wiring (fF) |
 |---------------|--------|-----------|----|-----------|---------|-----------------|---------------|------------|-------------|
@@ -420,11 +420,11 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 | pair_p_ntap_b | pfet   | 5, 2      | 4  | abba_baab | 1       | ntap, VDDA      | 18.65 x 17.21 | 321.0      | 73.8        |
 | pair_n_dnw_a  | nfet   | 2, 1      | 2  | abba      | 1       | dnw, S and S    | 15.11 x 9.16  | 138.4      | 26.4        |
 | pair_n_dnw_b  | nfet   | 4, 4      | 2  | abba_baab | 1       | dnw, S and S    | 24.55 x 17.67 | 433.8      | 77.6        |
-| mirror_n_filter | nfet | 4, 8 (cascode 1.5) | 12 4 4 4 | two rows | 1 | ptap, VSS | 140.95 x 15.89 | 2302.4 | 153.7 |
-| mirror_p_filter | pfet | 4, 8 (cascode 1.5) | 4 4 4    | two rows | 1 | ntap, VDDA | 80.97 x 15.43 | 1249.0 | 229.2 |
+| mirror_n_filter | nfet | 4, 8 (cascode 1.5) | 12 4 4 16 | two rows | 1 | ptap, VSS | 200.89 x 15.89 | 3278.5 | 248.2 |
+| mirror_p_filter | pfet | 4, 8 (cascode 1.5) | 16 4 4   | two rows | 1 | ntap, VDDA | 140.91 x 15.43 | 2173.5 | 406.9 |
 | mirror_n_b    | nfet   | 4, 8 (cascode 1) | 4 4 2 | one row   | 1       | ptap, VSS       | 115.27 x 7.76 | 943.5      | 65.6        |
 | mirror_p_b    | pfet   | 4, 8 (cascode 1) | 2 4   | one row   | 2       | ntap, VDDA      | 93.92 x 7.99  | 750.4      | 136.4       |
-| caparray_filter | MIM  | 20.82, 20.82 | 16 16 16 16 | 8 x 8 rows | ring of 36 | shield, VSS | 240.70 x 236.10 | 56829.3 | 1834.9 |
+| caparray_filter | MIM  | 20.815, 20.815 | 16 16 16 16 | 8 x 8 rows | ring of 36 | shield, VSS | 240.65 x 236.05 | 56805.4 | 1834.3 |
 | caparray_small | MIM   | 8, 8      | 4 4         | 4 x 2 rows | ring of 16 | shield, VSS | 48.30 x 67.90 | 3279.6     | 149.1       |
 | caparray_bottom | MIM  | 8, 8      | 4           | 2 x 2 rows | ring of 12 | shield, VSS, bottom B | 46.20 x 47.90 | 2213.0 | 102.3 |
 | pair_in_preamp | pfet  | 12.5, 4   | 12 | abba_baab | 1       | ntap, S (the tail) | 64.89 x 32.21 | 2090.1 | 391.9 |
@@ -433,10 +433,10 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 | mirror_p_preamp | pfet | 4, 8 (cascode 1.5) | 2 4 12 | one row | 1 | ntap, VDDA   | 200.85 x 8.42 | 1690.2     | 346.6       |
 | caparray_preamp | MIM  | 20.45, 20.45 | 16       | 4 x 4 rows | ring of 20 | shield, VSS, bottom OUT | 140.90 x 142.60 | 20092.3 | 760.9 |
 | stage_rise_filter | nfet, pfet | 2, 4 each | 2 each | rise | 1 | dnw and ntap, S | 47.47 x 10.16 | 482.0 | 62.7 |
-| stage_fall_filter | nfet, pfet | 2, 4 each | 2 each | fall | 1 | dnw and ntap, S | 47.37 x 10.16 | 481.0 | 62.6 |
+| stage_fall_filter | nfet, pfet | 2, 4 each, cascode 8, 1.5 | 2 each | fall | 1 | dnw and ntap, S | 56.61 x 10.72 | 606.5 | 88.9 |
 | stage_rise_b  | nfet, pfet | 2, 8 each | 4 each | rise    | 1       | dnw and ntap, S | 112.87 x 10.35 | 1168.2    | 161.3       |
 | stage_fall_b  | nfet, pfet | 2, 8 each | 4 each | fall    | 1       | dnw and ntap, S | 112.77 x 10.35 | 1167.2    | 161.2       |
-| gmc_lpf4      | all of the above parts | | | | | ptap, VSS, metal5 sheet | 247.52 x 280.06 | 69540.1 | 1958.6 |
+| gmc_lpf4      | all of the above parts | | | | | ptap, VSS, metal5 sheet | 247.47 x 301.00 | 74715.8 | 2350.6 |
 | ring_ptap     | none   |           |    |           |         | ptap, VSS       | 6.82 x 4.82   | not listed | not listed  |
 | ring_ntap     | none   |           |    |           |         | ntap, VDDA      | 7.48 x 5.48   | not listed | not listed  |
 | ring_dnw      | none   |           |    |           |         | dnw, PW and VDDA | 9.94 x 7.94  | not listed | not listed  |
