@@ -146,6 +146,6 @@ The table below carries one row for each finding of section 4 of "Design review 
      - One doubled pole of four raises the corner by 11.7 % and lowers the 2 kHz attenuation by 5.4 dB with ideal poles, not the 10.8 % and 6 dB that the plan gave as the rule; 10.8 % is the extracted filter's measured shift.
      - wrong figure in the plan
      - The plan gives both figures, the filter is centred for the largest worst-case margin, and the f3db entry stays a live must-fail entry.
-     - tests/checks/test_half_caps.py holds the arithmetic: four equal poles with one doubled raise the corner by 11.7 % and, with the cascade at 200 Hz, keep 46.6 dB at 2 kHz against 52.0 dB. With the node capacitances of the extraction (units at the low corner, the wiring of each node unhalved, the 1 pF load on OUT) the hand shift of each halved group lies within 0.2 % of f-3dB of the shift that ``make half-caps-study`` measured on the recentred filter (10.96 % against 10.83 % for T1, 11.94 % against 12.06 % for T4), where leaving the wiring out would move it by 0.26 % to 0.35 %. The test also holds each entry to the group that came closest to its limit. The filter is centred for equal margins (run ci22), and the entries' verdicts are those of sign-off (see L3).
+     - tests/checks/test_half_caps.py holds the arithmetic: four equal poles with one doubled raise the corner by 11.7 % and, with the cascade at 200 Hz, keep 46.6 dB at 2 kHz against 52.0 dB. With the node capacitances of the extraction (units at the low corner, the wiring of each node unhalved, the 1 pF load on OUT) the hand shift of each halved group lies within 0.2 % of f-3dB of the shift that ``make half-caps-study`` measured on the recentred filter (10.96 % against 10.83 % for T1, 11.94 % against 12.06 % for T4), where leaving the wiring out would move it by 0.26 % to 0.35 %. On the filter with the feed of four stage currents (MIM unit 20.815 um) the study was run again and the test takes its figures (199.55 Hz to 201.78 Hz, 50.68 dB to 51.18 dB), with each hand shift again within 0.2 % of f-3dB. The test also holds each entry to the group that came closest to its limit. The filter is centred for equal margins (run ci22), and the entries' verdicts are those of sign-off (see L3).
 
 The same section of the review notes three more points that carry no finding of their own. The CMRR testbench switches between its two ac runs with ``alter`` of the ac magnitudes and no ``reset`` (benches/preamp/cmrr.sp, datasheet of the preamp, section 8). The chain testbench returns its gain resistors to a bench source at VCM, and row chain_in holds the filter's IN within +-60 mV of VCM at 0, 27 and 70 C at every corner: the worst point read 1.93 mV (fs, 70 C) in run ci28 (datasheet of the preamp, section 14). The start-up of the preamp's bias with a real reference, which the review did not examine, is run by the power-up testbench with an NMOS mirror as the reference (rows preamp_powerup_i and preamp_powerup_out, datasheet of the preamp, section 11).

@@ -73,9 +73,9 @@ def halved_groups():
 
 # f-3dB (Hz) and attenuation at 2 kHz (dB) at ff, 0 C of the filter as
 # drawn and with each group halved, from `make half-caps-study` on the
-# recentred filter (MIM unit 20.82 um)
-STUDY = {"none": (179.99, 55.755), 1: (199.49, 50.567), 2: (199.91, 50.51),
-         3: (199.50, 50.476), 4: (201.69, 50.918)}
+# filter with the feed of four stage currents (MIM unit 20.815 um)
+STUDY = {"none": (180.06, 56.005), 1: (199.55, 50.842), 2: (200.03, 50.746),
+         3: (199.58, 50.684), 4: (201.78, 51.178)}
 
 
 def extracted_caps():
@@ -85,7 +85,7 @@ def extracted_caps():
         design = read_dict(fh.read(), "params/gmc_lpf4.dict")
     with open(os.path.join(ROOT, "build", "extracted", "gmc_lpf4.spice")) as fh:
         wiring = node_wiring(fh.read(), "gmc_lpf4", NODES, "extracted filter")
-    assert float(design["cap_unit_w"][0]) == 20.82, "the study's figures belong to another unit side"
+    assert float(design["cap_unit_w"][0]) == 20.815, "the study's figures belong to another unit side"
     units = float(design["cap_units"][0])
     unit  = unit_at_low_corner(float(design["cap_unit_w"][0]))
     caps  = [units * unit + wiring[n] for n in NODES]

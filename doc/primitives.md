@@ -352,6 +352,8 @@ Two faults of the filter are patches of the drawing code (tests/faults/), applie
 | half_caps_atten_2k | half_caps       | `make cells WLK_CELLS=gmc_lpf4 WLK_HALF_GROUP=3`   | spec:atten_2k       | not caught: at least 50.48 dB (ff, 0 °C) |
 | half_caps_lvs      | half_caps       | `make cells WLK_CELLS=caparray_filter WLK_HALF_GROUP=4` | lvs:caparray_filter | caught: unit XC25 of 6935.6 area in the schematic and 3467.8 in the layout |
 
+In run ci29, on the filter with the feed of four stage currents and the fall followers' cascodes (MIM unit 20.815 um), mirror_width read 228.6 Hz to 358.1 Hz, half_caps_f3db 201.78 Hz at ff, 0 °C, half_caps_atten_2k at least 50.68 dB (not caught), and half_caps_lvs unit XC25 of 6932.2 area in the schematic and 3466.1 in the layout. `make half-caps-study` on the same commit read 199.55, 200.03, 199.58 and 201.78 Hz and 50.84, 50.75, 50.68 and 51.18 dB with T1 to T4 halved, so each entry still halves the group that comes closest to its limit.
+
 mirror_width draws every output branch of an NMOS mirror with twice its units, so the tuning mirror sinks and feeds twice its current and every stage current doubles. half_caps leaves out every other unit of the group that its build names, so that stage sees half its capacitor. `make half-caps-study` builds the fault with each group halved in turn on copies of the project and runs the ac bench at ff, 0 °C: 199.49, 199.91, 199.50 and 201.69 Hz and 50.57, 50.51, 50.48 and 50.92 dB for T1 to T4, against 179.99 Hz and 55.76 dB as drawn. Halving the output's group removes the lowest pole, the one that the 1 pF load sets, so it moves the corner most (12.1 % against 10.8 % to 11.1 %), and each entry keeps the group that came closest to its limit. The attenuation entry is out of reach: four equal poles whose cascade meets f3db keep at least 52.0 dB at 2 kHz, and 46.6 dB with one pole doubled. It stands on signoff/pending with its best figure and the three recorded attempts (design review rows L3 and F1). The filter is not weakened to catch it.
 
 ### 6.11 LEF
