@@ -2,7 +2,7 @@
 
 # gmc_lpf4 fourth-order 2gm-C low-pass filter and ecg_preamp two-stage Miller preamp
 
-The figures and plots of sections 1 to 10 come from the sign-off run of gmc_lpf4 at commit 90f0efb (2026-12-25).
+The figures and plots of sections 1 to 10 come from the sign-off run of gmc_lpf4 at commit d1bfe23 with uncommitted changes (2026-12-25).
 
 ## 1 Description
 
@@ -644,13 +644,13 @@ Each planted fault is a patch of the drawing code that a copy of the project is 
 
 The faults that were not caught stand on the pending list with the reasons listed below.
 
-| Fault              | Reason on the pending list                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                   |
-|--------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| half_caps_atten_2k | out of reach: four equal poles whose cascade meets f3db (corner below 200 Hz) keep at least 52.0 dB at 2 kHz, and with one pole doubled still 46.6 dB against the 45 dB limit, so no filter that meets f3db can fail atten_2k with half of one group; best figure 50.48 dB (group T3 halved, ff, 0 C); attempts: 1) group T1 on the filter centred at 144.60 Hz read 50.89 dB (run ci17), 2) group T1 on the filter recentred to 146.04 Hz read 50.57 dB, 3) each group in turn on the recentred filter read 50.57, 50.51, 50.48 and 50.92 dB (make half-caps-study); the design is not weakened to catch it |
+| Fault              | Reason on the pending list                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                           |
+|--------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| half_caps_atten_2k | out of reach: four equal poles whose cascade meets f3db (corner below 200 Hz) keep at least 52.0 dB at 2 kHz, and with one pole doubled still 46.6 dB against the 45 dB limit, so no filter that meets f3db can fail atten_2k with half of one group; best figure 50.48 dB (group T3 halved, ff, 0 C), and 50.68 dB on the filter with the feed of four stage currents (make half-caps-study); attempts: 1) group T1 on the filter centred at 144.60 Hz read 50.89 dB (run ci17), 2) group T1 on the filter recentred to 146.04 Hz read 50.57 dB, 3) each group in turn on the recentred filter read 50.57, 50.51, 50.48 and 50.92 dB (make half-caps-study); the design is not weakened to catch it |
 
 ## 11 ECG preamp
 
-The figures of section 11 come from the sign-off run of ecg_preamp at commit 90f0efb (2026-12-25).
+The figures of section 11 come from the sign-off run of ecg_preamp at commit d1bfe23 with uncommitted changes (2026-12-25).
 
 ### 11.1 Description
 
