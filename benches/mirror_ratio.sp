@@ -5,9 +5,12 @@
 * ratio times IBIAS, in percent.
 
 * ---- Supplies and bias
+* The feed output has 16 units against the input's 12 (nmos_units of
+* params/gmc_lpf4.dict), so its reference is 4/3 of IBIAS.
 Vdd    vdda 0   {vdd}
 Ib     vdda nin {ibias}
 Vref   ref 0    {ibias}
+Vfref  fref 0   {ibias * 16 / 12}
 
 * ---- Mirrors
 XN     nin n1 n2 feed 0  mirror_n_filter
@@ -25,7 +28,7 @@ op
 let ideal = v(ref) / 3
 let e_n1 = 100 * (-i(Vn1) / ideal - 1)
 let e_n2 = 100 * (-i(Vn2) / ideal - 1)
-let e_fd = 100 * (i(Vfeed) / ideal - 1)
+let e_fd = 100 * (i(Vfeed) / v(fref) - 1)
 let e_p1 = 100 * (i(Vp1) / ideal - 1)
 let e_p2 = 100 * (i(Vp2) / ideal - 1)
 let worst = abs(e_n1)

@@ -29,6 +29,7 @@ namespace eval sizing {
         cap_side     21.5
         ratio_max    6
         unit_mult    4
+        feed_scale   4
         sigma_max    0.025
         margin       0.08
         mm_seeds     {1 2 3}
@@ -163,23 +164,26 @@ proc sizing::ratio_for {wanted most} {
 }
 
 # sigma of ln f-3dB from the branch currents of both mirrors. The NMOS
-# mirror has in units on IBIAS and out units for each fall stage and for
-# the feed of the PMOS mirror, whose input and rise outputs have out
-# units each. Stages are rise, fall, rise, fall.
-proc sizing::f3db_sigma {weights sigma_n sigma_p in out} {
+# mirror has in units on IBIAS, out units for each fall stage and feed
+# units for the PMOS mirror, whose input has feed units and whose rise
+# outputs have out units each. Stages are rise, fall, rise, fall.
+proc sizing::f3db_sigma {weights sigma_n sigma_p in out feed} {
+    foreach name {sigma_n sigma_p in out feed} { sizing::positive f3db_sigma $name [set $name] }
     lassign $weights w1 w2 w3 w4
-    set s_nin [expr {$sigma_n / sqrt($in)}]
-    set s_n   [expr {$sigma_n / sqrt($out)}]
-    set s_p   [expr {$sigma_p / sqrt($out)}]
+    set s_nin   [expr {$sigma_n / sqrt($in)}]
+    set s_n     [expr {$sigma_n / sqrt($out)}]
+    set s_nfeed [expr {$sigma_n / sqrt($feed)}]
+    set s_pin   [expr {$sigma_p / sqrt($feed)}]
+    set s_p     [expr {$sigma_p / sqrt($out)}]
     # each error source with the weight it carries into ln f-3dB
     set sources [list \
-        [list $s_nin [expr {-($w1 + $w2 + $w3 + $w4)}]] \
-        [list $s_n   $w2] \
-        [list $s_n   $w4] \
-        [list $s_n   [expr {$w1 + $w3}]] \
-        [list $s_p   [expr {-($w1 + $w3)}]] \
-        [list $s_p   $w1] \
-        [list $s_p   $w3]]
+        [list $s_nin   [expr {-($w1 + $w2 + $w3 + $w4)}]] \
+        [list $s_n     $w2] \
+        [list $s_n     $w4] \
+        [list $s_nfeed [expr {$w1 + $w3}]] \
+        [list $s_pin   [expr {-($w1 + $w3)}]] \
+        [list $s_p     $w1] \
+        [list $s_p     $w3]]
     set var 0.0
     foreach s $sources {
         lassign $s sigma weight
@@ -190,9 +194,10 @@ proc sizing::f3db_sigma {weights sigma_n sigma_p in out} {
 
 # sigma of each mirror output current from the unit sigmas: a fall
 # output (NMOS), and a rise output (NMOS feed, then PMOS).
-proc sizing::output_sigmas {sigma_n sigma_p in out} {
+proc sizing::output_sigmas {sigma_n sigma_p in out feed} {
+    foreach name {sigma_n sigma_p in out feed} { sizing::positive output_sigmas $name [set $name] }
     set fall [expr {$sigma_n * sqrt(1.0 / $out + 1.0 / $in)}]
-    set rise [expr {sqrt($fall ** 2 + $sigma_p ** 2 * 2.0 / $out)}]
+    set rise [expr {sqrt($sigma_n ** 2 * (1.0 / $feed + 1.0 / $in) + $sigma_p ** 2 * (1.0 / $feed + 1.0 / $out))}]
     return [list $fall $rise]
 }
 
@@ -322,6 +327,7 @@ proc sizing::run {outdir netlist wiring_path} {
     set weights [sizing::pole_weights $poles]
     set m_in   [expr {$in * $unit_mult}]
     set m_out  [expr {$out * $unit_mult}]
+    set m_feed [expr {$m_out * $feed_scale}]
     set i_unit [expr {$ibias / $m_in}]
     set tried  {}
     set chosen {}
@@ -333,21 +339,21 @@ proc sizing::run {outdir netlist wiring_path} {
             set vgs [dict get [sizing::n_point $type $w $l $i_unit $temp tt [file join $folder op]] vgs]
             lappend sig [dict get [sizing::mm_sigma $type $w $l $vgs $mm_seeds $folder] sigma]
         }
-        set s_f [sizing::f3db_sigma $weights {*}$sig $m_in $m_out]
+        set s_f [sizing::f3db_sigma $weights {*}$sig $m_in $m_out $m_feed]
         lappend tried [list $w $l {*}$sig $s_f]
         if {$s_f <= $sigma_max} { set chosen [list $w $l {*}$sig $s_f]; set cas_l $cl; break }
     }
     if {$chosen eq {}} { error "sizing::run: no mirror unit shape meets sigma $sigma_max: $tried" }
     lassign $chosen mw ml sn sp sf
-    set sig_out [sizing::output_sigmas $sn $sp $m_in $m_out]
+    set sig_out [sizing::output_sigmas $sn $sp $m_in $m_out $m_feed]
     dict set r sigma_out    $sig_out
     dict set r sigma_budget [lmap x $sig_out { expr {$x * $sigma_max / $sf} }]
     dict set r cas_l        $cas_l
     dict set r weights      $weights
     dict set r mirror_tried $tried
     dict set r mirror       $chosen
-    dict set r mirror_units [list $m_in $m_out $m_out $m_out]
-    dict set r pmos_units   [list $m_out $m_out $m_out]
+    dict set r mirror_units [list $m_in $m_out $m_out $m_feed]
+    dict set r pmos_units   [list $m_feed $m_out $m_out]
     dict set r i_unit       $i_unit
 
     # the n table at tt, with the stage current and the stage currents

@@ -99,3 +99,30 @@ test filter-rows-within-array {the rows below the array are no wider than the ar
     set margin [expr {2 * ($wlk::filter_nm(ring_gap) + $wlk::filter_nm(ring_width)) / 1000.0}]
     expr {round(1000 * ([lindex [dict get $filter bbox] 2] - [lindex [dict get $array bbox] 2] - $margin))}
 } -result 0
+
+# Right edge of every placed part of a written cell, by instance, in
+# Magic's internal units.
+proc placed_rights {path} {
+    set out {}
+    foreach {- inst x w} [regexp -all -inline -line \
+            {^use \S+\s+(\S+)\n[^\n]*\ntransform 1 0 (-?\d+) 0 1 -?\d+\nbox 0 0 (\d+) \d+$} [file_text $path]] {
+        dict set out $inst [expr {$x + $w}]
+    }
+    return $out
+}
+
+# Before the strap followed the wider row, a mirror row narrower than
+# the stage row put the VDDA strap across the stages' VSS rail.
+foreach {name args} {
+    narrow-mirrors {mirror_l 4 mirror_cas_l 0.75 nmos_units {12 4 4 4} pmos_units {4 4 4}}
+    wide-mirrors   {mirror_l 8 mirror_cas_l 1.5 nmos_units {12 4 4 16} pmos_units {16 4 4}}
+} {
+    test filter-strap-$name "the VDDA strap lies right of the stage row and the mirror row ($name)" -body {
+        set dir [fresh_build filter$name]
+        wlk::filter [filter_dict {*}$args]
+        set path   [file join $dir mag gmc_lpf4.mag]
+        set rights [dict remove [placed_rights $path] xa]
+        regexp -line {^rlabel metal3 (-?\d+) \S+ \S+ \S+ \S+ VDDA$} [file_text $path] -> strap
+        list [lsort [dict keys $rights]] [expr {$strap > [tcl::mathfunc::max {*}[dict values $rights]]}]
+    } -result {{xn xp xs1 xs2 xs3 xs4} 1}
+}

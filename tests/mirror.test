@@ -56,6 +56,15 @@ test mirror-place-two-rows {12 4 4 4: two rows, the lower the upper reversed, on
          [llength [branch_centroids $rows]]
 } -result {2 1 1}
 
+# the filter's mirrors with the feed at four times a stage's units
+test mirror-place-feed-scaled {12 4 4 16 and 16 4 4: two rows each, one centroid} -body {
+    lmap ratio {{12 4 4 16} {16 4 4}} {
+        set rows [wlk::mirror_rows $ratio]
+        list [llength $rows] [expr {[lindex $rows 1] eq [lreverse [lindex $rows 0]]}] \
+             [llength [branch_centroids $rows]]
+    }
+} -result {{2 1 1} {2 1 1}}
+
 test mirror-place-palindrome {4 4 2: one palindromic row, the odd branch at its centre} -body {
     set rows [wlk::mirror_rows {4 4 2}]
     list $rows [llength [branch_centroids $rows]]

@@ -194,17 +194,54 @@ test size-ratio-nearest {the nearest whole-unit ratio, in lowest terms} -body {
     list [sizing::ratio_for 0.352 6] [sizing::ratio_for 0.31 6] [sizing::ratio_for 0.52 6] [sizing::ratio_for 0.48 6]
 } -result {{1 3} {1 3} {1 2} {1 2}}
 
-# Equal weights of 1/4, sigma s on every unit, 3 input and 1 output units:
-# s^2 (1/3 + 2/16 + 1/4 + 1/4 + 2/16) = 1.0833 s^2.
+# Equal weights of 1/4, sigma s on every unit, 3 input, 1 output and 1
+# feed unit: s^2 (1/3 + 2/16 + 1/4 + 1/4 + 2/16) = 1.0833 s^2.
 test size-f3db-sigma-hand {sigma of f-3dB against a hand calculation} -body {
-    rounded [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.04 3 1] 5
+    rounded [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.04 3 1 1] 5
 } -result [rounded [expr {0.04 * sqrt(1.0 / 3 + 0.125 + 0.25 + 0.25 + 0.125)}] 5]
 
+# With 4 feed units the feed output and the PMOS input each give
+# (1/2)^2 / 4 = 1/16: s^2 (1/3 + 2/16 + 1/16 + 1/16 + 2/16).
+test size-f3db-sigma-feed {sigma of f-3dB with a larger feed against a hand calculation} -body {
+    rounded [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.04 3 1 4] 5
+} -result [rounded [expr {0.04 * sqrt(1.0 / 3 + 0.125 + 0.0625 + 0.0625 + 0.125)}] 5]
+
 test size-f3db-sigma-sides {a larger NMOS sigma and a larger PMOS sigma each raise it} -body {
-    set base [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.03 6 2]
-    list [expr {[sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.03 6 2] > $base}] \
-         [expr {[sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.04 6 2] > $base}]
+    set base [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.03 6 2 2]
+    list [expr {[sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.03 6 2 2] > $base}] \
+         [expr {[sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.04 6 2 2] > $base}]
 } -result {1 1}
+
+test size-f3db-sigma-feed-lowers {more feed units lower it, down to the part the feed does not carry} -body {
+    set few  [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.05 12 4 4]
+    set many [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.05 12 4 16]
+    set rest [expr {sqrt((0.03 / sqrt(12)) ** 2 + 2 * (0.03 / 2 * 0.25) ** 2 + 2 * (0.05 / 2 * 0.25) ** 2)}]
+    list [expr {$many < $few}] [expr {$many > $rest}]
+} -result {1 1}
+
+# Sigma s on every unit, 3 input, 1 output and 4 feed units: a fall
+# output s sqrt(1 + 1/3), a rise output s sqrt(1/4 + 1/3 + 1/4 + 1).
+test size-output-sigmas-hand {fall and rise sigma against a hand calculation} -body {
+    lmap x [sizing::output_sigmas 0.04 0.04 3 1 4] { rounded $x 5 }
+} -result [list [rounded [expr {0.04 * sqrt(1 + 1.0 / 3)}] 5] [rounded [expr {0.04 * sqrt(0.25 + 1.0 / 3 + 0.25 + 1)}] 5]]
+
+test size-output-sigmas-feed {more feed units lower the rise sigma and leave the fall sigma} -body {
+    lassign [sizing::output_sigmas 0.03 0.05 12 4 4]  fall_few rise_few
+    lassign [sizing::output_sigmas 0.03 0.05 12 4 16] fall_many rise_many
+    list [expr {$fall_many == $fall_few}] [expr {$rise_many < $rise_few}]
+} -result {1 1}
+
+foreach {name script pattern} {
+    feed-zero  {sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.03 12 4 0} {*feed '0' must be positive*}
+    feed-text  {sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.03 12 4 four} {*feed 'four' is not a number*}
+    feed-none  {sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.03 12 4} {*wrong # args*}
+    out-text   {sizing::output_sigmas 0.03 0.03 12 four 16} {*out 'four' is not a number*}
+    in-zero    {sizing::output_sigmas 0.03 0.03 0 4 16} {*in '0' must be positive*}
+} {
+    test size-sigma-refuses-$name "refused: $script" -body {
+        list [catch $script msg] [string match $pattern $msg]
+    } -result {1 1}
+}
 
 # Edge ratios 1.28 and 1.25 against 105 Hz and 200 Hz: 134.4 Hz and
 # 160 Hz bound the centre, which keeps 25.6 / 294.4 = 8.70 % on each side.

@@ -194,7 +194,8 @@ proc wlk::filter_draw {params built} {
     set mn_at  [list $x0 [expr {$ym - $mnh}]]
     set mp_at  [list [expr {$x0 + $mnw + $gap}] [expr {$ym - $mph}]]
     lappend subcells [list mirror_n_filter xn {*}$mn_at] [list mirror_p_filter xp {*}$mp_at]
-    set strap_x [expr {[lindex $mp_at 0] + $mpw + [wlk::filter_iu channel_gap]}]
+    # the strap passes right of both rows, whichever is wider
+    set strap_x [expr {max([lindex $mp_at 0] + $mpw, $stage_right) + [wlk::filter_iu channel_gap]}]
     set strap_w [wlk::filter_iu strap_w]
 
     # ---- Connections on the channel: {net x layer}, layer being the one

@@ -24,10 +24,21 @@ POINT  = "tt_ibias_1e-08_temp_27"
 
 # ---- Model table -------------------------------------------------------------------
 
-def table(tmp_path, netlist, n_table=TABLE):
+def table(tmp_path, netlist, n_table=TABLE, design=DESIGN):
     out = tmp_path / "table.vams"
-    code = model_table.main(["table", n_table, DESIGN, os.path.join(CASES, netlist), str(out)])
+    code = model_table.main(["table", n_table, design, os.path.join(CASES, netlist), str(out)])
     return code, out.read_text() if out.exists() else None
+
+
+def design_with(tmp_path, nmos, pmos):
+    """The filter's dict with other mirror units."""
+    text = open(DESIGN).read()
+    for key, units in (("nmos_units", nmos), ("pmos_units", pmos)):
+        text, count = re.subn(rf"^{key}\s.*$", f"{key:<14s} {{{units}}}", text, flags=re.M)
+        assert count == 1
+    path = tmp_path / "design.dict"
+    path.write_text(text)
+    return str(path)
 
 
 def defined(text, name):
@@ -59,11 +70,41 @@ def test_wiring_file_of_a_bad_netlist_fails(tmp_path, capsys):
     assert not out.exists() and "no wiring capacitance on x3" in capsys.readouterr().err
 
 
-def test_table_ratios_and_supply(tmp_path):
+# VDDA carries the feed and four stages of IBIAS/3 each
+@pytest.mark.parametrize("nmos, pmos, kiq", [
+    ("12 4 4 4", "4 4 4", 5 / 3),
+    ("12 4 4 8", "8 4 4", 2),
+    ("12 4 4 16", "16 4 4", 8 / 3),
+])
+def test_table_ratios_and_supply(tmp_path, nmos, pmos, kiq):
+    _, text = table(tmp_path, "wiring.spice", design=design_with(tmp_path, nmos, pmos))
+    for k in range(1, 5):
+        assert float(defined(text, f"MODEL_K{k}")) == pytest.approx(1 / 3, rel=1e-5)
+    assert float(defined(text, "MODEL_KIQ")) == pytest.approx(kiq, rel=1e-5)
+
+
+# a rise stage follows the feed and the PMOS input apart
+def test_table_rise_follows_feed_and_input(tmp_path):
+    _, text = table(tmp_path, "wiring.spice", design=design_with(tmp_path, "12 4 4 16", "8 4 4"))
+    assert [float(defined(text, f"MODEL_K{k}")) for k in range(1, 5)] == pytest.approx([2 / 3, 1 / 3, 2 / 3, 1 / 3], rel=1e-5)
+    assert float(defined(text, "MODEL_KIQ")) == pytest.approx(4 / 3 + 2 / 3 + 2 / 3 + 1 / 3 + 1 / 3, rel=1e-5)
+
+
+@pytest.mark.parametrize("nmos, pmos, says", [
+    ("12 4 4", "16 4 4", "unusable nmos_units '12 4 4'"),
+    ("12 4 4 16", "16 four 4", "unusable pmos_units '16 four 4'"),
+])
+def test_table_bad_units_fail(tmp_path, capsys, nmos, pmos, says):
+    code, text = table(tmp_path, "wiring.spice", design=design_with(tmp_path, nmos, pmos))
+    assert code == 1 and text is None
+    assert says in capsys.readouterr().err
+
+
+def test_table_committed_dict(tmp_path):
     _, text = table(tmp_path, "wiring.spice")
     for k in range(1, 5):
         assert float(defined(text, f"MODEL_K{k}")) == pytest.approx(1 / 3, rel=1e-5)
-    assert float(defined(text, "MODEL_KIQ")) == pytest.approx(5 / 3, rel=1e-5)
+    assert float(defined(text, "MODEL_KIQ")) == pytest.approx(8 / 3, rel=1e-5)
 
 
 def test_table_takes_the_sizing_rows(tmp_path):

@@ -1,5 +1,6 @@
 * Ideal stand-ins of the filter's mirrors for the bench tests
-* Each output carries ibias/3 times (1 + e/100), a slope per volt away
+* Each stage output carries ibias/3 and the feed 4 ibias/3, times
+* (1 + e/100); a stage output also carries a slope per volt away
 * from its working voltage, a rise with time constant tau (none at
 * tau = 0), and on OUT1 a dip or peak of bump_* percent inside the swing
 * (NMOS at 0.65 V, PMOS 0.7 V below VDDA), flat for 30 mV either side and
@@ -12,7 +13,7 @@ Rin   IN VSS   1Meg
 B1    OUT1 VSS I = ibias/3 * (1 + e_n1/100) * (1 + slope_n * (v(OUT1, VSS) - vcm)) * (tau_n > 0 ? 1 - exp(-time/tau_n) : 1)
 +                * (1 + bump_n/100 * max(0, min(1, (0.05 - abs(v(OUT1, VSS) - 0.65)) / 0.02)))
 B2    OUT2 VSS I = ibias/3 * (1 + e_n2/100) * (1 + slope_n * (v(OUT2, VSS) - vcm)) * (tau_n > 0 ? 1 - exp(-time/tau_n) : 1)
-B3    OUT3 VSS I = ibias/3 * (1 + e_fd/100)
+B3    OUT3 VSS I = ibias * 4/3 * (1 + e_fd/100)
 .ends mirror_n_filter
 
 .subckt mirror_p_filter IN OUT1 OUT2 VDDA
