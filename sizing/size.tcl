@@ -43,9 +43,12 @@ namespace eval sizing {
     # mirror device. A stronger one leaves the mirror device too little
     # drain voltage at ss, 0 C (the compliance bench: 1.3 % at L / 4 on a
     # 4 um by 8 um unit), a weaker one lowers the output resistance (the
-    # ratio bench: 2.2 % at fs, 0 C with L / 8).
+    # ratio bench: 2.2 % at fs, 0 C with L / 8). The 4 um by 4 um unit
+    # is left out: with the feed at four times it meets sigma_max, but in
+    # the sign-off run of commit 3a2a3ae its extracted mirrors read 9.6 %
+    # on the ratio bench and 4.4 % on the compliance bench (fs, 0 C).
     variable mirror_units {
-        {4 4 0.75} {4 8 1.5} {5 10 1.875} {5 12 2.25} {5 16 3} {6 16 3} {8 16 3} {8 20 3.75} {10 20 3.75}
+        {4 8 1.5} {5 10 1.875} {5 12 2.25} {5 16 3} {6 16 3} {8 16 3} {8 20 3.75} {10 20 3.75}
     }
 
     # Corner edges of f-3dB: MOSFET corner, temperature, capacitor corner

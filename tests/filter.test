@@ -89,16 +89,6 @@ test filter-lef-obstructs-metal5 {the LEF obstructs metal5 from edge to edge} -b
     regexp -- "LAYER met5 ;\\s+RECT 0.000 0.000 $w $h ;" $lef
 } -result 1
 
-# the sizing's parts fit below the array, so the ring around the array
-# sets the width: the filter is the array plus the ring's gap and width
-# on each side
-test filter-rows-within-array {the rows below the array are no wider than the array} -body {
-    fresh_build filterwidth
-    set filter [wlk::filter [filter_dict]]
-    set array  [wlk::caparray [dict remove [dict get [wlk::filter_parts [filter_dict]] caparray_filter] primitive]]
-    set margin [expr {2 * ($wlk::filter_nm(ring_gap) + $wlk::filter_nm(ring_width)) / 1000.0}]
-    expr {round(1000 * ([lindex [dict get $filter bbox] 2] - [lindex [dict get $array bbox] 2] - $margin))}
-} -result 0
 
 # Right edge of every placed part of a written cell, by instance, in
 # Magic's internal units.
@@ -125,4 +115,22 @@ foreach {name args} {
         regexp -line {^rlabel metal3 (-?\d+) \S+ \S+ \S+ \S+ VDDA$} [file_text $path] -> strap
         list [lsort [dict keys $rights]] [expr {$strap > [tcl::mathfunc::max {*}[dict values $rights]]}]
     } -result {{xn xp xs1 xs2 xs3 xs4} 1}
+}
+
+# The ring sits the same distance outside the array on the left and
+# outside the wider of the array and the VDDA strap on the right.
+foreach {name args widest} {
+    mirror-row     {}                                                                  strap
+    array          {mirror_l 4 mirror_cas_l 0.75 nmos_units {12 4 4 4} pmos_units {4 4 4}} xa
+} {
+    test filter-width-$name "the filter is its widest row plus the ring on each side ($name widest)" -body {
+        set dir [fresh_build filterwidth$name]
+        set filter [wlk::filter [filter_dict {*}$args]]
+        set path   [file join $dir mag gmc_lpf4.mag]
+        regexp -line {^rlabel metal3 -?\d+ \S+ (-?\d+) \S+ \S+ VDDA$} [file_text $path] -> strap
+        set array  [dict get [placed_rights $path] xa]
+        set margin [expr {($wlk::filter_nm(ring_gap) + $wlk::filter_nm(ring_width)) / 5}]
+        list [expr {$strap > $array ? "strap" : "xa"}] \
+             [expr {round(200 * [lindex [dict get $filter bbox] 2]) - max($strap, $array) - $margin}]
+    } -result [list $widest 0]
 }
