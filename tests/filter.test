@@ -117,6 +117,16 @@ foreach {name args} {
     } -result {{xn xp xs1 xs2 xs3 xs4} 1}
 }
 
+test filter-mirrors-from-array-edge {the mirror row starts at the array's left edge, the stage row right of it} -body {
+    set dir [fresh_build filtermirrorx]
+    wlk::filter [filter_dict]
+    set text [file_text [file join $dir mag gmc_lpf4.mag]]
+    foreach inst {xa xn xs1} {
+        regexp -line "^use \\S+\\s+$inst\n\[^\n\]*\ntransform 1 0 (-?\\d+) " $text -> placed_x($inst)
+    }
+    list [expr {$placed_x(xn) == $placed_x(xa)}] [expr {$placed_x(xs1) > $placed_x(xa)}]
+} -result {1 1}
+
 # The ring sits the same distance outside the array on the left and
 # outside the wider of the array and the VDDA strap on the right.
 foreach {name args widest} {

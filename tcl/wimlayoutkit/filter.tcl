@@ -186,13 +186,15 @@ proc wlk::filter_draw {params built} {
     set ybot [expr {$ytop - [llength $filter_tracks] * $pitch + [wlk::filter_iu track_sp]}]
 
     # ---- Mirror row, tops level
+    # The row starts at the array's left edge, below the array's pins,
+    # where only the channel's metal4 passes, to keep the filter narrow.
     set mn [dict get $built mirror_n_filter]
     set mp [dict get $built mirror_p_filter]
     lassign [wlk::part_size $mn] mnw mnh
     lassign [wlk::part_size $mp] mpw mph
     set ym     [expr {$ybot - [wlk::filter_iu channel_gap]}]
-    set mn_at  [list $x0 [expr {$ym - $mnh}]]
-    set mp_at  [list [expr {$x0 + $mnw + $gap}] [expr {$ym - $mph}]]
+    set mn_at  [list 0 [expr {$ym - $mnh}]]
+    set mp_at  [list [expr {$mnw + $gap}] [expr {$ym - $mph}]]
     lappend subcells [list mirror_n_filter xn {*}$mn_at] [list mirror_p_filter xp {*}$mp_at]
     # the strap passes right of both rows, whichever is wider
     set strap_x [expr {max([lindex $mp_at 0] + $mpw, $stage_right) + [wlk::filter_iu channel_gap]}]
