@@ -2,7 +2,8 @@
 * IBIAS is sunk from VDDA into the NMOS mirror's input, whose third output
 * feeds the PMOS mirror's input. NMOS outputs sit at VCM and PMOS outputs
 * at VDDA - 1.0 V. Each figure is the error of an output current from its
-* ratio times IBIAS, in percent.
+* ratio times IBIAS, in percent. The feed carries four stage currents
+* (feed_scale of sizing/size.tcl).
 
 * ---- Supplies and bias
 Vdd    vdda 0   {vdd}
@@ -25,7 +26,7 @@ op
 let ideal = v(ref) / 3
 let e_n1 = 100 * (-i(Vn1) / ideal - 1)
 let e_n2 = 100 * (-i(Vn2) / ideal - 1)
-let e_fd = 100 * (i(Vfeed) / ideal - 1)
+let e_fd = 100 * (i(Vfeed) / (4 * ideal) - 1)
 let e_p1 = 100 * (i(Vp1) / ideal - 1)
 let e_p2 = 100 * (i(Vp2) / ideal - 1)
 let worst = abs(e_n1)

@@ -17,35 +17,44 @@ package require wimlayoutkit
 
 namespace eval sizing {
     variable design {
-        f_target     147
-        temp         27
-        ibias        10e-9
-        stages       4
-        load         1e-12
-        c_start      15e-12
-        stage_nfet   {4 4}
-        stage_pfet   {4 4}
-        cap_units    16
-        cap_side     21.5
-        ratio_max    6
-        unit_mult    4
-        sigma_max    0.025
-        margin       0.08
-        mm_seeds     {1 2 3}
-        n_currents   {15e-9 30e-9 60e-9 120e-9}
-        n_scales     {0.5 4}
-        n_temps      {0 27 70}
+        f_target          147
+        temp              27
+        ibias             10e-9
+        stages            4
+        load              1e-12
+        c_start           15e-12
+        stage_nfet        {4 4}
+        stage_pfet        {4 4}
+        cap_units         16
+        cap_side          21.5
+        ratio_max         6
+        unit_mult         4
+        feed_scale        4
+        mirror_w          4
+        mirror_l          8
+        mirror_cas_l      1.5
+        pmos_mirror_l     16
+        pmos_mirror_cas_l 0.5
+        sigma_max         0.025
+        margin            0.08
+        mm_seeds          {1 2 3}
+        n_currents        {15e-9 30e-9 60e-9 120e-9}
+        n_scales          {0.5 4}
+        n_temps           {0 27 70}
     }
 
-    # Mirror unit shapes tried in order of gate area, {W L cascode L} in
-    # um. The cascode is L / 5.33, so about 5.3 times as strong as the
-    # mirror device. A stronger one leaves the mirror device too little
-    # drain voltage at ss, 0 C (the compliance bench: 1.3 % at L / 4 on a
-    # 4 um by 8 um unit), a weaker one lowers the output resistance (the
-    # ratio bench: 2.2 % at fs, 0 C with L / 8).
-    variable mirror_units {
-        {4 4 0.75} {4 8 1.5} {5 10 1.875} {5 12 2.25} {5 16 3} {6 16 3} {8 16 3} {8 20 3.75} {10 20 3.75}
-    }
+    # The feed of the PMOS mirror carries feed_scale stage currents, so
+    # that its diode charges the feed net's capacitance fast enough for
+    # the PMOS mirror's gate to follow VDDA ripple at 1 kHz.
+    #
+    # The NMOS unit (4 um by 8 um, cascode L / 5.33) is the shape that the
+    # sizing chose when both mirrors shared one unit: the smallest whose
+    # sigma of f-3dB met sigma_max. A stronger cascode leaves the mirror
+    # device too little drain voltage at ss, 0 C (the compliance bench:
+    # 1.3 % at L / 4), a weaker one lowers the output resistance (the
+    # ratio bench: 2.2 % at fs, 0 C with L / 8). The PMOS unit is twice as
+    # long with a cascode of L / 32, so its mirror device sits deeper in
+    # saturation and its output conducts less of VDDA's ripple.
 
     # Corner edges of f-3dB: MOSFET corner, temperature, capacitor corner
     # and VDDA of the locked corner.
@@ -163,21 +172,24 @@ proc sizing::ratio_for {wanted most} {
 }
 
 # sigma of ln f-3dB from the branch currents of both mirrors. The NMOS
-# mirror has in units on IBIAS and out units for each fall stage and for
-# the feed of the PMOS mirror, whose input and rise outputs have out
-# units each. Stages are rise, fall, rise, fall.
-proc sizing::f3db_sigma {weights sigma_n sigma_p in out} {
+# mirror has in units on IBIAS, out units for each fall stage and feed
+# units for the feed of the PMOS mirror, whose input has feed units and
+# each rise output out units. Stages are rise, fall, rise, fall.
+proc sizing::f3db_sigma {weights sigma_n sigma_p in out feed} {
+    foreach name {in out feed} { sizing::positive f3db_sigma $name [set $name] }
     lassign $weights w1 w2 w3 w4
-    set s_nin [expr {$sigma_n / sqrt($in)}]
-    set s_n   [expr {$sigma_n / sqrt($out)}]
-    set s_p   [expr {$sigma_p / sqrt($out)}]
+    set s_nin  [expr {$sigma_n / sqrt($in)}]
+    set s_n    [expr {$sigma_n / sqrt($out)}]
+    set s_nfd  [expr {$sigma_n / sqrt($feed)}]
+    set s_pin  [expr {$sigma_p / sqrt($feed)}]
+    set s_p    [expr {$sigma_p / sqrt($out)}]
     # each error source with the weight it carries into ln f-3dB
     set sources [list \
         [list $s_nin [expr {-($w1 + $w2 + $w3 + $w4)}]] \
         [list $s_n   $w2] \
         [list $s_n   $w4] \
-        [list $s_n   [expr {$w1 + $w3}]] \
-        [list $s_p   [expr {-($w1 + $w3)}]] \
+        [list $s_nfd [expr {$w1 + $w3}]] \
+        [list $s_pin [expr {-($w1 + $w3)}]] \
         [list $s_p   $w1] \
         [list $s_p   $w3]]
     set var 0.0
@@ -190,9 +202,10 @@ proc sizing::f3db_sigma {weights sigma_n sigma_p in out} {
 
 # sigma of each mirror output current from the unit sigmas: a fall
 # output (NMOS), and a rise output (NMOS feed, then PMOS).
-proc sizing::output_sigmas {sigma_n sigma_p in out} {
+proc sizing::output_sigmas {sigma_n sigma_p in out feed} {
+    foreach name {in out feed} { sizing::positive output_sigmas $name [set $name] }
     set fall [expr {$sigma_n * sqrt(1.0 / $out + 1.0 / $in)}]
-    set rise [expr {sqrt($fall ** 2 + $sigma_p ** 2 * 2.0 / $out)}]
+    set rise [expr {sqrt($sigma_n ** 2 * (1.0 / $feed + 1.0 / $in) + $sigma_p ** 2 * (1.0 / $feed + 1.0 / $out))}]
     return [list $fall $rise]
 }
 
@@ -267,7 +280,6 @@ proc sizing::equal_margin_centre {r_slow r_fast limits} {
 
 proc sizing::run {outdir netlist wiring_path} {
     variable design
-    variable mirror_units
     variable x_nodes
     dict with design {}
     set work [file join $outdir work]
@@ -318,36 +330,31 @@ proc sizing::run {outdir netlist wiring_path} {
     dict set r edges    $e
     dict set r margins  [sizing::margins $f_s $f_f $limits]
 
-    # mirror unit: the smallest shape whose mismatch meets sigma_max
+    # mirror units: each mirror's unit spread at the unit current, and
+    # sigma of f-3dB from both
     set weights [sizing::pole_weights $poles]
     set m_in   [expr {$in * $unit_mult}]
     set m_out  [expr {$out * $unit_mult}]
+    set m_feed [expr {$m_out * $feed_scale}]
     set i_unit [expr {$ibias / $m_in}]
-    set tried  {}
-    set chosen {}
-    foreach shape $mirror_units {
-        lassign $shape w l cl
-        set sig {}
-        foreach type {nfet pfet} {
-            set folder [file join $work mm_${type}_${w}_$l]
-            set vgs [dict get [sizing::n_point $type $w $l $i_unit $temp tt [file join $folder op]] vgs]
-            lappend sig [dict get [sizing::mm_sigma $type $w $l $vgs $mm_seeds $folder] sigma]
-        }
-        set s_f [sizing::f3db_sigma $weights {*}$sig $m_in $m_out]
-        lappend tried [list $w $l {*}$sig $s_f]
-        if {$s_f <= $sigma_max} { set chosen [list $w $l {*}$sig $s_f]; set cas_l $cl; break }
+    set sig    {}
+    foreach {type l} [list nfet $mirror_l pfet $pmos_mirror_l] {
+        set folder [file join $work mm_${type}_${mirror_w}_$l]
+        set vgs [dict get [sizing::n_point $type $mirror_w $l $i_unit $temp tt [file join $folder op]] vgs]
+        lappend sig [dict get [sizing::mm_sigma $type $mirror_w $l $vgs $mm_seeds $folder] sigma]
     }
-    if {$chosen eq {}} { error "sizing::run: no mirror unit shape meets sigma $sigma_max: $tried" }
-    lassign $chosen mw ml sn sp sf
-    set sig_out [sizing::output_sigmas $sn $sp $m_in $m_out]
+    lassign $sig sn sp
+    set sf [sizing::f3db_sigma $weights $sn $sp $m_in $m_out $m_feed]
+    if {$sf > $sigma_max} {
+        error "sizing::run: the mirror units give sigma of f-3dB [format %.4f $sf], above $sigma_max"
+    }
+    set sig_out [sizing::output_sigmas $sn $sp $m_in $m_out $m_feed]
     dict set r sigma_out    $sig_out
     dict set r sigma_budget [lmap x $sig_out { expr {$x * $sigma_max / $sf} }]
-    dict set r cas_l        $cas_l
     dict set r weights      $weights
-    dict set r mirror_tried $tried
-    dict set r mirror       $chosen
-    dict set r mirror_units [list $m_in $m_out $m_out $m_out]
-    dict set r pmos_units   [list $m_out $m_out $m_out]
+    dict set r mirror       [list $sn $sp $sf]
+    dict set r mirror_units [list $m_in $m_out $m_out $m_feed]
+    dict set r pmos_units   [list $m_feed $m_out $m_out]
     dict set r i_unit       $i_unit
 
     # the n table at tt, with the stage current and the stage currents
@@ -501,36 +508,37 @@ proc sizing::dict_file {source about pairs width {generator sizing/size.tcl}} {
 proc sizing::filter_pairs {r} {
     variable design
     dict with design {}
-    lassign [dict get $r mirror] mw ml
     lassign [dict get $r sigma_budget] s_fall s_rise
     return [list \
-        primitive     filter \
-        cell          gmc_lpf4 \
-        kit           sky130A \
-        f3db_target   [format %.1f [dict get $r final centre]] \
-        ibias         [format %g $ibias] \
-        stage_current [format %.4g [dict get $r i_stage]] \
-        ratio         [dict get $r ratio] \
-        nmos_units    [dict get $r mirror_units] \
-        pmos_units    [dict get $r pmos_units] \
-        mirror_w      $mw \
-        mirror_l      $ml \
-        mirror_cas_l  [dict get $r cas_l] \
-        stage_nfet_w  [lindex $stage_nfet 0] \
-        stage_nfet_l  [lindex $stage_nfet 1] \
-        stage_pfet_w  [lindex $stage_pfet 0] \
-        stage_pfet_l  [lindex $stage_pfet 1] \
-        cap_unit_w    [dict get $r final side] \
-        cap_unit_l    [dict get $r final side] \
-        cap_units     $cap_units \
-        load          [format %g $load] \
-        sigma_fall    [format %.4f $s_fall] \
-        sigma_rise    [format %.4f $s_rise]]
+        primitive         filter \
+        cell              gmc_lpf4 \
+        kit               sky130A \
+        f3db_target       [format %.1f [dict get $r final centre]] \
+        ibias             [format %g $ibias] \
+        stage_current     [format %.4g [dict get $r i_stage]] \
+        ratio             [dict get $r ratio] \
+        nmos_units        [dict get $r mirror_units] \
+        pmos_units        [dict get $r pmos_units] \
+        mirror_w          $mirror_w \
+        mirror_l          $mirror_l \
+        mirror_cas_l      $mirror_cas_l \
+        pmos_mirror_l     $pmos_mirror_l \
+        pmos_mirror_cas_l $pmos_mirror_cas_l \
+        stage_nfet_w      [lindex $stage_nfet 0] \
+        stage_nfet_l      [lindex $stage_nfet 1] \
+        stage_pfet_w      [lindex $stage_pfet 0] \
+        stage_pfet_l      [lindex $stage_pfet 1] \
+        cap_unit_w        [dict get $r final side] \
+        cap_unit_l        [dict get $r final side] \
+        cap_units         $cap_units \
+        load              [format %g $load] \
+        sigma_fall        [format %.4f $s_fall] \
+        sigma_rise        [format %.4f $s_rise]]
 }
 
 proc sizing::dict_text {r} {
     return [sizing::dict_file "its design inputs and ngspice runs" \
-        "gmc_lpf4: sizes and bias of the fourth-order 2gm-C filter" [sizing::filter_pairs $r] 14]
+        "gmc_lpf4: sizes and bias of the fourth-order 2gm-C filter" [sizing::filter_pairs $r] 18]
 }
 
 # Text of each part's dict, by cell, as wlk::filter_parts derives it.
@@ -573,11 +581,11 @@ proc sizing::report {r} {
     lappend out [format "margins                %s %% above %g Hz, %s %% below %g Hz" \
                      [apply $pct $ms] [dict get $r limits min] [apply $pct $mf] [dict get $r limits max]]
     lappend out [format "pole weights           %s" [lmap w [dict get $r weights] { format %.3f $w }]]
-    foreach t [dict get $r mirror_tried] {
-        lassign $t w l sn sp sf
-        lappend out [format "mirror unit %5s/%-5s sigma nfet %.2f %%, pfet %.2f %%, f-3dB %.2f %%" \
-                         $w $l [expr {100 * $sn}] [expr {100 * $sp}] [expr {100 * $sf}]]
-    }
+    lassign [dict get $r mirror] sn sp sf
+    lappend out [format "mirror units           nfet %g/%g sigma %.2f %%, pfet %g/%g sigma %.2f %%, f-3dB %.2f %%" \
+                     [dict get $design mirror_w] [dict get $design mirror_l] [expr {100 * $sn}] \
+                     [dict get $design mirror_w] [dict get $design pmos_mirror_l] [expr {100 * $sp}] [expr {100 * $sf}]]
+    lappend out [format "mirror ratios          %s and %s" [dict get $r mirror_units] [dict get $r pmos_units]]
     foreach m [dict get $r recentre] {
         lassign [dict get $m margins] ms mf
         lappend out [format "extracted, side %-6g f-3dB %.2f Hz, slow %.2f Hz, fast %.2f Hz, margins %.2f %% and %.2f %%, centre %.2f Hz" \

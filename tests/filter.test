@@ -15,6 +15,26 @@ proc filter_dict {args} {
     return [dict merge [dict remove [params_file gmc_lpf4] primitive] $args]
 }
 
+# Every part of a filter dict built, by cell name, as wlk::filter
+# builds them.
+proc built_parts {params} {
+    set built {}
+    dict for {name part} [wlk::filter_parts $params] {
+        dict set built $name [wlk::build_cell [dict get $part primitive] [dict remove $part primitive]]
+    }
+    return $built
+}
+
+# Place of each subcell of a drawn filter, by instance, in internal units.
+proc filter_places {draw} {
+    set out {}
+    foreach u [dict get $draw subcells] {
+        lassign $u cell inst x y
+        dict set out $inst [list $x $y]
+    }
+    return $out
+}
+
 # ---- Parts ---------------------------------------------------------------------------------
 
 test filter-parts-equal-params {every derived part equals its params/ file, key by key} -body {
@@ -28,6 +48,18 @@ test filter-parts-equal-params {every derived part equals its params/ file, key 
     }
     list [llength [dict keys [wlk::filter_parts [filter_dict]]]] $out
 } -result {5 {}}
+
+# each mirror takes its own lengths, whichever is the longer
+test filter-parts-mirror-lengths {the NMOS mirror takes mirror_l, the PMOS mirror pmos_mirror_l} -body {
+    set out {}
+    foreach {nl ncl pl pcl} {8 1.5 16 0.5 16 0.5 8 1.5} {
+        set parts [wlk::filter_parts [filter_dict mirror_l $nl mirror_cas_l $ncl pmos_mirror_l $pl pmos_mirror_cas_l $pcl]]
+        foreach cell {mirror_n_filter mirror_p_filter} {
+            lappend out [dict get $parts $cell l] [dict get $parts $cell cas_l]
+        }
+    }
+    set out
+} -result {8 1.5 16 0.5 16 0.5 8 1.5}
 
 # ---- Refused parameter dicts ---------------------------------------------------------------
 
@@ -44,6 +76,35 @@ foreach {name key value} {
         refused filter [filter_dict $key $value] $key [lindex $value 0]
     } -result ok
 }
+
+# the PMOS mirror's lengths, one grid step past each bound of a gate
+# length, and a cascode longer than its mirror device in either mirror
+foreach {name pairs key value} {
+    pmos-l-short      {pmos_mirror_l 0.495 pmos_mirror_cas_l 0.495}  pmos_mirror_l     0.495
+    pmos-l-long       {pmos_mirror_l 20.005}                          pmos_mirror_l     20.005
+    pmos-cas-l-short  {pmos_mirror_cas_l 0.495}                       pmos_mirror_cas_l 0.495
+    pmos-cas-l-long   {pmos_mirror_l 20 pmos_mirror_cas_l 20.005}     pmos_mirror_cas_l 20.005
+    pmos-cas-over-l   {pmos_mirror_l 12 pmos_mirror_cas_l 12.005}     pmos_mirror_cas_l 12.005
+    nmos-cas-over-l   {mirror_l 8 mirror_cas_l 8.005}                 mirror_cas_l      8.005
+} {
+    test filter-refuses-$name "refused: $pairs, no file of the filter or a part" -body {
+        refused filter [filter_dict {*}$pairs] $key $value
+    } -result ok
+}
+
+test filter-takes-pmos-lengths {the PMOS mirror's lengths at each bound and a cascode as long as its device} -body {
+    lmap pairs {
+        {pmos_mirror_l 0.5 pmos_mirror_cas_l 0.5}
+        {pmos_mirror_l 20 pmos_mirror_cas_l 20}
+        {pmos_mirror_l 20 pmos_mirror_cas_l 0.5}
+        {pmos_mirror_l 12 pmos_mirror_cas_l 12}
+    } { catch {wlk::filter_check [filter_dict {*}$pairs]} }
+} -result {0 0 0 0}
+
+test filter-refuses-missing-pmos-length {a dict without the PMOS mirror's lengths is refused} -body {
+    list [refused filter [dict remove [filter_dict] pmos_mirror_l] pmos_mirror_l {}] \
+         [refused filter [dict remove [filter_dict] pmos_mirror_cas_l] pmos_mirror_cas_l {}]
+} -result {ok ok}
 
 test filter-refuses-missing-key {a missing key is refused} -body {
     refused filter [dict remove [filter_dict] cap_units] cap_units {}
@@ -89,13 +150,38 @@ test filter-lef-obstructs-metal5 {the LEF obstructs metal5 from edge to edge} -b
     regexp -- "LAYER met5 ;\\s+RECT 0.000 0.000 $w $h ;" $lef
 } -result 1
 
-# the sizing's parts fit below the array, so the ring around the array
-# sets the width: the filter is the array plus the ring's gap and width
-# on each side
-test filter-rows-within-array {the rows below the array are no wider than the array} -body {
+# Mirrors that fit below the array stand side by side, so the ring
+# around the array sets the width: the filter is the array plus the
+# ring's gap and width on each side.
+test filter-rows-within-array {narrow mirrors stand side by side, no wider than the array} -body {
     fresh_build filterwidth
-    set filter [wlk::filter [filter_dict]]
-    set array  [wlk::caparray [dict remove [dict get [wlk::filter_parts [filter_dict]] caparray_filter] primitive]]
+    set narrow [filter_dict nmos_units {12 4 4 4} pmos_units {4 4 4} pmos_mirror_l 8 pmos_mirror_cas_l 1.5]
+    set filter [wlk::filter $narrow]
+    set built  [built_parts $narrow]
+    set array  [dict get $built caparray_filter]
     set margin [expr {2 * ($wlk::filter_nm(ring_gap) + $wlk::filter_nm(ring_width)) / 1000.0}]
-    expr {round(1000 * ([lindex [dict get $filter bbox] 2] - [lindex [dict get $array bbox] 2] - $margin))}
-} -result 0
+    set places [filter_places [wlk::filter_draw $narrow $built]]
+    lassign [dict get $places xn] nx ny
+    lassign [dict get $places xp] px py
+    set nh [lindex [wlk::part_size [dict get $built mirror_n_filter]] 1]
+    set ph [lindex [wlk::part_size [dict get $built mirror_p_filter]] 1]
+    list [expr {round(1000 * ([lindex [dict get $filter bbox] 2] - [lindex [dict get $array bbox] 2] - $margin))}] \
+         [expr {$ny + $nh == $py + $ph}] [expr {$px > $nx}]
+} -result {0 1 1}
+
+# The sizing's mirrors side by side are wider than the array, so the
+# PMOS mirror stands above the NMOS mirror, and the NMOS mirror's
+# output straps lie right of the PMOS mirror.
+test filter-mirrors-stacked {wide mirrors stack, the NMOS outputs clear of the PMOS mirror} -body {
+    fresh_build filterstack
+    set params [filter_dict]
+    set built  [built_parts $params]
+    set places [filter_places [wlk::filter_draw $params $built]]
+    lassign [dict get $places xn] nx ny
+    lassign [dict get $places xp] px py
+    lassign [wlk::part_size [dict get $built mirror_p_filter]] pw ph
+    lassign [wlk::part_size [dict get $built mirror_n_filter]] nw nh
+    set out_left [tcl::mathfunc::min {*}[lmap port {OUT1 OUT2 OUT3} {
+        lindex [wlk::pin_box [dict get $built mirror_n_filter] $port $nx $ny] 0 }]]
+    list [expr {$ny + $nh < $py}] [expr {$out_left >= $px + $pw + [wlk::filter_iu part_gap]}]
+} -result {1 1}

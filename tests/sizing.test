@@ -194,17 +194,55 @@ test size-ratio-nearest {the nearest whole-unit ratio, in lowest terms} -body {
     list [sizing::ratio_for 0.352 6] [sizing::ratio_for 0.31 6] [sizing::ratio_for 0.52 6] [sizing::ratio_for 0.48 6]
 } -result {{1 3} {1 3} {1 2} {1 2}}
 
-# Equal weights of 1/4, sigma s on every unit, 3 input and 1 output units:
-# s^2 (1/3 + 2/16 + 1/4 + 1/4 + 2/16) = 1.0833 s^2.
+# Equal weights of 1/4, sigma s on every unit, 3 input units, 1 output
+# unit and a feed of 1: s^2 (1/3 + 2/16 + 1/4 + 1/4 + 2/16) = 1.0833 s^2.
 test size-f3db-sigma-hand {sigma of f-3dB against a hand calculation} -body {
-    rounded [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.04 3 1] 5
+    rounded [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.04 3 1 1] 5
 } -result [rounded [expr {0.04 * sqrt(1.0 / 3 + 0.125 + 0.25 + 0.25 + 0.125)}] 5]
 
+# A feed of 4 units quarters both feed terms: s^2 (1/3 + 2/16 + 2/16 +
+# 2/16) = 0.7083 s^2.
+test size-f3db-sigma-feed {a feed of four units against a hand calculation} -body {
+    rounded [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.04 3 1 4] 5
+} -result [rounded [expr {0.04 * sqrt(1.0 / 3 + 0.125 + 0.0625 + 0.0625 + 0.125)}] 5]
+
 test size-f3db-sigma-sides {a larger NMOS sigma and a larger PMOS sigma each raise it} -body {
-    set base [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.03 6 2]
-    list [expr {[sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.03 6 2] > $base}] \
-         [expr {[sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.04 6 2] > $base}]
+    set base [sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.03 6 2 8]
+    list [expr {[sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.03 6 2 8] > $base}] \
+         [expr {[sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.03 0.04 6 2 8] > $base}]
 } -result {1 1}
+
+# 12 input units, 4 on each output and a feed of 16, unit sigmas of 3 %
+# and 4 %: fall 3 % sqrt(1/4 + 1/12) = 1.732 %, rise
+# sqrt(9 (1/16 + 1/12) + 16 (1/16 + 1/4)) % = 2.512 %.
+test size-output-sigmas-hand {output sigmas against a hand calculation} -body {
+    lmap s [sizing::output_sigmas 0.03 0.04 12 4 16] { rounded [expr {100 * $s}] 3 }
+} -result {1.732 2.512}
+
+# with the feed at the outputs' own count the rise output carries the
+# fall output's NMOS error and two PMOS units' worth of spread
+test size-output-sigmas-equal-feed {a feed of the outputs' count adds the PMOS input and output} -body {
+    lassign [sizing::output_sigmas 0.03 0.04 12 4 4] fall rise
+    rounded [expr {$rise - sqrt($fall ** 2 + 0.04 ** 2 * 2 / 4)}] 9
+} -result 0.000000000
+
+test size-output-sigmas-feed {a larger feed lowers the rise sigma and leaves the fall sigma} -body {
+    lassign [sizing::output_sigmas 0.03 0.04 12 4 4] fall_a rise_a
+    lassign [sizing::output_sigmas 0.03 0.04 12 4 16] fall_b rise_b
+    list [expr {$fall_a == $fall_b}] [expr {$rise_b < $rise_a}]
+} -result {1 1}
+
+foreach {name script pattern} {
+    sigma-feed-zero   {sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.04 3 1 0}  {*feed '0' must be positive*}
+    sigma-feed-text   {sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.04 3 1 four} {*feed 'four' is not a number*}
+    sigma-feed-absent {sizing::f3db_sigma {0.25 0.25 0.25 0.25} 0.04 0.04 3 1}    {*wrong # args*}
+    outputs-feed-zero {sizing::output_sigmas 0.03 0.04 12 4 0}                     {*feed '0' must be positive*}
+    outputs-in-text   {sizing::output_sigmas 0.03 0.04 twelve 4 16}                {*in 'twelve' is not a number*}
+} {
+    test size-refuses-$name "refused: $script" -body {
+        list [catch $script msg] [string match $pattern $msg]
+    } -result {1 1}
+}
 
 # Edge ratios 1.28 and 1.25 against 105 Hz and 200 Hz: 134.4 Hz and
 # 160 Hz bound the centre, which keeps 25.6 / 294.4 = 8.70 % on each side.

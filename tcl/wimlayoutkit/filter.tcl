@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------
 # The capacitor array stands on top. Below it the four stages stand in
 # one row (rise, fall, rise, fall), then a channel of metal4 tracks, one
-# per net, then the NMOS and PMOS mirrors in a second row. One p-tap
-# ring on VSS encloses the block.
+# per net, then the NMOS and PMOS mirrors side by side, or the PMOS
+# mirror above the NMOS mirror where the two side by side would be wider
+# than the array. One p-tap ring on VSS encloses the block.
 #
 # Stage pins drop on metal2 and mirror outputs rise on metal3 into the
 # channel; each group's metal4 pin drops straight onto its own track.
@@ -56,27 +57,29 @@ proc wlk::filter_spec {} {
     set w [wlk::size_range w]
     set l [wlk::size_range l]
     return [list \
-        {cell          cell} \
-        {kit           kit} \
-        {f3db_target   number {1 1e4}} \
-        {ibias         number {1e-10 1e-6}} \
-        {stage_current number {1e-11 1e-6}} \
-        {ratio         counts {1 64}} \
-        {nmos_units    counts {2 64}} \
-        {pmos_units    counts {2 64}} \
-        [list mirror_w     length $w] \
-        [list mirror_l     length $l] \
-        [list mirror_cas_l length $l] \
-        [list stage_nfet_w length $w] \
-        [list stage_nfet_l length $l] \
-        [list stage_pfet_w length $w] \
-        [list stage_pfet_l length $l] \
-        {cap_unit_w    length {1 100}} \
-        {cap_unit_l    length {1 100}} \
-        {cap_units     count  {1 256}} \
-        {load          number {0 1e-9}} \
-        {sigma_fall    number {0 1}} \
-        {sigma_rise    number {0 1}}]
+        {cell              cell} \
+        {kit               kit} \
+        {f3db_target       number {1 1e4}} \
+        {ibias             number {1e-10 1e-6}} \
+        {stage_current     number {1e-11 1e-6}} \
+        {ratio             counts {1 64}} \
+        {nmos_units        counts {2 64}} \
+        {pmos_units        counts {2 64}} \
+        [list mirror_w          length $w] \
+        [list mirror_l          length $l] \
+        [list mirror_cas_l      length $l] \
+        [list pmos_mirror_l     length $l] \
+        [list pmos_mirror_cas_l length $l] \
+        [list stage_nfet_w      length $w] \
+        [list stage_nfet_l      length $l] \
+        [list stage_pfet_w      length $w] \
+        [list stage_pfet_l      length $l] \
+        {cap_unit_w        length {1 100}} \
+        {cap_unit_l        length {1 100}} \
+        {cap_units         count  {1 256}} \
+        {load              number {0 1e-9}} \
+        {sigma_fall        number {0 1}} \
+        {sigma_rise        number {0 1}}]
 }
 
 # Every part's dict is checked too, so that a dict that any part
@@ -92,6 +95,11 @@ proc wlk::filter_check {params} {
     if {[llength $pmos] != 3} {
         wlk::bad $who pmos_units $pmos "is not three counts: the feed in and two rise stages out"
     }
+    foreach {l cas_l} {mirror_l mirror_cas_l pmos_mirror_l pmos_mirror_cas_l} {
+        if {[dict get $params $cas_l] > [dict get $params $l]} {
+            wlk::bad $who $cas_l [dict get $params $cas_l] "is longer than $l [dict get $params $l]"
+        }
+    }
     foreach w {stage_nfet_w stage_pfet_w} {
         if {![wlk::on_grid [expr {[dict get $params $w] / 2.0}]]} {
             wlk::bad $who $w [dict get $params $w] "does not halve onto the grid for two fingers"
@@ -99,7 +107,7 @@ proc wlk::filter_check {params} {
     }
     set keys {
         mirror_n_filter {nmos_units mirror_w mirror_l mirror_cas_l}
-        mirror_p_filter {pmos_units mirror_w mirror_l mirror_cas_l}
+        mirror_p_filter {pmos_units mirror_w pmos_mirror_l pmos_mirror_cas_l}
         caparray_filter {cap_unit_w cap_unit_l cap_units}
         stage_rise_filter {stage_nfet_w stage_nfet_l stage_pfet_w stage_pfet_l}
         stage_fall_filter {stage_nfet_w stage_nfet_l stage_pfet_w stage_pfet_l}
@@ -114,7 +122,8 @@ proc wlk::filter_check {params} {
 proc wlk::filter_parts {params} {
     variable filter_cap_cols
     dict with params {}
-    set mirror [list w $mirror_w l $mirror_l cas_w $mirror_w cas_l $mirror_cas_l]
+    set nmos   [list w $mirror_w l $mirror_l cas_w $mirror_w cas_l $mirror_cas_l]
+    set pmos   [list w $mirror_w l $pmos_mirror_l cas_w $mirror_w cas_l $pmos_mirror_cas_l]
     set stage  [list w_n [wlk::um_text [expr {$stage_nfet_w / 2.0}]] l_n $stage_nfet_l \
                      w_p [wlk::um_text [expr {$stage_pfet_w / 2.0}]] l_p $stage_pfet_l \
                      nf 2 dummies 1 ring_width 0.41]
@@ -125,9 +134,9 @@ proc wlk::filter_parts {params} {
         w $cap_unit_w l $cap_unit_l grid [list $rows $filter_cap_cols] groups $groups \
         counts [lrepeat $groups $cap_units] shield on net VSS]
     dict set out mirror_n_filter [list primitive mirror cell mirror_n_filter kit $kit type nfet \
-        {*}$mirror ratio $nmos_units dummies 1 ring ptap ring_width 0.41 net VSS]
+        {*}$nmos ratio $nmos_units dummies 1 ring ptap ring_width 0.41 net VSS]
     dict set out mirror_p_filter [list primitive mirror cell mirror_p_filter kit $kit type pfet \
-        {*}$mirror ratio $pmos_units dummies 1 ring ntap ring_width 0.41 net VDDA]
+        {*}$pmos ratio $pmos_units dummies 1 ring ntap ring_width 0.41 net VDDA]
     foreach form {rise fall} {
         dict set out stage_${form}_filter [list primitive stage cell stage_${form}_filter kit $kit \
             form $form {*}$stage]
@@ -185,17 +194,31 @@ proc wlk::filter_draw {params built} {
     }
     set ybot [expr {$ytop - [llength $filter_tracks] * $pitch + [wlk::filter_iu track_sp]}]
 
-    # ---- Mirror row, tops level
+    # ---- Mirrors, side by side with their tops level
     set mn [dict get $built mirror_n_filter]
     set mp [dict get $built mirror_p_filter]
     lassign [wlk::part_size $mn] mnw mnh
     lassign [wlk::part_size $mp] mpw mph
-    set ym     [expr {$ybot - [wlk::filter_iu channel_gap]}]
-    set mn_at  [list $x0 [expr {$ym - $mnh}]]
-    set mp_at  [list [expr {$x0 + $mnw + $gap}] [expr {$ym - $mph}]]
-    lappend subcells [list mirror_n_filter xn {*}$mn_at] [list mirror_p_filter xp {*}$mp_at]
-    set strap_x [expr {[lindex $mp_at 0] + $mpw + [wlk::filter_iu channel_gap]}]
+    set ym      [expr {$ybot - [wlk::filter_iu channel_gap]}]
+    set mn_at   [list $x0 [expr {$ym - $mnh}]]
+    set mp_at   [list [expr {$x0 + $mnw + $gap}] [expr {$ym - $mph}]]
     set strap_w [wlk::filter_iu strap_w]
+
+    # Mirrors wider than the array stack instead, the PMOS mirror on top.
+    # The NMOS mirror moves right until its output straps clear the PMOS
+    # mirror, so that they rise to the channel beside it.
+    if {$x0 + $mnw + $gap + $mpw + [wlk::filter_iu channel_gap] + $strap_w > $aw} {
+        set out_left $mnw
+        foreach port [lsearch -all -inline [dict keys [dict get $mn pins]] OUT*] {
+            set out_left [expr {min($out_left, [lindex [wlk::pin_box $mn $port 0 0] 0])}]
+        }
+        set mp_at [list $x0 [expr {$ym - $mph}]]
+        set mn_at [list [expr {max($x0, $x0 + $mpw + $gap - $out_left)}] [expr {$ym - $mph - $gap - $mnh}]]
+    }
+    lappend subcells [list mirror_n_filter xn {*}$mn_at] [list mirror_p_filter xp {*}$mp_at]
+    set mirror_right  [expr {max([lindex $mn_at 0] + $mnw, [lindex $mp_at 0] + $mpw)}]
+    set mirror_bottom [expr {min([lindex $mn_at 1], [lindex $mp_at 1])}]
+    set strap_x [expr {$mirror_right + [wlk::filter_iu channel_gap]}]
 
     # ---- Connections on the channel: {net x layer}, layer being the one
     # that arrives (metal2 from a stage, metal3 from a mirror, metal4 from
@@ -242,7 +265,7 @@ proc wlk::filter_draw {params built} {
     set inner [wlk::box_union [list \
         [list 0 0 $aw $ah] \
         [list $x0 $ys $stage_right [expr {$ys + $height}]] \
-        [list [lindex $mn_at 0] [expr {$ym - max($mnh, $mph)}] [expr {$strap_x + $strap_w}] $ytop]]]
+        [list $x0 $mirror_bottom [expr {$strap_x + $strap_w}] $ytop]]]
     set hole [wlk::grow $inner [wlk::filter_iu ring_gap]]
     set rd   [wlk::ring_draw ptap $hole [wlk::filter_iu ring_width] VSS]
     lappend shapes {*}[dict get $rd shapes]

@@ -639,6 +639,7 @@ preamp_case preamp_centroid_20nm [dict create pair_load_preamp {move_finger mvnm
 set filter {
     cell filter_drawn kit sky130A f3db_target 146.0 ibias 1e-08 stage_current 3.333e-09
     ratio {1 3} nmos_units {12 4 4 4} pmos_units {4 4 4} mirror_w 4 mirror_l 8 mirror_cas_l 1.5
+    pmos_mirror_l 8 pmos_mirror_cas_l 1.5
     stage_nfet_w 4 stage_nfet_l 4 stage_pfet_w 4 stage_pfet_l 4 cap_unit_w 20.82 cap_unit_l 20.82
     cap_units 16 load 1e-12 sigma_fall 0.0213 sigma_rise 0.0514
 }
