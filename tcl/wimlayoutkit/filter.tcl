@@ -11,7 +11,7 @@
 # channel; each group's metal4 pin drops straight onto its own track.
 # The track of the rightmost group lies highest, so that no group's
 # drop crosses another group's track, and IN and FEED lie below them
-# all. The supplies run on the stages' metal3 rails: VSS along the
+# all. Stacked mirrors join FEED on metal2 in the gap between them. The supplies run on the stages' metal3 rails: VSS along the
 # bottom of the stage row to the ring, VDDA along the top to a metal3
 # strap down the right side, which also feeds the PMOS mirror's ring.
 
@@ -185,35 +185,41 @@ proc wlk::filter_draw {params built} {
     }
     set stage_right [expr {$x - $gap}]
 
-    # ---- Channel tracks
-    set pitch [expr {$tw + [wlk::filter_iu track_sp]}]
-    set ytop  [expr {$ys - [wlk::filter_iu channel_gap]}]
-    set track_y {}
-    foreach net $filter_tracks k [lsearch -all $filter_tracks *] {
-        dict set track_y $net [expr {$ytop - $k * $pitch - $tw / 2}]
-    }
-    set ybot [expr {$ytop - [llength $filter_tracks] * $pitch + [wlk::filter_iu track_sp]}]
-
-    # ---- Mirrors, side by side with their tops level
+    # ---- Mirrors side by side, or stacked where that would be wider
+    # than the array; stacked, the feed runs between them and takes no
+    # track
     set mn [dict get $built mirror_n_filter]
     set mp [dict get $built mirror_p_filter]
     lassign [wlk::part_size $mn] mnw mnh
     lassign [wlk::part_size $mp] mpw mph
-    set ym      [expr {$ybot - [wlk::filter_iu channel_gap]}]
-    set mn_at   [list $x0 [expr {$ym - $mnh}]]
-    set mp_at   [list [expr {$x0 + $mnw + $gap}] [expr {$ym - $mph}]]
     set strap_w [wlk::filter_iu strap_w]
+    set stacked [expr {$x0 + $mnw + $gap + $mpw + [wlk::filter_iu channel_gap] + $strap_w > $aw}]
+    set tracks  $filter_tracks
+    if {$stacked} { set tracks [lsearch -all -inline -not -exact $filter_tracks feed] }
 
-    # Mirrors wider than the array stack instead, the PMOS mirror on top.
-    # The NMOS mirror moves right until its output straps clear the PMOS
-    # mirror, so that they rise to the channel beside it.
-    if {$x0 + $mnw + $gap + $mpw + [wlk::filter_iu channel_gap] + $strap_w > $aw} {
+    # ---- Channel tracks
+    set pitch [expr {$tw + [wlk::filter_iu track_sp]}]
+    set ytop  [expr {$ys - [wlk::filter_iu channel_gap]}]
+    set track_y {}
+    foreach net $tracks k [lsearch -all $tracks *] {
+        dict set track_y $net [expr {$ytop - $k * $pitch - $tw / 2}]
+    }
+    set ybot [expr {$ytop - [llength $tracks] * $pitch + [wlk::filter_iu track_sp]}]
+
+    # ---- Mirror row, tops level. Stacked, the PMOS mirror stands on top
+    # and the NMOS mirror moves right until its output straps clear the
+    # PMOS mirror, so that they rise to the channel beside it.
+    set ym [expr {$ybot - [wlk::filter_iu channel_gap]}]
+    if {$stacked} {
         set out_left $mnw
         foreach port [lsearch -all -inline [dict keys [dict get $mn pins]] OUT*] {
             set out_left [expr {min($out_left, [lindex [wlk::pin_box $mn $port 0 0] 0])}]
         }
         set mp_at [list $x0 [expr {$ym - $mph}]]
         set mn_at [list [expr {max($x0, $x0 + $mpw + $gap - $out_left)}] [expr {$ym - $mph - $gap - $mnh}]]
+    } else {
+        set mn_at [list $x0 [expr {$ym - $mnh}]]
+        set mp_at [list [expr {$x0 + $mnw + $gap}] [expr {$ym - $mph}]]
     }
     lappend subcells [list mirror_n_filter xn {*}$mn_at] [list mirror_p_filter xp {*}$mp_at]
     set mirror_right  [expr {max([lindex $mn_at 0] + $mnw, [lindex $mp_at 0] + $mpw)}]
@@ -234,8 +240,9 @@ proc wlk::filter_draw {params built} {
             lappend reach [list $net $px1 $px2]
         }
     }
-    foreach {part at outs} [list $mn $mn_at {OUT1 x2 OUT2 OUT OUT3 feed} \
-                                 $mp $mp_at {OUT1 x1 OUT2 x3}] {
+    set n_outs {OUT1 x2 OUT2 OUT OUT3 feed}
+    if {$stacked} { set n_outs {OUT1 x2 OUT2 OUT} }
+    foreach {part at outs} [list $mn $mn_at $n_outs $mp $mp_at {OUT1 x1 OUT2 x3}] {
         lassign $at mx my
         foreach {port net} $outs {
             lassign [wlk::pin_box $part $port $mx $my] px1 py1 px2 py2
@@ -247,12 +254,27 @@ proc wlk::filter_draw {params built} {
         }
     }
 
-    # the PMOS mirror's input strap rises on metal2 to the feed track
+    # The PMOS mirror's input strap rises on metal2 to the feed track,
+    # or, stacked, drops to a metal2 wire between the mirrors that runs
+    # to the NMOS mirror's third output. The short wire keeps the feed's
+    # capacitance to VSS and OUT low, so that the feed follows VDDA.
     lassign [wlk::pin_box $mp IN {*}$mp_at] px1 py1 px2 py2
-    set yc [dict get $track_y feed]
-    lappend shapes [wlk::shape metal2 $px1 $py1 $px2 [expr {$yc + $tw / 2}]]
-    lappend shapes {*}[wlk::stack_up [expr {($px1 + $px2) / 2}] $yc]
-    lappend reach [list feed $px1 $px2]
+    if {$stacked} {
+        set yf [expr {[lindex $mp_at 1] - $gap / 2}]
+        lassign [wlk::pin_box $mn OUT3 {*}$mn_at] ox1 oy1 ox2 oy2
+        set xo [expr {($ox1 + $ox2) / 2}]
+        lappend shapes [wlk::shape metal3 $ox1 $oy1 $ox2 [expr {$yf + ($ox2 - $ox1) / 2}]]
+        lappend shapes {*}[wlk::via via2 $xo $yf]
+        lappend shapes [wlk::shape metal2 $px1 [expr {$yf - $ww / 2}] $px2 $py2]
+        lappend shapes [wlk::shape metal2 $px1 [expr {$yf - $ww / 2}] $xo [expr {$yf + $ww / 2}]]
+        lappend names  [list feed metal2 $px1 [expr {$yf - $ww / 2}] [expr {$px1 + [wlk::filter_iu pin_len]}] \
+                            [expr {$yf + $ww / 2}]]
+    } else {
+        set yc [dict get $track_y feed]
+        lappend shapes [wlk::shape metal2 $px1 $py1 $px2 [expr {$yc + $tw / 2}]]
+        lappend shapes {*}[wlk::stack_up [expr {($px1 + $px2) / 2}] $yc]
+        lappend reach [list feed $px1 $px2]
+    }
 
     # each group's pin drops onto its track
     foreach g {1 2 3 4} net {x1 x2 x3 OUT} {
@@ -283,7 +305,7 @@ proc wlk::filter_draw {params built} {
     set pin_len [wlk::filter_iu pin_len]
 
     # ---- Tracks, IN out to the left edge
-    foreach net $filter_tracks {
+    foreach net $tracks {
         set xs {}
         foreach r $reach {
             lassign $r n rx1 rx2
