@@ -170,18 +170,31 @@ test filter-rows-within-array {narrow mirrors stand side by side, no wider than 
 } -result {0 1 1}
 
 # The sizing's mirrors side by side are wider than the array, so the
-# PMOS mirror stands above the NMOS mirror, and the NMOS mirror's
-# output straps lie right of the PMOS mirror.
+# PMOS mirror stands above the NMOS mirror, the NMOS mirror's output
+# straps lie right of the PMOS mirror, and the feed is named on metal2
+# between the two.
 test filter-mirrors-stacked {wide mirrors stack, the NMOS outputs clear of the PMOS mirror} -body {
     fresh_build filterstack
     set params [filter_dict]
     set built  [built_parts $params]
-    set places [filter_places [wlk::filter_draw $params $built]]
+    set draw   [wlk::filter_draw $params $built]
+    set places [filter_places $draw]
     lassign [dict get $places xn] nx ny
     lassign [dict get $places xp] px py
     lassign [wlk::part_size [dict get $built mirror_p_filter]] pw ph
     lassign [wlk::part_size [dict get $built mirror_n_filter]] nw nh
     set out_left [tcl::mathfunc::min {*}[lmap port {OUT1 OUT2 OUT3} {
         lindex [wlk::pin_box [dict get $built mirror_n_filter] $port $nx $ny] 0 }]]
-    list [expr {$ny + $nh < $py}] [expr {$out_left >= $px + $pw + [wlk::filter_iu part_gap]}]
-} -result {1 1}
+    set feed [lsearch -inline -index 0 [dict get $draw names] feed]
+    lassign $feed - layer - fy1 - fy2
+    list [expr {$ny + $nh < $py}] [expr {$out_left >= $px + $pw + [wlk::filter_iu part_gap]}] \
+         $layer [expr {$fy1 > $ny + $nh && $fy2 < $py}]
+} -result {1 1 metal2 1}
+
+test filter-feed-track {the feed takes a channel track only when the mirrors stand side by side} -body {
+    fresh_build filterfeed
+    set narrow [filter_dict nmos_units {12 4 4 4} pmos_units {4 4 4} pmos_mirror_l 8 pmos_mirror_cas_l 1.5]
+    lmap params [list $narrow [filter_dict]] {
+        lindex [lsearch -inline -index 0 [dict get [wlk::filter_draw $params [built_parts $params]] names] feed] 1
+    }
+} -result {metal4 metal2}

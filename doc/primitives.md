@@ -73,7 +73,7 @@ The SPICE view is written from the parameters alone. It holds one kit device ins
 
 ### 3.1 Circuit
 
-The mirror is a self-biased composite cascode. Every unit is a mirror device M (W by l) in series with a cascode device C (W by cas_l) through a bare diffusion strip, and every gate of the cell is on IN, which is also the drain of the input branch's cascodes. C is several times stronger than M, so M settles a few thermal voltages into saturation below C and the output swings to within about 0.3 V of the rail. This form was chosen over a wide-swing cascode with a separate bias branch because its cascode bias comes from the input branch alone, with no loop through another mirror and no start-up path (design review finding L5), and because one gate net keeps the layout to one bus. The cascode length for the filter (l/5.33) was set by the ratio and compliance benches (the datasheet of the sizing, section 4.5).
+The mirror is a self-biased composite cascode. Every unit is a mirror device M (W by l) in series with a cascode device C (W by cas_l) through a bare diffusion strip, and every gate of the cell is on IN, which is also the drain of the input branch's cascodes. C is several times stronger than M, so M settles a few thermal voltages into saturation below C and the output swings to within about 0.3 V of the rail. This form was chosen over a wide-swing cascode with a separate bias branch because its cascode bias comes from the input branch alone, with no loop through another mirror and no start-up path (design review finding L5), and because one gate net keeps the layout to one bus. The NMOS mirror's cascode length for the filter (l/5.33) was set by the ratio and compliance benches (the datasheet of the sizing, section 4.5). The filter's PMOS mirror has a cascode of l/32 (section 6.1).
 
 ### 3.2 Parameters
 
@@ -235,17 +235,21 @@ The MOS models hold no well-to-substrate diode, so benches/stage_leak.sp runs th
 
 ### 6.1 Circuit and parameters
 
-The filter is four 2gm-C stages in cascade, rise, fall, rise and fall, so that OUT sits within the stage offsets of IN. Each stage node X (x1, x2, x3 and OUT) carries one group of the capacitor array. IBIAS is sunk into the NMOS mirror (12 4 4 4 units), whose first two outputs sink the fall stages and whose third feeds the PMOS mirror (4 4 4 units), whose outputs source the rise stages, so every stage carries IBIAS/3. Each stage's source S, its bulks and its wells stay inside the filter as the nets s1 to s4.
+The filter is four 2gm-C stages in cascade, rise, fall, rise and fall, so that OUT sits within the stage offsets of IN. Each stage node X (x1, x2, x3 and OUT) carries one group of the capacitor array. IBIAS is sunk into the NMOS mirror (12 4 4 16 units), whose first two outputs sink the fall stages and whose third feeds the PMOS mirror (16 4 4 units), whose outputs source the rise stages, so every stage carries IBIAS/3. The feed carries four stage currents, which gives the PMOS mirror's diode four times the conductance on the feed net. Each stage's source S, its bulks and its wells stay inside the filter as the nets s1 to s4.
 
-`wlk::filter` takes the sizing's dict, params/gmc_lpf4.dict, and derives the dict of every part with `wlk::filter_parts` (the sizing writes the same dicts as params/*_filter.dict). It checks its own keys and every part's dict before any file is written, so a bad dict names the filter's key and writes nothing. It then writes the five parts again and the filter cell around them. The keys it reads are listed below; the others of the dict (f3db_target, ibias, stage_current, ratio, load, sigma_fall and sigma_rise) are checked for their kind and range and written into the SPICE view's header.
+`wlk::filter` takes the sizing's dict, params/gmc_lpf4.dict, and derives the dict of every part with `wlk::filter_parts` (the sizing writes the same dicts as params/*_filter.dict). It checks its own keys and every part's dict before any file is written, so a bad dict names the filter's key and writes nothing. It then writes the five parts again and the filter cell around them. The keys it reads are listed below with the range that each must meet; the others of the dict (f3db_target, ibias, stage_current, ratio, load, sigma_fall and sigma_rise) are checked for their kind and range and written into the SPICE view's header. A cascode length above its mirror device's length is refused under the cascode's key.
 
-| Key                      | Values in params/gmc_lpf4.dict | Part                                   |
-|--------------------------|--------------------------------|----------------------------------------|
-| nmos_units               | 12 4 4 4                       | mirror_n_filter ratio (IBIAS in, two fall stages and the feed out) |
-| pmos_units               | 4 4 4                          | mirror_p_filter ratio (the feed in, two rise stages out) |
-| mirror_w, mirror_l, mirror_cas_l | 4, 8, 1.5 um           | both mirrors' units                    |
-| stage_nfet_w, _l, stage_pfet_w, _l | 4, 4, 4, 4 um        | both stage forms, two fingers each     |
-| cap_unit_w, cap_unit_l, cap_units | 20.82 um, 20.82 um, 16 | caparray_filter, four groups on an 8-column grid |
+| Key                      | Range                     | Value in params/gmc_lpf4.dict | Part                                   |
+|--------------------------|---------------------------|-------------------------------|----------------------------------------|
+| nmos_units               | four even counts, 2 to 64 | 12 4 4 16                     | mirror_n_filter ratio (IBIAS in, two fall stages and the feed out) |
+| pmos_units               | three even counts, 2 to 64 | 16 4 4                       | mirror_p_filter ratio (the feed in, two rise stages out) |
+| mirror_w                 | 0.42 um to 100 um         | 4 um                          | both mirrors' units                    |
+| mirror_l, mirror_cas_l   | 0.5 um to 20 um, cascode not above mirror_l | 8, 1.5 um   | mirror_n_filter's units                |
+| pmos_mirror_l, pmos_mirror_cas_l | 0.5 um to 20 um, cascode not above pmos_mirror_l | 16, 0.5 um | mirror_p_filter's units |
+| stage_nfet_w, _l, stage_pfet_w, _l | 0.42 um to 100 um, 0.5 um to 20 um | 4, 4, 4, 4 um | both stage forms, two fingers each |
+| cap_unit_w, cap_unit_l, cap_units | 1 um to 100 um, 1 to 256 | 20.805 um, 20.805 um, 16 | caparray_filter, four groups on an 8-column grid |
+
+The PMOS mirror's cascode is 32 times as strong as its mirror device (the NMOS mirror's 5.3 times), so that its mirror device sits deeper in saturation and its outputs conduct less of VDDA's ripple into x1 and x3.
 
 ### 6.2 Ports
 
@@ -263,11 +267,11 @@ The SPICE view holds one instance of each part's own subcircuit (XA, XN, XP and 
 
 ### 6.3 Layout
 
-The array stands on top with its four metal4 pins at its bottom left. Below it the four stages stand in one row, 5 um apart, then a channel of six metal4 tracks, one per net, then the NMOS mirror and the PMOS mirror side by side. Stage pins drop on metal2 onto their tracks through via2 and via3, mirror outputs rise on metal3 from their straps, and each group's pin drops straight onto its own track on metal4, so every X node reaches its capacitor group on metal4. The track of the rightmost group lies highest and IN and the mirrors' feed lie lowest, so that no group's drop crosses another net's track. VSS runs on the stages' bottom rail to the outer ring at the left, and VDDA on their top rail to a metal3 strap down the right side, which also takes the PMOS mirror's ring on metal1 and ends as the VDDA pin. The NMOS mirror's ring and the array's bottom plate join the outer ring at several points. One p-tap ring on VSS encloses the block, and only VSS taps the substrate: every other well is an island on its stage's S or, for the PMOS mirror, on VDDA, and the top cell draws no well of its own. A metal5 sheet on VSS covers the whole inside of the ring and joins the array's shield, so that no wire routed over the block couples into the stages, the channel or the mirrors. The figure below shows gmc_lpf4, drawn from the GDS that Magic writes (`make plots`); the metal5 sheet lies over everything.
+The array stands on top with its four metal4 pins at its bottom left. Below it the four stages stand in one row, 5 um apart, then a channel of metal4 tracks, one per net (six, or five where the feed has none), then the two mirrors. The mirrors stand side by side where they fit within the array's width. The sizing's mirrors do not, so the PMOS mirror stands below the channel and the NMOS mirror below it, moved right until its output straps rise to the channel clear of the PMOS mirror's right end. The feed then takes no channel track. A metal2 wire in the gap between the two mirrors joins the NMOS mirror's third output to the PMOS mirror's input strap, which keeps the feed's capacitance to VSS and to the signal nodes low. Stage pins drop on metal2 onto their tracks through via2 and via3, mirror outputs rise on metal3 from their straps, and each group's pin drops straight onto its own track on metal4, so every X node reaches its capacitor group on metal4. The track of the rightmost group lies highest and IN and the mirrors' feed lie lowest, so that no group's drop crosses another net's track. VSS runs on the stages' bottom rail to the outer ring at the left, and VDDA on their top rail to a metal3 strap down the right side, which also takes the PMOS mirror's ring on metal1 and ends as the VDDA pin. The NMOS mirror's ring and the array's bottom plate join the outer ring at several points. One p-tap ring on VSS encloses the block, and only VSS taps the substrate: every other well is an island on its stage's S or, for the PMOS mirror, on VDDA, and the top cell draws no well of its own. A metal5 sheet on VSS covers the whole inside of the ring and joins the array's shield, so that no wire routed over the block couples into the stages, the channel or the mirrors. The figure below shows gmc_lpf4, drawn from the GDS that Magic writes (`make plots`); the metal5 sheet lies over everything.
 
 ![gmc_lpf4](img/gmc_lpf4.png)
 
-The cell is 247.52 um by 280.06 um (its LEF size). The areas of its parts against the budget of the plan are listed below, from run ci22 (section 9).
+The cell is 267.085 um by 299.235 um (its LEF size). The areas of its parts against the budget of the plan are listed below, from run ci22 (section 9).
 
 | Part                                   | Budget     | Built                                  |
 |----------------------------------------|------------|----------------------------------------|
@@ -297,7 +301,7 @@ The MOS models hold no well-to-substrate diode, so benches/filter_leak.sp runs t
 
 Every bench of the filter is a hand-written ngspice deck on the extracted filter, fed from the corner's supply, IBIAS sunk from VDDA by the bench's reference, IN at VCM and 1 pF on OUT. The supply current (benches/iq.sp) is the current of VDDA alone at the operating point, which already carries the 10 nA reference. The PSRR (benches/psrr.sp) is the passband gain (IN to OUT at 10 Hz) over the gain from VDDA to OUT, with unit ripple on VDDA in one ac run and a unit signal on IN in a second. The rows iq, psrr_100 and psrr_1k at every corner and temperature stand in the filter's datasheet (section 4).
 
-The supply current is the reference, the PMOS mirror's feed and four stage currents (10 + 5 × 3.33 nA = 26.7 nA), 15 times below the 400 nA limit. PSRR meets the 40 dB rows with 3.7 dB to spare at worst (ss, 0 °C, 100 Hz, run ci22). The stretch rows miss: 60 dB at 100 Hz and 1 kHz (43.9 dB to 44.9 dB and 51.6 dB to 54.1 dB at 27 °C) and the same-frequency PSRR at 1 kHz (10.2 dB to 15.1 dB), since the filter has already cut the signal by 40 dB there.
+The supply current is the reference, the PMOS mirror's feed of four stage currents and the four stage currents (10 + 8 × 3.33 nA = 36.7 nA), 11 times below the 400 nA limit. PSRR meets the 40 dB rows with 3.7 dB to spare at worst (ss, 0 °C, 100 Hz, run ci22). The stretch rows miss: 60 dB at 100 Hz and 1 kHz (43.9 dB to 44.9 dB and 51.6 dB to 54.1 dB at 27 °C) and the same-frequency PSRR at 1 kHz (10.2 dB to 15.1 dB), since the filter has already cut the signal by 40 dB there.
 
 The dominant path was found once with the probe deck benches/probes/psrr_path.sp (`signoff sim signoff/gmc_lpf4.toml psrr_path`), which wires the extracted parts as the filter with the PMOS mirror and the stages' rails on separate copies of VDDA. At tt, 27 °C the ripple reaches OUT through the PMOS mirror at −49.5 dB (100 Hz) and −56.1 dB (1 kHz), and through the stages' rails at −52.7 dB and −66.9 dB. The PMOS mirror's output devices dominate: their output conductance turns ripple into current in x1 and x3, the rise stages' nodes. The fall stages' NMOS followers, whose drains sit on VDDA, come second at 100 Hz. Added in phase the two give −44.9 dB, against −44.8 dB for the whole filter.
 
@@ -342,13 +346,13 @@ The Verilog-A model (models/gmc_lpf4.va, written by hand) has the filter's ports
 
 | Parameter                         | Value                                  | Source                                              |
 |-----------------------------------|----------------------------------------|-----------------------------------------------------|
-| Stage current per ampere of IBIAS | 1/3 for each stage                     | mirror units of params/gmc_lpf4.dict (12 4 4 4 and 4 4 4) |
-| VDDA current per ampere of IBIAS  | 5/3                                    | the PMOS mirror's feed, two rise stages and two fall followers |
+| Stage current per ampere of IBIAS | 1/3 for each stage                     | mirror units of params/gmc_lpf4.dict (12 4 4 16 and 16 4 4) |
+| VDDA current per ampere of IBIAS  | 8/3                                    | the PMOS mirror's feed of four stage currents, two rise stages and two fall followers |
 | nN, nP                            | 1.667, 3.333 and 13.33 nA at 0, 27 and 70 °C | sizing/n_table.txt, interpolated in temperature and ln I |
 | Stage level (VGSN + VSGP)         | same points                            | sizing/n_table.txt, rise stages up and fall stages down |
 | IBIAS voltage                     | VGS of the table's NMOS at 1.979 nA and 10 nA, slope n φt | mirror unit 4 um by 8 um with a 1.5 um cascode, 12 input units |
-| MIM unit                          | camimc (W + dw)(L + dw) + 2 cpmimc (W + L + 2 dw), 16 units of 20.82 um | instance parameters camimc, cpmimc and dwc, which the bench takes from the corner's kit parameters |
-| Node wiring                       | 378.8, 376.1, 379.7 and 366.3 fF on x1, x2, x3 and OUT | every extracted capacitor on the node, couplings to other nodes included |
+| MIM unit                          | camimc (W + dw)(L + dw) + 2 cpmimc (W + L + 2 dw), 16 units of 20.805 um | instance parameters camimc, cpmimc and dwc, which the bench takes from the corner's kit parameters |
+| Node wiring                       | 414.5, 419.2, 418.7 and 397.9 fF on x1, x2, x3 and OUT | every extracted capacitor on the node, couplings to other nodes included |
 
 The table holds n at each stage current that the comparison uses because a pole error of 1.45 % already costs 0.5 dB at 2 kHz (design review finding V1). Note that OpenVAF returned wrong values for a function call nested inside the arguments of another call, so the model makes every table lookup a statement of its own.
 

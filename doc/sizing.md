@@ -94,25 +94,34 @@ The extracted filter drawn with this unit reads 0.9 % higher at tt and keeps 11.
 
 ### 4.4 Mirror units
 
-The f−3dB error from mismatch is the weighted sum of the four stage-current errors. The weights are d ln f−3dB / d ln p of each pole, 0.243 for the first three and 0.272 for the loaded last one. The NMOS mirror has 12 units on IBIAS and 4 for each fall stage and for the feed of the PMOS mirror (12 4 4 4). The PMOS mirror has 4 units on its input and on each rise output (4 4 4), so every unit carries 0.833 nA. Each branch holds a multiple of four units because the mirror's placement centres pairs of units in two rows (the datasheet of the primitives, section on the mirror). A rise stage carries the errors of both mirrors. The unit current spread σ at each shape was read from ngspice with the kit's mismatch models, 40 units in one deck at a shared gate and drain voltage, for the fixed seeds 1, 2 and 3 (120 samples). The shapes tried, in order of gate area, are listed below. The first that meets 2.5 % is taken.
+The f−3dB error from mismatch is the weighted sum of the four stage-current errors. The weights are d ln f−3dB / d ln p of each pole, 0.243 for the first three and 0.271 for the loaded last one. The NMOS mirror has 12 units on IBIAS, 4 for each fall stage and 16 for the feed of the PMOS mirror (12 4 4 16). The PMOS mirror has 16 units on its input and 4 on each rise output (16 4 4), so every unit carries 0.833 nA and the feed carries four stage currents (design input feed_scale). Each branch holds a multiple of four units because the mirror's placement centres pairs of units in two rows (the datasheet of the primitives, section on the mirror). A rise stage carries the errors of both mirrors. The unit current spread σ of each mirror's unit is read from ngspice with the kit's mismatch models, 40 units in one deck at a shared gate and drain voltage, for the fixed seeds 1, 2 and 3 (120 samples).
+
+Both units are design inputs of the sizing, which stops when their σ(f−3dB) exceeds 2.5 %. The NMOS unit is the shape that an earlier sizing chose when both mirrors shared one unit and the feed had 4 units, the first of the shapes below, in order of gate area, that met 2.5 %.
 
 | Unit W/L  | Gate area | σ NMOS unit | σ PMOS unit | σ(f−3dB) |
 |-----------|-----------|-------------|-------------|----------|
 | 4 µm/4 µm | 16 µm²    | 3.58 %      | 6.78 %      | 2.51 %   |
 | 4 µm/8 µm | 32 µm²    | 2.61 %      | 4.70 %      | 1.77 %   |
 
-The mirror unit is therefore 4 µm/8 µm, with a 4 µm/1.5 µm cascode (section 4.5). In the kit's continuous models all MOS mismatch lies in the threshold, σ(Vth) = 8.2 mV·µm (NMOS) and 12 mV·µm (PMOS) over √(WL), so in weak inversion a unit's current spread is σ(Vth)/(n φt). For the 4 µm/8 µm unit that is 2.59 % and 4.26 %, against 2.61 % and 4.70 % simulated (the tests mismatch-hand-nfet and mismatch-hand-pfet require 30 %). The stage devices' own mismatch changes n only slightly and is not counted, and neither is the MIM mismatch, which the kit puts at 0.13 % for one unit.
+With a 16-unit feed and the PMOS unit below, the 4 µm/4 µm NMOS unit would also meet 2.5 %. It is not taken, because the NMOS cascode and the mirror rows of sign-off were set on the 4 µm/8 µm unit (section 4.5). The units that `make sizing` simulates are listed below.
 
-The mirror outputs' σ that follow from the unit spreads, and the budget that keeps σ(f−3dB) at 2.5 % with the same proportions, are listed below. The budget is the limit of the mirror's mismatch rows in sign-off.
+| Mirror | Unit W/L   | Cascode W/L  | Gate area | σ unit |
+|--------|------------|--------------|-----------|--------|
+| NMOS   | 4 µm/8 µm  | 4 µm/1.5 µm  | 32 µm²    | 2.61 % |
+| PMOS   | 4 µm/16 µm | 4 µm/0.5 µm  | 64 µm²    | 3.26 % |
+
+Together they give σ(f−3dB) = 1.17 %. In the kit's continuous models all MOS mismatch lies in the threshold, σ(Vth) = 8.2 mV·µm (NMOS) and 12 mV·µm (PMOS) over √(WL), so in weak inversion a unit's current spread is σ(Vth)/(n φt). For the 4 µm/8 µm unit that is 2.59 % and 4.26 %, against 2.61 % and 4.70 % simulated (the tests mismatch-hand-nfet and mismatch-hand-pfet require 30 %). For the 4 µm/16 µm PMOS unit the same n gives 3.01 %, against 3.26 % simulated. The stage devices' own mismatch changes n only slightly and is not counted, and neither is the MIM mismatch, which the kit puts at 0.13 % for one unit.
+
+The mirror outputs' σ that follow from the unit spreads, and the budget that keeps σ(f−3dB) at 2.5 % with the same proportions, are listed below. The mismatch rows of sign-off keep the budgets of the earlier sizing (2.13 % for a fall output and 5.14 % for a rise output).
 
 | Output           | σ from the units | Budget at σ(f−3dB) = 2.5 % |
 |------------------|------------------|----------------------------|
-| fall (NMOS)      | 1.51 %           | 2.13 %                     |
-| rise (NMOS feed, then PMOS) | 3.65 % | 5.14 %                   |
+| fall (NMOS)      | 1.51 %           | 3.23 %                     |
+| rise (NMOS feed, then PMOS) | 2.08 % | 4.45 %                   |
 
 ### 4.5 Cascode
 
-The mirror is a self-biased composite cascode: each unit's cascode is short and strong, and every gate is on the input. The cascode length is L/5.33, which for the 8 µm unit is 1.5 µm. A stronger cascode (L/4) left the mirror device too little drain voltage, so that the output fell by 1.3 % at 0.4 V at ss, 0 °C against the 1 % of the compliance row. A weaker one (L/8) lowered the output resistance, so that the rise-stage currents lay 2.2 % off their ratio at fs, 0 °C against 2 %. Both were runs of the mirror benches on the extracted cells during the sizing of this commit.
+The mirror is a self-biased composite cascode: each unit's cascode is short and strong, and every gate is on the input. The cascode length is L/5.33, which for the 8 µm unit is 1.5 µm. A stronger cascode (L/4) left the mirror device too little drain voltage, so that the output fell by 1.3 % at 0.4 V at ss, 0 °C against the 1 % of the compliance row. A weaker one (L/8) lowered the output resistance, so that the rise-stage currents lay 2.2 % off their ratio at fs, 0 °C against 2 %. Both were runs of the mirror benches on the extracted cells during the sizing of this commit. The PMOS mirror's unit is 4 µm/16 µm with a 0.5 µm cascode (L/32), so that its mirror device sits deeper in saturation and its outputs follow VDDA less; the NMOS unit keeps L/5.33.
 
 ### 4.6 Parameter dict
 
@@ -123,15 +132,16 @@ The sizing is written to params/gmc_lpf4.dict, whose keys are listed below. Leng
 | f3db_target                  | 146.0          | typical f−3dB in Hz of equal edge margins on the extraction |
 | ibias, stage_current         | 1e-08, 3.333e-09 | bias input and current of each stage              |
 | ratio                        | 1 3            | stage current over IBIAS, as out and in units       |
-| nmos_units                   | 12 4 4 4       | NMOS mirror units: input, fall 1, fall 2, PMOS feed |
-| pmos_units                   | 4 4 4          | PMOS mirror units: input, rise 1, rise 2            |
-| mirror_w, mirror_l, mirror_cas_l | 4, 8, 1.5  | mirror unit and its cascode                         |
+| nmos_units                   | 12 4 4 16      | NMOS mirror units: input, fall 1, fall 2, PMOS feed |
+| pmos_units                   | 16 4 4         | PMOS mirror units: input, rise 1, rise 2            |
+| mirror_w, mirror_l, mirror_cas_l | 4, 8, 1.5  | NMOS mirror unit and its cascode; mirror_w is also the PMOS unit's width |
+| pmos_mirror_l, pmos_mirror_cas_l | 16, 0.5    | PMOS mirror unit and its cascode                    |
 | stage_nfet_w/l, stage_pfet_w/l | 4, 4         | stage devices                                       |
-| cap_unit_w, cap_unit_l, cap_units | 20.82, 20.82, 16 | MIM unit and units per stage                  |
+| cap_unit_w, cap_unit_l, cap_units | 20.805, 20.805, 16 | MIM unit and units per stage                |
 | load                         | 1e-12          | load on OUT used by the sizing                      |
-| sigma_fall, sigma_rise       | 0.0213, 0.0514 | σ budget of a fall and a rise stage current         |
+| sigma_fall, sigma_rise       | 0.0323, 0.0445 | σ budget of a fall and a rise stage current         |
 
-The two mirror dicts carry the same unit, the ratios above, a p-tap ring on VSS (NMOS) and an n-tap ring on VDDA (PMOS).
+The two mirror dicts carry their own units at the width mirror_w, the ratios above, a p-tap ring on VSS (NMOS) and an n-tap ring on VDDA (PMOS).
 
 ### 4.7 Recentring on the extraction
 
