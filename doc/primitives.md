@@ -352,7 +352,7 @@ The Verilog-A model (models/gmc_lpf4.va, written by hand) has the filter's ports
 | Stage level (VGSN + VSGP)         | same points                            | sizing/n_table.txt, rise stages up and fall stages down |
 | IBIAS voltage                     | VGS of the table's NMOS at 1.979 nA and 10 nA, slope n φt | mirror unit 4 um by 8 um with a 1.5 um cascode, 12 input units |
 | MIM unit                          | camimc (W + dw)(L + dw) + 2 cpmimc (W + L + 2 dw), 16 units of 20.805 um | instance parameters camimc, cpmimc and dwc, which the bench takes from the corner's kit parameters |
-| Node wiring                       | 414.5, 419.2, 418.7 and 397.9 fF on x1, x2, x3 and OUT | every extracted capacitor on the node, couplings to other nodes included |
+| Node wiring                       | 414.0, 419.1, 418.6 and 396.9 fF on x1, x2, x3 and OUT | every extracted capacitor on the node, couplings to other nodes included |
 
 The table holds n at each stage current that the comparison uses because a pole error of 1.45 % already costs 0.5 dB at 2 kHz (design review finding V1). Note that OpenVAF returned wrong values for a function call nested inside the arguments of another call, so the model makes every table lookup a statement of its own.
 
