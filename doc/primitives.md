@@ -447,28 +447,28 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 
 Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. signoff/lib.toml runs the same four checks on the library's fixture and extreme cells (section 10.6), with the fold bench of section 10.2 and the areas of the largest cells, which are printed without limits. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part and on the flattened filter and preamp, the LEF and abstract checks on the filter and the preamp, and the well check on the operating points of the stage, filter and preamp benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, the latch-up bounds, folds and stripes, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells and on the fixture and extreme cells.
 
-Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1`. Runs ci20, ci21, ci22, ci23, ci24 and ci25 are the same job on commits de763b7 (the abstract and the Verilog-A model), 08a287e (the noise and dynamic-range benches and the generated datasheet), 35aa675 (the filter recentred on its extraction, with the MIM unit at 20.82 um), a6680ef (the preamp's sizing, schematic and benches, and the array's bottom-plate net), 2c7dbef (the preamp drawn and signed off after extraction, with its fault, power-up and well benches and its datasheet section) and ed80df1 (the latch-up bounds, folds and stripes, and the library's fixture and extreme cells), and run ci28 is the same job on commit 678d21a (the preamp's chain testbench, Verilog-A model and crossing study, and the datasheet generator split by block). The filter's figures that the sections above give are those of run ci22 where they name it, and of run ci17 where they describe the first extraction; runs ci23, ci24 and ci25 read every figure of the filter as run ci22 did. The times below are the whole seconds that runs ci25 and ci28 printed, beside the budgets of the plan. `make` builds, sizes and signs off the filter, the preamp and the library's own cells, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
+Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1`. Runs ci20, ci21, ci22, ci23, ci24 and ci25 are the same job on commits de763b7 (the abstract and the Verilog-A model), 08a287e (the noise and dynamic-range benches and the generated datasheet), 35aa675 (the filter recentred on its extraction, with the MIM unit at 20.82 um), a6680ef (the preamp's sizing, schematic and benches, and the array's bottom-plate net), 2c7dbef (the preamp drawn and signed off after extraction, with its fault, power-up and well benches and its datasheet section) and ed80df1 (the latch-up bounds, folds and stripes, and the library's fixture and extreme cells), run ci28 is the same job on commit 678d21a (the preamp's chain testbench, Verilog-A model and crossing study, and the datasheet generator split by block), and run ci29 on commit 5d4fe78 (the filter with the feed of four stage currents and the fall followers' cascodes, from the supply rejection study). The filter's figures that the sections above give are those of run ci22 where they name it, and of run ci17 where they describe the first extraction; runs ci23, ci24 and ci25 read every figure of the filter as run ci22 did. The times below are the whole seconds that runs ci25, ci28 and ci29 printed, beside the budgets of the plan. `make` builds, sizes and signs off the filter, the preamp and the library's own cells, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
 
-| Step                                                        | Budget  | ci25    | ci28    |
-|-------------------------------------------------------------|---------|---------|---------|
-| Build of the cells of params/ (inside `make`)               | 2 min   | 3 s     | 1 s     |
-| Build of forty-nine fixture and extreme cells (inside `make`) |       | 6 s     | 4 s     |
-| Filter's sizing with its recentring (inside `make`)         |         | 54 s    | 22 s    |
-| Preamp's sizing (inside `make`)                             |         | 54 s    | 38 s    |
-| drc, lvs, pex and lef over seventeen cells (filter's sign-off) | 10 min | 30 s   | 17 s    |
-| Filter's benches, every row with 40 Monte Carlo samples     | 15 min  | 453 s   | 262 s   |
-| Filter's faults, seven entries, each in a copied project    | 30 min  | 88 s    | 50 s    |
-| drc, lvs, pex and lef over the preamp's cells (seven in ci25, thirteen with the filter's in ci28) | | 19 s | 15 s |
-| Preamp's benches on the extraction, 40 mismatch samples (with the chain and the model in ci28) | | 80 s | 69 s |
-| Preamp's fault, one entry                                   |         | 13 s    | 6 s     |
-| drc over forty-nine fixture and extreme cells (library's sign-off) |  | 798 s   | 506 s   |
-| lvs and pex over the same cells, beside the drc             |         | 866 s   | 505 s   |
-| Fold bench and area rows (library's sign-off)               |         | 19 s    | 13 s    |
-| `make`, whole, three sign-offs included                     |         | 1631 s  | 970 s   |
-| `make test` (265 Tcl, 629 pytest, 199 check lines, the LEF, abstract and datasheet checks in ci28) | 3 min | 197 s | 117 s |
-| Whole CI job                                                | 60 min  | 1828 s  | 1087 s  |
+| Step                                                        | Budget  | ci25    | ci28    | ci29    |
+|-------------------------------------------------------------|---------|---------|---------|---------|
+| Build of the cells of params/ (inside `make`)               | 2 min   | 3 s     | 1 s     | 1 s     |
+| Build of forty-nine fixture and extreme cells (inside `make`) |       | 6 s     | 4 s     | 3 s     |
+| Filter's sizing with its recentring (inside `make`)         |         | 54 s    | 22 s    | 22 s    |
+| Preamp's sizing (inside `make`)                             |         | 54 s    | 38 s    | 35 s    |
+| drc, lvs, pex and lef over seventeen cells (filter's sign-off) | 10 min | 30 s   | 17 s    | 14 s    |
+| Filter's benches, every row with 40 Monte Carlo samples     | 15 min  | 453 s   | 262 s   | 391 s   |
+| Filter's faults, seven entries, each in a copied project    | 30 min  | 88 s    | 50 s    | 58 s    |
+| drc, lvs, pex and lef over the preamp's cells (seven in ci25, thirteen with the filter's since ci28) | | 19 s | 15 s | 17 s |
+| Preamp's benches on the extraction, 40 mismatch samples (with the chain and the model since ci28) | | 80 s | 69 s | 80 s |
+| Preamp's fault, one entry                                   |         | 13 s    | 6 s     | 6 s     |
+| drc over forty-nine fixture and extreme cells (library's sign-off) |  | 798 s   | 506 s   | 472 s   |
+| lvs and pex over the same cells, beside the drc             |         | 866 s   | 505 s   | 417 s   |
+| Fold bench and area rows (library's sign-off)               |         | 19 s    | 13 s    | 11 s    |
+| `make`, whole, three sign-offs included                     |         | 1631 s  | 970 s   | 1079 s  |
+| `make test` (306 Tcl, 650 pytest, 199 check lines, the LEF, abstract and datasheet checks in ci29) | 3 min | 197 s | 117 s | 115 s |
+| Whole CI job                                                | 60 min  | 1828 s  | 1087 s  | 1194 s  |
 
-Both runs shared the machine with other work on its other cores, so the two columns compare the jobs only roughly.
+The runs shared the machine with other work on its other cores, so the columns compare the jobs only roughly.
 
 The library's sign-off takes most of the job. Its drc runs the kit's KLayout deck and Magic's full rules side by side on all 49 cells at once, and lvs and pex share the two cores with them. The longest rows (2.8 mm of 20 um gates) take most of the KLayout deck's time, in its rule li.5: the deck, run once by hand outside CI with the command line of sign-off's drc log on the GDS of one cell as this commit draws it, took 131 s on ext_pair_long_ptap alone and 140 s on ext_mirror_long_n1 alone, each on a core of its own. The job stays within its 60 minutes with 29 minutes to spare.
 
