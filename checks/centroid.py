@@ -84,14 +84,21 @@ def by_branch(active, bulk_nets):
     return {id(f): "/".join(sorted(names[root(id(f))])) or "unlabelled" for f in active}
 
 
-def by_top_plate(active, bulk_nets):
-    """MIM units by the net of their top plate."""
-    return {id(u): u.device.terms[0] for u in active}
+def by_plates(active, bulk_nets):
+    """MIM units by the nets of both plates. A group is named by its top
+    plate where no other group shares it, else by both plates, so that
+    groups whose top plates a block joins (input and feedback capacitors
+    on one node) are still judged apart."""
+    bottoms = {}
+    for u in active:
+        bottoms.setdefault(u.device.terms[0], set()).add(u.device.terms[1])
+    return {id(u): u.device.terms[0] if len(bottoms[u.device.terms[0]]) == 1
+            else "/".join(u.device.terms) for u in active}
 
 
 # grouping of each primitive, and whether it groups MOS fingers or MIM units
 GROUPING = {"pair": (by_device, "fingers"), "mirror": (by_branch, "fingers"),
-            "caparray": (by_top_plate, "units")}
+            "caparray": (by_plates, "units")}
 
 
 # ---- Blocks -----------------------------------------------------------------
@@ -135,7 +142,7 @@ def block_offsets(view):
         raise CheckError(f"{len(arrays)} capacitor arrays, whose units are not told apart")
     for part in arrays:
         active = [u for u in view.units if not u.device.dummy]
-        group = by_top_plate(active, set())
+        group = by_plates(active, set())
         _, offset = offsets([(group[id(u)], u.x_nm, u.y_nm) for u in active], unit_centre(view.units))
         device = worst(offset)
         found[part.name] = (offset[device], device)

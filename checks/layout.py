@@ -57,7 +57,7 @@ MIM_MODELS = {"sky130_fd_pr__cap_mim_m3_1"}
 APPLY = {
     "pair":      {"centroid", "dummies", "rings"},
     "mirror":    {"centroid", "dummies", "rings"},
-    "caparray":  {"centroid", "shield"},
+    "caparray":  {"centroid", "dummies", "shield"},
     "stage":     {"dummies", "rings"},
     "guardring": {"rings"},
     "preamp":    {"centroid", "dummies", "rings", "shield"},

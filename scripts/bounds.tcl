@@ -48,6 +48,10 @@ puts [format "%-31s %s" "caparray least w, shield on"  [wlk::cap_w_least on]]
 puts [format "%-31s %s" "caparray least w, shield off" [wlk::cap_w_least off]]
 puts [format "%-31s %s" "caparray least l, w < 3 um"   [wlk::cap_l_min_um 0]]
 puts [format "%-31s %s" "caparray least l, w >= 3 um"  [wlk::cap_l_min_um 3]]
+foreach bands {2 3 4 8} {
+    puts [format "%-31s %s, w < 3 um; %s, w >= 3 um" "caparray least l, $bands bands" \
+              [wlk::cap_l_min_um 0 $bands] [wlk::cap_l_min_um 3 $bands]]
+}
 
 # ---- Tap distances of drawn dicts --------------------------------------------------------
 

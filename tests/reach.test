@@ -252,14 +252,27 @@ test reach-extreme-caparray {the unshielded bound array is at the least length o
     list [dict get $params w] [expr {[dict get $params l] == [wlk::cap_l_min_um [dict get $params w]]}]
 } -result {3 1}
 
+# The arrays of groups that share rows stand at the least length of
+# their rows' bands.
+foreach cell {ext_caparray_groups_min ext_caparray_groups_uneven ext_caparray_groups_many
+              ext_caparray_groups_bottoms ext_caparray_groups_spares ext_caparray_groups_island} {
+    test reach-extreme-$cell "$cell is at the least length of its rows' bands" -body {
+        set params  [extreme $cell]
+        lassign [dict get $params grid] rows cols
+        set pattern [wlk::caparray_pattern [dict get $params counts] $rows $cols]
+        set bands   [tcl::mathfunc::max {*}[lmap row $pattern { llength [wlk::caparray_row_groups $row] }]]
+        expr {[dict get $params l] == [wlk::cap_l_min_um [dict get $params w] $bands] && $bands > 1}
+    } -result 1
+}
+
 # ---- Sign-off list ---------------------------------------------------------------------------
 
-test reach-signoff-lists-all {signoff/lib.toml lists every fixture and extreme cell, and no other} -body {
+test reach-signoff-lists-all {signoff/lib.toml lists every fixture, extreme and front-end cell, and no other} -body {
     set text [file_text [file join $root signoff lib.toml]]
-    set listed [lsort [regexp -all -inline {(?:draw|ext)_[a-z0-9_]+} \
+    set listed [lsort [regexp -all -inline {[a-z][a-z0-9_]+} \
                            [lindex [regexp -inline {cells\s*=\s*\[([^\]]*)\]} $text] 1]]]
     set files {}
-    foreach dir {tests/fixtures/legal-size-draws tests/cases/extremes} {
+    foreach dir {tests/fixtures/legal-size-draws tests/cases/extremes params/afe} {
         foreach path [glob -directory [file join $root $dir] *.dict] {
             lappend files [file rootname [file tail $path]]
         }

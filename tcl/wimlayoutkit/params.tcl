@@ -5,6 +5,7 @@
 #   cell      cell name, lower-case letters, digits and underscores
 #   kit       a process kit under $PDK_ROOT that this library draws for
 #   net       net name, a letter then letters, digits or underscores
+#   nets      a list of one or more such net names
 #   enum      one of the listed words
 #   length    um on the 5 nm grid, within {min max}
 #   count     integer within {min max}
@@ -75,6 +76,16 @@ proc wlk::check_value {who key value kind arg} {
         net {
             if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
                 wlk::bad $who $key $value "is not a net name"
+            }
+        }
+        nets {
+            if {[catch {llength $value} n] || $n == 0} {
+                wlk::bad $who $key $value "is not a list of net names"
+            }
+            foreach v $value {
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $v]} {
+                    wlk::bad $who $key $value "holds '$v', not a net name"
+                }
             }
         }
         enum {

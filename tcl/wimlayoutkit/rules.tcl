@@ -77,6 +77,7 @@ array set wlk::rule_nm {
     dnw_sp           6300
     capm_w           1000
     capm_via3        140
+    capm_via2        100
     capm_m3_sp       1340
     via3             320
     m3_via3_enc1     30

@@ -226,6 +226,55 @@ lone_case centroid_lone_pass
 lone_case centroid_lone_40nm  8
 lone_case centroid_lone_80nm  16
 
+# ---- Array of interleaved groups ------------------------------------------------------------
+
+set groups {
+    cell groups_case kit sky130A w 8 l 14.3 grid {4 4} groups 4 counts {6 2 6 2} shield on net VSS
+    bottoms {A B C D}
+}
+set groups_params {primitive caparray net VSS shield on}
+
+# Drops the shapes of the listed layers that lie within the unit whose
+# lower-left corner is (x, y).
+proc drop_in_unit {shapes x y layers} {
+    lassign [lsearch -inline -regexp $shapes "^mimcap $x $y "] - ux1 uy1 ux2 uy2
+    set out {}
+    foreach s $shapes {
+        lassign $s layer x1 y1 x2 y2
+        if {$layer in $layers && $x1 >= $ux1 && $x2 <= $ux2 && $y1 >= $uy1 && $y2 <= $uy2} { continue }
+        lappend out $s
+    }
+    return $out
+}
+
+# The sixteen units inside a ring of twenty dummies: T2 and T4 (two
+# units each) on the diagonals of the centre, T1 and T3 around them.
+# Moving the lower-left dummy by dx moves the common point, the centre
+# of the 36 units, by dx/36, and every group lies that far from it.
+# Moving T2's lower unit by dx moves T2 dx/2, so it lies 17 dx/36 off.
+proc groups_case {name {change {}}} {
+    set draw   [wlk::caparray_draw $::groups]
+    set shapes [dict get $draw shapes]
+    set px     [expr {[wlk::to_iu 8] + [wlk::cap_iu gap]}]
+    set py     [expr {[wlk::to_iu 14.3] + [wlk::cap_iu gap]}]
+    lassign $change what dx
+    switch -- $what {
+        dummy  { set shapes [shift_unit $shapes 0 0 $dx] }
+        cf     { set shapes [shift_unit $shapes [expr {2 * $px}] [expr {2 * $py}] $dx] }
+        untie  { set shapes [drop_in_unit $shapes $px 0 mimcc] }
+        remove { set shapes [drop_in_unit $shapes $px 0 {mimcap mimcc}] }
+    }
+    write_case $name $shapes [point_labels [dict get $draw labels]] $::groups_params
+}
+
+groups_case groups_pass
+groups_case groups_dummy_175nm {dummy 35}
+groups_case groups_dummy_180nm {dummy 36}
+groups_case groups_cf_10nm     {cf 2}
+groups_case groups_cf_15nm     {cf 3}
+groups_case groups_untied_ring {untie}
+groups_case groups_ring_gap    {remove}
+
 # ---- Stage cases for the well check --------------------------------------------------------
 
 set stage {

@@ -128,3 +128,59 @@ def test_offsets_one_device_from_a_given_centre():
 def test_offsets_given_centre_without_fingers_fails():
     with pytest.raises(centroid.CheckError):
         centroid.offsets([], (5, 0))
+
+
+# ---- Interleaved groups with bottoms of their own ------------------------------------
+
+# T2 and T4 of two units on the centre's diagonals, T1 and T3 of six
+# around them, 36 units with the ring. Moving the lower-left dummy by dx
+# moves the common point by dx/36; moving a T2 unit by dx puts T2
+# 17 dx/36 off.
+def test_centroid_groups_pass(case):
+    result = case("groups_pass")["centroid"]
+    assert (result.status, result.figure) == ("pass", 0.0)
+    assert "of 4 groups," in result.text
+
+
+@pytest.mark.parametrize("name, status, offset", [("groups_dummy_175nm", "pass", 175 / 36),
+                                                  ("groups_dummy_180nm", "FAIL", 180 / 36),
+                                                  ("groups_cf_10nm", "pass", 10 * 17 / 36),
+                                                  ("groups_cf_15nm", "FAIL", 15 * 17 / 36)])
+def test_centroid_groups_at_the_limit(case, name, status, offset):
+    result = case(name)["centroid"]
+    assert result.status == status
+    assert result.figure == pytest.approx(offset, abs=0.01)
+
+
+def test_centroid_groups_names_the_moved_group(case):
+    assert "(T2)" in case("groups_cf_15nm")["centroid"].text
+
+
+# ---- Groups by both plates ----------------------------------------------------------
+
+class Unit:
+    def __init__(self, top, bottom, x, y):
+        self.device = type("Device", (), {"terms": [top, bottom]})()
+        self.x_nm = x
+        self.y_nm = y
+
+
+def test_plates_one_top_for_each_group_names_the_top():
+    units = [Unit("T1", "A", 0, 0), Unit("T2", "A", 10, 0)]
+    group = centroid.by_plates(units, set())
+    assert sorted(group.values()) == ["T1", "T2"]
+
+
+# Input and feedback capacitors on one top plate: the two bottoms keep
+# the groups apart, so a feedback pair off the centre is found.
+@pytest.mark.parametrize("moved, other", [("INP/VREF", "INP/ELP"), ("INP/ELP", "INP/VREF")])
+def test_plates_shared_top_judged_apart_both_orders(moved, other):
+    units = [Unit("INP", "ELP", 0, 0), Unit("INP", "ELP", 30, 0),
+             Unit("INP", "VREF", 10, 0), Unit("INP", "VREF", 20, 0)]
+    group = centroid.by_plates(units, set())
+    shift = {id(u): 6 if group[id(u)] == moved and u.x_nm in (0, 10) else 0 for u in units}
+    _, found = centroid.offsets([(group[id(u)], u.x_nm + shift[id(u)], u.y_nm) for u in units], (15, 0))
+    assert set(found) == {"INP/ELP", "INP/VREF"}
+    assert centroid.worst(found) == moved
+    assert found[moved] == pytest.approx(3.0)
+    assert found[other] == pytest.approx(0.0)

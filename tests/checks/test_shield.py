@@ -50,6 +50,12 @@ def test_shield_track_one_grid_step_out_fails(case):
     assert "(-7.300, 0.000; -7.295, 45.000) um" in result.text
 
 
+def test_shield_over_interleaved_groups_passes(case):
+    result = case("groups_pass")["shield"]
+    assert result.status == "pass", result.text
+    assert result.text.endswith("top-plate wires of T1, T2, T3, T4 along it")
+
+
 def test_shield_without_top_plate_labels_fails(case):
     result = case("shield_unlabelled")["shield"]
     assert result.status == "FAIL"

@@ -13,7 +13,7 @@ The extraction reads the GDS back, as sign-off does, because Magic forms the iso
 
 ## 2 Running
 
-`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef and build/lef/ecg_preamp.lef (`python -m checks.lefobs FILE.lef`) and the abstract check on build/abstract/gmc_lpf4.mag and build/abstract/ecg_preamp.mag (`python -m checks.abstract FILE.mag --lef build/lef --layout build/mag`). `CHECK_CELLS` names some cells only. `make test` also runs the layout checks on the library's fixture and extreme cells, with their parameter files read from tests/fixtures/legal-size-draws and tests/cases/extremes (`python -m checks.run build/check FOLDER CELL ...`), whose two counts it adds to the summary. The filter and the preamp are checked both by their parts, as cells of their own, and as flattened blocks (section 3.9). The filter is also judged by the well check of its ac bench. The lines have the form below (from `make test` on this commit).
+`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef and build/lef/ecg_preamp.lef (`python -m checks.lefobs FILE.lef`) and the abstract check on build/abstract/gmc_lpf4.mag and build/abstract/ecg_preamp.mag (`python -m checks.abstract FILE.mag --lef build/lef --layout build/mag`). `CHECK_CELLS` names some cells only. `make test` also runs the layout checks on the library's fixture and extreme cells and on the front end's parts, with their parameter files read from tests/fixtures/legal-size-draws, tests/cases/extremes and params/afe (`python -m checks.run build/lib/check FOLDER CELL ...`), whose three counts it adds to the summary. The filter and the preamp are checked both by their parts, as cells of their own, and as flattened blocks (section 3.9). The filter is also judged by the well check of its ac bench. The lines have the form below (from `make test` on this commit).
 
     centroid  pair_n_ptap_b        pass  worst offset 0.00 nm (GA:DA/S) of 2 groups, limit below 5 nm; common point (18730.0, 6935.0) nm
     dummies   pair_n_ptap_b        pass  2 rows of 16 fingers, every row end a tied dummy
@@ -26,7 +26,7 @@ The checks that apply to each primitive are listed below. A check that does not 
 |-------------|--------------|---------|-----------------|--------|
 | `pair`      | yes          | yes     | yes             | n/a    |
 | `mirror`    | yes          | yes     | yes             | n/a    |
-| `caparray`  | yes          | n/a     | n/a             | yes (n/a with shield off) |
+| `caparray`  | yes          | yes, the ring | n/a       | yes (n/a with shield off) |
 | `stage`     | n/a          | yes     | yes             | n/a    |
 | `guardring` | n/a          | n/a     | yes             | n/a    |
 | `filter`    | yes, by part | yes     | yes, every ring | yes    |
@@ -40,11 +40,13 @@ A finger is a rectangle of diffusion under poly in the GDS, and a MIM unit a rec
 
 ### 3.2 Centroid
 
-Each active device's centroid (the mean of its finger centres) must lie less than one grid step (5 nm) from the common point, which is the mean of every active finger's centre. In a pair the groups are its devices. In a mirror they are its branches: fingers joined in series through any diffusion net but the bulk, so that the mirror and cascode fingers of every unit of a branch form one group, named by its output net. In a capacitor array they are the units of each top-plate net, and the common point is the centre of every unit, dummies included, so that an array of one group is judged as well. The figure is the worst offset in nm with the group that has it. An offset of a whole grid step fails, because a common-centroid layout drawn on the 5 nm grid lands on the common point exactly. Fewer than two active devices is a failure in a pair or a mirror.
+Each active device's centroid (the mean of its finger centres) must lie less than one grid step (5 nm) from the common point, which is the mean of every active finger's centre. In a pair the groups are its devices. In a mirror they are its branches: fingers joined in series through any diffusion net but the bulk, so that the mirror and cascode fingers of every unit of a branch form one group, named by its output net. In a capacitor array they are the units of each pair of top-plate and bottom-plate nets, named by the top plate where no other group shares it and else by both plates (INP/ELP), so that groups whose top plates a block joins are still judged apart. The common point is the centre of every unit, dummies included, so that an array of one group is judged as well. The figure is the worst offset in nm with the group that has it. An offset of a whole grid step fails, because a common-centroid layout drawn on the 5 nm grid lands on the common point exactly. Fewer than two active devices is a failure in a pair or a mirror.
 
 ### 3.3 Dummies
 
 A row is one diffusion polygon of the GDS with its fingers, ordered along the direction in which their centres spread most. The first and the last finger of every row must be dummies. A cell with no row fails.
+
+A capacitor array is judged by its dummy ring instead. Its units are sorted into rows and columns by their centres, a new column starting where two centres lie half the least unit side or more apart, so that a unit moved by a few grid steps keeps its place. The units must fill a grid of at least three rows and three columns, and every unit of the outer rows and columns must be a dummy with both plates on the cell's net. A missing unit, a grid of fewer rows or columns, a ring unit on another net or with a floating plate, and a parameter file without net fail. Dummies inside the ring, such as the units left over at the corners of a grid, are allowed. The pass line gives the ring and the active units (for example `ring of 20 dummy units on VSS around 4 by 4 units, 16 of them active`).
 
 ### 3.4 Rings
 
@@ -177,6 +179,13 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | centroid_lone_pass    | none (one group of 2 x 2 8 um units, bottom plate on B)        | centroid and shield pass, 0.00 nm |
 | centroid_lone_40nm    | lower-left dummy moved 40 nm                                   | pass, 2.50 nm                |
 | centroid_lone_80nm    | lower-left dummy moved 80 nm (one grid step off)               | fail, 5.00 nm                |
+| groups_pass           | none (4 x 4 units of 8 by 14.3 um, counts 6 2 6 2, bottoms A B C D) | centroid, dummies and shield pass, 0.00 nm |
+| groups_dummy_175nm    | lower-left dummy moved 175 nm (the common point 175/36 nm)     | pass, 4.86 nm                |
+| groups_dummy_180nm    | lower-left dummy moved 180 nm                                  | fail, 5.00 nm                |
+| groups_cf_10nm        | lower unit of T2 (two units) moved 10 nm                       | pass, 4.72 nm at T2          |
+| groups_cf_15nm        | lower unit of T2 moved 15 nm                                   | fail, 7.08 nm at T2          |
+| groups_untied_ring    | contacts of the second ring unit of the bottom row left out    | dummies fail, one ring unit with a floating top plate |
+| groups_ring_gap       | the same ring unit left out                                    | dummies fail, cannot run (35 units) |
 | shield_pass           | array 4 4 of 8 um units, shield exactly on the capm box and on the top-plate wires beside it | shield and centroid pass |
 | shield_drawn          | none (the same array with its own shield)                       | shield passes, T1 and T2 covered |
 | shield_short_left, _right, _bottom, _top | shield one grid step short on one side of the capm box | shield fails, 0.19 or 0.29 um2 uncovered |

@@ -6,7 +6,7 @@ The matched pair holds two 5 V devices, A and B, with a common source S, drawn a
 
 The cascode mirror copies its input current into outputs at whole-unit ratios. Every unit is a mirror device in series with a cascode device, the branches are placed so that their centroids coincide, and the whole mirror sits in one guard ring on its rail.
 
-The capacitor array holds the filter's stage capacitors as groups of MIM units on one bottom plate, interleaved so that every group's centroid is the array's centre, inside a ring of dummy units and under a metal5 shield.
+The capacitor array holds the filter's stage capacitors as groups of MIM units on one bottom plate, interleaved so that every group's centroid is the array's centre, inside a ring of dummy units and under a metal5 shield. The same primitive draws the front end's input and feedback capacitors, whose groups share rows and carry a bottom-plate net each.
 
 The 2gm-C stage is the filter's core cell: a series NMOS and PMOS, each with its bulk on the common source S, that carry the mirror's current into a capacitor group, in a rise and a fall form.
 
@@ -77,75 +77,35 @@ The mirror is a self-biased composite cascode. Every unit is a mirror device M (
 
 ### 3.2 Parameters
 
-The parameter dict holds the keys below. All are required except bottom.
-
-| Key        | Values                         | Meaning                                              |
-|------------|--------------------------------|------------------------------------------------------|
-| cell, kit  | as for the pair                |                                                      |
-| type       | nfet, pfet                     | nfet sinks (rail VSS), pfet sources (rail VDDA)      |
-| w, l       | 0.42 um to 100 um, 0.5 um to 20 um | mirror device of one unit; w is folded above the latch-up bound (section 10) |
-| cas_w, cas_l | cas_w equal to w; cas_l 0.5 um to 20 um, not above l | cascode device of one unit |
-| ratio      | even counts, 2 to 64 each, input first | units of each branch, for example `12 4 4 4` |
-| dummies    | 1 to 4                         | dummy fingers at each end of each row                |
-| ring       | ptap (nfet), ntap (pfet)       | ring type                                            |
-| ring_width | 0.41 um to 2 um                | width of the tap loop                                |
-| net        | net name                       | rail, ring and bulk                                  |
-
-Units come in pairs that share their output strip, so every count must be even. A ratio whose pairs cannot be centred is refused: with an even number of pairs in every branch the pairs fill two rows, the lower row the upper one reversed; otherwise one palindromic row holds them, which can centre one branch with an odd number of pairs at most (`6 2 2 2` is refused, `12 4 4 4` and `4 4 2` are placed). A refused dict raises an error that names the key and the value, and no file is written.
-
-### 3.3 Ports and layout
-
-The subcircuit ports are listed below in the order of the SPICE view.
-
-| Port          | Layer | Place                          | Description                               |
-|---------------|-------|--------------------------------|-------------------------------------------|
-| IN            | met2  | left, vertical strap           | input (the diode side) and every gate     |
-| OUT1 to OUTk  | met3  | right, vertical straps         | outputs in the order of the ratio         |
-| net           | met1  | bottom side of the ring loop   | rail, ring and bulk                       |
-
-A pair of units reads R M X C O C X M R along the row, with R the rail strip, X the bare series strip of one unit and O the branch's output strip. Pairs share their rail strips. The gates run on one metal1 line below each row to the IN strap, the rail strips drop onto the ring through a metal2 bus, and the output strips rise to one metal2 bus per branch, which ends in a metal3 strap at the right. The drawing shares its rows, buses, straps and ring with the pair. The figure below shows mirror_p_filter (4 4 4, two rows, n-tap ring on VDDA), drawn from the GDS that Magic writes (`make plots`).
-
-![mirror_p_filter](img/mirror_p_filter.png)
-
-The SPICE view holds one instance per finger (M and C of every unit, each unit on its own series node, and the dummies, which sit wholly on the rail), and no m=.
-
-### 3.4 Benches
-
-The filter's two mirrors are chained as in the filter: IBIAS is sunk from VDDA into the NMOS mirror's input, whose third output feeds the PMOS mirror's input. Sign-off runs four hand-written decks of benches/ on the extracted cells as the project's own rows, listed below with their results in the sign-off run of `bash .ci/run` on this commit.
-
-| Row                 | Deck              | Condition                                         | Limit   | Worst result                  |
-|---------------------|-------------------|---------------------------------------------------|---------|-------------------------------|
-| mirror_ratio        | mirror_ratio      | NMOS outputs at VCM, PMOS outputs at VDDA − 1.0 V; 5 corners at 0, 27 and 70 °C | ≤ 2 % off ratio × IBIAS | 1.56 % (rise outputs, fs, 70 °C) |
-| mirror_compliance   | mirror_compliance | NMOS output swept from VCM down to 0.4 V, PMOS output from VDDA − 1.0 V up to VDDA − 0.40 V, in 10 mV steps, against the working voltage; 5 corners at 0, 27 and 70 °C | ≤ 1 % at every step | 0.71 % (NMOS, fs, 0 °C) |
-| mirror_sigma_n1, _n2 | mirror_ratio     | 40 mismatch samples at tt                         | σ ≤ 2.13 % | 1.44 %, 1.26 %            |
-| mirror_sigma_p1, _p2 | mirror_ratio     | 40 mismatch samples at tt                         | σ ≤ 5.14 % | 4.28 %, 3.91 %            |
-| mirror_powerup      | mirror_powerup    | VDDA ramped in 100 us; reference from a PMOS on VDDA; 10 ms after the ramp against 30 ms; ss and ff at 0 and 70 °C | ≤ 2 % | 0.00 % |
-
-The σ limits are the budgets of the sizing for σ(f−3dB) at 2.5 % (the datasheet of the sizing, section 4.4). The σ of a fall output was compared with a hand calculation from the kit's mismatch parameter for the drawn unit: σ(Vth) = 8.2 mV·µm/√32 µm² = 1.45 mV, 2.59 % for one unit at n = 2.17, and 2.59 % × √(1/4 + 1/12) = 1.49 % for four output units against twelve input units. The run gave 1.44 % and 1.26 % (3 % and 15 % below). For a rise output the same calculation with the PMOS's 12 mV·µm gives 3.36 %, against 4.28 % and 3.91 % (27 % and 16 % above, within the 30 % asked). The power-up bench was also run with its reading taken 5 us after the ramp, where it reads 104 %, so the figure does follow an output that has not settled.
-
-## 4 Unit-capacitor array (`wlk::caparray`)
-
-### 4.1 Parameters
-
-The parameter dict holds the keys below. All are required except bottom.
+The parameter dict holds the keys below. All are required except bottom and bottoms, of which one at most is given.
 
 | Key        | Values                         | Meaning                                              |
 |------------|--------------------------------|------------------------------------------------------|
 | cell, kit  | as for the pair                |                                                      |
 | w          | 3.135 um to 100 um with the shield, 1.54 um to 100 um without | unit width; a dummy pad's contact and via4 need the least value |
-| l          | 7.4 um to 100 um where w is 3 um or more, else 7.2 um to 100 um | unit length; the dummy pads, the band and their metal4 spacing need the least value |
+| l          | 7.4 um to 100 um where w is 3 um or more, else 7.2 um to 100 um; more where a row holds several groups (section 10.4) | unit length; the dummy pads, the bands of a row and their metal4 spacing need the least value |
 | grid       | rows and columns, 1 to 32 each | active units, without the dummy ring                 |
 | groups     | 1 to 8                         | number of groups, one pin T1 to Tk each              |
-| counts     | one count per group            | units of each group; they must fill the grid         |
+| counts     | one count per group            | units of each group; they fill the grid or leave 2 or 4 units over |
 | shield     | on, off                        | metal5 shield over the array and its tracks          |
-| net        | net name                       | dummies, shield and, without bottom, the bottom plate |
-| bottom     | net name                       | bottom plate of the active units (default: net)      |
+| net        | net name                       | dummies, shield and, without bottom or bottoms, the bottom plate |
+| bottom     | net name                       | bottom plate of every active unit (default: net)     |
+| bottoms    | one net name per group         | bottom plate of each group's units, in place of bottom |
 
-The least values of w and l are computed from the array's own spacings (section 10.4), and a smaller value is refused with an error that gives the least legal value. A group fills whole rows of the grid, and its rows come in pairs placed symmetric about the centre row, with at most one group of an odd number of rows on the centre row. A count that does not fill whole rows, or a second group of an odd number of rows, is refused with an error naming the key and the value, and no file is written. The same holds for a net or bottom of the form of a top-plate port (T1, T2 and so on).
+The least values of w and l are computed from the array's own spacings (section 10.4), and a smaller value is refused with an error that gives the least legal value. A dict whose groups the placement of section 4.2 cannot centre is refused with an error naming counts and its value. This is the case for a group of an odd count in a grid of an even number of rows or columns, which no placement can centre because its mean column or row lies at least half a pitch off the centre, for a second group of an odd count in a grid of odd sides, for more units than the grid holds, and for a number of units left over other than 0, 2 or 4 (2 at most in a grid of one row or column). The same holds for a net, bottom or bottoms entry of the form of a top-plate port (T1, T2 and so on), a bottoms list whose length differs from groups, and bottoms given beside bottom. No file is written for a refused dict.
 
 ### 4.2 Group pattern and layout
 
-Rows are dealt to the groups from the outside in, one row pair per group in turn, so the filter's eight rows read T1, T2, T3, T4, T4, T3, T2, T1 from the bottom, and every group's centroid lies at the array's centre. Without bottom, all units stand on one metal3 bottom plate on the ring net. Each active unit has a contact strip across its middle, and one metal4 band over the strips joins the row's top plates. The band leaves the array at the left and runs to its group's track, where a via3 joins the two. Each group has one metal3 track of 1.8 um, and the tracks stand side by side left of the bottom plate, 0.3 um apart and 0.4 um from the plate (met3.3d, because the plate is wider than 3 um). A band crosses the tracks of the groups nearer the array on metal4 without contact, so every group carries the same band wiring. Each track ends below the array in a metal4 pin of 1.8 um square, reached through a via3. The pins stand in a row at the bottom-left corner of the cell, 0.3 um apart, so that a metal4 wire of the pin's width can drop straight down from each pin. The dummy units carry metal4 pads above and below the band level, joined around the ring across its gaps, tied down to the bottom plate at the four corners, and with the shield, up to the metal5 shield. The shield covers the bottom plate and the tracks beside it, so every top-plate wire within the height of the units lies under metal5. Only the pins and the short ends of the tracks below the plate are left outside it. The figure below shows caparray_small (two groups of four 8 um units, rows T1, T2, T2, T1), drawn from the GDS that Magic writes (`make plots`).
+Where every group fills whole rows of the grid, with at most one group of an odd number of rows, the array is placed by rows. A group's rows then come in pairs placed symmetric about the centre row, and the group of an odd number of rows takes the centre row. Rows are dealt to the groups from the outside in, one row pair per group in turn, so the filter's eight rows read T1, T2, T3, T4, T4, T3, T2, T1 from the bottom, and every group's centroid lies at the array's centre.
+
+Any other dict is placed by units. The units left over (the grid less the sum of the counts) become dummies at the grid's corners, first the lower-left and upper-right corners and then the other two. The remaining positions are taken in pairs that are point-symmetric about the grid's centre, nearest the centre first, with ties taken by row and then by column from the lower left. A group of an odd count takes the centre unit of a grid of odd sides. Each pair goes to the groups of the least count that still have units to place, so that the smallest groups stand at the centre. Among groups of equal count, a pair goes to the group with the fewest units beside it (left, right, above and below), then to the group with more units still to place, then to the lower group number, so that two groups of equal count alternate like the squares of a chessboard where the grid allows it. Every group is made of symmetric pairs, so its centroid is the array's centre exactly. The front end's array (section 4.4) is this rule applied to its counts, and the same rule gives, for example, the pattern below for counts 6, 2, 6 and 2 (A to D) in a grid of 4 by 4, top row first.
+
+    A C A C
+    C D B A
+    A B D C
+    C A C A
+
+Without bottom, all units stand on one metal3 bottom plate on the ring net. Each active unit has a contact strip across its middle, and one metal4 band over the strips joins the row's top plates. A row that holds units of several groups carries one band for each of them, stacked about the row's middle 0.3 um apart in the order of the groups, with each unit's contact strip under its own group's band. A band passes over the units of the other groups of its row without contact. The band leaves the array at the left and runs to its group's track, where a via3 joins the two. Each group has one metal3 track of 1.8 um, and the tracks stand side by side left of the bottom plate, 0.3 um apart and 0.4 um from the plate (met3.3d, because the plate is wider than 3 um). A band crosses the tracks of the groups nearer the array on metal4 without contact, so every group carries the same band wiring. Each track ends below the array in a metal4 pin of 1.8 um square, reached through a via3. The pins stand in a row at the bottom-left corner of the cell, 0.3 um apart, so that a metal4 wire of the pin's width can drop straight down from each pin. The dummy units carry metal4 pads above and below the bands, joined around the ring across its gaps, tied down to the bottom plate at the four corners, and with the shield, up to the metal5 shield. A unit left over at a corner of the grid carries the same pads, and a metal4 strap joins them to the pads of the ring unit below or above it, so that its top plate reaches the ring net with or without the shield. The shield covers the bottom plate and the tracks beside it, so every top-plate wire within the height of the units lies under metal5. Only the pins and the short ends of the tracks below the plate are left outside it. The figure below shows caparray_small (two groups of four 8 um units, rows T1, T2, T2, T1), drawn from the GDS that Magic writes (`make plots`).
 
 ![caparray_small](img/caparray_small.png)
 
@@ -153,12 +113,15 @@ With bottom on a net other than the ring net, the active units stand on a metal3
 
 ![caparray_bottom](img/caparray_bottom.png)
 
-The SPICE view holds one sky130_fd_pr__cap_mim_m3_1 instance per unit, top plate first, active units on their group's pin and the bottom net and dummies on the ring net at both plates, and no m=. The ports are listed below in the order of the subcircuit.
+With bottoms, or with bottom and units left over, each active unit stands on a metal3 island of its own, 0.66 um larger than the unit on every side, and the dummies stand on the frame on the ring net, which reaches in to the units left over. The slots between islands are 0.68 um wide, as between island and frame. A via2 in the island's margin left of its unit, 0.1 um from the capm (capm.8 of Magic's rules), joins the island to a metal2 rail of 0.4 um under the row. A row holds one rail for each bottom net of its units, stacked about its middle at a pitch of 0.6 um. The rails run right under the frame and end through a via2 on their net's metal3 trunk of 1.8 um, which stands right of the plate, 0.4 um from it and 0.3 um from the next trunk, and ends in the net's pin, a metal3 square of 1.8 um at the cell's foot in the row of the top-plate pins. The trunks stand in the order in which their nets first appear in bottoms, and a net shared by two groups has one trunk. A rail of the ring net ends through a via2 in the middle of the frame's right margin, and that net gets no second pin. The trunks lie outside the shield, because the bottom plates are meant for driven nets.
+
+The SPICE view holds one sky130_fd_pr__cap_mim_m3_1 instance per unit, top plate first, active units on their group's pin and bottom net and dummies (the units left over among them) on the ring net at both plates, and no m=. The ports are listed below in the order of the subcircuit.
 
 | Port     | Layer  | Present                          | Description                                  |
 |----------|--------|----------------------------------|----------------------------------------------|
 | T1 to Tk | metal4 | always                           | top plates of groups 1 to k                  |
 | bottom   | metal3 | where bottom differs from net    | bottom plate of the active units             |
+| bottoms  | metal3 | each net of bottoms once, other than net | bottom plates of the groups, in order of first appearance |
 | net      | metal5 | always (metal3 without a shield) | ring net, dummies and shield                 |
 
 ### 4.3 Capacitance
@@ -175,6 +138,52 @@ Sign-off runs the hand-written deck benches/caparray_cap.sp on both extracted ar
 | caparray_small  | T2    | 0.5749 | 0.6499      | 0.5055     | 0.5715           | 0.5314            |
 
 At tt the groups lie within 0.049 % of their array's mean (row caparray_spread, limit 0.5 %) and within 0.93 % of the hand value (row caparray_hand, limit 3 %). The wiring adds 0.24 pF to 0.26 pF (1.7 % to 1.8 %) to each filter group, most of it from the bands and tracks under the shield. The sizing counts it with the rest of each node's wiring from the filter's extraction (the datasheet of the sizing, section 4.2). The ratio of the ss to the ff value is 1.2701 to 1.2704 for the filter's groups, beside 1.2756 for a unit of the model alone (c_a of 2.23 and 1.78 fF/um2, dw of 0.245 and 0.055 um). The wiring, which does not follow the capacitor corner, narrows it.
+
+### 4.4 Front end's array
+
+params/afe/caparray_afe.dict holds the input and feedback capacitors of both sides of the front end in one array of 15 um units, with the shield on VSS. Its groups are listed below.
+
+| Group | Part | Units | Bottom plate | Top plate in the block |
+|-------|------|-------|--------------|------------------------|
+| T1    | CinP | 80    | ELP          | INP                    |
+| T2    | CfP  | 2     | VREF         | INP                    |
+| T3    | CinN | 80    | ELN          | INN                    |
+| T4    | CfN  | 2     | AOUT         | INN                    |
+
+The 164 units take a grid of 14 rows by 12 columns. The four feedback units must fill the centre 2 × 2 block, so both sides of the grid must be even. Of the grids of even sides that hold 164 units, 14 × 12 (168 units) lies nearest a square, where the exact fit of 2 × 82 would be a strip and 13 × 13 has no centre block. The four units left over stand as dummies at its corners. Of the two orientations, 12 columns keep the array narrower, nearer the width of the preamp that the floor plan places above it. The pattern is the rule of section 4.2 applied to these counts, without any rule of its own: the feedback groups, of the least count, take the two pairs nearest the centre, which are the two diagonals of the centre block, and the input groups alternate around them like a chessboard, so that every input unit has units of the other side beside it in its row and its column. The pattern is given below, top row first, with the dummy ring (P for CinP, N for CinN, p for CfP, n for CfN, a point for a dummy).
+
+    . . . . . . . . . . . . . .
+    . . P N P N P N P N P N . .
+    . P N P N P N P N P N P N .
+    . N P N P N P N P N P N P .
+    . P N P N P N P N P N P N .
+    . N P N P N P N P N P N P .
+    . P N P N P N P N P N P N .
+    . N P N P N n p P N P N P .
+    . P N P N P p n N P N P N .
+    . N P N P N P N P N P N P .
+    . P N P N P N P N P N P N .
+    . N P N P N P N P N P N P .
+    . P N P N P N P N P N P N .
+    . N P N P N P N P N P N P .
+    . . N P N P N P N P N P . .
+    . . . . . . . . . . . . . .
+
+Each group keeps its own pin. The block joins T1 and T2 on INP and T3 and T4 on INN, and the order of the groups puts each pair of pins side by side at the cell's foot. The bottom pins ELP, VREF, ELN and AOUT stand right of the plate in that order. The two middle rows carry four bands, so 15 um units keep 0.7 um above the least length of 14.3 um, and every other row carries two.
+
+The values below are from the sign-off run of signoff/lib.toml on this commit, in which drc, lvs, pex and lef passed on the cell, and from the layout checks on its export (`python -m checks.run build/lib/check params/afe caparray_afe`). The pex values are the wiring capacitances between the named nets.
+
+| Figure                                   | Value                              |
+|------------------------------------------|------------------------------------|
+| size, area (caparray_afe.area_um2)       | 259.0 × 279.9 um, 72 494 um²       |
+| centroid offset of every group           | 0.00 nm                            |
+| dummy ring                               | 56 units on VSS, 4 more at the corners of the grid |
+| T1 to T3 (INP to INN in the block)       | 0.304 pF                           |
+| T1 to ELN, T3 to ELP                     | 0.340 pF, 0.333 pF                 |
+| T1 to VSS, T3 to VSS                     | 0.727 pF, 0.700 pF                 |
+| ELP to ELN                               | 0.823 pF                           |
+
+Note that the area is about 1.7 times that of the array of 82 units that the front end's floor plan assumes ("wimlayoutkit architecture", section 14.5), because the array holds the capacitors of both sides. The wiring between the input groups comes from the bands of each row, which pass over the units of the other side.
 
 ## 5 2gm-C stage (`wlk::stage`)
 
@@ -445,7 +454,7 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 
 ## 9 Verification
 
-Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. signoff/lib.toml runs the same four checks on the library's fixture and extreme cells (section 10.6), with the fold bench of section 10.2 and the areas of the largest cells, which are printed without limits. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part and on the flattened filter and preamp, the LEF and abstract checks on the filter and the preamp, and the well check on the operating points of the stage, filter and preamp benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, the latch-up bounds, folds and stripes, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells and on the fixture and extreme cells.
+Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. signoff/lib.toml runs the same four checks on the library's fixture and extreme cells (section 10.6), with the fold bench of section 10.2 and the areas of the largest cells, which are printed without limits. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part and on the flattened filter and preamp, the LEF and abstract checks on the filter and the preamp, and the well check on the operating points of the stage, filter and preamp benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, the latch-up bounds, folds and stripes, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells, on the fixture and extreme cells, and on the front end's parts of params/afe.
 
 Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1`. Runs ci20, ci21, ci22, ci23, ci24 and ci25 are the same job on commits de763b7 (the abstract and the Verilog-A model), 08a287e (the noise and dynamic-range benches and the generated datasheet), 35aa675 (the filter recentred on its extraction, with the MIM unit at 20.82 um), a6680ef (the preamp's sizing, schematic and benches, and the array's bottom-plate net), 2c7dbef (the preamp drawn and signed off after extraction, with its fault, power-up and well benches and its datasheet section) and ed80df1 (the latch-up bounds, folds and stripes, and the library's fixture and extreme cells), and run ci28 is the same job on commit 678d21a (the preamp's chain testbench, Verilog-A model and crossing study, and the datasheet generator split by block). The filter's figures that the sections above give are those of run ci22 where they name it, and of run ci17 where they describe the first extraction; runs ci23, ci24 and ci25 read every figure of the filter as run ci22 did. The times below are the whole seconds that runs ci25 and ci28 printed, beside the budgets of the plan. `make` builds, sizes and signs off the filter, the preamp and the library's own cells, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
 
@@ -519,7 +528,17 @@ The probe benches/probes/lu_bound.tcl draws a long row of each kind without a st
 
 ### 10.4 Capacitor array
 
-The array has no diffusion. Its least unit sizes are computed from its own spacings and checked before any drawing. A dummy unit carries a metal4 pad at its top and its bottom, contacted to its top plate on the pad's left half and, with the shield, raised to the shield by via4 on the right half. The contact must be as wide as Magic's MIM contact tile (0.32 um) and the via4 as wide as Magic's via4 tile with its metal4 overlap (1.18 um), which gives a least unit width of 1.54 um without the shield and 3.135 um with it. The least length holds the two pads, the band between them and the metal4 spacing on both sides of the band, which is 7.2 um at the plain spacing. Units of 3 um or wider join the pads of the ring's left and right columns into metal4 more than 3 um wide, which must keep 0.4 um from other metal4 (met4.5b), so their least length is 7.4 um. A smaller value is refused with an error that names the key, the value and the least legal value (for example `wlk::caparray: key 'w' value '3.13' is narrower than a dummy pad's contact and via need; least legal value 3.135 um`).
+The array has no diffusion. Its least unit sizes are computed from its own spacings and checked before any drawing. A dummy unit carries a metal4 pad at its top and its bottom, contacted to its top plate on the pad's left half and, with the shield, raised to the shield by via4 on the right half. The contact must be as wide as Magic's MIM contact tile (0.32 um) and the via4 as wide as Magic's via4 tile with its metal4 overlap (1.18 um), which gives a least unit width of 1.54 um without the shield and 3.135 um with it. The least length holds the two pads, the band between them and the metal4 spacing on both sides of the band, which is 7.2 um at the plain spacing. Units of 3 um or wider join the pads of the ring's left and right columns into metal4 more than 3 um wide, which must keep 0.4 um from other metal4 (met4.5b), so their least length is 7.4 um. A row that holds units of k groups carries k bands of 2 um, 0.3 um apart, between the pads, so the least length grows by 2.3 um for each further group in a row. The values are listed below, as `tclsh scripts/bounds.tcl` prints them on this commit. The check takes k from the dict's pattern (section 4.2), the largest number of groups in any row.
+
+| Groups in a row | Least l, w below 3 um | Least l, w of 3 um or more |
+|-----------------|-----------------------|----------------------------|
+| 1               | 7.2 um                | 7.4 um                     |
+| 2               | 9.5 um                | 9.7 um                     |
+| 3               | 11.8 um               | 12.0 um                    |
+| 4               | 14.1 um               | 14.3 um                    |
+| 8               | 23.3 um               | 23.5 um                    |
+
+A smaller value is refused with an error that names the key, the value and the least legal value (for example `wlk::caparray: key 'w' value '3.13' is narrower than a dummy pad's contact and via need; least legal value 3.135 um`, or `wlk::caparray: key 'l' value '9.695' is shorter than the dummy pads and the 2 bands of a row of 2 groups need; least legal value 9.7 um`).
 
 ### 10.5 Wide metal1 of a deep n-well ring on one net
 
@@ -587,5 +606,16 @@ The arrays are listed below with their area from the same run. They hold no diff
 | ext_caparray_min_bottom | caparray, 3.135 x 7.4, one unit on its own bottom net, shield | 779.9 |
 | ext_caparray_many | caparray, 3.135 x 7.4, grid 32 x 32 in eight groups, bottom net, shield | 64023.0 |
 | ext_caparray_unit_max | caparray, 100 x 100, grid 2 x 2, shield | 172270.0 |
+
+The arrays of groups that share rows (section 4.2) are listed below, each at the least length of its rows' bands, with their area from the sign-off run of signoff/lib.toml on this commit. In that run drc, lvs, pex and lef passed on all 56 cells, these six and caparray_afe (section 4.4) among them, and the layout checks passed on each of the seven.
+
+| Cell | Dict | Area (um2) |
+|------|------|------------|
+| ext_caparray_groups_min | caparray, 1.54 x 9.5, grid 2 x 2, counts 2 2, bottoms A B, no shield | 1442.4 |
+| ext_caparray_groups_uneven | caparray, 3.135 x 12, grid 5 x 5, counts 1 4 8 12 (1 on the centre unit), bottoms A B C D, shield | 6030.5 |
+| ext_caparray_groups_many | caparray, 3.135 x 14.3, grid 4 x 4, eight groups of 2, bottoms B1 to B8, shield | 7252.1 |
+| ext_caparray_groups_bottoms | caparray, 3 x 12, grid 4 x 4, counts 2 4 4 4 (2 left over), bottoms A B A VSS, no shield | 4300.9 |
+| ext_caparray_groups_spares | caparray, 3.135 x 9.7, grid 4 x 4, counts 6 6 (4 left over), bottom plate on VSS, shield | 3054.5 |
+| ext_caparray_groups_island | caparray, 3.135 x 9.7, grid 2 x 4, counts 4 4, bottom B, shield | 2139.3 |
 
 In the sign-off run of signoff/lib.toml in run ci25 (section 9), drc (Magic's full rules and the kit's KLayout deck), lvs, pex and lef passed on all 49 cells, and the layout checks of `make test` (centroid, dummies, rings and shield) passed on every one. The eleven fixtures broke LU.2, LU.2.1, LU.3 or met1.3b with the library of commit a8440b3, as the first lines of their dicts record. Note that the largest distance is taken to the contacts above and below a row, and the ring's ends, which bring the short rows closer still, are left out.
