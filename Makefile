@@ -88,7 +88,8 @@ PREAMP_DEPS := build/cells.stamp $(PREAMP_SIZED) $(PREAMP_READS) build/abstract/
 RUN        := build/signoff/gmc_lpf4
 PREAMP_RUN := build/signoff/ecg_preamp
 
-LIBRARY_DEPS := $(LIB_BUILD)/cells.stamp $(LIBRARY) signoff/pending $(wildcard benches/lib/*.sp)
+LIBRARY_DEPS := $(LIB_BUILD)/cells.stamp $(LIBRARY) signoff/pending $(wildcard benches/lib/*.sp) \
+                build/sizing/pseudores_table.txt
 
 # Every configuration runs even where another fails, and make fails
 # when any does.
@@ -167,14 +168,33 @@ build/sizing/gmc_lpf4.dict: $(wildcard sizing/*.tcl sizing/*.sp tcl/wimlayoutkit
 	start=$$(date +%s); tclsh sizing/size.tcl build/sizing build/extracted/gmc_lpf4.spice build/sizing/node_wiring.txt && \
 	    echo "make: sizing took $$(( $$(date +%s) - start )) s"
 
+# The pseudo-resistor's element pair measured on sign-off's extraction
+# at every corner point; the kit files are those the generator names.
+KIT_TECH    := $(PDK_ROOT)/$(PDK)/libs.tech
+ELEMENT_KIT := $(KIT_TECH)/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice \
+               $(foreach c,tt ss ff sf fs,$(addprefix $(KIT_TECH)/combined/,continuous/parameters_fet_$c.spice \
+                   corners/$c.spice corners/$c/specialized_cells.spice)) \
+               $(addprefix $(KIT_TECH)/combined/,continuous/parameters_res_nom.spice continuous/parameters_cap_nom.spice \
+                   $(foreach m,global fet bjt diodes resistors capacitors,continuous/models_$m.spice) \
+                   rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice)
+
+build/extracted/pseudores_afe.spice build/extracted/pseudores_afe.gds &: $(LIB_BUILD)/cells.stamp $(LIBRARY)
+	signoff extract $(LIBRARY) pseudores_afe
+
+build/sizing/pseudores_table.txt: scripts/element_table.py scripts/preamp_model.py scripts/model_table.py \
+                                  sizing/element.sp build/extracted/pseudores_afe.spice \
+                                  build/extracted/pseudores_afe.gds $(ELEMENT_KIT)
+	$(PYTHON) scripts/element_table.py table build/extracted/pseudores_afe.spice build/extracted/pseudores_afe.gds $@
+
 # Copies the built views and the sizing over the committed ones after a
 # deliberate change.
-views: cells sizing $(ABSTRACTS) build/models/gmc_lpf4_table.vams build/models/ecg_preamp_table.vams
+views: cells sizing $(ABSTRACTS) build/models/gmc_lpf4_table.vams build/models/ecg_preamp_table.vams \
+       build/sizing/pseudores_table.txt
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
 	mkdir -p views/abstract && cp $(ABSTRACTS) views/abstract/
 	cp build/sizing/*.dict params/
-	cp build/sizing/n_table.txt build/sizing/preamp_hand.txt sizing/
+	cp build/sizing/n_table.txt build/sizing/preamp_hand.txt build/sizing/pseudores_table.txt sizing/
 	cp build/models/gmc_lpf4_table.vams build/models/ecg_preamp_table.vams models/
 
 # ---- Abstract views -----------------------------------------------------------
@@ -226,7 +246,8 @@ $(PYLIB)/.installed:
 # read the exported stages and simulate the compiled model too, and the
 # preamp's sizing is held to schematic runs of its benches at tt.
 test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(LIB_READS) $(ABSTRACTS) build/osdi/gmc_lpf4.osdi \
-      build/osdi/ecg_preamp.osdi $(SHEET_READS) doc/datasheet.md sizing/preamp_hand.txt $(PREAMP_SCHEMATIC)
+      build/osdi/ecg_preamp.osdi $(SHEET_READS) doc/datasheet.md sizing/preamp_hand.txt $(PREAMP_SCHEMATIC) \
+      build/extracted/pseudores_afe.spice
 	rm -rf build/test build/datasheet && mkdir -p build/test
 	WLK_COUNT=build/test/tcl.count $(MAGIC) tests/all.tcl 2>&1 | grep -Ev '$(CHATTER)' || true
 	$(MAKE) --no-print-directory cases || true
