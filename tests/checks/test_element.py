@@ -134,10 +134,25 @@ def test_garbled_netlist_fails(tmp_path, old, new, says):
         element_table.element(path.read_text(), str(path))
 
 
-def test_netlist_without_devices_fails():
-    text = ".subckt pseudores_afe A B WELL VSS\nC0 A VSS 1f\n.ends\n"
-    with pytest.raises(TableError, match="no sky130_fd_pr__pfet_g5v0d10v5"):
+@pytest.mark.parametrize("body", ["C0 A VSS 1f",
+    "X9 WELL WELL WELL WELL sky130_fd_pr__pfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=10"])
+def test_netlist_without_devices_fails(body):
+    text = f".subckt pseudores_afe A B WELL VSS\n{body}\n.ends\n"
+    with pytest.raises(TableError, match="no sky130_fd_pr__pfet_g5v0d10v5 in pseudores_afe but dummies"):
         element_table.element(text, "empty")
+
+
+def test_dummies_are_told_apart(tmp_path):
+    path = standin_copy(tmp_path)
+    edit(path, "C0 mid", "X9 WELL WELL WELL WELL sky130_fd_pr__pfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 "
+                         "w=1 l=10\nC0 mid")
+    _, devices = element_table.element(path.read_text(), str(path))
+    assert [d["dummy"] for d in devices] == [False, False, True]
+    row = {"corner": "tt", "temp": 27, **element_table.figures(currents(1e-16, 1e-16, 1e-13),
+                                                                  currents(1e-16, 1e-16, 1e-13))}
+    text = element_table.table_text([row], ["deck", "netlist", "gds"], devices, (240.0, 64.0))
+    assert "2 devices of pfet_g5v0d10v5 (w 1 um l 10 um) and 1 dummy," in text
+    assert "per device 5e+12 to 5e+12 Ohm" in text
 
 
 # ---- Drawn well --------------------------------------------------------------------------
@@ -220,7 +235,7 @@ def test_unequal_signs_in_both_orders(tmp_path, i_pos, i_neg):
     rows = rows_of([(i_pos, i_neg), (4e-16, 4e-16)])
     assert rows[0]["r_pos"] == pytest.approx(1e-3 / i_pos)
     assert rows[0]["r_neg"] == pytest.approx(1e-3 / i_neg)
-    devices = [{"w": 1.0, "l": 10.0}] * 2
+    devices = [{"w": 1.0, "l": 10.0, "dummy": False}] * 2
     text = element_table.table_text(rows, ["deck", "netlist", "gds"], devices, (240.0, 64.0))
     greatest_sign = "+" if i_pos < i_neg else "-"
     assert f"greatest 1e+13 Ohm (tt, 0 C, {greatest_sign}1 mV)" in text
