@@ -28,12 +28,13 @@ ABSTRACTS   := $(LEF_CELLS:%=build/abstract/%.mag)
 SOURCES     := $(wildcard tcl/wimlayoutkit/*.tcl) scripts/build.tcl
 PARAMS      := $(wildcard params/*.dict)
 
-# the library's own cells: the drawn fixtures of legal sizes and the
-# extreme cells of every primitive, built apart from params/ so that no
-# committed view stands for them
+# the library's own cells: the drawn fixtures of legal sizes, the
+# extreme cells of every primitive and the front end's parts, built
+# apart from params/ so that no committed view stands for them
 FIXTURES    := tests/fixtures/legal-size-draws
 EXTREMES    := tests/cases/extremes
-LIB_DICTS   := $(wildcard $(FIXTURES)/*.dict $(EXTREMES)/*.dict)
+AFE         := params/afe
+LIB_DICTS   := $(wildcard $(FIXTURES)/*.dict $(EXTREMES)/*.dict $(AFE)/*.dict)
 LIB_BUILD   := build/lib
 
 # Magic's start-up and LEF chatter, dropped from the logs on screen
@@ -57,7 +58,7 @@ library: $(LIB_BUILD)/cells.stamp
 
 $(LIB_BUILD)/cells.stamp: $(SOURCES) $(LIB_DICTS)
 	mkdir -p $(LIB_BUILD)
-	start=$$(date +%s); WLK_DIRS="$(FIXTURES) $(EXTREMES)" WLK_BUILD=$(LIB_BUILD) \
+	start=$$(date +%s); WLK_DIRS="$(FIXTURES) $(EXTREMES) $(AFE)" WLK_BUILD=$(LIB_BUILD) \
 	    $(MAGIC) scripts/build.tcl 2>&1 | grep -Ev '$(CHATTER)' && \
 	    echo "make: library build took $$(( $$(date +%s) - start )) s"
 	touch $@
@@ -197,7 +198,8 @@ CHECK_READS := $(foreach c,$(CHECK_CELLS),$(CHECK_DIR)/$c.gds $(CHECK_DIR)/$c.ex
 LIB_CHECK     := $(LIB_BUILD)/check
 FIXTURE_CELLS := $(basename $(notdir $(wildcard $(FIXTURES)/*.dict)))
 EXTREME_CELLS := $(basename $(notdir $(wildcard $(EXTREMES)/*.dict)))
-LIB_READS     := $(foreach c,$(FIXTURE_CELLS) $(EXTREME_CELLS),$(LIB_CHECK)/$c.gds $(LIB_CHECK)/$c.ext)
+AFE_CELLS     := $(basename $(notdir $(wildcard $(AFE)/*.dict)))
+LIB_READS     := $(foreach c,$(FIXTURE_CELLS) $(EXTREME_CELLS) $(AFE_CELLS),$(LIB_CHECK)/$c.gds $(LIB_CHECK)/$c.ext)
 
 $(LIB_CHECK)/%.gds $(LIB_CHECK)/%.ext: $(LIB_BUILD)/cells.stamp scripts/export.tcl
 	WLK_EXPORT_FROM=$(LIB_BUILD)/mag WLK_EXPORT_TO=$(LIB_CHECK) WLK_CELLS="$*" \
@@ -233,6 +235,7 @@ test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(LIB_READS) $(ABSTRA
 	$(MAKE) --no-print-directory checks CHECK_COUNT=build/test/checks.count || true
 	$(PYTHON) -m checks.run $(LIB_CHECK) $(FIXTURES) $(FIXTURE_CELLS) --count build/test/fixtures.count || true
 	$(PYTHON) -m checks.run $(LIB_CHECK) $(EXTREMES) $(EXTREME_CELLS) --count build/test/extremes.count || true
+	$(PYTHON) -m checks.run $(LIB_CHECK) $(AFE) $(AFE_CELLS) --count build/test/afe.count || true
 	$(PYTHON) -m checks.lefobs $(LEF_CELLS:%=build/lef/%.lef) --count build/test/lef.count || true
 	$(PYTHON) -m checks.abstract $(ABSTRACTS) --lef build/lef --layout build/mag \
 	    --count build/test/abstract.count || true
@@ -241,7 +244,7 @@ test: build/cells.stamp $(PYLIB)/.installed $(CHECK_READS) $(LIB_READS) $(ABSTRA
 	$(PYTHON) scripts/datasheet.py write $(RUN) build/datasheet/datasheet.md $(SHEET_ARGS) && \
 	    $(PYTHON) scripts/datasheet.py compare doc/datasheet.md build/datasheet/datasheet.md \
 	    --count build/test/datasheet.count || true
-	$(PYTHON) tests/summary.py build/test tcl pytest checks fixtures extremes lef abstract datasheet
+	$(PYTHON) tests/summary.py build/test tcl pytest checks fixtures extremes afe lef abstract datasheet
 
 clean:
 	rm -rf build

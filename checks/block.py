@@ -35,9 +35,12 @@ class BlockFault(Exception):
 
 def ring_specs(params):
     """Rings that a cell's parameters ask for: (type, net, nwell_net). A
-    stage holds a dnw ring and an n-tap ring, every one on S."""
+    stage holds a dnw ring and an n-tap ring, every one on S, and a
+    pseudo-resistor an n-tap ring on WELL and a p-tap ring on VSS."""
     if params.get("primitive") == "stage":
         return [("dnw", "S", "S"), ("ntap", "S", None)]
+    if params.get("primitive") == "pseudores":
+        return [("ntap", "WELL", None), ("ptap", "VSS", None)]
     ring = params.get("ring")
     if ring not in RING_TAPS:
         raise CheckError(f"parameter ring '{ring}' is not ptap, ntap or dnw")

@@ -59,6 +59,7 @@ APPLY = {
     "mirror":    {"centroid", "dummies", "rings"},
     "caparray":  {"centroid", "shield"},
     "stage":     {"dummies", "rings"},
+    "pseudores": {"dummies", "rings"},
     "guardring": {"rings"},
     "preamp":    {"centroid", "dummies", "rings", "shield"},
     "filter":    {"centroid", "dummies", "rings", "shield"},

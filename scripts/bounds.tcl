@@ -44,6 +44,12 @@ foreach {what build stripes} {
     }
     puts [format "%-31s %-9s %-9s %-9s %s" $what {*}$out]
 }
+set chain {cell x kit sky130A w 1 l 1 count 2 dummies 1}
+puts [format "%-31s %s" "pseudores w, 0.41 um rings"   [um [wlk::pseudores_w_most [dict merge $chain {ring_width 0.41}]]]]
+puts [format "%-31s %s" "pseudores w, 2 um rings"      [um [wlk::pseudores_w_most [dict merge $chain {ring_width 2}]]]]
+foreach l {0.5 1 2 5 20} {
+    puts [format "%-31s %s" "pseudores count, l $l um" [wlk::pseudores_count_most [wlk::to_iu $l]]]
+}
 puts [format "%-31s %s" "caparray least w, shield on"  [wlk::cap_w_least on]]
 puts [format "%-31s %s" "caparray least w, shield off" [wlk::cap_w_least off]]
 puts [format "%-31s %s" "caparray least l, w < 3 um"   [wlk::cap_l_min_um 0]]
@@ -65,6 +71,9 @@ proc drawn_specs {primitive params} {
             return [list [dict replace [wlk::${primitive}_rowspec $params $k $fw] stripes $stripes]]
         }
         stage { return [wlk::stage_islands $params] }
+        pseudores {
+            return [list [wlk::pseudores_rowspec $params 1 [wlk::to_iu [dict get $params w]]]]
+        }
     }
     return {}
 }
@@ -89,6 +98,7 @@ foreach path $argv {
     switch -- $primitive {
         pair - mirror { set folds [lindex [wlk::${primitive}_plan $params] 0] }
         stage         { set folds [lmap p [wlk::stage_plan $params] { lindex $p 0 }] }
+        pseudores     { set folds 1 }
     }
     puts [format "%-25s %-5s %-8s %.3f" [dict get $params cell] [join $folds /] [join $stripes /] \
               [expr {$worst * $wlk::rule_nm(grid) / 1000.0}]]

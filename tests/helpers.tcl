@@ -132,3 +132,16 @@ proc stage_dict {args} {
     }
     return [dict merge $d $args]
 }
+
+proc pseudores_dict {args} {
+    set d {
+        cell       pseudores_test
+        kit        sky130A
+        w          1
+        l          10
+        count      2
+        dummies    1
+        ring_width 0.41
+    }
+    return [dict merge $d $args]
+}

@@ -12,18 +12,19 @@ wlk::set_build_dir [file join $root build probes lu_bound]
 
 # long rows, so that the ring's ends reach no middle finger
 set cases {
-    one_row  {cell x kit sky130A type pfet w 2 l 0.5 nf 64 pattern abba dummies 1 ring ntap ring_width 0.41 net VDDA}
-    two_rows {cell x kit sky130A type nfet w 2 l 1 nf 64 pattern abba_baab dummies 1 ring ptap ring_width 0.41 net VSS}
+    one_row  pair      {cell x kit sky130A type pfet w 2 l 0.5 nf 64 pattern abba dummies 1 ring ntap ring_width 0.41 net VDDA}
+    two_rows pair      {cell x kit sky130A type nfet w 2 l 1 nf 64 pattern abba_baab dummies 1 ring ptap ring_width 0.41 net VSS}
+    chain    pseudores {cell x kit sky130A w 2 l 0.5 count 128 dummies 1 ring_width 0.41}
 }
 
 drc style drc(full)
 drc euclidean on
-foreach {name params} $cases {
-    set bound [wlk::rowcell_bound [list wlk::pair_rowspec $params] 0]
+foreach {name primitive params} $cases {
+    set bound [wlk::rowcell_bound [list wlk::${primitive}_rowspec $params] 0]
     foreach steps {0 1 2 3 4 8} {
         set cell probe_${name}_$steps
-        set spec [wlk::pair_rowspec $params 1 [expr {$bound + $steps}]]
-        wlk::finish_cell $cell wlk::pair [wlk::rowcell_draw $spec] "* probe\n.subckt $cell\n.ends\n"
+        set spec [wlk::${primitive}_rowspec $params 1 [expr {$bound + $steps}]]
+        wlk::finish_cell $cell wlk::$primitive [wlk::rowcell_draw $spec] "* probe\n.subckt $cell\n.ends\n"
         load $cell -silent
         select top cell
         drc check

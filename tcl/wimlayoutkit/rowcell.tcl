@@ -1,12 +1,13 @@
 # ----------------------------------------------------------------------
 # rowcell.tcl  Finger rows with buses, straps and a guard ring
 # ----------------------------------------------------------------------
-# Shared drawing of the pair and the mirror. Each row's contacted strips
-# rise on metal1 to metal2 buses above the row. A bus on the ring's net
-# drops onto the ring, a bus on a gate strap's net runs left to that
-# strap, an inner net's bus only joins its strips, and every other bus
-# ends in a metal3 strap at the right. Gate contacts run on metal1 to
-# metal2 straps at the left.
+# Shared drawing of the pair, the mirror, the stage and the
+# pseudo-resistor. Each row's contacted strips rise on metal1 to metal2
+# buses above the row. A bus on the ring's net drops onto the ring, a
+# bus on a gate strap's net runs left to that strap, an inner net's bus
+# only joins its strips, and every other bus ends in a metal3 strap at
+# the right. Gate contacts run on metal1 to metal2 straps at the left,
+# or on a short bar to a strip of their own row that has no bus.
 
 namespace eval wlk {}
 
@@ -156,6 +157,10 @@ proc wlk::rowcell_plan {build w} {
 #   straps                  {net x devices} per gate strap at the left
 #   buses                   nets of the buses above every row, in order
 #   inner                   nets whose buses only join their strips
+#   links                   {net devices} per net whose strips stay on
+#                           their row, joined on metal1 below it to the
+#                           gates of the devices at their gate level; no
+#                           other gate of that level may lie between them
 #   ring ring_width net well   ring type, width and nets
 #   ports                   port order
 #   stripes                 1: a tap band on the ring's net between rows
@@ -164,6 +169,7 @@ proc wlk::rowcell_plan {build w} {
 proc wlk::rowcell_draw {spec} {
     set stripes 0
     set inner   {}
+    set links   {}
     dict with spec {}
     set straps_by_net {}
     foreach st $straps { dict set straps_by_net [lindex $st 0] $st }
@@ -217,7 +223,7 @@ proc wlk::rowcell_draw {spec} {
         set last  {}
         foreach strip [dict get $row strips] {
             lassign $strip n cx1 cx2 role
-            if {$role ne "active"} { continue }
+            if {$role ne "active" || $n ni $buses} { continue }
             set yc [expr {$dy + $bus_first + [lsearch -exact $buses $n] * $bus_pitch}]
             set xc [expr {($cx1 + $cx2) / 2}]
             lassign [wlk::strip_metal $cx1 $cx2] mx1 mx2
@@ -225,6 +231,27 @@ proc wlk::rowcell_draw {spec} {
             lappend shapes {*}[wlk::via via1 $xc $yc]
             if {![dict exists $first $n]} { dict set first $n $xc }
             dict set last $n $xc
+        }
+
+        # each linked net's strips down to a metal1 bar over its gates
+        foreach link $links {
+            lassign $link n devs
+            set xs {}
+            foreach g [dict get $row gates] {
+                lassign $g gd gx1 gx2
+                if {$gd in $devs} { lappend xs $gx1 $gx2 }
+            }
+            if {$xs eq {}} { continue }
+            set yc [expr {$dy + [lindex [dict get $row levels] [dict get $level [lindex $devs 0]]]}]
+            foreach strip [dict get $row strips] {
+                lassign $strip sn cx1 cx2 role
+                if {$sn ne $n || $role ne "active"} { continue }
+                lassign [wlk::strip_metal $cx1 $cx2] mx1 mx2
+                lappend shapes [wlk::shape metal1 $mx1 [expr {$yc - $gate_half}] $mx2 $dy]
+                lappend xs $mx1 $mx2
+            }
+            lappend shapes [wlk::shape metal1 [tcl::mathfunc::min {*}$xs] [expr {$yc - $gate_half}] \
+                                              [tcl::mathfunc::max {*}$xs] [expr {$yc + $gate_half}]]
         }
         lappend placed [dict create dy $dy row $row first $first last $last]
     }

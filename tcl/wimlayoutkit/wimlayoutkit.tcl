@@ -6,7 +6,7 @@ namespace eval wlk {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules geom params spice cellio mosrow guardring rowcell pair mirror caparray stage block filter preamp} {
+foreach part {rules geom params spice cellio mosrow guardring rowcell pair mirror caparray stage pseudores block filter preamp} {
     source [file join $wlk::home $part.tcl]
 }
 

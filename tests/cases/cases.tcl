@@ -345,6 +345,10 @@ proc relabel {from to shapes labels} {
     list $shapes [lmap lab $labels { lreplace $lab 0 0 [string map [list $from $to] [lindex $lab 0]] }]
 }
 
+proc relabel_both {a b shapes labels} {
+    list $shapes [lmap lab $labels { lreplace $lab 0 0 [string map [list $a $b $b $a] [lindex $lab 0]] }]
+}
+
 proc no_left_contacts {shapes labels} {
     set x1 [lindex $::hole 0]
     set kept [lmap s $shapes {
@@ -362,6 +366,29 @@ ring_case rings_ntap_pass   ntap VDDA {} {ring ntap net VDDA}
 ring_case rings_dnw_pass    dnw  S S     {ring dnw net S nwell_net S}
 ring_case rings_dnw_rail    dnw  S VDDA  {ring dnw net S nwell_net VDDA}
 ring_case rings_dnw_on_x    dnw  S X     {ring dnw net S nwell_net X}
+
+# ---- Pseudo-resistor cases ----------------------------------------------------------------
+
+set pseudores {cell pseudores_case kit sky130A w 1 l 2 count 4 dummies 1 ring_width 0.41}
+
+proc pseudores_case {name {change {}}} {
+    set draw   [wlk::pseudores_draw $::pseudores]
+    set shapes [dict get $draw shapes]
+    set labels [point_labels [dict get $draw labels]]
+    if {$change ne {}} { lassign [{*}$change $shapes $labels] shapes labels }
+    write_case $name $shapes $labels {primitive pseudores}
+}
+
+# the outer ring's bottom side cut mid-way, through tap and contacts
+proc open_outer_bottom {shapes labels} {
+    lassign [wlk::shapes_bbox $shapes mvpsd] x1 y1 x2
+    set inner [wlk::shapes_bbox $shapes mvnsd]
+    list [slit $shapes {mvpsd mvpsc} [expr {($x1 + $x2) / 2}] [lindex $inner 1]] $labels
+}
+
+pseudores_case pseudores_pass
+pseudores_case pseudores_rings_swapped {relabel_both WELL VSS}
+pseudores_case pseudores_outer_open open_outer_bottom
 
 # ---- Tap stripe cases ------------------------------------------------------------------------
 

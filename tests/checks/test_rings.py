@@ -54,3 +54,23 @@ def test_stripes_fail(case, name, says):
     assert results["rings"].status == "FAIL"
     assert results["rings"].text == says
     assert results["dummies"].status == "pass"
+
+
+# ---- Pseudo-resistor: an n-tap ring on WELL inside a p-tap ring on VSS -------------
+
+def test_pseudores_rings_pass(case):
+    results = case("pseudores_pass")
+    assert results["rings"].status == "pass", results["rings"].text
+    assert results["rings"].text.startswith("p-tap loop on VSS; n-tap loop on WELL; closed")
+    assert results["dummies"].status == "pass", results["dummies"].text
+    assert results["centroid"].status == "n/a"
+
+
+@pytest.mark.parametrize("name, says", [
+    ("pseudores_rings_swapped", "the p-tap ring is on WELL, intended VSS"),
+    ("pseudores_outer_open",    "the p-tap ring is not a closed loop"),
+])
+def test_pseudores_rings_fail(case, name, says):
+    result = case(name)["rings"]
+    assert result.status == "FAIL"
+    assert says in result.text
