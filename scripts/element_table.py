@@ -53,8 +53,8 @@ def logical_lines(text):
 
 def element(text, where, cell=CELL):
     """Ports of the extracted cell in their order and its devices, each
-    with its nets, sizes and whether it is a dummy (drain on source);
-    every device must carry junction areas."""
+    with its nets, sizes and whether it is a dummy (gate on the well, or
+    drain on source); every device must carry junction areas."""
     lines = logical_lines(text)
     starts = [k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\b", line, re.I)]
     if len(starts) != 1:
@@ -90,7 +90,8 @@ def element(text, where, cell=CELL):
         missing = [k for k in ("w", "l", "ad", "as", "pd", "ps") if not sizes.get(k, 0) > 0]
         if missing:
             raise TableError(f"{where}: {tokens[0]} has no {', '.join(missing)}")
-        devices.append({"name": tokens[0], "nets": tokens[1:5], "dummy": tokens[1] == tokens[3], **sizes})
+        devices.append({"name": tokens[0], "nets": tokens[1:5], "dummy": tokens[2] == tokens[4] or tokens[1] == tokens[3],
+                        **sizes})
     if not [d for d in devices if not d["dummy"]]:
         raise TableError(f"{where}: no {DEVICE} in {cell} but dummies")
     return ports, devices

@@ -142,9 +142,11 @@ def test_netlist_without_devices_fails(body):
         element_table.element(text, "empty")
 
 
-def test_dummies_are_told_apart(tmp_path):
+# a dummy has its gate on the well, or its drain on its source
+@pytest.mark.parametrize("nets", ["WELL WELL WELL WELL", "WELL WELL B WELL", "A mid A WELL"])
+def test_dummies_are_told_apart(tmp_path, nets):
     path = standin_copy(tmp_path)
-    edit(path, "C0 mid", "X9 WELL WELL WELL WELL sky130_fd_pr__pfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 "
+    edit(path, "C0 mid", f"X9 {nets} sky130_fd_pr__pfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 "
                          "w=1 l=10\nC0 mid")
     _, devices = element_table.element(path.read_text(), str(path))
     assert [d["dummy"] for d in devices] == [False, False, True]
