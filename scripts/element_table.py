@@ -196,6 +196,7 @@ def figures(main, small):
 
 
 def point(netlist, ports, corner, temp, well, work, deck=DECK):
+    """Figures of one corner point from its runs at the two gmin values."""
     runs = {}
     for tag, gmin in (("main", GMIN), ("small", GMIN_SMALL)):
         folder = os.path.join(work, f"{corner}_{temp}_{tag}")
@@ -226,7 +227,7 @@ def table_text(rows, sources, devices, well):
              f"# {CELL}: {len(active)} devices of pfet_g5v0d10v5 ({size_text}) and "
              f"{dummies} {'dummy' if dummies == 1 else 'dummies'}, with their extracted junction areas; "
              f"n-well {well[0]:.2f} um2, perimeter {well[1]:.2f} um",
-             f"# A and WELL at {VWELL:g} V, B {VSTEP * 1e3:g} mV above (r_pos) and below (r_neg); "
+             f"# A and WELL {VWELL:g} V above VSS, B {VSTEP * 1e3:g} mV above A (r_pos) and below (r_neg); "
              f"leak is the n-well diode at {VWELL:g} V",
              f"# gmin {GMIN:g} S, and {GMIN_SMALL:g} S in the _g16 columns; set_by gmin marks a figure "
              f"that moves by more than {100 * MOVE:g} % between the two",
