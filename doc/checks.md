@@ -13,7 +13,7 @@ The extraction reads the GDS back, as sign-off does, because Magic forms the iso
 
 ## 2 Running
 
-`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef and build/lef/ecg_preamp.lef (`python -m checks.lefobs FILE.lef`) and the abstract check on build/abstract/gmc_lpf4.mag and build/abstract/ecg_preamp.mag (`python -m checks.abstract FILE.mag --lef build/lef --layout build/mag`). `CHECK_CELLS` names some cells only. `make test` also runs the layout checks on the library's fixture and extreme cells, with their parameter files read from tests/fixtures/legal-size-draws and tests/cases/extremes (`python -m checks.run build/check FOLDER CELL ...`), whose two counts it adds to the summary. The filter and the preamp are checked both by their parts, as cells of their own, and as flattened blocks (section 3.9). The filter is also judged by the well check of its ac bench. The lines have the form below (from `make test` on this commit).
+`make checks` writes build/check/CELL.gds and build/check/CELL.ext for every cell of params/ (scripts/export.tcl) and prints one line per cell and check, then a count. `make test` runs it on every built cell, bare ring cells included, after the tests, and then the LEF check on build/lef/gmc_lpf4.lef and build/lef/ecg_preamp.lef (`python -m checks.lefobs FILE.lef`) and the abstract check on build/abstract/gmc_lpf4.mag and build/abstract/ecg_preamp.mag (`python -m checks.abstract FILE.mag --lef build/lef --layout build/mag`). `CHECK_CELLS` names some cells only. `make test` also runs the layout checks on the library's fixture and extreme cells and on the front end's parts, with their parameter files read from tests/fixtures/legal-size-draws, tests/cases/extremes and params/afe (`python -m checks.run build/lib/check FOLDER CELL ...`), whose three counts it adds to the summary. The filter and the preamp are checked both by their parts, as cells of their own, and as flattened blocks (section 3.9). The filter is also judged by the well check of its ac bench. The lines have the form below (from `make test` on this commit).
 
     centroid  pair_n_ptap_b        pass  worst offset 0.00 nm (GA:DA/S) of 2 groups, limit below 5 nm; common point (18730.0, 6935.0) nm
     dummies   pair_n_ptap_b        pass  2 rows of 16 fingers, every row end a tied dummy
@@ -28,6 +28,7 @@ The checks that apply to each primitive are listed below. A check that does not 
 | `mirror`    | yes          | yes     | yes             | n/a    |
 | `caparray`  | yes          | n/a     | n/a             | yes (n/a with shield off) |
 | `stage`     | n/a          | yes     | yes             | n/a    |
+| `pseudores` | n/a          | yes     | yes             | n/a    |
 | `guardring` | n/a          | n/a     | yes             | n/a    |
 | `filter`    | yes, by part | yes     | yes, every ring | yes    |
 | `preamp`    | yes, by part | yes     | yes, every ring | yes    |
@@ -48,7 +49,7 @@ A row is one diffusion polygon of the GDS with its fingers, ordered along the di
 
 ### 3.4 Rings
 
-The ring parameters (ring, net and, for dnw, nwell_net) give the rings a cell must hold; a stage holds a dnw ring and an n-tap ring, all on S. A dnw ring claims first the p-tap loop that lies inside an n-tap loop and that n-tap loop, then a p-tap ring claims a p-tap loop outside every n-tap loop and an n-tap ring the n-tap loop that is left; a tap that no ring claims fails the check. Each tap loop is tap under the p or n implant of its type and must be one polygon with exactly one hole, with a contact on each of its four sides, joined to metal1, and labelled with the intended net and no other. Every finger must lie in the hole of a ring of its type (an nfet in a p-tap ring, a pfet in an n-tap ring) and have its bulk on that ring's net. The wells are checked by type as listed below.
+The ring parameters (ring, net and, for dnw, nwell_net) give the rings a cell must hold; a stage holds a dnw ring and an n-tap ring, all on S, and a pseudo-resistor an n-tap ring on WELL and a p-tap ring on VSS, which holds no finger. A dnw ring claims first the p-tap loop that lies inside an n-tap loop and that n-tap loop, then a p-tap ring claims a p-tap loop outside every n-tap loop and an n-tap ring the n-tap loop that is left; a tap that no ring claims fails the check. Each tap loop is tap under the p or n implant of its type and must be one polygon with exactly one hole, with a contact on each of its four sides, joined to metal1, and labelled with the intended net and no other. Every finger must lie in the hole of a ring of its type (an nfet in a p-tap ring, a pfet in an n-tap ring) and have its bulk on that ring's net. The wells are checked by type as listed below.
 
 | Type | Also required                                                                                  |
 |------|------------------------------------------------------------------------------------------------|
@@ -58,7 +59,7 @@ The ring parameters (ring, net and, for dnw, nwell_net) give the rings a cell mu
 
 The last rule is design review finding L4. A deep n-well on its p-well's net has no bias across the junction, and one on VDDA lies above every other node. Any other net, such as a stage's X, can forward-bias the p-well junction and fails. The bare ring_dnw cell therefore carries its p-well on PW and its deep n-well on VDDA.
 
-A pair or a mirror of two rows whose fingers are too wide for the ring alone to reach holds a tap stripe between the rows ("wimlayoutkit primitives", section 10.2). The stripe is a band of the ring's tap type across the hole, contacted along its middle and joined to the ring's li loop at both ends, without metal1. A tap that lies within the bounding box of another tap of its kind is not taken as a loop. Once its loop is judged, a ring claims as its stripes every unclaimed tap of its type that lies wholly in the hole of the loop (for a dnw ring, the hole of the inner p-tap loop). Each stripe must hold a contact and lie on the net of the ring's loop, as the connectivity that judges the loop reads it. A stripe that carries a label of the ring's net but is not joined to the loop therefore fails, and so does a stripe of the other tap type, which no ring claims. The pass line gives the number of stripes of each ring that holds any (for example `n-tap loop on VDDA with 1 tap stripe`).
+A pair or a mirror of two rows whose fingers are too wide for the ring alone to reach holds a tap stripe between the rows ("wimlayoutkit primitives", section 11.2). The stripe is a band of the ring's tap type across the hole, contacted along its middle and joined to the ring's li loop at both ends, without metal1. A tap that lies within the bounding box of another tap of its kind is not taken as a loop. Once its loop is judged, a ring claims as its stripes every unclaimed tap of its type that lies wholly in the hole of the loop (for a dnw ring, the hole of the inner p-tap loop). Each stripe must hold a contact and lie on the net of the ring's loop, as the connectivity that judges the loop reads it. A stripe that carries a label of the ring's net but is not joined to the loop therefore fails, and so does a stripe of the other tap type, which no ring claims. The pass line gives the number of stripes of each ring that holds any (for example `n-tap loop on VDDA with 1 tap stripe`).
 
 ### 3.5 Shield
 
@@ -148,7 +149,7 @@ The lines of the filter are given below, as `make checks CHECK_CELLS=gmc_lpf4` p
     rings     gmc_lpf4             pass  outer p-tap loop on VSS; XN p-tap loop on VSS, XP n-tap loop on VDDA, XS1 dnw ring on s1 and n-tap loop on s1, XS2 dnw ring on s2 and n-tap loop on s2, XS3 dnw ring on s3 and n-tap loop on s3, XS4 dnw ring on s4 and n-tap loop on s4; closed, contacted on four sides, holding 112 fingers
     shield    gmc_lpf4             pass  metal5 on VSS covers the capm box of 226.20 by 226.20 um and the top-plate wires of x1, x2, x3, OUT along it
 
-The lines of the preamp are given below, as `make test` printed them in run ci24 (the primitives datasheet, section 9). `make checks` printed the same lines on this commit.
+The lines of the preamp are given below, as `make test` printed them in run ci24 (the primitives datasheet, section 10). `make checks` printed the same lines on this commit.
 
     centroid  ecg_preamp           pass  worst offset 0.00 nm (XC n1) of 4 parts, limit below 5 nm; XM 0.00, XI 0.00, XL 0.00, XC 0.00 nm; XS one device
     dummies   ecg_preamp           pass  5 rows of 78 fingers, every row end a tied dummy
@@ -206,6 +207,9 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | stripe_other_net      | stripe's li cut back to its tap at both ends, labelled VSS      | rings fail, on VSS, intended VDDA |
 | stripe_apart          | the same, labelled VDDA                                         | rings fail, labelled VDDA but not joined to the ring |
 | stripe_p_tap          | stripe drawn as p-tap                                           | rings fail, the p-tap belongs to no ring |
+| pseudores_pass        | none (chain of four 1 um by 2 um elements, rings 0.41 um wide)  | rings and dummies pass       |
+| pseudores_rings_swapped | labels WELL and VSS exchanged                                 | rings fail, p-tap ring on WELL, intended VSS |
+| pseudores_outer_open  | slit of one grid step through tap and contacts of the p-tap ring's bottom side | rings fail, not closed |
 
 The block cases are drawn from a fixed copy of the preamp's parameters. preamp_drawn is written by the library's own writer with its parts as subcells and flattened by the export, and the others are painted flat by the case writer from the same drawings without the parts' labels, each with one change. They are listed below with their results in a pytest run of tests/checks on this commit.
 

@@ -1,4 +1,4 @@
-# wimlayoutkit primitives: matched pair, cascode mirror, capacitor array, 2gm-C stage, guard rings and the filter
+# wimlayoutkit primitives: matched pair, cascode mirror, capacitor array, 2gm-C stage, pseudo-resistor, guard rings and the filter
 
 ## 1 Description
 
@@ -9,6 +9,8 @@ The cascode mirror copies its input current into outputs at whole-unit ratios. E
 The capacitor array holds the filter's stage capacitors as groups of MIM units on one bottom plate, interleaved so that every group's centroid is the array's centre, inside a ring of dummy units and under a metal5 shield.
 
 The 2gm-C stage is the filter's core cell: a series NMOS and PMOS, each with its bulk on the common source S, that carry the mirror's current into a capacitor group, in a rise and a fall form.
+
+The pseudo-resistor is a series chain of 5 V PMOS elements, each with its gate on its drain, in back-to-back pairs so that the chain conducts alike for either sign of the voltage across it. Its wells sit on a net of their own inside an n-tap ring, which a p-tap ring on VSS surrounds. The ECG front end places one across each of its feedback capacitors.
 
 The filter gmc_lpf4 is the fourth-order weak-inversion low-pass filter built from these parts: the capacitor array, four stages and the two mirrors, placed and routed in one cell inside a p-tap ring on VSS and under a metal5 sheet on VSS.
 
@@ -27,7 +29,7 @@ The parameter dict holds the keys below. Every key is required, and nwell_net is
 | cell       | a-z, 0-9, _                    | cell name                                            |
 | kit        | sky130A                        | process kit, which must exist under `$PDK_ROOT`      |
 | type       | nfet, pfet                     | sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 |
-| w          | 0.42 um to 100 um              | width of one finger; folded above the latch-up bound (section 10) |
+| w          | 0.42 um to 100 um              | width of one finger; folded above the latch-up bound (section 11) |
 | l          | 0.5 um to 20 um                | gate length                                          |
 | nf         | 2 to 64, even                  | fingers of each device                               |
 | pattern    | abba, abba_baab                | one row ABBA..., or two rows ABBA... over BAAB...    |
@@ -37,7 +39,7 @@ The parameter dict holds the keys below. Every key is required, and nwell_net is
 | net        | net name                       | ring net and device bulk; for dnw, the isolated p-well |
 | nwell_net  | net name                       | dnw only: the deep n-well and its n-well ring        |
 
-A refused dict raises a Tcl error that names the key and the value (for example `wlk::pair: key 'nf' value '3' is odd; a common-centroid device needs an even finger count`), and no file is written. The ring net can be S, and it cannot be a drain or a gate port. A finger wider than a tap can reach is drawn as several narrower fingers, and two rows of wide fingers take a tap stripe between them (section 10).
+A refused dict raises a Tcl error that names the key and the value (for example `wlk::pair: key 'nf' value '3' is odd; a common-centroid device needs an even finger count`), and no file is written. The ring net can be S, and it cannot be a drain or a gate port. A finger wider than a tap can reach is drawn as several narrower fingers, and two rows of wide fingers take a tap stripe between them (section 11).
 
 ### 2.2 Ports
 
@@ -83,7 +85,7 @@ The parameter dict holds the keys below. All are required except bottom.
 |------------|--------------------------------|------------------------------------------------------|
 | cell, kit  | as for the pair                |                                                      |
 | type       | nfet, pfet                     | nfet sinks (rail VSS), pfet sources (rail VDDA)      |
-| w, l       | 0.42 um to 100 um, 0.5 um to 20 um | mirror device of one unit; w is folded above the latch-up bound (section 10) |
+| w, l       | 0.42 um to 100 um, 0.5 um to 20 um | mirror device of one unit; w is folded above the latch-up bound (section 11) |
 | cas_w, cas_l | cas_w equal to w; cas_l 0.5 um to 20 um, not above l | cascode device of one unit |
 | ratio      | even counts, 2 to 64 each, input first | units of each branch, for example `12 4 4 4` |
 | dummies    | 1 to 4                         | dummy fingers at each end of each row                |
@@ -141,7 +143,7 @@ The parameter dict holds the keys below. All are required except bottom.
 | net        | net name                       | dummies, shield and, without bottom, the bottom plate |
 | bottom     | net name                       | bottom plate of the active units (default: net)      |
 
-The least values of w and l are computed from the array's own spacings (section 10.4), and a smaller value is refused with an error that gives the least legal value. A group fills whole rows of the grid, and its rows come in pairs placed symmetric about the centre row, with at most one group of an odd number of rows on the centre row. A count that does not fill whole rows, or a second group of an odd number of rows, is refused with an error naming the key and the value, and no file is written. The same holds for a net or bottom of the form of a top-plate port (T1, T2 and so on).
+The least values of w and l are computed from the array's own spacings (section 11.4), and a smaller value is refused with an error that gives the least legal value. A group fills whole rows of the grid, and its rows come in pairs placed symmetric about the centre row, with at most one group of an odd number of rows on the centre row. A count that does not fill whole rows, or a second group of an odd number of rows, is refused with an error naming the key and the value, and no file is written. The same holds for a net or bottom of the form of a top-plate port (T1, T2 and so on).
 
 ### 4.2 Group pattern and layout
 
@@ -163,7 +165,7 @@ The SPICE view holds one sky130_fd_pr__cap_mim_m3_1 instance per unit, top plate
 
 ### 4.3 Capacitance
 
-Sign-off runs the hand-written deck benches/caparray_cap.sp on both extracted arrays at every locked corner: every top pin is driven by 1 V ac at once, so each source's current at 1 kHz gives its group's capacitance to VSS alone. A post script (benches/cap_hand.py) computes each group's hand value from the extracted netlist: the unit count times the kit's continuous MIM model on the drawn W and L, c_a (W + dw)(L + dw), plus the wiring capacitance to VSS that the extraction reports. The groups of run ci22 (section 9) are listed below, in pF.
+Sign-off runs the hand-written deck benches/caparray_cap.sp on both extracted arrays at every locked corner: every top pin is driven by 1 V ac at once, so each source's current at 1 kHz gives its group's capacitance to VSS alone. A post script (benches/cap_hand.py) computes each group's hand value from the extracted netlist: the unit count times the kit's continuous MIM model on the drawn W and L, c_a (W + dw)(L + dw), plus the wiring capacitance to VSS that the extraction reports. The groups of run ci22 (section 10) are listed below, in pF.
 
 | Array           | Group | tt     | ss (high C) | ff (low C) | Hand value at tt | Units alone at tt |
 |-----------------|-------|--------|-------------|------------|------------------|-------------------|
@@ -187,7 +189,7 @@ Each stage is a diode-connected device and a follower in series through S, both 
 | rise | NMOS                     | PMOS, drain to VSS | VSS  | IN + VGSN + VSGP |
 | fall | PMOS                     | NMOS, drain to VDDA | VDDA | IN − VGSN − VSGP |
 
-The parameter dict holds cell, kit, form (rise or fall), w_n, l_n, w_p and l_p (one finger of each device, within the limits of the pair), nf (fingers of each device, 1 to 32), dummies (1 to 4) and ring_width (0.41 um to 2 um). Each device's fingers are folded on their own above the latch-up bound of section 10.
+The parameter dict holds cell, kit, form (rise or fall), w_n, l_n, w_p and l_p (one finger of each device, within the limits of the pair), nf (fingers of each device, 1 to 32), dummies (1 to 4) and ring_width (0.41 um to 2 um). Each device's fingers are folded on their own above the latch-up bound of section 11.
 
 The fall form can also take a self-cascode on its follower, given by the keys cas_w and cas_l, which come together. For each follower finger, cas_w / w_n cascode fingers of the follower's width and of length cas_l stand between the follower's drain and VDDA, with their gates on IN and their bulks on S. The cascode is wider and shorter than the follower, so it holds the follower's drain a few thermal voltages above S, and VDDA ripple reaches S only through the cascode's output conductance. Without the two keys the stage is drawn as before. The keys are listed below.
 
@@ -198,7 +200,7 @@ The fall form can also take a self-cascode on its follower, given by the keys ca
 
 A value past a bound, a cascode on the rise form, or one of the two keys alone is refused with an error that names the key and the value (for example `wlk::stage: key 'cas_w' value '34' is more than 16 times w_n (2 um)`), and no file is written. A folded follower folds its cascode fingers with it.
 
-The filter's two stages are derived from params/gmc_lpf4.dict by `wlk::filter_parts`, whose dicts the sizing writes as params/stage_rise_filter.dict and params/stage_fall_filter.dict: 4 um by 4 um devices in two fingers of 2 um, and in the fall stage a cascode of 8 um by 1.5 um on each follower finger (fall_cas_w and fall_cas_l of section 6.1). The cascode was sized with the probe sizing/cascode.tcl (`tclsh sizing/cascode.tcl build/cascode`, run once on this commit). It drives a rise and a fall stage of the filter from their SPICE views with ideal current sources and 14.3 pF on each X, with unit ripple on the fall stage's VDDA alone, and reads the ripple at the fall stage's X. Its results at 0 °C are listed below, with the cascode given per follower finger.
+The filter's two stages are derived from params/gmc_lpf4.dict by `wlk::filter_parts`, whose dicts the sizing writes as params/stage_rise_filter.dict and params/stage_fall_filter.dict: 4 um by 4 um devices in two fingers of 2 um, and in the fall stage a cascode of 8 um by 1.5 um on each follower finger (fall_cas_w and fall_cas_l of section 7.1). The cascode was sized with the probe sizing/cascode.tcl (`tclsh sizing/cascode.tcl build/cascode`, run once on this commit). It drives a rise and a fall stage of the filter from their SPICE views with ideal current sources and 14.3 pF on each X, with unit ripple on the fall stage's VDDA alone, and reads the ripple at the fall stage's X. Its results at 0 °C are listed below, with the cascode given per follower finger.
 
 | Cascode (W by L)  | 100 Hz, ss | 1 kHz, ss | 100 Hz, ff | 1 kHz, ff | IN − X, ss |
 |-------------------|------------|-----------|------------|-----------|------------|
@@ -232,7 +234,7 @@ The SPICE view holds one instance per finger of both rows, dummies included, eve
 
 ### 5.3 Benches
 
-Sign-off runs the hand-written deck benches/stage_ac.sp on the extracted cells at every locked corner at 0, 27 and 70 °C. The chain is that of the filter: IBIAS into the NMOS mirror, whose third output feeds the PMOS mirror; the PMOS mirror's first output sources the rise stage, the NMOS mirror's first output sinks the fall stage, and the fall stage takes the rise stage's output as its input, so both sit at their filter levels. Groups T1 and T2 of the extracted filter array load the two X nodes. A post script (benches/stage_post.py) compares each pole with I/(2π φt (nN + nP) C), with the measured stage current, the measured group capacitance and nN + nP from the sizing's n table at the run's temperature, and runs the well check on the run's operating point. The results of run ci22 (section 9) are listed below: the rise and fall poles and their ratio to that prediction, and the DC levels.
+Sign-off runs the hand-written deck benches/stage_ac.sp on the extracted cells at every locked corner at 0, 27 and 70 °C. The chain is that of the filter: IBIAS into the NMOS mirror, whose third output feeds the PMOS mirror; the PMOS mirror's first output sources the rise stage, the NMOS mirror's first output sinks the fall stage, and the fall stage takes the rise stage's output as its input, so both sit at their filter levels. Groups T1 and T2 of the extracted filter array load the two X nodes. A post script (benches/stage_post.py) compares each pole with I/(2π φt (nN + nP) C), with the measured stage current, the measured group capacitance and nN + nP from the sizing's n table at the run's temperature, and runs the well check on the run's operating point. The results of run ci22 (section 10) are listed below: the rise and fall poles and their ratio to that prediction, and the DC levels.
 
 | Corner, temperature | Rise pole | Ratio | Fall pole | Ratio | X − IN, rise | IN − X, fall | VDDA − X, rise |
 |---------------------|-----------|-------|-----------|-------|--------------|--------------|----------------|
@@ -252,11 +254,66 @@ The same poles against equation (1) of the reference paper, with gm read from th
 
 ### 5.4 Well leakage
 
-The MOS models hold no well-to-substrate diode, so benches/stage_leak.sp runs the chain twice at tt, 70 °C, the second time with the kit's p-substrate diodes to the deep n-well (sky130_fd_pr__model__parasitic__diode_ps2dn) and to the n-wells (sky130_fd_pr__model__parasitic__diode_ps2nw) at each S, sized from the drawn wells: 149.4 um2 and 56.9 um of deep n-well and 130.3 um2 and 167.9 um of n-well outside it for the rise stage, 233.6 um2, 77.2 um, 135.9 um2 and 207.6 um for the fall stage with its cascode (a test holds these sizes equal to the layout). In run ci22 (section 9), before the cascode, the stage currents changed by less than 0.001 %, the rise pole by −0.37 % and the fall pole by +0.0004 %. The leakage itself is tens of pA against 3.3 nA; the rise pole moves by the diodes' capacitance at S, not by their current.
+The MOS models hold no well-to-substrate diode, so benches/stage_leak.sp runs the chain twice at tt, 70 °C, the second time with the kit's p-substrate diodes to the deep n-well (sky130_fd_pr__model__parasitic__diode_ps2dn) and to the n-wells (sky130_fd_pr__model__parasitic__diode_ps2nw) at each S, sized from the drawn wells: 149.4 um2 and 56.9 um of deep n-well and 130.3 um2 and 167.9 um of n-well outside it for the rise stage, 233.6 um2, 77.2 um, 135.9 um2 and 207.6 um for the fall stage with its cascode (a test holds these sizes equal to the layout). In run ci22 (section 10), before the cascode, the stage currents changed by less than 0.001 %, the rise pole by −0.37 % and the fall pole by +0.0004 %. The leakage itself is tens of pA against 3.3 nA; the rise pole moves by the diodes' capacitance at S, not by their current.
 
-## 6 Filter (`wlk::filter`)
+## 6 Pseudo-resistor (`wlk::pseudores`)
 
-### 6.1 Circuit and parameters
+### 6.1 Circuit
+
+The pseudo-resistor is a series chain of count sky130_fd_pr__pfet_g5v0d10v5 elements, P1 to Pn from A to B, in the MOS-bipolar connection. Each element has its gate on its own drain, and the elements come in back-to-back pairs that share their drain node: in pair k the first element runs from the node before the pair to gk and the second, reversed, from gk to the node after the pair. For either sign of the voltage across a pair, one element has its gate below its source and conducts as a diode-connected PMOS, while the other has its gate on its higher terminal and passes only its subthreshold current at zero gate-source voltage. The pair therefore conducts alike for both signs, and near zero bias its resistance is very large. The instances of a chain of 2k elements are listed below.
+
+| Element                 | Drain and gate | Source                  | Bulk |
+|-------------------------|----------------|-------------------------|------|
+| P1                      | g1             | A                       | WELL |
+| P(2j−1), 2 ≤ j ≤ k      | gj             | s(j−1)                  | WELL |
+| P(2j), 1 ≤ j < k        | gj             | sj                      | WELL |
+| P(2k)                   | gk             | B                       | WELL |
+
+The n-well of every element is on WELL, a port of its own. The well's diode to the substrate leaks far more than an element passes near zero bias, so the wells must sit on a driven node and not on a node of the chain (design review finding A1). In the front end the wells of PRP are on VREF and those of PRN on AOUT. The front end's element pair is params/afe/pseudores_afe.dict, two elements of 1 um by 10 um.
+
+### 6.2 Parameters
+
+The parameter dict holds the keys below. Every key is required.
+
+| Key        | Values                         | Meaning                                              |
+|------------|--------------------------------|------------------------------------------------------|
+| cell, kit  | as for the pair                |                                                      |
+| w          | 0.42 um to the latch-up bound (27.36 um with 0.41 um rings, 26.565 um with 2 um rings) | width of each element |
+| l          | 0.5 um to 20 um                | length of each element                               |
+| count      | even, 2 to the row-length bound (132 for l up to 0.855 um, 128 from l = 1.965 um) | elements in the chain |
+| dummies    | 1 to 4                         | dummy fingers at each end of the row                 |
+| ring_width | 0.41 um to 2 um                | width of the n-tap ring and of the p-tap ring        |
+
+The port names are fixed, as those of the stage are, and the instance that places the chain joins WELL to the net that its wells need. Both bounds are computed from the drawing (section 6.5). An odd count, and a w or a count past its bound, is refused with an error that names the key and the value and gives the largest legal value (for example `wlk::pseudores: key 'count' value '130' makes a row longer than the pair's longest row of 10 um fingers; largest legal value 128`), and no file is written.
+
+### 6.3 Ports
+
+The subcircuit ports are listed below in the order of the SPICE view.
+
+| Port | Layer | Place                         | Description                                          |
+|------|-------|-------------------------------|------------------------------------------------------|
+| A    | met3  | right, vertical strap         | end of the chain at P1                               |
+| B    | met3  | right, vertical strap         | end of the chain at Pn                               |
+| WELL | met1  | bottom side of the n-tap ring | n-well of every element, the n-tap ring and the dummies |
+| VSS  | met1  | bottom side of the p-tap ring | p-tap ring (LEF use ground)                          |
+
+### 6.4 Layout
+
+The elements stand in one row, P1 at the left, with the dict's dummies at each end, drawn by the row builder of the pair and the mirror. The strips read A, g1, s1, g2 and so on to B. A and B carry metal1 columns up to two metal2 buses above the row, which end in metal3 straps at the right, as the pair's drains do. The gate contacts sit below the row on one level, and a metal1 bar at that level joins the two gate contacts of each pair to the metal1 column of its drain strip gk, which has no bus. The strip sk between two pairs is bare diffusion as wide as the poly spacing (0.21 um), without a contact, like the series strip of a mirror unit. The dummies' gates and outer strips are tied on local interconnect to the n-tap ring on WELL, as in the pair.
+
+The n-tap ring keeps the pair's spacings to the row. The p-tap ring on VSS, of the same width, is placed around it 0.76 um from the n-tap, the N-tap to P-tap spacing that the deep n-well ring keeps (diff/tap.20). That is farther than the n-well's 0.33 um overlap of the n-tap plus 0.13 um from the n-well to a p-tap, so both rules hold.
+
+The SPICE view holds one instance per element (XP1 to XPn in chain order) and one per dummy (XD1 onwards, left end first), and no m=. The dummy next to A or B has its drain on that end and its gate, source and bulk on WELL, and any further dummy lies wholly on WELL. The nodes gk and sk have no port.
+
+### 6.5 Bounds
+
+The row has the n-tap ring's contact line above its buses and below its gate contacts, as every row of the library has (section 11.2). The buses of A and B and the metal3 strap of B above them set d_above, and the bound of the row on w is 27.36 um with 0.41 um rings and 26.565 um with 2 um rings (wlk::rowcell_bound on the chain's own drawing). It does not depend on l, count or dummies. The pair and the mirror fold a finger past their bound into parallel fingers, which a series chain cannot do without giving up the shared drain strips of its pairs, so a wider element is refused with the bound instead. The probe of section 11.3 finds the deck's edge three grid steps past it.
+
+The latch-up reach does not bound the length of the row, because the ring's sides run along the whole row. The count is held instead to the length of the pair's longest row. With one dummy at each end, the chain's row may be no longer than a row of the pair at nf 64 in one row with fingers of the same l (wlk::pseudores_count_most). Dummies add the same length to both rows. Each pair of elements takes 2l + 0.49 um of the row (a contacted strip of 0.28 um and a bare strip of 0.21 um), against 2l + 0.56 um for two fingers of the pair, so the bound is 132 elements for l from 0.5 um to 0.855 um, 130 from 0.86 um to 1.96 um and 128 from 1.965 um to 20 um. The largest of these bounds the key's range, and a count inside that range but past the bound of the dict's l is refused with the bound of that l.
+
+## 7 Filter (`wlk::filter`)
+
+### 7.1 Circuit and parameters
 
 The filter is four 2gm-C stages in cascade, rise, fall, rise and fall, so that OUT sits within the stage offsets of IN. Each stage node X (x1, x2, x3 and OUT) carries one group of the capacitor array. IBIAS is sunk into the NMOS mirror (12 4 4 16 units), whose first two outputs sink the fall stages and whose third feeds the PMOS mirror (16 4 4 units) with four stage currents. The PMOS mirror's outputs source the rise stages, so every stage carries IBIAS/3. The feed runs at four stage currents so that the PMOS mirror's diode can charge the feed net's wiring and its gates follow VDDA ripple. Each stage's source S, its bulks and its wells stay inside the filter as the nets s1 to s4.
 
@@ -271,7 +328,7 @@ The filter is four 2gm-C stages in cascade, rise, fall, rise and fall, so that O
 | fall_cas_w, fall_cas_l   | 16, 1.5 um                     | the fall stage's cascode, halved over the follower's two fingers; without the two keys the fall stage has none |
 | cap_unit_w, cap_unit_l, cap_units | 20.815 um, 20.815 um, 16 | caparray_filter, four groups on an 8-column grid |
 
-### 6.2 Ports
+### 7.2 Ports
 
 The subcircuit's ports are listed below in the order of its SPICE view (`gmc_lpf4 VDDA VSS IN OUT IBIAS`). Every port is labelled on metal in the top cell and ends on the cell's edge.
 
@@ -285,13 +342,13 @@ The subcircuit's ports are listed below in the order of its SPICE view (`gmc_lpf
 
 The SPICE view holds one instance of each part's own subcircuit (XA, XN, XP and XS1 to XS4, no m= and no ideal element). Sign-off's lvs matches the flattened layout against it, with the parts' subcircuits from their own views.
 
-### 6.3 Layout
+### 7.3 Layout
 
 The array stands on top with its four metal4 pins at its bottom left. Below it the four stages stand in one row, 5 um apart, then a channel of six metal4 tracks, one per net, then the PMOS mirror above the NMOS mirror. The two mirrors stand side by side where they fit within the array's width together, which the mirrors of 12 4 4 16 and 16 4 4 units do not. Stage pins drop on metal2 onto their tracks through via2 and via3, mirror outputs rise on metal3 from their straps, and each group's pin drops straight onto its own track on metal4, so every X node reaches its capacitor group on metal4. The track of the rightmost group lies highest and IN and the mirrors' feed lie lowest, so that no group's drop crosses another net's track. VSS runs on the stages' bottom rail to the outer ring at the left, and VDDA on their top rail to a metal3 strap down the right side of the stage row and the mirrors, which also takes the PMOS mirror's ring on metal1 and ends as the VDDA pin. The NMOS mirror's ring and the array's bottom plate join the outer ring at several points. One p-tap ring on VSS encloses the block, and only VSS taps the substrate: every other well is an island on its stage's S or, for the PMOS mirror, on VDDA, and the top cell draws no well of its own. A metal5 sheet on VSS covers the whole inside of the ring and joins the array's shield, so that no wire routed over the block couples into the stages, the channel or the mirrors. The figure below shows gmc_lpf4, drawn from the GDS that Magic writes (`make plots`); the metal5 sheet lies over everything.
 
 ![gmc_lpf4](img/gmc_lpf4.png)
 
-The cell is 247.47 um by 300.995 um (its LEF size). The areas of its parts against the budget of the plan are listed below, from run ci22 (section 9), before the feed of four stage currents and the fall followers' cascodes.
+The cell is 247.47 um by 300.995 um (its LEF size). The areas of its parts against the budget of the plan are listed below, from run ci22 (section 10), before the feed of four stage currents and the fall followers' cascodes.
 
 | Part                                   | Budget     | Built                                  |
 |----------------------------------------|------------|----------------------------------------|
@@ -303,7 +360,7 @@ The cell is 247.47 um by 300.995 um (its LEF size). The areas of its parts again
 
 In run ci29 the mirrors of 12 4 4 16 and 16 4 4 units take 3 278.5 and 2 173.5 um2, each fall stage with its cascode 606.5 um2, and the whole cell 74 716 um2, 25 % under the row's limit. The array exceeds its budget by 14 %, because its 2 um unit gaps, plate margin and the tracks beside it take more than the plan's estimate of a 10 by 10 grid at 22.3 um pitch, and the routing takes less than its budget, so the total lies 0.7 % under the plan's estimate and 30 % under the row's limit.
 
-### 6.4 Response
+### 7.4 Response
 
 Sign-off runs the hand-written deck benches/ac.sp on the extracted filter at every locked corner at 0, 27 and 70 °C: IBIAS sunk from VDDA by the bench's reference, IN at VCM, 1 pF on OUT. f3db_hz is where the gain falls 3.0103 dB below its value at 10 Hz, and atten_2k_db is the gain at 10 Hz over the gain at 2 kHz. The values at every corner and temperature stand in the filter's datasheet (doc/datasheet.md, sections 4 and 6), which is generated from the last sign-off run.
 
@@ -311,13 +368,13 @@ Every value meets the rows f3db (105 Hz to 200 Hz) and atten_2k (at least 45 dB)
 
 A post script (benches/ac_post.py) compares each run's f3db with the sizing's hand prediction for the same C and current: four poles I/(2π φt (nN + nP) C_k) with I = IBIAS/3, C_k the group capacitance that a second array measures in the same run (the 1 pF load added to the last), and nN + nP from the n table at the run's temperature, cascaded and taken 3.0103 dB below their gain at 10 Hz. At tt, 27 °C it lies 0.26 % from the measured 146.04 Hz in run ci22 (row ac_hand, limit 5 %). The prediction leaves out the filter's own routing on each X node, about 0.14 pF beyond the group's (0.38 pF in all on each X node in the netlist of `signoff extract`, less the array's 0.24 pF), and the stage currents lie up to 1.2 % above IBIAS/3 (row mirror_ratio at tt, 27 °C). The two nearly cancel.
 
-### 6.5 Wells and well leakage
+### 7.5 Wells and well leakage
 
 The same post script runs the well check on the filter's operating point: each stage instance's wells against its own S (s1 to s4, probed in the extracted filter) and the PMOS mirror's n-well against VDDA, with the wells read from the exported cells. Row filter_wells reads 0 V of forward bias at sf and ff at 0 and 70 °C in run ci22. Every p-well sits on its deep n-well's net, and every other junction is reversed.
 
 The MOS models hold no well-to-substrate diode, so benches/filter_leak.sp runs the extracted filter twice at tt, 70 °C, the second time with the kit's p-substrate diodes to the deep n-well and to the n-wells at each S, sized from the drawn wells of the stages as in section 5.4. In run ci22 f3db changed by −0.17 % and the current from VDDA by +0.11 % (rows filter_leak_f3db and filter_leak_iq, printed without limit). The current from VDDA at 70 °C is 26.8 nA, the 10 nA reference included.
 
-### 6.6 Supply current and PSRR
+### 7.6 Supply current and PSRR
 
 Every bench of the filter is a hand-written ngspice deck on the extracted filter, fed from the corner's supply, IBIAS sunk from VDDA by the bench's reference, IN at VCM and 1 pF on OUT. The supply current (benches/iq.sp) is the current of VDDA alone at the operating point, which already carries the 10 nA reference. The PSRR (benches/psrr.sp) is the passband gain (IN to OUT at 10 Hz) over the gain from VDDA to OUT, with unit ripple on VDDA in one ac run and a unit signal on IN in a second. The rows iq, psrr_100 and psrr_1k at every corner and temperature stand in the filter's datasheet (section 4).
 
@@ -325,23 +382,23 @@ The supply current is the reference, the PMOS mirror's feed of four stage curren
 
 Before that study, the dominant path was found once with the probe deck benches/probes/psrr_path.sp (`signoff sim signoff/gmc_lpf4.toml psrr_path`), which wires the extracted parts as the filter with the PMOS mirror and the stages' rails on separate copies of VDDA. At tt, 27 °C the ripple reaches OUT through the PMOS mirror at −49.5 dB (100 Hz) and −56.1 dB (1 kHz), and through the stages' rails at −52.7 dB and −66.9 dB. The PMOS mirror's output devices dominate: their output conductance turns ripple into current in x1 and x3, the rise stages' nodes. The fall stages' NMOS followers, whose drains sit on VDDA, come second at 100 Hz. Added in phase the two give −44.9 dB, against −44.8 dB for the whole filter.
 
-### 6.7 Transient, distortion and tuning
+### 7.7 Transient, distortion and tuning
 
 The transient bench (benches/tran.sp) finds the corner as benches/ac.sp does and then runs 20 mVpp sines at 10 Hz and at that corner. Each output amplitude is the Fourier component at the sine's frequency over four whole periods after four periods of settling, on a uniform grid of 400 points a period. corner_err_db is the distance of their ratio from −3.0103 dB. The distortion bench (benches/thd.sp) runs 4 mVpp at 20 Hz, takes the fundamental and harmonics 2 to 5 the same way over four periods, and gives thd_pct. The tuning bench (benches/tune.sp) finds the corner at IBIAS of 0.5, 1, 2 and 4 times nominal, and tune_err_pct is the worst departure of f3db(k)/(k f3db(1)) from 1, of either sign. The rows at every corner stand in the filter's datasheet (sections 4 and 7).
 
 At tt the corner moves from 74.24 Hz at half the bias to 580.6 Hz at four times it, +1.67 % and −0.61 % from proportional (run ci22). The distortion at 4 mVpp lies near the numerical floor of the runs. Each figure of these benches is checked once against a known stand-in of the filter (tests/cases/benches/filter_fixtures.spice, in tests/checks/test_benches.py): a 33 MΩ resistor from VDDA beside the 10 nA reference reads 110 nA (and 16.5 MΩ reads 210 nA), so the reference is counted once; an output of IN plus VDDA through 1/100 reads 40.0 dB, and 1/10 reads 20 dB; one RC pole reads its corner within 0.1 dB of −3.01 dB, and the same deck with its sine at twice the corner reads −6.99 dB and fails; a source with a 1 % second harmonic reads 1.00 % (and 2 % reads 2.00 %); and a pole whose conductance follows IBIAS plus or minus a tenth of it reads 9.09 % and 11.11 %.
 
-### 6.8 Mismatch
+### 7.8 Mismatch
 
 The Monte Carlo bench (benches/mc.sp) runs one mismatch sample of the extracted filter at tt, finds its corner, then switches mismatch off with `alterparam MC_MM_SWITCH=0` and `reset` and finds the typical corner of the same netlist in the same run. f3db_dev_pct is the sample's distance from it. The method is held by tests/checks/test_mc.py: the typical value inside two sample runs equals the plain tt run of `signoff sim ... mc --samples 0` within 0.1 %, and each sample's own corner differs from it by more than 0.1 %. Row mc_f3db takes 40 samples. In run ci22 the 40 samples have a standard deviation of 1.96 % (n − 1), against the 1.77 % that the sizing predicted for the 4 um by 8 um mirror units, and the worst sample lies at +4.87 % and the lowest at −4.06 %, inside ±10 %. The first extraction (run ci17, MIM unit 20.93 um) gave 1.63 % and a worst sample of −4.56 % with the same seeds.
 
-### 6.9 Power-up
+### 7.9 Power-up
 
 The power-up bench (benches/powerup.sp) ramps VDDA from 0 V to the corner's supply in 100 us, with IBIAS drawn by a PMOS device on VDDA mirrored from a diode-connected one on 240 MΩ, as in the mirrors' own power-up bench, and IN at VCM. It writes the settled operating point with VDDA at its supply and the ramp for 30 ms, both with every device current. A post script (benches/powerup_post.py) finds each stage's diode fingers in the extracted filter (gate on X, channel from X to S) and compares each stage current and each X level 20 ms after the start of the ramp with the settled operating point. In run ci22 the worst stage current lies 0.24 % and the worst X level 0.26 mV from settled at ss, 0 °C (limits 2 % and 5 mV, rows filter_powerup_i and filter_powerup_x), and 0.0003 % and 0.003 mV at ff, 70 °C.
 
 The stated time is 20 ms and not the 10 ms of the mirrors' own bench. A rise stage's X must rise by 2.3 V on 14.3 pF at the mirror's 3.3 nA, which alone takes about 10 ms, and each stage waits for the one before it. At tt, 27 °C the last stage is still 79 % off at 10 ms and within 0.6 % and 0.8 mV at 14 ms (one run of the bench, output every 1 ms). The charge time C ΔV / I scales as the inverse of the corner, because the pole I / (2π φt (nN + nP) C) fixes I / C, so at the specified corner 10 ms cannot be reached without a start-up charge path, which the plan does not have. The filter settles in 20 ms.
 
-### 6.10 Planted faults
+### 7.10 Planted faults
 
 Two faults of the filter are patches of the drawing code (tests/faults/), applied to a copy of the project, which keep the parameter dicts and SPICE views as designed. Their entries and the verdicts of run ci22 are listed below.
 
@@ -356,11 +413,11 @@ In run ci29, on the filter with the feed of four stage currents and the fall fol
 
 mirror_width draws every output branch of an NMOS mirror with twice its units, so the tuning mirror sinks and feeds twice its current and every stage current doubles. half_caps leaves out every other unit of the group that its build names, so that stage sees half its capacitor. `make half-caps-study` builds the fault with each group halved in turn on copies of the project and runs the ac bench at ff, 0 °C: 199.49, 199.91, 199.50 and 201.69 Hz and 50.57, 50.51, 50.48 and 50.92 dB for T1 to T4, against 179.99 Hz and 55.76 dB as drawn. Halving the output's group removes the lowest pole, the one that the 1 pF load sets, so it moves the corner most (12.1 % against 10.8 % to 11.1 %), and each entry keeps the group that came closest to its limit. The attenuation entry is out of reach: four equal poles whose cascade meets f3db keep at least 52.0 dB at 2 kHz, and 46.6 dB with one pole doubled. It stands on signoff/pending with its best figure and the three recorded attempts (design review rows L3 and F1). The filter is not weakened to catch it.
 
-### 6.11 LEF
+### 7.11 LEF
 
 The filter's LEF is written by Magic with `lef write -hide` after the cell property OBS_BBOX is set to the whole cell, so that li1 and metal1 to metal5 are each obstructed over the whole cell apart from the pins and Magic's cut around them. The metal5 sheet gives the top cell a metal5 layer, which Magic obstructs only where the cell draws one. The project's LEF check (checks/lefobs.py, described in "wimlayoutkit layout checks") holds this in `make test`, and sign-off's lef check passes on it.
 
-### 6.12 Magic abstract and Verilog-A model
+### 7.12 Magic abstract and Verilog-A model
 
 Two views are handed over beside the LEF. The Magic abstract (views/abstract/gmc_lpf4.mag) is the LEF read back into Magic with `lef read`: the five pins and the obstructions of every routing layer, and no device. Its time stamp is the CRC-32 of the LEF, so two builds of one LEF are byte-equal and [[rebuilt]] holds the committed view to the built one. The project's abstract check (described in "wimlayoutkit layout checks") holds its size to the LEF's, and its pins to the LEF's pins and to the layout's port labels, in `make test`.
 
@@ -382,23 +439,23 @@ The comparison bench benches/va_ac.sp runs the model and the extracted filter si
 
 ![va_ac](img/va_ac.png)
 
-The rows at each temperature and IBIAS stand in the filter's datasheet (section 4). In run ci22 (section 9) va_dev reads 0.085 dB to 0.147 dB (worst at 10 nA, 0 °C) and va_iq −0.27 % to −0.72 %, the model's f−3dB lies 0.34 % to 1.07 % below the extracted one, and the IBIAS and OUT levels agree within 5.8 mV and 2.9 mV.
+The rows at each temperature and IBIAS stand in the filter's datasheet (section 4). In run ci22 (section 10) va_dev reads 0.085 dB to 0.147 dB (worst at 10 nA, 0 °C) and va_iq −0.27 % to −0.72 %, the model's f−3dB lies 0.34 % to 1.07 % below the extracted one, and the IBIAS and OUT levels agree within 5.8 mV and 2.9 mV.
 
 Most of va_dev is the passband: the extracted filter loses 0.09 dB to 0.18 dB at 10 Hz through the stages' output conductance, which the model leaves out. At ss and ff, with the model's capacitance at the corner's MIM parameters but n from the tt table, the stretch rows read at most 0.257 dB (ss, 0 °C, 10 nA) and the supply current within −0.82 % (ff, 70 °C, 5 nA).
 
 The comparison is checked once in tests/checks/test_va.py. A second copy of the extracted filter in the model's place reads 1.3e−6 dB, and the model patched to double the first group's units (tests/cases/va/double_group.patch, applied to a copy) reads 5.72 dB and −22.2 % in f−3dB at tt, 27 °C, which fails the 0.5 dB row. The same file tests the table's generator on a hand-written extraction, with a node without wiring, an unparsed capacitor, a missing file and a missing n table row, each of which must fail.
 
-### 6.13 Noise and dynamic range
+### 7.13 Noise and dynamic range
 
 The noise bench (benches/noise.sp) holds IN at VCM through a source of unit ac amplitude and runs one noise analysis of v(out) from 0.05 Hz to 150 Hz at 65 points a decade. ngspice integrates only up to the last point at or below the stop frequency, which lies at 149.93 Hz on this grid (at 10 points a decade it would be 125.6 Hz and read 6 % low). noise_out_uvrms is the integrated output noise in µV rms, read by name from the analysis's second plot (noise2.onoise_total, in V rms with sqrnoise unset), and noise_10hz_nv is the output density at 10 Hz, interpolated in log-log between its two neighbours. The spectrum is written to noise.txt in the run folder, and a post script (benches/noise_post.py) integrates it again by trapezoids of power density. Its distance from the simulator's total is row noise_int (at most 2 %). A missing, empty, unordered or non-positive spectrum, one that ends more than 0.1 % below 150 Hz, or a total that is not positive fails the run. The preamp's noise post (benches/preamp/noise_int.py) is the same script on the preamp's input-referred total.
 
 The dynamic-range bench (benches/dr.sp) takes the same noise in its own run. It then searches for the peak amplitude of a 20 Hz sine at which THD reaches 1 %, with harmonics 2 to 5 taken over four whole periods after four periods of settling, as in the distortion bench. The limits of the search (0.05 V and 1 V peak) are run first, and the run ends with an error when THD is not below 1 % at the lower one and above it at the upper one. Seven bisections in log amplitude then leave a bracket of 2.4 %, inside which the amplitude is interpolated in log-log. amp_1pct_mvrms is that amplitude in mV rms, and dr_db its ratio to the output noise of the same run. The figures at every corner stand in the filter's datasheet (section 9).
 
-In run ci21 (section 9) the output noise lies between 51.87 µV and 59.93 µV rms, dominated by flicker noise, and moves little with process. With the feed of four stage currents (section 6.1) the PMOS mirror's input branch adds less to the rise stages' currents, and in run ci29 the output noise lies between 44.30 µV and 51.34 µV rms and the lowest dynamic range is 77.43 dB (ss, 0 °C). The lowest dynamic range is 76.04 dB at ss, 0 °C with VDDA at 3.0 V, where THD reaches 1 % at 328.6 mV rms (0.465 V peak). There the cascodes of the PMOS mirror that feed the first rise stage (x1) leave saturation first. The probe deck benches/probes/dr_headroom.sp (`signoff sim signoff/gmc_lpf4.toml dr_headroom --schematic --corner ss --at temp=0`, with the amplitude as a parameter) shows their Vds − Vdsat falling from +10.6 mV at 0.40 V peak to −25.2 mV at the 1 % point, with x1 at 2.95 V, while the NMOS mirror outputs keep +21.5 mV and the stage devices more than 0.6 V. At the other corners 1 % is reached only near 0.83 V to 0.88 V peak, where IN comes within 70 mV of VSS, so those figures are set partly by the input range of the bench's source. Note that the margin is measured against the model's Vdsat, about 35 mV, and that dr_db is the input amplitude over the output noise, with a passband gain of about −0.16 dB.
+In run ci21 (section 10) the output noise lies between 51.87 µV and 59.93 µV rms, dominated by flicker noise, and moves little with process. With the feed of four stage currents (section 7.1) the PMOS mirror's input branch adds less to the rise stages' currents, and in run ci29 the output noise lies between 44.30 µV and 51.34 µV rms and the lowest dynamic range is 77.43 dB (ss, 0 °C). The lowest dynamic range is 76.04 dB at ss, 0 °C with VDDA at 3.0 V, where THD reaches 1 % at 328.6 mV rms (0.465 V peak). There the cascodes of the PMOS mirror that feed the first rise stage (x1) leave saturation first. The probe deck benches/probes/dr_headroom.sp (`signoff sim signoff/gmc_lpf4.toml dr_headroom --schematic --corner ss --at temp=0`, with the amplitude as a parameter) shows their Vds − Vdsat falling from +10.6 mV at 0.40 V peak to −25.2 mV at the 1 % point, with x1 at 2.95 V, while the NMOS mirror outputs keep +21.5 mV and the stage devices more than 0.6 V. At the other corners 1 % is reached only near 0.83 V to 0.88 V peak, where IN comes within 70 mV of VSS, so those figures are set partly by the input range of the bench's source. Note that the margin is measured against the model's Vdsat, about 35 mV, and that dr_db is the input amplitude over the output noise, with a passband gain of about −0.16 dB.
 
 Both benches are checked on a stand-in of the filter (tests/cases/benches/noise_fixtures.spice, in tests/checks/test_noise.py), whose output is IN plus a known polynomial distortion plus the noise of a resistor in parallel with a capacitor. A 1 MΩ and 1 nF stand-in reads 1.4115 µV rms against 4kTR fc (atan(f2/fc) − atan(f1/fc)) = 1.4118 µV, and the post script agrees with the simulator within 0.01 %. Doubling the resistor and halving the capacitor keeps the corner and reads √2 more, so a total in V² would be caught. A second harmonic of k2 a²/2 puts 1 % at a = 0.02/k2, and the search finds it within 0.01 % near either limit of the search. A third harmonic is found as closely, and a stand-in whose 1 % point lies just outside either limit fails the run.
 
-## 7 Guard ring (`wlk::guardring`)
+## 8 Guard ring (`wlk::guardring`)
 
 A bare ring cell takes the keys cell, kit, ring, box (the inner box x1 y1 x2 y2 in um), width, net and, for dnw, nwell_net. It holds no device, so it is built for the project's ring check and is not listed for sign-off, whose lvs refuses a cell without devices. The rules that set each ring type are listed below, from the SKY130 periphery rules that Magic's and KLayout's decks check.
 
@@ -410,9 +467,9 @@ A bare ring cell takes the keys cell, kit, ring, box (the inner box x1 y1 x2 y2 
 
 Contacts on each side of a loop stop short of the corners so that the cut arrays of two sides keep their spacing, and a side too short to hold a contact strip gets none.
 
-## 8 Built cells
+## 9 Built cells
 
-The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from run ci22 (section 9), those of the filter and the four of its parts that the supply rejection study changed (mirror_n_filter, mirror_p_filter, caparray_filter and stage_fall_filter) from run ci29, and those of caparray_bottom and the preamp's parts (built from their dicts, which the preamp's sizing writes) from run ci23; the other cells measure the same as in runs ci17 to ci21.
+The cells below are built by `make` from params/. Size is the LEF's. Area (sign-off's CELL.area_um2, the bounding box of the GDS that Magic writes) and wiring capacitance (CELL.wiring_fF, from sign-off's pex) are from run ci22 (section 10), those of the filter and the four of its parts that the supply rejection study changed (mirror_n_filter, mirror_p_filter, caparray_filter and stage_fall_filter) from run ci29, and those of caparray_bottom and the preamp's parts (built from their dicts, which the preamp's sizing writes) from run ci23; the other cells measure the same as in runs ci17 to ci21.
 
 | Cell          | Device | W, L (um) | nf or ratio | Pattern | Dummies | Ring, nets   | Size (um)     | Area (um2) | Wiring (fF) |
 |---------------|--------|-----------|----|-----------|---------|-----------------|---------------|------------|-------------|
@@ -443,9 +500,15 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 | ring_ntap     | none   |           |    |           |         | ntap, VDDA      | 7.48 x 5.48   | not listed | not listed  |
 | ring_dnw      | none   |           |    |           |         | dnw, PW and VDDA | 9.94 x 7.94  | not listed | not listed  |
 
-## 9 Verification
+The front end's part below is built from params/afe/ with the library's own cells (section 11.6) and signed off by signoff/lib.toml. Its size is the LEF's, and its area and wiring are from the sign-off run of signoff/lib.toml on commit 6a5ccdd (section 11.6).
 
-Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. signoff/lib.toml runs the same four checks on the library's fixture and extreme cells (section 10.6), with the fold bench of section 10.2 and the areas of the largest cells, which are printed without limits. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part and on the flattened filter and preamp, the LEF and abstract checks on the filter and the preamp, and the well check on the operating points of the stage, filter and preamp benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, the latch-up bounds, folds and stripes, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells and on the fixture and extreme cells.
+| Cell          | Device | W, L (um) | Count | Dummies | Rings, nets          | Size (um)     | Area (um2) | Wiring (fF) |
+|---------------|--------|-----------|-------|---------|----------------------|---------------|------------|-------------|
+| pseudores_afe | pfet   | 1, 10     | 2     | 1       | ntap on WELL, ptap on VSS | 46.29 x 6.38 | 314.9   | 44.1        |
+
+## 10 Verification
+
+Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. signoff/lib.toml runs the same four checks on the library's fixture and extreme cells and on the front end's parts (section 11.6), with the fold bench of section 11.2 and the areas of the largest cells, which are printed without limits. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part and on the flattened filter and preamp, the LEF and abstract checks on the filter and the preamp, and the well check on the operating points of the stage, filter and preamp benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, the latch-up bounds, folds and stripes, the pseudo-resistor's bounds, nets and files, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells, on the fixture and extreme cells and on the front end's parts.
 
 Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1`. Runs ci20, ci21, ci22, ci23, ci24 and ci25 are the same job on commits de763b7 (the abstract and the Verilog-A model), 08a287e (the noise and dynamic-range benches and the generated datasheet), 35aa675 (the filter recentred on its extraction, with the MIM unit at 20.82 um), a6680ef (the preamp's sizing, schematic and benches, and the array's bottom-plate net), 2c7dbef (the preamp drawn and signed off after extraction, with its fault, power-up and well benches and its datasheet section) and ed80df1 (the latch-up bounds, folds and stripes, and the library's fixture and extreme cells), and run ci28 is the same job on commit 678d21a (the preamp's chain testbench, Verilog-A model and crossing study, and the datasheet generator split by block). The filter's figures that the sections above give are those of run ci22 where they name it, and of run ci17 where they describe the first extraction; runs ci23, ci24 and ci25 read every figure of the filter as run ci22 did. The times below are the whole seconds that runs ci25 and ci28 printed, beside the budgets of the plan. `make` builds, sizes and signs off the filter, the preamp and the library's own cells, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
 
@@ -474,13 +537,13 @@ The library's sign-off takes most of the job. Its drc runs the kit's KLayout dec
 
 The filter's benches took 92 s in run ci20 and 281 s in run ci21, which added the dynamic-range bench: nine transients of 0.4 s of simulated time at each of its ten points. While run ci22 ran (343 s of benches), the crossing study ran on four other cores of the same machine.
 
-## 10 Latch-up reach and legal sizes
+## 11 Latch-up reach and legal sizes
 
-### 10.1 Rule
+### 11.1 Rule
 
 The kit's latch-up rules allow no point of an N diffusion 15 um or more from a p-tap of its well (LU.2 in the substrate, LU.2.1 in a deep n-well) and no point of a P diffusion as far from an n-tap (LU.3). Magic's deck checks them by growing each tap contact in steps that add up to 14.915 um, with a square grow, so that the distance is the larger of the horizontal and vertical ones. The library takes 14.915 um as its reach (lu_reach) and keeps every point of a diffusion one grid step inside it. The KLayout deck has no latch-up rule.
 
-### 10.2 Rows, stripes and folds
+### 11.2 Rows, stripes and folds
 
 Each row of a pair, a mirror or a stage island has a tap contact line above it and one below it. Each line is the ring's, beyond the buses above the row or beyond the gate contacts below it, or that of a tap stripe between two rows. The distances d_below and d_above from the diffusion's edges to those lines are set by the gate levels, the buses and the ring width, and do not depend on the finger width W. The middle of a row is reached from both sides while W is at most 2 reach − d_below − d_above, and the whole row from the nearer side alone while W is at most reach − min(d_below, d_above). The larger of the two is the row's bound. A row of a two-row cell without a stripe is reached across the other row, so that its distance grows with W, and its bound is found by bisection on the drawing (wlk::rowcell_bound). The ring's ends are left out, so a bound holds for a row of any length.
 
@@ -492,7 +555,7 @@ Each cell is drawn in the first of the three forms below that keeps every row wi
 
 A stripe is a tap band of the ring's type and width across the ring's hole, 0.27 um clear of the ring's own tap (difftap.3), contacted along its middle and joined to the ring's li at both ends. It carries no metal, so the buses of the row below it pass over it. It is placed in the middle of the room between the row above, at the ring's spacings to its gate contacts, and the row below, at those to its diffusion and poly, and the rows are moved apart where that room is narrower than the band. The SPICE view holds the fingers as drawn, so that a folded pair of 60 um by 20 um fingers holds three fingers of 20 um for each finger of the dict. The stripes add nothing to it.
 
-A fold changes only the number of finger edges, so the folded device carries the current of the dict's fingers closely. The bench benches/lib/fold.sp holds it to them at the corners of signoff/lib.toml. Two extracted PMOS pairs, one folded exactly (ext_pair_wide_ntap, 100 um into four fingers of 25 um) and one rounded to the grid (draw_pair_11, 49.575 um into two of 24.79 um), sit saturated with 1.5 V on their gates beside kit devices of the dict's W and L, one for each finger of the dict. Row fold_current (at most 1 %, a bound of the project's own) takes the largest distance of a device's current from its reference. In the sign-off run of run ci25 (section 9) it reads 0.29 % at worst (ff). The folded devices carry 0.13 % to 0.29 % more current than their references where the fold is exact, and 0.002 % to 0.23 % more where it is rounded.
+A fold changes only the number of finger edges, so the folded device carries the current of the dict's fingers closely. The bench benches/lib/fold.sp holds it to them at the corners of signoff/lib.toml. Two extracted PMOS pairs, one folded exactly (ext_pair_wide_ntap, 100 um into four fingers of 25 um) and one rounded to the grid (draw_pair_11, 49.575 um into two of 24.79 um), sit saturated with 1.5 V on their gates beside kit devices of the dict's W and L, one for each finger of the dict. Row fold_current (at most 1 %, a bound of the project's own) takes the largest distance of a device's current from its reference. In the sign-off run of run ci25 (section 10) it reads 0.29 % at worst (ff). The folded devices carry 0.13 % to 0.29 % more current than their references where the fold is exact, and 0.002 % to 0.23 % more where it is rounded.
 
 The bounds that the library computes are listed below, for an NMOS cell in a p-tap ring (n) and a PMOS cell in an n-tap ring (p), at the least and the largest ring width. They were printed by `tclsh scripts/bounds.tcl` on this commit. A deep n-well ring gives the values of the p-tap ring, and a mirror of more outputs has more buses above its rows and a lower one-row bound. So has a fall stage with its cascode, whose third bus lowers the NMOS row's bound to 27.205 um and 26.27 um (tests/reach.test holds it).
 
@@ -505,31 +568,33 @@ The bounds that the library computes are listed below, for an NMOS cell in a p-t
 | mirror, two rows (ratio 4 4)      | 13.055          | 13.055       | 13.055          | 13.055       |
 | mirror, two rows with a stripe    | 26.69           | 26.41        | 26.64           | 26.41        |
 | stage island                      | 27.765          | 26.83        | 27.765          | 26.97        |
+| pseudo-resistor row               | n/a             | n/a          | 27.36           | 26.565       |
 
 Note that every cell of params/ lies within its first form, so the filter and the preamp are drawn as before. The preamp's input pair (two rows of 12.5 um fingers, against the two-row bound of 13.03 um) comes closest, with 14.38 um from its worst point to the n-tap ring.
 
-### 10.3 Test of the bound
+### 11.3 Test of the bound
 
-The probe benches/probes/lu_bound.tcl draws a long row of each kind without a stripe or a fold, at the bound and a few grid steps past it, and judges it with Magic's full rules (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc benches/probes/lu_bound.tcl`, run once on this commit). The results are listed below. The deck's edge lies two to three grid steps past the computed bound, as the one step of margin and the halving of W at the middle of a row give.
+The probe benches/probes/lu_bound.tcl draws a long row of each kind without a stripe or a fold, at the bound and a few grid steps past it, and judges it with Magic's full rules (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc benches/probes/lu_bound.tcl`, run once on this commit). The results are listed below, the pseudo-resistor's row with 128 elements of 0.5 um and without its p-tap ring. The deck's edge lies two to three grid steps past the computed bound, as the one step of margin and the halving of W at the middle of a row give.
 
 | Row (64 fingers of each device)        | Bound    | Clean up to           | First fail              |
 |----------------------------------------|----------|-----------------------|-------------------------|
 | PMOS, one row, n-tap ring of 0.41 um   | 26.36 um | 26.37 um (2 steps)    | 26.375 um, 97 LU.3 errors |
 | NMOS, two rows, p-tap ring of 0.41 um  | 13.03 um | 13.035 um (1 step)    | 13.04 um, 46 LU.2 errors  |
+| PMOS pseudo-resistor, 128 elements, n-tap ring of 0.41 um | 27.36 um | 27.37 um (2 steps) | 27.375 um, 93 LU.3 errors |
 
-### 10.4 Capacitor array
+### 11.4 Capacitor array
 
 The array has no diffusion. Its least unit sizes are computed from its own spacings and checked before any drawing. A dummy unit carries a metal4 pad at its top and its bottom, contacted to its top plate on the pad's left half and, with the shield, raised to the shield by via4 on the right half. The contact must be as wide as Magic's MIM contact tile (0.32 um) and the via4 as wide as Magic's via4 tile with its metal4 overlap (1.18 um), which gives a least unit width of 1.54 um without the shield and 3.135 um with it. The least length holds the two pads, the band between them and the metal4 spacing on both sides of the band, which is 7.2 um at the plain spacing. Units of 3 um or wider join the pads of the ring's left and right columns into metal4 more than 3 um wide, which must keep 0.4 um from other metal4 (met4.5b), so their least length is 7.4 um. A smaller value is refused with an error that names the key, the value and the least legal value (for example `wlk::caparray: key 'w' value '3.13' is narrower than a dummy pad's contact and via need; least legal value 3.135 um`).
 
-### 10.5 Wide metal1 of a deep n-well ring on one net
+### 11.5 Wide metal1 of a deep n-well ring on one net
 
 Where a deep n-well ring's p-well and deep n-well are on one net (the stage, and a pair with net and nwell_net alike), one metal1 band covers both loops. It is the ring width plus 1.08 um wide, so from a ring width of 1.925 um it is wide metal1, which must keep 0.28 um from other metal1 (met1.3b in Magic's rules, m1.3ab in KLayout's). The ring's hole then keeps that spacing to the metal1 inside it.
 
-### 10.6 Fixture and extreme cells
+### 11.6 Fixture and extreme cells
 
-Two sets of cells of the library's own are built by `make` beside params/ and signed off (drc, lvs, pex and lef) by signoff/lib.toml. tests/fixtures/legal-size-draws/ holds eleven dicts of a random draw inside the documented ranges, unchanged, which broke LU.2, LU.2.1, LU.3 or met1.3b before the library drew stripes and folds. tests/cases/extremes/ holds a fixed list of each primitive at the smallest and the largest W, L, finger or unit count and ring width, the widest and the longest row in every ring type, both ratio forms of the mirror, the cells at the bounds of sections 10.2 and 10.4, and for each bound a Tcl test (tests/reach.test) with a value just inside it, which is drawn as given, and one grid step past it, which is folded, striped or refused. The guard ring alone is not listed, because lvs refuses a cell without devices, and its rings are judged in the cells that hold them.
+Two sets of cells of the library's own, and the front end's parts of params/afe/, are built by `make` beside params/ and signed off (drc, lvs, pex and lef) by signoff/lib.toml. tests/fixtures/legal-size-draws/ holds eleven dicts of a random draw inside the documented ranges, unchanged, which broke LU.2, LU.2.1, LU.3 or met1.3b before the library drew stripes and folds. tests/cases/extremes/ holds a fixed list of each primitive at the smallest and the largest W, L, finger or unit count and ring width, the widest and the longest row in every ring type, both ratio forms of the mirror, the cells at the bounds of sections 6.5, 11.2 and 11.4, and for each bound a Tcl test (tests/reach.test, and tests/pseudores.test for the pseudo-resistor) with a value just inside it, which is drawn as given, and one grid step past it, which is folded, striped or refused. The guard ring alone is not listed, because lvs refuses a cell without devices, and its rings are judged in the cells that hold them.
 
-The cells are listed below with their fold, their stripes, the largest distance from a point of their diffusion to the nearer tap contact above or below it (printed by `tclsh scripts/bounds.tcl` with the dicts), and their area from the sign-off run of signoff/lib.toml in run ci25 (section 9).
+The cells are listed below with their fold, their stripes, the largest distance from a point of their diffusion to the nearer tap contact above or below it (printed by `tclsh scripts/bounds.tcl` with the dicts), and their area from the sign-off run of signoff/lib.toml in run ci25 (section 10).
 
 | Cell | Dict | Fold | Stripes | Largest distance (um) | Area (um2) |
 |------|------|------|---------|-----------------------|------------|
@@ -578,7 +643,7 @@ The cells are listed below with their fold, their stripes, the largest distance 
 | draw_stage_16 | stage, fall, 1.83 x 14.005 and 5.14 x 6.88, nf 2, ring 1.93 | 1/1 | no | 3.978 | 1640.7 |
 | draw_stage_4 | stage, rise, 1.83 x 0.955 and 29.85 x 8.215, nf 4, ring 1.51 | 1/2 | no | 8.765 | 2474.6 |
 
-The arrays are listed below with their area from the same run. They hold no diffusion, and their least sizes are those of section 10.4.
+The arrays are listed below with their area from the same run. They hold no diffusion, and their least sizes are those of section 11.4.
 
 | Cell | Dict | Area (um2) |
 |------|------|------------|
@@ -588,4 +653,14 @@ The arrays are listed below with their area from the same run. They hold no diff
 | ext_caparray_many | caparray, 3.135 x 7.4, grid 32 x 32 in eight groups, bottom net, shield | 64023.0 |
 | ext_caparray_unit_max | caparray, 100 x 100, grid 2 x 2, shield | 172270.0 |
 
-In the sign-off run of signoff/lib.toml in run ci25 (section 9), drc (Magic's full rules and the kit's KLayout deck), lvs, pex and lef passed on all 49 cells, and the layout checks of `make test` (centroid, dummies, rings and shield) passed on every one. The eleven fixtures broke LU.2, LU.2.1, LU.3 or met1.3b with the library of commit a8440b3, as the first lines of their dicts record. Note that the largest distance is taken to the contacts above and below a row, and the ring's ends, which bring the short rows closer still, are left out.
+The pseudo-resistor's cells and the front end's element pair are listed below, as the rows above, with their area from the sign-off run of signoff/lib.toml on commit 6a5ccdd, run on two cores (`taskset -c 2,3`) beside other work on the machine.
+
+| Cell | Dict | Fold | Stripes | Largest distance (um) | Area (um2) |
+|------|------|------|---------|-----------------------|------------|
+| ext_pseudores_min | pseudores, 0.42 x 0.5, count 2, dummies 1, rings 0.41 | 1 | no | 1.180 | 53.4 |
+| ext_pseudores_count | pseudores, 0.42 x 0.5, count 132, dummies 1, rings 0.41 | 1 | no | 1.180 | 651.0 |
+| ext_pseudores_wide | pseudores, 27.36 x 0.5, count 2, dummies 1, rings 0.41 | 1 | no | 14.910 | 286.6 |
+| ext_pseudores_long | pseudores, 26.565 x 20, count 4, dummies 4, rings 2 | 1 | no | 14.910 | 9636.3 |
+| pseudores_afe | pseudores, 1 x 10, count 2, dummies 1, rings 0.41 | 1 | no | 1.730 | 314.9 |
+
+In the sign-off run of signoff/lib.toml in run ci25 (section 10), drc (Magic's full rules and the kit's KLayout deck), lvs, pex and lef passed on all 49 cells, and the layout checks of `make test` (centroid, dummies, rings and shield) passed on every one. The eleven fixtures broke LU.2, LU.2.1, LU.3 or met1.3b with the library of commit a8440b3, as the first lines of their dicts record. In the sign-off run of signoff/lib.toml on commit 6a5ccdd, the same four checks passed on all 54 cells, the five pseudo-resistor cells among them. Its drc took 486 s and its lvs and pex 408 s. Note that the largest distance is taken to the contacts above and below a row, and the ring's ends, which bring the short rows closer still, are left out.
