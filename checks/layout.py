@@ -119,9 +119,11 @@ class Device:
 
     @property
     def dummy(self):
+        """A MIM unit with both plates on one net, or a MOS finger with
+        its gate on its bulk or with its gate and diffusions on one net."""
         if self.mim:
             return self.terms[0] == self.terms[1]
-        return self.gate == self.bulk
+        return self.gate == self.bulk or set(self.terms) == {self.gate}
 
     @property
     def key(self):

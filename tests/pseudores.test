@@ -32,6 +32,76 @@ proc instances {lines pattern} {
     lmap line [lsearch -all -inline -regexp $lines $pattern] { lrange $line 0 4 }
 }
 
+# Whether two boxes overlap or abut, and whether a box holds a point.
+proc touches {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}
+}
+proc holds {box x y} {
+    lassign $box x1 y1 x2 y2
+    expr {$x1 <= $x && $x <= $x2 && $y1 <= $y && $y <= $y2}
+}
+
+# li boxes of the shapes joined to a seed box through other li boxes.
+proc li_island {shapes seed} {
+    set rest   [lmap s [lsearch -all -inline -index 0 $shapes li] { lrange $s 1 4 }]
+    set island [list $seed]
+    set grown  1
+    while {$grown} {
+        set grown 0
+        set left {}
+        foreach b $rest {
+            if {[lsearch -exact [lmap i $island { touches $i $b }] 1] >= 0} {
+                lappend island $b
+                set grown 1
+            } else {
+                lappend left $b
+            }
+        }
+        set rest $left
+    }
+    return $island
+}
+
+# Dummy ties at one end (left or right) of a drawn chain's row: whether
+# the li island of the outer strip holds every dummy gate pad of that
+# end and the contact column of the end strip beside the dummies, the
+# net of the outer strip, and whether the island stays within the row's
+# diffusion, clear of the n-tap ring.
+proc dummy_ties {draw side} {
+    set shapes [dict get $draw shapes]
+    set placed [lindex [dict get $draw rows] 0]
+    set dy     [dict get $placed dy]
+    set row    [dict get $placed row]
+    set strips [dict get $row strips]
+    set yc     [expr {$dy + [lindex [dict get $row levels] 0]}]
+    set ym     [expr {$dy + [lindex [dict get $row tie_span] 1] / 2}]
+    set n      [llength [lsearch -all -index 0 [dict get $row gates] {}]]
+    set k      [expr {$n / 2}]
+    if {$side eq "left"} {
+        set outer [lindex $strips 0]
+        set end   [lindex $strips $k]
+        set pads  [lrange [dict get $row gates] 0 [expr {$k - 1}]]
+    } else {
+        set outer [lindex $strips end]
+        set end   [lindex $strips end-$k]
+        set pads  [lrange [dict get $row gates] end-[expr {$k - 1}] end]
+    }
+    set seed   [list [lindex $outer 1] $ym [lindex $outer 2] $ym]
+    set island [li_island $shapes $seed]
+    set points [list [list [expr {([lindex $end 1] + [lindex $end 2]) / 2}] $ym]]
+    foreach g $pads {
+        lappend points [list [expr {([lindex $g 1] + [lindex $g 2]) / 2}] $yc]
+    }
+    set held [lsort -unique [lmap p $points {
+        expr {[lsearch -exact [lmap b $island { holds $b {*}$p }] 1] >= 0}
+    }]]
+    lassign [wlk::shapes_bbox $shapes mvpdiff] dx1 - dx2
+    lassign [wlk::box_union $island] ix1 - ix2
+    list $held [lindex $outer 0] [expr {$ix1 >= $dx1 && $ix2 <= $dx2}]
+}
+
 # ---- Refused parameter dicts ------------------------------------------------------------------
 
 foreach {name key value} {
@@ -195,6 +265,23 @@ test pseudores-outer-ring {the p-tap ring's hole lies 0.76 um outside the n-tap 
     lsort -unique $sides
 } -result 0.760
 
+# ---- Dummy ties -------------------------------------------------------------------------------------
+
+foreach dummies {1 4} {
+    test pseudores-dummy-ties-$dummies "$dummies dummies: each end's gate pads and outer strips on li to A or B, clear of the ring" -body {
+        set draw [wlk::pseudores_draw [pseudores_dict count 4 dummies $dummies]]
+        list [dummy_ties $draw left] [dummy_ties $draw right]
+    } -result {{1 A 1} {1 B 1}}
+}
+
+# The same row with its dummies tied to the bulk, as the pair's are,
+# joins them to the ring and not to the end strip.
+test pseudores-dummy-ties-bulk {tied to the bulk, the dummies reach the ring and not A or B} -body {
+    set spec [wlk::pseudores_rowspec [pseudores_dict count 4 dummies 4] 1 200]
+    set draw [wlk::rowcell_draw [dict replace $spec tie bulk]]
+    list [dummy_ties $draw left] [dummy_ties $draw right]
+} -result {{{0 1} WELL 0} {{0 1} WELL 0}}
+
 # ---- SPICE view -----------------------------------------------------------------------------------
 
 test pseudores-spice-header {the view names its generator and its ports} -body {
@@ -206,12 +293,18 @@ test pseudores-spice-pair {the front end's pair: both elements on their shared g
     set lines [pseudores_spice [pseudores_dict]]
     list [instances $lines {^XP}] [instances $lines {^XD}] \
          [lsort -unique [lmap x [lsearch -all -inline -regexp $lines {^X}] { lrange $x 5 end }]]
-} -result {{{XP1 g1 g1 A WELL} {XP2 g1 g1 B WELL}} {{XD1 A WELL WELL WELL} {XD2 B WELL WELL WELL}} {{sky130_fd_pr__pfet_g5v0d10v5 L=10 W=1}}}
+} -result {{{XP1 g1 g1 A WELL} {XP2 g1 g1 B WELL}} {{XD1 A A A WELL} {XD2 B B B WELL}} {{sky130_fd_pr__pfet_g5v0d10v5 L=10 W=1}}}
 
 test pseudores-spice-chain {six elements and two dummies at each end} -body {
     set lines [pseudores_spice [pseudores_dict count 6 dummies 2 w 0.42 l 0.5]]
     list [instances $lines {^XP}] [instances $lines {^XD}]
-} -result {{{XP1 g1 g1 A WELL} {XP2 g1 g1 s1 WELL} {XP3 g2 g2 s1 WELL} {XP4 g2 g2 s2 WELL} {XP5 g3 g3 s2 WELL} {XP6 g3 g3 B WELL}} {{XD1 A WELL WELL WELL} {XD2 WELL WELL WELL WELL} {XD3 B WELL WELL WELL} {XD4 WELL WELL WELL WELL}}}
+} -result {{{XP1 g1 g1 A WELL} {XP2 g1 g1 s1 WELL} {XP3 g2 g2 s1 WELL} {XP4 g2 g2 s2 WELL} {XP5 g3 g3 s2 WELL} {XP6 g3 g3 B WELL}} {{XD1 A A A WELL} {XD2 A A A WELL} {XD3 B B B WELL} {XD4 B B B WELL}}}
+
+# A dummy with all but its bulk on one end of the chain carries no
+# current, so none lies across the chain from that end to the well.
+test pseudores-spice-dummies-4 {four dummies at each end, all on their end but for the bulk} -body {
+    instances [pseudores_spice [pseudores_dict count 4 dummies 4]] {^XD}
+} -result {{XD1 A A A WELL} {XD2 A A A WELL} {XD3 A A A WELL} {XD4 A A A WELL} {XD5 B B B WELL} {XD6 B B B WELL} {XD7 B B B WELL} {XD8 B B B WELL}}
 
 # Every element has its gate on its own drain and its well on WELL; the
 # two of a pair share their drain, so one conducts as a diode for each

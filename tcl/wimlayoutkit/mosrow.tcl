@@ -5,7 +5,8 @@
 # Gate contacts sit below the row on numbered levels (0 nearest), and
 # source and drain strips carry metal1 columns that the caller takes up
 # to its own buses. Every outer strip and every dummy gate is tied on
-# local interconnect to the bulk net, for the caller to join to its ring.
+# local interconnect to the bulk net, for the caller to join to its ring,
+# or else to the end strip beside the dummies.
 
 namespace eval wlk {}
 
@@ -67,8 +68,10 @@ proc wlk::mosrow {type w l fingers drains source bulk dummies level} {
 # Arguments are in internal units. gates holds {dev l} per active finger,
 # nets one net per strip between and beyond them ({} for a bare strip
 # inside a series stack), and level maps a device to its gate level.
-# A dummy takes the length of the active finger next to it.
-proc wlk::finger_row {type w gates nets bulk dummies level} {
+# A dummy takes the length of the active finger next to it. With tie
+# end, the dummies at each end lie on the net of the first or the last
+# strip, which is joined to them on local interconnect.
+proc wlk::finger_row {type w gates nets bulk dummies level {tie bulk}} {
     array set lay [wlk::mos_layers $type]
     set s_in   [expr {2 * [wlk::rule ct_gate] + [wlk::rule ct]}]
     set s_end  [expr {[wlk::rule ct_gate] + [wlk::rule ct] + [wlk::rule ct_diff_enc1]}]
@@ -94,10 +97,12 @@ proc wlk::finger_row {type w gates nets bulk dummies level} {
     set nets_all {}
     set l_first [lindex $gates 0 1]
     set l_last  [lindex $gates end 1]
-    for {set d 0} {$d < $dummies} {incr d} { lappend all [list {} $l_first]; lappend nets_all $bulk }
+    set n_first [expr {$tie eq "end" ? [lindex $nets 0]   : $bulk}]
+    set n_last  [expr {$tie eq "end" ? [lindex $nets end] : $bulk}]
+    for {set d 0} {$d < $dummies} {incr d} { lappend all [list {} $l_first]; lappend nets_all $n_first }
     lappend nets_all {*}$nets
     lappend all {*}$gates
-    for {set d 0} {$d < $dummies} {incr d} { lappend all [list {} $l_last]; lappend nets_all $bulk }
+    for {set d 0} {$d < $dummies} {incr d} { lappend all [list {} $l_last]; lappend nets_all $n_last }
 
     # Strip and gate positions
     set shapes {}
@@ -157,17 +162,20 @@ proc wlk::finger_row {type w gates nets bulk dummies level} {
         set bottom [expr {min($bottom, $pbot, $pcy1 - $liext)}]
     }
 
-    # Strip contacts and columns; tie strips carry li down to the dummy bar
+    # Strip contacts and columns; tie strips carry li down to the dummy
+    # bar, and with tie end so do the end strips beside the dummies
     set yc0      [lindex $levels 0]
     set tie_span [list [expr {$yc0 - $ct / 2}] [expr {$w - $encv + $liext}]]
-    foreach s $strips {
+    set ends     [expr {$tie eq "end" ? [list $dummies [expr {$ngate - $dummies}]] : {}}]
+    foreach s $strips i [lsearch -all $strips *] {
         lassign $s net cx1 cx2 role
         if {$role eq "bare"} { continue }
         lappend shapes [wlk::shape $lay(ct) $cx1 $encv $cx2 [expr {$w - $encv}]]
         if {$role eq "tie"} {
             lappend shapes [wlk::shape li $cx1 [lindex $tie_span 0] $cx2 [lindex $tie_span 1]]
         } else {
-            lappend shapes [wlk::shape li $cx1 [expr {$encv - $liext}] $cx2 [expr {$w - $encv + $liext}]]
+            set li_y1 [expr {$i in $ends ? [lindex $tie_span 0] : $encv - $liext}]
+            lappend shapes [wlk::shape li $cx1 $li_y1 $cx2 [expr {$w - $encv + $liext}]]
             lappend shapes [wlk::shape mcon $cx1 $encv $cx2 [expr {$w - $encv}]]
             lassign [wlk::strip_metal $cx1 $cx2] mx1 mx2
             lappend shapes [wlk::shape metal1 $mx1 0 $mx2 $w]
@@ -186,8 +194,10 @@ proc wlk::finger_row {type w gates nets bulk dummies level} {
         }
         if {$side eq "left"} {
             lappend xs [lindex $strips 0 1]
+            if {$tie eq "end"} { lappend xs [lindex $strips $dummies 2] }
         } else {
             lappend xs [lindex $strips end 2]
+            if {$tie eq "end"} { lappend xs [lindex $strips end-$dummies 1] }
         }
         lappend shapes [wlk::shape li [tcl::mathfunc::min {*}$xs] [expr {$yc0 - $ct / 2}] \
                                       [tcl::mathfunc::max {*}$xs] [expr {$yc0 + $ct / 2}]]

@@ -7,7 +7,10 @@
 # on a metal1 bar below the row, and the strip between two pairs is
 # bare. Every n-well is on WELL, a net of its own, so that the well
 # diode leaks from a driven node and not from the chain. The row stands
-# in an n-tap ring on WELL, which a p-tap ring on VSS surrounds.
+# in an n-tap ring on WELL, which a p-tap ring on VSS surrounds. The
+# dummies at each end lie wholly on A or B but for their bulk, because
+# a dummy with its gate and source on WELL would conduct from its end
+# to the well like one more element, across the whole chain.
 
 namespace eval wlk {
     variable pseudores_ports {A B WELL VSS}
@@ -106,7 +109,7 @@ proc wlk::pseudores_rowspec {params k fw} {
         }
     }
     return [dict create \
-        type pfet w $fw dummies $dummies rows [list [wlk::pseudores_row $count [wlk::to_iu $l]]] \
+        type pfet w $fw dummies $dummies tie end rows [list [wlk::pseudores_row $count [wlk::to_iu $l]]] \
         level $level straps {} buses {A B} links $links \
         ring ntap ring_width [wlk::to_iu $ring_width] net WELL well {} ports $pseudores_ports]
 }
@@ -130,7 +133,8 @@ proc wlk::pseudores_draw {params} {
 
 # One instance per element, XP1 to XPn along the chain, each with its
 # drain and gate on its pair's node gK and its source on A, B or the
-# node sK between pairs K and K+1; then the dummies, as the pair's.
+# node sK between pairs K and K+1; then the dummies, those at A first,
+# each with its drain, gate and source on its end and its bulk on WELL.
 proc wlk::pseudores_instances {params} {
     dict with params {}
     array set lay [wlk::mos_layers pfet]
@@ -148,8 +152,7 @@ proc wlk::pseudores_instances {params} {
     set n 0
     foreach end {A B} {
         for {set k 0} {$k < $dummies} {incr k} {
-            set drain [expr {$k == 0 ? $end : "WELL"}]
-            lappend out [list XD[incr n] [list $drain WELL WELL WELL] $lay(model) $props]
+            lappend out [list XD[incr n] [list $end $end $end WELL] $lay(model) $props]
         }
     }
     return $out

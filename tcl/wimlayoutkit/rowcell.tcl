@@ -152,6 +152,8 @@ proc wlk::rowcell_plan {build w} {
 
 # spec keys, lengths in internal units:
 #   type w dummies          device type, finger width, dummies per end
+#   tie                     bulk (the default): dummies on the ring's net;
+#                           end: on the net of the end strip beside them
 #   rows                    {gates nets} per row, as wlk::finger_row takes
 #   level                   gate level of each device
 #   straps                  {net x devices} per gate strap at the left
@@ -170,6 +172,7 @@ proc wlk::rowcell_draw {spec} {
     set stripes 0
     set inner   {}
     set links   {}
+    set tie     bulk
     dict with spec {}
     set straps_by_net {}
     foreach st $straps { dict set straps_by_net [lindex $st 0] $st }
@@ -198,7 +201,7 @@ proc wlk::rowcell_draw {spec} {
     set width  0
     foreach r $rows {
         lassign $r gates nets
-        set row [wlk::finger_row $type $w $gates $nets $net $dummies $level]
+        set row [wlk::finger_row $type $w $gates $nets $net $dummies $level $tie]
         set own [dict get $row shapes]
         if {$placed ne {}} {
             set below [lindex $placed end]
@@ -336,8 +339,10 @@ proc wlk::rowcell_draw {spec} {
         lassign [dict get $row tie_span] ty1 ty2
         set left  [lindex [dict get $row strips] 0 2]
         set right [lindex [dict get $row strips] end 1]
-        lappend shapes [wlk::shape li [expr {$hx1 - $li_mid}] [expr {$dy + $ty1}] $left  [expr {$dy + $ty2}]]
-        lappend shapes [wlk::shape li $right [expr {$dy + $ty1}] [expr {$hx2 + $li_mid}] [expr {$dy + $ty2}]]
+        if {$tie eq "bulk"} {
+            lappend shapes [wlk::shape li [expr {$hx1 - $li_mid}] [expr {$dy + $ty1}] $left  [expr {$dy + $ty2}]]
+            lappend shapes [wlk::shape li $right [expr {$dy + $ty1}] [expr {$hx2 + $li_mid}] [expr {$dy + $ty2}]]
+        }
         if {$net in $buses} {
             set yc [expr {$dy + $bus_first + [lsearch -exact $buses $net] * $bus_pitch}]
             set x0 [expr {[dict get $r first $net] - $via1_pad}]

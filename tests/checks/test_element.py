@@ -143,7 +143,7 @@ def test_netlist_without_devices_fails(body):
 
 
 # a dummy has its gate on the well, or its drain on its source
-@pytest.mark.parametrize("nets", ["WELL WELL WELL WELL", "WELL WELL B WELL", "A mid A WELL"])
+@pytest.mark.parametrize("nets", ["WELL WELL WELL WELL", "WELL WELL B WELL", "A mid A WELL", "B B B WELL"])
 def test_dummies_are_told_apart(tmp_path, nets):
     path = standin_copy(tmp_path)
     edit(path, "C0 mid", f"X9 {nets} sky130_fd_pr__pfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 "

@@ -37,7 +37,7 @@ The checks that apply to each primitive are listed below. A check that does not 
 
 ### 3.1 Fingers
 
-A finger is a rectangle of diffusion under poly in the GDS, and a MIM unit a rectangle of capm. Each extracted device of the two 5 V models must fall on exactly one finger, and each extracted sky130_fd_pr__cap_mim_m3_1 on exactly one unit, and each must carry exactly one device, or every check of the cell fails. A unit whose two plates are on one net is a dummy. A device is the set of fingers with the same model, gate net and diffusion nets (for example GA with DA and S). A finger whose gate net equals its bulk net is a dummy. Nets are read by name, so two fingers on separate nodes with one label count as one device, and lvs is left to find the open.
+A finger is a rectangle of diffusion under poly in the GDS, and a MIM unit a rectangle of capm. Each extracted device of the two 5 V models must fall on exactly one finger, and each extracted sky130_fd_pr__cap_mim_m3_1 on exactly one unit, and each must carry exactly one device, or every check of the cell fails. A unit whose two plates are on one net is a dummy. A device is the set of fingers with the same model, gate net and diffusion nets (for example GA with DA and S). A finger whose gate net equals its bulk net is a dummy, and so is a finger whose gate and diffusions are all on one net (the pseudo-resistor's dummies, which lie on A or B but for their bulk). Nets are read by name, so two fingers on separate nodes with one label count as one device, and lvs is left to find the open.
 
 ### 3.2 Centroid
 
@@ -207,7 +207,7 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | stripe_other_net      | stripe's li cut back to its tap at both ends, labelled VSS      | rings fail, on VSS, intended VDDA |
 | stripe_apart          | the same, labelled VDDA                                         | rings fail, labelled VDDA but not joined to the ring |
 | stripe_p_tap          | stripe drawn as p-tap                                           | rings fail, the p-tap belongs to no ring |
-| pseudores_pass        | none (chain of four 1 um by 2 um elements, rings 0.41 um wide)  | rings and dummies pass       |
+| pseudores_pass        | none (chain of four 1 um by 2 um elements, one dummy on A and one on B, rings 0.41 um wide) | rings and dummies pass |
 | pseudores_rings_swapped | labels WELL and VSS exchanged                                 | rings fail, p-tap ring on WELL, intended VSS |
 | pseudores_outer_open  | slit of one grid step through tap and contacts of the p-tap ring's bottom side | rings fail, not closed |
 
@@ -244,6 +244,8 @@ The filter cases are drawn in the same way from a fixed copy of the filter's par
 XS2 and XS4 are alike fall stages, so the two cases on VSS put the stage on a wrong net before and after its alike in the schematic.
 
 The centroid figure is compared with a hand calculation in the first three cases. Moving one A finger of dummy, A, B, B, A, dummy by dx moves A's centroid by dx/2 and the common point by dx/4, so each device lies dx/4 away: 2.5 nm for 10 nm and 5.0 nm for 20 nm, as read. In the three-device rows, moving one finger of a 4-finger device by dx moves it dx/4 and the common point dx/10, so it lies 3dx/20 (3.0 nm) away and the others dx/10 (2.0 nm). The B and C cases put the worst device in both orders. In the mirror cases IN and OUT1 have 8 fingers and OUT2 has 4 of the 20, so one finger moved by dx puts OUT1 dx (1/8 − 1/20) and OUT2 dx (1/4 − 1/20) from the common point, the other branches dx/20: 1.5 nm and 4.0 nm for 20 nm, and 5.0 nm for 25 nm, as read. In the one-group cases a dummy moved by dx moves the centre of the sixteen units by dx/16, and the group lies that far from it: 2.5 nm for 40 nm and 5.0 nm for 80 nm, as read. A test of the offset function alone does the same with unequal offsets, from the finger centroid and from a given centre. In shield_track_out the uncovered part is a 5 nm strip down the outer edge of the T1 track and of its upper band, from the foot of the capm box to the band's top edge 45 um above it, which gives 0.225 um2, as read.
+
+The dummy rule is also tested on single devices. A finger with its gate and both diffusions on A, or with its only diffusion net on A, is a dummy whatever its bulk. A finger with its gate on A and one diffusion on WELL, in either order, is not, nor is an element with its gate on its drain g1 and its source on A, nor a finger whose diffusions share a net other than its gate's.
 
 Every check must fail with `cannot run`, for the pair case centroid_pass, the array case shield_pass and the stripe case stripe_pass alike, on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The well check must fail as well on an operating point without S and on one that prints S as a word (tests/cases/wells). Its post script on the preamp must read −1.9802 V with the tail at 1.9802 V, +0.01 V with the tail at −0.01 V, and fail on an operating point without the tail. The block case preamp_pass must fail every check with `cannot run` on each of the faults of section 3.9 in its inputs, and on a missing schematic folder. The block case filter_pass must do the same on a missing or garbled parameter file of a stage, a missing SPICE view of a stage, and a stage instance without its S net. A part with a dnw ring but no nwell_net, and a stage whose parameter file names it a pair, fail the rings and centroid checks with `cannot run`, and a part schematic whose W differs from the drawing by 0.5 um finds no ring. The rings that a part asks for are also tested alone, for a stage and for refused parameters. The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
 

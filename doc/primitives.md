@@ -294,16 +294,18 @@ The subcircuit ports are listed below in the order of the SPICE view.
 |------|-------|-------------------------------|------------------------------------------------------|
 | A    | met3  | right, vertical strap         | end of the chain at P1                               |
 | B    | met3  | right, vertical strap         | end of the chain at Pn                               |
-| WELL | met1  | bottom side of the n-tap ring | n-well of every element, the n-tap ring and the dummies |
+| WELL | met1  | bottom side of the n-tap ring | n-well of every element and dummy, and the n-tap ring |
 | VSS  | met1  | bottom side of the p-tap ring | p-tap ring (LEF use ground)                          |
 
 ### 6.4 Layout
 
-The elements stand in one row, P1 at the left, with the dict's dummies at each end, drawn by the row builder of the pair and the mirror. The strips read A, g1, s1, g2 and so on to B. A and B carry metal1 columns up to two metal2 buses above the row, which end in metal3 straps at the right, as the pair's drains do. The gate contacts sit below the row on one level, and a metal1 bar at that level joins the two gate contacts of each pair to the metal1 column of its drain strip gk, which has no bus. The strip sk between two pairs is bare diffusion as wide as the poly spacing (0.21 um), without a contact, like the series strip of a mirror unit. The dummies' gates and outer strips are tied on local interconnect to the n-tap ring on WELL, as in the pair.
+The elements stand in one row, P1 at the left, with the dict's dummies at each end, drawn by the row builder of the pair and the mirror. The strips read A, g1, s1, g2 and so on to B. A and B carry metal1 columns up to two metal2 buses above the row, which end in metal3 straps at the right, as the pair's drains do. The gate contacts sit below the row on one level, and a metal1 bar at that level joins the two gate contacts of each pair to the metal1 column of its drain strip gk, which has no bus. The strip sk between two pairs is bare diffusion as wide as the poly spacing (0.21 um), without a contact, like the series strip of a mirror unit. The dummies at the left end are tied to A and those at the right end to B. Their gates and outer strips join the end strip's contact column on local interconnect, on a bar at the gate level that the end strip reaches down to, and nothing joins them to the n-tap ring. Each dummy then has its gate and both diffusions on one net and carries no current, while its n-well stays on WELL.
+
+The pair ties its dummies to the ring, which does not suit a chain. A dummy with its gate and outer strip on WELL is a PMOS at zero gate-source voltage between its end of the chain and WELL, biased as the blocking element of a pair is. Where WELL is tied to one end, the dummy at the other end conducts from there to WELL across the whole chain, so that no count of elements could raise the resistance above that of the dummy. The measured figures are given in the datasheet of the sizing, section 7.
 
 The n-tap ring keeps the pair's spacings to the row. The p-tap ring on VSS, of the same width, is placed around it 0.76 um from the n-tap, the N-tap to P-tap spacing that the deep n-well ring keeps (diff/tap.20). That is farther than the n-well's 0.33 um overlap of the n-tap plus 0.13 um from the n-well to a p-tap, so both rules hold.
 
-The SPICE view holds one instance per element (XP1 to XPn in chain order) and one per dummy (XD1 onwards, left end first), and no m=. The dummy next to A or B has its drain on that end and its gate, source and bulk on WELL, and any further dummy lies wholly on WELL. The nodes gk and sk have no port.
+The SPICE view holds one instance per element (XP1 to XPn in chain order) and one per dummy (XD1 onwards, left end first), and no m=. Every dummy at the A end has its drain, gate and source on A and its bulk on WELL, and every dummy at the B end likewise on B. The nodes gk and sk have no port.
 
 ### 6.5 Bounds
 
