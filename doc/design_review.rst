@@ -44,7 +44,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - A cascode bias fed through the other mirror sits at zero at power-up, and only leakage starts it.
      - margin, start-up unverified
      - Every bias voltage is derived from the IBIAS branch, with no loop.
-     - The mirror is a self-biased composite cascode: every gate is on the input branch's drain, so no bias passes through the other mirror and nothing needs starting. The row mirror_powerup of the sign-off run of ``bash .ci/run`` ramps VDDA in 100 us with IBIAS from a PMOS on VDDA, at ss and ff at 0 and 70 C: every mirror output lies within 0.00 % of its settled value 10 ms after the ramp (limit 2 %). The filter's own power-up bench (benches/powerup.sp) ramps VDDA the same way with the same reference: 20 ms after the start of the ramp every stage current lies within 0.31 % and every X level within 0.35 mV of the settled operating point at ss and ff at 0 and 70 C (rows filter_powerup_i and filter_powerup_x, run ci17). The 10 ms of the plan is not reached, because a rise stage's X takes about 10 ms to charge at its own current (datasheet of the primitives, section 6.9).
+     - The mirror is a self-biased composite cascode: every gate is on the input branch's drain, so no bias passes through the other mirror and nothing needs starting. The row mirror_powerup of the sign-off run of ``bash .ci/run`` ramps VDDA in 100 us with IBIAS from a PMOS on VDDA, at ss and ff at 0 and 70 C: every mirror output lies within 0.00 % of its settled value 10 ms after the ramp (limit 2 %). The filter's own power-up bench (benches/powerup.sp) ramps VDDA the same way with the same reference: 20 ms after the start of the ramp every stage current lies within 0.31 % and every X level within 0.35 mV of the settled operating point at ss and ff at 0 and 70 C (rows filter_powerup_i and filter_powerup_x, run ci17). The 10 ms of the plan is not reached, because a rise stage's X takes about 10 ms to charge at its own current (datasheet of the primitives, section 7.9).
    * - O1
      - As L2, found independently: sigma of f-3dB 4.7 %, and all 40 samples pass in about 26 % of draws.
      - blocks mc_f3db
@@ -84,7 +84,7 @@ The table below carries one row for each finding of "Design review of the plan" 
      - Seven fault entries at full rebuilds take about 30 minutes, which leaves no margin in the 60-minute CI limit.
      - margin
      - Each fault's build remakes only the cells its patch touches, and each entry names the narrowest failing item.
-     - The faults ring_spacing (must fail drc:pair_n_ptap_a) and ring_open (must fail the ring check on pair_n_ptap_a) each build with ``make cells WLK_CELLS=pair_n_ptap_a``, which remakes that one cell, and cap_short with ``make cells WLK_CELLS=caparray_filter``. Both were caught, with the array's cap_short (lvs on caparray_filter, built alone as well), in the sign-off run of ``bash .ci/run`` on a clean clone, which took 64 s in all on two cores (``taskset -c 0,1``), the three faults 25 s of it, and 27 s on eight cores (faults 14 s). The whole CI job took 101 s and 65 s. The times of that run are superseded by those in the datasheet of the primitives (section 9), from run ci17, where the same three faults took 28 s on two cores. With the filter's four entries (mirror_width and the three half_caps entries, each built by ``make cells WLK_CELLS=gmc_lpf4`` or ``WLK_CELLS=caparray_filter``) the seven faults took 66 s of run ci17 on two cores, and the whole CI job 238 s.
+     - The faults ring_spacing (must fail drc:pair_n_ptap_a) and ring_open (must fail the ring check on pair_n_ptap_a) each build with ``make cells WLK_CELLS=pair_n_ptap_a``, which remakes that one cell, and cap_short with ``make cells WLK_CELLS=caparray_filter``. Both were caught, with the array's cap_short (lvs on caparray_filter, built alone as well), in the sign-off run of ``bash .ci/run`` on a clean clone, which took 64 s in all on two cores (``taskset -c 0,1``), the three faults 25 s of it, and 27 s on eight cores (faults 14 s). The whole CI job took 101 s and 65 s. The times of that run are superseded by those in the datasheet of the primitives (section 10), from run ci17, where the same three faults took 28 s on two cores. With the filter's four entries (mirror_width and the three half_caps entries, each built by ``make cells WLK_CELLS=gmc_lpf4`` or ``WLK_CELLS=caparray_filter``) the seven faults took 66 s of run ci17 on two cores, and the whole CI job 238 s.
 
 2 Cases from a second review
 ============================
@@ -149,3 +149,53 @@ The table below carries one row for each finding of section 4 of "Design review 
      - tests/checks/test_half_caps.py holds the arithmetic: four equal poles with one doubled raise the corner by 11.7 % and, with the cascade at 200 Hz, keep 46.6 dB at 2 kHz against 52.0 dB. With the node capacitances of the extraction (units at the low corner, the wiring of each node unhalved, the 1 pF load on OUT) the hand shift of each halved group lies within 0.2 % of f-3dB of the shift that ``make half-caps-study`` measured on the recentred filter (10.96 % against 10.83 % for T1, 11.94 % against 12.06 % for T4), where leaving the wiring out would move it by 0.26 % to 0.35 %. On the filter with the feed of four stage currents (MIM unit 20.815 um) the study was run again and the test takes its figures (199.55 Hz to 201.78 Hz, 50.68 dB to 51.18 dB), with each hand shift again within 0.2 % of f-3dB. The test also holds each entry to the group that came closest to its limit. The filter is centred for equal margins (run ci22), and the entries' verdicts are those of sign-off (see L3).
 
 The same section of the review notes three more points that carry no finding of their own. The CMRR testbench switches between its two ac runs with ``alter`` of the ac magnitudes and no ``reset`` (benches/preamp/cmrr.sp, datasheet of the preamp, section 8). The chain testbench returns its gain resistors to a bench source at VCM, and row chain_in holds the filter's IN within +-60 mV of VCM at 0, 27 and 70 C at every corner: the worst point read 1.93 mV (fs, 70 C) in run ci28 (datasheet of the preamp, section 14). The start-up of the preamp's bias with a real reference, which the review did not examine, is run by the power-up testbench with an NMOS mirror as the reference (rows preamp_powerup_i and preamp_powerup_out, datasheet of the preamp, section 11).
+
+4 Findings of the review of the ECG front end
+=============================================
+
+The table below carries one row for each finding of section 5 of "Design review of the plan". The front end is built in steps, so most rows name the part of the library that is built for it and the signoff/pending row of the step that will cover the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The pseudo-resistors' n-well diodes leak into INP and INN when the wells sit on the chain's inner side, and pull them 0.2 V below VREF while OUT stays near VREF.
+     - blocks sign-off
+     - Every well sits on a driven net (PRP on VREF, PRN on AOUT), the benches carry the well diodes, and rows in_dc_p and in_dc_n hold each input within +-100 mV of VREF.
+     - ``wlk::pseudores`` draws the chain's wells on a port of their own, WELL, in an n-tap ring on that net, and its end dummies tie to the chain's ends, so no well or dummy joins an inner node (datasheet of the primitives, section 6; tests/pseudores.test). The element table gives the well diode's leakage from the drawn well's area and perimeter (datasheet of the sizing, section 7). Rows in_dc_p and in_dc_n with the diodes in the netlist come with the front end's benches, on signoff/pending as ecg_afe:spec:*.
+   * - A2
+     - The kit's models give the pseudo-resistors almost no noise, and at an f_low of 44 mHz their 4kTG noise would take the noise row over 4.5 uVrms.
+     - blocks row noise
+     - f_low at or below 10 mHz at every corner, and the noise bench adds 4kTG at the conductance of its own f_low.
+     - The element's conductance at every corner point is measured as drawn (section 7 of the datasheet of the sizing), from which the front end's sizing sets the count. The sizing and the noise bench stand on signoff/pending as unbuilt:sizing:afe and ecg_afe:spec:*.
+   * - A3
+     - The element's resistance at 1 mV is a floor of the models that depends on the corner and on the drawn junction areas, so a count sized at one corner misses at another.
+     - blocks row f_low
+     - The count comes from the element measured as drawn at every corner point.
+     - scripts/element_table.py measures the extracted element pair at the five processes at 0, 27 and 70 C at +1 mV and -1 mV with gmin 1e-15 and writes sizing/pseudores_table.txt, which [[rebuilt]] in signoff/lib.toml holds equal to the built one; each point where gmin sets the figure is marked. tests/checks/test_element.py holds one point to the decay of a 10 pF capacitor through the element within 15 %. Row f_low and the sizing's count stand on signoff/pending as ecg_afe:spec:* and unbuilt:sizing:afe.
+   * - A4
+     - A one-unit feedback capacitor in an even array lies at least half a pitch off the array's centre, so its centroid check fails.
+     - blocks the centroid check
+     - Cf is two units and Cin 80 per side, and the four Cf units fill the centre 2 x 2 block on the diagonals.
+     - ``wlk::caparray`` refuses an odd group in a grid with an even side, naming the key (tests/caparray.test), and draws caparray_afe with CfP and CfN on the diagonals of the centre block and CinP and CinN around them. The centroid check holds every group of caparray_afe at the centre within grid in ``make test``, and signoff/lib.toml passes drc, lvs, pex and lef on it.
+   * - A5
+     - The array and the parts need more area than the first budget gave.
+     - blocks the area row
+     - The floor plan is drawn first as boxes and held against the area row.
+     - caparray_afe at its 15 um unit measures 259.0 um by 279.9 um (72 494 um2) in signoff/lib.toml's run, larger than the plan's estimate of about 192 um by 219 um, which counted one side's units; the floor plan comes with the front end's layout, on signoff/pending as unbuilt:block:ecg_afe.
+   * - A6
+     - The reviewer's CMRR estimate took the MIM mismatch from an older model file, six times larger than sign-off's combined models.
+     - degrades margin
+     - cmrr_50 and cmrr_60 bind at 80 dB over 40 samples, 89 dB is a stretch row, and the sizing gives each part's share by hand.
+     - The locked rows are in signoff/ecg_afe.limits.toml. The sizing's hand figures and the mismatch runs stand on signoff/pending as unbuilt:sizing:afe and ecg_afe:spec:*.
+   * - A7
+     - ngspice can fall back to a transient operating point at gmin 1e-15 and still print plausible ac results.
+     - wrong figure possible
+     - Every bench stops with an error when OUT lies more than 60 mV from VREF after its operating point.
+     - The front end's benches and the test deck that must stop stand on signoff/pending as ecg_afe:spec:*.

@@ -109,3 +109,19 @@ def test_ring_faults_no_units():
 def test_lines_split_at_the_step(values, step, count):
     _, found = dummies.lines(values, step)
     assert found == count
+# ---- Dummy rule on single devices -------------------------------------------
+
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+
+@pytest.mark.parametrize("gate, terms, bulk, dummy", [
+    ("WELL", ["A", "WELL"], "WELL", True),
+    ("A",    ["A", "A"],    "WELL", True),
+    ("A",    ["A"],         "WELL", True),
+    ("A",    ["A", "WELL"], "WELL", False),
+    ("A",    ["WELL", "A"], "WELL", False),
+    ("g1",   ["g1", "A"],   "WELL", False),
+    ("A",    ["B", "B"],    "WELL", False),
+])
+def test_dummy_rule(gate, terms, bulk, dummy):
+    assert Device(PFET, 0, 0, bulk, gate, terms).dummy is dummy

@@ -28,6 +28,7 @@ The checks that apply to each primitive are listed below. A check that does not 
 | `mirror`    | yes          | yes     | yes             | n/a    |
 | `caparray`  | yes          | yes, the ring | n/a       | yes (n/a with shield off) |
 | `stage`     | n/a          | yes     | yes             | n/a    |
+| `pseudores` | n/a          | yes     | yes             | n/a    |
 | `guardring` | n/a          | n/a     | yes             | n/a    |
 | `filter`    | yes, by part | yes     | yes, every ring | yes    |
 | `preamp`    | yes, by part | yes     | yes, every ring | yes    |
@@ -36,7 +37,7 @@ The checks that apply to each primitive are listed below. A check that does not 
 
 ### 3.1 Fingers
 
-A finger is a rectangle of diffusion under poly in the GDS, and a MIM unit a rectangle of capm. Each extracted device of the two 5 V models must fall on exactly one finger, and each extracted sky130_fd_pr__cap_mim_m3_1 on exactly one unit, and each must carry exactly one device, or every check of the cell fails. A unit whose two plates are on one net is a dummy. A device is the set of fingers with the same model, gate net and diffusion nets (for example GA with DA and S). A finger whose gate net equals its bulk net is a dummy. Nets are read by name, so two fingers on separate nodes with one label count as one device, and lvs is left to find the open.
+A finger is a rectangle of diffusion under poly in the GDS, and a MIM unit a rectangle of capm. Each extracted device of the two 5 V models must fall on exactly one finger, and each extracted sky130_fd_pr__cap_mim_m3_1 on exactly one unit, and each must carry exactly one device, or every check of the cell fails. A unit whose two plates are on one net is a dummy. A device is the set of fingers with the same model, gate net and diffusion nets (for example GA with DA and S). A finger whose gate net equals its bulk net is a dummy, and so is a finger whose gate and diffusions are all on one net (the pseudo-resistor's dummies, which lie on A or B but for their bulk). Nets are read by name, so two fingers on separate nodes with one label count as one device, and lvs is left to find the open.
 
 ### 3.2 Centroid
 
@@ -50,7 +51,7 @@ A capacitor array is judged by its dummy ring instead. Its units are sorted into
 
 ### 3.4 Rings
 
-The ring parameters (ring, net and, for dnw, nwell_net) give the rings a cell must hold; a stage holds a dnw ring and an n-tap ring, all on S. A dnw ring claims first the p-tap loop that lies inside an n-tap loop and that n-tap loop, then a p-tap ring claims a p-tap loop outside every n-tap loop and an n-tap ring the n-tap loop that is left; a tap that no ring claims fails the check. Each tap loop is tap under the p or n implant of its type and must be one polygon with exactly one hole, with a contact on each of its four sides, joined to metal1, and labelled with the intended net and no other. Every finger must lie in the hole of a ring of its type (an nfet in a p-tap ring, a pfet in an n-tap ring) and have its bulk on that ring's net. The wells are checked by type as listed below.
+The ring parameters (ring, net and, for dnw, nwell_net) give the rings a cell must hold; a stage holds a dnw ring and an n-tap ring, all on S, and a pseudo-resistor an n-tap ring on WELL and a p-tap ring on VSS, which holds no finger. A dnw ring claims first the p-tap loop that lies inside an n-tap loop and that n-tap loop, then a p-tap ring claims a p-tap loop outside every n-tap loop and an n-tap ring the n-tap loop that is left; a tap that no ring claims fails the check. Each tap loop is tap under the p or n implant of its type and must be one polygon with exactly one hole, with a contact on each of its four sides, joined to metal1, and labelled with the intended net and no other. Every finger must lie in the hole of a ring of its type (an nfet in a p-tap ring, a pfet in an n-tap ring) and have its bulk on that ring's net. The wells are checked by type as listed below.
 
 | Type | Also required                                                                                  |
 |------|------------------------------------------------------------------------------------------------|
@@ -60,7 +61,7 @@ The ring parameters (ring, net and, for dnw, nwell_net) give the rings a cell mu
 
 The last rule is design review finding L4. A deep n-well on its p-well's net has no bias across the junction, and one on VDDA lies above every other node. Any other net, such as a stage's X, can forward-bias the p-well junction and fails. The bare ring_dnw cell therefore carries its p-well on PW and its deep n-well on VDDA.
 
-A pair or a mirror of two rows whose fingers are too wide for the ring alone to reach holds a tap stripe between the rows ("wimlayoutkit primitives", section 10.2). The stripe is a band of the ring's tap type across the hole, contacted along its middle and joined to the ring's li loop at both ends, without metal1. A tap that lies within the bounding box of another tap of its kind is not taken as a loop. Once its loop is judged, a ring claims as its stripes every unclaimed tap of its type that lies wholly in the hole of the loop (for a dnw ring, the hole of the inner p-tap loop). Each stripe must hold a contact and lie on the net of the ring's loop, as the connectivity that judges the loop reads it. A stripe that carries a label of the ring's net but is not joined to the loop therefore fails, and so does a stripe of the other tap type, which no ring claims. The pass line gives the number of stripes of each ring that holds any (for example `n-tap loop on VDDA with 1 tap stripe`).
+A pair or a mirror of two rows whose fingers are too wide for the ring alone to reach holds a tap stripe between the rows ("wimlayoutkit primitives", section 11.2). The stripe is a band of the ring's tap type across the hole, contacted along its middle and joined to the ring's li loop at both ends, without metal1. A tap that lies within the bounding box of another tap of its kind is not taken as a loop. Once its loop is judged, a ring claims as its stripes every unclaimed tap of its type that lies wholly in the hole of the loop (for a dnw ring, the hole of the inner p-tap loop). Each stripe must hold a contact and lie on the net of the ring's loop, as the connectivity that judges the loop reads it. A stripe that carries a label of the ring's net but is not joined to the loop therefore fails, and so does a stripe of the other tap type, which no ring claims. The pass line gives the number of stripes of each ring that holds any (for example `n-tap loop on VDDA with 1 tap stripe`).
 
 ### 3.5 Shield
 
@@ -150,7 +151,7 @@ The lines of the filter are given below, as `make checks CHECK_CELLS=gmc_lpf4` p
     rings     gmc_lpf4             pass  outer p-tap loop on VSS; XN p-tap loop on VSS, XP n-tap loop on VDDA, XS1 dnw ring on s1 and n-tap loop on s1, XS2 dnw ring on s2 and n-tap loop on s2, XS3 dnw ring on s3 and n-tap loop on s3, XS4 dnw ring on s4 and n-tap loop on s4; closed, contacted on four sides, holding 112 fingers
     shield    gmc_lpf4             pass  metal5 on VSS covers the capm box of 226.20 by 226.20 um and the top-plate wires of x1, x2, x3, OUT along it
 
-The lines of the preamp are given below, as `make test` printed them in run ci24 (the primitives datasheet, section 9). `make checks` printed the same lines on this commit.
+The lines of the preamp are given below, as `make test` printed them in run ci24 (the primitives datasheet, section 10). `make checks` printed the same lines on this commit.
 
     centroid  ecg_preamp           pass  worst offset 0.00 nm (XC n1) of 4 parts, limit below 5 nm; XM 0.00, XI 0.00, XL 0.00, XC 0.00 nm; XS one device
     dummies   ecg_preamp           pass  5 rows of 78 fingers, every row end a tied dummy
@@ -215,6 +216,9 @@ The test cases are drawn by tests/cases/cases.tcl with the library's own drawing
 | stripe_other_net      | stripe's li cut back to its tap at both ends, labelled VSS      | rings fail, on VSS, intended VDDA |
 | stripe_apart          | the same, labelled VDDA                                         | rings fail, labelled VDDA but not joined to the ring |
 | stripe_p_tap          | stripe drawn as p-tap                                           | rings fail, the p-tap belongs to no ring |
+| pseudores_pass        | none (chain of four 1 um by 2 um elements, one dummy on A and one on B, rings 0.41 um wide) | rings and dummies pass |
+| pseudores_rings_swapped | labels WELL and VSS exchanged                                 | rings fail, p-tap ring on WELL, intended VSS |
+| pseudores_outer_open  | slit of one grid step through tap and contacts of the p-tap ring's bottom side | rings fail, not closed |
 
 The block cases are drawn from a fixed copy of the preamp's parameters. preamp_drawn is written by the library's own writer with its parts as subcells and flattened by the export, and the others are painted flat by the case writer from the same drawings without the parts' labels, each with one change. They are listed below with their results in a pytest run of tests/checks on this commit.
 
@@ -249,6 +253,8 @@ The filter cases are drawn in the same way from a fixed copy of the filter's par
 XS2 and XS4 are alike fall stages, so the two cases on VSS put the stage on a wrong net before and after its alike in the schematic.
 
 The centroid figure is compared with a hand calculation in the first three cases. Moving one A finger of dummy, A, B, B, A, dummy by dx moves A's centroid by dx/2 and the common point by dx/4, so each device lies dx/4 away: 2.5 nm for 10 nm and 5.0 nm for 20 nm, as read. In the three-device rows, moving one finger of a 4-finger device by dx moves it dx/4 and the common point dx/10, so it lies 3dx/20 (3.0 nm) away and the others dx/10 (2.0 nm). The B and C cases put the worst device in both orders. In the mirror cases IN and OUT1 have 8 fingers and OUT2 has 4 of the 20, so one finger moved by dx puts OUT1 dx (1/8 − 1/20) and OUT2 dx (1/4 − 1/20) from the common point, the other branches dx/20: 1.5 nm and 4.0 nm for 20 nm, and 5.0 nm for 25 nm, as read. In the one-group cases a dummy moved by dx moves the centre of the sixteen units by dx/16, and the group lies that far from it: 2.5 nm for 40 nm and 5.0 nm for 80 nm, as read. A test of the offset function alone does the same with unequal offsets, from the finger centroid and from a given centre. In shield_track_out the uncovered part is a 5 nm strip down the outer edge of the T1 track and of its upper band, from the foot of the capm box to the band's top edge 45 um above it, which gives 0.225 um2, as read.
+
+The dummy rule is also tested on single devices. A finger with its gate and both diffusions on A, or with its only diffusion net on A, is a dummy whatever its bulk. A finger with its gate on A and one diffusion on WELL, in either order, is not, nor is an element with its gate on its drain g1 and its source on A, nor a finger whose diffusions share a net other than its gate's.
 
 Every check must fail with `cannot run`, for the pair case centroid_pass, the array case shield_pass and the stripe case stripe_pass alike, on a missing, empty or garbled GDS, a missing, empty or garbled extraction, an extraction line of unknown kind, an extraction without devices, and a missing, empty or garbled parameter file. The well check must fail as well on an operating point without S and on one that prints S as a word (tests/cases/wells). Its post script on the preamp must read −1.9802 V with the tail at 1.9802 V, +0.01 V with the tail at −0.01 V, and fail on an operating point without the tail. The block case preamp_pass must fail every check with `cannot run` on each of the faults of section 3.9 in its inputs, and on a missing schematic folder. The block case filter_pass must do the same on a missing or garbled parameter file of a stage, a missing SPICE view of a stage, and a stage instance without its S net. A part with a dnw ring but no nwell_net, and a stage whose parameter file names it a pair, fail the rings and centroid checks with `cannot run`, and a part schematic whose W differs from the drawing by 0.5 um finds no ring. The rings that a part asks for are also tested alone, for a stage and for refused parameters. The garbled inputs are tests/cases/garbled_gds.txt (text in place of a GDS stream) and tests/cases/garbled_ext.txt (a device line cut short).
 
