@@ -301,7 +301,7 @@ The subcircuit ports are listed below in the order of the SPICE view.
 
 The elements stand in one row, P1 at the left, with the dict's dummies at each end, drawn by the row builder of the pair and the mirror. The strips read A, g1, s1, g2 and so on to B. A and B carry metal1 columns up to two metal2 buses above the row, which end in metal3 straps at the right, as the pair's drains do. The gate contacts sit below the row on one level, and a metal1 bar at that level joins the two gate contacts of each pair to the metal1 column of its drain strip gk, which has no bus. The strip sk between two pairs is bare diffusion as wide as the poly spacing (0.21 um), without a contact, like the series strip of a mirror unit. The dummies at the left end are tied to A and those at the right end to B. Their gates and outer strips join the end strip's contact column on local interconnect, on a bar at the gate level that the end strip reaches down to, and nothing joins them to the n-tap ring. Each dummy then has its gate and both diffusions on one net and carries no current, while its n-well stays on WELL.
 
-The pair ties its dummies to the ring, which does not suit a chain. A dummy with its gate and outer strip on WELL is a PMOS at zero gate-source voltage between its end of the chain and WELL, biased as the blocking element of a pair is. Where WELL is tied to one end, the dummy at the other end conducts from there to WELL across the whole chain, so that no count of elements could raise the resistance above that of the dummy. The measured figures are given in the datasheet of the sizing, section 7.
+The pair ties its dummies to the ring. In a chain, a dummy with its gate and outer strip on WELL is a PMOS at zero gate-source voltage between its end of the chain and WELL, biased as the blocking element of a pair is. Where WELL is tied to one end, the dummy at the other end conducts from there to WELL across the whole chain, so that no count of elements could raise the resistance above that of the dummy. Tied to its end, the dummy carries no channel current, but both of its diffusions form junctions from that end to WELL. At 70 °C the junctions of the dummy at B conduct more than its channel did, and the measured pair is lower than with the dummies on WELL (datasheet of the sizing, section 7).
 
 The n-tap ring keeps the pair's spacings to the row. The p-tap ring on VSS, of the same width, is placed around it 0.76 um from the n-tap, the N-tap to P-tap spacing that the deep n-well ring keeps (diff/tap.20). That is farther than the n-well's 0.33 um overlap of the n-tap plus 0.13 um from the n-well to a p-tap, so both rules hold.
 
@@ -665,4 +665,4 @@ The pseudo-resistor's cells and the front end's element pair are listed below, a
 | ext_pseudores_long | pseudores, 26.565 x 20, count 4, dummies 4, rings 2 | 1 | no | 14.910 | 9636.3 |
 | pseudores_afe | pseudores, 1 x 10, count 2, dummies 1, rings 0.41 | 1 | no | 1.730 | 314.9 |
 
-In the sign-off run of signoff/lib.toml in run ci25 (section 10), drc (Magic's full rules and the kit's KLayout deck), lvs, pex and lef passed on all 49 cells, and the layout checks of `make test` (centroid, dummies, rings and shield) passed on every one. The eleven fixtures broke LU.2, LU.2.1, LU.3 or met1.3b with the library of commit a8440b3, as the first lines of their dicts record. In the sign-off run of signoff/lib.toml on commit 6a5ccdd, the same four checks passed on all 54 cells, the five pseudo-resistor cells among them. Its drc took 486 s and its lvs and pex 408 s. Note that the largest distance is taken to the contacts above and below a row, and the ring's ends, which bring the short rows closer still, are left out.
+In the sign-off run of signoff/lib.toml in run ci25 (section 10), drc (Magic's full rules and the kit's KLayout deck), lvs, pex and lef passed on all 49 cells, and the layout checks of `make test` (centroid, dummies, rings and shield) passed on every one. The eleven fixtures broke LU.2, LU.2.1, LU.3 or met1.3b with the library of commit a8440b3, as the first lines of their dicts record. In the sign-off run of signoff/lib.toml on commit 6a5ccdd, the same four checks passed on all 54 cells, the five pseudo-resistor cells among them. Its drc took 486 s and its lvs and pex 408 s. The run on commit f0dfb8a, with the pseudo-resistor's dummies tied to A and B, passed as well on all 54 cells, and its rebuilt check held the committed element table equal to the built one. Note that the largest distance is taken to the contacts above and below a row, and the ring's ends, which bring the short rows closer still, are left out.

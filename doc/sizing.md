@@ -226,29 +226,40 @@ The offset is the loosest figure, because 40 samples fix σ only to about 11 %.
 
 ### 7.1 Method
 
-The resistance of the front end's element pair (params/afe/pseudores_afe.dict, two 1 µm/10 µm devices between two dummies) is measured on sign-off's extraction of the drawn cell, build/extracted/pseudores_afe.spice, which carries the drain and source areas and perimeters of each device. scripts/element_table.py runs sizing/element.sp at every corner point (tt, ss, ff, sf and fs at 0 °C, 27 °C and 70 °C) with the kit's continuous models and typical R and C, as section 1 describes, and with `.option gmin=1e-15`. One copy of the pair has B 1 mV above A and a second has B 1 mV below, with WELL on A, and the resistance of each sign is 1 mV over its current. The kit's n-well diode (the ps2nw model that the filter's sign-off includes) is sized from the area and perimeter of the cell's merged n-well in the extraction's GDS (209.64 µm² and 98.61 µm) and reverse biased by 0.9 V for the well leakage. `make views` copies the generated table to sizing/pseudores_table.txt, and the library's sign-off holds it equal to the one built from the extraction.
+The resistance of the front end's element pair (params/afe/pseudores_afe.dict, two 1 µm/10 µm devices between two dummies, one tied to A and one to B) is measured on sign-off's extraction of the drawn cell, build/extracted/pseudores_afe.spice, which carries the drain and source areas and perimeters of each device. scripts/element_table.py runs sizing/element.sp at every corner point (tt, ss, ff, sf and fs at 0 °C, 27 °C and 70 °C) with the kit's continuous models and typical R and C, as section 1 describes, and with `.option gmin=1e-15`. One copy of the pair has B 1 mV above A and a second has B 1 mV below, with WELL on A, and the resistance of each sign is 1 mV over its current. The kit's n-well diode (the ps2nw model that the filter's sign-off includes) is sized from the area and perimeter of the cell's merged n-well in the extraction's GDS (209.64 µm² and 98.61 µm) and reverse biased by 0.9 V for the well leakage. `make views` copies the generated table to sizing/pseudores_table.txt, and the library's sign-off holds it equal to the one built from the extraction.
 
 The deck holds A and WELL at 0 V and VSS 0.9 V below them, which are the front end's differences. With the element at 0.9 V ngspice resolved a source's current only in steps of 2⁻⁵⁹ A (1.7e-18 A), and a probe of the hand-written stand-in pair (tests/cases/element) at tt, 27 °C read exactly one step at both values of gmin.
 
 ### 7.2 Points set by gmin
 
-ngspice places gmin across every junction, so it shunts the element. Two junctions join B to the well, those of the device and of the dummy at B, and gmin alone therefore puts about 500 TΩ across the pair. Each point is run again with gmin ten times smaller, and a figure that moves by more than 10 % is marked as set by gmin. This rule was chosen over a computed shunt because gmin also sits on the shared node and across the diode, where no single conductance between A and B describes it. A marked figure is a lower bound of the element's own resistance, because gmin adds conductance.
+ngspice places gmin across every junction, so it shunts the element. Three junctions join B to the well, the source of the device at B and both diffusions of the dummy at B, and gmin alone therefore puts about 330 TΩ across the pair. Each point is run again with gmin ten times smaller, and a figure that moves by more than 10 % is marked as set by gmin. This rule was chosen over a computed shunt because gmin also sits on the shared node and across the diode, where no single conductance between A and B describes it. A marked figure is a lower bound of the element's own resistance, because gmin adds conductance.
 
 ### 7.3 Resistance
 
-The resistance of the pair at +1 mV is listed below for every corner point, from the table of commit cb21a93. Figures marked (g) are set by gmin.
+The resistance of the pair at +1 mV is listed below for every corner point, from the table of commit f0dfb8a, which `make views` made from the extraction of commit 0469df6. Figures marked (g) are set by gmin.
 
 | Corner | 0 °C         | 27 °C        | 70 °C    |
 |--------|--------------|--------------|----------|
-| tt     | 494 TΩ (g)   | 382 TΩ (g)   | 20.4 TΩ  |
-| ss     | 497 TΩ (g)   | 425 TΩ (g)   | 26.1 TΩ  |
-| ff     | 485 TΩ (g)   | 311 TΩ (g)   | 14.0 TΩ  |
-| sf     | 499 TΩ (g)   | 445 TΩ (g)   | 30.1 TΩ  |
-| fs     | 466 TΩ (g)   | 224 TΩ (g)   | 8.85 TΩ  |
+| tt     | 330 TΩ (g)   | 255 TΩ (g)   | 7.74 TΩ  |
+| ss     | 331 TΩ (g)   | 263 TΩ (g)   | 8.02 TΩ  |
+| ff     | 329 TΩ (g)   | 239 TΩ (g)   | 7.28 TΩ  |
+| sf     | 332 TΩ (g)   | 267 TΩ (g)   | 8.16 TΩ  |
+| fs     | 324 TΩ (g)   | 214 TΩ (g)   | 6.58 TΩ  |
 
-The device sets the figure at 70 °C alone, where the pair reads 8.85 TΩ (fs, +1 mV) to 30.8 TΩ (sf, −1 mV), or 4.4 TΩ to 15.4 TΩ for each device. The −1 mV figure lies 2.4 % to 2.5 % above the +1 mV figure there. At 0 °C and 27 °C every point is set by gmin. These points read 224 TΩ to 499 TΩ at 1e-15 S and 410 TΩ to 4 880 TΩ at 1e-16 S, so they still move at the smaller gmin.
+The device sets the figure at 70 °C alone, where the pair reads 6.58 TΩ (fs, +1 mV) to 8.37 TΩ (sf, −1 mV), or 3.29 TΩ to 4.18 TΩ for each device. The −1 mV figure lies 2.3 % to 2.5 % above the +1 mV figure there. At 0 °C and 27 °C every point is set by gmin. These points read 214 TΩ to 332 TΩ at 1e-15 S and 571 TΩ to 3 191 TΩ at 1e-16 S, so they still move at the smaller gmin.
 
-Note that the dummy at B, whose gate and source sit on WELL, conducts from B to the well like one more device at zero gate voltage. It lies across the whole chain, so a longer chain cannot exceed the resistance of that dummy and the junctions at B. A run of the generator on the extraction of commit cb21a93 with both dummies deleted read 31.9 TΩ at ff, 70 °C, against 14.0 TΩ with them, which puts about 25 TΩ on the dummy's path.
+The table of commit cb21a93 was made with the dummies tied to WELL. The dummy at B then had its gate and source on WELL and conducted from B to the well like one more device at zero gate voltage, across the whole chain. It read 14.0 TΩ at ff, 70 °C, and 31.9 TΩ with both dummies deleted. With the dummies tied to A and B the dummy at B carries no channel current, but both of its diffusions now form junctions from B to the well, the outer strip among them. At 70 °C these junctions conduct more than the channel did, and the pair reads 7.28 TΩ at ff, 70 °C, half the figure with the dummies that bridged. The probes below were run by hand at ff, 70 °C with the generator's point function on edited copies of the extraction of commit 0469df6, and locate the path.
+
+| Change to the extraction                                        | +1 mV    |
+|-----------------------------------------------------------------|----------|
+| none                                                            | 7.28 TΩ  |
+| both dummies deleted                                            | 31.9 TΩ  |
+| junction areas and perimeters of the dummy at B set to 1e-6     | 30.0 TΩ  |
+| area and perimeter of its outer strip alone set to 1e-6         | 21.5 TΩ  |
+| dummy at B with its gate and source on WELL, as in cb21a93      | 14.05 TΩ |
+| dummy at B wholly on WELL, its share of B's strip set to 1e-6   | 31.9 TΩ  |
+
+From the first two rows, the junctions of the dummy at B put about 9.4 TΩ across the chain at ff, 70 °C, against about 25 TΩ for the channel of the dummy that bridged, and no count of elements can exceed that figure there. Of the ties probed, only a dummy on WELL that shares no diffusion with B removes both paths. That drawing would need a break in the diffusion between B's strip and the dummies, which the library does not draw.
 
 ### 7.4 Well leakage
 
@@ -256,15 +267,15 @@ The n-well diode leaks 375 fA at 70 °C. Its model has no process corner, so the
 
 ### 7.5 Cross-check by decay
 
-One point is checked with a second simulation in tests/checks/test_element.py, at ff and 70 °C, where the device sets the figure. In sizing/element_decay.sp a 10 pF capacitor on B is kicked by 1 mV of either sign and discharges through the pair in a transient. The resistance is the time between 0.1 and 2 time constants over C ln(v1/v2), and the test requires it within 15 % of the table. The figures of commit cb21a93 are listed below.
+One point is checked with a second simulation in tests/checks/test_element.py, at ff and 70 °C, where the device sets the figure. In sizing/element_decay.sp a 10 pF capacitor on B is kicked by 1 mV of either sign and discharges through the pair in a transient. The resistance is the time between 0.1 and 2 time constants over C ln(v1/v2), and the test requires it within 15 % of the table. The figures of commit f0dfb8a are listed below.
 
 | Sign  | Decay    | Table    | Difference |
 |-------|----------|----------|------------|
-| +1 mV | 14.17 TΩ | 14.05 TΩ | +0.9 %     |
-| −1 mV | 14.32 TΩ | 14.40 TΩ | −0.6 %     |
+| +1 mV | 7.347 TΩ | 7.280 TΩ | +0.9 %     |
+| −1 mV | 7.418 TΩ | 7.454 TΩ | −0.5 %     |
 
 The tests of the generator in the same file fail a missing or garbled netlist, GDS, table or ngspice output, mark a point that moves by 10.1 % and not one that moves by 9.9 %, and report unequal figures of the two signs in both orders.
 
 ### 7.6 Against design review finding A3
 
-The finding read 2.46e-16 A to 3.09e-16 A at 1 mV without junction areas, from ss, 70 °C to ss, 0 °C. A probe run by hand with the deck's bias on the extraction of commit cb21a93, with its areas and dummies deleted, read 2.58e-16 A and 3.18e-16 A at those points, 4.7 % and 2.8 % above. With the drawn areas the finding read 18.7 TΩ for each device at ff, 70 °C. Without the dummies the drawn pair reads 31.9 TΩ there (15.9 TΩ for each device, 15 % below), and with them 14.0 TΩ. The finding's figure above 1 000 TΩ at tt, 27 °C is a point set by gmin in this table, which reads 382 TΩ at 1e-15 S and 1 297 TΩ at 1e-16 S. A current of 1e-18 A is one rounding step with the element at 0.9 V (section 7.1), so such a figure cannot be read there.
+The finding read 2.46e-16 A to 3.09e-16 A at 1 mV without junction areas, from ss, 70 °C to ss, 0 °C. A probe run by hand with the deck's bias on the extraction of commit cb21a93, with its areas and dummies deleted, read 2.58e-16 A and 3.18e-16 A at those points, 4.7 % and 2.8 % above. With the drawn areas the finding read 18.7 TΩ for each device at ff, 70 °C. Without the dummies the drawn pair reads 31.9 TΩ there (15.9 TΩ for each device, 15 % below), with the dummies tied to A and B 7.28 TΩ, and with the dummies that bridged the chain 14.0 TΩ. The finding's figure above 1 000 TΩ at tt, 27 °C is a point set by gmin in this table, which reads 255 TΩ at 1e-15 S and 849 TΩ at 1e-16 S. A current of 1e-18 A is one rounding step with the element at 0.9 V (section 7.1), so such a figure cannot be read there.
