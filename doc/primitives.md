@@ -561,11 +561,12 @@ The cells below are built by `make` from params/. Size is the LEF's. Area (sign-
 | ring_ntap     | none   |           |    |           |         | ntap, VDDA      | 7.48 x 5.48   | not listed | not listed  |
 | ring_dnw      | none   |           |    |           |         | dnw, PW and VDDA | 9.94 x 7.94  | not listed | not listed  |
 
-The front end's part below is built from params/afe/ with the library's own cells (section 11.6) and signed off by signoff/lib.toml. Its size is the LEF's, and its area and wiring are from the sign-off run of signoff/lib.toml on commit 6a5ccdd (section 11.6).
+The front end's parts below are built from params/afe/ with the library's own cells (section 11.6) and signed off by signoff/lib.toml. Their size is the LEF's, and their area and wiring are from the sign-off run of signoff/lib.toml in run ci30 (section 10).
 
 | Cell          | Device | W, L (um) | Count | Dummies | Rings, nets          | Size (um)     | Area (um2) | Wiring (fF) |
 |---------------|--------|-----------|-------|---------|----------------------|---------------|------------|-------------|
-| pseudores_afe | pfet   | 1, 10     | 2     | 1       | ntap on WELL, ptap on VSS | 46.29 x 6.38 | 314.9   | 44.1        |
+| pseudores_afe | pfet   | 1, 10     | 2     | 1       | ntap on WELL, ptap on VSS | 46.29 x 6.38 | 314.9   | 50.7        |
+| caparray_afe  | MIM    | 15, 15    | 80 2 80 2 on a 14 x 12 grid | ring of 56 | shield, VSS; bottoms ELP, VREF, ELN, AOUT | 259.00 x 279.90 | 72494.1 | 7021.2 |
 
 ## 10 Verification
 
