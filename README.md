@@ -13,7 +13,7 @@ Two commands set up and run everything on a fresh machine, from the project root
 | `make`      | builds, sizes, compiles the models and runs `signoff run` on each configuration | one `SIGNOFF` verdict for each configuration |
 | `make test` | runs the Tcl, pytest and layout-check tests and compares doc/datasheet.md with the last runs | `N passed, N failed`           |
 
-The last verdict of each configuration is listed below, from run ci29, the job `bash .ci/run` on a clean clone confined to two cores (doc/primitives.md, section 10, names its commit and times).
+The last verdict of each configuration is listed below, from run ci30, the job `bash .ci/run` on a clean clone confined to two cores (doc/primitives.md, section 10, names its commit and times).
 
 | Block or library | Configuration          | Verdict        | Open items                     |
 |------------------|------------------------|----------------|--------------------------------|

@@ -572,7 +572,7 @@ The front end's parts below are built from params/afe/ with the library's own ce
 
 Every listed pair, mirror, array and stage cell and the filter are run through sign-off's drc (the kit's KLayout deck with front-end, back-end and off-grid rules, and Magic's full rules), lvs (Magic extraction and Netgen), pex and lef, and [[rebuilt]] holds the committed SPICE and LEF views equal to the built ones. signoff/lib.toml runs the same four checks on the library's fixture and extreme cells and on the front end's parts (section 11.6), with the fold bench of section 11.2 and the areas of the largest cells, which are printed without limits. The project's layout checks (centroid, dummies, rings and shield, described in "wimlayoutkit layout checks") run on every built part and on the flattened filter and preamp, the LEF and abstract checks on the filter and the preamp, and the well check on the operating points of the stage, filter and preamp benches. Sign-off's faults check plants the two ring faults of that document and the array's cap_short (section 5 of that document). `make test` runs the Tcl tests of parameter refusal, grid, loops, finger patterns and centroids, mirror placement, written files and the SPICE view, the latch-up bounds, folds and stripes, the pseudo-resistor's bounds, nets and files, and the sizing, then the pytest cases of the layout checks and the benches' scripts, then the checks on the built cells, on the fixture and extreme cells and on the front end's parts.
 
-Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1`. Runs ci20, ci21, ci22, ci23, ci24 and ci25 are the same job on commits de763b7 (the abstract and the Verilog-A model), 08a287e (the noise and dynamic-range benches and the generated datasheet), 35aa675 (the filter recentred on its extraction, with the MIM unit at 20.82 um), a6680ef (the preamp's sizing, schematic and benches, and the array's bottom-plate net), 2c7dbef (the preamp drawn and signed off after extraction, with its fault, power-up and well benches and its datasheet section) and ed80df1 (the latch-up bounds, folds and stripes, and the library's fixture and extreme cells), run ci28 is the same job on commit 678d21a (the preamp's chain testbench, Verilog-A model and crossing study, and the datasheet generator split by block), and run ci29 on commit 5d4fe78 (the filter with the feed of four stage currents and the fall followers' cascodes, from the supply rejection study). The filter's figures that the sections above give are those of run ci22 where they name it, and of run ci17 where they describe the first extraction; runs ci23, ci24 and ci25 read every figure of the filter as run ci22 did. The times below are the whole seconds that runs ci25, ci28 and ci29 printed, beside the budgets of the plan. `make` builds, sizes and signs off the filter, the preamp and the library's own cells, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
+Run ci17 is `bash .ci/run` on a clean clone of commit 57cf65a with an empty HOME, confined to two cores with `taskset -c 0,1`. Runs ci20, ci21, ci22, ci23, ci24 and ci25 are the same job on commits de763b7 (the abstract and the Verilog-A model), 08a287e (the noise and dynamic-range benches and the generated datasheet), 35aa675 (the filter recentred on its extraction, with the MIM unit at 20.82 um), a6680ef (the preamp's sizing, schematic and benches, and the array's bottom-plate net), 2c7dbef (the preamp drawn and signed off after extraction, with its fault, power-up and well benches and its datasheet section) and ed80df1 (the latch-up bounds, folds and stripes, and the library's fixture and extreme cells), run ci28 is the same job on commit 678d21a (the preamp's chain testbench, Verilog-A model and crossing study, and the datasheet generator split by block), run ci29 on commit 5d4fe78 (the filter with the feed of four stage currents and the fall followers' cascodes, from the supply rejection study), and run ci30 on commit de0757a (the pseudo-resistor, the array of groups with their own bottom plates, and the element's table). Run ci30 took 1316 s in all, 1179 s for `make` and 136 s for `make test` (1377 passed, 0 failed). The filter's figures that the sections above give are those of run ci22 where they name it, and of run ci17 where they describe the first extraction; runs ci23, ci24 and ci25 read every figure of the filter as run ci22 did. The times below are the whole seconds that runs ci25, ci28 and ci29 printed, beside the budgets of the plan. `make` builds, sizes and signs off the filter, the preamp and the library's own cells, and `make test` runs the tests. Sign-off runs its checks side by side, so its parts overlap and do not add up to its total.
 
 | Step                                                        | Budget  | ci25    | ci28    | ci29    |
 |-------------------------------------------------------------|---------|---------|---------|---------|
